@@ -1,0 +1,101 @@
+`timescale 1ns / 1ps
+
+// Loop logic as ngspice's d_cosim sees it. The Icarus shim (ivlng) maps the
+// first node of the d_cosim list to the MSB of the first Verilog port, so the
+// SPICE node lists run in the order of the concatenations below. The inputs are
+// split in two ports because the shim keeps each port in one 32-bit word and
+// scrambles wider ones.
+module codelock_cosim #(
+    parameter int PRESET_BAND = 64,
+    parameter int PRESET_CODE = 128,
+    parameter int K           = 12,
+    parameter int KP          = 336,
+    parameter int KI          = 17,
+    parameter int FRAC        = 8,
+    parameter int BAND_STEP   = 108
+) (
+    input  logic [12:0] tdc_in,
+    input  logic [23:0] fine_in,
+    output logic [14:0] dac_out
+);
+
+    logic        ref_clk;
+    logic        rst_n;
+    logic        done;
+    logic [1:0]  div_s;
+    logic [7:0]  coarse;
+    logic [23:0] fine;
+    logic [7:0]  code;
+    logic [6:0]  band;
+
+    assign {ref_clk, rst_n, done, div_s, coarse} = tdc_in;
+    assign fine = fine_in;
+    assign dac_out = {band, code};
+
+    // reset release on the rising reference edge
+    logic rst_meta;
+    logic rst_sync_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_meta   <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            rst_meta   <= 1'b1;
+            rst_sync_n <= rst_meta;
+        end
+    end
+
+    // TDC word on the falling edge
+    logic        word_done;
+    logic [1:0]  word_div_s;
+    logic [7:0]  word_coarse;
+    logic [23:0] word_fine;
+
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            word_done   <= 1'b0;
+            word_div_s  <= 2'b00;
+            word_coarse <= 8'd0;
+            word_fine   <= 24'd0;
+        end else begin
+            word_done   <= done;
+            word_div_s  <= div_s;
+            word_coarse <= coarse;
+            word_fine   <= fine;
+        end
+    end
+
+    // decode and filter in the low half cycle
+    logic signed [9:0] error;
+    logic              valid;
+
+    codelock_tdc_norm norm (
+        .clk    (ref_clk),
+        .rst_n  (rst_sync_n),
+        .coarse (word_coarse),
+        .fine   (word_fine),
+        .div_s  (word_div_s),
+        .done   (word_done),
+        .k      (6'(K)),
+        .error  (error),
+        .valid  (valid)
+    );
+
+    codelock_loop_filter #(
+        .PRESET_BAND (PRESET_BAND),
+        .PRESET_CODE (PRESET_CODE),
+        .KP          (KP),
+        .KI          (KI),
+        .FRAC        (FRAC),
+        .BAND_STEP   (BAND_STEP)
+    ) filter (
+        .clk   (ref_clk),
+        .rst_n (rst_sync_n),
+        .error (error),
+        .valid (valid),
+        .code  (code),
+        .band  (band)
+    );
+
+endmodule

@@ -1,0 +1,70 @@
+Codelock loop logic through d_cosim, fixed TDC word
+* Run from the project root after `make -C rtl cosim` with the default settings.
+* The word has its next phase at p2 (coarse 11000011), six fine ones and both
+* divider samples low, so it decodes to +12 steps at K = 12 (reference late,
+* DCO fast) and the code must fall from the preset 128 once reset is released.
+* With KP = 336, KI = 17 and FRAC = 8 the integrator loses 204/256 of a code a
+* cycle and the proportional term takes 4032/256, so the code reads 111, 111,
+* 110 after the first three updates (105, 130 and 155 ns) and 107 at 250 ns.
+
+.param vdd=1.8
+
+vsupply hi 0 {vdd}
+vground lo 0 0
+
+* 40 MHz reference, first rising edge at 5 ns
+vref ref 0 pulse(0 {vdd} 5n 0.3n 0.3n 12.2n 25n)
+
+* reset released at 40 ns, between the second and third ref edges
+vrst rst_n 0 pwl(0 0 40n 0 40.3n {vdd})
+
+* done rises 8 ns after ref and clears at the next ref edge
+vdone done 0 pulse(0 {vdd} 13n 0.3n 0.3n 16.4n 25n)
+
+.model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
+abridge_in [ref rst_n done hi lo] [dref drst ddone dhi dlo] to_digital
+
+* inputs, MSB first: tdc_in (ref rst_n done div_s1 div_s0 coarse7..0), then fine_in (fine23..0)
+* outputs, MSB first: dac_out (band6..0 code7..0)
+.model logic d_cosim simulation="ivlng" sim_args=["build/cosim/codelock_cosim.vvp"] delay=10p
+alogic [dref drst ddone dlo dlo
++ dhi dhi dlo dlo dlo dlo dhi dhi
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi]
++ [db6 db5 db4 db3 db2 db1 db0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
+
+.model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)
+abridge_out [db6 db5 db4 db3 db2 db1 db0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [b6 b5 b4 b3 b2 b1 b0 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
+
+.options method=trap
+
+.control
+set num_threads=1
+tran 50p 255n
+let code = (v(c7)*128 + v(c6)*64 + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0)) / 1.8
+let band = (v(b6)*64 + v(b5)*32 + v(b4)*16 + v(b3)*8 + v(b2)*4 + v(b1)*2 + v(b0)) / 1.8
+meas tran code_at_30n  find code at=30n
+meas tran code_at_110n find code at=110n
+meas tran code_at_135n find code at=135n
+meas tran code_at_160n find code at=160n
+meas tran code_at_250n find code at=250n
+meas tran band_at_250n find band at=250n
+echo "code at 30 ns  = $&code_at_30n"
+echo "code at 110 ns = $&code_at_110n"
+echo "code at 135 ns = $&code_at_135n"
+echo "code at 160 ns = $&code_at_160n"
+echo "code at 250 ns = $&code_at_250n"
+echo "band at 250 ns = $&band_at_250n"
+let misses = (abs(code_at_30n - 128) gt 0.1) + (abs(code_at_110n - 111) gt 0.1)
+let misses = misses + (abs(code_at_135n - 111) gt 0.1) + (abs(code_at_160n - 110) gt 0.1)
+let misses = misses + (abs(code_at_250n - 107) gt 0.1) + (abs(band_at_250n - 64) gt 0.1)
+if misses = 0
+  echo "smoke pass"
+else
+  echo "smoke fail"
+  quit 1
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,90 @@
+`timescale 1ns / 1ps
+
+// Reset and first updates of codelock_cosim, with unknown TDC inputs during reset
+module reset_tb;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n;
+    logic        done = 1'bx;
+    logic [1:0]  div_s = 'x;
+    logic [7:0]  coarse = 'x;
+    logic [23:0] fine = 'z;
+    logic [14:0] dac_out;
+
+    codelock_cosim #(
+        .PRESET_BAND (37), .PRESET_CODE (128), .K (12),
+        .KP (112), .KI (9), .FRAC (6), .BAND_STEP (108)
+    ) dut (
+        .tdc_in  ({ref_clk, rst_n, done, div_s, coarse}),
+        .fine_in (fine),
+        .dac_out (dac_out)
+    );
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic expect_known(input string name);
+        if (!$isunknown(dac_out)) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: output %b at %0t", name, dac_out, $time);
+        end
+    endtask
+
+    task automatic expect_value(input string name, input int band, input int code);
+        if (dac_out === {7'(band), 8'(code)}) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: band %0d code %0d, expected %0d and %0d",
+                     name, dac_out[14:8], dac_out[7:0], band, code);
+        end
+    endtask
+
+    always #12.5 ref_clk = ~ref_clk;
+
+    initial begin
+        // asynchronous assertion, before any reference edge
+        rst_n = 1'b0;
+        #1;
+        expect_known("reset without clock");
+        expect_value("preset without clock", 37, 128);
+
+        repeat (3) @(posedge ref_clk);
+        #1;
+        expect_value("preset under unknown inputs", 37, 128);
+
+        // clean word decoding to +12 steps (next phase p2, six fine ones)
+        @(negedge ref_clk);
+        done   = 1'b1;
+        div_s  = 2'b00;
+        coarse = 8'b1100_0011;
+        fine   = 24'b11_1111;
+        #2;
+        rst_n  = 1'b1;
+
+        // two edges of reset release, one to capture the word, one to load the code
+        for (int cycle = 0; cycle < 20; cycle++) begin
+            @(posedge ref_clk);
+            #1;
+            expect_known($sformatf("known in cycle %0d", cycle));
+            if (cycle == 1)
+                expect_value("preset before the first word", 37, 128);
+            if (cycle == 2)
+                expect_value("first update", 37, 105);
+            if (cycle == 3)
+                expect_value("second update", 37, 104);
+        end
+
+        // reasserted mid-cycle, away from any edge
+        #5;
+        rst_n = 1'b0;
+        #1;
+        expect_value("asynchronous reassertion", 37, 128);
+
+        $display("TESTS %0d %0d", passed, failed);
+        $finish;
+    end
+
+endmodule
