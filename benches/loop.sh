@@ -1,6 +1,8 @@
 #!/bin/bash
-# Transistor loop at the corner: operating band and K from the block benches, then two runs of
-# benches/loop.sp, the first to find the divider edge and the second closed from 0.2 DCO period off.
+# Loop bench at the corner. The whole transistor loop takes over 30 minutes a corner, so two runs
+# stand in its place: a settling run from 0.2 DCO period off with the ring and the divider as
+# behavioural models fitted to their benches at this corner (every other block transistors), and
+# ten reference cycles with every block as transistors, started in lock.
 set -euo pipefail
 
 root=$PWD
@@ -17,25 +19,35 @@ value() {
     || { echo "loop.sh: $1 printed no $2" >&2; return 1; }
 }
 
-# operating band, code and gain; K from the TDC's calibration mode
+fail() { echo "loop.sh: $*" >&2; exit 1; }
+
+# the ring's real phase load, then the operating band, its gain and K at this corner
+bash benches/phase_load.sh > "$dir/phase_load.txt"
+PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
+PHASE_LOAD_P0_FF=$(value "$dir/phase_load.txt" phase_load_p0_ff)
+export PHASE_LOAD_FF PHASE_LOAD_P0_FF
 bash benches/dco.sh oper > "$dir/oper.txt"
 bash benches/tdc.sh cal 640 > "$dir/cal.txt"
 band=$(value "$dir/oper.txt" oper_band)
-code=$(value "$dir/oper.txt" oper_code)
+code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
 gain=$(value "$dir/oper.txt" oper_gain_mhz_per_code)
 f0=$(value "$dir/oper.txt" oper_f0_mhz)
-k=$(value "$dir/cal.txt" tdc_k_mean)
-cat "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ = '
+k=$(printf '%.0f' "$(value "$dir/cal.txt" tdc_k_mean)")
+cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ = '
 
-code=$(printf '%.0f' "$code")
-k=$(printf '%.0f' "$k")
-
-# controller with the presets of this corner
-make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" >&2
+# Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
+# measured gain and K, as the calibration will do once it is built.
+kp=$(printf '%.0f' "$(calc "336 * 0.08 / $gain * 12 / $k")")
+ki=$(printf '%.0f' "$(calc "17 * 0.08 / $gain * 12 / $k")")
+echo "loop_kp = $kp"
+echo "loop_ki = $ki"
+make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" KP="$kp" KI="$ki" >&2
 cosim=$dir/build/cosim/codelock_cosim.vvp
-[ -r "$cosim" ] || { echo "loop.sh: no $cosim" >&2; exit 1; }
+[ -r "$cosim" ] || fail "no $cosim"
 
-bash benches/kitcells.sh "$dir/kitcells.spice" buf_2 clkbuf_4 dfxtp_1
+bash benches/kitcells.sh "$dir/kitcells.spice" buf_2 clkbuf_4
+half=$(calc "$vdd / 2")
+period=$(calc "1 / ($f0 * 1e6)")
 
 # deck sections that repeat over bits
 sections() {
@@ -58,8 +70,9 @@ sections() {
   } > "$dir/tdc_loads.inc"
   bash benches/cosim_lines.sh "$cosim" "$vdd" > "$dir/cosim.inc"
 }
+sections
 
-# deck for one pass: $1 = name, $2 = reference start (s), $3 = stop time (s)
+# deck for one pass: NAME TOP REFERENCE_START STOP
 deck() {
   awk -v dir="$dir" '
     $1 == "@RATIO_BUFFERS@" { system("cat " dir "/ratio_buffers.inc"); next }
@@ -68,33 +81,91 @@ deck() {
     $1 == "@COSIM@"         { system("cat " dir "/cosim.inc"); next }
     { print }' benches/loop.sp |
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
-      -e "s|@ROOT@|$root|g" -e "s|@KITCELLS@|$dir/kitcells.spice|" \
-      -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TREF@|$2|" -e "s|@TSTOP@|$3|" \
+      -e "s|@TOP@|$2|" -e "s|@KITCELLS@|$dir/kitcells.spice|" \
+      -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TREF@|$3|" -e "s|@TSTOP@|$4|" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|" > "$dir/$1.sp"
 }
 
-half=$(calc "$vdd / 2")
-sections
+simulate() {
+  ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2>&1 ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
+  grep -q "^No. of Data Rows" "$dir/$1.log" || { echo "loop.sh: run $1 wrote no data" >&2; return 1; }
+}
 
-# pass 1: reference held low; divider edges and the reference buffer's delay
-warm=60e-9
-deck find 1 130e-9
-( cd "$dir" && ngspice -b find.sp > find.log 2>&1 ) || { echo "loop.sh: find run failed" >&2; tail -20 "$dir/find.log" >&2; exit 1; }
-t_div=$("$MEAS" edges "$dir/find.txt" --col 'v(xip.div)' --level "$(calc "$vdd/2")" --from "$warm" | awk 'NR == 1 { print $3 }')
-[ -n "$t_div" ] || { echo "loop.sh: no divider edge after the warm-up" >&2; exit 1; }
-t_buf=$(value "$dir/find.log" ref_buffer_delay)
-period=$(calc "1 / ($f0 * 1e6)")
-t_ref=$(calc "$t_div + 0.2 * $period - $t_buf")
+# first rising divider edge after the warm-up, from a run with the reference held low
+warm=75e-9
+first_div() {
+  "$MEAS" edges "$dir/$1.txt" --col 'v(xip.div)' --level "$half" --from "$warm" | awk 'NR == 1 { print $3 }'
+}
 
-# pass 2: closed loop for 24 reference cycles
-t_stop=$(calc "$t_ref + 24 * $ref_period")
-deck loop "$t_ref" "$t_stop"
-TIMEFORMAT='%U %S'
-{ time ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ); } 2> "$dir/cpu.txt" \
-  || { echo "loop.sh: loop run failed" >&2; tail -20 "$dir/loop.log" >&2; exit 1; }
-echo "cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$dir/cpu.txt")"
+# settling run: behavioural ring and divider at this corner
+settle() {
+  bash benches/behav/fit.sh > "$dir/fit.txt"
+  sed -e 's/ codelock_dco$/ codelock_dco_behav/' -e 's/ codelock_div$/ codelock_div_behav/' \
+    analog/codelock_analog.spice > "$dir/top_behav.spice"
+  {
+    cat "$dir/top_behav.spice"
+    echo ".include $root/benches/behav/codelock_dco_behav.spice"
+    echo ".include $root/benches/behav/codelock_div_behav.spice"
+    cat "$SIGNOFF_DIR/behav/params.spice"
+  } > "$dir/top_settle.spice"
+  deck settle_find "$dir/top_settle.spice" 1 100e-9
+  simulate settle_find
+  local t_div t_buf t_ref t_stop
+  t_div=$(first_div settle_find)
+  [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the settling find run" >&2; return 1; }
+  t_buf=$(value "$dir/settle_find.log" ref_buffer_delay)
+  t_ref=$(calc "$t_div + 0.2 * $period - $t_buf")
+  t_stop=$(calc "$t_ref + 20.5 * $ref_period")
+  deck settle "$dir/top_settle.spice" "$t_ref" "$t_stop"
+  simulate settle
+  {
+    "$MEAS" phase "$dir/settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10
+  } > "$dir/settle_figures.txt"
+}
 
-"$MEAS" phase "$dir/loop.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10
-"$MEAS" spur "$dir/loop.txt" --col 'v(xip.p0)' --level "$half" --fm 40e6 --from "$(calc "$t_stop - 10 * $ref_period")"
-"$MEAS" power "$dir/loop.txt" --v 'v(vdd)' --i 'i(vip)' --from "$(calc "$t_stop - 10 * $ref_period")"
-echo "start_ref_ns = $(calc "$t_ref * 1e9")"
+# transistor run: every block as transistors, the reference placed at the lock point
+# (mid-spacing after the p0 edge that launches the divider edge) plus a quarter spacing
+transistors() {
+  deck tr_find "$root/analog/codelock_analog.spice" 1 100e-9
+  simulate tr_find
+  local t_div t_p0 t_buf t_ref t_stop
+  t_div=$(first_div tr_find)
+  [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the transistor find run" >&2; return 1; }
+  t_p0=$("$MEAS" edges "$dir/tr_find.txt" --col 'v(xip.p0)' --level "$half" --from "$(calc "$t_div - $period")" --to "$t_div" | awk 'END { print $3 }')
+  [ -n "$t_p0" ] || { echo "loop.sh: no p0 edge before the divider edge" >&2; return 1; }
+  t_buf=$(value "$dir/tr_find.log" ref_buffer_delay)
+  t_ref=$(calc "$t_p0 + $period / 16 + $period / 32 - $t_buf")
+  t_stop=$(calc "$t_ref + 10.5 * $ref_period")
+  deck tr "$root/analog/codelock_analog.spice" "$t_ref" "$t_stop"
+  TIMEFORMAT='%U %S'
+  { time simulate tr; } 2> "$dir/tr_cpu.txt"
+  local from bits
+  from=$(calc "$t_ref + 2.5 * $ref_period")
+  bits='v(code_src7),v(code_src6),v(code_src5),v(code_src4),v(code_src3),v(code_src2),v(code_src1),v(code_src0)'
+  {
+    echo "tr_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$dir/tr_cpu.txt")"
+    "$MEAS" count "$dir/tr.txt" --clock 'v(xip.p0)' --gate 'v(xip.div)' --level "$half" --from "$t_ref" | sed 's/^/tr_/'
+    "$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$(calc "$t_ref + 0.5 * $ref_period")" | sed 's/^word/tr_code_start/'
+    "$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$(calc "$t_ref + 3.5 * $ref_period")" | sed 's/^word/tr_code_corrected/'
+    "$MEAS" spur "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --fm 40e6 --from "$from"
+    "$MEAS" power "$dir/tr.txt" --v 'v(vdd)' --i 'i(vip)' --from "$from"
+  } > "$dir/tr_figures.txt"
+}
+
+( settle ) > "$dir/settle.out" 2>&1 &
+settle_pid=$!
+( transistors ) > "$dir/tr.out" 2>&1 &
+tr_pid=$!
+status=0
+wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/settle.out" >&2; status=1; }
+wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
+[ $status = 0 ] || exit 1
+
+grep -E '^[a-z_0-9]+ = ' "$dir/fit.txt" | sed 's/^/settle_fit_/' || true
+cat "$dir/settle_figures.txt" "$dir/tr_figures.txt"
+
+# the correction must lower the code: the reference starts late, so the DCO reads fast
+start_code=$(value "$dir/tr_figures.txt" tr_code_start)
+corrected=$(value "$dir/tr_figures.txt" tr_code_corrected)
+echo "tr_sign_ok = $([ "$corrected" -lt "$start_code" ] && echo 1 || echo 0)"
+echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" -v b="$(value "$dir/tr_figures.txt" tr_count_max)" -v n="$ratio" 'BEGIN { d = n - a; if (b - n > d) d = b - n; print d }')"

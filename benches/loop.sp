@@ -1,7 +1,7 @@
 * Codelock transistor loop (@NAME@)
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/analog/codelock_analog.spice
+.include @TOP@
 .include @KITCELLS@
 
 * supplies: the IP alone on vdd, so its power is measured apart from the bench's cells
@@ -53,10 +53,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap bypass=1 klu
-save v(ref) v(xip.div) v(xip.div4) v(xip.p0) v(xip.p4) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(clk0)
+save v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 tran 2p @TSTOP@ 0 30p
 meas tran ref_buffer_delay trig v(refcopy) val=@HALF@ rise=1 targ v(refcopy_out) val=@HALF@ rise=1
-wrdata @NAME@.txt v(ref) v(xip.div) v(xip.div4) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(clk0)
+wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 rusage all
 .endc
 .end

@@ -23,8 +23,8 @@ const std::vector<Command>& commands()
          {"col", "level", "from", "to"}, {"fall"}, meas::edges},
         {"phase", "FILE --ref NAME --div NAME --level V [--last N] [--tol PS]",
          {"ref", "div", "level", "last", "tol"}, {}, meas::phase},
-        {"settle", "FILE --col NAME --t0 T --tol V [--final V]",
-         {"col", "t0", "tol", "final"}, {}, meas::settle},
+        {"settle", "FILE --col NAME --t0 T --tol V [--final V] [--mean T] [--to T]",
+         {"col", "t0", "tol", "final", "mean", "to"}, {}, meas::settle},
         {"spur", "FILE --col NAME --level V --fm HZ [--from T] [--to T]",
          {"col", "level", "fm", "from", "to"}, {}, meas::spur},
         {"power", "FILE --v NAME --i NAME [--from T] [--to T]",
@@ -37,6 +37,10 @@ const std::vector<Command>& commands()
          {"x", "y", "max-jump"}, {}, meas::monotonic},
         {"worst", "FILE --col NAME (--max | --min)",
          {"col"}, {"max", "min"}, meas::worst},
+        {"count", "FILE --clock NAME --gate NAME --level V [--from T] [--to T]",
+         {"clock", "gate", "level", "from", "to"}, {}, meas::count},
+        {"word", "FILE --bits MSB,...,LSB --level V --at T",
+         {"bits", "level", "at"}, {}, meas::word},
     };
     return list;
 }

@@ -221,8 +221,48 @@ Figures phase(const Options& options)
 Figures settle(const Options& options)
 {
     const Table table = Table::read(options.file());
-    const std::vector<double>& t = table.time();
-    const std::vector<double>& y = table.column(options.text("col"));
+    std::vector<double> t = table.time();
+    std::vector<double> y = table.column(options.text("col"));
+
+    // window end
+    if (options.given("to")) {
+        const std::size_t keep = std::upper_bound(t.begin(), t.end(), options.number("to")) - t.begin();
+        if (keep < 2)
+            throw Failure("--to leaves fewer than two samples");
+        t.resize(keep);
+        y.resize(keep);
+    }
+
+    // Ripple faster than the settling (a ring kicking its well) is judged on its centred mean
+    // over the given window, at the samples whose whole window lies in the data.
+    if (options.given("mean")) {
+        const double width = options.number("mean");
+        if (!(width > 0))
+            throw Failure("--mean must be positive");
+        std::vector<double> area(t.size(), 0.0);
+        for (std::size_t k = 1; k < t.size(); ++k)
+            area[k] = area[k - 1] + 0.5 * (t[k] - t[k - 1]) * (y[k] + y[k - 1]);
+        auto integral = [&](double at) {
+            const std::size_t k = std::upper_bound(t.begin(), t.end(), at) - t.begin();
+            if (k == 0)
+                return 0.0;
+            if (k == t.size())
+                return area.back();
+            const double value = value_at(t, y, at);
+            return area[k - 1] + 0.5 * (at - t[k - 1]) * (y[k - 1] + value);
+        };
+        std::vector<double> mean_t, mean_y;
+        for (std::size_t k = 0; k < t.size(); ++k)
+            if (t[k] - 0.5 * width >= t.front() && t[k] + 0.5 * width <= t.back()) {
+                mean_t.push_back(t[k]);
+                mean_y.push_back((integral(t[k] + 0.5 * width) - integral(t[k] - 0.5 * width)) / width);
+            }
+        if (mean_t.size() < 2)
+            throw Failure("--mean is wider than the data");
+        t = mean_t;
+        y = mean_y;
+    }
+
     const double t0 = options.number("t0");
     const double tol = options.number("tol");
     const double final = options.number("final", y.back());
@@ -573,6 +613,63 @@ Figures worst(const Options& options)
     for (double value : values)
         pick = largest ? std::max(pick, value) : std::min(pick, value);
     return {{"worst", pick, false}};
+}
+
+// rising clock edges in each interval between rising gate edges
+Figures count(const Options& options)
+{
+    const Table table = Table::read(options.file());
+    const std::vector<double>& t = table.time();
+    const double level = options.number("level");
+    double from, to;
+    window(options, t, from, to);
+
+    const std::vector<double> clock = crossings(t, table.column(options.text("clock")), level, false, from, to);
+    const std::vector<double> gate = crossings(t, table.column(options.text("gate")), level, false, from, to);
+    if (gate.size() < 2)
+        throw Failure("fewer than two gate edges in the window");
+
+    long least = 0, most = 0;
+    for (std::size_t k = 1; k < gate.size(); ++k) {
+        const long n = std::lower_bound(clock.begin(), clock.end(), gate[k]) -
+                       std::lower_bound(clock.begin(), clock.end(), gate[k - 1]);
+        least = k == 1 ? n : std::min(least, n);
+        most = k == 1 ? n : std::max(most, n);
+    }
+    return {{"count_min", static_cast<double>(least), true},
+            {"count_max", static_cast<double>(most), true},
+            {"intervals", static_cast<double>(gate.size() - 1), true}};
+}
+
+// value of a bus of logic columns, most significant first, at one time
+Figures word(const Options& options)
+{
+    const Table table = Table::read(options.file());
+    const std::vector<double>& t = table.time();
+    const double level = options.number("level");
+    const double at = options.number("at");
+    if (t.empty() || at < t.front() || at > t.back())
+        throw Failure("--at lies outside the data");
+
+    std::vector<std::string> names;
+    std::string list = options.text("bits");
+    for (std::size_t start = 0, comma; start <= list.size(); start = comma + 1) {
+        comma = list.find(',', start);
+        if (comma == std::string::npos)
+            comma = list.size();
+        if (comma == start)
+            throw Failure("empty name in --bits");
+        names.push_back(list.substr(start, comma - start));
+    }
+    if (names.size() > 30)
+        throw Failure("more than 30 bits");
+
+    // last sample at or before the time
+    const std::size_t row = std::upper_bound(t.begin(), t.end(), at) - t.begin() - 1;
+    long value = 0;
+    for (const std::string& name : names)
+        value = value * 2 + (table.column(name)[row] > level ? 1 : 0);
+    return {{"word", static_cast<double>(value), true}};
 }
 
 }  // namespace meas

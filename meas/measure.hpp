@@ -41,5 +41,7 @@ Figures bands(const Options& options);
 Figures tdc(const Options& options);
 Figures monotonic(const Options& options);
 Figures worst(const Options& options);
+Figures count(const Options& options);
+Figures word(const Options& options);
 
 }  // namespace meas

@@ -132,6 +132,33 @@ std::string rows(const std::string& header, const std::vector<std::vector<double
     return text.str();
 }
 
+// A 1 GHz clock and a gate rising after the given numbers of clock edges; third argument: how
+// many gate intervals (the pattern first, second, then second again)
+std::string counting_table(int first, int second, int intervals)
+{
+    std::vector<double> gates;
+    double at = 2.25e-9;
+    gates.push_back(at);
+    for (int k = 0; k < intervals; ++k) {
+        at += (k == 0 ? first : second) * 1e-9;
+        gates.push_back(at);
+    }
+    if (intervals == 0)
+        gates.clear();
+    std::ostringstream text;
+    text << "time clk div\n";
+    const double stop = at + 3e-9;
+    for (double time = 0; time < stop; time += 0.125e-9) {
+        const double phase = time * 1e9 - static_cast<long>(time * 1e9);
+        double gate = 0;
+        for (double g : gates)
+            if (time >= g && time < g + 0.5e-9)
+                gate = 1.8;
+        text << number(time) << " " << (phase < 0.5 ? 1.8 : 0.0) << " " << gate << "\n";
+    }
+    return text.str();
+}
+
 // Checks
 
 std::string near(const Result& result, const std::string& name, double expected, double tolerance)
@@ -216,6 +243,18 @@ std::string settle_table(double start, double end, const std::map<int, double>& 
         data.push_back({time, value});
     }
     return write("settle.txt", rows("time v(vwell)", data));
+}
+
+// The settle ramp with a 0.2 sine ripple of 2 ns period on top, sampled every 0.5 ns.
+std::string ripple_table()
+{
+    std::vector<std::vector<double>> data;
+    for (int k = 0; k <= 200; ++k) {
+        const double time = k * 0.5e-9;
+        const double ramp = time < 10e-9 ? time / 10e-9 : 1.0;
+        data.push_back({time, ramp + 0.2 * std::sin(2 * pi * time / 2e-9)});
+    }
+    return rows("time v(vwell)", data);
 }
 
 // Power bench: 1.8 V supply, 1 mA until 50 ns, 2 mA from 51 ns, sampled every 1 ns.
@@ -383,6 +422,19 @@ std::vector<Case> cases()
          }},
 
         // settle
+        {"settle through ripple on its mean", [] {
+             const std::string table = write("settle_ripple.txt", ripple_table());
+             return all({fails(run("settle " + table + " --col 'v(vwell)' --t0 1e-9 --tol 0.1")),
+                         near(run("settle " + table + " --col 'v(vwell)' --t0 1e-9 --tol 0.1 --mean 2e-9"), "settle_ns", 8, 1e-6)});
+         }},
+        {"settle ignores what lies past --to", [] {
+             const std::string table = settle_table(0, 1, {{190, 3.0}});
+             return all({fails(run("settle " + table + " --col 'v(vwell)' --t0 0 --tol 0.1")),
+                         near(run("settle " + table + " --col 'v(vwell)' --t0 0 --tol 0.1 --to 80e-9"), "settle_ns", 9, 1e-6)});
+         }},
+        {"settle mean wider than the data", [] {
+             return fails(run("settle " + settle_table(0, 1, {}) + " --col 'v(vwell)' --t0 0 --tol 0.1 --mean 1e-6"));
+         }},
         {"settle rising ramp", [] {
              return near(run("settle " + settle_table(0, 1, {}) + " --col 'v(vwell)' --t0 0 --tol 0.1"), "settle_ns", 9, 1e-6);
          }},
@@ -533,6 +585,40 @@ std::vector<Case> cases()
          }},
 
         // monotonic
+        // count
+        {"count sixteen per gate", [] {
+             return all({near(run("count " + write("count_a.txt", counting_table(16, 16, 3)) +
+                                  " --clock clk --gate div --level 0.9"), "count_min", 16, 0),
+                         near(run("count " + write("count_b.txt", counting_table(16, 16, 3)) +
+                                  " --clock clk --gate div --level 0.9"), "intervals", 3, 0)});
+         }},
+        {"count short interval first", [] {
+             const Result r = run("count " + write("count_c.txt", counting_table(15, 16, 3)) +
+                                  " --clock clk --gate div --level 0.9");
+             return all({near(r, "count_min", 15, 0), near(r, "count_max", 16, 0)});
+         }},
+        {"count short interval last", [] {
+             const Result r = run("count " + write("count_d.txt", counting_table(16, 14, 3)) +
+                                  " --clock clk --gate div --level 0.9");
+             return all({near(r, "count_min", 14, 0), near(r, "count_max", 16, 0)});
+         }},
+        {"count needs two gate edges", [] {
+             return fails(run("count " + write("count_e.txt", counting_table(16, 16, 0)) +
+                              " --clock clk --gate div --level 0.9"));
+         }},
+        // word
+        {"word most significant first", [] {
+             const std::string table = write("word_a.txt", "time b2 b1 b0\n0 1.8 0 0\n1e-9 1.8 0 0\n2e-9 0 1.8 1.8\n3e-9 0 1.8 1.8\n");
+             return all({near(run("word " + table + " --bits b2,b1,b0 --level 0.9 --at 0.5e-9"), "word", 4, 0),
+                         near(run("word " + table + " --bits b2,b1,b0 --level 0.9 --at 2.5e-9"), "word", 3, 0),
+                         near(run("word " + table + " --bits b0,b1,b2 --level 0.9 --at 0.5e-9"), "word", 1, 0)});
+         }},
+        {"word outside the data or a missing bit", [] {
+             const std::string table = write("word_b.txt", "time b1 b0\n0 1.8 0\n1e-9 1.8 0\n");
+             return all({fails(run("word " + table + " --bits b1,b0 --level 0.9 --at 2e-9")),
+                         fails(run("word " + table + " --bits b1,b9 --level 0.9 --at 0.5e-9")),
+                         fails(run("word " + table + " --bits b1,,b0 --level 0.9 --at 0.5e-9"))});
+         }},
         // worst
         {"worst largest first", [] {
              const Result r = run("worst " + write("worst_a.txt", "step_ps\n27.5\n12\n19\n") + " --col step_ps --max");

@@ -1,0 +1,143 @@
+* codelock_div: programmable TSPC divider, N = 14 to 18
+
+* TSPC flop, rising edge, inverted output
+* qb is dynamic while clk is low, so it only ever drives gates inside the block.
+.subckt codelock_div_tspc vdd vss d clk qb
+XP1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ two in series, pull a up within half a cycle at ss
+XP2 a clk s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same as XP1
+XN1 a d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ minimum, single device pulls a down
+XP3 b clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86 nf=1 $ precharge has the whole low phase
+XN2 b a s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of two, discharges b early in the high phase
+XN3 s2 clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same as XN2
+XP4 qb b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ drives about 5 fF of gates and wire
+XN4 qb clk s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of two at the XP4 width
+XN5 s3 b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same as XN4
+Ca a vss 2f
+Cb b vss 2f
+.ends
+
+* output copy of the flop, stage 2 and 3 widened to drive the output inverter
+.subckt codelock_div_tspc_out vdd vss d clk qb
+XP1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ as in codelock_div_tspc
+XP2 a clk s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ as in codelock_div_tspc
+XN1 a d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ as in codelock_div_tspc
+XP3 b clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ precharges the larger stage 3 gates in the low phase
+XN2 b a s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ stack of two, b falls fast into stage 3, sets the fall delay of div
+XN3 s2 clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ same as XN2
+XP4 qb b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives the output inverter, about 9 fF, sets the fall delay of div
+XN4 qb clk s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ stack of two, sets the rise delay of div
+XN5 s3 b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same as XN4
+Ca a vss 2f
+Cb b vss 2f
+.ends
+
+.subckt codelock_div vdd vss clk clkb ratio0 ratio1 ratio2 ratio3 ratio4 div div4
+
+* counter clock buffer
+* The counter has its own buffer so that p0 and p4 see the same small pin load
+* (one retiming flop and one inverter each).
+XPK1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ fan-out of about 2.5 into XPK2 and XNK2, about 3 fF on the DCO phase
+XNK1 clkn clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XPK2 ck clkn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ nine flops and the clock wire, about 70 fF, 10 to 90% edges near 170 ps at ss
+XNK2 ck clkn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same
+XPK3 clkbn clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ dummy, copies the clk pin load onto clkb
+XNK3 clkbn clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+Cclk clk vss 2f
+Cclkb clkb vss 2f
+Cclkn clkn vss 2f
+Cclkbn clkbn vss 2f
+Cck ck vss 10f $ about 50 um along the counter row
+
+* Johnson counter, nine stages
+* qk is x delayed by k clocks. Every stage inverts, so the odd nodes carry the
+* complement (n1 = not q1, n2 = q2). With x = not(qm), m = N/2, the counter runs
+* m ones and m zeros. Odd N uses x = not(qm + qm-1), m = (N+1)/2, which gives
+* m-1 ones and m zeros.
+XF1 vdd vss x ck n1 codelock_div_tspc
+XF2 vdd vss n1 ck n2 codelock_div_tspc
+XF3 vdd vss n2 ck n3 codelock_div_tspc
+XF4 vdd vss n3 ck n4 codelock_div_tspc
+XF5 vdd vss n4 ck n5 codelock_div_tspc
+XF6 vdd vss n5 ck n6 codelock_div_tspc
+XF7 vdd vss n6 ck n7 codelock_div_tspc
+XF8 vdd vss n7 ck n8 codelock_div_tspc
+XF9 vdd vss n8 ck n9 codelock_div_tspc
+Cn1 n1 vss 2f
+Cn2 n2 vss 2f
+Cn3 n3 vss 2f
+Cn4 n4 vss 2f
+Cn5 n5 vss 2f
+Cn6 n6 vss 2f
+Cn7 n7 vss 2f
+Cn8 n8 vss 2f
+Cn9 n9 vss 2f
+
+* ratio decode
+* The tap is q7 for N = 14, q7 + q8 for 15, q8 for 16, q8 + q9 for 17 and q9
+* for 18. q7 is enabled by ratio4 low, q8 by c8 low and q9 by c9 low. Only 14 to
+* 18 is decoded, and ratio2 and ratio3 equal not ratio4 over that range, so they
+* are left unconnected.
+XPD1 r1b ratio1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ static, minimum
+XND1 r1b ratio1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ static, minimum
+XPD2 s4 r1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ static, minimum
+XPD3 c8 ratio0 s4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ static, minimum
+XND2 c8 r1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ static, minimum
+XND3 c8 ratio0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ static, minimum
+XPD4 s5 ratio0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ static, minimum
+XPD5 c9 ratio1 s5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ static, minimum
+XPD6 c9 ratio4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ static, minimum
+XND4 c9 ratio0 s6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ static, minimum
+XND5 c9 ratio1 s6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ static, minimum
+XND6 s6 ratio4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ static, minimum
+Cr1b r1b vss 2f
+Cc8 c8 vss 2f
+Cc9 c9 vss 2f
+
+* tap select, tap = not((ratio4 + n7)(c8 + n8b)(c9 + n9))
+XPT0 n8b n8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ one gate load, minimum
+XNT0 n8b n8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ one gate load, minimum
+XPT1 s7 ratio4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ two in series, the counter still closes timing at 1.2 GHz at ss
+XPT2 tap n7 s7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XPT3 s8 c8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XPT4 tap n8b s8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XPT5 s9 c9 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XPT6 tap n9 s9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XNT1 tap ratio4 s10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of three, matches the pull-up
+XNT2 tap n7 s10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XNT3 s10 c8 s11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XNT4 s10 n8b s11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XNT5 s11 c9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XNT6 s11 n9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+Cn8b n8b vss 2f
+Ctap tap vss 2f
+
+* feedback, x = not(tap + n1 (n4 + n6))
+* The n1 (n4 + n6) term lets a run of ones start only after q4 and q6 are both
+* low. It clears every illegal state of the nine flops within 28 clocks (worst
+* case at N = 18), and never acts in the legal sequence.
+XPX1 s12 tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ stack of up to three, sized 1.5x the stacked nfets
+XPX2 x n1 s12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ same
+XPX3 s13 n4 s12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ same
+XPX4 x n6 s13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ same
+XNX1 x tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ single device, minimum
+XNX2 x n1 s14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of two
+XNX3 s14 n4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of two
+XNX4 s14 n6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of two
+Cx x vss 2f
+
+* retiming to p0 and p4
+* R4 samples div itself, half a cycle after R0 updated it, so div4 always
+* follows div by half a DCO period. The two paths are copies with equal loads.
+XR0 vdd vss n2 clk m0 codelock_div_tspc_out
+XR4 vdd vss div clkb m4 codelock_div_tspc_out
+XPO0 div m0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 25 fF of sampler and wire plus the R4 input, 10 to 90% edges near 150 ps at ss
+XNO0 div m0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same
+XPO4 div4 m4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ copy of XPO0
+XNO4 div4 m4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ copy of XNO0
+XPL4 vdd div4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ dummy, copies the R4 data input load onto div4
+XNL4 vss div4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ same
+Cm0 m0 vss 2f
+Cm4 m4 vss 2f
+Cdiv div vss 2f
+Cdiv4 div4 vss 2f
+.ends

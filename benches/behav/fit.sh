@@ -1,0 +1,371 @@
+#!/bin/bash
+# Fit codelock_dco_behav and codelock_div_behav to the transistor cells at the corner.
+# Run from the project root after `source /work/dev/setup.sh CORNER DIR`; writes
+# $SIGNOFF_DIR/behav/params.spice and prints the fitted figures as `name = number`.
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
+root=$(pwd)
+out=$SIGNOFF_DIR/behav
+mkdir -p "$out"
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+bash "$root/benches/kitcells.sh" "$out/kit.spice" buf_2 inv_2 clkbuf_4
+
+fail() { echo "fit.sh: $*" >&2; exit 1; }
+
+# first number after "NAME =" in a file, failing when absent
+value() {
+  awk -v name="$2" '$1 == name && $2 == "=" { print $3; found = 1; exit } END { exit !found }' "$1" \
+    || fail "$1 has no $2"
+}
+
+well_of_code() {
+  awk -v v="$vdd" -v c="$1" 'BEGIN { printf "%.5f", v * (1 - 0.015 - 0.165 * c / 255) }'
+}
+
+# operating band, from the DCO bench as the loop bench picks it
+bash "$root/benches/dco.sh" oper > "$out/oper.txt" || fail "dco.sh oper failed"
+band=$(value "$out/oper.txt" oper_band)
+
+# DCO bench circuit as in benches/dco.sh: own supply, inputs through kit buffers, the well
+# through 1 kOhm, every phase loaded by a kit inverter and 20 fF. $2 is the DCO instance.
+dco_circuit() {
+  local title=$1 instance=$2 bit level k
+  cat <<EOF
+* $title
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/benches/behav/codelock_dco_behav.spice
+.include $out/kit.spice
+
+vsupply vdd 0 {vdd}
+vring vdd_dco 0 {vdd}
+vwell_source well_src 0 dc $(well_of_code 128) ac 1
+rwell well_src vwell 1k
+ven en_in 0 pwl(0 0 0.1n 0 0.15n $vdd)
+xen_buf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+EOF
+  for bit in 0 1 2 3 4 5 6; do
+    level=$(( (band >> bit) & 1 ))
+    echo "vband$bit band_in$bit 0 dc $([ "$level" = 1 ] && echo "$vdd" || echo 0)"
+    echo "xband_buf$bit band_in$bit 0 0 vdd vdd band$bit sky130_fd_sc_hd__buf_2"
+  done
+  echo "$instance"
+  for k in 0 1 2 3 4 5 6 7; do
+    echo "xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2"
+    echo "cload$k p$k 0 20f"
+  done
+}
+
+dco_ports="vdd_dco 0 vwell en band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7"
+
+# frequency over six cycles after two settling cycles, preset -1 on a failed measure
+freq_lines() {
+  cat <<EOF
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(p0)=$half rise=3
+meas tran t_last when v(p0)=$half rise=9
+let freq = -1
+if t_first > 0 & t_last > t_first
+  let freq = 6 / (t_last - t_first) / 1e6
+end
+EOF
+}
+
+# 10 to 90% edges of p0 and the rising lag of every phase behind p0, in periods
+edge_lines() {
+  local lo hi k
+  lo=$(awk -v v="$vdd" 'BEGIN { print 0.1 * v }')
+  hi=$(awk -v v="$vdd" 'BEGIN { print 0.9 * v }')
+  cat <<EOF
+let rise_time = -1
+let fall_time = -1
+meas tran rise_time trig v(p0) val=$lo rise=3 targ v(p0) val=$hi rise=3
+meas tran fall_time trig v(p0) val=$hi fall=3 targ v(p0) val=$lo fall=3
+let t_ref = -1
+meas tran t_ref when v(p0)=$half rise=3
+echo EDGE \$&rise_time \$&fall_time
+EOF
+  for k in 1 2 3 4 5 6 7; do
+    echo "let t_lag = -1"
+    echo "meas tran t_lag when v(p$k)=$half rise=1 td=\$&t_ref"
+    echo "echo LAG $k \$&t_lag \$&t_ref \$&freq"
+  done
+}
+
+band_lines() {
+  local b=$1 bit
+  for bit in 0 1 2 3 4 5 6; do
+    echo "alter vband$bit dc = $([ $(( (b >> bit) & 1 )) = 1 ] && echo "$vdd" || echo 0)"
+  done
+}
+
+# transistor DCO: five well voltages, neighbouring bands, edges, well capacitance
+deck=$out/dco_fit.sp
+{
+  dco_circuit "codelock_dco fit bench ($SIGNOFF_CORNER)" "xdco $dco_ports codelock_dco"
+  echo
+  echo ".control"
+  echo "set num_threads=1"
+  echo "option method=trap"
+  echo "save p0 p1 p2 p3 p4 p5 p6 p7 vwell well_src vring#branch"
+  period=$(awk 'BEGIN { print 1 / 640e6 }')
+  # The ring's frequency moves by about 0.1% between 60 and 150 steps a cycle, so the table
+  # is taken at 10 ps and the stand-in, which is exact at any step, matches the finer figure.
+  step=10p
+  stop=$(awk -v t="$period" 'BEGIN { print 0.5e-9 + 11 * t }')
+  for code in 0 64 128 192 255; do
+    echo "alter vwell_source dc = $(well_of_code "$code")"
+    echo "tran $step $stop 0 $step"
+    freq_lines
+    echo "let pin = -1"
+    echo "let ring_current = 1"
+    echo "let well_current = 0"
+    echo "if freq > 0"
+    echo "  meas tran pin avg v(vwell) from=t_first to=t_last"
+    echo "  meas tran ring_current avg i(vring) from=t_first to=t_last"
+    echo "  let well_drop = v(well_src) - v(vwell)"
+    echo "  meas tran well_current avg well_drop from=t_first to=t_last"
+    echo "end"
+    echo "echo WELL $code $(well_of_code "$code") \$&pin \$&freq \$&ring_current \$&well_current"
+    if [ "$code" = 128 ]; then edge_lines; fi
+  done
+  echo "alter vwell_source dc = $(well_of_code 128)"
+  for neighbour in $((band - 1)) $((band + 1)); do
+    if [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 127 ]; then
+      band_lines "$neighbour"
+      echo "tran $step $stop 0 $step"
+      freq_lines
+      echo "echo BAND $neighbour \$&freq"
+    fi
+  done
+  band_lines "$band"
+  echo "ac lin 1 10meg 10meg"
+  echo "let admittance = (v(well_src) - v(vwell)) / 1000 / v(vwell)"
+  echo "let well_cap = imag(admittance) / (2 * pi * 10e6)"
+  echo "echo WELLCAP \$&well_cap"
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+ngspice -b "$deck" > "$out/dco_fit.log" 2>&1 || fail "DCO fit simulation failed"
+
+log=$out/dco_fit.log
+[ "$(awk '$1 == "WELL" && $5 > 0 && $4 > 0' "$log" | wc -l)" -eq 5 ] || fail "DCO fit: a well measure failed"
+awk '$1 == "EDGE" && $2 > 0 && $3 > 0 { ok = 1 } END { exit !ok }' "$log" || fail "DCO fit: edge measure failed"
+[ "$(awk '$1 == "LAG" && $3 > 0' "$log" | wc -l)" -eq 7 ] || fail "DCO fit: a phase measure failed"
+awk '$1 == "BAND" && $3 <= 0 { bad = 1 } END { exit bad }' "$log" || fail "DCO fit: a band measure failed"
+awk '$1 == "WELLCAP" && $2 > 0 { ok = 1 } END { exit !ok }' "$log" || fail "DCO fit: well capacitance failed"
+
+# table in forward bias (vdd - vwell at the pin), ascending; the band factor is the
+# geometric mean of the steps to the two neighbours
+awk -v v="$vdd" -v band="$band" '
+  $1 == "WELL" { n++; x[n] = v - $4; f[n] = $5; ring[n] = -$6; leak[n] = $7 }
+  $1 == "BAND" { if ($2 < band) below = $3; else above = $3 }
+  $1 == "EDGE" { rise = $2; fall = $3 }
+  $1 == "LAG"  { lag[$2] = ($3 - $4) * $5 * 1e6 }
+  $1 == "WELLCAP" { cap = $2 }
+  END {
+    if (below > 0 && above > 0) ratio = sqrt(above / below)
+    else if (above > 0) ratio = above / f[3]
+    else ratio = f[3] / below
+    printf "dco_oper_band = %d\n", band
+    for (i = 1; i <= 5; i++) printf "dco_x%d = %.5f\ndco_f%d = %.3f\n", i, x[i], i, f[i]
+    printf "dco_band_ratio = %.6f\n", ratio
+    if (below > 0) printf "dco_f_band_below_mhz = %.3f\n", below
+    if (above > 0) printf "dco_f_band_above_mhz = %.3f\n", above
+    printf "dco_rise_ps = %.1f\ndco_fall_ps = %.1f\n", rise * 1e12, fall * 1e12
+    worst = 0
+    for (k = 1; k <= 7; k++) { e = lag[k] - k / 8; if (e < 0) e = -e; if (e > worst) worst = e }
+    printf "dco_spacing_error_max = %.5f\n", worst
+    printf "dco_cwell_ff = %.1f\n", cap * 1e15
+    printf "dco_idd_ma = %.4f\n", ring[3] * 1e3
+    printf "dco_well_current_ua = %.4f\n", leak[3] / 1000 * 1e6
+  }' "$log" > "$out/dco_fit.txt"
+
+# transistor divider, N = 16 at 640 MHz from a legal counter state, as in benches/div.sh
+div_circuit() {
+  local title=$1 instance=$2
+  awk -v vdd="$vdd" -v title="$title" -v inst="$instance" -v header="$SIGNOFF_HEADER" \
+      -v netlist="$SIGNOFF_NETLIST" -v kit="$out/kit.spice" -v behav="$root/benches/behav/codelock_div_behav.spice" '
+  BEGIN {
+    period = 1e3 / 640
+    printf "* %s\n", title
+    printf ".include %s\n.include %s\n.include %s\n.include %s\n\n", header, netlist, behav, kit
+    printf "Vdiv vdd 0 {vdd}\nVkit vkit 0 {vdd}\n"
+    printf "Vp0 src0 0 pulse(0 {vdd} %gn 60p 60p %gn %gn)\n", period / 2, period / 2 - 0.06, period
+    printf "Vp4 src4 0 pulse({vdd} 0 %gn 60p 60p %gn %gn)\n", period / 2, period / 2 - 0.06, period
+    print "Xb0 src0 0 0 vkit vkit clk sky130_fd_sc_hd__clkbuf_4"
+    print "Xb4 src4 0 0 vkit vkit clkb sky130_fd_sc_hd__clkbuf_4"
+    print "Cw0 clk 0 10f\nCw4 clkb 0 10f"
+    split("0 0 0 0 1", bit, " ")
+    for (k = 0; k < 5; k++) {
+      printf "Vr%d rs%d 0 %s\n", k, k, bit[k + 1] ? "{vdd}" : "0"
+      printf "Xr%d rs%d 0 0 vkit vkit r%d sky130_fd_sc_hd__buf_2\n", k, k, k
+    }
+    print inst
+    print "Cdiv div 0 25f\nCdiv4 div4 0 25f"
+  }'
+}
+
+div_measure_lines() {
+  local lo hi
+  lo=$(awk -v v="$vdd" 'BEGIN { print 0.1 * v }')
+  hi=$(awk -v v="$vdd" 'BEGIN { print 0.9 * v }')
+  cat <<EOF
+let per = 1 / 640e6
+let settle = 16 * per
+let e1 = -1
+let e2 = -1
+let f1 = -1
+let g1 = -1
+let h1 = -1
+let c1 = -1
+let c4 = -1
+let rise_time = -1
+let fall_time = -1
+meas tran e1 when v(div)=$half rise=1 td=\$&settle
+meas tran e2 when v(div)=$half rise=2 td=\$&settle
+meas tran f1 when v(div)=$half fall=1 td=\$&e1
+meas tran g1 when v(div4)=$half rise=1 td=\$&e1
+meas tran h1 when v(div4)=$half fall=1 td=\$&f1
+meas tran c1 when v(clk)=$half rise=1 td=\$&settle
+meas tran c4 when v(clkb)=$half rise=1 td=\$&settle
+meas tran rise_time trig v(div) val=$lo rise=1 td=\$&settle targ v(div) val=$hi rise=1 td=\$&settle
+meas tran fall_time trig v(div) val=$hi fall=1 td=\$&e1 targ v(div) val=$lo fall=1 td=\$&e1
+let count = (e2 - e1) / per
+let tcq_rise = (e1 - c1) - per * floor((e1 - c1) / per)
+let tcq_fall = (f1 - c1) - per * floor((f1 - c1) / per)
+let tcq4_rise = (g1 - c4) - per * floor((g1 - c4) / per)
+let tcq4_fall = (h1 - c4) - per * floor((h1 - c4) / per)
+let ok = (e1 gt 0) & (e2 gt 0) & (f1 gt 0) & (g1 gt 0) & (h1 gt 0) & (c1 gt 0) & (c4 gt 0)
+let ok = ok & (rise_time gt 0) & (fall_time gt 0)
+echo DIV \$&ok \$&count \$&tcq_rise \$&tcq_fall \$&tcq4_rise \$&tcq4_fall \$&rise_time \$&fall_time
+EOF
+}
+
+div_ports="vdd 0 clk clkb r0 r1 r2 r3 r4 div div4"
+deck=$out/div_fit.sp
+{
+  div_circuit "codelock_div fit bench ($SIGNOFF_CORNER)" "Xdut $div_ports codelock_div"
+  # legal Johnson state, every q low (odd nodes carry the complement)
+  for k in 1 2 3 4 5 6 7 8 9; do
+    echo ".ic v(xdut.n$k)=$([ $((k % 2)) = 1 ] && echo "$vdd" || echo 0)"
+  done
+  echo ".control"
+  echo "set num_threads=1"
+  echo "option method=trap"
+  echo "save clk clkb div div4"
+  echo "tran 2p 80n 0 10p"
+  div_measure_lines
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+ngspice -b "$deck" > "$out/div_fit.log" 2>&1 || fail "divider fit simulation failed"
+read -r ok count tcq_rise tcq_fall tcq4_rise tcq4_fall div_rise div_fall \
+  <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_fit.log")"
+[ "${ok:-0}" = 1 ] || fail "divider fit: a measure failed"
+awk -v c="$count" 'BEGIN { exit !(c > 15.9 && c < 16.1) }' || fail "divider fit: counted $count, not 16"
+
+# Calibration of the stand-ins in the same benches. The DCO steepness is bisected in log
+# until each loaded p0 edge matches the ring's (the edge falls monotonically with
+# steepness, from a sine at zero), 14 passes over 0.05 to 40 leaving under 0.5%. The
+# divider's flop delays and ramps are then moved by the remaining error, three passes.
+target_rise=$(value "$out/dco_fit.txt" dco_rise_ps)
+target_fall=$(value "$out/dco_fit.txt" dco_fall_ps)
+dco_params() {
+  awk -v rise="$1" -v fall="$2" '
+    $2 == "=" { p[$1] = $3 }
+    END {
+      printf "oper_band=%d band_ratio=%s", p["dco_oper_band"], p["dco_band_ratio"]
+      for (i = 1; i <= 5; i++) printf " x%d=%s f%d=%s", i, p["dco_x" i], i, p["dco_f" i]
+      printf " steep_rise=%.4g steep_fall=%.4g rout=1k cwell=%.4g idd=%.4g",
+        rise, fall, p["dco_cwell_ff"] * 1e-15, p["dco_idd_ma"] * 1e-3
+    }' "$out/dco_fit.txt"
+}
+rise_low=0.05; rise_high=40; fall_low=0.05; fall_high=40
+for pass in $(seq 1 14); do
+  steep_rise=$(awk -v a="$rise_low" -v b="$rise_high" 'BEGIN { printf "%.5g", sqrt(a * b) }')
+  steep_fall=$(awk -v a="$fall_low" -v b="$fall_high" 'BEGIN { printf "%.5g", sqrt(a * b) }')
+  deck=$out/dco_behav_edge.sp
+  {
+    dco_circuit "codelock_dco_behav edge calibration" \
+      "xdco $dco_ports codelock_dco_behav $(dco_params "$steep_rise" "$steep_fall")"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "option method=trap"
+    echo "tran 2p 18n 0 10p"
+    freq_lines
+    edge_lines
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  ngspice -b "$deck" > "$out/dco_behav_edge.log" 2>&1 || fail "stand-in DCO simulation failed"
+  read -r rise_now fall_now <<< "$(awk '$1 == "EDGE" && $2 > 0 && $3 > 0 { print $2 * 1e12, $3 * 1e12 }' "$out/dco_behav_edge.log")"
+  [ -n "${fall_now:-}" ] || fail "stand-in DCO edge measure failed"
+  if awk -v m="$rise_now" -v g="$target_rise" 'BEGIN { exit !(m > g) }'; then rise_low=$steep_rise; else rise_high=$steep_rise; fi
+  if awk -v m="$fall_now" -v g="$target_fall" 'BEGIN { exit !(m > g) }'; then fall_low=$steep_fall; else fall_high=$steep_fall; fi
+done
+awk -v r="$rise_now" -v f="$fall_now" -v gr="$target_rise" -v gf="$target_fall" \
+  'BEGIN { e = r / gr - 1; g = f / gf - 1; exit !(e * e < 1e-4 && g * g < 1e-4) }' \
+  || fail "stand-in DCO edges $rise_now / $fall_now ps against $target_rise / $target_fall ps"
+
+div_params() {
+  printf "vth=%s delay_rise=%.4g delay_fall=%.4g delay4_rise=%.4g delay4_fall=%.4g trise=%.4g tfall=%.4g" \
+    "$half" "$1" "$2" "$3" "$4" "$5" "$6"
+}
+# first guess: 3 ps of bridges and clock delay, half the ramp, ramp = edge / 0.8
+read -r d_r d_f d4_r d4_f ramp_r ramp_f <<< "$(awk -v a="$tcq_rise" -v b="$tcq_fall" -v c="$tcq4_rise" \
+  -v d="$tcq4_fall" -v r="$div_rise" -v f="$div_fall" 'BEGIN {
+    print a - 3e-12 - r / 1.6, b - 3e-12 - f / 1.6, c - 3e-12 - r / 1.6, d - 3e-12 - f / 1.6, r / 0.8, f / 0.8 }')"
+for pass in 1 2 3; do
+  deck=$out/div_behav_cal.sp
+  {
+    div_circuit "codelock_div_behav calibration" \
+      "Xdut $div_ports codelock_div_behav $(div_params "$d_r" "$d_f" "$d4_r" "$d4_f" "$ramp_r" "$ramp_f")"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "option method=trap"
+    echo "tran 1p 80n 0 2p"
+    div_measure_lines
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  ngspice -b "$deck" > "$out/div_behav_cal.log" 2>&1 || fail "stand-in divider simulation failed"
+  read -r b_ok b_count b_r b_f b4_r b4_f b_rise b_fall <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_behav_cal.log")"
+  [ "${b_ok:-0}" = 1 ] || fail "stand-in divider: a measure failed"
+  read -r d_r d_f d4_r d4_f ramp_r ramp_f <<< "$(awk -v dr="$d_r" -v df="$d_f" -v d4r="$d4_r" -v d4f="$d4_f" \
+    -v rr="$ramp_r" -v rf="$ramp_f" -v a="$tcq_rise" -v b="$tcq_fall" -v c="$tcq4_rise" -v d="$tcq4_fall" \
+    -v r="$div_rise" -v f="$div_fall" -v ma="$b_r" -v mb="$b_f" -v mc="$b4_r" -v md="$b4_f" -v mr="$b_rise" -v mf="$b_fall" \
+    'BEGIN { print dr + a - ma, df + b - mb, d4r + c - mc, d4f + d - md, rr * r / mr, rf * f / mf }')"
+done
+awk -v a="$d_r $d_f $d4_r $d4_f" 'BEGIN { n = split(a, d, " "); for (i = 1; i <= n; i++) if (d[i] <= 0) exit 1 }' \
+  || fail "divider delay below the bridges' own delay"
+
+# parameter file and table
+{
+  echo "* codelock behavioural stand-ins, fitted at $SIGNOFF_CORNER by benches/behav/fit.sh"
+  echo "*"
+  awk '{ print "* " $0 }' "$out/dco_fit.txt"
+  awk -v a="$tcq_rise" -v b="$tcq_fall" -v c="$tcq4_rise" -v d="$tcq4_fall" -v r="$div_rise" -v f="$div_fall" \
+      -v ma="$b_r" -v mb="$b_f" -v mc="$b4_r" -v md="$b4_f" -v mr="$b_rise" -v mf="$b_fall" \
+      -v sr="$rise_now" -v sf="$fall_now" '
+    BEGIN {
+      printf "* dco_behav_rise_ps = %.1f\n* dco_behav_fall_ps = %.1f\n", sr, sf
+      split("div_tcq_rise div_tcq_fall div4_tcq_rise div4_tcq_fall div_rise div_fall", name, " ")
+      split(a " " b " " c " " d " " r " " f, fitted, " ")
+      split(ma " " mb " " mc " " md " " mr " " mf, stand_in, " ")
+      for (i = 1; i <= 6; i++) printf "* %s_ps = %.1f\n", name[i], fitted[i] * 1e12
+      for (i = 1; i <= 6; i++) printf "* %s_behav_ps = %.1f\n", name[i], stand_in[i] * 1e12
+    }'
+  echo
+  { dco_params "$steep_rise" "$steep_fall"; echo; } | tr ' ' '\n' | sed '/^$/d; s/^/.param dco_/'
+  { div_params "$d_r" "$d_f" "$d4_r" "$d4_f" "$ramp_r" "$ramp_f"; echo; } | tr ' ' '\n' | sed '/^$/d; s/^/.param div_/'
+} > "$out/params.spice"
+
+grep '^\* [a-z0-9_]* = ' "$out/params.spice" | sed 's/^\* //'

@@ -1,0 +1,104 @@
+#!/bin/bash
+# Supply-ramp testbench: ring well against its PMOS sources while everything is disabled
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
+work=$SIGNOFF_DIR/ramp
+mkdir -p "$work"
+here=$(cd "$(dirname "$0")" && pwd)
+bash "$here/kitcells.sh" "$work/kit.spice" buf_2 inv_2
+
+vdd=$SIGNOFF_VDD
+hold=1
+
+# The forward bias counts once vdd has passed 0.5 V, before which no gate
+# can hold anything. The supply current of buffer and bias is read over the
+# last 200 ns of the hold.
+write_deck() {
+  local name=$1 ramp=$2 step=$3
+  local deck=$work/$name.sp
+  local t_valid t_end
+  t_valid=$(awk -v r="$ramp" -v v="$vdd" 'BEGIN { printf "%.6g", r * 0.5 / v }')
+  t_end=$(awk -v r="$ramp" -v h="$hold" 'BEGIN { printf "%.6g", r + h }')
+  cat > "$deck" <<EOF
+* codelock_dac_amp supply ramp, ${ramp} us ($SIGNOFF_CORNER)
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $work/kit.spice
+
+vsupply vdd 0 pwl(0 0 ${ramp}u $vdd ${t_end}u $vdd)
+vsense_amp vdd vdd_amp 0
+
+ven en_in 0 dc 0
+xen_buf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xen_dco_buf en_in 0 0 vdd vdd en_dco sky130_fd_sc_hd__buf_2
+EOF
+  local k
+  for k in 0 1 2 3 4 5 6 7; do
+    echo "xcode_buf$k 0 0 0 vdd vdd code$k sky130_fd_sc_hd__buf_2" >> "$deck"
+  done
+  for k in 0 1 2 3 4 5 6; do
+    echo "xband_buf$k 0 0 0 vdd vdd band$k sky130_fd_sc_hd__buf_2" >> "$deck"
+  done
+  cat >> "$deck" <<EOF
+
+xbias vdd_amp 0 en ibias bias_ok codelock_bias
+xamp vdd_amp 0 en ibias bias_ok vtap vwell codelock_dac_amp
+xdac vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 vtap codelock_dac
+xdco vdd 0 vwell en_dco band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
+
+* wires: tap to buffer 50 um, buffer to ring well 100 um
+cw_tap vtap 0 10f
+cw_well vwell 0 20f
+EOF
+  for k in 0 1 2 3 4 5 6 7; do
+    cat >> "$deck" <<EOF
+xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2
+cload$k p$k 0 20f
+EOF
+  done
+  cat >> "$deck" <<EOF
+
+.control
+set num_threads=1
+option method=trap klu
+tran ${step} ${t_end}u 0 ${step} uic
+let forward = v(vdd) - v(vwell)
+let worst = -1
+let draw = -1
+meas tran worst max forward from=${t_valid}u to=${t_end}u
+meas tran draw avg i(vsense_amp) from=$(awk -v t="$t_end" 'BEGIN { print t - 0.2 }')u to=${t_end}u
+echo "result worst \$&worst"
+echo "result draw \$&draw"
+.endc
+.end
+EOF
+}
+
+# The slow ramp has nothing faster than the ramp itself, so it takes 20 ns steps.
+write_deck ramp_1us 1 1n
+write_deck ramp_100us 100 20n
+
+for name in ramp_1us ramp_100us; do
+  ngspice -b "$work/$name.sp" > "$work/$name.log" 2>&1 || { echo "ramp.sh: ngspice failed, see $work/$name.log" >&2; exit 1; }
+done
+
+# A result must be a number and not the preset -1 that a failed measure leaves.
+value() {
+  local name=$1 log=$2 v
+  v=$(awk -v n="$name" '$1 == "result" && $2 == n { print $3 }' "$log" | tail -1)
+  if ! awk -v x="$v" 'BEGIN { exit !(x ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && x + 0 != -1) }'; then
+    echo "ramp.sh: no valid $name in $log" >&2
+    exit 1
+  fi
+  echo "$v"
+}
+fast=$(value worst "$work/ramp_1us.log")
+slow=$(value worst "$work/ramp_100us.log")
+draw_fast=$(value draw "$work/ramp_1us.log")
+draw_slow=$(value draw "$work/ramp_100us.log")
+
+awk -v a="$fast" -v b="$slow" -v c="$draw_fast" -v d="$draw_slow" 'BEGIN {
+  printf "ramp_well_fwd_max_v = %.5f\n", (a > b ? a : b)
+  printf "ramp_amp_ua = %.5f\n", (c > d ? c : d) * 1e6
+}'

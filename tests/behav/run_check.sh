@@ -1,0 +1,28 @@
+#!/bin/bash
+# Fit the stand-ins at a corner and compare them with the transistor cells.
+# usage (from the project root): bash tests/behav/run_check.sh CORNER [RUNDIR]
+set -euo pipefail
+
+corner=${1:-tt}
+dir=${2:-/work/runs/behav/$corner}
+root=$(pwd)
+source /work/dev/setup.sh "$corner" "$dir"
+
+if [ "${SKIP_FIT:-0}" != 1 ] || [ ! -r "$SIGNOFF_DIR/behav/params.spice" ]; then
+  bash benches/behav/fit.sh
+fi
+
+work=$SIGNOFF_DIR/behav/check
+mkdir -p "$work"
+ln -sf "$SIGNOFF_HEADER" "$work/header.spice"
+ln -sf "$SIGNOFF_NETLIST" "$work/cells.spice"
+ln -sf "$SIGNOFF_DIR/behav/kit.spice" "$work/kit.spice"
+ln -sf "$SIGNOFF_DIR/behav/params.spice" "$work/params.spice"
+ln -sf "$root/benches/behav/codelock_dco_behav.spice" "$work/codelock_dco_behav.spice"
+ln -sf "$root/benches/behav/codelock_div_behav.spice" "$work/codelock_div_behav.spice"
+cp tests/behav/behav_check.sp "$work/"
+
+status=0
+( cd "$work" && ngspice -b behav_check.sp > behav_check.log 2>&1 ) || status=$?
+grep -E '^(dco|div|behav_check) ' "$work/behav_check.log" || true
+[ "$status" = 0 ] && grep -q '^behav_check pass' "$work/behav_check.log"

@@ -1,0 +1,109 @@
+# Design failures
+
+Each note gives what failed in simulation, why, and what was changed. The benches named are the
+ones that showed it.
+
+## DCO
+
+**Ring too slow at L = 0.3 µm.** The first ring used L = 0.3 µm throughout, with the enable switch
+on the output side, and reached only 410 MHz on band 0 at tt (527 MHz with twice the widths). The
+long gates and the stack loaded the ring nodes. The main inverters moved to L = 0.15 µm and the
+NMOS enable device moved to the vss side (DCO bench, `bands`).
+
+**Band range too wide.** Band 0 ran 3.7 times as fast as band 127 at tt, because the fixed node
+load was small against the 343 fF bank. Scaling every ring device by 1.45 balanced the margins at
+both ends: 817 MHz on band 0 at ss and 483 MHz on band 127 at ff (DCO bench, `bands`).
+
+**Longer channels rejected.** NMOS at L = 0.3 µm cut band 0 at ss to 692 MHz, and cross-coupled
+pairs at twice the width cut it to 699 MHz, both below the 720 MHz needed with margin. The sizes
+stayed as they are, and the flicker noise of the L = 0.15 µm devices stays a risk for the jitter
+row (DCO bench, `bands` at ss).
+
+**Fixed run length.** Runs of a fixed 14 ns were too short for the slow bands and their measures
+failed. Each band's stop time now follows from the previous band's period (DCO bench).
+
+**Start window at ss.** At ss the reference window of the start check closed before the last
+rising edge at 338 MHz. The en-low window moved to 16 to 21 ns (DCO bench, `start`).
+
+## Bias
+
+**Temperature-cancelling resistor ran away.** A resistor across the NMOS gate node, meant to
+cancel the current's temperature drift, gave a loop gain above one on the side where it cancels,
+and the current ran to about 150 µA. It was removed (bias bench).
+
+**Plain beta multiplier out of window.** With a K = 8 pair of equal devices the current reached
++36% at ff and 85 °C. The resistor-side device is now an nfet_01v8_lvt with K = 2, which brings
+the spread to 8.3 to 12.1 µA over five corners (bias bench, corners and crossings).
+
+**Start-up latched low.** With the kick device from the mirror gate to the NMOS gate, the core
+latched at 1.4 µA at ss and -40 °C, and a long enable-gated pull-down could not release the start
+node at ff. The start node is now pulled up weakly, sensed by a copy of the diode device, and the
+kick goes to ground (bias bench, three enables and a supply ramp).
+
+**bias_ok asserted at 0.12 µA.** A comparator of ratios alone tripped during a slow ramp long
+before the core ran. It now compares a PMOS copy with a copy of the resistor-side device on a
+larger resistor, so it trips on the current level, and it is held low during the kick (bias
+bench).
+
+**Start-up overshoot.** A strong kick device (W = 1 µm, L = 0.5 µm) overshot to 117 µA at ff. A
+weaker one (W = 0.42 µm, L = 4 µm) limits the overshoot to about twice the final current (bias
+bench).
+
+## Divider
+
+**Wrong cycles from some start states.** A plain programmable Johnson counter has other, wrong
+cycles besides the intended one, and no two-input gating of the feedback fixed all five ratios.
+An exhaustive search over the 512 states of a logic model found the enable q1 + not(q4 + q6),
+which the normal sequence never exercises and which reaches the right cycle within two output
+periods from every state. The divider bench starts each ratio from its slowest-clearing state.
+
+**Slow falling edge.** div fell about 90 ps later than it rose at ss (279 ps against 189 ps),
+because counter-sized output flops drove the large output inverter. A wider copy of the flop for
+the two retiming stages brings it to 219 ps against 157 ps (divider bench).
+
+**Slow counter clock.** The counter clock had 220 ps edges and 244 ps of delay at ss. A larger
+clock buffer gives 166 ps and 112 ps edges and 175 ps of delay (divider bench).
+
+## DAC string and decoder
+
+**Sheet resistance.** The string was first sized for about 2 kΩ per square, which is the
+res_xhigh_po figure. The kit's res_high_po model gives 325 Ω per square plus a contact head of
+about 346 Ω·µm, so one device cannot go below about 100 Ω. The string was rebuilt from parallel
+units with coarse shunts (DAC tap bench).
+
+**Ratio drift over corners.** Head and body resistance move apart over the corners (±12.5% with
+no temperature coefficient against ±14% and about +0.05%/K), and a bottom resistor of long
+devices pushed the bottom tap at ff to about 0.351 V of forward bias. Every resistor is now
+0.5 µm long, where the 1.41 µm and 5.73 µm widths have the same share of head resistance
+(0.56 and 0.58), so the tap ratios hold (DAC tap bench at tt, ss and ff).
+
+**Slow settling.** A plain string of three units a step at 35 µA took 50 ns to settle a
+full-scale step at ss. Charge from the tap and group lines spreads through about 2.8 pF of poly
+and wire over 8.6 kΩ. Coarse shunts of 509 Ω per group halved this, and 101 Ω shunts with
+1.41 µm fine units (156 to 229 µA of string current) bring it to 8.8 ns full-scale and 5.6 ns
+mid-scale at ss (DAC tap bench).
+
+**`mult` ignored on the kit resistors.** The kit's ngspice model uses `mult` only in its
+mismatch term, so a trim written as eleven parallel devices with `mult` was one device, and the
+top tap sat at 89 mV of forward bias at ss. Parallel devices are now separate instances (DAC tap
+bench).
+
+## DAC buffer
+
+**Plain Miller compensation too slow at the top code.** With only 27 mV across the output PMOS
+at code 0 the second stage's gain falls to about 0.1, so the loop was ten times slower there
+than at the bottom code. The buffer now uses indirect compensation into the NMOS cascode source
+(DAC bench).
+
+**Resonance with the capacitor on the PMOS cascode source.** The feedback current passed through
+a low-gm cascode on a heavily loaded node and peaked near 200 MHz at the bottom code. The
+capacitor moved to the NMOS cascode source, which was widened (DAC bench, ac at both end codes).
+
+**Folding sources in triode.** Raising the fold current left the folded nodes at vdd - 0.17 V
+and the first stage's gain fell to about 20 dB. A narrower cascode-bias diode restored it (DAC
+bench, loop gain).
+
+**Clamp released early on a supply ramp.** The kit buffer and `bias_ok` float up with the supply,
+and a plain NAND read them as high below vdd of about 0.65 V, which forward-biased the well by
+0.29 V. A gate skewed towards off, an lvt pull-down and hold capacitors brought this to 17 mV at
+tt, and a clamp of 40 µm with a 0.2 pF gate hold capacitor to 4 mV at ff (supply-ramp bench).
