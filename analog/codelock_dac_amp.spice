@@ -39,7 +39,7 @@ Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.
 Xn6 mb c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1
 
 * output stage and compensation
-Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 ad=11.6 as=14.5 pd=2.32 ps=22.9 nf=1   $ 100 uA at 27 mV Vds at the top code; wider only adds gate load
+Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 ad=11.6 as=14.5 pd=2.32 ps=22.9 nf=1   $ 100 uA at 80 mV Vds at the top code; wider only adds gate load
 Xno vout ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1         $ 100 uA, pulls the well down at 50 V/us
 Xcc vout mb sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                  $ about 1 pF into the cascode source, no feedforward zero
 

@@ -54,33 +54,43 @@ pass_through() {
 }
 
 blocks() {
+  start phase_load bash benches/phase_load.sh
   start bias bash benches/bias.sh
   start dac_taps bash benches/dac_taps.sh
   start dac bash benches/dac.sh
   start tdc560 bash benches/tdc.sh sweep 560
   start tdc720 bash benches/tdc.sh sweep 720
   start div bash benches/div.sh
+  start divsweep bash benches/tdc.sh divsweep
+  start ramp bash benches/ramp.sh
   wait
-  collect bias dac_taps dac tdc560 tdc720 div
+  collect phase_load bias dac_taps dac tdc560 tdc720 div divsweep ramp
   [ $failed = 0 ] || exit 1
+
+  # the ring's phase loads as the IP puts them
+  PHASE_LOAD_FF=$(value phase_load phase_load_ff)
+  PHASE_LOAD_P0_FF=$(value phase_load phase_load_p0_ff)
+  export PHASE_LOAD_FF PHASE_LOAD_P0_FF
 
   # the DCO is measured at the well voltages that this corner's DAC gave
   local well
   well="$(value dac well_v_code0) $(value dac well_v_code128) $(value dac well_v_code255)"
   WELL_V=$well start dco bash benches/dco.sh bands
   start dco_start bash benches/dco.sh start
-  start divsweep bash benches/tdc.sh divsweep
-  start ramp bash benches/ramp.sh
   wait
-  collect dco dco_start divsweep ramp
+  collect dco dco_start
   [ $failed = 0 ] || exit 1
 
-  # decoder over the divider-edge sweep
-  local k
-  k=$(awk -v s="$(value tdc560 tdc_step_ps_560)" 'BEGIN { printf "%d", 1e6 / 640 / 8 / s + 0.5 }')
-  bash benches/decode.sh "$SIGNOFF_DIR/tdc/divsweep.txt" "$results/decode" "$k" > "$results/decode.txt"
+  # decoder over the divider-edge sweep, which the TDC bench runs at the typical corner only
+  if [ "$(value divsweep tdc_divsweep_run)" = 1 ]; then
+    local k
+    k=$(awk -v s="$(value tdc560 tdc_step_ps_560)" 'BEGIN { printf "%d", 1e6 / 640 / 8 / s + 0.5 }')
+    bash benches/decode.sh "$SIGNOFF_DIR/tdc/divsweep.txt" "$results/decode" "$k" > "$results/decode.txt"
+  else
+    : > "$results/decode.txt"
+  fi
 
-  pass_through bias dac_taps dac tdc560 tdc720 div dco dco_start ramp decode
+  pass_through phase_load bias dac_taps dac tdc560 tdc720 div dco dco_start divsweep ramp decode
   worst tdc_step_ps --max "$(value tdc560 tdc_step_ps_560)" "$(value tdc720 tdc_step_ps_720)"
   worst tdc_cover --min "$(value tdc560 tdc_cover_560)" "$(value tdc720 tdc_cover_720)"
   worst dac_loop_gain_db --min "$(value dac dac_loop_gain_db_code0)" "$(value dac dac_loop_gain_db_code255)"

@@ -11,7 +11,8 @@ meas=${MEAS:-build/bin/meas}
 bash "$here/kitcells.sh" "$work/kit.spice" buf_2 inv_2
 
 vdd=$SIGNOFF_VDD
-half_lsb=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.165 * v / 255 / 2 }')
+# taps run from vdd*(1-0.048) at code 0 to vdd*(1-0.18) at code 255
+half_lsb=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.132 * v / 255 / 2 }')
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 
 # schedule (ns): code 0 from the start, then 0 -> 255 -> 0 -> 128
@@ -105,20 +106,48 @@ set wr_vecnames
 op
 let okay = v(bias_ok)
 echo "result bias_ok_code0 \$&okay"
-ac lin 1 10 10
+ac dec 20 10 1g
 let h = v(vwell)/v(vin)
-let gain = real(db(h/(1-h)))
+let loop = h/(1-h)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let gain = -1
+let unity = -1
+let phase = -1000
+meas ac gain find loop_db at=10
+meas ac unity when loop_db=0
+meas ac phase find loop_phase when loop_db=0
+let margin = -1
+if phase > -900
+  let margin = 180 + phase
+end
 echo "result gain_code0 \$&gain"
+echo "result unity_code0 \$&unity"
+echo "result margin_code0 \$&margin"
 EOF
 for k in 0 1 2 3 4 5 6 7; do echo "alter vcode_dc$k dc = $vdd" >> "$deck"; done
 cat >> "$deck" <<EOF
 op
 let okay = v(bias_ok)
 echo "result bias_ok_code255 \$&okay"
-ac lin 1 10 10
+ac dec 20 10 1g
 let h = v(vwell)/v(vin)
-let gain = real(db(h/(1-h)))
+let loop = h/(1-h)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let gain = -1
+let unity = -1
+let phase = -1000
+meas ac gain find loop_db at=10
+meas ac unity when loop_db=0
+meas ac phase find loop_phase when loop_db=0
+let margin = -1
+if phase > -900
+  let margin = 180 + phase
+end
 echo "result gain_code255 \$&gain"
+echo "result unity_code255 \$&unity"
+echo "result margin_code255 \$&margin"
 EOF
 for k in 0 1 2 3 4 5 6 7; do echo "alter vcode_dc$k dc = 0" >> "$deck"; done
 
@@ -173,6 +202,10 @@ rail=$(value rail)
 power=$(value power_w)
 gain0=$(value gain_code0)
 gain255=$(value gain_code255)
+unity0=$(value unity_code0)
+unity255=$(value unity_code255)
+margin0=$(value margin_code0)
+margin255=$(value margin_code255)
 for code in 0 255; do
   ok=$(value bias_ok_code$code)
   awk -v b="$ok" -v v="$vdd" 'BEGIN { exit !(b > v / 2) }' || { echo "dac.sh: bias_ok low at the operating point of code $code" >&2; exit 1; }
@@ -198,7 +231,8 @@ settle_down=$(settle "$t_down" "$t_mid" "$period0" "$well0")
 # The other figures are still printed when settling fails; the exit status carries the failure.
 
 awk -v r="$rail" -v w0="$well0" -v w1="$well128" -v w2="$well255" -v su="$settle_up" -v sd="$settle_down" \
-    -v g0="$gain0" -v g1="$gain255" -v p="$power" 'BEGIN {
+    -v g0="$gain0" -v g1="$gain255" -v p="$power" -v u0="$unity0" -v u1="$unity255" \
+    -v m0="$margin0" -v m1="$margin255" 'BEGIN {
   f0 = r - w0; f1 = r - w1; f2 = r - w2
   lo = f0; if (f1 < lo) lo = f1; if (f2 < lo) lo = f2
   hi = f0; if (f1 > hi) hi = f1; if (f2 > hi) hi = f2
@@ -210,6 +244,10 @@ awk -v r="$rail" -v w0="$well0" -v w1="$well128" -v w2="$well255" -v su="$settle
   if (su != "" && sd != "") printf "dac_settle_ns = %.3f\n", (su > sd ? su : sd)
   printf "dac_loop_gain_db_code0 = %.2f\n", g0
   printf "dac_loop_gain_db_code255 = %.2f\n", g1
+  printf "dac_unity_mhz_code0 = %.2f\n", u0 / 1e6
+  printf "dac_unity_mhz_code255 = %.2f\n", u1 / 1e6
+  printf "dac_phase_margin_deg_code0 = %.1f\n", m0
+  printf "dac_phase_margin_deg_code255 = %.1f\n", m1
   printf "dac_power_mw = %.4f\n", p * 1e3
 }'
 [ -n "$settle_up" ] && [ -n "$settle_down" ] || { echo "dac.sh: no settling figure (up '$settle_up', down '$settle_down')" >&2; exit 1; }

@@ -13,9 +13,9 @@ bash "$here/kitcells.sh" "$work/kit.spice" buf_2 inv_2
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 
-# DAC law, code 0 at vdd*(1-0.015), code 255 at vdd*(1-0.18)
+# DAC law, code 0 at vdd*(1-0.048), code 255 at vdd*(1-0.18)
 well_of_code() {
-  awk -v v="$vdd" -v c="$1" 'BEGIN { printf "%.5f", v * (1 - 0.015 - 0.165 * c / 255) }'
+  awk -v v="$vdd" -v c="$1" 'BEGIN { printf "%.5f", v * (1 - 0.048 - 0.132 * c / 255) }'
 }
 
 # Shared circuit. The DCO has its own supply for the power figure, and the well
@@ -273,8 +273,8 @@ bands)
     read -r w0 w128 w255 <<< "$WELL_V"
   else
     echo "dco_well_source = nominal"
-    w0=$(awk -v v="$vdd" 'BEGIN { printf "%.5f", v * (1 - 0.015) }')
-    w128=$(awk -v v="$vdd" 'BEGIN { printf "%.5f", v * (1 - 0.0975) }')
+    w0=$(awk -v v="$vdd" 'BEGIN { printf "%.5f", v * (1 - 0.048) }')
+    w128=$(awk -v v="$vdd" 'BEGIN { printf "%.5f", v * (1 - 0.1143) }')
     w255=$(awk -v v="$vdd" 'BEGIN { printf "%.5f", v * (1 - 0.18) }')
   fi
   wells="0:$w0 128:$w128 255:$w255"

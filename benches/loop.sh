@@ -100,14 +100,29 @@ first_div() {
 # settling run: behavioural ring and divider at this corner
 settle() {
   bash benches/behav/fit.sh > "$dir/fit.txt"
-  sed -e 's/ codelock_dco$/ codelock_dco_behav/' -e 's/ codelock_div$/ codelock_div_behav/' \
-    analog/codelock_analog.spice > "$dir/top_behav.spice"
   {
-    cat "$dir/top_behav.spice"
+    awk '
+      $NF == "codelock_dco" {
+        $NF = "codelock_dco_behav"; print
+        print "+ oper_band={dco_oper_band} band_ratio={dco_band_ratio}"
+        print "+ x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}"
+        print "+ f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}"
+        print "+ steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}"
+        next
+      }
+      $NF == "codelock_div" {
+        $NF = "codelock_div_behav"; print
+        print "+ vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}"
+        print "+ delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}"
+        next
+      }
+      { print }' analog/codelock_analog.spice
     echo ".include $root/benches/behav/codelock_dco_behav.spice"
     echo ".include $root/benches/behav/codelock_div_behav.spice"
     cat "$SIGNOFF_DIR/behav/params.spice"
   } > "$dir/top_settle.spice"
+  grep -q codelock_dco_behav "$dir/top_settle.spice" && grep -q codelock_div_behav "$dir/top_settle.spice" \
+    || { echo "loop.sh: stand-ins not placed in the settling top level" >&2; return 1; }
   deck settle_find "$dir/top_settle.spice" 1 100e-9
   simulate settle_find
   local t_div t_buf t_ref t_stop

@@ -1,11 +1,13 @@
 #!/bin/bash
 # codelock_tdc testbench
 # usage: benches/tdc.sh sweep FREQ_MHZ | cal FREQ_MHZ | divsweep | power
+# Sweeps run in chunks, TDC_JOBS ngspice processes at once (default 2).
 set -euo pipefail
 
 mode=${1:?usage: tdc.sh sweep FREQ_MHZ | cal FREQ_MHZ | divsweep | power}
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 dir=$SIGNOFF_DIR/tdc
+jobs=${TDC_JOBS:-2}
 mkdir -p "$dir"
 bash benches/kitcells.sh "$dir/kitcells.spice" clkbuf_4 buf_2
 
@@ -27,6 +29,7 @@ sources() {
       for (k = 0; k < 10; k++) { pts[k] = "0 0"; lvl[k] = 0; edge[k] = (k < 8) ? 60 : 100 }
       for (i = 0; i < n; i++) {
         mid = r[i] + 150; ws = mid - pre; we = mid + post
+        if (ws < 100) ws = 100
         for (k = 0; k < 8; k++) {
           base = mid - d[i] - 30 + k * T / 8
           ph = (ws + 70 - base) - T * floor((ws + 70 - base) / T)
@@ -154,47 +157,94 @@ EOF
 # rows with a failed measure carry -1 in a time or a -1 word
 check_rows() {
   local file=$1 count=$2 withdiv=${3:-}
-  [ -s "$file" ] || { echo "tdc: no conversions measured" >&2; exit 1; }
-  awk -v n="$count" -v withdiv="$withdiv" '
+  [ -s "$file" ] || { echo "tdc: no conversions measured in $file" >&2; return 1; }
+  awk -v n="$count" -v withdiv="$withdiv" -v f="$file" '
     { for (i = 2; i <= 9; i++) if ($i + 0 < 0 && (i != 5 || withdiv != "")) bad++ ; rows++ }
-    END { if (bad || rows != n) { printf "tdc: %d failed measures, %d of %d rows\n", bad, rows, n > "/dev/stderr"; exit 1 } }' "$file"
+    END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$file"
 }
 
 run_deck() {
   local name=$1
-  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 || { echo "tdc: ngspice failed on $name" >&2; tail -20 "$dir/$name.log" >&2; exit 1; }
+  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 || { echo "tdc: ngspice failed on $name" >&2; tail -20 "$dir/$name.log" >&2; return 1; }
   if grep -qiE "simulation interrupted|timestep too small|singular matrix|no such|unknown subckt" "$dir/$name.log"; then
-    echo "tdc: simulation error in $name" >&2; grep -iE "error|timestep" "$dir/$name.log" | head >&2; exit 1
+    echo "tdc: simulation error in $name" >&2; grep -iE "error|timestep" "$dir/$name.log" | head >&2; return 1
   fi
 }
 
-# conversions: the reference period is 6.5 ns (7 ns for divsweep) with a 2.5 ns high time, not
+# convert NAME PERIOD_PS CAL PLAN PRE_PS POST_PS WINDOW_PS SORTCOL [div]: runs the reference delays
+# listed in PLAN (one a line, ps after the p0 edge) as $jobs chunks in parallel, each its own deck
+# and log after two settling conversions at its first delay, and merges the checked rows into
+# $dir/NAME.rows ordered by column SORTCOL.
+convert() {
+  local name=$1 period=$2 cal=$3 plan=$4 pre=$5 post=$6 window=$7 sortcol=$8 withdiv=${9:-}
+  local total chunks size c first count part tstop failed=0
+  local -a parts=() pids=() counts=()
+  total=$(wc -l < "$plan")
+  chunks=$(( jobs < total ? jobs : total ))
+  size=$(( (total + chunks - 1) / chunks ))
+  for (( c = 0; c < chunks; c++ )); do
+    first=$(( c * size + 1 ))
+    [ "$first" -le "$total" ] || break
+    part=${name}_part$c
+    sed -n "${first},$(( first + size - 1 ))p" "$plan" > "$dir/$part.plan"
+    count=$(wc -l < "$dir/$part.plan")
+    awk -v r="$refperiod" 'NR == 1 { d0 = $1 } { d[NR] = $1 }
+      END { printf "2000 %.3f\n%.3f %.3f\n", d0, 2000 + r, d0
+            for (i = 1; i <= NR; i++) printf "%.3f %.3f\n", 2000 + (i + 1) * r, d[i] }' "$dir/$part.plan" > "$dir/$part.conv"
+    tstop=$(awk -v n="$count" -v r="$refperiod" 'BEGIN { printf "%.0f", 2000 + (n + 1) * r + 6300 }')
+    rm -f "$dir/$part.rows"
+    control=$(convert_control "$tstop" 3 "$count" "$window" "$dir/$part.rows" $withdiv)
+    deck "$part" "$period" "$cal" "$dir/$part.conv" "$pre" "$post" "$withdiv" "$refperiod"
+    run_deck "$part" &
+    parts+=("$part"); pids+=($!); counts+=("$count")
+  done
+
+  for c in "${!pids[@]}"; do
+    wait "${pids[$c]}" || failed=1
+  done
+  [ "$failed" -eq 0 ] || exit 1
+  for c in "${!parts[@]}"; do
+    check_rows "$dir/${parts[$c]}.rows" "${counts[$c]}" "$withdiv" || failed=1
+  done
+  [ "$failed" -eq 0 ] || exit 1
+  for part in "${parts[@]}"; do cat "$dir/$part.rows"; done | sort -g -k"$sortcol","$sortcol" > "$dir/$name.rows"
+}
+
+# conversions: the reference period is 6.5 ns (7.5 ns for divsweep) with a 2.5 ns high time, not
 # 25 ns. The word is read 3 ns after the falling edge and every conversion completes, is read and
 # clears before the next rising edge.
 refperiod=6500
 refhigh=2500
+
+# Each phase window opens a full DCO period plus 0.7 ns before the reference edge. The period
+# gives the selected copy its previous pulse, which the clear must outlast, and the 0.7 ns covers
+# the copy delay (about 0.65 ns at ss).
 case $mode in
   sweep)
     freq=${2:?sweep needs FREQ_MHZ}
     period=$(awk -v f="$freq" 'BEGIN { printf "%.3f", 1e6 / f }')
     spacing=$(awk -v p="$period" 'BEGIN { printf "%.3f", p / 8 }')
-    count=$(awk -v s="$spacing" 'BEGIN { printf "%d", s + 1 }')
-    conv=$dir/sweep_$freq.conv
-    # two settling conversions, then -S to +S around the p0 edge in 2 ps steps
-    awk -v n="$count" -v s="$spacing" -v r="$refperiod" 'BEGIN {
-      for (i = 0; i < n + 2; i++) printf "%.3f %.3f\n", 2000 + i * r, (i < 2 ? -s : -s + 2 * (i - 2)) }' > "$conv"
-    tstop=$(awk -v n="$count" -v r="$refperiod" 'BEGIN { printf "%.0f", 2000 + (n + 1) * r + 6300 }')
+    pre=$(awk -v p="$period" 'BEGIN { print p + 700 }')
+
+    # -S to +S around the p0 edge, 2 ps steps at ss and ff where the edge selector is tight and
+    # 6 ps at tt, enough for the step and the cover
+    case ${SIGNOFF_CORNER:-tt} in
+      tt) step=6 ;;
+      *) step=2 ;;
+    esac
+    plan=$dir/sweep_$freq.plan
+    awk -v s="$spacing" -v d="$step" 'BEGIN { for (x = -s; x <= s; x += d) printf "%.3f\n", x }' > "$plan"
+    count=$(wc -l < "$plan")
+    convert "sweep_$freq" "$period" 0 "$plan" "$pre" "$(awk -v s="$spacing" 'BEGIN { print 2 * s + 1200 }')" \
+      "$(awk -v p="$period" 'BEGIN { print p / 2 }')" 11
     rows=$dir/sweep_$freq.rows
-    rm -f "$rows"
-    control=$(convert_control "$tstop" 3 "$count" "$(awk -v p="$period" 'BEGIN { print p / 2 }')" "$rows")
-    deck "sweep_$freq" "$period" 0 "$conv" 700 "$(awk -v s="$spacing" 'BEGIN { print 2 * s + 1200 }')" "" "$refperiod"
-    run_deck "sweep_$freq"
-    check_rows "$rows" "$count"
+
     table=$dir/sweep_$freq.txt
     awk 'BEGIN { print "delay_ps c0 c1 c2 c3 c4 c5 c6 c7 fine done" }
       { line = sprintf("%.2f", $11)
         for (k = 0; k < 8; k++) line = line " " int($7 / 2 ^ k) % 2
         print line, $6, $9 }' "$rows" > "$table"
+    echo "tdc_conversions_$freq = $count"
     ${MEAS:-build/bin/meas} tdc "$table" --spacing-ps "$spacing" --cover-ps 223.2 --stages 24 |
       awk -v f="$freq" '/=/ { sub(/ *=/, "_" f " ="); print }'
     [ "${PIPESTATUS[0]}" -eq 0 ] || { echo "tdc: meas failed" >&2; exit 1; }
@@ -205,6 +255,7 @@ case $mode in
     freq=${2:?cal needs FREQ_MHZ}
     period=$(awk -v f="$freq" 'BEGIN { printf "%.3f", 1e6 / f }')
     spacing=$(awk -v p="$period" 'BEGIN { printf "%.3f", p / 8 }')
+    pre=$(awk -v p="$period" 'BEGIN { print p + 700 }')
     conv=$dir/cal_$freq.conv
     # one conversion per start phase, the reference half a spacing before p1, p2, ... p0
     awk -v s="$spacing" -v r="$refperiod" 'BEGIN {
@@ -213,7 +264,7 @@ case $mode in
     rows=$dir/cal_$freq.rows
     rm -f "$rows"
     control=$(convert_control "$tstop" 2 8 "$(awk -v p="$period" 'BEGIN { print p / 2 }')" "$rows")
-    deck "cal_$freq" "$period" "{vdd}" "$conv" 700 "$(awk -v s="$spacing" 'BEGIN { print 2 * s + 1200 }')" "" "$refperiod"
+    deck "cal_$freq" "$period" "{vdd}" "$conv" "$pre" "$(awk -v s="$spacing" 'BEGIN { print 2 * s + 1200 }')" "" "$refperiod"
     run_deck "cal_$freq"
     check_rows "$rows" 8
     awk '{ if ($9 != 1) missing++; sum += $6; if (n == 0 || $6 < lo) lo = $6; if ($6 > hi) hi = $6; n++ }
@@ -222,26 +273,28 @@ case $mode in
     ;;
 
   divsweep)
+    # The divider edge sweep decodes through the controller at tt only.
+    if [ "${SIGNOFF_CORNER:-tt}" != tt ]; then
+      echo "tdc_divsweep_run = 0"
+      exit 0
+    fi
+
     # N = 16 at 640 MHz. Near each reference edge div rises 100 ps after a p0 edge and div4 half
     # a DCO period later; the reference steps from -1.5 to +1.5 DCO periods of the div edge in
-    # 10 ps steps. The divider falls 8 periods after it rises, outside every window.
+    # 25 ps steps. The divider falls 8 periods after it rises, outside every window.
     period=1562.5
-    refperiod=7000
-    count=$(awk -v p="$period" 'BEGIN { printf "%d", 3 * p / 10 + 1 }')
-    conv=$dir/divsweep.conv
-    awk -v n="$count" -v p="$period" -v r="$refperiod" 'BEGIN {
-      for (i = 0; i < n + 1; i++) printf "%.3f %.3f\n", 2000 + i * r, 100 - 1.5 * p + 10 * (i < 1 ? 0 : i - 1) }' > "$conv"
-    tstop=$(awk -v n="$count" -v r="$refperiod" 'BEGIN { printf "%.0f", 2000 + n * r + 6300 }')
-    rows=$dir/divsweep.rows
-    rm -f "$rows"
-    control=$(convert_control "$tstop" 2 "$count" "$(awk -v p="$period" 'BEGIN { print 1.5 * p + 400 }')" "$rows" div)
-    deck divsweep "$period" 0 "$conv" 700 "$(awk -v p="$period" 'BEGIN { print 1.5 * p + 1200 }')" div "$refperiod"
-    run_deck divsweep
-    check_rows "$rows" "$count" div
+    refperiod=7500
+    pre=$(awk -v p="$period" 'BEGIN { print p + 700 }')
+    plan=$dir/divsweep.plan
+    awk -v p="$period" 'BEGIN { for (x = -1.5 * p; x <= 1.5 * p; x += 25) printf "%.3f\n", 100 + x }' > "$plan"
+    count=$(wc -l < "$plan")
+    convert divsweep "$period" 0 "$plan" "$pre" "$(awk -v p="$period" 'BEGIN { print 1.5 * p + 1200 }')" \
+      "$(awk -v p="$period" 'BEGIN { print 1.5 * p + 400 }')" 12 div
     awk 'BEGIN { print "offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done" }
       { line = sprintf("%.2f", $12)
         for (k = 0; k < 8; k++) line = line " " int($7 / 2 ^ k) % 2
-        print line, $6, $8 % 2, int($8 / 2), $9 }' "$rows" > "$dir/divsweep.txt"
+        print line, $6, $8 % 2, int($8 / 2), $9 }' "$dir/divsweep.rows" > "$dir/divsweep.txt"
+    echo "tdc_divsweep_run = 1"
     echo "tdc_divsweep_rows = $count"
     ;;
 

@@ -23,7 +23,9 @@ stand in ``signoff/pending`` with their reasons.
        triode, so the buffer cannot settle to half an LSB or hold the well window.
      - serious
      - Folded-cascode first stage with the pair's drains near vdd - 0.2 V, a pfet_01v8_lvt output
-       device sized for 40 dB of loop gain at the top code, the top tap 1.5% below vdd.
+       device sized for 40 dB of loop gain at the top code. The top tap was later moved from 1.5%
+       to 4.8% of vdd below vdd, because at 27 mV the output device stayed in deep triode and
+       the buffer missed its settling time at ss.
      - ``blocks``, DAC bench at codes 0, 128 and 255 at every corner: rows well_max, well_min,
        dac_settle, and the project's own row dac_gain (loop gain at both end codes).
    * - 2

@@ -6,10 +6,10 @@
 * edge shape. Every phase leaves through rout, so the loaded edge depends on the load.
 .subckt codelock_dco_behav vdd vss vwell en band0 band1 band2 band3 band4 band5 band6
 + p0 p1 p2 p3 p4 p5 p6 p7
-+ params: oper_band=37 band_ratio=0.98957
++ params: oper_band=37 band_ratio=0.989447
 + x1=0.02702 x2=0.10156 x3=0.17611 x4=0.25066 x5=0.32404
 + f1=626.988 f2=632.948 f3=639.280 f4=646.003 f5=653.014
-+ steep_rise=1.477 steep_fall=2.799 rout=1k cwell=625.6f idd=2.451m
++ steep_rise=1.477 steep_fall=2.799 rout=1k cwell=586.6f idd=2.451m
 
 * control inputs as logic, threshold vdd/2
 Ben en_on vss V = 0.5 + 0.5 * tanh((v(en, vss) - 0.5 * v(vdd, vss)) / 0.03)

@@ -21,7 +21,7 @@ value() {
 }
 
 well_of_code() {
-  awk -v v="$vdd" -v c="$1" 'BEGIN { printf "%.5f", v * (1 - 0.015 - 0.165 * c / 255) }'
+  awk -v v="$vdd" -v c="$1" 'BEGIN { printf "%.5f", v * (1 - 0.048 - 0.132 * c / 255) }'
 }
 
 # operating band, from the DCO bench as the loop bench picks it
@@ -53,8 +53,17 @@ EOF
   done
   echo "$instance"
   for k in 0 1 2 3 4 5 6 7; do
-    echo "xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2"
-    echo "cload$k p$k 0 20f"
+    if [ -n "${PHASE_LOAD_FF:-}" ]; then
+      # the IP's own phase loads, as benches/dco.sh takes them
+      if [ $k = 0 ] || [ $k = 4 ]; then
+        echo "cload$k p$k 0 ${PHASE_LOAD_P0_FF:?}f"
+      else
+        echo "cload$k p$k 0 ${PHASE_LOAD_FF}f"
+      fi
+    else
+      echo "xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2"
+      echo "cload$k p$k 0 20f"
+    fi
   done
 }
 

@@ -28,7 +28,7 @@ are made small enough for it to cover each of them.
 | Block | File | Function |
 |---|---|---|
 | codelock_dco | analog/codelock_dco.spice | four-stage pseudo-differential ring, seven binary MIM band bits, ring PMOS in one n-well on `vwell` |
-| codelock_dac | analog/codelock_dac.spice | res_high_po string from 1.5% to 18% of vdd below vdd, two-level PMOS decoder |
+| codelock_dac | analog/codelock_dac.spice | res_high_po string from 4.8% to 18% of vdd below vdd, two-level PMOS decoder |
 | codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled |
 | codelock_bias | analog/codelock_bias.spice | beta multiplier, 10 µA, `bias_ok` |
 | codelock_tdc | analog/codelock_tdc.spice | eight phase samplers, delayed-phase selector, 24-stage vernier, divider samples, `done`, calibration mode |
@@ -41,6 +41,25 @@ are made small enough for it to cover each of them.
 ## Results
 
 RESULTS_TABLE
+
+## How the loop is run
+
+The whole loop on transistors, with the controller co-simulated in Icarus through ngspice's
+d_cosim, needs about 3.3 s of CPU for every nanosecond at tt (about 1,900 devices, 70 accepted
+time points a nanosecond). Settling from 0.2 DCO period off and holding for ten cycles takes
+about 600 ns after the divider's warm-up, which is over 30 minutes a corner. We therefore use the
+two runs that the specification allows in its place, and each figure names its run.
+
+| Run | What is transistors | What it shows |
+|---|---|---|
+| settling run | TDC, DAC, buffer, bias, output gates and drivers; the ring and divider are behavioural models fitted at the same corner to their own benches (`benches/behav/`) | the start error, settling and the worst error over the last ten reference cycles |
+| transistor run | every block | ten reference cycles started in lock, a quarter spacing late: the divider count, the first correction's sign, the reference spur and the power |
+
+Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the
+ring loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
+calibration mode. A first pass of each run finds the divider edge with the reference held low,
+and the reference is then placed against it. The filter gains are scaled from their typical
+values by the measured DCO gain and K, as the calibration will do once the sequencer exists.
 
 ## Building and checking
 

@@ -107,3 +107,14 @@ bench, loop gain).
 and a plain NAND read them as high below vdd of about 0.65 V, which forward-biased the well by
 0.29 V. A gate skewed towards off, an lvt pull-down and hold capacitors brought this to 17 mV at
 tt, and a clamp of 40 µm with a 0.2 pF gate hold capacitor to 4 mV at ff (supply-ramp bench).
+
+**Top code too close to vdd.** With the top tap 1.5% below vdd the output device had 27 mV
+across it, its stage gain was about 0.1 and the loop ran at 25 to 30 MHz at ss, so a full-scale
+step took 29 ns against the 25 ns row. The top tap moved to 4.8% of vdd, which leaves about
+80 mV, raises the code-0 loop gain at ss from 43 to 52 dB and its unity gain to 77 MHz (DAC
+bench).
+
+**Tap kicked by the buffer's input pair.** After the step the input pair drew charge from the tap,
+which recovered through about 6 kΩ of decoder switches. Doubling the tap and group switch widths
+took the settling at ss from 26.2 to 21.7 ns. Doubling them again was slower (23.4 ns) because of
+the extra line capacitance (DAC bench).

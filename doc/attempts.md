@@ -1,0 +1,17 @@
+# Recorded attempts
+
+Rows of the specification that missed their limit, with each attempt at them. A row that three
+attempts and an analysis show out of reach stays in `signoff/pending` and is printed as unmet with
+its best figure.
+
+## dac_settle (at most 25 ns, DAC and buffer after a full-scale code step)
+
+| # | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | First cut: res_high_po string at 41 to 58 µA, folded-cascode buffer with indirect compensation | 25.7 ns | 29.1 ns | 20.1 ns | DAC bench (`benches/dac.sh`), schematic |
+| 2 | String shunted harder (101 Ω a group, 156 to 229 µA), which settles the string alone in 8.8 ns at ss | 23.3 ns | 29.2 ns | not run | DAC bench, schematic |
+| 3 | Top tap moved from 1.5% to 4.8% of vdd below vdd, so the output PMOS keeps about 80 mV, and the DAC's tap and group switches doubled in width so the tap recovers faster from the input pair's kick | 19.0 ns | 21.7 ns | 15.8 ns | DAC bench, schematic |
+
+The third attempt meets the row at every corner. It gives up fine-tuning span: the well now spans
+0.08 to 0.32 V of forward bias at ss instead of 0.03 to 0.31 V, which the band overlap row
+absorbs.
