@@ -125,58 +125,58 @@ xsel5 coarse0 coarse5 sel5 vdd vss tdc_nor2 wn=0.42 wp=1.68
 xsel6 coarse1 coarse6 sel6 vdd vss tdc_nor2 wn=0.42 wp=1.68
 xsel7 coarse2 coarse7 sel7 vdd vss tdc_nor2 wn=0.42 wp=1.68
 
-* phase copies delayed past the selector settling time, about 0.65 ns at ss. The delay must also
+* phase copies delayed past the selector settling time, about 0.6 ns at ss. The delay must also
 * stay under half a period plus the clear less 1.5 spacings, or the selected copy is still high
 * from its last pulse when the clear ends. The last stage is full size so the selector sees the
 * same sharp edge from every copy.
-* The leading pair (L = 0.2) is not in the start path. It holds each copy about five vernier
+* The leading pair (L = 0.15) is not in the start path. It holds each copy about three vernier
 * steps behind the start, so a sampler that resolves late still switches its selector before the
 * copy arrives, and the fine code stays clear of zero at ff where the samplers' aperture runs
 * ahead of the start path.
-xpd0x0 p0 pd0_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd0x1 pd0_x1 pd0_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd0x0 p0 pd0_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd0x1 pd0_x1 pd0_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd00 pd0_x2 pd0_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd01 pd0_1 pd0_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd02 pd0_2 pd0_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd03 pd0_3 pd0 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd1x0 p1 pd1_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd1x1 pd1_x1 pd1_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd1x0 p1 pd1_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd1x1 pd1_x1 pd1_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd10 pd1_x2 pd1_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd11 pd1_1 pd1_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd12 pd1_2 pd1_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd13 pd1_3 pd1 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd2x0 p2 pd2_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd2x1 pd2_x1 pd2_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd2x0 p2 pd2_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd2x1 pd2_x1 pd2_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd20 pd2_x2 pd2_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd21 pd2_1 pd2_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd22 pd2_2 pd2_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd23 pd2_3 pd2 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd3x0 p3 pd3_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd3x1 pd3_x1 pd3_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd3x0 p3 pd3_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd3x1 pd3_x1 pd3_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd30 pd3_x2 pd3_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd31 pd3_1 pd3_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd32 pd3_2 pd3_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd33 pd3_3 pd3 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd4x0 p4 pd4_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd4x1 pd4_x1 pd4_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd4x0 p4 pd4_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd4x1 pd4_x1 pd4_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd40 pd4_x2 pd4_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd41 pd4_1 pd4_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd42 pd4_2 pd4_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd43 pd4_3 pd4 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd5x0 p5 pd5_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd5x1 pd5_x1 pd5_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd5x0 p5 pd5_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd5x1 pd5_x1 pd5_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd50 pd5_x2 pd5_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd51 pd5_1 pd5_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd52 pd5_2 pd5_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd53 pd5_3 pd5 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd6x0 p6 pd6_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd6x1 pd6_x1 pd6_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd6x0 p6 pd6_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd6x1 pd6_x1 pd6_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd60 pd6_x2 pd6_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd61 pd6_1 pd6_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd62 pd6_2 pd6_3 vdd vss tdc_inv wn=0.42 wp=0.84
 xpd63 pd6_3 pd6 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd7x0 p7 pd7_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
-xpd7x1 pd7_x1 pd7_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.2
+xpd7x0 p7 pd7_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+xpd7x1 pd7_x1 pd7_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
 xpd70 pd7_x2 pd7_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd71 pd7_1 pd7_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
 xpd72 pd7_2 pd7_3 vdd vss tdc_inv wn=0.42 wp=0.84

@@ -36,9 +36,12 @@ k=$(printf '%.0f' "$(value "$dir/cal.txt" tdc_k_mean)")
 cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ = '
 
 # Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
-# measured gain and K, as the calibration will do once it is built.
-kp=$(printf '%.0f' "$(calc "336 * 0.08 / $gain * 12 / $k")")
-ki=$(printf '%.0f' "$(calc "17 * 0.08 / $gain * 12 / $k")")
+# measured gain and K, as the calibration will do once it is built. They sit 1.5 times (KP) and
+# twice (KI) above the filter's defaults, so a 0.2 period start settles within about ten
+# cycles: the crossover is near 2.3 MHz, the zero near 0.44 MHz, about 46 degrees of margin
+# with the 1.6-cycle delay.
+kp=$(printf '%.0f' "$(calc "504 * 0.08 / $gain * 12 / $k")")
+ki=$(printf '%.0f' "$(calc "34 * 0.08 / $gain * 12 / $k")")
 echo "loop_kp = $kp"
 echo "loop_ki = $ki"
 make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" KP="$kp" KI="$ki" >&2
@@ -130,7 +133,7 @@ settle() {
   [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the settling find run" >&2; return 1; }
   t_buf=$(value "$dir/settle_find.log" ref_buffer_delay)
   t_ref=$(calc "$t_div + 0.2 * $period - $t_buf")
-  t_stop=$(calc "$t_ref + 20.5 * $ref_period")
+  t_stop=$(calc "$t_ref + 18.5 * $ref_period")
   deck settle "$dir/top_settle.spice" "$t_ref" "$t_stop"
   simulate settle
   {

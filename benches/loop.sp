@@ -48,11 +48,13 @@ xip vdd vss en dco_en out_en cal ref
 @TDC_LOADS@
 @COSIM@
 
+* A 1 GOhm shunt on every node (under 2 nA each) lets the operating point converge with the
+* behavioural ring, whose gmin stepping otherwise ends on a state with 0.4 A of supply current.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap bypass=1 klu
+option method=trap bypass=1 klu rshunt=1e9
 save v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 tran 2p @TSTOP@ 0 30p
 meas tran ref_buffer_delay trig v(refcopy) val=@HALF@ rise=1 targ v(refcopy_out) val=@HALF@ rise=1

@@ -218,7 +218,7 @@ refhigh=2500
 
 # Each phase window opens a full DCO period plus 0.7 ns before the reference edge. The period
 # gives the selected copy its previous pulse, which the clear must outlast, and the 0.7 ns covers
-# the copy delay (about 0.65 ns at ss).
+# the copy delay (about 0.6 ns at ss).
 case $mode in
   sweep)
     freq=${2:?sweep needs FREQ_MHZ}
