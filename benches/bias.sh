@@ -73,7 +73,7 @@ meas tran ok_start3 find v(bias_ok) at=120u
 .end
 EOF
 
-if ! ngspice -b bias.sp > bias.log 2>&1; then
+if ! { ngspice -b bias.sp > bias.log 2> bias.log.err && cat bias.log.err >> bias.log; }; then
   echo "bias: ngspice failed, see $work/bias.log" >&2
   exit 1
 fi

@@ -183,7 +183,7 @@ wrdata $work/dac_well.txt well
 EOF
 
 log=$work/dac.log
-ngspice -b "$deck" > "$log" 2>&1 || { echo "dac.sh: ngspice failed, see $log" >&2; exit 1; }
+ngspice -b "$deck" > "$log" 2> "$log".err && cat "$log".err >> "$log" || { echo "dac.sh: ngspice failed, see $log" >&2; exit 1; }
 
 # A result must be a number and not the preset -1 that a failed measure leaves.
 value() {

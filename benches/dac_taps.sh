@@ -54,7 +54,7 @@ DECK
   echo ".end"
 } > "$dir/taps.sp"
 
-ngspice -b "$dir/taps.sp" > "$dir/taps.log" 2>&1 || fail "taps run failed, see $dir/taps.log"
+ngspice -b "$dir/taps.sp" > "$dir/taps.log" 2> "$dir/taps.log".err && cat "$dir/taps.log".err >> "$dir/taps.log" || fail "taps run failed, see $dir/taps.log"
 grep -q "failed\|^Error" "$dir/taps.log" && fail "an operating point failed, see $dir/taps.log"
 awk '$1 == "code" && NF == 2 { code = $2 }
      $1 == "tap" && $2 == "=" { tap = $3 }
@@ -107,7 +107,7 @@ quit
 DECK
   } > "$dir/$name.sp"
 
-  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 || fail "$name run failed, see $dir/$name.log"
+  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2> "$dir/$name.log".err && cat "$dir/$name.log".err >> "$dir/$name.log" || fail "$name run failed, see $dir/$name.log"
   grep -q "failed\|^Error" "$dir/$name.log" && fail "a measure failed, see $dir/$name.log"
   line=$(awk '$1 == "settle" && NF == 8' "$dir/$name.log")
   [ -n "$line" ] || fail "no settling result in $dir/$name.log"

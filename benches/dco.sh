@@ -130,7 +130,7 @@ run_bands() {
     echo ".endc"
     echo ".end"
   } >> "$deck"
-  ngspice -b "$deck" > "$work/bands_$first.log" 2>&1
+  ngspice -b "$deck" > "$work/bands_$first.log" 2> "$work/bands_$first.log".err && cat "$work/bands_$first.log".err >> "$work/bands_$first.log"
 }
 
 fail() { echo "dco.sh: $*" >&2; exit 1; }
@@ -309,7 +309,7 @@ oper)
   wells="0:${volts[0]} 64:${volts[1]} 128:${volts[2]} 192:${volts[3]} 255:${volts[4]}"
   deck=$work/oper.sp
   write_oper "$deck" "${volts[2]}" "$wells"
-  ngspice -b "$deck" > "$work/oper.log" 2>&1 || fail "oper simulation failed"
+  ngspice -b "$deck" > "$work/oper.log" 2> "$work/oper.log".err && cat "$work/oper.log".err >> "$work/oper.log" || fail "oper simulation failed"
   awk '$1 == "CODE"' "$work/oper.log" > "$work/oper_codes.txt"
   [ "$(wc -l < "$work/oper_codes.txt")" -eq 5 ] || fail "oper: missing code measurements"
   awk '$5 <= 0 { bad++ } END { exit bad > 0 }' "$work/oper_codes.txt" || fail "oper: a frequency measure failed"
@@ -336,7 +336,7 @@ start)
   write_start "$work/start_split.sp" stage_flipped "dc $vdd" "1 1 0 1 0 0 1 0" 10n 28n
   write_cycle "$work/start_cycle.sp"
   for deck in "$work"/start_*.sp; do echo "quit" >> "$deck"; echo ".endc" >> "$deck"; echo ".end" >> "$deck"; done
-  ls "$work"/start_*.sp | xargs -P "$jobs" -I{} sh -c 'ngspice -b "{}" > "{}.log" 2>&1' ||
+  ls "$work"/start_*.sp | xargs -P "$jobs" -I{} sh -c 'ngspice -b "{}" > "{}.log" 2> "{}.log".err && cat "{}.log".err >> "{}.log"' ||
     fail "a start simulation failed"
   cat "$work"/start_*.sp.log > "$work/start.log"
 

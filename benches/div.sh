@@ -88,7 +88,7 @@ run_case() {
     print ".endc"
     print ".end"
   }' > "$deck"
-  ngspice -b "$deck" > "$log" 2>&1 || { echo "div: ngspice failed on $name" >&2; return 1; }
+  ngspice -b "$deck" > "$log" 2> "$log".err && cat "$log".err >> "$log" || { echo "div: ngspice failed on $name" >&2; return 1; }
 }
 
 # read one result of a case, failing on a missing or non-numeric value

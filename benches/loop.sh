@@ -90,7 +90,7 @@ deck() {
 }
 
 simulate() {
-  ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2>&1 ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
+  ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
   grep -q "^No. of Data Rows" "$dir/$1.log" || { echo "loop.sh: run $1 wrote no data" >&2; return 1; }
 }
 

@@ -64,7 +64,7 @@ quit
 .end
 EOF
 
-( cd "$dir" && ngspice -b phase_load.sp > phase_load.log 2>&1 ) \
+( cd "$dir" && ngspice -b phase_load.sp > phase_load.log 2> phase_load.log.err && cat phase_load.log.err >> phase_load.log ) \
   || { echo "phase_load.sh: ngspice failed" >&2; tail -20 "$dir/phase_load.log" >&2; exit 1; }
 for name in phase_load_ff phase_load_p0_ff; do
   line=$(grep -E "^$name = [0-9.eE+-]+$" "$dir/phase_load.log") \

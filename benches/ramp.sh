@@ -80,7 +80,7 @@ write_deck ramp_1us 1 1n
 write_deck ramp_100us 100 20n
 
 for name in ramp_1us ramp_100us; do
-  ngspice -b "$work/$name.sp" > "$work/$name.log" 2>&1 || { echo "ramp.sh: ngspice failed, see $work/$name.log" >&2; exit 1; }
+  ngspice -b "$work/$name.sp" > "$work/$name.log" 2> "$work/$name.log".err && cat "$work/$name.log".err >> "$work/$name.log" || { echo "ramp.sh: ngspice failed, see $work/$name.log" >&2; exit 1; }
 done
 
 # A result must be a number and not the preset -1 that a failed measure leaves.

@@ -165,7 +165,7 @@ check_rows() {
 
 run_deck() {
   local name=$1
-  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 || { echo "tdc: ngspice failed on $name" >&2; tail -20 "$dir/$name.log" >&2; return 1; }
+  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2> "$dir/$name.log".err && cat "$dir/$name.log".err >> "$dir/$name.log" || { echo "tdc: ngspice failed on $name" >&2; tail -20 "$dir/$name.log" >&2; return 1; }
   if grep -qiE "simulation interrupted|timestep too small|singular matrix|no such|unknown subckt" "$dir/$name.log"; then
     echo "tdc: simulation error in $name" >&2; grep -iE "error|timestep" "$dir/$name.log" | head >&2; return 1
   fi

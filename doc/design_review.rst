@@ -121,7 +121,8 @@ stand in ``signoff/pending`` with their reasons.
      - Every TDC output holds until the next rising reference edge, at least 3 ns past the
        falling edge. The TDC bench reads the word 3 ns after the falling edge, and the flow
        will take this as the minimum input delay.
-     - ``blocks``, TDC bench (every row is read at the falling edge plus 3 ns).
+     - ``blocks``, TDC bench (every row is read at the falling edge plus 3 ns). The flow's
+       minimum input delay waits for the flow (pending).
    * - R3
      - p0 alone also clocks the divider and the output-enable synchroniser, about 15 to 20 fF
        more than the other phases, which shifts it by 10 to 13 ps against the 12 ps limit.

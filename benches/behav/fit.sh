@@ -159,7 +159,7 @@ deck=$out/dco_fit.sp
   echo ".endc"
   echo ".end"
 } > "$deck"
-ngspice -b "$deck" > "$out/dco_fit.log" 2>&1 || fail "DCO fit simulation failed"
+ngspice -b "$deck" > "$out/dco_fit.log" 2> "$out/dco_fit.log".err && cat "$out/dco_fit.log".err >> "$out/dco_fit.log" || fail "DCO fit simulation failed"
 
 log=$out/dco_fit.log
 [ "$(awk '$1 == "WELL" && $5 > 0 && $4 > 0' "$log" | wc -l)" -eq 5 ] || fail "DCO fit: a well measure failed"
@@ -273,7 +273,7 @@ deck=$out/div_fit.sp
   echo ".endc"
   echo ".end"
 } > "$deck"
-ngspice -b "$deck" > "$out/div_fit.log" 2>&1 || fail "divider fit simulation failed"
+ngspice -b "$deck" > "$out/div_fit.log" 2> "$out/div_fit.log".err && cat "$out/div_fit.log".err >> "$out/div_fit.log" || fail "divider fit simulation failed"
 read -r ok count tcq_rise tcq_fall tcq4_rise tcq4_fall div_rise div_fall \
   <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_fit.log")"
 [ "${ok:-0}" = 1 ] || fail "divider fit: a measure failed"
@@ -313,7 +313,7 @@ for pass in $(seq 1 14); do
     echo ".endc"
     echo ".end"
   } > "$deck"
-  ngspice -b "$deck" > "$out/dco_behav_edge.log" 2>&1 || fail "stand-in DCO simulation failed"
+  ngspice -b "$deck" > "$out/dco_behav_edge.log" 2> "$out/dco_behav_edge.log".err && cat "$out/dco_behav_edge.log".err >> "$out/dco_behav_edge.log" || fail "stand-in DCO simulation failed"
   read -r rise_now fall_now <<< "$(awk '$1 == "EDGE" && $2 > 0 && $3 > 0 { print $2 * 1e12, $3 * 1e12 }' "$out/dco_behav_edge.log")"
   [ -n "${fall_now:-}" ] || fail "stand-in DCO edge measure failed"
   if awk -v m="$rise_now" -v g="$target_rise" 'BEGIN { exit !(m > g) }'; then rise_low=$steep_rise; else rise_high=$steep_rise; fi
@@ -345,7 +345,7 @@ for pass in 1 2 3; do
     echo ".endc"
     echo ".end"
   } > "$deck"
-  ngspice -b "$deck" > "$out/div_behav_cal.log" 2>&1 || fail "stand-in divider simulation failed"
+  ngspice -b "$deck" > "$out/div_behav_cal.log" 2> "$out/div_behav_cal.log".err && cat "$out/div_behav_cal.log".err >> "$out/div_behav_cal.log" || fail "stand-in divider simulation failed"
   read -r b_ok b_count b_r b_f b4_r b4_f b_rise b_fall <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_behav_cal.log")"
   [ "${b_ok:-0}" = 1 ] || fail "stand-in divider: a measure failed"
   read -r d_r d_f d4_r d4_f ramp_r ramp_f <<< "$(awk -v dr="$d_r" -v df="$d_f" -v d4r="$d4_r" -v d4f="$d4_f" \

@@ -23,6 +23,6 @@ ln -sf "$root/benches/behav/codelock_div_behav.spice" "$work/codelock_div_behav.
 cp tests/behav/behav_check.sp "$work/"
 
 status=0
-( cd "$work" && ngspice -b behav_check.sp > behav_check.log 2>&1 ) || status=$?
+( cd "$work" && ngspice -b behav_check.sp > behav_check.log 2> behav_check.log.err && cat behav_check.log.err >> behav_check.log ) || status=$?
 grep -E '^(dco|div|behav_check) ' "$work/behav_check.log" || true
 [ "$status" = 0 ] && grep -q '^behav_check pass' "$work/behav_check.log"

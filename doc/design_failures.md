@@ -118,3 +118,57 @@ bench).
 which recovered through about 6 kΩ of decoder switches. Doubling the tap and group switch widths
 took the settling at ss from 26.2 to 21.7 ns. Doubling them again was slower (23.4 ns) because of
 the extra line capacitance (DAC bench).
+
+## TDC
+
+**Delays printed to six digits.** ngspice printed the conversion times with six significant
+digits, which resolved the reference delay to 10 ps and garbled the fine words. The bench now
+computes the delays in picoseconds inside ngspice (TDC bench).
+
+**Fine-code offset of about 11 codes.** The start was launched when a 770 ps clear pulse ended
+rather than by its own path, and the selector replica in the start path was 190 ps fast. The clear
+was shortened, the phase copies got a full-size last stage and the start path's loads were matched
+(TDC bench, `sweep`).
+
+**Flat spots from unequal rise and fall steps.** Unbalanced vernier stages gave codes that moved
+two at a time and a step of 8.9 ps at ff (cover 0.96). Balanced stages and a slow chain at
+L = 0.195 µm give 13 ps at ff and 19 ps at ss (TDC bench, `sweep`).
+
+**Sampler reversed by a late phase edge.** At ss a phase edge about 70 ps after the sampling clock
+reversed a half-made sense-amplifier decision, the latch hung for about 800 ps, the previous
+phase's delayed copy passed and the octant came out wrong (244 ps error). A weaker input pair
+against a stronger latch and tail cured it at ss. One such conversion is still seen at tt and one
+at ff, so the row `tdc_sweep` stays open (TDC bench, `sweep`).
+
+**Phase copies too long.** With copies delayed about 1.1 ns the selected copy was still high from
+its previous pulse when the clear ended, and K read 0 in calibration at ss. The copy delay must
+stay under half a period plus the clear, less 1.5 spacings, and is now about 0.6 ns (TDC bench,
+`cal`).
+
+**done held over a runt.** done fell only after the chains cleared, so a runt reference could
+leave it high. It is now also gated by the clear pulse and drops straight after the rising edge.
+
+**Fine code stuck at 0 at ff.** At ff the samplers' effective instant ran ahead of the matched
+start path, so the stop could come before the start and the code clamped at 0 for about 30 ps
+before each phase edge. Two extra inverters in each phase copy (not in the start path) delay the
+stop by a couple of steps. At L = 0.2 µm they overshot and saturated the code at the top of the
+chain, so they are at L = 0.15 µm (TDC bench, `sweep` at ff).
+
+## Loop runs
+
+**Operating point of the settling run.** With the behavioural ring in the deck, ngspice's dynamic
+gmin stepping failed and true gmin stepping ended on a state with 0.4 A of supply current and the
+reference buffer's output at 0.88 V. The bias then started up inside the run, the buffer
+overshot the well to 0.57 V of forward bias and the ring started about 15 MHz fast, so the error
+swung to +990 ps and still sat near -150 ps after twenty cycles. A 1 GΩ shunt on every node lets
+the operating point converge to the same state as the transistor run (loop bench, settling run).
+
+**Loop slow to settle.** The same run showed a tail that decayed over about twenty cycles, set by
+the filter's default gains (crossover near 1.5 MHz, zero at 0.33 MHz). The gains were raised by
+1.5 (proportional) and 2 (integral) for a crossover near 2.3 MHz and the zero near 0.44 MHz
+(loop bench, settling run).
+
+**Ring loaded more in the IP than on its bench.** At the band and code that the DCO bench chose
+for 640 MHz, the ring in the IP ran at 613 MHz. The TDC inputs, the divider, the output gates and
+the wire put 30 fF on each phase and 39 fF on p0 and p4, against 25 fF on the bench. The bench now
+measures these loads at the corner (`benches/phase_load.sh`) and loads the ring with them.
