@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff clean
+.PHONY: all meas rtl test sim blocks check signoff plots clean
 
 all: meas rtl
 
@@ -33,6 +33,14 @@ signoff: all
 	done
 
 check: test signoff
+
+# datasheet plots from the tables of a signoff run (needs matplotlib, installed here from PyPI)
+RUN ?= $(BUILD)/signoff/codelock
+plots:
+	python3 -m venv $(BUILD)/plotenv
+	$(BUILD)/plotenv/bin/pip install -q matplotlib
+	$(BUILD)/plotenv/bin/python doc/plots/make_plots.py --bands $(RUN)/spec/blocks/tt/dco/bands.txt \
+	  --settle $(RUN)/spec/loop/tt/loop/settle.txt --out doc/plots
 
 clean:
 	rm -rf $(BUILD)
