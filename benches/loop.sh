@@ -119,8 +119,6 @@ settle() {
         print "+ delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}"
         next
       }
-      # the output path only loads the ring, and the stand-in ring does not feel its load
-      $1 ~ /^(xsync|xg[0-7]|xb[0-7]|Csync)$/ { next }
       { print }' analog/codelock_analog.spice
     echo ".include $root/benches/behav/codelock_dco_behav.spice"
     echo ".include $root/benches/behav/codelock_div_behav.spice"

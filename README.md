@@ -52,7 +52,7 @@ two runs that the specification allows in its place, and each figure names its r
 
 | Run | What is transistors | What it shows |
 |---|---|---|
-| settling run | TDC, DAC, buffer and bias; the ring and divider are behavioural models fitted at the same corner to their own benches (`benches/behav/`), and the output gates and drivers, which only load the ring, are left out | the start error, settling and the worst error over the last ten reference cycles |
+| settling run | TDC, DAC, buffer, bias, output gates and drivers; the ring and divider are behavioural models fitted at the same corner to their own benches (`benches/behav/`) | the start error, settling and the worst error over the last ten reference cycles |
 | transistor run | every block | ten reference cycles started in lock, a quarter spacing late: the divider count, the first correction's sign, the reference spur and the power |
 
 Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the

@@ -156,12 +156,16 @@ chain, so they are at L = 0.15 µm (TDC bench, `sweep` at ff).
 
 ## Loop runs
 
-**Operating point of the settling run.** With the behavioural ring in the deck, ngspice's dynamic
-gmin stepping failed and true gmin stepping ended on a state with 0.4 A of supply current and the
-reference buffer's output at 0.88 V. The bias then started up inside the run, the buffer
-overshot the well to 0.57 V of forward bias and the ring started about 15 MHz fast, so the error
-swung to +990 ps and still sat near -150 ps after twenty cycles. A 1 GΩ shunt on every node lets
-the operating point converge to the same state as the transistor run (loop bench, settling run).
+**Operating point of the loop runs.** With the behavioural ring in the deck, ngspice's dynamic
+gmin stepping fails and true gmin stepping ends on a state with about 0.4 A of supply current,
+the reference buffer's output near vdd/2 and `bias_ok` near vdd/2. The bias then starts up inside
+the run, the buffer overshoots the well to 0.57 V of forward bias and the ring starts about
+15 MHz fast, so the error swings to +990 ps and still sits near -150 ps after twenty cycles. At ff
+the whole transistor deck lands on the same kind of state. A 1 GΩ shunt on every node did not cure
+it with the output path in the deck, nor did nodesets from the transistor deck's own operating
+point. In a short check without the output path the shunt gave a clean operating point at tt and
+ss but not at ff. This is open: the loop runs need a defined start, such as a power-up from rest
+or the TDC and bias held in a known state at the operating point (loop bench, both runs).
 
 **Loop slow to settle.** The same run showed a tail that decayed over about twenty cycles, set by
 the filter's default gains (crossover near 1.5 MHz, zero at 0.33 MHz). The gains were raised by
