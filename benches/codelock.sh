@@ -15,9 +15,11 @@ mkdir -p "$results"
 failed=0
 
 # one sub-bench in the background: stdout to results/NAME.txt
+# Block benches run niced: signoff runs every corner of both benches at once, and the loop runs
+# are the longest chain, so they get the cores first. Figures do not depend on it.
 start() {
   local name=$1; shift
-  ( set +e; "$@" > "$results/$name.txt" 2> "$results/$name.err"; echo $? > "$results/$name.rc" ) &
+  ( set +e; nice -n 10 "$@" > "$results/$name.txt" 2> "$results/$name.err"; echo $? > "$results/$name.rc" ) &
 }
 
 # after wait: every sub-bench must have exited 0
