@@ -203,16 +203,17 @@ Figures phase(const Options& options)
         sum += error[k];
     }
 
+    // A loop that has not settled by the last edge is a result, not a fault: settle_cycles is then
+    // the number of reference edges and settled is 0, while lock_err_ps carries the miss.
     std::size_t settled = ref.size();
     while (settled > 0 && std::fabs(error[settled - 1]) <= tol)
         --settled;
-    if (settled == ref.size())
-        throw Failure("phase error never stays within " + std::to_string(tol) + " ps");
 
     return {{"start_err_ps", std::fabs(error[0]), false},
             {"lock_err_ps", worst, false},
             {"lock_mean_ps", sum / static_cast<double>(last), false},
             {"settle_cycles", static_cast<double>(settled), true},
+            {"settled", settled < ref.size() ? 1.0 : 0.0, true},
             {"ref_edges", static_cast<double>(ref.size()), true}};
 }
 

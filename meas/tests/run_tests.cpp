@@ -418,7 +418,8 @@ std::vector<Case> cases()
         {"phase never settles", [] {
              std::vector<double> error(20, 20);
              error[19] = 150;
-             return fails(run("phase " + phase_table(error) + " --ref 'v(ref)' --div 'v(div)' --level 0.9"));
+             const Result r = run("phase " + phase_table(error) + " --ref 'v(ref)' --div 'v(div)' --level 0.9");
+             return all({near(r, "settled", 0, 0), near(r, "settle_cycles", 20, 0), near(r, "lock_err_ps", 150, 0.01)});
          }},
 
         // settle
