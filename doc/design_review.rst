@@ -47,7 +47,8 @@ stand in ``signoff/pending`` with their reasons.
        mid-spacing.
      - ``blocks``, TDC bench sweeping the reference over two spacings in 2 ps steps at 560 and
        720 MHz at every corner: rows tdc_step, tdc_cover and the project's own row tdc_sweep
-       (monotonic code, no missed stop).
+       (monotonic code, no missed stop). The sweep row is still open: late sampler decisions
+       decode a spacing off on a few conversions.
    * - 4
      - ``div`` and an early copy both switch a clock-to-output delay after p0, so the sample pair
        cannot tell the DCO cycle. At tt, N = 16, a reference 40 ps after p0 decodes as -1.52 ns.
@@ -56,7 +57,8 @@ stand in ``signoff/pending`` with their reasons.
        from its own edge, as the coarse code shows.
      - ``blocks``, TDC bench with divider samples swept over ±1.5 DCO periods around the
        divider edge, decoded by the controller's own decoder: the project's own row
-       decode_sweep (monotonic, no jump of a period). Decoder unit tests in ``make test``.
+       decode_sweep (monotonic, no jump of a period), open for the same sampler fault. Decoder
+       unit tests in ``make test``, including sweeps over ±1.5 periods with wrap tracking.
    * - 5
      - K measured from a free-running beat at the start band can read 16% low at ff, which
        raises the loop gain about 25% and the bandwidth to 3.75 MHz.
@@ -94,7 +96,7 @@ stand in ``signoff/pending`` with their reasons.
      - serious
      - PMOS-only two-level decoder, ``loop`` measures only the operating band, the pulse cases
        run apart, the tt loop run is timed.
-     - ``loop`` prints its own CPU time (figure loop.cpu_s) with every run.
+     - ``loop`` prints the CPU time of its transistor run (figure loop.tr_cpu_s, 1,804 s at tt in the CI run of 2026-12-20), and the whole loop at about 3.3 s a nanosecond is over 30 minutes a corner, so the two-run form serves.
    * - 10
      - Decode, 1/K scaling, the gain multiplies and the PI update do not fit half a reference
        period at the slow Liberty corner.

@@ -29,4 +29,21 @@ loop starts from preset band, code and K.
 
 ## Operating figures
 
-FIGURES_TABLE
+Schematic figures from the CI run of 2026-12-20 (blocks and loop benches), with junction areas
+and estimated wire loads. Nothing is drawn or extracted yet.
+
+| Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
+|---|---|---|---|---|
+| DCO range over every band and code | 313 to 1004 MHz | 206 to 785 MHz | 480 to 1303 MHz | DCO, loaded as in the IP |
+| Fine span over the band step, least in 560 to 720 MHz | 1.95 | 1.58 | 2.16 | DCO |
+| n-well forward bias, code 0 to 255 | 0.086 to 0.323 V | 0.081 to 0.308 V | 0.090 to 0.339 V | DAC |
+| DAC and buffer settling, full-scale step | 19.0 ns | 21.7 ns | 15.9 ns | DAC |
+| Vernier step (worse of 560 and 720 MHz) | 18.4 ps | 23.2 ps | 15.0 ps | TDC |
+| Vernier range over the 560 MHz spacing | 1.59 | 2.24 | 1.34 | TDC |
+| Bias current | 10.1 µA | 8.6 µA | 12.1 µA | bias |
+| Reference spur, transistor run started in lock | -41.3 dBc | -36.9 dBc | -32.6 dBc | loop |
+| Supply power locked at 640 MHz, outputs loaded | 9.0 mW | | | loop, transistor run |
+
+The TDC still decodes a spacing off on a few conversions (late sampler decisions), the ring does
+not start from all nodes low or all high, and the loop runs start from a wrong operating point.
+These are open and listed with their reasons in `signoff/pending`.
