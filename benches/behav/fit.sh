@@ -1,6 +1,6 @@
 #!/bin/bash
 # Fit codelock_dco_behav and codelock_div_behav to the transistor cells at the corner.
-# Run from the project root after `source /work/dev/setup.sh CORNER DIR`; writes
+# Run from the project root with the SIGNOFF_* variables of a corner set (as the loop bench has them); writes
 # $SIGNOFF_DIR/behav/params.spice and prints the fitted figures as `name = number`.
 set -euo pipefail
 

@@ -1,12 +1,13 @@
 #!/bin/bash
 # Fit the stand-ins at a corner and compare them with the transistor cells.
-# usage (from the project root): bash tests/behav/run_check.sh CORNER [RUNDIR]
+# usage (from the project root, with the SIGNOFF_* variables of a corner set as a signoff
+# run sets them): bash tests/behav/run_check.sh
 set -euo pipefail
 
-corner=${1:-tt}
-dir=${2:-/work/runs/behav/$corner}
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+corner=$SIGNOFF_CORNER
+dir=$SIGNOFF_DIR
 root=$(pwd)
-source /work/dev/setup.sh "$corner" "$dir"
 
 if [ "${SKIP_FIT:-0}" != 1 ] || [ ! -r "$SIGNOFF_DIR/behav/params.spice" ]; then
   bash benches/behav/fit.sh
