@@ -1,27 +1,48 @@
 * codelock_dac_amp: n-well buffer, folded cascode and PMOS common source, with the well clamp
 .subckt codelock_dac_amp vdd vss en ibias bias_ok vin vout
 
-* enable, on = en & bias_ok
+* enable: the internal bias follows en alone, so it starts with the bias block; the output
+* stage and the well clamp follow on = en & bias_ok & fold_ok. bias_ok rises before vbp and
+* vbnc are up, and a release then left d floating while Xno pulled the well 0.5 V below its tap.
 * While vdd ramps the kit buffers and bias_ok float up with it and every
 * device is subthreshold, so the gate is skewed towards off and two small
 * capacitors tie onb to vdd and on to vss until the logic takes over.
 Xlp1 onb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 Xlp2 onb bias_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 Xln1 onb en lmid vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1      $ long, weak stack
-Xln2 lmid bias_ok vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+Xln2 lmid bias_ok lmid2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+Xlp4 onb fold_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xln4 lmid2 fold_ok vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 Xlp3 on onb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 Xln3 on onb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     $ lvt, holds on low from vdd near 0.4 V
 Xcu onb vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5                                                       $ about 55 fF, ten times the gate load of onb
 Xcd on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                      $ about 0.2 pF, outweighs the clamp gate to vdd
 
+* fold bias detector
+* foldb is preset high while en is low and only falls once the cascode diodes carry
+* current, which needs vbp up first, so fold_ok implies the whole fold is biased.
+Xfr foldb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1    $ minimum, presets foldb
+Xfp foldb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1          $ a fifth of a unit, 2 uA: trips at a fifth of the diode current
+Xfn foldb vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ copy of one cascode diode
+Xfip fold_ok foldb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+Xfin fold_ok foldb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
 * bias, 10 uA units from the bias block
 Xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1       $ unit diode, L=2 for mirror accuracy
-Xnp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1       $ 10 uA into the source diode
+Xnp1a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ three units, 30 uA into the source diode: vbp carries 2 pF of folding gates, one unit took 140 ns to bring it down
+Xnp1b vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xnp1c vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xnp2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 10 uA into the cascode diode
-Xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1            $ 1/11 of the folding sources
+Xpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ three units of 1/11 of a folding source, so the ratio holds without width effects
+Xpdb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xpdc vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ narrow, so fa and fb sit about 0.2 V below vdd
-Xpn vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ 10 uA into the nmos cascode diode
-Xnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ weak diode, keeps the mirror drains out of triode
+Xpna vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1          $ two units, 20 uA into two cascode diodes: same vbnc, charged twice as fast at start-up
+Xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xnca vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1        $ weak diode, keeps the mirror drains out of triode
+Xncb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xpbo nbo vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ one unit, 10 uA for the pull-down's own diode
+Xnbo nbo nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ unit diode, the same as Xnb
 
 * input pair, vin on the output side
 Xm1 fa vout tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=60 ad=8.7 as=11.6 pd=1.74 ps=22.3 nf=1      $ 60 um2 for 1.0 mV sigma; body effect lifts Vth to 0.6 V, so drains near vdd-0.2 stay saturated
@@ -40,22 +61,35 @@ Xn6 mb c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.
 
 * output stage and compensation
 Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 ad=11.6 as=14.5 pd=2.32 ps=22.9 nf=1   $ 100 uA at 80 mV Vds at the top code; wider only adds gate load
-Xno vout ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1         $ 100 uA, pulls the well down at 50 V/us
+* Xno has its own diode rather than ibias: its 0.35 pF gate would slow ibias, and through
+* nbo it only starts to pull once vbp is up and the clamp has let go.
+Xno vout nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1           $ 100 uA, pulls the well down at 50 V/us
 Xcc vout mb sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                  $ about 1 pF into the cascode source, no feedforward zero
 
 * shutdown and well clamp
-Xsn1 ibias onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xsn2 vbnc onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xsp1 vbp on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xsp2 vbpc on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* While the clamp holds the well at vdd, Cc would leave mb near vdd, and Xn4 could not pull
+* d down at release, so Xsm keeps mb low until on rises.
+Xei enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1     $ twice Xein for a balanced edge, two small gates
+Xein enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum
+Xsn1 ibias enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xsn2 vbnc enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xsp1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xsp2 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xsn4 nbo onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xsm mb onb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1        $ weak, so once vbnc is up Xn4 sets mb against it
 Xsp3 d on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xcl vout on vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1      $ lvt and wide, so it carries the well charging current from vdd = 0.5 V on a 1 us ramp at -40 C
 
 * wire loads
 Cw_onb onb vss 2f
 Cw_on on vss 2f
+Cw_enb enb vss 2f
 Cw_lmid lmid vss 2f
+Cw_lmid2 lmid2 vss 2f
+Cw_foldb foldb vss 2f
+Cw_fold_ok fold_ok vss 2f
 Cw_ibias ibias vss 2f
+Cw_nbo nbo vss 2f
 Cw_vbp vbp vss 2f
 Cw_vbpc vbpc vss 2f
 Cw_vbnc vbnc vss 2f

@@ -11,6 +11,9 @@ mkdir -p "$dir"
 vdd=$SIGNOFF_VDD
 ratio=${LOOP_RATIO:-16}
 ref_period=25e-9
+# The supplies rise at 0.5 ns and en at 3 ns. The ring starts at tdco, as the sequencer starts it
+# after bias_ok, once the well buffer has settled; every run checks that it has.
+tdco=250e-9
 
 calc() { awk "BEGIN { printf \"%.12g\", $* }"; }
 
@@ -27,7 +30,14 @@ PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
 PHASE_LOAD_P0_FF=$(value "$dir/phase_load.txt" phase_load_p0_ff)
 export PHASE_LOAD_FF PHASE_LOAD_P0_FF
 bash benches/dco.sh oper > "$dir/oper.txt"
-bash benches/tdc.sh cal 640 > "$dir/cal.txt"
+
+# K and the stand-ins' fit at once; both need the operating band only
+bash benches/tdc.sh cal 640 > "$dir/cal.txt" &
+cal_pid=$!
+bash benches/behav/fit.sh > "$dir/fit.txt" 2> "$dir/fit.err" &
+fit_pid=$!
+wait $cal_pid || fail "K calibration bench failed"
+wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
 gain=$(value "$dir/oper.txt" oper_gain_mhz_per_code)
@@ -36,12 +46,12 @@ k=$(printf '%.0f' "$(value "$dir/cal.txt" tdc_k_mean)")
 cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ = '
 
 # Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
-# measured gain and K, as the calibration will do once it is built. They sit 1.5 times (KP) and
-# twice (KI) above the filter's defaults, so a 0.2 period start settles within about ten
-# cycles: the crossover is near 2.3 MHz, the zero near 0.44 MHz, about 46 degrees of margin
-# with the 1.6-cycle delay.
-kp=$(printf '%.0f' "$(calc "504 * 0.08 / $gain * 12 / $k")")
-ki=$(printf '%.0f' "$(calc "34 * 0.08 / $gain * 12 / $k")")
+# measured gain and K, as the calibration will do once it is built. The proportional path
+# takes back about a third of an error each cycle. The integral is kept weak (zero near
+# 0.1 MHz), because the code reaches the ring's frequency about a cycle and a half after the
+# conversion, and KI = 34 overshot a 0.2 period start by 120% (settling run at tt).
+kp=$(printf '%.0f' "$(calc "336 * 0.08 / $gain * 12 / $k")")
+ki=$(printf '%.0f' "$(calc "9 * 0.08 / $gain * 12 / $k")")
 echo "loop_kp = $kp"
 echo "loop_ki = $ki"
 make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" KP="$kp" KI="$ki" >&2
@@ -71,7 +81,8 @@ sections() {
     for i in $(seq 0 23); do echo "Cfine$i fine$i 0 3f"; done
     echo "Cdivs0 div_s0 0 3f"; echo "Cdivs1 div_s1 0 3f"; echo "Cdone done 0 3f"
   } > "$dir/tdc_loads.inc"
-  bash benches/cosim_lines.sh "$cosim" "$vdd" > "$dir/cosim.inc"
+  # ngspice lower-cases the path it hands to the co-simulator, so the path is relative to the run folder
+  bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.inc"
 }
 sections
 
@@ -86,23 +97,39 @@ deck() {
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
       -e "s|@TOP@|$2|" -e "s|@KITCELLS@|$dir/kitcells.spice|" \
       -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TREF@|$3|" -e "s|@TSTOP@|$4|" \
+      -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|" > "$dir/$1.sp"
 }
 
 simulate() {
   ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
-  grep -q "^No. of Data Rows" "$dir/$1.log" || { echo "loop.sh: run $1 wrote no data" >&2; return 1; }
+  awk '/^No. of Data Rows/ && $NF > 0 { rows = 1 } END { exit !rows }' "$dir/$1.log" \
+    || { echo "loop.sh: run $1 wrote no data" >&2; return 1; }
+  ! grep -q "mismatched XSPICE/co-simulator\|Unable to open input file" "$dir/$1.log" \
+    || { echo "loop.sh: run $1 did not load the controller" >&2; return 1; }
 }
 
 # first rising divider edge after the warm-up, from a run with the reference held low
-warm=75e-9
+warm=$(calc "$tdco + 25e-9")
+find_stop=$(calc "$tdco + 60e-9")
 first_div() {
   "$MEAS" edges "$dir/$1.txt" --col 'v(xip.div)' --level "$half" --from "$warm" | awk 'NR == 1 { print $3 }'
 }
 
+# The well must have settled before the ring starts: its means over the two 30 ns windows
+# before the start differ by under 1 mV, about one DAC step. It ripples by about 1 mV, so
+# single samples would not do.
+well_ready() {
+  local early late
+  early=$(value "$dir/$1.log" well_early) || return 1
+  late=$(value "$dir/$1.log" well_late) || return 1
+  value "$dir/$1.log" bias_ok_time > /dev/null || return 1
+  awk -v a="$early" -v b="$late" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d < 1e-3) }' \
+    || { echo "loop.sh: the well moved $(calc "($late - $early) * 1e3") mV in the 60 ns before the ring starts; start it later" >&2; return 1; }
+}
+
 # settling run: behavioural ring and divider at this corner
 settle() {
-  bash benches/behav/fit.sh > "$dir/fit.txt"
   {
     awk '
       $NF == "codelock_dco" {
@@ -119,6 +146,12 @@ settle() {
         print "+ delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}"
         next
       }
+      # The output path only loads the ring, and the stand-in has that load in its fit. Its
+      # outputs are tied down through 1 MOhm so their nodes keep a DC path.
+      $1 ~ /^(xsync|xg[0-7]|xb[0-7]|Csync)$/ { next }
+      $1 == ".ends" && $2 == "codelock_analog" {
+        for (k = 0; k < 8; k++) printf "Rclk%d clk%d vss 1meg\n", k, k
+      }
       { print }' analog/codelock_analog.spice
     echo ".include $root/benches/behav/codelock_dco_behav.spice"
     echo ".include $root/benches/behav/codelock_div_behav.spice"
@@ -126,14 +159,15 @@ settle() {
   } > "$dir/top_settle.spice"
   grep -q codelock_dco_behav "$dir/top_settle.spice" && grep -q codelock_div_behav "$dir/top_settle.spice" \
     || { echo "loop.sh: stand-ins not placed in the settling top level" >&2; return 1; }
-  deck settle_find "$dir/top_settle.spice" 1 100e-9
+  deck settle_find "$dir/top_settle.spice" 1 "$find_stop"
   simulate settle_find
+  well_ready settle_find
   local t_div t_buf t_ref t_stop
   t_div=$(first_div settle_find)
   [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the settling find run" >&2; return 1; }
   t_buf=$(value "$dir/settle_find.log" ref_buffer_delay)
   t_ref=$(calc "$t_div + 0.2 * $period - $t_buf")
-  t_stop=$(calc "$t_ref + 18.5 * $ref_period")
+  t_stop=$(calc "$t_ref + 28.5 * $ref_period")
   deck settle "$dir/top_settle.spice" "$t_ref" "$t_stop"
   simulate settle
   {
@@ -141,18 +175,17 @@ settle() {
   } > "$dir/settle_figures.txt"
 }
 
-# transistor run: every block as transistors, the reference placed at the lock point
-# (mid-spacing after the p0 edge that launches the divider edge) plus a quarter spacing
+# transistor run: every block as transistors, the reference a quarter spacing after the
+# divider edge, where the loop locks it
 transistors() {
-  deck tr_find "$root/analog/codelock_analog.spice" 1 100e-9
+  deck tr_find "$root/analog/codelock_analog.spice" 1 "$find_stop"
   simulate tr_find
-  local t_div t_p0 t_buf t_ref t_stop
+  well_ready tr_find
+  local t_div t_buf t_ref t_stop
   t_div=$(first_div tr_find)
   [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the transistor find run" >&2; return 1; }
-  t_p0=$("$MEAS" edges "$dir/tr_find.txt" --col 'v(xip.p0)' --level "$half" --from "$(calc "$t_div - $period")" --to "$t_div" | awk 'END { print $3 }')
-  [ -n "$t_p0" ] || { echo "loop.sh: no p0 edge before the divider edge" >&2; return 1; }
   t_buf=$(value "$dir/tr_find.log" ref_buffer_delay)
-  t_ref=$(calc "$t_p0 + $period / 16 + $period / 32 - $t_buf")
+  t_ref=$(calc "$t_div + $period / 32 - $t_buf")
   t_stop=$(calc "$t_ref + 10.5 * $ref_period")
   deck tr "$root/analog/codelock_analog.spice" "$t_ref" "$t_stop"
   TIMEFORMAT='%U %S'

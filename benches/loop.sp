@@ -4,9 +4,11 @@
 .include @TOP@
 .include @KITCELLS@
 
-* supplies: the IP alone on vdd, so its power is measured apart from the bench's cells
-Vip vdd 0 @VDD@
-Vbench vbench 0 @VDD@
+* supplies: the IP alone on vdd, so its power is measured apart from the bench's cells. Both
+* rise from 0 V in 1 ns, so the run starts from the one operating point of a circuit at rest,
+* and every block comes up as it does on the chip.
+Vip vdd 0 PWL(0 0 0.5n 0 1.5n @VDD@)
+Vbench vbench 0 PWL(0 0 0.5n 0 1.5n @VDD@)
 Vss vss 0 0
 
 * reference: 40 MHz, 300 ps edges, through a kit clock buffer
@@ -18,12 +20,15 @@ Vrefcopy refcopy 0 PULSE(0 @VDD@ 20n 300p 300p 12.2n 25n)
 Xrefcopy refcopy vss vss vbench vbench refcopy_out sky130_fd_sc_hd__clkbuf_4
 Crefcopy refcopy_out 0 10f
 
-* static controls through kit buffers: enabled, outputs on, calibration off, N from @RATIO@
-Vhigh high 0 @VDD@
+* controls through kit buffers, in the sequencer's order: en after the supplies, the ring
+* (dco_en) at @TDCO@ s, once bias_ok is up and the well has settled; outputs on, calibration
+* off, N from @RATIO@
+Vhigh high 0 PWL(0 0 0.5n 0 1.5n @VDD@)
 Vlow low 0 0
-Xen high vss vss vbench vbench en sky130_fd_sc_hd__buf_2
+Ven en_src 0 PWL(0 0 3n 0 3.3n @VDD@)
+Xen en_src vss vss vbench vbench en sky130_fd_sc_hd__buf_2
+Vdcoen dcoen_src 0 PWL(0 0 @TDCO@ 0 @TDCO_END@ @VDD@)
 Xdcoen dcoen_src vss vss vbench vbench dco_en sky130_fd_sc_hd__buf_2
-Vdcoen dcoen_src 0 PWL(0 0 2n 0 2.3n @VDD@)
 Xouten high vss vss vbench vbench out_en sky130_fd_sc_hd__buf_2
 Xcal low vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
 @RATIO_BUFFERS@
@@ -48,15 +53,16 @@ xip vdd vss en dco_en out_en cal ref
 @TDC_LOADS@
 @COSIM@
 
-* A 1 GOhm shunt on every node (under 2 nA each) lets the operating point converge with the
-* behavioural ring, whose gmin stepping otherwise ends on a state with 0.4 A of supply current.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap bypass=1 klu rshunt=1e9
-save v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
+option method=trap bypass=1 klu
+save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 tran 2p @TSTOP@ 0 30p
+meas tran bias_ok_time when v(bias_ok)=@HALF@ rise=1
+meas tran well_early avg v(xip.vwell) from=@TDCO_EARLY@ to=@TDCO_MID@
+meas tran well_late avg v(xip.vwell) from=@TDCO_MID@ to=@TDCO@
 meas tran ref_buffer_delay trig v(refcopy) val=@HALF@ rise=1 targ v(refcopy_out) val=@HALF@ rise=1
 wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 rusage all

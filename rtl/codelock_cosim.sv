@@ -12,7 +12,11 @@ module codelock_cosim #(
     parameter int KP          = 336,
     parameter int KI          = 17,
     parameter int FRAC        = 8,
-    parameter int BAND_STEP   = 108
+    parameter int BAND_STEP   = 108,
+    // The reference locks one spacing after the p0 edge that launches the divider edge,
+    // which is where the retimed divider edge lands at tt: the divider's clock-to-output
+    // is about 0.6 spacing and the TDC's start path leads by about 0.4.
+    parameter int LOCK_EIGHTHS = 8
 ) (
     input  logic [12:0] tdc_in,
     input  logic [23:0] fine_in,
@@ -70,7 +74,9 @@ module codelock_cosim #(
     logic signed [9:0] error;
     logic              valid;
 
-    codelock_tdc_norm norm (
+    codelock_tdc_norm #(
+        .LOCK_EIGHTHS (LOCK_EIGHTHS)
+    ) norm (
         .clk    (ref_clk),
         .rst_n  (rst_sync_n),
         .coarse (word_coarse),

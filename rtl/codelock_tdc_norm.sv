@@ -7,8 +7,11 @@
 // its own edge, so one word decodes -6K to +10K steps around the divider edge.
 // Past either end the word aliases by a period, so we count the periods a
 // drifting reference has slipped out of the window, unwrap the error by them and
-// saturate it at one period (8K) either side of the lock point (K/2).
-module codelock_tdc_norm (
+// saturate it at one period (8K) either side of the lock point, LOCK_EIGHTHS/8
+// of a spacing after the p0 edge (K/2 by default).
+module codelock_tdc_norm #(
+    parameter int LOCK_EIGHTHS = 4
+) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [7:0]        coarse,
@@ -139,7 +142,7 @@ module codelock_tdc_norm (
     logic signed [11:0] offset;
     logic signed [11:0] offset_early;
 
-    assign lock_point   = $signed({7'd0, k[5:1]});
+    assign lock_point   = 12'((int'(k) * LOCK_EIGHTHS) / 8);
     assign offset       = phase - lock_point;
     assign offset_early = phase - (lock_point + period);
 

@@ -1,11 +1,12 @@
 Codelock loop logic through d_cosim, fixed TDC word
 * Run from the project root after `make -C rtl cosim` with the default settings.
 * The word has its next phase at p2 (coarse 11000011), six fine ones and both
-* divider samples low, so it decodes to +12 steps at K = 12 (reference late,
-* DCO fast) and the code must fall from the preset 128 once reset is released.
-* With KP = 336, KI = 17 and FRAC = 8 the integrator loses 204/256 of a code a
-* cycle and the proportional term takes 4032/256, so the code reads 111, 111,
-* 110 after the first three updates (105, 130 and 155 ns) and 107 at 250 ns.
+* divider samples low, so it sits 18 steps after p0 at K = 12, which is +6 steps
+* from the lock point one spacing after p0 (reference late, DCO fast), and the
+* code must fall from the preset 128 once reset is released. With KP = 336,
+* KI = 17 and FRAC = 8 the integrator loses 102/256 of a code a cycle and the
+* proportional term takes 2016/256, so the code reads 120, 119, 119 after the
+* first three updates (105, 130 and 155 ns) and 118 at 250 ns.
 
 .param vdd=1.8
 
@@ -56,9 +57,9 @@ echo "code at 135 ns = $&code_at_135n"
 echo "code at 160 ns = $&code_at_160n"
 echo "code at 250 ns = $&code_at_250n"
 echo "band at 250 ns = $&band_at_250n"
-let misses = (abs(code_at_30n - 128) gt 0.1) + (abs(code_at_110n - 111) gt 0.1)
-let misses = misses + (abs(code_at_135n - 111) gt 0.1) + (abs(code_at_160n - 110) gt 0.1)
-let misses = misses + (abs(code_at_250n - 107) gt 0.1) + (abs(band_at_250n - 64) gt 0.1)
+let misses = (abs(code_at_30n - 128) gt 0.1) + (abs(code_at_110n - 120) gt 0.1)
+let misses = misses + (abs(code_at_135n - 119) gt 0.1) + (abs(code_at_160n - 119) gt 0.1)
+let misses = misses + (abs(code_at_250n - 118) gt 0.1) + (abs(band_at_250n - 64) gt 0.1)
 if misses = 0
   echo "smoke pass"
 else

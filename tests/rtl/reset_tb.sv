@@ -55,7 +55,7 @@ module reset_tb;
         #1;
         expect_value("preset under unknown inputs", 37, 128);
 
-        // clean word decoding to +12 steps (next phase p2, six fine ones)
+        // clean word 18 steps after p0 (next phase p2, six fine ones), +6 from the lock point
         @(negedge ref_clk);
         done   = 1'b1;
         div_s  = 2'b00;
@@ -72,9 +72,9 @@ module reset_tb;
             if (cycle == 1)
                 expect_value("preset before the first word", 37, 128);
             if (cycle == 2)
-                expect_value("first update", 37, 105);
+                expect_value("first update", 37, 117);
             if (cycle == 3)
-                expect_value("second update", 37, 104);
+                expect_value("second update", 37, 116);
         end
 
         // reasserted mid-cycle, away from any edge

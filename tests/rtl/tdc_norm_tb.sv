@@ -15,6 +15,16 @@ module tdc_norm_tb;
 
     codelock_tdc_norm dut (.*);
 
+    // the same decoder locking one spacing after p0
+    logic signed [9:0] error_late;
+    logic              valid_late;
+
+    codelock_tdc_norm #(.LOCK_EIGHTHS(8)) dut_late (
+        .clk, .rst_n, .coarse, .fine, .div_s, .done, .k,
+        .error (error_late),
+        .valid (valid_late)
+    );
+
     int passed = 0;
     int failed = 0;
 
@@ -70,6 +80,16 @@ module tdc_norm_tb;
                          input logic [1:0] div_value, input int expected_error);
         check_word(name, k_value, coarse_word(j), thermometer(ones), div_value, 1'b1,
                    expected_error, 1'b1);
+    endtask
+
+    // the late-lock decoder on the word of the last check_word
+    task automatic check_late(input string name, input int expected_error);
+        if (valid_late === 1'b1 && error_late == 10'(expected_error)) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: error %0d valid %b, expected %0d", name, error_late, valid_late, expected_error);
+        end
     endtask
 
     // Behavioural TDC: the divider rises at t = delay after the p0 edge that starts
@@ -335,6 +355,14 @@ module tdc_norm_tb;
         check("k20 saturated", 20, 2, 1, 2'b10, 160);
         check("k20 early low", 20, 2, 1, 2'b00, 29);
         check_word("k20 fine bubble", 20, coarse_word(1), 24'b1011_1111, 2'b00, 1'b1, 3, 1'b1);
+
+        // lock point one spacing after p0
+        check_word("k20 lock point", 20, coarse_word(1), thermometer(10), 2'b00, 1'b1, 0, 1'b1);
+        check_late("k20 late lock at K/2", -10);
+        check_word("k20 one spacing", 20, coarse_word(1), thermometer(0), 2'b00, 1'b1, 10, 1'b1);
+        check_late("k20 late lock at K", 0);
+        check_word("k12 two spacings", 12, coarse_word(2), thermometer(0), 2'b01, 1'b1, 18, 1'b1);
+        check_late("k12 late lock two spacings", 12);
 
         // dropped words
         check_word("no done", 12, coarse_word(2), thermometer(6), 2'b00, 1'b0, 0, 1'b0);

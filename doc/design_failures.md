@@ -119,6 +119,19 @@ which recovered through about 6 kΩ of decoder switches. Doubling the tap and gr
 took the settling at ss from 26.2 to 21.7 ns. Doubling them again was slower (23.4 ns) because of
 the extra line capacitance (DAC bench).
 
+**Slow start and a deep dip when en rises.** The buffer's bias was released only with `bias_ok`,
+and vbp, which carries 2 pF of folding-source gates, charged from 10 µA. With the supply up and
+`en` rising, the well took about 220 ns to settle at tt. When the clamp let go the fold had no
+current yet, d floated and the pull-down dragged the well to 0.8 V at tt, which is 0.85 V of
+forward bias at ff. The bias nodes now follow `en` alone, vbp charges from three units and vbnc
+from two, the pull-down has its own diode fed from vbp, mb is held low while the clamp is on, and
+the clamp releases only once a detector sees current in the cascode diodes. The worst forward
+bias is now 0.30 V at tt, 0.27 V at ss and 0.34 V at ff, and the well settles 130, 163 and 103 ns
+after `en` (supply-ramp bench, start deck). The well still dips 70 to 125 mV below its tap,
+because the first stage's c node jumps as the input pair leaves its switched state and couples
+through vbnc and mb into the well. A 1 pF capacitor on vbnc cut ff to 0.30 V but slowed the
+settling to 143 ns and moved the small-signal design, so it was left out.
+
 ## TDC
 
 **Delays printed to six digits.** ngspice printed the conversion times with six significant
@@ -156,16 +169,31 @@ chain, so they are at L = 0.15 µm (TDC bench, `sweep` at ff).
 
 ## Loop runs
 
-**Operating point of the loop runs.** With the behavioural ring in the deck, ngspice's dynamic
-gmin stepping fails and true gmin stepping ends on a state with about 0.4 A of supply current,
-the reference buffer's output near vdd/2 and `bias_ok` near vdd/2. The bias then starts up inside
-the run, the buffer overshoots the well to 0.57 V of forward bias and the ring starts about
-15 MHz fast, so the error swings to +990 ps and still sits near -150 ps after twenty cycles. At ff
-the whole transistor deck lands on the same kind of state. A 1 GΩ shunt on every node did not cure
-it with the output path in the deck, nor did nodesets from the transistor deck's own operating
-point. In a short check without the output path the shunt gave a clean operating point at tt and
-ss but not at ff. This is open: the loop runs need a defined start, such as a power-up from rest
-or the TDC and bias held in a known state at the operating point (loop bench, both runs).
+**Operating point of the loop runs.** With the behavioural ring in the deck, ngspice's gmin
+stepping ended on a state with about 0.4 A of supply current and the reference buffer's output
+and `bias_ok` near vdd/2, and at ff the whole transistor deck did the same. The bias then started
+inside the run, the well buffer's slow start (see the DAC buffer) swung the well by up to 0.57 V,
+and the ring started about 15 MHz fast, so the loop had not settled after twenty cycles. A 1 GΩ
+shunt on every node and nodesets from the transistor deck's own operating point did not cure it.
+Both loop runs now power up from rest. The supplies rise from 0 V in 1 ns, where the operating
+point is trivial, `en` follows at 3 ns and the ring starts at 250 ns, as the sequencer starts it
+once `bias_ok` is up and the well has settled. Each run checks that the well moved less than 2 mV
+in the 20 ns before the ring starts (loop bench, both runs).
+
+**Reference locked ahead of the divider edge.** The decoder locked the reference half a spacing
+after the p0 edge that launches the divider edge. The retimed divider edge comes about 0.6
+spacing after that p0 edge, and the TDC's start path leads by about 0.4 spacing, so at lock the
+reference led the divider edge by about 100 ps at tt (divider-edge sweep of the TDC bench). That
+offset alone used the whole lock_tt limit. The controller now locks the reference one spacing
+after p0, where the divider edge lands at tt (loop bench, settling run).
+
+**Overshoot from the loop delay.** With KP at 1.5 times and KI at twice the filter's defaults,
+the loop overshot a 0.2 period start by 120% at tt (from +474 ps to -587 ps), and the integrator
+that the overshoot wound up left a tail near -110 ps after eighteen cycles. A fit of that run to
+a sampled model puts most of a code change's effect on the frequency a cycle after the code
+changes (DAC, buffer and well), so the delay is nearer two cycles than the 1.6 assumed. KP went
+back to the default, KI to about half of it, and the settling run now lasts 28.5 reference
+cycles, eighteen to settle and ten to hold (loop bench, settling run).
 
 **Loop slow to settle.** The same run showed a tail that decayed over about twenty cycles, set by
 the filter's default gains (crossover near 1.5 MHz, zero at 0.33 MHz). The gains were raised by
