@@ -86,13 +86,13 @@ sections() {
 }
 sections
 
-# deck for one pass: NAME TOP REFERENCE_START STOP
+# deck for one pass: NAME TOP REFERENCE_START STOP [CONTROLLER_LINES]
 deck() {
-  awk -v dir="$dir" '
+  awk -v dir="$dir" -v cosim="${5:-cosim.inc}" '
     $1 == "@RATIO_BUFFERS@" { system("cat " dir "/ratio_buffers.inc"); next }
     $1 == "@OUTPUT_LOADS@"  { system("cat " dir "/output_loads.inc"); next }
     $1 == "@TDC_LOADS@"     { system("cat " dir "/tdc_loads.inc"); next }
-    $1 == "@COSIM@"         { system("cat " dir "/cosim.inc"); next }
+    $1 == "@COSIM@"         { system("cat " dir "/" cosim); next }
     { print }' benches/loop.sp |
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
       -e "s|@TOP@|$2|" -e "s|@KITCELLS@|$dir/kitcells.spice|" \
@@ -175,10 +175,30 @@ settle() {
   } > "$dir/settle_figures.txt"
 }
 
-# transistor run: every block as transistors, the reference a quarter spacing after the
-# divider edge, where the loop locks it
+# ring frequency in a find run, from its p0 edges after the warm-up
+ring_mhz() {
+  "$MEAS" edges "$dir/$1.txt" --col 'v(xip.p0)' --level "$half" --from "$warm" |
+    awk '{ t[NR] = $3 } END { if (NR < 10) exit 1; printf "%.4f", (NR - 1) / (t[NR] - t[1]) / 1e6 }'
+}
+
+# Transistor run: every block as transistors, the reference a quarter spacing after the
+# divider edge, where the loop locks it. The ring in the IP does not run at exactly the
+# bench's frequency at the preset code (its loads switch), so a first find run measures it and
+# the run starts from the code that puts it at f0, as the calibration would.
 transistors() {
-  deck tr_find "$root/analog/codelock_analog.spice" 1 "$find_stop"
+  deck tr_probe "$root/analog/codelock_analog.spice" 1 "$find_stop"
+  simulate tr_probe
+  well_ready tr_probe
+  local f_probe code_tr
+  f_probe=$(ring_mhz tr_probe) || { echo "loop.sh: too few ring edges in the probe run" >&2; return 1; }
+  code_tr=$(awk -v c="$code" -v f0="$f0" -v f="$f_probe" -v g="$gain" \
+    'BEGIN { n = c + (f0 - f) / g; n = n < 0 ? 0 : n > 255 ? 255 : n; printf "%.0f", n }')
+  echo "tr_probe_mhz = $f_probe" > "$dir/tr_preset.txt"
+  echo "tr_preset_code = $code_tr" >> "$dir/tr_preset.txt"
+  make -s -C rtl cosim BUILD="$dir/build_tr" PRESET_BAND="$band" PRESET_CODE="$code_tr" K="$k" KP="$kp" KI="$ki" >&2
+  bash benches/cosim_lines.sh build_tr/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim_tr.inc"
+
+  deck tr_find "$root/analog/codelock_analog.spice" 1 "$find_stop" cosim_tr.inc
   simulate tr_find
   well_ready tr_find
   local t_div t_buf t_ref t_stop
@@ -187,7 +207,7 @@ transistors() {
   t_buf=$(value "$dir/tr_find.log" ref_buffer_delay)
   t_ref=$(calc "$t_div + $period / 32 - $t_buf")
   t_stop=$(calc "$t_ref + 10.5 * $ref_period")
-  deck tr "$root/analog/codelock_analog.spice" "$t_ref" "$t_stop"
+  deck tr "$root/analog/codelock_analog.spice" "$t_ref" "$t_stop" cosim_tr.inc
   TIMEFORMAT='%U %S'
   { time simulate tr; } 2> "$dir/tr_cpu.txt"
   local from bits
@@ -195,6 +215,7 @@ transistors() {
   bits='v(code_src7),v(code_src6),v(code_src5),v(code_src4),v(code_src3),v(code_src2),v(code_src1),v(code_src0)'
   {
     echo "tr_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$dir/tr_cpu.txt")"
+    cat "$dir/tr_preset.txt"
     "$MEAS" count "$dir/tr.txt" --clock 'v(xip.p0)' --gate 'v(xip.div)' --level "$half" --from "$t_ref" | sed 's/^/tr_/'
     "$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$(calc "$t_ref + 0.5 * $ref_period")" | sed 's/^word/tr_code_start/'
     "$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$(calc "$t_ref + 3.5 * $ref_period")" | sed 's/^word/tr_code_corrected/'

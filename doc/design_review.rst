@@ -33,10 +33,12 @@ stand in ``signoff/pending`` with their reasons.
        p+ junctions by about 0.48 V at 27 °C and 0.65 V at -40 °C.
      - serious
      - A PMOS clamp holds the well at vdd while ``en`` or ``bias_ok`` is low, and the sequencer
-       waits for ``bias_ok``.
-     - ``blocks``, supply-ramp bench (1 µs and 100 µs, ``en`` low) at tt and ff: the project's
-       own row ramp_well. DCO start from three states on both ``en`` edges: row dco_start.
-       The sequencer is not built yet (pending).
+       waits for ``bias_ok``. The loop runs later showed the release itself dragging the well
+       0.5 V below its tap, so the clamp now also waits for the buffer's own bias.
+     - ``blocks``, supply-ramp bench (1 µs and 100 µs, ``en`` low) at every corner: the
+       project's own row ramp_well. The same bench starts the buffer from ``en`` with the supply
+       up: the project's own row well_start. DCO start from three states on both ``en`` edges:
+       row dco_start. The sequencer is not built yet (pending).
    * - 3
      - At 720 MHz the next phase rises 0 to 174 ps after the reference, while sampling, one-hot
        selection and gating take about 300 ps at ss. The stop edge is lost and only the coarse

@@ -111,13 +111,14 @@ two runs that the specification allows in its place, and each figure names its r
 | settling run | TDC, DAC, buffer and bias; the ring and divider are behavioural models fitted at the same corner to their own benches (`benches/behav/`), with the IP's phase loads in the fit, and the output gates and drivers, which only load the ring, are left out | the start error, settling and the worst error over the last ten reference cycles |
 | transistor run | every block | ten reference cycles started in lock, a quarter spacing late: the divider count, the first correction's sign, the reference spur and the power |
 
-Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the
-ring loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
+Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the ring
+loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
 calibration mode. Each run powers up from rest: the supplies rise from 0 V in 1 ns, `en` follows,
-and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run fails if
-the well moved by 2 mV or more in the 20 ns before). A first pass of each run finds the divider
-edge with the reference held low, and the reference is then placed against it. The filter gains are scaled from their typical
-values by the measured DCO gain and K, as the calibration will do once the sequencer exists.
+and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run fails if the
+well's means over the two 30 ns windows before differ by 1 mV or more). A first pass of each run
+finds the divider edge with the reference held low, and the reference is then placed against it. The
+filter gains are scaled from their typical values by the measured DCO gain and K, as the calibration
+will do once the sequencer exists.
 
 ## Building and checking
 

@@ -15,3 +15,10 @@ its best figure.
 The third attempt meets the row at every corner. It gives up fine-tuning span: the well now spans
 0.08 to 0.32 V of forward bias at ss instead of 0.03 to 0.31 V, which the band overlap row
 absorbs.
+
+## lock_tt (at most 100 ps, worst error over the last ten reference cycles at tt)
+
+| # | Change | Figure at tt | Run |
+|---|---|---|---|
+| 1 | First settling run: ring and divider behavioural, started from ngspice's operating point, KP and KI at 1.5 and 2 times the filter's defaults, 18.5 reference cycles | 132 ps (mean -57 ps) | loop bench, settling run, CI run of 2026-12-20 09:39 |
+| 2 | Power-up from rest with the ring started at 250 ns, the well buffer biased from `en`, the output path left out of the settling run | 474 ps, not settled: 120% overshoot and a tail near -110 ps | loop bench, settling run at tt alone (`benches/loop.sh`), 2026-12-20 13:20 |

@@ -177,8 +177,8 @@ and the ring started about 15 MHz fast, so the loop had not settled after twenty
 shunt on every node and nodesets from the transistor deck's own operating point did not cure it.
 Both loop runs now power up from rest. The supplies rise from 0 V in 1 ns, where the operating
 point is trivial, `en` follows at 3 ns and the ring starts at 250 ns, as the sequencer starts it
-once `bias_ok` is up and the well has settled. Each run checks that the well moved less than 2 mV
-in the 20 ns before the ring starts (loop bench, both runs).
+once `bias_ok` is up and the well has settled. Each run checks that the well's means over the two
+30 ns windows before the ring starts differ by less than 1 mV (loop bench, both runs).
 
 **Reference locked ahead of the divider edge.** The decoder locked the reference half a spacing
 after the p0 edge that launches the divider edge. The retimed divider edge comes about 0.6
@@ -187,6 +187,11 @@ reference led the divider edge by about 100 ps at tt (divider-edge sweep of the 
 offset alone used the whole lock_tt limit. The controller now locks the reference one spacing
 after p0, where the divider edge lands at tt (loop bench, settling run).
 
+**Loop slow to settle.** The first settling run also showed a tail that decayed over about twenty cycles, set by
+the filter's default gains (crossover near 1.5 MHz, zero at 0.33 MHz). The gains were raised by
+1.5 (proportional) and 2 (integral) for a crossover near 2.3 MHz and the zero near 0.44 MHz
+(loop bench, settling run).
+
 **Overshoot from the loop delay.** With KP at 1.5 times and KI at twice the filter's defaults,
 the loop overshot a 0.2 period start by 120% at tt (from +474 ps to -587 ps), and the integrator
 that the overshoot wound up left a tail near -110 ps after eighteen cycles. A fit of that run to
@@ -194,11 +199,6 @@ a sampled model puts most of a code change's effect on the frequency a cycle aft
 changes (DAC, buffer and well), so the delay is nearer two cycles than the 1.6 assumed. KP went
 back to the default, KI to about half of it, and the settling run now lasts 28.5 reference
 cycles, eighteen to settle and ten to hold (loop bench, settling run).
-
-**Loop slow to settle.** The same run showed a tail that decayed over about twenty cycles, set by
-the filter's default gains (crossover near 1.5 MHz, zero at 0.33 MHz). The gains were raised by
-1.5 (proportional) and 2 (integral) for a crossover near 2.3 MHz and the zero near 0.44 MHz
-(loop bench, settling run).
 
 **Ring loaded more in the IP than on its bench.** At the band and code that the DCO bench chose
 for 640 MHz, the ring in the IP ran at 613 MHz. The TDC inputs, the divider, the output gates and
