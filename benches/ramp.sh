@@ -11,6 +11,34 @@ bash "$here/kitcells.sh" "$work/kit.spice" buf_2 inv_2
 vdd=$SIGNOFF_VDD
 hold=1
 
+# bias, DAC at a code, buffer and the ring as its load, inputs through kit buffers
+well_circuit() {
+  local code=$1 k level
+  for k in 0 1 2 3 4 5 6 7; do
+    level=0
+    [ $(( (code >> k) & 1 )) = 1 ] && level=vdd
+    echo "xcode_buf$k $level 0 0 vdd vdd code$k sky130_fd_sc_hd__buf_2"
+  done
+  for k in 0 1 2 3 4 5 6; do
+    echo "xband_buf$k 0 0 0 vdd vdd band$k sky130_fd_sc_hd__buf_2"
+  done
+  cat <<EOF
+
+xbias vdd_amp 0 en ibias bias_ok codelock_bias
+xamp vdd_amp 0 en ibias bias_ok vtap vwell codelock_dac_amp
+xdac vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 vtap codelock_dac
+xdco vdd 0 vwell en_dco band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
+
+* wires: tap to buffer 50 um, buffer to ring well 100 um
+cw_tap vtap 0 10f
+cw_well vwell 0 20f
+EOF
+  for k in 0 1 2 3 4 5 6 7; do
+    echo "xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2"
+    echo "cload$k p$k 0 20f"
+  done
+}
+
 # The forward bias counts once vdd has passed 0.5 V, before which no gate
 # can hold anything. The supply current of buffer and bias is read over the
 # last 200 ns of the hold.
@@ -33,30 +61,7 @@ ven en_in 0 dc 0
 xen_buf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xen_dco_buf en_in 0 0 vdd vdd en_dco sky130_fd_sc_hd__buf_2
 EOF
-  local k
-  for k in 0 1 2 3 4 5 6 7; do
-    echo "xcode_buf$k 0 0 0 vdd vdd code$k sky130_fd_sc_hd__buf_2" >> "$deck"
-  done
-  for k in 0 1 2 3 4 5 6; do
-    echo "xband_buf$k 0 0 0 vdd vdd band$k sky130_fd_sc_hd__buf_2" >> "$deck"
-  done
-  cat >> "$deck" <<EOF
-
-xbias vdd_amp 0 en ibias bias_ok codelock_bias
-xamp vdd_amp 0 en ibias bias_ok vtap vwell codelock_dac_amp
-xdac vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 vtap codelock_dac
-xdco vdd 0 vwell en_dco band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
-
-* wires: tap to buffer 50 um, buffer to ring well 100 um
-cw_tap vtap 0 10f
-cw_well vwell 0 20f
-EOF
-  for k in 0 1 2 3 4 5 6 7; do
-    cat >> "$deck" <<EOF
-xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2
-cload$k p$k 0 20f
-EOF
-  done
+  well_circuit 0 >> "$deck"
   cat >> "$deck" <<EOF
 
 .control
@@ -83,7 +88,6 @@ t_en=300
 t_start_end=700
 write_start_deck() {
   local deck=$work/start.sp
-  local k level
   cat > "$deck" <<EOF
 * codelock_dac_amp start-up from en, code 128 ($SIGNOFF_CORNER)
 .include $SIGNOFF_HEADER
@@ -97,31 +101,7 @@ ven en_in 0 pwl(0 0 ${t_en}n 0 ${t_en}.1n $vdd)
 xen_buf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xen_dco_buf 0 0 0 vdd vdd en_dco sky130_fd_sc_hd__buf_2
 EOF
-  for k in 0 1 2 3 4 5 6 7; do
-    level=0
-    [ $k = 7 ] && level=vdd
-    echo "xcode_buf$k $level 0 0 vdd vdd code$k sky130_fd_sc_hd__buf_2" >> "$deck"
-  done
-  for k in 0 1 2 3 4 5 6; do
-    echo "xband_buf$k 0 0 0 vdd vdd band$k sky130_fd_sc_hd__buf_2" >> "$deck"
-  done
-  cat >> "$deck" <<EOF
-
-xbias vdd_amp 0 en ibias bias_ok codelock_bias
-xamp vdd_amp 0 en ibias bias_ok vtap vwell codelock_dac_amp
-xdac vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 vtap codelock_dac
-xdco vdd 0 vwell en_dco band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
-
-* wires: tap to buffer 50 um, buffer to ring well 100 um
-cw_tap vtap 0 10f
-cw_well vwell 0 20f
-EOF
-  for k in 0 1 2 3 4 5 6 7; do
-    cat >> "$deck" <<EOF
-xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2
-cload$k p$k 0 20f
-EOF
-  done
+  well_circuit 128 >> "$deck"
   cat >> "$deck" <<EOF
 
 .control

@@ -100,16 +100,17 @@ written), and lock_start and loop_count are met on those figures.
 
 ## How the loop is run
 
-The whole loop on transistors, with the controller co-simulated in Icarus through ngspice's
-d_cosim, needs about 3.3 s of CPU for every nanosecond at tt (about 1,900 devices, 70 accepted
-time points a nanosecond). Settling from 0.2 DCO period off and holding for ten cycles takes
-about 600 ns after the divider's warm-up, which is over 30 minutes a corner. We therefore use the
-two runs that the specification allows in its place, and each figure names its run.
+The whole loop on transistors, with the controller co-simulated in Icarus through ngspice's d_cosim,
+needs about 4 s of CPU for every nanosecond at tt once the ring runs (the transistor run at tt took
+1,350 s for 554 ns, 250 ns of it before the ring starts). Settling from 0.2 DCO period off and
+holding for ten cycles takes 28.5 reference cycles, about 710 ns after the ring starts, which is
+about 50 minutes a corner. We therefore use the two runs that the specification allows in its place,
+and each figure names its run.
 
 | Run | What is transistors | What it shows |
 |---|---|---|
 | settling run | TDC, DAC, buffer and bias; the ring and divider are behavioural models fitted at the same corner to their own benches (`benches/behav/`), with the IP's phase loads in the fit, and the output gates and drivers, which only load the ring, are left out | the start error, settling and the worst error over the last ten reference cycles |
-| transistor run | every block | ten reference cycles started in lock, a quarter spacing late: the divider count, the first correction's sign, the reference spur and the power |
+| transistor run | every block | ten reference cycles started in lock, a quarter spacing late and from the code that a probe run finds for 640 MHz in the IP: the divider count, the first correction's sign, the reference spur and the power |
 
 Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the ring
 loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its

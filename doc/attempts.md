@@ -22,3 +22,6 @@ absorbs.
 |---|---|---|---|
 | 1 | First settling run: ring and divider behavioural, started from ngspice's operating point, KP and KI at 1.5 and 2 times the filter's defaults, 18.5 reference cycles | 132 ps (mean -57 ps) | loop bench, settling run, CI run of 2026-12-20 09:39 |
 | 2 | Power-up from rest with the ring started at 250 ns, the well buffer biased from `en`, the output path left out of the settling run | 474 ps, not settled: 120% overshoot and a tail near -110 ps | loop bench, settling run at tt alone (`benches/loop.sh`), 2026-12-20 13:20 |
+| 3 | The reference locked one spacing after p0 (onto the divider edge at tt), KP at the filter's default and KI at about half of it, 28.5 reference cycles | 19.3 ps (mean 10.9 ps), settled within six cycles | loop bench, settling run at tt alone (`benches/loop.sh`), 2026-12-20 14:11 |
+
+The third attempt meets the row at tt.

@@ -45,5 +45,5 @@ and estimated wire loads. Nothing is drawn or extracted yet.
 | Supply power locked at 640 MHz, outputs loaded | 9.0 mW | | | loop, transistor run |
 
 The TDC still decodes a spacing off on a few conversions (late sampler decisions), the ring does
-not start from all nodes low or all high, and the loop runs start from a wrong operating point.
-These are open and listed with their reasons in `signoff/pending`.
+not start from all nodes low or all high, and at ss the loop holds the reference about 100 ps
+ahead of the divider edge. These are open and listed with their reasons in `signoff/pending`.
