@@ -10,6 +10,15 @@ export MEAS=$root/build/bin/meas
 [ -x "$MEAS" ] || { echo "codelock.sh: $MEAS is not built (make meas)" >&2; exit 1; }
 [ -r "$SIGNOFF_HEADER" ] && [ -r "$SIGNOFF_NETLIST" ] || { echo "codelock.sh: header or netlist missing" >&2; exit 1; }
 
+# ngspice through benches/bin/ngspice, which queues runs for slots: 9 for the block benches and
+# 7 for the loop runs over the three corners, about 18 GB at most on a 24 GB machine
+export PATH=$root/benches/bin:$PATH
+export CODELOCK_SPICE_POOL=$mode
+case $mode in
+  blocks) export CODELOCK_SPICE_SLOTS=9 ;;
+  loop) export CODELOCK_SPICE_SLOTS=7 ;;
+esac
+
 results=$SIGNOFF_DIR/results
 mkdir -p "$results"
 failed=0

@@ -29,14 +29,14 @@ are made small enough for it to cover each of them.
 |---|---|---|
 | codelock_dco | analog/codelock_dco.spice | four-stage pseudo-differential ring, seven binary MIM band bits, ring PMOS in one n-well on `vwell` |
 | codelock_dac | analog/codelock_dac.spice | res_high_po string from 4.8% to 18% of vdd below vdd, two-level PMOS decoder |
-| codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled |
+| codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled and until its own bias is up |
 | codelock_bias | analog/codelock_bias.spice | beta multiplier, 10 µA, `bias_ok` |
 | codelock_tdc | analog/codelock_tdc.spice | eight phase samplers, delayed-phase selector, 24-stage vernier, divider samples, `done`, calibration mode |
 | codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed to p0 and a copy to p4 |
 | codelock_outgate | analog/codelock_outgate.spice | glitch-free output enable, one per output |
 | codelock_phase_buf | analog/codelock_phase_buf.spice | output driver, 100 fF plus four flop clock pins |
 | codelock_analog | analog/codelock_analog.spice | top level of the analog blocks |
-| controller | rtl/ | TDC decode, PI filter with band carry, co-simulation wrapper |
+| controller | rtl/ | TDC decode (reference locked one spacing after p0), PI filter with band carry, co-simulation wrapper |
 
 ## Results
 
