@@ -67,7 +67,7 @@ printed figures.
 | bandwidth | ≥ 2.4 and ≤ 3.6 MHz | none | not built | blocks, CI run 2026-12-20 09:39 | pending: model: the loop model is not built yet; the closed-loop bandwidth has no figure |
 | lock_start | ≥ 150 ps | 473.6 at tt, 476.3 at ss, 473.1 at ff | schematic, ring and divider behavioural | loop bench alone at each corner (commit e5f24d3), 2026-12-20 14:50: settling run, ring and divider behavioural, fitted at the corner | met |
 | lock_tt | ≤ 100 ps | 19.26 at tt | schematic, ring and divider behavioural | loop bench alone at each corner (commit e5f24d3), 2026-12-20 14:50: settling run, ring and divider behavioural, fitted at the corner | met |
-| lock_all | ≤ 100 ps | 19.26 at tt, 113.4 at ss, 21.45 at ff | schematic, ring and divider behavioural | loop bench alone at each corner (commit e5f24d3), 2026-12-20 14:50: settling run, ring and divider behavioural, fitted at the corner | pending: at ss the settling run holds the reference about 100 ps ahead of the divider edge (worst 113 ps over the last ten cycles, tt 19 ps, ff 21 ps); the lock point one spacing after p0 matches the divider edge at tt and ff, but at ss the divider's clock-to-output and the TDC's start path leave a static offset, so the lock point must follow the corner |
+| lock_all | ≤ 100 ps | 19.26 at tt, 113.4 at ss, 21.45 at ff; in the unfinished CI run of commit 52527c8, 16.42 at tt and 3318 at ss | schematic, ring and divider behavioural | loop bench alone at each corner (commit e5f24d3), 2026-12-20 14:50: settling run, ring and divider behavioural, fitted at the corner | pending: the settling run at ss is not robust: run alone it held the reference about 100 ps ahead of the divider edge (worst 113 ps over the last ten cycles), and under signoff's ngspice settings, started 8 ps apart, it turned back from -270 ps after ten cycles and ran off by 3.3 ns; the lock point one spacing after p0 does not fit ss, and the late coarse-sampler decisions that keep tdc_sweep open at ss are the likely kick; tt holds 16 to 19 ps and ff 21 ps |
 | model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop model is not built yet, so there is no step response to compare with the transistors |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
 | ref_spur | ≤ -35 dBc | -44.68 at tt, -43.52 at ss, -45.27 at ff | schematic | loop bench alone at each corner (commit e5f24d3), 2026-12-20 14:50: transistor run started in lock | met |

@@ -50,7 +50,7 @@ change, and the loop figures from the loop bench run alone at each corner (commi
 
 The TDC still decodes a spacing off on a few conversions (late sampler decisions), the ring does
 not start from all nodes low or all high, and at ss the loop holds the reference about 100 ps
-ahead of the divider edge. These are open and listed with their reasons in `signoff/pending`.
+ahead of the divider edge, or loses lock, depending on the start. These are open and listed with their reasons in `signoff/pending`.
 
 ## Plots
 
