@@ -1,34 +1,37 @@
 #!/bin/bash
-# Codelock command benches: "blocks" (every leaf block at the corner) and "loop"
-# (the operating band, K, then the whole transistor loop with the controller co-simulated).
+# Codelock command benches, one mode a bench of signoff/codelock.toml
 set -euo pipefail
 
-mode=${1:?usage: benches/codelock.sh blocks|loop}
+mode=${1:?usage: benches/codelock.sh BENCH}
 root=$PWD
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 export MEAS=$root/build/bin/meas
 [ -x "$MEAS" ] || { echo "codelock.sh: $MEAS is not built (make meas)" >&2; exit 1; }
 [ -r "$SIGNOFF_HEADER" ] && [ -r "$SIGNOFF_NETLIST" ] || { echo "codelock.sh: header or netlist missing" >&2; exit 1; }
 
-# ngspice through benches/bin/ngspice, which queues runs for slots: 9 for the block benches and
-# 7 for the loop runs over the three corners, about 18 GB at most on a 24 GB machine
+# ngspice slots
+# signoff starts every bench at every corner at once and each ngspice run holds 0.9 to 1.4 GB,
+# so runs queue in benches/bin/ngspice. The loop runs are the longest chain and get six slots
+# of their own at normal priority; every other bench shares the rest, niced.
 export PATH=$root/benches/bin:$PATH
-export CODELOCK_SPICE_POOL=$mode
+cores=$(nproc)
 case $mode in
-  blocks) export CODELOCK_SPICE_SLOTS=9 ;;
-  loop) export CODELOCK_SPICE_SLOTS=7 ;;
+  loop)
+    export CODELOCK_SPICE_POOL=loop CODELOCK_SPICE_SLOTS=6 ;;
+  *)
+    export CODELOCK_SPICE_POOL=blocks
+    export CODELOCK_SPICE_SLOTS=$(( cores > 4 ? cores - 2 : 2 ))
+    renice -n 10 $$ > /dev/null ;;
 esac
 
 results=$SIGNOFF_DIR/results
 mkdir -p "$results"
 failed=0
 
-# one sub-bench in the background: stdout to results/NAME.txt
-# Block benches run niced: signoff runs every corner of both benches at once, and the loop runs
-# are the longest chain, so they get the cores first. Figures do not depend on it.
+# one sub-bench in the background, its figures to results/NAME.txt
 start() {
   local name=$1; shift
-  ( set +e; nice -n 10 "$@" > "$results/$name.txt" 2> "$results/$name.err"; echo $? > "$results/$name.rc" ) &
+  ( set +e; "$@" > "$results/$name.txt" 2> "$results/$name.err"; echo $? > "$results/$name.rc" ) &
 }
 
 # after wait: every sub-bench must have exited 0
@@ -43,7 +46,6 @@ collect() {
   done
 }
 
-# value of one printed figure, or fail
 value() {
   awk -v name="$2" '$1 == name && $2 == "=" { print $3; found = 1; exit } END { exit !found }' "$results/$1.txt" \
     || { echo "codelock.sh: $1 printed no $2" >&2; return 1; }
@@ -64,52 +66,51 @@ pass_through() {
   done
 }
 
+# one sub-bench alone, its figures printed
+single() {
+  local name=$1; shift
+  start "$name" "$@"
+  wait
+  collect "$name"
+  [ $failed = 0 ] || exit 1
+  pass_through "$name"
+}
+
+# What the locked block rows and the model need, and no more: a fault on one of these rows
+# reruns the whole bench at every corner.
 blocks() {
   start phase_load bash benches/phase_load.sh
-  start bias bash benches/bias.sh
-  start dac_taps bash benches/dac_taps.sh
   start dac bash benches/dac.sh
-  start tdc560 bash benches/tdc.sh sweep 560
-  start tdc720 bash benches/tdc.sh sweep 720
-  start div bash benches/div.sh
-  start divsweep bash benches/tdc.sh divsweep
-  start ramp bash benches/ramp.sh
+  start vernier bash benches/tdc.sh vernier
   wait
-  collect phase_load bias dac_taps dac tdc560 tdc720 div divsweep ramp
+  collect phase_load dac vernier
   [ $failed = 0 ] || exit 1
 
-  # the ring's phase loads as the IP puts them
+  # the DCO at the IP's phase loads and at the well voltages that this corner's DAC gave
   PHASE_LOAD_FF=$(value phase_load phase_load_ff)
   PHASE_LOAD_P0_FF=$(value phase_load phase_load_p0_ff)
   export PHASE_LOAD_FF PHASE_LOAD_P0_FF
-
-  # the DCO is measured at the well voltages that this corner's DAC gave
   local well
   well="$(value dac well_v_code0) $(value dac well_v_code128) $(value dac well_v_code255)"
   WELL_V=$well start dco bash benches/dco.sh bands
-  start dco_start bash benches/dco.sh start
   wait
-  collect dco dco_start
+  collect dco
   [ $failed = 0 ] || exit 1
 
-  # decoder over the divider-edge sweep, which the TDC bench runs at the typical corner only
-  if [ "$(value divsweep tdc_divsweep_run)" = 1 ]; then
-    local k
-    k=$(awk -v s="$(value tdc560 tdc_step_ps_560)" 'BEGIN { printf "%d", 1e6 / 640 / 8 / s + 0.5 }')
-    bash benches/decode.sh "$SIGNOFF_DIR/tdc/divsweep.txt" "$results/decode" "$k" > "$results/decode.txt"
-  else
-    : > "$results/decode.txt"
-  fi
-
-  pass_through phase_load bias dac_taps dac tdc560 tdc720 div dco dco_start divsweep ramp decode
-  worst tdc_step_ps --max "$(value tdc560 tdc_step_ps_560)" "$(value tdc720 tdc_step_ps_720)"
-  worst tdc_cover --min "$(value tdc560 tdc_cover_560)" "$(value tdc720 tdc_cover_720)"
+  pass_through phase_load dac vernier dco
   worst dac_loop_gain_db --min "$(value dac dac_loop_gain_db_code0)" "$(value dac dac_loop_gain_db_code255)"
-  echo "tdc_sweep_fails = $(( $(value tdc560 tdc_monotonic_fails_560) + $(value tdc560 tdc_missed_560) + $(value tdc720 tdc_monotonic_fails_720) + $(value tdc720 tdc_missed_720) ))"
 }
 
 case $mode in
   blocks) blocks ;;
   loop) bash benches/loop.sh ;;
-  *) echo "codelock.sh: unknown mode $mode" >&2; exit 2 ;;
+  tdcsweep) single tdcsweep bash benches/tdc.sh ci ;;
+  vernier) single vernier bash benches/tdc.sh vernier ;;
+  decode) single decode bash benches/decode.sh ;;
+  ramp) single ramp bash benches/ramp.sh ;;
+  bias) single bias bash benches/bias.sh ;;
+  div) single div bash benches/div.sh ;;
+  dcostart) single dcostart bash benches/dco.sh start ;;
+  dactaps) single dactaps bash benches/dac_taps.sh ;;
+  *) echo "codelock.sh: unknown bench $mode" >&2; exit 2 ;;
 esac
