@@ -31,22 +31,62 @@ Ca a vss 2f
 Cb b vss 2f
 .ends
 
-.subckt codelock_div vdd vss clk clkb ratio0 ratio1 ratio2 ratio3 ratio4 div div4
+* half-phase interpolator, two inverters with joined outputs
+* y is the inverse of the mean of a and b, so the interpolator driven by p(k+4) and p(k+5)
+* gives the rising half-phase between p(k) and p(k+1). The TDC's phase copies carry a replica
+* of this pair, so its sizes change only together with that replica.
+* Between the two input edges one inverter pulls up against the other, and y crosses vdd/2
+* half-way only if the pull-up matches the pull-down. With the pfet at twice the nfet the nfet
+* wins, y rises late and the divider edge lands up to 46 ps behind the replica's (ff, 560 MHz);
+* at three times it lands within 18 ps at every corner.
+.subckt codelock_div_interp vdd vss a b y
+XNA y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ each half drives the flop clock alone within a spacing
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62 nf=1 $ three times the nfet, see above
+XNB y b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same as XNA
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62 nf=1 $ same as XPA
+Cy y vss 2f
+.ends
+
+* retiming flop and output driver
+.subckt codelock_div_retime vdd vss d clk q
+XF vdd vss d clk m codelock_div_tspc_out
+XPO q m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 25 fF of sampler and wire plus the div4 flop input, 10 to 90% edges near 150 ps at ss
+XNO q m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same
+Cm m vss 2f
+Cq q vss 2f
+.ends
 
 * counter clock buffer
-* The counter has its own buffer so that p0 and p4 see the same small pin load
-* (one retiming flop and one inverter each).
-XPK1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ fan-out of about 2.5 into XPK2 and XNK2, about 3 fF on the DCO phase
-XNK1 clkn clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
-XPK2 ck clkn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ nine flops and the clock wire, about 70 fF, 10 to 90% edges near 170 ps at ss
-XNK2 ck clkn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same
-XPK3 clkbn clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ dummy, copies the clk pin load onto clkb
-XNK3 clkbn clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
-Cclk clk vss 2f
-Cclkb clkb vss 2f
-Cclkn clkn vss 2f
-Cclkbn clkbn vss 2f
+.subckt codelock_div_clkbuf vdd vss a y
+XP1 n a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ fan-out of about 2.5 into XP2 and XN2, about 3 fF on the DCO phase
+XN1 n a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ same
+XP2 y n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ nine flops and the clock wire, about 70 fF, 10 to 90% edges near 170 ps at ss
+XN2 y n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same
+Cn n vss 2f
+.ends
+
+.subckt codelock_div vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
+
+* counter clock from p0
+* Every other phase drives an idle copy of the buffer, and every phase drives two
+* interpolators, so all eight carry the same load.
+XCK0 vdd vss p0 ck codelock_div_clkbuf
+XCK1 vdd vss p1 ck1 codelock_div_clkbuf
+XCK2 vdd vss p2 ck2 codelock_div_clkbuf
+XCK3 vdd vss p3 ck3 codelock_div_clkbuf
+XCK4 vdd vss p4 ck4 codelock_div_clkbuf
+XCK5 vdd vss p5 ck5 codelock_div_clkbuf
+XCK6 vdd vss p6 ck6 codelock_div_clkbuf
+XCK7 vdd vss p7 ck7 codelock_div_clkbuf
 Cck ck vss 10f $ about 50 um along the counter row
+Cp0 p0 vss 2f
+Cp1 p1 vss 2f
+Cp2 p2 vss 2f
+Cp3 p3 vss 2f
+Cp4 p4 vss 2f
+Cp5 p5 vss 2f
+Cp6 p6 vss 2f
+Cp7 p7 vss 2f
 
 * Johnson counter, nine stages
 * qk is x delayed by k clocks. Every stage inverts, so the odd nodes carry the
@@ -125,19 +165,39 @@ XNX3 s14 n4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2
 XNX4 s14 n6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ stack of two
 Cx x vss 2f
 
-* retiming to p0 and p4
-* R4 samples div itself, half a cycle after R0 updated it, so div4 always
-* follows div by half a DCO period. The two paths are copies with equal loads.
-XR0 vdd vss n2 clk m0 codelock_div_tspc_out
-XR4 vdd vss div clkb m4 codelock_div_tspc_out
-XPO0 div m0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 25 fF of sampler and wire plus the R4 input, 10 to 90% edges near 150 ps at ss
-XNO0 div m0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same
-XPO4 div4 m4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ copy of XPO0
-XNO4 div4 m4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ copy of XNO0
-XPL4 vdd div4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ dummy, copies the R4 data input load onto div4
+* half-phases
+* hK rises half a spacing after pK. h0 clocks div and h4 clocks div4, and the other six
+* are dummies loaded by an idle copy of the flop.
+XI0 vdd vss p4 p5 h0 codelock_div_interp
+XI1 vdd vss p5 p6 h1 codelock_div_interp
+XI2 vdd vss p6 p7 h2 codelock_div_interp
+XI3 vdd vss p7 p0 h3 codelock_div_interp
+XI4 vdd vss p0 p1 h4 codelock_div_interp
+XI5 vdd vss p1 p2 h5 codelock_div_interp
+XI6 vdd vss p2 p3 h6 codelock_div_interp
+XI7 vdd vss p3 p4 h7 codelock_div_interp
+
+* retiming
+* div samples n2 while the counter has yet to change it, which holds only while the counter
+* clock buffer and flop together are slower than the half-phase (hold margin in the divider
+* bench). div4 samples div itself half a DCO period later.
+XPW1 w1 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ long channel, delays n2 past h0 at ff
+XNW1 w1 n2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ same
+XPW2 n2d w1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ restores the edge into the flop, minimum
+XNW2 n2d w1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ same
+Cw1 w1 vss 2f
+Cn2d n2d vss 2f
+XR0 vdd vss n2d h0 div codelock_div_retime
+XR4 vdd vss div h4 div4 codelock_div_retime
+XPL4 vdd div4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ dummy, copies the XR4 data input load onto div4
 XNL4 vss div4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ same
-Cm0 m0 vss 2f
-Cm4 m4 vss 2f
-Cdiv div vss 2f
-Cdiv4 div4 vss 2f
+
+* idle flops on the dummy half-phases
+* Data held high keeps them from switching, so they cost no power beyond their clock pins.
+XD1 vdd vss vdd h1 md1 codelock_div_tspc_out
+XD2 vdd vss vdd h2 md2 codelock_div_tspc_out
+XD3 vdd vss vdd h3 md3 codelock_div_tspc_out
+XD5 vdd vss vdd h5 md5 codelock_div_tspc_out
+XD6 vdd vss vdd h6 md6 codelock_div_tspc_out
+XD7 vdd vss vdd h7 md7 codelock_div_tspc_out
 .ends

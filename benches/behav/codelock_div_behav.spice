@@ -4,17 +4,17 @@
 * is high for floor(N/2) clocks. delay_rise and delay_fall are the digital delays of the
 * retiming flops, chosen by the fit so that the 50% crossings of div and div4 land at the
 * transistor divider's clock-to-output times. trise and tfall are the output ramps.
-.subckt codelock_div_behav vdd vss clk clkb ratio0 ratio1 ratio2 ratio3 ratio4 div div4
+.subckt codelock_div_behav vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
 + params: vth=0.9 delay_rise=37.4p delay_fall=112.7p delay4_rise=38.2p delay4_fall=112.8p
 + trise=160.4p tfall=104.3p rout=100 cclk=10f
 
 * pin loads, estimated from the gates of the transistor divider's clock buffer and retiming flop
-Cclk clk vss {cclk}
-Cclkb clkb vss {cclk}
+Cclk p0 vss {cclk}
+Cclkb p4 vss {cclk}
 
 * inputs
 .model div_in adc_bridge(in_low={vth} in_high={vth} rise_delay=1p fall_delay=1p)
-Ain [%vd(clk vss) %vd(clkb vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio4 vss)]
+Ain [%vd(p0 vss) %vd(p4 vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio4 vss)]
 + [dclk dclkb r0 r1 r4] div_in
 
 * ratio decode, taps q7 (N = 14), q7 + q8 (15), q8 (16), q8 + q9 (17), q9 (18)
