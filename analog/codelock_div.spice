@@ -37,8 +37,8 @@ Cb b vss 2f
 * of this pair, so its sizes change only together with that replica.
 * Between the two input edges one inverter pulls up against the other, and y crosses vdd/2
 * half-way only if the pull-up matches the pull-down. With the pfet at twice the nfet the nfet
-* wins, y rises late and the divider edge lands up to 46 ps behind the replica's (ff, 560 MHz);
-* at three times it lands within 18 ps at every corner.
+* wins, y rises late and the divider edge lands up to 46 ps behind the replica's (ff, 560 MHz).
+* At three times it lands within 18 ps of it at every corner (divider bench, 560 to 850 MHz).
 .subckt codelock_div_interp vdd vss a b y
 XNA y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ each half drives the flop clock alone within a spacing
 XPA y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62 nf=1 $ three times the nfet, see above
@@ -178,9 +178,9 @@ XI6 vdd vss p2 p3 h6 codelock_div_interp
 XI7 vdd vss p3 p4 h7 codelock_div_interp
 
 * retiming
-* div samples n2 while the counter has yet to change it, which holds only while the counter
-* clock buffer and flop together are slower than the half-phase (hold margin in the divider
-* bench). div4 samples div itself half a DCO period later.
+* h0 comes up to 210 ps after p0 (ff, 560 MHz), which is when the counter flops switch, so div
+* samples n2 through a slow inverter pair that holds it at least 190 ps past h0 at every corner.
+* div4 samples div itself half a DCO period later.
 XPW1 w1 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ long channel, delays n2 past h0 at ff
 XNW1 w1 n2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ same
 XPW2 n2d w1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ restores the edge into the flop, minimum
