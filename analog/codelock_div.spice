@@ -178,7 +178,7 @@ XI6 vdd vss p2 p3 h6 codelock_div_interp
 XI7 vdd vss p3 p4 h7 codelock_div_interp
 
 * retiming
-* h0 comes up to 210 ps after p0 (ff, 560 MHz), which is when the counter flops switch, so div
+* h0 comes up to 175 ps after p0 (ff, 560 MHz), about when the counter flops switch, so div
 * samples n2 through a slow inverter pair that holds it at least 190 ps past h0 at every corner.
 * div4 samples div itself half a DCO period later.
 XPW1 w1 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ long channel, delays n2 past h0 at ff
