@@ -57,9 +57,10 @@ Cdiv div 0 25f
 Cdiv4 div4 0 25f
 
 * replica of the TDC's phase copy: both inverters on one phase, then the flop discharging on
-* every clock, on a supply of its own
+* every clock, on a source and supply of its own
+Bp4r p4r 0 V = ring(time / period - 0.75)
 Vrep vrep 0 {vdd}
-Xrep vrep 0 p4 p4 hrep codelock_div_interp
+Xrep vrep 0 p4r p4r hrep codelock_div_interp
 Xrepf vrep 0 0 hrep mrep codelock_div_tspc_out
 
 .option method=trap
