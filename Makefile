@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff plots clean
+.PHONY: all meas rtl test sim blocks check signoff plots tdc-sweep clean
 
 all: meas rtl
 
@@ -25,6 +25,12 @@ sim: all
 # block benches at the typical corner
 blocks: all
 	signoff sim signoff/codelock.toml blocks --corner tt
+
+# the TDC over two spacings in 2 ps steps at 560 and 720 MHz, too long for CI; the figures go
+# into doc/tdc_sweep.md with the run
+CORNER ?= tt
+tdc-sweep: all
+	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -7,8 +7,10 @@
 + ratio0 ratio1 ratio2 ratio3 ratio4
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
++ fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
++ fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
 + div_s0 div_s1 done bias_ok
 
 * bias and n-well DAC
@@ -23,8 +25,10 @@ xdco vdd vss vwell dco_en band0 band1 band2 band3 band4 band5 band6
 * TDC and divider
 xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
++ fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
++ fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
 + div_s0 div_s1 done codelock_tdc
 xdiv vdd vss p0 p4 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div
 

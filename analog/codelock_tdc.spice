@@ -1,8 +1,10 @@
-* codelock_tdc: phase samplers, next-edge selector and 24-stage vernier
+* codelock_tdc: phase samplers, registered edge selector and 40-stage vernier
 .subckt codelock_tdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
++ fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
++ fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
 + div_s0 div_s1 done
 
 * inverter; default 0.42/0.84, minimum nfet with the pfet twice as wide for even edges
@@ -11,7 +13,7 @@ Xn y a vss vss sky130_fd_pr__nfet_01v8 L={l} W={wn} ad={0.29*wn} as={0.29*wn} pd
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L={l} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-* inverter with an lvt nfet, for the vernier and arbiters
+* inverter with an lvt nfet, for the vernier chains
 .subckt tdc_vinv a y vdd vss wn=0.42 wp=0.84 l=0.15
 Xn y a vss vss sky130_fd_pr__nfet_01v8_lvt L={l} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L={l} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -26,23 +28,9 @@ Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-.subckt tdc_vnand2 a b y vdd vss wn=0.84 wp=0.84
-Xna y a x vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xnb x b vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends
-
 .subckt tdc_nor2 a b y vdd vss wn=0.42 wp=1.68
 Xna y a vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 Xnb y b vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-Xpb y b x vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends
-
-.subckt tdc_vnor2 a b y vdd vss wn=0.42 wp=1.68
-Xna y a vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xnb y b vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 Xpb y b x vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
@@ -72,42 +60,127 @@ Xpre1 o1 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.84} ad={0.29*0.84} as
 Xpre2 o2 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 Xpre3 a1 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.42} ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}  $ clears the inner nodes so no decision is carried over
 Xpre4 a2 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.42} ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-* the set-reset latch holds the word while the StrongARM precharges; 0.84 drives a port and two selector gates
+* the set-reset latch holds the word while the StrongARM precharges; 0.84 drives a port and the register
 xq o1 qb q vdd vss tdc_nand2 wn=0.84 wp=0.84
 xqb o2 q qb vdd vss tdc_nand2 wn=0.84 wp=0.84
 .ends
 
-* arbiters: the first edge to arrive takes the cross-coupled pair, which then holds while both
-* inputs stay active; f is high when the start edge came first
-* rising edges, even vernier nodes
-.subckt tdc_arb_rise s t f vdd vss
-xs s gt gs vdd vss tdc_vnand2 wn=0.84 wp=0.84
-xt t gs gt vdd vss tdc_vnand2 wn=0.84 wp=0.84
-xo gs f vdd vss tdc_vinv wn=0.42 wp=0.84
+* static master-slave flop, output changes while ck falls
+.subckt tdc_dff d ck ckb q qb vdd vss
+Xm1n d ck m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ master open while ck is high
+Xm1p d ckb m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2 m1 m2 vdd vss tdc_inv
+xm3 m2 m3 vdd vss tdc_inv
+Xmfn m3 ckb m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ master holds while ck is low
+Xmfp m3 ck m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xs1n m2 ckb s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slave open while ck is low
+Xs1p m2 ck s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2 s1 q vdd vss tdc_inv wn=0.84 wp=1.68  $ two selector gates and wire
+xs3 q s3 vdd vss tdc_inv
+Xsfn s3 ck s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slave holds while ck is high
+Xsfp s3 ckb s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4 q qb vdd vss tdc_inv wn=0.84 wp=1.68
 .ends
-* falling edges, odd vernier nodes; f reads 1 while the pair is cleared
-.subckt tdc_arb_fall s t f vdd vss
-xs s gt gs vdd vss tdc_vnor2 wn=0.42 wp=1.68
-xt t gs gt vdd vss tdc_vnor2 wn=0.42 wp=1.68
-xo gt f vdd vss tdc_vinv wn=0.42 wp=0.84
+
+* delay line shared by the phase copies and the start path
+.subckt tdc_line a y vdd vss
+x1 a y1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
+x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.68
+.ends
+
+* Replica of the divider's half-phase interpolator and retiming flop. Both interpolator inverters
+* take the same input, so the copy gets the interpolator's delay without its half-phase shift.
+* The flop's data side is held so its output stack discharges on every rising clock.
+.subckt tdc_replica a y vdd vss
+Xia ck a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ interpolator sizes of codelock_div
+Xib ck a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xic ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xid ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XN4 m ck s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ XN4/XN5 of codelock_div_tspc_out
+XN5 s3 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP4 m ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ XP4's drain load, recharges m while the clock is low
+XD3 vss ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ clock load of the flop's XN3
+XPO y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ XPO0/XNO0 of codelock_div
+XNO y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDS vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ div's sampler input
+XDN vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ div's complement inverter
+XDP vdd y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cck ck vss 2f
+Cm m vss 2f
+Cy y vss 20f  $ div's wire in codelock_analog, less the two selector gates this copy drives
+.ends
+
+* Delayed phase copy. The first pair stands in for the reference buffer and its output feeds the
+* phase samplers, so a sampler decides where the reference crosses the phase at the pins. The
+* third inverter makes the copy rise with its phase through the inverting interpolator.
+.subckt tdc_copy a tap y vdd vss
+x1 a b1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.55  $ 0.55 puts the sampler instant within 10 ps of the pins' crossing at tt
+x2 b1 tap vdd vss tdc_inv wn=0.84 wp=1.68
+x3 tap b3 vdd vss tdc_inv wn=0.84 wp=1.68
+xline b3 b4 vdd vss tdc_line
+xrep b4 y vdd vss tdc_replica
+Ctap tap vss 4f
+.ends
+
+* Sense-amplifier arbiter: a StrongARM clocked by the stop chain's node. The StrongARM takes
+* about a stage delay to resolve, so it samples the start chain one stage further on (that
+* stage's output against its inverse one inverter back), which leaves its decision point within
+* about 10 ps of the two edges meeting. f is high when the start edge passed first. It holds its
+* decision while the clock stays high, which the chain latches keep until the clear.
+.subckt tdc_arb clk inp inn f vdd vss
+Xtail t clk vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ discharges the tail node within the clock edge
+Xinp a1 inp t vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinn a2 inn t vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xccn1 o1 o2 a1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration
+Xccn2 o2 o1 a2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xccp1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xccp2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xpre1 o1 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ precharge, a whole clear pulse long
+Xpre2 o2 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpre3 a1 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clears the inner nodes so no decision is carried over
+Xpre4 a2 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo o1 f vdd vss tdc_inv
+.ends
+
+* Vernier stage: two inverters in each chain, the start chain's longer channel (0.172 against
+* 0.15) sets the step near 15 ps at tt, and 1.26/3 keeps a stage near 90 ps against the fixed
+* loads. The arbiter samples the next stage's start nodes (dout, dmid). Fixed capacitors even out the loads: the start chain's output stands in for the arbiter
+* clock that the stop chain's output carries.
+.subckt tdc_stage si fi so sm fo dout dmid f clr vdd vss
+xs1 si sm vdd vss tdc_vinv wn=1.26 wp=3 l=0.172
+xs2 sm so vdd vss tdc_vinv wn=1.26 wp=3 l=0.172
+xf1 fi fm vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+xf2 fm fo vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+xarb fo dout dmid f vdd vss tdc_arb
+* the clear pulls the outputs low directly because a clear that rippled down 80 inverters
+* would still be under way when the next start arrives
+Xcs so clr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ outdrives the 3 um pfet of the stage
+Xcf fo clr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Csm sm vss 2f
+Cso so vss 7f
+Cfm fm vss 3f
+Cfo fo vss 3f
 .ends
 
 * reference buffer and clear pulse
-* rclk carries about 60 fF (six sampler clocks, the clear and start delays), hence the 3/6 driver
+* rclk carries about 70 fF (four sampler clocks, two divider samplers, the register, the clear
+* and start delays), hence the 3/6 driver
 xrb0 ref refb vdd vss tdc_inv wn=0.84 wp=1.68
 xrb1 refb rclk vdd vss tdc_inv wn=3 wp=6
-* clear lasts until the samplers and the selector have settled and ends before the start edge
+xrb2 rclk rclkb vdd vss tdc_inv wn=0.84 wp=1.68  $ register clocks
+* clear lasts until the chains are low and ends before the start edge
 xrd1 rclk rdly1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
 xrd2 rdly1 rdly2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
 xrd3 rdly2 rdly3 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
-xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=0.84 wp=0.84
-xclr clrb clr vdd vss tdc_inv wn=2 wp=4  $ 24 chain resets, two latches and 24 fF of wire
+xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=2 wp=2
+xclr clrb clr vdd vss tdc_inv wn=6 wp=12  $ 82 chain resets (about 200 fF), two latches and 40 fF of wire
 
-* phase samplers; p(k+4) is the complement of p(k), so one latch gives both bits
-xsa0 rclk p0 p4 coarse0 coarse4 vdd vss tdc_saff
-xsa1 rclk p1 p5 coarse1 coarse5 vdd vss tdc_saff
-xsa2 rclk p2 p6 coarse2 coarse6 vdd vss tdc_saff
-xsa3 rclk p3 p7 coarse3 coarse7 vdd vss tdc_saff
+* phase samplers on the copies' first pair; p(k+4) is the complement of p(k), so one latch gives
+* both bits
+xsa0 rclk pt0 pt4 coarse0 coarse4 vdd vss tdc_saff
+xsa1 rclk pt1 pt5 coarse1 coarse5 vdd vss tdc_saff
+xsa2 rclk pt2 pt6 coarse2 coarse6 vdd vss tdc_saff
+xsa3 rclk pt3 pt7 coarse3 coarse7 vdd vss tdc_saff
 
 * divider samplers, each against its own complement
 xdv0 div divb vdd vss tdc_inv wn=0.42 wp=0.84
@@ -115,111 +188,71 @@ xdv1 div4 div4b vdd vss tdc_inv wn=0.42 wp=0.84
 xsd0 rclk div divb div_s0 div_s0b vdd vss tdc_saff
 xsd1 rclk div4 div4b div_s1 div_s1b vdd vss tdc_saff
 
-* next phase to rise, sel(j) = c(j-1) and not c(j)
-xsel0 coarse3 coarse0 sel0 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel1 coarse4 coarse1 sel1 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel2 coarse5 coarse2 sel2 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel3 coarse6 coarse3 sel3 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel4 coarse7 coarse4 sel4 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel5 coarse0 coarse5 sel5 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel6 coarse1 coarse6 sel6 vdd vss tdc_nor2 wn=0.42 wp=1.68
-xsel7 coarse2 coarse7 sel7 vdd vss tdc_nor2 wn=0.42 wp=1.68
+* The octant is registered on the falling reference edge, long after every sampler has resolved,
+* and selects the stop of the next conversion. The selector is then static while the phase
+* copies arrive.
+xr0 coarse0 rclk rclkb r0 r4 vdd vss tdc_dff
+xr1 coarse1 rclk rclkb r1 r5 vdd vss tdc_dff
+xr2 coarse2 rclk rclkb r2 r6 vdd vss tdc_dff
+xr3 coarse3 rclk rclkb r3 r7 vdd vss tdc_dff
 
-* phase copies delayed past the selector settling time, about 0.6 ns at ss. The delay must also
-* stay under half a period plus the clear less 1.5 spacings, or the selected copy is still high
-* from its last pulse when the clear ends. The last stage is full size so the selector sees the
-* same sharp edge from every copy.
-* The leading pair (L = 0.15) is not in the start path. It holds each copy about three vernier
-* steps behind the start, so a sampler that resolves late still switches its selector before the
-* copy arrives, and the fine code stays clear of zero at ff where the samplers' aperture runs
-* ahead of the start path.
-xpd0x0 p0 pd0_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd0x1 pd0_x1 pd0_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd00 pd0_x2 pd0_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd01 pd0_1 pd0_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd02 pd0_2 pd0_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd03 pd0_3 pd0 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd1x0 p1 pd1_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd1x1 pd1_x1 pd1_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd10 pd1_x2 pd1_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd11 pd1_1 pd1_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd12 pd1_2 pd1_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd13 pd1_3 pd1 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd2x0 p2 pd2_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd2x1 pd2_x1 pd2_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd20 pd2_x2 pd2_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd21 pd2_1 pd2_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd22 pd2_2 pd2_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd23 pd2_3 pd2 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd3x0 p3 pd3_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd3x1 pd3_x1 pd3_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd30 pd3_x2 pd3_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd31 pd3_1 pd3_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd32 pd3_2 pd3_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd33 pd3_3 pd3 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd4x0 p4 pd4_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd4x1 pd4_x1 pd4_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd40 pd4_x2 pd4_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd41 pd4_1 pd4_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd42 pd4_2 pd4_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd43 pd4_3 pd4 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd5x0 p5 pd5_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd5x1 pd5_x1 pd5_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd50 pd5_x2 pd5_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd51 pd5_1 pd5_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd52 pd5_2 pd5_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd53 pd5_3 pd5 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd6x0 p6 pd6_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd6x1 pd6_x1 pd6_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd60 pd6_x2 pd6_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd61 pd6_1 pd6_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd62 pd6_2 pd6_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd63 pd6_3 pd6 vdd vss tdc_inv wn=0.84 wp=1.68
-xpd7x0 p7 pd7_x1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd7x1 pd7_x1 pd7_x2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xpd70 pd7_x2 pd7_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd71 pd7_1 pd7_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xpd72 pd7_2 pd7_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xpd73 pd7_3 pd7 vdd vss tdc_inv wn=0.84 wp=1.68
-* start path: the same delay line, the same loads and a replica of the selector gates
-xst0 rclk st_1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xst1 st_1 st_2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.6
-xst2 st_2 st_3 vdd vss tdc_inv wn=0.42 wp=0.84
-xst3 st_3 rdl vdd vss tdc_inv wn=0.84 wp=1.68
-xrg0 vdd rdl rg vdd vss tdc_nand2 wn=0.84 wp=0.84
-xrgd vdd rdl rgd vdd vss tdc_nand2 wn=0.84 wp=0.84  $ load dummy, each phase copy feeds two selectors
+* phase after the registered octant, sel(j) = r(j-1) and not r(j)
+xsel0 r3 r0 sel0 vdd vss tdc_nor2
+xsel1 r4 r1 sel1 vdd vss tdc_nor2
+xsel2 r5 r2 sel2 vdd vss tdc_nor2
+xsel3 r6 r3 sel3 vdd vss tdc_nor2
+xsel4 r7 r4 sel4 vdd vss tdc_nor2
+xsel5 r0 r5 sel5 vdd vss tdc_nor2
+xsel6 r1 r6 sel6 vdd vss tdc_nor2
+xsel7 r2 r7 sel7 vdd vss tdc_nor2
+
+* phase copies, each with its sampler tap
+xpd0 p0 pt0 pd0 vdd vss tdc_copy
+xpd1 p1 pt1 pd1 vdd vss tdc_copy
+xpd2 p2 pt2 pd2 vdd vss tdc_copy
+xpd3 p3 pt3 pd3 vdd vss tdc_copy
+xpd4 p4 pt4 pd4 vdd vss tdc_copy
+xpd5 p5 pt5 pd5 vdd vss tdc_copy
+xpd6 p6 pt6 pd6 vdd vss tdc_copy
+xpd7 p7 pt7 pd7 vdd vss tdc_copy
+
+* start path: the shared line and a replica of the selector gates, without the divider replica,
+* so the vernier measures the reference against edges that move with the divider's
+xstl rclk rdl vdd vss tdc_line
+xrg0 vdd rdl rg vdd vss tdc_nand2
+xrgd vdd rdl rgd vdd vss tdc_nand2  $ load dummy, each phase copy feeds two selectors
 xrg1 vdd rg vdd vdd rh vdd vss tdc_nand4
 xrg2 rh vss rsb vdd vss tdc_nor2 wn=0.84 wp=1.68
 xrg3 rsb rstart vdd vss tdc_inv wn=0.84 wp=1.68
 
-* selector a picks the next phase, selector b the one after it
-xga0 sel0 pd0 ga0 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga1 sel1 pd1 ga1 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga2 sel2 pd2 ga2 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga3 sel3 pd3 ga3 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga4 sel4 pd4 ga4 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga5 sel5 pd5 ga5 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga6 sel6 pd6 ga6 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xga7 sel7 pd7 ga7 vdd vss tdc_nand2 wn=0.84 wp=0.84
+* selector a picks the phase after the registered octant, selector b the one after it
+xga0 sel0 pd0 ga0 vdd vss tdc_nand2
+xga1 sel1 pd1 ga1 vdd vss tdc_nand2
+xga2 sel2 pd2 ga2 vdd vss tdc_nand2
+xga3 sel3 pd3 ga3 vdd vss tdc_nand2
+xga4 sel4 pd4 ga4 vdd vss tdc_nand2
+xga5 sel5 pd5 ga5 vdd vss tdc_nand2
+xga6 sel6 pd6 ga6 vdd vss tdc_nand2
+xga7 sel7 pd7 ga7 vdd vss tdc_nand2
 xha0 ga0 ga1 ga2 ga3 ha0 vdd vss tdc_nand4
 xha1 ga4 ga5 ga6 ga7 ha1 vdd vss tdc_nand4
 xoa0 ha0 ha1 asb vdd vss tdc_nor2 wn=0.84 wp=1.68
 xoa1 asb asel vdd vss tdc_inv wn=0.84 wp=1.68
-xgb0 sel0 pd1 gb0 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb1 sel1 pd2 gb1 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb2 sel2 pd3 gb2 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb3 sel3 pd4 gb3 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb4 sel4 pd5 gb4 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb5 sel5 pd6 gb5 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb6 sel6 pd7 gb6 vdd vss tdc_nand2 wn=0.84 wp=0.84
-xgb7 sel7 pd0 gb7 vdd vss tdc_nand2 wn=0.84 wp=0.84
+xgb0 sel0 pd1 gb0 vdd vss tdc_nand2
+xgb1 sel1 pd2 gb1 vdd vss tdc_nand2
+xgb2 sel2 pd3 gb2 vdd vss tdc_nand2
+xgb3 sel3 pd4 gb3 vdd vss tdc_nand2
+xgb4 sel4 pd5 gb4 vdd vss tdc_nand2
+xgb5 sel5 pd6 gb5 vdd vss tdc_nand2
+xgb6 sel6 pd7 gb6 vdd vss tdc_nand2
+xgb7 sel7 pd0 gb7 vdd vss tdc_nand2
 xhb0 gb0 gb1 gb2 gb3 hb0 vdd vss tdc_nand4
 xhb1 gb4 gb5 gb6 gb7 hb1 vdd vss tdc_nand4
 xob0 hb0 hb1 bsb vdd vss tdc_nor2 wn=0.84 wp=1.68
 xob1 bsb bsel vdd vss tdc_inv wn=0.84 wp=1.68
 
 * calibration routing: with cal high the start comes from selector a and the stop from b
-xcal cal calb vdd vss tdc_inv wn=0.42 wp=0.84
+xcal cal calb vdd vss tdc_inv
 xms0 asel cal ms0 vdd vss tdc_nand2
 xms1 rstart calb ms1 vdd vss tdc_nand2
 xmsd rstart vss msd vdd vss tdc_nand2  $ load dummy, asel drives two gates
@@ -236,118 +269,59 @@ xls1 start ls lsb vdd vss tdc_nor2 wn=0.84 wp=1.68
 xlt0 clr ltb lt vdd vss tdc_nor2 wn=0.84 wp=1.68
 xlt1 stop lt ltb vdd vss tdc_nor2 wn=0.84 wp=1.68
 
-* vernier: balanced stages (lvt 0.64, pfet 1.6); the slow chain's 0.195 um channel sets the step
-* near 20 ps at ss. The clear pulls every even node low directly because a clear that rippled
-* down the chain would still be under way when the next start arrives.
-xs1 ls s1 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf1 lt f1 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs2 s1 s2 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf2 f1 f2 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs3 s2 s3 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf3 f2 f3 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs4 s3 s4 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf4 f3 f4 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs5 s4 s5 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf5 f4 f5 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs6 s5 s6 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf6 f5 f6 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs7 s6 s7 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf7 f6 f7 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs8 s7 s8 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf8 f7 f8 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs9 s8 s9 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf9 f8 f9 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs10 s9 s10 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf10 f9 f10 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs11 s10 s11 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf11 f10 f11 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs12 s11 s12 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf12 f11 f12 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs13 s12 s13 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf13 f12 f13 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs14 s13 s14 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf14 f13 f14 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs15 s14 s15 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf15 f14 f15 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs16 s15 s16 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf16 f15 f16 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs17 s16 s17 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf17 f16 f17 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs18 s17 s18 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf18 f17 f18 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs19 s18 s19 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf19 f18 f19 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs20 s19 s20 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf20 f19 f20 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs21 s20 s21 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf21 f20 f21 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs22 s21 s22 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf22 f21 f22 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs23 s22 s23 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf23 f22 f23 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-xs24 s23 s24 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.195
-xf24 f23 f24 vdd vss tdc_vinv wn=0.64 wp=1.6 l=0.15
-Xcls2 s2 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}  $ outdrives the 1.6 pfet of the stage
-Xclf2 f2 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls4 s4 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf4 f4 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls6 s6 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf6 f6 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls8 s8 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf8 f8 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls10 s10 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf10 f10 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls12 s12 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf12 f12 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls14 s14 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf14 f14 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls16 s16 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf16 f16 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls18 s18 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf18 f18 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls20 s20 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf20 f20 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls22 s22 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf22 f22 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xcls24 s24 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-Xclf24 f24 clr vss vss sky130_fd_pr__nfet_01v8_lvt L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
-
-* arbiters
-xa0 s1 f1 fine0 vdd vss tdc_arb_fall
-xa1 s2 f2 fine1 vdd vss tdc_arb_rise
-xa2 s3 f3 fine2 vdd vss tdc_arb_fall
-xa3 s4 f4 fine3 vdd vss tdc_arb_rise
-xa4 s5 f5 fine4 vdd vss tdc_arb_fall
-xa5 s6 f6 fine5 vdd vss tdc_arb_rise
-xa6 s7 f7 fine6 vdd vss tdc_arb_fall
-xa7 s8 f8 fine7 vdd vss tdc_arb_rise
-xa8 s9 f9 fine8 vdd vss tdc_arb_fall
-xa9 s10 f10 fine9 vdd vss tdc_arb_rise
-xa10 s11 f11 fine10 vdd vss tdc_arb_fall
-xa11 s12 f12 fine11 vdd vss tdc_arb_rise
-xa12 s13 f13 fine12 vdd vss tdc_arb_fall
-xa13 s14 f14 fine13 vdd vss tdc_arb_rise
-xa14 s15 f15 fine14 vdd vss tdc_arb_fall
-xa15 s16 f16 fine15 vdd vss tdc_arb_rise
-xa16 s17 f17 fine16 vdd vss tdc_arb_fall
-xa17 s18 f18 fine17 vdd vss tdc_arb_rise
-xa18 s19 f19 fine18 vdd vss tdc_arb_fall
-xa19 s20 f20 fine19 vdd vss tdc_arb_rise
-xa20 s21 f21 fine20 vdd vss tdc_arb_fall
-xa21 s22 f22 fine21 vdd vss tdc_arb_rise
-xa22 s23 f23 fine22 vdd vss tdc_arb_fall
-xa23 s24 f24 fine23 vdd vss tdc_arb_rise
+* vernier; the last stage only gives the one before it its start nodes
+xv0 ls lt s1 m1 f1 s2 m2 fine0 clr vdd vss tdc_stage
+xv1 s1 f1 s2 m2 f2 s3 m3 fine1 clr vdd vss tdc_stage
+xv2 s2 f2 s3 m3 f3 s4 m4 fine2 clr vdd vss tdc_stage
+xv3 s3 f3 s4 m4 f4 s5 m5 fine3 clr vdd vss tdc_stage
+xv4 s4 f4 s5 m5 f5 s6 m6 fine4 clr vdd vss tdc_stage
+xv5 s5 f5 s6 m6 f6 s7 m7 fine5 clr vdd vss tdc_stage
+xv6 s6 f6 s7 m7 f7 s8 m8 fine6 clr vdd vss tdc_stage
+xv7 s7 f7 s8 m8 f8 s9 m9 fine7 clr vdd vss tdc_stage
+xv8 s8 f8 s9 m9 f9 s10 m10 fine8 clr vdd vss tdc_stage
+xv9 s9 f9 s10 m10 f10 s11 m11 fine9 clr vdd vss tdc_stage
+xv10 s10 f10 s11 m11 f11 s12 m12 fine10 clr vdd vss tdc_stage
+xv11 s11 f11 s12 m12 f12 s13 m13 fine11 clr vdd vss tdc_stage
+xv12 s12 f12 s13 m13 f13 s14 m14 fine12 clr vdd vss tdc_stage
+xv13 s13 f13 s14 m14 f14 s15 m15 fine13 clr vdd vss tdc_stage
+xv14 s14 f14 s15 m15 f15 s16 m16 fine14 clr vdd vss tdc_stage
+xv15 s15 f15 s16 m16 f16 s17 m17 fine15 clr vdd vss tdc_stage
+xv16 s16 f16 s17 m17 f17 s18 m18 fine16 clr vdd vss tdc_stage
+xv17 s17 f17 s18 m18 f18 s19 m19 fine17 clr vdd vss tdc_stage
+xv18 s18 f18 s19 m19 f19 s20 m20 fine18 clr vdd vss tdc_stage
+xv19 s19 f19 s20 m20 f20 s21 m21 fine19 clr vdd vss tdc_stage
+xv20 s20 f20 s21 m21 f21 s22 m22 fine20 clr vdd vss tdc_stage
+xv21 s21 f21 s22 m22 f22 s23 m23 fine21 clr vdd vss tdc_stage
+xv22 s22 f22 s23 m23 f23 s24 m24 fine22 clr vdd vss tdc_stage
+xv23 s23 f23 s24 m24 f24 s25 m25 fine23 clr vdd vss tdc_stage
+xv24 s24 f24 s25 m25 f25 s26 m26 fine24 clr vdd vss tdc_stage
+xv25 s25 f25 s26 m26 f26 s27 m27 fine25 clr vdd vss tdc_stage
+xv26 s26 f26 s27 m27 f27 s28 m28 fine26 clr vdd vss tdc_stage
+xv27 s27 f27 s28 m28 f28 s29 m29 fine27 clr vdd vss tdc_stage
+xv28 s28 f28 s29 m29 f29 s30 m30 fine28 clr vdd vss tdc_stage
+xv29 s29 f29 s30 m30 f30 s31 m31 fine29 clr vdd vss tdc_stage
+xv30 s30 f30 s31 m31 f31 s32 m32 fine30 clr vdd vss tdc_stage
+xv31 s31 f31 s32 m32 f32 s33 m33 fine31 clr vdd vss tdc_stage
+xv32 s32 f32 s33 m33 f33 s34 m34 fine32 clr vdd vss tdc_stage
+xv33 s33 f33 s34 m34 f34 s35 m35 fine33 clr vdd vss tdc_stage
+xv34 s34 f34 s35 m35 f35 s36 m36 fine34 clr vdd vss tdc_stage
+xv35 s35 f35 s36 m36 f36 s37 m37 fine35 clr vdd vss tdc_stage
+xv36 s36 f36 s37 m37 f37 s38 m38 fine36 clr vdd vss tdc_stage
+xv37 s37 f37 s38 m38 f38 s39 m39 fine37 clr vdd vss tdc_stage
+xv38 s38 f38 s39 m39 f39 s40 m40 fine38 clr vdd vss tdc_stage
+xv39 s39 f39 s40 m40 f40 s41 m41 fine39 clr vdd vss tdc_stage
+xv40 s40 f40 s41 m41 f41 s41 m41 spare clr vdd vss tdc_stage
 
 * done once both edges have left the last stage, three gates later so the last arbiter has resolved.
 * clrb takes done low straight after the rising reference edge, before the samplers change the
 * coarse bits, so a runt never leaves done high over a half-updated word.
-xdn0 s24 f24 dnb vdd vss tdc_nand2
+xdn0 s41 f41 dnb vdd vss tdc_nand2
 xdn1 dnb dn1 vdd vss tdc_inv
 xdn2 dn1 clrb dn2 vdd vss tdc_nand2
 xdn3 dn2 done vdd vss tdc_inv wn=0.84 wp=1.68  $ drives the done port and its wire
 
-* wire loads: phases 60 um, ref 60 um, rclk 80 um, clear 120 um along both chains, phase copies
-* and selects 20 um, 2 fF on each vernier node
+* wire loads: phases 60 um, ref 60 um, rclk 100 um, clear 200 um along both chains, phase copies,
+* registers and selects 20 um
 cwp0 p0 vss 12f
 cwp1 p1 vss 12f
 cwp2 p2 vss 12f
@@ -357,71 +331,23 @@ cwp5 p5 vss 12f
 cwp6 p6 vss 12f
 cwp7 p7 vss 12f
 cwref ref vss 12f
-cwrclk rclk vss 16f
-cwclr clr vss 24f
-cwd0 pd0 vss 4f
+cwrclk rclk vss 20f
+cwclr clr vss 40f
 cwrdl rdl vss 4f
 cws0 sel0 vss 4f
-cwd1 pd1 vss 4f
 cws1 sel1 vss 4f
-cwd2 pd2 vss 4f
 cws2 sel2 vss 4f
-cwd3 pd3 vss 4f
 cws3 sel3 vss 4f
-cwd4 pd4 vss 4f
 cws4 sel4 vss 4f
-cwd5 pd5 vss 4f
 cws5 sel5 vss 4f
-cwd6 pd6 vss 4f
 cws6 sel6 vss 4f
-cwd7 pd7 vss 4f
 cws7 sel7 vss 4f
-cwvs1 s1 vss 2f
-cwvf1 f1 vss 2f
-cwvs2 s2 vss 2f
-cwvf2 f2 vss 2f
-cwvs3 s3 vss 2f
-cwvf3 f3 vss 2f
-cwvs4 s4 vss 2f
-cwvf4 f4 vss 2f
-cwvs5 s5 vss 2f
-cwvf5 f5 vss 2f
-cwvs6 s6 vss 2f
-cwvf6 f6 vss 2f
-cwvs7 s7 vss 2f
-cwvf7 f7 vss 2f
-cwvs8 s8 vss 2f
-cwvf8 f8 vss 2f
-cwvs9 s9 vss 2f
-cwvf9 f9 vss 2f
-cwvs10 s10 vss 2f
-cwvf10 f10 vss 2f
-cwvs11 s11 vss 2f
-cwvf11 f11 vss 2f
-cwvs12 s12 vss 2f
-cwvf12 f12 vss 2f
-cwvs13 s13 vss 2f
-cwvf13 f13 vss 2f
-cwvs14 s14 vss 2f
-cwvf14 f14 vss 2f
-cwvs15 s15 vss 2f
-cwvf15 f15 vss 2f
-cwvs16 s16 vss 2f
-cwvf16 f16 vss 2f
-cwvs17 s17 vss 2f
-cwvf17 f17 vss 2f
-cwvs18 s18 vss 2f
-cwvf18 f18 vss 2f
-cwvs19 s19 vss 2f
-cwvf19 f19 vss 2f
-cwvs20 s20 vss 2f
-cwvf20 f20 vss 2f
-cwvs21 s21 vss 2f
-cwvf21 f21 vss 2f
-cwvs22 s22 vss 2f
-cwvf22 f22 vss 2f
-cwvs23 s23 vss 2f
-cwvf23 f23 vss 2f
-cwvs24 s24 vss 2f
-cwvf24 f24 vss 2f
+cwr0 r0 vss 4f
+cwr1 r1 vss 4f
+cwr2 r2 vss 4f
+cwr3 r3 vss 4f
+cwr4 r4 vss 4f
+cwr5 r5 vss 4f
+cwr6 r6 vss 4f
+cwr7 r7 vss 4f
 .ends codelock_tdc

@@ -31,7 +31,8 @@ vhigh high 0 $vdd
 
 xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19
-+ f20 f21 f22 f23 ds0 ds1 done codelock_tdc
++ f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39
++ ds0 ds1 done codelock_tdc
 xdiv vdd vss p0 p4 vss vss vss vss high div div4 codelock_div
 xg0 vdd vss high p0 g0 q0 codelock_outgate
 xg1 vdd vss high p1 g1 q1 codelock_outgate

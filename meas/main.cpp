@@ -33,6 +33,8 @@ const std::vector<Command>& commands()
          {"low", "high"}, {}, meas::bands},
         {"tdc", "FILE --spacing-ps S --cover-ps C --stages M",
          {"spacing-ps", "cover-ps", "stages"}, {}, meas::tdc},
+        {"vernier", "FILE --cover-ps C --stages M",
+         {"cover-ps", "stages"}, {}, meas::vernier},
         {"monotonic", "FILE --x NAME --y NAME [--max-jump V]",
          {"x", "y", "max-jump"}, {}, meas::monotonic},
         {"worst", "FILE --col NAME (--max | --min)",

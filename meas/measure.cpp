@@ -475,99 +475,229 @@ Figures bands(const Options& options)
 
 // tdc
 
+namespace {
+
+// One conversion's fine bits: the number of ones and whether they form a clean thermometer code
+struct FineWord {
+    int code = 0;
+    bool bubble = false;
+};
+
+std::vector<FineWord> fine_words(const Table& table, int stages)
+{
+    std::vector<const std::vector<double>*> bits;
+    for (int i = 0; i < stages; ++i)
+        bits.push_back(&table.column("f" + std::to_string(i)));
+    std::vector<FineWord> words(table.rows());
+    for (std::size_t r = 0; r < table.rows(); ++r) {
+        bool zero_seen = false;
+        for (int i = 0; i < stages; ++i) {
+            const double bit = (*bits[i])[r];
+            if (bit != 0 && bit != 1)
+                throw Failure("fine bit f" + std::to_string(i) + " is not 0 or 1 in row " + std::to_string(r + 1));
+            if (bit == 1) {
+                ++words[r].code;
+                if (zero_seen)
+                    words[r].bubble = true;
+            } else {
+                zero_seen = true;
+            }
+        }
+    }
+    return words;
+}
+
+// Least-squares step of code against delay over the words inside the chain
+double fit_step(const std::vector<double>& delay, const std::vector<FineWord>& words, const std::vector<bool>& use)
+{
+    long double count = 0, sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
+    for (std::size_t r = 0; r < delay.size(); ++r) {
+        if (!use[r])
+            continue;
+        ++count;
+        sum_x += delay[r];
+        sum_y += words[r].code;
+        sum_xx += static_cast<long double>(delay[r]) * delay[r];
+        sum_xy += static_cast<long double>(delay[r]) * words[r].code;
+    }
+    const long double spread = count * sum_xx - sum_x * sum_x;
+    if (count < 2 || !(spread > 0))
+        throw Failure("too few conversions inside the chain to fit a step");
+    const double slope = static_cast<double>((count * sum_xy - sum_x * sum_y) / spread);
+    if (!(slope > 0))
+        throw Failure("fine does not rise with the start-to-stop delay");
+    return 1 / slope;
+}
+
+}  // namespace
+
 Figures tdc(const Options& options)
 {
     const Table table = Table::read(options.file());
     const double spacing = positive(options, "spacing-ps");
     const double cover = positive(options, "cover-ps");
-    const double stages = whole_number(options, "stages", 1);
+    const int stages = static_cast<int>(whole_number(options, "stages", 2));
     const double cycle = 8 * spacing;
     const std::vector<double>& delay = table.column("delay_ps");
-    const std::vector<double>& fine = table.column("fine");
     const std::vector<double>& done = table.column("done");
-    std::vector<const std::vector<double>*> coarse;
-    for (int k = 0; k < 8; ++k)
-        coarse.push_back(&table.column("c" + std::to_string(k)));
+    std::vector<const std::vector<double>*> previous;
+    for (int k = 0; k < 8; ++k) {
+        table.column("c" + std::to_string(k));
+        previous.push_back(&table.column("pc" + std::to_string(k)));
+    }
+    const std::vector<FineWord> words = fine_words(table, stages);
+    const std::size_t rows = table.rows();
+    if (rows == 0)
+        throw Failure("no conversions");
 
-    auto wrap = [cycle](double x) { return x - cycle * std::floor(x / cycle); };
     auto centre = [cycle](double x) { return x - cycle * std::floor(x / cycle + 0.5); };
 
-    // next phase to rise, or -1
-    const std::size_t rows = table.rows();
-    std::vector<int> next(rows, -1);
+    // The stop is the phase after the octant of the conversion before, so a word is decoded with
+    // the previous word's coarse bits. tau is the time from the reference to that phase's edge,
+    // taken between a quarter period before and three quarters after.
+    std::vector<int> stop(rows, -1);
     std::vector<double> tau(rows, 0);
     for (std::size_t r = 0; r < rows; ++r) {
         int found = 0;
         for (int j = 0; j < 8; ++j)
-            if ((*coarse[(j + 7) % 8])[r] > 0.5 && (*coarse[j])[r] <= 0.5) {
-                next[r] = j;
+            if ((*previous[(j + 7) % 8])[r] > 0.5 && (*previous[j])[r] <= 0.5) {
+                stop[r] = j;
                 ++found;
             }
-        if (found != 1)
-            next[r] = -1;
-        else
-            tau[r] = wrap(next[r] * spacing - delay[r]);
-    }
-
-    // fine against tau
-    double count = 0, sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
-    for (std::size_t r = 0; r < rows; ++r) {
-        if (done[r] <= 0.5 || next[r] < 0 || fine[r] <= 0 || fine[r] >= stages)
+        if (found != 1) {
+            stop[r] = -1;
             continue;
-        ++count;
-        sum_x += tau[r];
-        sum_y += fine[r];
-        sum_xx += tau[r] * tau[r];
-        sum_xy += tau[r] * fine[r];
+        }
+        const double x = stop[r] * spacing - delay[r] + cycle / 4;
+        tau[r] = x - cycle * std::floor(x / cycle) - cycle / 4;
     }
-    const double spread = count * sum_xx - sum_x * sum_x;
-    if (count < 2 || !(spread > 0))
-        throw Failure("too few conversions with 0 < fine < stages to fit a step");
-    const double slope = (count * sum_xy - sum_x * sum_y) / spread;
-    if (!(slope > 0))
-        throw Failure("fine does not rise with the time to the next phase");
-    const double step = 1 / slope;
 
-    // decode
-    long missed = 0;
-    std::vector<std::size_t> decoded;
+    // words dropped as the controller drops them: no done, or a code at either end of the chain
+    std::vector<bool> kept(rows, false);
+    long missed = 0, garbled = 0, bubbles = 0;
     for (std::size_t r = 0; r < rows; ++r) {
-        const bool lost = done[r] <= 0.5 || next[r] < 0 || (fine[r] <= 0 && tau[r] > step) ||
-                          (fine[r] >= stages && tau[r] < (stages - 1) * step);
-        if (lost)
+        if (done[r] <= 0.5 || words[r].code <= 0 || words[r].code >= stages)
             ++missed;
+        else if (stop[r] < 0)
+            ++garbled;
+        else if (words[r].bubble)
+            ++bubbles;
         else
-            decoded.push_back(r);
+            kept[r] = true;
     }
-    if (decoded.empty())
-        throw Failure("no conversion could be decoded");
+    const double step = fit_step(tau, words, kept);
 
     std::vector<double> theta(rows, 0);
     double offset = 0;
-    for (std::size_t r : decoded) {
-        theta[r] = wrap(next[r] * spacing - fine[r] * step);
-        offset += centre(theta[r] - delay[r]);
-    }
-    offset /= static_cast<double>(decoded.size());
+    std::size_t decoded = 0;
+    for (std::size_t r = 0; r < rows; ++r)
+        if (kept[r]) {
+            theta[r] = stop[r] * spacing - words[r].code * step;
+            offset += centre(theta[r] - delay[r]);
+            ++decoded;
+        }
+    offset /= static_cast<double>(decoded);
 
+    // A word is wrong when it decodes more than two steps from the reference delay, after the
+    // mean offset is taken out: quantisation and the chain's nonlinearity stay within that.
     double worst = 0;
-    for (std::size_t r : decoded)
-        worst = std::max(worst, std::fabs(centre(theta[r] - delay[r] - offset)));
+    long wrong = garbled;
+    for (std::size_t r = 0; r < rows; ++r) {
+        if (!kept[r])
+            continue;
+        const double error = std::fabs(centre(theta[r] - delay[r] - offset));
+        worst = std::max(worst, error);
+        if (error > 2 * step)
+            ++wrong;
+    }
 
-    std::stable_sort(decoded.begin(), decoded.end(), [&](std::size_t a, std::size_t b) { return delay[a] < delay[b]; });
+    std::vector<std::size_t> order;
+    for (std::size_t r = 0; r < rows; ++r)
+        if (kept[r])
+            order.push_back(r);
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return delay[a] < delay[b]; });
     long backward = 0;
-    for (std::size_t k = 1; k < decoded.size(); ++k) {
-        const std::size_t a = decoded[k - 1], b = decoded[k];
+    for (std::size_t k = 1; k < order.size(); ++k) {
+        const std::size_t a = order[k - 1], b = order[k];
         if (delay[b] > delay[a] && centre(theta[b] - theta[a]) < -step)
             ++backward;
     }
 
+    int lowest = stages, highest = 0;
+    for (std::size_t r = 0; r < rows; ++r)
+        if (kept[r]) {
+            lowest = std::min(lowest, words[r].code);
+            highest = std::max(highest, words[r].code);
+        }
+
     return {{"tdc_step_ps", step, false},
             {"tdc_cover", stages * step / cover, false},
             {"tdc_k", spacing / step, false},
+            {"tdc_fine_min", static_cast<double>(lowest), true},
+            {"tdc_fine_max", static_cast<double>(highest), true},
+            {"tdc_wrong", static_cast<double>(wrong), true},
+            {"tdc_bubbles", static_cast<double>(bubbles), true},
             {"tdc_monotonic_fails", static_cast<double>(backward), true},
             {"tdc_missed", static_cast<double>(missed), true},
-            {"tdc_max_err_ps", worst, false}};
+            {"tdc_max_err_ps", worst, false},
+            {"tdc_fails", static_cast<double>(wrong + bubbles + backward + missed), true}};
+}
+
+// vernier
+
+Figures vernier(const Options& options)
+{
+    const Table table = Table::read(options.file());
+    const double cover = positive(options, "cover-ps");
+    const int stages = static_cast<int>(whole_number(options, "stages", 2));
+    const std::vector<double>& delay = table.column("delay_ps");
+    const std::vector<double>& done = table.column("done");
+    const std::vector<FineWord> words = fine_words(table, stages);
+    const std::size_t rows = table.rows();
+    if (rows == 0)
+        throw Failure("no conversions");
+
+    // The step is fitted to the number of ones, bubbles included, so one bad arbiter leaves the
+    // step and is counted on its own.
+    long bubbles = 0, missing = 0;
+    std::vector<bool> inside(rows, false);
+    for (std::size_t r = 0; r < rows; ++r) {
+        if (done[r] <= 0.5)
+            continue;
+        if (words[r].bubble)
+            ++bubbles;
+        inside[r] = words[r].code > 0 && words[r].code < stages;
+    }
+    for (std::size_t r = 0; r < rows; ++r)
+        if (done[r] <= 0.5)
+            ++missing;
+    const double step = fit_step(delay, words, inside);
+
+    // every clean word with done, in delay order, must not fall
+    std::vector<std::size_t> order;
+    for (std::size_t r = 0; r < rows; ++r)
+        if (done[r] > 0.5 && !words[r].bubble)
+            order.push_back(r);
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return delay[a] < delay[b]; });
+    long falls = 0;
+    for (std::size_t k = 1; k < order.size(); ++k)
+        if (delay[order[k]] > delay[order[k - 1]] && words[order[k]].code < words[order[k - 1]].code)
+            ++falls;
+
+    int lowest = stages, highest = 0;
+    for (std::size_t r : order) {
+        lowest = std::min(lowest, words[r].code);
+        highest = std::max(highest, words[r].code);
+    }
+
+    return {{"vernier_step_ps", step, false},
+            {"vernier_cover", stages * step / cover, false},
+            {"vernier_code_min", static_cast<double>(lowest), true},
+            {"vernier_code_max", static_cast<double>(highest), true},
+            {"vernier_bubbles", static_cast<double>(bubbles), true},
+            {"vernier_falls", static_cast<double>(falls), true},
+            {"vernier_missing", static_cast<double>(missing), true},
+            {"vernier_fails", static_cast<double>(bubbles + falls + missing), true}};
 }
 
 // monotonic

@@ -39,6 +39,7 @@ Figures spur(const Options& options);
 Figures power(const Options& options);
 Figures bands(const Options& options);
 Figures tdc(const Options& options);
+Figures vernier(const Options& options);
 Figures monotonic(const Options& options);
 Figures worst(const Options& options);
 Figures count(const Options& options);

@@ -1,6 +1,7 @@
 // Test runner for meas: run_tests MEAS_BINARY CASE_DIR
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -278,36 +279,104 @@ std::string band_table(const std::vector<double>& middle, const std::vector<doub
     return write("bands.txt", rows("band code vwell_v freq_mhz", data));
 }
 
-// TDC conversions over one DCO period with an ideal vernier of the given step.
+// TDC conversions over one DCO period with an ideal vernier of the given step. Each word's stop
+// phase follows the octant of the word before, and the chain sees the time to that phase's edge
+// plus a fixed 100 ps.
 const double spacing = 1562.5 / 8;
+const int stages = 40;
 
-std::vector<std::vector<double>> tdc_rows(double step)
+std::vector<double> coarse_bits(double delay)
+{
+    std::vector<double> bits;
+    for (int k = 0; k < 8; ++k) {
+        const double since = std::fmod(delay - k * spacing + 16 * spacing, 8 * spacing);
+        bits.push_back(since < 4 * spacing ? 1 : 0);
+    }
+    return bits;
+}
+
+void thermometer(std::vector<double>& row, int code)
+{
+    for (int i = 0; i < stages; ++i)
+        row.push_back(i < code ? 1 : 0);
+}
+
+std::vector<std::vector<double>> tdc_rows(double step, bool downwards = false)
+{
+    std::vector<double> delays;
+    for (double delay = 0.5; delay < 8 * spacing; delay += 2.5)
+        delays.push_back(delay);
+    if (downwards)
+        std::reverse(delays.begin(), delays.end());
+
+    std::vector<std::vector<double>> data;
+    std::vector<double> previous = coarse_bits(delays.front());
+    for (double delay : delays) {
+        const std::vector<double> coarse = coarse_bits(delay);
+        int stop = 0;
+        for (int j = 0; j < 8; ++j)
+            if (previous[(j + 7) % 8] > 0.5 && previous[j] < 0.5)
+                stop = j;
+        double tau = std::fmod(stop * spacing - delay + 10 * spacing, 8 * spacing) - 2 * spacing;
+        std::vector<double> row = {delay};
+        row.insert(row.end(), coarse.begin(), coarse.end());
+        row.insert(row.end(), previous.begin(), previous.end());
+        thermometer(row, std::min(stages, std::max(0, static_cast<int>(std::floor((tau + 100) / step)))));
+        row.push_back(1);
+        data.push_back(row);
+        previous = coarse;
+    }
+    return data;
+}
+
+std::string tdc_header()
+{
+    std::string header = "delay_ps c0 c1 c2 c3 c4 c5 c6 c7 pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7";
+    for (int i = 0; i < stages; ++i)
+        header += " f" + std::to_string(i);
+    return header + " done";
+}
+
+Result tdc_run(const std::vector<std::vector<double>>& data)
+{
+    const std::string path = write("tdc.txt", rows(tdc_header(), data));
+    return run("tdc " + path + " --spacing-ps " + number(spacing) + " --cover-ps " + number(spacing) + " --stages 40");
+}
+
+// set a word's code, keeping it a clean thermometer
+void recode(std::vector<double>& row, int code)
+{
+    for (int i = 0; i < stages; ++i)
+        row[17 + i] = i < code ? 1 : 0;
+}
+
+int code_of(const std::vector<double>& row)
+{
+    int code = 0;
+    for (int i = 0; i < stages; ++i)
+        code += static_cast<int>(row[17 + i]);
+    return code;
+}
+
+// vernier words: start-to-stop delay from -20 to 600 ps against a chain of the given step
+std::vector<std::vector<double>> vernier_rows(double step)
 {
     std::vector<std::vector<double>> data;
-    for (double delay = 0.5; delay < 8 * spacing; delay += 2.5) {
+    for (double delay = -20; delay <= 600; delay += 7) {
         std::vector<double> row = {delay};
-        int next = -1;
-        for (int k = 0; k < 8; ++k) {
-            const double since = std::fmod(delay - k * spacing + 8 * spacing, 8 * spacing);
-            row.push_back(since < 4 * spacing ? 1 : 0);
-            if (next < 0 && k * spacing > delay)
-                next = k;
-        }
-        if (next < 0)
-            next = 0;
-        const double tau = std::fmod(next * spacing - delay + 8 * spacing, 8 * spacing);
-        row.push_back(std::min(24.0, std::floor(tau / step)));
+        thermometer(row, std::min(stages, std::max(0, static_cast<int>(std::floor(delay / step)))));
         row.push_back(1);
         data.push_back(row);
     }
     return data;
 }
 
-std::string tdc_run(const std::vector<std::vector<double>>& data, Result& result)
+Result vernier_run(const std::vector<std::vector<double>>& data)
 {
-    const std::string path = write("tdc.txt", rows("delay_ps c0 c1 c2 c3 c4 c5 c6 c7 fine done", data));
-    result = run("tdc " + path + " --spacing-ps " + number(spacing) + " --cover-ps " + number(spacing) + " --stages 24");
-    return "";
+    std::string header = "delay_ps";
+    for (int i = 0; i < stages; ++i)
+        header += " f" + std::to_string(i);
+    return run("vernier " + write("vernier.txt", rows(header + " done", data)) + " --cover-ps 200 --stages 40");
 }
 
 std::string monotonic_table(const std::vector<double>& x, const std::vector<double>& y)
@@ -548,41 +617,85 @@ std::vector<Case> cases()
 
         // tdc
         {"tdc 9 ps step", [] {
-             Result r;
-             tdc_run(tdc_rows(9), r);
+             const Result r = tdc_run(tdc_rows(9));
              return all({near(r, "tdc_step_ps", 9, 0.1), near(r, "tdc_k", spacing / 9, 0.25),
-                         near(r, "tdc_cover", 24 * 9 / spacing, 0.015), near(r, "tdc_missed", 0, 0),
-                         near(r, "tdc_monotonic_fails", 0, 0), near(r, "tdc_max_err_ps", 4.5, 0.6)});
+                         near(r, "tdc_cover", 40 * 9 / spacing, 0.02), near(r, "tdc_missed", 0, 0),
+                         near(r, "tdc_wrong", 0, 0), near(r, "tdc_bubbles", 0, 0),
+                         near(r, "tdc_monotonic_fails", 0, 0), near(r, "tdc_max_err_ps", 4.5, 0.6),
+                         near(r, "tdc_fails", 0, 0)});
          }},
-        {"tdc 18 ps step", [] {
-             Result r;
-             tdc_run(tdc_rows(18), r);
-             return all({near(r, "tdc_step_ps", 18, 0.2), near(r, "tdc_cover", 24 * 18 / spacing, 0.03)});
+        {"tdc 13 ps step swept downwards", [] {
+             const Result r = tdc_run(tdc_rows(13, true));
+             return all({near(r, "tdc_step_ps", 13, 0.15), near(r, "tdc_fails", 0, 0), near(r, "tdc_max_err_ps", 6.5, 0.8)});
          }},
-        {"tdc missed conversions", [] {
+        {"tdc dropped words", [] {
              std::vector<std::vector<double>> data = tdc_rows(9);
-             data[20][10] = 0;
-             data[400][10] = 0;
-             data[100][9] = 0;
-             for (int k = 1; k <= 8; ++k)
+             data[20].back() = 0;
+             recode(data[400], 40);
+             recode(data[100], 0);
+             Result r = tdc_run(data);
+             return all({near(r, "tdc_missed", 3, 0), near(r, "tdc_fails", 3, 0)});
+         }},
+        {"tdc bubble", [] {
+             std::vector<std::vector<double>> data = tdc_rows(9);
+             data[300][17 + 30] = 1;
+             const Result r = tdc_run(data);
+             return all({near(r, "tdc_bubbles", 1, 0), near(r, "tdc_fails", 1, 0)});
+         }},
+        {"tdc garbled previous coarse", [] {
+             std::vector<std::vector<double>> data = tdc_rows(9);
+             for (int k = 9; k <= 16; ++k)
                  data[200][k] = 1;
-             Result r;
-             tdc_run(data, r);
-             return near(r, "tdc_missed", 4, 0);
+             const Result r = tdc_run(data);
+             return all({near(r, "tdc_wrong", 1, 0), near(r, "tdc_fails", 1, 0)});
          }},
-        {"tdc bad code early", [] {
-             std::vector<std::vector<double>> data = tdc_rows(9);
-             data[10][9] += 5;
-             Result r;
-             tdc_run(data, r);
-             return all({near(r, "tdc_monotonic_fails", 1, 0), near(r, "tdc_max_err_ps", 45, 5)});
+        {"tdc wrong word early and late", [] {
+             std::vector<std::vector<double>> early = tdc_rows(9), late = tdc_rows(9);
+             recode(early[10], code_of(early[10]) + 5);
+             recode(late[600], code_of(late[600]) + 5);
+             const Result a = tdc_run(early), b = tdc_run(late);
+             return all({near(a, "tdc_wrong", 1, 0), near(a, "tdc_max_err_ps", 45, 5),
+                         near(b, "tdc_wrong", 1, 0), near(b, "tdc_max_err_ps", 45, 5)});
          }},
-        {"tdc bad code late", [] {
-             std::vector<std::vector<double>> data = tdc_rows(9);
-             data[600][9] += 5;
-             Result r;
-             tdc_run(data, r);
-             return all({near(r, "tdc_monotonic_fails", 1, 0), near(r, "tdc_max_err_ps", 45, 5)});
+        {"tdc missing fine column", [] {
+             const std::string path = write("tdc_short.txt", rows(tdc_header(), tdc_rows(9)));
+             return fails(run("tdc " + path + " --spacing-ps " + number(spacing) + " --cover-ps 200 --stages 41"));
+         }},
+
+        // vernier
+        {"vernier 12 ps step", [] {
+             const Result r = vernier_run(vernier_rows(12));
+             return all({near(r, "vernier_step_ps", 12, 0.1), near(r, "vernier_cover", 40 * 12 / 200.0, 0.01),
+                         near(r, "vernier_code_min", 0, 0), near(r, "vernier_code_max", 40, 0),
+                         near(r, "vernier_fails", 0, 0)});
+         }},
+        {"vernier rows in either order", [] {
+             std::vector<std::vector<double>> data = vernier_rows(20);
+             const Result a = vernier_run(data);
+             std::reverse(data.begin(), data.end());
+             const Result b = vernier_run(data);
+             return all({near(a, "vernier_step_ps", 20, 0.2), near(b, "vernier_step_ps", 20, 0.2),
+                         near(a, "vernier_fails", 0, 0), near(b, "vernier_fails", 0, 0)});
+         }},
+        {"vernier arbiter with its inputs swapped", [] {
+             std::vector<std::vector<double>> data = vernier_rows(12);
+             for (auto& row : data)
+                 row[1 + 17] = 1 - row[1 + 17];
+             const Result r = vernier_run(data);
+             return all({near(r, "vernier_bubbles", static_cast<double>(data.size()) - 4, 4)});
+         }},
+        {"vernier falling code and missing done", [] {
+             std::vector<std::vector<double>> data = vernier_rows(12);
+             for (int i = 0; i < stages; ++i)
+                 data[30][1 + i] = i < 3 ? 1 : 0;
+             data[40].back() = 0;
+             const Result r = vernier_run(data);
+             return all({near(r, "vernier_falls", 1, 0), near(r, "vernier_missing", 1, 0), near(r, "vernier_fails", 2, 0)});
+         }},
+        {"vernier garbled bit", [] {
+             std::vector<std::vector<double>> data = vernier_rows(12);
+             data[5][3] = 0.5;
+             return fails(vernier_run(data));
          }},
 
         // monotonic

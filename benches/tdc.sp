@@ -1,0 +1,152 @@
+* codelock_tdc testbench
+* Runs from a folder holding run.inc (kit header, netlist, .param and .csparam values) and
+* sources.inc (the phase and divider sources). Each conversion's word is read a time readat
+* after the rising reference edge and appended to rows.txt.
+.include run.inc
+.include sources.inc
+.option method=trap
+
+* supplies, the TDC on its own source for power
+vdut vdut 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* phases and divider outputs into kit buffers
+xbp0 p0s 0 0 vbuf vbuf p0 sky130_fd_sc_hd__clkbuf_4
+xbp1 p1s 0 0 vbuf vbuf p1 sky130_fd_sc_hd__clkbuf_4
+xbp2 p2s 0 0 vbuf vbuf p2 sky130_fd_sc_hd__clkbuf_4
+xbp3 p3s 0 0 vbuf vbuf p3 sky130_fd_sc_hd__clkbuf_4
+xbp4 p4s 0 0 vbuf vbuf p4 sky130_fd_sc_hd__clkbuf_4
+xbp5 p5s 0 0 vbuf vbuf p5 sky130_fd_sc_hd__clkbuf_4
+xbp6 p6s 0 0 vbuf vbuf p6 sky130_fd_sc_hd__clkbuf_4
+xbp7 p7s 0 0 vbuf vbuf p7 sky130_fd_sc_hd__clkbuf_4
+xbd divs 0 0 vbuf vbuf div sky130_fd_sc_hd__buf_2
+xbd4 div4s 0 0 vbuf vbuf div4 sky130_fd_sc_hd__buf_2
+
+* reference, 300 ps edges into a kit clock buffer
+vref refs 0 pulse(0 {vdd} {tfirst} 300p 300p {refhigh} {refperiod})
+xbr refs 0 0 vbuf vbuf ref sky130_fd_sc_hd__clkbuf_4
+vcal cals 0 {calv}
+xbc cals 0 0 vbuf vbuf cal sky130_fd_sc_hd__buf_2
+
+xdut vdut 0 ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
++ fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
++ fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
++ div_s0 div_s1 done codelock_tdc
+
+* next-stage loads, a flop D pin each
+cl_c0 coarse0 0 5f
+cl_c1 coarse1 0 5f
+cl_c2 coarse2 0 5f
+cl_c3 coarse3 0 5f
+cl_c4 coarse4 0 5f
+cl_c5 coarse5 0 5f
+cl_c6 coarse6 0 5f
+cl_c7 coarse7 0 5f
+cl_f0 fine0 0 5f
+cl_f1 fine1 0 5f
+cl_f2 fine2 0 5f
+cl_f3 fine3 0 5f
+cl_f4 fine4 0 5f
+cl_f5 fine5 0 5f
+cl_f6 fine6 0 5f
+cl_f7 fine7 0 5f
+cl_f8 fine8 0 5f
+cl_f9 fine9 0 5f
+cl_f10 fine10 0 5f
+cl_f11 fine11 0 5f
+cl_f12 fine12 0 5f
+cl_f13 fine13 0 5f
+cl_f14 fine14 0 5f
+cl_f15 fine15 0 5f
+cl_f16 fine16 0 5f
+cl_f17 fine17 0 5f
+cl_f18 fine18 0 5f
+cl_f19 fine19 0 5f
+cl_f20 fine20 0 5f
+cl_f21 fine21 0 5f
+cl_f22 fine22 0 5f
+cl_f23 fine23 0 5f
+cl_f24 fine24 0 5f
+cl_f25 fine25 0 5f
+cl_f26 fine26 0 5f
+cl_f27 fine27 0 5f
+cl_f28 fine28 0 5f
+cl_f29 fine29 0 5f
+cl_f30 fine30 0 5f
+cl_f31 fine31 0 5f
+cl_f32 fine32 0 5f
+cl_f33 fine33 0 5f
+cl_f34 fine34 0 5f
+cl_f35 fine35 0 5f
+cl_f36 fine36 0 5f
+cl_f37 fine37 0 5f
+cl_f38 fine38 0 5f
+cl_f39 fine39 0 5f
+cl_ds0 div_s0 0 5f
+cl_ds1 div_s1 0 5f
+cl_done done 0 5f
+
+.control
+set num_threads=1
+save ref p0 div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
++ fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
++ fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
+tran 100p $&tstop
+let h = half
+* fine bits as two 20-bit words, coarse as one byte
+let fl = (v(fine0) gt h) + 2 * (v(fine1) gt h) + 4 * (v(fine2) gt h) + 8 * (v(fine3) gt h)
+let fl = fl + 16 * (v(fine4) gt h) + 32 * (v(fine5) gt h) + 64 * (v(fine6) gt h) + 128 * (v(fine7) gt h)
+let fl = fl + 256 * (v(fine8) gt h) + 512 * (v(fine9) gt h) + 1024 * (v(fine10) gt h) + 2048 * (v(fine11) gt h)
+let fl = fl + 4096 * (v(fine12) gt h) + 8192 * (v(fine13) gt h) + 16384 * (v(fine14) gt h) + 32768 * (v(fine15) gt h)
+let fl = fl + 65536 * (v(fine16) gt h) + 131072 * (v(fine17) gt h) + 262144 * (v(fine18) gt h) + 524288 * (v(fine19) gt h)
+let fh = (v(fine20) gt h) + 2 * (v(fine21) gt h) + 4 * (v(fine22) gt h) + 8 * (v(fine23) gt h)
+let fh = fh + 16 * (v(fine24) gt h) + 32 * (v(fine25) gt h) + 64 * (v(fine26) gt h) + 128 * (v(fine27) gt h)
+let fh = fh + 256 * (v(fine28) gt h) + 512 * (v(fine29) gt h) + 1024 * (v(fine30) gt h) + 2048 * (v(fine31) gt h)
+let fh = fh + 4096 * (v(fine32) gt h) + 8192 * (v(fine33) gt h) + 16384 * (v(fine34) gt h) + 32768 * (v(fine35) gt h)
+let fh = fh + 65536 * (v(fine36) gt h) + 131072 * (v(fine37) gt h) + 262144 * (v(fine38) gt h) + 524288 * (v(fine39) gt h)
+let cw = (v(coarse0) gt h) + 2 * (v(coarse1) gt h) + 4 * (v(coarse2) gt h) + 8 * (v(coarse3) gt h)
+let cw = cw + 16 * (v(coarse4) gt h) + 32 * (v(coarse5) gt h) + 64 * (v(coarse6) gt h) + 128 * (v(coarse7) gt h)
+let dw = (v(div_s0) gt h) + 2 * (v(div_s1) gt h)
+let dn = v(done) gt h
+
+* per conversion: the rising and falling reference edges and the p0 and div edges before them,
+* timed at the TDC pins, then the word
+let k = first
+while k < first + count
+  let tr = -1
+  meas tran tr when v(ref)=$&h rise=$&k
+  let tf = -1
+  meas tran tf when v(ref)=$&h fall=$&k
+  let tfrom = tr - window
+  let tp = -1
+  meas tran tp when v(p0)=$&h rise=1 from=$&tfrom
+  let tdv = -1
+  if withdiv
+    meas tran tdv when v(div)=$&h rise=1 from=$&tfrom
+  end
+  let tdone = -1
+  meas tran tdone when v(done)=$&h rise=1 from=$&tr
+  let tdone = (tdone - tr) * 1e12
+  let dly = (tr - tp) * 1e12
+  let ofs = (tr - tdv) * 1e12
+  let tread = tr + readat
+  let wl = -1
+  meas tran wl find fl at=$&tread
+  let wh = -1
+  meas tran wh find fh at=$&tread
+  let wc = -1
+  meas tran wc find cw at=$&tread
+  let wd = -1
+  meas tran wd find dw at=$&tread
+  let wn = -1
+  meas tran wn find dn at=$&tread
+  echo "$&k $&tr $&tf $&tp $&tdv $&wl $&wh $&wc $&wd $&wn $&tdone $&dly $&ofs" >> rows.txt
+  let k = k + 1
+end
+.endc
+.end
