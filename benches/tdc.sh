@@ -87,8 +87,8 @@ check_rows() {
   local file=$1 count=$2 withdiv=$3
   [ -s "$file" ] || { echo "tdc: no conversions measured in $file" >&2; return 1; }
   awk -v n="$count" -v withdiv="$withdiv" -v f="$file" '
-    NF != 13 { bad++ }
-    { for (i = 2; i <= 10; i++) if ($i + 0 < 0 && (i != 5 || withdiv)) bad++ ; rows++ }
+    NF != 15 { bad++ }
+    { for (i = 2; i <= 12; i++) if ($i + 0 < 0 && (i != 5 || withdiv)) bad++ ; rows++ }
     END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$file"
 }
 
@@ -145,8 +145,8 @@ convert() {
 }
 
 # Table for meas: each conversion with the coarse bits of the one before it in its chunk and its
-# 40 fine bits. Row columns: chunk run skew delay k tr tf tp tdv fine_lo fine_hi coarse div done
-# tdone dly ofs, where delay and skew are the plan's, at the sources, and dly is the reference
+# 40 fine bits. Row columns: chunk run skew delay k tr tf tp tdv, the fine bits as four 10-bit
+# words, coarse div done tdone dly ofs, where delay and skew are the plan's, at the sources, and dly is the reference
 # delay measured at the pins. The table's delay is column DELAYCOL plus ADD.
 # table ROWS DELAYCOL [ADD]
 table() {
@@ -157,12 +157,12 @@ table() {
     {
       if (have && $2 >= 0) {
         line = sprintf("%.2f", $col + add)
-        for (k = 0; k < 8; k++) line = line " " int($12 / 2 ^ k) % 2
+        for (k = 0; k < 8; k++) line = line " " int($14 / 2 ^ k) % 2
         for (k = 0; k < 8; k++) line = line " " int(prev / 2 ^ k) % 2
-        for (i = 0; i < m; i++) line = line " " (i < 20 ? int($10 / 2 ^ i) % 2 : int($11 / 2 ^ (i - 20)) % 2)
-        print line, $14
+        for (i = 0; i < m; i++) line = line " " int($(10 + int(i / 10)) / 2 ^ (i % 10)) % 2
+        print line, $16
       }
-      prev = $12; have = 1
+      prev = $14; have = 1
     }' "$1"
 }
 
@@ -176,18 +176,18 @@ case $mode in
   vernier)
     # Calibration mode: the copy of the phase after the reference starts the vernier and the copy
     # of the next phase stops it, so the start-to-stop delay is one spacing. The DCO period steps
-    # from 1.2 ns to 6 ns, one conversion each, which takes the delay from 150 ps to 750 ps, past
-    # the end of the chain. The reference sits in the middle of octant 0 and each conversion's
+    # from 1.2 ns to 6 ns, one conversion each, which takes the delay from 150 ps to 750 ps in
+    # 50 ps steps, past the end of the chain. The reference sits in the middle of octant 0 and each conversion's
     # selection comes from the one before. The third column of the plan carries the spacing.
     plan=$dir/vernier.plan
-    awk 'BEGIN { for (s = 150; s <= 750; s += 30) printf "%.3f %.3f 0 %.3f\n", s / 2, s, 8 * s }' > "$plan"
+    awk 'BEGIN { for (s = 150; s <= 750; s += 50) printf "%.3f %.3f 0 %.3f\n", s / 2, s, 8 * s }' > "$plan"
     jobs=1
     convert vernier "{vdd}" "$plan" 0.6 200 0 -1
     table "$dir/vernier.rows" 3 > "$dir/vernier.txt"
     "$meas" vernier "$dir/vernier.txt" --stages "$stages" --cover-ps 223.2 > "$dir/vernier.out" ||
       { echo "tdc: meas vernier failed" >&2; cat "$dir/vernier.out" >&2; exit 1; }
     cat "$dir/vernier.out"
-    awk '$2 >= 0 && $14 == 1 && $15 > worst { worst = $15 } END { printf "tdc_done_ns = %.3f\n", worst / 1000 }' "$dir/vernier.rows"
+    awk '$2 >= 0 && $16 == 1 && $17 > worst { worst = $17 } END { printf "tdc_done_ns = %.3f\n", worst / 1000 }' "$dir/vernier.rows"
     awk '$1 == "vernier_step_ps" { print "tdc_step_ps =", $3 } $1 == "vernier_cover" { print "tdc_cover =", $3 }' "$dir/vernier.out"
     ;;
 
@@ -216,7 +216,7 @@ case $mode in
       fails=$(awk '$1 == "tdc_fails" { print $3 }' "$dir/${mode}_$freq.out")
       [ -n "$fails" ] || { echo "tdc: meas printed no tdc_fails" >&2; exit 1; }
       total=$(( total + fails ))
-      awk -v f="$freq" '$2 >= 0 && $14 == 1 && $15 > worst { worst = $15 } END { printf "tdc_done_ns_%s = %.3f\n", f, worst / 1000 }' "$dir/${mode}_$freq.rows"
+      awk -v f="$freq" '$2 >= 0 && $16 == 1 && $17 > worst { worst = $17 } END { printf "tdc_done_ns_%s = %.3f\n", f, worst / 1000 }' "$dir/${mode}_$freq.rows"
     done
     echo "tdc_sweep_fails = $total"
     ;;
@@ -232,8 +232,8 @@ case $mode in
     jobs=1
     convert "cal_$freq" "{vdd}" "$plan" 1 300 0 -1
     awk -v m="$stages" '$2 >= 0 && $2 % 2 == 1 {
-        if ($14 != 1) missing++
-        code = 0; for (i = 0; i < m; i++) code += (i < 20 ? int($10 / 2 ^ i) % 2 : int($11 / 2 ^ (i - 20)) % 2)
+        if ($16 != 1) missing++
+        code = 0; for (i = 0; i < m; i++) code += int($(10 + int(i / 10)) / 2 ^ (i % 10)) % 2
         sum += code; if (n == 0 || code < lo) lo = code; if (code > hi) hi = code; n++ }
       END { if (n != 8 || missing) { printf "tdc: %d calibration words, %d without done\n", n, missing > "/dev/stderr"; exit 1 }
             printf "tdc_k_mean = %.3f\ntdc_k_spread = %d\n", sum / n, hi - lo }' "$dir/cal_$freq.rows"
@@ -248,8 +248,8 @@ case $mode in
     plan=$dir/divsweep.plan
     awk -v p="$period" 'BEGIN { for (x = -1.5 * p; x <= 1.5 * p; x += 25) printf "%.3f 0 %d %.3f\n", 100 + x, int(n++ / 32), p }' > "$plan"
     convert divsweep 0 "$plan" 1 "$(awk -v p="$period" 'BEGIN { print 1.5 * p + 1000 }')" 1 -1
-    table "$dir/divsweep.rows" 17 > "$dir/divsweep.txt"
-    awk 'BEGIN { print "div_s0 div_s1" } $2 >= 0 { print int($13 % 2), int($13 / 2) }' "$dir/divsweep.rows" > "$dir/divsweep.div"
+    table "$dir/divsweep.rows" 19 > "$dir/divsweep.txt"
+    awk 'BEGIN { print "div_s0 div_s1" } $2 >= 0 { print int($15 % 2), int($15 / 2) }' "$dir/divsweep.rows" > "$dir/divsweep.div"
     echo "tdc_divsweep_rows = $(awk 'NR > 1' "$dir/divsweep.txt" | wc -l)"
     ;;
 

@@ -96,19 +96,19 @@ save ref p0 div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coars
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-tran 100p $&tstop
+* A 5 ps step limit: with ngspice's default limit (the 100 ps print step) the two 80-inverter
+* chains drift apart by tens of ps from step to step and the code moves by several counts.
+tran 5p $&tstop
 let h = half
-* fine bits as two 20-bit words, coarse as one byte
-let fl = (v(fine0) gt h) + 2 * (v(fine1) gt h) + 4 * (v(fine2) gt h) + 8 * (v(fine3) gt h)
-let fl = fl + 16 * (v(fine4) gt h) + 32 * (v(fine5) gt h) + 64 * (v(fine6) gt h) + 128 * (v(fine7) gt h)
-let fl = fl + 256 * (v(fine8) gt h) + 512 * (v(fine9) gt h) + 1024 * (v(fine10) gt h) + 2048 * (v(fine11) gt h)
-let fl = fl + 4096 * (v(fine12) gt h) + 8192 * (v(fine13) gt h) + 16384 * (v(fine14) gt h) + 32768 * (v(fine15) gt h)
-let fl = fl + 65536 * (v(fine16) gt h) + 131072 * (v(fine17) gt h) + 262144 * (v(fine18) gt h) + 524288 * (v(fine19) gt h)
-let fh = (v(fine20) gt h) + 2 * (v(fine21) gt h) + 4 * (v(fine22) gt h) + 8 * (v(fine23) gt h)
-let fh = fh + 16 * (v(fine24) gt h) + 32 * (v(fine25) gt h) + 64 * (v(fine26) gt h) + 128 * (v(fine27) gt h)
-let fh = fh + 256 * (v(fine28) gt h) + 512 * (v(fine29) gt h) + 1024 * (v(fine30) gt h) + 2048 * (v(fine31) gt h)
-let fh = fh + 4096 * (v(fine32) gt h) + 8192 * (v(fine33) gt h) + 16384 * (v(fine34) gt h) + 32768 * (v(fine35) gt h)
-let fh = fh + 65536 * (v(fine36) gt h) + 131072 * (v(fine37) gt h) + 262144 * (v(fine38) gt h) + 524288 * (v(fine39) gt h)
+* fine bits as four 10-bit words, which echo prints exactly; coarse as one byte
+let fa = (v(fine0) gt h) + 2 * (v(fine1) gt h) + 4 * (v(fine2) gt h) + 8 * (v(fine3) gt h) + 16 * (v(fine4) gt h)
+let fa = fa + 32 * (v(fine5) gt h) + 64 * (v(fine6) gt h) + 128 * (v(fine7) gt h) + 256 * (v(fine8) gt h) + 512 * (v(fine9) gt h)
+let fb = (v(fine10) gt h) + 2 * (v(fine11) gt h) + 4 * (v(fine12) gt h) + 8 * (v(fine13) gt h) + 16 * (v(fine14) gt h)
+let fb = fb + 32 * (v(fine15) gt h) + 64 * (v(fine16) gt h) + 128 * (v(fine17) gt h) + 256 * (v(fine18) gt h) + 512 * (v(fine19) gt h)
+let fc = (v(fine20) gt h) + 2 * (v(fine21) gt h) + 4 * (v(fine22) gt h) + 8 * (v(fine23) gt h) + 16 * (v(fine24) gt h)
+let fc = fc + 32 * (v(fine25) gt h) + 64 * (v(fine26) gt h) + 128 * (v(fine27) gt h) + 256 * (v(fine28) gt h) + 512 * (v(fine29) gt h)
+let fd = (v(fine30) gt h) + 2 * (v(fine31) gt h) + 4 * (v(fine32) gt h) + 8 * (v(fine33) gt h) + 16 * (v(fine34) gt h)
+let fd = fd + 32 * (v(fine35) gt h) + 64 * (v(fine36) gt h) + 128 * (v(fine37) gt h) + 256 * (v(fine38) gt h) + 512 * (v(fine39) gt h)
 let cw = (v(coarse0) gt h) + 2 * (v(coarse1) gt h) + 4 * (v(coarse2) gt h) + 8 * (v(coarse3) gt h)
 let cw = cw + 16 * (v(coarse4) gt h) + 32 * (v(coarse5) gt h) + 64 * (v(coarse6) gt h) + 128 * (v(coarse7) gt h)
 let dw = (v(div_s0) gt h) + 2 * (v(div_s1) gt h)
@@ -135,17 +135,21 @@ while k < first + count
   let dly = (tr - tp) * 1e12
   let ofs = (tr - tdv) * 1e12
   let tread = tr + readat
-  let wl = -1
-  meas tran wl find fl at=$&tread
-  let wh = -1
-  meas tran wh find fh at=$&tread
+  let wa = -1
+  meas tran wa find fa at=$&tread
+  let wb = -1
+  meas tran wb find fb at=$&tread
+  let wc2 = -1
+  meas tran wc2 find fc at=$&tread
+  let wd2 = -1
+  meas tran wd2 find fd at=$&tread
   let wc = -1
   meas tran wc find cw at=$&tread
   let wd = -1
   meas tran wd find dw at=$&tread
   let wn = -1
   meas tran wn find dn at=$&tread
-  echo "$&k $&tr $&tf $&tp $&tdv $&wl $&wh $&wc $&wd $&wn $&tdone $&dly $&ofs" >> rows.txt
+  echo "$&k $&tr $&tf $&tp $&tdv $&wa $&wb $&wc2 $&wd2 $&wc $&wd $&wn $&tdone $&dly $&ofs" >> rows.txt
   let k = k + 1
 end
 .endc
