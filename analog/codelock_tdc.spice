@@ -94,8 +94,8 @@ x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.68
 .subckt tdc_replica a y vdd vss
 Xia ck a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ interpolator sizes of codelock_div
 Xib ck a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xic ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xid ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xic ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62
+Xid ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XN4 m ck s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ XN4/XN5 of codelock_div_tspc_out
 XN5 s3 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XP4 m ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ XP4's drain load, recharges m while the clock is low

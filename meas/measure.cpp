@@ -685,10 +685,11 @@ Figures vernier(const Options& options)
             ++falls;
 
     int lowest = stages, highest = 0;
-    for (std::size_t r : order) {
-        lowest = std::min(lowest, words[r].code);
-        highest = std::max(highest, words[r].code);
-    }
+    for (std::size_t r = 0; r < rows; ++r)
+        if (done[r] > 0.5) {
+            lowest = std::min(lowest, words[r].code);
+            highest = std::max(highest, words[r].code);
+        }
 
     return {{"vernier_step_ps", step, false},
             {"vernier_cover", stages * step / cover, false},
