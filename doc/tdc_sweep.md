@@ -22,5 +22,7 @@ the word before it in delay order.
 | ss | not run | | |
 | ff | not run | | |
 
-The full sweep has not been run on the current design. At about 45 s of CPU a conversion (the
-deck's 5 ps step limit), its 400 conversions take about 5 CPU hours a corner.
+The full sweep has not been run on the current design. A conversion costs about 50 s of CPU at
+tt with the deck's 5 ps step limit (vernier bench, 14 conversions in 922 s), so the 400
+conversions of the full sweep take about 5.5 CPU hours a corner and the 496 of the CI sweep
+about 7.
