@@ -9,43 +9,50 @@ XMENP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 
 XMENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * main inverters
-* Every main inverter has the series pair that only stage p0/p4 needs for the stop, so all
-* eight edges see the same stack. NMOS 5.8 and PMOS 11.6 give 1 GHz on band 0 at tt and
-* about 790 MHz at ss, with about 170 fF of fixed node load against the 343 fF bank, which
-* still brings band 127 below 530 MHz at ff.
-* The series devices are twice as wide at minimum length so they add little resistance.
-XMP0 sp0 p3 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS0 p0 enb sp0 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+* The eight main inverters close one loop of eight, which alone would latch with
+* p0 = p2 = p4 = p6 against p1 = p3 = p5 = p7. We therefore gate each pull-down at the
+* rail with p(k+2), which is already high when p(k+3) switches in the running ring but
+* low at every node that either latched state holds low, so no static state is left.
+* The gate takes the place of the always-on series device, so the stack is no deeper.
+* p4 keeps en there for the stop, and a dummy gate on p6 stands for the one it lacks.
+* The PMOS series device sits at the rail. On the node side its internal node followed
+* the node down to a threshold above vss every cycle, which cost 19% on band 0 at ss.
+* NMOS 5.8 and PMOS 11.6 give about 890 MHz on band 0 at ss with the IP's phase loads,
+* with about 170 fF of fixed node load against the 343 fF bank.
+* Series devices are twice as wide at minimum length so they add little resistance.
+XMP0 p0 p3 sp0 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS0 sp0 enb vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN0 p0 p3 sn0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS0 sn0 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP1 sp1 p4 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS1 p1 vss sp1 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMNS0 sn0 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMP1 p1 p4 sp1 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS1 sp1 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN1 p1 p4 sn1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS1 sn1 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP2 sp2 p5 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS2 p2 vss sp2 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMNS1 sn1 p3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMP2 p2 p5 sp2 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS2 sp2 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN2 p2 p5 sn2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS2 sn2 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP3 sp3 p6 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS3 p3 vss sp3 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMNS2 sn2 p4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMP3 p3 p6 sp3 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS3 sp3 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN3 p3 p6 sn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS3 sn3 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP4 sp4 p7 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS4 p4 vss sp4 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMNS3 sn3 p5 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMP4 p4 p7 sp4 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS4 sp4 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN4 p4 p7 sn4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
 XMNS4 sn4 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP5 sp5 p0 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS5 p5 vss sp5 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMP5 p5 p0 sp5 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS5 sp5 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN5 p5 p0 sn5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS5 sn5 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP6 sp6 p1 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS6 p6 vss sp6 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMNS5 sn5 p7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMP6 p6 p1 sp6 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS6 sp6 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN6 p6 p1 sn6 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS6 sn6 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMP7 sp7 p2 vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
-XMPS7 p7 vss sp7 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
+XMNS6 sn6 p0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMP7 p7 p2 sp7 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMPS7 sp7 vss vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1
 XMN7 p7 p2 sn7 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.8 ad=1.68 as=1.68 pd=12.2 ps=12.2 nf=1
-XMNS7 sn7 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMNS7 sn7 p1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
+XMNSD4 vss p6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
 
 * stop clamps
 * en low forces p4 high and p0 low, which leaves every pair consistent, so the ring parks
@@ -69,8 +76,9 @@ XMPU7 p7 vdd vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.5
 XMND7 p7 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * cross-coupled pairs
-* W = 2.2 at L = 0.3, a fifth of the main NMOS drive. That holds each pair complementary
-* from any start state, while twice the width cost 15% of the speed at ss.
+* W = 2.2 at L = 0.3, a fifth of the main NMOS drive, holds each pair complementary.
+* Twice the width cost 15% of the speed at ss. Half of it let the ring, released from
+* the latched state, stay balanced between the two halves for over 40 ns at ss.
 XMLP0 p0 p4 vdd vwell sky130_fd_pr__pfet_01v8 L=0.3 W=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1
 XMLN0 p0 p4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1
 XMLP1 p1 p5 vdd vwell sky130_fd_pr__pfet_01v8 L=0.3 W=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1
@@ -218,5 +226,5 @@ CW7 p7 vss 24f
 
 * well junction
 * n-well to substrate for about 300 um of ring PMOS, estimated 1200 um2 and 140 um of edge
-XDW vss vwell sky130_fd_pr__model__parasitic__diode_ps2dn area=1200 perim=140
+XDW vss vwell sky130_fd_pr__model__parasitic__diode_ps2nw area=1200 perim=140
 .ends codelock_dco

@@ -101,6 +101,22 @@ blocks() {
   worst dac_loop_gain_db --min "$(value dac dac_loop_gain_db_code0)" "$(value dac dac_loop_gain_db_code255)"
 }
 
+# ring start at the IP's phase loads
+dcostart() {
+  start phase_load bash benches/phase_load.sh
+  wait
+  collect phase_load
+  [ $failed = 0 ] || exit 1
+  PHASE_LOAD_FF=$(value phase_load phase_load_ff)
+  PHASE_LOAD_P0_FF=$(value phase_load phase_load_p0_ff)
+  export PHASE_LOAD_FF PHASE_LOAD_P0_FF
+  start dcostart bash benches/dco.sh start
+  wait
+  collect dcostart
+  [ $failed = 0 ] || exit 1
+  pass_through phase_load dcostart
+}
+
 case $mode in
   blocks) blocks ;;
   loop) bash benches/loop.sh ;;
@@ -110,7 +126,7 @@ case $mode in
   ramp) single ramp bash benches/ramp.sh ;;
   bias) single bias bash benches/bias.sh ;;
   div) single div bash benches/div.sh ;;
-  dcostart) single dcostart bash benches/dco.sh start ;;
+  dcostart) dcostart ;;
   dactaps) single dactaps bash benches/dac_taps.sh ;;
   *) echo "codelock.sh: unknown bench $mode" >&2; exit 2 ;;
 esac

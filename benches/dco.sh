@@ -208,7 +208,10 @@ write_oper() {
 
 # Start-up cases at band 64, mid well. The ring nodes are held at the case's
 # state for the operating point and released at t = 0 with en already high.
-# The frequency and the p0 to p1 lag are measured from 10 ns after en rises.
+# The frequency and the p0 to p1 lag are measured from 20 ns after release.
+# Released from its static state, the ring first settles on a balance point that
+# only its own asymmetries (the heavier p0 and p4 loads, the stop devices) upset
+# in a noiseless run. It leaves that point in about four cycles, 12 ns at ss.
 write_start() {
   local deck=$1 name=$2 en_wave=$3 levels=$4 settle=$5 stop=$6
   write_circuit "$deck" "$en_wave"
@@ -331,9 +334,11 @@ oper)
     }' "$work/oper_codes.txt"
   ;;
 start)
-  write_start "$work/start_low.sp" all_low "dc $vdd" "0 0 0 0 0 0 0 0" 10n 28n
-  write_start "$work/start_high.sp" all_high "dc $vdd" "1 1 1 1 1 1 1 1" 10n 28n
-  write_start "$work/start_split.sp" stage_flipped "dc $vdd" "1 1 0 1 0 0 1 0" 10n 28n
+  write_start "$work/start_low.sp" all_low "dc $vdd" "0 0 0 0 0 0 0 0" 20n 36n
+  write_start "$work/start_high.sp" all_high "dc $vdd" "1 1 1 1 1 1 1 1" 20n 36n
+  write_start "$work/start_split.sp" stage_flipped "dc $vdd" "1 1 0 1 0 0 1 0" 20n 36n
+  write_start "$work/start_static.sp" static "dc $vdd" "1 0 1 0 1 0 1 0" 20n 36n
+  write_start "$work/start_parked.sp" parked "dc $vdd" "0 0 0 0 1 1 1 1" 20n 36n
   write_cycle "$work/start_cycle.sp"
   for deck in "$work"/start_*.sp; do echo "quit" >> "$deck"; echo ".endc" >> "$deck"; echo ".end" >> "$deck"; done
   ls "$work"/start_*.sp | xargs -P "$jobs" -I{} sh -c 'ngspice -b "{}" > "{}.log" 2> "{}.log".err && cat "{}.log".err >> "{}.log"' ||
@@ -357,7 +362,7 @@ start)
       if (!stopped) { fails++; print "dco.sh: ring did not stop cleanly: " $0 > "/dev/stderr" }
     }
     END {
-      if (cases != 4) { print "dco.sh: expected 4 start cases, got " cases > "/dev/stderr"; exit 1 }
+      if (cases != 6) { print "dco.sh: expected 6 start cases, got " cases > "/dev/stderr"; exit 1 }
       printf "dco_start_fails = %d\n", fails
     }' "$work/start.log" || fail "start: cases missing"
   ;;
