@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff plots clean
+.PHONY: all meas rtl test sim blocks check signoff crossings plots clean
 
 all: meas rtl
 
@@ -33,6 +33,10 @@ signoff: all
 	done
 
 check: test signoff
+
+# each block's short bench at the corner crossings, one run at a time (about an hour)
+crossings: all
+	bash benches/crossings/run.sh
 
 # datasheet plots from the tables of a signoff run (needs matplotlib, installed here from PyPI)
 RUN ?= $(BUILD)/signoff/codelock
