@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff crossings plots clean
+.PHONY: all meas rtl test sim blocks check signoff crossings plots tdc-sweep clean
 
 all: meas rtl
 
@@ -26,6 +26,12 @@ sim: all
 blocks: all
 	signoff sim signoff/codelock.toml blocks --corner tt
 
+# the TDC over two spacings in 2 ps steps at 560 and 720 MHz, too long for CI; the figures go
+# into doc/tdc_sweep.md with the run
+CORNER ?= tt
+tdc-sweep: all
+	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
+
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -34,7 +40,7 @@ signoff: all
 
 check: test signoff
 
-# each block's short bench at the corner crossings, one run at a time (about an hour)
+# each block's short bench at the corner crossings, one run at a time
 crossings: all
 	bash benches/crossings/run.sh
 
