@@ -30,7 +30,7 @@ for bench in $benches_to_run; do
     mkdir -p "$out/$bench"
     stamp=$(date -u '+%Y-%m-%d %H:%M')
     begin=$(date +%s)
-    signoff sim "$config" "$bench" --corner "$crossing" --out "$run" > "$run.log" 2>&1 || failed=1
+    signoff sim ${JOBS:+-j "$JOBS"} "$config" "$bench" --corner "$crossing" --out "$run" > "$run.log" 2>&1 || failed=1
     minutes=$(( ($(date +%s) - begin + 59) / 60 ))
     echo "$stamp" > "$run.when"
     echo "$minutes" > "$run.minutes"
