@@ -21,8 +21,11 @@ about 35 minutes.
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no extraction), simulated at the
-commit that gated the ring's pull-downs (b59668c). The times are the start of each run in UTC.
+Every figure below comes from the schematic (estimated wire loads, no extraction). The bias, DAC
+and DCO ran at the commit that gated the ring's pull-downs (b59668c), so the ring saw the phase
+loads of the 24-stage TDC and the two-phase divider. The divider and the TDC ran after the
+40-stage TDC and the eight-phase divider were merged (a0e7cc2). The times are the start of each
+run in UTC.
 
 | Block | Bench | Crossing | Figures | Row | Status | Run |
 |---|---|---|---|---|---|---|
@@ -42,6 +45,11 @@ commit that gated the ring's pull-downs (b59668c). The times are the start of ea
 | codelock_dco | dcostart | ff_hot | 0 of 6, 555 MHz | dco_start | met | 2026-12-20 21:45 |
 | codelock_dco | dcostart | ff_rc_high | 0 of 6, 518 MHz | dco_start | met | 2026-12-20 21:46 |
 | codelock_dco | dcostart | ss_rc_low | 0 of 6, 518 MHz | dco_start | met | 2026-12-20 21:47 |
+| codelock_div | div | ss_cold | 0 wrong counts, hold margin 452 ps, edge offset -7.8 ps | div_count, 0 | met | 2026-12-20 22:42 |
+| codelock_div | div | ff_hot | 0, 320 ps, 3.7 ps | div_count | met | 2026-12-20 22:45 |
+| codelock_div | div | ff_rc_high | 0, 262 ps, 10.5 ps | div_count | met | 2026-12-20 22:48 |
+| codelock_div | div | ss_rc_low | 0, 413 ps, -9.2 ps | div_count | met | 2026-12-20 22:51 |
+| codelock_tdc | vernier | ss_cold | 0 bad words, step 20.2 ps, cover 3.62 | vernier_order, 0 | met | 2026-12-20 22:43 |
 
 ## Open findings
 
