@@ -20,10 +20,10 @@ DECK
 
 echo "Acoarse [coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] to_digital"
 fine=""; dfine=""
-for i in $(seq 23 -1 0); do fine="$fine fine$i"; dfine="$dfine df$i"; done
+for i in $(seq 39 -1 0); do fine="$fine fine$i"; dfine="$dfine df$i"; done
 echo "Afine [$fine ] [$dfine ] to_digital"
 
-# first node of each list is the MSB of its Verilog port: tdc_in, fine_in, then dac_out
+# first node of each list is the MSB of its Verilog port: tdc_in, fine_high, fine_low, then dac_out
 echo "Alogic [dref drst ddone ddivs1 ddivs0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0$dfine ]"
 echo "+ [db6 db5 db4 db3 db2 db1 db0 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] controller"
 

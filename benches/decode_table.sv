@@ -2,21 +2,15 @@
 
 // Runs a table of TDC conversions through codelock_tdc_norm, one reference cycle a row.
 // Usage: vvp decode_table.vvp +table=IN +k=K +out=OUT
-// The fine column is either the 24-character thermometer or its count of ones;
-// the decode only uses the count, so bit order does not matter.
-//
-// The rows are taken in file order with the decoder's state carried from row to
-// row. A sweep may start outside the window that one word decodes, where a fresh
-// state cannot know how far out the reference is, so the decoder is first led out
-// to the first row from the row nearest the divider edge, taking those rows in
-// reverse as a reference drifting out from lock would. Only the file-order pass
-// is written.
+// Rows are taken in file order, each run from reset. The fine column is either the
+// 40-character thermometer or its count of ones; the decoder only uses the count. A word
+// that is not decoded is written with err_steps 0 and valid 0.
 module decode_table;
 
     logic              clk = 1'b1;
     logic              rst_n = 1'b1;
     logic [7:0]        coarse;
-    logic [23:0]       fine;
+    logic [39:0]       fine;
     logic [1:0]        div_s;
     logic              done;
     logic [5:0]        k;
@@ -25,22 +19,22 @@ module decode_table;
 
     codelock_tdc_norm norm (.*);
 
-    localparam string HEADER = "offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done";
+    localparam string HEADER = "run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done";
 
     // header tokens must match exactly
     function automatic bit header_matches(input string text);
-        string w0, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13;
+        string w0, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14;
         int    fields;
-        fields = $sscanf(text, "%s %s %s %s %s %s %s %s %s %s %s %s %s %s",
-                         w0, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13);
-        return fields == 13 && {w0, " ", w1, " ", w2, " ", w3, " ", w4, " ", w5, " ", w6, " ",
-                                w7, " ", w8, " ", w9, " ", w10, " ", w11, " ", w12} == HEADER;
+        fields = $sscanf(text, "%s %s %s %s %s %s %s %s %s %s %s %s %s %s %s",
+                         w0, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14);
+        return fields == 14 && {w0, " ", w1, " ", w2, " ", w3, " ", w4, " ", w5, " ", w6, " ",
+                                w7, " ", w8, " ", w9, " ", w10, " ", w11, " ", w12, " ", w13} == HEADER;
     endfunction
 
     function automatic int count_fine(input string token, input int line_number);
         int ones = 0;
-        if (token.len() == 24) begin
-            for (int i = 0; i < 24; i++) begin
+        if (token.len() == 40) begin
+            for (int i = 0; i < 40; i++) begin
                 if (token[i] == "1")
                     ones++;
                 else if (token[i] != "0")
@@ -52,7 +46,7 @@ module decode_table;
                     $fatal(1, "line %0d: fine '%s' is neither a count nor a thermometer",
                            line_number, token);
             ones = token.atoi();
-            if (token.len() == 0 || ones > 24)
+            if (token.len() == 0 || ones > 40)
                 $fatal(1, "line %0d: fine count '%s' out of range", line_number, token);
         end
         return ones;
@@ -65,6 +59,7 @@ module decode_table;
     endfunction
 
     // parsed rows
+    string      runs[$];
     real        offsets[$];
     logic [7:0] coarse_rows[$];
     int         ones_rows[$];
@@ -73,7 +68,7 @@ module decode_table;
 
     task automatic apply_row(input int row);
         coarse = coarse_rows[row];
-        fine   = 24'((25'd1 << ones_rows[row]) - 25'd1);
+        fine   = 40'((41'd1 << ones_rows[row]) - 41'd1);
         div_s  = div_rows[row];
         done   = done_rows[row];
         #1;
@@ -93,7 +88,7 @@ module decode_table;
     int    out_file;
     string line;
     int    line_number;
-    int    nearest;
+    int    run_count;
 
     initial begin
         if (!$value$plusargs("table=%s", table_path))
@@ -116,6 +111,7 @@ module decode_table;
 
         // read and check every row before any decoding
         while ($fgets(line, table_file) != 0) begin
+            string run;
             real   offset;
             int    c0, c1, c2, c3, c4, c5, c6, c7;
             string fine_token;
@@ -131,12 +127,13 @@ module decode_table;
                 continue;
 
             extra = "";
-            fields = $sscanf(line, "%f %d %d %d %d %d %d %d %d %s %d %d %d %s", offset,
+            fields = $sscanf(line, "%s %f %d %d %d %d %d %d %d %d %s %d %d %d %s", run, offset,
                              c0, c1, c2, c3, c4, c5, c6, c7,
                              fine_token, div0, div1, done_value, extra);
-            if (fields != 13)
-                $fatal(1, "%s line %0d: expected 13 fields: %s", table_path, line_number, line);
+            if (fields != 14)
+                $fatal(1, "%s line %0d: expected 14 fields: %s", table_path, line_number, line);
 
+            runs.push_back(run);
             offsets.push_back(offset);
             coarse_rows.push_back({to_bit(c7, "c7", line_number), to_bit(c6, "c6", line_number),
                                    to_bit(c5, "c5", line_number), to_bit(c4, "c4", line_number),
@@ -151,36 +148,28 @@ module decode_table;
         if (offsets.size() == 0)
             $fatal(1, "%s has no rows", table_path);
 
-        // lead-in from the row nearest the divider edge back to the first row
-        nearest = 0;
-        for (int row = 1; row < offsets.size(); row++)
-            if ((offsets[row] < 0 ? -offsets[row] : offsets[row]) <
-                (offsets[nearest] < 0 ? -offsets[nearest] : offsets[nearest]))
-                nearest = row;
-
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
-        for (int row = nearest; row >= 0; row--) begin
-            apply_row(row);
-            take_row();
-        end
-
         out_file = $fopen(out_path, "w");
         if (out_file == 0)
             $fatal(1, "cannot write %s", out_path);
-        $fdisplay(out_file, "offset_ps err_steps valid");
+        $fdisplay(out_file, "run offset_ps err_steps valid");
 
+        run_count = 0;
         for (int row = 0; row < offsets.size(); row++) begin
+            if (row == 0 || runs[row] != runs[row - 1]) begin
+                rst_n = 1'b0;
+                #1;
+                rst_n = 1'b1;
+                #1;
+                run_count++;
+            end
             apply_row(row);
-            $fdisplay(out_file, "%g %0d %0d", offsets[row], error, valid);
+            $fdisplay(out_file, "%s %g %0d %0d", runs[row], offsets[row], valid ? error : 10'sd0, valid);
             take_row();
         end
 
         $fclose(out_file);
-        $display("decode_table: %0d rows, K = %0d, led in from row %0d, written to %s",
-                 offsets.size(), k_value, nearest + 1, out_path);
+        $display("decode_table: %0d rows in %0d runs, K = %0d, written to %s",
+                 offsets.size(), run_count, k_value, out_path);
         $finish;
     end
 

@@ -62,7 +62,7 @@ smoke: cosim
 # Unit testbenches print "TESTS passed failed". Lint, synthesis, each decode
 # table run and the ngspice smoke deck count as one test each; the smoke deck
 # gets its own copy of the design so that the main cosim build is left alone.
-# The sweep tables run from 1.5 DCO periods before the divider edge to 1.5 after.
+# The model tables take the runs of the divider-edge bench through its own checks.
 test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
 	@mkdir -p $(UNIT)/smoke/build/cosim
 	@passed=0; failed=0; \
@@ -90,23 +90,27 @@ test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
 	}; \
 	label=lint; check $(MAKE) --no-print-directory lint; \
 	label=synth; check $(MAKE) --no-print-directory synth; \
-	printf '%s\n' 'offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done' \
-	  '-20.5 1 1 0 0 0 0 1 1 6 0 0 1' \
-	  '95 1 1 0 0 0 0 1 1 000000000000000000111111 0 1 1' \
-	  '100 1 1 0 0 0 0 1 1 6 0 0 0' > $(UNIT)/table_in.txt; \
-	printf '%s\n' 'offset_ps err_steps valid' '-20.5 12 1' '95 96 1' '100 12 0' > $(UNIT)/table_expected.txt; \
+	printf '%s\n' 'run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done' \
+	  'a -20.5 1 1 0 0 0 0 1 1 12 0 0 1' \
+	  'a -10 1 1 0 0 0 0 1 1 12 0 0 1' \
+	  'a 95 1 1 0 0 0 0 1 1 0000000000000000000000000000111111111111 0 0 1' \
+	  'a 100 1 1 0 0 0 0 1 1 12 0 0 0' \
+	  'b 3 1 1 0 0 0 0 1 1 12 0 0 1' > $(UNIT)/table_in.txt; \
+	printf '%s\n' 'run offset_ps err_steps valid' 'a -20.5 0 0' 'a -10 6 1' 'a 95 6 1' 'a 100 0 0' \
+	  'b 3 0 0' > $(UNIT)/table_expected.txt; \
 	label=decode_table; check sh -c '$(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_in.txt +k=12 \
 	  +out=$(UNIT)/table_out.txt && diff $(UNIT)/table_expected.txt $(UNIT)/table_out.txt'; \
 	label=decode_table_missing; refuse $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/no_such_table.txt \
 	  +k=12 +out=$(UNIT)/table_out.txt; \
 	head -1 $(UNIT)/table_in.txt > $(UNIT)/table_garbled.txt; \
-	echo '3 1 1 0 0 0 0 1 1 six 0 0 1' >> $(UNIT)/table_garbled.txt; \
+	echo 'a 3 1 1 0 0 0 0 1 1 six 0 0 1' >> $(UNIT)/table_garbled.txt; \
 	label=decode_table_garbled; refuse $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_garbled.txt \
 	  +k=12 +out=$(UNIT)/table_out.txt; \
-	for k in 8 12 16 20; do \
-	  label=decode_table_sweep_k$$k; check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +out=$(UNIT)/sweep_in.txt && \
-	    $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/sweep_in.txt +k=$$k +out=$(UNIT)/sweep_out.txt && \
-	    awk -v k=$$k -f ../tests/rtl/sweep_check.awk $(UNIT)/sweep_out.txt"; \
+	for k in 8 10 12; do \
+	  label=decode_bench_model_k$$k; check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +out=$(UNIT)/sweep_k$$k.txt && \
+	    cd .. && MEAS=$(abspath $(BUILD))/bin/meas bash benches/decode.sh table $(abspath $(UNIT))/sweep_k$$k.txt $$k \
+	      $(abspath $(UNIT))/sweep_k$$k > $(abspath $(UNIT))/sweep_k$$k.figures && \
+	    awk -v k=$$k -f tests/rtl/sweep_check.awk $(abspath $(UNIT))/sweep_k$$k.figures"; \
 	done; \
 	label=cosim_smoke; check sh -c '$(IVERILOG) -g2012 -s codelock_cosim -o $(UNIT)/smoke/build/cosim/codelock_cosim.vvp \
 	  $(SOURCES) && cd $(UNIT)/smoke && $(NGSPICE) -b $(CURDIR)/../tests/rtl/cosim_smoke.sp'; \

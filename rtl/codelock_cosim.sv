@@ -3,7 +3,7 @@
 // Loop logic as ngspice's d_cosim sees it. The Icarus shim (ivlng) maps the
 // first node of the d_cosim list to the MSB of the first Verilog port, so the
 // SPICE node lists run in the order of the concatenations below. The inputs are
-// split in two ports because the shim keeps each port in one 32-bit word and
+// split in three ports because the shim keeps each port in one 32-bit word and
 // scrambles wider ones.
 module codelock_cosim #(
     parameter int PRESET_BAND = 64,
@@ -13,13 +13,11 @@ module codelock_cosim #(
     parameter int KI          = 17,
     parameter int FRAC        = 8,
     parameter int BAND_STEP   = 108,
-    // The reference locks one spacing after the p0 edge that launches the divider edge,
-    // which is where the retimed divider edge lands at tt: the divider's clock-to-output
-    // is about 0.6 spacing and the TDC's start path leads by about 0.4.
-    parameter int LOCK_EIGHTHS = 8
+    parameter int LOCK_EIGHTHS = 4
 ) (
     input  logic [12:0] tdc_in,
-    input  logic [23:0] fine_in,
+    input  logic [19:0] fine_high,
+    input  logic [19:0] fine_low,
     output logic [14:0] dac_out
 );
 
@@ -28,12 +26,12 @@ module codelock_cosim #(
     logic        done;
     logic [1:0]  div_s;
     logic [7:0]  coarse;
-    logic [23:0] fine;
+    logic [39:0] fine;
     logic [7:0]  code;
     logic [6:0]  band;
 
     assign {ref_clk, rst_n, done, div_s, coarse} = tdc_in;
-    assign fine = fine_in;
+    assign fine = {fine_high, fine_low};
     assign dac_out = {band, code};
 
     // reset release on the rising reference edge
@@ -54,14 +52,14 @@ module codelock_cosim #(
     logic        word_done;
     logic [1:0]  word_div_s;
     logic [7:0]  word_coarse;
-    logic [23:0] word_fine;
+    logic [39:0] word_fine;
 
     always_ff @(negedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             word_done   <= 1'b0;
             word_div_s  <= 2'b00;
             word_coarse <= 8'd0;
-            word_fine   <= 24'd0;
+            word_fine   <= 40'd0;
         end else begin
             word_done   <= done;
             word_div_s  <= div_s;

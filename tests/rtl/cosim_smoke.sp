@@ -1,12 +1,13 @@
 Codelock loop logic through d_cosim, fixed TDC word
 * Run from the project root after `make -C rtl cosim` with the default settings.
-* The word has its next phase at p2 (coarse 11000011), six fine ones and both
-* divider samples low, so it sits 18 steps after p0 at K = 12, which is +6 steps
-* from the lock point one spacing after p0 (reference late, DCO fast), and the
-* code must fall from the preset 128 once reset is released. With KP = 336,
-* KI = 17 and FRAC = 8 the integrator loses 102/256 of a code a cycle and the
-* proportional term takes 2016/256, so the code reads 120, 119, 119 after the
-* first three updates (105, 130 and 155 ns) and 118 at 250 ns.
+* The word has its next phase at p2 (coarse 11000011), twelve fine ones and both
+* divider samples low. Decoded against the octant of the word before it, it sits
+* 12 steps after the p0 copy at K = 12, which is +6 steps from the lock point half
+* a spacing after it (reference late, DCO fast), and the code must fall from the
+* preset 128 once reset is released. The first word after reset only registers
+* its octant. With KP = 336, KI = 17 and FRAC = 8 the integrator loses 102/256 of
+* a code a cycle and the proportional term takes 2016/256, so the code reads 120,
+* 119, 119 after the first three updates (130, 155 and 180 ns) and 118 at 250 ns.
 
 .param vdd=1.8
 
@@ -25,13 +26,14 @@ vdone done 0 pulse(0 {vdd} 13n 0.3n 0.3n 16.4n 25n)
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 abridge_in [ref rst_n done hi lo] [dref drst ddone dhi dlo] to_digital
 
-* inputs, MSB first: tdc_in (ref rst_n done div_s1 div_s0 coarse7..0), then fine_in (fine23..0)
+* inputs, MSB first: tdc_in (ref rst_n done div_s1 div_s0 coarse7..0), fine_high (fine39..20),
+* then fine_low (fine19..0)
 * outputs, MSB first: dac_out (band6..0 code7..0)
 .model logic d_cosim simulation="ivlng" sim_args=["build/cosim/codelock_cosim.vvp"] delay=10p
 alogic [dref drst ddone dlo dlo
 + dhi dhi dlo dlo dlo dlo dhi dhi
-+ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
-+ dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi]
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi]
 + [db6 db5 db4 db3 db2 db1 db0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
 
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)
@@ -49,16 +51,19 @@ meas tran code_at_30n  find code at=30n
 meas tran code_at_110n find code at=110n
 meas tran code_at_135n find code at=135n
 meas tran code_at_160n find code at=160n
+meas tran code_at_185n find code at=185n
 meas tran code_at_250n find code at=250n
 meas tran band_at_250n find band at=250n
 echo "code at 30 ns  = $&code_at_30n"
 echo "code at 110 ns = $&code_at_110n"
 echo "code at 135 ns = $&code_at_135n"
 echo "code at 160 ns = $&code_at_160n"
+echo "code at 185 ns = $&code_at_185n"
 echo "code at 250 ns = $&code_at_250n"
 echo "band at 250 ns = $&band_at_250n"
-let misses = (abs(code_at_30n - 128) gt 0.1) + (abs(code_at_110n - 120) gt 0.1)
-let misses = misses + (abs(code_at_135n - 119) gt 0.1) + (abs(code_at_160n - 119) gt 0.1)
+let misses = (abs(code_at_30n - 128) gt 0.1) + (abs(code_at_110n - 128) gt 0.1)
+let misses = misses + (abs(code_at_135n - 120) gt 0.1) + (abs(code_at_160n - 119) gt 0.1)
+let misses = misses + (abs(code_at_185n - 119) gt 0.1)
 let misses = misses + (abs(code_at_250n - 118) gt 0.1) + (abs(band_at_250n - 64) gt 0.1)
 if misses = 0
   echo "smoke pass"

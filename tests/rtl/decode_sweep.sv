@@ -1,35 +1,47 @@
 `timescale 1ns / 1ps
 
-// Writes the divider-edge sweep of a behavioural TDC as benches/decode_table.sv reads it
+// Writes the divider-edge sweep of a behavioural TDC in the runs of benches/decode.sh
 // Usage: vvp decode_sweep.vvp +k=K +out=OUT
 module decode_sweep;
 
     localparam real PERIOD_PS = 1562.5;
-    localparam real DELAY_PS  = 100.0;
     localparam int  N         = 16;
 
     string out_path;
     int    k_value;
     int    out_file;
+    real   step_ps;
+    real   lead_ps;
+    int    stop;
 
-    // The divider rises DELAY_PS after its p0 edge and div4 half a period later.
-    task automatic write_row(input real offset);
-        real        step = PERIOD_PS / (8 * k_value);
-        int         period = 8 * k_value;
-        int         t = $rtoi($floor((offset + DELAY_PS) / step));
-        int         delay = $rtoi($floor(DELAY_PS / step + 0.5));
-        int         phi = ((t % period) + period) % period;
-        int         j = (phi + k_value - 1) / k_value;
-        int         in_cycle = ((t - delay) % (N * period) + N * period) % (N * period);
-        int         in_cycle4 = ((t - delay - period / 2) % (N * period) + N * period) % (N * period);
+    function automatic real wrap(input real value, input real modulus);
+        return value - modulus * $floor(value / modulus);
+    endfunction
+
+    // The samplers see each phase 1.25 spacings before its copy and the divider rises
+    // half a spacing after the p0 copy, so the lock point sits on the divider edge.
+    task automatic write_row(input string run, input real offset);
+        real        spacing = PERIOD_PS / 8;
+        real        edge_at = spacing / 2;
+        real        t = edge_at + offset;
+        int         next = (int'($floor(wrap(t + lead_ps, PERIOD_PS) / spacing)) + 1) % 8;
+        real        span = wrap(stop * spacing - t, PERIOD_PS);
+        int         ones = span >= 40 * step_ps ? 40 : int'($floor(span / step_ps));
         logic [7:0] coarse = '0;
 
         for (int i = 1; i <= 4; i++)
-            coarse[(j % 8 - i + 8) % 8] = 1'b1;
-        $fdisplay(out_file, "%.2f %b %b %b %b %b %b %b %b %0d %0d %0d 1", offset,
+            coarse[(next - i + 8) % 8] = 1'b1;
+        $fdisplay(out_file, "%s %.2f %b %b %b %b %b %b %b %b %0d %0d %0d 1", run, offset,
                   coarse[0], coarse[1], coarse[2], coarse[3], coarse[4], coarse[5], coarse[6],
-                  coarse[7], j * k_value - phi, in_cycle < N * period / 2,
-                  in_cycle4 < N * period / 2);
+                  coarse[7], ones, wrap(t - edge_at, N * PERIOD_PS) < N * PERIOD_PS / 2,
+                  wrap(t - edge_at - PERIOD_PS / 2, N * PERIOD_PS) < N * PERIOD_PS / 2);
+        stop = next;
+    endtask
+
+    // two lead-in conversions, then count more from first
+    task automatic write_run(input string run, input real first, input real step, input int count);
+        for (int i = -2; i < count; i++)
+            write_row(run, first + i * step);
     endtask
 
     initial begin
@@ -37,15 +49,19 @@ module decode_sweep;
             $fatal(1, "no +out=FILE");
         if (!$value$plusargs("k=%d", k_value))
             $fatal(1, "no +k=N");
+        step_ps = PERIOD_PS / (8 * k_value);
+        lead_ps = 1.25 * PERIOD_PS / 8;
+        stop = 0;
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0)
             $fatal(1, "cannot write %s", out_path);
-        $fdisplay(out_file, "offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done");
+        $fdisplay(out_file, "run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done");
 
-        // 10 ps a row from -1.5 to +1.5 DCO periods around the divider edge
-        for (int row = 0; row <= 3 * PERIOD_PS / 10; row++)
-            write_row(-1.5 * PERIOD_PS + 10.0 * row);
+        write_run("down", -25, -25, 37);
+        write_run("up", 0, 25, 38);
+        write_run("down_far", -550, -90, 21);
+        write_run("up_far", 550, 90, 21);
 
         $fclose(out_file);
         $finish;

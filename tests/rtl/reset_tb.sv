@@ -8,7 +8,7 @@ module reset_tb;
     logic        done = 1'bx;
     logic [1:0]  div_s = 'x;
     logic [7:0]  coarse = 'x;
-    logic [23:0] fine = 'z;
+    logic [39:0] fine = 'z;
     logic [14:0] dac_out;
 
     codelock_cosim #(
@@ -16,7 +16,8 @@ module reset_tb;
         .KP (112), .KI (9), .FRAC (6), .BAND_STEP (108)
     ) dut (
         .tdc_in  ({ref_clk, rst_n, done, div_s, coarse}),
-        .fine_in (fine),
+        .fine_high (fine[39:20]),
+        .fine_low  (fine[19:0]),
         .dac_out (dac_out)
     );
 
@@ -55,25 +56,27 @@ module reset_tb;
         #1;
         expect_value("preset under unknown inputs", 37, 128);
 
-        // clean word 18 steps after p0 (next phase p2, six fine ones), +6 from the lock point
+        // clean word, next phase p2 and twelve fine ones: 12 steps after the p0 copy, +6 from
+        // the lock point once the octant before it is registered
         @(negedge ref_clk);
         done   = 1'b1;
         div_s  = 2'b00;
         coarse = 8'b1100_0011;
-        fine   = 24'b11_1111;
+        fine   = 40'hfff;
         #2;
         rst_n  = 1'b1;
 
-        // two edges of reset release, one to capture the word, one to load the code
+        // two edges of reset release, one to capture the word and register its octant, one to
+        // capture it again, one to load the code
         for (int cycle = 0; cycle < 20; cycle++) begin
             @(posedge ref_clk);
             #1;
             expect_known($sformatf("known in cycle %0d", cycle));
-            if (cycle == 1)
-                expect_value("preset before the first word", 37, 128);
-            if (cycle == 2)
-                expect_value("first update", 37, 117);
+            if (cycle == 1 || cycle == 2)
+                expect_value("preset before the first decoded word", 37, 128);
             if (cycle == 3)
+                expect_value("first update", 37, 117);
+            if (cycle == 4)
                 expect_value("second update", 37, 116);
         end
 

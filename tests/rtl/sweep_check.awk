@@ -1,9 +1,10 @@
-# Passes a decoded sweep (offset_ps err_steps valid) that runs from -8K to +8K,
-# every row valid, never falling and never rising by more than K a row.
-# Usage: awk -v k=K -f sweep_check.awk DECODED
-NR == 1 { next }
-$3 != 1 { bad++ }
-rows > 0 && ($2 < last || $2 - last > k) { bad++ }
-rows == 0 { first = $2 }
-{ last = $2; rows++ }
-END { exit !(rows > 0 && bad == 0 && first == -8 * k && last == 8 * k) }
+# Passes the figures of benches/decode.sh on a model table: no fail, every word
+# decoded, and the zero crossing within one vernier step (1562.5 / 8K ps) of the
+# divider edge.
+# Usage: awk -v k=K -f sweep_check.awk FIGURES
+$2 == "=" { value[$1] = $3 }
+END {
+    step = 1562.5 / (8 * k)
+    exit !(("decode_fails" in value) && value["decode_fails"] == 0 && value["decode_dropped_outside"] == 0 &&
+           ("offset_abs_ps" in value) && value["offset_abs_ps"] <= step)
+}

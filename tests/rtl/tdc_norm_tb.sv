@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
-// Decode cases for codelock_tdc_norm at K = 8, 12, 16 and 20
+// Decode cases and reference sweeps for codelock_tdc_norm
 module tdc_norm_tb;
 
     logic              clk = 1'b1;
     logic              rst_n = 1'b1;
     logic [7:0]        coarse;
-    logic [23:0]       fine;
+    logic [39:0]       fine;
     logic [1:0]        div_s;
     logic              done;
     logic [5:0]        k;
@@ -15,32 +15,75 @@ module tdc_norm_tb;
 
     codelock_tdc_norm dut (.*);
 
-    // the same decoder locking one spacing after p0
-    logic signed [9:0] error_late;
-    logic              valid_late;
-
-    codelock_tdc_norm #(.LOCK_EIGHTHS(8)) dut_late (
-        .clk, .rst_n, .coarse, .fine, .div_s, .done, .k,
-        .error (error_late),
-        .valid (valid_late)
-    );
-
     int passed = 0;
     int failed = 0;
 
-    // The four phases that rose last are high, so the next to rise is p_j.
-    function automatic logic [7:0] coarse_word(int j);
+    // TDC model
+    // Times are in fine steps after a rising edge of the p0 copy. The samplers see
+    // each phase `lead` steps before its copy (the interpolator and retiming
+    // replica), the divider rises `skew` steps after the decoder's lock point, and
+    // the vernier has 40 stages.
+    int model_k;
+    int model_lead;
+    int model_skew;
+    int model_n;
+    int model_stop;
+    logic model_ok;
+    logic expected_valid;
+
+    function automatic int wrap(input int value, input int modulus);
+        return ((value % modulus) + modulus) % modulus;
+    endfunction
+
+    function automatic logic [7:0] coarse_word(input int next);
         logic [7:0] word = '0;
         for (int i = 1; i <= 4; i++)
-            word[(j - i + 8) % 8] = 1'b1;
+            word[wrap(next - i, 8)] = 1'b1;
         return word;
     endfunction
 
-    function automatic logic [23:0] thermometer(int ones);
-        return 24'((25'd1 << ones) - 25'd1);
+    function automatic logic [39:0] thermometer(input int ones);
+        return 40'((41'd1 << ones) - 41'd1);
     endfunction
 
+    function automatic int lock_point(input int k_value);
+        return k_value * 4 / 8;
+    endfunction
+
+    function automatic int fine_of(input int t);
+        int span = wrap(model_stop * model_k - t, 8 * model_k);
+        return span > 40 ? 40 : span;
+    endfunction
+
+    // The word for a reference at t. The next word is decoded only if this one's
+    // fine count is inside the chain.
+    task automatic convert(input int t);
+        int period = 8 * model_k;
+        int cycle = model_n * period;
+        int edge_at = lock_point(model_k) + model_skew;
+        int next = wrap((wrap(t + model_lead, period) / model_k) + 1, 8);
+        k        = 6'(model_k);
+        coarse   = coarse_word(next);
+        fine     = thermometer(fine_of(t));
+        div_s[0] = wrap(t - edge_at, cycle) < cycle / 2;
+        div_s[1] = wrap(t - edge_at - period / 2, cycle) < cycle / 2;
+        done     = 1'b1;
+        expected_valid = model_ok && fine_of(t) != 0 && fine_of(t) != 40;
+        model_ok   = fine_of(t) != 0 && fine_of(t) != 40;
+        model_stop = next;
+        #1;
+    endtask
+
+    task automatic setup_model(input int k_value, input int lead, input int skew, input int n);
+        model_k    = k_value;
+        model_lead = lead;
+        model_skew = skew;
+        model_n    = n;
+        model_stop = 0;
+    endtask
+
     task automatic fresh_state();
+        model_ok = 1'b0;
         rst_n = 1'b0;
         #1;
         rst_n = 1'b1;
@@ -55,192 +98,19 @@ module tdc_norm_tb;
         #1;
     endtask
 
-    task automatic check_word(input string name, input int k_value, input logic [7:0] coarse_value,
-                              input logic [23:0] fine_value, input logic [1:0] div_value,
-                              input logic done_value, input int expected_error,
-                              input logic expected_valid);
-        fresh_state();
-        k      = 6'(k_value);
-        coarse = coarse_value;
-        fine   = fine_value;
-        div_s  = div_value;
-        done   = done_value;
-        #1;
-        if (valid === expected_valid && (!expected_valid || error == 10'(expected_error))) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: K=%0d coarse=%b fine=%0d ones div_s=%b done=%b -> error %0d valid %b, expected %0d valid %b",
-                     name, k_value, coarse_value, $countones(fine_value), div_value, done_value,
-                     error, valid, expected_error, expected_valid);
-        end
-    endtask
-
-    task automatic check(input string name, input int k_value, input int j, input int ones,
-                         input logic [1:0] div_value, input int expected_error);
-        check_word(name, k_value, coarse_word(j), thermometer(ones), div_value, 1'b1,
-                   expected_error, 1'b1);
-    endtask
-
-    // the late-lock decoder on the word of the last check_word
-    task automatic check_late(input string name, input int expected_error);
-        if (valid_late === 1'b1 && error_late == 10'(expected_error)) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: error %0d valid %b, expected %0d", name, error_late, valid_late, expected_error);
-        end
-    endtask
-
-    // Behavioural TDC: the divider rises at t = delay after the p0 edge that starts
-    // its cycle and stays high for n/2 DCO periods, div4 follows half a period later.
-    task automatic tdc_word(input int k_value, input int delay, input int n, input int t);
-        int period = 8 * k_value;
-        int phi = ((t % period) + period) % period;
-        int j = (phi + k_value - 1) / k_value;
-        int in_cycle = ((t - delay) % (n * period) + n * period) % (n * period);
-        int in_cycle4 = ((t - delay - period / 2) % (n * period) + n * period) % (n * period);
-        k        = 6'(k_value);
-        coarse   = coarse_word(j % 8);
-        fine     = thermometer(j * k_value - phi);
-        div_s[0] = in_cycle < n * period / 2;
-        div_s[1] = in_cycle4 < n * period / 2;
-        done     = 1'b1;
-        #1;
-    endtask
-
-    // true error of a reference t steps after the p0 edge, saturated at a period
-    function automatic int true_error(input int k_value, input int t);
-        int value = t - k_value / 2;
-        if (value > 8 * k_value)
-            return 8 * k_value;
-        if (value < -8 * k_value)
-            return -8 * k_value;
+    // true error of a reference at t, saturated at a period
+    function automatic int true_error(input int t);
+        int value = t - lock_point(model_k);
+        if (value > 8 * model_k)
+            return 8 * model_k;
+        if (value < -8 * model_k)
+            return -8 * model_k;
         return value;
     endfunction
 
-    // Single words from a fresh state, swept over +-1.5 DCO periods. The samples
-    // cannot tell t from t - T outside the window, so the sweep wraps once at each
-    // end of it (-6K and +10K).
-    task automatic sweep(input int k_value, input int delay, input int n);
-        int period = 8 * k_value;
-        int previous;
-        int wraps = 0;
-        int wrong = 0;
-        for (int t = -3 * period / 2; t <= 3 * period / 2; t++) begin
-            fresh_state();
-            tdc_word(k_value, delay, n, t);
-            if (t >= -6 * k_value && t < 10 * k_value && (!valid || int'(error) != true_error(k_value, t)))
-                wrong++;
-            if (t > -3 * period / 2 && int'(error) < previous)
-                wraps++;
-            previous = int'(error);
-        end
-
-        if (wrong == 0 && wraps == 2) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL sweep K=%0d delay=%0d N=%0d: %0d wrong in the window, %0d wraps",
-                     k_value, delay, n, wrong, wraps);
-        end
-    endtask
-
-    // Reference drifting by step a cycle from the divider edge plus start to plus
-    // stop, one word taken each cycle with the state left from before. Every
-    // error must be the true one, and with step 1 it must move monotonically by
-    // no more than K a cycle.
-    task automatic drift(input string name, input int k_value, input int delay, input int n,
-                         input int start, input int stop, input int step);
-        int direction = stop >= start ? 1 : -1;
-        int previous = 0;
-        int wrong = 0;
-        int backward = 0;
-        int jumps = 0;
-        int first_wrong = 0;
-        int cycles = 0;
-        for (int u = start; direction * (stop - u) >= 0; u += direction * step) begin
-            int t = delay + u;
-            tdc_word(k_value, delay, n, t);
-            if (!valid || int'(error) != true_error(k_value, t)) begin
-                if (wrong == 0)
-                    first_wrong = t;
-                wrong++;
-            end
-            if (cycles > 0 && direction * (int'(error) - previous) < 0)
-                backward++;
-            if (cycles > 0 && step == 1 && (int'(error) - previous > k_value ||
-                                            previous - int'(error) > k_value))
-                jumps++;
-            previous = int'(error);
-            cycles++;
-            take_word();
-        end
-
-        if (wrong == 0 && backward == 0 && jumps == 0) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s K=%0d: %0d wrong (first at t=%0d), %0d backward, %0d jumps over K",
-                     name, k_value, wrong, first_wrong, backward, jumps);
-        end
-    endtask
-
-    // Locked with +-2 steps of noise, or settling from 0.2 period off with some
-    // overshoot: the count must stay at zero and every error must be the true one.
-    task automatic settle(input string name, input int k_value, input int delay, input int n,
-                          input int start_offset, input int cycles);
-        int unsigned seed = 32'd12345;
-        int wrong = 0;
-        int slipped = 0;
-        fresh_state();
-        for (int i = 0; i < cycles; i++) begin
-            int noise;
-            int t;
-            seed = seed * 32'd1103515245 + 32'd12345;
-            noise = int'((seed >> 16) % 5) - 2;
-            t = k_value / 2 + $rtoi($floor(start_offset * (0.93 ** i) * $cos(0.25 * i) + 0.5)) + noise;
-            tdc_word(k_value, delay, n, t);
-            if (!valid || int'(error) != true_error(k_value, t))
-                wrong++;
-            take_word();
-            if (dut.slips != 0)
-                slipped++;
-        end
-
-        if (wrong == 0 && slipped == 0) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s K=%0d: %0d wrong, %0d cycles slipped", name, k_value, wrong, slipped);
-        end
-    endtask
-
-    // out over the bottom, up through the window, out over the top, and back
-    task automatic excursions(input int k_value, input int delay, input int n);
-        int span = 12 * k_value;
-        int lock = k_value / 2 - delay;
-
-        fresh_state();
-        drift("fall from lock to -1.5 periods", k_value, delay, n, lock, -span, 1);
-        drift("rise from -1.5 to +1.5 periods", k_value, delay, n, -span, span, 1);
-        drift("fall from +1.5 to -1.5 periods", k_value, delay, n, span, -span, 1);
-        drift("rise from -1.5 periods back to lock", k_value, delay, n, -span, lock, 1);
-
-        fresh_state();
-        drift("rise from lock to +1.5 periods", k_value, delay, n, lock, span, 1);
-        drift("fall from +1.5 periods back to lock", k_value, delay, n, span, lock, 1);
-
-        // a quarter period a cycle is the fastest drift the zones follow
-        fresh_state();
-        drift("fast fall to -1.5 periods", k_value, delay, n, lock, -span, 2 * k_value);
-        drift("fast rise to +1.5 periods", k_value, delay, n, -span, span, 2 * k_value);
-        drift("fast fall back to lock", k_value, delay, n, span, lock, 2 * k_value);
-
-        settle("noise at lock", k_value, delay, n, 0, 2000);
-        settle("start 0.2 period late", k_value, delay, n, 8 * k_value / 5, 200);
-        settle("start 0.2 period early", k_value, delay, n, -8 * k_value / 5, 200);
-    endtask
+    function automatic int sign(input int value);
+        return value > 0 ? 1 : (value < 0 ? -1 : 0);
+    endfunction
 
     task automatic expect_value(input string name, input int actual, input int expected);
         if (actual == expected) begin
@@ -251,141 +121,276 @@ module tdc_norm_tb;
         end
     endtask
 
-    // Reset, and words without done, against the state at K = 12 (N = 16, no delay).
-    // The count is read through the hierarchy because the error alone cannot
-    // tell a cleared count from a reference that came back.
-    task automatic state_cases();
-        fresh_state();
-        drift("lead-in below the window", 12, 0, 16, 6, -84, 1);
-        expect_value("count below the window", int'(dut.slips), -1);
-        rst_n = 1'b0;
-        #1;
-        expect_value("count cleared by reset", int'(dut.slips), 0);
-        expect_value("aliased error held in reset", int'(error), 6);
-        rst_n = 1'b1;
-        #1;
-        take_word();
-        expect_value("count after reset and a word", int'(dut.slips), 0);
+    task automatic expect_word(input string name, input int expected_error, input logic expected_valid);
+        if (valid === expected_valid && (!expected_valid || error == 10'(expected_error))) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: coarse=%b fine=%0d ones div_s=%b done=%b -> error %0d valid %b, expected %0d valid %b",
+                     name, coarse, $countones(fine), div_s, done, error, valid, expected_error,
+                     expected_valid);
+        end
+    endtask
 
-        // last zone cleared: a word at the bottom, reset, then one past the end
-        fresh_state();
-        drift("lead-in to the bottom zone", 12, 0, 16, 6, -66, 1);
-        fresh_state();
-        tdc_word(12, 0, 16, -78);
-        take_word();
-        expect_value("no slip after reset", int'(error), 12);
-        expect_value("count after reset at the bottom", int'(dut.slips), 0);
+    // Reference drifting by `step` a cycle from `start` to `stop` steps after the
+    // lock point, the state kept from before. A word is dropped exactly when the
+    // model's fine count is at an end of the chain or the word before was
+    // dropped. Every decoded error must be the true one, so its sign is right
+    // everywhere and it saturates beyond a period; at one step a cycle it must
+    // also move monotonically and never by K or more.
+    task automatic drift(input string name, input int start, input int stop, input int step);
+        int direction = stop >= start ? 1 : -1;
+        int lock = lock_point(model_k);
+        int previous = 0;
+        int decoded = 0;
+        int wrong = 0;
+        int wrong_sign = 0;
+        int backward = 0;
+        int jumps = 0;
+        int drops = 0;
+        int bad_drops = 0;
+        int first_wrong = 0;
+        int words = 0;
 
-        // a dropped word leaves the bottom zone in place
-        fresh_state();
-        drift("lead-in to the window end", 12, 0, 16, 6, -72, 1);
-        tdc_word(12, 0, 16, 36);
-        done = 1'b0;
-        #1;
-        take_word();
-        tdc_word(12, 0, 16, -73);
-        expect_value("slip across a dropped word", int'(error), -79);
+        for (int u = start; direction * (stop - u) >= 0; u += direction * step) begin
+            int t = lock + u;
+            convert(t);
+            words++;
+            if (valid !== expected_valid)
+                bad_drops++;
+            if (!valid)
+                drops++;
+            if (valid) begin
+                if (int'(error) != true_error(t)) begin
+                    if (wrong == 0)
+                        first_wrong = u;
+                    wrong++;
+                end
+                if (sign(int'(error)) != sign(true_error(t)))
+                    wrong_sign++;
+                if (decoded > 0 && direction * (int'(error) - previous) < 0)
+                    backward++;
+                if (decoded > 0 && step == 1 && (int'(error) - previous >= model_k ||
+                                                 previous - int'(error) >= model_k))
+                    jumps++;
+                previous = int'(error);
+                decoded++;
+            end
+            take_word();
+        end
 
-        // a bubble word is dropped the same way
+        if (wrong == 0 && wrong_sign == 0 && backward == 0 && jumps == 0 && bad_drops == 0 &&
+            2 * decoded >= words) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s K=%0d lead=%0d skew=%0d N=%0d: %0d wrong (first at %0d), %0d of wrong sign, %0d backward, %0d jumps of K, %0d drops not as the model, %0d of %0d decoded",
+                     name, model_k, model_lead, model_skew, model_n, wrong, first_wrong, wrong_sign,
+                     backward, jumps, bad_drops, decoded, words);
+        end
+    endtask
+
+    // Out over each end to three periods, across the whole range and back, at one
+    // step and at a quarter spacing a cycle. Much faster, the stale stop runs
+    // past an end of the chain on every other word, and with the word after each
+    // drop left undecoded the count can no longer follow. Every run starts from reset one
+    // cycle before its first word, which only registers its octant.
+    task automatic sweeps(input int k_value, input int lead, input int skew, input int n);
+        int span = 24 * k_value;
+        setup_model(k_value, lead, skew, n);
+
         fresh_state();
-        drift("lead-in to the window end again", 12, 0, 16, 6, -72, 1);
-        coarse = 8'b1101_0011;
-        #1;
+        convert(lock_point(k_value));
         take_word();
-        tdc_word(12, 0, 16, -73);
-        expect_value("slip across a bubble word", int'(error), -79);
+        drift("from lock to +3 periods", 0, span, 1);
+        drift("from +3 periods to -3 periods", span, -span, 1);
+        drift("from -3 periods back to lock", -span, 0, 1);
+
+        fresh_state();
+        convert(lock_point(k_value));
+        take_word();
+        drift("from lock to -3 periods", 0, -span, 1);
+        drift("from -3 periods to +3 periods", -span, span, 1);
+        drift("from +3 periods back to lock", span, 0, 1);
+
+        fresh_state();
+        convert(lock_point(k_value));
+        take_word();
+        drift("fast to +3 periods", 0, span, k_value / 4);
+        drift("fast to -3 periods", span, -span, k_value / 4);
+        drift("fast back to lock", -span, 0, k_value / 4);
+    endtask
+
+    // Locked with +-2 steps of noise, or settling from 0.2 period off with some
+    // overshoot: no slip, and every error the true one.
+    task automatic settle(input string name, input int start_offset, input int cycles);
+        int unsigned seed = 32'd12345;
+        int wrong = 0;
+        int slipped = 0;
+        int lock = lock_point(model_k);
+        fresh_state();
+        convert(lock + start_offset);
+        take_word();
+        for (int i = 0; i < cycles; i++) begin
+            int noise;
+            int t;
+            seed = seed * 32'd1103515245 + 32'd12345;
+            noise = int'((seed >> 16) % 5) - 2;
+            t = lock + $rtoi($floor(start_offset * (0.93 ** i) * $cos(0.25 * i) + 0.5)) + noise;
+            convert(t);
+            if (valid && int'(error) != true_error(t))
+                wrong++;
+            take_word();
+            if (dut.periods != 0)
+                slipped++;
+        end
+
+        if (wrong == 0 && slipped == 0) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s K=%0d: %0d wrong, %0d cycles slipped", name, model_k, wrong, slipped);
+        end
+    endtask
+
+    // single words after a registered octant
+    task automatic word_after(input string name, input int k_value, input int stop_phase,
+                              input int ones, input logic [1:0] div_value, input int expected);
+        fresh_state();
+        k      = 6'(k_value);
+        coarse = coarse_word(stop_phase);
+        fine   = thermometer(ones);
+        div_s  = 2'b00;
+        done   = 1'b1;
+        #1;
+        expect_word({name, ", first word"}, 0, 1'b0);
+        take_word();
+        fine  = thermometer(ones);
+        div_s = div_value;
+        #1;
+        expect_word(name, expected, 1'b1);
     endtask
 
     initial begin
-        // K = 8: every octant with both samples high and both low
-        check("k8 octant 0 high", 8, 0, 4, 2'b11, 56);
-        check("k8 octant 1 high", 8, 1, 4, 2'b11, 64);
-        check("k8 octant 2 high", 8, 2, 4, 2'b11, 64);
-        check("k8 octant 3 high", 8, 3, 4, 2'b11, 16);
-        check("k8 octant 4 high", 8, 4, 4, 2'b11, 24);
-        check("k8 octant 5 high", 8, 5, 4, 2'b11, 32);
-        check("k8 octant 6 high", 8, 6, 4, 2'b11, 40);
-        check("k8 octant 7 high", 8, 7, 4, 2'b11, 48);
-        check("k8 octant 0 low", 8, 0, 4, 2'b00, -8);
-        check("k8 octant 1 low", 8, 1, 4, 2'b00, 0);
-        check("k8 octant 2 low", 8, 2, 4, 2'b00, 8);
-        check("k8 octant 3 low", 8, 3, 4, 2'b00, -48);
-        check("k8 octant 4 low", 8, 4, 4, 2'b00, -40);
-        check("k8 octant 5 low", 8, 5, 4, 2'b00, -32);
-        check("k8 octant 6 low", 8, 6, 4, 2'b00, -24);
-        check("k8 octant 7 low", 8, 7, 4, 2'b00, -16);
+        // K = 8, lock point 4 steps after the p0 copy, stop on p3 (24 steps)
+        word_after("k8 mid-octant sample high", 8, 3, 4, 2'b01, 16);
+        word_after("k8 mid-octant sample low", 8, 3, 4, 2'b10, -48);
+        word_after("k8 lock point", 8, 1, 4, 2'b00, 0);
+        word_after("k8 lock point, div4 ignored", 8, 1, 4, 2'b01, 0);
+        word_after("k8 just early", 8, 1, 5, 2'b00, -1);
+        word_after("k8 seven spacings late", 8, 1, 12, 2'b10, 56);
+        word_after("k8 stale octant, fine past a spacing", 8, 2, 20, 2'b10, 56);
+        word_after("k8 wrap below the p0 copy", 8, 0, 2, 2'b00, -6);
+        word_after("k8 top of the window, saturated", 8, 3, 6, 2'b10, 64);
+        word_after("k8 bottom of the window", 8, 3, 4, 2'b00, -48);
 
-        // K = 8: the sample in use decides, the other is ignored
-        check("k8 div sample used", 8, 3, 2, 2'b01, 18);
-        check("k8 div sample used low", 8, 3, 2, 2'b10, -46);
-        check("k8 div4 sample early", 8, 1, 3, 2'b01, 1);
-        check("k8 div4 sample early high", 8, 1, 3, 2'b10, 64);
-        check("k8 div4 sample late", 8, 7, 1, 2'b10, 51);
-        check("k8 div4 sample late low", 8, 7, 1, 2'b01, -13);
-        check("k8 wrap high", 8, 0, 5, 2'b10, 55);
-        check("k8 wrap low", 8, 0, 5, 2'b00, -9);
-        check("k8 fine beyond K", 8, 2, 10, 2'b00, 2);
-        check("k8 same phase one octant on", 8, 1, 2, 2'b00, 2);
+        // K = 12, lock point 6
+        word_after("k12 late", 12, 2, 12, 2'b00, 6);
+        word_after("k12 early", 12, 1, 12, 2'b00, -6);
+        word_after("k12 saturated", 12, 1, 1, 2'b10, 96);
+        word_after("k12 three quarter", 12, 7, 3, 2'b10, 75);
+        word_after("k12 three quarter low", 12, 7, 3, 2'b00, -21);
+        word_after("k12 quarter", 12, 3, 6, 2'b01, 24);
+        word_after("k12 quarter low", 12, 3, 6, 2'b10, -72);
+        word_after("k12 fine at 39", 12, 4, 39, 2'b00, 3);
 
-        // K = 12
-        check("k12 smoke word", 12, 2, 6, 2'b00, 12);
-        check("k12 saturated", 12, 2, 6, 2'b10, 96);
-        check("k12 div high", 12, 4, 11, 2'b01, 31);
-        check("k12 div low", 12, 4, 11, 2'b00, -65);
-        check("k12 three quarter high", 12, 6, 0, 2'b10, 66);
-        check("k12 three quarter low", 12, 6, 0, 2'b00, -30);
-        check("k12 quarter high", 12, 2, 0, 2'b01, 18);
-        check("k12 quarter low", 12, 2, 0, 2'b00, -78);
-        check("k12 wrap beyond K high", 12, 0, 13, 2'b10, 77);
-        check("k12 wrap beyond K low", 12, 0, 13, 2'b00, -19);
-        check("k12 p0 edge low", 12, 1, 12, 2'b00, -6);
-        check("k12 p0 edge high", 12, 1, 12, 2'b10, 90);
-        check("k12 octant 7", 12, 7, 0, 2'b10, 78);
+        // K = 20, lock point 10
+        word_after("k20 lock point", 20, 1, 10, 2'b00, 0);
+        word_after("k20 late", 20, 2, 35, 2'b00, -5);
+        word_after("k20 one spacing late", 20, 2, 10, 2'b00, 20);
+        word_after("k20 top", 20, 1, 11, 2'b10, 159);
+        word_after("k20 saturated", 20, 1, 9, 2'b10, 160);
 
-        // K = 20
-        check("k20 lock point", 20, 1, 10, 2'b00, 0);
-        check("k20 full fine high", 20, 1, 24, 2'b10, 146);
-        check("k20 full fine low", 20, 1, 24, 2'b00, -14);
-        check("k20 div high", 20, 3, 19, 2'b01, 31);
-        check("k20 div low", 20, 3, 19, 2'b00, -129);
-        check("k20 below three quarter", 20, 6, 1, 2'b01, 109);
-        check("k20 below three quarter low", 20, 6, 1, 2'b10, -51);
-        check("k20 at three quarter", 20, 6, 0, 2'b10, 110);
-        check("k20 at three quarter low", 20, 6, 0, 2'b01, -50);
-        check("k20 saturated", 20, 2, 1, 2'b10, 160);
-        check("k20 early low", 20, 2, 1, 2'b00, 29);
-        check_word("k20 fine bubble", 20, coarse_word(1), 24'b1011_1111, 2'b00, 1'b1, 3, 1'b1);
+        // K = 4, the stop can wrap below zero
+        word_after("k4 wrap", 4, 0, 35, 2'b00, -5);
 
-        // lock point one spacing after p0
-        check_word("k20 lock point", 20, coarse_word(1), thermometer(10), 2'b00, 1'b1, 0, 1'b1);
-        check_late("k20 late lock at K/2", -10);
-        check_word("k20 one spacing", 20, coarse_word(1), thermometer(0), 2'b00, 1'b1, 10, 1'b1);
-        check_late("k20 late lock at K", 0);
-        check_word("k12 two spacings", 12, coarse_word(2), thermometer(0), 2'b01, 1'b1, 18, 1'b1);
-        check_late("k12 late lock two spacings", 12);
+        // first word after reset, and words dropped at the chain ends or without done
+        fresh_state();
+        k      = 6'd12;
+        coarse = coarse_word(2);
+        fine   = thermometer(12);
+        div_s  = 2'b00;
+        done   = 1'b1;
+        #1;
+        expect_word("first word after reset", 0, 1'b0);
+        take_word();
+        expect_word("second word", 6, 1'b1);
+        done = 1'b0;
+        #1;
+        expect_word("no done", 0, 1'b0);
+        take_word();
+        done = 1'b1;
+        #1;
+        expect_word("after a word without done", 0, 1'b0);
+        take_word();
+        expect_word("decoded again", 6, 1'b1);
+        fine = thermometer(0);
+        #1;
+        expect_word("fine count 0", 0, 1'b0);
+        take_word();
+        fine = thermometer(12);
+        #1;
+        expect_word("after fine count 0", 0, 1'b0);
+        take_word();
+        fine = thermometer(40);
+        #1;
+        expect_word("fine count 40", 0, 1'b0);
+        take_word();
+        fine = thermometer(12);
+        #1;
+        expect_word("after fine count 40", 0, 1'b0);
+        take_word();
+        fine = 40'h00_0000_1f7f;
+        #1;
+        expect_word("fine bubble counts its ones", 6, 1'b1);
+        coarse = 8'b1101_0011;
+        fine = thermometer(12);
+        #1;
+        expect_word("coarse bubble still decodes", 6, 1'b1);
+        take_word();
+        coarse = coarse_word(2);
+        #1;
+        expect_word("no octant after a coarse bubble", 0, 1'b0);
+        take_word();
+        expect_word("decoded after the bubble", 6, 1'b1);
+        rst_n = 1'b0;
+        #1;
+        expect_word("reset clears the octant", 0, 1'b0);
+        rst_n = 1'b1;
+        #1;
 
-        // dropped words
-        check_word("no done", 12, coarse_word(2), thermometer(6), 2'b00, 1'b0, 0, 1'b0);
-        check_word("coarse all low", 12, 8'h00, thermometer(6), 2'b00, 1'b1, 0, 1'b0);
-        check_word("coarse all high", 12, 8'hff, thermometer(6), 2'b00, 1'b1, 0, 1'b0);
-        check_word("coarse two edges", 12, 8'b0011_0011, thermometer(6), 2'b00, 1'b1, 0, 1'b0);
-        check_word("coarse bubble", 12, 8'b1101_0011, thermometer(6), 2'b00, 1'b1, 0, 1'b0);
-        check_word("coarse short run", 12, 8'b0000_0110, thermometer(6), 2'b11, 1'b1, 24, 1'b1);
+        // a slipped count survives dropped words and clears with reset
+        setup_model(12, 14, 0, 16);
+        fresh_state();
+        convert(6);
+        take_word();
+        drift("lead-out below the window", 0, -90, 2);
+        expect_value("one period down", int'(dut.periods), -1);
+        done = 1'b0;
+        #1;
+        take_word();
+        convert(6 - 92);
+        take_word();
+        expect_value("count kept over a dropped word", int'(dut.periods), -1);
+        convert(6 - 94);
+        expect_value("decoded below the window", int'(error), -94);
+        fresh_state();
+        expect_value("count cleared by reset", int'(dut.periods), 0);
 
-        // single words swept over +-1.5 DCO periods
-        sweep(8, 0, 16);
-        sweep(12, 3, 14);
-        sweep(20, 10, 18);
-        sweep(16, 8, 16);
+        // reference sweeps over +-3 periods; the samplers lead the copies by about a
+        // spacing, the divider sits up to a quarter spacing off the lock point
+        sweeps(8, 12, 0, 16);
+        sweeps(8, 8, 2, 14);
+        sweeps(12, 14, -3, 16);
+        sweeps(12, 12, 3, 18);
+        sweeps(16, 16, 0, 16);
+        sweeps(20, 16, 0, 16);
+        sweeps(20, 12, -5, 14);
 
-        // drifting reference with the state kept
-        excursions(8, 0, 16);
-        excursions(12, 3, 14);
-        excursions(16, 8, 16);
-        excursions(20, 10, 18);
-        excursions(12, 0, 18);
-
-        state_cases();
+        setup_model(12, 14, 0, 16);
+        settle("noise at lock", 0, 2000);
+        settle("start 0.2 period late", 8 * 12 / 5, 200);
+        settle("start 0.2 period early", -8 * 12 / 5, 200);
 
         $display("TESTS %0d %0d", passed, failed);
         $finish;
