@@ -100,33 +100,51 @@ dir=$SIGNOFF_DIR/decode
 jobs=${DECODE_JOBS:-2}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
-ln -sf "$SIGNOFF_HEADER" "$dir/header.spice"
-ln -sf "$SIGNOFF_NETLIST" "$dir/cells.spice"
-cp "$root/benches/decode.sp" "$dir/decode.sp"
 
-# Runs start near the divider edge and move out, as a reference drifting from lock: 25 ps steps
-# to 0.6 period either side, and 90 ps steps from 0.35 period out to 1.5 periods.
-runs="down:-25:-25:37 up:0:25:38 down_far:-550:-90:21 up_far:550:90:21"
+# run folder NAME with the deck, its includes and a run.spice from the remaining arguments
+folder() {
+  local name=$1; shift
+  mkdir -p "$dir/$name"
+  ln -sf "$SIGNOFF_HEADER" "$dir/$name/header.spice"
+  ln -sf "$SIGNOFF_NETLIST" "$dir/$name/cells.spice"
+  ln -sf ../kitcells.spice "$dir/$name/kitcells.spice"
+  cp "$root/benches/decode.sp" "$dir/$name/decode.sp"
+  echo ".param $*" > "$dir/$name/run.spice"
+}
 
-run_one() {
-  local name=$1 first=$2 step=$3 count=$4
-  ( cd "$dir" && ngspice -b -D first="$first" -D step="$step" -D count="$count" decode.sp \
-      > "$name.log" 2> "$name.err" ) || { echo "decode.sh: run $name failed" >&2; tail -20 "$dir/$name.log" >&2; return 1; }
-  if grep -qiE "simulation interrupted|timestep too small|singular matrix|unknown subckt|no such" "$dir/$name.log" "$dir/$name.err"; then
+simulate() {
+  local name=$1
+  ( cd "$dir/$name" && TIMEFORMAT='%U %S' && { time ngspice -b decode.sp > run.log 2> run.err; } 2> cpu.txt ) ||
+    { echo "decode.sh: run $name failed" >&2; tail -20 "$dir/$name/run.log" >&2; return 1; }
+  if grep -qiE "simulation interrupted|timestep too small|singular matrix|unknown subckt|no such" \
+       "$dir/$name/run.log" "$dir/$name/run.err"; then
     echo "decode.sh: simulation error in run $name" >&2; return 1
   fi
-  local rows
-  rows=$(grep -c '^row ' "$dir/$name.log" || true)
-  [ "$rows" -eq $(( count + 2 )) ] || { echo "decode.sh: run $name gave $rows of $(( count + 2 )) words" >&2; return 1; }
 }
 
 start_time=$(date +%s)
+
+# one lead-in finds the divider edge for every run
+folder lead first=0 step=-25p count=1 ref_start=1 lead_only=1
+simulate lead
+tdiv=$(awk '$1 == "lead_in" && $2 == "tdiv" { print $4 }' "$dir/lead/run.log")
+buffer=$(awk '$1 == "lead_in" && $2 == "buffer" { print $4 }' "$dir/lead/run.log")
+[[ $tdiv =~ ^[0-9.]+[eE]-?[0-9]+$ && $buffer =~ ^-?[0-9.]+[eE]-?[0-9]+$ ]] ||
+  { echo "decode.sh: no divider edge from the lead-in" >&2; exit 1; }
+
+# Runs start near the divider edge and move out, as a reference drifting from lock: 25 ps steps
+# to 0.6 period either side, and 90 ps steps from 0.35 period out to 1.5 periods. The first
+# lead-in word of each lands on the divider edge one reference period after the lead-in's.
+runs="down:-25:-25:37 up:0:25:38 down_far:-550:-90:21 up_far:550:90:21"
 pids=()
 failed=0
 for item in $runs; do
   IFS=: read -r name first step count <<< "$item"
+  start=$(awk -v d="$tdiv" -v b="$buffer" -v f="$first" -v s="$step" -v t="$period" \
+    'BEGIN { printf "%.6e", d + 16 * t * 1e-12 + (f - 2 * s) * 1e-12 - b - 150e-12 }')
+  folder "$name" "first=${first}p step=${step}p count=$count ref_start=$start lead_only=0"
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || failed=1; done
-  run_one "$name" "$first" "$step" "$count" &
+  simulate "$name" &
   pids+=($!)
 done
 for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
@@ -136,8 +154,10 @@ table=$dir/conversions.txt
 {
   echo "run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done"
   for item in $runs; do
-    name=${item%%:*}
-    awk -v run="$name" '$1 == "row" { $1 = run; print }' "$dir/$name.log"
+    IFS=: read -r name first step count <<< "$item"
+    rows=$(grep -c '^row ' "$dir/$name/run.log" || true)
+    [ "$rows" -eq $(( count + 2 )) ] || { echo "decode.sh: run $name gave $rows of $(( count + 2 )) words" >&2; exit 1; }
+    awk -v run="$name" '$1 == "row" { $1 = run; print }' "$dir/$name/run.log"
   done
 } > "$table"
 
@@ -146,6 +166,12 @@ cat "$dir/k.txt"
 k=$(awk '$1 == "decode_k" { print $3 }' "$dir/k.txt")
 decode "$table" "$k" "$dir/decoded"
 
-# CPU time of the runs, ngspice's own report summed
-awk '/Total elapsed time|total CPU time|Total analysis time/ { print }' "$dir"/*.log > "$dir/cpu.txt" || true
+# the two phase sets at the TDC and the divider, p0 before each reference edge
+cat "$dir"/*/run.log | awk '$1 == "skew" { s += $2; n++; if ($2 > m || -$2 > m) m = ($2 < 0 ? -$2 : $2) }
+  END { if (n == 0) exit 1; printf "decode_phase_skew_ps = %.1f\ndecode_phase_skew_max_ps = %.1f\n", s / n, m }' ||
+  { echo "decode.sh: no phase skew measured" >&2; exit 1; }
+
+# CPU time of the ngspice runs, the longest and the sum
+cat "$dir"/*/cpu.txt | awk '{ t = $1 + $2; s += t; if (t > m) m = t }
+  END { printf "decode_cpu_s = %.0f\ndecode_cpu_longest_s = %.0f\n", s, m }'
 echo "decode_wall_s = $(( $(date +%s) - start_time ))"

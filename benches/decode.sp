@@ -1,27 +1,33 @@
 * Codelock divider-edge bench: TDC and divider, reference stepped across the divider edge
 * Runs in a folder that holds header.spice (corner models, .param vdd), cells.spice (the IP's
-* cells) and kitcells.spice (sky130_fd_sc_hd clkbuf_4 and buf_2). By hand:
-*   ngspice -b -D first=-25 -D step=-25 -D count=37 decode.sp
-* Each conversion prints a line "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
+* cells), kitcells.spice (sky130_fd_sc_hd clkbuf_4 and buf_2) and run.spice, which sets the run:
+*   .param first=-25p step=-25p count=37 ref_start=1 lead_only=0
+* The reference then lands first + i * step from the divider edge for i = -2 .. count - 1, the
+* first two words leading the decoder in. With ref_start at 1 s the deck finds the divider edge
+* in a lead-in of its own and aims the reference at it; lead_only=1 stops after the lead-in and
+* prints the edge ("lead_in tdiv = ...") so that several runs can share one lead-in.
+* Each word is printed as "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
 .include header.spice
 .include cells.spice
 .include kitcells.spice
+.include run.spice
 
-* 640 MHz, N = 16; the reference period is N DCO periods plus one step, so each rising edge
-* lands one step further from its divider edge. ref_start is set after the lead-in.
+* 640 MHz, N = 16; the reference period is N DCO periods plus one step
 .param period = 1562.5p
-.param ratio = 16
-.param step = -25p
-.param ref_start = 1
-.param ref_period = {ratio * period + step}
-.param ref_high = 12.2n
+.param ref_period = {16 * period + step}
+.param ref_high = 5n
 .csparam supply = {vdd}
+.csparam first_cs = {first}
+.csparam step_cs = {step}
+.csparam count_cs = {count}
+.csparam ref_start_cs = {ref_start}
+.csparam lead_only_cs = {lead_only}
 
 Vip vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vss vss 0 0
 
-* eight phases, 60 ps source edges into kit clock buffers, p0 rising at 1 ns
+* eight phases, 60 ps source edges, p0 rising at 1 ns
 Vp0 p0s 0 PULSE(0 {vdd} {1n + 0 * period / 8} 60p 60p {period / 2 - 60p} {period})
 Vp1 p1s 0 PULSE(0 {vdd} {1n + 1 * period / 8} 60p 60p {period / 2 - 60p} {period})
 Vp2 p2s 0 PULSE(0 {vdd} {1n + 2 * period / 8} 60p 60p {period / 2 - 60p} {period})
@@ -30,24 +36,60 @@ Vp4 p4s 0 PULSE(0 {vdd} {1n + 4 * period / 8} 60p 60p {period / 2 - 60p} {period
 Vp5 p5s 0 PULSE(0 {vdd} {1n + 5 * period / 8} 60p 60p {period / 2 - 60p} {period})
 Vp6 p6s 0 PULSE(0 {vdd} {1n + 6 * period / 8} 60p 60p {period / 2 - 60p} {period})
 Vp7 p7s 0 PULSE(0 {vdd} {1n + 7 * period / 8} 60p 60p {period / 2 - 60p} {period})
-Xp0 p0s vss vss vbench vbench p0 sky130_fd_sc_hd__clkbuf_4
-Xp1 p1s vss vss vbench vbench p1 sky130_fd_sc_hd__clkbuf_4
-Xp2 p2s vss vss vbench vbench p2 sky130_fd_sc_hd__clkbuf_4
-Xp3 p3s vss vss vbench vbench p3 sky130_fd_sc_hd__clkbuf_4
-Xp4 p4s vss vss vbench vbench p4 sky130_fd_sc_hd__clkbuf_4
-Xp5 p5s vss vss vbench vbench p5 sky130_fd_sc_hd__clkbuf_4
-Xp6 p6s vss vss vbench vbench p6 sky130_fd_sc_hd__clkbuf_4
-Xp7 p7s vss vss vbench vbench p7 sky130_fd_sc_hd__clkbuf_4
 
-* phase buffer input and ring wire on each phase
-Cp0 p0 0 10f
-Cp1 p1 0 10f
-Cp2 p2 0 10f
-Cp3 p3 0 10f
-Cp4 p4 0 10f
-Cp5 p5 0 10f
-Cp6 p6 0 10f
-Cp7 p7 0 10f
+* divider phases through kit clock buffers, running throughout because the counter needs
+* every edge; each also carries the TDC's copy input (4 fF) and the phase buffer and ring
+* wire (10 fF)
+Xd0 p0s vss vss vbench vbench p0 sky130_fd_sc_hd__clkbuf_4
+Xd1 p1s vss vss vbench vbench p1 sky130_fd_sc_hd__clkbuf_4
+Xd2 p2s vss vss vbench vbench p2 sky130_fd_sc_hd__clkbuf_4
+Xd3 p3s vss vss vbench vbench p3 sky130_fd_sc_hd__clkbuf_4
+Xd4 p4s vss vss vbench vbench p4 sky130_fd_sc_hd__clkbuf_4
+Xd5 p5s vss vss vbench vbench p5 sky130_fd_sc_hd__clkbuf_4
+Xd6 p6s vss vss vbench vbench p6 sky130_fd_sc_hd__clkbuf_4
+Xd7 p7s vss vss vbench vbench p7 sky130_fd_sc_hd__clkbuf_4
+Cd0 p0 0 14f
+Cd1 p1 0 14f
+Cd2 p2 0 14f
+Cd3 p3 0 14f
+Cd4 p4 0 14f
+Cd5 p5 0 14f
+Cd6 p6 0 14f
+Cd7 p7 0 14f
+
+* TDC phases: the same sources gated to a window from two periods before each reference edge
+* to one and a half after it, through their own kit clock buffers. Between windows the TDC
+* holds still, which is most of the run's time saved. Each carries an idle divider for the
+* divider's pin load and the same 10 fF.
+Vgate gate 0 PULSE(0 1 {ref_start - 2 * period} 60p 60p {3.5 * period} {ref_period})
+Bw0 p0g 0 V = v(p0s) * v(gate)
+Bw1 p1g 0 V = v(p1s) * v(gate)
+Bw2 p2g 0 V = v(p2s) * v(gate)
+Bw3 p3g 0 V = v(p3s) * v(gate)
+Bw4 p4g 0 V = v(p4s) * v(gate)
+Bw5 p5g 0 V = v(p5s) * v(gate)
+Bw6 p6g 0 V = v(p6s) * v(gate)
+Bw7 p7g 0 V = v(p7s) * v(gate)
+Xt0 p0g vss vss vbench vbench pt0 sky130_fd_sc_hd__clkbuf_4
+Xt1 p1g vss vss vbench vbench pt1 sky130_fd_sc_hd__clkbuf_4
+Xt2 p2g vss vss vbench vbench pt2 sky130_fd_sc_hd__clkbuf_4
+Xt3 p3g vss vss vbench vbench pt3 sky130_fd_sc_hd__clkbuf_4
+Xt4 p4g vss vss vbench vbench pt4 sky130_fd_sc_hd__clkbuf_4
+Xt5 p5g vss vss vbench vbench pt5 sky130_fd_sc_hd__clkbuf_4
+Xt6 p6g vss vss vbench vbench pt6 sky130_fd_sc_hd__clkbuf_4
+Xt7 p7g vss vss vbench vbench pt7 sky130_fd_sc_hd__clkbuf_4
+Ct0 pt0 0 10f
+Ct1 pt1 0 10f
+Ct2 pt2 0 10f
+Ct3 pt3 0 10f
+Ct4 pt4 0 10f
+Ct5 pt5 0 10f
+Ct6 pt6 0 10f
+Ct7 pt7 0 10f
+Xidle vdd vss pt0 pt1 pt2 pt3 pt4 pt5 pt6 pt7 ratio0 ratio1 ratio2 ratio3 ratio4 idle_div idle_div4
++ codelock_div
+Cidle idle_div 0 25f
+Cidle4 idle_div4 0 25f
 
 * reference, 300 ps edges into a kit clock buffer
 Vref refs 0 PULSE(0 {vdd} {ref_start} 300p 300p {ref_high} {ref_period})
@@ -69,7 +111,7 @@ Xcal vss vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
 
 * divider and TDC
 Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div
-Xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
+Xtdc vdd vss ref cal pt0 pt1 pt2 pt3 pt4 pt5 pt6 pt7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -132,54 +174,49 @@ Cdone done 0 3f
 
 .control
 set num_threads=1
-option method=trap
-
-* run settings in ps, from -D on the command line or these defaults
-if $?first eq 0
-  set first = -25
-end
-if $?step eq 0
-  set step = -25
-end
-if $?count eq 0
-  set count = 37
-end
-let first = $first * 1e-12
-let stepsize = $step * 1e-12
-let count = $count
+option method=trap bypass=1
+let first = first_cs
+let stepsize = step_cs
+let count = count_cs
+let start = ref_start_cs
 let period = 1562.5e-12
 let half = supply / 2
 
-* lead-in: the divider clears any start state within 23 clocks, then its edges come every
-* 16 periods; the last two before 80 ns give the edge to aim at
-save div refcopy refcopys
-tran 20p 80n
-meas tran tdiv1 when v(div)=$&half rise=last
-let tback = tdiv1 - 20 * period
-meas tran tdiv0 when v(div)=$&half rise=1 from=$&tback
-meas tran trc when v(refcopy)=$&half rise=1
-let divided = (tdiv1 - tdiv0) / period
-let buffer = trc - 20.15n
-echo "lead-in divider period $&divided clocks, reference buffer $&buffer s"
-if abs(divided - 16) gt 0.1
-  echo "decode: the divider does not divide by 16 in the lead-in"
-  quit 1
+* lead-in: the divider clears any start state within 23 clocks, then its edges come every 16
+* periods; the last edge before 80 ns is the one to aim at
+if start ge 1
+  save div refcopy
+  tran 20p 80n
+  meas tran tdiv1 when v(div)=$&half rise=last
+  let tback = tdiv1 - 20 * period
+  meas tran tdiv0 when v(div)=$&half rise=1 from=$&tback
+  meas tran trc when v(refcopy)=$&half rise=1
+  let divided = (tdiv1 - tdiv0) / period
+  let buffer = trc - 20.15n
+  echo "lead_in tdiv = $&tdiv1"
+  echo "lead_in buffer = $&buffer"
+  echo "lead_in clocks = $&divided"
+  if abs(divided - 16) gt 0.1
+    echo "decode: the divider does not divide by 16 in the lead-in"
+    quit 1
+  end
+  if lead_only_cs gt 0
+    quit 0
+  end
+
+  * the first lead-in word at the divider edge one reference period on, less the buffer
+  * delay and half the source edge
+  let start = tdiv1 + 16 * period + first - 2 * stepsize - buffer - 150p
+  alterparam ref_start = $&start
+  reset
 end
 
-* aim the first rising reference edge at the divider edge one reference period on, less the
-* buffer delay and half the source edge; two lead-in conversions come before the first
-let start = tdiv1 + 16 * period + first - 2 * stepsize - buffer - 150p
-alterparam ref_start = $&start
-alterparam step = $&stepsize
-reset
-
 let tstop = start + (count + 2) * (16 * period + stepsize) + 1n
-let tmax = 20p
-save ref div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
+save ref div pt0 p0 done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
++ coarse7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26
 + fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-tran 20p $&tstop 0 $&tmax
+tran 20p $&tstop 0 20p
 
 * words, read 0.5 ns before the next rising reference edge
 let finecount = (v(fine0) gt half) + (v(fine1) gt half) + (v(fine2) gt half) + (v(fine3) gt half)
@@ -197,6 +234,8 @@ let coarseword = (v(coarse0) gt half) + 2 * (v(coarse1) gt half) + 4 * (v(coarse
 + + 64 * (v(coarse6) gt half) + 128 * (v(coarse7) gt half)
 let flags = (v(div_s0) gt half) + 2 * (v(div_s1) gt half) + 4 * (v(done) gt half)
 
+* The two phase sets come from the same sources through equal buffers; their p0 edges before
+* each reference edge are printed apart as a check on the loads.
 let k = 1
 while k le count + 2
   let tr = -1
@@ -204,6 +243,11 @@ while k le count + 2
   let tfrom = tr - 8 * period
   let tdv = -1
   meas tran tdv when v(div)=$&half rise=1 from=$&tfrom
+  let tedge = tr - period
+  let tp = -1
+  meas tran tp when v(p0)=$&half rise=1 from=$&tedge
+  let tpt = -1
+  meas tran tpt when v(pt0)=$&half rise=1 from=$&tedge
   let tread = tr + 16 * period + stepsize - 0.5n
   let fc = -1
   meas tran fc find finecount at=$&tread
@@ -211,11 +255,12 @@ while k le count + 2
   meas tran cw find coarseword at=$&tread
   let fl = -1
   meas tran fl find flags at=$&tread
-  if tr lt 0 or tdv lt 0 or fc lt 0 or cw lt 0 or fl lt 0
+  if tr lt 0 or tdv lt 0 or tp lt 0 or tpt lt 0 or fc lt 0 or cw lt 0 or fl lt 0
     echo "decode: conversion $&k not measured"
     quit 1
   end
   let offset = (tr - tdv) * 1e12
+  let skew = (tpt - tp) * 1e12
   let c0 = floor(cw + 0.5) - 2 * floor(cw / 2 + 0.25)
   let c1 = floor(cw / 2 + 0.25) - 2 * floor(cw / 4 + 0.125)
   let c2 = floor(cw / 4 + 0.125) - 2 * floor(cw / 8 + 0.0625)
@@ -229,6 +274,7 @@ while k le count + 2
   let dn = floor(fl / 4 + 0.125)
   let fcr = floor(fc + 0.5)
   echo "row $&offset $&c0 $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&fcr $&s0 $&s1 $&dn"
+  echo "skew $&skew"
   let k = k + 1
 end
 quit 0
