@@ -97,7 +97,7 @@ fi
 
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 dir=$SIGNOFF_DIR/decode
-jobs=${DECODE_JOBS:-2}
+jobs=${DECODE_JOBS:-4}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 
@@ -133,15 +133,15 @@ buffer=$(awk '$1 == "lead_in" && $2 == "buffer" { print $4 }' "$dir/lead/run.log
   { echo "decode.sh: no divider edge from the lead-in" >&2; exit 1; }
 
 # Runs start near the divider edge and move out, as a reference drifting from lock: 25 ps steps
-# to 0.6 period either side, and 90 ps steps from 0.35 period out to 1.5 periods. The first
-# lead-in word of each lands on the divider edge one reference period after the lead-in's.
-runs="down:-25:-25:37 up:0:25:38 down_far:-550:-90:21 up_far:550:90:21"
+# to 0.6 period either side, and 120 ps steps from 0.45 period out to 1.5 periods. The first
+# lead-in word of each is aimed at the lead-in's divider edge.
+runs=${DECODE_RUNS:-"down:-25:-25:37 up:0:25:38 down_far:-700:-120:15 up_far:700:120:15"}
 pids=()
 failed=0
 for item in $runs; do
   IFS=: read -r name first step count <<< "$item"
   start=$(awk -v d="$tdiv" -v b="$buffer" -v f="$first" -v s="$step" -v t="$period" \
-    'BEGIN { printf "%.6e", d + 16 * t * 1e-12 + (f - 2 * s) * 1e-12 - b - 150e-12 }')
+    'BEGIN { printf "%.6e", d + (f - 2 * s) * 1e-12 - b - 150e-12 }')
   folder "$name" "first=${first}p step=${step}p count=$count ref_start=$start lead_only=0"
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || failed=1; done
   simulate "$name" &
@@ -165,11 +165,6 @@ fine_k "$table" > "$dir/k.txt"
 cat "$dir/k.txt"
 k=$(awk '$1 == "decode_k" { print $3 }' "$dir/k.txt")
 decode "$table" "$k" "$dir/decoded"
-
-# the two phase sets at the TDC and the divider, p0 before each reference edge
-cat "$dir"/*/run.log | awk '$1 == "skew" { s += $2; n++; if ($2 > m || -$2 > m) m = ($2 < 0 ? -$2 : $2) }
-  END { if (n == 0) exit 1; printf "decode_phase_skew_ps = %.1f\ndecode_phase_skew_max_ps = %.1f\n", s / n, m }' ||
-  { echo "decode.sh: no phase skew measured" >&2; exit 1; }
 
 # CPU time of the ngspice runs, the longest and the sum
 cat "$dir"/*/cpu.txt | awk '{ t = $1 + $2; s += t; if (t > m) m = t }

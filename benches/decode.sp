@@ -15,7 +15,7 @@
 * 640 MHz, N = 16; the reference period is N DCO periods plus one step
 .param period = 1562.5p
 .param ref_period = {16 * period + step}
-.param ref_high = 5n
+.param ref_high = 12.2n
 .csparam supply = {vdd}
 .csparam first_cs = {first}
 .csparam step_cs = {step}
@@ -37,59 +37,24 @@ Vp5 p5s 0 PULSE(0 {vdd} {1n + 5 * period / 8} 60p 60p {period / 2 - 60p} {period
 Vp6 p6s 0 PULSE(0 {vdd} {1n + 6 * period / 8} 60p 60p {period / 2 - 60p} {period})
 Vp7 p7s 0 PULSE(0 {vdd} {1n + 7 * period / 8} 60p 60p {period / 2 - 60p} {period})
 
-* divider phases through kit clock buffers, running throughout because the counter needs
-* every edge; each also carries the TDC's copy input (4 fF) and the phase buffer and ring
-* wire (10 fF)
-Xd0 p0s vss vss vbench vbench p0 sky130_fd_sc_hd__clkbuf_4
-Xd1 p1s vss vss vbench vbench p1 sky130_fd_sc_hd__clkbuf_4
-Xd2 p2s vss vss vbench vbench p2 sky130_fd_sc_hd__clkbuf_4
-Xd3 p3s vss vss vbench vbench p3 sky130_fd_sc_hd__clkbuf_4
-Xd4 p4s vss vss vbench vbench p4 sky130_fd_sc_hd__clkbuf_4
-Xd5 p5s vss vss vbench vbench p5 sky130_fd_sc_hd__clkbuf_4
-Xd6 p6s vss vss vbench vbench p6 sky130_fd_sc_hd__clkbuf_4
-Xd7 p7s vss vss vbench vbench p7 sky130_fd_sc_hd__clkbuf_4
-Cd0 p0 0 14f
-Cd1 p1 0 14f
-Cd2 p2 0 14f
-Cd3 p3 0 14f
-Cd4 p4 0 14f
-Cd5 p5 0 14f
-Cd6 p6 0 14f
-Cd7 p7 0 14f
-
-* TDC phases: the same sources gated to a window from two periods before each reference edge
-* to one and a half after it, through their own kit clock buffers. Between windows the TDC
-* holds still, which is most of the run's time saved. Each carries an idle divider for the
-* divider's pin load and the same 10 fF.
-Vgate gate 0 PULSE(0 1 {ref_start - 2 * period} 60p 60p {3.5 * period} {ref_period})
-Bw0 p0g 0 V = v(p0s) * v(gate)
-Bw1 p1g 0 V = v(p1s) * v(gate)
-Bw2 p2g 0 V = v(p2s) * v(gate)
-Bw3 p3g 0 V = v(p3s) * v(gate)
-Bw4 p4g 0 V = v(p4s) * v(gate)
-Bw5 p5g 0 V = v(p5s) * v(gate)
-Bw6 p6g 0 V = v(p6s) * v(gate)
-Bw7 p7g 0 V = v(p7s) * v(gate)
-Xt0 p0g vss vss vbench vbench pt0 sky130_fd_sc_hd__clkbuf_4
-Xt1 p1g vss vss vbench vbench pt1 sky130_fd_sc_hd__clkbuf_4
-Xt2 p2g vss vss vbench vbench pt2 sky130_fd_sc_hd__clkbuf_4
-Xt3 p3g vss vss vbench vbench pt3 sky130_fd_sc_hd__clkbuf_4
-Xt4 p4g vss vss vbench vbench pt4 sky130_fd_sc_hd__clkbuf_4
-Xt5 p5g vss vss vbench vbench pt5 sky130_fd_sc_hd__clkbuf_4
-Xt6 p6g vss vss vbench vbench pt6 sky130_fd_sc_hd__clkbuf_4
-Xt7 p7g vss vss vbench vbench pt7 sky130_fd_sc_hd__clkbuf_4
-Ct0 pt0 0 10f
-Ct1 pt1 0 10f
-Ct2 pt2 0 10f
-Ct3 pt3 0 10f
-Ct4 pt4 0 10f
-Ct5 pt5 0 10f
-Ct6 pt6 0 10f
-Ct7 pt7 0 10f
-Xidle vdd vss pt0 pt1 pt2 pt3 pt4 pt5 pt6 pt7 ratio0 ratio1 ratio2 ratio3 ratio4 idle_div idle_div4
-+ codelock_div
-Cidle idle_div 0 25f
-Cidle4 idle_div4 0 25f
+* phases through kit clock buffers into the TDC and the divider, running throughout because the
+* counter needs every edge; 10 fF stands for the phase buffer input and its wire
+Xp0 p0s vss vss vbench vbench p0 sky130_fd_sc_hd__clkbuf_4
+Xp1 p1s vss vss vbench vbench p1 sky130_fd_sc_hd__clkbuf_4
+Xp2 p2s vss vss vbench vbench p2 sky130_fd_sc_hd__clkbuf_4
+Xp3 p3s vss vss vbench vbench p3 sky130_fd_sc_hd__clkbuf_4
+Xp4 p4s vss vss vbench vbench p4 sky130_fd_sc_hd__clkbuf_4
+Xp5 p5s vss vss vbench vbench p5 sky130_fd_sc_hd__clkbuf_4
+Xp6 p6s vss vss vbench vbench p6 sky130_fd_sc_hd__clkbuf_4
+Xp7 p7s vss vss vbench vbench p7 sky130_fd_sc_hd__clkbuf_4
+Cp0 p0 0 10f
+Cp1 p1 0 10f
+Cp2 p2 0 10f
+Cp3 p3 0 10f
+Cp4 p4 0 10f
+Cp5 p5 0 10f
+Cp6 p6 0 10f
+Cp7 p7 0 10f
 
 * reference, 300 ps edges into a kit clock buffer
 Vref refs 0 PULSE(0 {vdd} {ref_start} 300p 300p {ref_high} {ref_period})
@@ -111,7 +76,7 @@ Xcal vss vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
 
 * divider and TDC
 Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div
-Xtdc vdd vss ref cal pt0 pt1 pt2 pt3 pt4 pt5 pt6 pt7 div div4
+Xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -174,7 +139,7 @@ Cdone done 0 3f
 
 .control
 set num_threads=1
-option method=trap bypass=1
+option method=trap bypass=1 klu
 let first = first_cs
 let stepsize = step_cs
 let count = count_cs
@@ -183,7 +148,7 @@ let period = 1562.5e-12
 let half = supply / 2
 
 * lead-in: the divider clears any start state within 23 clocks, then its edges come every 16
-* periods; the last edge before 80 ns is the one to aim at
+* periods; the earlier of the last two edges before 80 ns is the one to aim at
 if start ge 1
   save div refcopy
   tran 20p 80n
@@ -193,7 +158,7 @@ if start ge 1
   meas tran trc when v(refcopy)=$&half rise=1
   let divided = (tdiv1 - tdiv0) / period
   let buffer = trc - 20.15n
-  echo "lead_in tdiv = $&tdiv1"
+  echo "lead_in tdiv = $&tdiv0"
   echo "lead_in buffer = $&buffer"
   echo "lead_in clocks = $&divided"
   if abs(divided - 16) gt 0.1
@@ -204,19 +169,19 @@ if start ge 1
     quit 0
   end
 
-  * the first lead-in word at the divider edge one reference period on, less the buffer
-  * delay and half the source edge
-  let start = tdiv1 + 16 * period + first - 2 * stepsize - buffer - 150p
+  * the first lead-in word at that divider edge, less the buffer delay and half the source
+  * edge
+  let start = tdiv0 + first - 2 * stepsize - buffer - 150p
   alterparam ref_start = $&start
   reset
 end
 
 let tstop = start + (count + 2) * (16 * period + stepsize) + 1n
-save ref div pt0 p0 done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
+save ref div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + coarse7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26
 + fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-tran 20p $&tstop 0 20p
+tran 20p $&tstop
 
 * words, read 0.5 ns before the next rising reference edge
 let finecount = (v(fine0) gt half) + (v(fine1) gt half) + (v(fine2) gt half) + (v(fine3) gt half)
@@ -234,8 +199,6 @@ let coarseword = (v(coarse0) gt half) + 2 * (v(coarse1) gt half) + 4 * (v(coarse
 + + 64 * (v(coarse6) gt half) + 128 * (v(coarse7) gt half)
 let flags = (v(div_s0) gt half) + 2 * (v(div_s1) gt half) + 4 * (v(done) gt half)
 
-* The two phase sets come from the same sources through equal buffers; their p0 edges before
-* each reference edge are printed apart as a check on the loads.
 let k = 1
 while k le count + 2
   let tr = -1
@@ -243,11 +206,6 @@ while k le count + 2
   let tfrom = tr - 8 * period
   let tdv = -1
   meas tran tdv when v(div)=$&half rise=1 from=$&tfrom
-  let tedge = tr - period
-  let tp = -1
-  meas tran tp when v(p0)=$&half rise=1 from=$&tedge
-  let tpt = -1
-  meas tran tpt when v(pt0)=$&half rise=1 from=$&tedge
   let tread = tr + 16 * period + stepsize - 0.5n
   let fc = -1
   meas tran fc find finecount at=$&tread
@@ -255,12 +213,11 @@ while k le count + 2
   meas tran cw find coarseword at=$&tread
   let fl = -1
   meas tran fl find flags at=$&tread
-  if tr lt 0 or tdv lt 0 or tp lt 0 or tpt lt 0 or fc lt 0 or cw lt 0 or fl lt 0
+  if tr lt 0 or tdv lt 0 or fc lt 0 or cw lt 0 or fl lt 0
     echo "decode: conversion $&k not measured"
     quit 1
   end
   let offset = (tr - tdv) * 1e12
-  let skew = (tpt - tp) * 1e12
   let c0 = floor(cw + 0.5) - 2 * floor(cw / 2 + 0.25)
   let c1 = floor(cw / 2 + 0.25) - 2 * floor(cw / 4 + 0.125)
   let c2 = floor(cw / 4 + 0.125) - 2 * floor(cw / 8 + 0.0625)
@@ -274,7 +231,6 @@ while k le count + 2
   let dn = floor(fl / 4 + 0.125)
   let fcr = floor(fc + 0.5)
   echo "row $&offset $&c0 $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&fcr $&s0 $&s1 $&dn"
-  echo "skew $&skew"
   let k = k + 1
 end
 quit 0

@@ -60,8 +60,8 @@ module decode_sweep;
 
         write_run("down", -25, -25, 37);
         write_run("up", 0, 25, 38);
-        write_run("down_far", -550, -90, 21);
-        write_run("up_far", 550, 90, 21);
+        write_run("down_far", -700, -120, 15);
+        write_run("up_far", 700, 120, 15);
 
         $fclose(out_file);
         $finish;
