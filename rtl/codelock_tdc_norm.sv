@@ -1,13 +1,14 @@
 `timescale 1ns / 1ps
 
 // Turns each TDC word into the signed phase error of the reference against the
-// divider edge, in fine steps (T/(8K)); positive means the reference is late, so
-// the DCO is fast. The vernier stops on the phase that followed the octant of the
-// previous word, so we keep that octant and take the ring phase from it and the
-// fine count, and the DCO cycle from whichever divider sample sits at least T/4
-// from its own edge. A word then decodes -6K to +10K steps around the lock point,
-// and beyond that we count the periods the reference has slipped so that the
-// error saturates at one period (8K) with the sign it left the window with.
+// divider edge, in fine steps (T/(8K)), positive when the reference is late and
+// the DCO fast. The vernier stops on the phase after the octant registered from
+// the previous word, so we keep that octant, take the ring phase from it and the
+// fine count and the DCO cycle from whichever divider sample sits at least T/4
+// from its own edge; a word without a registered octant before it only registers
+// its own. One word decodes -6K to +10K steps around the lock point, and beyond
+// that we count the periods slipped so that the error saturates at one period
+// (8K) with the sign it left the window with.
 module codelock_tdc_norm #(
     parameter int LOCK_EIGHTHS = 4
 ) (
