@@ -97,7 +97,7 @@ fi
 
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 dir=$SIGNOFF_DIR/decode
-jobs=${DECODE_JOBS:-4}
+jobs=${DECODE_JOBS:-2}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 
