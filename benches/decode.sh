@@ -77,7 +77,9 @@ fine_k() {
     {
       ok = $14 == 1 && $11 > 0 && $11 < 40
       if (index_in_run >= 2 && ok && last_ok && phase1 >= 0 && phase1 == phase2) {
-        moved += $2 - last_x; counted += $11 - last_fine
+        dx = $2 - last_x; df = $11 - last_fine
+        if (dx < 0) { dx = -dx; df = -df }
+        moved += dx; counted += df
       }
       phase2 = phase1; phase1 = next_phase()
       last_ok = ok; last_x = $2; last_fine = $11; index_in_run++
