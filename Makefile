@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff crossings plots tdc-sweep clean
+.PHONY: all meas rtl test sim blocks check signoff crossings plots tdc-sweep decode-sweep clean
 
 all: meas rtl
 
@@ -31,6 +31,12 @@ blocks: all
 CORNER ?= tt
 tdc-sweep: all
 	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
+
+# the divider-edge bench with the reference in 25 ps steps to 0.6 period and 120 ps steps to
+# 1.5 periods, about 2.3 hours of CPU a corner; the figures go into doc/decode_sweep.md with the run
+decode-sweep: all
+	DECODE_RUNS="down:-25:-25:37 up:0:25:38 down_far:-700:-120:15 up_far:700:120:15" \
+	  signoff sim signoff/codelock.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
 
 signoff: all
 	@for config in $(CONFIGS); do \

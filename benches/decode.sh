@@ -135,9 +135,10 @@ buffer=$(awk '$1 == "lead_in" && $2 == "buffer" { print $4 }' "$dir/lead/run.log
   { echo "decode.sh: no divider edge from the lead-in" >&2; exit 1; }
 
 # Runs start near the divider edge and move out, as a reference drifting from lock: 25 ps steps
-# to 0.6 period either side, and 120 ps steps from 0.45 period out to 1.5 periods. The first
-# lead-in word of each is aimed at the lead-in's divider edge.
-runs=${DECODE_RUNS:-"down:-25:-25:37 up:0:25:38 down_far:-700:-120:15 up_far:700:120:15"}
+# to 125 ps either side, where the zero crossing lies, and 300 ps steps out to 1.35 periods. The
+# first lead-in word of each is aimed at the lead-in's divider edge. Every word costs about 70 s
+# of CPU at tt, so CI takes this sparse set and `make decode-sweep` the dense one (DECODE_RUNS).
+runs=${DECODE_RUNS:-"down:-25:-25:5 up:0:25:5 down_wide:-300:-300:7 up_wide:300:300:7"}
 pids=()
 failed=0
 for item in $runs; do
