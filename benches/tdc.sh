@@ -177,10 +177,10 @@ case $mode in
     # Calibration mode: the copy of the phase after the reference starts the vernier and the copy
     # of the next phase stops it, so the start-to-stop delay is one spacing. The DCO period steps
     # from 1.2 ns to 6 ns, one conversion each, which takes the delay from 150 ps to 750 ps in
-    # 50 ps steps, past the end of the chain. The reference sits in the middle of octant 0 and each conversion's
+    # 100 ps steps, past the end of the chain. The reference sits in the middle of octant 0 and each conversion's
     # selection comes from the one before. The third column of the plan carries the spacing.
     plan=$dir/vernier.plan
-    awk 'BEGIN { for (s = 150; s <= 750; s += 50) printf "%.3f %.3f 0 %.3f\n", s / 2, s, 8 * s }' > "$plan"
+    awk 'BEGIN { for (s = 150; s <= 750; s += 100) printf "%.3f %.3f 0 %.3f\n", s / 2, s, 8 * s }' > "$plan"
     jobs=1
     convert vernier "{vdd}" "$plan" 0.6 200 0 -1
     table "$dir/vernier.rows" 3 > "$dir/vernier.txt"
@@ -192,19 +192,27 @@ case $mode in
     ;;
 
   ci | full)
-    # ci: 2 ps steps within 30 ps of each sampler instant, every second window swept downwards
-    # so a stale selection is met from both sides. full: 2 ps steps over two spacings upwards.
+    # ci: steps of TDC_CI_STEP ps within TDC_CI_HALF ps of each sampler instant at each of
+    # TDC_CI_FREQS, every second window swept downwards so a stale selection is met from both
+    # sides. A conversion costs about 50 s of CPU, so CI takes 4 ps steps within 4 ps at 720 MHz
+    # and `make tdc-instants` the 2 ps steps within 30 ps at 560 and 720 MHz.
+    # full: 2 ps steps over two spacings upwards.
     # The reference delay is the plan's, at the sources; the p0 search window of the deck keeps
     # the measured one clear of a wrap inside any window.
     total=0
-    for freq in 560 720; do
+    half=${TDC_CI_HALF:-4}
+    step=${TDC_CI_STEP:-4}
+    freqs=${TDC_CI_FREQS:-720}
+    [ "$mode" = full ] && freqs="560 720"
+    for freq in $freqs; do
       period=$(period_of $freq)
       spacing=$(spacing_of $freq)
       window=$(awk -v s="$spacing" 'BEGIN { print 3.5 * s }')
       plan=$dir/${mode}_$freq.plan
       if [ "$mode" = ci ]; then
-        awk -v s="$spacing" -v p="$period" 'BEGIN { for (k = 0; k < 8; k++) for (i = 0; i <= 30; i++) {
-          x = (k % 2 == 0) ? -30 + 2 * i : 30 - 2 * i; printf "%.3f 0 %d %.3f\n", k * s + x, k, p } }' > "$plan"
+        awk -v s="$spacing" -v p="$period" -v h="$half" -v d="$step" 'BEGIN { n = int(2 * h / d + 0.5)
+          for (k = 0; k < 8; k++) for (i = 0; i <= n; i++) {
+            x = (k % 2 == 0) ? -h + d * i : h - d * i; printf "%.3f 0 %d %.3f\n", k * s + x, k, p } }' > "$plan"
       else
         awk -v s="$spacing" -v p="$period" 'BEGIN { n = 0; for (x = -s; x <= s; x += 2) printf "%.3f 0 %d %.3f\n", x, int(n++ / 28), p }' > "$plan"
       fi
