@@ -12,8 +12,10 @@ vdd=$SIGNOFF_VDD
 ratio=${LOOP_RATIO:-16}
 ref_period=25e-9
 # The supplies rise at 0.5 ns and en at 3 ns. The ring starts at tdco, as the sequencer starts it
-# after bias_ok, once the well buffer has settled; every run checks that it has.
+# after bias_ok, once the well buffer has settled; every run checks that it has. The reference
+# is placed from the first divider edge after warm.
 tdco=250e-9
+warm=$(awk -v t="$tdco" 'BEGIN { print t + 30e-9 }')
 
 calc() { awk "BEGIN { printf \"%.12g\", $* }"; }
 
@@ -52,9 +54,10 @@ cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ 
 # conversion, and KI = 34 overshot a 0.2 period start by 120% (settling run at tt).
 kp=$(printf '%.0f' "$(calc "336 * 0.08 / $gain * 12 / $k")")
 ki=$(printf '%.0f' "$(calc "9 * 0.08 / $gain * 12 / $k")")
+frac=8
 echo "loop_kp = $kp"
 echo "loop_ki = $ki"
-make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" KP="$kp" KI="$ki" >&2
+make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" KP="$kp" KI="$ki" FRAC="$frac" >&2
 cosim=$dir/build/cosim/codelock_cosim.vvp
 [ -r "$cosim" ] || fail "no $cosim"
 
@@ -62,75 +65,94 @@ bash benches/kitcells.sh "$dir/kitcells.spice" buf_2 clkbuf_4
 half=$(calc "$vdd / 2")
 period=$(calc "1 / ($f0 * 1e6)")
 
-# deck sections that repeat over bits
-sections() {
-  local bit i
-  {
-    for bit in 0 1 2 3 4; do
-      if [ $(( (ratio >> bit) & 1 )) = 1 ]; then i=high; else i=low; fi
-      echo "Xratio$bit $i vss vss vbench vbench ratio$bit sky130_fd_sc_hd__buf_2"
-    done
-  } > "$dir/ratio_buffers.inc"
-  {
-    for i in 0 1 2 3 4 5 6 7; do
-      echo "Cload$i clk$i 0 107.2f"
-    done
-  } > "$dir/output_loads.inc"
-  {
-    for i in 0 1 2 3 4 5 6 7; do echo "Ccoarse$i coarse$i 0 3f"; done
-    for i in $(seq 0 23); do echo "Cfine$i fine$i 0 3f"; done
-    echo "Cdivs0 div_s0 0 3f"; echo "Cdivs1 div_s1 0 3f"; echo "Cdone done 0 3f"
-  } > "$dir/tdc_loads.inc"
-  # ngspice lower-cases the path it hands to the co-simulator, so the path is relative to the run folder
-  bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.inc"
+# IP instance, from the top level's own port list
+ports_of() {
+  awk '
+    /^\.subckt codelock_analog[ \t]/ { on = 1; $1 = ""; $2 = ""; line = $0; next }
+    on && /^\+/ { sub(/^\+/, ""); line = line " " $0; next }
+    on { exit }
+    END { print line }' "$1"
 }
-sections
+ip_ports=$(ports_of analog/codelock_analog.spice)
+[ -n "$ip_ports" ] || fail "no .subckt codelock_analog in analog/codelock_analog.spice"
+echo "$ip_ports" | tr ' ' '\n' | grep -qx fine0 || fail "the top level has no fine0 port"
+echo "xip $ip_ports codelock_analog" | fold -s -w 96 | sed '2,$s/^/+ /' > "$dir/ip.inc"
 
-# deck for one pass: NAME TOP REFERENCE_START STOP [CONTROLLER_LINES]
+# deck sections that repeat over bits
+for bit in 0 1 2 3 4; do
+  if [ $(( (ratio >> bit) & 1 )) = 1 ]; then level=high; else level=low; fi
+  echo "Xratio$bit $level vss vss vbench vbench ratio$bit sky130_fd_sc_hd__buf_2"
+done > "$dir/ratio_buffers.inc"
+for i in 0 1 2 3 4 5 6 7; do
+  echo "Cload$i clk$i 0 107.2f"
+done > "$dir/output_loads.inc"
+echo "$ip_ports" | tr ' ' '\n' | grep -E '^(coarse[0-9]+|fine[0-9]+|div_s[01]|done)$' |
+  awk '{ printf "C%s %s 0 3f\n", $1, $1 }' > "$dir/tdc_loads.inc"
+# ngspice lower-cases the path it hands to the co-simulator, so the path is relative to the run folder
+bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.inc"
+
+# Reference edges from time zero, each 300 ps long and 12.5 ns apart, shifted by the given
+# picoseconds; the deck delays the whole list to its place. REFERENCE_FILE SHIFT_PS...
+reference() {
+  local file=$1
+  shift
+  awk -v vdd="$vdd" -v shifts="$*" 'BEGIN {
+    n = split(shifts, shift, " ")
+    printf "Vrefsrc refsrc 0 PWL(0 0"
+    for (k = 1; k <= n; k++) {
+      start = (k - 1) * 25e-9 + shift[k] * 1e-12
+      if (k == 1 && start <= 0) start = 1e-12
+      printf "\n+ %.6g 0 %.6g %s %.6g %s %.6g 0", start, start + 300e-12, vdd, start + 12.5e-9, vdd, start + 12.8e-9
+    }
+    printf ") td=1\n"
+  }' > "$file"
+}
+
+# deck for one run: NAME TOP REFERENCE_FILE START_PERIODS REFERENCE_CYCLES
+# The reference reaches the TDC START_PERIODS ring periods after the second divider edge past
+# warm, and the run ends REFERENCE_CYCLES after it. TSTOP only bounds the run.
 deck() {
-  awk -v dir="$dir" -v cosim="${5:-cosim.inc}" '
-    $1 == "@RATIO_BUFFERS@" { system("cat " dir "/ratio_buffers.inc"); next }
-    $1 == "@OUTPUT_LOADS@"  { system("cat " dir "/output_loads.inc"); next }
-    $1 == "@TDC_LOADS@"     { system("cat " dir "/tdc_loads.inc"); next }
-    $1 == "@COSIM@"         { system("cat " dir "/" cosim); next }
-    { print }' benches/loop.sp |
+  local tstop
+  tstop=$(calc "$warm + 3 * $ref_period + $5 * $ref_period")
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
-      -e "s|@TOP@|$2|" -e "s|@KITCELLS@|$dir/kitcells.spice|" \
-      -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TREF@|$3|" -e "s|@TSTOP@|$4|" \
+      -e "s|@TOP@|$2|" -e "s|@KITCELLS@|$dir/kitcells.spice|" -e "s|@IP@|$dir/ip.inc|" \
+      -e "s|@REFERENCE@|$3|" -e "s|@RATIO_BUFFERS@|$dir/ratio_buffers.inc|" \
+      -e "s|@OUTPUT_LOADS@|$dir/output_loads.inc|" -e "s|@TDC_LOADS@|$dir/tdc_loads.inc|" \
+      -e "s|@COSIM@|$dir/cosim.inc|" \
+      -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TSTOP@|$tstop|" -e "s|@WARM@|$warm|g" \
+      -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" \
       -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
-      -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|" > "$dir/$1.sp"
+      -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|g" benches/loop.sp > "$dir/$1.sp"
 }
 
 simulate() {
   ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
+  ! grep -q "^loop.sp: " "$dir/$1.log" || { grep "^loop.sp: " "$dir/$1.log" >&2; return 1; }
   awk '/^No. of Data Rows/ && $NF > 0 { rows = 1 } END { exit !rows }' "$dir/$1.log" \
     || { echo "loop.sh: run $1 wrote no data" >&2; return 1; }
+  [ -s "$dir/$1.txt" ] || { echo "loop.sh: run $1 wrote no $1.txt" >&2; return 1; }
   ! grep -q "mismatched XSPICE/co-simulator\|Unable to open input file" "$dir/$1.log" \
     || { echo "loop.sh: run $1 did not load the controller" >&2; return 1; }
+  local name
+  for name in bias_ok_time well_early well_late ref_buffer_delay div_first p0_launch ring_period ref_first; do
+    value "$dir/$1.log" $name > /dev/null || return 1
+  done
 }
 
-# first rising divider edge after the warm-up, from a run with the reference held low
-warm=$(calc "$tdco + 25e-9")
-find_stop=$(calc "$tdco + 60e-9")
-first_div() {
-  "$MEAS" edges "$dir/$1.txt" --col 'v(xip.div)' --level "$half" --from "$warm" | awk 'NR == 1 { print $3 }'
-}
-
-# The well must have settled before the ring starts: its means over the two 30 ns windows
-# before the start differ by under 1 mV, about one DAC step. It ripples by about 1 mV, so
-# single samples would not do.
-well_ready() {
-  local early late
-  early=$(value "$dir/$1.log" well_early) || return 1
-  late=$(value "$dir/$1.log" well_late) || return 1
-  value "$dir/$1.log" bias_ok_time > /dev/null || return 1
-  awk -v a="$early" -v b="$late" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d < 1e-3) }' \
-    || { echo "loop.sh: the well moved $(calc "($late - $early) * 1e3") mV in the 60 ns before the ring starts; start it later" >&2; return 1; }
+# power-up figures of a run, with PREFIX
+power_up() {
+  echo "${2}well_moved_mv = $(calc "$(value "$dir/$1.log" well_moved_v) * 1e3")"
+  echo "${2}bias_ok_ns = $(calc "$(value "$dir/$1.log" bias_ok_time) * 1e9")"
+  echo "${2}ring_mhz = $(calc "1e-6 / $(value "$dir/$1.log" ring_period)")"
+  echo "${2}div_delay_ps = $(calc "$(value "$dir/$1.log" div_delay) * 1e12")"
 }
 
 # settling run: behavioural ring and divider at this corner
 settle() {
   {
+    # continuation lines joined, so every instance is one line
+    awk '/^\+/ { sub(/^\+/, ""); line = line " " $0; next } { if (NR > 1) print line; line = $0 } END { print line }' \
+      analog/codelock_analog.spice |
     awk '
       $NF == "codelock_dco" {
         $NF = "codelock_dco_behav"; print
@@ -138,12 +160,15 @@ settle() {
         print "+ x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}"
         print "+ f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}"
         print "+ steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}"
+        print "+ lag1={dco_lag1} lag2={dco_lag2} lag3={dco_lag3} lag4={dco_lag4} lag5={dco_lag5} lag6={dco_lag6} lag7={dco_lag7}"
         next
       }
+      # The stand-in takes all eight phases whichever the transistor divider uses.
       $NF == "codelock_div" {
-        $NF = "codelock_div_behav"; print
+        print $1, "vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div_behav"
         print "+ vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}"
         print "+ delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}"
+        print "+ c0={div_c0} c1={div_c1} c2={div_c2} c3={div_c3} c4={div_c4} c5={div_c5} c6={div_c6} c7={div_c7}"
         next
       }
       # The output path only loads the ring, and the stand-in has that load in its fit. Its
@@ -152,75 +177,131 @@ settle() {
       $1 == ".ends" && $2 == "codelock_analog" {
         for (k = 0; k < 8; k++) printf "Rclk%d clk%d vss 1meg\n", k, k
       }
-      { print }' analog/codelock_analog.spice
+      { print }'
     echo ".include $root/benches/behav/codelock_dco_behav.spice"
     echo ".include $root/benches/behav/codelock_div_behav.spice"
     cat "$SIGNOFF_DIR/behav/params.spice"
   } > "$dir/top_settle.spice"
   grep -q codelock_dco_behav "$dir/top_settle.spice" && grep -q codelock_div_behav "$dir/top_settle.spice" \
     || { echo "loop.sh: stand-ins not placed in the settling top level" >&2; return 1; }
-  deck settle_find "$dir/top_settle.spice" 1 "$find_stop"
-  simulate settle_find
-  well_ready settle_find
-  local t_div t_buf t_ref t_stop
-  t_div=$(first_div settle_find)
-  [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the settling find run" >&2; return 1; }
-  t_buf=$(value "$dir/settle_find.log" ref_buffer_delay)
-  t_ref=$(calc "$t_div + 0.2 * $period - $t_buf")
-  t_stop=$(calc "$t_ref + 28.5 * $ref_period")
-  deck settle "$dir/top_settle.spice" "$t_ref" "$t_stop"
-  simulate settle
+  reference "$dir/ref_settle.inc" $(for n in $(seq 0 30); do echo 0; done)
+  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 28.5
+  TIMEFORMAT='%R %U %S'
+  { time simulate settle; } 2> "$dir/settle_time.txt"
   {
+    power_up settle settle_
+    awk '{ printf "settle_wall_s = %.1f\nsettle_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/settle_time.txt"
     "$MEAS" phase "$dir/settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10
   } > "$dir/settle_figures.txt"
 }
 
-# ring frequency in a find run, from its p0 edges after the warm-up
-ring_mhz() {
-  "$MEAS" edges "$dir/$1.txt" --col 'v(xip.p0)' --level "$half" --from "$warm" |
-    awk '{ t[NR] = $3 } END { if (NR < 10) exit 1; printf "%.4f", (NR - 1) / (t[NR] - t[1]) / 1e6 }'
-}
-
-# Transistor run: every block as transistors, the reference a quarter spacing after the
-# divider edge, where the loop locks it. The ring in the IP does not run at exactly the
-# bench's frequency at the preset code (its loads switch), so a first find run measures it and
-# the run starts from the code that puts it at f0, as the calibration would.
+# Transistor run: every block as transistors from the operating code, the reference placed
+# on the next divider edge, which is where the decoder's error is zero: the divider retimes on
+# the half-phase after p0 through the interpolator and flop that each TDC copy replicates. The
+# reference then steps a quarter spacing late at edge 4 and back at edge 7.
+step_late=4
+step_back=7
 transistors() {
-  deck tr_probe "$root/analog/codelock_analog.spice" 1 "$find_stop"
-  simulate tr_probe
-  well_ready tr_probe
-  local f_probe code_tr
-  f_probe=$(ring_mhz tr_probe) || { echo "loop.sh: too few ring edges in the probe run" >&2; return 1; }
-  code_tr=$(awk -v c="$code" -v f0="$f0" -v f="$f_probe" -v g="$gain" \
-    'BEGIN { n = c + (f0 - f) / g; n = n < 0 ? 0 : n > 255 ? 255 : n; printf "%.0f", n }')
-  echo "tr_probe_mhz = $f_probe" > "$dir/tr_preset.txt"
-  echo "tr_preset_code = $code_tr" >> "$dir/tr_preset.txt"
-  make -s -C rtl cosim BUILD="$dir/build_tr" PRESET_BAND="$band" PRESET_CODE="$code_tr" K="$k" KP="$kp" KI="$ki" >&2
-  bash benches/cosim_lines.sh build_tr/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim_tr.inc"
+  local quarter shifts n
+  quarter=$(calc "$period / 32 * 1e12")
+  shifts=$(for n in $(seq 0 12); do
+    if [ "$n" -ge $step_late ] && [ "$n" -lt $step_back ]; then echo "$quarter"; else echo 0; fi
+  done)
+  reference "$dir/ref_tr.inc" $shifts
+  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" 0 10.5
+  TIMEFORMAT='%R %U %S'
+  { time simulate tr; } 2> "$dir/tr_time.txt"
 
-  deck tr_find "$root/analog/codelock_analog.spice" 1 "$find_stop" cosim_tr.inc
-  simulate tr_find
-  well_ready tr_find
-  local t_div t_buf t_ref t_stop
-  t_div=$(first_div tr_find)
-  [ -n "$t_div" ] || { echo "loop.sh: no divider edge in the transistor find run" >&2; return 1; }
-  t_buf=$(value "$dir/tr_find.log" ref_buffer_delay)
-  t_ref=$(calc "$t_div + $period / 32 - $t_buf")
-  t_stop=$(calc "$t_ref + 10.5 * $ref_period")
-  deck tr "$root/analog/codelock_analog.spice" "$t_ref" "$t_stop" cosim_tr.inc
-  TIMEFORMAT='%U %S'
-  { time simulate tr; } 2> "$dir/tr_cpu.txt"
-  local from bits
-  from=$(calc "$t_ref + 2.5 * $ref_period")
+  local t_ref t_end bits
+  t_ref=$(value "$dir/tr.log" ref_first)
+  t_end=$(calc "$t_ref + 10.5 * $ref_period")
   bits='v(code_src7),v(code_src6),v(code_src5),v(code_src4),v(code_src3),v(code_src2),v(code_src1),v(code_src0)'
+
+  # per reference edge: the edge, the nearest divider edge, and the code that its word set,
+  # which the filter loads on the next rising reference edge
+  "$MEAS" edges "$dir/tr.txt" --col 'v(ref)' --level "$half" --from "$(calc "$t_ref - 1e-9")" | awk '{ print $3 }' > "$dir/tr_ref_edges.txt"
+  "$MEAS" edges "$dir/tr.txt" --col 'v(xip.div)' --level "$half" --from "$(calc "$t_ref - 12e-9")" | awk '{ print $3 }' > "$dir/tr_div_edges.txt"
+  [ "$(wc -l < "$dir/tr_ref_edges.txt")" -ge 10 ] || { echo "loop.sh: fewer than ten reference edges in the transistor run" >&2; return 1; }
+  : > "$dir/tr_cycles.txt"
+  local edge t_code word
+  for edge in $(seq 0 9); do
+    t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
+    word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
+    [ -n "$word" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
+    echo "$edge $word" >> "$dir/tr_cycles.txt"
+  done
+  awk -v ref_file="$dir/tr_ref_edges.txt" -v div_file="$dir/tr_div_edges.txt" '
+    BEGIN {
+      while ((getline t < ref_file) > 0) ref[nr++] = t
+      while ((getline t < div_file) > 0) div[nd++] = t
+    }
+    {
+      best = -1
+      for (j = 0; j < nd; j++) if (best < 0 || (div[j] - ref[$1]) ^ 2 < (div[best] - ref[$1]) ^ 2) best = j
+      printf "%d %d %.3f\n", $1, $2, (ref[$1] - div[best]) * 1e12
+    }' "$dir/tr_cycles.txt" > "$dir/tr_errors.txt"
+
+  # Each step's correction against the proportional path: the code change over the stepped
+  # edge against KP times the change of the error there, both measured from the edges. The
+  # integral adds KI / KP of it, about 3%.
+  local checks
+  checks=$(awk -v late=$step_late -v back=$step_back -v kp="$kp" -v frac="$frac" -v k="$k" -v period="$period" '
+    { code[$1] = $2; error[$1] = $3 }
+    END {
+      step_ps = period * 1e12 / (8 * k)
+      ok = 1
+      split("late early", side, " ")
+      split(late " " back, at, " ")
+      for (s = 1; s <= 2; s++) {
+        n = at[s]
+        change = error[n] - error[n - 1]
+        want = -kp * change / step_ps / 2 ^ frac
+        got = code[n] - code[n - 1]
+        ratio = want != 0 ? got / want : 0
+        printf "tr_%s_error_change_ps = %.1f\n", side[s], change
+        printf "tr_%s_code_change = %d\n", side[s], got
+        printf "tr_%s_code_expected = %.2f\n", side[s], want
+        printf "tr_%s_ratio = %.3f\n", side[s], ratio
+        if ((s == 1 && change <= 0) || (s == 2 && change >= 0) || ratio < 0.5 || ratio > 2) ok = 0
+      }
+      printf "tr_sign_ok = %d\n", ok
+    }' "$dir/tr_errors.txt")
+
+  # The spur and power are taken over the longest stretch of reference cycles in which the code
+  # stays within one step, at least two cycles, because a moving code is no locked spectrum.
+  local window from to
+  window=$(awk '
+    { code[NR - 1] = $2 }
+    END {
+      best = 0
+      for (a = 0; a < NR; a++) {
+        low = code[a]; high = code[a]
+        for (b = a; b < NR - 1; b++) {
+          if (code[b] < low) low = code[b]
+          if (code[b] > high) high = code[b]
+          if (high - low > 1) break
+          if (b - a + 1 > best) { best = b - a + 1; first = a }
+        }
+      }
+      if (best >= 2) print first, best
+    }' "$dir/tr_cycles.txt")
+  [ -n "$window" ] || { echo "loop.sh: no two reference cycles in which the code stays within one step" >&2; return 1; }
+  read -r window_first window_cycles <<< "$window"
+  from=$(calc "$t_ref + ($window_first + 1) * $ref_period")
+  # two ring periods more, so the edges span two whole periods of the reference
+  to=$(calc "$from + $window_cycles * $ref_period + 2 * $period")
   {
-    echo "tr_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$dir/tr_cpu.txt")"
-    cat "$dir/tr_preset.txt"
-    "$MEAS" count "$dir/tr.txt" --clock 'v(xip.p0)' --gate 'v(xip.div)' --level "$half" --from "$t_ref" | sed 's/^/tr_/'
-    "$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$(calc "$t_ref + 0.5 * $ref_period")" | sed 's/^word/tr_code_start/'
-    "$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$(calc "$t_ref + 3.5 * $ref_period")" | sed 's/^word/tr_code_corrected/'
-    "$MEAS" spur "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --fm 40e6 --from "$from"
-    "$MEAS" power "$dir/tr.txt" --v 'v(vdd)' --i 'i(vip)' --from "$from"
+    power_up tr tr_
+    awk '{ printf "tr_wall_s = %.1f\ntr_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/tr_time.txt"
+    echo "tr_preset_code = $code"
+    echo "tr_start_err_ps = $(awk 'NR == 1 { print $3 }' "$dir/tr_errors.txt")"
+    awk '{ printf "tr_code_%d = %d\ntr_err_%d_ps = %.1f\n", $1, $2, $1, $3 }' "$dir/tr_errors.txt"
+    echo "$checks"
+    echo "tr_settled_first_cycle = $window_first"
+    echo "tr_settled_cycles = $window_cycles"
+    "$MEAS" count "$dir/tr.txt" --clock 'v(xip.p0)' --gate 'v(xip.div)' --level "$half" --from "$t_ref" --to "$t_end" | sed 's/^/tr_/'
+    "$MEAS" spur "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --fm 40e6 --from "$from" --to "$to"
+    "$MEAS" power "$dir/tr.txt" --v 'v(vdd)' --i 'i(vip)' --from "$from" --to "$to"
   } > "$dir/tr_figures.txt"
 }
 
@@ -233,11 +314,6 @@ wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/se
 wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
 [ $status = 0 ] || exit 1
 
-grep -E '^[a-z_0-9]+ = ' "$dir/fit.txt" | sed 's/^/settle_fit_/' || true
+grep -E '^[a-z_0-9]+ = ' "$dir/fit.txt" | sed 's/^/settle_fit_/'
 cat "$dir/settle_figures.txt" "$dir/tr_figures.txt"
-
-# the correction must lower the code: the reference starts late, so the DCO reads fast
-start_code=$(value "$dir/tr_figures.txt" tr_code_start)
-corrected=$(value "$dir/tr_figures.txt" tr_code_corrected)
-echo "tr_sign_ok = $([ "$corrected" -lt "$start_code" ] && echo 1 || echo 0)"
 echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" -v b="$(value "$dir/tr_figures.txt" tr_count_max)" -v n="$ratio" 'BEGIN { d = n - a; if (b - n > d) d = b - n; print d }')"

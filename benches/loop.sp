@@ -12,7 +12,9 @@ Vbench vbench 0 PWL(0 0 0.5n 0 1.5n @VDD@)
 Vss vss 0 0
 
 * reference: 40 MHz, 300 ps edges, through a kit clock buffer
-Vrefsrc refsrc 0 PULSE(0 @VDD@ @TREF@ 300p 300p 12.2n 25n)
+* The edges are listed from zero and the source waits (td) until the control block places
+* them against the first divider edge of the run.
+.include @REFERENCE@
 Xrefbuf refsrc vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
 * copy of the reference buffer on its own, for its delay
@@ -31,39 +33,75 @@ Vdcoen dcoen_src 0 PWL(0 0 @TDCO@ 0 @TDCO_END@ @VDD@)
 Xdcoen dcoen_src vss vss vbench vbench dco_en sky130_fd_sc_hd__buf_2
 Xouten high vss vss vbench vbench out_en sky130_fd_sc_hd__buf_2
 Xcal low vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
-@RATIO_BUFFERS@
+.include @RATIO_BUFFERS@
 
-* the IP
-xip vdd vss en dco_en out_en cal ref
-+ band0 band1 band2 band3 band4 band5 band6
-+ code0 code1 code2 code3 code4 code5 code6 code7
-+ ratio0 ratio1 ratio2 ratio3 ratio4
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
-+ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
-+ div_s0 div_s1 done bias_ok codelock_analog
+* the IP, its ports as in the top level's subcircuit
+.include @IP@
 
 * output loads: 100 fF and four sky130_fd_sc_hd__dfxtp_1 clock pins on each output, the pins
 * as their Liberty capacitance (1.8 fF each at tt) because 32 kit flops would add 770 devices
 * to every time step; the phase-buffer bench loads the outputs with the flops themselves
-@OUTPUT_LOADS@
+.include @OUTPUT_LOADS@
 
 * controller inputs: the controller's pins and wire, 3 fF each, then bridges
-@TDC_LOADS@
-@COSIM@
+.include @TDC_LOADS@
+.include @COSIM@
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap bypass=1 klu
+
+* The run pauses at the first rising divider edge after the ring has run a while: first
+* with the divider low after @WARM@ s, then at its rise. Deleting the breakpoints leaves the
+* saved vectors, which are fixed when the analysis starts.
 save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
+stop when time > @WARM@ when v(xip.div) < @HALF@
 tran 2p @TSTOP@ 0 30p
+delete all
+stop when v(xip.div) > @HALF@
+resume
+
+* power-up, from the run so far
 meas tran bias_ok_time when v(bias_ok)=@HALF@ rise=1
 meas tran well_early avg v(xip.vwell) from=@TDCO_EARLY@ to=@TDCO_MID@
 meas tran well_late avg v(xip.vwell) from=@TDCO_MID@ to=@TDCO@
 meas tran ref_buffer_delay trig v(refcopy) val=@HALF@ rise=1 targ v(refcopy_out) val=@HALF@ rise=1
+
+* The well must have settled before the ring starts: the means over the two 30 ns windows
+* before the start differ by under 1 mV, about one DAC step. Single samples would not do,
+* because the well ripples by about 1 mV.
+let well_moved = abs(well_late - well_early)
+echo well_moved_v = $&well_moved
+if well_moved ge 1e-3
+  echo loop.sp: the well moved before the ring started, start the ring later
+  quit
+end
+
+* first divider edge, the p0 edge that launched it and the ring period before it
+meas tran div_first when v(xip.div)=@HALF@ rise=1 td=@WARM@
+meas tran p0_launch when v(xip.p0)=@HALF@ rise=last
+let ring_from = div_first - 18n
+meas tran ring_a when v(xip.p0)=@HALF@ rise=1 td=$&ring_from
+meas tran ring_b when v(xip.p0)=@HALF@ rise=9 td=$&ring_from
+let ring_period = (ring_b - ring_a) / 8
+let div_delay = div_first - p0_launch
+echo ring_period = $&ring_period
+echo div_delay = $&div_delay
+
+* The next divider edge is @RATIO@ ring periods on. The reference reaches the TDC there, plus
+* @START_PERIODS@ ring periods, and the source starts its edge half a ramp earlier.
+let div_next = div_first + @RATIO@ * ring_period
+let ref_first = div_next + @START_PERIODS@ * ring_period
+let ref_source = ref_first - ref_buffer_delay - 150p
+echo ref_first = $&ref_first
+alter @vrefsrc[td] = $&ref_source
+let run_end = ref_first + @REF_CYCLES@ * 25n
+delete all
+stop when time > $&run_end
+resume
+
 wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 rusage all
 .endc

@@ -4,12 +4,15 @@
 * for the operating band (x1..x5 in V, f1..f5 in MHz, linear outside the ends) and scales
 * by band_ratio for each band step away from oper_band. steep_rise and steep_fall set the
 * edge shape. Every phase leaves through rout, so the loaded edge depends on the load.
+* lag1..lag7 place each phase behind p0 in cycles. The fit sets them from the ring with
+* the IP's loads, where p0 and p4 may carry more than the others.
 .subckt codelock_dco_behav vdd vss vwell en band0 band1 band2 band3 band4 band5 band6
 + p0 p1 p2 p3 p4 p5 p6 p7
 + params: oper_band=37 band_ratio=0.989447
 + x1=0.02702 x2=0.10156 x3=0.17611 x4=0.25066 x5=0.32404
 + f1=626.988 f2=632.948 f3=639.280 f4=646.003 f5=653.014
 + steep_rise=1.477 steep_fall=2.799 rout=1k cwell=586.6f idd=2.451m
++ lag1=0.125 lag2=0.25 lag3=0.375 lag4=0.5 lag5=0.625 lag6=0.75 lag7=0.875
 
 * control inputs as logic, threshold vdd/2
 Ben en_on vss V = 0.5 + 0.5 * tanh((v(en, vss) - 0.5 * v(vdd, vss)) / 0.03)
@@ -51,27 +54,27 @@ Bfall steep_f vss V = steep_fall + 12 * (1 - v(en_on, vss))
 Bp0 d0 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625)) > 0
 + ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625))) / tanh(v(steep_r, vss))
 + : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625))) / tanh(v(steep_f, vss))))
-Bp1 d1 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.1875)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.1875))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.1875))) / tanh(v(steep_f, vss))))
-Bp2 d2 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.3125)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.3125))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.3125))) / tanh(v(steep_f, vss))))
-Bp3 d3 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.4375)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.4375))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.4375))) / tanh(v(steep_f, vss))))
-Bp4 d4 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.5625)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.5625))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.5625))) / tanh(v(steep_f, vss))))
-Bp5 d5 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.6875)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.6875))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.6875))) / tanh(v(steep_f, vss))))
-Bp6 d6 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.8125)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.8125))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.8125))) / tanh(v(steep_f, vss))))
-Bp7 d7 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.9375)) > 0
-+ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.9375))) / tanh(v(steep_r, vss))
-+ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.9375))) / tanh(v(steep_f, vss))))
+Bp1 d1 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag1)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag1))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag1))) / tanh(v(steep_f, vss))))
+Bp2 d2 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag2)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag2))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag2))) / tanh(v(steep_f, vss))))
+Bp3 d3 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag3)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag3))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag3))) / tanh(v(steep_f, vss))))
+Bp4 d4 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag4)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag4))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag4))) / tanh(v(steep_f, vss))))
+Bp5 d5 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag5)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag5))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag5))) / tanh(v(steep_f, vss))))
+Bp6 d6 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag6)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag6))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag6))) / tanh(v(steep_f, vss))))
+Bp7 d7 vss V = v(vdd, vss) * (0.5 + 0.5 * (cos(6.283185307 * (v(phase, vss) - 0.0625 - lag7)) > 0
++ ? tanh(v(steep_r, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag7))) / tanh(v(steep_r, vss))
++ : tanh(v(steep_f, vss) * sin(6.283185307 * (v(phase, vss) - 0.0625 - lag7))) / tanh(v(steep_f, vss))))
 R0 d0 p0 {rout}
 R1 d1 p1 {rout}
 R2 d2 p2 {rout}

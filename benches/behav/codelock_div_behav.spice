@@ -2,19 +2,29 @@
 
 * A nine-stage Johnson counter in XSPICE gates with the tap decode of codelock_div, so div
 * is high for floor(N/2) clocks. delay_rise and delay_fall are the digital delays of the
-* retiming flops, chosen by the fit so that the 50% crossings of div and div4 land at the
-* transistor divider's clock-to-output times. trise and tfall are the output ramps.
-.subckt codelock_div_behav vdd vss clk clkb ratio0 ratio1 ratio2 ratio3 ratio4 div div4
+* retiming flops, chosen by the fit so that the 50% crossings of div and div4 land where
+* the transistor divider puts them after p0 and p4, the ring driving it. trise and tfall
+* are the output ramps. The counter runs on p0 and the retiming on p0 and p4 whatever
+* phases the transistor divider uses, because the fitted delays hold the difference.
+.subckt codelock_div_behav vdd vss p0 p1 p2 p3 p4 p5 p6 p7
++ ratio0 ratio1 ratio2 ratio3 ratio4 div div4
 + params: vth=0.9 delay_rise=37.4p delay_fall=112.7p delay4_rise=38.2p delay4_fall=112.8p
-+ trise=160.4p tfall=104.3p rout=100 cclk=10f
++ trise=160.4p tfall=104.3p rout=100
++ c0=10f c1=1a c2=1a c3=1a c4=10f c5=1a c6=1a c7=1a
 
-* pin loads, estimated from the gates of the transistor divider's clock buffer and retiming flop
-Cclk clk vss {cclk}
-Cclkb clkb vss {cclk}
+* pin loads, the transistor divider's own input capacitance on each phase
+C0 p0 vss {c0}
+C1 p1 vss {c1}
+C2 p2 vss {c2}
+C3 p3 vss {c3}
+C4 p4 vss {c4}
+C5 p5 vss {c5}
+C6 p6 vss {c6}
+C7 p7 vss {c7}
 
 * inputs
 .model div_in adc_bridge(in_low={vth} in_high={vth} rise_delay=1p fall_delay=1p)
-Ain [%vd(clk vss) %vd(clkb vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio4 vss)]
+Ain [%vd(p0 vss) %vd(p4 vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio4 vss)]
 + [dclk dclkb r0 r1 r4] div_in
 
 * ratio decode, taps q7 (N = 14), q7 + q8 (15), q8 (16), q8 + q9 (17), q9 (18)
@@ -52,7 +62,7 @@ Aq7 q6 dclk null null q7 nq7 div_count
 Aq8 q7 dclk null null q8 nq8 div_count
 Aq9 q8 dclk null null q9 nq9 div_count
 
-* retiming to clk and clkb
+* retiming to p0 and p4
 .model div_retime d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0
 + rise_delay={delay_rise} fall_delay={delay_fall})
 .model div4_retime d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0

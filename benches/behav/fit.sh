@@ -31,7 +31,7 @@ band=$(value "$out/oper.txt" oper_band)
 # DCO bench circuit as in benches/dco.sh: own supply, inputs through kit buffers, the well
 # through 1 kOhm, every phase loaded by a kit inverter and 20 fF. $2 is the DCO instance.
 dco_circuit() {
-  local title=$1 instance=$2 bit level k
+  local title=$1 instance=$2 bit level k load
   cat <<EOF
 * $title
 .include $SIGNOFF_HEADER
@@ -54,12 +54,10 @@ EOF
   echo "$instance"
   for k in 0 1 2 3 4 5 6 7; do
     if [ -n "${PHASE_LOAD_FF:-}" ]; then
-      # the IP's own phase loads, as benches/dco.sh takes them
-      if [ $k = 0 ] || [ $k = 4 ]; then
-        echo "cload$k p$k 0 ${PHASE_LOAD_P0_FF:?}f"
-      else
-        echo "cload$k p$k 0 ${PHASE_LOAD_FF}f"
-      fi
+      # the IP's own phase loads, as benches/dco.sh takes them, less the divider's pins
+      # where a divider is in the deck
+      if [ $k = 0 ] || [ $k = 4 ]; then load=${PHASE_LOAD_P0_FF:?}; else load=$PHASE_LOAD_FF; fi
+      echo "cload$k p$k 0 $(awk -v a="$load" -v b="${load_less[$k]}" 'BEGIN { c = a - b; printf "%.3f", (c > 0.001 ? c : 0.001) }')f"
     else
       echo "xload$k p$k 0 0 vdd vdd next$k sky130_fd_sc_hd__inv_2"
       echo "cload$k p$k 0 20f"
@@ -67,6 +65,7 @@ EOF
   done
 }
 
+load_less=(0 0 0 0 0 0 0 0)
 dco_ports="vdd_dco 0 vwell en band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7"
 
 # frequency over six cycles after two settling cycles, preset -1 on a failed measure
@@ -189,43 +188,83 @@ awk -v v="$vdd" -v band="$band" '
     worst = 0
     for (k = 1; k <= 7; k++) { e = lag[k] - k / 8; if (e < 0) e = -e; if (e > worst) worst = e }
     printf "dco_spacing_error_max = %.5f\n", worst
+    for (k = 1; k <= 7; k++) printf "dco_lag%d = %.5f\n", k, lag[k]
     printf "dco_cwell_ff = %.1f\n", cap * 1e15
     printf "dco_idd_ma = %.4f\n", ring[3] * 1e3
     printf "dco_well_current_ua = %.4f\n", leak[3] / 1000 * 1e6
   }' "$log" > "$out/dco_fit.txt"
 
-# transistor divider, N = 16 at 640 MHz from a legal counter state, as in benches/div.sh
-div_circuit() {
-  local title=$1 instance=$2
-  awk -v vdd="$vdd" -v title="$title" -v inst="$instance" -v header="$SIGNOFF_HEADER" \
-      -v netlist="$SIGNOFF_NETLIST" -v kit="$out/kit.spice" -v behav="$root/benches/behav/codelock_div_behav.spice" '
-  BEGIN {
-    period = 1e3 / 640
-    printf "* %s\n", title
-    printf ".include %s\n.include %s\n.include %s\n.include %s\n\n", header, netlist, behav, kit
-    printf "Vdiv vdd 0 {vdd}\nVkit vkit 0 {vdd}\n"
-    printf "Vp0 src0 0 pulse(0 {vdd} %gn 60p 60p %gn %gn)\n", period / 2, period / 2 - 0.06, period
-    printf "Vp4 src4 0 pulse({vdd} 0 %gn 60p 60p %gn %gn)\n", period / 2, period / 2 - 0.06, period
-    print "Xb0 src0 0 0 vkit vkit clk sky130_fd_sc_hd__clkbuf_4"
-    print "Xb4 src4 0 0 vkit vkit clkb sky130_fd_sc_hd__clkbuf_4"
-    print "Cw0 clk 0 10f\nCw4 clkb 0 10f"
-    split("0 0 0 0 1", bit, " ")
-    for (k = 0; k < 5; k++) {
-      printf "Vr%d rs%d 0 %s\n", k, k, bit[k + 1] ? "{vdd}" : "0"
-      printf "Xr%d rs%d 0 0 vkit vkit r%d sky130_fd_sc_hd__buf_2\n", k, k, k
-    }
-    print inst
-    print "Cdiv div 0 25f\nCdiv4 div4 0 25f"
-  }'
-}
+# divider ports from its own netlist
+div_ports=$(awk '
+  /^\.subckt codelock_div[ \t]/ { on = 1; $1 = ""; $2 = ""; line = $0; next }
+  on && /^\+/ { sub(/^\+/, ""); line = line " " $0; next }
+  on { exit }
+  END { print line }' "$root/analog/codelock_div.spice")
+[ -n "$div_ports" ] || fail "no .subckt codelock_div in analog/codelock_div.spice"
+# A divider with clk and clkb ports takes p0 and p4 on them, as the top level wires it.
+div_nets=$(echo $div_ports | awk '{
+  for (i = 1; i <= NF; i++) {
+    n = $i
+    if (n == "vss") n = "0"; else if (n == "clk") n = "p0"; else if (n == "clkb") n = "p4"
+    else if (n ~ /^ratio[0-4]$/) n = "r" substr(n, 6)
+    printf "%s%s", (i > 1 ? " " : ""), n
+  } }')
+div_phases=$(echo $div_nets | tr ' ' '\n' | grep -cE '^p[0-7]$' || true)
+[ "$div_phases" -ge 2 ] || fail "codelock_div takes $div_phases phases"
 
+# The divider's own input capacitance on each phase, small-signal at 100 MHz over both logic
+# levels. The ring in the fit then carries the rest of the IP's load as capacitors, so the
+# divider's share is not counted twice.
+deck=$out/div_pins.sp
+{
+  echo "* codelock_div pin capacitance ($SIGNOFF_CORNER)"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo "vdd vdd 0 $vdd"
+  echo ".param level=0"
+  for k in 0 1 2 3 4 5 6 7; do
+    if [ $k -lt 4 ]; then echo "vp$k p$k 0 dc {level} ac 0"; else echo "vp$k p$k 0 dc {$vdd - level} ac 0"; fi
+  done
+  echo "vr0 r0 0 0"; echo "vr1 r1 0 0"; echo "vr2 r2 0 0"; echo "vr3 r3 0 0"; echo "vr4 r4 0 $vdd"
+  echo "Xdut $div_nets codelock_div"
+  echo ".control"
+  echo "set num_threads=1"
+  for k in 0 1 2 3 4 5 6 7; do
+    echo "let pin$k = 0"
+    echo "foreach level 0 $vdd"
+    echo "  alterparam level=\$level"
+    echo "  reset"
+    echo "  alter @vp$k[acmag] = 1"
+    echo "  ac lin 1 100meg 100meg"
+    echo "  let pin$k = pin$k - imag(i(vp$k)) / (2 * pi * 100e6) / 2"
+    echo "  alter @vp$k[acmag] = 0"
+    echo "end"
+    echo "echo PIN $k \$&pin$k"
+  done
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+ngspice -b "$deck" > "$out/div_pins.log" 2> "$out/div_pins.log".err && cat "$out/div_pins.log".err >> "$out/div_pins.log" || fail "divider pin simulation failed"
+[ "$(awk '$1 == "PIN" && $3 >= 0' "$out/div_pins.log" | wc -l)" -eq 8 ] || fail "divider pin capacitance not measured"
+declare -a div_pin
+for k in 0 1 2 3 4 5 6 7; do
+  div_pin[$k]=$(awk -v k=$k '$1 == "PIN" && $2 == k { printf "%.3f", $3 * 1e15 }' "$out/div_pins.log")
+done
+
+# transistor divider on the transistor ring
+# Operating band, mid-scale well, every phase at the IP's load, N = 16.
 div_measure_lines() {
   local lo hi
   lo=$(awk -v v="$vdd" 'BEGIN { print 0.1 * v }')
   hi=$(awk -v v="$vdd" 'BEGIN { print 0.9 * v }')
   cat <<EOF
-let per = 1 / 640e6
-let settle = 16 * per
+let p_a = -1
+let p_b = -1
+meas tran p_a when v(p0)=$half rise=8
+meas tran p_b when v(p0)=$half rise=24
+let per = (p_b - p_a) / 16
+let settle = p_b
 let e1 = -1
 let e2 = -1
 let f1 = -1
@@ -240,8 +279,8 @@ meas tran e2 when v(div)=$half rise=2 td=\$&settle
 meas tran f1 when v(div)=$half fall=1 td=\$&e1
 meas tran g1 when v(div4)=$half rise=1 td=\$&e1
 meas tran h1 when v(div4)=$half fall=1 td=\$&f1
-meas tran c1 when v(clk)=$half rise=1 td=\$&settle
-meas tran c4 when v(clkb)=$half rise=1 td=\$&settle
+meas tran c1 when v(p0)=$half rise=1 td=\$&settle
+meas tran c4 when v(p4)=$half rise=1 td=\$&settle
 meas tran rise_time trig v(div) val=$lo rise=1 td=\$&settle targ v(div) val=$hi rise=1 td=\$&settle
 meas tran fall_time trig v(div) val=$hi fall=1 td=\$&e1 targ v(div) val=$lo fall=1 td=\$&e1
 let count = (e2 - e1) / per
@@ -249,50 +288,74 @@ let tcq_rise = (e1 - c1) - per * floor((e1 - c1) / per)
 let tcq_fall = (f1 - c1) - per * floor((f1 - c1) / per)
 let tcq4_rise = (g1 - c4) - per * floor((g1 - c4) / per)
 let tcq4_fall = (h1 - c4) - per * floor((h1 - c4) / per)
-let ok = (e1 gt 0) & (e2 gt 0) & (f1 gt 0) & (g1 gt 0) & (h1 gt 0) & (c1 gt 0) & (c4 gt 0)
+let ok = (p_a gt 0) & (p_b gt 0) & (e1 gt 0) & (e2 gt 0) & (f1 gt 0) & (g1 gt 0) & (h1 gt 0) & (c1 gt 0) & (c4 gt 0)
 let ok = ok & (rise_time gt 0) & (fall_time gt 0)
-echo DIV \$&ok \$&count \$&tcq_rise \$&tcq_fall \$&tcq4_rise \$&tcq4_fall \$&rise_time \$&fall_time
+echo DIV \$&ok \$&count \$&tcq_rise \$&tcq_fall \$&tcq4_rise \$&tcq4_fall \$&rise_time \$&fall_time \$&per
 EOF
 }
 
-div_ports="vdd 0 clk clkb r0 r1 r2 r3 r4 div div4"
-deck=$out/div_fit.sp
-{
-  div_circuit "codelock_div fit bench ($SIGNOFF_CORNER)" "Xdut $div_ports codelock_div"
-  # legal Johnson state, every q low (odd nodes carry the complement)
-  for k in 1 2 3 4 5 6 7 8 9; do
-    echo ".ic v(xdut.n$k)=$([ $((k % 2)) = 1 ] && echo "$vdd" || echo 0)"
-  done
+# ring and divider deck: TITLE RING_INSTANCE DIVIDER_INSTANCE STEP
+ring_div_deck() {
+  local -a load_less=("${div_pin[@]}")
+  dco_circuit "$1" "$2"
+  echo "vr0 rs0 0 0"; echo "vr1 rs1 0 0"; echo "vr2 rs2 0 0"; echo "vr3 rs3 0 0"; echo "vr4 rs4 0 $vdd"
+  local k
+  for k in 0 1 2 3 4; do echo "xr$k rs$k 0 0 vdd vdd r$k sky130_fd_sc_hd__buf_2"; done
+  echo "$3"
+  # divider output wire and the TDC's sampler inputs
+  echo "cdiv div 0 25f"
+  echo "cdiv4 div4 0 25f"
   echo ".control"
   echo "set num_threads=1"
   echo "option method=trap"
-  echo "save clk clkb div div4"
-  echo "tran 2p 80n 0 10p"
+  echo "save p0 p4 div div4"
+  echo "tran $4 90n 0 $4"
   div_measure_lines
   echo "quit"
   echo ".endc"
   echo ".end"
+}
+
+deck=$out/div_fit.sp
+{
+  ring_div_deck "codelock_div fit bench, ring driven ($SIGNOFF_CORNER)" \
+    "xdco $dco_ports codelock_dco" "Xdut $div_nets codelock_div" 2p
+  # legal Johnson state, every q low (odd nodes carry the complement), where the cell has n1..n9
+  if grep -qE '^X[A-Za-z0-9]* .* n9 ' "$root/analog/codelock_div.spice"; then
+    for k in 1 2 3 4 5 6 7 8 9; do
+      echo ".ic v(xdut.n$k)=$([ $((k % 2)) = 1 ] && echo "$vdd" || echo 0)"
+    done
+  fi
 } > "$deck"
 ngspice -b "$deck" > "$out/div_fit.log" 2> "$out/div_fit.log".err && cat "$out/div_fit.log".err >> "$out/div_fit.log" || fail "divider fit simulation failed"
-read -r ok count tcq_rise tcq_fall tcq4_rise tcq4_fall div_rise div_fall \
+read -r ok count tcq_rise tcq_fall tcq4_rise tcq4_fall div_rise div_fall ring_period \
   <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_fit.log")"
 [ "${ok:-0}" = 1 ] || fail "divider fit: a measure failed"
 awk -v c="$count" 'BEGIN { exit !(c > 15.9 && c < 16.1) }' || fail "divider fit: counted $count, not 16"
 
 # Calibration of the stand-ins in the same benches. The DCO steepness is bisected in log
 # until each loaded p0 edge matches the ring's (the edge falls monotonically with
-# steepness, from a sine at zero), 14 passes over 0.05 to 40 leaving under 0.5%. The
-# divider's flop delays and ramps are then moved by the remaining error, three passes.
+# steepness, from a sine at zero), 14 passes over 0.05 to 40 leaving under 0.5%. Each pass
+# also moves every phase's lag by its remaining error, because each load adds its own RC
+# delay behind rout. The divider's flop delays and ramps are then moved by the remaining
+# error, three passes, with the stand-in ring driving the stand-in divider.
 target_rise=$(value "$out/dco_fit.txt" dco_rise_ps)
 target_fall=$(value "$out/dco_fit.txt" dco_fall_ps)
+declare -a lag target_lag
+for k in 1 2 3 4 5 6 7; do
+  target_lag[$k]=$(value "$out/dco_fit.txt" dco_lag$k)
+  lag[$k]=${target_lag[$k]}
+done
 dco_params() {
-  awk -v rise="$1" -v fall="$2" '
+  awk -v rise="$1" -v fall="$2" -v lags="${lag[*]}" '
     $2 == "=" { p[$1] = $3 }
     END {
       printf "oper_band=%d band_ratio=%s", p["dco_oper_band"], p["dco_band_ratio"]
       for (i = 1; i <= 5; i++) printf " x%d=%s f%d=%s", i, p["dco_x" i], i, p["dco_f" i]
       printf " steep_rise=%.4g steep_fall=%.4g rout=1k cwell=%.4g idd=%.4g",
         rise, fall, p["dco_cwell_ff"] * 1e-15, p["dco_idd_ma"] * 1e-3
+      split(lags, l, " ")
+      for (k = 1; k <= 7; k++) printf " lag%d=%.5f", k, l[k]
     }' "$out/dco_fit.txt"
 }
 rise_low=0.05; rise_high=40; fall_low=0.05; fall_high=40
@@ -316,6 +379,17 @@ for pass in $(seq 1 14); do
   ngspice -b "$deck" > "$out/dco_behav_edge.log" 2> "$out/dco_behav_edge.log".err && cat "$out/dco_behav_edge.log".err >> "$out/dco_behav_edge.log" || fail "stand-in DCO simulation failed"
   read -r rise_now fall_now <<< "$(awk '$1 == "EDGE" && $2 > 0 && $3 > 0 { print $2 * 1e12, $3 * 1e12 }' "$out/dco_behav_edge.log")"
   [ -n "${fall_now:-}" ] || fail "stand-in DCO edge measure failed"
+  [ "$(awk '$1 == "LAG" && $3 > 0' "$out/dco_behav_edge.log" | wc -l)" -eq 7 ] || fail "stand-in DCO phase measure failed"
+  lag_error=$(awk -v want="${target_lag[*]}" '
+    $1 == "LAG" { got[$2] = ($3 - $4) * $5 * 1e6 }
+    END { split(want, w, " "); for (k = 1; k <= 7; k++) { e = got[k] - w[k]; if (e < 0) e = -e; if (e > worst) worst = e }; printf "%.5f", worst }' \
+    "$out/dco_behav_edge.log")
+  if [ "$pass" -lt 14 ]; then
+    for k in 1 2 3 4 5 6 7; do
+      lag[$k]=$(awk -v k=$k -v now="${lag[$k]}" -v want="${target_lag[$k]}" \
+        '$1 == "LAG" && $2 == k { printf "%.6f", now + want - ($3 - $4) * $5 * 1e6 }' "$out/dco_behav_edge.log")
+    done
+  fi
   if awk -v m="$rise_now" -v g="$target_rise" 'BEGIN { exit !(m > g) }'; then rise_low=$steep_rise; else rise_high=$steep_rise; fi
   if awk -v m="$fall_now" -v g="$target_fall" 'BEGIN { exit !(m > g) }'; then fall_low=$steep_fall; else fall_high=$steep_fall; fi
 done
@@ -326,27 +400,23 @@ awk -v r="$rise_now" -v f="$fall_now" -v gr="$target_rise" -v gf="$target_fall" 
 div_params() {
   printf "vth=%s delay_rise=%.4g delay_fall=%.4g delay4_rise=%.4g delay4_fall=%.4g trise=%.4g tfall=%.4g" \
     "$half" "$1" "$2" "$3" "$4" "$5" "$6"
+  local k
+  for k in 0 1 2 3 4 5 6 7; do
+    printf " c%d=%sf" $k "$(awk -v c="${div_pin[$k]}" 'BEGIN { printf "%.3f", (c > 0.001 ? c : 0.001) }')"
+  done
 }
+behav_div_nets="vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 r0 r1 r2 r3 r4 div div4"
 # first guess: 3 ps of bridges and clock delay, half the ramp, ramp = edge / 0.8
 read -r d_r d_f d4_r d4_f ramp_r ramp_f <<< "$(awk -v a="$tcq_rise" -v b="$tcq_fall" -v c="$tcq4_rise" \
   -v d="$tcq4_fall" -v r="$div_rise" -v f="$div_fall" 'BEGIN {
     print a - 3e-12 - r / 1.6, b - 3e-12 - f / 1.6, c - 3e-12 - r / 1.6, d - 3e-12 - f / 1.6, r / 0.8, f / 0.8 }')"
 for pass in 1 2 3; do
   deck=$out/div_behav_cal.sp
-  {
-    div_circuit "codelock_div_behav calibration" \
-      "Xdut $div_ports codelock_div_behav $(div_params "$d_r" "$d_f" "$d4_r" "$d4_f" "$ramp_r" "$ramp_f")"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "option method=trap"
-    echo "tran 1p 80n 0 2p"
-    div_measure_lines
-    echo "quit"
-    echo ".endc"
-    echo ".end"
-  } > "$deck"
+  ring_div_deck "codelock_div_behav calibration, stand-in ring" \
+    "xdco $dco_ports codelock_dco_behav $(dco_params "$steep_rise" "$steep_fall")" \
+    "Xdut $behav_div_nets codelock_div_behav $(div_params "$d_r" "$d_f" "$d4_r" "$d4_f" "$ramp_r" "$ramp_f")" 1p > "$deck"
   ngspice -b "$deck" > "$out/div_behav_cal.log" 2> "$out/div_behav_cal.log".err && cat "$out/div_behav_cal.log".err >> "$out/div_behav_cal.log" || fail "stand-in divider simulation failed"
-  read -r b_ok b_count b_r b_f b4_r b4_f b_rise b_fall <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_behav_cal.log")"
+  read -r b_ok b_count b_r b_f b4_r b4_f b_rise b_fall b_period <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_behav_cal.log")"
   [ "${b_ok:-0}" = 1 ] || fail "stand-in divider: a measure failed"
   read -r d_r d_f d4_r d4_f ramp_r ramp_f <<< "$(awk -v dr="$d_r" -v df="$d_f" -v d4r="$d4_r" -v d4f="$d4_f" \
     -v rr="$ramp_r" -v rf="$ramp_f" -v a="$tcq_rise" -v b="$tcq_fall" -v c="$tcq4_rise" -v d="$tcq4_fall" \
@@ -361,11 +431,14 @@ awk -v a="$d_r $d_f $d4_r $d4_f" 'BEGIN { n = split(a, d, " "); for (i = 1; i <=
   echo "* codelock behavioural stand-ins, fitted at $SIGNOFF_CORNER by benches/behav/fit.sh"
   echo "*"
   awk '{ print "* " $0 }' "$out/dco_fit.txt"
+  echo "* dco_behav_lag_error_max = $lag_error"
+  for k in 0 1 2 3 4 5 6 7; do echo "* div_pin${k}_ff = ${div_pin[$k]}"; done
   awk -v a="$tcq_rise" -v b="$tcq_fall" -v c="$tcq4_rise" -v d="$tcq4_fall" -v r="$div_rise" -v f="$div_fall" \
       -v ma="$b_r" -v mb="$b_f" -v mc="$b4_r" -v md="$b4_f" -v mr="$b_rise" -v mf="$b_fall" \
-      -v sr="$rise_now" -v sf="$fall_now" '
+      -v sr="$rise_now" -v sf="$fall_now" -v tp="$ring_period" -v bp="$b_period" '
     BEGIN {
       printf "* dco_behav_rise_ps = %.1f\n* dco_behav_fall_ps = %.1f\n", sr, sf
+      printf "* div_ring_period_ps = %.2f\n* div_behav_ring_period_ps = %.2f\n", tp * 1e12, bp * 1e12
       split("div_tcq_rise div_tcq_fall div4_tcq_rise div4_tcq_fall div_rise div_fall", name, " ")
       split(a " " b " " c " " d " " r " " f, fitted, " ")
       split(ma " " mb " " mc " " md " " mr " " mf, stand_in, " ")

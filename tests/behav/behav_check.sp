@@ -158,6 +158,7 @@ xload_sc7 sc7 0 0 vdd vdd next_sc7 sky130_fd_sc_hd__inv_2
 cload_sc7 sc7 0 20f
 
 * dividers: 640 MHz complementary clocks through kit clock buffers, one pair per divider
+* The stand-ins take them on p0 and p4, their other phase pins grounded.
 vclk src0 0 pulse(0 {vdd} 0.78125n 60p 60p 0.72125n 1.5625n)
 vclkb src4 0 pulse({vdd} 0 0.78125n 60p 60p 0.72125n 1.5625n)
 vhigh high 0 {vdd}
@@ -183,9 +184,10 @@ xratio_s14_1 high 0 0 vdd vdd ratio_s14_1 sky130_fd_sc_hd__buf_2
 xratio_s14_2 high 0 0 vdd vdd ratio_s14_2 sky130_fd_sc_hd__buf_2
 xratio_s14_3 high 0 0 vdd vdd ratio_s14_3 sky130_fd_sc_hd__buf_2
 xratio_s14_4 low 0 0 vdd vdd ratio_s14_4 sky130_fd_sc_hd__buf_2
-xdiv_s14 vdd 0 clk_s14 clkb_s14 ratio_s14_0 ratio_s14_1 ratio_s14_2 ratio_s14_3 ratio_s14_4 div_s14 div4_s14 codelock_div_behav
+xdiv_s14 vdd 0 clk_s14 0 0 0 clkb_s14 0 0 0 ratio_s14_0 ratio_s14_1 ratio_s14_2 ratio_s14_3 ratio_s14_4 div_s14 div4_s14 codelock_div_behav
 + vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}
 + delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}
++ c0={div_c0} c4={div_c4}
 cdiv_s14 div_s14 0 25f
 cdiv4_s14 div4_s14 0 25f
 xclk_s16 src0 0 0 vdd vdd clk_s16 sky130_fd_sc_hd__clkbuf_4
@@ -197,9 +199,10 @@ xratio_s16_1 low 0 0 vdd vdd ratio_s16_1 sky130_fd_sc_hd__buf_2
 xratio_s16_2 low 0 0 vdd vdd ratio_s16_2 sky130_fd_sc_hd__buf_2
 xratio_s16_3 low 0 0 vdd vdd ratio_s16_3 sky130_fd_sc_hd__buf_2
 xratio_s16_4 high 0 0 vdd vdd ratio_s16_4 sky130_fd_sc_hd__buf_2
-xdiv_s16 vdd 0 clk_s16 clkb_s16 ratio_s16_0 ratio_s16_1 ratio_s16_2 ratio_s16_3 ratio_s16_4 div_s16 div4_s16 codelock_div_behav
+xdiv_s16 vdd 0 clk_s16 0 0 0 clkb_s16 0 0 0 ratio_s16_0 ratio_s16_1 ratio_s16_2 ratio_s16_3 ratio_s16_4 div_s16 div4_s16 codelock_div_behav
 + vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}
 + delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}
++ c0={div_c0} c4={div_c4}
 cdiv_s16 div_s16 0 25f
 cdiv4_s16 div4_s16 0 25f
 xclk_s18 src0 0 0 vdd vdd clk_s18 sky130_fd_sc_hd__clkbuf_4
@@ -211,9 +214,10 @@ xratio_s18_1 high 0 0 vdd vdd ratio_s18_1 sky130_fd_sc_hd__buf_2
 xratio_s18_2 low 0 0 vdd vdd ratio_s18_2 sky130_fd_sc_hd__buf_2
 xratio_s18_3 low 0 0 vdd vdd ratio_s18_3 sky130_fd_sc_hd__buf_2
 xratio_s18_4 high 0 0 vdd vdd ratio_s18_4 sky130_fd_sc_hd__buf_2
-xdiv_s18 vdd 0 clk_s18 clkb_s18 ratio_s18_0 ratio_s18_1 ratio_s18_2 ratio_s18_3 ratio_s18_4 div_s18 div4_s18 codelock_div_behav
+xdiv_s18 vdd 0 clk_s18 0 0 0 clkb_s18 0 0 0 ratio_s18_0 ratio_s18_1 ratio_s18_2 ratio_s18_3 ratio_s18_4 div_s18 div4_s18 codelock_div_behav
 + vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}
 + delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}
++ c0={div_c0} c4={div_c4}
 cdiv_s18 div_s18 0 25f
 cdiv4_s18 div4_s18 0 25f
 * legal counter state for the transistor divider, every q low
