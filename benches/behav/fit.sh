@@ -229,8 +229,9 @@ deck=$out/div_pins.sp
   echo "Xdut $div_nets codelock_div"
   echo ".control"
   echo "set num_threads=1"
+  # every sum before the first analysis, so each one outlives the plots
+  for k in 0 1 2 3 4 5 6 7; do echo "let pin$k = 0"; done
   for k in 0 1 2 3 4 5 6 7; do
-    echo "let pin$k = 0"
     echo "foreach level 0 $vdd"
     echo "  alterparam level=\$level"
     echo "  reset"
@@ -298,6 +299,7 @@ EOF
 ring_div_deck() {
   local -a load_less=("${div_pin[@]}")
   dco_circuit "$1" "$2"
+  echo ".include $root/benches/behav/codelock_div_behav.spice"
   echo "vr0 rs0 0 0"; echo "vr1 rs1 0 0"; echo "vr2 rs2 0 0"; echo "vr3 rs3 0 0"; echo "vr4 rs4 0 $vdd"
   local k
   for k in 0 1 2 3 4; do echo "xr$k rs$k 0 0 vdd vdd r$k sky130_fd_sc_hd__buf_2"; done
@@ -414,7 +416,7 @@ for pass in 1 2 3; do
   deck=$out/div_behav_cal.sp
   ring_div_deck "codelock_div_behav calibration, stand-in ring" \
     "xdco $dco_ports codelock_dco_behav $(dco_params "$steep_rise" "$steep_fall")" \
-    "Xdut $behav_div_nets codelock_div_behav $(div_params "$d_r" "$d_f" "$d4_r" "$d4_f" "$ramp_r" "$ramp_f")" 1p > "$deck"
+    "Xdut $behav_div_nets codelock_div_behav $(div_params "$d_r" "$d_f" "$d4_r" "$d4_f" "$ramp_r" "$ramp_f")" 2p > "$deck"
   ngspice -b "$deck" > "$out/div_behav_cal.log" 2> "$out/div_behav_cal.log".err && cat "$out/div_behav_cal.log".err >> "$out/div_behav_cal.log" || fail "stand-in divider simulation failed"
   read -r b_ok b_count b_r b_f b4_r b4_f b_rise b_fall b_period <<< "$(awk '$1 == "DIV" { $1 = ""; print }' "$out/div_behav_cal.log")"
   [ "${b_ok:-0}" = 1 ] || fail "stand-in divider: a measure failed"
