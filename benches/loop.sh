@@ -160,6 +160,7 @@ settle() {
         print "+ x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}"
         print "+ f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}"
         print "+ steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}"
+        print "+ well_area={dco_well_area} well_perim={dco_well_perim}"
         print "+ lag1={dco_lag1} lag2={dco_lag2} lag3={dco_lag3} lag4={dco_lag4} lag5={dco_lag5} lag6={dco_lag6} lag7={dco_lag7}"
         next
       }
@@ -178,6 +179,7 @@ settle() {
         for (k = 0; k < 8; k++) printf "Rclk%d clk%d vss 1meg\n", k, k
       }
       { print }'
+    echo ".include $SIGNOFF_DIR/behav/ps2nw.spice"
     echo ".include $root/benches/behav/codelock_dco_behav.spice"
     echo ".include $root/benches/behav/codelock_div_behav.spice"
     cat "$SIGNOFF_DIR/behav/params.spice"

@@ -11,7 +11,7 @@
 + params: oper_band=37 band_ratio=0.989447
 + x1=0.02702 x2=0.10156 x3=0.17611 x4=0.25066 x5=0.32404
 + f1=626.988 f2=632.948 f3=639.280 f4=646.003 f5=653.014
-+ steep_rise=1.477 steep_fall=2.799 rout=1k cwell=586.6f idd=2.451m
++ steep_rise=1.477 steep_fall=2.799 rout=1k cwell=586.6f idd=2.451m well_area=1200 well_perim=140
 + lag1=0.125 lag2=0.25 lag3=0.375 lag4=0.5 lag5=0.625 lag6=0.75 lag7=0.875
 
 * control inputs as logic, threshold vdd/2
@@ -85,8 +85,11 @@ R6 d6 p6 {rout}
 R7 d7 p7 {rout}
 
 * well and supply loads
-* The ring's mean supply current is drawn as a constant, and the well sees only its junction
-* capacitance because its DC current is below a microampere.
+* The ring's mean supply current is drawn as a constant. The well is the ring's ps2nw junction
+* to the substrate (area in um2, perimeter in um) and cwell the rest of its capacitance, the
+* PMOS bodies and wire. The deck includes the junction's model card, which the combined kit
+* library lacks.
+DW vss vwell sky130_fd_pr__model__parasitic__diode_ps2nw area={well_area} pj={well_perim}
 Cwell vwell vss {cwell}
 Iring vdd vss {idd}
 .ends codelock_dco_behav

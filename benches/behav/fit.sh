@@ -14,6 +14,17 @@ bash "$root/benches/kitcells.sh" "$out/kit.spice" buf_2 inv_2 clkbuf_4
 
 fail() { echo "fit.sh: $*" >&2; exit 1; }
 
+# The combined kit library has no ps2nw junction, so its model card is taken from the kit's
+# ngspice tree with this corner's junction factors.
+ps2nw_model=${PDK_ROOT:?}/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
+ps2nw_corner=$PDK_ROOT/sky130A/libs.tech/ngspice/corners/$SIGNOFF_PROCESS/nonfet.spice
+[ -r "$ps2nw_model" ] && [ -r "$ps2nw_corner" ] || fail "no ps2nw model for $SIGNOFF_PROCESS under $PDK_ROOT"
+{
+  awk '$2 ~ /^sky130_fd_pr__model__parasitic__diode_ps2nw__[ap]junction_mult$/ && $3 == "=" { print ".param", $2, "=", $4 }' "$ps2nw_corner"
+  echo ".include $ps2nw_model"
+} > "$out/ps2nw.spice"
+[ "$(grep -c '^\.param' "$out/ps2nw.spice")" = 2 ] || fail "ps2nw junction factors not found in $ps2nw_corner"
+
 # first number after "NAME =" in a file, failing when absent
 value() {
   awk -v name="$2" '$1 == name && $2 == "=" { print $3; found = 1; exit } END { exit !found }' "$1" \
@@ -37,6 +48,7 @@ dco_circuit() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/benches/behav/codelock_dco_behav.spice
+.include $out/ps2nw.spice
 .include $out/kit.spice
 
 vsupply vdd 0 {vdd}
@@ -193,6 +205,40 @@ awk -v v="$vdd" -v band="$band" '
     printf "dco_idd_ma = %.4f\n", ring[3] * 1e3
     printf "dco_well_current_ua = %.4f\n", leak[3] / 1000 * 1e6
   }' "$log" > "$out/dco_fit.txt"
+
+# n-well junction
+# The stand-in's well is a ps2nw junction of the ring's n-well area and perimeter, as the DCO
+# netlist gives them (its diode may still carry the deep n-well model), and a capacitor for the
+# rest of the measured well capacitance (the PMOS bodies).
+read -r well_area well_perim <<< "$(awk '/parasitic__diode_ps2(nw|dn)/ {
+    for (i = 1; i <= NF; i++) { if ($i ~ /^area=/) a = substr($i, 6); if ($i ~ /^perim=/) p = substr($i, 7) }
+  } END { if (a != "" && p != "") print a, p }' "$root/analog/codelock_dco.spice")"
+[ -n "${well_perim:-}" ] || fail "no n-well junction in analog/codelock_dco.spice"
+deck=$out/well_diode.sp
+{
+  echo "* ring n-well junction alone ($SIGNOFF_CORNER)"
+  echo ".include $SIGNOFF_HEADER"
+  echo "vwell vwell 0 dc $(well_of_code 128) ac 1"
+  echo ".include $out/ps2nw.spice"
+  echo "dw 0 vwell sky130_fd_pr__model__parasitic__diode_ps2nw area=$well_area pj=$well_perim"
+  echo ".control"
+  echo "set num_threads=1"
+  echo "ac lin 1 10meg 10meg"
+  echo "let diode_cap = -imag(i(vwell)) / (2 * pi * 10e6)"
+  echo "echo DIODECAP \$&diode_cap"
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+ngspice -b "$deck" > "$out/well_diode.log" 2> "$out/well_diode.log".err && cat "$out/well_diode.log".err >> "$out/well_diode.log" || fail "well junction simulation failed"
+diode_ff=$(awk '$1 == "DIODECAP" && $2 > 0 { printf "%.2f", $2 * 1e15; ok = 1 } END { exit !ok }' "$out/well_diode.log") \
+  || fail "well junction capacitance not measured"
+{
+  echo "dco_well_area = $well_area"
+  echo "dco_well_perim = $well_perim"
+  echo "dco_well_diode_ff = $diode_ff"
+  echo "dco_cwell_rest_ff = $(awk -v t="$(value "$out/dco_fit.txt" dco_cwell_ff)" -v d="$diode_ff" 'BEGIN { c = t - d; printf "%.2f", (c > 0.01 ? c : 0.01) }')"
+} >> "$out/dco_fit.txt"
 
 # divider ports from its own netlist
 div_ports=$(awk '
@@ -355,7 +401,8 @@ dco_params() {
       printf "oper_band=%d band_ratio=%s", p["dco_oper_band"], p["dco_band_ratio"]
       for (i = 1; i <= 5; i++) printf " x%d=%s f%d=%s", i, p["dco_x" i], i, p["dco_f" i]
       printf " steep_rise=%.4g steep_fall=%.4g rout=1k cwell=%.4g idd=%.4g",
-        rise, fall, p["dco_cwell_ff"] * 1e-15, p["dco_idd_ma"] * 1e-3
+        rise, fall, p["dco_cwell_rest_ff"] * 1e-15, p["dco_idd_ma"] * 1e-3
+      printf " well_area=%s well_perim=%s", p["dco_well_area"], p["dco_well_perim"]
       split(lags, l, " ")
       for (k = 1; k <= 7; k++) printf " lag%d=%.5f", k, l[k]
     }' "$out/dco_fit.txt"

@@ -4,6 +4,7 @@ Codelock behavioural DCO and divider against the transistor cells
 .include cells.spice
 .include kit.spice
 .include params.spice
+.include ps2nw.spice
 .include codelock_dco_behav.spice
 .include codelock_div_behav.spice
 
@@ -46,6 +47,7 @@ xs_a vdd 0 vwell_sa en band0 band1 band2 band3 band4 band5 band6
 + x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}
 + f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}
 + steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}
++ well_area={dco_well_area} well_perim={dco_well_perim}
 xload_ta0 ta0 0 0 vdd vdd next_ta0 sky130_fd_sc_hd__inv_2
 cload_ta0 ta0 0 20f
 xload_sa0 sa0 0 0 vdd vdd next_sa0 sky130_fd_sc_hd__inv_2
@@ -85,6 +87,7 @@ xs_b vdd 0 vwell_sb en band0 band1 band2 band3 band4 band5 band6
 + x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}
 + f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}
 + steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}
++ well_area={dco_well_area} well_perim={dco_well_perim}
 xload_tb0 tb0 0 0 vdd vdd next_tb0 sky130_fd_sc_hd__inv_2
 cload_tb0 tb0 0 20f
 xload_sb0 sb0 0 0 vdd vdd next_sb0 sky130_fd_sc_hd__inv_2
@@ -124,6 +127,7 @@ xs_c vdd 0 vwell_sc en band0 band1 band2 band3 band4 band5 band6
 + x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}
 + f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}
 + steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}
++ well_area={dco_well_area} well_perim={dco_well_perim}
 xload_tc0 tc0 0 0 vdd vdd next_tc0 sky130_fd_sc_hd__inv_2
 cload_tc0 tc0 0 20f
 xload_sc0 sc0 0 0 vdd vdd next_sc0 sky130_fd_sc_hd__inv_2
