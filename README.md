@@ -100,25 +100,35 @@ printed figures.
 ## How the loop is run
 
 The whole loop on transistors, with the controller co-simulated in Icarus through ngspice's d_cosim,
-needs about 4 s of CPU for every nanosecond at tt once the ring runs (the transistor run at tt took
-1,350 s for 554 ns, 250 ns of it before the ring starts). Settling from 0.2 DCO period off and
-holding for ten cycles takes 28.5 reference cycles, about 710 ns after the ring starts, which is
-about 50 minutes a corner. We therefore use the two runs that the specification allows in its place,
-and each figure names its run.
+needs about 4 s of CPU for every nanosecond at tt once the ring runs. Settling from 0.2 DCO period
+off and holding for ten cycles takes 28.5 reference cycles, about 710 ns after the ring starts,
+which is about 50 minutes a corner. We therefore use the two runs that the specification allows in
+its place, and each figure names its run.
 
 | Run | What is transistors | What it shows |
 |---|---|---|
-| settling run | TDC, DAC, buffer and bias; the ring and divider are behavioural models fitted at the same corner to their own benches (`benches/behav/`), with the IP's phase loads in the fit, and the output gates and drivers, which only load the ring, are left out | the start error, settling and the worst error over the last ten reference cycles |
-| transistor run | every block | ten reference cycles started in lock, a quarter spacing late and from the code that a probe run finds for 640 MHz in the IP: the divider count, the first correction's sign, the reference spur and the power |
+| settling run | TDC, DAC, buffer and bias; the ring and divider are behavioural models fitted at the same corner (`benches/behav/`), and the output gates and drivers, which only load the ring, are left out | the start error, settling and the worst error over the last ten reference cycles |
+| transistor run | every block | ten reference cycles started at the lock point from the operating code: the divider count, a correction of the right sign and size for a step a quarter spacing late and one back, the reference spur and the power over the cycles in which the code stays within one step |
 
 Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the ring
 loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
-calibration mode. Each run powers up from rest: the supplies rise from 0 V in 1 ns, `en` follows,
-and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run fails if the
-well's means over the two 30 ns windows before differ by 1 mV or more). A first pass of each run
-finds the divider edge with the reference held low, and the reference is then placed against it. The
-filter gains are scaled from their typical values by the measured DCO gain and K, as the calibration
-will do once the sequencer exists.
+calibration mode. Each run powers up once from rest: the supplies rise from 0 V in 1 ns, `en`
+follows, and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run
+stops if the well's means over the two 30 ns windows before differ by 1 mV or more). The run then
+pauses at the first rising divider edge 30 ns after the ring starts, measures the ring period and
+places the reference source's delay (`alter`) so that the reference reaches the TDC on the next
+divider edge, 0.2 period later in the settling run. The divider edge is the lock point, because
+the divider retimes on the half-phase after p0 through the same interpolator and flop that each
+of the TDC's phase copies carries. The filter gains are scaled from their typical values by the
+measured DCO gain and K, as the calibration will do once the sequencer exists.
+
+The stand-ins are fitted at the corner. The ring's frequency table, edges and the lag of each
+phase behind p0 come from the transistor ring at the IP's phase loads, so the heavier p0 and p4
+loads show in the stand-in. Its well is a ps2nw junction of the ring's n-well with a capacitor for
+the rest of the measured well capacitance. The divider's delays are fitted with the transistor
+ring driving the transistor divider, and then the stand-in ring driving the stand-in divider,
+each phase at the IP's load less the divider's own pins. The loop bench prints the fit's figures
+with the `settle_fit_` prefix.
 
 ## Building and checking
 
