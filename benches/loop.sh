@@ -179,7 +179,6 @@ settle() {
         for (k = 0; k < 8; k++) printf "Rclk%d clk%d vss 1meg\n", k, k
       }
       { print }'
-    echo ".include $SIGNOFF_DIR/behav/ps2nw.spice"
     echo ".include $root/benches/behav/codelock_dco_behav.spice"
     echo ".include $root/benches/behav/codelock_div_behav.spice"
     cat "$SIGNOFF_DIR/behav/params.spice"

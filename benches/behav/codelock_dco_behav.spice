@@ -87,9 +87,8 @@ R7 d7 p7 {rout}
 * well and supply loads
 * The ring's mean supply current is drawn as a constant. The well is the ring's ps2nw junction
 * to the substrate (area in um2, perimeter in um) and cwell the rest of its capacitance, the
-* PMOS bodies and wire. The deck includes the junction's model card, which the combined kit
-* library lacks.
-DW vss vwell sky130_fd_pr__model__parasitic__diode_ps2nw area={well_area} pj={well_perim}
+* PMOS bodies and wire.
+XDW vss vwell sky130_fd_pr__model__parasitic__diode_ps2nw area={well_area} perim={well_perim}
 Cwell vwell vss {cwell}
 Iring vdd vss {idd}
 .ends codelock_dco_behav

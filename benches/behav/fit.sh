@@ -14,16 +14,6 @@ bash "$root/benches/kitcells.sh" "$out/kit.spice" buf_2 inv_2 clkbuf_4
 
 fail() { echo "fit.sh: $*" >&2; exit 1; }
 
-# The combined kit library has no ps2nw junction, so its model card is taken from the kit's
-# ngspice tree with this corner's junction factors.
-ps2nw_model=${PDK_ROOT:?}/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
-ps2nw_corner=$PDK_ROOT/sky130A/libs.tech/ngspice/corners/$SIGNOFF_PROCESS/nonfet.spice
-[ -r "$ps2nw_model" ] && [ -r "$ps2nw_corner" ] || fail "no ps2nw model for $SIGNOFF_PROCESS under $PDK_ROOT"
-{
-  awk '$2 ~ /^sky130_fd_pr__model__parasitic__diode_ps2nw__[ap]junction_mult$/ && $3 == "=" { print ".param", $2, "=", $4 }' "$ps2nw_corner"
-  echo ".include $ps2nw_model"
-} > "$out/ps2nw.spice"
-[ "$(grep -c '^\.param' "$out/ps2nw.spice")" = 2 ] || fail "ps2nw junction factors not found in $ps2nw_corner"
 
 # first number after "NAME =" in a file, failing when absent
 value() {
@@ -48,7 +38,6 @@ dco_circuit() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/benches/behav/codelock_dco_behav.spice
-.include $out/ps2nw.spice
 .include $out/kit.spice
 
 vsupply vdd 0 {vdd}
@@ -208,8 +197,8 @@ awk -v v="$vdd" -v band="$band" '
 
 # n-well junction
 # The stand-in's well is a ps2nw junction of the ring's n-well area and perimeter, as the DCO
-# netlist gives them (its diode may still carry the deep n-well model), and a capacitor for the
-# rest of the measured well capacitance (the PMOS bodies).
+# netlist gives them, and a capacitor for the rest of the measured well capacitance (the PMOS
+# bodies). The configuration's spice includes bring the ps2nw junction into the header.
 read -r well_area well_perim <<< "$(awk '/parasitic__diode_ps2(nw|dn)/ {
     for (i = 1; i <= NF; i++) { if ($i ~ /^area=/) a = substr($i, 6); if ($i ~ /^perim=/) p = substr($i, 7) }
   } END { if (a != "" && p != "") print a, p }' "$root/analog/codelock_dco.spice")"
@@ -219,8 +208,7 @@ deck=$out/well_diode.sp
   echo "* ring n-well junction alone ($SIGNOFF_CORNER)"
   echo ".include $SIGNOFF_HEADER"
   echo "vwell vwell 0 dc $(well_of_code 128) ac 1"
-  echo ".include $out/ps2nw.spice"
-  echo "dw 0 vwell sky130_fd_pr__model__parasitic__diode_ps2nw area=$well_area pj=$well_perim"
+  echo "xdw 0 vwell sky130_fd_pr__model__parasitic__diode_ps2nw area=$well_area perim=$well_perim"
   echo ".control"
   echo "set num_threads=1"
   echo "ac lin 1 10meg 10meg"

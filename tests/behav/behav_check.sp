@@ -4,7 +4,6 @@ Codelock behavioural DCO and divider against the transistor cells
 .include cells.spice
 .include kit.spice
 .include params.spice
-.include ps2nw.spice
 .include codelock_dco_behav.spice
 .include codelock_div_behav.spice
 
