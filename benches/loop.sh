@@ -91,26 +91,30 @@ echo "$ip_ports" | tr ' ' '\n' | grep -E '^(coarse[0-9]+|fine[0-9]+|div_s[01]|do
 # ngspice lower-cases the path it hands to the co-simulator, so the path is relative to the run folder
 bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.inc"
 
-# Reference edges from time zero, each 300 ps long and 12.5 ns apart, shifted by the given
-# picoseconds; the deck delays the whole list to its place. REFERENCE_FILE SHIFT_PS...
+# Reference edges, a list in reference periods (u) with each edge shifted by the given
+# picoseconds. The control block sets the delay and the period (refdelay, refperiod) once it has
+# found the divider edge. Each edge takes 0.012 of a period, 300 ps at 40 MHz.
+# REFERENCE_FILE SHIFT_PS...
 reference() {
   local file=$1
   shift
   awk -v vdd="$vdd" -v shifts="$*" 'BEGIN {
     n = split(shifts, shift, " ")
-    printf "Vrefsrc refsrc 0 PWL(0 0"
+    print "Vrefdelay refdelay 0 1"
+    print "Vrefperiod refperiod 0 25n"
+    printf "Bref refsrc 0 V = %s * pwl((time - v(refdelay)) / v(refperiod), -1, 0", vdd
     for (k = 1; k <= n; k++) {
-      start = (k - 1) * 25e-9 + shift[k] * 1e-12
-      if (k == 1 && start <= 0) start = 1e-12
-      printf "\n+ %.6g 0 %.6g %s %.6g %s %.6g 0", start, start + 300e-12, vdd, start + 12.5e-9, vdd, start + 12.8e-9
+      start = (k - 1) + shift[k] * 1e-12 / 25e-9
+      printf ",\n+ %.6f, 0, %.6f, 1, %.6f, 1, %.6f, 0", start, start + 0.012, start + 0.5, start + 0.512
     }
-    printf ") td=1\n"
+    printf ")\n"
   }' > "$file"
 }
 
-# deck for one run: NAME TOP REFERENCE_FILE START_PERIODS REFERENCE_CYCLES
+# deck for one run: NAME TOP REFERENCE_FILE START_PERIODS REFERENCE_CYCLES RING_PERIOD
 # The reference reaches the TDC START_PERIODS ring periods after the second divider edge past
-# warm, and the run ends REFERENCE_CYCLES after it. TSTOP only bounds the run.
+# warm, and the run ends REFERENCE_CYCLES after it. With RING_PERIOD 1 the reference period is N
+# ring periods as the run measures them, else 25 ns. TSTOP only bounds the run.
 deck() {
   local tstop
   tstop=$(calc "$warm + 3 * $ref_period + $5 * $ref_period")
@@ -120,7 +124,7 @@ deck() {
       -e "s|@OUTPUT_LOADS@|$dir/output_loads.inc|" -e "s|@TDC_LOADS@|$dir/tdc_loads.inc|" \
       -e "s|@COSIM@|$dir/cosim.inc|" \
       -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TSTOP@|$tstop|" -e "s|@WARM@|$warm|g" \
-      -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" \
+      -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" -e "s|@RING_PERIOD@|$6|" \
       -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|g" benches/loop.sp > "$dir/$1.sp"
 }
@@ -128,13 +132,16 @@ deck() {
 simulate() {
   ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
   ! grep -q "^loop.sp: " "$dir/$1.log" || { grep "^loop.sp: " "$dir/$1.log" >&2; return 1; }
-  awk '/^No. of Data Rows/ && $NF > 0 { rows = 1 } END { exit !rows }' "$dir/$1.log" \
-    || { echo "loop.sh: run $1 wrote no data" >&2; return 1; }
+  # The run ends at a breakpoint, so ngspice prints no row count: the data must reach run_end.
+  local run_end
+  run_end=$(value "$dir/$1.log" run_end) || return 1
   [ -s "$dir/$1.txt" ] || { echo "loop.sh: run $1 wrote no $1.txt" >&2; return 1; }
+  tail -n 1 "$dir/$1.txt" | awk -v end="$run_end" '{ exit !($1 >= end * (1 - 1e-9)) }' \
+    || { echo "loop.sh: run $1 ended before $run_end s" >&2; return 1; }
   ! grep -q "mismatched XSPICE/co-simulator\|Unable to open input file" "$dir/$1.log" \
     || { echo "loop.sh: run $1 did not load the controller" >&2; return 1; }
   local name
-  for name in bias_ok_time well_early well_late ref_buffer_delay div_first p0_launch ring_period ref_first; do
+  for name in bias_ok_time well_early well_late ref_buffer_delay div_first p0_launch ring_period ref_first ref_period; do
     value "$dir/$1.log" $name > /dev/null || return 1
   done
 }
@@ -186,7 +193,7 @@ settle() {
   grep -q codelock_dco_behav "$dir/top_settle.spice" && grep -q codelock_div_behav "$dir/top_settle.spice" \
     || { echo "loop.sh: stand-ins not placed in the settling top level" >&2; return 1; }
   reference "$dir/ref_settle.inc" $(for n in $(seq 0 30); do echo 0; done)
-  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 28.5
+  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 28.5 0
   TIMEFORMAT='%R %U %S'
   { time simulate settle; } 2> "$dir/settle_time.txt"
   {
@@ -199,7 +206,10 @@ settle() {
 # Transistor run: every block as transistors from the operating code, the reference placed
 # on the next divider edge, which is where the decoder's error is zero: the divider retimes on
 # the half-phase after p0 through the interpolator and flop that each TDC copy replicates. The
-# reference then steps a quarter spacing late at edge 4 and back at edge 7.
+# ring in the IP does not run at exactly the DCO bench's frequency at that code (its loads
+# switch), so the reference period is set to N ring periods as the run measures them before
+# placing it, and the run starts without a frequency error. The reference then steps a quarter
+# spacing late at edge 4 and back at edge 7.
 step_late=4
 step_back=7
 transistors() {
@@ -209,12 +219,13 @@ transistors() {
     if [ "$n" -ge $step_late ] && [ "$n" -lt $step_back ]; then echo "$quarter"; else echo 0; fi
   done)
   reference "$dir/ref_tr.inc" $shifts
-  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" 0 10.5
+  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" 0 10.5 1
   TIMEFORMAT='%R %U %S'
   { time simulate tr; } 2> "$dir/tr_time.txt"
 
-  local t_ref t_end bits
+  local t_ref t_end bits ref_period
   t_ref=$(value "$dir/tr.log" ref_first)
+  ref_period=$(value "$dir/tr.log" ref_period)
   t_end=$(calc "$t_ref + 10.5 * $ref_period")
   bits='v(code_src7),v(code_src6),v(code_src5),v(code_src4),v(code_src3),v(code_src2),v(code_src1),v(code_src0)'
 
@@ -295,6 +306,7 @@ transistors() {
     power_up tr tr_
     awk '{ printf "tr_wall_s = %.1f\ntr_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/tr_time.txt"
     echo "tr_preset_code = $code"
+    echo "tr_ref_period_ns = $(calc "$ref_period * 1e9")"
     echo "tr_start_err_ps = $(awk 'NR == 1 { print $3 }' "$dir/tr_errors.txt")"
     awk '{ printf "tr_code_%d = %d\ntr_err_%d_ps = %.1f\n", $1, $2, $1, $3 }' "$dir/tr_errors.txt"
     echo "$checks"

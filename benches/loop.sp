@@ -12,8 +12,8 @@ Vbench vbench 0 PWL(0 0 0.5n 0 1.5n @VDD@)
 Vss vss 0 0
 
 * reference: 40 MHz, 300 ps edges, through a kit clock buffer
-* The edges are listed from zero and the source waits (td) until the control block places
-* them against the first divider edge of the run.
+* The edges are listed in reference periods and the source waits until the control block
+* sets its delay and period against the first divider edge of the run.
 .include @REFERENCE@
 Xrefbuf refsrc vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
@@ -91,13 +91,21 @@ echo ring_period = $&ring_period
 echo div_delay = $&div_delay
 
 * The next divider edge is @RATIO@ ring periods on. The reference reaches the TDC there, plus
-* @START_PERIODS@ ring periods, and the source starts its edge half a ramp earlier.
+* @START_PERIODS@ ring periods, and the source starts its edge half a ramp earlier. Its period
+* is 25 ns, or @RATIO@ ring periods where the run starts without a frequency error.
 let div_next = div_first + @RATIO@ * ring_period
 let ref_first = div_next + @START_PERIODS@ * ring_period
-let ref_source = ref_first - ref_buffer_delay - 150p
+let ref_period = 25n
+if @RING_PERIOD@ = 1
+  let ref_period = @RATIO@ * ring_period
+end
+let ref_source = ref_first - ref_buffer_delay - 0.006 * ref_period
 echo ref_first = $&ref_first
-alter @vrefsrc[td] = $&ref_source
-let run_end = ref_first + @REF_CYCLES@ * 25n
+echo ref_period = $&ref_period
+alter @vrefdelay[dc] = $&ref_source
+alter @vrefperiod[dc] = $&ref_period
+let run_end = ref_first + @REF_CYCLES@ * ref_period
+echo run_end = $&run_end
 delete all
 stop when time > $&run_end
 resume
