@@ -45,6 +45,10 @@ cout1 out1 0 107.2f
 cw0 p0 0 10f
 cw1 p1 0 10f
 
+* The operating point at tt does not converge with the phases held at one state unless every
+* node has a path to ground; 1 TOhm is far above the 40 kOhm of 40 fF at 100 MHz.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 let sum0 = 0
