@@ -46,6 +46,7 @@ xs_a vdd 0 vwell_sa en band0 band1 band2 band3 band4 band5 band6
 + x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}
 + f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}
 + steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}
++ well_area={dco_well_area} well_perim={dco_well_perim}
 xload_ta0 ta0 0 0 vdd vdd next_ta0 sky130_fd_sc_hd__inv_2
 cload_ta0 ta0 0 20f
 xload_sa0 sa0 0 0 vdd vdd next_sa0 sky130_fd_sc_hd__inv_2
@@ -85,6 +86,7 @@ xs_b vdd 0 vwell_sb en band0 band1 band2 band3 band4 band5 band6
 + x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}
 + f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}
 + steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}
++ well_area={dco_well_area} well_perim={dco_well_perim}
 xload_tb0 tb0 0 0 vdd vdd next_tb0 sky130_fd_sc_hd__inv_2
 cload_tb0 tb0 0 20f
 xload_sb0 sb0 0 0 vdd vdd next_sb0 sky130_fd_sc_hd__inv_2
@@ -124,6 +126,7 @@ xs_c vdd 0 vwell_sc en band0 band1 band2 band3 band4 band5 band6
 + x1={dco_x1} x2={dco_x2} x3={dco_x3} x4={dco_x4} x5={dco_x5}
 + f1={dco_f1} f2={dco_f2} f3={dco_f3} f4={dco_f4} f5={dco_f5}
 + steep_rise={dco_steep_rise} steep_fall={dco_steep_fall} rout={dco_rout} cwell={dco_cwell} idd={dco_idd}
++ well_area={dco_well_area} well_perim={dco_well_perim}
 xload_tc0 tc0 0 0 vdd vdd next_tc0 sky130_fd_sc_hd__inv_2
 cload_tc0 tc0 0 20f
 xload_sc0 sc0 0 0 vdd vdd next_sc0 sky130_fd_sc_hd__inv_2
@@ -158,6 +161,7 @@ xload_sc7 sc7 0 0 vdd vdd next_sc7 sky130_fd_sc_hd__inv_2
 cload_sc7 sc7 0 20f
 
 * dividers: 640 MHz complementary clocks through kit clock buffers, one pair per divider
+* The stand-ins take them on p0 and p4, their other phase pins grounded.
 vclk src0 0 pulse(0 {vdd} 0.78125n 60p 60p 0.72125n 1.5625n)
 vclkb src4 0 pulse({vdd} 0 0.78125n 60p 60p 0.72125n 1.5625n)
 vhigh high 0 {vdd}
@@ -183,9 +187,10 @@ xratio_s14_1 high 0 0 vdd vdd ratio_s14_1 sky130_fd_sc_hd__buf_2
 xratio_s14_2 high 0 0 vdd vdd ratio_s14_2 sky130_fd_sc_hd__buf_2
 xratio_s14_3 high 0 0 vdd vdd ratio_s14_3 sky130_fd_sc_hd__buf_2
 xratio_s14_4 low 0 0 vdd vdd ratio_s14_4 sky130_fd_sc_hd__buf_2
-xdiv_s14 vdd 0 clk_s14 clkb_s14 ratio_s14_0 ratio_s14_1 ratio_s14_2 ratio_s14_3 ratio_s14_4 div_s14 div4_s14 codelock_div_behav
+xdiv_s14 vdd 0 clk_s14 0 0 0 clkb_s14 0 0 0 ratio_s14_0 ratio_s14_1 ratio_s14_2 ratio_s14_3 ratio_s14_4 div_s14 div4_s14 codelock_div_behav
 + vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}
 + delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}
++ c0={div_c0} c4={div_c4}
 cdiv_s14 div_s14 0 25f
 cdiv4_s14 div4_s14 0 25f
 xclk_s16 src0 0 0 vdd vdd clk_s16 sky130_fd_sc_hd__clkbuf_4
@@ -197,9 +202,10 @@ xratio_s16_1 low 0 0 vdd vdd ratio_s16_1 sky130_fd_sc_hd__buf_2
 xratio_s16_2 low 0 0 vdd vdd ratio_s16_2 sky130_fd_sc_hd__buf_2
 xratio_s16_3 low 0 0 vdd vdd ratio_s16_3 sky130_fd_sc_hd__buf_2
 xratio_s16_4 high 0 0 vdd vdd ratio_s16_4 sky130_fd_sc_hd__buf_2
-xdiv_s16 vdd 0 clk_s16 clkb_s16 ratio_s16_0 ratio_s16_1 ratio_s16_2 ratio_s16_3 ratio_s16_4 div_s16 div4_s16 codelock_div_behav
+xdiv_s16 vdd 0 clk_s16 0 0 0 clkb_s16 0 0 0 ratio_s16_0 ratio_s16_1 ratio_s16_2 ratio_s16_3 ratio_s16_4 div_s16 div4_s16 codelock_div_behav
 + vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}
 + delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}
++ c0={div_c0} c4={div_c4}
 cdiv_s16 div_s16 0 25f
 cdiv4_s16 div4_s16 0 25f
 xclk_s18 src0 0 0 vdd vdd clk_s18 sky130_fd_sc_hd__clkbuf_4
@@ -211,9 +217,10 @@ xratio_s18_1 high 0 0 vdd vdd ratio_s18_1 sky130_fd_sc_hd__buf_2
 xratio_s18_2 low 0 0 vdd vdd ratio_s18_2 sky130_fd_sc_hd__buf_2
 xratio_s18_3 low 0 0 vdd vdd ratio_s18_3 sky130_fd_sc_hd__buf_2
 xratio_s18_4 high 0 0 vdd vdd ratio_s18_4 sky130_fd_sc_hd__buf_2
-xdiv_s18 vdd 0 clk_s18 clkb_s18 ratio_s18_0 ratio_s18_1 ratio_s18_2 ratio_s18_3 ratio_s18_4 div_s18 div4_s18 codelock_div_behav
+xdiv_s18 vdd 0 clk_s18 0 0 0 clkb_s18 0 0 0 ratio_s18_0 ratio_s18_1 ratio_s18_2 ratio_s18_3 ratio_s18_4 div_s18 div4_s18 codelock_div_behav
 + vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}
 + delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}
++ c0={div_c0} c4={div_c4}
 cdiv_s18 div_s18 0 25f
 cdiv4_s18 div4_s18 0 25f
 * legal counter state for the transistor divider, every q low
