@@ -16,8 +16,8 @@ such crossings once, outside CI, each with the shortest bench that exercises the
 configuration `benches/crossings/crossings.toml`. It is kept out of `signoff/` so that CI does not
 run it. Its rows copy the limits of the rows that the same benches guard at the sign-off corners.
 The table of the last run is written to `build/crossings/table.md`, and the benches' own figures
-are in each run's folder under `build/crossings/BENCH/CROSSING`. A run of the benches below takes
-about 35 minutes.
+are in each run's folder under `build/crossings/BENCH/CROSSING`. A whole run takes about two
+hours on a quiet machine, most of it in the vernier bench (about 20 minutes a crossing).
 
 ## Results
 
@@ -50,6 +50,9 @@ run in UTC.
 | codelock_div | div | ff_rc_high | 0, 262 ps, 10.5 ps | div_count | met | 2026-12-20 22:48 |
 | codelock_div | div | ss_rc_low | 0, 413 ps, -9.2 ps | div_count | met | 2026-12-20 22:51 |
 | codelock_tdc | vernier | ss_cold | 0 bad words, step 20.2 ps, cover 3.62 | vernier_order, 0 | met | 2026-12-20 22:43 |
+| codelock_tdc | vernier | ff_hot | 0 bad words, step 13.9 ps, cover 2.49 | vernier_order | met | 2026-12-20 23:03 |
+
+The vernier has not been run at ff_rc_high and ss_rc_low yet.
 
 ## Open findings
 
@@ -57,7 +60,7 @@ The DAC buffer (codelock_dac_amp) fails at two crossings. Both are listed here a
 
 - At ss_cold the well is forward-biased by 0.368 V while the buffer starts with the DAC at
   mid-scale, 18 mV over the 0.35 V of well_start. The sign-off corners leave only 10 mV there
-  (0.340 V), so cold and a low supply are enough to cross it.
+  (0.340 V at ff), so cold and a low supply are enough to cross it.
 - At ff_hot the buffer settles with the well 8.3 mV above its tap and stays there (checked to
   1.5 µs). The ramp bench needs the well within 3 mV of its tap 400 ns after en rises, so it gives
   no figures. The offset is the same with the ring removed from the well, so it is the buffer's
