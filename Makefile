@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff crossings plots tdc-sweep decode-sweep clean
+.PHONY: all meas rtl test sim blocks check signoff crossings plots tdc-sweep tdc-instants decode-sweep clean
 
 all: meas rtl
 
@@ -31,6 +31,12 @@ blocks: all
 CORNER ?= tt
 tdc-sweep: all
 	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
+
+# the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about seven hours
+# of CPU a corner against the CI sweep's 4 ps steps within 4 ps at 720 MHz
+tdc-instants: all
+	TDC_CI_HALF=30 TDC_CI_STEP=2 TDC_CI_FREQS="560 720" \
+	  signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_instants/$(CORNER)
 
 # the divider-edge bench with the reference in 25 ps steps to 0.6 period and 120 ps steps to
 # 1.5 periods, about 2.3 hours of CPU a corner; the figures go into doc/decode_sweep.md with the run

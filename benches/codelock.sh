@@ -13,8 +13,9 @@ export MEAS=$root/build/bin/meas
 # signoff starts every bench at every corner at once and each ngspice run holds 0.9 to 1.4 GB,
 # so runs queue in benches/bin/ngspice. The loop runs are the longest chain and get six slots
 # of their own at normal priority; every other bench shares the rest, niced.
+# nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH
-cores=$(nproc)
+cores=$(nproc --all)
 case $mode in
   loop)
     export CODELOCK_SPICE_POOL=loop CODELOCK_SPICE_SLOTS=6 ;;

@@ -193,7 +193,7 @@ settle() {
   grep -q codelock_dco_behav "$dir/top_settle.spice" && grep -q codelock_div_behav "$dir/top_settle.spice" \
     || { echo "loop.sh: stand-ins not placed in the settling top level" >&2; return 1; }
   reference "$dir/ref_settle.inc" $(for n in $(seq 0 30); do echo 0; done)
-  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 28.5 0
+  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 20.5 0
   TIMEFORMAT='%R %U %S'
   { time simulate settle; } 2> "$dir/settle_time.txt"
   {
