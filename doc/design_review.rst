@@ -35,10 +35,10 @@ stand in ``signoff/pending`` with their reasons.
      - A PMOS clamp holds the well at vdd while ``en`` or ``bias_ok`` is low, and the sequencer
        waits for ``bias_ok``. The loop runs later showed the release itself dragging the well
        0.5 V below its tap, so the clamp now also waits for the buffer's own bias.
-     - ``blocks``, supply-ramp bench (1 µs and 100 µs, ``en`` low) at every corner: the
+     - ``ramp``, the supply-ramp bench (1 µs and 100 µs, ``en`` low) at every corner: the
        project's own row ramp_well. The same bench starts the buffer from ``en`` with the supply
-       up: the project's own row well_start. DCO start from three states on both ``en`` edges:
-       row dco_start. The sequencer is not built yet (pending).
+       up: the project's own row well_start. ``dcostart`` starts the ring from six states on
+       both ``en`` edges: row dco_start. The sequencer is not built yet (pending).
    * - 3
      - At 720 MHz the next phase rises 0 to 174 ps after the reference, while sampling, one-hot
        selection and gating take about 300 ps at ss. The stop edge is lost and only the coarse
@@ -47,20 +47,19 @@ stand in ``signoff/pending`` with their reasons.
      - The selector gates copies of the phases delayed by about two spacings through a chain
        matched to the start path. Vernier range of at least 1.5 spacings, lock point at
        mid-spacing.
-     - ``blocks``, TDC bench sweeping the reference over two spacings in 2 ps steps at 560 and
-       720 MHz at every corner: rows tdc_step, tdc_cover and the project's own row tdc_sweep
-       (monotonic code, no missed stop). The sweep row is still open: late sampler decisions
-       decode a spacing off on a few conversions.
+     - ``vernier`` bench in calibration mode (rows tdc_step, tdc_cover and the project's own
+       vernier_order) and ``tdcsweep`` (the project's own row tdc_sweep) at every corner. The
+       dense sweeps are ``make tdc-sweep`` and ``make tdc-instants``, recorded in
+       ``doc/tdc_sweep.md``.
    * - 4
      - ``div`` and an early copy both switch a clock-to-output delay after p0, so the sample pair
        cannot tell the DCO cycle. At tt, N = 16, a reference 40 ps after p0 decodes as -1.52 ns.
      - serious
      - Retime the second copy to p4 and take the cycle from whichever sample lies at least T/4
        from its own edge, as the coarse code shows.
-     - ``blocks``, TDC bench with divider samples swept over ±1.5 DCO periods around the
-       divider edge, decoded by the controller's own decoder: the project's own row
-       decode_sweep (monotonic, no jump of a period), open for the same sampler fault. Decoder
-       unit tests in ``make test``, including sweeps over ±1.5 periods with wrap tracking.
+     - ``decode``, the divider-edge bench with the real divider and TDC, each word through the
+       controller's own decoder, at every corner: the project's own rows decode_sweep and
+       lock_offset. Decoder sweeps over ±3 periods in ``make test``.
    * - 5
      - K measured from a free-running beat at the start band can read 16% low at ff, which
        raises the loop gain about 25% and the bandwidth to 3.75 MHz.
@@ -98,7 +97,9 @@ stand in ``signoff/pending`` with their reasons.
      - serious
      - PMOS-only two-level decoder, ``loop`` measures only the operating band, the pulse cases
        run apart, the tt loop run is timed.
-     - ``loop`` prints the CPU time of its transistor run (figure loop.tr_cpu_s, 1,804 s at tt in the CI run of 2026-12-20), and the whole loop at about 3.3 s a nanosecond is over 30 minutes a corner, so the two-run form serves.
+     - ``loop`` prints the wall and CPU time of both runs. The whole loop is over 30 minutes a
+       corner, so the two-run form serves. CI wall time is recorded with every landing in the
+       README.
    * - 10
      - Decode, 1/K scaling, the gain multiplies and the PI update do not fit half a reference
        period at the slow Liberty corner.
@@ -122,17 +123,18 @@ stand in ``signoff/pending`` with their reasons.
      - Sense amplifiers that precharge on the falling reference edge clear the TDC word just as
        the controller captures it behind its clock tree.
      - serious
-     - Every TDC output holds until the next rising reference edge, at least 3 ns past the
-       falling edge. The TDC bench reads the word 3 ns after the falling edge, and the flow
-       will take this as the minimum input delay.
-     - ``blocks``, TDC bench (every row is read at the falling edge plus 3 ns). The flow's
-       minimum input delay waits for the flow (pending).
+     - Every TDC output holds until the next rising reference edge. The word is valid 8 ns
+       after the rising edge at ss, and the flow will take that as the input delay.
+     - ``vernier`` and ``tdcsweep``, the TDC benches, read every word 8 ns after the rising
+       reference edge. The flow's input delay waits for the flow (pending).
    * - R3
      - p0 alone also clocks the divider and the output-enable synchroniser, about 15 to 20 fF
        more than the other phases, which shifts it by 10 to 13 ps against the 12 ps limit.
      - serious
      - Identical loads on all eight phases and a spacing bench with every load present.
-     - Pending with the spacing bench.
+     - The divider now loads every phase alike (an interpolator pair and a clock-buffer copy on
+       each, about 40 fF a phase at tt in the phase-load bench, equal within 0.2 fF). The output
+       synchroniser still sits on p4 and the spacing bench is pending.
    * - R4
      - After a reference loss ``lor`` is only readable over the reference-domain register bus,
        and ``locked`` needs reference edges to fall.
@@ -146,3 +148,74 @@ stand in ``signoff/pending`` with their reasons.
      - serious
      - Arm the detector from DCO start with a band-dependent time-out until tracking.
      - Pending with the sequencer and the detector.
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed by reading its netlists, benches and run outputs. Each finding
+below changed the plan and the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The TDC's stop raced its own samplers. The one-hot selector decoded sampler latches that
+       still held the previous word while the StrongARMs decided, so a late sampler let a stale
+       or late select fire the stop, a spacing off (4 faults at tt, 5 at ff, 77 at ss). Fine
+       codes at either end of the chain were accepted, and the arbiters were set-reset pairs.
+     - serious
+     - The stop is selected from the octant registered on the falling reference edge, so the
+       selector is static when the phase copies arrive. A 40-stage vernier of StrongARM
+       arbiters covers 1.94 spacings at ff and 3.4 at ss. The decoder and the TDC benches drop
+       a word with a fine code of 0 or 40.
+     - ``vernier`` and ``tdcsweep`` at every corner (rows tdc_step, tdc_cover, vernier_order,
+       tdc_sweep), the fault ``vernier_arbiter_swap`` on ``vernier``, the dense sweeps as make
+       targets.
+   * - L2
+     - The lock point sat on a sampler instant, one spacing after p0, to cancel the offset at
+       tt. At ss the loop held the reference about 100 ps off and, under signoff's settings,
+       ran off to -3.3 ns with the code at full scale, because words near the lock point were
+       wrong and the unwrap did not saturate with its sign.
+     - serious
+     - The lock point is back at mid-octant. The divider is retimed on a half-phase interpolated
+       between p0 and p1, and each of the TDC's phase copies carries a replica of that
+       interpolator and of the retiming flop, so the divider edge lands on the lock point at
+       every corner. The decoded error saturates with its sign beyond one period.
+     - ``decode`` at every corner (rows decode_sweep and lock_offset, 40 ps), ``div`` prints the
+       divider edge against the replica's, decoder sweeps over ±3 periods in ``make test``,
+       row lock_all.
+   * - L3
+     - The ring's main inverters form one even loop with a static state. Starts from all nodes
+       low and all high failed at every corner.
+     - serious
+     - Each rail-side NMOS series device is gated by the phase two stages on, which leaves the
+       ring no static state. The sequencer's restart comes with the controller.
+     - ``dcostart`` at every corner from six states at the IP's phase loads (row dco_start).
+       The logic-bench case of a ring that does not start is pending with the sequencer.
+   * - L4
+     - The transistor run started a thirty-second of a period after the divider edge, about
+       150 ps from where ss settles, took its spur while the code still moved, checked one
+       sign, and the divider stand-in was fitted with 60 ps source edges.
+     - serious
+     - The transistor run starts on the divider edge, which is the lock point, at a reference
+       period of N measured ring periods, steps the reference a quarter spacing late and back,
+       and checks both corrections against KP times the error. The spur is taken over cycles
+       in which the code holds. The stand-in divider is fitted with the ring driving it at the
+       IP's loads, and the ring stand-in's well is the ps2nw junction.
+     - ``loop`` at every corner (rows loop_sign, loop_count, ref_spur, power, lock_all), the
+       fit's figures printed with it.
+   * - L5
+     - A fresh-clone CI run took 1 h 55 min and failed by time-out, with three power-ups in
+       each loop run and the long sweeps inside ``blocks``.
+     - serious
+     - ``blocks`` holds only the DCO, the DAC and the vernier. The sweeps, ramps, bias, divider
+       and ring start are benches of their own, the loop runs power up once and place the
+       reference from the first divider edge, ngspice runs queue for slots counted from every
+       core, and the dense sweeps are make targets.
+     - CI wall time recorded in the README with the run that made the results table.

@@ -25,6 +25,32 @@ failed. Each band's stop time now follows from the previous band's period (DCO b
 **Start window at ss.** At ss the reference window of the start check closed before the last
 rising edge at 338 MHz. The en-low window moved to 16 to 21 ns (DCO bench, `start`).
 
+**Ring latched in its static state.** With the IP's phase loads the ring did not start from all
+nodes low, all nodes high or its static state at tt, ss or ff (3 of 6 cases). The eight main
+inverters form one even loop that can hold p0 = p2 = p4 = p6 against the odd nodes, and
+cross-coupled pairs at a fifth of the drive cannot overturn it. Each NMOS rail-side series device
+is now gated by p(k+2), which leaves no static state, and p4 keeps `en` for the stop (DCO start
+bench, every corner).
+
+**Pull-down gate cost 9% at ss band 0.** Gating the pull-downs alone cut band 0 at ss from 769 to
+698 MHz, below 720 MHz, because the node-side PMOS series device's internal node discharged with
+the node every cycle. Moving that device to the rail side gave 890 MHz at the DAC's well voltages
+(DCO bench, `bands`).
+
+**Feed-forward and start stacks rejected.** Feed-forward inverters at 30% and 50% of the main
+size left the static state stable at tt and ss, raised the frequency 1.7 times and doubled the
+power. Start stacks gated by p(k+2) and p(k+4) also left it stable and cost 5 to 9% at ss band 0
+(DCO start decks).
+
+**Slow release at ss.** Released exactly at its static state, the noiseless ring balanced between
+its halves for 12 ns at ss, past the 10 ns measuring window, which now starts at 20 ns. Cross
+pairs at half width held the balance beyond 40 ns, so they stay at 2.2 µm (DCO start bench).
+
+**Deep n-well diode on the ring's well.** The well junction used the ps2dn model. The combined
+kit library has no ps2nw card, so the configuration includes the kit's card through a small
+subcircuit wrapper, with the junction multipliers held at 1 (the kit's corner files move them
+from 0.85 to 1.12).
+
 ## Bias
 
 **Temperature-cancelling resistor ran away.** A resistor across the NMOS gate node, meant to
@@ -63,6 +89,29 @@ the two retiming stages brings it to 219 ps against 157 ps (divider bench).
 
 **Slow counter clock.** The counter clock had 220 ps edges and 244 ps of delay at ss. A larger
 clock buffer gives 166 ps and 112 ps edges and 175 ps of delay (divider bench).
+
+**Counter races the half-phase retiming.** Once `div`'s flop clocked on the interpolated
+half-phase, T/16 plus the interpolator's delay after p0 (up to 210 ps at ff and 560 MHz), the
+counter's n2, clocked from p0 through its buffer, switched at about the same time: it fell 31 ps
+before the clock and rose 30 ps after it. A slow inverter pair (L = 0.5 µm in its first stage)
+between n2 and the flop now holds the data at least 199 ps past the clock at ff and leaves
+661 ps of setup at ss and 850 MHz (divider bench).
+
+**Interpolator output rose late.** With its pfets at twice the nfets, the nfet still on won the
+fight between the two input edges and the joined output crossed vdd/2 late, so the divider edge
+landed 7 to 46 ps behind the TDC replica's lock point (ss at 850 MHz to ff at 560 MHz). At three
+times the nfet (2.52 µm) the edge lands within 18 ps at every corner, and the TDC's replica
+takes the same size (divider bench).
+
+**Interpolator polarity.** Two inverters with joined outputs invert, so the rising half-phase
+after p(k) comes from the pair driven by p(k+4) and p(k+5). `div` is clocked from the p4/p5
+interpolator and `div4` from the p0/p1 one, and the TDC's replica is driven by each copy's
+complement.
+
+**Phase loads raised.** The eight interpolators and seven idle copies of the counter's clock
+buffer put about 12 fF on every phase where only p0 and p4 carried about 9 fF before. The loads
+are now equal within 0.2 fF but each is heavier (phase-load bench at tt: 27.9 to 39.8 fF on p1),
+so the DCO's band figures were measured again (ss band 0 still at 823 MHz).
 
 ## DAC string and decoder
 
@@ -167,6 +216,65 @@ before each phase edge. Two extra inverters in each phase copy (not in the start
 stop by a couple of steps. At L = 0.2 µm they overshot and saturated the code at the top of the
 chain, so they are at L = 0.15 µm (TDC bench, `sweep` at ff).
 
+**StrongARM arbiter aperture.** Arbiters that sampled their own stage's start node read "start
+first" for a start up to about 100 ps late (10 of 40 codes with start and stop together). The
+StrongARM's tail node sits near 1.5 V and takes about a stage delay to discharge, so the data
+moved before it decided. Each arbiter now samples the next stage's start nodes, which leaves
+about -5 ps of offset at tt (vernier bench).
+
+**Octant register on the wrong edge.** The octant flops first loaded on the rising reference
+clock and raced the samplers, because the clock polarity of their pass gates was swapped. They
+now load on the falling edge (TDC bench).
+
+**Phase copies on the falling edge.** The replica interpolator inverts and sat behind an even
+number of inverters, so the copies followed the phases' falling edges. Three inverters now
+precede the delay line (TDC bench).
+
+**Sampler instant late.** The samplers decided about 90 ps after the reference crossed a phase at
+the pins, because the sampling clock lags the reference pin by 160 ps plus the StrongARM's
+resolve time. They now take the phases through the copies' front pair (first inverter
+L = 0.55 µm), which puts the instant within 10 ps of the pins' crossing at tt (TDC deck).
+
+**Vernier too slow for the word timing.** At 0.84/2 µm a stage took 123 ps and `done` came 5.3 ns
+after the reference at tt, close to the 8 ns limit at ss. At 1.26/3 µm a stage takes about 90 ps
+and `done` comes at 5.23 ns at tt and 6.47 ns at ss (vernier bench).
+
+**Simulation step too coarse for the vernier.** With the print step of 100 ps as ngspice's step
+limit the two 80-inverter chains drifted apart numerically and the fine code moved by up to three
+counts with what ran before. The TDC decks now limit the step to 5 ps, at about 2.3 times the
+CPU (vernier bench).
+
+**Fine word misread.** Fine words read as two 20-bit numbers were printed with six significant
+digits, so 1048575 became 1.04858E+06 and read as bubbles. The benches read four 10-bit words.
+
+## Decoder and divider-edge bench
+
+**Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
+counter must count each edge, and the 40-stage TDC costs about 3 s a simulated nanosecond at tt
+even while idle: about 2.3 hours of CPU a corner for 105 words. KLU, bypass and one shared
+lead-in cut it about 2.5 times. CI runs a sparse set of 24 words and the dense set is a make
+target (divider-edge bench).
+
+**Phase sets skewed by the TDC's pin load.** Giving the TDC its own windowed phase buffers put
+its p0 21 ps behind the divider's, because its pins carry 12 fF of wire and the copy inputs. That
+moves the measured offset directly, so the TDC and the divider share the phase nets as in the IP.
+
+**K cancelled across run directions.** The bench took K from the change of the fine count between
+neighbouring words, summed over runs that move the reference both ways, and the sums cancelled:
+K = 10 in place of 13 at tt, 8 false fails and an offset of 84.8 ps. Each pair's direction is now
+folded out before the sum.
+
+**Jump check confused by coarse steps.** A 120 ps step of the reference is 0.6 spacing by itself,
+and with a whole-number K the decoded error also shifts about 2.5 steps at the window's end, so a
+fixed check of a spacing flagged a correct word. Only the excess over the reference's own move
+is counted.
+
+**Stale octant at large K (decoder model).** With the stop one octant stale, 40 stages cover both
+directions of drift only while the copy lead plus two spacings fits the chain, which holds to
+K = 13. At K = 16 to 20 a drift of half a spacing a cycle towards the long end drops every other
+word, and each drop blocks the next word. The TDC at tt (K about 12.6, fine codes 9 to 22 over
+the sweep) dropped none. At ff, where the vernier step is smallest, this is the risk to watch.
+
 ## Loop runs
 
 **Operating point of the loop runs.** With the behavioural ring in the deck, ngspice's gmin
@@ -204,3 +312,21 @@ cycles, eighteen to settle and ten to hold (loop bench, settling run).
 for 640 MHz, the ring in the IP ran at 613 MHz. The TDC inputs, the divider, the output gates and
 the wire put 30 fF on each phase and 39 fF on p0 and p4, against 25 fF on the bench. The bench now
 measures these loads at the corner (`benches/phase_load.sh`) and loads the ring with them.
+
+**Transistor run drifted off lock.** Started from the DCO bench's operating code, the ring in the
+IP ran at 637.6 MHz, because its loads and well differ from the bench's. The error ran -95 ps a
+cycle, to -500 ps within ten cycles, and the proportional path cannot hold a frequency error. The
+run now measures the ring before the reference is placed and sets the reference period to N ring
+periods (loop bench, tt).
+
+**Breakpoint fired again after `delete 1`.** `stop` and `save` share ngspice's debug numbers, so
+`delete 1` removed a save and the stop fired at once. The deck uses `delete all` once the
+analysis has started.
+
+**Stand-in divider fitted on ideal edges.** Fitted with 60 ps source edges, the stand-in's delays
+were 37 and 113 ps. With the ring driving the divider at the IP's loads they came out at 215 and
+260 ps (tt). The fit now uses the ring.
+
+**Phase-load operating point at tt.** After the TDC and divider changes, the phase-load deck's tt
+operating point failed gmin and source stepping and fell back to a transient operating point of
+over 20 minutes. A 1 TΩ shunt on every node (`rshunt`) lets it converge.
