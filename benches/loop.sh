@@ -34,7 +34,7 @@ export PHASE_LOAD_FF PHASE_LOAD_P0_FF
 bash benches/dco.sh oper > "$dir/oper.txt"
 
 # K and the stand-ins' fit at once; both need the operating band only
-bash benches/tdc.sh cal 640 > "$dir/cal.txt" &
+bash benches/tdc.sh vernier > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/behav/fit.sh > "$dir/fit.txt" 2> "$dir/fit.err" &
 fit_pid=$!
@@ -44,7 +44,9 @@ band=$(value "$dir/oper.txt" oper_band)
 code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
 gain=$(value "$dir/oper.txt" oper_gain_mhz_per_code)
 f0=$(value "$dir/oper.txt" oper_f0_mhz)
-k=$(printf '%.0f' "$(value "$dir/cal.txt" tdc_k_mean)")
+# K, the fine codes in one spacing at 640 MHz, from the vernier's step in calibration mode
+k=$(awk -v s="$(value "$dir/cal.txt" tdc_step_ps)" 'BEGIN { printf "%.0f", 1e6 / 640 / 8 / s }')
+echo "loop_k = $k"
 cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ = '
 
 # Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the

@@ -1,11 +1,11 @@
 #!/bin/bash
 # codelock_tdc testbench around benches/tdc.sp
-# usage: benches/tdc.sh vernier | ci | full | cal FREQ_MHZ | divsweep
+# usage: benches/tdc.sh vernier | ci | full
 # Conversions run in chunks, TDC_JOBS ngspice processes at once (default 4). TDC_SWEEP=full
 # turns ci into the full sweep, for the make target that runs it through the tdcsweep bench.
 set -euo pipefail
 
-mode=${1:?usage: tdc.sh vernier | ci | full | cal FREQ_MHZ | divsweep}
+mode=${1:?usage: tdc.sh vernier | ci | full}
 [ "$mode" = ci ] && [ "${TDC_SWEEP:-}" = full ] && mode=full
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 root=$PWD
@@ -227,38 +227,6 @@ case $mode in
       awk -v f="$freq" '$2 >= 0 && $16 == 1 && $17 > worst { worst = $17 } END { printf "tdc_done_ns_%s = %.3f\n", f, worst / 1000 }' "$dir/${mode}_$freq.rows"
     done
     echo "tdc_sweep_fails = $total"
-    ;;
-
-  cal)
-    # K as the controller measures it: p[k] starts and p[k+1] stops, for each of the eight pairs.
-    # Each pair's reference position is held for two conversions so the second has a fresh
-    # selection, and only the second counts.
-    freq=${2:?cal needs FREQ_MHZ}
-    period=$(period_of "$freq")
-    plan=$dir/cal_$freq.plan
-    awk -v p="$period" 'BEGIN { s = p / 8; for (i = 0; i < 8; i++) printf "%.3f 0 %d %.3f\n%.3f 0 %d %.3f\n", i * s + s / 2, 2 * i, p, i * s + s / 2, 2 * i + 1, p }' > "$plan"
-    jobs=1
-    convert "cal_$freq" "{vdd}" "$plan" 1 300 0 -1
-    awk -v m="$stages" '$2 >= 0 && $2 % 2 == 1 {
-        if ($16 != 1) missing++
-        code = 0; for (i = 0; i < m; i++) code += int($(10 + int(i / 10)) / 2 ^ (i % 10)) % 2
-        sum += code; if (n == 0 || code < lo) lo = code; if (code > hi) hi = code; n++ }
-      END { if (n != 8 || missing) { printf "tdc: %d calibration words, %d without done\n", n, missing > "/dev/stderr"; exit 1 }
-            printf "tdc_k_mean = %.3f\ntdc_k_spread = %d\n", sum / n, hi - lo }' "$dir/cal_$freq.rows"
-    ;;
-
-  divsweep)
-    # N = 16 at 640 MHz. Near each reference edge div rises 100 ps after a p0 edge and div4 half
-    # a DCO period later; the reference steps from -1.5 to +1.5 DCO periods of the div edge in
-    # 25 ps steps. The divider falls 8 periods after it rises, outside every window.
-    period=1562.5
-    window=$(awk -v p="$period" 'BEGIN { print 1.5 * p + 400 }')
-    plan=$dir/divsweep.plan
-    awk -v p="$period" 'BEGIN { for (x = -1.5 * p; x <= 1.5 * p; x += 25) printf "%.3f 0 %d %.3f\n", 100 + x, int(n++ / 32), p }' > "$plan"
-    convert divsweep 0 "$plan" 1 "$(awk -v p="$period" 'BEGIN { print 1.5 * p + 1000 }')" 1 -1
-    table "$dir/divsweep.rows" 19 > "$dir/divsweep.txt"
-    awk 'BEGIN { print "div_s0 div_s1" } $2 >= 0 { print int($15 % 2), int($15 / 2) }' "$dir/divsweep.rows" > "$dir/divsweep.div"
-    echo "tdc_divsweep_rows = $(awk 'NR > 1' "$dir/divsweep.txt" | wc -l)"
     ;;
 
   *)

@@ -20,23 +20,23 @@ are made small enough for it to cover each of them.
           └──────────┘               │                      ├─────┐     └─────▲──────┘      │ buffers  │
                                      └──────────▲───────────┘     ▼     ┌─────┴──────┐      └────▲─────┘
                         ┌──────────┐   div      │              ┌──────┐ │ DAC buffer │◄── ibias │ out_en
-                p0,p4──►│ TSPC div ├────────────┘   ratio[4:0] │string├►│ + clamp    │    bias_ok
+              p[7:0]──►│ TSPC div ├────────────┘   ratio[4:0] │string├►│ + clamp    │    bias_ok
                         │ N=14..18 │                            └──────┘ └────────────┘  (beta multiplier)
                         └──────────┘
 ```
 
 | Block | File | Function |
 |---|---|---|
-| codelock_dco | analog/codelock_dco.spice | four-stage pseudo-differential ring, seven binary MIM band bits, ring PMOS in one n-well on `vwell` |
+| codelock_dco | analog/codelock_dco.spice | four-stage pseudo-differential ring, seven binary MIM band bits, ring PMOS in one n-well on `vwell`, pull-downs gated so the ring has no static state |
 | codelock_dac | analog/codelock_dac.spice | res_high_po string from 4.8% to 18% of vdd below vdd, two-level PMOS decoder |
 | codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled and until its own bias is up |
 | codelock_bias | analog/codelock_bias.spice | beta multiplier, 10 µA, `bias_ok` |
-| codelock_tdc | analog/codelock_tdc.spice | eight phase samplers, delayed-phase selector, 24-stage vernier, divider samples, `done`, calibration mode |
-| codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed to p0 and a copy to p4 |
+| codelock_tdc | analog/codelock_tdc.spice | eight phase samplers, octant registered on the falling reference edge, phase copies with the divider's interpolator and flop, 40-stage vernier with StrongARM arbiters, divider samples, `done`, calibration mode |
+| codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed on the half-phase after p0 and a copy on the one after p4, every phase loaded alike |
 | codelock_outgate | analog/codelock_outgate.spice | glitch-free output enable, one per output |
 | codelock_phase_buf | analog/codelock_phase_buf.spice | output driver, 100 fF plus four flop clock pins |
 | codelock_analog | analog/codelock_analog.spice | top level of the analog blocks |
-| controller | rtl/ | TDC decode (reference locked one spacing after p0), PI filter with band carry, co-simulation wrapper |
+| controller | rtl/ | TDC decode (stop phase from the previous word, lock point at mid-octant, saturating unwrap), PI filter with band carry, co-simulation wrapper |
 
 ## Results
 
@@ -101,8 +101,9 @@ printed figures.
 
 The whole loop on transistors, with the controller co-simulated in Icarus through ngspice's d_cosim,
 needs about 4 s of CPU for every nanosecond at tt once the ring runs. Settling from 0.2 DCO period
-off and holding for ten cycles takes 28.5 reference cycles, about 710 ns after the ring starts,
-which is about 50 minutes a corner. We therefore use the two runs that the specification allows in
+off and holding for ten cycles takes about 20 reference cycles, 500 ns after the ring starts, and
+the 40-stage TDC needs about 3 s of CPU a nanosecond of its own, which is well over 30 minutes a
+corner. We therefore use the two runs that the specification allows in
 its place, and each figure names its run.
 
 | Run | What is transistors | What it shows |
@@ -140,14 +141,33 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 | Command | What it does |
 |---|---|
 | `make test` | builds the measurement tool and the controller, runs their unit tests |
-| `make blocks` | every block bench at the typical corner (`signoff sim`) |
-| `make sim` | the transistor loop at the typical corner, printing the lock figures |
+| `make blocks` | the `blocks` bench at the typical corner (`signoff sim`) |
+| `make sim` | the loop bench at the typical corner, printing the lock figures |
 | `make check` | the above tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make tdc-sweep CORNER=ss` | the TDC over two spacings in 2 ps steps, recorded in `doc/tdc_sweep.md` |
+| `make tdc-instants CORNER=ss` | the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz |
+| `make decode-sweep CORNER=ss` | the dense divider-edge sweep, recorded in `doc/decode_sweep.md` |
+| `make crossings` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` |
 
-`signoff run` starts both benches at all three corners at once. Each ngspice run holds 0.9 to
-1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which queues the runs for nine
-slots (blocks) and seven (loop), about 18 GB at most. A whole `make check` takes about an hour and a
-half on eight cores.
+The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, with a mode for each:
+
+| Bench | What it runs |
+|---|---|
+| blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
+| loop | the settling run and the transistor run (below) |
+| tdcsweep | the TDC within 4 ps of each sampler instant at 720 MHz |
+| vernier | the vernier in calibration mode over seven start-to-stop delays |
+| decode | the divider-edge bench, the real divider and TDC decoded by the controller's own decoder |
+| ramp | supply ramps with `en` low and the well buffer's start |
+| bias | the beta multiplier's current, start-up and `bias_ok` |
+| div | the divider at N = 14 to 18 up to 850 MHz, its retiming against the TDC's replica |
+| dcostart | the ring's start from six states at the IP's phase loads |
+| dactaps | the DAC string's taps over every code |
+
+`signoff run` starts every bench at all three corners at once. Each ngspice run holds 0.9 to
+1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which queues the runs for six
+slots (loop) and for as many as the machine has cores less two (every other bench, niced), about
+17 GB at most on eight cores.
 
 `signoff/codelock.limits.toml` holds the specification's limits and is copied unchanged from the
 locked set. `signoff/codelock.toml` lists the blocks, the benches and our own rows.

@@ -24,7 +24,7 @@ loop starts from preset band, code and K.
 | code[7:0] | in | n-well DAC code, higher is faster |
 | ratio[4:0] | in | N, 14 to 18 |
 | clk[7:0] | out | the eight phases, 100 fF and four flop clock pins each |
-| coarse[7:0], fine[23:0], div_s[1:0], done | out | TDC word, valid while done is high, held until the next rising ref edge |
+| coarse[7:0], fine[39:0], div_s[1:0], done | out | TDC word, valid 8 ns after the rising ref edge at ss while done is high, held until the next rising ref edge |
 | bias_ok | out | bias current above half its nominal value |
 
 ## Operating figures
