@@ -10,9 +10,10 @@ export MEAS=$root/build/bin/meas
 [ -r "$SIGNOFF_HEADER" ] && [ -r "$SIGNOFF_NETLIST" ] || { echo "codelock.sh: header or netlist missing" >&2; exit 1; }
 
 # ngspice slots
-# signoff starts every bench at every corner at once and each ngspice run holds 0.9 to 1.4 GB,
-# so runs queue in benches/bin/ngspice. The loop runs are the longest chain and get six slots
-# of their own at normal priority; every other bench shares the rest, niced.
+# signoff starts many benches and corners at once. A loop run holds up to 2.4 GB and a TDC deck
+# 1.4 GB, and a CI run with twelve slots took the 24 GB machine into its OOM killer, so runs
+# queue in benches/bin/ngspice. The loop runs are the longest chain and get six slots of their
+# own at normal priority; every other bench shares half as many slots as there are cores, niced.
 # nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH
 cores=$(nproc --all)
@@ -21,7 +22,7 @@ case $mode in
     export CODELOCK_SPICE_POOL=loop CODELOCK_SPICE_SLOTS=6 ;;
   *)
     export CODELOCK_SPICE_POOL=blocks
-    export CODELOCK_SPICE_SLOTS=$(( cores > 4 ? cores - 2 : 2 ))
+    export CODELOCK_SPICE_SLOTS=$(( cores > 4 ? cores / 2 : 2 ))
     renice -n 10 $$ > /dev/null ;;
 esac
 
