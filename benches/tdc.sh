@@ -1,7 +1,7 @@
 #!/bin/bash
 # codelock_tdc testbench around benches/tdc.sp
 # usage: benches/tdc.sh vernier | ci | full
-# Each run of conversions is one ngspice deck, queued for the slots. TDC_SWEEP=full
+# Conversions run in chunks, TDC_JOBS ngspice processes at once (default 4). TDC_SWEEP=full
 # turns ci into the full sweep, for the make target that runs it through the tdcsweep bench.
 set -euo pipefail
 
@@ -10,6 +10,7 @@ mode=${1:?usage: tdc.sh vernier | ci | full}
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 root=$PWD
 dir=$SIGNOFF_DIR/tdc
+jobs=${TDC_JOBS:-4}
 meas=${MEAS:-$root/build/bin/meas}
 stages=40
 mkdir -p "$dir"
@@ -95,17 +96,14 @@ check_rows() {
 # PLAN lists conversions in order, one a line: delay (ps after the p0 edge), skew of the skewed
 # phase (ps), run number and DCO period (ps). Each run's conversions stay in order in one chunk,
 # and the chunk starts with a settling conversion at its first line, so every conversion follows
-# the one before it in the plan. The rows of every conversion,
+# the one before it in the plan. Up to $jobs chunks run at once. The rows of every conversion,
 # the settling ones included, go to $dir/NAME.rows with the chunk, run, skew and delay in front.
 convert() {
   local name=$1 cal=$2 plan=$3 pre=$4 post=$5 withdiv=$6 skewphase=$7
   local runs chunks c part count tstop failed=0
   local -a parts=() pids=() counts=()
   runs=$(awk '{ print $3 }' "$plan" | sort -n | uniq | wc -l)
-  # Every run is a chunk of its own, led in by its settling conversion, because the TDC selects
-  # its stop from the conversion before: a run that followed another in the same deck would start
-  # from the other run's octant. The ngspice slots bound how many run at once.
-  chunks=$runs
+  chunks=$(( jobs < runs ? jobs : runs ))
   for (( c = 0; c < chunks; c++ )); do
     part=$dir/${name}_part$c
     rm -rf "$part"; mkdir -p "$part"
@@ -183,6 +181,7 @@ case $mode in
     # selection comes from the one before. The third column of the plan carries the spacing.
     plan=$dir/vernier.plan
     awk 'BEGIN { for (s = 150; s <= 750; s += 100) printf "%.3f %.3f 0 %.3f\n", s / 2, s, 8 * s }' > "$plan"
+    jobs=1
     convert vernier "{vdd}" "$plan" 0.6 200 0 -1
     table "$dir/vernier.rows" 3 > "$dir/vernier.txt"
     "$meas" vernier "$dir/vernier.txt" --stages "$stages" --cover-ps 223.2 > "$dir/vernier.out" ||
