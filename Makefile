@@ -44,10 +44,12 @@ decode-sweep: all
 	DECODE_RUNS="down:-25:-25:37 up:0:25:38 down_far:-700:-120:15 up_far:700:120:15" \
 	  signoff sim signoff/codelock.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
 
+# Sixteen bench runs at once, so a short bench does not wait behind the loop runs for one of
+# signoff's job places; the ngspice slots of benches/codelock.sh bound the memory.
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j 16 $$config || exit 1; \
 	done
 
 check: test signoff

@@ -13,7 +13,7 @@ export MEAS=$root/build/bin/meas
 # signoff starts many benches and corners at once. A loop run holds up to 2.4 GB and a TDC deck
 # 1.4 GB, and a CI run with twelve slots took the 24 GB machine into its OOM killer, so runs
 # queue in benches/bin/ngspice. The loop runs are the longest chain and get six slots of their
-# own at normal priority; every other bench shares half as many slots as there are cores, niced.
+# own at normal priority; every other bench shares five slots for every eight cores, niced.
 # nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH
 cores=$(nproc --all)
@@ -22,7 +22,7 @@ case $mode in
     export CODELOCK_SPICE_POOL=loop CODELOCK_SPICE_SLOTS=6 ;;
   *)
     export CODELOCK_SPICE_POOL=blocks
-    export CODELOCK_SPICE_SLOTS=$(( cores > 4 ? cores / 2 : 2 ))
+    export CODELOCK_SPICE_SLOTS=$(( cores > 4 ? cores * 5 / 8 : 2 ))
     renice -n 10 $$ > /dev/null ;;
 esac
 

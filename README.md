@@ -164,10 +164,10 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | dcostart | the ring's start from six states at the IP's phase loads |
 | dactaps | the DAC string's taps over every code |
 
-`signoff run` starts up to eight bench runs at once. A loop run holds up to 2.4 GB and a TDC
-deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which queues the runs for
-six slots (loop) and for half as many slots as the machine has cores (every other bench, niced),
-about 20 GB at most on eight cores.
+`make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
+2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which
+queues the runs for six slots (loop) and for five slots for every eight cores (every other bench,
+niced), about 20 GB at most on eight cores.
 
 `signoff/codelock.limits.toml` holds the specification's limits and is copied unchanged from the
 locked set. `signoff/codelock.toml` lists the blocks, the benches and our own rows.
