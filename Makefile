@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim blocks check signoff crossings plots tdc-sweep tdc-instants decode-sweep clean
+.PHONY: all meas rtl test sim settle blocks check signoff crossings plots tdc-sweep tdc-instants decode-sweep clean
 
 all: meas rtl
 
@@ -21,6 +21,11 @@ test: all
 # transistor loop at the typical corner
 sim: all
 	signoff sim signoff/codelock.toml loop --corner tt
+
+# the loop bench with its settling run (ring and divider behavioural), over 70 minutes of CPU a
+# corner, too long for CI
+settle: all
+	LOOP_SETTLE=1 signoff sim signoff/codelock.toml loop --corner $(CORNER) --out $(BUILD)/settle/$(CORNER)
 
 # block benches at the typical corner
 blocks: all
@@ -64,7 +69,7 @@ plots:
 	python3 -m venv $(BUILD)/plotenv
 	$(BUILD)/plotenv/bin/pip install -q matplotlib
 	$(BUILD)/plotenv/bin/python doc/plots/make_plots.py --bands $(RUN)/spec/blocks/tt/dco/bands.txt \
-	  --settle $(RUN)/spec/loop/tt/loop/settle.txt --out doc/plots
+	  --settle $(BUILD)/settle/tt/spec/loop/tt/loop/settle.txt --out doc/plots
 
 clean:
 	rm -rf $(BUILD)

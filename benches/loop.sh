@@ -36,10 +36,16 @@ bash benches/dco.sh oper > "$dir/oper.txt"
 # K and the stand-ins' fit at once; both need the operating band only
 bash benches/tdc.sh vernier > "$dir/cal.txt" &
 cal_pid=$!
-bash benches/behav/fit.sh > "$dir/fit.txt" 2> "$dir/fit.err" &
-fit_pid=$!
+# The settling run takes over 70 minutes of CPU a corner with the 40-stage TDC, too long for CI,
+# so it runs only with LOOP_SETTLE=1 (make settle).
+settling=${LOOP_SETTLE:-0}
+fit_pid=""
+if [ "$settling" = 1 ]; then
+  bash benches/behav/fit.sh > "$dir/fit.txt" 2> "$dir/fit.err" &
+  fit_pid=$!
+fi
 wait $cal_pid || fail "K calibration bench failed"
-wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
+[ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
 gain=$(value "$dir/oper.txt" oper_gain_mhz_per_code)
@@ -320,15 +326,23 @@ transistors() {
   } > "$dir/tr_figures.txt"
 }
 
-( settle ) > "$dir/settle.out" 2>&1 &
-settle_pid=$!
+settle_pid=""
+if [ "$settling" = 1 ]; then
+  ( settle ) > "$dir/settle.out" 2>&1 &
+  settle_pid=$!
+fi
 ( transistors ) > "$dir/tr.out" 2>&1 &
 tr_pid=$!
 status=0
-wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/settle.out" >&2; status=1; }
+if [ -n "$settle_pid" ]; then
+  wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/settle.out" >&2; status=1; }
+fi
 wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
 [ $status = 0 ] || exit 1
 
-grep -E '^[a-z_0-9]+ = ' "$dir/fit.txt" | sed 's/^/settle_fit_/'
-cat "$dir/settle_figures.txt" "$dir/tr_figures.txt"
+if [ "$settling" = 1 ]; then
+  grep -E '^[a-z_0-9]+ = ' "$dir/fit.txt" | sed 's/^/settle_fit_/'
+  cat "$dir/settle_figures.txt"
+fi
+cat "$dir/tr_figures.txt"
 echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" -v b="$(value "$dir/tr_figures.txt" tr_count_max)" -v n="$ratio" 'BEGIN { d = n - a; if (b - n > d) d = b - n; print d }')"
