@@ -47,7 +47,7 @@ tdc-instants: all
 # 1.5 periods, about 2.3 hours of CPU a corner; the figures go into doc/decode_sweep.md with the run
 decode-sweep: all
 	DECODE_RUNS="down:-25:-25:37 up:0:25:38 down_far:-700:-120:15 up_far:700:120:15" \
-	  signoff sim signoff/codelock.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
+	  signoff sim benches/sweeps/sweeps.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
 
 # Sixteen bench runs at once, so a short bench does not wait behind the loop runs for one of
 # signoff's job places; the ngspice slots of benches/codelock.sh bound the memory.

@@ -58,8 +58,9 @@ stand in ``signoff/pending`` with their reasons.
      - Retime the second copy to p4 and take the cycle from whichever sample lies at least T/4
        from its own edge, as the coarse code shows.
      - ``decode``, the divider-edge bench with the real divider and TDC, each word through the
-       controller's own decoder, at every corner: the project's own rows decode_sweep and
-       lock_offset. Decoder sweeps over ±3 periods in ``make test``.
+       controller's own decoder: the project's own rows decode_sweep and lock_offset. It costs
+       about 45 minutes of CPU a corner and runs outside CI (``make decode-sweep``), so both rows
+       are pending. Decoder sweeps over ±3 periods in ``make test``.
    * - 5
      - K measured from a free-running beat at the start band can read 16% low at ff, which
        raises the loop gain about 25% and the bandwidth to 3.75 MHz.
@@ -187,9 +188,10 @@ below changed the plan and the circuits.
        between p0 and p1, and each of the TDC's phase copies carries a replica of that
        interpolator and of the retiming flop, so the divider edge lands on the lock point at
        every corner. The decoded error saturates with its sign beyond one period.
-     - ``decode`` at every corner (rows decode_sweep and lock_offset, 40 ps), ``div`` prints the
-       divider edge against the replica's, decoder sweeps over ±3 periods in ``make test``,
-       row lock_all.
+     - ``div`` prints the divider edge against the replica's at every corner (within 18 ps),
+       ``decode`` (rows decode_sweep and lock_offset, 40 ps, outside CI: 10.8 ps at tt),
+       decoder sweeps over ±3 periods in ``make test``, row lock_all (pending with the settling
+       run).
    * - L3
      - The ring's main inverters form one even loop with a static state. Starts from all nodes
        low and all high failed at every corner.
@@ -208,8 +210,9 @@ below changed the plan and the circuits.
        and checks both corrections against KP times the error. The spur is taken over cycles
        in which the code holds. The stand-in divider is fitted with the ring driving it at the
        IP's loads, and the ring stand-in's well is the ps2nw junction.
-     - ``loop`` at every corner (rows loop_sign, loop_count, ref_spur, power, lock_all), the
-       fit's figures printed with it.
+     - ``loop``, the transistor run at every corner (rows loop_sign, loop_count, ref_spur,
+       power). The settling run and its fit (rows lock_start, lock_tt, lock_all) run outside CI
+       with ``make settle`` and are pending.
    * - L5
      - A fresh-clone CI run took 1 h 55 min and failed by time-out, with three power-ups in
        each loop run and the long sweeps inside ``blocks``.

@@ -30,32 +30,37 @@ loop starts from preset band, code and K.
 ## Operating figures
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
-yet. The DCO, TDC and bias figures come from the CI run of 2026-12-20 09:39, the DAC and well
-figures from the DAC and supply-ramp benches run alone at each corner after the buffer's start-up
-change, and the loop figures from the loop bench run alone at each corner (commit e5f24d3).
+yet. Every figure below comes from the CI run on a fresh clone of commit ca0f639, started
+2026-12-20 23:52 and stopped after about 85 minutes, before every bench had ended, except the tt
+transistor run, which was run alone on the same loop bench after the CI run's tt loop was lost
+to an out-of-memory kill. Blank cells were not measured in that run.
 
 | Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
 |---|---|---|---|---|
-| DCO range over every band and code | 313 to 1004 MHz | 206 to 785 MHz | 480 to 1303 MHz | DCO, loaded as in the IP |
-| Fine span over the band step, least in 560 to 720 MHz | 1.95 | 1.58 | 2.16 | DCO |
-| n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.082 to 0.308 V | 0.090 to 0.339 V | DAC |
-| Worst n-well forward bias while the buffer starts | 0.297 V | 0.267 V | 0.340 V | supply ramp, start deck |
-| DAC and buffer settling, full-scale step | 16.1 ns | 20.4 ns | 14.1 ns | DAC |
-| Vernier step (worse of 560 and 720 MHz) | 18.4 ps | 23.2 ps | 15.0 ps | TDC |
-| Vernier range over the 560 MHz spacing | 1.59 | 2.24 | 1.34 | TDC |
-| Bias current | 10.1 µA | 8.6 µA | 12.1 µA | bias |
-| Worst phase error over ten cycles after settling from 474 ps | 19 ps | 113 ps | 21 ps | loop, settling run (ring and divider behavioural) |
-| Reference spur, transistor run started in lock | -44.7 dBc | -43.5 dBc | -45.3 dBc | loop, transistor run |
-| Supply power locked at 640 MHz, outputs loaded | 9.07 mW | 7.22 mW | 11.4 mW | loop, transistor run |
+| DCO range over every band and code | 320 to 1042 MHz | | | blocks, DCO loaded as in the IP |
+| Fine span over the band step, least in 560 to 720 MHz | 2.35 | | | blocks |
+| n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.081 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
+| DAC and buffer settling, full-scale step | 16.4 ns | 20.4 ns | 14.7 ns | blocks, DAC |
+| Vernier step | 15.4 ps | 19.2 ps | 10.8 ps | blocks, vernier in calibration mode |
+| Vernier range over the 560 MHz spacing | 2.76 | 3.44 | 1.93 | blocks, vernier |
+| Worst n-well forward bias while the buffer starts | 0.296 V | 0.266 V | 0.336 V | ramp |
+| Failed ring starts of six | 0 | 0 | 0 | dcostart |
+| Divider count error, transistor run | @TT_COUNT@ | 0 | 0 | loop, transistor run |
+| Reference spur, transistor run | @TT_SPUR@ | -68.5 dBc | -66.5 dBc | loop, transistor run |
+| Supply power at 640 MHz, outputs loaded | @TT_POWER@ | 9.55 mW | 14.5 mW | loop, transistor run |
 
-The TDC still decodes a spacing off on a few conversions (late sampler decisions), the ring does
-not start from all nodes low or all high, and at ss the loop holds the reference about 100 ps
-ahead of the divider edge, or loses lock, depending on the start. These are open and listed with their reasons in `signoff/pending`.
+The transistor run starts at the lock point, steps the reference a quarter spacing late and back,
+and at ss and ff corrected both steps with the right sign and within a factor of two of KP times
+the error. The settling run, the divider-edge bench and a sound TDC sweep have no figures on this
+design yet, and the DCO's ss and ff band sweep had not finished when the run was stopped. These
+are listed with their reasons in `signoff/pending`.
 
 ## Plots
 
 `doc/plots/tuning_tt.png` shows the DCO's frequency over every band at codes 0, 128 and 255 at
-tt (schematic, DCO bench of the CI run of 2026-12-20 09:39). `doc/plots/lock_tt.png` shows the
-settling run at tt: the divider-to-reference error of each cycle and the n-well (schematic, ring
-and divider behavioural, loop bench run alone at tt on commit e5f24d3). Both are made by
+tt (schematic, DCO bench of the CI run of 2026-12-20 09:39, the ring before its start fix and
+the divider's equal phase loads). `doc/plots/lock_tt.png` shows the settling run at tt of the
+first loop: the divider-to-reference error of each cycle and the n-well (schematic, ring and
+divider behavioural, loop bench run alone at tt on commit e5f24d3). Neither has been made again
+for this design. Both are made by
 `doc/plots/make_plots.py` (`make plots`).
