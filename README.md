@@ -46,12 +46,13 @@ built) or an extracted layout. The loop rows name the run of the loop bench that
 below). Rows that are not met or not built are pending, with the reason from `signoff/pending`.
 
 The figures below come from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of
-commit ca0f639, started 2026-12-20 23:52 on eight cores. It was stopped after about 85 minutes,
+commit ca0f639, started 2026-12-20 23:52 on eight cores. It was stopped after 93 minutes,
 before every bench had ended, because its settling runs had not finished after 66 minutes of CPU
 at ss and ff and its tt transistor run was lost to an out-of-memory kill (other ngspice runs
 shared the machine). The settling run and the divider-edge bench were then taken out of CI,
 and the short benches given fewer ngspice slots, so the CI run of this commit has not been
-measured. The tt transistor run was made again alone on the same loop bench. The table is typed
+measured. The tt transistor run was made again on the same loop bench, started 2026-12-21 00:22
+(2756 s of CPU for the transistor run). The table is typed
 from the runs' printed figures; `doc/results_table.py` writes it from the report of a complete
 run. Blank cells were not measured.
 
@@ -75,10 +76,10 @@ run. Blank cells were not measured.
 | dco_start | ≤ 0 | 0 | 0 | 0 | dcostart | met |
 | dco_monotonic | ≤ 0 | 0 | | | blocks | met at tt |
 | dac_monotonic | ≤ 0 | 0 | 0 | | dactaps | met at tt and ss |
-| loop_count | ≤ 0 | @TT_COUNT@ | 0 | 0 | loop, transistor run | @ST_COUNT@ |
-| loop_sign | ≥ 1 | @TT_SIGN@ | 1 | 1 | loop, transistor run | @ST_SIGN@ |
-| ref_spur | ≤ -35 dBc | @TT_SPUR@ | -68.45 | -66.54 | loop, transistor run | @ST_SPUR@ |
-| power | ≤ 40 mW | @TT_POWER@ | | | loop, transistor run | @ST_POWER@ |
+| loop_count | ≤ 0 | 0 | 0 | 0 | loop, transistor run | met |
+| loop_sign | ≥ 1 | 1 | 1 | 1 | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -63.65 | -68.45 | -66.54 | loop, transistor run | met |
+| power | ≤ 40 mW | 11.70 | | | loop, transistor run | met |
 | lock_start, lock_tt, lock_all | | | | | loop, settling run (outside CI) | pending |
 
 Every other row of the specification (the model, pulse, spacing, jitter, logic and flow rows) is

@@ -31,7 +31,7 @@ loop starts from preset band, code and K.
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
 yet. Every figure below comes from the CI run on a fresh clone of commit ca0f639, started
-2026-12-20 23:52 and stopped after about 85 minutes, before every bench had ended, except the tt
+2026-12-20 23:52 and stopped after 93 minutes, before every bench had ended, except the tt
 transistor run, which was run alone on the same loop bench after the CI run's tt loop was lost
 to an out-of-memory kill. Blank cells were not measured in that run.
 
@@ -45,9 +45,9 @@ to an out-of-memory kill. Blank cells were not measured in that run.
 | Vernier range over the 560 MHz spacing | 2.76 | 3.44 | 1.93 | blocks, vernier |
 | Worst n-well forward bias while the buffer starts | 0.296 V | 0.266 V | 0.336 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
-| Divider count error, transistor run | @TT_COUNT@ | 0 | 0 | loop, transistor run |
-| Reference spur, transistor run | @TT_SPUR@ | -68.5 dBc | -66.5 dBc | loop, transistor run |
-| Supply power at 640 MHz, outputs loaded | @TT_POWER@ | 9.55 mW | 14.5 mW | loop, transistor run |
+| Divider count error, transistor run | 0 | 0 | 0 | loop, transistor run |
+| Reference spur, transistor run | -63.7 dBc | -68.5 dBc | -66.5 dBc | loop, transistor run |
+| Supply power at 640 MHz, outputs loaded | 11.7 mW | 9.55 mW | 14.5 mW | loop, transistor run |
 
 The transistor run starts at the lock point, steps the reference a quarter spacing late and back,
 and at ss and ff corrected both steps with the right sign and within a factor of two of KP times
