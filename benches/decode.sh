@@ -126,17 +126,17 @@ simulate() {
 
 start_time=$(date +%s)
 
-# one lead-in finds the divider edge for every run
+# one warm-up run finds the divider edge for every run
 folder lead first=0 step=-25p count=1 ref_start=1 lead_only=1
 simulate lead
 tdiv=$(awk '$1 == "lead_in" && $2 == "tdiv" { print $4 }' "$dir/lead/run.log")
 buffer=$(awk '$1 == "lead_in" && $2 == "buffer" { print $4 }' "$dir/lead/run.log")
 [[ $tdiv =~ ^[0-9.]+[eE]-?[0-9]+$ && $buffer =~ ^-?[0-9.]+[eE]-?[0-9]+$ ]] ||
-  { echo "decode.sh: no divider edge from the lead-in" >&2; exit 1; }
+  { echo "decode.sh: no divider edge from the warm-up run" >&2; exit 1; }
 
 # Runs start near the divider edge and move out, as a reference drifting from lock: 25 ps steps
 # to 125 ps either side, where the zero crossing lies, and 300 ps steps out to 1.35 periods. The
-# first lead-in word of each is aimed at the lead-in's divider edge. Every word costs about 70 s
+# first warm-up run word of each is aimed at the warm-up run's divider edge. Every word costs about 70 s
 # of CPU at tt, so CI takes this sparse set and `make decode-sweep` the dense one (DECODE_RUNS).
 runs=${DECODE_RUNS:-"down:-25:-25:5 up:0:25:5 down_wide:-300:-300:7 up_wide:300:300:7"}
 pids=()

@@ -4,8 +4,8 @@
 *   .param first=-25p step=-25p count=37 ref_start=1 lead_only=0
 * The reference then lands first + i * step from the divider edge for i = -2 .. count - 1, the
 * first two words leading the decoder in. With ref_start at 1 s the deck finds the divider edge
-* in a lead-in of its own and aims the reference at it; lead_only=1 stops after the lead-in and
-* prints the edge ("lead_in tdiv = ...") so that several runs can share one lead-in.
+* in a warm-up run of its own and aims the reference at it; lead_only=1 stops after the warm-up run and
+* prints the edge ("lead_in tdiv = ...") so that several runs can share one warm-up run.
 * Each word is printed as "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
 .include header.spice
 .include cells.spice
@@ -60,7 +60,7 @@ Cp7 p7 0 10f
 Vref refs 0 PULSE(0 {vdd} {ref_start} 300p 300p {ref_high} {ref_period})
 Xref refs vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
-* a copy of the reference buffer, pulsed once in the lead-in for its delay
+* a copy of the reference buffer, pulsed once in the warm-up run for its delay
 Vrefcopy refcopys 0 PULSE(0 {vdd} 20n 300p 300p 5n 1)
 Xrefcopy refcopys vss vss vbench vbench refcopy sky130_fd_sc_hd__clkbuf_4
 Crefcopy refcopy 0 5f
@@ -147,7 +147,7 @@ let start = ref_start_cs
 let period = 1562.5e-12
 let half = supply / 2
 
-* lead-in: the divider clears any start state within 23 clocks, then its edges come every 16
+* warm-up run: the divider clears any start state within 23 clocks, then its edges come every 16
 * periods; the earlier of the last two edges before 80 ns is the one to aim at
 if start ge 1
   save div refcopy
@@ -162,14 +162,14 @@ if start ge 1
   echo "lead_in buffer = $&buffer"
   echo "lead_in clocks = $&divided"
   if abs(divided - 16) gt 0.1
-    echo "decode: the divider does not divide by 16 in the lead-in"
+    echo "decode: the divider does not divide by 16 in the warm-up run"
     quit 1
   end
   if lead_only_cs gt 0
     quit 0
   end
 
-  * the first lead-in word at that divider edge, less the buffer delay and half the source
+  * the first warm-up run word at that divider edge, less the buffer delay and half the source
   * edge
   let start = tdiv0 + first - 2 * stepsize - buffer - 150p
   alterparam ref_start = $&start

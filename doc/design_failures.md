@@ -252,7 +252,7 @@ digits, so 1048575 became 1.04858E+06 and read as bubbles. The benches read four
 **Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
 counter must count each edge, and the 40-stage TDC costs about 3 s a simulated nanosecond at tt
 even while idle: about 2.3 hours of CPU a corner for 105 words. KLU, bypass and one shared
-lead-in cut it about 2.5 times. CI runs a sparse set of 24 words and the dense set is a make
+warm-up run cut it about 2.5 times. CI runs a sparse set of 24 words and the dense set is a make
 target (divider-edge bench).
 
 **Phase sets skewed by the TDC's pin load.** Giving the TDC its own windowed phase buffers put
