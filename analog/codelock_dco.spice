@@ -17,8 +17,8 @@ XMENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 
 * p4 keeps en there for the stop, and a dummy gate on p6 stands for the one it lacks.
 * The PMOS series device sits at the rail. On the node side its internal node followed
 * the node down to a threshold above vss every cycle, which cost 19% on band 0 at ss.
-* NMOS 5.8 and PMOS 11.6 give about 890 MHz on band 0 at ss with the IP's phase loads,
-* with about 170 fF of fixed node load against the 343 fF bank.
+* NMOS 5.8 and PMOS 11.6 give about 820 MHz on band 0 at ss with the IP's phase loads of
+* about 41 fF, with about 170 fF of fixed node load against the 343 fF bank.
 * Series devices are twice as wide at minimum length so they add little resistance.
 XMP0 p0 p3 sp0 vwell sky130_fd_pr__pfet_01v8 L=0.15 W=11.6 ad=3.36 as=3.36 pd=23.8 ps=23.8 nf=1
 XMPS0 sp0 enb vdd vwell sky130_fd_pr__pfet_01v8 L=0.15 W=23.2 ad=6.73 as=6.73 pd=47 ps=47 nf=1

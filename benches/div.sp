@@ -25,14 +25,24 @@
 .func ring(x) = vdd * (0.5 + 0.5 * (cos(2 * pi * x) > 0
 + ? tanh(steep_rise * sin(2 * pi * x)) / tanh(steep_rise)
 + : tanh(steep_fall * sin(2 * pi * x)) / tanh(steep_fall)))
-Bp0 p0 0 V = ring(time / period - 0.25)
-Bp1 p1 0 V = ring(time / period - 0.375)
-Bp2 p2 0 V = ring(time / period - 0.5)
-Bp3 p3 0 V = ring(time / period - 0.625)
-Bp4 p4 0 V = ring(time / period - 0.75)
-Bp5 p5 0 V = ring(time / period - 0.875)
-Bp6 p6 0 V = ring(time / period - 1)
-Bp7 p7 0 V = ring(time / period - 1.125)
+Bp0 p0s 0 V = ring(time / period - 0.25)
+Bp1 p1s 0 V = ring(time / period - 0.375)
+Bp2 p2s 0 V = ring(time / period - 0.5)
+Bp3 p3s 0 V = ring(time / period - 0.625)
+Bp4 p4s 0 V = ring(time / period - 0.75)
+Bp5 p5s 0 V = ring(time / period - 0.875)
+Bp6 p6s 0 V = ring(time / period - 1)
+Bp7 p7s 0 V = ring(time / period - 1.125)
+* the ring's output resistance, as the ring stand-in's fit finds it, so every phase pin sees
+* a real source impedance and the divider's own load shapes its edges
+Rp0 p0s p0 1k
+Rp1 p1s p1 1k
+Rp2 p2s p2 1k
+Rp3 p3s p3 1k
+Rp4 p4s p4 1k
+Rp5 p5s p5 1k
+Rp6 p6s p6 1k
+Rp7 p7s p7 1k
 
 * supplies: the divider alone on vdd
 Vdiv vdd 0 {vdd}
@@ -58,7 +68,8 @@ Cdiv4 div4 0 25f
 
 * replica of the TDC's phase copy: both inverters on one phase, then the flop discharging on
 * every clock, on a source and supply of its own
-Bp4r p4r 0 V = ring(time / period - 0.75)
+Bp4r p4rs 0 V = ring(time / period - 0.75)
+Rp4r p4rs p4r 1k
 Vrep vrep 0 {vdd}
 Xrep vrep 0 p4r p4r hrep codelock_div_interp
 Xrepf vrep 0 0 hrep mrep codelock_div_tspc_out

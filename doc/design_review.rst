@@ -188,7 +188,7 @@ below changed the plan and the circuits.
        between p0 and p1, and each of the TDC's phase copies carries a replica of that
        interpolator and of the retiming flop, so the divider edge lands on the lock point at
        every corner. The decoded error saturates with its sign beyond one period.
-     - ``div`` prints the divider edge against the replica's at every corner (within 18 ps),
+     - ``div`` prints the divider edge against the replica's at every corner (3.8, -11.6 and 22.1 ps at tt, ss and ff with 1 kOhm phase sources, 2026-12-21 01:29),
        ``decode`` (rows decode_sweep and lock_offset, 40 ps, outside CI: 10.8 ps at tt),
        decoder sweeps over ±3 periods in ``make test``, row lock_all (pending with the settling
        run).

@@ -100,7 +100,7 @@ between n2 and the flop now holds the data at least 199 ps past the clock at ff 
 **Interpolator output rose late.** With its pfets at twice the nfets, the nfet still on won the
 fight between the two input edges and the joined output crossed vdd/2 late, so the divider edge
 landed 7 to 46 ps behind the TDC replica's lock point (ss at 850 MHz to ff at 560 MHz). At three
-times the nfet (2.52 µm) the edge lands within 18 ps at every corner, and the TDC's replica
+times the nfet (2.52 µm) the edge lands within 18 ps at every corner with ideal phase sources (22 ps at ff once the bench gave each phase 1 kOhm of source resistance), and the TDC's replica
 takes the same size (divider bench).
 
 **Interpolator polarity.** Two inverters with joined outputs invert, so the rising half-phase
