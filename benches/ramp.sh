@@ -129,9 +129,19 @@ write_deck ramp_1us 1 1n
 write_deck ramp_100us 100 20n
 write_start_deck
 
+run() {
+  ngspice -b "$work/$1.sp" > "$work/$1.log" 2> "$work/$1.log".err && cat "$work/$1.log".err >> "$work/$1.log"
+}
+pids=()
 for name in ramp_1us ramp_100us start; do
-  ngspice -b "$work/$name.sp" > "$work/$name.log" 2> "$work/$name.log".err && cat "$work/$name.log".err >> "$work/$name.log" || { echo "ramp.sh: ngspice failed, see $work/$name.log" >&2; exit 1; }
+  run $name &
+  pids+=($!)
 done
+failed=0
+for pid in "${pids[@]}"; do
+  wait "$pid" || failed=1
+done
+[ $failed = 0 ] || { echo "ramp.sh: ngspice failed, see the logs in $work" >&2; exit 1; }
 
 # A result must be a number and not the preset -1 that a failed measure leaves.
 value() {
