@@ -44,10 +44,11 @@ tdc-instants: all
 	  signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_instants/$(CORNER)
 
 # the divider-edge bench with the reference in 25 ps steps to 0.6 period and 120 ps steps to
-# 1.5 periods, about 2.3 hours of CPU a corner; the figures go into doc/decode_sweep.md with the run
+# 1.5 periods, 113 words in three decks against the CI bench's one deck; the figures go into
+# doc/decode_sweep.md with the run
 decode-sweep: all
-	DECODE_RUNS="down:-25:-25:37 up:0:25:38 down_far:-700:-120:15 up_far:700:120:15" \
-	  signoff sim benches/sweeps/sweeps.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
+	DECODE_DECKS="down:25..-925/-25 up:-50..925/25 down_far:-460..-2380/-120+up_far:460..2380/120" \
+	  signoff sim signoff/codelock.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
 
 # Sixteen bench runs at once, so a short bench does not wait behind the loop runs for one of
 # signoff's job places; the ngspice slots of benches/codelock.sh bound the memory.

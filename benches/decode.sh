@@ -1,20 +1,21 @@
 #!/bin/bash
 # Divider-edge bench: benches/decode.sp runs, each word through the controller's own decoder
 # usage: decode.sh                      (command bench, from benches/codelock.sh)
-#        decode.sh table TABLE K OUTDIR (decode and check a table of conversions)
+#        decode.sh table TABLE K OUTDIR [SKIP] (decode and check a table of conversions)
 set -euo pipefail
 
 root=$PWD
 period=1562.5
 meas=${MEAS:-$root/build/bin/meas}
 
-# decode TABLE K OUTDIR: the table through codelock_tdc_norm, then the figures
-# The first two rows of each run lead the decoder in, and a run named *_far counts only beyond
-# 0.6 period, where the run at 25 ps steps ends. Every counted word must decode, without a
-# fall, without a jump of a spacing or more, with the sign of its offset beyond an eighth of a
-# period and saturated beyond one and an eighth.
+# decode TABLE K OUTDIR [SKIP]: the table through codelock_tdc_norm, then the figures
+# The first two rows of each run lead the decoder in, SKIP lists further rows as "RUN ROW" that
+# are not counted, and a run named *_far counts only beyond 0.6 period, where the run at 25 ps
+# steps ends. Every counted word must decode, without a fall, without a jump of a spacing or
+# more, with the sign of its offset beyond an eighth of a period and saturated beyond one and an
+# eighth.
 decode() {
-  local table=$1 k=$2 out=$3
+  local table=$1 k=$2 out=$3 skip=${4:-/dev/null}
   mkdir -p "$out"
   [ -x "$meas" ] || { echo "decode.sh: $meas is not built" >&2; return 1; }
   iverilog -g2012 -o "$out/decode_table.vvp" -s decode_table \
@@ -22,19 +23,31 @@ decode() {
   vvp -n "$out/decode_table.vvp" +table="$table" +k="$k" +out="$out/decoded.txt" > "$out/decode_table.log" ||
     { echo "decode.sh: decoder run failed" >&2; cat "$out/decode_table.log" >&2; return 1; }
 
-  awk -v t="$period" 'NR == 1 { next }
+  awk -v t="$period" 'FILENAME == ARGV[1] { skipped[$1 " " $2] = 1; next }
+    FNR == 1 { next }
     $1 != run { run = $1; row = 0 }
     { row++ }
-    row > 2 && !($1 ~ /_far$/ && $2 < 0.6 * t && $2 > -0.6 * t) { print }' "$out/decoded.txt" > "$out/words.txt"
+    row > 2 && !((run " " row) in skipped) && !($1 ~ /_far$/ && $2 < 0.6 * t && $2 > -0.6 * t) { print }' \
+    "$skip" "$out/decoded.txt" > "$out/words.txt"
   [ -s "$out/words.txt" ] || { echo "decode.sh: no decoded words" >&2; return 1; }
   { echo "offset_ps err_steps"; awk '$4 == 1 { print $2, $3 }' "$out/words.txt"; } > "$out/valid.txt"
 
-  "$meas" monotonic "$out/valid.txt" --x offset_ps --y err_steps --max-jump $(( k - 1 )) > "$out/monotonic.txt"
+  "$meas" monotonic "$out/valid.txt" --x offset_ps --y err_steps > "$out/monotonic.txt"
   local falls
   falls=$(awk '$1 == "monotonic_fails" { print $3 }' "$out/monotonic.txt")
   [ -n "$falls" ] || { echo "decode.sh: no monotonic_fails from meas" >&2; return 1; }
 
-  awk -v t="$period" -v k="$k" -v falls="$falls" -v max_jump="$(awk '$1 == "max_jump" { print $3 }' "$out/monotonic.txt")" '
+  # jumps of a spacing or more beyond the reference's own move, between words less than a
+  # spacing apart
+  local jumps
+  jumps=$(sort -g "$out/valid.txt" | awk -v t="$period" -v k="$k" '
+    function abs(x) { return x < 0 ? -x : x }
+    $1 == "offset_ps" { next }
+    n++ && $1 - x < t / 8 && abs($2 - y - ($1 - x) * 8 * k / t) >= k { bad++ }
+    { x = $1; y = $2 }
+    END { print bad + 0 }')
+
+  awk -v t="$period" -v k="$k" -v falls="$falls" -v jumps="$jumps" '
     function abs(x) { return x < 0 ? -x : x }
     { x = $2; y = $3
       if ($4 != 1) { if (abs(x) <= t) dropped++; else dropped_out++; next }
@@ -53,47 +66,17 @@ decode() {
       printf "decode_dropped = %d\n", dropped
       printf "decode_dropped_outside = %d\n", dropped_out
       printf "decode_monotonic_fails = %d\n", falls
-      printf "decode_max_jump_steps = %g\n", max_jump
+      printf "decode_jump_fails = %d\n", jumps
       printf "decode_sign_fails = %d\n", sign
       printf "decode_unsaturated = %d\n", unsaturated
-      printf "decode_fails = %d\n", falls + dropped + sign + unsaturated
+      printf "decode_fails = %d\n", falls + jumps + dropped + sign + unsaturated
       printf "offset_ps = %.1f\n", offset
       printf "offset_abs_ps = %.1f\n", abs(offset)
     }' "$out/words.txt"
 }
 
-# K from the fine counts: between neighbouring words of a run that stop on the same phase the
-# count falls one step for each vernier step that the reference moves
-fine_k() {
-  awk -v t="$period" '
-    function next_phase(   j, found) {
-      found = -1
-      for (j = 0; j < 8; j++)
-        if ($(3 + (j + 7) % 8) == 1 && $(3 + j) == 0) found = (found < 0) ? j : -1
-      return found
-    }
-    NR == 1 { next }
-    $1 != run { run = $1; index_in_run = 0 }
-    {
-      ok = $14 == 1 && $11 > 0 && $11 < 40
-      if (index_in_run >= 2 && ok && last_ok && phase1 >= 0 && phase1 == phase2) {
-        dx = $2 - last_x; df = $11 - last_fine
-        if (dx < 0) { dx = -dx; df = -df }
-        moved += dx; counted += df
-      }
-      phase2 = phase1; phase1 = next_phase()
-      last_ok = ok; last_x = $2; last_fine = $11; index_in_run++
-    }
-    END {
-      if (counted == 0) { print "decode.sh: no fine steps to take K from" > "/dev/stderr"; exit 1 }
-      step = -moved / counted
-      printf "decode_step_ps = %.3f\n", step
-      printf "decode_k = %d\n", int(t / 8 / step + 0.5)
-    }' "$1"
-}
-
 if [ "${1:-}" = table ]; then
-  decode "$2" "$3" "$4"
+  decode "$2" "$3" "$4" "${5:-}"
   exit
 fi
 
@@ -103,7 +86,37 @@ jobs=${DECODE_JOBS:-2}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 
-# run folder NAME with the deck, its includes and a run.spice from the remaining arguments
+# Decks of runs, each deck one ngspice run of up to 40 words and each run NAME:WORD,WORD,... with
+# every word an offset in ps from its divider edge, FROM..TO/STEP for a row of them, or an offset
+# and h for a word that lands after a hop and is not counted. The decoder starts afresh with each
+# run and its first two words lead it in. A hop further than the vernier reaches drops the word
+# that lands, and the word after it is not decoded, so a hop lands on three words at one offset
+# of which the last is counted.
+# CI runs one deck of ten words, about 67 s of CPU each at tt: the lock point in 25 ps steps
+# from 50 ps late to 50 ps early, across the octant boundary nearest it, and 1.15 periods late,
+# where the error must saturate with its sign. `make decode-sweep` runs the dense set, which
+# also tracks slips beyond the window of a single word.
+ci_deck="near:100,75,50..-50/-25+late:1800,1800,1800"
+decks=${DECODE_DECKS:-$ci_deck}
+
+# words of one run, one a line: offset and 1 when counted
+words_of() {
+  awk -v spec="${1#*:}" 'BEGIN {
+    n = split(spec, item, ",")
+    for (i = 1; i <= n; i++) {
+      if (item[i] ~ /^-?[0-9.]+\.\.-?[0-9.]+\/-?[0-9.]+$/) {
+        split(item[i], part, /\.\.|\//)
+        if (part[3] == 0 || (part[2] - part[1]) / part[3] < 0) bad = 1
+        else for (x = part[1]; (part[3] > 0) ? x <= part[2] + 1e-9 : x >= part[2] - 1e-9; x += part[3]) print x, 1
+      } else if (item[i] ~ /^-?[0-9.]+h$/) print item[i] + 0, 0
+      else if (item[i] ~ /^-?[0-9.]+$/) print item[i] + 0, 1
+      else bad = 1
+    }
+    if (bad) { print "decode.sh: bad run " spec > "/dev/stderr"; exit 1 }
+  }'
+}
+
+# run folder NAME with the deck, its includes and run.spice from the remaining arguments
 folder() {
   local name=$1; shift
   mkdir -p "$dir/$name"
@@ -118,7 +131,7 @@ simulate() {
   local name=$1
   ( cd "$dir/$name" && TIMEFORMAT='%U %S' && { time ngspice -b decode.sp > run.log 2> run.err; } 2> cpu.txt ) ||
     { echo "decode.sh: run $name failed" >&2; tail -20 "$dir/$name/run.log" >&2; return 1; }
-  if grep -qiE "simulation interrupted|timestep too small|singular matrix|unknown subckt|no such" \
+  if grep -qiE "timestep too small|singular matrix|unknown subckt|no such" \
        "$dir/$name/run.log" "$dir/$name/run.err"; then
     echo "decode.sh: simulation error in run $name" >&2; return 1
   fi
@@ -126,48 +139,58 @@ simulate() {
 
 start_time=$(date +%s)
 
-# one warm-up run finds the divider edge for every run
-folder lead first=0 step=-25p count=1 ref_start=1 lead_only=1
-simulate lead
-tdiv=$(awk '$1 == "lead_in" && $2 == "tdiv" { print $4 }' "$dir/lead/run.log")
-buffer=$(awk '$1 == "lead_in" && $2 == "buffer" { print $4 }' "$dir/lead/run.log")
-[[ $tdiv =~ ^[0-9.]+[eE]-?[0-9]+$ && $buffer =~ ^-?[0-9.]+[eE]-?[0-9]+$ ]] ||
-  { echo "decode.sh: no divider edge from the warm-up run" >&2; exit 1; }
-
-# Runs start near the divider edge and move out, as a reference drifting from lock: 25 ps steps
-# to 125 ps either side, where the zero crossing lies, and 300 ps steps out to 1.35 periods. The
-# first warm-up run word of each is aimed at the warm-up run's divider edge. Every word costs about 70 s
-# of CPU at tt, so CI takes this sparse set and `make decode-sweep` the dense one (DECODE_RUNS).
-runs=${DECODE_RUNS:-"down:-25:-25:5 up:0:25:5 down_wide:-300:-300:7 up_wide:300:300:7"}
-pids=()
+# every deck: its words and the run of each word
 failed=0
-for item in $runs; do
-  IFS=: read -r name first step count <<< "$item"
-  start=$(awk -v d="$tdiv" -v b="$buffer" -v f="$first" -v s="$step" -v t="$period" \
-    'BEGIN { printf "%.6e", d + (f - 2 * s) * 1e-12 - b - 150e-12 }')
-  folder "$name" "first=${first}p step=${step}p count=$count ref_start=$start lead_only=0"
+number=0
+for deck in $decks; do
+  number=$((number + 1))
+  name=deck$number
+  mkdir -p "$dir/$name"
+  : > "$dir/$name/words.txt"
+  IFS=+ read -ra runs <<< "$deck"
+  for run in "${runs[@]}"; do
+    words_of "$run" | awk -v run="${run%%:*}" '{ print run, $1, $2 }' >> "$dir/$name/words.txt" || exit 1
+  done
+  words=$(wc -l < "$dir/$name/words.txt")
+  # Each reference pulse must end before the next begins, 12.2 ns before its frame ends.
+  awk -v name="$name" 'NR > 1 && $2 < last - 12000 { bad = 1 } { last = $2 }
+    END { if (NR > 40 || bad) { print "decode.sh: " name " has over 40 words or a drop of over 12 ns" > "/dev/stderr"; exit 1 } }' \
+    "$dir/$name/words.txt" || exit 1
+  params=$(awk '{ printf "o%d=%sp ", NR, $2; last = $2 } END { for (i = NR + 1; i <= 40; i++) printf "o%d=%sp ", i, last; printf "olast=%sp", last }' "$dir/$name/words.txt")
+  folder "$name" "words=$words $params"
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || failed=1; done
   simulate "$name" &
-  pids+=($!)
 done
-for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
 [ "$failed" -eq 0 ] || exit 1
 
 table=$dir/conversions.txt
 {
   echo "run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done"
-  for item in $runs; do
-    IFS=: read -r name first step count <<< "$item"
+  for number in $(seq 1 "$number"); do
+    name=deck$number
     rows=$(grep -c '^row ' "$dir/$name/run.log" || true)
-    [ "$rows" -eq $(( count + 2 )) ] || { echo "decode.sh: run $name gave $rows of $(( count + 2 )) words" >&2; exit 1; }
-    awk -v run="$name" '$1 == "row" { $1 = run; print }' "$dir/$name/run.log"
+    words=$(wc -l < "$dir/$name/words.txt")
+    [ "$rows" -eq "$words" ] || { echo "decode.sh: $name gave $rows of $words words" >&2; exit 1; }
+    grep '^row ' "$dir/$name/run.log" | paste -d ' ' "$dir/$name/words.txt" - |
+      awk '{ $2 = ""; $3 = ""; $4 = ""; print }' | tr -s ' '
   done
 } > "$table"
 
-fine_k "$table" > "$dir/k.txt"
+# hop landings, as run and row
+for number in $(seq 1 "$number"); do
+  awk '$1 != run { run = $1; row = 0 } { row++ } $3 == 0 { print run, row }' "$dir/deck$number/words.txt"
+done > "$dir/skip.txt"
+
+# K as the controller measures it: the second word of each deck is converted in calibration mode
+for number in $(seq 1 "$number"); do
+  grep '^row ' "$dir/deck$number/run.log" | sed -n 2p
+done | awk '{ if ($14 != 1 || $11 <= 0 || $11 >= 40) bad = 1; sum += $11; codes = codes " " $11 }
+  END { if (bad || NR == 0) { print "decode.sh: a calibration word was dropped:" codes > "/dev/stderr"; exit 1 }
+        printf "# calibration codes%s\ndecode_k = %d\n", codes, int(sum / NR + 0.5) }' > "$dir/k.txt"
 cat "$dir/k.txt"
 k=$(awk '$1 == "decode_k" { print $3 }' "$dir/k.txt")
-decode "$table" "$k" "$dir/decoded"
+decode "$table" "$k" "$dir/decoded" "$dir/skip.txt"
 
 # CPU time of the ngspice runs, the longest and the sum
 cat "$dir"/*/cpu.txt | awk '{ t = $1 + $2; s += t; if (t > m) m = t }

@@ -1,27 +1,29 @@
-* Codelock divider-edge bench: TDC and divider, reference stepped across the divider edge
+* Codelock divider-edge bench: TDC and divider, the reference placed word by word against the divider edge
 * Runs in a folder that holds header.spice (corner models, .param vdd), cells.spice (the IP's
-* cells), kitcells.spice (sky130_fd_sc_hd clkbuf_4 and buf_2) and run.spice, which sets the run:
-*   .param first=-25p step=-25p count=37 ref_start=1 lead_only=0
-* The reference then lands first + i * step from the divider edge for i = -2 .. count - 1, the
-* first two words leading the decoder in. With ref_start at 1 s the deck finds the divider edge
-* in a warm-up run of its own and aims the reference at it; lead_only=1 stops after the warm-up run and
-* prints the edge ("lead_in tdiv = ...") so that several runs can share one warm-up run.
-* Each word is printed as "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
+* cells), kitcells.spice (sky130_fd_sc_hd clkbuf_4 and buf_2) and run.spice, which sets the words:
+*   .param words=4 olast=-50p o1=25p o2=0 o3=-25p o4=-50p o5=-50p ... o40=-50p
+* Word i puts the reference o_i from the i-th divider edge that the deck aims at, for up to 40
+* words; every o_i must be given, and olast repeats o_words. The deck pauses once the divider has
+* cleared its start state, finds its edge and moves the reference train onto it.
+* The second word is converted in calibration mode, from one phase to the next, and its fine
+* count is K as the controller measures it. Each word is printed as
+* "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
 .include header.spice
 .include cells.spice
 .include kitcells.spice
 .include run.spice
 
-* 640 MHz, N = 16; the reference period is N DCO periods plus one step
+* 640 MHz, N = 16
 .param period = 1562.5p
-.param ref_period = {16 * period + step}
-.param ref_high = 12.2n
+.param frame = {16 * period}
+.param ref_fall = 12.5n
+.func edge(index, offset) {10n + (index - 1) * frame + offset}
+.param guess = 9.24n
 .csparam supply = {vdd}
-.csparam first_cs = {first}
-.csparam step_cs = {step}
-.csparam count_cs = {count}
-.csparam ref_start_cs = {ref_start}
-.csparam lead_only_cs = {lead_only}
+.csparam words_cs = {words}
+.csparam o1_cs = {o1}
+.csparam olast_cs = {olast}
+.csparam guess_cs = {guess}
 
 Vip vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -56,25 +58,76 @@ Cp5 p5 0 10f
 Cp6 p6 0 10f
 Cp7 p7 0 10f
 
-* reference, 300 ps edges into a kit clock buffer
-Vref refs 0 PULSE(0 {vdd} {ref_start} 300p 300p {ref_high} {ref_period})
+* reference, one 300 ps pulse a word into a kit clock buffer, the first aimed at the divider's
+* first rise as it comes at tt (guess), less the buffer delay and half the source edge, until the
+* deck has found the edge
+Vref refs 0 PWL(0 0
++ {edge(1, o1)} 0 {edge(1, o1) + 300p} {vdd} {edge(1, o1) + ref_fall} {vdd} {edge(1, o1) + ref_fall + 300p} 0
++ {edge(2, o2)} 0 {edge(2, o2) + 300p} {vdd} {edge(2, o2) + ref_fall} {vdd} {edge(2, o2) + ref_fall + 300p} 0
++ {edge(3, o3)} 0 {edge(3, o3) + 300p} {vdd} {edge(3, o3) + ref_fall} {vdd} {edge(3, o3) + ref_fall + 300p} 0
++ {edge(4, o4)} 0 {edge(4, o4) + 300p} {vdd} {edge(4, o4) + ref_fall} {vdd} {edge(4, o4) + ref_fall + 300p} 0
++ {edge(5, o5)} 0 {edge(5, o5) + 300p} {vdd} {edge(5, o5) + ref_fall} {vdd} {edge(5, o5) + ref_fall + 300p} 0
++ {edge(6, o6)} 0 {edge(6, o6) + 300p} {vdd} {edge(6, o6) + ref_fall} {vdd} {edge(6, o6) + ref_fall + 300p} 0
++ {edge(7, o7)} 0 {edge(7, o7) + 300p} {vdd} {edge(7, o7) + ref_fall} {vdd} {edge(7, o7) + ref_fall + 300p} 0
++ {edge(8, o8)} 0 {edge(8, o8) + 300p} {vdd} {edge(8, o8) + ref_fall} {vdd} {edge(8, o8) + ref_fall + 300p} 0
++ {edge(9, o9)} 0 {edge(9, o9) + 300p} {vdd} {edge(9, o9) + ref_fall} {vdd} {edge(9, o9) + ref_fall + 300p} 0
++ {edge(10, o10)} 0 {edge(10, o10) + 300p} {vdd} {edge(10, o10) + ref_fall} {vdd} {edge(10, o10) + ref_fall + 300p} 0
++ {edge(11, o11)} 0 {edge(11, o11) + 300p} {vdd} {edge(11, o11) + ref_fall} {vdd} {edge(11, o11) + ref_fall + 300p} 0
++ {edge(12, o12)} 0 {edge(12, o12) + 300p} {vdd} {edge(12, o12) + ref_fall} {vdd} {edge(12, o12) + ref_fall + 300p} 0
++ {edge(13, o13)} 0 {edge(13, o13) + 300p} {vdd} {edge(13, o13) + ref_fall} {vdd} {edge(13, o13) + ref_fall + 300p} 0
++ {edge(14, o14)} 0 {edge(14, o14) + 300p} {vdd} {edge(14, o14) + ref_fall} {vdd} {edge(14, o14) + ref_fall + 300p} 0
++ {edge(15, o15)} 0 {edge(15, o15) + 300p} {vdd} {edge(15, o15) + ref_fall} {vdd} {edge(15, o15) + ref_fall + 300p} 0
++ {edge(16, o16)} 0 {edge(16, o16) + 300p} {vdd} {edge(16, o16) + ref_fall} {vdd} {edge(16, o16) + ref_fall + 300p} 0
++ {edge(17, o17)} 0 {edge(17, o17) + 300p} {vdd} {edge(17, o17) + ref_fall} {vdd} {edge(17, o17) + ref_fall + 300p} 0
++ {edge(18, o18)} 0 {edge(18, o18) + 300p} {vdd} {edge(18, o18) + ref_fall} {vdd} {edge(18, o18) + ref_fall + 300p} 0
++ {edge(19, o19)} 0 {edge(19, o19) + 300p} {vdd} {edge(19, o19) + ref_fall} {vdd} {edge(19, o19) + ref_fall + 300p} 0
++ {edge(20, o20)} 0 {edge(20, o20) + 300p} {vdd} {edge(20, o20) + ref_fall} {vdd} {edge(20, o20) + ref_fall + 300p} 0
++ {edge(21, o21)} 0 {edge(21, o21) + 300p} {vdd} {edge(21, o21) + ref_fall} {vdd} {edge(21, o21) + ref_fall + 300p} 0
++ {edge(22, o22)} 0 {edge(22, o22) + 300p} {vdd} {edge(22, o22) + ref_fall} {vdd} {edge(22, o22) + ref_fall + 300p} 0
++ {edge(23, o23)} 0 {edge(23, o23) + 300p} {vdd} {edge(23, o23) + ref_fall} {vdd} {edge(23, o23) + ref_fall + 300p} 0
++ {edge(24, o24)} 0 {edge(24, o24) + 300p} {vdd} {edge(24, o24) + ref_fall} {vdd} {edge(24, o24) + ref_fall + 300p} 0
++ {edge(25, o25)} 0 {edge(25, o25) + 300p} {vdd} {edge(25, o25) + ref_fall} {vdd} {edge(25, o25) + ref_fall + 300p} 0
++ {edge(26, o26)} 0 {edge(26, o26) + 300p} {vdd} {edge(26, o26) + ref_fall} {vdd} {edge(26, o26) + ref_fall + 300p} 0
++ {edge(27, o27)} 0 {edge(27, o27) + 300p} {vdd} {edge(27, o27) + ref_fall} {vdd} {edge(27, o27) + ref_fall + 300p} 0
++ {edge(28, o28)} 0 {edge(28, o28) + 300p} {vdd} {edge(28, o28) + ref_fall} {vdd} {edge(28, o28) + ref_fall + 300p} 0
++ {edge(29, o29)} 0 {edge(29, o29) + 300p} {vdd} {edge(29, o29) + ref_fall} {vdd} {edge(29, o29) + ref_fall + 300p} 0
++ {edge(30, o30)} 0 {edge(30, o30) + 300p} {vdd} {edge(30, o30) + ref_fall} {vdd} {edge(30, o30) + ref_fall + 300p} 0
++ {edge(31, o31)} 0 {edge(31, o31) + 300p} {vdd} {edge(31, o31) + ref_fall} {vdd} {edge(31, o31) + ref_fall + 300p} 0
++ {edge(32, o32)} 0 {edge(32, o32) + 300p} {vdd} {edge(32, o32) + ref_fall} {vdd} {edge(32, o32) + ref_fall + 300p} 0
++ {edge(33, o33)} 0 {edge(33, o33) + 300p} {vdd} {edge(33, o33) + ref_fall} {vdd} {edge(33, o33) + ref_fall + 300p} 0
++ {edge(34, o34)} 0 {edge(34, o34) + 300p} {vdd} {edge(34, o34) + ref_fall} {vdd} {edge(34, o34) + ref_fall + 300p} 0
++ {edge(35, o35)} 0 {edge(35, o35) + 300p} {vdd} {edge(35, o35) + ref_fall} {vdd} {edge(35, o35) + ref_fall + 300p} 0
++ {edge(36, o36)} 0 {edge(36, o36) + 300p} {vdd} {edge(36, o36) + ref_fall} {vdd} {edge(36, o36) + ref_fall + 300p} 0
++ {edge(37, o37)} 0 {edge(37, o37) + 300p} {vdd} {edge(37, o37) + ref_fall} {vdd} {edge(37, o37) + ref_fall + 300p} 0
++ {edge(38, o38)} 0 {edge(38, o38) + 300p} {vdd} {edge(38, o38) + ref_fall} {vdd} {edge(38, o38) + ref_fall + 300p} 0
++ {edge(39, o39)} 0 {edge(39, o39) + 300p} {vdd} {edge(39, o39) + ref_fall} {vdd} {edge(39, o39) + ref_fall + 300p} 0
++ {edge(40, o40)} 0 {edge(40, o40) + 300p} {vdd} {edge(40, o40) + ref_fall} {vdd} {edge(40, o40) + ref_fall + 300p} 0)
++ td={guess - 10n - 290p}
 Xref refs vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
-* a copy of the reference buffer, pulsed once in the warm-up run for its delay
-Vrefcopy refcopys 0 PULSE(0 {vdd} 20n 300p 300p 5n 1)
+* a copy of the reference buffer, pulsed once for its delay
+Vrefcopy refcopys 0 PULSE(0 {vdd} 5n 300p 300p 5n 1)
 Xrefcopy refcopys vss vss vbench vbench refcopy sky130_fd_sc_hd__clkbuf_4
 Crefcopy refcopy 0 5f
 
-* N = 16 and calibration off through kit buffers
+* N = 16 through kit buffers
 Vhigh high 0 {vdd}
 Xr0 vss vss vss vbench vbench ratio0 sky130_fd_sc_hd__buf_2
 Xr1 vss vss vss vbench vbench ratio1 sky130_fd_sc_hd__buf_2
 Xr2 vss vss vss vbench vbench ratio2 sky130_fd_sc_hd__buf_2
 Xr3 vss vss vss vbench vbench ratio3 sky130_fd_sc_hd__buf_2
 Xr4 high vss vss vbench vbench ratio4 sky130_fd_sc_hd__buf_2
-Xcal vss vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
+Xcal cals vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
 
-* divider and TDC
+* calibration mode for the second word, 5 ns either side of it, after the first word has
+* registered an octant; it moves with the reference
+Vcal cals 0 PWL(0 0 {edge(2, o2) - 5n} 0 {edge(2, o2) - 4.7n} {vdd} {edge(2, o2) + 9.7n} {vdd}
++ {edge(2, o2) + 10n} 0) td={guess - 10n - 290p}
+
+* divider and TDC, the divider's Johnson counter starting with q1 to q5 low and q6 to q9 high
+* (odd nodes inverted), so that its first rise comes at about 9 ns
+.ic v(xdiv.n1)={vdd} v(xdiv.n2)=0 v(xdiv.n3)={vdd} v(xdiv.n4)=0 v(xdiv.n5)={vdd}
+.ic v(xdiv.n6)={vdd} v(xdiv.n7)=0 v(xdiv.n8)={vdd} v(xdiv.n9)=0
 Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div
 Xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
@@ -140,50 +193,100 @@ Cdone done 0 3f
 .control
 set num_threads=1
 option method=trap bypass=1 klu
-let first = first_cs
-let stepsize = step_cs
-let count = count_cs
-let start = ref_start_cs
+let words = words_cs
 let period = 1562.5e-12
+let frame = 16 * period
 let half = supply / 2
+let settled = 1n + 23 * period
 
-* warm-up run: the divider clears any start state within 23 clocks, then its edges come every 16
-* periods; the earlier of the last two edges before 80 ns is the one to aim at
-if start ge 1
-  save div refcopy
-  tran 20p 80n
-  meas tran tdiv1 when v(div)=$&half rise=last
-  let tback = tdiv1 - 20 * period
-  meas tran tdiv0 when v(div)=$&half rise=1 from=$&tback
-  meas tran trc when v(refcopy)=$&half rise=1
-  let divided = (tdiv1 - tdiv0) / period
-  let buffer = trc - 20.15n
-  echo "lead_in tdiv = $&tdiv0"
-  echo "lead_in buffer = $&buffer"
-  echo "lead_in clocks = $&divided"
-  if abs(divided - 16) gt 0.1
-    echo "decode: the divider does not divide by 16 in the warm-up run"
-    quit 1
-  end
-  if lead_only_cs gt 0
-    quit 0
-  end
-
-  * the first warm-up run word at that divider edge, less the buffer delay and half the source
-  * edge
-  let start = tdiv0 + first - 2 * stepsize - buffer - 150p
-  alterparam ref_start = $&start
-  reset
-end
-
-let tstop = start + (count + 2) * (16 * period + stepsize) + 1n
-save ref div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
+save ref refcopy div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + coarse7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26
 + fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-tran 20p $&tstop
 
-* words, read 0.5 ns before the next rising reference edge
+* The divider starts in a legal counter state, so its edges are regular from the first, and the
+* first word goes out at the first rise as it comes at tt. The deck pauses at 12 ns and, failing
+* a rise by then, at 20, 33, 45 and 63 ns, the last two long enough for any start state to clear.
+* It then aims every later word at the rise that came, or, when the guess missed it, sends the
+* words again from a divider edge at least 1 ns ahead. The step limit is the tran step unless
+* given, so it is lifted to 1 ns, and the truncation-error control sets the steps.
+stop when time = 12n
+stop when time = 20n
+stop when time = 33n
+stop when time = 45n
+stop when time = 63n
+tran 20p 1u 0 1n
+let tdiv = -1
+let tries = 1
+while tdiv lt 2n and tries le 5
+  if tries gt 1
+    resume
+  end
+  let tdiv = -1
+  meas tran tdiv when v(div)=$&half rise=last
+  let tries = tries + 1
+end
+if tdiv lt 2n
+  echo "decode: no divider edge by 63 ns"
+  quit 1
+end
+let trc = -1
+meas tran trc when v(refcopy)=$&half rise=1
+if trc lt 0
+  echo "decode: no edge from the reference buffer copy"
+  quit 1
+end
+let buffer = trc - 5.15n
+let now = time[length(time) - 1]
+
+* the first word at the guessed rise, or a frame or more on
+if abs(tdiv - guess_cs) lt period / 4
+  let target = tdiv
+else
+  let target = tdiv + frame
+  while target + o1_cs - buffer - 150p lt now + 1n
+    let target = target + frame
+  end
+end
+let delay = target - buffer - 150p - 10n
+alter @vref[td] = $&delay
+alter @vcal[td] = $&delay
+let tfirst = target + o1_cs - 1n
+
+* The reference buffer drives the TDC and its copy only 5 fF, so the first word lands some 20 ps
+* late; the deck measures by how much after the first edge and moves the later words back.
+let tcheck = target + o1_cs + 2n
+stop when time = $&tcheck
+while now lt tcheck - 1p
+  resume
+  let now = time[length(time) - 1]
+end
+let tr = -1
+meas tran tr when v(ref)=$&half rise=1 from=$&tfirst
+let tfrom = tr - 8 * period
+let tdv = -1
+meas tran tdv when v(div)=$&half rise=1 from=$&tfrom
+if tr lt 0 or tdv lt 0
+  echo "decode: the first word was not measured"
+  quit 1
+end
+let late = tr - tdv - o1_cs
+let delay = delay - late
+alter @vref[td] = $&delay
+alter @vcal[td] = $&delay
+let now = time[length(time) - 1]
+let tend = target + (words - 1) * frame + olast_cs + 12n
+stop when time = $&tend
+echo "aim tdiv = $&target"
+echo "aim buffer = $&buffer"
+echo "aim late = $&late"
+while now lt tend - 1p
+  resume
+  let now = time[length(time) - 1]
+end
+
+* words, read 11 ns after their reference edge, 3 ns after they are valid at ss and before the
+* falling edge
 let finecount = (v(fine0) gt half) + (v(fine1) gt half) + (v(fine2) gt half) + (v(fine3) gt half)
 + + (v(fine4) gt half) + (v(fine5) gt half) + (v(fine6) gt half) + (v(fine7) gt half)
 + + (v(fine8) gt half) + (v(fine9) gt half) + (v(fine10) gt half) + (v(fine11) gt half)
@@ -200,13 +303,14 @@ let coarseword = (v(coarse0) gt half) + 2 * (v(coarse1) gt half) + 4 * (v(coarse
 let flags = (v(div_s0) gt half) + 2 * (v(div_s1) gt half) + 4 * (v(done) gt half)
 
 let k = 1
-while k le count + 2
+let tlast = -1
+while k le words
   let tr = -1
-  meas tran tr when v(ref)=$&half rise=$&k
+  meas tran tr when v(ref)=$&half rise=$&k from=$&tfirst
   let tfrom = tr - 8 * period
   let tdv = -1
   meas tran tdv when v(div)=$&half rise=1 from=$&tfrom
-  let tread = tr + 16 * period + stepsize - 0.5n
+  let tread = tr + 11n
   let fc = -1
   meas tran fc find finecount at=$&tread
   let cw = -1
@@ -217,6 +321,12 @@ while k le count + 2
     echo "decode: conversion $&k not measured"
     quit 1
   end
+  if tlast gt 0 and abs(tdv - tlast - frame) gt 0.1 * period
+    echo "decode: the divider does not divide by 16 before conversion $&k"
+    quit 1
+  end
+  let tlast = tdv
+
   let offset = (tr - tdv) * 1e12
   let c0 = floor(cw + 0.5) - 2 * floor(cw / 2 + 0.25)
   let c1 = floor(cw / 2 + 0.25) - 2 * floor(cw / 4 + 0.125)
