@@ -248,13 +248,18 @@ else
     let target = target + frame
   end
 end
+let fired = guess_cs - 10n - 290p
 let delay = target - buffer - 150p - 10n
+if target gt tdiv
+  let fired = delay
+end
 alter @vref[td] = $&delay
 alter @vcal[td] = $&delay
 let tfirst = target + o1_cs - 1n
 
 * The reference buffer drives the TDC and its copy only 5 fF, so the first word lands some 20 ps
-* late; the deck measures by how much after the first edge and moves the later words back.
+* late; the deck measures by how much after the first edge, net of the guess that sent it, and
+* moves the later words back.
 let tcheck = target + o1_cs + 2n
 stop when time = $&tcheck
 while now lt tcheck - 1p
@@ -270,7 +275,7 @@ if tr lt 0 or tdv lt 0
   echo "decode: the first word was not measured"
   quit 1
 end
-let late = tr - tdv - o1_cs
+let late = tr - tdv - o1_cs - fired + delay
 let delay = delay - late
 alter @vref[td] = $&delay
 alter @vcal[td] = $&delay
