@@ -61,6 +61,7 @@ decode() {
         if (ys[i] > 0 && (above == "" || xs[i] < xs[above])) above = i
       }
       if (below == "" || above == "") { print "decode.sh: the decoded error does not cross zero" > "/dev/stderr"; exit 1 }
+      bracketed = xs[above] - xs[below] <= t / 8
       offset = xs[below] + (0 - ys[below]) * (xs[above] - xs[below]) / (ys[above] - ys[below])
       printf "decode_words = %d\n", n + dropped + dropped_out
       printf "decode_dropped = %d\n", dropped
@@ -70,8 +71,15 @@ decode() {
       printf "decode_sign_fails = %d\n", sign
       printf "decode_unsaturated = %d\n", unsaturated
       printf "decode_fails = %d\n", falls + jumps + dropped + sign + unsaturated
-      printf "offset_ps = %.1f\n", offset
-      printf "offset_abs_ps = %.1f\n", abs(offset)
+      # The crossing must lie between words less than a spacing apart, or the offset is only
+      # known to lie beyond the nearer of them, and the row has no figure.
+      if (bracketed) {
+        printf "offset_ps = %.1f\n", offset
+        printf "offset_abs_ps = %.1f\n", abs(offset)
+      } else {
+        printf "decode_offset_beyond_ps = %.1f\n", abs(xs[below]) < abs(xs[above]) ? xs[below] : xs[above]
+        printf "decode.sh: the decoded error crosses zero between %.1f and %.1f ps, which no word in between brackets\n", xs[below], xs[above] > "/dev/stderr"
+      }
     }' "$out/words.txt"
 }
 

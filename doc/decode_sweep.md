@@ -23,7 +23,11 @@ time with `alter @vref[td]` while the transient is paused:
    a later edge.
 3. The reference buffer drives the TDC, while the copy that measures its delay drives 5 fF, so
    the first word lands about 22 ps late at tt. The deck measures by how much after the first
-   word and moves the later words back, which puts them within 1.5 ps of their offsets.
+   word, net of the guess that sent it, and moves the later words back.
+4. The second word is converted in calibration mode (the vernier from one phase to the next),
+   and its fine count is the K with which every word is decoded, as the controller will measure
+   it. A calibration word needs an octant registered by a normal word before it: as the first
+   word of a deck it gave codes of 0 and 1.
 
 The first two words of every run lead the decoder in and are not counted. A word that lands
 after a hop further than the vernier reaches is dropped, and the word after it is not decoded,
@@ -50,7 +54,7 @@ edges. The warm-up run that found the divider edge (80 ns, about 240 s of CPU at
 
 | Set | Words | Reference offsets | Where |
 |---|---|---|---|
-| CI | 10 in one deck | leads at +100 and +75 ps, then +50 to -50 ps in 25 ps steps across the octant boundary nearest the lock point; a second run at +1800 ps (1.15 periods late, within the window of a single word), where the error must saturate with its sign | `signoff run` (rows decode_sweep, lock_offset) |
+| CI | 10 in one deck | leads at +100 and +75 ps (the calibration word), then +50 to -50 ps in 25 ps steps across the octant boundary nearest the lock point; a second run at +1800 ps (1.15 periods late, within the window of a single word), where the error must saturate with its sign | `signoff run` (rows decode_sweep, lock_offset) |
 | dense | 113 in three decks | 25 ps steps to 0.6 period either side, 120 ps steps from 0.3 to 1.5 periods either side | `make decode-sweep CORNER=...` |
 
 CI leaves out what only the dense set covers: the octant boundaries further than a spacing from
@@ -59,4 +63,51 @@ single word (below -0.75 period and above +1.25 periods), and saturation on the 
 
 ## Runs
 
-RUNS_TABLE
+Every figure is from the schematic. CI runs are `signoff sim signoff/codelock.toml decode
+--corner C` on the CI set, and each row gives its words counted (leads and hop landings left
+out), the K of its calibration word and the CPU time of its one ngspice run.
+
+| Corner | Set, run | K | Counted words | decode_fails | Offset | CPU |
+|---|---|---|---|---|---|---|
+| tt | CI, 2026-12-21 04:07 | 12 | 6 | 0 | +39.9 ps | 633 s |
+| ss | CI, 2026-12-21 04:07 | 8 | 6 | 0 | none: every near word decodes below zero, so the crossing lies above +76.6 ps | 548 s |
+| ss | near words only, +200 to 0 ps in 25 ps steps, 2026-12-21 04:20 | 9 | 9 | 1 (a fall after the octant boundary near +160 ps) | +136.4 ps | 624 s |
+| ff | CI, 2026-12-21 04:20 | 15 | 6 | 1 (a fall after the octant boundary near -37 ps) | +30.3 ps | 857 s |
+| tt | dense, old deck, 2026-12-20 22:08 | 13 from fine counts | 100 | 0 | +10.8 ps | 8086 s |
+
+The ss and ff runs shared the machine with other benches. The tt dense run is from the deck
+before this one, with the interpolator replica that has since been changed, and its figures
+are the same words analysed again with a corrected K.
+
+The same words decoded with other values of K (`decode.sh table`) show what goes wrong. A K
+below the fine count's drop at an octant boundary makes the error fall back there, and every
+step of K moves the crossing by 20 to 40 ps:
+
+| Corner, run | K = 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, CI | | | | 39.9 | 12.0 | -8.5 | | | | | |
+| ss, near words | 136.4, 1 fall | 99.2, 1 fall | 60.6 | 37.2 | 11.7 | | | | | | |
+| ff, CI | | | | | | | 30.3, 1 fall | 16.3, 1 fall | 4.4, 1 fall | -8.6 | -36.9 |
+
+Within an octant the fine count moves about 14 ps a step at tt, 16 ps at ss and 8 to 10 ps at
+ff in these runs, against the TDC bench's 15.4, 19.2 and 10.8 ps. Until K is settled (below),
+neither row can be taken as met at ss and ff.
+
+## K
+
+The decoded error, and with it the lock offset, moves by about 28 ps for each step of K at tt,
+because the lock point sits in the second octant of the decode, where the stop phase contributes
+2K. Calibration mode gives fewer steps than the spacing over the vernier's step, which is how
+the loop bench takes K:
+
+| Corner | Calibration code | Spacing over the TDC bench's step | Offset with the code | Offset with the rounded ratio |
+|---|---|---|---|---|
+| tt | 12 | 195.3 / 15.4 = 12.7 | +39.9 ps | +12.0 ps (K = 13) |
+| ss | 8 and 9 in two runs, from different phase pairs | 195.3 / 19.2 = 10.2 | +136.4 ps, 1 fall | +99.2 ps, 1 fall (K = 10) |
+| ff | 15 | 195.3 / 10.8 = 18.1 | +30.3 ps, 1 fall | -8.6 ps (K = 18) |
+
+The calibration code depends on the phase pair, and one word converts one pair where the
+controller will average all eight. The code and the ratio must agree, and agree with the fine
+count's drop at an octant boundary, before the lock offset means what the loop will do. Ten
+words cannot give K from their fine counts: six near-lock words of the old tt run gave steps
+from 13 to 17 ps depending on the estimate.
