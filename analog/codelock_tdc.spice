@@ -142,13 +142,14 @@ Xpre4 a2 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=
 xo o1 f vdd vss tdc_inv
 .ends
 
-* Vernier stage: two inverters in each chain, the start chain's longer channel (0.172 against
-* 0.15) sets the step near 15 ps at tt, and 1.26/3 keeps a stage near 90 ps against the fixed
-* loads. The arbiter samples the next stage's start nodes (dout, dmid). Fixed capacitors even out the loads: the start chain's output stands in for the arbiter
-* clock that the stop chain's output carries.
+* Vernier stage: two inverters in each chain, the start chain's longer channel (0.175 against
+* 0.15) sets the step, and 1.26/3 keeps a stage near 90 ps against the fixed loads. The step
+* moves by about 0.6 ps a nanometre of length at ff, where it is smallest. The arbiter samples
+* the next stage's start nodes (dout, dmid). Fixed capacitors even out the loads: the start
+* chain's output stands in for the arbiter clock that the stop chain's output carries.
 .subckt tdc_stage si fi so sm fo dout dmid f clr vdd vss
-xs1 si sm vdd vss tdc_vinv wn=1.26 wp=3 l=0.172
-xs2 sm so vdd vss tdc_vinv wn=1.26 wp=3 l=0.172
+xs1 si sm vdd vss tdc_vinv wn=1.26 wp=3 l=0.175  $ 0.175, not 0.172, so the 40 steps span two 560 MHz spacings at ff
+xs2 sm so vdd vss tdc_vinv wn=1.26 wp=3 l=0.175
 xf1 fi fm vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
 xf2 fm fo vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
 xarb fo dout dmid f vdd vss tdc_arb
