@@ -94,10 +94,12 @@ check_rows() {
 
 # convert NAME CAL PLAN PRE POST_PS WITHDIV SKEWPHASE
 # PLAN lists conversions in order, one a line: delay (ps after the p0 edge), skew of the skewed
-# phase (ps), run number and DCO period (ps). Each run's conversions stay in order in one chunk,
-# and the chunk starts with a settling conversion at its first line, so every conversion follows
-# the one before it in the plan. Up to $jobs chunks run at once. The rows of every conversion,
-# the settling ones included, go to $dir/NAME.rows with the chunk, run, skew and delay in front.
+# phase (ps), run number and DCO period (ps). The runs are dealt to up to $jobs chunks, one deck
+# each, and keep their order there. Each run is led in by a settling conversion at its first
+# delay, because the TDC takes its stop from the octant of the conversion before: without it a
+# run would start from the last octant of the run before it in the chunk. The rows of every
+# conversion go to $dir/NAME.rows with the chunk, run, skew and delay in front, and the settling
+# ones carry run number -1.
 convert() {
   local name=$1 cal=$2 plan=$3 pre=$4 post=$5 withdiv=$6 skewphase=$7
   local runs chunks c part count tstop failed=0
@@ -108,9 +110,9 @@ convert() {
     part=$dir/${name}_part$c
     rm -rf "$part"; mkdir -p "$part"
     # runs go to chunks in turn
-    awk -v c="$c" -v n="$chunks" '{ if (!($3 in id)) id[$3] = runs++; if (id[$3] % n == c) print }' "$plan" > "$part/plan"
-    awk -v r="$refperiod" 'NR == 1 { printf "2000 %.3f %.3f %.3f\n", $1, $2, $4 }
-      { printf "%.3f %.3f %.3f %.3f\n", 2000 + NR * r, $1, $2, $4 }' "$part/plan" > "$part/conv"
+    awk -v c="$c" -v n="$chunks" '{ lead = !($3 in id); if (lead) id[$3] = runs++ }
+      id[$3] % n == c { if (lead) printf "%s %s -1 %s\n", $1, $2, $4; print }' "$plan" > "$part/plan"
+    awk -v r="$refperiod" '{ printf "%.3f %.3f %.3f %.3f\n", 2000 + (NR - 1) * r, $1, $2, $4 }' "$part/plan" > "$part/conv"
     count=$(wc -l < "$part/conv")
     tstop=$(awk -v n="$count" -v r="$refperiod" 'BEGIN { printf "%.0f", 2000 + n * r + 1000 }')
     sources "$part/conv" "$pre" "$post" "$withdiv" "$skewphase" > "$part/sources.inc"
@@ -137,10 +139,8 @@ convert() {
   done
   [ "$failed" -eq 0 ] || exit 1
   for c in "${!parts[@]}"; do
-    # the settling conversion has run number -1
-    awk -v c="$c" 'NR == FNR { run[FNR + 1] = $3; skew[FNR + 1] = $2; delay[FNR + 1] = $1; next }
-      { print c, (FNR == 1 ? -1 : run[FNR]), (FNR == 1 ? 0 : skew[FNR]), (FNR == 1 ? 0 : delay[FNR]), $0 }' \
-      "${parts[$c]}/plan" "${parts[$c]}/rows.txt"
+    awk -v c="$c" 'NR == FNR { delay[FNR] = $1; skew[FNR] = $2; run[FNR] = $3; next }
+      { print c, run[FNR], skew[FNR], delay[FNR], $0 }' "${parts[$c]}/plan" "${parts[$c]}/rows.txt"
   done > "$dir/$name.rows"
 }
 

@@ -4,7 +4,7 @@
 * after the rising reference edge and appended to rows.txt.
 .include run.inc
 .include sources.inc
-.option method=trap trtol=1
+.option method=trap trtol=0.5 klu bypass=1
 
 * supplies, the TDC on its own source for power
 vdut vdut 0 {vdd}
@@ -96,10 +96,11 @@ save ref p0 div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coars
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-* Steps follow the truncation error with trtol at 1 instead of 7, so the windows take small steps
-* and the idle time large ones. With the default trtol and a 100 ps limit the two 80-inverter
-* chains drift apart by tens of ps and the code moves by several counts; at trtol 2 it moves by
-* one. At trtol 1 every word equals that of a fixed 5 ps limit, at 0.6 of the CPU time.
+* Steps follow the truncation error with trtol at 0.5 instead of 7, so the windows take small
+* steps and the idle time large ones. With the default trtol and a 100 ps limit the two
+* 80-inverter chains drift apart by tens of ps and the code moves by several counts, and at trtol
+* 1 a word at ff still moves by one. At 0.5 with KLU and bypass every word equals that of a fixed
+* 5 ps step, at about half the CPU time.
 tran 5p $&tstop 0 200p
 let h = half
 * fine bits as four 10-bit words, which echo prints exactly; coarse as one byte
