@@ -65,33 +65,43 @@ single word (below -0.75 period and above +1.25 periods), and saturation on the 
 
 Every figure is from the schematic. CI runs are `signoff sim signoff/codelock.toml decode
 --corner C` on the CI set, and each row gives its words counted (leads and hop landings left
-out), the K of its calibration word and the CPU time of its one ngspice run.
+out), the K of its calibration word and the CPU time of its one ngspice run. The TDC changed
+between the two groups: its start chain went to L = 0.175 µm, which lengthens the vernier's
+step (21.7 ps at ss by the TDC bench).
 
-| Corner | Set, run | K | Counted words | decode_fails | Offset | CPU |
-|---|---|---|---|---|---|---|
-| tt | CI, 2026-12-21 04:07 | 12 | 6 | 0 | +39.9 ps | 633 s |
-| ss | CI, 2026-12-21 04:07 | 8 | 6 | 0 | none: every near word decodes below zero, so the crossing lies above +76.6 ps | 548 s |
-| ss | near words only, +200 to 0 ps in 25 ps steps, 2026-12-21 04:20 | 9 | 9 | 1 (a fall after the octant boundary near +160 ps) | +136.4 ps | 624 s |
-| ff | CI, 2026-12-21 04:20 | 15 | 6 | 1 (a fall after the octant boundary near -37 ps) | +30.3 ps | 857 s |
-| tt | dense, old deck, 2026-12-20 22:08 | 13 from fine counts | 100 | 0 | +10.8 ps | 8086 s |
+| TDC | Corner | Set, run | K | Counted words | decode_fails | Offset | CPU |
+|---|---|---|---|---|---|---|---|
+| slower start chain | tt | CI, 2026-12-21 04:36 | 10 | 6 | 0 | none: the crossing lies above +25.7 ps | 647 s |
+| slower start chain | ss | CI, 2026-12-21 04:36 | 8 | 6 | 0 | none: the crossing lies above +55.0 ps | 585 s |
+| slower start chain | ff | CI, 2026-12-21 04:47 | 14 | 6 | 1 (a fall after the octant boundary near -37 ps) | +11.6 ps | 824 s |
+| before | tt | CI, 2026-12-21 04:07 | 12 | 6 | 0 | +39.9 ps | 633 s |
+| before | ss | CI, 2026-12-21 04:07 | 8 | 6 | 0 | none: the crossing lies above +76.6 ps | 548 s |
+| before | ss | near words only, +200 to 0 ps in 25 ps steps, 2026-12-21 04:20 | 9 | 9 | 1 (a fall after the octant boundary near +160 ps) | +136.4 ps | 624 s |
+| before | ff | CI, 2026-12-21 04:20 | 15 | 6 | 1 (a fall after the octant boundary near -37 ps) | +30.3 ps | 857 s |
+| older | tt | dense, old deck, 2026-12-20 22:08 | 13 from fine counts | 100 | 0 | +10.8 ps | 8086 s |
 
-The ss and ff runs shared the machine with other benches. The tt dense run is from the deck
-before this one, with the interpolator replica that has since been changed, and its figures
-are the same words analysed again with a corrected K.
+Most runs shared the machine with other benches. The tt dense run is from the deck before this
+one, with the interpolator replica that has since been changed, and its figures are the same
+words analysed again with a corrected K.
 
 The same words decoded with other values of K (`decode.sh table`) show what goes wrong. A K
-below the fine count's drop at an octant boundary makes the error fall back there, and every
-step of K moves the crossing by 20 to 40 ps:
+below the fine count's drop at an octant boundary makes the error fall back there, a K below
+the right one puts the crossing out past the near words, and every step of K moves the
+crossing by 15 to 40 ps:
 
-| Corner, run | K = 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, CI | | | | 39.9 | 12.0 | -8.5 | | | | | |
-| ss, near words | 136.4, 1 fall | 99.2, 1 fall | 60.6 | 37.2 | 11.7 | | | | | | |
-| ff, CI | | | | | | | 30.3, 1 fall | 16.3, 1 fall | 4.4, 1 fall | -8.6 | -36.9 |
+| TDC | Corner, run | K = 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slower start chain | tt, CI | above +49.3 | above +25.7 | +17.0 | +1.9 | -30.9 | -35.5 | | | | | |
+| slower start chain | ss, CI | above +55.0 | above +27.4 | +16.4 | -9.6 | | | | | | | |
+| slower start chain | ff, CI | | | | | | +11.6, 1 fall | -8.6, 1 fall | -16.6 | no crossing | no crossing | |
+| before | tt, CI | | | | +39.9 | +12.0 | -8.5 | | | | | |
+| before | ss, near words | +136.4, 1 fall | +99.2, 1 fall | +60.6 | +37.2 | +11.7 | | | | | | |
+| before | ff, CI | | | | | | | +30.3, 1 fall | +16.3, 1 fall | +4.4, 1 fall | -8.6 | -36.9 |
 
-Within an octant the fine count moves about 14 ps a step at tt, 16 ps at ss and 8 to 10 ps at
-ff in these runs, against the TDC bench's 15.4, 19.2 and 10.8 ps. Until K is settled (below),
-neither row can be taken as met at ss and ff.
+Within an octant the fine count moved about 14 ps a step at tt, 16 ps at ss and 8 to 10 ps at
+ff with the TDC before, against the TDC bench's 15.4, 19.2 and 10.8 ps, and about 18 ps at tt
+and 20 ps at ss with the slower start chain. Until K is settled (below), neither row can be
+taken as met.
 
 ## K
 
@@ -100,11 +110,12 @@ because the lock point sits in the second octant of the decode, where the stop p
 2K. Calibration mode gives fewer steps than the spacing over the vernier's step, which is how
 the loop bench takes K:
 
-| Corner | Calibration code | Spacing over the TDC bench's step | Offset with the code | Offset with the rounded ratio |
+| Corner, TDC before the slower start chain unless named | Calibration code | Spacing over the TDC bench's step | Offset with the code | Offset with the rounded ratio |
 |---|---|---|---|---|
 | tt | 12 | 195.3 / 15.4 = 12.7 | +39.9 ps | +12.0 ps (K = 13) |
 | ss | 8 and 9 in two runs, from different phase pairs | 195.3 / 19.2 = 10.2 | +136.4 ps, 1 fall | +99.2 ps, 1 fall (K = 10) |
 | ff | 15 | 195.3 / 10.8 = 18.1 | +30.3 ps, 1 fall | -8.6 ps (K = 18) |
+| ss, slower start chain | 8 | 195.3 / 21.7 = 9.0 | above +55.0 ps | above +55.0 ps (K = 9) |
 
 The calibration code depends on the phase pair, and one word converts one pair where the
 controller will average all eight. The code and the ratio must agree, and agree with the fine
