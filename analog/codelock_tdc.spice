@@ -35,18 +35,6 @@ Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp
 Xpb y b x vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-* four-high nfet stack at 1.26 for a pull-down near the NAND2 one
-.subckt tdc_nand4 a b c d y vdd vss wn=1.26 wp=0.84
-Xna y a x1 vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xnb x1 b x2 vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xnc x2 c x3 vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xnd x3 d vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-Xpd y d vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends
-
 * sense-amplifier flip-flop: StrongARM latch and NAND set-reset latch
 .subckt tdc_saff clk inp inn q qb vdd vss
 Xtail t clk vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={4} ad={0.29*4} as={0.29*4} pd={2*4+0.58} ps={2*4+0.58}  $ tail, wide so the pair decides before a phase edge in the window can reverse it
@@ -107,7 +95,7 @@ XDN vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.4
 XDP vdd y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cck ck vss 2f
 Cm m vss 2f
-Cy y vss 20f  $ div's wire in codelock_analog, less the two selector gates this copy drives
+Cy y vss 20f  $ div's wire in codelock_analog, less the two selector inputs this copy drives
 .ends
 
 * Delayed phase copy. The first pair stands in for the reference buffer and its output feeds the
@@ -161,6 +149,33 @@ Csm sm vss 2f
 Cso so vss 7f
 Cfm fm vss 3f
 Cfo fo vss 3f
+.ends
+
+* One input of the phase selector: a buffer and a transmission gate onto the selector node. Every
+* phase passes the same devices, so no phase waits on the inner nodes of a gate stack (a NAND4
+* tree put up to 60 ps between the eight stop paths). The buffer gives the copy the load of the
+* two NAND2 inputs it had and drives the node alike from a copy and from the start line.
+.subckt tdc_pass d s m vdd vss
+xsi s sb vdd vss tdc_inv
+xbuf d db vdd vss tdc_inv wn=0.64 wp=1.26
+Xtn db s m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtp db sb m vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends
+
+* eight-input selector, one select high; three inverters restore the edge
+.subckt tdc_mux8 d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 s4 s5 s6 s7 y vdd vss
+xp0 d0 s0 m vdd vss tdc_pass
+xp1 d1 s1 m vdd vss tdc_pass
+xp2 d2 s2 m vdd vss tdc_pass
+xp3 d3 s3 m vdd vss tdc_pass
+xp4 d4 s4 m vdd vss tdc_pass
+xp5 d5 s5 m vdd vss tdc_pass
+xp6 d6 s6 m vdd vss tdc_pass
+xp7 d7 s7 m vdd vss tdc_pass
+xo1 m o1 vdd vss tdc_inv wn=0.84 wp=1.68
+xo2 o1 o2 vdd vss tdc_inv wn=0.84 wp=1.68
+xo3 o2 y vdd vss tdc_inv wn=0.84 wp=1.68
+Cm m vss 6f  $ node wire past eight gates
 .ends
 
 * reference buffer and clear pulse
@@ -217,40 +232,16 @@ xpd5 p5 pt5 pd5 vdd vss tdc_copy
 xpd6 p6 pt6 pd6 vdd vss tdc_copy
 xpd7 p7 pt7 pd7 vdd vss tdc_copy
 
-* start path: the shared line and a replica of the selector gates, without the divider replica,
-* so the vernier measures the reference against edges that move with the divider's
+* start path: the shared line and a selector of its own with input 0 selected, without the
+* divider replica, so the vernier measures the reference against edges that move with the
+* divider's
 xstl rclk rdl vdd vss tdc_line
-xrg0 vdd rdl rg vdd vss tdc_nand2
-xrgd vdd rdl rgd vdd vss tdc_nand2  $ load dummy, each phase copy feeds two selectors
-xrg1 vdd rg vdd vdd rh vdd vss tdc_nand4
-xrg2 rh vss rsb vdd vss tdc_nor2 wn=0.84 wp=1.68
-xrg3 rsb rstart vdd vss tdc_inv wn=0.84 wp=1.68
+xmr rdl vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss rstart vdd vss tdc_mux8
+xrgd rdl vss vss vdd vss tdc_pass  $ load dummy, each phase copy feeds two selectors
 
 * selector a picks the phase after the registered octant, selector b the one after it
-xga0 sel0 pd0 ga0 vdd vss tdc_nand2
-xga1 sel1 pd1 ga1 vdd vss tdc_nand2
-xga2 sel2 pd2 ga2 vdd vss tdc_nand2
-xga3 sel3 pd3 ga3 vdd vss tdc_nand2
-xga4 sel4 pd4 ga4 vdd vss tdc_nand2
-xga5 sel5 pd5 ga5 vdd vss tdc_nand2
-xga6 sel6 pd6 ga6 vdd vss tdc_nand2
-xga7 sel7 pd7 ga7 vdd vss tdc_nand2
-xha0 ga0 ga1 ga2 ga3 ha0 vdd vss tdc_nand4
-xha1 ga4 ga5 ga6 ga7 ha1 vdd vss tdc_nand4
-xoa0 ha0 ha1 asb vdd vss tdc_nor2 wn=0.84 wp=1.68
-xoa1 asb asel vdd vss tdc_inv wn=0.84 wp=1.68
-xgb0 sel0 pd1 gb0 vdd vss tdc_nand2
-xgb1 sel1 pd2 gb1 vdd vss tdc_nand2
-xgb2 sel2 pd3 gb2 vdd vss tdc_nand2
-xgb3 sel3 pd4 gb3 vdd vss tdc_nand2
-xgb4 sel4 pd5 gb4 vdd vss tdc_nand2
-xgb5 sel5 pd6 gb5 vdd vss tdc_nand2
-xgb6 sel6 pd7 gb6 vdd vss tdc_nand2
-xgb7 sel7 pd0 gb7 vdd vss tdc_nand2
-xhb0 gb0 gb1 gb2 gb3 hb0 vdd vss tdc_nand4
-xhb1 gb4 gb5 gb6 gb7 hb1 vdd vss tdc_nand4
-xob0 hb0 hb1 bsb vdd vss tdc_nor2 wn=0.84 wp=1.68
-xob1 bsb bsel vdd vss tdc_inv wn=0.84 wp=1.68
+xma pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 asel vdd vss tdc_mux8
+xmb pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel vdd vss tdc_mux8
 
 * calibration routing: with cal high the start comes from selector a and the stop from b
 xcal cal calb vdd vss tdc_inv
