@@ -194,8 +194,9 @@ case $mode in
   ci | full)
     # ci: steps of TDC_CI_STEP ps within TDC_CI_HALF ps of each sampler instant at each of
     # TDC_CI_FREQS, every second window swept downwards so a stale selection is met from both
-    # sides. A conversion costs about 50 s of CPU, so CI takes 4 ps steps within 4 ps at 720 MHz
-    # and `make tdc-instants` the 2 ps steps within 30 ps at 560 and 720 MHz.
+    # sides. A conversion costs about 33 s of CPU at tt, and the CI set with its eight settling
+    # conversions about 18 minutes, so CI keeps 4 ps steps within 4 ps at 720 MHz and
+    # `make tdc-instants` takes the 2 ps steps within 30 ps at 560 and 720 MHz.
     # full: 2 ps steps over two spacings upwards.
     # The reference delay is the plan's, at the sources; the p0 search window of the deck keeps
     # the measured one clear of a wrap inside any window.
