@@ -1,8 +1,7 @@
 #!/bin/bash
-# Loop bench at the corner. The whole transistor loop takes over 30 minutes a corner, so two runs
-# stand in its place: a settling run from 0.2 DCO period off with the ring and the divider as
-# behavioural models fitted to their benches at this corner (every other block transistors), and
-# ten reference cycles with every block as transistors, started in lock.
+# Loop bench at the corner: one transistor run that starts 0.2 DCO period from lock, settles,
+# holds ten reference cycles and then corrects a quarter-spacing step late and back. The settling
+# run with behavioural ring and divider stays as make settle (LOOP_SETTLE=1) for comparison.
 set -euo pipefail
 
 root=$PWD
@@ -36,8 +35,6 @@ bash benches/dco.sh oper > "$dir/oper.txt"
 # K and the stand-ins' fit at once; both need the operating band only
 bash benches/tdc.sh vernier > "$dir/cal.txt" &
 cal_pid=$!
-# The settling run takes over 70 minutes of CPU a corner with the 40-stage TDC, too long for CI,
-# so it runs only with LOOP_SETTLE=1 (make settle).
 settling=${LOOP_SETTLE:-0}
 fit_pid=""
 if [ "$settling" = 1 ]; then
@@ -134,6 +131,7 @@ deck() {
       -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TSTOP@|$tstop|" -e "s|@WARM@|$warm|g" \
       -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" -e "s|@RING_PERIOD@|$6|" \
       -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
+      -e "s|@XTRTOL@|$xtrtol|" -e "s|@TMAX@|$tmax|" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|g" benches/loop.sp > "$dir/$1.sp"
 }
 
@@ -207,44 +205,59 @@ settle() {
   {
     power_up settle settle_
     awk '{ printf "settle_wall_s = %.1f\nsettle_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/settle_time.txt"
-    "$MEAS" phase "$dir/settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10
+    "$MEAS" phase "$dir/settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 | sed "s/^/settle_/"
   } > "$dir/settle_figures.txt"
 }
 
-# Transistor run: every block as transistors from the operating code, the reference placed
-# on the next divider edge, which is where the decoder's error is zero: the divider retimes on
-# the half-phase after p0 through the interpolator and flop that each TDC copy replicates. The
-# ring in the IP does not run at exactly the DCO bench's frequency at that code (its loads
-# switch), so the reference period is set to N ring periods as the run measures them before
-# placing it, and the run starts without a frequency error. The reference then steps a quarter
-# spacing late at edge 4 and back at edge 7.
-step_late=4
-step_back=7
+# Transistor run: every block as transistors from the operating code. The reference is placed
+# 0.2 ring period after the next divider edge, where the decoder's error is zero (the divider
+# retimes on the half-phase after p0 through the interpolator and flop that each TDC copy
+# replicates), and its period is N ring periods as the run measures them before placing it, so
+# the run starts with a phase error and no frequency error. The ring in the IP does not run at
+# exactly the DCO bench's frequency at that code, because its loads switch. The loop settles for
+# ten cycles and holds for ten, which give the lock figures, and the reference then steps a
+# quarter spacing late and two edges later back. The weak integral leaves a tail of about 70 ps
+# after eight cycles at tt, so eight cycles of settling were too few.
+start_periods=0.2
+step_late=20
+step_back=22
+cycles=23.5
+xtrtol=${LOOP_XTRTOL:-7}
+tmax=${LOOP_TMAX:-1e-9}
 transistors() {
   local quarter shifts n
   quarter=$(calc "$period / 32 * 1e12")
-  shifts=$(for n in $(seq 0 12); do
+  shifts=$(for n in $(seq 0 $((step_back + 3))); do
     if [ "$n" -ge $step_late ] && [ "$n" -lt $step_back ]; then echo "$quarter"; else echo 0; fi
   done)
   reference "$dir/ref_tr.inc" $shifts
-  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" 0 10.5 1
+  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" $start_periods $cycles 1
   TIMEFORMAT='%R %U %S'
   { time simulate tr; } 2> "$dir/tr_time.txt"
 
-  local t_ref t_end bits ref_period
+  # CPU seconds, time points and iterations at each stop of the run
+  awk '
+    $1 == "profile" { label = $2 ($3 == "" ? "" : "_" $3) }
+    /^Total analysis time/ { cpu = $NF }
+    /^Transient timepoints/ { points = $NF }
+    /^Transient iterations =/ { if (label != "") print label, cpu, points, $NF; label = "" }' \
+    "$dir/tr.log" > "$dir/tr_profile.txt"
+
+  local t_ref t_end bits ref_period last_edge
   t_ref=$(value "$dir/tr.log" ref_first)
   ref_period=$(value "$dir/tr.log" ref_period)
-  t_end=$(calc "$t_ref + 10.5 * $ref_period")
+  t_end=$(calc "$t_ref + $cycles * $ref_period")
   bits='v(code_src7),v(code_src6),v(code_src5),v(code_src4),v(code_src3),v(code_src2),v(code_src1),v(code_src0)'
 
   # per reference edge: the edge, the nearest divider edge, and the code that its word set,
   # which the filter loads on the next rising reference edge
+  last_edge=$(awk -v c=$cycles 'BEGIN { print int(c - 0.5) - 1 }')
   "$MEAS" edges "$dir/tr.txt" --col 'v(ref)' --level "$half" --from "$(calc "$t_ref - 1e-9")" | awk '{ print $3 }' > "$dir/tr_ref_edges.txt"
   "$MEAS" edges "$dir/tr.txt" --col 'v(xip.div)' --level "$half" --from "$(calc "$t_ref - 12e-9")" | awk '{ print $3 }' > "$dir/tr_div_edges.txt"
-  [ "$(wc -l < "$dir/tr_ref_edges.txt")" -ge 10 ] || { echo "loop.sh: fewer than ten reference edges in the transistor run" >&2; return 1; }
+  [ "$(wc -l < "$dir/tr_ref_edges.txt")" -gt "$last_edge" ] || { echo "loop.sh: fewer than $((last_edge + 1)) reference edges in the transistor run" >&2; return 1; }
   : > "$dir/tr_cycles.txt"
   local edge t_code word
-  for edge in $(seq 0 9); do
+  for edge in $(seq 0 "$last_edge"); do
     t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
     word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
     [ -n "$word" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
@@ -260,6 +273,13 @@ transistors() {
       for (j = 0; j < nd; j++) if (best < 0 || (div[j] - ref[$1]) ^ 2 < (div[best] - ref[$1]) ^ 2) best = j
       printf "%d %d %.3f\n", $1, $2, (ref[$1] - div[best]) * 1e12
     }' "$dir/tr_cycles.txt" > "$dir/tr_errors.txt"
+
+  # Lock figures from the edges before the step: the start error, and the worst error over the
+  # last ten of them.
+  awk -v end="$(calc "$t_ref + ($step_late - 0.5) * $ref_period")" 'NR == 1 || $1 < end' "$dir/tr.txt" > "$dir/tr_settle.txt"
+  "$MEAS" phase "$dir/tr_settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 > "$dir/tr_lock.txt"
+  [ "$(value "$dir/tr_lock.txt" ref_edges)" = "$step_late" ] \
+    || { echo "loop.sh: the lock figures take $(value "$dir/tr_lock.txt" ref_edges) reference edges, not $step_late" >&2; return 1; }
 
   # Each step's correction against the proportional path: the code change over the stepped
   # edge against KP times the change of the error there, both measured from the edges. The
@@ -315,7 +335,11 @@ transistors() {
     awk '{ printf "tr_wall_s = %.1f\ntr_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/tr_time.txt"
     echo "tr_preset_code = $code"
     echo "tr_ref_period_ns = $(calc "$ref_period * 1e9")"
-    echo "tr_start_err_ps = $(awk 'NR == 1 { print $3 }' "$dir/tr_errors.txt")"
+    cat "$dir/tr_lock.txt"
+    awk '$1 == "warm" { printf "tr_warm_cpu_s = %.1f\n", $2 }
+      $1 ~ /^cycle_/ { n++; cpu = $2 - last; if (cpu > worst) worst = cpu }
+      { last = $2 }
+      END { printf "tr_cycle_cpu_worst_s = %.1f\n", worst }' "$dir/tr_profile.txt"
     awk '{ printf "tr_code_%d = %d\ntr_err_%d_ps = %.1f\n", $1, $2, $1, $3 }' "$dir/tr_errors.txt"
     echo "$checks"
     echo "tr_settled_first_cycle = $window_first"

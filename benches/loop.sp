@@ -53,12 +53,18 @@ set wr_singlescale
 set wr_vecnames
 option method=trap bypass=1 klu
 
+* XSPICE cuts trtol from 7 to 1 in any deck with an A device, which more than doubles the ring's
+* time points. The deck sets it back, and tmax only bounds the idle power-up.
+set xtrtol=@XTRTOL@
+
 * The run pauses at the first rising divider edge after the ring has run a while: first
 * with the divider low after @WARM@ s, then at its rise. Deleting the breakpoints leaves the
 * saved vectors, which are fixed when the analysis starts.
 save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 stop when time > @WARM@ when v(xip.div) < @HALF@
-tran 2p @TSTOP@ 0 30p
+tran 2p @TSTOP@ 0 @TMAX@
+echo profile warm
+rusage time tranpoints traniter
 delete all
 stop when v(xip.div) > @HALF@
 resume
@@ -106,9 +112,25 @@ alter @vrefdelay[dc] = $&ref_source
 alter @vrefperiod[dc] = $&ref_period
 let run_end = ref_first + @REF_CYCLES@ * ref_period
 echo run_end = $&run_end
+echo profile placed
+rusage time tranpoints traniter
+
+* CPU time and time points of every reference cycle
+let cycle = 0
+while cycle < @REF_CYCLES@ - 1
+  let cycle_end = ref_first + (cycle + 1) * ref_period
+  delete all
+  stop when time > $&cycle_end
+  resume
+  echo profile cycle $&cycle
+  rusage time tranpoints traniter
+  let cycle = cycle + 1
+end
 delete all
 stop when time > $&run_end
 resume
+echo profile end
+rusage time tranpoints traniter
 
 wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
 rusage all
