@@ -22,8 +22,8 @@ test: all
 sim: all
 	signoff sim signoff/codelock.toml loop --corner tt
 
-# the loop bench with its settling run (ring and divider behavioural), over 70 minutes of CPU a
-# corner, too long for CI
+# the loop bench with the settling run of ring and divider stand-ins beside the transistor run,
+# for comparison; the lock rows come from the transistor run
 settle: all
 	LOOP_SETTLE=1 signoff sim signoff/codelock.toml loop --corner $(CORNER) --out $(BUILD)/settle/$(CORNER)
 
