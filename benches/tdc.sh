@@ -195,14 +195,15 @@ case $mode in
     # ci: steps of TDC_CI_STEP ps within TDC_CI_HALF ps of each sampler instant at each of
     # TDC_CI_FREQS, every second window swept downwards so a stale selection is met from both
     # sides. A conversion costs about 33 s of CPU at tt, and the CI set with its eight settling
-    # conversions about 18 minutes, so CI keeps 4 ps steps within 4 ps at 720 MHz and
-    # `make tdc-instants` takes the 2 ps steps within 30 ps at 560 and 720 MHz.
+    # conversions about 18 minutes, so CI keeps three delays at 720 MHz and `make tdc-instants`
+    # takes the 2 ps steps within 30 ps at 560 and 720 MHz. The three are 12 ps apart, because
+    # meas fits the step to the run and within 4 ps at ss (21 ps a step) every code is the same.
     # full: 2 ps steps over two spacings upwards.
     # The reference delay is the plan's, at the sources; the p0 search window of the deck keeps
     # the measured one clear of a wrap inside any window.
     total=0
-    half=${TDC_CI_HALF:-4}
-    step=${TDC_CI_STEP:-4}
+    half=${TDC_CI_HALF:-12}
+    step=${TDC_CI_STEP:-12}
     freqs=${TDC_CI_FREQS:-720}
     [ "$mode" = full ] && freqs="560 720"
     for freq in $freqs; do

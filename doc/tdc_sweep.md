@@ -10,7 +10,7 @@ Three sweeps share one bench, `tdcsweep`, and differ only in their set of refere
 
 | Set | Reference delays | Conversions a corner | Where |
 |---|---|---|---|
-| CI | 4 ps steps within 4 ps of each of the eight sampler instants, at 720 MHz | 24, and 8 settling | `signoff run` (row tdc_sweep) |
+| CI | -12, 0 and +12 ps from each of the eight sampler instants, at 720 MHz | 24, and 8 settling | `signoff run` (row tdc_sweep) |
 | instants | 2 ps steps within 30 ps of each sampler instant, at 560 and 720 MHz | 496, and 16 settling | `make tdc-instants CORNER=...` |
 | full | 2 ps steps over two spacings around p0, at 560 and 720 MHz | about 400 | `make tdc-sweep CORNER=...` |
 
@@ -63,18 +63,24 @@ chain, 2026-12-21, with `TDC_JOBS=2`. CPU is the bench's total.
 
 | Corner | Set | Conversions | Figures | CPU |
 |---|---|---|---|---|
-| tt | CI | 24 and 8 settling | 0 fails, fine codes 15 to 16, largest error 2.7 ps | 1061 s |
-| ss | CI | 24 and 8 settling | SS_SWEEP | SS_CPU |
-| ff | CI | 24 and 8 settling | 0 fails, fine codes 18 to 19, largest error 2.7 ps | 1157 s |
+| tt | CI within 4 ps | 24 and 8 settling | 0 fails, fine codes 15 to 16, largest error 2.7 ps | 1061 s |
+| ss | CI within 4 ps | 24 and 8 settling | every code 15 and right, but meas could not fit a step | 1130 s |
+| ss | CI within 12 ps | 24 and 8 settling | 0 fails, fine codes 15 to 16, largest error 8.0 ps | 1060 s |
+| ff | CI within 4 ps | 24 and 8 settling | 0 fails, fine codes 18 to 19, largest error 2.7 ps | 1157 s |
+
+The CI set first took 4 ps steps within 4 ps. At ss a step is 21 ps, so every word of a run had
+the same code and meas found no slope to fit. The set now spans 24 ps with the same number of
+conversions. Within 4 ps the step that meas fits at tt and ff is 8 ps, from codes one apart, so
+its two-step limit on the decoded error is tighter there than the vernier's step would give.
 
 The vernier bench gave step 17.41 ps and cover 3.12 at tt before the selector change, and
 21.37 ps and 3.83 at ss and 12.99 ps and 2.33 at ff after it, with no failed word. With the NAND4 selectors the CI set at tt had 3 wrong words
 (fine codes 11 to 16, largest error 39.4 ps, 997 s of CPU).
 
 The CI delays are taken at the sources. The reference reaches the pins 49 ps later than the
-phases at tt and 37 ps later at ff, as its kit buffer is driven with 300 ps edges against the
+phases at tt, 53 ps at ss and 37 ps at ff, as its kit buffer is driven with 300 ps edges against the
 phases' 60 ps, so the CI points sit that far after the pins' crossing of each phase, and no
-coarse decision flipped within a run at tt or ff. The instants set, 30 ps either side, misses
+coarse decision flipped within a run. The instants set, 30 ps either side, misses
 the crossing too. Both sets should be centred on the pins' crossing, for example by shifting
 the plan by the skew that a first conversion measures (the `dly` column against the plan's
 delay). The instants and full sets have not been run on
