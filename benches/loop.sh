@@ -25,16 +25,17 @@ value() {
 
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 
-# the ring's real phase load, then the operating band, its gain and K at this corner
+# K from the vernier beside the ring's real phase load and the operating band with its gain,
+# since the vernier bench needs neither
+bash benches/tdc.sh vernier > "$dir/cal.txt" &
+cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
 PHASE_LOAD_P0_FF=$(value "$dir/phase_load.txt" phase_load_p0_ff)
 export PHASE_LOAD_FF PHASE_LOAD_P0_FF
 bash benches/dco.sh oper > "$dir/oper.txt"
 
-# K and the stand-ins' fit at once; both need the operating band only
-bash benches/tdc.sh vernier > "$dir/cal.txt" &
-cal_pid=$!
+# the stand-ins' fit needs the operating band only
 settling=${LOOP_SETTLE:-0}
 fit_pid=""
 if [ "$settling" = 1 ]; then
@@ -222,6 +223,20 @@ start_periods=0.2
 step_late=20
 step_back=22
 cycles=23.5
+# A reference cycle costs about 190 s of CPU at ff against 70 s at tt, so 23.5 cycles at ff
+# would hold CI for over 80 minutes. Corners outside LOOP_LOCK_CORNERS run the short form:
+# ten cycles started at the lock point with the step at edge 4 and back at edge 7, without the
+# lock figures. make lock CORNER=ff runs the whole form.
+lock_form=0
+case " ${LOOP_LOCK_CORNERS:-tt ss} " in
+  *" $SIGNOFF_CORNER "*) lock_form=1 ;;
+esac
+if [ $lock_form = 0 ]; then
+  start_periods=0
+  step_late=4
+  step_back=7
+  cycles=10.5
+fi
 xtrtol=${LOOP_XTRTOL:-7}
 tmax=${LOOP_TMAX:-1e-9}
 transistors() {
@@ -277,9 +292,13 @@ transistors() {
   # Lock figures from the edges before the step: the start error, and the worst error over the
   # last ten of them.
   awk -v end="$(calc "$t_ref + ($step_late - 0.5) * $ref_period")" 'NR == 1 || $1 < end' "$dir/tr.txt" > "$dir/tr_settle.txt"
-  "$MEAS" phase "$dir/tr_settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 > "$dir/tr_lock.txt"
-  [ "$(value "$dir/tr_lock.txt" ref_edges)" = "$step_late" ] \
-    || { echo "loop.sh: the lock figures take $(value "$dir/tr_lock.txt" ref_edges) reference edges, not $step_late" >&2; return 1; }
+  if [ $lock_form = 1 ]; then
+    "$MEAS" phase "$dir/tr_settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 > "$dir/tr_lock.txt"
+    [ "$(value "$dir/tr_lock.txt" ref_edges)" = "$step_late" ] \
+      || { echo "loop.sh: the lock figures take $(value "$dir/tr_lock.txt" ref_edges) reference edges, not $step_late" >&2; return 1; }
+  else
+    : > "$dir/tr_lock.txt"
+  fi
 
   # Each step's correction against the proportional path: the code change over the stepped
   # edge against KP times the change of the error there, both measured from the edges. The
