@@ -42,8 +42,8 @@ CORNER ?= tt
 tdc-sweep: all
 	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
 
-# the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about seven hours
-# of CPU a corner against the CI sweep's 4 ps steps within 4 ps at 720 MHz
+# the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about 4.7 hours
+# of CPU a corner against the CI sweep of three delays at each instant at 720 MHz
 tdc-instants: all
 	TDC_CI_HALF=30 TDC_CI_STEP=2 TDC_CI_FREQS="560 720" \
 	  signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_instants/$(CORNER)

@@ -58,9 +58,10 @@ stand in ``signoff/pending`` with their reasons.
      - Retime the second copy to p4 and take the cycle from whichever sample lies at least T/4
        from its own edge, as the coarse code shows.
      - ``decode``, the divider-edge bench with the real divider and TDC, each word through the
-       controller's own decoder: the project's own rows decode_sweep and lock_offset. It costs
-       about 45 minutes of CPU a corner and runs outside CI (``make decode-sweep``), so both rows
-       are pending. Decoder sweeps over ±3 periods in ``make test``.
+       controller's own decoder: the project's own rows decode_sweep and lock_offset, in CI at
+       every corner with ten words, the dense set as ``make decode-sweep``. Both rows are pending
+       until K is measured as the controller will measure it. Decoder sweeps over ±3 periods in
+       ``make test``.
    * - 5
      - K measured from a free-running beat at the start band can read 16% low at ff, which
        raises the loop gain about 25% and the bandwidth to 3.75 MHz.
@@ -172,9 +173,10 @@ below changed the plan and the circuits.
        codes at either end of the chain were accepted, and the arbiters were set-reset pairs.
      - serious
      - The stop is selected from the octant registered on the falling reference edge, so the
-       selector is static when the phase copies arrive. A 40-stage vernier of StrongARM
-       arbiters covers 1.94 spacings at ff and 3.4 at ss. The decoder and the TDC benches drop
-       a word with a fine code of 0 or 40.
+       selector is static when the phase copies arrive, and every phase reaches the stop
+       through a matched transmission-gate input. A 40-stage vernier of StrongARM arbiters
+       covers 2.33 spacings at ff and 3.83 at ss. The decoder and the TDC benches drop a word
+       with a fine code of 0 or 40.
      - ``vernier`` and ``tdcsweep`` at every corner (rows tdc_step, tdc_cover, vernier_order,
        tdc_sweep), the fault ``vernier_arbiter_swap`` on ``vernier``, the dense sweeps as make
        targets.
@@ -189,9 +191,9 @@ below changed the plan and the circuits.
        interpolator and of the retiming flop, so the divider edge lands on the lock point at
        every corner. The decoded error saturates with its sign beyond one period.
      - ``div`` prints the divider edge against the replica's at every corner (3.8, -11.6 and 22.1 ps at tt, ss and ff with 1 kOhm phase sources, 2026-12-21 01:29),
-       ``decode`` (rows decode_sweep and lock_offset, 40 ps, outside CI: 10.8 ps at tt),
-       decoder sweeps over ±3 periods in ``make test``, row lock_all (pending with the settling
-       run).
+       ``decode`` at every corner (rows decode_sweep and lock_offset, 40 ps, pending on K),
+       decoder sweeps over ±3 periods in ``make test``, row lock_all (pending: 121.9 ps at
+       ss).
    * - L3
      - The ring's main inverters form one even loop with a static state. Starts from all nodes
        low and all high failed at every corner.
@@ -205,14 +207,15 @@ below changed the plan and the circuits.
        150 ps from where ss settles, took its spur while the code still moved, checked one
        sign, and the divider stand-in was fitted with 60 ps source edges.
      - serious
-     - The transistor run starts on the divider edge, which is the lock point, at a reference
-       period of N measured ring periods, steps the reference a quarter spacing late and back,
-       and checks both corrections against KP times the error. The spur is taken over cycles
-       in which the code holds. The stand-in divider is fitted with the ring driving it at the
-       IP's loads, and the ring stand-in's well is the ps2nw junction.
-     - ``loop``, the transistor run at every corner (rows loop_sign, loop_count, ref_spur,
-       power). The settling run and its fit (rows lock_start, lock_tt, lock_all) run outside CI
-       with ``make settle`` and are pending.
+     - One transistor run a corner, at a reference period of N measured ring periods, starts
+       0.2 period from the divider edge (the lock point), settles ten cycles, holds ten, then
+       steps the reference a quarter spacing late and back and checks both corrections against
+       KP times the error. The spur is taken over cycles in which the code holds. The stand-in
+       settling run stays as ``make settle``, its divider fitted with the ring driving it at the
+       IP's loads and its well the ps2nw junction.
+     - ``loop`` at every corner (rows loop_sign, loop_count, ref_spur, power, and lock_start,
+       lock_tt, lock_all at tt and ss). ff runs the short form from the lock point in CI,
+       because a cycle costs about 190 s of CPU there, and the whole form with ``make lock``.
    * - L5
      - A fresh-clone CI run took 1 h 55 min and failed by time-out, with three power-ups in
        each loop run and the long sweeps inside ``blocks``.
@@ -220,5 +223,6 @@ below changed the plan and the circuits.
      - ``blocks`` holds only the DCO, the DAC and the vernier. The sweeps, ramps, bias, divider
        and ring start are benches of their own, the loop runs power up once and place the
        reference from the first divider edge, ngspice runs queue for slots counted from every
-       core, and the dense sweeps are make targets.
+       core, and the dense sweeps are make targets. The loop deck sets xtrtol back to 7 (XSPICE
+       lowers it to 1), and the TDC decks step by truncation error at trtol 0.5.
      - CI wall time recorded in the README with the run that made the results table.

@@ -88,39 +88,40 @@ the divider bench gave 0 wrong counts at every corner when it was designed (comm
 
 ## How the loop is run
 
-The whole loop on transistors, with the controller co-simulated in Icarus through ngspice's d_cosim,
-needs about 4 s of CPU for every nanosecond at tt once the ring runs. Settling from 0.2 DCO period
-off and holding for ten cycles takes about 20 reference cycles, 500 ns after the ring starts, and
-the 40-stage TDC needs about 3 s of CPU a nanosecond of its own, which is well over 30 minutes a
-corner. We therefore use the two runs that the specification allows in
-its place, and each figure names its run. With the 40-stage TDC the settling run itself takes
-over 66 minutes of CPU a corner, so CI runs the transistor run alone and the settling run is
-`make settle CORNER=...` (`LOOP_SETTLE=1`). Its rows stay pending until it is made cheaper.
+The loop bench runs the whole loop on transistors, with the controller co-simulated in Icarus
+through ngspice's d_cosim. One run a corner starts 0.2 DCO period from the lock point, settles for
+ten reference cycles, holds for ten, and then steps the reference a quarter spacing late and two
+edges later back. The start error and the worst error over the held cycles give the lock rows.
+The step gives the sign check, and the spur and power are taken over the longest stretch in which
+the code stays within one step.
 
-| Run | What is transistors | What it shows |
-|---|---|---|
-| settling run | TDC, DAC, buffer and bias; the ring and divider are behavioural models fitted at the same corner (`benches/behav/`), and the output gates and drivers, which only load the ring, are left out | the start error, settling and the worst error over the last ten reference cycles |
-| transistor run | every block | ten reference cycles started at the lock point from the operating code: the divider count, a correction of the right sign and size for a step a quarter spacing late and one back, the reference spur and the power over the cycles in which the code stays within one step |
+XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
+device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
+lets a 1 ns step limit bound only the idle power-up. A reference cycle then costs about 70 s of
+CPU at tt and 60 s at ss, but about 190 s at ff, so 23.5 cycles at ff would hold CI for over 80
+minutes. CI therefore runs the whole form at tt and ss and a short form at ff: ten cycles started
+at the lock point with the step at edge 4 and back at edge 7, which gives the count, sign, spur
+and power but no lock figures. `make lock CORNER=ff` runs the whole form.
 
-Both runs start from the operating band and code that the DCO bench finds for 640 MHz with the ring
-loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
-calibration mode. Each run powers up once from rest: the supplies rise from 0 V in 1 ns, `en`
-follows, and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run
-stops if the well's means over the two 30 ns windows before differ by 1 mV or more). The run then
-pauses at the first rising divider edge 30 ns after the ring starts, measures the ring period and
-places the reference source's delay (`alter`) so that the reference reaches the TDC on the next
-divider edge, 0.2 period later in the settling run. The divider edge is the lock point, because
-the divider retimes on the half-phase after p0 through the same interpolator and flop that each
-of the TDC's phase copies carries. The filter gains are scaled from their typical values by the
-measured DCO gain and K, as the calibration will do once the sequencer exists.
+| Form | Corners in CI | Cycles | What it shows |
+|---|---|---|---|
+| whole | tt, ss | 23.5 | start error, worst error over ten held cycles, count, sign and size of both corrections, spur, power |
+| short | ff | 10.5 | count, sign and size of both corrections, spur, power |
 
-The stand-ins are fitted at the corner. The ring's frequency table, edges and the lag of each
-phase behind p0 come from the transistor ring at the IP's phase loads, so the heavier p0 and p4
-loads show in the stand-in. Its well is a ps2nw junction of the ring's n-well with a capacitor for
-the rest of the measured well capacitance. The divider's delays are fitted with the transistor
-ring driving the transistor divider, and then the stand-in ring driving the stand-in divider,
-each phase at the IP's load less the divider's own pins. The loop bench prints the fit's figures
-with the `settle_fit_` prefix.
+Every run starts from the operating band and code that the DCO bench finds for 640 MHz with the
+ring loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
+calibration mode. It powers up once from rest: the supplies rise from 0 V in 1 ns, `en` follows,
+and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run stops if the
+well's means over the two 30 ns windows before differ by 1 mV or more). The run then pauses at
+the first rising divider edge 30 ns after the ring starts, measures the ring period, sets the
+reference period to N of them and places the reference source's delay (`alter`). The divider edge
+is the lock point, because the divider retimes on the half-phase after p0 through the same
+interpolator and flop that each of the TDC's phase copies carries. The filter gains are scaled
+from their typical values by the measured DCO gain and K, as the calibration will do once the
+sequencer exists.
+
+The settling run of the first loop, with behavioural ring and divider fitted at the corner
+(`benches/behav/`), stays as `make settle CORNER=...` beside the transistor run for comparison.
 
 ## Building and checking
 
@@ -133,12 +134,13 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 |---|---|
 | `make test` | builds the measurement tool and the controller, runs their unit tests |
 | `make blocks` | the `blocks` bench at the typical corner (`signoff sim`) |
-| `make sim` | the loop bench at the typical corner (transistor run), printing its figures |
-| `make settle CORNER=ss` | the loop bench with its settling run as well |
+| `make sim` | the loop bench at the typical corner, printing its figures |
+| `make lock CORNER=ff` | the loop bench's whole form at a corner that CI runs in its short form |
+| `make settle CORNER=ss` | the loop bench with the behavioural settling run beside it |
 | `make check` | the above tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 | `make tdc-sweep CORNER=ss` | the TDC over two spacings in 2 ps steps, recorded in `doc/tdc_sweep.md` |
-| `make tdc-instants CORNER=ss` | the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz |
-| `make decode-sweep CORNER=ss` | the divider-edge bench (real divider and TDC, decoded by the controller's own decoder), dense sweep, from `benches/sweeps/sweeps.toml`, recorded in `doc/decode_sweep.md` |
+| `make tdc-instants CORNER=ss` | the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about 4.7 hours of CPU a corner |
+| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (113 words in three decks), recorded in `doc/decode_sweep.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` |
 
 The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, with a mode for each:
@@ -146,8 +148,9 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | Bench | What it runs |
 |---|---|
 | blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
-| loop | the transistor run (below); the settling run with `LOOP_SETTLE=1` |
-| tdcsweep | the TDC within 4 ps of each sampler instant at 720 MHz |
+| loop | the transistor loop run (below) |
+| tdcsweep | the TDC at -12, 0 and +12 ps of each sampler instant at 720 MHz, each run led in by a settling conversion |
+| decode | the divider-edge bench: the real divider and TDC, ten words through the controller's decoder, K from a calibration word |
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
 | ramp | supply ramps with `en` low and the well buffer's start |
 | bias | the beta multiplier's current, start-up and `bias_ok` |

@@ -33,15 +33,37 @@ The third attempt meets the row at tt.
 | 1 | Reference locked one spacing after p0, on a sampler instant, to cancel the offset at tt | 19.3 ps | 113 ps alone; ran off to -3.3 ns under signoff's settings | 21.5 ps | loop bench alone at each corner (commit e5f24d3) and the CI run of commit 52527c8 |
 | 2 | Lock point at mid-octant, divider retimed on an interpolated half-phase with a replica in the TDC's phase copies, stop selected from the registered octant, 40-stage StrongARM vernier, saturating decoder, one power-up a run, 20.5 cycles | not finished | not finished after 66 minutes of CPU | not finished after 66 minutes of CPU | CI run on a fresh clone, 2026-12-20 23:52, stopped before the settling runs ended |
 
-The second attempt has no figure. The settling run is out of CI until it is made cheaper, and
-the row stays pending.
+| 3 | One transistor run in place of the two: every block as transistors, started 0.2 DCO period from the lock point, ten cycles of settling, ten held, then a quarter-spacing step late and back; xtrtol back to 7 and a 1 ns step limit, which cut a cycle from about 125 s to 63 s of CPU at tt; vernier start chain at L = 0.175 µm | 81.3 ps (mean of the last ten -74.5 ps) | 121.9 ps, holding 101 to 111 ps with the code at its preset | not finished after 59 minutes of CPU (about 190 s a cycle) | loop bench at each corner, 2026-12-21 04:18 to 04:22, TDC with the NAND4 stop selectors |
 
-## tdc_sweep (no wrong word within 4 ps of each sampler instant at 720 MHz)
+The third attempt meets the row at tt and misses it at ss. The ss run and a hand copy of its deck
+started at 0.12 period (146.3 ps over its last ten cycles) both end near 100 ps off with the code
+back at its preset, which points at a lock offset of about 50 ps at ss on top of the integral's
+slow tail (KP over KI is about 37 cycles). Neither is mended: the lock offset needs K settled
+first (see decode_sweep), and the filter's zero and crossover belong to the controller's
+calibration. CI runs the whole form at tt and ss, and the short form at ff, where a cycle costs
+about 190 s of CPU.
+
+## tdc_sweep (no wrong word near each sampler instant at 720 MHz)
 
 | # | Change | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | 1 | One-hot selector decoding the live sampler latches, 24-stage vernier | 4 | 77 | 5 | CI run 2026-12-20 09:39 (2 ps over two spacings) |
 | 2 | Stop from the octant registered on the falling reference edge, 40-stage StrongARM vernier, CI sweep within 4 ps of each instant at 720 MHz | bench failed (decode of the table) | not read | 24 (4 missed, 20 wrong) | CI run 2026-12-20 23:52, stopped; its decks carry two runs each, so the second run's first word follows a stale octant |
 
-The bench fault of the second attempt (two runs in one deck) is understood, and a deck for each
-run mends it, but that version has not been run.
+| 3 | Each run of a deck led in by its own settling conversion; stop selectors as eight matched transmission-gate inputs in place of the NAND4 tree, whose stop came 16 to 27 ps later for each place down the stack; CI set at -12, 0 and +12 ps of each instant | 0 (within 4 ps) | 0 | 0 (within 4 ps) | tdcsweep bench at each corner, 2026-12-21 05:00 to 05:35 |
+
+The third attempt meets the row at every corner it ran. With the NAND4 selectors and a settling
+conversion per run, tt still gave 3 wrong words (largest error 39.4 ps).
+
+## decode_sweep and lock_offset (divider-edge bench, every corner)
+
+| # | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | Dense sweep, 100 words, K from the fine counts | 0 fails, +10.8 ps | not run | not run | make decode-sweep, 2026-12-20 22:08 |
+| 2 | One deck of ten words a corner on a paused, re-aimed reference train, K from a calibration-mode word, 1 ns step limit | 0 fails, +39.9 ps | 0 fails, crossing above +76.6 ps | 1 fall, +30.3 ps | divider-edge bench, 2026-12-21 04:07 to 04:20 |
+| 3 | The same on the vernier with the slower start chain | 0 fails, crossing above +25.7 ps | 0 fails, crossing above +55.0 ps | 1 fall, +11.6 ps | divider-edge bench, 2026-12-21 04:36 to 04:47 |
+
+The same words decoded with other values of K meet both rows at every corner (K = 12 at tt and ss,
+16 at ff, doc/decode_sweep.md), but no way of taking K yet gives those values: one calibration
+word reads one to two steps low and differs between phase pairs. The rows stay pending until K
+is measured as the controller will measure it.

@@ -247,6 +247,30 @@ CPU (vernier bench).
 **Fine word misread.** Fine words read as two 20-bit numbers were printed with six significant
 digits, so 1048575 became 1.04858E+06 and read as bubbles. The benches read four 10-bit words.
 
+**Stale octant at the start of a sweep run.** With two runs of conversions in one deck, the
+second run's first word followed an octant four spacings away and fell off the end of the
+vernier (4 missed and 20 wrong words at ff in CI). Each run now starts with a settling conversion
+of its own, which is not counted (TDC sweep bench).
+
+**Stop delay set by the selector's stack position.** The NAND4 tree that merged the gated phase
+copies had to charge every inner node between the selected input and its output, so the stop
+came 16 to 27 ps later for each place down the stack and the fine code of one delay spread from
+11 to 16 over the phases (3 wrong words at tt). The selectors are now eight matched
+transmission-gate inputs onto one node, and the start runs through a selector of its own (TDC
+sweep bench, tt).
+
+**Vernier range short at ff.** The vernier covered 1.93 spacings of 560 MHz at ff, because its
+step is smallest there (10.75 ps). The start chain at L = 0.175 µm gives 2.33 spacings at ff and a
+21.4 ps step at ss (vernier bench).
+
+**Loose step control moves a word at ff.** The vernier deck at trtol 1 moved one word at ff by a
+code (step 12.99 ps against 13.16 ps with 5 ps steps). trtol 0.5 with KLU and bypass gives the
+5 ps words at every corner at about 0.3 to 0.5 of the CPU (vernier bench).
+
+**CI window narrower than a step at ss.** Within 4 ps of each instant every code at ss was the
+same, because a step is 21 ps, and no slope could be fitted. The CI set now takes -12, 0 and
++12 ps (TDC sweep bench, ss).
+
 ## Decoder and divider-edge bench
 
 **Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
@@ -274,6 +298,19 @@ directions of drift only while the copy lead plus two spacings fits the chain, w
 K = 13. At K = 16 to 20 a drift of half a spacing a cycle towards the long end drops every other
 word, and each drop blocks the next word. The TDC at tt (K about 12.6, fine codes 9 to 22 over
 the sweep) dropped none. At ff, where the vernier step is smallest, this is the risk to watch.
+
+**Calibration word with no octant before it.** A calibration-mode conversion as the first word
+of a deck gave fine codes of 0 and 1, because the stop follows the octant that the previous
+conversion registered. The calibration word is now the second (divider-edge bench).
+
+**Reference words landing late.** Words landed about 22 ps later than aimed, because the copy of
+the reference buffer that times its delay drives 5 fF while the real one drives the TDC. The deck
+measures the first word's lateness and moves the later words back (divider-edge bench).
+
+**K from one calibration word.** The fine count of one calibration word is one to two steps
+below the spacing over the vernier's step and differs between phase pairs, and each step of K
+moves the decoded lock offset by 15 to 40 ps. With it ff shows a fall after an octant boundary
+and the crossing at tt and ss lies beyond the near words. Not mended (divider-edge bench).
 
 ## Loop runs
 
@@ -330,3 +367,20 @@ were 37 and 113 ps. With the ring driving the divider at the IP's loads they cam
 **Phase-load operating point at tt.** After the TDC and divider changes, the phase-load deck's tt
 operating point failed gmin and source stepping and fell back to a transient operating point of
 over 20 minutes. A 1 TΩ shunt on every node (`rshunt`) lets it converge.
+
+**Loop runs slowed by XSPICE's trtol.** The transistor run cost 2756 s of CPU at tt for 10.5
+cycles. ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, and the co-simulated
+controller and its bridges are such devices, so the ring took 3340 time points a cycle instead of
+about 1040, and the 30 ps step limit held the idle power-up to 12771 points. The deck sets xtrtol
+back to 7 with a 1 ns limit: 63 s a cycle and 160 s of power-up at tt, the ring period 0.1% off
+and the first codes within one step (loop bench, tt).
+
+**Eight settling cycles too few.** From a 342 ps start the error fell below 100 ps only at the
+ninth cycle and then held near 70 ps, because the integrator winds down during the start and
+unwinds with a time constant of KP over KI, about 40 cycles. The run now settles ten cycles
+before the ten it holds (loop bench, tt).
+
+**Loop holds about 100 ps off at ss.** With ten settling cycles the ss run still held 101 to
+111 ps with the code back at its preset, and a start at 0.12 period did no better. Part is the
+integral's tail and part looks like a lock offset of about 50 ps at ss. Not mended (loop bench,
+ss).
