@@ -10,10 +10,10 @@ import tomllib
 BEGIN = "<!-- results table -->"
 END = "<!-- end of results table -->"
 
-# the loop bench's two runs
+# the loop bench's transistor run: its whole form at tt and ss, the short form at ff
 LOOP_RUN = {
-    "start_err_ps": "loop, settling run",
-    "lock_err_ps": "loop, settling run",
+    "start_err_ps": "loop, whole form",
+    "lock_err_ps": "loop, whole form",
     "spur_dbc": "loop, transistor run",
     "power_mw": "loop, transistor run",
     "tr_count_error": "loop, transistor run",
@@ -30,6 +30,20 @@ def limit_text(spec):
         parts.append(f"≤ {spec['max']:g}")
     unit = spec.get("unit", "")
     return (" and ".join(parts) + (f" {unit}" if unit else "")).strip()
+
+
+def printed_figures(out, bench, figure):
+    found = []
+    for corner in ("tt", "ss", "ff"):
+        log = out / "spec" / bench / corner / "command.log"
+        if not log.exists():
+            continue
+        for line in log.read_text().splitlines():
+            parts = line.split()
+            if len(parts) == 3 and parts[0] == figure and parts[1] == "=":
+                found.append((corner, float(parts[2])))
+                break
+    return found
 
 
 def table(out, root):
@@ -55,8 +69,15 @@ def table(out, root):
         rows = values.get(name, [])
         shown = ", ".join(f"{float(r['value']):.4g} at {r['where']}" for r in rows) or "none"
         source = ", ".join(sorted({r["netlist"] for r in rows})) or "not built"
-        if bench == "loop" and rows and figure in ("start_err_ps", "lock_err_ps"):
-            source += ", ring and divider behavioural"
+        if not rows:
+            # a row that missed a corner's figure has none in values.csv, so the corners that
+            # printed one are read from their command logs
+            printed = printed_figures(out, bench, figure)
+            if printed:
+                missing = [c for c in ("tt", "ss", "ff") if c not in dict(printed)]
+                shown = ", ".join(f"{value:.4g} at {corner}" for corner, value in printed)
+                shown += "".join(f", none at {corner}" for corner in missing)
+                source = "schematic"
         run = LOOP_RUN.get(figure, bench)
         if bench in NOT_BUILT and not rows:
             run = f"{bench} (not built)"

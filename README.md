@@ -42,49 +42,66 @@ are made small enough for it to cover each of them.
 
 Every row of the specification and every row of our own. All figures come from schematic netlists
 with junction areas and estimated wire loads (nothing is drawn yet), none from the model (not
-built) or an extracted layout. The loop rows name the run of the loop bench that made them (see
-below). Rows that are not met or not built are pending, with the reason from `signoff/pending`.
+built) or an extracted layout. Rows that are not met or not built are pending, with the reason from
+`signoff/pending`.
 
-The figures below come from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of
-commit ca0f639, started 2026-12-20 23:52 on eight cores. It was stopped after 93 minutes,
-before every bench had ended, because its settling runs had not finished after 66 minutes of CPU
-at ss and ff and its tt transistor run was lost to an out-of-memory kill (other ngspice runs
-shared the machine). The settling run and the divider-edge bench were then taken out of CI,
-and the short benches given fewer ngspice slots, so the CI run of this commit has not been
-measured. The tt transistor run was made again on the same loop bench, started 2026-12-21 00:22
-(2756 s of CPU for the transistor run). The table is typed
-from the runs' printed figures; `doc/results_table.py` writes it from the report of a complete
-run. Blank cells were not measured.
+The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
+7398656, started 2026-12-21 05:39 on eight cores, and is written by `doc/results_table.py` from
+that run's report. The whole run took 59 min 41 s (3581 s): `make test` about 1 minute, the
+bench runs 53.5 minutes and the fault's reruns 5.8 minutes. The landed CI run before it (commit
+d80d876) took 89 minutes. That run ended SIGNOFF FAIL on one stale pending row
+(decode_sweep, met at every corner), which has since been removed; nothing else in the run
+differs from the commit that carries this table.
 
-| Row | Limit | tt | ss | ff | Run | Status |
-|---|---|---|---|---|---|---|
-| range_low | ≤ 560 MHz | 320.0 | | | blocks | met at tt |
-| range_high | ≥ 720 MHz | 1042 | | | blocks | met at tt |
-| band_overlap | ≥ 1 | 2.354 | | | blocks | met at tt |
-| well_max | ≤ 0.35 V | 0.3235 | 0.3081 | 0.3389 | blocks | met |
-| well_min | ≥ 0 V | 0.0857 | 0.0814 | 0.0900 | blocks | met |
-| dac_settle | ≤ 25 ns | 16.44 | 20.37 | 14.66 | blocks | met |
-| tdc_step | ≤ 30 ps | 15.38 | 19.18 | 10.75 | blocks | met |
-| tdc_cover | ≥ 1 | 2.757 | 3.437 | 1.927 | blocks | met |
-| vernier_order | ≤ 0 | 0 | 0 | 0 | blocks (same deck as vernier) | met |
-| tdc_sweep | ≤ 0 | bench failed | | 24 | tdcsweep | pending |
-| decode_sweep | ≤ 0 | 0 (dense, 100 words) | | | decode, outside CI | pending |
-| lock_offset | ≤ 40 ps | 10.8 (dense) | | | decode, outside CI | pending |
-| dac_gain | ≥ 40 dB | 55.5 | | | blocks | met at tt |
-| ramp_well | ≤ 0.35 V | 0.00236 | 0.00199 | 0.00349 | ramp | met |
-| well_start | ≤ 0.35 V | 0.2958 | 0.2660 | 0.3360 | ramp | met |
-| dco_start | ≤ 0 | 0 | 0 | 0 | dcostart | met |
-| dco_monotonic | ≤ 0 | 0 | | | blocks | met at tt |
-| dac_monotonic | ≤ 0 | 0 | 0 | | dactaps | met at tt and ss |
-| loop_count | ≤ 0 | 0 | 0 | 0 | loop, transistor run | met |
-| loop_sign | ≥ 1 | 1 | 1 | 1 | loop, transistor run | met |
-| ref_spur | ≤ -35 dBc | -63.65 | -68.45 | -66.54 | loop, transistor run | met |
-| power | ≤ 40 mW | 11.70 | | | loop, transistor run | met |
-| lock_start, lock_tt, lock_all | | | | | loop, settling run (outside CI) | pending |
-
-Every other row of the specification (the model, pulse, spacing, jitter, logic and flow rows) is
-not built yet and pending. The bias and divider benches had not run when the CI run was stopped;
-the divider bench gave 0 wrong counts at every corner when it was designed (commit 75bf7be).
+<!-- results table -->
+| Row | Limit | Figure | From | Run | Status |
+|---|---|---|---|---|---|
+| range_low | ≤ 560 MHz | 320 at tt, 209 at ss, 493.5 at ff | schematic | blocks | met |
+| range_high | ≥ 720 MHz | 1042 at tt, 822.8 at ss, 1336 at ff | schematic | blocks | met |
+| band_overlap | ≥ 1 | 2.354 at tt, 2.12 at ss, 4.051 at ff | schematic | blocks | met |
+| well_max | ≤ 0.35 V | 0.3235 at tt, 0.3081 at ss, 0.3389 at ff | schematic | blocks | met |
+| well_min | ≥ 0 V | 0.08567 at tt, 0.08137 at ss, 0.08998 at ff | schematic | blocks | met |
+| dac_settle | ≤ 25 ns | 16.44 at tt, 20.37 at ss, 14.66 at ff | schematic | blocks | met |
+| tdc_step | ≤ 30 ps | 17.41 at tt, 21.37 at ss, 12.99 at ff | schematic | blocks | met |
+| tdc_cover | ≥ 1 | 3.121 at tt, 3.83 at ss, 2.327 at ff | schematic | blocks | met |
+| lock_time | ≤ 40 us | none | not built | blocks | pending: model: the event-driven loop model around the controller is not built yet, so lock from enable has no figure |
+| lor_flag | ≤ 4 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
+| lor_hold | ≤ 0 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
+| bandwidth | ≥ 2.4 and ≤ 3.6 MHz | none | not built | blocks | pending: model: the loop model is not built yet; the closed-loop bandwidth has no figure |
+| lock_start | ≥ 150 ps | 340.2 at tt, 342.1 at ss, none at ff | schematic | loop, whole form | pending: CI runs the loop bench's whole form (start 0.2 period off, settle ten cycles, hold ten, step) at tt and ss only, because a reference cycle costs about 190 s of CPU at ff against 70 s at tt; ff runs the short form from the lock point, so the start error has no figure at ff, and make lock CORNER=ff has not been run to its end |
+| lock_tt | ≤ 100 ps | 103 at tt | schematic | loop, whole form | pending: missed at tt: the loop bench's one transistor run held 83.8 to 93.9 ps over its last ten cycles, worst 103.0 ps (CI run of 2026-12-21 05:39, schematic); the error settles to a steady offset near 88 ps with the code at its preset, which is the decoder's zero sitting that far from the divider edge with the ring's own edges; before the matched stop selectors the same run gave 81.3 ps |
+| lock_all | ≤ 100 ps | 103 at tt, 126.9 at ss, none at ff | schematic | loop, whole form | pending: missed at tt (103.0 ps) and ss (126.9 ps, holding 111 to 125 ps with the code at its preset) in the CI run of 2026-12-21 05:39; the decoder's zero sits about 88 ps (tt) and 112 ps (ss) from the divider edge in the loop, against +25.7 to +55 ps in the divider-edge bench with source edges, and the integral's slow tail adds to it; ff has no lock figure in CI (short form) |
+| model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop model is not built yet, so there is no step response to compare with the transistors |
+| min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
+| ref_spur | ≤ -35 dBc | -62.87 at tt, -58.82 at ss, -64.57 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 11.71 at tt | schematic | loop, transistor run | met |
+| spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
+| spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
+| jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
+| jitter_stretch | ≤ 14 ps | none | not built | jitter (not built) | stretch, not run |
+| logic_cases | ≥ 10 | none | not built | logic (not built) | pending: the self-checking logic bench around the model is not built yet (sequencer, band search, calibration, lock and loss-of-reference detection, registers come first) |
+| logic_bench | ≤ 0 | none | not built | logic (not built) | pending: the logic bench is not built yet |
+| logic_reset | ≤ 0 | none | not built | logic (not built) | pending: the reset test of the whole controller in the logic bench is not built yet; the decoder's and the filter's own reset tests run in make test |
+| flow_violations | ≤ 0 | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
+| setup_slow | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
+| hold_slow | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
+| setup_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
+| hold_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
+| dac_gain | ≥ 40 dB | 55.5 at tt, 52.1 at ss, 60.37 at ff | schematic | blocks | met |
+| ramp_well | ≤ 0.35 V | 0.00236 at tt, 0.00199 at ss, 0.00349 at ff | schematic | ramp | met |
+| well_start | ≤ 0.35 V | 0.2958 at tt, 0.266 at ss, 0.336 at ff | schematic | ramp | met |
+| dco_start | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dcostart | met |
+| dco_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | blocks | met |
+| dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
+| tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
+| decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | decode | met |
+| lock_offset | ≤ 40 ps | 11.6 at ff, none at tt, none at ss | schematic | decode | pending: the divider-edge bench finds no zero crossing within its near words at tt and ss (crossing beyond +49.3 ps at tt and +55.3 ps at ss with K from one calibration word, CI run of 2026-12-21 05:39), and the loop holds about 88 ps and 112 ps off there; K from one calibration word reads one to two steps low, and the phase sources' 60 ps edges are not the ring's, which moved words by about three steps in a run with sine sources |
+| bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
+| div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
+| loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
+| loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
+| vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
+<!-- end of results table -->
 
 ## How the loop is run
 

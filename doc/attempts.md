@@ -23,8 +23,12 @@ absorbs.
 | 1 | First settling run: ring and divider behavioural, started from ngspice's operating point, KP and KI at 1.5 and 2 times the filter's defaults, 18.5 reference cycles | 132 ps (mean -57 ps) | loop bench, settling run, CI run of 2026-12-20 09:39 |
 | 2 | Power-up from rest with the ring started at 250 ns, the well buffer biased from `en`, the output path left out of the settling run | 474 ps, not settled: 120% overshoot and a tail near -110 ps | loop bench, settling run at tt alone (`benches/loop.sh`), 2026-12-20 13:20 |
 | 3 | The reference locked one spacing after p0 (onto the divider edge at tt), KP at the filter's default and KI at about half of it, 28.5 reference cycles | 19.3 ps (mean 10.9 ps), settled within six cycles | loop bench, settling run at tt alone (`benches/loop.sh`), 2026-12-20 14:11 |
+| 4 | Lock point back at mid-octant (design review L2), one transistor run from 0.2 period off, ten cycles settling and ten held | 81.3 ps (mean -74.5 ps) | loop bench at tt, 2026-12-21 04:22, TDC with NAND4 stop selectors |
+| 5 | The same with the TDC's matched stop selectors | 103.0 ps, settling to a steady 84 to 94 ps | CI run of commit 7398656, 2026-12-21 05:39 |
 
-The third attempt meets the row at tt.
+The third attempt met the row on the sampler-instant lock point, which design review L2 ruled
+out. On the mid-octant lock point the loop settles to a steady offset near 88 ps at tt with the
+code at its preset, and the row is open again.
 
 ## lock_all (at most 100 ps at tt, ss and ff, settling run)
 
@@ -35,7 +39,9 @@ The third attempt meets the row at tt.
 
 | 3 | One transistor run in place of the two: every block as transistors, started 0.2 DCO period from the lock point, ten cycles of settling, ten held, then a quarter-spacing step late and back; xtrtol back to 7 and a 1 ns step limit, which cut a cycle from about 125 s to 63 s of CPU at tt; vernier start chain at L = 0.175 µm | 81.3 ps (mean of the last ten -74.5 ps) | 121.9 ps, holding 101 to 111 ps with the code at its preset | not finished after 59 minutes of CPU (about 190 s a cycle) | loop bench at each corner, 2026-12-21 04:18 to 04:22, TDC with the NAND4 stop selectors |
 
-The third attempt meets the row at tt and misses it at ss. The ss run and a hand copy of its deck
+| 4 | The same with the TDC's matched stop selectors; whole form at tt and ss, short form at ff in CI | 103.0 ps | 126.9 ps | no figure (short form) | CI run of commit 7398656, 2026-12-21 05:39 |
+
+The third attempt meets the row at tt and misses it at ss, and the fourth misses it at both. The ss run and a hand copy of its deck
 started at 0.12 period (146.3 ps over its last ten cycles) both end near 100 ps off with the code
 back at its preset, which points at a lock offset of about 50 ps at ss on top of the integral's
 slow tail (KP over KI is about 37 cycles). Neither is mended: the lock offset needs K settled
