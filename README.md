@@ -50,8 +50,9 @@ The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh c
 that run's report. The whole run took 59 min 41 s (3581 s): `make test` about 1 minute, the
 bench runs 53.5 minutes and the fault's reruns 5.8 minutes. The landed CI run before it (commit
 d80d876) took 89 minutes. That run ended SIGNOFF FAIL on one stale pending row
-(decode_sweep, met at every corner), which has since been removed; nothing else in the run
-differs from the commit that carries this table.
+(decode_sweep, met at every corner). With the row removed, a second fresh-clone run of commit
+6df5806, started 2026-12-21 06:39, gave the same figures in every row and ended SIGNOFF OPEN
+in 59 min 34 s.
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
