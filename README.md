@@ -116,7 +116,8 @@ the code stays within one step.
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
 lets a 1 ns step limit bound only the idle power-up. A reference cycle then costs about 70 s of
-CPU at tt and 60 s at ss, but about 190 s at ff, so 23.5 cycles at ff would hold CI for over 80
+CPU at tt and 60 s at ss, but about 190 s at ff (per-cycle CPU readouts of the loop bench's
+runs of 2026-12-21 04:18 to 04:22, schematic), so 23.5 cycles at ff would hold CI for over 80
 minutes. CI therefore runs the whole form at tt and ss and a short form at ff: ten cycles started
 at the lock point with the step at edge 4 and back at edge 7, which gives the count, sign, spur
 and power but no lock figures. `make lock CORNER=ff` runs the whole form.
