@@ -23,14 +23,15 @@ xdco vdd vss vwell dco_en band0 band1 band2 band3 band4 band5 band6
 + p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
 
 * TDC and divider
-xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
+xtdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
 + div_s0 div_s1 done codelock_tdc
-xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div
+xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
++ h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
 
 * output enable: synchroniser on the rising edge of p0 (the falling edge of p4),
 * then outputs 0 to 3 from it and outputs 4 to 7 from output 0, each on its own falling edge

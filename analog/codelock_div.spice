@@ -33,12 +33,11 @@ Cb b vss 2f
 
 * half-phase interpolator, two inverters with joined outputs
 * y is the inverse of the mean of a and b, so the interpolator driven by p(k+4) and p(k+5)
-* gives the rising half-phase between p(k) and p(k+1). The TDC's phase copies carry a replica
-* of this pair, so its sizes change only together with that replica.
+* gives the rising half-phase between p(k) and p(k+1).
 * Between the two input edges one inverter pulls up against the other, and y crosses vdd/2
 * half-way only if the pull-up matches the pull-down. With the pfet at twice the nfet the nfet
-* wins, y rises late and the divider edge lands up to 46 ps behind the replica's (ff, 560 MHz).
-* At three times it lands within 18 ps of it at every corner (divider bench, 560 to 850 MHz).
+* wins and y rises up to 46 ps late (ff, 560 MHz). At three times it stays within 18 ps of
+* half-way at every corner (divider bench, 560 to 850 MHz).
 .subckt codelock_div_interp vdd vss a b y
 XNA y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ each half drives the flop clock alone within a spacing
 XPA y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62 nf=1 $ three times the nfet, see above
@@ -66,6 +65,7 @@ Cn n vss 2f
 .ends
 
 .subckt codelock_div vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
++ h0 h1 h2 h3 h4 h5 h6 h7
 
 * counter clock from p0
 * Every other phase drives an idle copy of the buffer, and every phase drives two
@@ -167,7 +167,8 @@ Cx x vss 2f
 
 * half-phases
 * hK rises half a spacing after pK. h0 clocks div and h4 clocks div4, and the other six
-* are dummies loaded by an idle copy of the flop.
+* carry an idle copy of the flop. Every half-phase also clocks the TDC's copy of the flop, so
+* the TDC measures against edges made by these same interpolators.
 XI0 vdd vss p4 p5 h0 codelock_div_interp
 XI1 vdd vss p5 p6 h1 codelock_div_interp
 XI2 vdd vss p6 p7 h2 codelock_div_interp

@@ -1,5 +1,5 @@
 * codelock_tdc: phase samplers, registered edge selector and 40-stage vernier
-.subckt codelock_tdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
+.subckt codelock_tdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -76,38 +76,39 @@ x1 a y1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
 x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.68
 .ends
 
-* Replica of the divider's half-phase interpolator and retiming flop. Both interpolator inverters
-* take the same input, so the copy gets the interpolator's delay without its half-phase shift.
-* The flop's data side is held so its output stack discharges on every rising clock.
-.subckt tdc_replica a y vdd vss
-Xia ck a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ interpolator sizes of codelock_div
-Xib ck a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xic ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62
-Xid ck a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* Copy of the divider's retiming flop and output stage, clocked by one of the divider's
+* half-phases. The data side is held so the output stack discharges on every rising clock, and
+* the output carries the load of div.
+.subckt tdc_replica ck y vdd vss
 XN4 m ck s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ XN4/XN5 of codelock_div_tspc_out
 XN5 s3 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XP4 m ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ XP4's drain load, recharges m while the clock is low
 XD3 vss ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ clock load of the flop's XN3
-XPO y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ XPO0/XNO0 of codelock_div
+XPO y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ XPO/XNO of codelock_div_retime
 XNO y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDS vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ div's sampler input
 XDN vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ div's complement inverter
 XDP vdd y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Cck ck vss 2f
 Cm m vss 2f
-Cy y vss 20f  $ div's wire in codelock_analog, less the two selector inputs this copy drives
+Cy y vss 22f  $ div's wire and the retime output's own 2 fF; the front end stands in for the div4 flop input
 .ends
 
-* Delayed phase copy. The first pair stands in for the reference buffer and its output feeds the
-* phase samplers, so a sampler decides where the reference crosses the phase at the pins. The
-* third inverter makes the copy rise with its phase through the inverting interpolator.
-.subckt tdc_copy a tap y vdd vss
-x1 a b1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.55  $ 0.55 puts the sampler instant within 10 ps of the pins' crossing at tt
-x2 b1 tap vdd vss tdc_inv wn=0.84 wp=1.68
-x3 tap b3 vdd vss tdc_inv wn=0.84 wp=1.68
-xline b3 b4 vdd vss tdc_line
-xrep b4 y vdd vss tdc_replica
-Ctap tap vss 4f
+* Front end shared by the start and the copies: the samplers take its output, so they decide
+* about half a spacing after the reference (the reference buffer is about twice as slow), and
+* the delay line follows it.
+.subckt tdc_front a y vdd vss
+x1 a b vdd vss tdc_inv
+x2 b y vdd vss tdc_inv wn=0.84 wp=1.68
+Cb b vss 1f
+Cy y vss 4f  $ wire to the sampler and the line
+.ends
+
+* Delayed phase copy: the divider's flop and output stage, then the front end and line that the
+* start also passes. tap feeds a phase sampler.
+.subckt tdc_copy h tap y vdd vss
+xrep h r vdd vss tdc_replica
+xfront r tap vdd vss tdc_front
+xline tap y vdd vss tdc_line
 .ends
 
 * Sense-amplifier arbiter: a StrongARM clocked by the stop chain's node. The StrongARM takes
@@ -191,8 +192,8 @@ xrd3 rdly2 rdly3 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
 xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=2 wp=2
 xclr clrb clr vdd vss tdc_inv wn=6 wp=12  $ 82 chain resets (about 200 fF), two latches and 40 fF of wire
 
-* phase samplers on the copies' first pair; p(k+4) is the complement of p(k), so one latch gives
-* both bits
+* phase samplers on the copies' front ends; copy k+4 is the complement of copy k, so one latch
+* gives both bits
 xsa0 rclk pt0 pt4 coarse0 coarse4 vdd vss tdc_saff
 xsa1 rclk pt1 pt5 coarse1 coarse5 vdd vss tdc_saff
 xsa2 rclk pt2 pt6 coarse2 coarse6 vdd vss tdc_saff
@@ -222,20 +223,20 @@ xsel5 r0 r5 sel5 vdd vss tdc_nor2
 xsel6 r1 r6 sel6 vdd vss tdc_nor2
 xsel7 r2 r7 sel7 vdd vss tdc_nor2
 
-* phase copies, each with its sampler tap
-xpd0 p0 pt0 pd0 vdd vss tdc_copy
-xpd1 p1 pt1 pd1 vdd vss tdc_copy
-xpd2 p2 pt2 pd2 vdd vss tdc_copy
-xpd3 p3 pt3 pd3 vdd vss tdc_copy
-xpd4 p4 pt4 pd4 vdd vss tdc_copy
-xpd5 p5 pt5 pd5 vdd vss tdc_copy
-xpd6 p6 pt6 pd6 vdd vss tdc_copy
-xpd7 p7 pt7 pd7 vdd vss tdc_copy
+* phase copies on the divider's half-phases, each with its sampler tap
+xpd0 h0 pt0 pd0 vdd vss tdc_copy
+xpd1 h1 pt1 pd1 vdd vss tdc_copy
+xpd2 h2 pt2 pd2 vdd vss tdc_copy
+xpd3 h3 pt3 pd3 vdd vss tdc_copy
+xpd4 h4 pt4 pd4 vdd vss tdc_copy
+xpd5 h5 pt5 pd5 vdd vss tdc_copy
+xpd6 h6 pt6 pd6 vdd vss tdc_copy
+xpd7 h7 pt7 pd7 vdd vss tdc_copy
 
-* start path: the shared line and a selector of its own with input 0 selected, without the
-* divider replica, so the vernier measures the reference against edges that move with the
-* divider's
-xstl rclk rdl vdd vss tdc_line
+* start path: the front end and line of a copy, and a selector of its own with input 0 selected
+xsf ref rf vdd vss tdc_front
+Xrfs vss rf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ load dummy, a copy's front end drives a sampler input
+xstl rf rdl vdd vss tdc_line
 xmr rdl vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss rstart vdd vss tdc_mux8
 xrgd rdl vss vss vdd vss tdc_pass  $ load dummy, each phase copy feeds two selectors
 
@@ -312,20 +313,28 @@ xdn1 dnb dn1 vdd vss tdc_inv
 xdn2 dn1 clrb dn2 vdd vss tdc_nand2
 xdn3 dn2 done vdd vss tdc_inv wn=0.84 wp=1.68  $ drives the done port and its wire
 
-* wire loads: phases 60 um, ref 60 um, rclk 100 um, clear 200 um along both chains, phase copies,
-* registers and selects 20 um
-cwp0 p0 vss 12f
-cwp1 p1 vss 12f
-cwp2 p2 vss 12f
-cwp3 p3 vss 12f
-cwp4 p4 vss 12f
-cwp5 p5 vss 12f
-cwp6 p6 vss 12f
-cwp7 p7 vss 12f
+* wire loads: half-phases 30 um from the divider's interpolators, ref 60 um, rclk 100 um, clear
+* 200 um along both chains, line outputs, registers and selects 20 um
+cwh0 h0 vss 6f
+cwh1 h1 vss 6f
+cwh2 h2 vss 6f
+cwh3 h3 vss 6f
+cwh4 h4 vss 6f
+cwh5 h5 vss 6f
+cwh6 h6 vss 6f
+cwh7 h7 vss 6f
 cwref ref vss 12f
 cwrclk rclk vss 20f
 cwclr clr vss 40f
 cwrdl rdl vss 4f
+cwpd0 pd0 vss 4f
+cwpd1 pd1 vss 4f
+cwpd2 pd2 vss 4f
+cwpd3 pd3 vss 4f
+cwpd4 pd4 vss 4f
+cwpd5 pd5 vss 4f
+cwpd6 pd6 vss 4f
+cwpd7 pd7 vss 4f
 cws0 sel0 vss 4f
 cws1 sel1 vss 4f
 cws2 sel2 vss 4f

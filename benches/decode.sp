@@ -128,8 +128,9 @@ Vcal cals 0 PWL(0 0 {edge(2, o2) - 5n} 0 {edge(2, o2) - 4.7n} {vdd} {edge(2, o2)
 * (odd nodes inverted), so that its first rise comes at about 9 ns
 .ic v(xdiv.n1)={vdd} v(xdiv.n2)=0 v(xdiv.n3)={vdd} v(xdiv.n4)=0 v(xdiv.n5)={vdd}
 .ic v(xdiv.n6)={vdd} v(xdiv.n7)=0 v(xdiv.n8)={vdd} v(xdiv.n9)=0
-Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div
-Xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
+Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
++ h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
+Xtdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19

@@ -66,7 +66,7 @@ for item in $cases; do
     printf "%.1f %.1f %.1f\n", (a < b ? a : b) * 1e12, t - (a > b ? a : b) * 1e12, (i - s) * 1e12 - t / 16 }')
   holds="$holds $hold"; setups="$setups $setup"; offsets="$offsets $offset"
   echo "$name: periods $p1 $p2 clocks, div4 lag $lag1 $lag2 $lagf clocks," \
-       "hold $hold ps, setup $setup ps, edge against replica $offset ps" >&2
+       "hold $hold ps, setup $setup ps, half-phase from half-way $offset ps" >&2
   fails=$((fails + bad))
 done
 

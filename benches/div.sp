@@ -60,24 +60,35 @@ Xr2 rs2 0 0 vkit vkit r2 sky130_fd_sc_hd__buf_2
 Xr3 rs3 0 0 vkit vkit r3 sky130_fd_sc_hd__buf_2
 Xr4 rs4 0 0 vkit vkit r4 sky130_fd_sc_hd__buf_2
 
-Xdut vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 r0 r1 r2 r3 r4 div div4 codelock_div
+Xdut vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 r0 r1 r2 r3 r4 div div4 h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
+
+* the TDC's copy of the flop on each half-phase, about 7 fF of clock gates, and 30 um of wire
+Ch0 h0 0 13f
+Ch1 h1 0 13f
+Ch2 h2 0 13f
+Ch3 h3 0 13f
+Ch4 h4 0 13f
+Ch5 h5 0 13f
+Ch6 h6 0 13f
+Ch7 h7 0 13f
 
 * TDC sampler input and wire on each output
 Cdiv div 0 25f
 Cdiv4 div4 0 25f
 
-* replica of the TDC's phase copy: both inverters on one phase, then the flop discharging on
-* every clock, on a source and supply of its own
+* half-way reference: an interpolator with both inputs on one phase has the interpolator's delay
+* without the half-phase shift
 Bp4r p4rs 0 V = ring(time / period - 0.75)
 Rp4r p4rs p4r 1k
 Vrep vrep 0 {vdd}
 Xrep vrep 0 p4r p4r hrep codelock_div_interp
 Xrepf vrep 0 0 hrep mrep codelock_div_tspc_out
+Chrep hrep 0 13f
 
 .option method=trap
 .control
 set num_threads=1
-save p0 div div4 xdut.h0 xdut.n2d hrep i(vdiv)
+save p0 div div4 h0 xdut.n2d hrep i(vdiv)
 tran $&tstep $&tstop 0 $&tmax
 let half = vdd / 2
 
@@ -91,9 +102,9 @@ meas tran g2 when v(div4)=$&half rise=1 td=$&e2
 meas tran h1 when v(div4)=$&half fall=1 td=$&f1
 meas tran iavg avg i(vdiv) from=$&e1 to=$&e3
 
-* clock edges, the counter's n2 and the replica
+* clock edges, the counter's n2 and the half-way reference
 meas tran c1 when v(p0)=$&half rise=1 td=$&settle
-meas tran k1 when v(xdut.h0)=$&half rise=1 td=$&settle
+meas tran k1 when v(h0)=$&half rise=1 td=$&settle
 meas tran r1 when v(hrep)=$&half rise=1 td=$&settle
 meas tran n2r when v(xdut.n2d)=$&half rise=1 td=$&settle
 meas tran n2f when v(xdut.n2d)=$&half fall=1 td=$&settle

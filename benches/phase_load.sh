@@ -1,7 +1,7 @@
 #!/bin/bash
-# Capacitance that the ring's neighbours in the IP (TDC inputs, divider, output gate and driver,
-# and 50 um of wire) put on one phase, and on p0 with the divider. Small-signal at 100 MHz,
-# averaged over both logic levels, at the corner.
+# Capacitance that the ring's neighbours in the IP (divider with the TDC on its half-phases,
+# output gate and driver, and 50 um of wire) put on one phase, and on p0 with the divider.
+# Small-signal at 100 MHz, averaged over both logic levels, at the corner.
 set -euo pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 dir=$SIGNOFF_DIR/phase_load
@@ -29,11 +29,11 @@ vref ref 0 0
 vcal cal 0 0
 vhigh high 0 $vdd
 
-xtdc vdd vss ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
+xtdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
 + c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19
 + f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39
 + ds0 ds1 done codelock_tdc
-xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 vss vss vss vss high div div4 codelock_div
+xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 vss vss vss vss high div div4 h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
 xg0 vdd vss high p0 g0 q0 codelock_outgate
 xg1 vdd vss high p1 g1 q1 codelock_outgate
 xb0 vdd vss g0 out0 codelock_phase_buf
