@@ -12,8 +12,7 @@ module codelock_cosim #(
     parameter int KP          = 336,
     parameter int KI          = 17,
     parameter int FRAC        = 8,
-    parameter int BAND_STEP   = 108,
-    parameter int LOCK_EIGHTHS = 4
+    parameter int BAND_STEP   = 108
 ) (
     input  logic [12:0] tdc_in,
     input  logic [19:0] fine_high,
@@ -72,9 +71,7 @@ module codelock_cosim #(
     logic signed [9:0] error;
     logic              valid;
 
-    codelock_tdc_norm #(
-        .LOCK_EIGHTHS (LOCK_EIGHTHS)
-    ) norm (
+    codelock_tdc_norm norm (
         .clk    (ref_clk),
         .rst_n  (rst_sync_n),
         .coarse (word_coarse),

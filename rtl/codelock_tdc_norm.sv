@@ -2,16 +2,15 @@
 
 // Turns each TDC word into the signed phase error of the reference against the
 // divider edge, in fine steps (T/(8K)), positive when the reference is late and
-// the DCO fast. The vernier stops on the phase after the octant registered from
-// the previous word, so we keep that octant, take the ring phase from it and the
-// fine count and the DCO cycle from whichever divider sample sits at least T/4
-// from its own edge; a word without a registered octant before it only registers
-// its own. One word decodes -6K to +10K steps around the lock point, and beyond
-// that we count the periods slipped so that the error saturates at one period
-// (8K) with the sign it left the window with.
-module codelock_tdc_norm #(
-    parameter int LOCK_EIGHTHS = 4
-) (
+// the DCO fast. The p0 copy rises with the divider edge, so that edge is the lock
+// point. The vernier stops on the copy after the octant registered from the
+// previous word, so we keep that octant, take the ring phase from it and the fine
+// count and the DCO cycle from whichever divider sample sits at least T/4 from its
+// own edge; a word without a registered octant before it only registers its own.
+// One word decodes -6K to +10K steps around the lock point, and beyond that we
+// count the periods slipped so that the error saturates at one period (8K) with
+// the sign it left the window with.
+module codelock_tdc_norm (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [7:0]        coarse,
@@ -57,18 +56,17 @@ module codelock_tdc_norm #(
     // stop edge of the next word, from this word's octant
     // The product is registered, so the decode path below holds no multiply.
     logic signed [11:0] period;
-    logic signed [11:0] lock_point;
     logic signed [11:0] stop_next;
     logic signed [11:0] stop;
     logic               stop_ok;
 
     assign period     = $signed({3'd0, k, 3'd0});
-    assign lock_point = 12'((int'(k) * LOCK_EIGHTHS) / 8);
-    assign stop_next  = $signed({3'd0, 9'(next_phase) * 9'(k)}) - lock_point + period;
+    assign stop_next  = $signed({3'd0, 9'(next_phase) * 9'(k)}) + period;
 
     // ring phase after the lock point, wrapped into [0, 8K)
-    // The stop edge sits 7.5K to 15K after the lock point, so a single wrap
-    // covers every fine count once K is 6 or more; smaller K can go below zero.
+    // The stop edge sits 8K to 15K after the lock point, so with at most 39 fine
+    // ones a single wrap covers every word once K is 3 or more. Only K of 4 or
+    // less goes below zero.
     logic signed [11:0] theta_raw;
     logic signed [11:0] theta;
 

@@ -17,12 +17,13 @@ module tdc_norm_tb;
 
     int passed = 0;
     int failed = 0;
+    int sweep_k[] = '{8, 10, 12, 13, 16, 17, 20};
 
     // TDC model
-    // Times are in fine steps after a rising edge of the p0 copy. The samplers see
-    // each phase `lead` steps before its copy (the interpolator and retiming
-    // replica), the divider rises `skew` steps after the decoder's lock point, and
-    // the vernier has 40 stages.
+    // Times are in fine steps after a rising edge of the p0 copy, which rises with
+    // the divider edge and is the lock point. Each sampler decides whether its copy
+    // rose before the reference plus `lead` steps, the divider samples see the
+    // divider edge `skew` steps off the p0 copy, and the vernier has 40 stages.
     int model_k;
     int model_lead;
     int model_skew;
@@ -46,10 +47,6 @@ module tdc_norm_tb;
         return 40'((41'd1 << ones) - 41'd1);
     endfunction
 
-    function automatic int lock_point(input int k_value);
-        return k_value * 4 / 8;
-    endfunction
-
     function automatic int fine_of(input int t);
         int span = wrap(model_stop * model_k - t, 8 * model_k);
         return span > 40 ? 40 : span;
@@ -60,7 +57,7 @@ module tdc_norm_tb;
     task automatic convert(input int t);
         int period = 8 * model_k;
         int cycle = model_n * period;
-        int edge_at = lock_point(model_k) + model_skew;
+        int edge_at = model_skew;
         int next = wrap((wrap(t + model_lead, period) / model_k) + 1, 8);
         k        = 6'(model_k);
         coarse   = coarse_word(next);
@@ -100,12 +97,11 @@ module tdc_norm_tb;
 
     // true error of a reference at t, saturated at a period
     function automatic int true_error(input int t);
-        int value = t - lock_point(model_k);
-        if (value > 8 * model_k)
+        if (t > 8 * model_k)
             return 8 * model_k;
-        if (value < -8 * model_k)
+        if (t < -8 * model_k)
             return -8 * model_k;
-        return value;
+        return t;
     endfunction
 
     function automatic int sign(input int value);
@@ -140,7 +136,6 @@ module tdc_norm_tb;
     // also move monotonically and never by K or more.
     task automatic drift(input string name, input int start, input int stop, input int step);
         int direction = stop >= start ? 1 : -1;
-        int lock = lock_point(model_k);
         int previous = 0;
         int decoded = 0;
         int wrong = 0;
@@ -153,7 +148,7 @@ module tdc_norm_tb;
         int words = 0;
 
         for (int u = start; direction * (stop - u) >= 0; u += direction * step) begin
-            int t = lock + u;
+            int t = u;
             convert(t);
             words++;
             if (valid !== expected_valid)
@@ -200,21 +195,21 @@ module tdc_norm_tb;
         setup_model(k_value, lead, skew, n);
 
         fresh_state();
-        convert(lock_point(k_value));
+        convert(0);
         take_word();
         drift("from lock to +3 periods", 0, span, 1);
         drift("from +3 periods to -3 periods", span, -span, 1);
         drift("from -3 periods back to lock", -span, 0, 1);
 
         fresh_state();
-        convert(lock_point(k_value));
+        convert(0);
         take_word();
         drift("from lock to -3 periods", 0, -span, 1);
         drift("from -3 periods to +3 periods", -span, span, 1);
         drift("from +3 periods back to lock", span, 0, 1);
 
         fresh_state();
-        convert(lock_point(k_value));
+        convert(0);
         take_word();
         drift("fast to +3 periods", 0, span, k_value / 4);
         drift("fast to -3 periods", span, -span, k_value / 4);
@@ -227,16 +222,15 @@ module tdc_norm_tb;
         int unsigned seed = 32'd12345;
         int wrong = 0;
         int slipped = 0;
-        int lock = lock_point(model_k);
         fresh_state();
-        convert(lock + start_offset);
+        convert(start_offset);
         take_word();
         for (int i = 0; i < cycles; i++) begin
             int noise;
             int t;
             seed = seed * 32'd1103515245 + 32'd12345;
             noise = int'((seed >> 16) % 5) - 2;
-            t = lock + $rtoi($floor(start_offset * (0.93 ** i) * $cos(0.25 * i) + 0.5)) + noise;
+            t = $rtoi($floor(start_offset * (0.93 ** i) * $cos(0.25 * i) + 0.5)) + noise;
             convert(t);
             if (valid && int'(error) != true_error(t))
                 wrong++;
@@ -272,37 +266,60 @@ module tdc_norm_tb;
     endtask
 
     initial begin
-        // K = 8, lock point 4 steps after the p0 copy, stop on p3 (24 steps)
-        word_after("k8 mid-octant sample high", 8, 3, 4, 2'b01, 16);
-        word_after("k8 mid-octant sample low", 8, 3, 4, 2'b10, -48);
-        word_after("k8 lock point", 8, 1, 4, 2'b00, 0);
-        word_after("k8 lock point, div4 ignored", 8, 1, 4, 2'b01, 0);
-        word_after("k8 just early", 8, 1, 5, 2'b00, -1);
-        word_after("k8 seven spacings late", 8, 1, 12, 2'b10, 56);
-        word_after("k8 stale octant, fine past a spacing", 8, 2, 20, 2'b10, 56);
-        word_after("k8 wrap below the p0 copy", 8, 0, 2, 2'b00, -6);
-        word_after("k8 top of the window, saturated", 8, 3, 6, 2'b10, 64);
-        word_after("k8 bottom of the window", 8, 3, 4, 2'b00, -48);
+        // K = 8, stop on p3 (24 steps)
+        word_after("k8 lock point", 8, 1, 8, 2'b00, 0);
+        word_after("k8 lock point, div ignored", 8, 1, 8, 2'b01, 0);
+        word_after("k8 just late", 8, 1, 7, 2'b00, 1);
+        word_after("k8 just early", 8, 1, 9, 2'b00, -1);
+        word_after("k8 mid-octant sample high", 8, 3, 8, 2'b01, 16);
+        word_after("k8 mid-octant sample low", 8, 3, 8, 2'b10, -48);
+        word_after("k8 seven spacings late", 8, 0, 8, 2'b10, 56);
+        word_after("k8 stale octant, fine past a spacing", 8, 2, 20, 2'b10, 60);
+        word_after("k8 wrap below the p0 copy", 8, 0, 6, 2'b00, -6);
+        word_after("k8 top of the window, saturated", 8, 3, 10, 2'b10, 64);
+        word_after("k8 bottom of the window", 8, 3, 8, 2'b00, -48);
 
-        // K = 12, lock point 6
-        word_after("k12 late", 12, 2, 12, 2'b00, 6);
-        word_after("k12 early", 12, 1, 12, 2'b00, -6);
-        word_after("k12 saturated", 12, 1, 1, 2'b10, 96);
-        word_after("k12 three quarter", 12, 7, 3, 2'b10, 75);
-        word_after("k12 three quarter low", 12, 7, 3, 2'b00, -21);
-        word_after("k12 quarter", 12, 3, 6, 2'b01, 24);
-        word_after("k12 quarter low", 12, 3, 6, 2'b10, -72);
-        word_after("k12 fine at 39", 12, 4, 39, 2'b00, 3);
+        // K = 12
+        // In "k12 three quarter" the octant before puts the stop on p7, 7K + 8K = 180
+        // steps after the lock point, so the reference sits at 180 - 9 = 171, which
+        // wraps to 75. That is past 6K = 72, where div4 is read, and div4 is high, so
+        // the error is +75 (with div4 low it is 75 - 96 = -21).
+        word_after("k12 late", 12, 2, 18, 2'b00, 6);
+        word_after("k12 early", 12, 1, 18, 2'b00, -6);
+        word_after("k12 saturated", 12, 1, 7, 2'b10, 96);
+        word_after("k12 three quarter", 12, 7, 9, 2'b10, 75);
+        word_after("k12 three quarter low", 12, 7, 9, 2'b00, -21);
+        word_after("k12 quarter", 12, 3, 12, 2'b01, 24);
+        word_after("k12 quarter low", 12, 3, 12, 2'b10, -72);
+        word_after("k12 fine at 39", 12, 4, 39, 2'b00, 9);
 
-        // K = 20, lock point 10
-        word_after("k20 lock point", 20, 1, 10, 2'b00, 0);
-        word_after("k20 late", 20, 2, 35, 2'b00, -5);
-        word_after("k20 one spacing late", 20, 2, 10, 2'b00, 20);
-        word_after("k20 top", 20, 1, 11, 2'b10, 159);
-        word_after("k20 saturated", 20, 1, 9, 2'b10, 160);
+        // K = 13 and 17
+        word_after("k13 lock point", 13, 1, 13, 2'b00, 0);
+        word_after("k13 half a spacing early", 13, 0, 7, 2'b00, -7);
+        word_after("k17 just late", 17, 1, 15, 2'b00, 2);
+        word_after("k17 two spacings early", 17, 7, 17, 2'b00, -34);
+
+        // K = 20
+        word_after("k20 lock point", 20, 1, 20, 2'b00, 0);
+        word_after("k20 late", 20, 2, 35, 2'b00, 5);
+        word_after("k20 one spacing late", 20, 2, 20, 2'b00, 20);
+        word_after("k20 top", 20, 1, 21, 2'b10, 159);
+        word_after("k20 saturated", 20, 1, 19, 2'b10, 160);
 
         // K = 4, the stop can wrap below zero
-        word_after("k4 wrap", 4, 0, 35, 2'b00, -5);
+        word_after("k4 wrap", 4, 0, 35, 2'b00, -3);
+
+        // in lock the stop is p1 and the fine count K
+        setup_model(13, 6, 0, 16);
+        fresh_state();
+        repeat (2) begin
+            convert(0);
+            take_word();
+        end
+        convert(0);
+        expect_value("in lock, stop on p1", int'(dut.next_phase), 1);
+        expect_value("in lock, fine count K", int'(dut.fine_count), 13);
+        expect_word("in lock", 0, 1'b1);
 
         // first word after reset, and words dropped at the chain ends or without done
         fresh_state();
@@ -314,7 +331,7 @@ module tdc_norm_tb;
         #1;
         expect_word("first word after reset", 0, 1'b0);
         take_word();
-        expect_word("second word", 6, 1'b1);
+        expect_word("second word", 12, 1'b1);
         done = 1'b0;
         #1;
         expect_word("no done", 0, 1'b0);
@@ -323,7 +340,7 @@ module tdc_norm_tb;
         #1;
         expect_word("after a word without done", 0, 1'b0);
         take_word();
-        expect_word("decoded again", 6, 1'b1);
+        expect_word("decoded again", 12, 1'b1);
         fine = thermometer(0);
         #1;
         expect_word("fine count 0", 0, 1'b0);
@@ -342,17 +359,17 @@ module tdc_norm_tb;
         take_word();
         fine = 40'h00_0000_1f7f;
         #1;
-        expect_word("fine bubble counts its ones", 6, 1'b1);
+        expect_word("fine bubble counts its ones", 12, 1'b1);
         coarse = 8'b1101_0011;
         fine = thermometer(12);
         #1;
-        expect_word("coarse bubble still decodes", 6, 1'b1);
+        expect_word("coarse bubble still decodes", 12, 1'b1);
         take_word();
         coarse = coarse_word(2);
         #1;
         expect_word("no octant after a coarse bubble", 0, 1'b0);
         take_word();
-        expect_word("decoded after the bubble", 6, 1'b1);
+        expect_word("decoded after the bubble", 12, 1'b1);
         rst_n = 1'b0;
         #1;
         expect_word("reset clears the octant", 0, 1'b0);
@@ -360,34 +377,35 @@ module tdc_norm_tb;
         #1;
 
         // a slipped count survives dropped words and clears with reset
-        setup_model(12, 14, 0, 16);
+        setup_model(12, 6, 0, 16);
         fresh_state();
-        convert(6);
+        convert(0);
         take_word();
         drift("lead-out below the window", 0, -90, 2);
         expect_value("one period down", int'(dut.periods), -1);
         done = 1'b0;
         #1;
         take_word();
-        convert(6 - 92);
+        convert(-92);
         take_word();
         expect_value("count kept over a dropped word", int'(dut.periods), -1);
-        convert(6 - 94);
+        convert(-94);
         expect_value("decoded below the window", int'(error), -94);
         fresh_state();
         expect_value("count cleared by reset", int'(dut.periods), 0);
 
-        // reference sweeps over +-3 periods; the samplers lead the copies by about a
-        // spacing, the divider sits up to a quarter spacing off the lock point
-        sweeps(8, 12, 0, 16);
-        sweeps(8, 8, 2, 14);
-        sweeps(12, 14, -3, 16);
-        sweeps(12, 12, 3, 18);
-        sweeps(16, 16, 0, 16);
-        sweeps(20, 16, 0, 16);
-        sweeps(20, 12, -5, 14);
+        // reference sweeps over +-3 periods at K of 8 to 20 (about 10 to 17 over the
+        // corners), the samplers a quarter to three quarters of a spacing after the
+        // copies, and a few with the divider samples a quarter spacing off
+        foreach (sweep_k[i])
+            for (int eighths = 2; eighths <= 6; eighths += 2)
+                sweeps(sweep_k[i], sweep_k[i] * eighths / 8, 0, 16);
+        sweeps(8, 4, 2, 14);
+        sweeps(12, 6, -3, 18);
+        sweeps(17, 8, 4, 14);
+        sweeps(20, 10, -5, 14);
 
-        setup_model(12, 14, 0, 16);
+        setup_model(12, 6, 0, 16);
         settle("noise at lock", 0, 2000);
         settle("start 0.2 period late", 8 * 12 / 5, 200);
         settle("start 0.2 period early", -8 * 12 / 5, 200);
