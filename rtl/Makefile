@@ -96,7 +96,7 @@ test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
 	  'a 95 1 1 0 0 0 0 1 1 0000000000000000000000000000111111111111 0 0 1' \
 	  'a 100 1 1 0 0 0 0 1 1 12 0 0 0' \
 	  'b 3 1 1 0 0 0 0 1 1 12 0 0 1' > $(UNIT)/table_in.txt; \
-	printf '%s\n' 'run offset_ps err_steps valid' 'a -20.5 0 0' 'a -10 6 1' 'a 95 6 1' 'a 100 0 0' \
+	printf '%s\n' 'run offset_ps err_steps valid' 'a -20.5 0 0' 'a -10 12 1' 'a 95 12 1' 'a 100 0 0' \
 	  'b 3 0 0' > $(UNIT)/table_expected.txt; \
 	label=decode_table; check sh -c '$(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_in.txt +k=12 \
 	  +out=$(UNIT)/table_out.txt && diff $(UNIT)/table_expected.txt $(UNIT)/table_out.txt'; \
@@ -106,11 +106,13 @@ test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
 	echo 'a 3 1 1 0 0 0 0 1 1 six 0 0 1' >> $(UNIT)/table_garbled.txt; \
 	label=decode_table_garbled; refuse $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_garbled.txt \
 	  +k=12 +out=$(UNIT)/table_out.txt; \
-	for k in 8 10 12; do \
-	  label=decode_bench_model_k$$k; check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +out=$(UNIT)/sweep_k$$k.txt && \
-	    cd .. && MEAS=$(abspath $(BUILD))/bin/meas bash benches/decode.sh table $(abspath $(UNIT))/sweep_k$$k.txt $$k \
-	      $(abspath $(UNIT))/sweep_k$$k > $(abspath $(UNIT))/sweep_k$$k.figures && \
-	    awk -v k=$$k -f tests/rtl/sweep_check.awk $(abspath $(UNIT))/sweep_k$$k.figures"; \
+	for run in 8_4 10_4 12_4 13_4 17_4 10_6 13_6; do \
+	  k=$${run%_*}; lead=$${run#*_}; \
+	  label=decode_bench_model_k$${k}_lead$$lead; \
+	  check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +lead_eighths=$$lead +out=$(UNIT)/sweep_$$run.txt && \
+	    cd .. && MEAS=$(abspath $(BUILD))/bin/meas bash benches/decode.sh table $(abspath $(UNIT))/sweep_$$run.txt $$k \
+	      $(abspath $(UNIT))/sweep_$$run > $(abspath $(UNIT))/sweep_$$run.figures && \
+	    awk -v k=$$k -f tests/rtl/sweep_check.awk $(abspath $(UNIT))/sweep_$$run.figures"; \
 	done; \
 	label=cosim_smoke; check sh -c '$(IVERILOG) -g2012 -s codelock_cosim -o $(UNIT)/smoke/build/cosim/codelock_cosim.vvp \
 	  $(SOURCES) && cd $(UNIT)/smoke && $(NGSPICE) -b $(CURDIR)/../tests/rtl/cosim_smoke.sp'; \

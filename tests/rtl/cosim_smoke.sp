@@ -1,9 +1,9 @@
 Codelock loop logic through d_cosim, fixed TDC word
 * Run from the project root after `make -C rtl cosim` with the default settings.
-* The word has its next phase at p2 (coarse 11000011), twelve fine ones and both
+* The word has its next phase at p2 (coarse 11000011), eighteen fine ones and both
 * divider samples low. Decoded against the octant of the word before it, it sits
-* 12 steps after the p0 copy at K = 12, which is +6 steps from the lock point half
-* a spacing after it (reference late, DCO fast), and the code must fall from the
+* 6 steps after the p0 copy at K = 12, which is the lock point, so the error is
+* +6 steps (reference late, DCO fast), and the code must fall from the
 * preset 128 once reset is released. The first word after reset only registers
 * its octant. With KP = 336, KI = 17 and FRAC = 8 the integrator loses 102/256 of
 * a code a cycle and the proportional term takes 2016/256, so the code reads 120,
@@ -33,7 +33,7 @@ abridge_in [ref rst_n done hi lo] [dref drst ddone dhi dlo] to_digital
 alogic [dref drst ddone dlo dlo
 + dhi dhi dlo dlo dlo dlo dhi dhi
 + dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
-+ dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi]
++ dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi]
 + [db6 db5 db4 db3 db2 db1 db0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
 
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)

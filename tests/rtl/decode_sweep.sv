@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Writes the divider-edge sweep of a behavioural TDC in the runs of benches/decode.sh
-// Usage: vvp decode_sweep.vvp +k=K +out=OUT
+// Usage: vvp decode_sweep.vvp +k=K +out=OUT [+lead_eighths=N]
 module decode_sweep;
 
     localparam real PERIOD_PS = 1562.5;
@@ -11,6 +11,7 @@ module decode_sweep;
     int    k_value;
     int    out_file;
     real   step_ps;
+    int    lead_eighths;
     real   lead_ps;
     int    stop;
 
@@ -18,12 +19,11 @@ module decode_sweep;
         return value - modulus * $floor(value / modulus);
     endfunction
 
-    // The samplers see each phase 1.25 spacings before its copy and the divider rises
-    // half a spacing after the p0 copy, so the lock point sits on the divider edge.
+    // The p0 copy rises with the divider edge, and each sampler decides whether its
+    // copy rose before the reference plus the lead (half a spacing unless given).
     task automatic write_row(input string run, input real offset);
         real        spacing = PERIOD_PS / 8;
-        real        edge_at = spacing / 2;
-        real        t = edge_at + offset;
+        real        t = offset;
         int         next = (int'($floor(wrap(t + lead_ps, PERIOD_PS) / spacing)) + 1) % 8;
         real        span = wrap(stop * spacing - t, PERIOD_PS);
         int         ones = span >= 40 * step_ps ? 40 : int'($floor(span / step_ps));
@@ -33,8 +33,8 @@ module decode_sweep;
             coarse[(next - i + 8) % 8] = 1'b1;
         $fdisplay(out_file, "%s %.2f %b %b %b %b %b %b %b %b %0d %0d %0d 1", run, offset,
                   coarse[0], coarse[1], coarse[2], coarse[3], coarse[4], coarse[5], coarse[6],
-                  coarse[7], ones, wrap(t - edge_at, N * PERIOD_PS) < N * PERIOD_PS / 2,
-                  wrap(t - edge_at - PERIOD_PS / 2, N * PERIOD_PS) < N * PERIOD_PS / 2);
+                  coarse[7], ones, wrap(t, N * PERIOD_PS) < N * PERIOD_PS / 2,
+                  wrap(t - PERIOD_PS / 2, N * PERIOD_PS) < N * PERIOD_PS / 2);
         stop = next;
     endtask
 
@@ -49,8 +49,12 @@ module decode_sweep;
             $fatal(1, "no +out=FILE");
         if (!$value$plusargs("k=%d", k_value))
             $fatal(1, "no +k=N");
+        if (!$value$plusargs("lead_eighths=%d", lead_eighths))
+            lead_eighths = 4;
+        if (lead_eighths < 1 || lead_eighths > 7)
+            $fatal(1, "lead of %0d eighths of a spacing is outside 1 to 7", lead_eighths);
         step_ps = PERIOD_PS / (8 * k_value);
-        lead_ps = 1.25 * PERIOD_PS / 8;
+        lead_ps = lead_eighths * PERIOD_PS / 64;
         stop = 0;
 
         out_file = $fopen(out_path, "w");
@@ -60,8 +64,11 @@ module decode_sweep;
 
         write_run("down", -25, -25, 37);
         write_run("up", 0, 25, 38);
+        // A reference that moves later in one cycle by more than the lead less a fine
+        // step passes the stale stop edge and its word is dropped, so the far run up
+        // takes 40 ps steps.
         write_run("down_far", -700, -120, 15);
-        write_run("up_far", 700, 120, 15);
+        write_run("up_far", 700, 40, 43);
 
         $fclose(out_file);
         $finish;

@@ -56,13 +56,13 @@ module reset_tb;
         #1;
         expect_value("preset under unknown inputs", 37, 128);
 
-        // clean word, next phase p2 and twelve fine ones: 12 steps after the p0 copy, +6 from
-        // the lock point once the octant before it is registered
+        // clean word, next phase p2 and eighteen fine ones: +6 steps from the lock point on
+        // the p0 copy once the octant before it is registered
         @(negedge ref_clk);
         done   = 1'b1;
         div_s  = 2'b00;
         coarse = 8'b1100_0011;
-        fine   = 40'hfff;
+        fine   = 40'h3_ffff;
         #2;
         rst_n  = 1'b1;
 

@@ -186,10 +186,12 @@ module tdc_norm_tb;
     endtask
 
     // Out over each end to three periods, across the whole range and back, at one
-    // step and at a quarter spacing a cycle. Much faster, the stale stop runs
-    // past an end of the chain on every other word, and with the word after each
-    // drop left undecoded the count can no longer follow. Every run starts from reset one
-    // cycle before its first word, which only registers its octant.
+    // step and at a quarter spacing a cycle. A reference that moves later in a
+    // cycle by more than the lead less a step passes the stale stop and its word
+    // is dropped. Much faster, that happens on every other word, and with the word
+    // after each drop left undecoded the count can no longer follow. Every run
+    // starts from reset one cycle before its first word, which only registers its
+    // octant.
     task automatic sweeps(input int k_value, input int lead, input int skew, input int n);
         int span = 24 * k_value;
         setup_model(k_value, lead, skew, n);
