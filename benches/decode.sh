@@ -100,11 +100,12 @@ bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 # run and its first two words lead it in. A hop further than the vernier reaches drops the word
 # that lands, and the word after it is not decoded, so a hop lands on three words at one offset
 # of which the last is counted.
-# CI runs one deck of ten words, about 67 s of CPU each at tt: the lock point in 25 ps steps
-# from 50 ps late to 50 ps early, across the octant boundary nearest it, and 1.15 periods late,
-# where the error must saturate with its sign. `make decode-sweep` runs the dense set, which
-# also tracks slips beyond the window of a single word.
-ci_deck="near:100,75,50..-50/-25+late:1800,1800,1800"
+# CI runs one deck of fifteen words, about 67 s of CPU each at tt: the lock point in 25 ps steps
+# from 100 ps late to 125 ps early, across the sampler instants on either side of it (about half
+# a spacing away), and 1.15 periods late, where the error must saturate with its sign.
+# `make decode-sweep` runs the dense set, which also tracks slips beyond the window of a single
+# word.
+ci_deck="near:150,125,100..-125/-25+late:1800,1800,1800"
 decks=${DECODE_DECKS:-$ci_deck}
 
 # words of one run, one a line: offset and 1 when counted

@@ -271,6 +271,22 @@ code (step 12.99 ps against 13.16 ps with 5 ps steps). trtol 0.5 with KLU and by
 same, because a step is 21 ps, and no slope could be fitted. The CI set now takes -12, 0 and
 +12 ps (TDC sweep bench, ss).
 
+**Lock point beside a sampler instant, and an offset set by edge rates.** The loop held the
+reference 88 ps (tt) and 112 ps (ss) behind the divider edge with the code at its preset. A run of
+the whole IP with the TDC's inner nodes saved (tt, 2026-12-21 08:50) showed why. Each copy was a
+slow inverter at L = 0.55 µm, two more inverters, the line and a replica of the interpolator
+with both inputs tied, driven by a line inverter's sharp edge. The stop therefore ran 56 ps
+(front end against the reference buffer), 31 ps (the extra inverter) and 30 ps (the replica
+against the real interpolator on ring edges) behind the start, and 16 ps more in its selector. The
+samplers sat on the copies ahead of the replica, so they decided at the pins' crossing while the
+lock point is a divider delay later, within about 20 ps of the next phase's edge at tt. The
+copies are now clocked by the divider's own half-phases through a copy of the retiming flop and
+its output stage. The start and every copy pass one front end and line, and the samplers take
+the front end's inner node, half a spacing after the reference (86, 89 and 83 ps at tt, ss and
+ff, TDC timing deck). In the IP at tt the copy's flop output lands 0.7 ps after div, and the
+front ends differ by 5 to 9 ps and the selectors by 10 ps (loop run of the new TDC, 2026-12-21
+09:10). The decoder's lock point is now the copy edge itself, so it no longer depends on K.
+
 ## Decoder and divider-edge bench
 
 **Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
