@@ -93,22 +93,22 @@ Cm m vss 2f
 Cy y vss 22f  $ div's wire and the retime output's own 2 fF; the front end stands in for the div4 flop input
 .ends
 
-* Front end shared by the start and the copies. A phase sampler takes its inner node, so the
-* samplers decide about half a spacing after the reference, whose buffer to rclk is about two
-* inverters slower than this one.
-.subckt tdc_front a b y vdd vss
+* Front end shared by the start and the copies: the samplers take its output, so they decide
+* about half a spacing after the reference (the reference buffer is about twice as slow), and
+* the delay line follows it.
+.subckt tdc_front a y vdd vss
 x1 a b vdd vss tdc_inv
 x2 b y vdd vss tdc_inv wn=0.84 wp=1.68
-Cb b vss 2f  $ wire to the sampler
-Cy y vss 2f
+Cb b vss 1f
+Cy y vss 4f  $ wire to the sampler and the line
 .ends
 
 * Delayed phase copy: the divider's flop and output stage, then the front end and line that the
-* start also passes. tap, the inverse of the copy, feeds a phase sampler.
+* start also passes. tap feeds a phase sampler.
 .subckt tdc_copy h tap y vdd vss
 xrep h r vdd vss tdc_replica
-xfront r tap f vdd vss tdc_front
-xline f y vdd vss tdc_line
+xfront r tap vdd vss tdc_front
+xline tap y vdd vss tdc_line
 .ends
 
 * Sense-amplifier arbiter: a StrongARM clocked by the stop chain's node. The StrongARM takes
@@ -192,12 +192,12 @@ xrd3 rdly2 rdly3 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
 xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=2 wp=2
 xclr clrb clr vdd vss tdc_inv wn=6 wp=12  $ 82 chain resets (about 200 fF), two latches and 40 fF of wire
 
-* phase samplers on the copies' front ends, whose taps are inverted; copy k+4 is the complement
-* of copy k, so one latch gives both bits
-xsa0 rclk pt4 pt0 coarse0 coarse4 vdd vss tdc_saff
-xsa1 rclk pt5 pt1 coarse1 coarse5 vdd vss tdc_saff
-xsa2 rclk pt6 pt2 coarse2 coarse6 vdd vss tdc_saff
-xsa3 rclk pt7 pt3 coarse3 coarse7 vdd vss tdc_saff
+* phase samplers on the copies' front ends; copy k+4 is the complement of copy k, so one latch
+* gives both bits
+xsa0 rclk pt0 pt4 coarse0 coarse4 vdd vss tdc_saff
+xsa1 rclk pt1 pt5 coarse1 coarse5 vdd vss tdc_saff
+xsa2 rclk pt2 pt6 coarse2 coarse6 vdd vss tdc_saff
+xsa3 rclk pt3 pt7 coarse3 coarse7 vdd vss tdc_saff
 
 * divider samplers, each against its own complement
 xdv0 div divb vdd vss tdc_inv wn=0.42 wp=0.84
@@ -234,8 +234,8 @@ xpd6 h6 pt6 pd6 vdd vss tdc_copy
 xpd7 h7 pt7 pd7 vdd vss tdc_copy
 
 * start path: the front end and line of a copy, and a selector of its own with input 0 selected
-xsf ref rtap rf vdd vss tdc_front
-Xrts vss rtap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ load dummy, a copy's tap drives a sampler input
+xsf ref rf vdd vss tdc_front
+Xrfs vss rf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ load dummy, a copy's front end drives a sampler input
 xstl rf rdl vdd vss tdc_line
 xmr rdl vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss rstart vdd vss tdc_mux8
 xrgd rdl vss vss vdd vss tdc_pass  $ load dummy, each phase copy feeds two selectors
