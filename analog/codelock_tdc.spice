@@ -93,9 +93,9 @@ Cm m vss 2f
 Cy y vss 22f  $ div's wire and the retime output's own 2 fF; the front end stands in for the div4 flop input
 .ends
 
-* Front end shared by the start and the copies: the samplers take its output, so they decide
-* about half a spacing after the reference (the reference buffer is about twice as slow), and
-* the delay line follows it.
+* Front end shared by the start and the copies, whose output feeds the phase samplers. rclk
+* comes about 45 ps after it and the sense amplifiers resolve 30 to 90 ps after rclk, so a
+* sampler decides about half a spacing after the reference (75 to 130 ps over corners).
 .subckt tdc_front a y vdd vss
 x1 a b vdd vss tdc_inv
 x2 b y vdd vss tdc_inv wn=0.84 wp=1.68
@@ -108,7 +108,8 @@ Cy y vss 4f  $ wire to the sampler and the line
 .subckt tdc_copy h tap y vdd vss
 xrep h r vdd vss tdc_replica
 xfront r tap vdd vss tdc_front
-xline tap y vdd vss tdc_line
+xline1 tap l1 vdd vss tdc_line
+xline2 l1 y vdd vss tdc_line
 .ends
 
 * Sense-amplifier arbiter: a StrongARM clocked by the stop chain's node. The StrongARM takes
@@ -185,11 +186,13 @@ Cm m vss 6f  $ node wire past eight gates
 xrb0 ref refb vdd vss tdc_inv wn=0.84 wp=1.68
 xrb1 refb rclk vdd vss tdc_inv wn=3 wp=6
 xrb2 rclk rclkb vdd vss tdc_inv wn=0.84 wp=1.68  $ register clocks
-* clear lasts until the chains are low and ends before the start edge
-xrd1 rclk rdly1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
-xrd2 rdly1 rdly2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
-xrd3 rdly2 rdly3 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
-xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=2 wp=2
+* The clear lasts until the chains are low (about 130 ps at tt) and must end before the start
+* reaches its latch, or the start is taken from the clear's end instead of the reference (it
+* ended 100 ps after the start at every corner with a 0.35 um delay chain and one line).
+xrd1 rclk rdly1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.25
+xrd2 rdly1 rdly2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.25
+xrd3 rdly2 rdly3 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.25
+xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=4 wp=4  $ turns the 6/12 driver on within about 160 ps of rclk
 xclr clrb clr vdd vss tdc_inv wn=6 wp=12  $ 82 chain resets (about 200 fF), two latches and 40 fF of wire
 
 * phase samplers on the copies' front ends; copy k+4 is the complement of copy k, so one latch
@@ -236,7 +239,8 @@ xpd7 h7 pt7 pd7 vdd vss tdc_copy
 * start path: the front end and line of a copy, and a selector of its own with input 0 selected
 xsf ref rf vdd vss tdc_front
 Xrfs vss rf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ load dummy, a copy's front end drives a sampler input
-xstl rf rdl vdd vss tdc_line
+xstl1 rf rl1 vdd vss tdc_line
+xstl2 rl1 rdl vdd vss tdc_line
 xmr rdl vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss rstart vdd vss tdc_mux8
 xrgd rdl vss vss vdd vss tdc_pass  $ load dummy, each phase copy feeds two selectors
 
