@@ -1,7 +1,8 @@
 * codelock_tdc testbench
 * Runs from a folder holding run.inc (kit header, netlist, .param and .csparam values) and
-* sources.inc (the phase and divider sources). Each conversion's word is read a time readat
-* after the rising reference edge and appended to rows.txt.
+* sources.inc (the half-phase and divider sources). Each conversion's word is read a time readat
+* after the rising reference edge and appended to rows.txt. With instants set, each conversion
+* also appends to instants.txt where its samplers decided (see the end of the control block).
 .include run.inc
 .include sources.inc
 .option method=trap trtol=0.5 klu bypass=1
@@ -10,15 +11,15 @@
 vdut vdut 0 {vdd}
 vbuf vbuf 0 {vdd}
 
-* phases and divider outputs into kit buffers
-xbp0 p0s 0 0 vbuf vbuf p0 sky130_fd_sc_hd__clkbuf_4
-xbp1 p1s 0 0 vbuf vbuf p1 sky130_fd_sc_hd__clkbuf_4
-xbp2 p2s 0 0 vbuf vbuf p2 sky130_fd_sc_hd__clkbuf_4
-xbp3 p3s 0 0 vbuf vbuf p3 sky130_fd_sc_hd__clkbuf_4
-xbp4 p4s 0 0 vbuf vbuf p4 sky130_fd_sc_hd__clkbuf_4
-xbp5 p5s 0 0 vbuf vbuf p5 sky130_fd_sc_hd__clkbuf_4
-xbp6 p6s 0 0 vbuf vbuf p6 sky130_fd_sc_hd__clkbuf_4
-xbp7 p7s 0 0 vbuf vbuf p7 sky130_fd_sc_hd__clkbuf_4
+* half-phases and divider outputs into kit buffers
+xbh0 h0s 0 0 vbuf vbuf h0 sky130_fd_sc_hd__clkbuf_4
+xbh1 h1s 0 0 vbuf vbuf h1 sky130_fd_sc_hd__clkbuf_4
+xbh2 h2s 0 0 vbuf vbuf h2 sky130_fd_sc_hd__clkbuf_4
+xbh3 h3s 0 0 vbuf vbuf h3 sky130_fd_sc_hd__clkbuf_4
+xbh4 h4s 0 0 vbuf vbuf h4 sky130_fd_sc_hd__clkbuf_4
+xbh5 h5s 0 0 vbuf vbuf h5 sky130_fd_sc_hd__clkbuf_4
+xbh6 h6s 0 0 vbuf vbuf h6 sky130_fd_sc_hd__clkbuf_4
+xbh7 h7s 0 0 vbuf vbuf h7 sky130_fd_sc_hd__clkbuf_4
 xbd divs 0 0 vbuf vbuf div sky130_fd_sc_hd__buf_2
 xbd4 div4s 0 0 vbuf vbuf div4 sky130_fd_sc_hd__buf_2
 
@@ -28,7 +29,7 @@ xbr refs 0 0 vbuf vbuf ref sky130_fd_sc_hd__clkbuf_4
 vcal cals 0 {calv}
 xbc cals 0 0 vbuf vbuf cal sky130_fd_sc_hd__buf_2
 
-xdut vdut 0 ref cal p0 p1 p2 p3 p4 p5 p6 p7 div div4
+xdut vdut 0 ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -91,11 +92,12 @@ cl_done done 0 5f
 
 .control
 set num_threads=1
-save ref p0 div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
+save ref h0 div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
++ xdut.rclk xdut.clr xdut.start xdut.stop xdut.pt0 xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5 xdut.pt6 xdut.pt7
 * Steps follow the truncation error with trtol at 0.5 instead of 7, so the windows take small
 * steps and the idle time large ones. With the default trtol and a 100 ps limit the two
 * 80-inverter chains drift apart by tens of ps and the code moves by several counts, and at trtol
@@ -117,7 +119,7 @@ let cw = cw + 16 * (v(coarse4) gt h) + 32 * (v(coarse5) gt h) + 64 * (v(coarse6)
 let dw = (v(div_s0) gt h) + 2 * (v(div_s1) gt h)
 let dn = v(done) gt h
 
-* per conversion: the rising and falling reference edges and the p0 and div edges before them,
+* per conversion: the rising and falling reference edges and the h0 and div edges before them,
 * timed at the TDC pins, then the word
 let k = first
 while k < first + count
@@ -127,7 +129,7 @@ while k < first + count
   meas tran tf when v(ref)=$&h fall=$&k
   let tfrom = tr - window
   let tp = -1
-  meas tran tp when v(p0)=$&h rise=1 from=$&tfrom
+  meas tran tp when v(h0)=$&h rise=1 from=$&tfrom
   let tdv = -1
   if withdiv
     meas tran tdv when v(div)=$&h rise=1 from=$&tfrom
@@ -153,6 +155,46 @@ while k < first + count
   let wn = -1
   meas tran wn find dn at=$&tread
   echo "$&k $&tr $&tf $&tp $&tdv $&wa $&wb $&wc2 $&wd2 $&wc $&wd $&wn $&tdone $&dly $&ofs" >> rows.txt
+
+  * Sampler instants. A sampler decides where its tap k crosses tap k+4, so the row takes the
+  * ref pin to rclk delay, the h0 pin to the rising crossing of taps 0 and 4, the start and stop
+  * against the end of the clear, and for each sampler the crossing nearest the rising rclk: its
+  * instant (k or k+4, whichever tap rose) and rclk's time after it. span is a quarter period,
+  * which brackets exactly one crossing.
+  if instants
+    let tck = -1
+    meas tran tck when v(xdut.rclk)=$&h rise=1 from=$&tr
+    let tx0 = -1
+    meas tran tx0 when v(xdut.pt0)=v(xdut.pt4) rise=1 from=$&tp
+    let clkdly = (tck - tr) * 1e12
+    let tapdly = (tx0 - tp) * 1e12
+    let tcl = -1
+    meas tran tcl when v(xdut.clr)=$&h fall=1 from=$&tr
+    let tst = -1
+    meas tran tst when v(xdut.start)=$&h rise=1 from=$&tr
+    let tsp = -1
+    meas tran tsp when v(xdut.stop)=$&h rise=1 from=$&tr
+    let startdly = (tst - tcl) * 1e12
+    let stopdly = (tsp - tcl) * 1e12
+    set row = "$&k $&clkdly $&tapdly $&startdly $&stopdly"
+    let tnear = tck - span
+    foreach j 0 1 2 3
+      let jn = $j + 4
+      let tx = -1
+      meas tran tx when v(xdut.pt$j)=v(xdut.pt$&jn) cross=1 from=$&tnear
+      let tup = tx + 20e-12
+      let lv = -1
+      meas tran lv find v(xdut.pt$j) at=$&tup
+      let up = lv gt h
+      let inst = up * $j + (1 - up) * jn
+      let after = (tck - tx) * 1e12
+      if tx < 0
+        let after = -1e6
+      end
+      set row = "$row $&inst $&after"
+    end
+    echo "$row" >> instants.txt
+  end
   let k = k + 1
 end
 .endc
