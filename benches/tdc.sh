@@ -218,11 +218,13 @@ case $mode in
   ci | full)
     # ci: steps of TDC_CI_STEP ps within TDC_CI_HALF ps of each sampler instant at each of
     # TDC_CI_FREQS, every second window swept downwards so a stale selection is met from both
-    # sides. A conversion costs about 33 s of CPU at tt, and the CI set with its eight settling
-    # conversions about 18 minutes, so CI keeps three delays at 720 MHz and `make tdc-instants`
-    # takes the 2 ps steps within 30 ps at 560 and 720 MHz. The three are 12 ps apart, because
-    # meas fits the step to the run and within 4 ps at ss (21 ps a step) every code is the same.
-    # full: 2 ps steps over two spacings upwards.
+    # sides. The instants are measured first, below, in a probe and two to four rounds of single
+    # conversions. A conversion costs about 33 s of CPU at tt, and the CI set with its eight
+    # settling conversions about 18 minutes, so CI keeps three delays at 720 MHz and `make
+    # tdc-instants` takes the 2 ps steps within 30 ps at 560 and 720 MHz. The three are 12 ps
+    # apart, because meas fits the step to the run and within 4 ps at ss (21 ps a step) every
+    # code is the same.
+    # full: 2 ps steps over two spacings upwards from a spacing before instant 0.
     # The reference delay is the plan's, at the sources; the h0 search window of the deck keeps
     # the measured one clear of a wrap inside any window.
     total=0
@@ -250,12 +252,14 @@ case $mode in
         { echo "tdc: the probe at $freq MHz gave no sampler instant" >&2; exit 1; }
       read -r crossing skew cross <<< "$figures"
 
-      # The StrongARM still takes in its inputs after rclk has crossed, so coarse bit 0 flips
-      # some ps away from that crossing. Bisect for the flip within half a spacing either side,
-      # $jobs single conversions a round (no settling: the samplers keep nothing from the
-      # conversion before), until the flip is known to within the CI step.
-      low=$(awk -v s="$spacing" 'BEGIN { print -s / 2 }')
-      high=$(awk -v s="$spacing" 'BEGIN { print s / 2 }')
+      # Coarse bit 0 does not flip on that crossing: the samplers' StrongARMs still take in
+      # their inputs after rclk has crossed, for tens of ps at tt and more at ss. Bisect for the
+      # flip within a quarter period either side, where bit 0 has no other flip, $jobs single
+      # conversions a round (no settling: the samplers keep nothing from the conversion before),
+      # until the flip is known to within the CI step.
+      low=-$span
+      high=$span
+      seen=""
       round=0
       while awk -v l="$low" -v h="$high" -v d="$step" 'BEGIN { exit !(h - l > d) }'; do
         awk -v l="$low" -v h="$high" -v n="$jobs" -v o="$cross" -v p="$period" 'BEGIN {
@@ -263,16 +267,17 @@ case $mode in
         convert "flip_${freq}_$round" 0 "$probe.plan" 1 300 0 -1 "$span" 0
         bracket=$(awk -v l="$low" -v h="$high" -v o="$cross" '
           { a = $4 - o; if ($14 % 2) { if (a < h) h = a; ones[a] = 1 } else { if (a > l) l = a; zeros[a] = 1 } }
-          END { for (z in zeros) for (u in ones) if (z + 0 > u + 0) exit 1; printf "%.3f %.3f\n", l, h }' "$dir/flip_${freq}_$round.rows") ||
+          END { for (z in zeros) for (u in ones) if (z + 0 > u + 0) exit 1
+                printf "%.3f %.3f %s%s\n", l, h, length(zeros) ? "0" : "", length(ones) ? "1" : "" }' "$dir/flip_${freq}_$round.rows") ||
           { echo "tdc: coarse bit 0 is not monotonic in the delay at $freq MHz (see flip_${freq}_$round.rows)" >&2; exit 1; }
-        read -r low high <<< "$bracket"
+        read -r low high found <<< "$bracket"
+        seen=$seen$found
         round=$(( round + 1 ))
       done
-      figures=$(awk -v l="$low" -v h="$high" -v s="$spacing" -v c="$crossing" -v x="$cross" 'BEGIN {
-        if (l <= -s / 2 || h >= s / 2) exit 1
-        a = (l + h) / 2; printf "%.3f %.3f %.3f\n", -a, c + a, x + a }') ||
-        { echo "tdc: coarse bit 0 did not flip within half a spacing of the crossing at $freq MHz" >&2; exit 1; }
-      read -r lag offset shift <<< "$figures"
+      [[ $seen == *0* && $seen == *1* ]] ||
+        { echo "tdc: coarse bit 0 did not flip within a quarter period of the crossing at $freq MHz" >&2; exit 1; }
+      read -r lag offset shift < <(awk -v l="$low" -v h="$high" -v c="$crossing" -v x="$cross" 'BEGIN {
+        a = (l + h) / 2; printf "%.3f %.3f %.3f\n", -a, c + a, x + a }')
       echo "tdc_instant_offset_ps_$freq = $offset"
       echo "tdc_sampler_lag_ps_$freq = $lag"
       echo "tdc_ref_skew_ps_$freq = $skew"
