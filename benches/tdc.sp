@@ -159,8 +159,8 @@ while k < first + count
   * Sampler instants. A sampler decides where its tap k crosses tap k+4, so the row takes the
   * ref pin to rclk delay, the h0 pin to the rising crossing of taps 0 and 4, the start and stop
   * against the end of the clear, and for each sampler the crossing nearest the rising rclk: its
-  * instant (k or k+4, whichever tap rose) and rclk's time after it. span is a quarter period,
-  * which brackets exactly one crossing.
+  * instant (k or k+4, whichever tap rose) and rclk's time after it. The search starts span, a
+  * quarter period, before rclk, so it finds the nearest crossing within a few ps.
   if instants
     let tck = -1
     meas tran tck when v(xdut.rclk)=$&h rise=1 from=$&tr
