@@ -178,12 +178,18 @@ settle() {
         print "+ lag1={dco_lag1} lag2={dco_lag2} lag3={dco_lag3} lag4={dco_lag4} lag5={dco_lag5} lag6={dco_lag6} lag7={dco_lag7}"
         next
       }
-      # The stand-in takes all eight phases whichever the transistor divider uses.
+      # The stand-in takes all eight phases whichever the transistor divider uses. The TDC
+      # takes the half-phases of the divider, which stay transistors: the interpolators, each
+      # with an idle copy of the retiming flop.
       $NF == "codelock_div" {
         print $1, "vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div_behav"
         print "+ vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}"
         print "+ delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}"
         print "+ c0={div_c0} c1={div_c1} c2={div_c2} c3={div_c3} c4={div_c4} c5={div_c5} c6={div_c6} c7={div_c7}"
+        for (k = 0; k < 8; k++) {
+          printf "xsettle_half%d vdd vss p%d p%d h%d codelock_div_interp\n", k, (k + 4) % 8, (k + 5) % 8, k
+          printf "xsettle_flop%d vdd vss vdd h%d settle_m%d codelock_div_tspc_out\n", k, k, k
+        }
         next
       }
       # The output path only loads the ring, and the stand-in has that load in its fit. Its

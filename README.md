@@ -36,7 +36,7 @@ are made small enough for it to cover each of them.
 | codelock_outgate | analog/codelock_outgate.spice | glitch-free output enable, one per output |
 | codelock_phase_buf | analog/codelock_phase_buf.spice | output driver, 100 fF plus four flop clock pins |
 | codelock_analog | analog/codelock_analog.spice | top level of the analog blocks |
-| controller | rtl/ | TDC decode (stop phase from the previous word, lock point at mid-octant, saturating unwrap), PI filter with band carry, co-simulation wrapper |
+| controller | rtl/ | TDC decode (stop phase from the previous word, lock point on the copy of the divider edge, saturating unwrap), PI filter with band carry, co-simulation wrapper |
 
 ## Results
 
@@ -173,7 +173,7 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
 | ramp | supply ramps with `en` low and the well buffer's start |
 | bias | the beta multiplier's current, start-up and `bias_ok` |
-| div | the divider at N = 14 to 18 up to 850 MHz, its retiming against the TDC's replica |
+| div | the divider at N = 14 to 18 up to 850 MHz, its half-phases against half-way |
 | dcostart | the ring's start from six states at the IP's phase loads |
 | dactaps | the DAC string's taps over every code |
 
