@@ -282,10 +282,27 @@ samplers sat on the copies ahead of the replica, so they decided at the pins' cr
 lock point is a divider delay later, within about 20 ps of the next phase's edge at tt. The
 copies are now clocked by the divider's own half-phases through a copy of the retiming flop and
 its output stage. The start and every copy pass one front end and line, and the samplers take
-the front end's inner node, half a spacing after the reference (86, 89 and 83 ps at tt, ss and
-ff, TDC timing deck). In the IP at tt the copy's flop output lands 0.7 ps after div, and the
+the front end's output. In the IP at tt the copy's flop output lands 0.7 ps after div, and the
 front ends differ by 5 to 9 ps and the selectors by 10 ps (loop run of the new TDC, 2026-12-21
 09:10). The decoder's lock point is now the copy edge itself, so it no longer depends on K.
+
+**Start taken from the end of the clear.** With the faster start path of the shared front end,
+the start reached its latch 100 ps before the clear pulse ended at tt, ss and ff, so the latch
+set when the clear fell and every fine code read about six codes short at tt. In the loop the
+reference then held 76 ps ahead of the divider edge, because the copies were matched to a start
+that the TDC no longer used (loop run with the fine bits saved, tt, 2026-12-21 10:15). The TDC
+sweep bench found the same at ff, where a stop within about 10 ps of the clear's end gave code 0
+(8 missed words). The clear gate is now 4/4 µm and its delay chain at L = 0.25 µm, and the start
+and every copy pass a line of four inverters. The clear ends 94, 143 and 75 ps before the start
+at tt, ss and ff, and the chains are low 84 ps or more before it ends (TDC timing deck).
+
+**Sense amplifiers slow after rclk.** The phase samplers' coarse bits flip 27 ps (ff) to 86 ps
+(ss) after their taps cross at rclk's midpoint, because rclk rises in 188 ps (10 to 90%, tt),
+which keeps the precharge devices on, and a StrongARM whose inputs swap during evaluation loses
+its discharge path and hangs, at tt once for 900 ps. The samplers therefore take the front end's
+output rather than its inner node, which puts the decision about half a spacing after the
+reference (TDC sweep bench, bisection of coarse bit 0). The hang is not mended; the octant is
+registered 2.5 ns later, on the falling reference edge.
 
 ## Decoder and divider-edge bench
 
