@@ -417,3 +417,19 @@ before the ten it holds (loop bench, tt).
 111 ps with the code back at its preset, and a start at 0.12 period did no better. Part is the
 integral's tail and part looks like a lock offset of about 50 ps at ss. Not mended (loop bench,
 ss).
+
+**A cycle at ff three times as dear as at tt.** The transistor loop took 207 s of CPU a reference
+cycle at ff against 75 s at tt, about 20,400 Newton iterations against 5,900. The divider's
+seven idle copies of its counter clock buffer, which only balance the phase loads, drove
+nothing, so at ff and -40 C their outputs rose in about 17 ps, less than one 20 to 25 ps step.
+Newton failed about six times a ring period, each time after 100 iterations and an eightfold
+step cut. Removing the XSPICE bridges, the kit buffers, the well buffer, the bias, the output
+path or the TDC changed nothing. A 10 fF stub on each copy brings a cycle at ff to 114 to 118 s
+and leaves tt and the loop's first codes and errors as they were (loop deck cut to 3.5 cycles,
+ff and tt, 2026-12-21 09:00 to 10:15).
+
+**Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
+which the kit's transistor models only use in their mismatch term, so the stage had one finger's
+drive (equal drain current for mult=1 and mult=4, four times with m=4). The devices now carry
+m=4 as well, as the DCO's capacitors do.
+
