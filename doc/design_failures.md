@@ -428,6 +428,8 @@ path or the TDC changed nothing. A 10 fF stub on each copy brings a cycle at ff 
 and leaves tt and the loop's first codes and errors as they were (loop deck cut to 3.5 cycles,
 ff and tt, 2026-12-21 09:00 to 10:15).
 
+## Output path
+
 **Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
 which the kit's transistor models only use in their mismatch term, so the stage had one finger's
 drive (equal drain current for mult=1 and mult=4, four times with m=4). The devices now carry
