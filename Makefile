@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim settle lock blocks check signoff crossings plots tdc-sweep tdc-instants decode-sweep clean
+.PHONY: all meas rtl test sim settle blocks check signoff crossings plots tdc-sweep tdc-instants decode-sweep clean
 
 all: meas rtl
 
@@ -26,11 +26,6 @@ sim: all
 # for comparison; the lock rows come from the transistor run
 settle: all
 	LOOP_SETTLE=1 signoff sim signoff/codelock.toml loop --corner $(CORNER) --out $(BUILD)/settle/$(CORNER)
-
-# the loop bench's whole form (start 0.2 period off, settle, hold, step) at a corner that CI runs
-# in its short form (make lock CORNER=ff)
-lock: all
-	LOOP_LOCK_CORNERS=$(CORNER) signoff sim signoff/codelock.toml loop --corner $(CORNER) --out $(BUILD)/lock/$(CORNER)
 
 # block benches at the typical corner
 blocks: all

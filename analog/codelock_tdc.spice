@@ -331,6 +331,10 @@ cwref ref vss 12f
 cwrclk rclk vss 20f
 cwclr clr vss 40f
 cwrdl rdl vss 4f
+* The stop reaches the vernier about 30 ps later than the start at tt, against the copies'
+* spacing in calibration, because a copy's front end takes the slower edge of the flop copy and
+* its selector's other inputs toggle. The start's front end carries 6 fF more (5 ps a fF at tt).
+cwrf rf vss 6f
 cwpd0 pd0 vss 4f
 cwpd1 pd1 vss 4f
 cwpd2 pd2 vss 4f

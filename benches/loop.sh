@@ -229,12 +229,11 @@ start_periods=0.2
 step_late=20
 step_back=22
 cycles=23.5
-# A reference cycle costs about 190 s of CPU at ff against 70 s at tt, so 23.5 cycles at ff
-# would hold CI for over 80 minutes. Corners outside LOOP_LOCK_CORNERS run the short form:
-# ten cycles started at the lock point with the step at edge 4 and back at edge 7, without the
-# lock figures. make lock CORNER=ff runs the whole form.
+# Every corner runs the whole form unless LOOP_LOCK_CORNERS leaves it out. A corner left out runs
+# the short form: ten cycles started at the lock point with the step at edge 4 and back at edge
+# 7, without the lock figures.
 lock_form=0
-case " ${LOOP_LOCK_CORNERS:-tt ss} " in
+case " ${LOOP_LOCK_CORNERS:-tt ss ff} " in
   *" $SIGNOFF_CORNER "*) lock_form=1 ;;
 esac
 if [ $lock_form = 0 ]; then

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Capacitance that the ring's neighbours in the IP (divider with the TDC on its half-phases,
+# Capacitance that the ring's neighbours in the IP (divider with the TDC's load on its half-phases,
 # output gate and driver, and 50 um of wire) put on one phase, and on p0 with the divider.
 # Small-signal at 100 MHz, averaged over both logic levels, at the corner.
 set -euo pipefail
@@ -25,14 +25,18 @@ vp4 p4 0 dc {$vdd - level}
 vp5 p5 0 dc {$vdd - level}
 vp6 p6 0 dc {$vdd - level}
 vp7 p7 0 dc {$vdd - level}
-vref ref 0 0
-vcal cal 0 0
 vhigh high 0 $vdd
 
-xtdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
-+ c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19
-+ f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39
-+ ds0 ds1 done codelock_tdc
+* The TDC hangs on the divider's half-phases, not on the ring, and its latches keep the operating
+* point from converging, so its copies' clock pins and wire stand in as 13 fF on each half-phase.
+ch0 h0 0 13f
+ch1 h1 0 13f
+ch2 h2 0 13f
+ch3 h3 0 13f
+ch4 h4 0 13f
+ch5 h5 0 13f
+ch6 h6 0 13f
+ch7 h7 0 13f
 xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 vss vss vss vss high div div4 h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
 xg0 vdd vss high p0 g0 q0 codelock_outgate
 xg1 vdd vss high p1 g1 q1 codelock_outgate
