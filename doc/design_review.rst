@@ -186,14 +186,16 @@ below changed the plan and the circuits.
        ran off to -3.3 ns with the code at full scale, because words near the lock point were
        wrong and the unwrap did not saturate with its sign.
      - serious
-     - The lock point is back at mid-octant. The divider is retimed on a half-phase interpolated
-       between p0 and p1, and each of the TDC's phase copies carries a replica of that
-       interpolator and of the retiming flop, so the divider edge lands on the lock point at
-       every corner. The decoded error saturates with its sign beyond one period.
-     - ``div`` prints the divider edge against the replica's at every corner (3.8, -11.6 and 22.1 ps at tt, ss and ff with 1 kOhm phase sources, 2026-12-21 01:29),
-       ``decode`` at every corner (rows decode_sweep and lock_offset, 40 ps, pending on K),
-       decoder sweeps over ±3 periods in ``make test``, row lock_all (pending: 121.9 ps at
-       ss).
+     - The lock point is back half a spacing from every sampler instant, on the divider edge
+       itself. The divider is retimed on a half-phase interpolated between p0 and p1, and each
+       of the TDC's phase copies is clocked by one of the divider's own half-phases through a
+       copy of the retiming flop and its output stage, so copy 0 rises with div at every corner
+       and the decoder's zero is the copy edge, whatever K reads. The start and every copy pass
+       one front end and line, and the clear ends before the start reaches its latch. The
+       decoded error saturates with its sign beyond one period.
+     - ``decode`` at every corner (rows decode_sweep and lock_offset, 40 ps), decoder sweeps
+       over ±3 periods in ``make test``, ``div`` (half-phase against half-way), row lock_all
+       at every corner.
    * - L3
      - The ring's main inverters form one even loop with a static state. Starts from all nodes
        low and all high failed at every corner.
@@ -213,9 +215,8 @@ below changed the plan and the circuits.
        KP times the error. The spur is taken over cycles in which the code holds. The stand-in
        settling run stays as ``make settle``, its divider fitted with the ring driving it at the
        IP's loads and its well the ps2nw junction.
-     - ``loop`` at every corner (rows loop_sign, loop_count, ref_spur, power, and lock_start,
-       lock_tt, lock_all at tt and ss). ff runs the short form from the lock point in CI,
-       because a cycle costs about 190 s of CPU there, and the whole form with ``make lock``.
+     - ``loop`` at every corner, whole form (rows loop_sign, loop_count, ref_spur, power,
+       lock_start, lock_tt and lock_all).
    * - L5
      - A fresh-clone CI run took 1 h 55 min and failed by time-out, with three power-ups in
        each loop run and the long sweeps inside ``blocks``.
@@ -224,5 +225,6 @@ below changed the plan and the circuits.
        and ring start are benches of their own, the loop runs power up once and place the
        reference from the first divider edge, ngspice runs queue for slots counted from every
        core, and the dense sweeps are make targets. The loop deck sets xtrtol back to 7 (XSPICE
-       lowers it to 1), and the TDC decks step by truncation error at trtol 0.5.
+       lowers it to 1), the TDC decks step by truncation error at trtol 0.5, and the divider's
+       idle clock-buffer copies carry a 10 fF stub, which halves a loop cycle's cost at ff.
      - CI wall time recorded in the README with the run that made the results table.

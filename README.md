@@ -115,17 +115,10 @@ the code stays within one step.
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
-lets a 1 ns step limit bound only the idle power-up. A reference cycle then costs about 70 s of
-CPU at tt and 60 s at ss, but about 190 s at ff (per-cycle CPU readouts of the loop bench's
-runs of 2026-12-21 04:18 to 04:22, schematic), so 23.5 cycles at ff would hold CI for over 80
-minutes. CI therefore runs the whole form at tt and ss and a short form at ff: ten cycles started
-at the lock point with the step at edge 4 and back at edge 7, which gives the count, sign, spur
-and power but no lock figures. `make lock CORNER=ff` runs the whole form.
-
-| Form | Corners in CI | Cycles | What it shows |
-|---|---|---|---|
-| whole | tt, ss | 23.5 | start error, worst error over ten held cycles, count, sign and size of both corrections, spur, power |
-| short | ff | 10.5 | count, sign and size of both corrections, spur, power |
+lets a 1 ns step limit bound only the idle power-up. At ff a cycle once cost three times as much
+as at tt, because the divider's idle clock-buffer copies drove nothing and their 17 ps edges made
+Newton fail on every ring period. With a 10 fF stub on each, CI runs the whole form at every
+corner (CYCLE_COSTS).
 
 Every run starts from the operating band and code that the DCO bench finds for 640 MHz with the
 ring loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
@@ -134,8 +127,8 @@ and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (th
 well's means over the two 30 ns windows before differ by 1 mV or more). The run then pauses at
 the first rising divider edge 30 ns after the ring starts, measures the ring period, sets the
 reference period to N of them and places the reference source's delay (`alter`). The divider edge
-is the lock point, because the divider retimes on the half-phase after p0 through the same
-interpolator and flop that each of the TDC's phase copies carries. The filter gains are scaled
+is the lock point, because each of the TDC's phase copies is clocked by one of the divider's own
+half-phases through a copy of its retiming flop, so copy 0 rises with div. The filter gains are scaled
 from their typical values by the measured DCO gain and K, as the calibration will do once the
 sequencer exists.
 
@@ -154,12 +147,11 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 | `make test` | builds the measurement tool and the controller, runs their unit tests |
 | `make blocks` | the `blocks` bench at the typical corner (`signoff sim`) |
 | `make sim` | the loop bench at the typical corner, printing its figures |
-| `make lock CORNER=ff` | the loop bench's whole form at a corner that CI runs in its short form |
 | `make settle CORNER=ss` | the loop bench with the behavioural settling run beside it |
 | `make check` | the above tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 | `make tdc-sweep CORNER=ss` | the TDC over two spacings in 2 ps steps, recorded in `doc/tdc_sweep.md` |
 | `make tdc-instants CORNER=ss` | the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about 4.7 hours of CPU a corner |
-| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (113 words in three decks), recorded in `doc/decode_sweep.md` |
+| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (147 words in five decks), recorded in `doc/decode_sweep.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` |
 
 The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, with a mode for each:
@@ -168,8 +160,8 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 |---|---|
 | blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
 | loop | the transistor loop run (below) |
-| tdcsweep | the TDC at -12, 0 and +12 ps of each sampler instant at 720 MHz, each run led in by a settling conversion |
-| decode | the divider-edge bench: the real divider and TDC, ten words through the controller's decoder, K from a calibration word |
+| tdcsweep | the TDC at -12, 0 and +12 ps of each sampler instant at 720 MHz, the instants found by a probe conversion and a bisection of coarse bit 0, each run led in by a settling conversion |
+| decode | the divider-edge bench: the real divider and TDC, fifteen words through the controller's decoder, K from a calibration word |
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
 | ramp | supply ramps with `en` low and the well buffer's start |
 | bias | the beta multiplier's current, start-up and `bias_ok` |

@@ -1,18 +1,21 @@
 # TDC sweeps
 
-The TDC samples the eight phases on the rising reference edge and registers the octant on the
-falling edge. That register picks the stop phase of the next conversion, so the edge selector
-is static while the delayed phase copies arrive. The vernier then measures from the reference
-to the first rising edge of the phase after the previous octant. A word is decoded with the
-stop phase taken from the coarse bits of the word before it, as the controller does.
+The TDC takes the divider's eight half-phases. Each delayed copy is a copy of the divider's
+retiming flop and output stage clocked by one half-phase, then the front end and the delay line
+that the start also passes. The samplers take the copies' front ends on the rising reference
+edge, and the octant is registered on the falling edge. That register picks the stop copy of the
+next conversion, so the edge selector is static while the copies arrive. The vernier then
+measures from the reference to the first rising edge of the copy after the previous octant. A
+word is decoded with the stop taken from the coarse bits of the word before it, as the
+controller does.
 
 Three sweeps share one bench, `tdcsweep`, and differ only in their set of reference delays:
 
 | Set | Reference delays | Conversions a corner | Where |
 |---|---|---|---|
-| CI | -12, 0 and +12 ps from each of the eight sampler instants, at 720 MHz | 24, and 8 settling | `signoff run` (row tdc_sweep) |
+| CI | -12, 0 and +12 ps from each of the eight sampler instants, at 720 MHz | 24, 8 settling, and about 10 to find the instants | `signoff run` (row tdc_sweep) |
 | instants | 2 ps steps within 30 ps of each sampler instant, at 560 and 720 MHz | 496, and 16 settling | `make tdc-instants CORNER=...` |
-| full | 2 ps steps over two spacings around p0, at 560 and 720 MHz | about 400 | `make tdc-sweep CORNER=...` |
+| full | 2 ps steps over two spacings around h0, at 560 and 720 MHz | about 400 | `make tdc-sweep CORNER=...` |
 
 Each sampler instant is one run of conversions, and every second run is swept downwards, so a
 stale selection is met from both sides. The runs are dealt to `TDC_JOBS` decks (4 by default),
@@ -56,32 +59,27 @@ conversions, one of them settling), schematic, 2026-12-21, before the selector c
 A CI conversion costs about 33 s of CPU at tt, so the CI set with its settling conversions takes
 about 18 minutes a corner, and the instants set about 4.7 hours.
 
+## Finding the instants
+
+A sampler decides well after rclk crosses mid-swing, because rclk rises in about 190 ps (10 to
+90% at tt), which keeps the StrongARM's precharge devices on, and a StrongARM whose inputs swap
+while it evaluates resolves late. Centring the set on the taps' crossing at rclk therefore
+flipped no coarse bit at tt. The bench first runs one probe conversion that times the taps and
+rclk against the pins, then bisects the reference delay at which coarse bit 0 flips, within a
+quarter period either side, until it is known within one CI step (9 or 10 single conversions).
+The plan is shifted by that delay, and the bench prints it with the probe's figures.
+
 ## Runs
 
-The runs below are on the schematic with the transmission-gate selectors and the 0.175 um start
-chain, 2026-12-21, with `TDC_JOBS=2`. CPU is the bench's total.
+The runs below are on the schematic at 720 MHz, 2026-12-21. CPU is the bench's total.
 
-| Corner | Set | Conversions | Figures | CPU |
-|---|---|---|---|---|
-| tt | CI within 4 ps | 24 and 8 settling | 0 fails, fine codes 15 to 16, largest error 2.7 ps | 1061 s |
-| ss | CI within 4 ps | 24 and 8 settling | every code 15 and right, but meas could not fit a step | 1130 s |
-| ss | CI within 12 ps | 24 and 8 settling | 0 fails, fine codes 15 to 16, largest error 8.0 ps | 1060 s |
-| ff | CI within 4 ps | 24 and 8 settling | 0 fails, fine codes 18 to 19, largest error 2.7 ps | 1157 s |
+| Corner | TDC | Figures | CPU |
+|---|---|---|---|
+| tt | copies on the half-phases, start taken at the clear's end | 0 fails, fine codes 1 to 10, instant 12.9 ps after the h0 pin edge, 8 of 8 instants flipped | 1435 s |
+| ss | the same | 0 fails, fine codes 2 to 11, instant 14.1 ps after h0, 8 of 8 flipped | 1559 s |
+| ff | the same | 8 missed words: with the start held to the clear's end, a stop within 10 ps of it gave code 0 | 2197 s |
+| ff | clear ending 69 ps before the start | 0 fails, fine codes 4 to 18, instant 27.9 ps after h0, 8 of 8 flipped, largest error 1.7 ps | not recorded (about 18 minutes on three cores) |
 
-The CI set first took 4 ps steps within 4 ps. At ss a step is 21 ps, so every word of a run had
-the same code and meas found no slope to fit. The set now spans 24 ps with the same number of
-conversions. Within 4 ps the step that meas fits at tt and ff is 8 ps, from codes one apart, so
-its two-step limit on the decoded error is tighter there than the vernier's step would give.
+CI_RUNS
 
-The vernier bench gave step 17.41 ps and cover 3.12 at tt before the selector change, and
-21.37 ps and 3.83 at ss and 12.99 ps and 2.33 at ff after it, with no failed word. With the NAND4 selectors the CI set at tt had 3 wrong words
-(fine codes 11 to 16, largest error 39.4 ps, 997 s of CPU).
-
-The CI delays are taken at the sources. The reference reaches the pins 49 ps later than the
-phases at tt, 53 ps at ss and 37 ps at ff, as its kit buffer is driven with 300 ps edges against the
-phases' 60 ps, so the CI points sit that far after the pins' crossing of each phase, and no
-coarse decision flipped within a run. The instants set, 30 ps either side, misses
-the crossing too. Both sets should be centred on the pins' crossing, for example by shifting
-the plan by the skew that a first conversion measures (the `dly` column against the plan's
-delay). The instants and full sets have not been run on
-the current design.
+The instants and full sets have not been run on the current design.
