@@ -10,7 +10,7 @@ import tomllib
 BEGIN = "<!-- results table -->"
 END = "<!-- end of results table -->"
 
-# the loop bench's transistor run: its whole form at tt and ss, the short form at ff
+# the loop bench's transistor run, its whole form at every corner
 LOOP_RUN = {
     "start_err_ps": "loop, whole form",
     "lock_err_ps": "loop, whole form",

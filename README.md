@@ -46,36 +46,35 @@ built) or an extracted layout. Rows that are not met or not built are pending, w
 `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-7398656, started 2026-12-21 05:39 on eight cores, and is written by `doc/results_table.py` from
-that run's report. The whole run took 59 min 41 s (3581 s): `make test` about 1 minute, the
-bench runs 53.5 minutes and the fault's reruns 5.8 minutes. The landed CI run before it (commit
-d80d876) took 89 minutes. That run ended SIGNOFF FAIL on one stale pending row
-(decode_sweep, met at every corner). With the row removed, a second fresh-clone run of commit
-6df5806, started 2026-12-21 06:39, gave the same figures in every row and ended SIGNOFF OPEN
-in 59 min 34 s.
+7dccadc, started 2026-12-21 11:22 on eight cores, and is written by `doc/results_table.py` from
+that run's report. The whole run took 75 min 40 s, over the 60 minutes it must fit in: the loop
+bench's whole form at ff took 57 minutes of CPU and the fault's reruns 6.6 minutes after it. The
+run ended SIGNOFF FAIL on loop_sign, missed at tt and ff, which `signoff/pending` now lists. The
+run before it, of commit 7398656 (2026-12-21 05:39), took 59 min 41 s with the loop's short
+form at ff.
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 560 MHz | 320 at tt, 209 at ss, 493.5 at ff | schematic | blocks | met |
-| range_high | ≥ 720 MHz | 1042 at tt, 822.8 at ss, 1336 at ff | schematic | blocks | met |
-| band_overlap | ≥ 1 | 2.354 at tt, 2.12 at ss, 4.051 at ff | schematic | blocks | met |
+| range_low | ≤ 560 MHz | 331.5 at tt, 215.3 at ss, 515.4 at ff | schematic | blocks | met |
+| range_high | ≥ 720 MHz | 1167 at tt, 922.6 at ss, 1501 at ff | schematic | blocks | met |
+| band_overlap | ≥ 1 | 3.102 at tt, 1.898 at ss, 3.77 at ff | schematic | blocks | met |
 | well_max | ≤ 0.35 V | 0.3235 at tt, 0.3081 at ss, 0.3389 at ff | schematic | blocks | met |
 | well_min | ≥ 0 V | 0.08567 at tt, 0.08137 at ss, 0.08998 at ff | schematic | blocks | met |
 | dac_settle | ≤ 25 ns | 16.44 at tt, 20.37 at ss, 14.66 at ff | schematic | blocks | met |
-| tdc_step | ≤ 30 ps | 17.41 at tt, 21.37 at ss, 12.99 at ff | schematic | blocks | met |
-| tdc_cover | ≥ 1 | 3.121 at tt, 3.83 at ss, 2.327 at ff | schematic | blocks | met |
+| tdc_step | ≤ 30 ps | 17.41 at tt, 21.71 at ss, 13.16 at ff | schematic | blocks | met |
+| tdc_cover | ≥ 1 | 3.121 at tt, 3.89 at ss, 2.358 at ff | schematic | blocks | met |
 | lock_time | ≤ 40 us | none | not built | blocks | pending: model: the event-driven loop model around the controller is not built yet, so lock from enable has no figure |
 | lor_flag | ≤ 4 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
 | lor_hold | ≤ 0 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
 | bandwidth | ≥ 2.4 and ≤ 3.6 MHz | none | not built | blocks | pending: model: the loop model is not built yet; the closed-loop bandwidth has no figure |
-| lock_start | ≥ 150 ps | 340.2 at tt, 342.1 at ss, none at ff | schematic | loop, whole form | pending: CI runs the loop bench's whole form (start 0.2 period off, settle ten cycles, hold ten, step) at tt and ss only, because a reference cycle costs about 190 s of CPU at ff against 70 s at tt; ff runs the short form from the lock point, so the start error has no figure at ff, and make lock CORNER=ff has not been run to its end |
-| lock_tt | ≤ 100 ps | 103 at tt | schematic | loop, whole form | pending: missed at tt: the loop bench's one transistor run held 83.8 to 93.9 ps over its last ten cycles, worst 103.0 ps (CI run of 2026-12-21 05:39, schematic); the error settles to a steady offset near 88 ps with the code at its preset, which is the decoder's zero sitting that far from the divider edge with the ring's own edges; before the matched stop selectors the same run gave 81.3 ps |
-| lock_all | ≤ 100 ps | 103 at tt, 126.9 at ss, none at ff | schematic | loop, whole form | pending: missed at tt (103.0 ps) and ss (126.9 ps, holding 111 to 125 ps with the code at its preset) in the CI run of 2026-12-21 05:39; the decoder's zero sits about 88 ps (tt) and 112 ps (ss) from the divider edge in the loop, against +25.7 to +55 ps in the divider-edge bench with source edges, and the integral's slow tail adds to it; ff has no lock figure in CI (short form) |
+| lock_start | ≥ 150 ps | 341.7 at tt, 352.1 at ss, 325.7 at ff | schematic | loop, whole form | met |
+| lock_tt | ≤ 100 ps | 67.98 at tt | schematic | loop, whole form | met |
+| lock_all | ≤ 100 ps | 67.98 at tt, 80.7 at ss, 68.41 at ff | schematic | loop, whole form | met |
 | model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop model is not built yet, so there is no step response to compare with the transistors |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
-| ref_spur | ≤ -35 dBc | -62.87 at tt, -58.82 at ss, -64.57 at ff | schematic | loop, transistor run | met |
-| power | ≤ 40 mW | 11.71 at tt | schematic | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -74.68 at tt, -66.89 at ss, -70.67 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 12.24 at tt | schematic | loop, transistor run | met |
 | spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
@@ -96,11 +95,11 @@ in 59 min 34 s.
 | dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
 | decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | decode | met |
-| lock_offset | ≤ 40 ps | 11.6 at ff, none at tt, none at ss | schematic | decode | pending: the divider-edge bench finds no zero crossing within its near words at tt and ss (crossing beyond +49.3 ps at tt and +55.3 ps at ss with K from one calibration word, CI run of 2026-12-21 05:39), and the loop holds about 88 ps and 112 ps off there; K from one calibration word reads one to two steps low, and the phase sources' 60 ps edges are not the ring's, which moved words by about three steps in a run with sine sources |
+| lock_offset | ≤ 40 ps | 24.6 at tt, 28.3 at ss, 12.3 at ff | schematic | decode | met |
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
+| loop_sign | ≥ 1 | 0 at tt, 1 at ss, 0 at ff | schematic | loop, transistor run | pending: missed at tt and ff in the CI run of commit 7dccadc (2026-12-21 11:22, schematic): after settling, neither quarter-spacing step moved the code (the late step moved 0 codes against -3.25 expected at tt and -3.72 at ff, the early step 0 and -1 against +3.33 and +3.37), while ss corrected both (ratios 0.62 and 1.11); a hand run of the tt deck held at -38 ps decoded every word (fine 11 to 12 against K = 11, errors 0 and -1 step), so the words near the held point are decoded, and why the stepped words leave the code alone has not been traced |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
 
@@ -118,7 +117,8 @@ device, which more than doubled the ring's time points. The deck sets it back wi
 lets a 1 ns step limit bound only the idle power-up. At ff a cycle once cost three times as much
 as at tt, because the divider's idle clock-buffer copies drove nothing and their 17 ps edges made
 Newton fail on every ring period. With a 10 fF stub on each, CI runs the whole form at every
-corner (CYCLE_COSTS).
+corner. A reference cycle then cost about 107 s of CPU at tt, 94 s at ss and 130 s at ff on the
+loaded machine of that CI run (per-cycle readouts of the loop bench, schematic).
 
 Every run starts from the operating band and code that the DCO bench finds for 640 MHz with the
 ring loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its

@@ -25,10 +25,13 @@ absorbs.
 | 3 | The reference locked one spacing after p0 (onto the divider edge at tt), KP at the filter's default and KI at about half of it, 28.5 reference cycles | 19.3 ps (mean 10.9 ps), settled within six cycles | loop bench, settling run at tt alone (`benches/loop.sh`), 2026-12-20 14:11 |
 | 4 | Lock point back at mid-octant (design review L2), one transistor run from 0.2 period off, ten cycles settling and ten held | 81.3 ps (mean -74.5 ps) | loop bench at tt, 2026-12-21 04:22, TDC with NAND4 stop selectors |
 | 5 | The same with the TDC's matched stop selectors | 103.0 ps, settling to a steady 84 to 94 ps | CI run of commit 7398656, 2026-12-21 05:39 |
+| 6 | TDC copies clocked by the divider's own half-phases through a copy of its retiming flop, start and copies on one front end and line, decoder's lock point on the copy edge | 115.5 ps, holding -104 to -116 ps | loop bench at tt, 2026-12-21 09:20 (the start was taken from the clear's end) |
+| 7 | The clear ends before the start reaches its latch, a line of four inverters, 6 fF start trim, idle clock-buffer stubs | 68.0 ps, holding -61 to -68 ps with the code near its preset | CI run of commit 7dccadc, 2026-12-21 11:22 |
 
 The third attempt met the row on the sampler-instant lock point, which design review L2 ruled
-out. On the mid-octant lock point the loop settles to a steady offset near 88 ps at tt with the
-code at its preset, and the row is open again.
+out. The seventh meets it with the lock point half a spacing from the sampler instants, but the
+held offset of about 65 ps does not agree with the divider-edge bench's 25 ps, and the loop did
+not correct the step that follows (loop_sign).
 
 ## lock_all (at most 100 ps at tt, ss and ff, settling run)
 
@@ -36,18 +39,31 @@ code at its preset, and the row is open again.
 |---|---|---|---|---|---|
 | 1 | Reference locked one spacing after p0, on a sampler instant, to cancel the offset at tt | 19.3 ps | 113 ps alone; ran off to -3.3 ns under signoff's settings | 21.5 ps | loop bench alone at each corner (commit e5f24d3) and the CI run of commit 52527c8 |
 | 2 | Lock point at mid-octant, divider retimed on an interpolated half-phase with a replica in the TDC's phase copies, stop selected from the registered octant, 40-stage StrongARM vernier, saturating decoder, one power-up a run, 20.5 cycles | not finished | not finished after 66 minutes of CPU | not finished after 66 minutes of CPU | CI run on a fresh clone, 2026-12-20 23:52, stopped before the settling runs ended |
-
 | 3 | One transistor run in place of the two: every block as transistors, started 0.2 DCO period from the lock point, ten cycles of settling, ten held, then a quarter-spacing step late and back; xtrtol back to 7 and a 1 ns step limit, which cut a cycle from about 125 s to 63 s of CPU at tt; vernier start chain at L = 0.175 µm | 81.3 ps (mean of the last ten -74.5 ps) | 121.9 ps, holding 101 to 111 ps with the code at its preset | not finished after 59 minutes of CPU (about 190 s a cycle) | loop bench at each corner, 2026-12-21 04:18 to 04:22, TDC with the NAND4 stop selectors |
-
 | 4 | The same with the TDC's matched stop selectors; whole form at tt and ss, short form at ff in CI | 103.0 ps | 126.9 ps | no figure (short form) | CI run of commit 7398656, 2026-12-21 05:39 |
+| 5 | TDC copies on the divider's half-phases, lock point on the copy edge, clear ending before the start, 6 fF start trim; idle clock-buffer stubs, whole form at every corner | 68.0 ps | 80.7 ps | 68.4 ps | CI run of commit 7dccadc, 2026-12-21 11:22 |
 
 The third attempt meets the row at tt and misses it at ss, and the fourth misses it at both. The ss run and a hand copy of its deck
 started at 0.12 period (146.3 ps over its last ten cycles) both end near 100 ps off with the code
 back at its preset, which points at a lock offset of about 50 ps at ss on top of the integral's
 slow tail (KP over KI is about 37 cycles). Neither is mended: the lock offset needs K settled
 first (see decode_sweep), and the filter's zero and crossover belong to the controller's
-calibration. CI runs the whole form at tt and ss, and the short form at ff, where a cycle costs
+calibration. CI then ran the whole form at tt and ss and the short form at ff, where a cycle cost
 about 190 s of CPU.
+
+The fifth attempt meets the row at every corner. The loop holds the reference 65 to 80 ps ahead
+of the divider edge, and at tt and ff it did not correct the step after the held cycles (see
+loop_sign below).
+
+## loop_sign (both corrections of the step with the right sign, within a factor of two of KP)
+
+| # | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | Whole form at every corner with the TDC of lock_all attempt 5 | 0 (late step 0 codes against -3.25, early 0 against +3.33) | 1 (ratios 0.62 and 1.11) | 0 (0 against -3.72, -1 against +3.37) | CI run of commit 7dccadc, 2026-12-21 11:22 |
+
+The row was met at every corner before (CI run of commit 7398656). A hand run of the tt deck held
+at -38 ps decoded every word (fine 11 to 12 against K = 11), so the words are decoded near the
+held point; the cause is not traced and the row is open.
 
 ## tdc_sweep (no wrong word near each sampler instant at 720 MHz)
 
@@ -68,8 +84,12 @@ conversion per run, tt still gave 3 wrong words (largest error 39.4 ps).
 | 1 | Dense sweep, 100 words, K from the fine counts | 0 fails, +10.8 ps | not run | not run | make decode-sweep, 2026-12-20 22:08 |
 | 2 | One deck of ten words a corner on a paused, re-aimed reference train, K from a calibration-mode word, 1 ns step limit | 0 fails, +39.9 ps | 0 fails, crossing above +76.6 ps | 1 fall, +30.3 ps | divider-edge bench, 2026-12-21 04:07 to 04:20 |
 | 3 | The same on the vernier with the slower start chain | 0 fails, crossing above +25.7 ps | 0 fails, crossing above +55.0 ps | 1 fall, +11.6 ps | divider-edge bench, 2026-12-21 04:36 to 04:47 |
+| 4 | TDC copies clocked by the divider's own half-phases, decoder's lock point on the copy edge (start taken at the clear's end) | 1 fall, -7.8 ps (K = 9) | not run | not run | divider-edge bench, 2026-12-21 09:32 |
+| 5 | The clear ends before the start, line of four inverters | 0 fails, +38.3 ps (K = 10) | not run | not run | divider-edge bench, 2026-12-21 10:45 |
+| 6 | 6 fF start trim, near run from +100 to -125 ps across the sampler instants either side | 0 fails, +24.6 ps | 0 fails, +28.3 ps | 0 fails, +12.3 ps | CI run of commit 7dccadc, 2026-12-21 11:22 |
 
-The same words decoded with other values of K meet both rows at every corner (K = 12 at tt and ss,
+With the lock point on the copy edge the crossing no longer moves with K, and the sixth attempt
+meets both rows at every corner. Before it, the same words decoded with other values of K met both rows at every corner (K = 12 at tt and ss,
 16 at ff, doc/decode_sweep.md), but no way of taking K yet gives those values: one calibration
 word reads one to two steps low and differs between phase pairs. The rows stay pending until K
 is measured as the controller will measure it.

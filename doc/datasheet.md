@@ -18,7 +18,7 @@ loop starts from preset band, code and K.
 | en | in | bias, DAC buffer and its well clamp on |
 | dco_en | in | ring on; low parks the ring with p0 to p3 low |
 | out_en | in | output enable, retimed in the DCO domain |
-| cal | in | TDC calibration mode (start on p[k], stop on p[k+1]) |
+| cal | in | TDC calibration mode (start on copy k, stop on copy k+1 of the divider's half-phases) |
 | ref | in | 40 MHz reference, from a clock buffer |
 | band[6:0] | in | ring capacitance, higher is slower |
 | code[7:0] | in | n-well DAC code, higher is faster |
@@ -30,29 +30,31 @@ loop starts from preset band, code and K.
 ## Operating figures
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
-yet. Every figure below comes from the CI run on a fresh clone of commit 7398656, started
-2026-12-21 05:39, which ran every bench at every corner in 59 min 41 s.
+yet. Every figure below comes from the CI run on a fresh clone of commit 7dccadc, started
+2026-12-21 11:22, which ran every bench at every corner in 75 min 40 s.
 
 | Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
 |---|---|---|---|---|
-| DCO range over every band and code | 320 to 1042 MHz | 209 to 823 MHz | 494 to 1336 MHz | blocks, DCO loaded as in the IP |
-| Fine span over the band step, least in 560 to 720 MHz | 2.35 | 2.12 | 4.05 | blocks |
+| DCO range over every band and code | 332 to 1167 MHz | 215 to 923 MHz | 515 to 1501 MHz | blocks, DCO loaded as in the IP |
+| Fine span over the band step, least in 560 to 720 MHz | 3.10 | 1.90 | 3.77 | blocks |
 | n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.081 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
 | DAC and buffer settling, full-scale step | 16.4 ns | 20.4 ns | 14.7 ns | blocks, DAC |
-| Vernier step | 17.4 ps | 21.4 ps | 13.0 ps | blocks, vernier in calibration mode |
-| Vernier range over the 560 MHz spacing | 3.12 | 3.83 | 2.33 | blocks, vernier |
+| Vernier step | 17.4 ps | 21.7 ps | 13.2 ps | blocks, vernier in calibration mode |
+| Vernier range over the 560 MHz spacing | 3.12 | 3.89 | 2.36 | blocks, vernier |
+| Reference against the divider edge where the decoded error is zero | 24.6 ps | 28.3 ps | 12.3 ps | decode |
 | Worst n-well forward bias while the buffer starts | 0.296 V | 0.266 V | 0.336 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
 | Divider count error, transistor run | 0 | 0 | 0 | loop |
-| Start error, then worst error over ten held cycles | 340 ps, then 103 ps | 342 ps, then 127 ps | not run in CI | loop, whole form |
-| Reference spur | -62.9 dBc | -58.8 dBc | -64.6 dBc | loop |
-| Supply power at 640 MHz, outputs loaded | 11.7 mW | 9.46 mW | 14.7 mW | loop |
+| Start error, then worst error over ten held cycles | 342 ps, then 68.0 ps | 352 ps, then 80.7 ps | 326 ps, then 68.4 ps | loop, whole form |
+| Reference spur | -74.7 dBc | -66.9 dBc | -70.7 dBc | loop |
+| Supply power at 640 MHz, outputs loaded | 12.2 mW | 10.2 mW | 15.1 mW | loop |
 
-The transistor run corrected a step of a quarter spacing late and one back with the right sign
-and within a factor of two of KP times the error at every corner. From 0.2 period off the loop
-settles to a steady error near 88 ps at tt and 112 ps at ss with the code back at its preset,
-which misses the 100 ps lock rows; the lock offset of the decoder's zero against the divider
-edge is the open item, listed with its reasons in `signoff/pending`.
+From 0.2 period off the loop settles in about eight cycles and then holds the reference 65 to
+80 ps ahead of the divider edge, with the code near its preset, while the divider-edge bench puts
+the decoded zero 12 to 28 ps behind it. The difference between the two benches has not been
+traced. At ss the transistor run corrected a quarter-spacing step late and one back with the
+right sign and within a factor of two of KP times the error. At tt and ff the steps left the code
+unchanged, which misses loop_sign; the cause is listed as open in `signoff/pending`.
 
 ## Plots
 

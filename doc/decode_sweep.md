@@ -54,14 +54,29 @@ edges. The warm-up run that found the divider edge (80 ns, about 240 s of CPU at
 
 | Set | Words | Reference offsets | Where |
 |---|---|---|---|
-| CI | 10 in one deck | leads at +100 and +75 ps (the calibration word), then +50 to -50 ps in 25 ps steps across the octant boundary nearest the lock point; a second run at +1800 ps (1.15 periods late, within the window of a single word), where the error must saturate with its sign | `signoff run` (rows decode_sweep, lock_offset) |
-| dense | 113 in three decks | 25 ps steps to 0.6 period either side, 120 ps steps from 0.3 to 1.5 periods either side | `make decode-sweep CORNER=...` |
+| CI | 15 in one deck | leads at +150 and +125 ps (the calibration word), then +100 to -125 ps in 25 ps steps, across the sampler instants about half a spacing either side of the lock point; a second run at +1800 ps (1.15 periods late, within the window of a single word), where the error must saturate with its sign | `signoff run` (rows decode_sweep, lock_offset) |
+| dense | 147 in five decks | 25 ps steps to 0.6 period either side, then 120 ps steps early and 40 ps steps late to 1.5 periods, since a reference that moves later by more than about half a spacing in one cycle passes the stop that the word before chose | `make decode-sweep CORNER=...` |
 
 CI leaves out what only the dense set covers: the octant boundaries further than a spacing from
 the lock point, the slip that the decoder must count when the reference leaves the window of a
 single word (below -0.75 period and above +1.25 periods), and saturation on the early side.
 
 ## Runs
+
+With the TDC's copies clocked by the divider's own half-phases, copy 0 rises with div and the
+decoder's zero is the copy edge. K from a calibration word is the fine count between two
+neighbouring copies, so it carries the vernier's own offset as every word does, and the crossing
+no longer moves with K. The CI run of commit 7dccadc (2026-12-21 11:22, schematic) gave:
+
+| Corner | K | Counted words | decode_fails | Offset |
+|---|---|---|---|---|
+| tt | 10 | 11 | 0 | +24.6 ps |
+| ss | 8 | 11 | 0 | +28.3 ps |
+| ff | 14 | 11 | 0 | +12.3 ps |
+
+The tables below are from the TDC before that change, whose copies carried a replica of the
+interpolator and whose lock point sat K/2 steps after the copy edge.
+
 
 Every figure is from the schematic. CI runs are `signoff sim signoff/codelock.toml decode
 --corner C` on the CI set, and each row gives its words counted (leads and hop landings left
@@ -103,11 +118,11 @@ ff with the TDC before, against the TDC bench's 15.4, 19.2 and 10.8 ps, and abou
 and 20 ps at ss with the slower start chain. Until K is settled (below), neither row can be
 taken as met.
 
-## K
+## K on the old TDC
 
-The decoded error, and with it the lock offset, moves by about 28 ps for each step of K at tt,
-because the lock point sits in the second octant of the decode, where the stop phase contributes
-2K. Calibration mode gives fewer steps than the spacing over the vernier's step, which is how
+On the TDC before the change above, the decoded error, and with it the lock offset, moved by about
+28 ps for each step of K at tt, because the lock point sat in the second octant of the decode,
+where the stop phase contributes 2K. Calibration mode gives fewer steps than the spacing over the vernier's step, which is how
 the loop bench takes K:
 
 | Corner, TDC before the slower start chain unless named | Calibration code | Spacing over the TDC bench's step | Offset with the code | Offset with the rounded ratio |

@@ -428,6 +428,15 @@ path or the TDC changed nothing. A 10 fF stub on each copy brings a cycle at ff 
 and leaves tt and the loop's first codes and errors as they were (loop deck cut to 3.5 cycles,
 ff and tt, 2026-12-21 09:00 to 10:15).
 
+**Held offset and missing step corrections (not mended).** With the new TDC the loop settles in
+about eight cycles and then holds the reference 61 to 68 ps ahead of the divider edge at tt,
+72 to 81 ps at ss and 58 to 68 ps at ff, where the divider-edge bench puts the decoded zero 25,
+28 and 12 ps behind it. At tt and ff the quarter-spacing step that follows did not move the code
+at all, while ss corrected both steps (CI run of commit 7dccadc, 2026-12-21 11:22). A run of the
+tt deck held at -38 ps decoded every word, fine 11 to 12 against K = 11, so the words near the
+held point are decoded. Neither the 60 to 100 ps between the two benches nor the missing
+corrections is traced yet.
+
 ## Output path
 
 **Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
