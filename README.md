@@ -99,7 +99,7 @@ form at ff.
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_sign | ≥ 1 | 0 at tt, 1 at ss, 0 at ff | schematic | loop, transistor run | pending: missed at tt and ff in the CI run of commit 7dccadc (2026-12-21 11:22, schematic): after settling, neither quarter-spacing step moved the code (the late step moved 0 codes against -3.25 expected at tt and -3.72 at ff, the early step 0 and -1 against +3.33 and +3.37), while ss corrected both (ratios 0.62 and 1.11); a hand run of the tt deck held at -38 ps decoded every word (fine 11 to 12 against K = 11, errors 0 and -1 step), so the words near the held point are decoded, and why the stepped words leave the code alone has not been traced |
+| loop_sign | ≥ 1 | 0 at tt, 1 at ss, 0 at ff | schematic | loop, transistor run | pending: missed at tt and ff in the CI run of commit 7dccadc (2026-12-21 11:22, schematic): after settling, neither quarter-spacing step moved the code (the late step moved 0 codes against -3.25 expected at tt and -3.72 at ff), while ss corrected both (ratios 0.62 and 1.11); a hand run of the tt deck started at -38 ps corrected the same step (-4 codes, then +5) and showed why: copy 0's sampler flips between -53 and -69 ps, so the CI run's held point near -65 ps sits on a sampler instant, about 45 ps closer to the lock point than the TDC sweep bench finds it; that difference between the loop and the benches is not traced |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
 

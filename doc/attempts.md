@@ -61,9 +61,11 @@ loop_sign below).
 |---|---|---|---|---|---|
 | 1 | Whole form at every corner with the TDC of lock_all attempt 5 | 0 (late step 0 codes against -3.25, early 0 against +3.33) | 1 (ratios 0.62 and 1.11) | 0 (0 against -3.72, -1 against +3.37) | CI run of commit 7dccadc, 2026-12-21 11:22 |
 
-The row was met at every corner before (CI run of commit 7398656). A hand run of the tt deck held
-at -38 ps decoded every word (fine 11 to 12 against K = 11), so the words are decoded near the
-held point; the cause is not traced and the row is open.
+The row was met at every corner before (CI run of commit 7398656). A hand run of the tt deck
+started at -38 ps corrected the same step (-4 codes, then +5). Copy 0's sampler flips between
+-53 and -69 ps there, so the CI run's held point near -65 ps sits on a sampler instant, about
+45 ps nearer the lock point than the TDC sweep bench puts it. That difference is not traced and
+the row is open.
 
 ## tdc_sweep (no wrong word near each sampler instant at 720 MHz)
 

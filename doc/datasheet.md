@@ -49,12 +49,13 @@ yet. Every figure below comes from the CI run on a fresh clone of commit 7dccadc
 | Reference spur | -74.7 dBc | -66.9 dBc | -70.7 dBc | loop |
 | Supply power at 640 MHz, outputs loaded | 12.2 mW | 10.2 mW | 15.1 mW | loop |
 
-From 0.2 period off the loop settles in about eight cycles and then holds the reference 65 to
+From 0.2 period off the loop settles in about eight cycles and then holds the reference 60 to
 80 ps ahead of the divider edge, with the code near its preset, while the divider-edge bench puts
-the decoded zero 12 to 28 ps behind it. The difference between the two benches has not been
-traced. At ss the transistor run corrected a quarter-spacing step late and one back with the
-right sign and within a factor of two of KP times the error. At tt and ff the steps left the code
-unchanged, which misses loop_sign; the cause is listed as open in `signoff/pending`.
+the decoded zero 12 to 28 ps behind it. At ss the transistor run corrected a quarter-spacing step
+late and one back with the right sign and within a factor of two of KP times the error. At tt
+and ff the steps left the code unchanged, which misses loop_sign: a hand run at tt shows the held
+point sitting on copy 0's sampler instant, which in the loop lies about 45 ps nearer the lock
+point than the TDC bench finds it. That difference is open in `signoff/pending`.
 
 ## Plots
 

@@ -431,11 +431,14 @@ ff and tt, 2026-12-21 09:00 to 10:15).
 **Held offset and missing step corrections (not mended).** With the new TDC the loop settles in
 about eight cycles and then holds the reference 61 to 68 ps ahead of the divider edge at tt,
 72 to 81 ps at ss and 58 to 68 ps at ff, where the divider-edge bench puts the decoded zero 25,
-28 and 12 ps behind it. At tt and ff the quarter-spacing step that follows did not move the code
-at all, while ss corrected both steps (CI run of commit 7dccadc, 2026-12-21 11:22). A run of the
-tt deck held at -38 ps decoded every word, fine 11 to 12 against K = 11, so the words near the
-held point are decoded. Neither the 60 to 100 ps between the two benches nor the missing
-corrections is traced yet.
+28 and 12 ps behind it. At tt and ff the quarter-spacing step that follows did not move the code,
+while ss corrected both steps (CI run of commit 7dccadc, 2026-12-21 11:22). A run of the tt deck
+started at -38 ps corrected the same step (-4 codes, then +5) and shows the cause: copy 0's
+sampler flips between -53 and -69 ps, so the held point near -65 ps sits on a sampler instant,
+where the decode changes octant. In the loop that instant lies about 60 ps before the lock point,
+against about 106 ps in the TDC sweep bench, and the decoded zero about 50 ps earlier than in the
+divider-edge bench. The two benches and the loop differ somewhere in the reference path by about
+45 ps; that difference is not traced yet (loop deck at tt, 6.5 cycles, 2026-12-21 12:50).
 
 ## Output path
 
