@@ -94,8 +94,8 @@ Cy y vss 22f  $ div's wire and the retime output's own 2 fF; the front end stand
 .ends
 
 * Front end shared by the start and the copies, whose output feeds the phase samplers. rclk
-* comes about 45 ps after it and the sense amplifiers resolve 30 to 90 ps after rclk, so a
-* sampler decides about half a spacing after the reference (75 to 130 ps over corners).
+* comes about 45 ps after it and the sense amplifiers resolve some 30 to 90 ps later, so a
+* sampler decides about half a spacing after the reference in the TDC sweep bench.
 .subckt tdc_front a y vdd vss
 x1 a b vdd vss tdc_inv
 x2 b y vdd vss tdc_inv wn=0.84 wp=1.68

@@ -107,9 +107,9 @@ test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
 	label=decode_table_garbled; refuse $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_garbled.txt \
 	  +k=12 +out=$(UNIT)/table_out.txt; \
 	for run in 8_4 10_4 12_4 13_4 17_4 10_6 13_6; do \
-	  k=$${run%_*}; lead=$${run#*_}; \
-	  label=decode_bench_model_k$${k}_lead$$lead; \
-	  check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +lead_eighths=$$lead +out=$(UNIT)/sweep_$$run.txt && \
+	  k=$${run%_*}; delay=$${run#*_}; \
+	  label=decode_bench_model_k$${k}_delay$$delay; \
+	  check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +delay_eighths=$$delay +out=$(UNIT)/sweep_$$run.txt && \
 	    cd .. && MEAS=$(abspath $(BUILD))/bin/meas bash benches/decode.sh table $(abspath $(UNIT))/sweep_$$run.txt $$k \
 	      $(abspath $(UNIT))/sweep_$$run > $(abspath $(UNIT))/sweep_$$run.figures && \
 	    awk -v k=$$k -f tests/rtl/sweep_check.awk $(abspath $(UNIT))/sweep_$$run.figures"; \

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Writes the divider-edge sweep of a behavioural TDC in the runs of benches/decode.sh
-// Usage: vvp decode_sweep.vvp +k=K +out=OUT [+lead_eighths=N]
+// Usage: vvp decode_sweep.vvp +k=K +out=OUT [+delay_eighths=N]
 module decode_sweep;
 
     localparam real PERIOD_PS = 1562.5;
@@ -11,8 +11,8 @@ module decode_sweep;
     int    k_value;
     int    out_file;
     real   step_ps;
-    int    lead_eighths;
-    real   lead_ps;
+    int    delay_eighths;
+    real   delay_ps;
     int    stop;
 
     function automatic real wrap(input real value, input real modulus);
@@ -20,11 +20,11 @@ module decode_sweep;
     endfunction
 
     // The p0 copy rises with the divider edge, and each sampler decides whether its
-    // copy rose before the reference plus the lead (half a spacing unless given).
+    // copy rose before the reference plus the sampler delay (half a spacing unless given).
     task automatic write_row(input string run, input real offset);
         real        spacing = PERIOD_PS / 8;
         real        t = offset;
-        int         next = (int'($floor(wrap(t + lead_ps, PERIOD_PS) / spacing)) + 1) % 8;
+        int         next = (int'($floor(wrap(t + delay_ps, PERIOD_PS) / spacing)) + 1) % 8;
         real        span = wrap(stop * spacing - t, PERIOD_PS);
         int         ones = span >= 40 * step_ps ? 40 : int'($floor(span / step_ps));
         logic [7:0] coarse = '0;
@@ -49,12 +49,12 @@ module decode_sweep;
             $fatal(1, "no +out=FILE");
         if (!$value$plusargs("k=%d", k_value))
             $fatal(1, "no +k=N");
-        if (!$value$plusargs("lead_eighths=%d", lead_eighths))
-            lead_eighths = 4;
-        if (lead_eighths < 1 || lead_eighths > 7)
-            $fatal(1, "lead of %0d eighths of a spacing is outside 1 to 7", lead_eighths);
+        if (!$value$plusargs("delay_eighths=%d", delay_eighths))
+            delay_eighths = 4;
+        if (delay_eighths < 1 || delay_eighths > 7)
+            $fatal(1, "sampler delay of %0d eighths of a spacing is outside 1 to 7", delay_eighths);
         step_ps = PERIOD_PS / (8 * k_value);
-        lead_ps = lead_eighths * PERIOD_PS / 64;
+        delay_ps = delay_eighths * PERIOD_PS / 64;
         stop = 0;
 
         out_file = $fopen(out_path, "w");
@@ -64,7 +64,7 @@ module decode_sweep;
 
         write_run("down", -25, -25, 37);
         write_run("up", 0, 25, 38);
-        // A reference that moves later in one cycle by more than the lead less a fine
+        // A reference that moves later in one cycle by more than the sampler delay less a fine
         // step passes the stale stop edge and its word is dropped, so the far run up
         // takes 40 ps steps.
         write_run("down_far", -700, -120, 15);

@@ -22,10 +22,10 @@ module tdc_norm_tb;
     // TDC model
     // Times are in fine steps after a rising edge of the p0 copy, which rises with
     // the divider edge and is the lock point. Each sampler decides whether its copy
-    // rose before the reference plus `lead` steps, the divider samples see the
+    // rose before the reference plus `delay` steps, the divider samples see the
     // divider edge `skew` steps off the p0 copy, and the vernier has 40 stages.
     int model_k;
-    int model_lead;
+    int model_delay;
     int model_skew;
     int model_n;
     int model_stop;
@@ -58,7 +58,7 @@ module tdc_norm_tb;
         int period = 8 * model_k;
         int cycle = model_n * period;
         int edge_at = model_skew;
-        int next = wrap((wrap(t + model_lead, period) / model_k) + 1, 8);
+        int next = wrap((wrap(t + model_delay, period) / model_k) + 1, 8);
         k        = 6'(model_k);
         coarse   = coarse_word(next);
         fine     = thermometer(fine_of(t));
@@ -71,9 +71,9 @@ module tdc_norm_tb;
         #1;
     endtask
 
-    task automatic setup_model(input int k_value, input int lead, input int skew, input int n);
+    task automatic setup_model(input int k_value, input int delay, input int skew, input int n);
         model_k    = k_value;
-        model_lead = lead;
+        model_delay = delay;
         model_skew = skew;
         model_n    = n;
         model_stop = 0;
@@ -179,22 +179,22 @@ module tdc_norm_tb;
             passed++;
         end else begin
             failed++;
-            $display("FAIL %s K=%0d lead=%0d skew=%0d N=%0d: %0d wrong (first at %0d), %0d of wrong sign, %0d backward, %0d jumps of K, %0d drops not as the model, %0d of %0d decoded",
-                     name, model_k, model_lead, model_skew, model_n, wrong, first_wrong, wrong_sign,
+            $display("FAIL %s K=%0d delay=%0d skew=%0d N=%0d: %0d wrong (first at %0d), %0d of wrong sign, %0d backward, %0d jumps of K, %0d drops not as the model, %0d of %0d decoded",
+                     name, model_k, model_delay, model_skew, model_n, wrong, first_wrong, wrong_sign,
                      backward, jumps, bad_drops, decoded, words);
         end
     endtask
 
     // Out over each end to three periods, across the whole range and back, at one
     // step and at a quarter spacing a cycle. A reference that moves later in a
-    // cycle by more than the lead less a step passes the stale stop and its word
+    // cycle by more than the sampler delay less a step passes the stale stop and its word
     // is dropped. Much faster, that happens on every other word, and with the word
     // after each drop left undecoded the count can no longer follow. Every run
     // starts from reset one cycle before its first word, which only registers its
     // octant.
-    task automatic sweeps(input int k_value, input int lead, input int skew, input int n);
+    task automatic sweeps(input int k_value, input int delay, input int skew, input int n);
         int span = 24 * k_value;
-        setup_model(k_value, lead, skew, n);
+        setup_model(k_value, delay, skew, n);
 
         fresh_state();
         convert(0);
@@ -383,7 +383,7 @@ module tdc_norm_tb;
         fresh_state();
         convert(0);
         take_word();
-        drift("lead-out below the window", 0, -90, 2);
+        drift("run-out below the window", 0, -90, 2);
         expect_value("one period down", int'(dut.periods), -1);
         done = 1'b0;
         #1;
