@@ -50,6 +50,8 @@ The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh c
 that run's report. The whole run took 75 min 40 s, over the 60 minutes it must fit in: the loop
 bench's whole form at ff took 57 minutes of CPU and the fault's reruns 6.6 minutes after it. The
 run ended SIGNOFF FAIL on loop_sign, missed at tt and ff, which `signoff/pending` now lists. The
+commits after 7dccadc change documents, comments, the pending list and the names in the decoder's
+test models only, and have not been through CI. The
 run before it, of commit 7398656 (2026-12-21 05:39), took 59 min 41 s with the loop's short
 form at ff.
 
