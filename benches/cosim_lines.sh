@@ -25,11 +25,14 @@ echo "Afine [$fine ] [$dfine ] to_digital"
 
 # first node of each list is the MSB of its Verilog port: tdc_in, fine_high, fine_low, then dac_out
 echo "Alogic [dref drst ddone ddivs1 ddivs0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0$dfine ]"
-echo "+ [db6 db5 db4 db3 db2 db1 db0 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] controller"
+echo "+ [dinside dvalid db6 db5 db4 db3 db2 db1 db0 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] controller"
 
 # band and code lines through kit buffers, as the controller's output cells would drive them
 echo "Aband [db6 db5 db4 db3 db2 db1 db0] [band_src6 band_src5 band_src4 band_src3 band_src2 band_src1 band_src0] to_analog"
 echo "Acode [dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] [code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0] to_analog"
+# flags of the word that set the code, for the bench to read (1 = vdd)
+echo "Aflags [dinside dvalid] [inside valid] to_analog"
+
 for i in 0 1 2 3 4 5 6; do
   echo "Xband$i band_src$i vss vss vbench vbench band$i sky130_fd_sc_hd__buf_2"
 done

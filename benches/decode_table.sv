@@ -1,21 +1,33 @@
 `timescale 1ns / 1ps
 
-// Runs a table of TDC conversions through codelock_tdc_norm, one reference cycle a row.
-// Usage: vvp decode_table.vvp +table=IN +k=K +out=OUT
-// Rows are taken in file order, each run from reset. The fine column is either the
-// 40-character thermometer or its count of ones; the decoder only uses the count. A word
-// that is not decoded is written with err_steps 0 and valid 0.
+// Runs a table of TDC words through codelock_tdc_norm, one reference cycle a row.
+// Usage: vvp decode_table.vvp +table=IN +out=OUT +d=D +k=K +zero=OCTANT
+//        vvp decode_table.vvp +cal +table=IN
+// D and K are in eighths of a step. Each run is decoded from reset in file order, and
+// a word that is not decoded is written with error 0 and valid 0. With +cal the runs
+// d, k1 and k2 (sixteen rows each) go through the decoder's calibration, and the
+// results are printed as "d_cal = N", "k_cal = N" and "zero_octant = N".
 module decode_table;
 
-    logic              clk = 1'b1;
-    logic              rst_n = 1'b1;
-    logic [7:0]        coarse;
-    logic [39:0]       fine;
-    logic [1:0]        div_s;
-    logic              done;
-    logic [5:0]        k;
-    logic signed [9:0] error;
-    logic              valid;
+    logic               clk = 1'b1;
+    logic               rst_n = 1'b1;
+    logic [7:0]         coarse = '0;
+    logic [39:0]        fine = '0;
+    logic [1:0]         div_s = '0;
+    logic               done = 1'b0;
+    logic [8:0]         d_cal;
+    logic [8:0]         k_cal;
+    logic [2:0]         zero_octant;
+    logic [1:0]         cal_mode = 2'b00;
+    logic               cal_start = 1'b0;
+    logic signed [12:0] error;
+    logic               valid;
+    logic               in_vernier;
+    logic [8:0]         measured_d;
+    logic [8:0]         measured_k;
+    logic [2:0]         measured_zero;
+    logic               cal_done;
+    logic               cal_valid;
 
     codelock_tdc_norm norm (.*);
 
@@ -58,6 +70,15 @@ module decode_table;
         return value[0];
     endfunction
 
+    function automatic int plusarg_int(input string name, input int low, input int high);
+        int value;
+        if (!$value$plusargs({name, "=%d"}, value))
+            $fatal(1, "no +%s=N", name);
+        if (value < low || value > high)
+            $fatal(1, "+%s=%0d is outside %0d to %0d", name, value, low, high);
+        return value;
+    endfunction
+
     // parsed rows
     string      runs[$];
     real        offsets[$];
@@ -66,50 +87,20 @@ module decode_table;
     logic [1:0] div_rows[$];
     logic       done_rows[$];
 
-    task automatic apply_row(input int row);
-        coarse = coarse_rows[row];
-        fine   = 40'((41'd1 << ones_rows[row]) - 41'd1);
-        div_s  = div_rows[row];
-        done   = done_rows[row];
-        #1;
-    endtask
+    task automatic read_table(input string path);
+        int    table_file;
+        string line;
+        int    line_number;
 
-    task automatic take_row();
-        clk = 1'b0;
-        #1;
-        clk = 1'b1;
-        #1;
-    endtask
-
-    string table_path;
-    string out_path;
-    int    k_value;
-    int    table_file;
-    int    out_file;
-    string line;
-    int    line_number;
-    int    run_count;
-
-    initial begin
-        if (!$value$plusargs("table=%s", table_path))
-            $fatal(1, "no +table=FILE");
-        if (!$value$plusargs("out=%s", out_path))
-            $fatal(1, "no +out=FILE");
-        if (!$value$plusargs("k=%d", k_value))
-            $fatal(1, "no +k=N");
-        if (k_value < 4 || k_value > 40)
-            $fatal(1, "K = %0d is outside 4 to 40", k_value);
-        k = 6'(k_value);
-
-        table_file = $fopen(table_path, "r");
+        table_file = $fopen(path, "r");
         if (table_file == 0)
-            $fatal(1, "cannot open table %s", table_path);
+            $fatal(1, "cannot open table %s", path);
 
         if ($fgets(line, table_file) == 0 || !header_matches(line))
-            $fatal(1, "%s: header must read '%s'", table_path, HEADER);
+            $fatal(1, "%s: header must read '%s'", path, HEADER);
         line_number = 1;
 
-        // read and check every row before any decoding
+        // every row is checked before any decoding
         while ($fgets(line, table_file) != 0) begin
             string run;
             real   offset;
@@ -131,7 +122,7 @@ module decode_table;
                              c0, c1, c2, c3, c4, c5, c6, c7,
                              fine_token, div0, div1, done_value, extra);
             if (fields != 14)
-                $fatal(1, "%s line %0d: expected 14 fields: %s", table_path, line_number, line);
+                $fatal(1, "%s line %0d: expected 14 fields: %s", path, line_number, line);
 
             runs.push_back(run);
             offsets.push_back(offset);
@@ -145,31 +136,141 @@ module decode_table;
         end
         $fclose(table_file);
 
-        if (offsets.size() == 0)
-            $fatal(1, "%s has no rows", table_path);
+        if (runs.size() == 0)
+            $fatal(1, "%s has no rows", path);
+    endtask
+
+    task automatic apply_row(input int row);
+        coarse = coarse_rows[row];
+        fine   = 40'((41'd1 << ones_rows[row]) - 41'd1);
+        div_s  = div_rows[row];
+        done   = done_rows[row];
+        #1;
+    endtask
+
+    task automatic take_row();
+        clk = 1'b0;
+        #1;
+        clk = 1'b1;
+        #1;
+    endtask
+
+    task automatic reset_decoder();
+        rst_n = 1'b0;
+        #1;
+        rst_n = 1'b1;
+        #1;
+    endtask
+
+    // normal mode
+    task automatic decode(input string table_path);
+        string out_path;
+        int    out_file;
+        int    run_count = 0;
+
+        if (!$value$plusargs("out=%s", out_path))
+            $fatal(1, "no +out=FILE");
+        d_cal       = 9'(plusarg_int("d", 8, 312));
+        k_cal       = 9'(plusarg_int("k", 32, 320));
+        zero_octant = 3'(plusarg_int("zero", 0, 7));
+
+        read_table(table_path);
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0)
             $fatal(1, "cannot write %s", out_path);
-        $fdisplay(out_file, "run offset_ps err_steps valid");
+        $fdisplay(out_file, "run offset_ps err_steps valid err_eighths inside");
 
-        run_count = 0;
-        for (int row = 0; row < offsets.size(); row++) begin
+        for (int row = 0; row < runs.size(); row++) begin
+            int eighths;
             if (row == 0 || runs[row] != runs[row - 1]) begin
-                rst_n = 1'b0;
-                #1;
-                rst_n = 1'b1;
-                #1;
+                reset_decoder();
                 run_count++;
             end
             apply_row(row);
-            $fdisplay(out_file, "%s %g %0d %0d", runs[row], offsets[row], valid ? error : 10'sd0, valid);
+            eighths = valid ? int'(error) : 0;
+            $fdisplay(out_file, "%s %g %.3f %0d %0d %0d", runs[row], offsets[row], eighths / 8.0,
+                      valid, eighths, valid && in_vernier);
             take_row();
         end
 
         $fclose(out_file);
-        $display("decode_table: %0d rows in %0d runs, K = %0d, written to %s",
-                 offsets.size(), run_count, k_value, out_path);
+        $display("decode_table: %0d rows in %0d runs, D = %0d/8, K = %0d/8, zero octant %0d, written to %s",
+                 runs.size(), run_count, d_cal, k_cal, zero_octant, out_path);
+    endtask
+
+    // calibration mode
+    // Each run is started one cycle ahead of its first word, as the sequencer does
+    // after switching the TDC's mode.
+    task automatic calibrate(input string table_path);
+        string names[3] = '{"d", "k1", "k2"};
+        int    rows_of[3] = '{0, 0, 0};
+
+        d_cal       = 9'd160;
+        k_cal       = 9'd136;
+        zero_octant = 3'd0;
+
+        read_table(table_path);
+
+        foreach (runs[row]) begin
+            int known = 0;
+            foreach (names[m])
+                if (runs[row] == names[m]) begin
+                    rows_of[m]++;
+                    known = 1;
+                end
+            if (!known)
+                $fatal(1, "%s: run '%s' is none of d, k1 and k2", table_path, runs[row]);
+        end
+        foreach (names[m])
+            if (rows_of[m] != 16)
+                $fatal(1, "%s: run %s has %0d rows, not 16", table_path, names[m], rows_of[m]);
+
+        reset_decoder();
+        foreach (names[m]) begin
+            cal_mode  = 2'(m + 1);
+            cal_start = 1'b1;
+            done      = 1'b0;
+            #1;
+            take_row();
+            cal_start = 1'b0;
+            foreach (runs[row])
+                if (runs[row] == names[m]) begin
+                    if (!done_rows[row])
+                        $fatal(1, "%s: run %s has a word without done", table_path, names[m]);
+                    apply_row(row);
+                    take_row();
+                end
+        end
+        cal_mode = 2'b00;
+        done     = 1'b0;
+        #1;
+        take_row();
+
+        if (!cal_done)
+            $fatal(1, "calibration did not finish");
+        if (!cal_valid)
+            $fatal(1, {"calibration refused: D words inside %0b, K1 inside %0b, K2 inside %0b, ",
+                       "K sum %0d (64 to 640), route offset sum %0d (under half of K), ",
+                       "D octants %b around %0d"},
+                   norm.cal.inside_d, norm.cal.inside_k1, norm.cal.inside_k2, norm.cal.k_sum,
+                   norm.cal.offset_sum, norm.cal.octants_seen, norm.cal.majority);
+
+        $display("d_cal = %0d", measured_d);
+        $display("k_cal = %0d", measured_k);
+        $display("zero_octant = %0d", measured_zero);
+    endtask
+
+    initial begin
+        string table_path;
+
+        if (!$value$plusargs("table=%s", table_path))
+            $fatal(1, "no +table=FILE");
+
+        if ($test$plusargs("cal"))
+            calibrate(table_path);
+        else
+            decode(table_path);
         $finish;
     end
 

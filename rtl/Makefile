@@ -10,19 +10,22 @@ VERILATOR ?= verilator
 YOSYS     ?= yosys
 NGSPICE   ?= ngspice
 
-# loop settings for the d_cosim build
+# loop settings for the d_cosim build, D_CAL and K_CAL in eighths of a step
 PRESET_BAND ?= 64
 PRESET_CODE ?= 128
-K           ?= 12
+D_CAL       ?= 160
+K_CAL       ?= 136
+ZERO_OCTANT ?= 0
 KP          ?= 336
 KI          ?= 17
 FRAC        ?= 8
 BAND_STEP   ?= 108
 
-PARAMETERS := PRESET_BAND PRESET_CODE K KP KI FRAC BAND_STEP
+PARAMETERS := PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT KP KI FRAC BAND_STEP
 
-SOURCES := codelock_tdc_norm.sv codelock_loop_filter.sv codelock_cosim.sv
-TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv))
+DECODER := codelock_tdc_norm.sv codelock_tdc_cal.sv
+SOURCES := $(DECODER) codelock_loop_filter.sv codelock_cosim.sv
+TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv)) ../tests/rtl/decode_sweep.sv
 
 cosim_flags = $(foreach p,$(PARAMETERS),-Pcodelock_cosim.$(p)=$($(p)))
 
@@ -38,13 +41,9 @@ cosim: FORCE
 
 decode-table: $(UNIT)/decode_table.vvp
 
-$(UNIT)/decode_table.vvp: ../benches/decode_table.sv codelock_tdc_norm.sv
+$(UNIT)/decode_table.vvp: ../benches/decode_table.sv $(DECODER)
 	@mkdir -p $(UNIT)
 	$(IVERILOG) -g2012 -s decode_table -o $@ $^
-
-$(UNIT)/decode_sweep.vvp: ../tests/rtl/decode_sweep.sv
-	@mkdir -p $(UNIT)
-	$(IVERILOG) -g2012 -s decode_sweep -o $@ $^
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(SOURCES)
@@ -59,11 +58,13 @@ synth:
 smoke: cosim
 	cd .. && $(NGSPICE) -b tests/rtl/cosim_smoke.sp
 
-# Unit testbenches print "TESTS passed failed". Lint, synthesis, each decode
-# table run and the ngspice smoke deck count as one test each; the smoke deck
-# gets its own copy of the design so that the main cosim build is left alone.
-# The model tables take the runs of the divider-edge bench through its own checks.
-test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
+# Unit testbenches and the decoder sweep print "TESTS passed failed". Lint,
+# synthesis, each decode_table run and the ngspice smoke deck count as one test
+# each. The smoke deck gets its own copy of the design so that the main cosim
+# build is left alone.
+TABLES := ../tests/rtl/tables
+
+test: $(UNIT)/decode_table.vvp
 	@mkdir -p $(UNIT)/smoke/build/cosim
 	@passed=0; failed=0; \
 	for bench in $(TESTS); do \
@@ -85,35 +86,30 @@ test: $(UNIT)/decode_table.vvp $(UNIT)/decode_sweep.vvp
 	  else failed=$$((failed + 1)); echo "$$label: failed, see $(UNIT)/$$label.log"; fi; \
 	}; \
 	refuse() { \
-	  if "$$@" > $(UNIT)/$$label.log 2>&1; then failed=$$((failed + 1)); echo "$$label: accepted a bad table"; \
+	  if "$$@" > $(UNIT)/$$label.log 2>&1; then failed=$$((failed + 1)); echo "$$label: accepted a bad input"; \
 	  else passed=$$((passed + 1)); echo "$$label: passed"; fi; \
 	}; \
+	table="$(VVP) -n $(UNIT)/decode_table.vvp"; \
 	label=lint; check $(MAKE) --no-print-directory lint; \
 	label=synth; check $(MAKE) --no-print-directory synth; \
-	printf '%s\n' 'run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done' \
-	  'a -20.5 1 1 0 0 0 0 1 1 12 0 0 1' \
-	  'a -10 1 1 0 0 0 0 1 1 12 0 0 1' \
-	  'a 95 1 1 0 0 0 0 1 1 0000000000000000000000000000111111111111 0 0 1' \
-	  'a 100 1 1 0 0 0 0 1 1 12 0 0 0' \
-	  'b 3 1 1 0 0 0 0 1 1 12 0 0 1' > $(UNIT)/table_in.txt; \
-	printf '%s\n' 'run offset_ps err_steps valid' 'a -20.5 0 0' 'a -10 12 1' 'a 95 12 1' 'a 100 0 0' \
-	  'b 3 0 0' > $(UNIT)/table_expected.txt; \
-	label=decode_table; check sh -c '$(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_in.txt +k=12 \
-	  +out=$(UNIT)/table_out.txt && diff $(UNIT)/table_expected.txt $(UNIT)/table_out.txt'; \
-	label=decode_table_missing; refuse $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/no_such_table.txt \
-	  +k=12 +out=$(UNIT)/table_out.txt; \
-	head -1 $(UNIT)/table_in.txt > $(UNIT)/table_garbled.txt; \
+	label=decode_table; check sh -c "$$table +table=$(TABLES)/decode_in.txt +out=$(UNIT)/table_out.txt \
+	  +d=163 +k=136 +zero=0 && diff $(TABLES)/decode_expected.txt $(UNIT)/table_out.txt"; \
+	label=decode_table_missing; refuse $$table +table=$(UNIT)/no_such_table.txt +out=$(UNIT)/table_out.txt \
+	  +d=160 +k=136 +zero=0; \
+	head -1 $(TABLES)/decode_in.txt > $(UNIT)/table_garbled.txt; \
 	echo 'a 3 1 1 0 0 0 0 1 1 six 0 0 1' >> $(UNIT)/table_garbled.txt; \
-	label=decode_table_garbled; refuse $(VVP) -n $(UNIT)/decode_table.vvp +table=$(UNIT)/table_garbled.txt \
-	  +k=12 +out=$(UNIT)/table_out.txt; \
-	for run in 8_4 10_4 12_4 13_4 17_4 10_6 13_6; do \
-	  k=$${run%_*}; delay=$${run#*_}; \
-	  label=decode_bench_model_k$${k}_delay$$delay; \
-	  check sh -c "$(VVP) -n $(UNIT)/decode_sweep.vvp +k=$$k +delay_eighths=$$delay +out=$(UNIT)/sweep_$$run.txt && \
-	    cd .. && MEAS=$(abspath $(BUILD))/bin/meas bash benches/decode.sh table $(abspath $(UNIT))/sweep_$$run.txt $$k \
-	      $(abspath $(UNIT))/sweep_$$run > $(abspath $(UNIT))/sweep_$$run.figures && \
-	    awk -v k=$$k -f tests/rtl/sweep_check.awk $(abspath $(UNIT))/sweep_$$run.figures"; \
+	label=decode_table_garbled; refuse $$table +table=$(UNIT)/table_garbled.txt +out=$(UNIT)/table_out.txt \
+	  +d=160 +k=136 +zero=0; \
+	label=decode_table_no_k; refuse $$table +table=$(TABLES)/decode_in.txt +out=$(UNIT)/table_out.txt \
+	  +d=160 +zero=0; \
+	printf '%s\n' 'd_cal = 164' 'k_cal = 134' 'zero_octant = 1' > $(UNIT)/cal_expected.txt; \
+	label=calibration_table; check sh -c "$$table +cal +table=$(TABLES)/cal_good.txt > $(UNIT)/cal_out.txt && \
+	  grep -E '^(d_cal|k_cal|zero_octant) = ' $(UNIT)/cal_out.txt | diff $(UNIT)/cal_expected.txt -"; \
+	for bad in factor_two swapped short; do \
+	  label=calibration_table_$$bad; refuse $$table +cal +table=$(TABLES)/cal_$$bad.txt; \
 	done; \
+	label=calibration_table_missing; refuse $$table +cal +table=$(UNIT)/no_such_table.txt; \
+	label=calibration_table_garbled; refuse $$table +cal +table=$(UNIT)/table_garbled.txt; \
 	label=cosim_smoke; check sh -c '$(IVERILOG) -g2012 -s codelock_cosim -o $(UNIT)/smoke/build/cosim/codelock_cosim.vvp \
 	  $(SOURCES) && cd $(UNIT)/smoke && $(NGSPICE) -b $(CURDIR)/../tests/rtl/cosim_smoke.sp'; \
 	echo "$$passed passed, $$failed failed"; \

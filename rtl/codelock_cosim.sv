@@ -8,7 +8,9 @@
 module codelock_cosim #(
     parameter int PRESET_BAND = 64,
     parameter int PRESET_CODE = 128,
-    parameter int K           = 12,
+    parameter int D_CAL       = 160,
+    parameter int K_CAL       = 136,
+    parameter int ZERO_OCTANT = 0,
     parameter int KP          = 336,
     parameter int KI          = 17,
     parameter int FRAC        = 8,
@@ -17,7 +19,7 @@ module codelock_cosim #(
     input  logic [12:0] tdc_in,
     input  logic [19:0] fine_high,
     input  logic [19:0] fine_low,
-    output logic [14:0] dac_out
+    output logic [16:0] dac_out
 );
 
     logic        ref_clk;
@@ -28,10 +30,12 @@ module codelock_cosim #(
     logic [39:0] fine;
     logic [7:0]  code;
     logic [6:0]  band;
+    logic        code_valid;
+    logic        code_in_vernier;
 
     assign {ref_clk, rst_n, done, div_s, coarse} = tdc_in;
     assign fine = {fine_high, fine_low};
-    assign dac_out = {band, code};
+    assign dac_out = {code_in_vernier, code_valid, band, code};
 
     // reset release on the rising reference edge
     logic rst_meta;
@@ -68,19 +72,40 @@ module codelock_cosim #(
     end
 
     // decode and filter in the low half cycle
-    logic signed [9:0] error;
-    logic              valid;
+    // The calibration outputs are left unused here, since the bench takes D, K and
+    // the zero octant from its own calibration run.
+    logic signed [12:0] error;
+    logic               valid;
+    logic               in_vernier;
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [8:0]         measured_d;
+    logic [8:0]         measured_k;
+    logic [2:0]         measured_zero;
+    logic               cal_done;
+    logic               cal_valid;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     codelock_tdc_norm norm (
-        .clk    (ref_clk),
-        .rst_n  (rst_sync_n),
-        .coarse (word_coarse),
-        .fine   (word_fine),
-        .div_s  (word_div_s),
-        .done   (word_done),
-        .k      (6'(K)),
-        .error  (error),
-        .valid  (valid)
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .coarse        (word_coarse),
+        .fine          (word_fine),
+        .div_s         (word_div_s),
+        .done          (word_done),
+        .d_cal         (9'(D_CAL)),
+        .k_cal         (9'(K_CAL)),
+        .zero_octant   (3'(ZERO_OCTANT)),
+        .cal_mode      (2'b00),
+        .cal_start     (1'b0),
+        .error         (error),
+        .valid         (valid),
+        .in_vernier    (in_vernier),
+        .measured_d    (measured_d),
+        .measured_k    (measured_k),
+        .measured_zero (measured_zero),
+        .cal_done      (cal_done),
+        .cal_valid     (cal_valid)
     );
 
     codelock_loop_filter #(
@@ -98,5 +123,16 @@ module codelock_cosim #(
         .code  (code),
         .band  (band)
     );
+
+    // flags of the word that set the code
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            code_valid      <= 1'b0;
+            code_in_vernier <= 1'b0;
+        end else begin
+            code_valid      <= valid;
+            code_in_vernier <= valid && in_vernier;
+        end
+    end
 
 endmodule

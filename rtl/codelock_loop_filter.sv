@@ -2,14 +2,15 @@
 
 // Proportional-integral filter from the TDC error to the DAC code, updated on
 // the rising reference edge for every valid word. A positive error (DCO fast)
-// lowers the code. The integrator keeps FRAC fractional bits, and when it runs
-// off either end of the DAC range the band moves by one and the integrator is
-// re-centred by BAND_STEP codes.
+// lowers the code. When the integrator runs off either end of the DAC range the
+// band moves by one and the integrator is re-centred by BAND_STEP codes.
 
-// Gains are in 2^-FRAC codes per fine step, KI per reference cycle. The
-// defaults give a 1.5 MHz crossover, 56 degrees of margin and a 3 MHz closed-loop
-// bandwidth at tt (0.08 MHz a code, 18 ps a step, 1.6 cycles of loop delay).
-// BAND_STEP is one band step (about 1.35%, 8.6 MHz) in codes.
+// The error comes in eighths of a fine step, while KP and KI stay in 2^-FRAC
+// codes per step (KI per reference cycle), so the integrator carries FRAC + 3
+// fractional bits. The defaults give a 1.5 MHz crossover, 56 degrees of margin
+// and a 3 MHz closed-loop bandwidth at tt (0.08 MHz a code, 18 ps a step, 1.6
+// cycles of loop delay). BAND_STEP is one band step (about 1.35%, 8.6 MHz) in
+// codes.
 module codelock_loop_filter #(
     parameter int PRESET_BAND = 64,
     parameter int PRESET_CODE = 128,
@@ -18,20 +19,21 @@ module codelock_loop_filter #(
     parameter int FRAC        = 8,
     parameter int BAND_STEP   = 108
 ) (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic signed [9:0] error,
-    input  logic              valid,
-    output logic [7:0]        code,
-    output logic [6:0]        band
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic signed [12:0] error,
+    input  logic               valid,
+    output logic [7:0]         code,
+    output logic [6:0]         band
 );
 
-    localparam int WIDTH = FRAC + 22;
+    localparam int SHIFT = FRAC + 3;
+    localparam int WIDTH = SHIFT + 26;
 
-    localparam logic signed [WIDTH-1:0] TOP    = WIDTH'(256) <<< FRAC;
-    localparam logic signed [WIDTH-1:0] STEP   = WIDTH'(BAND_STEP) <<< FRAC;
-    localparam logic signed [WIDTH-1:0] HALF   = WIDTH'(1) <<< (FRAC - 1);
-    localparam logic signed [WIDTH-1:0] PRESET = WIDTH'(PRESET_CODE) <<< FRAC;
+    localparam logic signed [WIDTH-1:0] TOP    = WIDTH'(256) <<< SHIFT;
+    localparam logic signed [WIDTH-1:0] STEP   = WIDTH'(BAND_STEP) <<< SHIFT;
+    localparam logic signed [WIDTH-1:0] HALF   = WIDTH'(1) <<< (SHIFT - 1);
+    localparam logic signed [WIDTH-1:0] PRESET = WIDTH'(PRESET_CODE) <<< SHIFT;
 
     logic signed [WIDTH-1:0] integral;
     logic signed [WIDTH-1:0] integral_next;
@@ -70,7 +72,7 @@ module codelock_loop_filter #(
     logic signed [WIDTH-1:0] rounded;
 
     assign total   = integral_next - WIDTH'(KP) * error_wide + HALF;
-    assign rounded = total >>> FRAC;
+    assign rounded = total >>> SHIFT;
 
     assign code_next = rounded < 0   ? 8'd0 :
                        rounded > 255 ? 8'd255 : rounded[7:0];

@@ -3,16 +3,16 @@
 // Step response of codelock_loop_filter with KP = 112, KI = 9, FRAC = 6, BAND_STEP = 108
 module loop_filter_tb;
 
-    logic              clk = 1'b0;
-    logic              rst_n = 1'b0;
-    logic signed [9:0] error = '0;
-    logic              valid = 1'b0;
-    logic [7:0]        code;
-    logic [6:0]        band;
-    logic [7:0]        code_low;
-    logic [6:0]        band_low;
-    logic [7:0]        code_high;
-    logic [6:0]        band_high;
+    logic               clk = 1'b0;
+    logic               rst_n = 1'b0;
+    logic signed [12:0] error = '0;
+    logic               valid = 1'b0;
+    logic [7:0]         code;
+    logic [6:0]         band;
+    logic [7:0]         code_low;
+    logic [6:0]         band_low;
+    logic [7:0]         code_high;
+    logic [6:0]         band_high;
 
     localparam int KP = 112;
     localparam int KI = 9;
@@ -49,11 +49,12 @@ module loop_filter_tb;
         end
     endtask
 
-    // error applied for a number of reference cycles, sampled after the last edge
+    // error in steps, applied in eighths for a number of reference cycles, sampled after
+    // the last edge
     task automatic apply(input int value, input int cycles, input logic word_valid = 1'b1);
         repeat (cycles) begin
             @(negedge clk);
-            error = 10'(value);
+            error = 13'(8 * value);
             valid = word_valid;
             @(posedge clk);
             #1;

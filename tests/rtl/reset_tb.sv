@@ -9,10 +9,10 @@ module reset_tb;
     logic [1:0]  div_s = 'x;
     logic [7:0]  coarse = 'x;
     logic [39:0] fine = 'z;
-    logic [14:0] dac_out;
+    logic [16:0] dac_out;
 
     codelock_cosim #(
-        .PRESET_BAND (37), .PRESET_CODE (128), .K (12),
+        .PRESET_BAND (37), .PRESET_CODE (128), .D_CAL (160), .K_CAL (96), .ZERO_OCTANT (0),
         .KP (112), .KI (9), .FRAC (6), .BAND_STEP (108)
     ) dut (
         .tdc_in  ({ref_clk, rst_n, done, div_s, coarse}),
@@ -23,6 +23,7 @@ module reset_tb;
 
     int passed = 0;
     int failed = 0;
+    int held;
 
     task automatic expect_known(input string name);
         if (!$isunknown(dac_out)) begin
@@ -33,13 +34,14 @@ module reset_tb;
         end
     endtask
 
-    task automatic expect_value(input string name, input int band, input int code);
-        if (dac_out === {7'(band), 8'(code)}) begin
+    task automatic expect_value(input string name, input int band, input int code,
+                                input logic [1:0] flags = 2'b00);
+        if (dac_out === {flags, 7'(band), 8'(code)}) begin
             passed++;
         end else begin
             failed++;
-            $display("FAIL %s: band %0d code %0d, expected %0d and %0d",
-                     name, dac_out[14:8], dac_out[7:0], band, code);
+            $display("FAIL %s: inside %b valid %b band %0d code %0d, expected %b, %0d and %0d",
+                     name, dac_out[16], dac_out[15], dac_out[14:8], dac_out[7:0], flags, band, code);
         end
     endtask
 
@@ -56,28 +58,50 @@ module reset_tb;
         #1;
         expect_value("preset under unknown inputs", 37, 128);
 
-        // clean word, next phase p2 and eighteen fine ones: +6 steps from the lock point on
-        // the p0 copy once the octant before it is registered
+        // fourteen fine ones against a D of 20 steps: +6 steps
         @(negedge ref_clk);
         done   = 1'b1;
         div_s  = 2'b00;
         coarse = 8'b1100_0011;
-        fine   = 40'h3_ffff;
+        fine   = 40'h3fff;
         #2;
         rst_n  = 1'b1;
 
-        // two edges of reset release, one to capture the word and register its octant, one to
-        // capture it again, one to load the code
+        // two edges of reset release, then the first word loads its code
         for (int cycle = 0; cycle < 20; cycle++) begin
             @(posedge ref_clk);
             #1;
             expect_known($sformatf("known in cycle %0d", cycle));
-            if (cycle == 1 || cycle == 2)
-                expect_value("preset before the first decoded word", 37, 128);
+            if (cycle == 1)
+                expect_value("preset before the first word", 37, 128);
+            if (cycle == 2)
+                expect_value("first update", 37, 117, 2'b11);
             if (cycle == 3)
-                expect_value("first update", 37, 117);
-            if (cycle == 4)
-                expect_value("second update", 37, 116);
+                expect_value("second update", 37, 116, 2'b11);
+        end
+
+        // a word without done holds the code and clears both flags
+        @(negedge ref_clk);
+        #2;
+        done = 1'b0;
+        @(posedge ref_clk);
+        #1;
+        held = int'(dac_out[7:0]);
+        @(posedge ref_clk);
+        #1;
+        expect_value("word without done", 37, held, 2'b00);
+        @(negedge ref_clk);
+        #2;
+        done = 1'b1;
+        fine = '0;
+        @(posedge ref_clk);
+        @(posedge ref_clk);
+        #1;
+        if (dac_out[16:15] === 2'b01) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL end word: flags %b, expected valid outside the vernier", dac_out[16:15]);
         end
 
         // reasserted mid-cycle, away from any edge
