@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 // Reference sweeps over +-3 DCO periods through codelock_tdc_norm and a behavioural TDC
+// (+trace prints every word further than K + 2 steps from the true error)
 module decode_sweep;
 
     logic               clk = 1'b1;

@@ -61,6 +61,16 @@ module loop_filter_tb;
         end
     endtask
 
+    task automatic apply_eighths(input int value, input int cycles);
+        repeat (cycles) begin
+            @(negedge clk);
+            error = 13'(value);
+            valid = 1'b1;
+            @(posedge clk);
+            #1;
+        end
+    endtask
+
     initial begin
         repeat (2) @(posedge clk);
         #1;
@@ -116,7 +126,7 @@ module loop_filter_tb;
         expect_value("code after carry up", int'(code), 104);
 
         // End bands pinned, integrator clipped at the DAC ends. The bottom band
-        // clipped at 16383 during the carry down, the top band clips at 0 here
+        // clipped just under 16384 during the carry down, the top band clips at 0 here
         // (1652 - 1800), and -10 steps then gives (90 + 1120 + 32) >> 6 = 19.
         apply(100, 2);
         apply(-10, 1);
@@ -125,6 +135,21 @@ module loop_filter_tb;
         expect_value("bottom band code", int'(code_low), 92);
         expect_value("top band held", int'(band_high), 127);
         expect_value("top band code", int'(code_high), 19);
+
+        // eighths of a step, from reset: integral 65536 - 9*3 = 65509 in 2^-9
+        // codes, code (65509 - 112*3 + 256) >> 9 = 127, then (65509 + 256) >> 9 = 128,
+        // and 100 cycles of -5/8 add 4500, (70009 + 560 + 256) >> 9 = 138
+        @(negedge clk);
+        rst_n = 1'b0;
+        valid = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        apply_eighths(3, 1);
+        expect_value("kick of 3/8 step", int'(code), 127);
+        apply_eighths(0, 1);
+        expect_value("integral of 3/8 step", int'(code), 128);
+        apply_eighths(-5, 100);
+        expect_value("slope of -5/8 step", int'(code), 138);
 
         $display("TESTS %0d %0d", passed, failed);
         $finish;
