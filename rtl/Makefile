@@ -48,10 +48,14 @@ $(UNIT)/decode_table.vvp: ../benches/decode_table.sv $(DECODER)
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(SOURCES)
 
+# The cosim wrapper leaves the calibration unused, so the decoder is also
+# synthesized on its own.
 synth:
 	@mkdir -p $(UNIT)
 	TMPDIR=/tmp $(YOSYS) -q -l $(UNIT)/synth.log \
 	  -p 'read_slang $(SOURCES); synth -top codelock_cosim; check -assert'
+	TMPDIR=/tmp $(YOSYS) -q -l $(UNIT)/synth_norm.log \
+	  -p 'read_slang $(DECODER); synth -top codelock_tdc_norm; check -assert'
 
 # The deck runs from the project root and loads build/cosim/codelock_cosim.vvp,
 # so build that with the default settings first.
