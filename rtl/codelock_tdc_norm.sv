@@ -106,9 +106,10 @@ module codelock_tdc_norm #(
 
     // slips
     // A reference that moves less than half a period a word shows each slip out
-    // of the window as a coarse jump of more than 4K. An end word always enters
-    // with its coarse error, never with its bound. The count clears on a word
-    // inside the vernier and on an end whose sign the count contradicts.
+    // of the window as a coarse jump of more than 4K. An end word enters with its
+    // coarse error, never with its bound, because at small K the bound would hide
+    // the jump of an early slip. The count clears on a word inside the vernier and
+    // on an end whose sign the count contradicts.
     logic signed [W-1:0] track;
     logic signed [W-1:0] last_track;
     logic signed [W-1:0] jump;
@@ -135,6 +136,8 @@ module codelock_tdc_norm #(
             periods_next = slipped;
     end
 
+    // The state is taken on the falling reference edge, when the next word is
+    // registered, so each word decodes against the words before it.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             last_track <= '0;
