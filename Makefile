@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim settle blocks check signoff crossings plots tdc-sweep tdc-instants decode-sweep clean
+.PHONY: all meas rtl test sim settle blocks check signoff crossings plots tdc-sweep decode-sweep clean
 
 all: meas rtl
 
@@ -31,17 +31,12 @@ settle: all
 blocks: all
 	signoff sim signoff/codelock.toml blocks --corner tt
 
-# the TDC over two spacings in 2 ps steps at 560 and 720 MHz, too long for CI; the figures go
-# into doc/tdc_sweep.md with the run
+# the TDC sweep in 2 ps steps across the stop edge and a spacing beyond both ends of the vernier,
+# about 700 words and some four hours of CPU a corner, too long for CI; the figures go into
+# doc/tdc_sweep.md with the run
 CORNER ?= tt
 tdc-sweep: all
 	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
-
-# the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about 4.7 hours
-# of CPU a corner against the CI sweep of three delays at each instant at 720 MHz
-tdc-instants: all
-	TDC_CI_HALF=30 TDC_CI_STEP=2 TDC_CI_FREQS="560 720" \
-	  signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_instants/$(CORNER)
 
 # the divider-edge bench with the reference in 25 ps steps to 0.6 period, then 120 ps steps
 # early and 40 ps steps late to 1.5 periods, 147 words in five decks against the CI bench's one

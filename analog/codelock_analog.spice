@@ -1,7 +1,7 @@
 * codelock_analog
 * Every leaf block of the IP, wired as in the block diagram. Wire loads are estimates until
 * the blocks are drawn: 0.2 fF/um on the phase, divider and well lines.
-.subckt codelock_analog vdd vss en dco_en out_en cal ref
+.subckt codelock_analog vdd vss en dco_en out_en cal0 cal1 ref
 + band0 band1 band2 band3 band4 band5 band6
 + code0 code1 code2 code3 code4 code5 code6 code7
 + ratio0 ratio1 ratio2 ratio3 ratio4
@@ -22,8 +22,8 @@ xamp vdd vss en ibias bias_ok vtap vwell codelock_dac_amp
 xdco vdd vss vwell dco_en band0 band1 band2 band3 band4 band5 band6
 + p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
 
-* TDC and divider
-xtdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
+* TDC and divider; the divider's half-phase outputs go nowhere outside it
+xtdc vdd vss ref cal0 cal1 p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19

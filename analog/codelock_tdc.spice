@@ -1,5 +1,5 @@
-* codelock_tdc: phase samplers, registered edge selector and 40-stage vernier
-.subckt codelock_tdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
+* codelock_tdc: 40-stage vernier from the reference to the divider edge, with phase samplers
+.subckt codelock_tdc vdd vss ref cal0 cal1 p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -27,12 +27,21 @@ Xnb x b vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
-
 .subckt tdc_nor2 a b y vdd vss wn=0.42 wp=1.68
 Xna y a vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 Xnb y b vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 Xpb y b x vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends
+
+* three-input NOR for the chain latches
+.subckt tdc_nor3 a b c y vdd vss wn=0.84 wp=2.52
+Xna y a vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+Xnc y c vss vss sky130_fd_pr__nfet_01v8 L={0.15} W={wn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+Xpc x2 c vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+Xpb x1 b x2 vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+Xpa y a x1 vdd sky130_fd_pr__pfet_01v8 L={0.15} W={wp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
 * sense-amplifier flip-flop: StrongARM latch and NAND set-reset latch
@@ -44,7 +53,7 @@ Xccn1 o1 o2 a1 vss sky130_fd_pr__nfet_01v8 L={0.15} W={2} ad={0.29*2} as={0.29*2
 Xccn2 o2 o1 a2 vss sky130_fd_pr__nfet_01v8 L={0.15} W={2} ad={0.29*2} as={0.29*2} pd={2*2+0.58} ps={2*2+0.58}
 Xccp1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={1.5} ad={0.29*1.5} as={0.29*1.5} pd={2*1.5+0.58} ps={2*1.5+0.58}
 Xccp2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={1.5} ad={0.29*1.5} as={0.29*1.5} pd={2*1.5+0.58} ps={2*1.5+0.58}
-Xpre1 o1 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}  $ precharge within a 3 ns low phase
+Xpre1 o1 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}  $ precharge within the low phase of the start
 Xpre2 o2 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.84} ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 Xpre3 a1 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.42} ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}  $ clears the inner nodes so no decision is carried over
 Xpre4 a2 clk vdd vdd sky130_fd_pr__pfet_01v8 L={0.15} W={0.42} ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
@@ -53,63 +62,43 @@ xq o1 qb q vdd vss tdc_nand2 wn=0.84 wp=0.84
 xqb o2 q qb vdd vss tdc_nand2 wn=0.84 wp=0.84
 .ends
 
-* static master-slave flop, output changes while ck falls
-.subckt tdc_dff d ck ckb q qb vdd vss
-Xm1n d ck m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ master open while ck is high
-Xm1p d ckb m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2 m1 m2 vdd vss tdc_inv
-xm3 m2 m3 vdd vss tdc_inv
-Xmfn m3 ckb m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ master holds while ck is low
-Xmfp m3 ck m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xs1n m2 ckb s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slave open while ck is low
-Xs1p m2 ck s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs2 s1 q vdd vss tdc_inv wn=0.84 wp=1.68  $ two selector gates and wire
-xs3 q s3 vdd vss tdc_inv
-Xsfn s3 ck s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slave holds while ck is high
-Xsfp s3 ckb s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs4 q qb vdd vss tdc_inv wn=0.84 wp=1.68
-.ends
-
-* delay line shared by the phase copies and the start path
+* Delay line, the same on the start and stop paths after the selectors. Its rising and falling
+* delays are within about 10 ps, because in the K modes a phase pulse that falls late through
+* the lines is still high at the latch when the clear ends (with a 0.84 pfet the fall was 50 ps
+* slower a line).
 .subckt tdc_line a y vdd vss
-x1 a y1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.35
-x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.68
+x1 a y1 vdd vss tdc_inv wn=0.42 wp=1.6 l=0.35
+x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.4
+.ends
+* One selector input: a buffer and a transmission gate onto the selector node. Every input
+* passes the same devices, so no route waits on the inner nodes of a gate stack (a NAND3 put
+* 20 ps between its top and middle inputs).
+.subckt tdc_pass d s m vdd vss
+xsi s sb vdd vss tdc_inv
+xbuf d db vdd vss tdc_inv wn=0.64 wp=1.26
+Xtn db s m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtp db sb m vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
 .ends
 
-* Copy of the divider's retiming flop and output stage, clocked by one of the divider's
-* half-phases. The data side is held so the output stack discharges on every rising clock, and
-* the output carries the load of div.
-.subckt tdc_replica ck y vdd vss
-XN4 m ck s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ XN4/XN5 of codelock_div_tspc_out
-XN5 s3 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP4 m ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ XP4's drain load, recharges m while the clock is low
-XD3 vss ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ clock load of the flop's XN3
-XPO y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ XPO/XNO of codelock_div_retime
-XNO y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XDS vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ div's sampler input
-XDN vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ div's complement inverter
-XDP vdd y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Cm m vss 2f
-Cy y vss 22f  $ div's wire and the retime output's own 2 fF; the front end stands in for the div4 flop input
+* three-input selector, one select high
+.subckt tdc_sel3 d0 d1 d2 s0 s1 s2 y vdd vss
+xp0 d0 s0 m vdd vss tdc_pass
+xp1 d1 s1 m vdd vss tdc_pass
+xp2 d2 s2 m vdd vss tdc_pass
+xo m y vdd vss tdc_inv wn=0.84 wp=1.68
+Cm m vss 2f  $ node wire past three gates
 .ends
 
-* Front end shared by the start and the copies, whose output feeds the phase samplers. rclk
-* comes about 45 ps after it and the sense amplifiers resolve some 30 to 90 ps later, so a
-* sampler decides about half a spacing after the reference in the TDC sweep bench.
-.subckt tdc_front a y vdd vss
-x1 a b vdd vss tdc_inv
-x2 b y vdd vss tdc_inv wn=0.84 wp=1.68
-Cb b vss 1f
-Cy y vss 4f  $ wire to the sampler and the line
-.ends
-
-* Delayed phase copy: the divider's flop and output stage, then the front end and line that the
-* start also passes. tap feeds a phase sampler.
-.subckt tdc_copy h tap y vdd vss
-xrep h r vdd vss tdc_replica
-xfront r tap vdd vss tdc_front
-xline1 tap l1 vdd vss tdc_line
-xline2 l1 y vdd vss tdc_line
+* Input buffer, one for ref, div and each phase that a selector takes. The first two gates are
+* balanced and lightly loaded, because the buffer's delay follows its input edge, and div's
+* edge at the pin is some 150 ps slower than ref's. b drives one selector input and one 1.26/3
+* inverter (the rclk driver, the first D stage or a dummy), so every path sees the same load.
+.subckt tdc_inbuf a b vdd vss
+x1 a m1 vdd vss tdc_inv wn=0.42 wp=1.26  $ pfet three times the nfet, switching near half supply
+x2 m1 m2 vdd vss tdc_inv wn=0.42 wp=1.26
+x3 m2 m3 vdd vss tdc_inv wn=0.84 wp=1.68
+x4 m3 b vdd vss tdc_inv wn=1.68 wp=3.36  $ a selector input and a 1.26/3 inverter, about 12 fF
+Cb b vss 3f  $ wire to the selectors
 .ends
 
 * Sense-amplifier arbiter: a StrongARM clocked by the stop chain's node. The StrongARM takes
@@ -153,118 +142,131 @@ Cfm fm vss 3f
 Cfo fo vss 3f
 .ends
 
-* One input of the phase selector: a buffer and a transmission gate onto the selector node. Every
-* phase passes the same devices, so no phase waits on the inner nodes of a gate stack (a NAND4
-* tree put up to 60 ps between the eight stop paths). The buffer gives the copy the load of the
-* two NAND2 inputs it had and drives the node alike from a copy and from the start line.
-.subckt tdc_pass d s m vdd vss
-xsi s sb vdd vss tdc_inv
-xbuf d db vdd vss tdc_inv wn=0.64 wp=1.26
-Xtn db s m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86
-Xtp db sb m vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* Stage of the delay D: the stop chain's two inverters with its loads (an arbiter clock and a
+* clear device, both held off), so D tracks the stop chain's delay and with it the step.
+.subckt tdc_dstage a y vdd vss
+x1 a m vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+x2 m y vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+xarb y vss vss f vdd vss tdc_arb
+Xcf y vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ the clear device's drain, gate held low
+Cm m vss 3f
+Cy y vss 3f
 .ends
-
-* eight-input selector, one select high; three inverters restore the edge
-.subckt tdc_mux8 d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 s4 s5 s6 s7 y vdd vss
-xp0 d0 s0 m vdd vss tdc_pass
-xp1 d1 s1 m vdd vss tdc_pass
-xp2 d2 s2 m vdd vss tdc_pass
-xp3 d3 s3 m vdd vss tdc_pass
-xp4 d4 s4 m vdd vss tdc_pass
-xp5 d5 s5 m vdd vss tdc_pass
-xp6 d6 s6 m vdd vss tdc_pass
-xp7 d7 s7 m vdd vss tdc_pass
-xo1 m o1 vdd vss tdc_inv wn=0.84 wp=1.68
-xo2 o1 o2 vdd vss tdc_inv wn=0.84 wp=1.68
-xo3 o2 y vdd vss tdc_inv wn=0.84 wp=1.68
-Cm m vss 6f  $ node wire past eight gates
+* Late-start stage: the start delayed by a long-channel pull-down. rst low resets every stage at
+* once, so no edge of the last conversion is still in the line when the clear ends.
+.subckt tdc_lstage a rst y vdd vss
+Xna n a x vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the delay
+Xnb x rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpa n a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, a falling edge only follows a reset
+Xpb n rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ resets n within the clear
+xo n y vdd vss tdc_inv
 .ends
+* input buffers
+* k = 2: with the reference on the divider edge (about 0.15 period after p0 at the pins), p2
+* rises some 50 to 250 ps after the clear ends from 560 to 720 MHz, while p2 and p4 are low
+* when it ends, so the K words start and stop on the first edges after the clear.
+xbref ref rb vdd vss tdc_inbuf
+xbdiv div db vdd vss tdc_inbuf
+xbk0 p2 kb0 vdd vss tdc_inbuf
+xbk1 p3 kb1 vdd vss tdc_inbuf
+xbk2 p4 kb2 vdd vss tdc_inbuf
 
-* reference buffer and clear pulse
-* rclk carries about 70 fF (four sampler clocks, two divider samplers, the register, the clear
-* and start delays), hence the 3/6 driver
-xrb0 ref refb vdd vss tdc_inv wn=0.84 wp=1.68
-xrb1 refb rclk vdd vss tdc_inv wn=3 wp=6
-xrb2 rclk rclkb vdd vss tdc_inv wn=0.84 wp=1.68  $ register clocks
-* The clear lasts until the chains are low (about 130 ps at tt) and must end before the start
-* reaches its latch, or the start is taken from the clear's end instead of the reference (it
-* ended 100 ps after the start at every corner with a 0.35 um delay chain and one line).
+* the buffer's first two gates on the phases without one, so each phase carries the same load
+xbd0 p0 bd0 vdd vss tdc_inv wn=0.42 wp=1.26
+xbd1 p1 bd1 vdd vss tdc_inv wn=0.42 wp=1.26
+xbd5 p5 bd5 vdd vss tdc_inv wn=0.42 wp=1.26
+xbd6 p6 bd6 vdd vss tdc_inv wn=0.42 wp=1.26
+xbd7 p7 bd7 vdd vss tdc_inv wn=0.42 wp=1.26
+xbe0 bd0 be0 vdd vss tdc_inv wn=0.42 wp=1.26
+xbe1 bd1 be1 vdd vss tdc_inv wn=0.42 wp=1.26
+xbe5 bd5 be5 vdd vss tdc_inv wn=0.42 wp=1.26
+xbe6 bd6 be6 vdd vss tdc_inv wn=0.42 wp=1.26
+xbe7 bd7 be7 vdd vss tdc_inv wn=0.42 wp=1.26
+
+* second loads of the phase buffers, copies of the first D stage's inverter
+xkd0 kb0 kx0 vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+xkd1 kb1 kx1 vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+xkd2 kb2 kx2 vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
+ckx0 kx0 vss 9f
+ckx1 kx1 vss 9f
+ckx2 kx2 vss 9f
+
+* reference clock and clear pulse
+* rclk carries about 50 fF (two sampler clocks, the clear gates and wire), hence the 3/6 driver
+xrc0 rb rc0 vdd vss tdc_vinv wn=1.26 wp=3 l=0.15  $ as the first D stage, so ref's buffer carries div's load
+xrc1 rc0 rclk vdd vss tdc_inv wn=3 wp=6
+* The clear lasts until the chains are low (about 130 ps at tt) and must end before the start or
+* the stop reaches its latch, or that edge is taken from the clear's end.
 xrd1 rclk rdly1 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.25
 xrd2 rdly1 rdly2 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.25
 xrd3 rdly2 rdly3 vdd vss tdc_inv wn=0.42 wp=0.84 l=0.25
 xclrb rclk rdly3 clrb vdd vss tdc_nand2 wn=4 wp=4  $ turns the 6/12 driver on within about 160 ps of rclk
 xclr clrb clr vdd vss tdc_inv wn=6 wp=12  $ 82 chain resets (about 200 fF), two latches and 40 fF of wire
 
-* phase samplers on the copies' front ends; copy k+4 is the complement of copy k, so one latch
-* gives both bits
-xsa0 rclk pt0 pt4 coarse0 coarse4 vdd vss tdc_saff
-xsa1 rclk pt1 pt5 coarse1 coarse5 vdd vss tdc_saff
-xsa2 rclk pt2 pt6 coarse2 coarse6 vdd vss tdc_saff
-xsa3 rclk pt3 pt7 coarse3 coarse7 vdd vss tdc_saff
+* delay D, four stop-chain stages after div's buffer
+xd1 db d1 vdd vss tdc_dstage
+xd2 d1 d2 vdd vss tdc_dstage
+xd3 d2 d3 vdd vss tdc_dstage
+xd4 d3 dd vdd vss tdc_dstage
 
-* divider samplers, each against its own complement
-xdv0 div divb vdd vss tdc_inv wn=0.42 wp=0.84
-xdv1 div4 div4b vdd vss tdc_inv wn=0.42 wp=0.84
-xsd0 rclk div divb div_s0 div_s0b vdd vss tdc_saff
-xsd1 rclk div4 div4b div_s1 div_s1b vdd vss tdc_saff
+* mode: 00 ref against div + D, 01 div against div + D, 10 p2 against p3, 11 p2 against p4
+xc0 cal0 cal0b vdd vss tdc_inv
+xc1 cal1 cal1b vdd vss tdc_inv
+xms0 cal0 cal1 sref vdd vss tdc_nor2
+xms1 cal0b cal1 sdiv vdd vss tdc_nor2
+xms2 cal1b vss sph vdd vss tdc_nor2
+xmt0 cal1 vss sdd vdd vss tdc_nor2
+xmt1 cal1b cal0 sk1 vdd vss tdc_nor2
+xmt2 cal1b cal0b sk2 vdd vss tdc_nor2
 
-* The octant is registered on the falling reference edge, long after every sampler has resolved,
-* and selects the stop of the next conversion. The selector is then static while the phase
-* copies arrive.
-xr0 coarse0 rclk rclkb r0 r4 vdd vss tdc_dff
-xr1 coarse1 rclk rclkb r1 r5 vdd vss tdc_dff
-xr2 coarse2 rclk rclkb r2 r6 vdd vss tdc_dff
-xr3 coarse3 rclk rclkb r3 r7 vdd vss tdc_dff
+* selectors, the first gate of each path
+xsa rb db kb0 sref sdiv sph ssel vdd vss tdc_sel3
+xta dd kb1 kb2 sdd sk1 sk2 tsel vdd vss tdc_sel3
 
-* phase after the registered octant, sel(j) = r(j-1) and not r(j)
-xsel0 r3 r0 sel0 vdd vss tdc_nor2
-xsel1 r4 r1 sel1 vdd vss tdc_nor2
-xsel2 r5 r2 sel2 vdd vss tdc_nor2
-xsel3 r6 r3 sel3 vdd vss tdc_nor2
-xsel4 r7 r4 sel4 vdd vss tdc_nor2
-xsel5 r0 r5 sel5 vdd vss tdc_nor2
-xsel6 r1 r6 sel6 vdd vss tdc_nor2
-xsel7 r2 r7 sel7 vdd vss tdc_nor2
+* phase sampler clock from the selected start, and a copy of its driver on the stop side
+xsc0 ssel sc0 vdd vss tdc_inv wn=0.84 wp=1.68
+xsc1 sc0 sck vdd vss tdc_inv wn=3 wp=6  $ four sampler clocks, about 40 fF with wire
+xtc0 tsel tc0 vdd vss tdc_inv wn=0.84 wp=1.68
+xtc1 tc0 tck vdd vss tdc_inv wn=3 wp=6
+ctck tck vss 2f
 
-* phase copies on the divider's half-phases, each with its sampler tap
-xpd0 h0 pt0 pd0 vdd vss tdc_copy
-xpd1 h1 pt1 pd1 vdd vss tdc_copy
-xpd2 h2 pt2 pd2 vdd vss tdc_copy
-xpd3 h3 pt3 pd3 vdd vss tdc_copy
-xpd4 h4 pt4 pd4 vdd vss tdc_copy
-xpd5 h5 pt5 pd5 vdd vss tdc_copy
-xpd6 h6 pt6 pd6 vdd vss tdc_copy
-xpd7 h7 pt7 pd7 vdd vss tdc_copy
+* Lines after the selectors, so the clear has ended when either edge reaches its latch. Four
+* lines leave some 120 ps at tt (90 at ff, 200 at ss) and keep the K modes' window, in which p2
+* must reach its latch after the clear and p4 must have fallen there, about centred on p2.
+xsl1 ssel sl1 vdd vss tdc_line
+xsl2 sl1 sl2 vdd vss tdc_line
+xsl3 sl2 sl3 vdd vss tdc_line
+xsl4 sl3 start vdd vss tdc_line
+xtl1 tsel tl1 vdd vss tdc_line
+xtl2 tl1 tl2 vdd vss tdc_line
+xtl3 tl2 tl3 vdd vss tdc_line
+xtl4 tl3 stop vdd vss tdc_line
 
-* start path: the front end and line of a copy, and a selector of its own with input 0 selected
-xsf ref rf vdd vss tdc_front
-Xrfs vss rf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ load dummy, a copy's front end drives a sampler input
-xstl1 rf rl1 vdd vss tdc_line
-xstl2 rl1 rdl vdd vss tdc_line
-xmr rdl vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss rstart vdd vss tdc_mux8
-xrgd rdl vss vss vdd vss tdc_pass  $ load dummy, each phase copy feeds two selectors
-
-* selector a picks the phase after the registered octant, selector b the one after it
-xma pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 asel vdd vss tdc_mux8
-xmb pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel vdd vss tdc_mux8
-
-* calibration routing: with cal high the start comes from selector a and the stop from b
-xcal cal calb vdd vss tdc_inv
-xms0 asel cal ms0 vdd vss tdc_nand2
-xms1 rstart calb ms1 vdd vss tdc_nand2
-xmsd rstart vss msd vdd vss tdc_nand2  $ load dummy, asel drives two gates
-xmtd bsel vss mtd vdd vss tdc_nand2  $ load dummy
-xms2 ms0 ms1 start vdd vss tdc_nand2
-xmt0 bsel cal mt0 vdd vss tdc_nand2
-xmt1 asel calb mt1 vdd vss tdc_nand2
-xmt2 mt0 mt1 stop vdd vss tdc_nand2
-
-* start and stop latches hold the chains active until the next clear, so the arbiters and
-* done keep their state through the falling reference edge
+* Chain latches hold the chains active until the next clear, so the arbiters and done keep
+* their state through the falling reference edge. The stop latch also takes the late start,
+* so a reference far ahead of div still gives a word, at the early end.
+xls1 start vss ls lsb vdd vss tdc_nor3
 xls0 clr lsb ls vdd vss tdc_nor2 wn=0.84 wp=1.68
-xls1 start ls lsb vdd vss tdc_nor2 wn=0.84 wp=1.68
+xlt1 stop late lt ltb vdd vss tdc_nor3
 xlt0 clr ltb lt vdd vss tdc_nor2 wn=0.84 wp=1.68
-xlt1 stop lt ltb vdd vss tdc_nor2 wn=0.84 wp=1.68
+
+* Late start, about 1.1 ns after the start latch at tt, behind a buffer so the two latches see
+* the same load. The line is reset from the clear itself: reset through the start latch, it still
+* held the last conversion's late start when the clear ended and set the stop latch at once.
+xlb1 ls lsn vdd vss tdc_inv
+xlb2 lsn lsx vdd vss tdc_inv wn=0.84 wp=1.68
+xlr clr lrst vdd vss tdc_inv wn=0.84 wp=1.68  $ eight resets
+xle1 lsx lrst le1 vdd vss tdc_lstage
+xle2 le1 lrst le2 vdd vss tdc_lstage
+xle3 le2 lrst le3 vdd vss tdc_lstage
+xle4 le3 lrst le4 vdd vss tdc_lstage
+xle5 le4 lrst le5 vdd vss tdc_lstage
+xle6 le5 lrst le6 vdd vss tdc_lstage
+xle7 le6 lrst le7 vdd vss tdc_lstage
+xle8 le7 lrst late vdd vss tdc_lstage
+xltd1 lt ltn vdd vss tdc_inv  $ load dummy
+xltd2 ltn ltx vdd vss tdc_inv wn=0.84 wp=1.68
+cltx ltx vss 3f  $ the first late stage's gates
 
 * vernier; the last stage only gives the one before it its start nodes
 xv0 ls lt s1 m1 f1 s2 m2 fine0 clr vdd vss tdc_stage
@@ -317,46 +319,31 @@ xdn1 dnb dn1 vdd vss tdc_inv
 xdn2 dn1 clrb dn2 vdd vss tdc_nand2
 xdn3 dn2 done vdd vss tdc_inv wn=0.84 wp=1.68  $ drives the done port and its wire
 
-* wire loads: half-phases 30 um from the divider's interpolators, ref 60 um, rclk 100 um, clear
-* 200 um along both chains, line outputs, registers and selects 20 um
-cwh0 h0 vss 6f
-cwh1 h1 vss 6f
-cwh2 h2 vss 6f
-cwh3 h3 vss 6f
-cwh4 h4 vss 6f
-cwh5 h5 vss 6f
-cwh6 h6 vss 6f
-cwh7 h7 vss 6f
+* phase samplers; p(k+4) is the complement of p(k), so one latch gives both bits
+xsp0 sck p0 p4 coarse0 coarse4 vdd vss tdc_saff
+xsp1 sck p1 p5 coarse1 coarse5 vdd vss tdc_saff
+xsp2 sck p2 p6 coarse2 coarse6 vdd vss tdc_saff
+xsp3 sck p3 p7 coarse3 coarse7 vdd vss tdc_saff
+
+* divider samplers, each against its own complement
+xdv0 div divb vdd vss tdc_inv wn=0.42 wp=0.84
+xdv1 div4 div4b vdd vss tdc_inv wn=0.42 wp=0.84
+xsd0 rclk div divb div_s0 div_s0b vdd vss tdc_saff
+xsd1 rclk div4 div4b div_s1 div_s1b vdd vss tdc_saff
+
+* wire: phases 30 um to the buffers and samplers, ref 60 um, rclk 100 um, clear 200 um along
+* both chains, the sampler clock 50 um
+cwp0 p0 vss 6f
+cwp1 p1 vss 6f
+cwp2 p2 vss 6f
+cwp3 p3 vss 6f
+cwp4 p4 vss 6f
+cwp5 p5 vss 6f
+cwp6 p6 vss 6f
+cwp7 p7 vss 6f
 cwref ref vss 12f
+cwdiv div vss 12f
 cwrclk rclk vss 20f
 cwclr clr vss 40f
-cwrdl rdl vss 4f
-* The stop reaches the vernier about 30 ps later than the start at tt, against the copies'
-* spacing in calibration, because a copy's front end takes the slower edge of the flop copy and
-* its selector's other inputs toggle. The start's front end carries 6 fF more (5 ps a fF at tt).
-cwrf rf vss 6f
-cwpd0 pd0 vss 4f
-cwpd1 pd1 vss 4f
-cwpd2 pd2 vss 4f
-cwpd3 pd3 vss 4f
-cwpd4 pd4 vss 4f
-cwpd5 pd5 vss 4f
-cwpd6 pd6 vss 4f
-cwpd7 pd7 vss 4f
-cws0 sel0 vss 4f
-cws1 sel1 vss 4f
-cws2 sel2 vss 4f
-cws3 sel3 vss 4f
-cws4 sel4 vss 4f
-cws5 sel5 vss 4f
-cws6 sel6 vss 4f
-cws7 sel7 vss 4f
-cwr0 r0 vss 4f
-cwr1 r1 vss 4f
-cwr2 r2 vss 4f
-cwr3 r3 vss 4f
-cwr4 r4 vss 4f
-cwr5 r5 vss 4f
-cwr6 r6 vss 4f
-cwr7 r7 vss 4f
+cwsck sck vss 10f
 .ends codelock_tdc

@@ -1,74 +1,94 @@
 #!/bin/bash
 # codelock_tdc testbench around benches/tdc.sp
-# usage: benches/tdc.sh vernier | ci | full
-# Conversions run in chunks, TDC_JOBS ngspice processes at once (default 4). TDC_SWEEP=full
+# usage: benches/tdc.sh vernier | cal | ci | full
+# Conversions run in chunks, TDC_JOBS ngspice processes at once (default 2). TDC_SWEEP=full
 # turns ci into the full sweep, for the make target that runs it through the tdcsweep bench.
 set -euo pipefail
 
-mode=${1:?usage: tdc.sh vernier | ci | full}
+mode=${1:?usage: tdc.sh vernier | cal | ci | full}
 [ "$mode" = ci ] && [ "${TDC_SWEEP:-}" = full ] && mode=full
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 root=$PWD
 dir=$SIGNOFF_DIR/tdc
-jobs=${TDC_JOBS:-4}
+jobs=${TDC_JOBS:-2}
 meas=${MEAS:-$root/build/bin/meas}
 stages=40
 mkdir -p "$dir"
 bash benches/kitcells.sh "$dir/kitcells.spice" clkbuf_4 buf_2
-
 vdd=$SIGNOFF_VDD
 
-# A conversion every 9 ns with a 2.5 ns high time rather than every 25 ns. The word is read 8 ns
-# after the rising edge, the time by which the specification wants it valid at ss.
-refperiod=9000
-refhigh=2500
+# The word is read 8 ns after the rising reference edge, the time by which the specification
+# wants it valid at ss. The reference is high for 2.5 ns.
 readat=8000
-window=700
+refhigh=2500
 
-# Half-phase, divider and reference sources for a list of conversions. Each line of CONVFILE
-# gives a conversion's reference start time, the delay of its rising reference edge after the
-# rising h0 edge (ps, at the sources), a skew added to the rising edges of half-phase SKEWPHASE
-# and the DCO period (ps). The half-phases run only in a window around each reference edge, from
-# PRE periods plus 0.7 ns before it to 2.5 spacings plus POST after it, and hold their levels
-# between windows, so the idle part of each conversion costs the simulator little. Within a
-# window they are the periodic eight-phase set with 60 ps edges.
-# sources CONVFILE PRE POST_PS DIVMODE SKEWPHASE
+# Sampler check window: a coarse bit is checked where its phase pair keeps its order from
+# EARLY ps before to LATE ps after the sampler clock crosses half supply at the TDC.
+early=40
+late=80
+
+# Sources for a list of conversions. Each line of CONVFILE gives, in ps at the sources: the
+# rising reference edge r, the reference's offset x after the rising div edge, the DCO period T,
+# a rising p0 edge, the mode (cal1 cal0 as 0 to 3), the start and end of the conversion's slot
+# and the number of DCO periods the phases run before r. div is a square wave of period DIVPERIOD
+# rising at r - x, cut to each slot, and div4 follows it half a DCO period later. With CONT set
+# the phases run through the whole deck; otherwise only from PRE periods and 0.7 ns before r to
+# 2.5 spacings and 1 ns after it, and they hold their levels in between, so the idle part of a
+# conversion costs the simulator little. The phases have 60 ps edges at the sources.
+# sources CONVFILE DIVPERIOD CONT WITHDIV
 sources() {
-  awk -v pre="$2" -v post="$3" -v divmode="$4" -v skewphase="$5" '
-    function floor(x) { return (x < 0 && int(x) != x) ? int(x) - 1 : int(x) }
-    function add(k, t, lv) { pts[k] = pts[k] sprintf(" %.3fp %s %.3fp %s", t, lvl[k] ? "{vdd}" : 0, t + edge[k], lv ? "{vdd}" : 0); lvl[k] = lv }
-    { r[n + 0] = $1; d[n + 0] = $2; x[n + 0] = $3; per[n + 0] = $4; n++ }
+  awk -v divperiod="$2" -v cont="$3" -v withdiv="$4" -v refhigh="$refhigh" '
+    function floor(v) { return (v < 0 && int(v) != v) ? int(v) - 1 : int(v) }
+    function add(k, t, lv, e) { if (lv == lvl[k]) return
+      pts[k] = pts[k] sprintf(" %.3fp %s %.3fp %s", t, lvl[k] ? "{vdd}" : 0, t + e, lv ? "{vdd}" : 0); lvl[k] = lv }
+    # square wave of period P and high time P/2 rising at t0, cut to [s0, s1), on source k
+    function square(k, t0, P, s0, s1,   j, tr) {
+      add(k, s0, (s0 - t0 - P * floor((s0 - t0) / P)) < P / 2, 100)
+      for (j = floor((s0 - t0) / P); t0 + j * P < s1; j++) {
+        tr = t0 + j * P
+        if (tr > s0 + 100 && tr < s1 - 100) add(k, tr, 1, 100)
+        if (tr + P / 2 > s0 + 100 && tr + P / 2 < s1 - 100) add(k, tr + P / 2, 0, 100)
+      }
+    }
+    { i = n++; r[i] = $1; x[i] = $2; per[i] = $3; a[i] = $4; md[i] = $5; s0[i] = $6; s1[i] = $7; pre[i] = $8 }
     END {
-      for (k = 0; k < 10; k++) { pts[k] = "0 0"; lvl[k] = 0; edge[k] = (k < 8) ? 60 : 100 }
+      for (k = 0; k < 14; k++) { pts[k] = "0 0"; lvl[k] = 0 }
       for (i = 0; i < n; i++) {
         T = per[i]
-        mid = r[i] + 150; ws = mid - pre * T - 700; we = mid + 2.5 * T / 8 + post + x[i]
+        # reference, mode pins
+        add(8, r[i], 1, 300); add(8, r[i] + refhigh, 0, 300)
+        add(11, s0[i] + 100, int(md[i] / 2) % 2, 100); add(10, s0[i] + 100, md[i] % 2, 100)
+        if (withdiv) {
+          square(12, r[i] - x[i], divperiod, s0[i], s1[i])
+          square(13, r[i] - x[i] + T / 2, divperiod, s0[i], s1[i])
+        }
+        if (cont) continue
+        ws = r[i] - pre[i] * T - 700; we = r[i] + 2.5 * T / 8 + 1000
         if (ws < 100) ws = 100
         for (k = 0; k < 8; k++) {
-          base = mid - d[i] - 30 + k * T / 8
-          sk = (k == skewphase) ? x[i] : 0
+          base = a[i] + k * T / 8
           ph = (ws + 70 - base) - T * floor((ws + 70 - base) / T)
-          lv = (ph < T / 2) ? 1 : 0
-          if (lv != lvl[k]) add(k, ws, lv)
-          j = floor((ws - base) / T) - 1
-          for (; base + j * T < we; j++) {
-            tr = base + j * T + sk; tf = base + j * T + T / 2
-            if (tr > ws + 70 && tr < we && tr < tf - 100) add(k, tr, 1)
-            if (tf > ws + 70 && tf < we) add(k, tf, 0)
+          add(k, ws, (ph < T / 2) ? 1 : 0, 60)
+          for (j = floor((ws - base) / T) - 1; base + j * T < we; j++) {
+            tr = base + j * T; tf = tr + T / 2
+            if (tr > ws + 70 && tr < we) add(k, tr, 1, 60)
+            if (tf > ws + 70 && tf < we) add(k, tf, 0, 60)
           }
         }
-        if (divmode) {
-          # div rises a clock-to-output delay (100 ps) after the h0 edge, div4 half a period later
-          tdiv = mid - d[i] + 50
-          add(8, tdiv, 1); add(9, tdiv + T / 2, 1)
-          add(8, we + 200, 0); add(9, we + 200, 0)
-        }
       }
-      for (k = 0; k < 10; k++) {
-        name = (k < 8) ? "h" k : (k == 8 ? "div" : "div4")
-        printf "v%s %ss 0 pwl(", name, name
-        m = split(pts[k], a, " ")
-        for (q = 1; q <= m; q++) { printf "%s%s", (q % 12 == 1 && q > 1) ? "\n+ " : (q > 1 ? " " : ""), a[q] }
+      names = "p0 p1 p2 p3 p4 p5 p6 p7 ref x cal0 cal1 div div4"
+      split(names, name, " ")
+      for (k = 0; k < 14; k++) {
+        if (k == 9) continue
+        if (k >= 12 && !withdiv) { printf "vs%s %ss 0 0\n", name[k + 1], name[k + 1]; continue }
+        if (k < 8 && cont) {
+          T = per[0]; d = a[0] + k * T / 8 - T * floor((a[0] + k * T / 8) / T)
+          printf "vs%s %ss 0 pulse(0 {vdd} %.3fp 60p 60p %.3fp %.3fp)\n", name[k + 1], name[k + 1], d, T / 2 - 60, T
+          continue
+        }
+        printf "vs%s %ss 0 pwl(", name[k + 1], name[k + 1]
+        m = split(pts[k], q, " ")
+        for (j = 1; j <= m; j++) printf "%s%s", (j % 12 == 1 && j > 1) ? "\n+ " : (j > 1 ? " " : ""), q[j]
         print ")"
       }
     }' "$1"
@@ -76,257 +96,273 @@ sources() {
 
 run_deck() {
   local folder=$1
-  ( cd "$folder" && ngspice -b tdc.sp > run.log 2> run.err ) || { echo "tdc: ngspice failed in $folder" >&2; tail -20 "$folder/run.log" "$folder/run.err" >&2; return 1; }
-  if grep -qiE "simulation interrupted|timestep too small|singular matrix|no such|unknown subckt|error" "$folder/run.log" "$folder/run.err"; then
-    echo "tdc: simulation error in $folder" >&2; grep -iE "error|timestep|interrupted" "$folder/run.log" "$folder/run.err" | head >&2; return 1
+  ( cd "$folder" && ngspice -b tdc.sp > run.log 2> run.err ) || { echo "tdc: ngspice failed in $folder" >&2; tail -n 20 "$folder/run.log" "$folder/run.err" >&2; return 1; }
+  # A measure that finds no edge (a div edge in a deck without div, say) is left to the row
+  # checks; every other error fails the deck.
+  if grep -viE "measure .*out of interval" "$folder/run.log" "$folder/run.err" |
+      grep -qiE "simulation interrupted|timestep too small|singular matrix|no such|unknown subckt|error"; then
+    echo "tdc: simulation error in $folder" >&2
+    grep -viE "measure .*out of interval" "$folder/run.log" "$folder/run.err" | grep -iE "error|timestep|interrupted" | head >&2; return 1
   fi
 }
 
-# Every row must carry each time and word; a failed measure leaves -1.
-check_rows() {
-  local file=$1 count=$2 withdiv=$3
-  [ -s "$file" ] || { echo "tdc: no conversions measured in $file" >&2; return 1; }
-  awk -v n="$count" -v withdiv="$withdiv" -v f="$file" '
-    NF != 15 { bad++ }
-    { for (i = 2; i <= 12; i++) if ($i + 0 < 0 && (i != 5 || withdiv)) bad++ ; rows++ }
-    END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$file"
+# One deck: CONVFILE's conversions in FOLDER. Every row must carry each time and word; a failed
+# measure leaves -1 (the div edge, column 11, may be absent where no div edge is near).
+# deck FOLDER DIVPERIOD CONT WITHDIV REALDIV RATIO WINDOW
+deck() {
+  local folder=$1 divperiod=$2 cont=$3 withdiv=$4 realdiv=$5 ratio=$6 window=$7
+  local count tstop
+  count=$(wc -l < "$folder/conv")
+  tstop=$(awk '{ e = $7 } END { printf "%.0f", e + 200 }' "$folder/conv")
+  sources "$folder/conv" "$divperiod" "$cont" "$withdiv" > "$folder/sources.inc"
+  {
+    echo "* TDC deck"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $dir/kitcells.spice"
+    echo ".param vdd=$vdd ratio=$ratio"
+    echo "xdv vdiv vbuf p0 p1 p2 p3 p4 p5 p6 p7 div div4 divs div4s $([ "$realdiv" = 1 ] && echo tdc_bench_divider || echo tdc_bench_sources)"
+    echo ".csparam half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') first=1 count=$count"
+    echo ".csparam window=${window}p tstop=${tstop}p readat=${readat}p early=${early}p late=${late}p"
+  } > "$folder/run.inc"
+  cp benches/tdc.sp "$folder/tdc.sp"
+  rm -f "$folder/rows.txt"
+  run_deck "$folder" || return 1
+  [ -s "$folder/rows.txt" ] || { echo "tdc: no conversions measured in $folder" >&2; return 1; }
+  awk -v n="$count" -v f="$folder" '
+    NF != 17 { bad++ }
+    { for (i = 2; i <= 10; i++) if ($i + 0 < 0) bad++; for (i = 16; i <= 17; i++) if ($i + 0 < 0) bad++; rows++ }
+    END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$folder/rows.txt"
 }
 
-# Each instants row is the conversion, the ref pin to rclk and h0 pin to tap crossing delays,
-# the start and stop after the end of the clear (ps), then an instant and rclk's time after it
-# for each sampler; a failed measure leaves a time out of range. A stop lost in the clear of a
-# settling conversion is timed at the next stop edge, which can be a conversion later.
-check_instants() {
-  local file=$1 count=$2 span=$3
-  [ -s "$file" ] || { echo "tdc: no sampler instants measured in $file" >&2; return 1; }
-  awk -v n="$count" -v span="$span" -v f="$file" '
-    NF != 13 || $2 <= 0 || $2 > 2000 || $3 <= 0 || $3 > 2000 || $4 < -2000 || $4 > 2000 || $5 < -1e6 { bad++ }
-    NF == 13 { for (i = 7; i <= 13; i += 2) if ($i < -2 * span || $i > 2 * span) bad++ }
-    { rows++ }
-    END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$file"
-}
-
-# convert NAME CAL PLAN PRE POST_PS WITHDIV SKEWPHASE [SPAN_PS [SETTLE]]
-# PLAN lists conversions in order, one a line: delay (ps after the h0 edge), skew of the skewed
-# half-phase (ps), run number and DCO period (ps). The runs are dealt to up to $jobs chunks, one deck
-# each, and keep their order there. Each run is led in by a settling conversion at its first
-# delay, because the TDC takes its stop from the octant of the conversion before: without it a
-# run would start from the last octant of the run before it in the chunk. The rows of every
-# conversion go to $dir/NAME.rows with the chunk, run, skew and delay in front, and the settling
-# ones carry run number -1. SETTLE 0 leaves them out where only the coarse word counts. With
-# SPAN_PS (a quarter period) the deck also times each sampler against its nearest instant, and
-# those rows go to $dir/NAME.instants in the same way.
+# convert NAME PLAN DIVPERIOD CONT WITHDIV REALDIV RATIO WINDOW
+# PLAN lists conversions, one a line: a run label, a sweep coordinate, x and T as in CONVFILE,
+# the rising p0 edge after r, the mode, the slot's length before and after r and the phase
+# window's periods before r (ps). The runs are dealt to up to $jobs decks and keep their order
+# there. Rows go to $dir/NAME.rows with the label and the coordinate in front of the deck's row.
 convert() {
-  local name=$1 cal=$2 plan=$3 pre=$4 post=$5 withdiv=$6 skewphase=$7 span=${8:-0} settle=${9:-1}
-  local instants=1
-  [ "$span" != 0 ] || instants=0
-  local runs chunks c part count tstop failed=0
-  local -a parts=() pids=() counts=()
-  runs=$(awk '{ print $3 }' "$plan" | sort -n | uniq | wc -l)
+  local name=$1 plan=$2 divperiod=$3 cont=$4 withdiv=$5 realdiv=$6 ratio=$7 window=$8
+  local runs chunks c part failed=0
+  local -a parts=() pids=()
+  runs=$(awk '{ print $1 }' "$plan" | sort -u | wc -l)
   chunks=$(( jobs < runs ? jobs : runs ))
   for (( c = 0; c < chunks; c++ )); do
     part=$dir/${name}_part$c
     rm -rf "$part"; mkdir -p "$part"
-    # runs go to chunks in turn
-    awk -v c="$c" -v n="$chunks" -v settle="$settle" '{ lead = !($3 in id); if (lead) id[$3] = runs++ }
-      id[$3] % n == c { if (lead && settle) printf "%s %s -1 %s\n", $1, $2, $4; print }' "$plan" > "$part/plan"
-    awk -v r="$refperiod" '{ printf "%.3f %.3f %.3f %.3f\n", 2000 + (NR - 1) * r, $1, $2, $4 }' "$part/plan" > "$part/conv"
-    count=$(wc -l < "$part/conv")
-    tstop=$(awk -v n="$count" -v r="$refperiod" 'BEGIN { printf "%.0f", 2000 + n * r + 1000 }')
-    sources "$part/conv" "$pre" "$post" "$withdiv" "$skewphase" > "$part/sources.inc"
-    {
-      echo "* $name, chunk $c"
-      echo ".include $SIGNOFF_HEADER"
-      echo ".include $SIGNOFF_NETLIST"
-      echo ".include $dir/kitcells.spice"
-      echo ".param vdd=$vdd refperiod=${refperiod}p refhigh=${refhigh}p tfirst=2000p calv=$cal"
-      echo ".csparam half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') first=1 count=$count"
-      echo ".csparam window=${window}p tstop=${tstop}p readat=${readat}p withdiv=$withdiv"
-      echo ".csparam instants=$instants span=${span}p"
-    } > "$part/run.inc"
-    cp benches/tdc.sp "$part/tdc.sp"
-    run_deck "$part" &
-    parts+=("$part"); pids+=($!); counts+=("$count")
+    # runs go to chunks in turn, each chunk's conversions laid end to end from 2 ns
+    awk -v c="$c" -v n="$chunks" '{ if (!($1 in id)) id[$1] = runs++ } id[$1] % n == c' "$plan" > "$part/plan"
+    awk 'BEGIN { t = 2000 } { s0 = t; r = s0 + $7; s1 = r + $8
+      printf "%.3f %s %s %.3f %s %.3f %.3f %s\n", r, $3, $4, r + $5, $6, s0, s1, $9; t = s1 }' "$part/plan" > "$part/conv"
+    deck "$part" "$divperiod" "$cont" "$withdiv" "$realdiv" "$ratio" "$window" &
+    parts+=("$part"); pids+=($!)
   done
-
   for c in "${!pids[@]}"; do
     wait "${pids[$c]}" || failed=1
   done
   [ "$failed" -eq 0 ] || exit 1
   for c in "${!parts[@]}"; do
-    check_rows "${parts[$c]}/rows.txt" "${counts[$c]}" "$withdiv" || failed=1
-    [ "$instants" -eq 0 ] || check_instants "${parts[$c]}/instants.txt" "${counts[$c]}" "$span" || failed=1
-  done
-  [ "$failed" -eq 0 ] || exit 1
-  local kind
-  for kind in rows instants; do
-    [ "$kind" = rows ] || [ "$instants" -eq 1 ] || continue
-    for c in "${!parts[@]}"; do
-      awk -v c="$c" 'NR == FNR { delay[FNR] = $1; skew[FNR] = $2; run[FNR] = $3; next }
-        { print c, run[FNR], skew[FNR], delay[FNR], $0 }' "${parts[$c]}/plan" "${parts[$c]}/$kind.txt"
-    done > "$dir/$name.$kind"
-  done
+    awk 'NR == FNR { run[FNR] = $1; x[FNR] = $2; next } { print run[FNR], x[FNR], $0 }' "${parts[$c]}/plan" "${parts[$c]}/rows.txt"
+  done > "$dir/$name.rows"
 }
 
-# Table for meas: each conversion with the coarse bits of the one before it in its chunk and its
-# 40 fine bits. Row columns: chunk run skew delay k tr tf tp tdv, the fine bits as four 10-bit
-# words, coarse div done tdone dly ofs, where delay and skew are the plan's, at the sources, and dly is the reference
-# delay measured at the pins. The table's delay is column DELAYCOL plus ADD.
-# table ROWS DELAYCOL [ADD]
-table() {
-  awk -v col="$2" -v add="${3:-0}" -v m="$stages" '
-    BEGIN { printf "delay_ps"; for (k = 0; k < 8; k++) printf " c%d", k; for (k = 0; k < 8; k++) printf " pc%d", k
-            for (i = 0; i < m; i++) printf " f%d", i; print " done" }
-    $1 != chunk { chunk = $1; have = 0 }
+# Word table in the format that benches/decode_table.sv reads, from rows (label coordinate and
+# the deck's row), the offset column the reference's pin offset after div (ps).
+# words ROWS
+words() {
+  awk 'BEGIN { print "run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done" }
     {
-      if (have && $2 >= 0) {
-        line = sprintf("%.2f", $col + add)
-        for (k = 0; k < 8; k++) line = line " " int($14 / 2 ^ k) % 2
-        for (k = 0; k < 8; k++) line = line " " int(prev / 2 ^ k) % 2
-        for (i = 0; i < m; i++) line = line " " int($(10 + int(i / 10)) / 2 ^ (i % 10)) % 2
-        print line, $16
-      }
-      prev = $14; have = 1
+      line = sprintf("%s %.2f", $1, $13)
+      for (k = 0; k < 8; k++) line = line " " int($9 / 2 ^ k) % 2
+      fine = ""
+      for (i = 39; i >= 0; i--) fine = fine (int($(5 + int(i / 10)) / 2 ^ (i % 10)) % 2)
+      print line, fine, $10 % 2, int($10 / 2) % 2, $11
     }' "$1"
+}
+
+# Table for meas: delay_ps, then f0 to f39 and done.
+# fine_table ROWS
+fine_table() {
+  awk -v m="$stages" 'BEGIN { printf "delay_ps"; for (i = 0; i < m; i++) printf " f%d", i; print " done" }
+    { line = sprintf("%.3f", $2)
+      for (i = 0; i < m; i++) line = line " " int($(5 + int(i / 10)) / 2 ^ (i % 10)) % 2
+      print line, $11 }' "$1"
 }
 
 period_of() { awk -v f="$1" 'BEGIN { printf "%.3f", 1e6 / f }'; }
 
-spacing_of() { awk -v f="$1" 'BEGIN { printf "%.4f", 1e6 / f / 8 }'; }
+# The divider's own placement of div against the phases: the delay from a rising p0 to the
+# rising div (ps), from the divider bench's deck at ratio N and the DCO frequency, with its
+# counter started from the state the divider bench uses for that ratio. That deck drives the
+# phases with the ring's edge shape through the ring's output resistance, as the IP does.
+# divider_delay NAME MHZ N
+divider_delay() {
+  local name=$1 mhz=$2 N=$3 part=$dir/$1 state k
+  case $N in 14) state=001101010 ;; 16) state=000000010 ;; 18) state=001111000 ;; *) state=000000000 ;; esac
+  rm -rf "$part"; mkdir -p "$part"
+  cp benches/div.sp "$part/div.sp"
+  printf '.include %s\n' "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$dir/kitcells.spice" > "$part/div_lib.spice"
+  {
+    echo ".param ratio = $N"
+    echo ".param mhz = $mhz"
+    for k in 1 2 3 4 5 6 7 8 9; do
+      echo ".ic v(xdut.n$k) = $([ "${state:k-1:1}" = 1 ] && echo "$vdd" || echo 0)"
+    done
+  } > "$part/div_case.spice"
+  ( cd "$part" && ngspice -b div.sp > div.log 2> div.log.err ) || { echo "tdc: divider deck failed" >&2; return 1; }
+  awk '$1 == "result" && $2 == "tcq_p0" && $3 == "=" && $4 ~ /^[0-9.eE+-]+$/ { v = $4 * 1e12 }
+    END { if (v == "") exit 1; printf "%.2f\n", v }' "$part/div.log" || { echo "tdc: no tcq_p0 from the divider deck" >&2; return 1; }
+}
 
-# Each half-phase window opens a DCO period plus 0.7 ns before the reference edge, so the
-# selected copy carries its previous pulse into the clear.
+# Sweep check on rows of the normal mode. The pin offset x of a far word, whose div edge is out
+# of the deck's reach, is its plan's x plus the near words' mean pin skew. The step and the lock
+# code (the count at x = 0) are fitted to the words inside the vernier. A word fails when it has
+# no done, is not a clean thermometer code, lies more than two counts from the fit (clamped to 0
+# and 40, so an early word must read 40 and a late one 0), reads higher than the word before it
+# in x, or has a coarse bit that differs from its phase pair where the pair keeps its order
+# through the sampler window.
+# check_sweep ROWS T
+check_sweep() {
+  awk -v T="$2" -v stages="$stages" '
+    function abs(v) { return v < 0 ? -v : v }
+    {
+      n++; lab[n] = $1; plan[n] = $2; done[n] = $11; tdone[n] = $12; pin[n] = $13; stc[n] = $15
+      ones = 0; clean = 1; lastone = 1
+      for (i = 0; i < stages; i++) {
+        b = int($(5 + int(i / 10)) / 2 ^ (i % 10)) % 2
+        if (b && !lastone) clean = 0
+        lastone = b; ones += b
+      }
+      code[n] = ones; good[n] = clean; cw[n] = $9; pa[n] = $18; pb[n] = $19
+      if ($1 != "far") { skew += $13 - $2; near++ }
+    }
+    END {
+      if (!near) { print "tdc: no near words" > "/dev/stderr"; exit 1 }
+      skew /= near
+      for (r = 1; r <= n; r++) {
+        x[r] = (lab[r] == "far") ? plan[r] + skew : pin[r]
+        if (good[r] && done[r] == 1 && code[r] > 0 && code[r] < stages) { sx += x[r]; sy += code[r]; sxx += x[r] ^ 2; sxy += x[r] * code[r]; m++ }
+      }
+      if (m < 3) { print "tdc: fewer than three words inside the vernier" > "/dev/stderr"; exit 1 }
+      slope = (m * sxy - sx * sy) / (m * sxx - sx ^ 2); a = (sy - slope * sx) / m
+      if (slope >= 0) { print "tdc: the count does not fall with the reference delay" > "/dev/stderr"; exit 1 }
+      step = -1 / slope
+      for (r = 1; r <= n; r++) {
+        if (done[r] != 1) { missing++; continue }
+        if (tdone[r] > worstdone) worstdone = tdone[r]
+        if (!good[r]) { bubbles++; continue }
+        e = a - x[r] / step; e = e < 0 ? 0 : (e > stages ? stages : e)
+        if (abs(code[r] - e) > 2) wrong++
+        if (abs(code[r] - e) > worst) worst = abs(code[r] - e)
+        for (i = 0; i < 4; i++) {
+          ea = int(pa[r] / 2 ^ i) % 2; eb = int(pb[r] / 2 ^ i) % 2
+          c = int(cw[r] / 2 ^ i) % 2; cc = int(cw[r] / 2 ^ (i + 4)) % 2
+          if (c == cc) coarse++
+          else if (ea != eb) excused++
+          else { checked++; if (c != ea) coarse++ }
+        }
+        if (lab[r] != "far" && (stcmin == "" || stc[r] < stcmin)) stcmin = stc[r]
+      }
+      # order in x
+      for (r = 1; r <= n; r++) idx[r] = r
+      for (i = 2; i <= n; i++) { v = idx[i]; j = i - 1; while (j >= 1 && x[idx[j]] > x[v]) { idx[j + 1] = idx[j]; j-- } idx[j + 1] = v }
+      for (i = 2; i <= n; i++) {
+        p = idx[i - 1]; q = idx[i]
+        if (done[p] == 1 && done[q] == 1 && good[p] && good[q] && x[q] > x[p] && code[q] > code[p]) rises++
+      }
+      printf "tdc_sweep_words = %d\n", n
+      printf "tdc_sweep_missing = %d\ntdc_sweep_bubbles = %d\ntdc_sweep_wrong = %d\ntdc_sweep_rises = %d\n", missing, bubbles, wrong, rises
+      printf "tdc_sweep_coarse_fails = %d\ntdc_sweep_coarse_checked = %d\ntdc_sweep_coarse_excused = %d\n", coarse, checked, excused
+      printf "tdc_sweep_step_ps = %.3f\ntdc_sweep_lock_code = %.3f\n", step, a
+      printf "tdc_sweep_reach_late_ps = %.1f\ntdc_sweep_reach_early_ps = %.1f\n", a * step, (stages - a) * step
+      printf "tdc_sweep_max_err_codes = %.3f\ntdc_sweep_done_ns = %.3f\ntdc_sweep_start_after_clear_ps = %.1f\n", worst, worstdone / 1000, stcmin
+      printf "tdc_sweep_pin_skew_ps = %.2f\n", skew
+      printf "tdc_sweep_fails = %d\n", missing + bubbles + wrong + rises + coarse
+    }' "$1"
+}
+
 case $mode in
   vernier)
-    # Calibration mode: the copy of the half-phase after the reference starts the vernier and the
-    # copy of the next one stops it, so the start-to-stop delay is one spacing. The DCO period
-    # steps from 1.2 ns to 6 ns, one conversion each, which takes the delay from 150 ps to 750 ps
-    # in 100 ps steps, past the end of the chain. The reference sits half a spacing after the h0
-    # edge and each conversion's selection comes from the one before. The third column of the
-    # plan carries the spacing.
+    # K1 mode: p2 starts the vernier and p3 stops it, so the start-to-stop delay is one spacing.
+    # The DCO period steps from 1.2 ns to 6 ns, one conversion each, which takes the delay from
+    # 150 ps to 750 ps in 100 ps steps, past the end of the chain. p2 reaches its pin with the
+    # reference, where p2 and p3 are low when the clear ends.
     plan=$dir/vernier.plan
-    awk 'BEGIN { for (s = 150; s <= 750; s += 100) printf "%.3f %.3f 0 %.3f\n", s / 2, s, 8 * s }' > "$plan"
+    awk 'BEGIN { for (s = 150; s <= 750; s += 100) printf "v %d 0 %.3f %.3f 2 2000 8500 1\n", s, 8 * s, 160 - 2 * s }' > "$plan"
     jobs=1
-    convert vernier "{vdd}" "$plan" 0.6 200 0 -1
-    table "$dir/vernier.rows" 3 > "$dir/vernier.txt"
+    convert vernier "$plan" 25000 0 0 0 16 1000
+    fine_table "$dir/vernier.rows" > "$dir/vernier.txt"
     "$meas" vernier "$dir/vernier.txt" --stages "$stages" --cover-ps 223.2 > "$dir/vernier.out" ||
       { echo "tdc: meas vernier failed" >&2; cat "$dir/vernier.out" >&2; exit 1; }
     cat "$dir/vernier.out"
-    awk '$2 >= 0 && $16 == 1 && $17 > worst { worst = $17 } END { printf "tdc_done_ns = %.3f\n", worst / 1000 }' "$dir/vernier.rows"
+    awk '$11 == 1 && $12 > worst { worst = $12 } END { printf "tdc_done_ns = %.3f\n", worst / 1000 }' "$dir/vernier.rows"
     awk '$1 == "vernier_step_ps" { print "tdc_step_ps =", $3 } $1 == "vernier_cover" { print "tdc_cover =", $3 }' "$dir/vernier.out"
     ;;
 
+  cal)
+    # Calibration words as the controller takes them in lock, at CAL_MHZ (default 640) and
+    # ratio CAL_RATIO (16): sixteen in each mode with the reference on div at the TDC pins.
+    mhz=${CAL_MHZ:-640}
+    ratio=${CAL_RATIO:-16}
+    T=$(period_of "$mhz")
+
+    # The divider's deck gives where the divider puts div after p0. A probe conversion alongside
+    # gives the sources' delays to the TDC pins, with the reference and div on one instant and
+    # p0 300 ps ahead at the sources.
+    echo "p 0 0 $T -300 0 2000 8500 1" > "$dir/cal_probe.plan"
+    divider_delay cal_divider "$mhz" "$ratio" > "$dir/cal_divider.txt" &
+    divpid=$!
+    convert cal_probe "$dir/cal_probe.plan" 25000 0 1 0 "$ratio" 1000
+    wait "$divpid" || { echo "tdc: divider probe failed" >&2; exit 1; }
+    tdiv=$(cat "$dir/cal_divider.txt")
+    read -r skew lag < <(awk '{ printf "%.3f %.3f\n", $13, $14 - $13 - 300 }' "$dir/cal_probe.rows")
+
+    # The D and K words do not depend on div's edge, which passes one buffer into both paths in
+    # D mode and no path in the K modes. So div comes from a kit buffer, placed where the divider
+    # puts it against the phases, and the phases run only around each conversion. The divider
+    # itself in this deck, with the TDC on its phases, had not finished 91 ns of transient after
+    # 356 s of CPU at tt, and the 48 conversions would take one divider period each.
+    plan=$dir/cal.plan
+    awk -v T="$T" -v tdiv="$tdiv" -v skew="$skew" -v lag="$lag" 'BEGIN {
+      x = -skew; arel = -x - tdiv + lag
+      for (m = 1; m <= 3; m++) for (i = 0; i < 16; i++)
+        printf "%s_%d 0 %.3f %.3f %.3f %d 2000 8500 1\n", (m == 1 ? "d" : (m == 2 ? "k1" : "k2")), i, x, T, arel, m }' > "$plan"
+    convert cal "$plan" "$(awk -v T="$T" -v n="$ratio" 'BEGIN { print n * T }')" 0 1 0 "$ratio" 1000
+    table=$dir/cal_words.txt
+    words "$dir/cal.rows" | sed 's/^\([a-z0-9]*\)_[0-9]* /\1 /' > "$table"
+    awk 'NR > 1 && $NF != 1 { bad++ } END { if (bad) { printf "tdc: %d calibration words without done\n", bad > "/dev/stderr"; exit 1 } }' "$table"
+    echo "cal_table = $table"
+    echo "cal_divider_delay_ps = $tdiv"
+    awk 'NR > 1 { n[$1]++; c = gsub(/1/, "", $11); s[$1] += c; if (($2 < 0 ? -$2 : $2) > w) w = ($2 < 0 ? -$2 : $2) }
+      END { printf "cal_d_code = %.3f\ncal_k1_code = %.3f\ncal_k2_code = %.3f\n", s["d"] / n["d"], s["k1"] / n["k1"], s["k2"] / n["k2"]
+            printf "cal_k_codes = %.3f\ncal_ref_offset_ps = %.3f\n", s["k2"] / n["k2"] - s["k1"] / n["k1"], w }' "$table"
+    awk '$1 ~ /^d_/ || $1 ~ /^k/ { if (n++ == 0 || $15 < low) low = $15 } END { printf "cal_start_after_clear_ps = %.3f\n", low }' "$dir/cal.rows"
+    awk '{ if (n++ == 0 || $16 < low) low = $16 } END { printf "cal_stop_after_clear_ps = %.3f\n", low }' "$dir/cal.rows"
+    times > "$dir/cal_times.txt"
+    awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cal_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$dir/cal_times.txt"
+    ;;
+
   ci | full)
-    # ci: steps of TDC_CI_STEP ps within TDC_CI_HALF ps of each sampler instant at each of
-    # TDC_CI_FREQS, every second window swept downwards so a stale selection is met from both
-    # sides. The instants are measured first, below, in a probe and two to four rounds of single
-    # conversions. A conversion costs about 33 s of CPU at tt, and the CI set with its eight
-    # settling conversions about 18 minutes, so CI keeps three delays at 720 MHz and `make
-    # tdc-instants` takes the 2 ps steps within 30 ps at 560 and 720 MHz. The three are 12 ps
-    # apart, because meas fits the step to the run and within 4 ps at ss (21 ps a step) every
-    # code is the same.
-    # full: 2 ps steps over two spacings upwards from a spacing before instant 0.
-    # The reference delay is the plan's, at the sources; the h0 search window of the deck keeps
-    # the measured one clear of a wrap inside any window.
-    total=0
-    half=${TDC_CI_HALF:-12}
-    step=${TDC_CI_STEP:-12}
-    freqs=${TDC_CI_FREQS:-720}
-    [ "$mode" = full ] && freqs="560 720"
-    for freq in $freqs; do
-      period=$(period_of $freq)
-      spacing=$(spacing_of $freq)
-      span=$(awk -v p="$period" 'BEGIN { printf "%.3f", p / 4 }')
-      window=$(awk -v s="$spacing" 'BEGIN { print 3.5 * s }')
-
-      # Sampler instants. Sampler k compares tap k (the divider's flop and a front end after
-      # half-phase k) with tap k+4 on the rising rclk (two inverters after the ref pin), and
-      # the reference reaches its pin tens of ps later than the half-phases do. A probe
-      # conversion half a spacing after the h0 edge times the crossing of taps 0 and 4, rclk
-      # and that skew, which puts the crossing on rclk at a delay of "cross" at the sources.
-      probe=$dir/probe_$freq
-      awk -v s="$spacing" -v p="$period" 'BEGIN { printf "%.3f 0 0 %.3f\n", s / 2, p }' > "$probe.plan"
-      convert "probe_$freq" 0 "$probe.plan" 1 300 0 -1 "$span" 0
-      figures=$(awk 'NR == FNR { pin = $18 - $4; next }
-        pin != "" { printf "%.3f %.3f %.3f\n", $7 - $6, pin, $7 - $6 - pin; found = 1 }
-        END { exit !found }' "$probe.rows" "$probe.instants") ||
-        { echo "tdc: the probe at $freq MHz gave no sampler instant" >&2; exit 1; }
-      read -r crossing skew cross <<< "$figures"
-
-      # Coarse bit 0 does not flip on that crossing: the samplers' StrongARMs still take in
-      # their inputs after rclk has crossed, for tens of ps at tt and more at ss. Bisect for the
-      # flip within a quarter period either side, where bit 0 has no other flip, $jobs single
-      # conversions a round (no settling: the samplers keep nothing from the conversion before),
-      # until the flip is known to within the CI step.
-      low=-$span
-      high=$span
-      seen=""
-      round=0
-      while awk -v l="$low" -v h="$high" -v d="$step" 'BEGIN { exit !(h - l > d) }'; do
-        awk -v l="$low" -v h="$high" -v n="$jobs" -v o="$cross" -v p="$period" 'BEGIN {
-          for (i = 1; i <= n; i++) printf "%.3f 0 %d %.3f\n", o + l + (h - l) * i / (n + 1), i, p }' > "$probe.plan"
-        convert "flip_${freq}_$round" 0 "$probe.plan" 1 300 0 -1 "$span" 0
-        bracket=$(awk -v l="$low" -v h="$high" -v o="$cross" '
-          { a = $4 - o; if ($14 % 2) { if (a < h) h = a; ones[a] = 1 } else { if (a > l) l = a; zeros[a] = 1 } }
-          END { for (z in zeros) for (u in ones) if (z + 0 > u + 0) exit 1
-                printf "%.3f %.3f %s%s\n", l, h, length(zeros) ? "0" : "", length(ones) ? "1" : "" }' "$dir/flip_${freq}_$round.rows") ||
-          { echo "tdc: coarse bit 0 is not monotonic in the delay at $freq MHz (see flip_${freq}_$round.rows)" >&2; exit 1; }
-        read -r low high found <<< "$bracket"
-        seen=$seen$found
-        round=$(( round + 1 ))
-      done
-      [[ $seen == *0* && $seen == *1* ]] ||
-        { echo "tdc: coarse bit 0 did not flip within a quarter period of the crossing at $freq MHz" >&2; exit 1; }
-      read -r lag offset shift < <(awk -v l="$low" -v h="$high" -v c="$crossing" -v x="$cross" 'BEGIN {
-        a = (l + h) / 2; printf "%.3f %.3f %.3f\n", -a, c + a, x + a }')
-      echo "tdc_instant_offset_ps_$freq = $offset"
-      echo "tdc_sampler_lag_ps_$freq = $lag"
-      echo "tdc_ref_skew_ps_$freq = $skew"
-
-      plan=$dir/${mode}_$freq.plan
-      if [ "$mode" = ci ]; then
-        awk -v s="$spacing" -v p="$period" -v h="$half" -v d="$step" -v o="$shift" 'BEGIN { n = int(2 * h / d + 0.5)
-          for (k = 0; k < 8; k++) for (i = 0; i <= n; i++) {
-            x = (k % 2 == 0) ? -h + d * i : h - d * i; printf "%.3f 0 %d %.3f\n", k * s + x + o, k, p } }' > "$plan"
-      else
-        awk -v s="$spacing" -v p="$period" -v o="$shift" 'BEGIN { n = 0
-          for (x = -s; x <= s; x += 2) printf "%.3f 0 %d %.3f\n", x + o, int(n++ / 28), p }' > "$plan"
-      fi
-      convert "${mode}_$freq" 0 "$plan" 1 300 0 -1 "$span"
-      table "$dir/${mode}_$freq.rows" 4 > "$dir/${mode}_$freq.txt"
-      "$meas" tdc "$dir/${mode}_$freq.txt" --spacing-ps "$spacing" --cover-ps 223.2 --stages "$stages" > "$dir/${mode}_$freq.out" ||
-        { echo "tdc: meas tdc failed at $freq MHz" >&2; cat "$dir/${mode}_$freq.out" >&2; exit 1; }
-      awk -v f="$freq" '/ = / { sub(/ *=/, "_" f " ="); print }' "$dir/${mode}_$freq.out"
-      fails=$(awk '$1 == "tdc_fails" { print $3 }' "$dir/${mode}_$freq.out")
-      [ -n "$fails" ] || { echo "tdc: meas printed no tdc_fails" >&2; exit 1; }
-      total=$(( total + fails ))
-      awk -v f="$freq" '$2 >= 0 && $16 == 1 && $17 > worst { worst = $17 } END { printf "tdc_done_ns_%s = %.3f\n", f, worst / 1000 }' "$dir/${mode}_$freq.rows"
-
-      # How far rclk came from each swept instant against the plan, the earliest start and stop
-      # after the end of the clear (a start inside the clear is launched by its end), and in ci,
-      # where run k sweeps instant k, how many instants' coarse bit took both values in its run.
-      awk -v f="$freq" -v s="$spacing" -v o="$shift" -v lag="$lag" '
-        function abs(v) { return v < 0 ? -v : v }
-        function floor(v) { return (v < 0 && int(v) != v) ? int(v) - 1 : int(v) }
-        $2 < 0 { next }
-        {
-          x = $4 - o; m = floor(x / s + 0.5); k = (m % 8 + 8) % 8; aim = x - m * s - lag
-          for (i = 10; i <= 16; i += 2) if ($i == k) { err = abs($(i + 1) - aim); if (err > worst) worst = err; seen++ }
-          if (rows++ == 0 || $8 < start) start = $8
-          if (rows == 1 || $9 < stop) stop = $9
-        }
-        END {
-          if (!seen) exit 1
-          printf "tdc_instant_err_ps_%s = %.3f\n", f, worst
-          printf "tdc_start_after_clear_ps_%s = %.3f\n", f, start
-          printf "tdc_stop_after_clear_ps_%s = %.3f\n", f, stop
-        }' "$dir/${mode}_$freq.instants" || { echo "tdc: no swept instant timed at $freq MHz" >&2; exit 1; }
-      if [ "$mode" = ci ]; then
-        awk -v f="$freq" '$2 >= 0 { bit = int($14 / 2 ^ $2) % 2; seen[$2, bit] = 1 }
-          END { for (k = 0; k < 8; k++) n += ((k, 0) in seen) && ((k, 1) in seen); printf "tdc_instants_flipped_%s = %d\n", f, n }' "$dir/${mode}_$freq.rows"
-      fi
-    done
-    echo "tdc_sweep_fails = $total"
+    # The reference against div in the normal mode at TDC_CI_MHZ (default 640), p0 300 ps
+    # ahead of div at the sources. near: x (the reference after div at the sources) in steps of
+    # TDC_CI_STEP ps (20, 2 for full) from -760 to +640 ps, which passes both ends of the
+    # vernier by at least a spacing at every corner. far: every 1.25 ns over the rest of the
+    # reference period, each conversion in a slot of one reference period with div a square wave.
+    mhz=${TDC_CI_MHZ:-640}
+    T=$(period_of "$mhz")
+    step=${TDC_CI_STEP:-20}
+    [ "$mode" = full ] && step=${TDC_CI_STEP:-2}
+    period=25000
+    awk -v T="$T" -v d="$step" 'BEGIN { n = 0
+      for (x = -760; x <= 640 + 1e-6; x += d) printf "near%d %.3f %.3f %.3f -300 0 2000 8500 0\n", int(n++ / 8), x, x, T }' > "$dir/${mode}_near.plan"
+    awk -v T="$T" -v P="$period" 'BEGIN {
+      for (x = -P / 2 + 1250; x < P / 2; x += 1250) if (x < -800 || x > 700)
+        printf "far %.3f %.3f %.3f -300 0 %.3f %.3f 0\n", x, x, T, P / 2, P / 2 }' > "$dir/${mode}_far.plan"
+    convert "${mode}_near" "$dir/${mode}_near.plan" "$period" 0 1 0 16 1500
+    convert "${mode}_far" "$dir/${mode}_far.plan" "$period" 0 1 0 16 1500
+    cat "$dir/${mode}_near.rows" "$dir/${mode}_far.rows" > "$dir/$mode.rows"
+    words "$dir/$mode.rows" > "$dir/${mode}_words.txt"
+    check_sweep "$dir/$mode.rows" "$T" > "$dir/$mode.out" || { cat "$dir/$mode.out" >&2; exit 1; }
+    cat "$dir/$mode.out"
     ;;
 
   *)

@@ -1,35 +1,63 @@
 * codelock_tdc testbench
-* Runs from a folder holding run.inc (kit header, netlist, .param and .csparam values) and
-* sources.inc (the half-phase and divider sources). Each conversion's word is read a time readat
-* after the rising reference edge and appended to rows.txt. With instants set, each conversion
-* also appends to instants.txt where its samplers decided (see the end of the control block).
+* Runs from a folder holding run.inc (kit header, netlist, kit cells, .param and .csparam values)
+* and sources.inc (the pwl sources of the phases, ref, cal0, cal1 and, without the divider, div
+* and div4). run.inc also instances the divider or the div sources (below). Each conversion's word is read a time readat after the rising reference edge and appended to rows.txt.
 .include run.inc
 .include sources.inc
 .option method=trap trtol=0.5 klu bypass=1
 
-* supplies, the TDC on its own source for power
-vdut vdut 0 {vdd}
-vbuf vbuf 0 {vdd}
+* supplies, the TDC and the divider each on a source of their own
+vsupply_tdc vdut 0 {vdd}
+vsupply_div vdiv 0 {vdd}
+vsupply_buf vbuf 0 {vdd}
 
-* half-phases and divider outputs into kit buffers
-xbh0 h0s 0 0 vbuf vbuf h0 sky130_fd_sc_hd__clkbuf_4
-xbh1 h1s 0 0 vbuf vbuf h1 sky130_fd_sc_hd__clkbuf_4
-xbh2 h2s 0 0 vbuf vbuf h2 sky130_fd_sc_hd__clkbuf_4
-xbh3 h3s 0 0 vbuf vbuf h3 sky130_fd_sc_hd__clkbuf_4
-xbh4 h4s 0 0 vbuf vbuf h4 sky130_fd_sc_hd__clkbuf_4
-xbh5 h5s 0 0 vbuf vbuf h5 sky130_fd_sc_hd__clkbuf_4
-xbh6 h6s 0 0 vbuf vbuf h6 sky130_fd_sc_hd__clkbuf_4
-xbh7 h7s 0 0 vbuf vbuf h7 sky130_fd_sc_hd__clkbuf_4
+* ring phases, reference and mode pins through kit buffers
+xbp0 p0s 0 0 vbuf vbuf p0 sky130_fd_sc_hd__clkbuf_4
+xbp1 p1s 0 0 vbuf vbuf p1 sky130_fd_sc_hd__clkbuf_4
+xbp2 p2s 0 0 vbuf vbuf p2 sky130_fd_sc_hd__clkbuf_4
+xbp3 p3s 0 0 vbuf vbuf p3 sky130_fd_sc_hd__clkbuf_4
+xbp4 p4s 0 0 vbuf vbuf p4 sky130_fd_sc_hd__clkbuf_4
+xbp5 p5s 0 0 vbuf vbuf p5 sky130_fd_sc_hd__clkbuf_4
+xbp6 p6s 0 0 vbuf vbuf p6 sky130_fd_sc_hd__clkbuf_4
+xbp7 p7s 0 0 vbuf vbuf p7 sky130_fd_sc_hd__clkbuf_4
+xbr refs 0 0 vbuf vbuf ref sky130_fd_sc_hd__clkbuf_4
+xbc0 cal0s 0 0 vbuf vbuf cal0 sky130_fd_sc_hd__buf_2
+xbc1 cal1s 0 0 vbuf vbuf cal1 sky130_fd_sc_hd__buf_2
+
+* wire from the ring to each phase's loads and from the divider to the TDC, as in codelock_analog
+cwp0 p0 0 10f
+cwp1 p1 0 10f
+cwp2 p2 0 10f
+cwp3 p3 0 10f
+cwp4 p4 0 10f
+cwp5 p5 0 10f
+cwp6 p6 0 10f
+cwp7 p7 0 10f
+cwdiv div 0 20f
+cwdiv4 div4 0 20f
+
+* Two ways to make div and div4, one instanced by run.inc: the divider at ratio N from the
+* buffered phases, its ratio bits through kit buffers, or sources through kit buffers.
+.subckt tdc_bench_divider vdiv vbuf p0 p1 p2 p3 p4 p5 p6 p7 div div4 divs div4s
+vr0 rs0 0 {vdd * (ratio - 2 * floor(ratio / 2))}
+vr1 rs1 0 {vdd * (floor(ratio / 2) - 2 * floor(ratio / 4))}
+vr2 rs2 0 {vdd * (floor(ratio / 4) - 2 * floor(ratio / 8))}
+vr3 rs3 0 {vdd * (floor(ratio / 8) - 2 * floor(ratio / 16))}
+vr4 rs4 0 {vdd * (floor(ratio / 16) - 2 * floor(ratio / 32))}
+xr0 rs0 0 0 vbuf vbuf r0 sky130_fd_sc_hd__buf_2
+xr1 rs1 0 0 vbuf vbuf r1 sky130_fd_sc_hd__buf_2
+xr2 rs2 0 0 vbuf vbuf r2 sky130_fd_sc_hd__buf_2
+xr3 rs3 0 0 vbuf vbuf r3 sky130_fd_sc_hd__buf_2
+xr4 rs4 0 0 vbuf vbuf r4 sky130_fd_sc_hd__buf_2
+xdiv vdiv 0 p0 p1 p2 p3 p4 p5 p6 p7 r0 r1 r2 r3 r4 div div4 h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
+.ends
+
+.subckt tdc_bench_sources vdiv vbuf p0 p1 p2 p3 p4 p5 p6 p7 div div4 divs div4s
 xbd divs 0 0 vbuf vbuf div sky130_fd_sc_hd__buf_2
 xbd4 div4s 0 0 vbuf vbuf div4 sky130_fd_sc_hd__buf_2
+.ends
 
-* reference, 300 ps edges into a kit clock buffer
-vref refs 0 pulse(0 {vdd} {tfirst} 300p 300p {refhigh} {refperiod})
-xbr refs 0 0 vbuf vbuf ref sky130_fd_sc_hd__clkbuf_4
-vcal cals 0 {calv}
-xbc cals 0 0 vbuf vbuf cal sky130_fd_sc_hd__buf_2
-
-xdut vdut 0 ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
+xdut vdut 0 ref cal0 cal1 p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -92,17 +120,16 @@ cl_done done 0 5f
 
 .control
 set num_threads=1
-save ref h0 div done div_s0 div_s1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
+save ref div p0 p1 p2 p3 p4 p5 p6 p7 done div_s0 div_s1
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-+ xdut.rclk xdut.clr xdut.start xdut.stop xdut.pt0 xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5 xdut.pt6 xdut.pt7
++ xdut.clr xdut.start xdut.stop xdut.sck xdut.late
 * Steps follow the truncation error with trtol at 0.5 instead of 7, so the windows take small
 * steps and the idle time large ones. With the default trtol and a 100 ps limit the two
-* 80-inverter chains drift apart by tens of ps and the code moves by several counts, and at trtol
-* 1 a word at ff still moves by one. At 0.5 with KLU and bypass every word equals that of a fixed
-* 5 ps step, at about half the CPU time.
+* 80-inverter chains drift apart by tens of ps and the code moves by several counts.
 tran 5p $&tstop 0 200p
 let h = half
 * fine bits as four 10-bit words, which echo prints exactly; coarse as one byte
@@ -118,27 +145,38 @@ let cw = (v(coarse0) gt h) + 2 * (v(coarse1) gt h) + 4 * (v(coarse2) gt h) + 8 *
 let cw = cw + 16 * (v(coarse4) gt h) + 32 * (v(coarse5) gt h) + 64 * (v(coarse6) gt h) + 128 * (v(coarse7) gt h)
 let dw = (v(div_s0) gt h) + 2 * (v(div_s1) gt h)
 let dn = v(done) gt h
+* ring phase pairs (p(i) above p(i+4)) as one nibble, for the samplers' check
+let pw = (v(p0) gt v(p4)) + 2 * (v(p1) gt v(p5)) + 4 * (v(p2) gt v(p6)) + 8 * (v(p3) gt v(p7))
 
-* per conversion: the rising and falling reference edges and the h0 and div edges before them,
-* timed at the TDC pins, then the word
+* Per conversion, at the TDC pins: the rising reference edge, the rising p0 and div edges after
+* tr - window, the end of the clear, the start and stop at their latches, the sampler clock,
+* the phase pairs at the sampler clock less early and plus late, done, and the word.
 let k = first
 while k < first + count
   let tr = -1
   meas tran tr when v(ref)=$&h rise=$&k
-  let tf = -1
-  meas tran tf when v(ref)=$&h fall=$&k
   let tfrom = tr - window
   let tp = -1
-  meas tran tp when v(h0)=$&h rise=1 from=$&tfrom
+  meas tran tp when v(p0)=$&h rise=1 from=$&tfrom
   let tdv = -1
-  if withdiv
-    meas tran tdv when v(div)=$&h rise=1 from=$&tfrom
-  end
+  meas tran tdv when v(div)=$&h rise=1 from=$&tfrom
+  let tcl = -1
+  meas tran tcl when v(xdut.clr)=$&h fall=1 from=$&tr
+  let tst = -1
+  meas tran tst when v(xdut.start)=$&h rise=1 from=$&tr
+  let tsp = -1
+  meas tran tsp when v(xdut.stop)=$&h rise=1 from=$&tr
+  let tck = -1
+  meas tran tck when v(xdut.sck)=$&h rise=1 from=$&tfrom
   let tdone = -1
   meas tran tdone when v(done)=$&h rise=1 from=$&tr
   let tdone = (tdone - tr) * 1e12
-  let dly = (tr - tp) * 1e12
-  let ofs = (tr - tdv) * 1e12
+  let tpre = tck - early
+  let tpost = tck + late
+  let pa = -1
+  meas tran pa find pw at=$&tpre
+  let pb = -1
+  meas tran pb find pw at=$&tpost
   let tread = tr + readat
   let wa = -1
   meas tran wa find fa at=$&tread
@@ -154,47 +192,12 @@ while k < first + count
   meas tran wd find dw at=$&tread
   let wn = -1
   meas tran wn find dn at=$&tread
-  echo "$&k $&tr $&tf $&tp $&tdv $&wa $&wb $&wc2 $&wd2 $&wc $&wd $&wn $&tdone $&dly $&ofs" >> rows.txt
-
-  * Sampler instants. A sampler decides where its tap k crosses tap k+4, so the row takes the
-  * ref pin to rclk delay, the h0 pin to the rising crossing of taps 0 and 4, the start and stop
-  * against the end of the clear, and for each sampler the crossing nearest the rising rclk: its
-  * instant (k or k+4, whichever tap rose) and rclk's time after it. The search starts span, a
-  * quarter period, before rclk, so it finds the nearest crossing within a few ps.
-  if instants
-    let tck = -1
-    meas tran tck when v(xdut.rclk)=$&h rise=1 from=$&tr
-    let tx0 = -1
-    meas tran tx0 when v(xdut.pt0)=v(xdut.pt4) rise=1 from=$&tp
-    let clkdly = (tck - tr) * 1e12
-    let tapdly = (tx0 - tp) * 1e12
-    let tcl = -1
-    meas tran tcl when v(xdut.clr)=$&h fall=1 from=$&tr
-    let tst = -1
-    meas tran tst when v(xdut.start)=$&h rise=1 from=$&tr
-    let tsp = -1
-    meas tran tsp when v(xdut.stop)=$&h rise=1 from=$&tr
-    let startdly = (tst - tcl) * 1e12
-    let stopdly = (tsp - tcl) * 1e12
-    set row = "$&k $&clkdly $&tapdly $&startdly $&stopdly"
-    let tnear = tck - span
-    foreach j 0 1 2 3
-      let jn = $j + 4
-      let tx = -1
-      meas tran tx when v(xdut.pt$j)=v(xdut.pt$&jn) cross=1 from=$&tnear
-      let tup = tx + 20e-12
-      let lv = -1
-      meas tran lv find v(xdut.pt$j) at=$&tup
-      let up = lv gt h
-      let inst = up * $j + (1 - up) * jn
-      let after = (tck - tx) * 1e12
-      if tx < 0
-        let after = -1e6
-      end
-      set row = "$row $&inst $&after"
-    end
-    echo "$row" >> instants.txt
-  end
+  let ofs = (tr - tdv) * 1e12
+  let dly = (tr - tp) * 1e12
+  let stc = (tst - tcl) * 1e12
+  let spc = (tsp - tcl) * 1e12
+  let ckd = (tck - tr) * 1e12
+  echo "$&k $&tr $&wa $&wb $&wc2 $&wd2 $&wc $&wd $&wn $&tdone $&ofs $&dly $&stc $&spc $&ckd $&pa $&pb" >> rows.txt
   let k = k + 1
 end
 .endc
