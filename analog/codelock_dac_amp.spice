@@ -36,7 +36,7 @@ Xnp2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 
 Xpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ three units of 1/11 of a folding source, so the ratio holds without width effects
 Xpdb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xpdc vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
-Xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ narrow, so fa and fb sit about 0.2 V below vdd
+Xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ narrow, so fa and fb sit about 0.2 V below vdd
 Xpna vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1          $ two units, 20 uA into two cascode diodes: same vbnc, charged twice as fast at start-up
 Xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xnca vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1        $ weak diode, keeps the mirror drains out of triode
@@ -50,17 +50,17 @@ Xm2 fb vin tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=60 ad=8.7 as=11.6 pd=1.74 
 Xnt tail ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1         $ 100 uA tail, about 1 mS per side
 
 * folded cascode
-Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=110 ad=15.9 as=19.1 pd=2.9 ps=25.5 nf=1          $ 110 uA at Vdsat 0.18 V; wide for 0.8 mV of input-referred sigma
-Xp2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=110 ad=15.9 as=19.1 pd=2.9 ps=25.5 nf=1
-Xp3 c vbpc fa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
-Xp4 d vbpc fb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1          $ about 1.3 times the tail at every corner, so a switched pair never empties its cascode branch
+Xp2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1
+Xp3 c vbpc fa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1            $ wide for a small overdrive, so d can rise to 0.39 V below vdd at ff, 85 C
+Xp4 d vbpc fb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1
 Xn3 c vbnc ma vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1           $ wide for a high gm at mb, the compensation node
 Xn4 d vbnc mb vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1
 Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1             $ 60 uA mirror; its slow pole damps the loop at the bottom code
 Xn6 mb c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1
 
 * output stage and compensation
-Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 ad=11.6 as=14.5 pd=2.32 ps=22.9 nf=1   $ 100 uA at 80 mV Vds at the top code; wider only adds gate load
+Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 ad=3.6 as=5.4 pd=0.73 ps=13.6 nf=1   $ narrow enough that d stays inside the cascode's range at ff, 85 C, and still 100 uA at 80 mV Vds at the top code
 * Xno has its own diode rather than ibias: its 0.35 pF gate would slow ibias, and through
 * nbo it only starts to pull once vbp is up and the clamp has let go.
 Xno vout nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1           $ 100 uA, pulls the well down at 50 V/us

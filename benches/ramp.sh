@@ -132,12 +132,18 @@ write_start_deck
 run() {
   ngspice -b "$work/$1.sp" > "$work/$1.log" 2> "$work/$1.log".err && cat "$work/$1.log".err >> "$work/$1.log"
 }
+# RAMP_JOBS bounds the decks that run at once on a shared machine
+jobs=${RAMP_JOBS:-3}
 pids=()
+failed=0
 for name in ramp_1us ramp_100us start; do
+  if [ ${#pids[@]} -ge "$jobs" ]; then
+    wait "${pids[0]}" || failed=1
+    pids=("${pids[@]:1}")
+  fi
   run $name &
   pids+=($!)
 done
-failed=0
 for pid in "${pids[@]}"; do
   wait "$pid" || failed=1
 done
