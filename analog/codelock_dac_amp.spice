@@ -29,13 +29,17 @@ Xfin fold_ok foldb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.1
 
 * bias, 10 uA units from the bias block
 Xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1       $ unit diode, L=2 for mirror accuracy
-Xnp1a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ three units, 30 uA into the source diode: vbp carries 2 pF of folding gates, one unit took 140 ns to bring it down
+Xnp1a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ five units, 50 uA into the source diode: vbp carries 3.3 pF of folding gates, one unit took 140 ns to bring down 2 pF
 Xnp1b vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xnp1c vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xnp1d vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xnp1e vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xnp2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 10 uA into the cascode diode
-Xpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ three units of 1/11 of a folding source, so the ratio holds without width effects
+Xpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ five units of 1/18 of a folding source, so the ratio holds without width effects
 Xpdb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xpdc vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xpdd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xpde vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ narrow, so fa and fb sit about 0.2 V below vdd
 Xpna vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1          $ two units, 20 uA into two cascode diodes: same vbnc, charged twice as fast at start-up
 Xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
@@ -50,13 +54,13 @@ Xm2 fb vin tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=60 ad=8.7 as=11.6 pd=1.74 
 Xnt tail ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1         $ 100 uA tail, about 1 mS per side
 
 * folded cascode
-Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1          $ about 1.3 times the tail at every corner, so a switched pair never empties its cascode branch
+Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1          $ 1.25 to 1.45 times the tail over the corners, so a switched pair never empties its cascode branch
 Xp2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1
 Xp3 c vbpc fa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1            $ wide for a small overdrive, so d can rise to 0.39 V below vdd at ff, 85 C
 Xp4 d vbpc fb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1
 Xn3 c vbnc ma vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1           $ wide for a high gm at mb, the compensation node
 Xn4 d vbnc mb vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1
-Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1             $ 60 uA mirror; its slow pole damps the loop at the bottom code
+Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1             $ 100 uA mirror; its slow pole damps the loop at the bottom code
 Xn6 mb c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1
 
 * output stage and compensation
