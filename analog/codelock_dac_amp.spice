@@ -54,7 +54,7 @@ Xm2 fb vin tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=60 ad=8.7 as=11.6 pd=1.74 
 Xnt tail ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1         $ 100 uA tail, about 1 mS per side
 
 * folded cascode
-Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1          $ 1.25 to 1.45 times the tail over the corners, so a switched pair never empties its cascode branch
+Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1          $ 1.2 to 1.45 times the tail over the corners, so a switched pair never empties its cascode branch
 Xp2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1
 Xp3 c vbpc fa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1            $ wide for a small overdrive, so d can rise to 0.39 V below vdd at ff, 85 C
 Xp4 d vbpc fb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1

@@ -18,14 +18,26 @@ run it. Its rows copy the limits of the rows that the same benches guard at the 
 The table of the last run is written to `build/crossings/table.md`, and the benches' own figures
 are in each run's folder under `build/crossings/BENCH/CROSSING`. A whole run takes about two
 hours on a quiet machine, most of it in the vernier bench (about 20 minutes a crossing).
+`BENCHES=ramp CROSSINGS=ss_cold make crossings` narrows it to one bench and one crossing.
+
+A change to the well buffer has to keep the DAC rows at the sign-off corners. The blocks bench
+also runs the vernier and the DCO bands, so the DAC bench is run alone with its own
+configuration, about two minutes a corner:
+
+    signoff sim benches/crossings/dac.toml dac --corner ss --out RUN
+
+It judges well_max, well_min and dac_settle as the blocks bench does, and dac_gain at both end
+codes (the blocks row takes the lesser). The supply-ramp bench runs its three decks at once, and
+`RAMP_JOBS=1` runs them one after another on a shared machine.
 
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, no extraction). The bias, DAC
 and DCO ran at the commit that gated the ring's pull-downs (b59668c), so the ring saw the phase
 loads of the 24-stage TDC and the two-phase divider. The divider and the TDC ran after the
-40-stage TDC and the eight-phase divider were merged (a0e7cc2). The times are the start of each
-run in UTC.
+40-stage TDC and the eight-phase divider were merged (a0e7cc2). The well buffer ran again after
+its change (bdb456f, see below), each run with `signoff sim` from the folder named in the table.
+The times are the start of each run in UTC.
 
 | Block | Bench | Crossing | Figures | Row | Status | Run |
 |---|---|---|---|---|---|---|
@@ -37,10 +49,10 @@ run in UTC.
 | codelock_dac | dactaps | ff_hot | 0, taps 0.082 to 0.307 V | dac_monotonic | met | 2026-12-20 21:40 |
 | codelock_dac | dactaps | ff_rc_high | 0, taps 0.086 to 0.323 V | dac_monotonic | met | 2026-12-20 21:41 |
 | codelock_dac | dactaps | ss_rc_low | 0, taps 0.086 to 0.325 V | dac_monotonic | met | 2026-12-20 21:42 |
-| codelock_dac_amp | ramp | ss_cold | ramp 0.342 V, start 0.368 V | ramp_well and well_start, 0.35 V | well_start missed | 2026-12-20 21:49 |
-| codelock_dac_amp | ramp | ff_hot | no figures: the well settles 8.3 mV above its tap | ramp_well and well_start | not measured | 2026-12-20 21:51 |
-| codelock_dac_amp | ramp | ff_rc_high | ramp 0.002 V, start 0.296 V | ramp_well and well_start | met | 2026-12-20 21:53 |
-| codelock_dac_amp | ramp | ss_rc_low | ramp 0.042 V, start 0.278 V | ramp_well and well_start | met | 2026-12-20 21:55 |
+| codelock_dac_amp | ramp | ss_cold | ramp 0.349 V, start 0.313 V, settled 146 ns after en | ramp_well and well_start, 0.35 V | met | 2026-12-21 17:21, /work/runs/h5/ramp_G_ss_cold |
+| codelock_dac_amp | ramp | ff_hot | ramp 0.002 V, start 0.244 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:32, /work/runs/h5/ramp_G_ff_hot |
+| codelock_dac_amp | ramp | ff_rc_high | ramp 0.002 V, start 0.270 V, 130 ns | ramp_well and well_start | met | 2026-12-21 17:34, /work/runs/h5/ramp_G_ff_rc_high |
+| codelock_dac_amp | ramp | ss_rc_low | ramp 0.041 V, start 0.327 V, 131 ns | ramp_well and well_start | met | 2026-12-21 17:37, /work/runs/h5/ramp_G_ss_rc_low |
 | codelock_dco | dcostart | ss_cold | 0 failed starts of 6, 389 MHz on band 64 | dco_start, 0 | met | 2026-12-20 21:44 |
 | codelock_dco | dcostart | ff_hot | 0 of 6, 555 MHz | dco_start | met | 2026-12-20 21:45 |
 | codelock_dco | dcostart | ff_rc_high | 0 of 6, 518 MHz | dco_start | met | 2026-12-20 21:46 |
@@ -52,17 +64,60 @@ run in UTC.
 | codelock_tdc | vernier | ss_cold | 0 bad words, step 20.2 ps, cover 3.62 | vernier_order, 0 | met | 2026-12-20 22:43 |
 | codelock_tdc | vernier | ff_hot | 0 bad words, step 13.9 ps, cover 2.49 | vernier_order | met | 2026-12-20 23:03 |
 
-The vernier has not been run at ff_rc_high and ss_rc_low yet.
+The vernier rows are those of the TDC with eight phase copies. The TDC that stops on the divider
+edge has not been run at the crossings yet, and the vernier has not been run at ff_rc_high and
+ss_rc_low.
 
-## Open findings
+The well buffer after its change, at the sign-off corners (schematic, commit bdb456f):
 
-The DAC buffer (codelock_dac_amp) fails at two crossings. Both are listed here and not yet mended.
+| Bench | Corner | Figures | Rows | Status | Run |
+|---|---|---|---|---|---|
+| ramp | tt | ramp 0.002 V, start 0.299 V, 130 ns | ramp_well, well_start | met | 2026-12-21 17:27, /work/runs/h5/ramp_G_tt |
+| ramp | ss | ramp 0.002 V, start 0.276 V, 163 ns | ramp_well, well_start | met | 2026-12-21 17:21, /work/runs/h5/ramp_G_ss |
+| ramp | ff | ramp 0.003 V, start 0.325 V, 103 ns | ramp_well, well_start | met | 2026-12-21 17:29, /work/runs/h5/ramp_G_ff |
+| dac | tt | forward bias 0.086 to 0.324 V, settling 19.96 ns, loop gain 49.1 dB (code 0) and 70.3 dB (code 255), phase margin 45.5° and 55.8° | well_max, well_min, dac_settle, dac_gain | met | 2026-12-21 17:29, /work/runs/h5/dac_G_tt |
+| dac | ss | 0.082 to 0.308 V, 21.52 ns, 47.0 and 68.3 dB, 51.3° and 62.3° | the same | met | 2026-12-21 17:27, /work/runs/h5/dac_G_ss |
+| dac | ff | 0.090 to 0.339 V, 17.21 ns, 51.9 and 72.3 dB, 37.7° and 47.5° | the same | met | 2026-12-21 17:31, /work/runs/h5/dac_G_ff |
 
-- At ss_cold the well is forward-biased by 0.368 V while the buffer starts with the DAC at
-  mid-scale, 18 mV over the 0.35 V of well_start. The sign-off corners leave only 10 mV there
-  (0.340 V at ff), so cold and a low supply are enough to cross it.
-- At ff_hot the buffer settles with the well 8.3 mV above its tap and stays there (checked to
-  1.5 µs). The ramp bench needs the well within 3 mV of its tap 400 ns after en rises, so it gives
-  no figures. The offset is the same with the ring removed from the well, so it is the buffer's
-  own, and it has not been traced further. It lowers the forward bias, so it shifts the fine
-  range by about nine DAC steps but does not eat into the well_max margin.
+## The well buffer at the crossings
+
+Before the change the buffer missed two crossings. At ss_cold the well was forward-biased by
+0.368 V while the buffer started (run /work/runs/h5/ramp_ss_cold_base, 2026-12-21 16:37), and at
+ff_hot it settled 8.3 mV above its tap, which the supply-ramp bench does not accept.
+
+**Start at ss_cold.** The well came down from vdd at about 37 V/µs once the clamp let go, passed
+its tap with a dip of 63 mV, and then rang at about 220 MHz with the output PMOS cut off on every
+swing. The second swing was the deeper one (0.151 V below the tap). The small-signal loop was
+sound (80 dB, 149 MHz and 77° of phase margin at code 128, trace deck
+/work/runs/h5/trace/ssc_base), so the ringing was a large-signal
+fault. Its cause was the fold. At ss and -40 °C the tail carried 119 µA and each folding source
+only 91 µA, because the sources sit about 0.19 V from vdd and lose a fifth of their current to
+the low drain voltage. While the clamp held the well at vdd, the input pair was fully switched,
+the side with the whole tail took more than its folding source could give, and its cascode branch
+and the NMOS mirror went dark (c and ma at 0.32 V against 0.79 V in operation). When the well
+crossed its tap, c had to charge from nothing, and its jump reached the well through Xn6, mb and
+the Miller capacitor, while the soft cascode bias vbnc moved with mb and fed the same path.
+
+The folding sources are now 180 µm wide, 1.2 to 1.45 times the tail over the corners, so a
+switched pair leaves each cascode branch about 27 µA at ss_cold, a third of its operating
+current. The source diode got
+two more units, so that vbp, which carries the larger gates, comes down as fast as before. The
+start is now one dip of 0.117 V below the tap with no ringing, 0.313 V of forward bias in all.
+
+**Settling at ff_hot.** This was lost gain, not offset in the pair or leakage. The output PMOS is
+an lvt device, and at ff and 85 °C it needed only 0.275 V of gate drive, so d sat 0.28 V below
+vdd. The PMOS cascode on fb can only hold d below vbpc plus its threshold, about 0.48 V below
+vdd there, so the cascode and its folding source were in triode, the loop gain at code 128 fell
+to 29 dB, and the folding sources' mismatch of 7 µA had to be carried by the pair, which is
+about 8 mV at its 0.93 mS (operating point of trace deck /work/runs/h5/trace/ff_hot_base). A
+narrower output device (25 µm) needs 0.45 V of gate drive there, and wider PMOS cascodes
+(40 µm) with a wider cascode diode raise the top of d's range to 0.39 V below vdd. The loop
+gain at code 128 and ff_hot is now 47 dB with 46° of phase margin, and the well settles 0.8 mV
+from its tap (trace deck /work/runs/h5/trace/ffh_G, commit bdb456f).
+
+The narrower output device lowers the output pole, so the DAC bench shows less margin than
+before at ff: 37.7° and 47.5° of phase margin at codes 0 and 255 against 46.6° and 63.8°, and a
+settling time of 17.2 ns against 14.7 ns (run /work/runs/h5/dac_base_ff, commit 4e8dad4,
+2026-12-21 17:35). The supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V, 1 mV inside
+its limit, because the smaller output device no longer helps the clamp charge the well below
+vdd of about 0.5 V.
