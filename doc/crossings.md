@@ -120,4 +120,5 @@ before at ff: 37.7° and 47.5° of phase margin at codes 0 and 255 against 46.6�
 settling time of 17.2 ns against 14.7 ns (run /work/runs/h5/dac_base_ff, commit 4e8dad4,
 2026-12-21 17:35). The supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V, 1 mV inside
 its limit. It is read where vdd passes 0.5 V, before the clamp conducts, and the smaller output
-device adds less leakage that pulls the well up until then.
+device carries less subthreshold current from vdd into the well until then. The same deck with
+the old 80 µm device gives 0.341 V (trace deck /work/runs/h5/trace/ramp_ssc_po80).
