@@ -16,7 +16,7 @@ Xln4 lmid2 fold_ok vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.12
 Xlp3 on onb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 Xln3 on onb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     $ lvt, holds on low from vdd near 0.4 V
 Xcu onb vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5                                                       $ about 55 fF, ten times the gate load of onb
-Xcd on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                      $ about 0.2 pF, outweighs the clamp gate to vdd
+Xcd on vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12                                                      $ about 0.3 pF, outweighs the clamp gate to vdd
 
 * fold bias detector
 * foldb is preset high while en is low and only falls once the cascode diodes carry
@@ -82,7 +82,7 @@ Xsp2 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 
 Xsn4 nbo onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 Xsm mb onb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1        $ weak, so once vbnc is up Xn4 sets mb against it
 Xsp3 d on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xcl vout on vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1      $ lvt and wide, so it carries the well charging current from vdd = 0.5 V on a 1 us ramp at -40 C
+Xcl vout on vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 ad=8.7 as=13.0 pd=1.74 ps=32.5 nf=1      $ lvt and wide, so it carries the well charging current from vdd = 0.5 V on a 1 us ramp at -40 C
 
 * wire loads
 Cw_onb onb vss 2f
