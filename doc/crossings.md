@@ -36,7 +36,8 @@ Every figure below comes from the schematic (estimated wire loads, no extraction
 and DCO ran at the commit that gated the ring's pull-downs (b59668c), so the ring saw the phase
 loads of the 24-stage TDC and the two-phase divider. The divider and the TDC ran after the
 40-stage TDC and the eight-phase divider were merged (a0e7cc2). The well buffer ran again after
-its change (bdb456f, see below), each run with `signoff sim` from the folder named in the table.
+its change (aae5d02, see below), each run with `signoff sim` from the folder named in the
+table.
 The times are the start of each run in UTC.
 
 | Block | Bench | Crossing | Figures | Row | Status | Run |
@@ -49,10 +50,10 @@ The times are the start of each run in UTC.
 | codelock_dac | dactaps | ff_hot | 0, taps 0.082 to 0.307 V | dac_monotonic | met | 2026-12-20 21:40 |
 | codelock_dac | dactaps | ff_rc_high | 0, taps 0.086 to 0.323 V | dac_monotonic | met | 2026-12-20 21:41 |
 | codelock_dac | dactaps | ss_rc_low | 0, taps 0.086 to 0.325 V | dac_monotonic | met | 2026-12-20 21:42 |
-| codelock_dac_amp | ramp | ss_cold | ramp 0.349 V, start 0.313 V, settled 146 ns after en | ramp_well and well_start, 0.35 V | met | 2026-12-21 17:21, /work/runs/h5/ramp_G_ss_cold |
-| codelock_dac_amp | ramp | ff_hot | ramp 0.002 V, start 0.244 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:32, /work/runs/h5/ramp_G_ff_hot |
-| codelock_dac_amp | ramp | ff_rc_high | ramp 0.002 V, start 0.270 V, 130 ns | ramp_well and well_start | met | 2026-12-21 17:34, /work/runs/h5/ramp_G_ff_rc_high |
-| codelock_dac_amp | ramp | ss_rc_low | ramp 0.041 V, start 0.327 V, 131 ns | ramp_well and well_start | met | 2026-12-21 17:37, /work/runs/h5/ramp_G_ss_rc_low |
+| codelock_dac_amp | ramp | ss_cold | ramp 0.335 V, start 0.315 V, settled 146 ns after en | ramp_well and well_start, 0.35 V | met | 2026-12-21 17:43, /work/runs/h5/ramp_K_ss_cold |
+| codelock_dac_amp | ramp | ff_hot | ramp 0.001 V, start 0.244 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:46, /work/runs/h5/ramp_K_ff_hot |
+| codelock_dac_amp | ramp | ff_rc_high | ramp 0.001 V, start 0.270 V, 130 ns | ramp_well and well_start | met | 2026-12-21 17:48, /work/runs/h5/ramp_K_ff_rc_high |
+| codelock_dac_amp | ramp | ss_rc_low | ramp 0.013 V, start 0.331 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:48, /work/runs/h5/ramp_K_ss_rc_low |
 | codelock_dco | dcostart | ss_cold | 0 failed starts of 6, 389 MHz on band 64 | dco_start, 0 | met | 2026-12-20 21:44 |
 | codelock_dco | dcostart | ff_hot | 0 of 6, 555 MHz | dco_start | met | 2026-12-20 21:45 |
 | codelock_dco | dcostart | ff_rc_high | 0 of 6, 518 MHz | dco_start | met | 2026-12-20 21:46 |
@@ -68,16 +69,16 @@ The vernier rows are those of the TDC with eight phase copies. The TDC that stop
 edge has not been run at the crossings yet, and the vernier has not been run at ff_rc_high and
 ss_rc_low.
 
-The well buffer after its change, at the sign-off corners (schematic, commit bdb456f):
+The well buffer after its change, at the sign-off corners (schematic, the same commit):
 
 | Bench | Corner | Figures | Rows | Status | Run |
 |---|---|---|---|---|---|
-| ramp | tt | ramp 0.002 V, start 0.299 V, 130 ns | ramp_well, well_start | met | 2026-12-21 17:27, /work/runs/h5/ramp_G_tt |
-| ramp | ss | ramp 0.002 V, start 0.276 V, 163 ns | ramp_well, well_start | met | 2026-12-21 17:21, /work/runs/h5/ramp_G_ss |
-| ramp | ff | ramp 0.003 V, start 0.325 V, 103 ns | ramp_well, well_start | met | 2026-12-21 17:29, /work/runs/h5/ramp_G_ff |
-| dac | tt | forward bias 0.086 to 0.324 V, settling 19.96 ns, loop gain 49.1 dB (code 0) and 70.3 dB (code 255), phase margin 45.5° and 55.8° | well_max, well_min, dac_settle, dac_gain | met | 2026-12-21 17:29, /work/runs/h5/dac_G_tt |
-| dac | ss | 0.082 to 0.308 V, 21.52 ns, 47.0 and 68.3 dB, 51.3° and 62.3° | the same | met | 2026-12-21 17:27, /work/runs/h5/dac_G_ss |
-| dac | ff | 0.090 to 0.339 V, 17.21 ns, 51.9 and 72.3 dB, 37.7° and 47.5° | the same | met | 2026-12-21 17:31, /work/runs/h5/dac_G_ff |
+| ramp | tt | ramp 0.002 V, start 0.299 V, 130 ns | ramp_well, well_start | met | 2026-12-21 17:46, /work/runs/h5/ramp_K_tt |
+| ramp | ss | ramp 0.001 V, start 0.278 V, 164 ns | ramp_well, well_start | met | 2026-12-21 17:51, /work/runs/h5/ramp_K_ss |
+| ramp | ff | ramp 0.002 V, start 0.325 V, 103 ns | ramp_well, well_start | met | 2026-12-21 17:43, /work/runs/h5/ramp_K_ff |
+| dac | tt | forward bias 0.086 to 0.324 V, settling 19.98 ns, loop gain 49.1 dB (code 0) and 70.3 dB (code 255), phase margin 45.5° and 55.7° | well_max, well_min, dac_settle, dac_gain | met | 2026-12-21 17:54, /work/runs/h5/dac_K_tt |
+| dac | ss | 0.082 to 0.308 V, 21.55 ns, 47.0 and 68.3 dB, 51.2° and 62.3° | the same | met | 2026-12-21 17:52, /work/runs/h5/dac_K_ss |
+| dac | ff | 0.090 to 0.339 V, 19.15 ns, 51.9 and 72.3 dB, 37.6° and 47.4° | the same | met | 2026-12-21 17:55, /work/runs/h5/dac_K_ff |
 
 ## The well buffer at the crossings
 
@@ -116,9 +117,9 @@ gain at code 128 and ff_hot is now 47 dB with 46° of phase margin, and the well
 from its tap (trace deck /work/runs/h5/trace/ffh_G, commit bdb456f).
 
 The narrower output device lowers the output pole, so the DAC bench shows less margin than
-before at ff: 37.7° and 47.5° of phase margin at codes 0 and 255 against 46.6° and 63.8°, and a
-settling time of 17.2 ns against 14.7 ns (run /work/runs/h5/dac_base_ff, commit 4e8dad4,
-2026-12-21 17:35). The supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V, 1 mV inside
-its limit. It is read where vdd passes 0.5 V, before the clamp conducts, and the smaller output
-device carries less subthreshold current from vdd into the well until then. The same deck with
-the old 80 µm device gives 0.341 V (trace deck /work/runs/h5/trace/ramp_ssc_po80).
+before at ff: 37.6° and 47.4° of phase margin at codes 0 and 255 against 46.6° and 63.8°, and a
+settling time of 19.2 ns against 14.7 ns (run /work/runs/h5/dac_base_ff, commit 4e8dad4,
+2026-12-21 17:35). It also carried subthreshold current from vdd into the well while the supply
+ramps, and without it the supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V. That
+figure is read where vdd passes 0.5 V, before the clamp conducts. The clamp is now 60 µm wide,
+with its gate hold capacitor raised to 0.3 pF to keep the same ratio, which brings it to 0.335 V.
