@@ -37,8 +37,7 @@ and DCO ran at the commit that gated the ring's pull-downs (b59668c), so the rin
 loads of the 24-stage TDC and the two-phase divider. The divider and the TDC ran after the
 40-stage TDC and the eight-phase divider were merged (a0e7cc2). The well buffer ran again after
 its change (aae5d02, see below), each run with `signoff sim` from the folder named in the
-table.
-The times are the start of each run in UTC.
+table. The times are the start of each run in UTC.
 
 | Block | Bench | Crossing | Figures | Row | Status | Run |
 |---|---|---|---|---|---|---|
@@ -90,20 +89,19 @@ ff_hot it settled 8.3 mV above its tap, which the supply-ramp bench does not acc
 its tap with a dip of 63 mV, and then rang at about 220 MHz with the output PMOS cut off on every
 swing. The second swing was the deeper one (0.151 V below the tap). The small-signal loop was
 sound (80 dB, 149 MHz and 77° of phase margin at code 128, trace deck
-/work/runs/h5/trace/ssc_base), so the ringing was a large-signal
-fault. Its cause was the fold. At ss and -40 °C the tail carried 119 µA and each folding source
-only 91 µA, because the sources sit about 0.19 V from vdd and lose a fifth of their current to
+/work/runs/h5/trace/ssc_base), so the ringing was a large-signal fault. Its cause was the fold. At ss and -40 °C the tail carried 119 µA and each folding source
+only 91 µA, because the sources sit about 0.19 V from vdd and lose about a fifth of their current to
 the low drain voltage. While the clamp held the well at vdd, the input pair was fully switched,
 the side with the whole tail took more than its folding source could give, and its cascode branch
-and the NMOS mirror went dark (c and ma at 0.32 V against 0.79 V in operation). When the well
+and the NMOS mirror went dark (c at 0.32 V against 0.79 V in operation). When the well
 crossed its tap, c had to charge from nothing, and its jump reached the well through Xn6, mb and
 the Miller capacitor, while the soft cascode bias vbnc moved with mb and fed the same path.
 
 The folding sources are now 180 µm wide, 1.2 to 1.45 times the tail over the corners, so a
 switched pair leaves each cascode branch about 27 µA at ss_cold, a third of its operating
-current. The source diode got
-two more units, so that vbp, which carries the larger gates, comes down as fast as before. The
-start is now one dip of 0.117 V below the tap with no ringing, 0.313 V of forward bias in all.
+current. The source diode got two more units, so that vbp, which carries the larger gates,
+comes down as fast as before. The start is now one dip of about 0.12 V below the tap with no
+ringing, 0.315 V of forward bias in all.
 
 **Settling at ff_hot.** This was lost gain, not offset in the pair or leakage. The output PMOS is
 an lvt device, and at ff and 85 °C it needed only 0.275 V of gate drive, so d sat 0.28 V below
@@ -119,7 +117,7 @@ from its tap (trace deck /work/runs/h5/trace/ffh_G, commit bdb456f).
 The narrower output device lowers the output pole, so the DAC bench shows less margin than
 before at ff: 37.6° and 47.4° of phase margin at codes 0 and 255 against 46.6° and 63.8°, and a
 settling time of 19.2 ns against 14.7 ns (run /work/runs/h5/dac_base_ff, commit 4e8dad4,
-2026-12-21 17:35). It also carried subthreshold current from vdd into the well while the supply
-ramps, and without it the supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V. That
+2026-12-21 17:35). The old 80 µm device also carried subthreshold current from vdd into the well
+while the supply ramps, and without it the supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V. That
 figure is read where vdd passes 0.5 V, before the clamp conducts. The clamp is now 60 µm wide,
 with its gate hold capacitor raised to 0.3 pF to keep the same ratio, which brings it to 0.335 V.
