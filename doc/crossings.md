@@ -16,8 +16,9 @@ such crossings once, outside CI, each with the shortest bench that exercises the
 configuration `benches/crossings/crossings.toml`. It is kept out of `signoff/` so that CI does not
 run it. Its rows copy the limits of the rows that the same benches guard at the sign-off corners.
 The table of the last run is written to `build/crossings/table.md`, and the benches' own figures
-are in each run's folder under `build/crossings/BENCH/CROSSING`. A whole run takes about two
-hours on a quiet machine, most of it in the vernier bench (about 20 minutes a crossing).
+are in each run's folder under `build/crossings/BENCH/CROSSING`. A whole run took about two
+hours with the older TDC, most of it in the vernier bench. The vernier bench of the TDC that stops
+on the divider edge takes six or seven minutes a crossing.
 `BENCHES=ramp CROSSINGS=ss_cold make crossings` narrows it to one bench and one crossing.
 
 A change to the well buffer has to keep the DAC rows at the sign-off corners. The blocks bench
@@ -34,8 +35,8 @@ codes (the blocks row takes the lesser). The supply-ramp bench runs its three de
 
 Every figure below comes from the schematic (estimated wire loads, no extraction). The bias, DAC
 and DCO ran at the commit that gated the ring's pull-downs (b59668c), so the ring saw the phase
-loads of the 24-stage TDC and the two-phase divider. The divider and the TDC ran after the
-40-stage TDC and the eight-phase divider were merged (a0e7cc2). The well buffer ran again after
+loads of the 24-stage TDC and the two-phase divider. The divider ran after the 40-stage TDC
+and the eight-phase divider were merged (a0e7cc2). The well buffer ran again after
 its change (aae5d02, see below), each run with `signoff sim` from the folder named in the
 table. The times are the start of each run in UTC.
 
@@ -61,12 +62,18 @@ table. The times are the start of each run in UTC.
 | codelock_div | div | ff_hot | 0, 320 ps, 3.7 ps | div_count | met | 2026-12-20 22:45 |
 | codelock_div | div | ff_rc_high | 0, 262 ps, 10.5 ps | div_count | met | 2026-12-20 22:48 |
 | codelock_div | div | ss_rc_low | 0, 413 ps, -9.2 ps | div_count | met | 2026-12-20 22:51 |
-| codelock_tdc | vernier | ss_cold | 0 bad words, step 20.2 ps, cover 3.62 | vernier_order, 0 | met | 2026-12-20 22:43 |
-| codelock_tdc | vernier | ff_hot | 0 bad words, step 13.9 ps, cover 2.49 | vernier_order | met | 2026-12-20 23:03 |
+| codelock_tdc | vernier | ss_cold | 0 bad words, step 22.8 ps, cover 4.08, codes 6 to 32, done 6.34 ns | vernier_order, 0 | met | 2026-12-21 18:11, /work/runs/h5/vernier_ss_cold |
+| codelock_tdc | vernier | ff_hot | 0 bad words, step 16.1 ps, cover 2.88, codes 8 to 40, done 4.74 ns | vernier_order | met | 2026-12-21 18:11, /work/runs/h5/vernier_ff_hot |
+| codelock_tdc | vernier | ff_rc_high | 0 bad words, step 14.9 ps, cover 2.67, codes 9 to 40, done 4.35 ns | vernier_order | met | 2026-12-21 18:03, /work/runs/h5/vernier_ff_rc_high |
+| codelock_tdc | vernier | ss_rc_low | 0 bad words, step 19.2 ps, cover 3.44, codes 7 to 38, done 5.76 ns | vernier_order | met | 2026-12-21 18:03, /work/runs/h5/vernier_ss_rc_low |
 
-The vernier rows are those of the TDC with eight phase copies. The TDC that stops on the divider
-edge has not been run at the crossings yet, and the vernier has not been run at ff_rc_high and
-ss_rc_low.
+The vernier rows are those of the TDC that stops on the divider edge (a321713, merged with the
+well buffer's change as c4272fd). Its bench runs the vernier in K1 mode, p2 against p3, with the
+ring period stepped so that the start-to-stop delay runs from 150 ps to 750 ps in 100 ps steps,
+past the end of the chain. The cover is 223.2 ps, one spacing at 560 MHz, over the step. The
+bias, DAC tap, DCO start and divider rows were not run again after the TDC changed. The TDC now
+loads the ring phases rather than the divider's half-phases, so the DCO start and divider rows
+above are for the older phase loads.
 
 The well buffer after its change, at the sign-off corners (schematic, the same commit):
 
