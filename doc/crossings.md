@@ -33,12 +33,11 @@ codes (the blocks row takes the lesser). The supply-ramp bench runs its three de
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no extraction). The bias, DAC
-and DCO ran at the commit that gated the ring's pull-downs (b59668c), so the ring saw the phase
-loads of the 24-stage TDC and the two-phase divider. The divider ran after the 40-stage TDC
-and the eight-phase divider were merged (a0e7cc2). The well buffer ran again after
-its change (aae5d02, see below), each run with `signoff sim` from the folder named in the
-table. The times are the start of each run in UTC.
+Every figure below comes from the schematic (estimated wire loads, no extraction). The bias and DAC
+taps ran at the commit that gated the ring's pull-downs (b59668c). The well buffer ran again after
+its change (aae5d02, see below), and the DCO start, divider and vernier benches after the TDC
+that stops on the divider edge was merged (c4272fd), each run with `signoff sim` from the folder
+named in the table. The times are the start of each run in UTC.
 
 | Block | Bench | Crossing | Figures | Row | Status | Run |
 |---|---|---|---|---|---|---|
@@ -54,14 +53,14 @@ table. The times are the start of each run in UTC.
 | codelock_dac_amp | ramp | ff_hot | ramp 0.001 V, start 0.244 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:46, /work/runs/h5/ramp_K_ff_hot |
 | codelock_dac_amp | ramp | ff_rc_high | ramp 0.001 V, start 0.270 V, 130 ns | ramp_well and well_start | met | 2026-12-21 17:48, /work/runs/h5/ramp_K_ff_rc_high |
 | codelock_dac_amp | ramp | ss_rc_low | ramp 0.013 V, start 0.331 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:48, /work/runs/h5/ramp_K_ss_rc_low |
-| codelock_dco | dcostart | ss_cold | 0 failed starts of 6, 389 MHz on band 64 | dco_start, 0 | met | 2026-12-20 21:44 |
-| codelock_dco | dcostart | ff_hot | 0 of 6, 555 MHz | dco_start | met | 2026-12-20 21:45 |
-| codelock_dco | dcostart | ff_rc_high | 0 of 6, 518 MHz | dco_start | met | 2026-12-20 21:46 |
-| codelock_dco | dcostart | ss_rc_low | 0 of 6, 518 MHz | dco_start | met | 2026-12-20 21:47 |
-| codelock_div | div | ss_cold | 0 wrong counts, hold margin 452 ps, edge offset -7.8 ps | div_count, 0 | met | 2026-12-20 22:42 |
-| codelock_div | div | ff_hot | 0, 320 ps, 3.7 ps | div_count | met | 2026-12-20 22:45 |
-| codelock_div | div | ff_rc_high | 0, 262 ps, 10.5 ps | div_count | met | 2026-12-20 22:48 |
-| codelock_div | div | ss_rc_low | 0, 413 ps, -9.2 ps | div_count | met | 2026-12-20 22:51 |
+| codelock_dco | dcostart | ss_cold | 0 failed starts of 6, 395 MHz on band 64, phase load 25.5 fF | dco_start, 0 | met | 2026-12-21 18:17, /work/runs/h5/dcostart_ss_cold |
+| codelock_dco | dcostart | ff_hot | 0 of 6, 563 MHz, 25.8 fF | dco_start | met | 2026-12-21 18:18, /work/runs/h5/dcostart_ff_hot |
+| codelock_dco | dcostart | ff_rc_high | 0 of 6, 525 MHz, 26.0 fF | dco_start | met | 2026-12-21 18:19, /work/runs/h5/dcostart_ff_rc_high |
+| codelock_dco | dcostart | ss_rc_low | 0 of 6, 527 MHz, 25.4 fF | dco_start | met | 2026-12-21 18:19, /work/runs/h5/dcostart_ss_rc_low |
+| codelock_div | div | ss_cold | 0 wrong counts, hold margin 415 ps, edge offset 5.7 ps | div_count, 0 | met | 2026-12-21 18:17, /work/runs/h5/div_ss_cold |
+| codelock_div | div | ff_hot | 0, 288 ps, 14.0 ps | div_count | met | 2026-12-21 18:20, /work/runs/h5/div_ff_hot |
+| codelock_div | div | ff_rc_high | 0, 233 ps, 19.4 ps | div_count | met | 2026-12-21 18:22, /work/runs/h5/div_ff_rc_high |
+| codelock_div | div | ss_rc_low | 0, 377 ps, 5.8 ps | div_count | met | 2026-12-21 18:25, /work/runs/h5/div_ss_rc_low |
 | codelock_tdc | vernier | ss_cold | 0 bad words, step 22.8 ps, cover 4.08, codes 6 to 32, done 6.34 ns | vernier_order, 0 | met | 2026-12-21 18:11, /work/runs/h5/vernier_ss_cold |
 | codelock_tdc | vernier | ff_hot | 0 bad words, step 16.1 ps, cover 2.88, codes 8 to 40, done 4.74 ns | vernier_order | met | 2026-12-21 18:11, /work/runs/h5/vernier_ff_hot |
 | codelock_tdc | vernier | ff_rc_high | 0 bad words, step 14.9 ps, cover 2.67, codes 9 to 40, done 4.35 ns | vernier_order | met | 2026-12-21 18:03, /work/runs/h5/vernier_ff_rc_high |
@@ -71,9 +70,9 @@ The vernier rows are those of the TDC that stops on the divider edge (a321713, m
 well buffer's change as c4272fd). Its bench runs the vernier in K1 mode, p2 against p3, with the
 ring period stepped so that the start-to-stop delay runs from 150 ps to 750 ps in 100 ps steps,
 past the end of the chain. The cover is 223.2 ps, one spacing at 560 MHz, over the step. The
-bias, DAC tap, DCO start and divider rows were not run again after the TDC changed. The TDC now
-loads the ring phases rather than the divider's half-phases, so the DCO start and divider rows
-above are for the older phase loads.
+TDC now loads the ring phases rather than the divider's half-phases, so the DCO start and divider
+benches ran again with it. The bias and DAC tap rows were not run again, since
+neither block changed.
 
 The well buffer after its change, at the sign-off corners (schematic, the same commit):
 
