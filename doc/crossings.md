@@ -18,8 +18,8 @@ run it. Its rows copy the limits of the rows that the same benches guard at the 
 The table of the last run is written to `build/crossings/table.md`, and the benches' own figures
 are in each run's folder under `build/crossings/BENCH/CROSSING`. A whole run took about two
 hours with the older TDC, most of it in the vernier bench. The vernier bench of the TDC that stops
-on the divider edge takes six or seven minutes a crossing.
-`BENCHES=ramp CROSSINGS=ss_cold make crossings` narrows it to one bench and one crossing.
+on the divider edge takes six or seven minutes a crossing. For example,
+`BENCHES=ramp CROSSINGS=ss_cold make crossings` narrows a run to one bench and one crossing.
 
 A change to the well buffer has to keep the DAC rows at the sign-off corners. The blocks bench
 also runs the vernier and the DCO bands, so the DAC bench is run alone with its own
@@ -71,10 +71,10 @@ well buffer's change as c4272fd). Its bench runs the vernier in K1 mode, p2 agai
 ring period stepped so that the start-to-stop delay runs from 150 ps to 750 ps in 100 ps steps,
 past the end of the chain. The cover is 223.2 ps, one spacing at 560 MHz, over the step. The
 TDC now loads the ring phases rather than the divider's half-phases, so the DCO start and divider
-benches ran again with it. The bias and DAC tap rows were not run again, since
-neither block changed.
+benches ran again with it. The bias and DAC tap rows were not run again, since neither block
+changed.
 
-The well buffer after its change, at the sign-off corners (schematic, the same commit):
+The well buffer after its change, at the sign-off corners (schematic, aae5d02):
 
 | Bench | Corner | Figures | Rows | Status | Run |
 |---|---|---|---|---|---|
