@@ -16,7 +16,7 @@ Xln4 lmid2 fold_ok vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.12
 Xlp3 on onb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 Xln3 on onb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     $ lvt, holds on low from vdd near 0.4 V
 Xcu onb vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5                                                       $ about 55 fF, ten times the gate load of onb
-Xcd on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                      $ about 0.2 pF, outweighs the clamp gate to vdd
+Xcd on vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12                                                      $ about 0.3 pF, outweighs the clamp gate to vdd
 
 * fold bias detector
 * foldb is preset high while en is low and only falls once the cascode diodes carry
@@ -29,14 +29,18 @@ Xfin fold_ok foldb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.1
 
 * bias, 10 uA units from the bias block
 Xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1       $ unit diode, L=2 for mirror accuracy
-Xnp1a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ three units, 30 uA into the source diode: vbp carries 2 pF of folding gates, one unit took 140 ns to bring it down
+Xnp1a vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ five units, 50 uA into the source diode: vbp carries 3.3 pF of folding gates, one unit took 140 ns to bring down 2 pF
 Xnp1b vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xnp1c vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xnp1d vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xnp1e vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xnp2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 10 uA into the cascode diode
-Xpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ three units of 1/11 of a folding source, so the ratio holds without width effects
+Xpda vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ five units of 1/18 of a folding source, so the ratio holds without width effects
 Xpdb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xpdc vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
-Xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ narrow, so fa and fb sit about 0.2 V below vdd
+Xpdd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xpde vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ narrow, so fa and fb sit about 0.2 V below vdd
 Xpna vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1          $ two units, 20 uA into two cascode diodes: same vbnc, charged twice as fast at start-up
 Xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xnca vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1        $ weak diode, keeps the mirror drains out of triode
@@ -50,17 +54,17 @@ Xm2 fb vin tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=60 ad=8.7 as=11.6 pd=1.74 
 Xnt tail ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1         $ 100 uA tail, about 1 mS per side
 
 * folded cascode
-Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=110 ad=15.9 as=19.1 pd=2.9 ps=25.5 nf=1          $ 110 uA at Vdsat 0.18 V; wide for 0.8 mV of input-referred sigma
-Xp2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=110 ad=15.9 as=19.1 pd=2.9 ps=25.5 nf=1
-Xp3 c vbpc fa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
-Xp4 d vbpc fb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+Xp1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1          $ 1.2 to 1.45 times the tail over the corners, so a switched pair never empties its cascode branch
+Xp2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=180 ad=26.0 as=31.3 pd=4.74 ps=41.7 nf=1
+Xp3 c vbpc fa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1            $ wide for a small overdrive, so d can rise to 0.39 V below vdd at ff, 85 C
+Xp4 d vbpc fb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1
 Xn3 c vbnc ma vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1           $ wide for a high gm at mb, the compensation node
 Xn4 d vbnc mb vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1
-Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1             $ 60 uA mirror; its slow pole damps the loop at the bottom code
+Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1             $ 100 uA mirror; its slow pole damps the loop at the bottom code
 Xn6 mb c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1
 
 * output stage and compensation
-Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 ad=11.6 as=14.5 pd=2.32 ps=22.9 nf=1   $ 100 uA at 80 mV Vds at the top code; wider only adds gate load
+Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 ad=3.6 as=5.4 pd=0.73 ps=13.6 nf=1   $ narrow enough that d stays inside the cascode's range at ff, 85 C, and still 100 uA at 80 mV Vds at the top code
 * Xno has its own diode rather than ibias: its 0.35 pF gate would slow ibias, and through
 * nbo it only starts to pull once vbp is up and the clamp has let go.
 Xno vout nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1           $ 100 uA, pulls the well down at 50 V/us
@@ -78,7 +82,7 @@ Xsp2 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 
 Xsn4 nbo onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 Xsm mb onb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1        $ weak, so once vbnc is up Xn4 sets mb against it
 Xsp3 d on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xcl vout on vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 ad=5.8 as=8.7 pd=1.16 ps=21.7 nf=1      $ lvt and wide, so it carries the well charging current from vdd = 0.5 V on a 1 us ramp at -40 C
+Xcl vout on vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 ad=8.7 as=13.0 pd=1.74 ps=32.5 nf=1      $ lvt and wide, so it carries the well charging current from vdd = 0.5 V on a 1 us ramp at -40 C
 
 * wire loads
 Cw_onb onb vss 2f
