@@ -95,3 +95,23 @@ meets both rows at every corner. Before it, the same words decoded with other va
 16 at ff, doc/decode_sweep.md), but no way of taking K yet gives those values: one calibration
 word reads one to two steps low and differs between phase pairs. The rows stay pending until K
 is measured as the controller will measure it.
+
+## well_start at the corner crossing of ss devices, -40 °C and 1.71 V (at most 0.35 V)
+
+The row is met at tt, ss and ff. The crossing run in doc/crossings.md gave 0.368 V. Each attempt
+below is a trace deck of the supply-ramp bench's start case at that crossing (schematic,
+2026-12-21).
+
+| # | Change | Start figure | Note |
+|---|---|---|---|
+| 1 | Soft start, 0.5 pF and 1 pF on nbo | 0.314 V, 0.350 V | settles 204 and 250 ns after `en` |
+| 2 | 0.5 pF and 1 pF bypass on vbnc | 0.297 V, 0.292 V | still rings, settles 182 and 204 ns after `en` |
+| 3 | Output device at 40 µm and at 25 µm alone | 0.369 V, 0.362 V | no effect, the cause is in the first stage |
+| 4 | Folding sources at 180 µm alone | 0.255 V | ff, 85 °C, 1.71 V then settles 40.8 mV from its tap |
+| 5 | Folding sources at 180 µm, cascodes at 20 to 30 µm, output device at 25 to 40 µm | 0.277 to 0.303 V | gain at ff and 85 °C 36 dB |
+| 6 | Folding 180 µm, cascodes 40 µm, output 25 µm | 0.297 V | ss settling grew from 163 to 179 ns |
+| 7 | The same with five vbp diode units | 0.313 V | ss settling back to 163 ns |
+| 8 | The same with a 60 µm clamp and 0.3 pF gate hold | 0.315 V | kept; ramp_well at the crossing 0.335 V |
+
+The kept circuit meets the row at the crossing and at tt, ss and ff (0.299, 0.278 and 0.325 V in
+the supply-ramp bench).

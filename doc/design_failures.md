@@ -181,6 +181,27 @@ because the first stage's c node jumps as the input pair leaves its switched sta
 through vbnc and mb into the well. A 1 pF capacitor on vbnc cut ff to 0.30 V but slowed the
 settling to 143 ns and moved the small-signal design, so it was left out.
 
+**Start ringing at ss devices, -40 °C and 1.71 V.** At that crossing the well forward-biased by
+0.368 V while the buffer started, then rang near 220 MHz with the output device cut off on each
+swing. The tail carried 119 µA against 91 µA in each folding source, so with the clamp on and the
+input pair fully switched one cascode branch and the NMOS mirror went dark, and c's jump coupled
+into the well through Xn6, mb and Cc as the pair came back. The folding sources are now 1.2 to
+1.45 times the tail at every corner, with two more vbp diode units so vbp still comes up as fast.
+The start figure at that crossing is 0.315 V with a single dip and no ringing (supply-ramp bench,
+start deck, run ramp_K_ss_cold).
+
+**Gain lost at ff devices, 85 °C and 1.71 V.** The well settled 8.3 mV from its tap. The lvt
+output device needed only 0.275 V of gate drive, which put d above the PMOS cascodes' range, so
+Xp4 and Xp2 ran in triode and the loop gain at code 128 fell to 29 dB against the folding
+sources' mismatch. A narrower output device (25 µm) and wider cascodes (40 µm) bring it back to
+47 dB and 0.8 mV. The cost is phase margin at ff, now 37.6° and 47.4° at codes 0 and 255 (46.6°
+and 63.8° before), and settling at ff of 19.2 ns (DAC bench alone, benches/crossings/dac.toml).
+
+**Ramp margin at ss devices and -40 °C.** With the narrower output device the 1 µs supply ramp
+forward-biased the well by 0.349 V. The old 80 µm device had leaked enough to pull the well up
+before the clamp conducts. A 60 µm clamp with a 0.3 pF gate hold capacitor gives 0.335 V
+(supply-ramp bench, run ramp_K_ss_cold).
+
 ## TDC
 
 **Delays printed to six digits.** ngspice printed the conversion times with six significant
