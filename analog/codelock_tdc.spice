@@ -162,9 +162,12 @@ Xpb n rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.2
 xo n y vdd vss tdc_inv
 .ends
 * input buffers
-* k = 2: with the reference on the divider edge (about 0.15 period after p0 at the pins), p2
-* rises some 50 to 250 ps after the clear ends from 560 to 720 MHz, while p2 and p4 are low
-* when it ends, so the K words start and stop on the first edges after the clear.
+* k = 2. In lock the reference sits on div, which the divider retimes on the half-phase after
+* p0 (303 ps after p0 at tt and 640 MHz), so p2 reaches its pin about 90 ps after the reference.
+* The K words need p(k) to reach its latch after the clear ends, and p(k+2), which falls a
+* quarter period before p(k) rises, to have fallen there by then. p2 arrives 140 ps after the
+* end of the clear at tt, near the middle of that 390 ps window, where p1 would arrive 55 ps
+* before it and p3 near its far end.
 xbref ref rb vdd vss tdc_inbuf
 xbdiv div db vdd vss tdc_inbuf
 xbk0 p2 kb0 vdd vss tdc_inbuf

@@ -1,6 +1,6 @@
 #!/bin/bash
-# Capacitance that the ring's neighbours in the IP (divider with the TDC's load on its half-phases,
-# output gate and driver, and 50 um of wire) put on one phase, and on p0 with the divider.
+# Capacitance that the ring's neighbours in the IP (divider, TDC, output gate and driver, and
+# 50 um of wire) put on one phase, and on p0 with the divider.
 # Small-signal at 100 MHz, averaged over both logic levels, at the corner.
 set -euo pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
@@ -27,16 +27,21 @@ vp6 p6 0 dc {$vdd - level}
 vp7 p7 0 dc {$vdd - level}
 vhigh high 0 $vdd
 
-* The TDC hangs on the divider's half-phases, not on the ring, and its latches keep the operating
-* point from converging, so its copies' clock pins and wire stand in as 13 fF on each half-phase.
-ch0 h0 0 13f
-ch1 h1 0 13f
-ch2 h2 0 13f
-ch3 h3 0 13f
-ch4 h4 0 13f
-ch5 h5 0 13f
-ch6 h6 0 13f
-ch7 h7 0 13f
+* The TDC's load on each phase: a sampler's input device (its tail node held at ground), the
+* first two gates of a calibration buffer or of its dummy, and 30 um of wire, as in
+* codelock_tdc. The whole TDC is left out because its latches keep the operating point from
+* converging.
+.subckt tdc_phase_load p vdd vss
+xs t p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 m1 p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1 m1 p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xn2 m2 m1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
+rt t vss 1
+cw p vss 6f
+.ends
+xt0 p0 vdd vss tdc_phase_load
+xt1 p1 vdd vss tdc_phase_load
 xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 vss vss vss vss high div div4 h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
 xg0 vdd vss high p0 g0 q0 codelock_outgate
 xg1 vdd vss high p1 g1 q1 codelock_outgate

@@ -233,13 +233,13 @@ check_sweep() {
         lastone = b; ones += b
       }
       code[n] = ones; good[n] = clean; cw[n] = $9; pa[n] = $18; pb[n] = $19
-      if ($1 != "far") { skew += $13 - $2; near++ }
+      if ($1 !~ /^far/) { skew += $13 - $2; near++ }
     }
     END {
       if (!near) { print "tdc: no near words" > "/dev/stderr"; exit 1 }
       skew /= near
       for (r = 1; r <= n; r++) {
-        x[r] = (lab[r] == "far") ? plan[r] + skew : pin[r]
+        x[r] = (lab[r] ~ /^far/) ? plan[r] + skew : pin[r]
         if (good[r] && done[r] == 1 && code[r] > 0 && code[r] < stages) { sx += x[r]; sy += code[r]; sxx += x[r] ^ 2; sxy += x[r] * code[r]; m++ }
       }
       if (m < 3) { print "tdc: fewer than three words inside the vernier" > "/dev/stderr"; exit 1 }
@@ -260,7 +260,7 @@ check_sweep() {
           else if (ea != eb) excused++
           else { checked++; if (c != ea) coarse++ }
         }
-        if (lab[r] != "far" && (stcmin == "" || stc[r] < stcmin)) stcmin = stc[r]
+        if (lab[r] !~ /^far/ && (stcmin == "" || stc[r] < stcmin)) stcmin = stc[r]
       }
       # order in x
       for (r = 1; r <= n; r++) idx[r] = r
@@ -342,21 +342,20 @@ case $mode in
     ;;
 
   ci | full)
-    # The reference against div in the normal mode at TDC_CI_MHZ (default 640), p0 300 ps
-    # ahead of div at the sources. near: x (the reference after div at the sources) in steps of
+    # The reference against div in the normal mode at TDC_CI_MHZ (default 640), with p0 300 ps
+    # ahead of div at the sources, so the phases stay with div and the reference moves past them. near: x (the reference after div at the sources) in steps of
     # TDC_CI_STEP ps (20, 2 for full) from -760 to +640 ps, which passes both ends of the
-    # vernier by at least a spacing at every corner. far: every 1.25 ns over the rest of the
-    # reference period, each conversion in a slot of one reference period with div a square wave.
+    # vernier by at least a spacing at every corner. far: every 2.5 ns over the reference period
+    # from 1.25 ns, each conversion in a slot of one reference period with div a square wave.
     mhz=${TDC_CI_MHZ:-640}
     T=$(period_of "$mhz")
     step=${TDC_CI_STEP:-20}
     [ "$mode" = full ] && step=${TDC_CI_STEP:-2}
     period=25000
     awk -v T="$T" -v d="$step" 'BEGIN { n = 0
-      for (x = -760; x <= 640 + 1e-6; x += d) printf "near%d %.3f %.3f %.3f -300 0 2000 8500 0\n", int(n++ / 8), x, x, T }' > "$dir/${mode}_near.plan"
+      for (x = -760; x <= 640 + 1e-6; x += d) { printf "near%d %.3f %.3f %.3f %.3f 0 2000 8500 0\n", int(n / 8), x, x, T, -x - 300; n++ } }' > "$dir/${mode}_near.plan"
     awk -v T="$T" -v P="$period" 'BEGIN {
-      for (x = -P / 2 + 1250; x < P / 2; x += 1250) if (x < -800 || x > 700)
-        printf "far %.3f %.3f %.3f -300 0 %.3f %.3f 0\n", x, x, T, P / 2, P / 2 }' > "$dir/${mode}_far.plan"
+      for (x = -P / 2 + 1250; x < P / 2; x += 2500) printf "far%d %.3f %.3f %.3f %.3f 0 %.3f %.3f 0\n", n++ % 2, x, x, T, -x - 300, P / 2, P / 2 }' > "$dir/${mode}_far.plan"
     convert "${mode}_near" "$dir/${mode}_near.plan" "$period" 0 1 0 16 1500
     convert "${mode}_far" "$dir/${mode}_far.plan" "$period" 0 1 0 16 1500
     cat "$dir/${mode}_near.rows" "$dir/${mode}_far.rows" > "$dir/$mode.rows"
