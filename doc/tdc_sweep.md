@@ -1,85 +1,68 @@
 # TDC sweeps
 
-The TDC takes the divider's eight half-phases. Each delayed copy is a copy of the divider's
-retiming flop and output stage clocked by one half-phase, then the front end and the delay line
-that the start also passes. The samplers take the copies' front ends on the rising reference
-edge, and the octant is registered on the falling edge. That register picks the stop copy of the
-next conversion, so the edge selector is static while the copies arrive. The vernier then
-measures from the reference to the first rising edge of the copy after the previous octant. A
-word is decoded with the stop taken from the coarse bits of the word before it, as the
-controller does.
+The vernier starts on the reference and stops on the divider's own edge, delayed by D (four
+stages of the stop chain, about 17 steps at tt). With the reference on the divider edge the
+count sits near the middle of the 40-stage chain, and it falls by one for each step that the
+reference comes later. A reference later than D reads 0, and one more than about 23 steps early
+reads 40. A reference far ahead of `div` still gets a stop, from the start delayed by about
+1.1 ns at tt, so every word comes with `done`. The eight phase samplers are clocked from the
+selected start and matter only for words at either end.
 
-Three sweeps share one bench, `tdcsweep`, and differ only in their set of reference delays:
+The sweep bench (`tdcsweep`) moves the reference against `div` in the normal mode at 640 MHz.
+The phases stay 300 ps ahead of `div` at the sources, as the divider places them, so the
+reference moves past them too.
 
-| Set | Reference delays | Conversions a corner | Where |
+| Set | Reference after div at the sources | Words a corner | Where |
 |---|---|---|---|
-| CI | -12, 0 and +12 ps from each of the eight sampler instants, at 720 MHz | 24, 8 settling, and about 10 to find the instants | `signoff run` (row tdc_sweep) |
-| instants | 2 ps steps within 30 ps of each sampler instant, at 560 and 720 MHz | 496, and 16 settling | `make tdc-instants CORNER=...` |
-| full | 2 ps steps over two spacings around h0, at 560 and 720 MHz | about 400 | `make tdc-sweep CORNER=...` |
+| near | -760 to +640 ps in 20 ps steps | 71 | `signoff run` (row tdc_sweep) |
+| far | -11.25 to +11.25 ns in 2.5 ns steps | 10 | `signoff run` (row tdc_sweep) |
+| full | near in 2 ps steps, with the far set | 711 | `make tdc-sweep CORNER=...` |
 
-Each sampler instant is one run of conversions, and every second run is swept downwards, so a
-stale selection is met from both sides. The runs are dealt to `TDC_JOBS` decks (4 by default),
-and each run is led in by a settling conversion at its first delay. That conversion sets the
-octant the run starts from and is not counted. Without it the first word of a run followed the
-last octant of the run before it in the same deck, four spacings away, and fell off the end of
-the vernier.
+The near span passes both ends of the vernier by more than a spacing at every corner: the early
+end lies at most about 560 ps ahead of `div` and the late end at most about 420 ps after it. Each
+far word takes one reference period, with `div` a square wave, so a late reference meets `div`
+already high and an early one meets no `div` edge before the late start.
 
-A word fails when it is dropped (no `done`, or a fine code of 0 or 40), when its fine bits are
-not a clean thermometer code, when it decodes more than two vernier steps from the reference
-delay once the mean offset is removed, or when it decodes more than a step below the word before
-it in delay order.
+A word fails when it has no `done`, when its fine bits are not a clean thermometer code, when its
+count lies more than two from the line fitted to the words inside the vernier (clamped to 0 and
+40, so an early word must read 40 and a late one 0), when it reads higher than the word before it
+in reference delay, or when a coarse bit differs from its phase pair. A coarse bit is checked
+only where the pair keeps its order at the TDC pins from 40 ps before to 80 ps after the sampler
+clock crosses half supply, because a sampler decides some tens of ps after its clock. The bench
+prints each count, the fitted step and lock code (the count with the reference on `div` at the
+pins), and the reach on either side.
 
-## Stop selectors
+## Calibration words
 
-Each selector is eight equal inputs onto one node, each a buffer and a transmission gate, and
-the start path runs through a selector of its own with input 0 selected. The first version
-merged the eight gated copies in a NAND4 tree. There the output had to charge every inner node
-of the stack between the selected input and the output, so the stop came 16 to 27 ps later for
-each place down the stack, and the two NAND4s differed by 5 to 11 ps. Over the eight phases the
-fine code of one reference delay spread from 11 to 16 at tt, and three CI words decoded more
-than two steps off. With the transmission gates every phase gives 15 or 16 at tt. The mean code
-rose by about two steps (the stop of phase 1, which the old start replica matched, gave 14), so
-the TDC's offset against the divider moved by about 30 ps at tt.
+`benches/tdc.sh cal` takes the words that the controller averages in lock: sixteen in each of the
+D, K1 and K2 modes at 640 MHz and N = 16, with the reference on `div` at the TDC pins. It writes
+them as a word table (runs `d`, `k1` and `k2`) for the decoder's table tool. `div` comes from a
+kit buffer placed where the divider puts it after p0, which the divider bench's deck measures in
+the same run (303 ps at tt). The divider itself in the TDC deck was too slow for this: it had not
+finished 91 ns of transient after 356 s of CPU at tt. The D and K words do not depend on the
+shape of `div`'s edge, because in the D mode it passes one input buffer into both paths and in
+the K modes no path at all.
 
-## Simulation cost
+## Choices in the circuit
 
-The deck lets ngspice choose its steps from the truncation error with `trtol` at 0.5, and runs
-KLU with device bypass. The windows then take small steps and the idle time large ones, and
-every word of the vernier bench equals that of a fixed 5 ps step. Looser settings move words:
-at `trtol` 1 one word at ff moved by a code (step 12.99 ps against 13.16 ps), and at `trtol` 2
-words at tt moved. The times below are the CPU time of the vernier bench's deck (eight
-conversions, one of them settling), schematic, 2026-12-21, before the selector change.
+The calibration selectors are transmission gates onto one node, one per input. A NAND2 and NAND3
+tree put about 20 ps between its top and middle inputs, which moved the D word by a further code
+against the normal word. The delay lines after the selectors rise and fall within about
+10 ps of each other. With the lines' 0.84 um pfet the fall was 50 ps slower a line, and in the K
+modes the previous pulse of p3 or p4 was still high at its latch when the clear ended, so the K1
+and K2 words read 0.
 
-| Corner | 5 ps steps | trtol 0.5, KLU, bypass | Words |
-|---|---|---|---|
-| tt | 688 s | 200 s (at `trtol` 1) | equal at `trtol` 1, KLU and bypass |
-| ss | 740 s | 280 s | equal, step 21.37 ps, cover 3.83 |
-| ff | 607 s | 315 s | equal, step 13.16 ps, cover 2.36 |
-
-A CI conversion costs about 33 s of CPU at tt, so the CI set with its settling conversions takes
-about 18 minutes a corner, and the instants set about 4.7 hours.
-
-## Finding the instants
-
-A sampler decides well after rclk crosses mid-swing, because rclk rises in about 190 ps (10 to
-90% at tt), which keeps the StrongARM's precharge devices on, and a StrongARM whose inputs swap
-while it evaluates resolves late. Centring the set on the taps' crossing at rclk therefore
-flipped no coarse bit at tt. The bench first runs one probe conversion that times the taps and
-rclk against the pins, then bisects the reference delay at which coarse bit 0 flips, within a
-quarter period either side, until it is known within one CI step (9 or 10 single conversions).
-The plan is shifted by that delay, and the bench prints it with the probe's figures.
+Each input buffer is four inverters whose first two are balanced and lightly loaded, because the
+buffer's delay follows its input edge and `div`'s edge at the pin is slower than the reference's.
+The residue shows in the bench: with `div` from a kit buffer (about 200 ps from 20 to 80 %
+against 50 ps for the reference), the D word reads two counts below the normal word with the
+two edges aligned at the pins (15 against 17 at tt). The lock-offset row of the divider-edge bench
+measures what this leaves with the divider's own edge.
 
 ## Runs
 
-The runs below are on the schematic at 720 MHz, 2026-12-21. CPU is the bench's total.
+The runs below are on the schematic, 2026-12-21. CPU is the bench's total.
 
-| Corner | TDC | Figures | CPU |
-|---|---|---|---|
-| tt | copies on the half-phases, start taken at the clear's end | 0 fails, fine codes 1 to 10, instant 12.9 ps after the h0 pin edge, 8 of 8 instants flipped | 1435 s |
-| ss | the same | 0 fails, fine codes 2 to 11, instant 14.1 ps after h0, 8 of 8 flipped | 1559 s |
-| ff | the same | 8 missed words: with the start held to the clear's end, a stop within 10 ps of it gave code 0 | 2197 s |
-| ff | clear ending 69 ps before the start | 0 fails, fine codes 4 to 18, instant 27.9 ps after h0, 8 of 8 flipped, largest error 1.7 ps | not recorded (about 18 minutes on three cores) |
+RUNS
 
-CI_RUNS
-
-The instants and full sets have not been run on the current design.
+The full set has not been run.
