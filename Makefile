@@ -43,13 +43,11 @@ tdc-instants: all
 	TDC_CI_HALF=30 TDC_CI_STEP=2 TDC_CI_FREQS="560 720" \
 	  signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_instants/$(CORNER)
 
-# the divider-edge bench with the reference in 25 ps steps to 0.6 period, then 120 ps steps
-# early and 40 ps steps late to 1.5 periods, 147 words in five decks against the CI bench's one
-# deck; the figures go into doc/decode_sweep.md with the run. A reference that moves later by
-# more than about half a spacing in one cycle passes the stop chosen by the word before, so the
-# late run takes the smaller steps.
+# the divider-edge bench with the reference in 25 ps steps from 500 ps late to 475 ps early, then
+# 50 ps steps on to 1.5 periods either side, 115 words in three decks against the CI bench's 13;
+# the figures go into doc/decode_sweep.md with the run
 decode-sweep: all
-	DECODE_DECKS="down:25..-925/-25 up:-50..925/25 down_far:-460..-2380/-120 up_far:460..1460/40 top_far:1420..2380/40" \
+	DECODE_DECKS="mid:500..-475/-25 late:525..2325/50 early:-500..-2350/-50" \
 	  signoff sim signoff/codelock.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
 
 # Sixteen bench runs at once, so a short bench does not wait behind the loop runs for one of

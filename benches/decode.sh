@@ -1,79 +1,121 @@
 #!/bin/bash
-# Divider-edge bench: benches/decode.sp runs, each word through the controller's own decoder
-# usage: decode.sh                      (command bench, from benches/codelock.sh)
-#        decode.sh table TABLE K OUTDIR [SKIP] (decode and check a table of conversions)
+# Divider-edge bench around benches/decode.sp, every word through the controller's decoder
+# usage: decode.sh                            (command bench, from benches/codelock.sh)
+#        decode.sh near                       (a few words around the zero, for the loop bench)
+#        decode.sh table WORDS D K ZERO OUTDIR (decode and check a word table)
 set -euo pipefail
 
 root=$PWD
 period=1562.5
 meas=${MEAS:-$root/build/bin/meas}
 
-# decode TABLE K OUTDIR [SKIP]: the table through codelock_tdc_norm, then the figures
-# The first two rows of each run lead the decoder in, SKIP lists further rows as "RUN ROW" that
-# are not counted, and a run named *_far counts only beyond 0.6 period, where the run at 25 ps
-# steps ends. Every counted word must decode, without a fall, without a jump of a spacing or
-# more, with the sign of its offset beyond an eighth of a period and saturated beyond one and an
-# eighth.
-decode() {
-  local table=$1 k=$2 out=$3 skip=${4:-/dev/null}
+# decoder build
+decoder() {
+  local out=$1
   mkdir -p "$out"
-  [ -x "$meas" ] || { echo "decode.sh: $meas is not built" >&2; return 1; }
   iverilog -g2012 -o "$out/decode_table.vvp" -s decode_table \
-    "$root/benches/decode_table.sv" "$root/rtl/codelock_tdc_norm.sv"
-  vvp -n "$out/decode_table.vvp" +table="$table" +k="$k" +out="$out/decoded.txt" > "$out/decode_table.log" ||
+    "$root/benches/decode_table.sv" "$root/rtl/codelock_tdc_norm.sv" ||
+    { echo "decode.sh: decoder build failed" >&2; return 1; }
+}
+
+# value NAME FILE: the figure NAME from a "NAME = VALUE" line
+value() {
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1; exit } END { exit !found }' "$2" ||
+    { echo "decode.sh: $2 gives no $1" >&2; return 1; }
+}
+
+# calibrate OUTDIR: D, K and the coarse zero from the TDC's calibration words at this corner,
+# through the same arithmetic as the controller
+calibrate() {
+  local out=$1
+  mkdir -p "$out"
+  ( TIMEFORMAT='%U %S'
+    { time SIGNOFF_DIR=$out TDC_JOBS=1 bash "$root/benches/tdc.sh" cal > "$out/tdc_cal.txt" 2> "$out/tdc_cal.err"; } 2> "$out/cpu.txt" ) ||
+    { echo "decode.sh: calibration run failed" >&2; tail -20 "$out/tdc_cal.err" >&2; return 1; }
+  local table
+  table=$(value cal_table "$out/tdc_cal.txt") || return 1
+  [ -s "$table" ] || { echo "decode.sh: calibration table $table is missing" >&2; return 1; }
+  decoder "$out"
+  vvp -n "$out/decode_table.vvp" +cal +table="$table" > "$out/cal.log" ||
+    { echo "decode.sh: calibration through the decoder failed" >&2; cat "$out/cal.log" >&2; return 1; }
+  {
+    echo "decode_d_cal = $(value d_cal "$out/cal.log")"
+    echo "decode_k_cal = $(value k_cal "$out/cal.log")"
+    echo "decode_zero_octant = $(value zero_octant "$out/cal.log")"
+  } > "$out/cal.txt"
+}
+
+# decode TABLE D K ZERO OUTDIR [near]: the words through codelock_tdc_norm, then the checks
+# Errors and calibration values are in eighths of a fine step, and one spacing is K of them.
+# Every word must be valid and carry its sign beyond an eighth of a period, the error must not
+# fall, nor jump by a spacing beyond the reference's own move between words less than a spacing
+# apart, an end code must read at least the vernier's reach on its side, and beyond one period
+# and an eighth the error must sit at one period with its sign. The sweep must reach both ends of
+# the vernier and saturate once. The lock offset is the zero crossing, between the last word
+# below zero and the first above it, when they are less than a spacing apart.
+decode() {
+  local table=$1 d=$2 k=$3 zero=$4 out=$5 scope=${6:-sweep}
+  [ -x "$meas" ] || { echo "decode.sh: $meas is not built" >&2; return 1; }
+  decoder "$out"
+  vvp -n "$out/decode_table.vvp" +table="$table" +d="$d" +k="$k" +zero="$zero" \
+    +out="$out/decoded.txt" > "$out/decode_table.log" ||
     { echo "decode.sh: decoder run failed" >&2; cat "$out/decode_table.log" >&2; return 1; }
 
-  awk -v t="$period" 'FILENAME == ARGV[1] { skipped[$1 " " $2] = 1; next }
-    FNR == 1 { next }
-    $1 != run { run = $1; row = 0 }
-    { row++ }
-    row > 2 && !((run " " row) in skipped) && !($1 ~ /_far$/ && $2 < 0.6 * t && $2 > -0.6 * t) { print }' \
-    "$skip" "$out/decoded.txt" > "$out/words.txt"
+  # offset, fine count, error and valid of every word, in table order
+  paste -d ' ' <(awk 'NR > 1 && NF { print $2, $11 }' "$table") \
+    <(awk 'NR > 1 && NF { print $3, $4 }' "$out/decoded.txt") > "$out/words.txt"
   [ -s "$out/words.txt" ] || { echo "decode.sh: no decoded words" >&2; return 1; }
-  { echo "offset_ps err_steps"; awk '$4 == 1 { print $2, $3 }' "$out/words.txt"; } > "$out/valid.txt"
+  awk 'NF != 4 || $2 !~ /^[0-9]+$/ { bad = 1 } END { exit bad }' "$out/words.txt" ||
+    { echo "decode.sh: the decoded words do not match the table" >&2; return 1; }
+  { echo "offset_ps error"; awk '$4 == 1 { print $1, $3 }' "$out/words.txt"; } > "$out/valid.txt"
 
-  "$meas" monotonic "$out/valid.txt" --x offset_ps --y err_steps > "$out/monotonic.txt"
+  "$meas" monotonic "$out/valid.txt" --x offset_ps --y error > "$out/monotonic.txt"
   local falls
-  falls=$(awk '$1 == "monotonic_fails" { print $3 }' "$out/monotonic.txt")
-  [ -n "$falls" ] || { echo "decode.sh: no monotonic_fails from meas" >&2; return 1; }
+  falls=$(value monotonic_fails "$out/monotonic.txt") || return 1
 
-  # jumps of a spacing or more beyond the reference's own move, between words less than a
-  # spacing apart
   local jumps
-  jumps=$(sort -g "$out/valid.txt" | awk -v t="$period" -v k="$k" '
+  jumps=$(awk 'NR > 1' "$out/valid.txt" | sort -g | awk -v t="$period" -v k="$k" '
     function abs(x) { return x < 0 ? -x : x }
-    $1 == "offset_ps" { next }
     n++ && $1 - x < t / 8 && abs($2 - y - ($1 - x) * 8 * k / t) >= k { bad++ }
     { x = $1; y = $2 }
     END { print bad + 0 }')
 
-  awk -v t="$period" -v k="$k" -v falls="$falls" -v jumps="$jumps" '
+  awk -v t="$period" -v d="$d" -v k="$k" -v falls="$falls" -v jumps="$jumps" -v scope="$scope" '
     function abs(x) { return x < 0 ? -x : x }
-    { x = $2; y = $3
-      if ($4 != 1) { if (abs(x) <= t) dropped++; else dropped_out++; next }
+    { x = $1; count = $2; y = $3
+      if ($4 != 1) { dropped++; next }
       if ((x > t / 8 && y <= 0) || (x < -t / 8 && y >= 0)) sign++
-      if (abs(x) > 9 * t / 8 && abs(y) != 8 * k) unsaturated++
+      if (count == 0) { late_end++; if (y < d) bound++ }
+      else if (count == 40) { early_end++; if (y > -(320 - d)) bound++ }
+      else inside++
+      if (abs(x) > 9 * t / 8) { beyond++; if (abs(y) != 8 * k || (x > 0) != (y > 0)) unsaturated++ }
       n++; xs[n] = x; ys[n] = y }
     END {
-      # zero crossing between the last word below zero and the first above it
+      if (scope == "sweep") uncovered = (late_end == 0) + (early_end == 0) + (beyond == 0) + (inside == 0)
       for (i = 1; i <= n; i++) {
         if (ys[i] < 0 && (below == "" || xs[i] > xs[below])) below = i
         if (ys[i] > 0 && (above == "" || xs[i] < xs[above])) above = i
       }
-      if (below == "" || above == "") { print "decode.sh: the decoded error does not cross zero" > "/dev/stderr"; exit 1 }
-      bracketed = xs[above] - xs[below] <= t / 8
-      offset = xs[below] + (0 - ys[below]) * (xs[above] - xs[below]) / (ys[above] - ys[below])
-      printf "decode_words = %d\n", n + dropped + dropped_out
+      printf "decode_words = %d\n", n + dropped
+      printf "decode_words_inside = %d\n", inside
+      printf "decode_words_late_end = %d\n", late_end
+      printf "decode_words_early_end = %d\n", early_end
       printf "decode_dropped = %d\n", dropped
-      printf "decode_dropped_outside = %d\n", dropped_out
       printf "decode_monotonic_fails = %d\n", falls
       printf "decode_jump_fails = %d\n", jumps
       printf "decode_sign_fails = %d\n", sign
+      printf "decode_bound_fails = %d\n", bound
       printf "decode_unsaturated = %d\n", unsaturated
-      printf "decode_fails = %d\n", falls + jumps + dropped + sign + unsaturated
-      # The crossing must lie between words less than a spacing apart, or the offset is only
-      # known to lie beyond the nearer of them, and the row has no figure.
-      if (bracketed) {
+      printf "decode_uncovered = %d\n", uncovered
+      printf "decode_fails = %d\n", falls + jumps + dropped + sign + bound + unsaturated + uncovered
+      if (below == "" || above == "") {
+        print "decode.sh: the decoded error does not cross zero" > "/dev/stderr"
+        exit 0
+      }
+      # Without a pair of words less than a spacing apart around the crossing, the offset is
+      # only known to lie beyond the nearer of them, and the row gets no figure.
+      if (xs[above] - xs[below] <= t / 8) {
+        offset = xs[below] - ys[below] * (xs[above] - xs[below]) / (ys[above] - ys[below])
         printf "offset_ps = %.1f\n", offset
         printf "offset_abs_ps = %.1f\n", abs(offset)
       } else {
@@ -84,31 +126,43 @@ decode() {
 }
 
 if [ "${1:-}" = table ]; then
-  decode "$2" "$3" "$4" "${5:-}"
+  [ $# -eq 6 ] || { echo "usage: decode.sh table WORDS D K ZERO OUTDIR" >&2; exit 2; }
+  decode "$2" "$3" "$4" "$5" "$6"
   exit
 fi
 
+mode=${1:-sweep}
+case $mode in
+  sweep) folder_name=decode ;;
+  near) folder_name=decode_near ;;
+  *) echo "decode.sh: unknown mode $mode" >&2; exit 2 ;;
+esac
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-dir=$SIGNOFF_DIR/decode
+dir=$SIGNOFF_DIR/$folder_name
 jobs=${DECODE_JOBS:-2}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 
-# Decks of runs, each deck one ngspice run of up to 40 words and each run NAME:WORD,WORD,... with
-# every word an offset in ps from its divider edge, FROM..TO/STEP for a row of them, or an offset
-# and h for a word that lands after a hop and is not counted. The decoder starts afresh with each
-# run and its first two words lead it in. A hop further than the vernier reaches drops the word
-# that lands, and the word after it is not decoded, so a hop lands on three words at one offset
-# of which the last is counted.
-# CI runs one deck of fifteen words, about 67 s of CPU each at tt: the lock point in 25 ps steps
-# from 100 ps late to 125 ps early, across the sampler instants on either side of it (about half
-# a spacing away), and 1.15 periods late, where the error must saturate with its sign.
-# `make decode-sweep` runs the dense set, which also tracks slips beyond the window of a single
-# word.
-ci_deck="near:150,125,100..-125/-25+late:1800,1800,1800"
-decks=${DECODE_DECKS:-$ci_deck}
+# Word sets
+# A set is one or more decks separated by spaces, a deck is one ngspice run of up to 40 words
+# and holds runs separated by "+", and a run is NAME:WORD,WORD,... with every word an offset in
+# ps from its divider edge, or FROM..TO/STEP for a row of them. The decoder starts afresh with
+# each run, and counts slips from word to word within one.
+# The CI set runs once across the window of a single word, from 1.15 periods late, where the
+# error must saturate, to 0.9 period early, where the decoder must count the slip: the coarse
+# region on either side, both ends of the vernier (about 350 ps either side of the lock point at
+# tt, 264 at ff and 434 at ss) and four words 100 ps apart around the lock point.
+# `make decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps
+# steps on to 1.5 periods either side. The near set brackets the zero for the loop bench.
+ci_set="ci:1800,1400,1000,600,380,150,50,-50,-150,-380,-600,-1000,-1400"
+near_set="near:120,60,0,-60,-120"
+if [ "$mode" = near ]; then
+  decks=${DECODE_NEAR:-$near_set}
+else
+  decks=${DECODE_DECKS:-$ci_set}
+fi
 
-# words of one run, one a line: offset and 1 when counted
+# words of one run, one offset a line
 words_of() {
   awk -v spec="${1#*:}" 'BEGIN {
     n = split(spec, item, ",")
@@ -116,9 +170,8 @@ words_of() {
       if (item[i] ~ /^-?[0-9.]+\.\.-?[0-9.]+\/-?[0-9.]+$/) {
         split(item[i], part, /\.\.|\//)
         if (part[3] == 0 || (part[2] - part[1]) / part[3] < 0) bad = 1
-        else for (x = part[1]; (part[3] > 0) ? x <= part[2] + 1e-9 : x >= part[2] - 1e-9; x += part[3]) print x, 1
-      } else if (item[i] ~ /^-?[0-9.]+h$/) print item[i] + 0, 0
-      else if (item[i] ~ /^-?[0-9.]+$/) print item[i] + 0, 1
+        else for (x = part[1]; (part[3] > 0) ? x <= part[2] + 1e-9 : x >= part[2] - 1e-9; x += part[3]) print x
+      } else if (item[i] ~ /^-?[0-9.]+$/) print item[i] + 0
       else bad = 1
     }
     if (bad) { print "decode.sh: bad run " spec > "/dev/stderr"; exit 1 }
@@ -147,9 +200,11 @@ simulate() {
 }
 
 start_time=$(date +%s)
-
-# every deck: its words and the run of each word
 failed=0
+
+# The calibration takes one of the job places while the decks take the others.
+calibrate "$dir/cal" &
+
 number=0
 for deck in $decks; do
   number=$((number + 1))
@@ -158,7 +213,7 @@ for deck in $decks; do
   : > "$dir/$name/words.txt"
   IFS=+ read -ra runs <<< "$deck"
   for run in "${runs[@]}"; do
-    words_of "$run" | awk -v run="${run%%:*}" '{ print run, $1, $2 }' >> "$dir/$name/words.txt" || exit 1
+    words_of "$run" | awk -v run="${run%%:*}" '{ print run, $1 }' >> "$dir/$name/words.txt" || exit 1
   done
   words=$(wc -l < "$dir/$name/words.txt")
   # Each reference pulse must end before the next begins, 12.2 ns before its frame ends.
@@ -172,6 +227,7 @@ for deck in $decks; do
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
 [ "$failed" -eq 0 ] || exit 1
+[ -s "$dir/cal/cal.txt" ] || { echo "decode.sh: no calibration" >&2; exit 1; }
 
 table=$dir/conversions.txt
 {
@@ -182,26 +238,25 @@ table=$dir/conversions.txt
     words=$(wc -l < "$dir/$name/words.txt")
     [ "$rows" -eq "$words" ] || { echo "decode.sh: $name gave $rows of $words words" >&2; exit 1; }
     grep '^row ' "$dir/$name/run.log" | paste -d ' ' "$dir/$name/words.txt" - |
-      awk '{ $2 = ""; $3 = ""; $4 = ""; print }' | tr -s ' '
+      awk '{ $2 = ""; $3 = ""; print }' | tr -s ' '
   done
 } > "$table"
 
-# hop landings, as run and row
-for number in $(seq 1 "$number"); do
-  awk '$1 != run { run = $1; row = 0 } { row++ } $3 == 0 { print run, row }' "$dir/deck$number/words.txt"
-done > "$dir/skip.txt"
+cat "$dir/cal/cal.txt"
+d=$(value decode_d_cal "$dir/cal/cal.txt")
+k=$(value decode_k_cal "$dir/cal/cal.txt")
+zero=$(value decode_zero_octant "$dir/cal/cal.txt")
+if [ "$mode" = near ]; then
+  decode "$table" "$d" "$k" "$zero" "$dir/decoded" near > "$dir/decoded.txt"
+  offset=$(value offset_ps "$dir/decoded.txt") || exit 1
+  echo "lock_offset_ps = $offset"
+  cat "$dir/cal/cpu.txt" "$dir"/deck*/cpu.txt | awk '{ s += $1 + $2 } END { printf "lock_offset_cpu_s = %.0f\n", s }'
+  exit
+fi
+decode "$table" "$d" "$k" "$zero" "$dir/decoded"
 
-# K as the controller measures it: the second word of each deck is converted in calibration mode
-for number in $(seq 1 "$number"); do
-  grep '^row ' "$dir/deck$number/run.log" | sed -n 2p
-done | awk '{ if ($14 != 1 || $11 <= 0 || $11 >= 40) bad = 1; sum += $11; codes = codes " " $11 }
-  END { if (bad || NR == 0) { print "decode.sh: a calibration word was dropped:" codes > "/dev/stderr"; exit 1 }
-        printf "# calibration codes%s\ndecode_k = %d\n", codes, int(sum / NR + 0.5) }' > "$dir/k.txt"
-cat "$dir/k.txt"
-k=$(awk '$1 == "decode_k" { print $3 }' "$dir/k.txt")
-decode "$table" "$k" "$dir/decoded" "$dir/skip.txt"
-
-# CPU time of the ngspice runs, the longest and the sum
-cat "$dir"/*/cpu.txt | awk '{ t = $1 + $2; s += t; if (t > m) m = t }
+# CPU time of the calibration and the decks
+awk '{ printf "decode_cal_cpu_s = %.0f\n", $1 + $2 }' "$dir/cal/cpu.txt"
+cat "$dir"/deck*/cpu.txt | awk '{ t = $1 + $2; s += t; if (t > m) m = t }
   END { printf "decode_cpu_s = %.0f\ndecode_cpu_longest_s = %.0f\n", s, m }'
 echo "decode_wall_s = $(( $(date +%s) - start_time ))"

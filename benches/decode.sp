@@ -4,10 +4,8 @@
 *   .param words=4 olast=-50p o1=25p o2=0 o3=-25p o4=-50p o5=-50p ... o40=-50p
 * Word i puts the reference o_i from the i-th divider edge that the deck aims at, for up to 40
 * words; every o_i must be given, and olast repeats o_words. The deck pauses once the divider has
-* cleared its start state, finds its edge and moves the reference train onto it.
-* The second word is converted in calibration mode, from one phase to the next, and its fine
-* count is K as the controller measures it. Each word is printed as
-* "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
+* cleared its start state, finds its edge and moves the reference train onto it. Every word is
+* converted in normal mode and printed as "row OFFSET_PS C0..C7 FINE DIV_S0 DIV_S1 DONE".
 .include header.spice
 .include cells.spice
 .include kitcells.spice
@@ -110,27 +108,24 @@ Vrefcopy refcopys 0 PULSE(0 {vdd} 5n 300p 300p 5n 1)
 Xrefcopy refcopys vss vss vbench vbench refcopy sky130_fd_sc_hd__clkbuf_4
 Crefcopy refcopy 0 5f
 
-* N = 16 through kit buffers
+* N = 16 and normal mode through kit buffers
 Vhigh high 0 {vdd}
 Xr0 vss vss vss vbench vbench ratio0 sky130_fd_sc_hd__buf_2
 Xr1 vss vss vss vbench vbench ratio1 sky130_fd_sc_hd__buf_2
 Xr2 vss vss vss vbench vbench ratio2 sky130_fd_sc_hd__buf_2
 Xr3 vss vss vss vbench vbench ratio3 sky130_fd_sc_hd__buf_2
 Xr4 high vss vss vbench vbench ratio4 sky130_fd_sc_hd__buf_2
-Xcal cals vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
-
-* calibration mode for the second word, 5 ns either side of it, after the first word has
-* registered an octant; it moves with the reference
-Vcal cals 0 PWL(0 0 {edge(2, o2) - 5n} 0 {edge(2, o2) - 4.7n} {vdd} {edge(2, o2) + 9.7n} {vdd}
-+ {edge(2, o2) + 10n} 0) td={guess - 10n - 290p}
+Xcal0 vss vss vss vbench vbench cal0 sky130_fd_sc_hd__buf_2
+Xcal1 vss vss vss vbench vbench cal1 sky130_fd_sc_hd__buf_2
 
 * divider and TDC, the divider's Johnson counter starting with q1 to q5 low and q6 to q9 high
-* (odd nodes inverted), so that its first rise comes at about 9 ns
+* (odd nodes inverted), so that its first rise comes at about 9 ns; the divider's half-phases
+* h0 to h7 stay open as in the IP
 .ic v(xdiv.n1)={vdd} v(xdiv.n2)=0 v(xdiv.n3)={vdd} v(xdiv.n4)=0 v(xdiv.n5)={vdd}
 .ic v(xdiv.n6)={vdd} v(xdiv.n7)=0 v(xdiv.n8)={vdd} v(xdiv.n9)=0
 Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
 + h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
-Xtdc vdd vss ref cal h0 h1 h2 h3 h4 h5 h6 h7 div div4
+Xtdc vdd vss ref cal0 cal1 p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
@@ -255,7 +250,6 @@ if target gt tdiv
   let fired = delay
 end
 alter @vref[td] = $&delay
-alter @vcal[td] = $&delay
 let tfirst = target + o1_cs - 1n
 
 * The reference buffer drives the TDC and its copy only 5 fF, so the first word lands some 20 ps
@@ -279,7 +273,6 @@ end
 let late = tr - tdv - o1_cs - fired + delay
 let delay = delay - late
 alter @vref[td] = $&delay
-alter @vcal[td] = $&delay
 let now = time[length(time) - 1]
 let tend = target + (words - 1) * frame + olast_cs + 12n
 stop when time = $&tend
