@@ -14,7 +14,7 @@ decoder() {
   local out=$1
   mkdir -p "$out"
   iverilog -g2012 -o "$out/decode_table.vvp" -s decode_table \
-    "$root/benches/decode_table.sv" "$root/rtl/codelock_tdc_norm.sv" ||
+    "$root/benches/decode_table.sv" "$root/rtl/codelock_tdc_norm.sv" "$root/rtl/codelock_tdc_cal.sv" ||
     { echo "decode.sh: decoder build failed" >&2; return 1; }
 }
 
@@ -61,11 +61,11 @@ decode() {
     +out="$out/decoded.txt" > "$out/decode_table.log" ||
     { echo "decode.sh: decoder run failed" >&2; cat "$out/decode_table.log" >&2; return 1; }
 
-  # offset, fine count, error and valid of every word, in table order
-  paste -d ' ' <(awk 'NR > 1 && NF { print $2, $11 }' "$table") \
-    <(awk 'NR > 1 && NF { print $3, $4 }' "$out/decoded.txt") > "$out/words.txt"
+  # offset, fine count, error, valid and inside of every word, in table order
+  paste -d ' ' <(awk 'NR > 1 && NF { f = $11; if (length(f) == 40) f = gsub(/1/, "", f); print $2, f }' "$table") \
+    <(awk 'NR > 1 && NF { print $5, $4, $6 }' "$out/decoded.txt") > "$out/words.txt"
   [ -s "$out/words.txt" ] || { echo "decode.sh: no decoded words" >&2; return 1; }
-  awk 'NF != 4 || $2 !~ /^[0-9]+$/ { bad = 1 } END { exit bad }' "$out/words.txt" ||
+  awk 'NF != 5 || $2 !~ /^[0-9]+$/ || ($4 == 1 && $5 != ($2 > 0 && $2 < 40)) { bad = 1 } END { exit bad }' "$out/words.txt" ||
     { echo "decode.sh: the decoded words do not match the table" >&2; return 1; }
   { echo "offset_ps error"; awk '$4 == 1 { print $1, $3 }' "$out/words.txt"; } > "$out/valid.txt"
 
@@ -148,13 +148,15 @@ bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 # and holds runs separated by "+", and a run is NAME:WORD,WORD,... with every word an offset in
 # ps from its divider edge, or FROM..TO/STEP for a row of them. The decoder starts afresh with
 # each run, and counts slips from word to word within one.
-# The CI set runs once across the window of a single word, from 1.15 periods late, where the
-# error must saturate, to 0.9 period early, where the decoder must count the slip: the coarse
-# region on either side, both ends of the vernier (about 350 ps either side of the lock point at
-# tt, 264 at ff and 434 at ss) and four words 100 ps apart around the lock point.
+# The CI set covers the window of a single word in two runs from the lock point outwards, one to
+# 1.15 periods late, where the error must saturate, and one to 0.9 period early, where the
+# decoder must count the slip. A run begins inside the vernier because a word beyond the window
+# aliases by a period until the words before it show the slip. The runs cross both ends of the
+# vernier (about 350 ps either side of the lock point at tt, 264 at ff and 434 at ss) into the
+# coarse region, and the four words nearest the lock point are 100 ps apart.
 # `make decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps
 # steps on to 1.5 periods either side. The near set brackets the zero for the loop bench.
-ci_set="ci:1800,1400,1000,600,380,150,50,-50,-150,-380,-600,-1000,-1400"
+ci_set="late:50,150,380,600,1000,1400,1800+early:-50,-150,-380,-600,-1000,-1400"
 near_set="near:120,60,0,-60,-120"
 if [ "$mode" = near ]; then
   decks=${DECODE_NEAR:-$near_set}
