@@ -149,16 +149,15 @@ bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 # ps from its divider edge, or FROM..TO/STEP for a row of them. The decoder starts afresh with
 # each run, and counts slips from word to word within one.
 # The CI set covers the window of a single word in two runs from the lock point outwards, one to
-# 1.15 periods late, where the error must saturate, and one to 0.83 period early, where the
+# 1.15 periods late, where the error must saturate, and one to 0.96 period early, where the
 # decoder must count the slip. A run begins inside the vernier because a word beyond the window
 # aliases by a period until the words before it show the slip, and a run moves at most 500 ps a
 # word because the decoder counts a coarse jump of half a period as a slip. The runs cross both
-# ends of the vernier (about 350 ps either side of the lock point at tt, 264 at ff and 434 at ss)
-# into the coarse region, and the four words nearest the lock point are 100 ps apart. A word
-# costs about 70 s of CPU at tt.
+# ends of the vernier (about 300 to 450 ps from the lock point at tt) into the coarse region, and
+# the four words nearest the lock point are 100 ps apart. A word costs about 57 s of CPU at tt.
 # `make decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps
 # steps on to 1.5 periods either side. The near set brackets the zero for the loop bench.
-ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1300"
+ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1150,-1500"
 near_set="near:120,60,0,-60,-120"
 if [ "$mode" = near ]; then
   decks=${DECODE_NEAR:-$near_set}
