@@ -205,8 +205,15 @@ simulate() {
 start_time=$(date +%s)
 failed=0
 
-# The calibration takes one of the job places while the decks take the others.
+# The calibration runs a divider probe beside its first conversion, so it holds two job places.
 calibrate "$dir/cal" &
+cal_pid=$!
+busy() {
+  local n
+  n=$(jobs -rp | wc -l)
+  kill -0 "$cal_pid" 2>/dev/null && n=$((n + 1))
+  echo "$n"
+}
 
 number=0
 for deck in $decks; do
@@ -225,7 +232,8 @@ for deck in $decks; do
     "$dir/$name/words.txt" || exit 1
   params=$(awk '{ printf "o%d=%sp ", NR, $2; last = $2 } END { for (i = NR + 1; i <= 40; i++) printf "o%d=%sp ", i, last; printf "olast=%sp", last }' "$dir/$name/words.txt")
   folder "$name" "words=$words $params"
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || failed=1; done
+  while [ "$(busy)" -ge "$jobs" ]; do wait -n || failed=1; done
+  [ "$failed" -eq 0 ] || break
   simulate "$name" &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
