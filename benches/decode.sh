@@ -30,7 +30,7 @@ calibrate() {
   local out=$1
   mkdir -p "$out"
   ( TIMEFORMAT='%U %S'
-    { time SIGNOFF_DIR=$out TDC_JOBS=1 bash "$root/benches/tdc.sh" cal > "$out/tdc_cal.txt" 2> "$out/tdc_cal.err"; } 2> "$out/cpu.txt" ) ||
+    { time SIGNOFF_DIR=$out TDC_JOBS=2 bash "$root/benches/tdc.sh" cal > "$out/tdc_cal.txt" 2> "$out/tdc_cal.err"; } 2> "$out/cpu.txt" ) ||
     { echo "decode.sh: calibration run failed" >&2; tail -20 "$out/tdc_cal.err" >&2; return 1; }
   local table
   table=$(value cal_table "$out/tdc_cal.txt") || return 1
@@ -205,7 +205,8 @@ simulate() {
 start_time=$(date +%s)
 failed=0
 
-# The calibration runs a divider probe beside its first conversion, so it holds two job places.
+# The calibration runs a divider probe beside its first conversion and then its words in two
+# parts, so it holds two job places.
 calibrate "$dir/cal" &
 cal_pid=$!
 busy() {
