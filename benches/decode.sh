@@ -51,8 +51,8 @@ calibrate() {
 # fall, nor jump by a spacing beyond the reference's own move between words less than a spacing
 # apart, an end code must read at least the vernier's reach on its side, and beyond one period
 # and an eighth the error must sit at one period with its sign. The sweep must reach both ends of
-# the vernier and saturate once. The lock offset is the zero crossing, between the last word
-# below zero and the first above it, when they are less than a spacing apart.
+# the vernier and saturate once. The lock offset is the zero crossing, from the last word below
+# zero to the first above it, when no two words on the way are a spacing or more apart.
 decode() {
   local table=$1 d=$2 k=$3 zero=$4 out=$5 scope=${6:-sweep}
   [ -x "$meas" ] || { echo "decode.sh: $meas is not built" >&2; return 1; }
@@ -112,10 +112,20 @@ decode() {
         print "decode.sh: the decoded error does not cross zero" > "/dev/stderr"
         exit 0
       }
-      # Without a pair of words less than a spacing apart around the crossing, the offset is
+      # A word that reads zero is the crossing to within a step, so the crossing is the mean of
+      # such words, or else the interpolation between the two words around it. Without words
+      # less than a spacing apart from the last below zero to the first above it, the offset is
       # only known to lie beyond the nearer of them, and the row gets no figure.
-      if (xs[above] - xs[below] <= t / 8) {
-        offset = xs[below] - ys[below] * (xs[above] - xs[below]) / (ys[above] - ys[below])
+      m = 0; m++; at[m] = xs[below]
+      for (i = 1; i <= n; i++)
+        if (ys[i] == 0 && xs[i] > xs[below] && xs[i] < xs[above]) { m++; at[m] = xs[i]; zsum += xs[i]; zeros++ }
+      m++; at[m] = xs[above]
+      for (i = 2; i <= m; i++)
+        for (j = i; j > 1 && at[j] < at[j - 1]; j--) { x = at[j]; at[j] = at[j - 1]; at[j - 1] = x }
+      for (i = 2; i <= m; i++) if (at[i] - at[i - 1] > gap) gap = at[i] - at[i - 1]
+      if (gap <= t / 8) {
+        if (zeros) offset = zsum / zeros
+        else offset = xs[below] - ys[below] * (xs[above] - xs[below]) / (ys[above] - ys[below])
         printf "offset_ps = %.1f\n", offset
         printf "offset_abs_ps = %.1f\n", abs(offset)
       } else {
