@@ -66,7 +66,7 @@ word. A coarse jump of half a period between two words counts as a slip.
 | decode_unsaturated | words beyond one period and an eighth that do not read one period (8 K) with their sign |
 | decode_uncovered | a sweep without a word inside the vernier, at either end, or beyond one period and an eighth |
 | decode_fails | the sum of the above |
-| offset_ps, offset_abs_ps | the zero crossing, by linear interpolation between the last word below zero and the first above it, given only when they are less than a spacing apart |
+| offset_ps, offset_abs_ps | the zero crossing, as the mean offset of the words that decode to exactly zero, or else by linear interpolation between the last word below zero and the first above it, given only when no two neighbouring words from the one to the other are a spacing or more apart |
 
 The bench also prints the words inside the vernier and at each end, the calibration (decode_d_cal,
 decode_k_cal, decode_zero_octant) and the CPU time of the calibration and the decks.
@@ -85,3 +85,69 @@ The near mode prints `lock_offset_ps` (signed) and `lock_offset_cpu_s`, calibrat
 that the loop bench can set its held offset beside the decoder's zero at the same corner.
 CI leaves out what only the dense set covers: the vernier's ends in steps of 25 ps, the slip
 beyond +1.25 periods, and saturation on the early side.
+
+## Runs
+
+Every figure below is from the schematic, on commit 6424788 (the TDC stopped on the divider
+edge), run while other benches shared the machine. The calibration's words ran in one part in
+these runs, and the later commit that splits them in two has not been run.
+
+| Corner | Set, run | D | K | Zero octant | Words (inside, late end, early end) | decode_fails | Offset | CPU, calibration + decks |
+|---|---|---|---|---|---|---|---|---|
+| tt | CI, /work/runs/h4/tt1, 2026-12-21 18:00 | 120 | 88 | 4 | 12 (5, 4, 3) | 0 | +15.9 ps | 1567 + 720 s |
+| ss | CI, /work/runs/h4/ss1, 2026-12-21 18:01 | 128 | 72 | 5 | 12 (5, 4, 3) | 0 | none as run, +34.2 ps from the same words decoded again (below) | 1484 + 624 s |
+| ff | CI, /work/runs/h4/ff1, 2026-12-21 18:01 | 128 | 128 | 3 | 12 (4, 4, 4) | 0 | +16.1 ps | 1727 + 845 s |
+| tt | near, `decode.sh near` by hand in /work/runs/h4/near_tt1, 2026-12-21 18:00 | 120 | 88 | 4 | 5 (5, 0, 0) | 0 | +23.8 ps | 1339 + 326 s |
+
+At ss the word at +34.2 ps read exactly D (16 steps) and decoded to zero, and the bench looked
+for the crossing only between the last word below zero and the first above it, here -50.5 and
++149.0 ps, 199.5 ps apart, so lock_offset got no figure. A word that decodes to zero now marks the
+crossing itself, with its neighbours as the bracket (`decode.sh table` on the run's
+`conversions.txt` with its own calibration gives +34.2 ps). The same words decoded again give
++15.9 ps at tt, +16.1 ps at ff and +23.8 ps for the near run, as before. At tt the CI words put the zero at
++15.9 ps and the near words at +23.8 ps, because each interpolates across one step of about
+17 ps between different words.
+
+At tt the D word reads 15 steps while a reference on the divider edge at the pins reads 17, so
+the decoded zero lies 24 ps late. In lock the loop therefore holds the reference about 24 ps after
+the divider edge, within the 40 ps of lock_offset. The near words also show the vernier's local
+steps: 5 counts over the 59 ps above the zero and 2 over the 61 ps below it, about 17 ps a step
+on average.
+
+The samplers read octant 4 in D mode at tt, while in normal mode a reference on the divider
+edge reads octant 3 and one 59 ps late reads octant 4, so the lock point sits within about 60 ps
+of a sampler instant. In lock this is harmless, because no sampler takes part in a word inside
+the vernier, but the zero octant can come out one off between the calibration and the sweep, and
+then the coarse error beyond the vernier reads up to a spacing off. The error stays monotonic,
+because an end word takes the larger of its bound and its coarse error.
+
+The calibration costs more than the decks. The TDC bench converts its 48 words one divider
+period (25 ns) apart, about 1340 s of CPU at tt, against about 57 s a word for the decks.
+
+
+## Earlier runs on the TDC with phase copies
+
+Before the TDC stopped on the divider edge, its vernier stopped on one of eight delayed phase
+copies chosen from the octant of the previous word, and K came from a single calibration-mode
+word converted as the second word of each deck. The CI set then held fifteen words, from 100 ps
+late to 125 ps early across the sampler instants, and three at 1.15 periods late. Every figure
+below is from the schematic.
+
+| TDC | Corner | Run | K | Counted words | decode_fails | Offset | CPU |
+|---|---|---|---|---|---|---|---|
+| copies clocked by the divider's half-phases | tt | CI of 7dccadc, 2026-12-21 11:22 | 10 | 11 | 0 | +24.6 ps | |
+| copies clocked by the divider's half-phases | ss | CI of 7dccadc, 2026-12-21 11:22 | 8 | 11 | 0 | +28.3 ps | |
+| copies clocked by the divider's half-phases | ff | CI of 7dccadc, 2026-12-21 11:22 | 14 | 11 | 0 | +12.3 ps | |
+| slower start chain | tt | CI, 2026-12-21 04:36 | 10 | 6 | 0 | none, the crossing lies above +25.7 ps | 647 s |
+| slower start chain | ss | CI, 2026-12-21 04:36 | 8 | 6 | 0 | none, the crossing lies above +55.0 ps | 585 s |
+| slower start chain | ff | CI, 2026-12-21 04:47 | 14 | 6 | 1 (a fall after the octant boundary near -37 ps) | +11.6 ps | 824 s |
+| copies with an interpolator replica | tt | CI, 2026-12-21 04:07 | 12 | 6 | 0 | +39.9 ps | 633 s |
+| copies with an interpolator replica | ss | CI, 2026-12-21 04:07 | 8 | 6 | 0 | none, the crossing lies above +76.6 ps | 548 s |
+| copies with an interpolator replica | ff | CI, 2026-12-21 04:20 | 15 | 6 | 1 (a fall after the octant boundary near -37 ps) | +30.3 ps | 857 s |
+| copies with an interpolator replica | tt | dense, 2026-12-20 22:08 | 13 from fine counts | 100 | 0 | +10.8 ps | 8086 s |
+
+On those TDCs the decoded zero moved by 15 to 40 ps for each step of K, and a K below the fine
+count's drop at an octant boundary made the error fall back there. A single calibration word
+read one to two steps below the spacing over the vernier's step and differed between phase
+pairs. This is why D and K are now averaged over sixteen words each and K is taken as the
+difference of two words on one route, and why in lock the fine count alone sets the error.
