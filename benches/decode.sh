@@ -164,7 +164,7 @@ bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 # aliases by a period until the words before it show the slip, and a run moves at most 500 ps a
 # word because the decoder counts a coarse jump of half a period as a slip. The runs cross both
 # ends of the vernier (about 300 to 450 ps from the lock point at tt) into the coarse region, and
-# the four words nearest the lock point are 100 ps apart. A word costs about 57 s of CPU at tt.
+# the four words nearest the lock point are 100 ps apart. A word costs about 60 s of CPU at tt.
 # `make decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps
 # steps on to 1.5 periods either side. The near set brackets the zero for the loop bench.
 ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1150,-1500"

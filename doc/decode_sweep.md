@@ -26,7 +26,7 @@ by default it runs ahead of the decks.
 ## How a deck runs
 
 A deck is one ngspice run of up to 40 words, one reference pulse on each divider edge, so a word
-costs one divider period (25 ns) of the whole TDC and divider, about 57 s of CPU at tt. The
+costs one divider period (25 ns) of the whole TDC and divider, about 60 s of CPU at tt. The
 reference is a PWL source whose pulses sit at the offsets that `run.spice` gives, and the deck
 moves the whole train in time with `alter @vref[td]` while the transient is paused:
 
@@ -103,14 +103,14 @@ At ss the word at +34.2 ps read exactly D (16 steps) and decoded to zero, and th
 for the crossing only between the last word below zero and the first above it, here -50.5 and
 +149.0 ps, 199.5 ps apart, so lock_offset got no figure. A word that decodes to zero now marks the
 crossing itself, with its neighbours as the bracket (`decode.sh table` on the run's
-`conversions.txt` with its own calibration gives +34.2 ps). The same words decoded again give
-+15.9 ps at tt, +16.1 ps at ff and +23.8 ps for the near run, as before. At tt the CI words put the zero at
-+15.9 ps and the near words at +23.8 ps, because each interpolates across one step of about
-17 ps between different words.
+`conversions.txt` with its own calibration gives +34.2 ps). Decoded again in the same way, the
+words of the other runs give their figures unchanged. At tt the CI words put the zero at +15.9 ps
+and the near words at +23.8 ps, because each interpolates across one step of about 17 ps between
+different words.
 
 At tt the D word reads 15 steps while a reference on the divider edge at the pins reads 17, so
-the decoded zero lies 24 ps late. In lock the loop therefore holds the reference about 24 ps after
-the divider edge, within the 40 ps of lock_offset. The near words also show the vernier's local
+the decoded zero lies 16 to 24 ps late. In lock the loop therefore holds the reference that much
+after the divider edge at the pins, within the 40 ps of lock_offset. The near words also show the vernier's local
 steps: 5 counts over the 59 ps above the zero and 2 over the 61 ps below it, about 17 ps a step
 on average.
 
@@ -122,7 +122,10 @@ then the coarse error beyond the vernier reads up to a spacing off. The error st
 because an end word takes the larger of its bound and its coarse error.
 
 The calibration costs more than the decks. The TDC bench converts its 48 words one divider
-period (25 ns) apart, about 1340 s of CPU at tt, against about 57 s a word for the decks.
+period (25 ns) apart, 1340 to 1730 s of CPU a corner, against about 60 s a word for the decks, so
+a corner of the CI bench took 35 to 43 minutes of CPU, of which the deck took 10 to 14.
+
+The dense set has not been run on this TDC.
 
 
 ## Earlier runs on the TDC with phase copies
