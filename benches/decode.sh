@@ -216,8 +216,21 @@ start_time=$(date +%s)
 failed=0
 
 # The calibration runs a divider probe beside its first conversion and then its words in two
-# parts, so it holds two job places.
-calibrate "$dir/cal" &
+# parts, so it holds two job places. The loop bench hands its own calibration of the same corner
+# to the near words in DECODE_D_CAL, DECODE_K_CAL and DECODE_ZERO_OCTANT, so it calibrates once.
+if [ "$mode" = near ] && [ -n "${DECODE_D_CAL:-}" ] && [ -n "${DECODE_K_CAL:-}" ] && [ -n "${DECODE_ZERO_OCTANT:-}" ]; then
+  mkdir -p "$dir/cal"
+  {
+    echo "decode_d_cal = $DECODE_D_CAL"
+    echo "decode_k_cal = $DECODE_K_CAL"
+    echo "decode_zero_octant = $DECODE_ZERO_OCTANT"
+    echo "decode_cal_given = 1"
+  } > "$dir/cal/cal.txt"
+  echo "0 0" > "$dir/cal/cpu.txt"
+  true &
+else
+  calibrate "$dir/cal" &
+fi
 cal_pid=$!
 busy() {
   local n
