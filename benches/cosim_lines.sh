@@ -25,7 +25,10 @@ echo "Afine [$fine ] [$dfine ] to_digital"
 
 # first node of each list is the MSB of its Verilog port: tdc_in, fine_high, fine_low, then dac_out
 echo "Alogic [dref drst ddone ddivs1 ddivs0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0$dfine ]"
-echo "+ [db6 db5 db4 db3 db2 db1 db0 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] controller"
+echo "+ [dinside dvalid db6 db5 db4 db3 db2 db1 db0 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] controller"
+
+# flags of the word that set the code, for the bench only
+echo "Aword [dinside dvalid] [word_inside word_valid] to_analog"
 
 # band and code lines through kit buffers, as the controller's output cells would drive them
 echo "Aband [db6 db5 db4 db3 db2 db1 db0] [band_src6 band_src5 band_src4 band_src3 band_src2 band_src1 band_src0] to_analog"

@@ -1,7 +1,5 @@
 #!/bin/bash
-# Loop bench at the corner: one transistor run that starts 0.2 DCO period from lock, settles,
-# holds ten reference cycles and then corrects a quarter-spacing step late and back. The settling
-# run with behavioural ring and divider stays as make settle (LOOP_SETTLE=1) for comparison.
+# Loop bench at the corner: the whole loop on transistors, with the controller co-simulated
 set -euo pipefail
 
 root=$PWD
@@ -25,9 +23,10 @@ value() {
 
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 
-# K from the vernier beside the ring's real phase load and the operating band with its gain,
-# since the vernier bench needs neither
-bash benches/tdc.sh vernier > "$dir/cal.txt" &
+# Calibration words beside the ring's phase load and the operating band with its gain, since the
+# TDC's calibration bench needs neither. The divider-edge bench's own lock offset runs beside the
+# transistor run further down.
+bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
@@ -42,16 +41,35 @@ if [ "$settling" = 1 ]; then
   bash benches/behav/fit.sh > "$dir/fit.txt" 2> "$dir/fit.err" &
   fit_pid=$!
 fi
-wait $cal_pid || fail "K calibration bench failed"
+wait $cal_pid || fail "TDC calibration bench failed"
 [ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
-code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
+oper_code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
 gain=$(value "$dir/oper.txt" oper_gain_mhz_per_code)
 f0=$(value "$dir/oper.txt" oper_f0_mhz)
-# K, the fine codes in one spacing at 640 MHz, from the vernier's step in calibration mode
-k=$(awk -v s="$(value "$dir/cal.txt" tdc_step_ps)" 'BEGIN { printf "%.0f", 1e6 / 640 / 8 / s }')
-echo "loop_k = $k"
 cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ = '
+
+# D, K and the zero octant from the calibration words, through the controller's own decoder
+cal_table=$(value "$dir/cal.txt" cal_table)
+[ -s "$cal_table" ] || fail "no calibration table $cal_table"
+iverilog -g2012 -o "$dir/decode_table.vvp" -s decode_table benches/decode_table.sv rtl/codelock_tdc_norm.sv
+vvp -n "$dir/decode_table.vvp" +cal +table="$cal_table" > "$dir/cal_decoded.txt" \
+  || { cat "$dir/cal_decoded.txt" >&2; fail "calibration table did not decode"; }
+d_cal=$(value "$dir/cal_decoded.txt" d_cal)
+k_cal=$(value "$dir/cal_decoded.txt" k_cal)
+zero_octant=$(value "$dir/cal_decoded.txt" zero_octant)
+echo "loop_d_cal = $d_cal"
+echo "loop_k_cal = $k_cal"
+echo "loop_zero_octant = $zero_octant"
+k=$(calc "$k_cal / 8")
+
+# The filter starts five codes above the operating code, the DCO fast, the same sense as the
+# start's phase error, and the reference is aimed at the operating code. A filter that did not
+# act would then drift away from lock, where with no frequency error it would hold the start.
+code_offset=5
+code=$((oper_code + code_offset))
+offset_mhz=$(calc "$code_offset * $gain")
+[ "$code" -le 255 ] || fail "operating code $oper_code leaves no room for the preset $code_offset codes above it"
 
 # Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
 # measured gain and K, as the calibration will do once it is built. The proportional path
@@ -63,9 +81,14 @@ ki=$(printf '%.0f' "$(calc "9 * 0.08 / $gain * 12 / $k")")
 frac=8
 echo "loop_kp = $kp"
 echo "loop_ki = $ki"
-make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" K="$k" KP="$kp" KI="$ki" FRAC="$frac" >&2
+make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" \
+  D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant" KP="$kp" KI="$ki" FRAC="$frac" >&2
 cosim=$dir/build/cosim/codelock_cosim.vvp
 [ -r "$cosim" ] || fail "no $cosim"
+for setting in PRESET_CODE="$code" D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant"; do
+  tr ' ' '\n' < "$dir/build/cosim/codelock_cosim.params" | grep -qx "$setting" \
+    || fail "the controller was not built with $setting"
+done
 
 bash benches/kitcells.sh "$dir/kitcells.spice" buf_2 clkbuf_4
 half=$(calc "$vdd / 2")
@@ -117,10 +140,9 @@ reference() {
   }' > "$file"
 }
 
-# deck for one run: NAME TOP REFERENCE_FILE START_PERIODS REFERENCE_CYCLES RING_PERIOD
+# deck for one run: NAME TOP REFERENCE_FILE START_PERIODS REFERENCE_CYCLES
 # The reference reaches the TDC START_PERIODS ring periods after the second divider edge past
-# warm, and the run ends REFERENCE_CYCLES after it. With RING_PERIOD 1 the reference period is N
-# ring periods as the run measures them, else 25 ns. TSTOP only bounds the run.
+# warm, and the run ends REFERENCE_CYCLES after it. TSTOP only bounds the run.
 deck() {
   local tstop
   tstop=$(calc "$warm + 3 * $ref_period + $5 * $ref_period")
@@ -130,7 +152,7 @@ deck() {
       -e "s|@OUTPUT_LOADS@|$dir/output_loads.inc|" -e "s|@TDC_LOADS@|$dir/tdc_loads.inc|" \
       -e "s|@COSIM@|$dir/cosim.inc|" \
       -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TSTOP@|$tstop|" -e "s|@WARM@|$warm|g" \
-      -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" -e "s|@RING_PERIOD@|$6|" \
+      -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" -e "s|@OFFSET_MHZ@|$offset_mhz|g" \
       -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
       -e "s|@XTRTOL@|$xtrtol|" -e "s|@TMAX@|$tmax|" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|g" benches/loop.sp > "$dir/$1.sp"
@@ -148,7 +170,7 @@ simulate() {
   ! grep -q "mismatched XSPICE/co-simulator\|Unable to open input file" "$dir/$1.log" \
     || { echo "loop.sh: run $1 did not load the controller" >&2; return 1; }
   local name
-  for name in bias_ok_time well_early well_late ref_buffer_delay div_first p0_launch ring_period ref_first ref_period; do
+  for name in bias_ok_time well_early well_late ref_buffer_delay div_first p0_launch ring_period ref_first ref_period aim_ppm aim_drift; do
     value "$dir/$1.log" $name > /dev/null || return 1
   done
 }
@@ -178,18 +200,13 @@ settle() {
         print "+ lag1={dco_lag1} lag2={dco_lag2} lag3={dco_lag3} lag4={dco_lag4} lag5={dco_lag5} lag6={dco_lag6} lag7={dco_lag7}"
         next
       }
-      # The stand-in takes all eight phases whichever the transistor divider uses. The TDC
-      # takes the half-phases of the divider, which stay transistors: the interpolators, each
-      # with an idle copy of the retiming flop.
+      # The stand-in takes all eight phases whichever the transistor divider uses, and its
+      # pin capacitances stand for the load of the divider on the ring.
       $NF == "codelock_div" {
         print $1, "vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4 codelock_div_behav"
         print "+ vth={div_vth} delay_rise={div_delay_rise} delay_fall={div_delay_fall}"
         print "+ delay4_rise={div_delay4_rise} delay4_fall={div_delay4_fall} trise={div_trise} tfall={div_tfall}"
         print "+ c0={div_c0} c1={div_c1} c2={div_c2} c3={div_c3} c4={div_c4} c5={div_c5} c6={div_c6} c7={div_c7}"
-        for (k = 0; k < 8; k++) {
-          printf "xsettle_half%d vdd vss p%d p%d h%d codelock_div_interp\n", k, (k + 4) % 8, (k + 5) % 8, k
-          printf "xsettle_flop%d vdd vss vdd h%d settle_m%d codelock_div_tspc_out\n", k, k, k
-        }
         next
       }
       # The output path only loads the ring, and the stand-in has that load in its fit. Its
@@ -206,7 +223,7 @@ settle() {
   grep -q codelock_dco_behav "$dir/top_settle.spice" && grep -q codelock_div_behav "$dir/top_settle.spice" \
     || { echo "loop.sh: stand-ins not placed in the settling top level" >&2; return 1; }
   reference "$dir/ref_settle.inc" $(for n in $(seq 0 30); do echo 0; done)
-  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 20.5 0
+  deck settle "$dir/top_settle.spice" "$dir/ref_settle.inc" 0.2 20.5
   TIMEFORMAT='%R %U %S'
   { time simulate settle; } 2> "$dir/settle_time.txt"
   {
@@ -216,15 +233,15 @@ settle() {
   } > "$dir/settle_figures.txt"
 }
 
-# Transistor run: every block as transistors from the operating code. The reference is placed
-# 0.2 ring period after the next divider edge, where the decoder's error is zero (the divider
-# retimes on the half-phase after p0 through the interpolator and flop that each TDC copy
-# replicates), and its period is N ring periods as the run measures them before placing it, so
-# the run starts with a phase error and no frequency error. The ring in the IP does not run at
-# exactly the DCO bench's frequency at that code, because its loads switch. The loop settles for
-# ten cycles and holds for ten, which give the lock figures, and the reference then steps a
-# quarter spacing late and two edges later back. The weak integral leaves a tail of about 70 ps
-# after eight cycles at tt, so eight cycles of settling were too few.
+# Transistor run: every block as transistors from the preset code. The reference is placed 0.2
+# ring period after the next divider edge, which the vernier's stop follows, so the decoded
+# error is zero there once D is calibrated. Its period is aimed at the operating code, so the run
+# starts with a frequency error as well as the phase error. The ring in the IP does not run at
+# exactly the DCO bench's frequency at a code, because its loads switch, and the aim takes the
+# ring period that the run measures at the preset. The loop settles for ten cycles and holds for
+# ten, which give the lock figures, and the reference then steps a quarter spacing late and two
+# edges later back. The weak integral leaves a tail of about 70 ps after eight cycles at tt, so
+# eight cycles of settling were too few.
 start_periods=0.2
 step_late=20
 step_back=22
@@ -251,7 +268,7 @@ transistors() {
     if [ "$n" -ge $step_late ] && [ "$n" -lt $step_back ]; then echo "$quarter"; else echo 0; fi
   done)
   reference "$dir/ref_tr.inc" $shifts
-  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" $start_periods $cycles 1
+  deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" $start_periods $cycles
   TIMEFORMAT='%R %U %S'
   { time simulate tr; } 2> "$dir/tr_time.txt"
 
@@ -276,12 +293,13 @@ transistors() {
   "$MEAS" edges "$dir/tr.txt" --col 'v(xip.div)' --level "$half" --from "$(calc "$t_ref - 12e-9")" | awk '{ print $3 }' > "$dir/tr_div_edges.txt"
   [ "$(wc -l < "$dir/tr_ref_edges.txt")" -gt "$last_edge" ] || { echo "loop.sh: fewer than $((last_edge + 1)) reference edges in the transistor run" >&2; return 1; }
   : > "$dir/tr_cycles.txt"
-  local edge t_code word
+  local edge t_code word flags
   for edge in $(seq 0 "$last_edge"); do
     t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
     word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
-    [ -n "$word" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
-    echo "$edge $word" >> "$dir/tr_cycles.txt"
+    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(word_valid),v(word_inside)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
+    [ -n "$word" ] && [ -n "$flags" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
+    echo "$edge $word $(( flags >> 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
   done
   awk -v ref_file="$dir/tr_ref_edges.txt" -v div_file="$dir/tr_div_edges.txt" '
     BEGIN {
@@ -291,7 +309,7 @@ transistors() {
     {
       best = -1
       for (j = 0; j < nd; j++) if (best < 0 || (div[j] - ref[$1]) ^ 2 < (div[best] - ref[$1]) ^ 2) best = j
-      printf "%d %d %.3f\n", $1, $2, (ref[$1] - div[best]) * 1e12
+      printf "%d %d %.3f %d %d\n", $1, $2, (ref[$1] - div[best]) * 1e12, $3, $4
     }' "$dir/tr_cycles.txt" > "$dir/tr_errors.txt"
 
   # Lock figures from the edges before the step: the start error, and the worst error over the
@@ -301,6 +319,16 @@ transistors() {
     "$MEAS" phase "$dir/tr_settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 > "$dir/tr_lock.txt"
     [ "$(value "$dir/tr_lock.txt" ref_edges)" = "$step_late" ] \
       || { echo "loop.sh: the lock figures take $(value "$dir/tr_lock.txt" ref_edges) reference edges, not $step_late" >&2; return 1; }
+
+    # Every held word must be valid with its fine count inside the vernier. The held offset is
+    # the mean of the reference against the divider edge at the TDC's pins, positive when the
+    # reference is late, as the divider-edge bench gives its lock offset.
+    awk -v first=$((step_late - 10)) -v last=$((step_late - 1)) '
+      $1 >= first && $1 <= last { n++; sum += $3; if ($4 != 1 || $5 != 1) bad++ }
+      END {
+        if (n != 10) { print "loop.sh: " n " held words, not 10" > "/dev/stderr"; exit 1 }
+        printf "tr_held_bad_words = %d\ntr_held_offset_ps = %.1f\n", bad, sum / n
+      }' "$dir/tr_errors.txt" >> "$dir/tr_lock.txt" || return 1
   else
     : > "$dir/tr_lock.txt"
   fi
@@ -357,14 +385,18 @@ transistors() {
   {
     power_up tr tr_
     awk '{ printf "tr_wall_s = %.1f\ntr_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/tr_time.txt"
+    echo "tr_oper_code = $oper_code"
     echo "tr_preset_code = $code"
     echo "tr_ref_period_ns = $(calc "$ref_period * 1e9")"
+    echo "tr_aim_error_ppm = $(calc "$(value "$dir/tr.log" aim_ppm)")"
+    echo "tr_aim_drift_ps = $(calc "$(value "$dir/tr.log" aim_drift) * 1e12")"
     cat "$dir/tr_lock.txt"
     awk '$1 == "warm" { printf "tr_warm_cpu_s = %.1f\n", $2 }
-      $1 ~ /^cycle_/ { n++; cpu = $2 - last; if (cpu > worst) worst = cpu }
+      $1 ~ /^cycle_/ { n++; cpu = $2 - last; sum += cpu; if (cpu > worst) worst = cpu }
       { last = $2 }
-      END { printf "tr_cycle_cpu_worst_s = %.1f\n", worst }' "$dir/tr_profile.txt"
-    awk '{ printf "tr_code_%d = %d\ntr_err_%d_ps = %.1f\n", $1, $2, $1, $3 }' "$dir/tr_errors.txt"
+      END { printf "tr_cycle_cpu_worst_s = %.1f\ntr_cycle_cpu_mean_s = %.1f\n", worst, sum / n }' "$dir/tr_profile.txt"
+    awk '{ printf "tr_code_%d = %d\ntr_err_%d_ps = %.1f\ntr_word_%d_valid = %d\ntr_word_%d_inside = %d\n", $1, $2, $1, $3, $1, $4, $1, $5 }' \
+      "$dir/tr_errors.txt"
     echo "$checks"
     echo "tr_settled_first_cycle = $window_first"
     echo "tr_settled_cycles = $window_cycles"
@@ -373,6 +405,10 @@ transistors() {
     "$MEAS" power "$dir/tr.txt" --v 'v(vdd)' --i 'i(vip)' --from "$from" --to "$to"
   } > "$dir/tr_figures.txt"
 }
+
+# the divider-edge bench's lock offset at this corner, for the held offset to be checked against
+bash benches/decode.sh near > "$dir/near.txt" 2> "$dir/near.err" &
+near_pid=$!
 
 settle_pid=""
 if [ "$settling" = 1 ]; then
@@ -386,6 +422,7 @@ if [ -n "$settle_pid" ]; then
   wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/settle.out" >&2; status=1; }
 fi
 wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
+wait $near_pid || { echo "loop.sh: divider-edge bench failed" >&2; tail -20 "$dir/near.err" >&2; status=1; }
 [ $status = 0 ] || exit 1
 
 if [ "$settling" = 1 ]; then
@@ -394,3 +431,8 @@ if [ "$settling" = 1 ]; then
 fi
 cat "$dir/tr_figures.txt"
 echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" -v b="$(value "$dir/tr_figures.txt" tr_count_max)" -v n="$ratio" 'BEGIN { d = n - a; if (b - n > d) d = b - n; print d }')"
+if [ $lock_form = 1 ]; then
+  lock_offset=$(value "$dir/near.txt" lock_offset_ps)
+  echo "tr_near_lock_offset_ps = $lock_offset"
+  echo "tr_held_offset_diff_ps = $(awk -v a="$(value "$dir/tr_figures.txt" tr_held_offset_ps)" -v b="$lock_offset" 'BEGIN { d = a - b; printf "%.1f", d < 0 ? -d : d }')"
+fi

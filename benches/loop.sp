@@ -23,8 +23,8 @@ Xrefcopy refcopy vss vss vbench vbench refcopy_out sky130_fd_sc_hd__clkbuf_4
 Crefcopy refcopy_out 0 10f
 
 * controls through kit buffers, in the sequencer's order: en after the supplies, the ring
-* (dco_en) at @TDCO@ s, once bias_ok is up and the well has settled; outputs on, calibration
-* off, N from @RATIO@
+* (dco_en) at @TDCO@ s, once bias_ok is up and the well has settled; outputs on, the TDC in
+* its normal mode (cal1 cal0 = 00), N from @RATIO@
 Vhigh high 0 PWL(0 0 0.5n 0 1.5n @VDD@)
 Vlow low 0 0
 Ven en_src 0 PWL(0 0 3n 0 3.3n @VDD@)
@@ -32,7 +32,8 @@ Xen en_src vss vss vbench vbench en sky130_fd_sc_hd__buf_2
 Vdcoen dcoen_src 0 PWL(0 0 @TDCO@ 0 @TDCO_END@ @VDD@)
 Xdcoen dcoen_src vss vss vbench vbench dco_en sky130_fd_sc_hd__buf_2
 Xouten high vss vss vbench vbench out_en sky130_fd_sc_hd__buf_2
-Xcal low vss vss vbench vbench cal sky130_fd_sc_hd__buf_2
+Xcal0 low vss vss vbench vbench cal0 sky130_fd_sc_hd__buf_2
+Xcal1 low vss vss vbench vbench cal1 sky130_fd_sc_hd__buf_2
 .include @RATIO_BUFFERS@
 
 * the IP, its ports as in the top level's subcircuit
@@ -60,7 +61,7 @@ set xtrtol=@XTRTOL@
 * The run pauses at the first rising divider edge after the ring has run a while: first
 * with the divider low after @WARM@ s, then at its rise. Deleting the breakpoints leaves the
 * saved vectors, which are fixed when the analysis starts.
-save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
+save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(word_inside) v(word_valid)
 stop when time > @WARM@ when v(xip.div) < @HALF@
 tran 2p @TSTOP@ 0 @TMAX@
 echo profile warm
@@ -97,14 +98,21 @@ echo ring_period = $&ring_period
 echo div_delay = $&div_delay
 
 * The next divider edge is @RATIO@ ring periods on. The reference reaches the TDC there, plus
-* @START_PERIODS@ ring periods, and the source starts its edge half a ramp earlier. Its period
-* is 25 ns, or @RATIO@ ring periods where the run starts without a frequency error.
+* @START_PERIODS@ ring periods, and the source starts its edge half a ramp earlier. The ring runs
+* at the preset code, which is @OFFSET_MHZ@ MHz above the operating code, so the reference
+* period is @RATIO@ ring periods scaled to the operating code's frequency and the run starts
+* with that frequency error as well as the phase error.
 let div_next = div_first + @RATIO@ * ring_period
 let ref_first = div_next + @START_PERIODS@ * ring_period
-let ref_period = 25n
-if @RING_PERIOD@ = 1
-  let ref_period = @RATIO@ * ring_period
-end
+let f_preset = 1e-6 / ring_period
+let f_oper = f_preset - @OFFSET_MHZ@
+let ref_period = @RATIO@ * ring_period * f_preset / f_oper
+let aim_ppm = (f_preset / f_oper - 1) * 1e6
+let aim_drift = ref_period - @RATIO@ * ring_period
+echo ref_first = $&ref_first
+echo ref_period = $&ref_period
+echo aim_ppm = $&aim_ppm
+echo aim_drift = $&aim_drift
 let ref_source = ref_first - ref_buffer_delay - 0.006 * ref_period
 echo ref_first = $&ref_first
 echo ref_period = $&ref_period
@@ -132,7 +140,7 @@ resume
 echo profile end
 rusage time tranpoints traniter
 
-wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0)
+wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(word_inside) v(word_valid)
 rusage all
 .endc
 .end
