@@ -297,7 +297,7 @@ transistors() {
   for edge in $(seq 0 "$last_edge"); do
     t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
     word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
-    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(word_valid),v(word_inside)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
+    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(valid),v(inside)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
     [ -n "$word" ] && [ -n "$flags" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
     echo "$edge $word $(( flags >> 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
   done
