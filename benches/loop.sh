@@ -52,8 +52,8 @@ cat "$dir/phase_load.txt" "$dir/oper.txt" "$dir/cal.txt" | grep -E '^[a-z_0-9]+ 
 # D, K and the zero octant from the calibration words, through the controller's own decoder
 cal_table=$(value "$dir/cal.txt" cal_table)
 [ -s "$cal_table" ] || fail "no calibration table $cal_table"
-iverilog -g2012 -o "$dir/decode_table.vvp" -s decode_table benches/decode_table.sv rtl/codelock_tdc_norm.sv
-vvp -n "$dir/decode_table.vvp" +cal +table="$cal_table" > "$dir/cal_decoded.txt" \
+make -s -C rtl decode-table BUILD="$dir/build" >&2
+vvp -n "$dir/build/rtl/decode_table.vvp" +cal +table="$cal_table" > "$dir/cal_decoded.txt" \
   || { cat "$dir/cal_decoded.txt" >&2; fail "calibration table did not decode"; }
 d_cal=$(value "$dir/cal_decoded.txt" d_cal)
 k_cal=$(value "$dir/cal_decoded.txt" k_cal)
