@@ -406,9 +406,14 @@ transistors() {
   } > "$dir/tr_figures.txt"
 }
 
-# the divider-edge bench's lock offset at this corner, for the held offset to be checked against
-bash benches/decode.sh near > "$dir/near.txt" 2> "$dir/near.err" &
-near_pid=$!
+# The divider-edge bench's lock offset at this corner, for the held offset to be checked
+# against. LOOP_NEAR=0 leaves it out, and tr_held_offset_diff_ps with it.
+near=${LOOP_NEAR:-1}
+near_pid=""
+if [ "$near" = 1 ]; then
+  bash benches/decode.sh near > "$dir/near.txt" 2> "$dir/near.err" &
+  near_pid=$!
+fi
 
 settle_pid=""
 if [ "$settling" = 1 ]; then
@@ -422,7 +427,9 @@ if [ -n "$settle_pid" ]; then
   wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/settle.out" >&2; status=1; }
 fi
 wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
-wait $near_pid || { echo "loop.sh: divider-edge bench failed" >&2; tail -20 "$dir/near.err" >&2; status=1; }
+if [ -n "$near_pid" ]; then
+  wait $near_pid || { echo "loop.sh: divider-edge bench failed" >&2; tail -20 "$dir/near.err" >&2; status=1; }
+fi
 [ $status = 0 ] || exit 1
 
 if [ "$settling" = 1 ]; then
@@ -431,7 +438,7 @@ if [ "$settling" = 1 ]; then
 fi
 cat "$dir/tr_figures.txt"
 echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" -v b="$(value "$dir/tr_figures.txt" tr_count_max)" -v n="$ratio" 'BEGIN { d = n - a; if (b - n > d) d = b - n; print d }')"
-if [ $lock_form = 1 ]; then
+if [ $lock_form = 1 ] && [ "$near" = 1 ]; then
   lock_offset=$(value "$dir/near.txt" lock_offset_ps)
   echo "tr_near_lock_offset_ps = $lock_offset"
   echo "tr_held_offset_diff_ps = $(awk -v a="$(value "$dir/tr_figures.txt" tr_held_offset_ps)" -v b="$lock_offset" 'BEGIN { d = a - b; printf "%.1f", d < 0 ? -d : d }')"
