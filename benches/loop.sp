@@ -114,8 +114,6 @@ echo ref_period = $&ref_period
 echo aim_ppm = $&aim_ppm
 echo aim_drift = $&aim_drift
 let ref_source = ref_first - ref_buffer_delay - 0.006 * ref_period
-echo ref_first = $&ref_first
-echo ref_period = $&ref_period
 alter @vrefdelay[dc] = $&ref_source
 alter @vrefperiod[dc] = $&ref_period
 let run_end = ref_first + @REF_CYCLES@ * ref_period
