@@ -26,7 +26,8 @@ fail() { echo "loop.sh: $*" >&2; exit 1; }
 # Calibration words beside the ring's phase load and the operating band with its gain, since the
 # TDC's calibration bench needs neither. The divider-edge bench's own lock offset runs beside the
 # transistor run further down.
-bash benches/tdc.sh cal > "$dir/cal.txt" &
+# The calibration heads the bench, so its 48 conversions go to four decks at once.
+TDC_JOBS=4 bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
@@ -145,7 +146,9 @@ reference() {
 # warm, and the run ends REFERENCE_CYCLES after it. TSTOP only bounds the run.
 deck() {
   local tstop
-  tstop=$(calc "$warm + 3 * $ref_period + $5 * $ref_period")
+  # The aimed reference period runs 5 to 6% over 25 ns where the IP's ring is slower than the DCO
+  # bench's, so TSTOP leaves a fifth to spare. The deck ends at run_end.
+  tstop=$(calc "$warm + 1.2 * (3 + $5) * $ref_period")
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
       -e "s|@TOP@|$2|" -e "s|@KITCELLS@|$dir/kitcells.spice|" -e "s|@IP@|$dir/ip.inc|" \
       -e "s|@REFERENCE@|$3|" -e "s|@RATIO_BUFFERS@|$dir/ratio_buffers.inc|" \
@@ -411,7 +414,8 @@ transistors() {
 near=${LOOP_NEAR:-1}
 near_pid=""
 if [ "$near" = 1 ]; then
-  bash benches/decode.sh near > "$dir/near.txt" 2> "$dir/near.err" &
+  DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
+    bash benches/decode.sh near > "$dir/near.txt" 2> "$dir/near.err" &
   near_pid=$!
 fi
 
