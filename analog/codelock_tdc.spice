@@ -150,7 +150,7 @@ x2 m y vdd vss tdc_vinv wn=1.26 wp=3 l=0.15
 xarb y vss vss f vdd vss tdc_arb
 Xcf y vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ the clear device's drain, gate held low
 Cm m vss 3f
-Cy y vss 3f
+Cy y vss 5f  $ the stop chain's 3 fF and 2 fF more, which puts the lock code near 20 at ff
 .ends
 * Late-start stage: the start delayed by a long-channel pull-down. rst low resets every stage at
 * once, so no edge of the last conversion is still in the line when the clear ends.

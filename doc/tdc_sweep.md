@@ -18,8 +18,8 @@ reference moves past them too.
 | far | -11.25 to +11.25 ns in 2.5 ns steps | 10 | `signoff run` (row tdc_sweep) |
 | full | near in 2 ps steps, with the far set | 711 | `make tdc-sweep CORNER=...` |
 
-The near span passes both ends of the vernier by more than a spacing at every corner: the early
-end lies at most about 560 ps ahead of `div` and the late end at most about 420 ps after it. Each
+The near span passes both ends of the vernier by more than a spacing at the corners run so far
+(the early end lies 395 ps ahead of `div` at tt and the late end 304 ps after it). Each
 far word takes one reference period, with `div` a square wave, so a late reference meets `div`
 already high and an early one meets no `div` edge before the late start.
 
@@ -63,6 +63,19 @@ measures what this leaves with the divider's own edge.
 
 The runs below are on the schematic, 2026-12-21. CPU is the bench's total.
 
-RUNS
+| Bench | Corner | Run | Figures | CPU |
+|---|---|---|---|---|
+| tdcsweep (ci) | tt | `signoff sim`, commit e37e32c with the phases held against the reference (coarse bits static) | 89 words, 0 fails, step 17.49 ps, lock code 17.39, reach 304 ps late and 395 ps early, `done` by 5.26 ns, start 107 ps after the clear | about 46 min (27 min on two processes) |
+| tdcsweep (ci) | ff | `signoff sim`, commit 5a7b39e | 81 words, 0 fails, 266 coarse bits checked and 58 excused, step 12.80 ps, lock code 17.95, reach 230 ps late and 282 ps early, `done` by 4.05 ns, start 77 ps after the clear | 2306 s |
+| vernier | tt | `signoff sim`, commit e37e32c | step 17.33 ps, cover 3.11, 0 fails, codes 7 to 40 | |
+| vernier | ff | `signoff sim`, commit 5a7b39e | step 12.50 ps, cover 2.24, 0 fails, codes 10 to 40 | |
+| cal | tt | hand run of `benches/tdc.sh cal`, commit e37e32c | D 15, K1 10, K2 21 (K 11), div 303 ps after p0, reference within 0.3 ps of div at the pins | |
 
-The full set has not been run.
+At ff the lock code of 17.95 left only 230 ps on the late side, against the 243 ps (1.09
+spacings at 560 MHz) that the loop needs there. The D stages then got 2 fF more on each output.
+Hand runs of two words at ff with the reference on `div` at the pins (within 1.5 ps) read 21
+(normal) and 19 (D) with 3 fF more, and 20 and 18 with 2 fF more, which leaves about 256 ps on
+either side at the sweep's step. Neither the sweep nor the calibration has been rerun with it,
+and the sweep has not been run at ss.
+
+The full set has not been run at any corner: at about 27 s of CPU a word it takes some five hours a corner.
