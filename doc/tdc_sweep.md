@@ -65,12 +65,12 @@ The runs below are on the schematic, 2026-12-21. CPU is the bench's total.
 
 | Bench | Corner | Run | Figures | CPU |
 |---|---|---|---|---|
-| tdcsweep (ci) | tt | `signoff sim`, commit e37e32c with the phases held against the reference (coarse bits static) | 89 words, 0 fails, step 17.49 ps, lock code 17.39, reach 304 ps late and 395 ps early, `done` by 5.26 ns, start 107 ps after the clear | about 46 min (27 min on two processes) |
+| tdcsweep (ci) | tt | `signoff sim`, commit a321713 with the phases held against the reference (coarse bits static) | 89 words, 0 fails, step 17.49 ps, lock code 17.39, reach 304 ps late and 395 ps early, `done` by 5.26 ns, start 107 ps after the clear | about 46 min (27 min on two processes) |
 | tdcsweep (ci) | ff | `signoff sim`, commit 5a7b39e | 81 words, 0 fails, 266 coarse bits checked and 58 excused, step 12.80 ps, lock code 17.95, reach 230 ps late and 282 ps early, `done` by 4.05 ns, start 77 ps after the clear | 2306 s |
-| vernier | tt | `signoff sim`, commit e37e32c | step 17.33 ps, cover 3.11, 0 fails, codes 7 to 40 | |
+| vernier | tt | `signoff sim`, commit a321713 | step 17.33 ps, cover 3.11, 0 fails, codes 7 to 40 | |
 | vernier | ff | `signoff sim`, commit 5a7b39e | step 12.50 ps, cover 2.24, 0 fails, codes 10 to 40 | |
 | vernier | ss | `signoff sim`, commit d7bf64a | step 21.21 ps, cover 3.80, 0 fails, codes 6 to 34, `done` by 6.40 ns | |
-| cal | tt | hand run of `benches/tdc.sh cal`, commit e37e32c | D 15, K1 10, K2 21 (K 11), div 303 ps after p0, reference within 0.3 ps of div at the pins | |
+| cal | tt | hand run of `benches/tdc.sh cal`, commit a321713 | D 15, K1 10, K2 21 (K 11), div 303 ps after p0, reference within 0.3 ps of div at the pins | |
 
 At ff the lock code of 17.95 left only 230 ps on the late side, against the 243 ps (1.09
 spacings at 560 MHz) that the loop needs there. The D stages then got 2 fF more on each output.
