@@ -62,15 +62,7 @@ Xr4 rs4 0 0 vkit vkit r4 sky130_fd_sc_hd__buf_2
 
 Xdut vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 r0 r1 r2 r3 r4 div div4 h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
 
-* the TDC's copy of the flop on each half-phase, about 7 fF of clock gates, and 30 um of wire
-Ch0 h0 0 13f
-Ch1 h1 0 13f
-Ch2 h2 0 13f
-Ch3 h3 0 13f
-Ch4 h4 0 13f
-Ch5 h5 0 13f
-Ch6 h6 0 13f
-Ch7 h7 0 13f
+* The half-phases drive only the divider's own flops: the TDC takes the ring phases.
 
 * TDC sampler input and wire on each output
 Cdiv div 0 25f
@@ -83,7 +75,6 @@ Rp4r p4rs p4r 1k
 Vrep vrep 0 {vdd}
 Xrep vrep 0 p4r p4r hrep codelock_div_interp
 Xrepf vrep 0 0 hrep mrep codelock_div_tspc_out
-Chrep hrep 0 13f
 
 .option method=trap
 .control
