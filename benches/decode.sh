@@ -166,9 +166,10 @@ bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 # ends of the vernier (about 300 to 450 ps from the lock point at tt) into the coarse region, and
 # the four words nearest the lock point are 100 ps apart. A word costs about 60 s of CPU at tt.
 # `make decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps
-# steps on to 1.5 periods either side. The near set brackets the zero for the loop bench.
+# steps on to 1.5 periods either side. The near set brackets the zero for the loop bench in 30 ps
+# steps, about two vernier steps, because the steps of single words are uneven.
 ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1150,-1500"
-near_set="near:120,60,0,-60,-120"
+near_set="near:90,60,30,0,-30,-60,-90"
 if [ "$mode" = near ]; then
   decks=${DECODE_NEAR:-$near_set}
 else
