@@ -228,3 +228,144 @@ below changed the plan and the circuits.
        lowers it to 1), the TDC decks step by truncation error at trtol 0.5, and the divider's
        idle clock-buffer copies carry a 10 fF stub, which halves a loop cycle's cost at ff.
      - CI wall time recorded in the README with the run that made the results table.
+
+Review of the corners
+---------------------
+
+The loop at three corners was reviewed by reading its netlists, decoder, benches and recorded
+runs. Findings C1 to C5 come from a second reading of the fixes planned for L6 to L10, and D1 to
+D4 from a third, which weighed stopping the vernier on the divider's own edge. That scheme was
+adopted, so C1 to C4, which concern the phase copies, are answered by removing the copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L6
+     - The lock point still sat within about 60 ps of a sampler instant. Copy 0 rose with div,
+       and copy 0's sampler, which compares it with copy 4's slow falling edge, flipped with the
+       reference 53 to 69 ps ahead of the divider edge, where the loop held at tt.
+     - serious
+     - The vernier stops on the divider's own edge through a delay D of about 17 to 20 steps.
+       In lock every word's fine count is the error and no sampler takes part. The phase copies,
+       both eight-way selectors and the octant registers are gone (about 470 devices that switched
+       every DCO cycle).
+     - ``tdcsweep`` across the stop edge and both ends of the vernier at every corner (row
+       tdc_sweep), ``decode`` at every corner, and the held words of ``loop`` (the project's own
+       row loop_held_words).
+   * - L7
+     - A fine code of 0 or 40 dropped the word, and the word after it lost its stop. The late
+       quarter-spacing step of the tt run read fine 0, the next word was dropped too, and the code
+       did not answer (the recorded loop_sign miss). A DCO fast by more than about 0.9% made every
+       word an end code, so the loop could not pull in.
+     - serious
+     - An end code is a one-sided reading: its sign is the end's, its least magnitude the
+       vernier's reach on that side, and the coarse error can only add to it. Only a word
+       without ``done`` is dropped.
+     - ``loop`` at every corner (row loop_sign, met before and never pending since), the decoder
+       sweep in ``make test`` across both ends. The model and logic-bench case started 1.5% fast
+       waits for the controller and the model (pending).
+   * - L8
+     - The loop run aimed the reference at N ring periods measured at the preset code, so it
+       started with no frequency error, and a filter that had stopped still met lock_tt,
+       lock_all and ref_spur.
+     - serious
+     - The reference is aimed at N ring periods at the operating code and the filter starts five
+       codes above it, so a frozen filter drifts out of lock. Every held word must be valid and
+       inside the vernier.
+     - ``loop`` at every corner: rows loop_sign and the project's own loop_held_words.
+   * - L9
+     - K in the benches was the spacing over the vernier bench's step, while the calibration word
+       carried the vernier's offset, so each unit of K moved the decoded zero by a step.
+     - serious
+     - D and K are averaged over sixteen calibration words each, with three fractional bits, with
+       the reference on div as in lock. With the stop on the divider edge K only scales the gain.
+     - ``tdc.sh cal`` feeds ``loop`` and ``decode`` at every corner through the controller's own
+       calibration (rows lock_offset and the project's own loop_held_offset); the calibration's
+       unit tests in ``make test``.
+   * - L10
+     - Band 0 reaches 922.6 MHz at ss on the schematic, while off MIM bottom plates and node
+       wiring would put the drawn ring's top code near 740 to 830 MHz.
+     - serious at the layout
+     - Carry bottom-plate and wire estimates in the schematic and size the ring for 25% above
+       720 MHz at ss on band 0.
+     - Pending with the DCO layout (row drawn_range_high of the analog configuration).
+   * - C1
+     - Copies of the ring phases alone would leave each sampler's instant 53 to 69 ps ahead of
+       its copy's edge, which reaches the lock point at ss and 720 MHz.
+     - serious
+     - The copy scheme was dropped: with the stop on the divider edge no sampler decides in
+       lock. The samplers are clocked from the start path after its input buffer.
+     - ``tdcsweep`` (coarse bits checked against the phases at the sampling instant) and the held
+       words of ``loop``.
+   * - C2
+     - The lock code of K/2 plus the offset (3.5 to 4.4) left an end code on the stepped word,
+       which saturated at a period or read a false zero through the slip counter.
+     - serious
+     - The lock code sits near the middle of the chain (D of about 17 to 20 steps), an end code is
+       bounded by the reach and signed by its end, and an end word enters the slip counter with
+       its coarse error, never its bound.
+     - ``loop`` (row loop_sign) and the decoder sweep in ``make test`` across both ends and
+       ±3 periods.
+   * - C3
+     - A zero word (start and stop on one copy) reads 0 with the vernier's negative offset, so K
+       would come out one to two steps low.
+     - serious
+     - K is the K2 word (p2 against p4) less the K1 word (p2 against p3) on one route, which
+       cancels the route and the vernier's offset.
+     - The calibration's unit tests in ``make test`` (a swapped K1 and K2 and a factor of two
+       are refused), rows lock_offset and loop_held_offset.
+   * - C4
+     - Each replica would add about 9 fF to a phase on 180 to 260 fF, 3 to 8% of frequency.
+     - moderate
+     - The replicas are gone. The TDC now puts an input buffer or its first two gates on every
+       ring phase, so each phase carries the same load.
+     - ``blocks`` (phase-load bench, rows range_high, range_low and band_overlap).
+   * - C5
+     - With the code five below its operating point the integral first winds the wrong way, over
+       100 ps at ss and ff over the held cycles.
+     - moderate
+     - The filter starts five codes above the operating code, the DCO fast, the same sense as
+       the 0.2-period phase error.
+     - ``loop`` at every corner (rows lock_start and lock_all).
+   * - D1
+     - The stop chain clocks the arbiters, so a reference more than about 5.5 ns ahead of div gave
+       no ``done`` before the word was registered.
+     - serious
+     - The start, delayed by about 1.1 ns, is OR-ed into the stop latch, so such a word reads as
+       the early end with ``done``.
+     - ``tdcsweep``, whose far set moves the reference from -11.25 to +11.25 ns in 2.5 ns steps
+       (row tdc_sweep). Lock from any phase in the model is pending with the model.
+   * - D2
+     - Calibration words taken out of lock read wrong: with div on both paths the clear and div
+       overlap and the D word reads 0.
+     - serious
+     - The words are taken with the reference on div as in lock (the controller will pull in
+       with the design zero of 20 steps and K = 17 first). The calibration refuses a set with an
+       end word, K outside 4 to 40 steps or a route offset of half a spacing.
+     - ``tdc.sh cal`` in ``loop`` and ``decode`` at every corner, rows lock_offset and
+       loop_held_offset.
+   * - D3
+     - D of one spacing leaves too little reach on the late side at ff and 560 MHz, and the
+       coarse error's own zero is not calibrated.
+     - moderate
+     - D of four stop-chain stages, the lock code near 17 at tt and 20 at ff, and the error taken
+       as the sign times the larger of the bound and the coarse error.
+     - ``tdcsweep`` across both ends (reaches printed), ``decode`` (row decode_sweep).
+   * - D4
+     - The reference's own buffer was not in the D word, so the lock point kept the difference
+       between the reference buffer and div's slower edges.
+     - minor
+     - The calibration selector is the first gate of each path, behind identical input buffers
+       on ref, div and the phases.
+     - ``decode`` (row lock_offset).
+
+The same review read the corner crossings: the well buffer forward-biased the well by 0.368 V
+while it started at ss devices, -40 °C and 1.71 V. The folding sources now carry 1.2 to 1.45 times
+the tail current at every corner, and the crossing gives 0.315 V (supply-ramp bench, recorded with
+the other crossings in ``doc/crossings.md``).
