@@ -325,6 +325,35 @@ output rather than its inner node, which puts the decision about half a spacing 
 reference (TDC sweep bench, bisection of coarse bit 0). The hang is not mended; the octant is
 registered 2.5 ns later, on the falling reference edge.
 
+**Start taken from the clear's end, again.** With the stop on the divider edge the new path from
+input buffer through selector was shorter than the clear, and at tt the start reached its latch
+166 ps before the clear ended, so every normal word read 0. Four balanced lines after both
+selectors put the start 107 ps after the clear at tt and 77 ps at ff (TDC bench, hand runs, then
+`tdcsweep` at tt and ff).
+
+**Stale words from a short clear.** With the clear's delay inverters at L = 0.15 µm the clear was
+too short to reset the chains, and every conversion repeated the word before it. The delay
+inverters are back at L = 0.25 µm, for a clear of about 230 ps (TDC bench, hand runs).
+
+**Late start still high when the clear ended.** The late-start line was first reset through the
+start latch, and 70 ps after the clear it still held the last conversion's late start, which set
+the stop latch at once and read every count 0. The line is now reset from the clear itself (TDC
+bench, hand runs with waveforms).
+
+**Line fall slower than its rise.** Each L = 0.35 µm line fell 50 ps slower than it rose, so in
+the K modes the previous pulse of p3 or p4 was still high at its latch when the clear ended and
+the K1 and K2 words read 0. A 1.6 µm pfet balances each line within about 10 ps (TDC bench, hand
+runs and a line deck).
+
+**Unequal selector routes.** A NAND3 merge was about 20 ps slower through its middle input than
+its top one, which moved the D word one code against the normal word. The calibration selectors
+are transmission gates with identical routes (TDC bench, hand runs).
+
+**Late reach short at ff.** With D at four plain stop-chain stages the lock code at ff was 17.95,
+which left 230 ps on the late side against 243 ps (1.09 spacings at 560 MHz). Each D stage output
+now carries 2 fF more, and two hand-run words at ff read 20 (normal) and 18 (D). The sweep at ff
+has not been rerun with it before the CI run (`tdcsweep` at ff, hand runs).
+
 ## Decoder and divider-edge bench
 
 **Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
@@ -365,6 +394,17 @@ measures the first word's lateness and moves the later words back (divider-edge 
 below the spacing over the vernier's step and differs between phase pairs, and each step of K
 moves the decoded lock offset by 15 to 40 ps. With it ff shows a fall after an octant boundary
 and the crossing at tt and ss lies beyond the near words. Not mended (divider-edge bench).
+
+**Octant search misread by Icarus.** The decoder's nearest-octant search gave octant 0 for the
+coarse word 00001111 in Icarus Verilog, written both as a loop in `always_comb` and as an automatic
+function, while Verilator read it correctly, and the decoder sweep failed 37 of 56 checks. The
+eight clean sampler patterns are now constants in a generate loop with continuous assigns, then a
+plain minimum search (`make test`, decoder sweep).
+
+**Lock offset missed on an exact zero.** At ss one word read exactly D and decoded to 0, and the
+crossing search bracketed only between words strictly below and above zero, which lay 199.5 ps
+apart, over a spacing, so the row got no figure. A word that decodes to zero now marks the
+crossing, with its neighbours as the bracket (divider-edge bench at ss, words decoded again).
 
 ## Loop runs
 
@@ -460,6 +500,12 @@ where the decode changes octant. In the loop that instant lies about 60 ps befor
 against about 106 ps in the TDC sweep bench, and the decoded zero about 50 ps earlier than in the
 divider-edge bench. The two benches and the loop differ somewhere in the reference path by about
 45 ps; that difference is not traced yet (loop deck at tt, 6.5 cycles, 2026-12-21 12:50).
+
+**Run ended half a cycle short.** With the reference aimed at the ring's period at the operating
+code, the period came out 26.2 to 26.5 ns, because the ring in the IP ran 4 to 6% below the DCO
+bench's 640 MHz with the phase-load bench's old 13 fF stand-in for the TDC. TSTOP still assumed
+25 ns, so the runs stopped before the last code was read. TSTOP now leaves a fifth to spare, and the
+phase-load bench carries the TDC's own inputs on each phase (loop bench at tt, ss and ff).
 
 ## Output path
 
