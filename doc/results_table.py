@@ -18,6 +18,8 @@ LOOP_RUN = {
     "power_mw": "loop, transistor run",
     "tr_count_error": "loop, transistor run",
     "tr_sign_ok": "loop, transistor run",
+    "tr_held_bad_words": "loop, transistor run",
+    "tr_held_offset_diff_ps": "loop, transistor run and near words",
 }
 NOT_BUILT = ("jitter", "spacing", "pulse", "logic", "flow")
 

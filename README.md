@@ -31,12 +31,12 @@ are made small enough for it to cover each of them.
 | codelock_dac | analog/codelock_dac.spice | res_high_po string from 4.8% to 18% of vdd below vdd, two-level PMOS decoder |
 | codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled and until its own bias is up |
 | codelock_bias | analog/codelock_bias.spice | beta multiplier, 10 µA, `bias_ok` |
-| codelock_tdc | analog/codelock_tdc.spice | eight phase samplers, octant registered on the falling reference edge, phase copies with the divider's interpolator and flop, 40-stage vernier with StrongARM arbiters, divider samples, `done`, calibration mode |
-| codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed on the half-phase after p0 and a copy on the one after p4, every phase loaded alike |
+| codelock_tdc | analog/codelock_tdc.spice | 40-stage vernier with StrongARM arbiters, started by the reference and stopped by `div` through a delay D of four stop-chain stages, the late start into the stop latch, calibration selectors as the first gate of each path (D and K modes), eight samplers of the ring phases and two of the divider outputs, `done` |
+| codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed on the half-phase after p0 and a copy on the one after p4, an interpolator on every phase so each carries the same load |
 | codelock_outgate | analog/codelock_outgate.spice | glitch-free output enable, one per output |
 | codelock_phase_buf | analog/codelock_phase_buf.spice | output driver, 100 fF plus four flop clock pins |
 | codelock_analog | analog/codelock_analog.spice | top level of the analog blocks |
-| controller | rtl/ | TDC decode (stop phase from the previous word, lock point on the copy of the divider edge, saturating unwrap), PI filter with band carry, co-simulation wrapper |
+| controller | rtl/ | TDC decode against the calibrated D with end codes bounded and signed, calibration of D, K and the coarse zero over sixteen words each, PI filter with band carry, co-simulation wrapper |
 
 ## Results
 
@@ -108,31 +108,36 @@ form at ff.
 ## How the loop is run
 
 The loop bench runs the whole loop on transistors, with the controller co-simulated in Icarus
-through ngspice's d_cosim. One run a corner starts 0.2 DCO period from the lock point, settles for
-ten reference cycles, holds for ten, and then steps the reference a quarter spacing late and two
-edges later back. The start error and the worst error over the held cycles give the lock rows.
-The step gives the sign check, and the spur and power are taken over the longest stretch in which
-the code stays within one step.
+through ngspice's d_cosim. One run a corner starts with the reference 0.2 DCO period late and the
+filter five codes above the operating code, settles for ten reference cycles, holds for ten, and
+then steps the reference a quarter spacing late and two edges later back. The start error and the
+worst error over the held cycles give the lock rows. Every word of the held cycles must be valid
+with its fine count inside the vernier, and their mean offset must lie within 15 ps of the lock
+offset that the divider-edge bench's near words give at the same corner. The step gives the sign
+check, and the spur and power are taken over the longest stretch in which the code stays within
+one step.
+
+The run must show a loop that acts, so it starts with a frequency error as well as a phase error.
+It powers up once from rest: the supplies rise from 0 V in 1 ns, `en` follows, and the ring starts
+at 250 ns, once `bias_ok` is up and the well has settled (the run stops if the well's means over the
+two 30 ns windows before differ by 1 mV or more). It then pauses at the first rising divider edge
+30 ns after the ring starts and measures the ring period at the preset code. The reference period
+is aimed at N ring periods at the operating code, that is N times the measured period scaled by
+f / (f - 5 g), with g the DCO gain of the operating band from the DCO bench, and the run prints
+the aimed error in ppm and in ps a cycle. A filter that stopped would therefore drift out of lock.
+
+The TDC's vernier stops on the divider's own edge delayed by D, so in lock the fine count alone is
+the error and no phase sampler takes part. D, K and the coarse zero come from the TDC's
+calibration words at the corner (`benches/tdc.sh cal`: sixteen words each in the D, K1 and K2
+modes with the reference on `div`), averaged by the controller's own calibration logic, as the
+controller will take them after pulling in with the design zero and K = 17. The filter gains are
+scaled from their typical values by the measured DCO gain and K.
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
-lets a 1 ns step limit bound only the idle power-up. At ff a cycle once cost three times as much
-as at tt, because the divider's idle clock-buffer copies drove nothing and their 17 ps edges made
-Newton fail on every ring period. With a 10 fF stub on each, CI runs the whole form at every
-corner. A reference cycle then cost about 107 s of CPU at tt, 94 s at ss and 130 s at ff on the
-loaded machine of that CI run (per-cycle readouts of the loop bench, schematic).
-
-Every run starts from the operating band and code that the DCO bench finds for 640 MHz with the
-ring loaded as the IP loads it (`benches/phase_load.sh`), and from K that the TDC measures in its
-calibration mode. It powers up once from rest: the supplies rise from 0 V in 1 ns, `en` follows,
-and the ring starts at 250 ns, once `bias_ok` is up and the well has settled (the run stops if the
-well's means over the two 30 ns windows before differ by 1 mV or more). The run then pauses at
-the first rising divider edge 30 ns after the ring starts, measures the ring period, sets the
-reference period to N of them and places the reference source's delay (`alter`). The divider edge
-is the lock point, because each of the TDC's phase copies is clocked by one of the divider's own
-half-phases through a copy of its retiming flop, so copy 0 rises with div. The filter gains are scaled
-from their typical values by the measured DCO gain and K, as the calibration will do once the
-sequencer exists.
+lets a 1 ns step limit bound only the idle power-up. The divider's idle clock-buffer copies carry
+a 10 fF stub each, because their 17 ps edges made Newton fail on every ring period at ff. The
+loop bench prints the CPU of every reference cycle (`tr_cycle_cpu_worst_s`, `tr_cycle_cpu_mean_s`).
 
 The settling run of the first loop, with behavioural ring and divider fitted at the corner
 (`benches/behav/`), stays as `make settle CORNER=...` beside the transistor run for comparison.
@@ -151,9 +156,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 | `make sim` | the loop bench at the typical corner, printing its figures |
 | `make settle CORNER=ss` | the loop bench with the behavioural settling run beside it |
 | `make check` | the above tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
-| `make tdc-sweep CORNER=ss` | the TDC over two spacings in 2 ps steps, recorded in `doc/tdc_sweep.md` |
-| `make tdc-instants CORNER=ss` | the TDC in 2 ps steps within 30 ps of each sampler instant at 560 and 720 MHz, about 4.7 hours of CPU a corner |
-| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (147 words in five decks), recorded in `doc/decode_sweep.md` |
+| `make tdc-sweep CORNER=ss` | the TDC sweep bench's span in 2 ps steps (711 words, about 5 hours of CPU a corner), recorded in `doc/tdc_sweep.md` |
+| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (115 words in three decks, to 1.5 periods either side), recorded in `doc/decode_sweep.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` |
 
 The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, with a mode for each:
@@ -162,8 +166,8 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 |---|---|
 | blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
 | loop | the transistor loop run (below) |
-| tdcsweep | the TDC at -12, 0 and +12 ps of each sampler instant at 720 MHz, the instants found by a probe conversion and a bisection of coarse bit 0, each run led in by a settling conversion |
-| decode | the divider-edge bench: the real divider and TDC, fifteen words through the controller's decoder, K from a calibration word |
+| tdcsweep | the TDC with the reference moved against `div` at 640 MHz in 20 ps steps from 760 ps early to 640 ps late, across the vernier and past both ends, and in 2.5 ns steps over most of the reference period |
+| decode | the divider-edge bench: the real divider and TDC, twelve words from the lock point to 1.15 periods late and 0.96 period early through the controller's decoder, D, K and the coarse zero from the TDC's calibration words |
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
 | ramp | supply ramps with `en` low and the well buffer's start |
 | bias | the beta multiplier's current, start-up and `bias_ok` |
