@@ -6,9 +6,10 @@ eighth of a period. The ring is tuned by seven bits of switched MIM capacitance 
 forward bias of its own n-well, which a resistor-string DAC and a buffer hold between 0 and 0.35 V
 below the PMOS sources.
 
-This issue of the datasheet covers the first closed loop. The sequencer, band search,
-calibration, lock and loss-of-reference detection and the registers are not built yet, so the
-loop starts from preset band, code and K.
+This issue of the datasheet covers the closed loop with the TDC stopped on the divider's own
+edge. The sequencer, band search, lock and loss-of-reference detection and the registers are not
+built yet, so the loop starts from preset band and code, with D, K and the coarse zero taken from
+the TDC's calibration words at the corner through the controller's calibration logic.
 
 ## Pins of the analog top level (codelock_analog)
 
@@ -18,7 +19,7 @@ loop starts from preset band, code and K.
 | en | in | bias, DAC buffer and its well clamp on |
 | dco_en | in | ring on; low parks the ring with p0 to p3 low |
 | out_en | in | output enable, retimed in the DCO domain |
-| cal | in | TDC calibration mode (start on copy k, stop on copy k+1 of the divider's half-phases) |
+| cal0, cal1 | in | TDC mode: 00 reference against `div` delayed by D, 01 `div` against `div` delayed by D (the D word), 10 p2 against p3 and 11 p2 against p4 (K is the second word less the first) |
 | ref | in | 40 MHz reference, from a clock buffer |
 | band[6:0] | in | ring capacitance, higher is slower |
 | code[7:0] | in | n-well DAC code, higher is faster |
