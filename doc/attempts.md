@@ -27,6 +27,7 @@ absorbs.
 | 5 | The same with the TDC's matched stop selectors | 103.0 ps, settling to a steady 84 to 94 ps | CI run of commit 7398656, 2026-12-21 05:39 |
 | 6 | TDC copies clocked by the divider's own half-phases through a copy of its retiming flop, start and copies on one front end and line, decoder's lock point on the copy edge | 115.5 ps, holding -104 to -116 ps | loop bench at tt, 2026-12-21 09:20 (the start was taken from the clear's end) |
 | 7 | The clear ends before the start reaches its latch, a line of four inverters, 6 fF start trim, idle clock-buffer stubs | 68.0 ps, holding -61 to -68 ps with the code near its preset | CI run of commit 7dccadc, 2026-12-21 11:22 |
+| 8 | Vernier stopped on the divider edge, D and K from calibration words, the run started with the filter five codes above the operating code and the reference aimed at the operating code | 20.5 ps, holding -12 to -19 ps with every word inside the vernier | CI run of commit e596ec6, 2026-12-21 19:06 |
 
 The third attempt met the row on the sampler-instant lock point, which design review L2 ruled
 out. The seventh meets it with the lock point half a spacing from the sampler instants, but the
@@ -115,3 +116,15 @@ below is a trace deck of the supply-ramp bench's start case at that crossing (sc
 
 The kept circuit meets the row at the crossing and at tt, ss and ff (0.299, 0.278 and 0.325 V in
 the supply-ramp bench).
+
+## loop_held_offset (at most 15 ps, held offset against the divider-edge bench's lock offset)
+
+| # | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | First runs of the row: TDC of commit a321713, loop and near words each with their own calibration | 21.6 ps (held +2.2, near +23.8) | 25.8 ps (held +4.3, near +30.1) | 1.8 ps (held +10.9, near +9.1) | loop bench at the three corners by hand, 2026-12-21 18:00, and the near words by hand afterwards |
+| 2 | D lengthened for the reach at ff, phase-load bench with the TDC's inputs on the ring phases, near words 30 ps apart on the loop's own calibration | 19.5 ps (held -16.1, near +3.4) | 21.4 ps (held +2.7, near +24.1) | 8.2 ps (held +4.0, near +12.2) | CI run of commit e596ec6, 2026-12-21 19:06 |
+
+The loop holds about 20 ps earlier than the divider-edge bench finds the decoded zero at tt and ss.
+The cause is not traced. The bench drives its divider from kit-buffered phase sources at 640 MHz
+and carries no wire load on `div`, while the IP drives it from the ring with 20 fF on `div`, and
+the TDC's input buffers follow their input edges.
