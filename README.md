@@ -46,37 +46,48 @@ built) or an extracted layout. Rows that are not met or not built are pending, w
 `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-7dccadc, started 2026-12-21 11:22 on eight cores, and is written by `doc/results_table.py` from
-that run's report. The whole run took 75 min 40 s, over the 60 minutes it must fit in: the loop
-bench's whole form at ff took 57 minutes of CPU and the fault's reruns 6.6 minutes after it. The
-run ended SIGNOFF FAIL on loop_sign, missed at tt and ff, which `signoff/pending` now lists. The
-commits after 7dccadc change documents, comments, the pending list and the names in the decoder's
-test models only, and have not been through CI. The
-run before it, of commit 7398656 (2026-12-21 05:39), took 59 min 41 s with the loop's short
-form at ff.
+e596ec6, started 2026-12-21 19:06 on eight cores, and is written by `doc/results_table.py` from
+that run's report. The whole run took 83 min 16 s, over the 60 minutes it must fit in, while three
+hand runs of the divider-edge bench's near words shared the machine for its first 25 minutes. The TDC's calibration, 48 conversions of about 30 s of CPU each, runs in the loop bench
+and in the divider-edge bench at every corner, and a word of the TDC sweep costs about 26 s. The
+run ended SIGNOFF FAIL for two reasons, both mended after it:
+
+- loop_held_offset, a row of our own first run here, missed at tt and ss. It is pending with its
+  figures and two recorded attempts (`doc/attempts.md`).
+- The divider-edge bench at ss and ff had not finished within its 60 minutes, because its runs
+  queued for ngspice slots behind the sweeps and calibrations, so decode_sweep and lock_offset
+  have no figure there in this table ("error"). Every bench now gets 110 minutes. The same bench
+  run alone at ss and ff on the same netlists (`signoff sim`, 2026-12-21 20:31) is given in the
+  paragraph below the table.
+
+The commits after e596ec6 change documents, the pending list, the benches' time-outs in
+`signoff/codelock.toml` and the README, and have not been through CI.
+A reference cycle of the transistor loop cost 75 s of CPU at tt, 61 s at ss and 93 s at ff on
+average (worst cycles 130, 101 and 159 s), against about 107, 94 and 130 s with the phase copies
+of the run of commit 7dccadc (per-cycle readouts of the loop bench, schematic).
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 560 MHz | 331.5 at tt, 215.3 at ss, 515.4 at ff | schematic | blocks | met |
-| range_high | ≥ 720 MHz | 1167 at tt, 922.6 at ss, 1501 at ff | schematic | blocks | met |
-| band_overlap | ≥ 1 | 3.102 at tt, 1.898 at ss, 3.77 at ff | schematic | blocks | met |
-| well_max | ≤ 0.35 V | 0.3235 at tt, 0.3081 at ss, 0.3389 at ff | schematic | blocks | met |
-| well_min | ≥ 0 V | 0.08567 at tt, 0.08137 at ss, 0.08998 at ff | schematic | blocks | met |
-| dac_settle | ≤ 25 ns | 16.44 at tt, 20.37 at ss, 14.66 at ff | schematic | blocks | met |
-| tdc_step | ≤ 30 ps | 17.41 at tt, 21.71 at ss, 13.16 at ff | schematic | blocks | met |
-| tdc_cover | ≥ 1 | 3.121 at tt, 3.89 at ss, 2.358 at ff | schematic | blocks | met |
+| range_low | ≤ 560 MHz | 324.9 at tt, 211.6 at ss, 502.7 at ff | schematic | blocks | met |
+| range_high | ≥ 720 MHz | 1093 at tt, 862.2 at ss, 1403 at ff | schematic | blocks | met |
+| band_overlap | ≥ 1 | 2.272 at tt, 2.028 at ss, 3.98 at ff | schematic | blocks | met |
+| well_max | ≤ 0.35 V | 0.3236 at tt, 0.3084 at ss, 0.3389 at ff | schematic | blocks | met |
+| well_min | ≥ 0 V | 0.08587 at tt, 0.08167 at ss, 0.0901 at ff | schematic | blocks | met |
+| dac_settle | ≤ 25 ns | 19.98 at tt, 21.55 at ss, 19.15 at ff | schematic | blocks | met |
+| tdc_step | ≤ 30 ps | 17.33 at tt, 21.21 at ss, 12.5 at ff | schematic | blocks | met |
+| tdc_cover | ≥ 1 | 3.105 at tt, 3.801 at ss, 2.24 at ff | schematic | blocks | met |
 | lock_time | ≤ 40 us | none | not built | blocks | pending: model: the event-driven loop model around the controller is not built yet, so lock from enable has no figure |
 | lor_flag | ≤ 4 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
 | lor_hold | ≤ 0 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
 | bandwidth | ≥ 2.4 and ≤ 3.6 MHz | none | not built | blocks | pending: model: the loop model is not built yet; the closed-loop bandwidth has no figure |
-| lock_start | ≥ 150 ps | 341.7 at tt, 352.1 at ss, 325.7 at ff | schematic | loop, whole form | met |
-| lock_tt | ≤ 100 ps | 67.98 at tt | schematic | loop, whole form | met |
-| lock_all | ≤ 100 ps | 67.98 at tt, 80.7 at ss, 68.41 at ff | schematic | loop, whole form | met |
+| lock_start | ≥ 150 ps | 337 at tt, 343.1 at ss, 321.7 at ff | schematic | loop, whole form | met |
+| lock_tt | ≤ 100 ps | 20.51 at tt | schematic | loop, whole form | met |
+| lock_all | ≤ 100 ps | 20.51 at tt, 11.58 at ss, 12.28 at ff | schematic | loop, whole form | met |
 | model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop model is not built yet, so there is no step response to compare with the transistors |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
-| ref_spur | ≤ -35 dBc | -74.68 at tt, -66.89 at ss, -70.67 at ff | schematic | loop, transistor run | met |
-| power | ≤ 40 mW | 12.24 at tt | schematic | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -40.81 at tt, -38.87 at ss, -43.03 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 11.16 at tt | schematic | loop, transistor run | met |
 | spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
@@ -89,19 +100,21 @@ form at ff.
 | hold_slow | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | setup_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | hold_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
-| dac_gain | ≥ 40 dB | 55.5 at tt, 52.1 at ss, 60.37 at ff | schematic | blocks | met |
-| ramp_well | ≤ 0.35 V | 0.00236 at tt, 0.00199 at ss, 0.00349 at ff | schematic | ramp | met |
-| well_start | ≤ 0.35 V | 0.2958 at tt, 0.266 at ss, 0.336 at ff | schematic | ramp | met |
+| dac_gain | ≥ 40 dB | 49.14 at tt, 46.97 at ss, 51.91 at ff | schematic | blocks | met |
+| ramp_well | ≤ 0.35 V | 0.0016 at tt, 0.00136 at ss, 0.00235 at ff | schematic | ramp | met |
+| well_start | ≤ 0.35 V | 0.2992 at tt, 0.2782 at ss, 0.3248 at ff | schematic | ramp | met |
 | dco_start | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dcostart | met |
 | dco_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | blocks | met |
 | dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
-| decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | decode | met |
-| lock_offset | ≤ 40 ps | 24.6 at tt, 28.3 at ss, 12.3 at ff | schematic | decode | met |
+| decode_sweep | ≤ 0 | 0 at tt, none at ss, none at ff | schematic | decode | error |
+| lock_offset | ≤ 40 ps | 0.3 at tt, none at ss, none at ff | schematic | decode | error |
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_sign | ≥ 1 | 0 at tt, 1 at ss, 0 at ff | schematic | loop, transistor run | pending: missed at tt and ff in the CI run of commit 7dccadc (2026-12-21 11:22, schematic): after settling, neither quarter-spacing step moved the code (the late step moved 0 codes against -3.25 expected at tt and -3.72 at ff), while ss corrected both (ratios 0.62 and 1.11); a hand run of the tt deck started at -38 ps corrected the same step (-4 codes, then +5) and showed why: copy 0's sampler flips between -53 and -69 ps, so the CI run's held point near -65 ps sits on a sampler instant, about 45 ps closer to the lock point than the TDC sweep bench finds it; that difference between the loop and the benches is not traced |
+| loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
+| loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
+| loop_held_offset | ≤ 15 ps | 19.5 at tt, 21.4 at ss, 8.2 at ff | schematic | loop, transistor run and near words | pending: missed at tt and ss, met at ff, in the CI run of commit e596ec6 (2026-12-21 19:06, schematic): the loop held the reference -16.1, +2.7 and +4.0 ps from the divider edge over the held cycles at tt, ss and ff, while the divider-edge bench's near words, decoded with the loop's own calibration, put the zero at +3.4, +24.1 and +12.2 ps (differences 19.5, 21.4 and 8.2 ps against 15); the loop holds about 20 ps earlier than the bench at tt and ss, and the cause is not traced (the bench drives the divider from kit-buffered phase sources and carries no wire load on div, the IP drives it from the ring with 20 fF) |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
 
