@@ -47,10 +47,11 @@ built) or an extracted layout. Rows that are not met or not built are pending, w
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
 e596ec6, started 2026-12-21 19:06 on eight cores, and is written by `doc/results_table.py` from
-that run's report. The whole run took 83 min 16 s, over the 60 minutes it must fit in, while three
-hand runs of the divider-edge bench's near words shared the machine for its first 25 minutes. The TDC's calibration, 48 conversions of about 30 s of CPU each, runs in the loop bench
+that run's report. The whole run took 83 min 16 s, over the 60 minutes it must fit in, while
+three hand runs of the divider-edge bench's near words shared the machine for its first 25
+minutes. The TDC's calibration, 48 conversions of about 30 s of CPU each, runs in the loop bench
 and in the divider-edge bench at every corner, and a word of the TDC sweep costs about 26 s. The
-run ended SIGNOFF FAIL for two reasons, both mended after it:
+run ended SIGNOFF FAIL for two reasons:
 
 - loop_held_offset, a row of our own first run here, missed at tt and ss. It is pending with its
   figures and two recorded attempts (`doc/attempts.md`).
