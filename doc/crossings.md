@@ -49,22 +49,22 @@ named in the table. The times are the start of each run in UTC.
 | codelock_dac | dactaps | ff_hot | 0, taps 0.082 to 0.307 V | dac_monotonic | met | 2026-12-20 21:40 |
 | codelock_dac | dactaps | ff_rc_high | 0, taps 0.086 to 0.323 V | dac_monotonic | met | 2026-12-20 21:41 |
 | codelock_dac | dactaps | ss_rc_low | 0, taps 0.086 to 0.325 V | dac_monotonic | met | 2026-12-20 21:42 |
-| codelock_dac_amp | ramp | ss_cold | ramp 0.335 V, start 0.315 V, settled 146 ns after en | ramp_well and well_start, 0.35 V | met | 2026-12-21 17:43, /work/runs/h5/ramp_K_ss_cold |
-| codelock_dac_amp | ramp | ff_hot | ramp 0.001 V, start 0.244 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:46, /work/runs/h5/ramp_K_ff_hot |
-| codelock_dac_amp | ramp | ff_rc_high | ramp 0.001 V, start 0.270 V, 130 ns | ramp_well and well_start | met | 2026-12-21 17:48, /work/runs/h5/ramp_K_ff_rc_high |
-| codelock_dac_amp | ramp | ss_rc_low | ramp 0.013 V, start 0.331 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:48, /work/runs/h5/ramp_K_ss_rc_low |
-| codelock_dco | dcostart | ss_cold | 0 failed starts of 6, 395 MHz on band 64, phase load 25.5 fF | dco_start, 0 | met | 2026-12-21 18:17, /work/runs/h5/dcostart_ss_cold |
-| codelock_dco | dcostart | ff_hot | 0 of 6, 563 MHz, 25.8 fF | dco_start | met | 2026-12-21 18:18, /work/runs/h5/dcostart_ff_hot |
-| codelock_dco | dcostart | ff_rc_high | 0 of 6, 525 MHz, 26.0 fF | dco_start | met | 2026-12-21 18:19, /work/runs/h5/dcostart_ff_rc_high |
-| codelock_dco | dcostart | ss_rc_low | 0 of 6, 527 MHz, 25.4 fF | dco_start | met | 2026-12-21 18:19, /work/runs/h5/dcostart_ss_rc_low |
-| codelock_div | div | ss_cold | 0 wrong counts, hold margin 415 ps, edge offset 5.7 ps | div_count, 0 | met | 2026-12-21 18:17, /work/runs/h5/div_ss_cold |
-| codelock_div | div | ff_hot | 0, 288 ps, 14.0 ps | div_count | met | 2026-12-21 18:20, /work/runs/h5/div_ff_hot |
-| codelock_div | div | ff_rc_high | 0, 233 ps, 19.4 ps | div_count | met | 2026-12-21 18:22, /work/runs/h5/div_ff_rc_high |
-| codelock_div | div | ss_rc_low | 0, 377 ps, 5.8 ps | div_count | met | 2026-12-21 18:25, /work/runs/h5/div_ss_rc_low |
-| codelock_tdc | vernier | ss_cold | 0 bad words, step 22.8 ps, cover 4.08, codes 6 to 32, done 6.34 ns | vernier_order, 0 | met | 2026-12-21 18:11, /work/runs/h5/vernier_ss_cold |
-| codelock_tdc | vernier | ff_hot | 0 bad words, step 16.1 ps, cover 2.88, codes 8 to 40, done 4.74 ns | vernier_order | met | 2026-12-21 18:11, /work/runs/h5/vernier_ff_hot |
-| codelock_tdc | vernier | ff_rc_high | 0 bad words, step 14.9 ps, cover 2.67, codes 9 to 40, done 4.35 ns | vernier_order | met | 2026-12-21 18:03, /work/runs/h5/vernier_ff_rc_high |
-| codelock_tdc | vernier | ss_rc_low | 0 bad words, step 19.2 ps, cover 3.44, codes 7 to 38, done 5.76 ns | vernier_order | met | 2026-12-21 18:03, /work/runs/h5/vernier_ss_rc_low |
+| codelock_dac_amp | ramp | ss_cold | ramp 0.335 V, start 0.315 V, settled 146 ns after en | ramp_well and well_start, 0.35 V | met | 2026-12-21 17:43, run ramp_K_ss_cold |
+| codelock_dac_amp | ramp | ff_hot | ramp 0.001 V, start 0.244 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:46, run ramp_K_ff_hot |
+| codelock_dac_amp | ramp | ff_rc_high | ramp 0.001 V, start 0.270 V, 130 ns | ramp_well and well_start | met | 2026-12-21 17:48, run ramp_K_ff_rc_high |
+| codelock_dac_amp | ramp | ss_rc_low | ramp 0.013 V, start 0.331 V, 132 ns | ramp_well and well_start | met | 2026-12-21 17:48, run ramp_K_ss_rc_low |
+| codelock_dco | dcostart | ss_cold | 0 failed starts of 6, 395 MHz on band 64, phase load 25.5 fF | dco_start, 0 | met | 2026-12-21 18:17, run dcostart_ss_cold |
+| codelock_dco | dcostart | ff_hot | 0 of 6, 563 MHz, 25.8 fF | dco_start | met | 2026-12-21 18:18, run dcostart_ff_hot |
+| codelock_dco | dcostart | ff_rc_high | 0 of 6, 525 MHz, 26.0 fF | dco_start | met | 2026-12-21 18:19, run dcostart_ff_rc_high |
+| codelock_dco | dcostart | ss_rc_low | 0 of 6, 527 MHz, 25.4 fF | dco_start | met | 2026-12-21 18:19, run dcostart_ss_rc_low |
+| codelock_div | div | ss_cold | 0 wrong counts, hold margin 415 ps, edge offset 5.7 ps | div_count, 0 | met | 2026-12-21 18:17, run div_ss_cold |
+| codelock_div | div | ff_hot | 0, 288 ps, 14.0 ps | div_count | met | 2026-12-21 18:20, run div_ff_hot |
+| codelock_div | div | ff_rc_high | 0, 233 ps, 19.4 ps | div_count | met | 2026-12-21 18:22, run div_ff_rc_high |
+| codelock_div | div | ss_rc_low | 0, 377 ps, 5.8 ps | div_count | met | 2026-12-21 18:25, run div_ss_rc_low |
+| codelock_tdc | vernier | ss_cold | 0 bad words, step 22.8 ps, cover 4.08, codes 6 to 32, done 6.34 ns | vernier_order, 0 | met | 2026-12-21 18:11, run vernier_ss_cold |
+| codelock_tdc | vernier | ff_hot | 0 bad words, step 16.1 ps, cover 2.88, codes 8 to 40, done 4.74 ns | vernier_order | met | 2026-12-21 18:11, run vernier_ff_hot |
+| codelock_tdc | vernier | ff_rc_high | 0 bad words, step 14.9 ps, cover 2.67, codes 9 to 40, done 4.35 ns | vernier_order | met | 2026-12-21 18:03, run vernier_ff_rc_high |
+| codelock_tdc | vernier | ss_rc_low | 0 bad words, step 19.2 ps, cover 3.44, codes 7 to 38, done 5.76 ns | vernier_order | met | 2026-12-21 18:03, run vernier_ss_rc_low |
 
 The vernier rows are those of the TDC that stops on the divider edge (a321713, merged with the
 well buffer's change as c4272fd). Its bench runs the vernier in K1 mode, p2 against p3, with the
@@ -78,24 +78,24 @@ The well buffer after its change, at the sign-off corners (schematic, aae5d02):
 
 | Bench | Corner | Figures | Rows | Status | Run |
 |---|---|---|---|---|---|
-| ramp | tt | ramp 0.002 V, start 0.299 V, 130 ns | ramp_well, well_start | met | 2026-12-21 17:46, /work/runs/h5/ramp_K_tt |
-| ramp | ss | ramp 0.001 V, start 0.278 V, 164 ns | ramp_well, well_start | met | 2026-12-21 17:51, /work/runs/h5/ramp_K_ss |
-| ramp | ff | ramp 0.002 V, start 0.325 V, 103 ns | ramp_well, well_start | met | 2026-12-21 17:43, /work/runs/h5/ramp_K_ff |
-| dac | tt | forward bias 0.086 to 0.324 V, settling 19.98 ns, loop gain 49.1 dB (code 0) and 70.3 dB (code 255), phase margin 45.5° and 55.7° | well_max, well_min, dac_settle, dac_gain | met | 2026-12-21 17:54, /work/runs/h5/dac_K_tt |
-| dac | ss | 0.082 to 0.308 V, 21.55 ns, 47.0 and 68.3 dB, 51.2° and 62.3° | the same | met | 2026-12-21 17:52, /work/runs/h5/dac_K_ss |
-| dac | ff | 0.090 to 0.339 V, 19.15 ns, 51.9 and 72.3 dB, 37.6° and 47.4° | the same | met | 2026-12-21 17:55, /work/runs/h5/dac_K_ff |
+| ramp | tt | ramp 0.002 V, start 0.299 V, 130 ns | ramp_well, well_start | met | 2026-12-21 17:46, run ramp_K_tt |
+| ramp | ss | ramp 0.001 V, start 0.278 V, 164 ns | ramp_well, well_start | met | 2026-12-21 17:51, run ramp_K_ss |
+| ramp | ff | ramp 0.002 V, start 0.325 V, 103 ns | ramp_well, well_start | met | 2026-12-21 17:43, run ramp_K_ff |
+| dac | tt | forward bias 0.086 to 0.324 V, settling 19.98 ns, loop gain 49.1 dB (code 0) and 70.3 dB (code 255), phase margin 45.5° and 55.7° | well_max, well_min, dac_settle, dac_gain | met | 2026-12-21 17:54, run dac_K_tt |
+| dac | ss | 0.082 to 0.308 V, 21.55 ns, 47.0 and 68.3 dB, 51.2° and 62.3° | the same | met | 2026-12-21 17:52, run dac_K_ss |
+| dac | ff | 0.090 to 0.339 V, 19.15 ns, 51.9 and 72.3 dB, 37.6° and 47.4° | the same | met | 2026-12-21 17:55, run dac_K_ff |
 
 ## The well buffer at the crossings
 
 Before the change the buffer missed two crossings. At ss_cold the well was forward-biased by
-0.368 V while the buffer started (run /work/runs/h5/ramp_ss_cold_base, 2026-12-21 16:37), and at
+0.368 V while the buffer started (run run ramp_ss_cold_base, 2026-12-21 16:37), and at
 ff_hot it settled 8.3 mV above its tap, which the supply-ramp bench does not accept.
 
 **Start at ss_cold.** The well came down from vdd at about 37 V/µs once the clamp let go, passed
 its tap with a dip of 63 mV, and then rang at about 220 MHz with the output PMOS cut off on every
 swing. The second swing was the deeper one (0.151 V below the tap). The small-signal loop was
 sound (80 dB, 149 MHz and 77° of phase margin at code 128, trace deck
-/work/runs/h5/trace/ssc_base), so the ringing was a large-signal fault. Its cause was the fold. At ss and -40 °C the tail carried 119 µA and each folding source
+run trace/ssc_base), so the ringing was a large-signal fault. Its cause was the fold. At ss and -40 °C the tail carried 119 µA and each folding source
 only 91 µA, because the sources sit about 0.19 V from vdd and lose about a fifth of their current to
 the low drain voltage. While the clamp held the well at vdd, the input pair was fully switched,
 the side with the whole tail took more than its folding source could give, and its cascode branch
@@ -114,15 +114,15 @@ an lvt device, and at ff and 85 °C it needed only 0.275 V of gate drive, so d s
 vdd. The PMOS cascode on fb can only hold d below vbpc plus its threshold, about 0.48 V below
 vdd there, so the cascode and its folding source were in triode, the loop gain at code 128 fell
 to 29 dB, and the folding sources' mismatch of 7 µA had to be carried by the pair, which is
-about 8 mV at its 0.93 mS (operating point of trace deck /work/runs/h5/trace/ff_hot_base). A
+about 8 mV at its 0.93 mS (operating point of trace deck run trace/ff_hot_base). A
 narrower output device (25 µm) needs 0.45 V of gate drive there, and wider PMOS cascodes
 (40 µm) with a wider cascode diode raise the top of d's range to 0.39 V below vdd. The loop
 gain at code 128 and ff_hot is now 47 dB with 46° of phase margin, and the well settles 0.8 mV
-from its tap (trace deck /work/runs/h5/trace/ffh_G, commit bdb456f).
+from its tap (trace deck run trace/ffh_G, commit bdb456f).
 
 The narrower output device lowers the output pole, so the DAC bench shows less margin than
 before at ff: 37.6° and 47.4° of phase margin at codes 0 and 255 against 46.6° and 63.8°, and a
-settling time of 19.2 ns against 14.7 ns (run /work/runs/h5/dac_base_ff, commit 4e8dad4,
+settling time of 19.2 ns against 14.7 ns (run run dac_base_ff, commit 4e8dad4,
 2026-12-21 17:35). The old 80 µm device also carried subthreshold current from vdd into the well
 while the supply ramps, and without it the supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V. That
 figure is read where vdd passes 0.5 V, before the clamp conducts. The clamp is now 60 µm wide,

@@ -6,7 +6,7 @@ eighth of a period. The ring is tuned by seven bits of switched MIM capacitance 
 forward bias of its own n-well, which a resistor-string DAC and a buffer hold between 0 and 0.35 V
 below the PMOS sources.
 
-This issue of the datasheet covers the closed loop with the TDC stopped on the divider's own
+This edition of the datasheet covers the closed loop with the TDC stopped on the divider's own
 edge. The sequencer, band search, lock and loss-of-reference detection and the registers are not
 built yet, so the loop starts from preset band and code, with D, K and the coarse zero taken from
 the TDC's calibration words at the corner through the controller's calibration logic.
@@ -31,32 +31,41 @@ the TDC's calibration words at the corner through the controller's calibration l
 ## Operating figures
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
-yet. Every figure below comes from the CI run on a fresh clone of commit 7dccadc, started
-2026-12-21 11:22, which ran every bench at every corner in 75 min 40 s.
+yet. Every figure below comes from the CI run on a fresh clone of commit e596ec6, started
+2026-12-21 19:06, which ran every bench at every corner in 83 min 16 s, except the divider-edge
+figures at ss and ff: that bench timed out there in the CI run and its figures come from the same
+bench run alone on the same netlists (`signoff sim`, 2026-12-21 20:31).
 
 | Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
 |---|---|---|---|---|
-| DCO range over every band and code | 332 to 1167 MHz | 215 to 923 MHz | 515 to 1501 MHz | blocks, DCO loaded as in the IP |
-| Fine span over the band step, least in 560 to 720 MHz | 3.10 | 1.90 | 3.77 | blocks |
-| n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.081 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
-| DAC and buffer settling, full-scale step | 16.4 ns | 20.4 ns | 14.7 ns | blocks, DAC |
-| Vernier step | 17.4 ps | 21.7 ps | 13.2 ps | blocks, vernier in calibration mode |
-| Vernier range over the 560 MHz spacing | 3.12 | 3.89 | 2.36 | blocks, vernier |
-| Reference against the divider edge where the decoded error is zero | 24.6 ps | 28.3 ps | 12.3 ps | decode |
-| Worst n-well forward bias while the buffer starts | 0.296 V | 0.266 V | 0.336 V | ramp |
+| DCO range over every band and code | 325 to 1093 MHz | 212 to 862 MHz | 503 to 1403 MHz | blocks, DCO loaded as in the IP |
+| Fine span over the band step, least in 560 to 720 MHz | 2.27 | 2.03 | 3.98 | blocks |
+| n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.082 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
+| DAC and buffer settling, full-scale step | 20.0 ns | 21.5 ns | 19.1 ns | blocks, DAC |
+| Vernier step | 17.3 ps | 21.2 ps | 12.5 ps | blocks, vernier in the K1 mode |
+| Vernier range over the 560 MHz spacing | 3.11 | 3.80 | 2.24 | blocks, vernier |
+| Vernier reach from the lock point, late and early, at 640 MHz | 324 and 373 ps | 439 and 429 ps | 249 and 265 ps | tdcsweep |
+| Reference against the divider edge where the decoded error is zero | 0.3 ps | @SS_OFFSET@ | @FF_OFFSET@ | decode |
+| Worst n-well forward bias while the buffer starts | 0.299 V | 0.278 V | 0.325 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
 | Divider count error, transistor run | 0 | 0 | 0 | loop |
-| Start error, then worst error over ten held cycles | 342 ps, then 68.0 ps | 352 ps, then 80.7 ps | 326 ps, then 68.4 ps | loop, whole form |
-| Reference spur | -74.7 dBc | -66.9 dBc | -70.7 dBc | loop |
-| Supply power at 640 MHz, outputs loaded | 12.2 mW | 10.2 mW | 15.1 mW | loop |
+| Start error, then worst error over ten held cycles | 337 ps, then 20.5 ps | 343 ps, then 11.6 ps | 322 ps, then 12.3 ps | loop |
+| Mean held offset of the reference against the divider edge | -16.1 ps | +2.7 ps | +4.0 ps | loop |
+| Reference spur | -40.8 dBc | -38.9 dBc | -43.0 dBc | loop |
+| Supply power at 640 MHz, outputs loaded | 11.2 mW | 9.1 mW | 13.9 mW | loop |
 
-From 0.2 period off the loop settles in about eight cycles and then holds the reference 60 to
-80 ps ahead of the divider edge, with the code near its preset, while the divider-edge bench puts
-the decoded zero 12 to 28 ps behind it. At ss the transistor run corrected a quarter-spacing step
-late and one back with the right sign and within a factor of two of KP times the error. At tt
-and ff the steps left the code unchanged, which misses loop_sign: a hand run at tt shows the held
-point sitting on copy 0's sampler instant, which in the loop lies about 45 ps nearer the lock
-point than the TDC bench finds it. That difference is open in `signoff/pending`.
+The loop run starts with the reference 0.2 period late and the filter five codes above the
+operating code. It settles in about seven cycles, holds every word inside the vernier, and corrects
+a quarter-spacing step late and one back with the right sign at every corner (code changes of -3
+and +5 at tt, -4 and +4 at ss, -5 and +4 at ff). The held codes settled one to three codes above
+the preset at tt and ss and on it at ff, not five below it as the reference was aimed. A hand run
+of the loop bench at tt showed why: the ring ran about 1 MHz slower once the TDC converted than
+when the run measured it before the reference started, with the well unchanged. The reference spur
+is some 30 dB higher than with the TDC on the divider's half-phases. The likely cause, not yet
+traced, is that the phase samplers now take the ring phases directly and kick them at every
+reference edge. It meets the -35 dBc row with 3.9 dB to spare at ss. At tt and ss the loop holds
+about 20 ps earlier than the divider-edge bench finds the decoded zero, which misses our own 15 ps
+row and is open in `signoff/pending`.
 
 ## Plots
 

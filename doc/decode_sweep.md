@@ -94,10 +94,10 @@ these runs, and the later commit that splits them in two has not been run.
 
 | Corner | Set, run | D | K | Zero octant | Words (inside, late end, early end) | decode_fails | Offset | CPU, calibration + decks |
 |---|---|---|---|---|---|---|---|---|
-| tt | CI, /work/runs/h4/tt1, 2026-12-21 18:00 | 120 | 88 | 4 | 12 (5, 4, 3) | 0 | +15.9 ps | 1567 + 720 s |
-| ss | CI, /work/runs/h4/ss1, 2026-12-21 18:01 | 128 | 72 | 5 | 12 (5, 4, 3) | 0 | none as run, +34.2 ps from the same words decoded again (below) | 1484 + 624 s |
-| ff | CI, /work/runs/h4/ff1, 2026-12-21 18:01 | 128 | 128 | 3 | 12 (4, 4, 4) | 0 | +16.1 ps | 1727 + 845 s |
-| tt | near, `decode.sh near` by hand in /work/runs/h4/near_tt1, 2026-12-21 18:00 | 120 | 88 | 4 | 5 (5, 0, 0) | 0 | +23.8 ps | 1339 + 326 s |
+| tt | CI set, run tt1, 2026-12-21 18:00 | 120 | 88 | 4 | 12 (5, 4, 3) | 0 | +15.9 ps | 1567 + 720 s |
+| ss | CI set, run ss1, 2026-12-21 18:01 | 128 | 72 | 5 | 12 (5, 4, 3) | 0 | none as run, +34.2 ps from the same words decoded again (below) | 1484 + 624 s |
+| ff | CI set, run ff1, 2026-12-21 18:01 | 128 | 128 | 3 | 12 (4, 4, 4) | 0 | +16.1 ps | 1727 + 845 s |
+| tt | near, `decode.sh near` by hand in run near_tt1, 2026-12-21 18:00 | 120 | 88 | 4 | 5 (5, 0, 0) | 0 | +23.8 ps | 1339 + 326 s |
 
 At ss the word at +34.2 ps read exactly D (16 steps) and decoded to zero, and the bench looked
 for the crossing only between the last word below zero and the first above it, here -50.5 and
