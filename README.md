@@ -119,6 +119,11 @@ of the run of commit 7dccadc (per-cycle readouts of the loop bench, schematic).
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
 
+The divider-edge bench run alone at ss and ff on the netlists of the same commit (`signoff sim`,
+2026-12-21 20:31, schematic) met both of its rows: decode_sweep 0 at ss and ff, and lock_offset
+30.6 ps at ss and 11.7 ps at ff. It took 23 and 27 minutes there, with D, K and the zero octant
+of 137, 72 and 4 at ss and 144, 128 and 3 at ff (eighths of a step).
+
 ## How the loop is run
 
 The loop bench runs the whole loop on transistors, with the controller co-simulated in Icarus

@@ -90,6 +90,7 @@ conversion per run, tt still gave 3 wrong words (largest error 39.4 ps).
 | 4 | TDC copies clocked by the divider's own half-phases, decoder's lock point on the copy edge (start taken at the clear's end) | 1 fall, -7.8 ps (K = 9) | not run | not run | divider-edge bench, 2026-12-21 09:32 |
 | 5 | The clear ends before the start, line of four inverters | 0 fails, +38.3 ps (K = 10) | not run | not run | divider-edge bench, 2026-12-21 10:45 |
 | 6 | 6 fF start trim, near run from +100 to -125 ps across the sampler instants either side | 0 fails, +24.6 ps | 0 fails, +28.3 ps | 0 fails, +12.3 ps | CI run of commit 7dccadc, 2026-12-21 11:22 |
+| 7 | Vernier stopped on the divider edge, D, K and the zero octant from sixteen calibration words each, twelve words from 1.15 periods late to 0.96 period early | 0 fails, -0.3 ps | 0 fails, +30.6 ps | 0 fails, +11.7 ps | CI run of commit e596ec6, 2026-12-21 19:06, at tt; the bench alone at ss and ff on the same commit, 2026-12-21 20:31 |
 
 With the lock point on the copy edge the crossing no longer moves with K, and the sixth attempt
 meets both rows at every corner. Before it, the same words decoded with other values of K met both rows at every corner (K = 12 at tt and ss,

@@ -45,7 +45,7 @@ bench run alone on the same netlists (`signoff sim`, 2026-12-21 20:31).
 | Vernier step | 17.3 ps | 21.2 ps | 12.5 ps | blocks, vernier in the K1 mode |
 | Vernier range over the 560 MHz spacing | 3.11 | 3.80 | 2.24 | blocks, vernier |
 | Vernier reach from the lock point, late and early, at 640 MHz | 324 and 373 ps | 439 and 429 ps | 249 and 265 ps | tdcsweep |
-| Reference against the divider edge where the decoded error is zero | 0.3 ps | @SS_OFFSET@ | @FF_OFFSET@ | decode |
+| Reference against the divider edge where the decoded error is zero | 0.3 ps | 30.6 ps | 11.7 ps | decode |
 | Worst n-well forward bias while the buffer starts | 0.299 V | 0.278 V | 0.325 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
 | Divider count error, transistor run | 0 | 0 | 0 | loop |
