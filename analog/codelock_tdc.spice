@@ -67,16 +67,16 @@ xqb o2 q qb vdd vss tdc_nand2 wn=0.84 wp=0.84
 * the lines is still high at the latch when the clear ends (with a 0.84 pfet the fall was 50 ps
 * slower a line).
 .subckt tdc_line a y vdd vss
-x1 a y1 vdd vss tdc_inv wn=0.42 wp=1.6 l=0.35
-x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.4
+x1 a y1 vdd vss tdc_inv wn=0.42 wp=1.6 l=0.35  $ long channel sets the delay, 1.6 pfet evens rise and fall
+x2 y1 y vdd vss tdc_inv wn=0.84 wp=1.4  $ restores the edge for the next line or latch
 .ends
 * One selector input: a buffer and a transmission gate onto the selector node. Every input
 * passes the same devices, so no route waits on the inner nodes of a gate stack (a NAND3 put
 * 20 ps between its top and middle inputs).
 .subckt tdc_pass d s m vdd vss
 xsi s sb vdd vss tdc_inv
-xbuf d db vdd vss tdc_inv wn=0.64 wp=1.26
-Xtn db s m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xbuf d db vdd vss tdc_inv wn=0.64 wp=1.26  $ drives the shared node alike from every source
+Xtn db s m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.186 as=0.186 pd=1.86 ps=1.86  $ gate pair matched to the buffer
 Xtp db sb m vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
 .ends
 
