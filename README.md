@@ -61,7 +61,7 @@ run ended SIGNOFF FAIL for two reasons:
   run alone at ss and ff on the same netlists (`signoff sim`, 2026-12-21 20:31) is given in the
   paragraph below the table.
 
-The commits after e596ec6 change documents, the pending list, the benches' time-outs in
+The commits after e596ec6 change documents, comments in the TDC netlist, the pending list, the benches' time-outs in
 `signoff/codelock.toml` and the README, and have not been through CI.
 A reference cycle of the transistor loop cost 75 s of CPU at tt, 61 s at ss and 93 s at ff on
 average (worst cycles 130, 101 and 159 s), against about 107, 94 and 130 s with the phase copies
