@@ -39,11 +39,12 @@ tdc-sweep: all
 	TDC_SWEEP=full signoff sim signoff/codelock.toml tdcsweep --corner $(CORNER) --out $(BUILD)/tdc_sweep/$(CORNER)
 
 # the divider-edge bench with the reference in 25 ps steps from 500 ps late to 475 ps early, then
-# 50 ps steps on to 1.5 periods either side, 115 words in three decks against the CI bench's 12;
-# the figures go into doc/decode_sweep.md with the run
+# 50 ps steps on to 1.5 periods either side, 115 words in three decks against the CI bench's 17,
+# on the loop bench's calibration with the transistor run left out (LOOP_TR=0); the figures go
+# into doc/decode_sweep.md with the run
 decode-sweep: all
-	DECODE_DECKS="mid:500..-475/-25 late:525..2325/50 early:-500..-2350/-50" \
-	  signoff sim signoff/codelock.toml decode --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
+	LOOP_TR=0 DECODE_DECKS="mid:500..-475/-25 late:525..2325/50 early:-500..-2350/-50" \
+	  signoff sim signoff/codelock.toml loop --corner $(CORNER) --out $(BUILD)/decode_sweep/$(CORNER)
 
 # Sixteen bench runs at once, so a short bench does not wait behind the loop runs for one of
 # signoff's job places; the ngspice slots of benches/codelock.sh bound the memory.

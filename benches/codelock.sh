@@ -12,22 +12,27 @@ export MEAS=$root/build/bin/meas
 # ngspice slots
 # signoff starts many benches and corners at once. A loop run holds up to 2.4 GB and a TDC deck
 # 1.4 GB, and a CI run with twelve slots took the 24 GB machine into its OOM killer, so runs
-# queue in benches/bin/ngspice. The loop runs are the longest chain and get six slots of their
-# own at normal priority; every other bench shares five slots for every eight cores, niced.
+# queue in benches/bin/ngspice. The loop bench heads the longest chain: its calibration decks get
+# six slots at normal priority, the corner with the longest transistor run first, and its
+# transistor runs three more (benches/loop.sh); every other bench, and the loop bench's
+# divider-edge decks, share five slots for every eight cores, niced.
 # nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH
 cores=$(nproc --all)
+export CODELOCK_BLOCKS_SLOTS=$(( cores > 4 ? cores * 5 / 8 : 2 ))
 case $mode in
   loop)
     export CODELOCK_SPICE_POOL=loop CODELOCK_SPICE_SLOTS=6 ;;
   *)
-    export CODELOCK_SPICE_POOL=blocks
-    export CODELOCK_SPICE_SLOTS=$(( cores > 4 ? cores * 5 / 8 : 2 ))
+    export CODELOCK_SPICE_POOL=blocks CODELOCK_SPICE_SLOTS=$CODELOCK_BLOCKS_SLOTS
     renice -n 10 $$ > /dev/null ;;
 esac
 
 results=$SIGNOFF_DIR/results
 mkdir -p "$results"
+# every ngspice run of the bench logs its CPU here (benches/bin/ngspice)
+export CODELOCK_SPICE_LOG=$SIGNOFF_DIR/ngspice_cpu.txt
+: > "$CODELOCK_SPICE_LOG"
 failed=0
 
 # one sub-bench in the background, its figures to results/NAME.txt
@@ -124,7 +129,6 @@ case $mode in
   loop) bash benches/loop.sh ;;
   tdcsweep) single tdcsweep bash benches/tdc.sh ci ;;
   vernier) single vernier bash benches/tdc.sh vernier ;;
-  decode) single decode bash benches/decode.sh ;;
   ramp) single ramp bash benches/ramp.sh ;;
   bias) single bias bash benches/bias.sh ;;
   div) single div bash benches/div.sh ;;
@@ -132,3 +136,6 @@ case $mode in
   dactaps) single dactaps bash benches/dac_taps.sh ;;
   *) echo "codelock.sh: unknown bench $mode" >&2; exit 2 ;;
 esac
+
+# what the bench's simulations cost, summed over its ngspice runs
+awk '{ n++; cpu += $2 } END { printf "sim_runs = %d\nsim_cpu_s = %.0f\n", n, cpu }' "$CODELOCK_SPICE_LOG"

@@ -1,8 +1,10 @@
 #!/bin/bash
 # Divider-edge bench around benches/decode.sp, every word through the controller's decoder
-# usage: decode.sh                            (command bench, from benches/codelock.sh)
-#        decode.sh near                       (a few words around the zero, for the loop bench)
+# usage: decode.sh                            (from the loop bench, or alone with its own calibration)
 #        decode.sh table WORDS D K ZERO OUTDIR (decode and check a word table)
+# The loop bench gives the calibration it took at the corner in DECODE_D_CAL, DECODE_K_CAL and
+# DECODE_ZERO_OCTANT, so one calibration serves the transistor run and this bench; without them
+# the bench takes its own from benches/tdc.sh cal.
 set -euo pipefail
 
 root=$PWD
@@ -45,7 +47,7 @@ calibrate() {
   } > "$out/cal.txt"
 }
 
-# decode TABLE D K ZERO OUTDIR [near]: the words through codelock_tdc_norm, then the checks
+# decode TABLE D K ZERO OUTDIR: the words through codelock_tdc_norm, then the checks
 # Errors and calibration values are in eighths of a fine step, and one spacing is K of them.
 # Every word must be valid and carry its sign beyond an eighth of a period, the error must not
 # fall, nor jump by a spacing beyond the reference's own move between words less than a spacing
@@ -54,7 +56,7 @@ calibrate() {
 # the vernier and saturate once. The lock offset is the zero crossing, from the last word below
 # zero to the first above it, when no two words on the way are a spacing or more apart.
 decode() {
-  local table=$1 d=$2 k=$3 zero=$4 out=$5 scope=${6:-sweep}
+  local table=$1 d=$2 k=$3 zero=$4 out=$5
   [ -x "$meas" ] || { echo "decode.sh: $meas is not built" >&2; return 1; }
   decoder "$out"
   vvp -n "$out/decode_table.vvp" +table="$table" +d="$d" +k="$k" +zero="$zero" \
@@ -80,7 +82,7 @@ decode() {
     { x = $1; y = $2 }
     END { print bad + 0 }')
 
-  awk -v t="$period" -v d="$d" -v k="$k" -v falls="$falls" -v jumps="$jumps" -v scope="$scope" '
+  awk -v t="$period" -v d="$d" -v k="$k" -v falls="$falls" -v jumps="$jumps" '
     function abs(x) { return x < 0 ? -x : x }
     { x = $1; count = $2; y = $3
       if ($4 != 1) { dropped++; next }
@@ -91,7 +93,7 @@ decode() {
       if (abs(x) > 9 * t / 8) { beyond++; if (abs(y) != 8 * k || (x > 0) != (y > 0)) unsaturated++ }
       n++; xs[n] = x; ys[n] = y }
     END {
-      if (scope == "sweep") uncovered = (late_end == 0) + (early_end == 0) + (beyond == 0) + (inside == 0)
+      uncovered = (late_end == 0) + (early_end == 0) + (beyond == 0) + (inside == 0)
       for (i = 1; i <= n; i++) {
         if (ys[i] < 0 && (below == "" || xs[i] > xs[below])) below = i
         if (ys[i] > 0 && (above == "" || xs[i] < xs[above])) above = i
@@ -141,42 +143,19 @@ if [ "${1:-}" = table ]; then
   exit
 fi
 
-mode=${1:-sweep}
-case $mode in
-  sweep) folder_name=decode ;;
-  near) folder_name=decode_near ;;
-  *) echo "decode.sh: unknown mode $mode" >&2; exit 2 ;;
-esac
+[ $# -eq 0 ] || { echo "usage: decode.sh | decode.sh table WORDS D K ZERO OUTDIR" >&2; exit 2; }
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-dir=$SIGNOFF_DIR/$folder_name
+dir=$SIGNOFF_DIR/decode
 jobs=${DECODE_JOBS:-2}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 
-# Word sets
-# A set is one or more decks separated by spaces, a deck is one ngspice run of up to 40 words
-# and holds runs separated by "+", and a run is NAME:WORD,WORD,... with every word an offset in
-# ps from its divider edge, or FROM..TO/STEP for a row of them. The decoder starts afresh with
-# each run, and counts slips from word to word within one.
-# The CI set covers the window of a single word in two runs from the lock point outwards, one to
-# 1.15 periods late, where the error must saturate, and one to 0.96 period early, where the
-# decoder must count the slip. A run begins inside the vernier because a word beyond the window
-# aliases by a period until the words before it show the slip, and a run moves at most 500 ps a
-# word because the decoder counts a coarse jump of half a period as a slip. The runs cross both
-# ends of the vernier (about 300 to 450 ps from the lock point at tt) into the coarse region, and
-# the four words nearest the lock point are 100 ps apart. A word costs about 60 s of CPU at tt.
-# `make decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps
-# steps on to 1.5 periods either side. The near set brackets the zero for the loop bench in 30 ps
-# steps, about two vernier steps, because the steps of single words are uneven.
+# Two decks: one with a run from the lock point to 1.15 periods late and a run to 0.96 period
+# early, and one with the near words 30 ps apart around the zero, which place the lock offset.
 ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1150,-1500"
-near_set="near:90,60,30,0,-30,-60,-90"
-if [ "$mode" = near ]; then
-  decks=${DECODE_NEAR:-$near_set}
-else
-  decks=${DECODE_DECKS:-$ci_set}
-fi
+near_set="near:60,30,0,-30,-60"
+decks=${DECODE_DECKS:-$ci_set $near_set}
 
-# words of one run, one offset a line
 words_of() {
   awk -v spec="${1#*:}" 'BEGIN {
     n = split(spec, item, ",")
@@ -216,10 +195,9 @@ simulate() {
 start_time=$(date +%s)
 failed=0
 
-# The calibration runs a divider probe beside its first conversion and then its words in two
-# parts, so it holds two job places. The loop bench hands its own calibration of the same corner
-# to the near words in DECODE_D_CAL, DECODE_K_CAL and DECODE_ZERO_OCTANT, so it calibrates once.
-if [ "$mode" = near ] && [ -n "${DECODE_D_CAL:-}" ] && [ -n "${DECODE_K_CAL:-}" ] && [ -n "${DECODE_ZERO_OCTANT:-}" ]; then
+# Its own calibration runs a divider probe beside its first conversion and then its words in two
+# parts, so it holds two job places.
+if [ -n "${DECODE_D_CAL:-}" ] && [ -n "${DECODE_K_CAL:-}" ] && [ -n "${DECODE_ZERO_OCTANT:-}" ]; then
   mkdir -p "$dir/cal"
   {
     echo "decode_d_cal = $DECODE_D_CAL"
@@ -282,13 +260,6 @@ cat "$dir/cal/cal.txt"
 d=$(value decode_d_cal "$dir/cal/cal.txt")
 k=$(value decode_k_cal "$dir/cal/cal.txt")
 zero=$(value decode_zero_octant "$dir/cal/cal.txt")
-if [ "$mode" = near ]; then
-  decode "$table" "$d" "$k" "$zero" "$dir/decoded" near > "$dir/decoded.txt"
-  offset=$(value offset_ps "$dir/decoded.txt") || exit 1
-  echo "lock_offset_ps = $offset"
-  cat "$dir/cal/cpu.txt" "$dir"/deck*/cpu.txt | awk '{ s += $1 + $2 } END { printf "lock_offset_cpu_s = %.0f\n", s }'
-  exit
-fi
 decode "$table" "$d" "$k" "$zero" "$dir/decoded"
 
 # CPU time of the calibration and the decks

@@ -125,6 +125,9 @@ Xcal1 vss vss vss vbench vbench cal1 sky130_fd_sc_hd__buf_2
 .ic v(xdiv.n6)={vdd} v(xdiv.n7)=0 v(xdiv.n8)={vdd} v(xdiv.n9)=0
 Xdiv vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ratio0 ratio1 ratio2 ratio3 ratio4 div div4
 + h0 h1 h2 h3 h4 h5 h6 h7 codelock_div
+* the divider's output wires to the TDC, as in codelock_analog
+Cdiv div 0 20f
+Cdiv4 div4 0 20f
 Xtdc vdd vss ref cal0 cal1 p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9

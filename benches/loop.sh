@@ -24,10 +24,23 @@ value() {
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 
 # Calibration words beside the ring's phase load and the operating band with its gain, since the
-# TDC's calibration bench needs neither. The divider-edge bench's own lock offset runs beside the
-# transistor run further down.
-# The calibration heads the bench, so its 48 conversions go to four decks at once.
-TDC_JOBS=4 bash benches/tdc.sh cal > "$dir/cal.txt" &
+# TDC's calibration bench needs neither. The divider-edge bench runs on this calibration beside
+# the transistor run further down.
+# ngspice pools (benches/bin/ngspice, set in benches/codelock.sh): the calibration decks have the
+# loop pool, because they head the longest chain of the CI run; the transistor runs of the three
+# corners have a pool of three slots, so none waits behind a deck; the divider-edge decks, off
+# that chain, queue with the block benches, niced as they are.
+: "${CODELOCK_BLOCKS_SLOTS:?}"
+# The corner whose transistor run is longest takes the loop pool first, so its run starts
+# first: in the CI run of e596ec6 the transistor runs took 2424 s of CPU at ff, 1975 at tt and
+# 1602 at ss.
+case $SIGNOFF_CORNER in
+  ff) export CODELOCK_SPICE_RANK=2 ;;
+  tt) export CODELOCK_SPICE_RANK=1 ;;
+  *) export CODELOCK_SPICE_RANK=0 ;;
+esac
+# The calibration's 48 conversions go to six decks at once, a round of the pool's slots.
+TDC_JOBS=6 bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
@@ -74,11 +87,16 @@ offset_mhz=$(calc "$code_offset * $gain")
 
 # Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
 # measured gain and K, as the calibration will do once it is built. The proportional path
-# takes back about a third of an error each cycle. The integral is kept weak (zero near
-# 0.1 MHz), because the code reaches the ring's frequency about a cycle and a half after the
-# conversion, and KI = 34 overshot a 0.2 period start by 120% (settling run at tt).
+# takes back about a quarter of an error each cycle. The code reaches the ring's frequency about
+# a cycle and a half after the conversion, and KI = 34 overshot a 0.2 period start by 120%
+# (settling run at tt). With KI = 9 (zero near 0.17 MHz) the integral had moved little more
+# than a code by the held cycles, so the proportional path held the start's frequency error as
+# a static phase error of 15 to 20 ps (CI run of e596ec6). KI = 18 puts the zero near 0.34 MHz,
+# about a fifth of the 1.8 MHz or so that a quarter of the error a cycle gives, and the held
+# offsets then came within 3 to 8 ps of the divider-edge bench's zero at tt, ss and ff (loop
+# bench at the three corners, 2026-12-21 23:00, schematic).
 kp=$(printf '%.0f' "$(calc "336 * 0.08 / $gain * 12 / $k")")
-ki=$(printf '%.0f' "$(calc "9 * 0.08 / $gain * 12 / $k")")
+ki=$(printf '%.0f' "$(calc "18 * 0.08 / $gain * 12 / $k")")
 frac=8
 echo "loop_kp = $kp"
 echo "loop_ki = $ki"
@@ -162,7 +180,7 @@ deck() {
 }
 
 simulate() {
-  ( cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
+  ( cd "$dir" && CODELOCK_SPICE_POOL=tr CODELOCK_SPICE_SLOTS=3 ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
   ! grep -q "^loop.sp: " "$dir/$1.log" || { grep "^loop.sp: " "$dir/$1.log" >&2; return 1; }
   # The run ends at a breakpoint, so ngspice prints no row count: the data must reach run_end.
   local run_end
@@ -409,32 +427,40 @@ transistors() {
   } > "$dir/tr_figures.txt"
 }
 
-# The divider-edge bench's lock offset at this corner, for the held offset to be checked
-# against. LOOP_NEAR=0 leaves it out, and tr_held_offset_diff_ps with it.
-near=${LOOP_NEAR:-1}
-near_pid=""
-if [ "$near" = 1 ]; then
-  DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
-    bash benches/decode.sh near > "$dir/near.txt" 2> "$dir/near.err" &
-  near_pid=$!
-fi
+# The divider-edge bench on this calibration: its sweep rows and the lock offset that the held
+# offset is checked against.
+decode_run() {
+  CODELOCK_SPICE_POOL=blocks CODELOCK_SPICE_SLOTS=$CODELOCK_BLOCKS_SLOTS CODELOCK_SPICE_RANK=0 \
+    DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant nice -n 10 bash benches/decode.sh
+}
 
 settle_pid=""
 if [ "$settling" = 1 ]; then
   ( settle ) > "$dir/settle.out" 2>&1 &
   settle_pid=$!
 fi
-( transistors ) > "$dir/tr.out" 2>&1 &
-tr_pid=$!
+tr_pid=""
+if [ "${LOOP_TR:-1}" = 1 ]; then
+  ( transistors ) > "$dir/tr.out" 2>&1 &
+  tr_pid=$!
+else
+  echo "LOOP_TR=0: the transistor run is left out" > "$dir/tr.log"
+fi
+decode_run > "$dir/decode.txt" 2> "$dir/decode.err" &
+decode_pid=$!
 status=0
 if [ -n "$settle_pid" ]; then
   wait $settle_pid || { echo "loop.sh: settling run failed" >&2; tail -20 "$dir/settle.out" >&2; status=1; }
 fi
-wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
-if [ -n "$near_pid" ]; then
-  wait $near_pid || { echo "loop.sh: divider-edge bench failed" >&2; tail -20 "$dir/near.err" >&2; status=1; }
+if [ -n "$tr_pid" ]; then
+  wait $tr_pid || { echo "loop.sh: transistor run failed" >&2; tail -20 "$dir/tr.out" >&2; status=1; }
 fi
+wait $decode_pid || { echo "loop.sh: divider-edge bench failed" >&2; tail -20 "$dir/decode.err" >&2; status=1; }
 [ $status = 0 ] || exit 1
+
+grep -E '^[a-z_0-9]+ = ' "$dir/decode.txt"
+# LOOP_TR=0 (make decode-sweep): the calibration and the divider-edge bench alone
+[ -n "$tr_pid" ] || exit 0
 
 if [ "$settling" = 1 ]; then
   grep -E '^[a-z_0-9]+ = ' "$dir/fit.txt" | sed 's/^/settle_fit_/'
@@ -442,8 +468,12 @@ if [ "$settling" = 1 ]; then
 fi
 cat "$dir/tr_figures.txt"
 echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" -v b="$(value "$dir/tr_figures.txt" tr_count_max)" -v n="$ratio" 'BEGIN { d = n - a; if (b - n > d) d = b - n; print d }')"
-if [ $lock_form = 1 ] && [ "$near" = 1 ]; then
-  lock_offset=$(value "$dir/near.txt" lock_offset_ps)
-  echo "tr_near_lock_offset_ps = $lock_offset"
-  echo "tr_held_offset_diff_ps = $(awk -v a="$(value "$dir/tr_figures.txt" tr_held_offset_ps)" -v b="$lock_offset" 'BEGIN { d = a - b; printf "%.1f", d < 0 ? -d : d }')"
+# The held offset against the divider-edge bench's; without a lock offset from the bench (its
+# zero not bracketed by words) the row gets no figure, and fails.
+if [ $lock_form = 1 ]; then
+  if lock_offset=$(value "$dir/decode.txt" offset_ps 2> /dev/null); then
+    echo "tr_held_offset_diff_ps = $(awk -v a="$(value "$dir/tr_figures.txt" tr_held_offset_ps)" -v b="$lock_offset" 'BEGIN { d = a - b; printf "%.1f", d < 0 ? -d : d }')"
+  else
+    echo "loop.sh: the divider-edge bench gave no lock offset, so the held offset has nothing to be checked against" >&2
+  fi
 fi

@@ -4,7 +4,7 @@
 * and div4). run.inc also instances the divider or the div sources (below). Each conversion's word is read a time readat after the rising reference edge and appended to rows.txt.
 .include run.inc
 .include sources.inc
-.option method=trap trtol=0.5 klu bypass=1
+.option method=trap trtol=1 klu bypass=1
 
 * supplies, the TDC and the divider each on a source of their own
 vsupply_tdc vdut 0 {vdd}
@@ -127,9 +127,11 @@ save ref div p0 p1 p2 p3 p4 p5 p6 p7 done div_s0 div_s1
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
 + xdut.clr xdut.start xdut.stop xdut.sck xdut.late
-* Steps follow the truncation error with trtol at 0.5 instead of 7, so the windows take small
+* Steps follow the truncation error with trtol at 1 instead of 7, so the windows take small
 * steps and the idle time large ones. With the default trtol and a 100 ps limit the two
-* 80-inverter chains drift apart by tens of ps and the code moves by several counts.
+* 80-inverter chains drift apart by tens of ps and the code moves by several counts. Against
+* trtol at 0.5 the sweep's 81 words at ss read alike but one, a word on a count's edge that read
+* one count higher; the step moved 0.3% and the lock code 0.02 counts, for a quarter less CPU.
 tran 5p $&tstop 0 200p
 let h = half
 * fine bits as four 10-bit words, which echo prints exactly; coarse as one byte

@@ -10,7 +10,8 @@ import tomllib
 BEGIN = "<!-- results table -->"
 END = "<!-- end of results table -->"
 
-# the loop bench's transistor run, its whole form at every corner
+# the loop bench's transistor run, its whole form at every corner, and the divider-edge bench
+# that it runs on its own calibration
 LOOP_RUN = {
     "start_err_ps": "loop, whole form",
     "lock_err_ps": "loop, whole form",
@@ -19,7 +20,9 @@ LOOP_RUN = {
     "tr_count_error": "loop, transistor run",
     "tr_sign_ok": "loop, transistor run",
     "tr_held_bad_words": "loop, transistor run",
-    "tr_held_offset_diff_ps": "loop, transistor run and near words",
+    "tr_held_offset_diff_ps": "loop, transistor run and divider-edge bench",
+    "decode_fails": "loop, divider-edge bench",
+    "offset_abs_ps": "loop, divider-edge bench",
 }
 NOT_BUILT = ("jitter", "spacing", "pulse", "logic", "flow")
 

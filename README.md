@@ -176,7 +176,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 | `make settle CORNER=ss` | the loop bench with the behavioural settling run beside it |
 | `make check` | the above tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 | `make tdc-sweep CORNER=ss` | the TDC sweep bench's span in 2 ps steps (711 words, about 5 hours of CPU a corner), recorded in `doc/tdc_sweep.md` |
-| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (115 words in three decks, to 1.5 periods either side), recorded in `doc/decode_sweep.md` |
+| `make decode-sweep CORNER=ss` | the divider-edge bench's dense set (115 words in three decks, to 1.5 periods either side) on the loop bench's calibration, without the transistor run, recorded in `doc/decode_sweep.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` |
 
 The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, with a mode for each:
@@ -184,9 +184,8 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | Bench | What it runs |
 |---|---|
 | blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
-| loop | the transistor loop run (below) |
+| loop | the TDC's calibration words at the corner, then the transistor loop run (below) and beside it the divider-edge bench on the same calibration: the real divider and TDC, seventeen words from the lock point to 1.15 periods late and 0.96 period early and around the zero, through the controller's decoder |
 | tdcsweep | the TDC with the reference moved against `div` at 640 MHz in 20 ps steps from 760 ps early to 640 ps late, across the vernier and past both ends, and in 2.5 ns steps over most of the reference period |
-| decode | the divider-edge bench: the real divider and TDC, twelve words from the lock point to 1.15 periods late and 0.96 period early through the controller's decoder, D, K and the coarse zero from the TDC's calibration words |
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
 | ramp | supply ramps with `en` low and the well buffer's start |
 | bias | the beta multiplier's current, start-up and `bias_ok` |
@@ -196,8 +195,10 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 
 `make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
 2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which
-queues the runs for six slots (loop) and for five slots for every eight cores (every other bench,
-niced), about 20 GB at most on eight cores.
+queues the runs for slots: six for the loop bench's calibration decks, the corner with the longest
+transistor run first, three for the transistor runs, and five for every eight cores for every
+other bench and the divider-edge decks (niced), about 20 GB at most on eight cores. The wrapper
+logs each run's CPU, and every bench prints the sum (`sim_cpu_s`, `sim_runs`).
 
 `signoff/codelock.limits.toml` holds the specification's limits and is copied unchanged from the
 locked set. `signoff/codelock.toml` lists the blocks, the benches and our own rows.

@@ -1,27 +1,31 @@
 # Divider-edge sweeps
 
 The divider-edge bench (`benches/decode.sh` around `benches/decode.sp`) runs the TDC and the real
-divider on shared phase nets at 640 MHz, N = 16, and places the reference word by word against
-the divider edge. The TDC starts its vernier on the reference and stops it on `div` delayed by D,
+divider on shared phase nets at 640 MHz, N = 16, with the IP's 20 fF of wire on `div` and
+`div4`, and places the reference word by word against the divider edge. The TDC starts its vernier on the reference and stops it on `div` delayed by D,
 so in lock the fine count alone is the phase error. Each word goes through the controller's own
 decoder (`codelock_tdc_norm`) with the D, K and zero octant that the controller's calibration
-gives at the same corner. The bench gives two rows, both run in CI at every corner:
+gives at the same corner. The loop bench runs it beside its transistor run, on the calibration
+that the transistor run uses, so one calibration serves both and the held offset is compared with
+this bench's zero on the same D, K and zero octant. It gives two rows, both run in CI at every
+corner:
 
 | Row | Figure | Limit |
 |---|---|---|
-| decode_sweep | `decode.decode_fails` | 0 |
-| lock_offset | `decode.offset_abs_ps` | 40 ps |
+| decode_sweep | `loop.decode_fails` | 0 |
+| lock_offset | `loop.offset_abs_ps` | 40 ps |
 
 ## Calibration
 
 D, K and the zero octant are taken as the controller takes them in lock (design review L9 and
-D2). The bench first runs the TDC bench's calibration (`benches/tdc.sh cal`), which converts
+D2). The loop bench first runs the TDC bench's calibration (`benches/tdc.sh cal`), which converts
 sixteen words in each of the D, K1 and K2 modes with `div` placed against the phases where the
 divider puts it at that corner. Its word table then goes through `benches/decode_table.sv` in
 calibration mode, which runs the RTL's own averaging, and every word of the sweep is decoded with
-the three results. D and K are in eighths of a fine step, so K = 88 means 11 steps to a spacing.
-The calibration holds two of the bench's job places while it runs (`DECODE_JOBS`, default 2), so
-by default it runs ahead of the decks.
+the three results, which reach this bench in `DECODE_D_CAL`, `DECODE_K_CAL` and
+`DECODE_ZERO_OCTANT`. D and K are in eighths of a fine step, so K = 88 means 11 steps to a
+spacing. Run alone without them, `decode.sh` takes its own calibration first, which holds two of
+its job places (`DECODE_JOBS`, default 2) while it runs.
 
 ## How a deck runs
 
@@ -77,13 +81,11 @@ decode_k_cal, decode_zero_octant) and the CPU time of the calibration and the de
 
 | Set | Words | Reference offsets (ps) | Where |
 |---|---|---|---|
-| CI | 12 in one deck | run `late`: 50, 150, 380, 800, 1300, 1800 (1.15 periods, saturated); run `early`: -50, -150, -380, -800, -1150, -1500 (0.96 period, past the single word's window) | `signoff run` (rows decode_sweep, lock_offset) |
-| near | 5 in one deck | 120 to -120 in 60 ps steps | `bash benches/decode.sh near`, beside the loop bench's transistor run |
-| dense | 115 in three decks | 25 ps steps from +500 to -475, then 50 ps steps from +525 to +2325 and from -500 to -2350 (1.5 periods either side) | `make decode-sweep CORNER=...` |
+| CI | 17 in two decks | deck 1, run `late`: 50, 150, 380, 800, 1300, 1800 (1.15 periods, saturated), and run `early`: -50, -150, -380, -800, -1150, -1500 (0.96 period, past the single word's window); deck 2, run `near`: 60, 30, 0, -30, -60 | the loop bench in `signoff run` (rows decode_sweep, lock_offset, and the zero for loop_held_offset) |
+| dense | 115 in three decks | 25 ps steps from +500 to -475, then 50 ps steps from +525 to +2325 and from -500 to -2350 (1.5 periods either side) | `make decode-sweep CORNER=...` (the loop bench with `LOOP_TR=0`: its calibration and this bench, no transistor run) |
 
-The near mode prints `lock_offset_ps` (signed) and `lock_offset_cpu_s`, calibration included, so
-that the loop bench can set its held offset beside the decoder's zero at the same corner.
-CI leaves out what only the dense set covers: the vernier's ends in steps of 25 ps, the slip
+The near words, 30 ps apart, bracket the zero that gives `offset_ps`, the signed lock offset that
+the loop bench sets its held offset against. CI leaves out what only the dense set covers: the vernier's ends in steps of 25 ps, the slip
 beyond +1.25 periods, and saturation on the early side.
 
 ## Runs

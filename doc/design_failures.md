@@ -354,6 +354,17 @@ which left 230 ps on the late side against 243 ps (1.09 spacings at 560 MHz). Ea
 now carries 2 fF more, and two hand-run words at ff read 20 (normal) and 18 (D). The sweep at ff
 has not been rerun with it before the CI run (`tdcsweep` at ff, hand runs).
 
+**Sampler clock held high with the reference.** The phase samplers were clocked by the start
+path itself, so their clock stayed high for the reference's whole high time. A StrongARM loads its
+input phases more while its clock is high, and the ring ran 1577.4 to 1578.0 ps a period while the
+reference was high against 1574.6 to 1575.0 ps while it was low, about 0.5 MHz slower on average
+once the TDC converted, with a 40 MHz modulation of its phase (loop deck at tt cut to 15.5 cycles
+with the TDC's start, stop and fine bits saved, 2026-12-21 22:30). The loop run measures the ring
+before the reference arrives, so its aimed frequency error came out about five codes too small
+and the run started with almost none, and the reference spur of the CI run of e596ec6 rose to
+-39 to -43 dBc. The sampler clock is now a pulse of about a nanosecond from the start's rising
+edge, four long-channel inverters long, and the set-reset latch holds the bits after it.
+
 ## Decoder and divider-edge bench
 
 **Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
@@ -400,6 +411,12 @@ coarse word 00001111 in Icarus Verilog, written both as a loop in `always_comb` 
 function, while Verilator read it correctly, and the decoder sweep failed 37 of 56 checks. The
 eight clean sampler patterns are now constants in a generate loop with continuous assigns, then a
 plain minimum search (`make test`, decoder sweep).
+
+**No wire on the bench's divider output.** The divider-edge bench drove the TDC's `div` pin from
+the divider with no wire, while the IP carries 20 fF on `div` and on `div4`. With the 20 fF the
+near words read one count higher at the same offsets and put the decoded zero about 13 ps later
+at tt (hand run of the CI run's near deck of e596ec6 with 20 fF added). The bench now carries the
+IP's wire.
 
 **Lock offset missed on an exact zero.** At ss one word read exactly D and decoded to 0, and the
 crossing search bracketed only between words strictly below and above zero, which lay 199.5 ps
