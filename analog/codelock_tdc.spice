@@ -238,7 +238,7 @@ xpl2 pl1 pl2 vdd vss tdc_inv l=1  $ four long-channel stages set the pulse, abou
 xpl3 pl2 pl3 vdd vss tdc_inv l=1
 xpl4 pl3 pl4 vdd vss tdc_inv l=1
 xpl5 pl4 plb vdd vss tdc_inv l=1
-xtc0 tsel vdd tc0 vdd vss tdc_nand2 wn=1.26 wp=1.26
+xtc0 tsel vdd tc0 vdd vss tdc_nand2 wn=1.26 wp=1.26  $ as xsc0, its second input held high
 xtc1 tc0 tck vdd vss tdc_inv wn=3 wp=6
 xtl0 tsel tq1 vdd vss tdc_inv  $ the pulse line's first gate, so both selectors drive the same load
 ctck tck vss 2f

@@ -127,7 +127,9 @@ dcostart() {
 case $mode in
   blocks) blocks ;;
   loop) bash benches/loop.sh ;;
-  tdcsweep) single tdcsweep bash benches/tdc.sh ci ;;
+  # The sweep's two decks are the longest of their pool, so they take its slots first and do
+  # not trail the run.
+  tdcsweep) CODELOCK_SPICE_RANK=1 single tdcsweep bash benches/tdc.sh ci ;;
   vernier) single vernier bash benches/tdc.sh vernier ;;
   ramp) single ramp bash benches/ramp.sh ;;
   bias) single bias bash benches/bias.sh ;;

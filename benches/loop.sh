@@ -39,7 +39,12 @@ case $SIGNOFF_CORNER in
   tt) export CODELOCK_SPICE_RANK=1 ;;
   *) export CODELOCK_SPICE_RANK=0 ;;
 esac
-# The calibration's 48 conversions go to six decks at once, a round of the pool's slots.
+# The calibration's 48 conversions go to six decks at once, a round of the pool's slots. Its
+# probe runs come first, and the other corners start 20 and 40 s later, so that their decks are
+# not yet queued when the first corner's probe ends. In the CI run of 239fcb6, which started all
+# three at once, ss's probe ended first, its decks took four slots, and four of ff's six decks
+# waited a round for them.
+sleep $(( (2 - CODELOCK_SPICE_RANK) * 20 ))
 TDC_JOBS=6 bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
@@ -260,13 +265,15 @@ settle() {
 # starts with a frequency error as well as the phase error. The ring in the IP does not run at
 # exactly the DCO bench's frequency at a code, because its loads switch, and the aim takes the
 # ring period that the run measures at the preset. The loop settles for ten cycles and holds for
-# ten, which give the lock figures, and the reference then steps a quarter spacing late and two
-# edges later back. The weak integral leaves a tail of about 70 ps after eight cycles at tt, so
-# eight cycles of settling were too few.
+# ten, which give the lock figures, and the reference then steps a quarter spacing late and on the
+# next edge back. The stepped word's code reaches the ring only over the cycle after that edge,
+# so the error change at the second step is the reference's own. The weak integral of the first
+# loop left a tail of about 70 ps after eight cycles at tt, so eight cycles of settling were too
+# few.
 start_periods=0.2
 step_late=20
-step_back=22
-cycles=23.5
+step_back=21
+cycles=22.5
 # Every corner runs the whole form unless LOOP_LOCK_CORNERS leaves it out. A corner left out runs
 # the short form: ten cycles started at the lock point with the step at edge 4 and back at edge
 # 7, without the lock figures.

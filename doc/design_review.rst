@@ -57,11 +57,10 @@ stand in ``signoff/pending`` with their reasons.
      - serious
      - Retime the second copy to p4 and take the cycle from whichever sample lies at least T/4
        from its own edge, as the coarse code shows.
-     - ``decode``, the divider-edge bench with the real divider and TDC, each word through the
-       controller's own decoder: the project's own rows decode_sweep and lock_offset, in CI at
-       every corner with ten words, the dense set as ``make decode-sweep``. Both rows are pending
-       until K is measured as the controller will measure it. Decoder sweeps over ±3 periods in
-       ``make test``.
+     - The divider-edge bench with the real divider and TDC, each word through the controller's
+       own decoder, run in ``loop`` on its calibration: the project's own rows decode_sweep and
+       lock_offset, in CI at every corner with seventeen words, the dense set as ``make
+       decode-sweep``. Decoder sweeps over ±3 periods in ``make test``.
    * - 5
      - K measured from a free-running beat at the start band can read 16% low at ff, which
        raises the loop gain about 25% and the bandwidth to 3.75 MHz.
@@ -193,7 +192,8 @@ below changed the plan and the circuits.
        and the decoder's zero is the copy edge, whatever K reads. The start and every copy pass
        one front end and line, and the clear ends before the start reaches its latch. The
        decoded error saturates with its sign beyond one period.
-     - ``decode`` at every corner (rows decode_sweep and lock_offset, 40 ps), decoder sweeps
+     - The divider-edge bench in ``loop`` at every corner (rows decode_sweep and lock_offset,
+       40 ps), decoder sweeps
        over ±3 periods in ``make test``, ``div`` (half-phase against half-way), row lock_all
        at every corner.
    * - L3
@@ -256,7 +256,7 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
        both eight-way selectors and the octant registers are gone (about 470 devices that switched
        every DCO cycle).
      - ``tdcsweep`` across the stop edge and both ends of the vernier at every corner (row
-       tdc_sweep), ``decode`` at every corner, and the held words of ``loop`` (the project's own
+       tdc_sweep), the divider-edge bench in ``loop`` at every corner, and the held words of ``loop`` (the project's own
        row loop_held_words).
    * - L7
      - A fine code of 0 or 40 dropped the word, and the word after it lost its stop. The late
@@ -277,15 +277,19 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
      - serious
      - The reference is aimed at N ring periods at the operating code and the filter starts five
        codes above it, so a frozen filter drifts out of lock. Every held word must be valid and
-       inside the vernier.
-     - ``loop`` at every corner: rows loop_sign and the project's own loop_held_words.
+       inside the vernier. The aim first came out near zero, because the phase samplers' clock,
+       high with the reference, slowed the ring once the TDC converted; the sampler clock is now
+       a pulse of about a nanosecond, and the runs hold within three codes of the operating code.
+       The integral was doubled, so the frequency error is taken up before the held cycles.
+     - ``loop`` at every corner: rows loop_sign, the project's own loop_held_words and
+       loop_held_offset, and the first cycles' drift of 12 to 17 ps a cycle in ``tr_err_*``.
    * - L9
      - K in the benches was the spacing over the vernier bench's step, while the calibration word
        carried the vernier's offset, so each unit of K moved the decoded zero by a step.
      - serious
      - D and K are averaged over sixteen calibration words each, with three fractional bits, with
        the reference on div as in lock. With the stop on the divider edge K only scales the gain.
-     - ``tdc.sh cal`` feeds ``loop`` and ``decode`` at every corner through the controller's own
+     - ``tdc.sh cal`` feeds ``loop`` and its divider-edge bench at every corner through the controller's own
        calibration (rows lock_offset and the project's own loop_held_offset); the calibration's
        unit tests in ``make test``.
    * - L10
@@ -348,7 +352,7 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
      - The words are taken with the reference on div as in lock (the controller will pull in
        with the design zero of 20 steps and K = 17 first). The calibration refuses a set with an
        end word, K outside 4 to 40 steps or a route offset of half a spacing.
-     - ``tdc.sh cal`` in ``loop`` and ``decode`` at every corner, rows lock_offset and
+     - ``tdc.sh cal`` in ``loop``, for the transistor run and the divider-edge bench, at every corner, rows lock_offset and
        loop_held_offset.
    * - D3
      - D of one spacing leaves too little reach on the late side at ff and 560 MHz, and the
@@ -356,14 +360,14 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
      - moderate
      - D of four stop-chain stages, the lock code near 17 at tt and 20 at ff, and the error taken
        as the sign times the larger of the bound and the coarse error.
-     - ``tdcsweep`` across both ends (reaches printed), ``decode`` (row decode_sweep).
+     - ``tdcsweep`` across both ends (reaches printed), the divider-edge bench in ``loop`` (row decode_sweep).
    * - D4
      - The reference's own buffer was not in the D word, so the lock point kept the difference
        between the reference buffer and div's slower edges.
      - minor
      - The calibration selector is the first gate of each path, behind identical input buffers
        on ref, div and the phases.
-     - ``decode`` (row lock_offset).
+     - The divider-edge bench in ``loop`` (row lock_offset).
 
 The same review read the corner crossings: the well buffer forward-biased the well by 0.368 V
 while it started at ss devices, -40 °C and 1.71 V. The folding sources now carry 1.2 to 1.45 times

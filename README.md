@@ -31,7 +31,7 @@ are made small enough for it to cover each of them.
 | codelock_dac | analog/codelock_dac.spice | res_high_po string from 4.8% to 18% of vdd below vdd, two-level PMOS decoder |
 | codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled and until its own bias is up |
 | codelock_bias | analog/codelock_bias.spice | beta multiplier, 10 µA, `bias_ok` |
-| codelock_tdc | analog/codelock_tdc.spice | 40-stage vernier with StrongARM arbiters, started by the reference and stopped by `div` through a delay D of four stop-chain stages, the late start into the stop latch, calibration selectors as the first gate of each path (D and K modes), eight samplers of the ring phases and two of the divider outputs, `done` |
+| codelock_tdc | analog/codelock_tdc.spice | 40-stage vernier with StrongARM arbiters, started by the reference and stopped by `div` through a delay D of four stop-chain stages, the late start into the stop latch, calibration selectors as the first gate of each path (D and K modes), eight samplers of the ring phases on a clock pulse of about a nanosecond and two of the divider outputs, `done` |
 | codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed on the half-phase after p0 and a copy on the one after p4, an interpolator on every phase so each carries the same load |
 | codelock_outgate | analog/codelock_outgate.spice | glitch-free output enable, one per output |
 | codelock_phase_buf | analog/codelock_phase_buf.spice | output driver, 100 fF plus four flop clock pins |
@@ -129,10 +129,11 @@ of 137, 72 and 4 at ss and 144, 128 and 3 at ff (eighths of a step).
 The loop bench runs the whole loop on transistors, with the controller co-simulated in Icarus
 through ngspice's d_cosim. One run a corner starts with the reference 0.2 DCO period late and the
 filter five codes above the operating code, settles for ten reference cycles, holds for ten, and
-then steps the reference a quarter spacing late and two edges later back. The start error and the
+then steps the reference a quarter spacing late and on the next edge back. The start error and the
 worst error over the held cycles give the lock rows. Every word of the held cycles must be valid
 with its fine count inside the vernier, and their mean offset must lie within 15 ps of the lock
-offset that the divider-edge bench's near words give at the same corner. The step gives the sign
+offset that the divider-edge bench gives at the same corner; that bench runs beside the
+transistor run on the same calibration. The step gives the sign
 check, and the spur and power are taken over the longest stretch in which the code stays within
 one step.
 
@@ -143,14 +144,21 @@ two 30 ns windows before differ by 1 mV or more). It then pauses at the first ri
 30 ns after the ring starts and measures the ring period at the preset code. The reference period
 is aimed at N ring periods at the operating code, that is N times the measured period scaled by
 f / (f - 5 g), with g the DCO gain of the operating band from the DCO bench, and the run prints
-the aimed error in ppm and in ps a cycle. A filter that stopped would therefore drift out of lock.
+the aimed error in ppm and in ps a cycle. A filter that stopped would therefore drift out of lock,
+and the first cycles of the runs do drift so, 12 to 17 ps a cycle, before the code moves. The
+ring runs at the measured period once the TDC converts only because the phase samplers' clock is
+a short pulse: while it followed the reference, the samplers loaded the phases for half of every
+cycle and the ring ran about 0.5 MHz slower, which cancelled most of the aimed error.
 
 The TDC's vernier stops on the divider's own edge delayed by D, so in lock the fine count alone is
 the error and no phase sampler takes part. D, K and the coarse zero come from the TDC's
 calibration words at the corner (`benches/tdc.sh cal`: sixteen words each in the D, K1 and K2
 modes with the reference on `div`), averaged by the controller's own calibration logic, as the
 controller will take them after pulling in with the design zero and K = 17. The filter gains are
-scaled from their typical values by the measured DCO gain and K.
+scaled from their typical values by the measured DCO gain and K. The proportional path takes back
+about a quarter of an error a cycle, and the integral's zero sits near 0.34 MHz, so the start's
+frequency error is taken up within the ten settling cycles; with half that integral the
+proportional path still held the error as a static offset of 15 to 20 ps.
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and

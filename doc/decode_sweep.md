@@ -90,7 +90,17 @@ beyond +1.25 periods, and saturation on the early side.
 
 ## Runs
 
-Every figure below is from the schematic, on commit 6424788 (the TDC stopped on the divider
+The runs inside the loop bench, on its calibration and with the IP's 20 fF on `div` and `div4`,
+are on the schematic, from the tree of commit 239fcb6 without its queue ranks (`signoff sim`
+at the three corners, 2026-12-21 23:00):
+
+| Corner | D | K | Zero octant | Words (inside, late end, early end) | decode_fails | Offset | CPU of the decks |
+|---|---|---|---|---|---|---|---|
+| tt | 136 | 88 | 3 | 17 (9, 4, 4) | 0 | +17.0 ps | 1012 s |
+| ss | 144 | 72 | 6 | 17 (11, 3, 3) | 0 | +29.3 ps | 907 s |
+| ff | 144 | 128 | 3 | 17 (9, 4, 4) | 0 | +13.7 ps | 1271 s |
+
+The earlier runs below were on commit 6424788 (the TDC stopped on the divider
 edge), run while other benches shared the machine. The calibration's words ran in one part in
 these runs, and the later commit that splits them in two has not been run.
 
@@ -125,7 +135,8 @@ because an end word takes the larger of its bound and its coarse error.
 
 The calibration costs more than the decks. The TDC bench converts its 48 words one divider
 period (25 ns) apart, 1340 to 1730 s of CPU a corner, against about 60 s a word for the decks, so
-a corner of the CI bench took 35 to 43 minutes of CPU, of which the deck took 10 to 14.
+a corner of the CI bench took 35 to 43 minutes of CPU, of which the deck took 10 to 14. The bench
+now runs inside the loop bench on the loop's calibration, which the CI run took once a corner.
 
 The dense set has not been run on this TDC.
 

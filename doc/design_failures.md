@@ -524,6 +524,25 @@ bench's 640 MHz with the phase-load bench's old 13 fF stand-in for the TDC. TSTO
 25 ns, so the runs stopped before the last code was read. TSTOP now leaves a fifth to spare, and the
 phase-load bench carries the TDC's own inputs on each phase (loop bench at tt, ss and ff).
 
+**Held offset set by the proportional path.** The CI run of e596ec6 held the reference 16 to
+21 ps earlier than the divider-edge bench's zero at tt and ss (row loop_held_offset). A tt run
+with the TDC's fine bits saved showed the loop holding with fine counts of 19 and 20 where D was 17
+steps: a decoded error of one to two steps ahead, which the integral (KI = 8, zero near 0.17 MHz)
+had not taken up ten cycles after the start. The proportional path held the start's frequency
+error as a static phase error; the decoder's zero was not at fault. KI is now twice as large (zero
+near 0.34 MHz), and with the run's frequency error restored (the sampler clock, TDC section) the
+held offsets came within 3 to 8 ps of the bench's zero at tt, ss and ff (loop bench at the three
+corners, 2026-12-21 23:00).
+
+**Frequency error of the run lost to the ring's load.** With the filter preset five codes above
+the operating code, the tt run of e596ec6 held code 149 against its preset of 148 and the
+operating code of 143, and the ff run held its preset: the ring in the IP ran about 0.5 MHz
+slower once the TDC converted than during the power-up, where the run measures it, so the aimed
+error was almost cancelled. The cause was the sampler clock (TDC section). With the clock a pulse
+the runs held codes 143 to 146 at tt (operating code 143), 180 to 181 at ss (179) and 129 to 130
+at ff (129), and the first cycles drift 12 to 17 ps a cycle as a frozen filter would (loop bench,
+2026-12-21 23:00).
+
 ## Output path
 
 **Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
