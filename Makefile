@@ -60,13 +60,14 @@ check: test signoff
 crossings: all
 	bash benches/crossings/run.sh
 
-# datasheet plots from the tables of a signoff run (needs matplotlib, installed here from PyPI)
+# datasheet plots from the tables of a signoff run: the DCO bench's bands and the transistor loop
+# run at tt (needs matplotlib, installed here from PyPI)
 RUN ?= $(BUILD)/signoff/codelock
 plots:
 	python3 -m venv $(BUILD)/plotenv
 	$(BUILD)/plotenv/bin/pip install -q matplotlib
 	$(BUILD)/plotenv/bin/python doc/plots/make_plots.py --bands $(RUN)/spec/blocks/tt/dco/bands.txt \
-	  --settle $(BUILD)/settle/tt/spec/loop/tt/loop/settle.txt --out doc/plots
+	  --lock $(RUN)/spec/loop/tt/loop/tr.txt --lock-title "Transistor loop run, typical corner" --out doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -40,11 +40,19 @@ case $SIGNOFF_CORNER in
   *) export CODELOCK_SPICE_RANK=0 ;;
 esac
 # The calibration's 48 conversions go to six decks at once, a round of the pool's slots. Its
-# probe runs come first, and the other corners start 20 and 40 s later, so that their decks are
-# not yet queued when the first corner's probe ends. In the CI run of 239fcb6, which started all
-# three at once, ss's probe ended first, its decks took four slots, and four of ff's six decks
-# waited a round for them.
-sleep $(( (2 - CODELOCK_SPICE_RANK) * 20 ))
+# probe runs come first, and while they run no deck of the corner is queued yet, so the
+# corner claims its rank for the whole calibration: a process named ngspice-claim with a
+# waiting file of that rank holds back every run of a lower rank in the pool until the
+# calibration ends (benches/bin/ngspice). In the CI run of 239fcb6, where each deck only
+# queued with its rank, ss's probe ended first, its decks took four slots, and four of ff's six
+# decks waited a round for them.
+locks=${TMPDIR:-/tmp}/codelock-spice-$CODELOCK_SPICE_POOL
+mkdir -p "$locks"
+( exec -a ngspice-claim sleep 1800 ) &
+claim=$!
+: > "$locks/wait.$CODELOCK_SPICE_RANK.$claim"
+release() { kill "$claim" 2> /dev/null || true; rm -f "$locks/wait.$CODELOCK_SPICE_RANK.$claim"; }
+trap release EXIT
 TDC_JOBS=6 bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
@@ -61,6 +69,7 @@ if [ "$settling" = 1 ]; then
   fit_pid=$!
 fi
 wait $cal_pid || fail "TDC calibration bench failed"
+release
 [ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 oper_code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")

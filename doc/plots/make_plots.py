@@ -45,8 +45,8 @@ def tuning(bands_file, out):
     fig.savefig(out)
 
 
-def lock(settle_file, out):
-    table = read_table(settle_file)
+def lock(run_file, title, out):
+    table = read_table(run_file)
     time = table["time"]
 
     def edges(name):
@@ -61,19 +61,26 @@ def lock(settle_file, out):
 
     ref = edges("v(ref)")
     div = edges("v(xip.div)")
+    if not ref or not div:
+        sys.exit(f"make_plots: no reference or divider edges in {run_file}")
     errors = []
     for t in ref:
         nearest = min(div, key=lambda d: abs(d - t))
-        errors.append((nearest - t) * 1e12)
+        errors.append((t - nearest) * 1e12)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     top.plot(range(len(errors)), errors, marker="o")
     top.axhspan(-100, 100, color="0.9", zorder=0)
-    top.set_ylabel("divider - reference (ps)")
-    top.set_title("Settling run, typical corner")
+    top.set_ylabel("reference - divider (ps)")
+    top.set_title(title)
     top.grid(True, linewidth=0.3)
     well = table["v(xip.vwell)"]
     start = ref[0]
-    bottom.plot([(t - start) / 25e-9 for t in time], well, linewidth=0.6)
+    cycles = [(t - start) / 25e-9 for t in time]
+    shown = [w for c, w in zip(cycles, well) if -0.5 <= c <= len(errors) - 0.5]
+    bottom.plot(cycles, well, linewidth=0.6)
+    if shown:
+        margin = max(0.005, 0.1 * (max(shown) - min(shown)))
+        bottom.set_ylim(min(shown) - margin, max(shown) + margin)
     bottom.set_xlabel("reference cycles from the start")
     bottom.set_ylabel("n-well (V)")
     bottom.grid(True, linewidth=0.3)
@@ -85,13 +92,14 @@ def lock(settle_file, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bands", required=True)
-    parser.add_argument("--settle", required=True)
+    parser.add_argument("--lock", required=True, help="a loop run's table: time, v(ref), v(xip.div), v(xip.vwell)")
+    parser.add_argument("--lock-title", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     tuning(args.bands, out / "tuning_tt.png")
-    lock(args.settle, out / "lock_tt.png")
+    lock(args.lock, args.lock_title, out / "lock_tt.png")
 
 
 if __name__ == "__main__":
