@@ -46,26 +46,23 @@ built) or an extracted layout. Rows that are not met or not built are pending, w
 `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-e596ec6, started 2026-12-21 19:06 on eight cores, and is written by `doc/results_table.py` from
-that run's report. The whole run took 83 min 16 s, over the 60 minutes it must fit in, while
-three hand runs of the divider-edge bench's near words shared the machine for its first 25
-minutes. The TDC's calibration, 48 conversions of about 30 s of CPU each, runs in the loop bench
-and in the divider-edge bench at every corner, and a word of the TDC sweep costs about 26 s. The
-run ended SIGNOFF FAIL for two reasons:
+555ae8a, started 2026-12-22 01:06 on eight cores, and is written by `doc/results_table.py` from
+that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
+loop_held_offset and loop_sign included, and every row that fails is a pending row of a part not
+built yet. The whole run took 64 min 42 s, over the 60 minutes it must fit in (pending
+`ci_time`); before this change the run of e596ec6 took 83 min 16 s, and the run of 239fcb6, one
+commit of queue order before 555ae8a with the same circuits, took 61 min 15 s. The benches print
+what their simulations cost (`sim_cpu_s`): 25,669 s of CPU in all, of which the loop bench took
+5,121, 4,242 and 6,383 s at tt, ss and ff and the TDC sweep about 2,000 a corner. The loop bench
+now calibrates once a corner and runs the divider-edge bench on that calibration; the TDC decks
+run at trtol 1. The run's tail was the divider-edge decks of ss and ff, which queue niced behind
+the block benches once their corner has calibrated, and the longest bench, loop at ff, took 60.6
+minutes against the 40 that the pulse runs need (pending `bench_time`).
 
-- loop_held_offset, a row of our own first run here, missed at tt and ss. It is pending with its
-  figures and two recorded attempts (`doc/attempts.md`).
-- The divider-edge bench at ss and ff had not finished within its 60 minutes, because its runs
-  queued for ngspice slots behind the sweeps and calibrations, so decode_sweep and lock_offset
-  have no figure there in this table ("error"). Every bench now gets 110 minutes. The same bench
-  run alone at ss and ff on the same netlists (`signoff sim`, 2026-12-21 20:31) is given in the
-  paragraph below the table.
-
-The commits after e596ec6 change documents, comments in the TDC netlist, the pending list, the benches' time-outs in
-`signoff/codelock.toml` and the README, and have not been through CI.
-A reference cycle of the transistor loop cost 75 s of CPU at tt, 61 s at ss and 93 s at ff on
-average (worst cycles 130, 101 and 159 s), against about 107, 94 and 130 s with the phase copies
-of the run of commit 7dccadc (per-cycle readouts of the loop bench, schematic).
+A reference cycle of the transistor loop cost 85.7 s of CPU at tt, 69.3 s at ss and 106.8 s at ff
+on average in that run, against 75, 61 and 93 s in the run of e596ec6 and about 107, 94 and 130 s
+with the phase copies of the run of commit 7dccadc (per-cycle readouts of the loop bench,
+schematic); why a cycle cost more in this run is not traced.
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
@@ -76,19 +73,19 @@ of the run of commit 7dccadc (per-cycle readouts of the loop bench, schematic).
 | well_max | ≤ 0.35 V | 0.3236 at tt, 0.3084 at ss, 0.3389 at ff | schematic | blocks | met |
 | well_min | ≥ 0 V | 0.08587 at tt, 0.08167 at ss, 0.0901 at ff | schematic | blocks | met |
 | dac_settle | ≤ 25 ns | 19.98 at tt, 21.55 at ss, 19.15 at ff | schematic | blocks | met |
-| tdc_step | ≤ 30 ps | 17.33 at tt, 21.21 at ss, 12.5 at ff | schematic | blocks | met |
-| tdc_cover | ≥ 1 | 3.105 at tt, 3.801 at ss, 2.24 at ff | schematic | blocks | met |
+| tdc_step | ≤ 30 ps | 17.33 at tt, 21.54 at ss, 12.5 at ff | schematic | blocks | met |
+| tdc_cover | ≥ 1 | 3.105 at tt, 3.86 at ss, 2.24 at ff | schematic | blocks | met |
 | lock_time | ≤ 40 us | none | not built | blocks | pending: model: the event-driven loop model around the controller is not built yet, so lock from enable has no figure |
 | lor_flag | ≤ 4 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
 | lor_hold | ≤ 0 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
 | bandwidth | ≥ 2.4 and ≤ 3.6 MHz | none | not built | blocks | pending: model: the loop model is not built yet; the closed-loop bandwidth has no figure |
-| lock_start | ≥ 150 ps | 337 at tt, 343.1 at ss, 321.7 at ff | schematic | loop, whole form | met |
-| lock_tt | ≤ 100 ps | 20.51 at tt | schematic | loop, whole form | met |
-| lock_all | ≤ 100 ps | 20.51 at tt, 11.58 at ss, 12.28 at ff | schematic | loop, whole form | met |
+| lock_start | ≥ 150 ps | 335.1 at tt, 343.7 at ss, 320.7 at ff | schematic | loop, whole form | met |
+| lock_tt | ≤ 100 ps | 15.45 at tt | schematic | loop, whole form | met |
+| lock_all | ≤ 100 ps | 15.45 at tt, 25.31 at ss, 22.18 at ff | schematic | loop, whole form | met |
 | model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop model is not built yet, so there is no step response to compare with the transistors |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
-| ref_spur | ≤ -35 dBc | -40.81 at tt, -38.87 at ss, -43.03 at ff | schematic | loop, transistor run | met |
-| power | ≤ 40 mW | 11.16 at tt | schematic | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -51.52 at tt, -46.9 at ss, -71.12 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 11.2 at tt | schematic | loop, transistor run | met |
 | spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
@@ -108,21 +105,16 @@ of the run of commit 7dccadc (per-cycle readouts of the loop bench, schematic).
 | dco_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | blocks | met |
 | dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
-| decode_sweep | ≤ 0 | 0 at tt, none at ss, none at ff | schematic | decode | error |
-| lock_offset | ≤ 40 ps | 0.3 at tt, none at ss, none at ff | schematic | decode | error |
+| decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, divider-edge bench | met |
+| lock_offset | ≤ 40 ps | 17 at tt, 29.3 at ss, 13.7 at ff | schematic | loop, divider-edge bench | met |
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
 | loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_held_offset | ≤ 15 ps | 19.5 at tt, 21.4 at ss, 8.2 at ff | schematic | loop, transistor run and near words | pending: missed at tt and ss, met at ff, in the CI run of commit e596ec6 (2026-12-21 19:06, schematic): the loop held the reference -16.1, +2.7 and +4.0 ps from the divider edge over the held cycles at tt, ss and ff, while the divider-edge bench's near words, decoded with the loop's own calibration, put the zero at +3.4, +24.1 and +12.2 ps (differences 19.5, 21.4 and 8.2 ps against 15); the loop holds about 20 ps earlier than the bench at tt and ss, and the cause is not traced (the bench drives the divider from kit-buffered phase sources and carries no wire load on div, the IP drives it from the ring with 20 fF) |
+| loop_held_offset | ≤ 15 ps | 7.6 at tt, 6.2 at ss, 2.9 at ff | schematic | loop, transistor run and divider-edge bench | met |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
-
-The divider-edge bench run alone at ss and ff on the netlists of the same commit (`signoff sim`,
-2026-12-21 20:31, schematic) met both of its rows: decode_sweep 0 at ss and ff, and lock_offset
-30.6 ps at ss and 11.7 ps at ff. It took 23 and 27 minutes there, with D, K and the zero octant
-of 137, 72 and 4 at ss and 144, 128 and 3 at ff (eighths of a step).
 
 ## How the loop is run
 
@@ -204,8 +196,9 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 `make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
 2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which
 queues the runs for slots: six for the loop bench's calibration decks, the corner with the longest
-transistor run first, three for the transistor runs, and five for every eight cores for every
-other bench and the divider-edge decks (niced), about 20 GB at most on eight cores. The wrapper
+transistor run first (a corner holds its rank for its whole calibration), three for the transistor
+runs, and five for every eight cores for every other bench and the divider-edge decks (niced),
+about 20 GB at most on eight cores. The wrapper
 logs each run's CPU, and every bench prints the sum (`sim_cpu_s`, `sim_runs`).
 
 `signoff/codelock.limits.toml` holds the specification's limits and is copied unchanged from the

@@ -31,10 +31,8 @@ the TDC's calibration words at the corner through the controller's calibration l
 ## Operating figures
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
-yet. Every figure below comes from the CI run on a fresh clone of commit e596ec6, started
-2026-12-21 19:06, which ran every bench at every corner in 83 min 16 s, except the divider-edge
-figures at ss and ff: that bench timed out there in the CI run and its figures come from the same
-bench run alone on the same netlists (`signoff sim`, 2026-12-21 20:31).
+yet. Every figure below comes from the CI run on a fresh clone of commit 555ae8a, started
+2026-12-22 01:06, which ran every bench at every corner in 64 min 42 s.
 
 | Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
 |---|---|---|---|---|
@@ -42,37 +40,33 @@ bench run alone on the same netlists (`signoff sim`, 2026-12-21 20:31).
 | Fine span over the band step, least in 560 to 720 MHz | 2.27 | 2.03 | 3.98 | blocks |
 | n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.082 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
 | DAC and buffer settling, full-scale step | 20.0 ns | 21.5 ns | 19.1 ns | blocks, DAC |
-| Vernier step | 17.3 ps | 21.2 ps | 12.5 ps | blocks, vernier in the K1 mode |
-| Vernier range over the 560 MHz spacing | 3.11 | 3.80 | 2.24 | blocks, vernier |
-| Vernier reach from the lock point, late and early, at 640 MHz | 324 and 373 ps | 439 and 429 ps | 249 and 265 ps | tdcsweep |
-| Reference against the divider edge where the decoded error is zero | 0.3 ps | 30.6 ps | 11.7 ps | decode |
+| Vernier step | 17.3 ps | 21.5 ps | 12.5 ps | blocks, vernier in the K1 mode |
+| Vernier range over the 560 MHz spacing | 3.11 | 3.86 | 2.24 | blocks, vernier |
+| Vernier reach from the lock point, late and early, at 640 MHz | 325 and 372 ps | 441 and 430 ps | 249 and 262 ps | tdcsweep |
+| Reference against the divider edge where the decoded error is zero | +17.0 ps | +29.3 ps | +13.7 ps | loop, divider-edge bench |
 | Worst n-well forward bias while the buffer starts | 0.299 V | 0.278 V | 0.325 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
 | Divider count error, transistor run | 0 | 0 | 0 | loop |
-| Start error, then worst error over ten held cycles | 337 ps, then 20.5 ps | 343 ps, then 11.6 ps | 322 ps, then 12.3 ps | loop |
-| Mean held offset of the reference against the divider edge | -16.1 ps | +2.7 ps | +4.0 ps | loop |
-| Reference spur | -40.8 dBc | -38.9 dBc | -43.0 dBc | loop |
+| Start error, then worst error over ten held cycles | 335 ps, then 15.4 ps | 344 ps, then 25.3 ps | 321 ps, then 22.2 ps | loop |
+| Mean held offset of the reference against the divider edge | +9.4 ps | +23.1 ps | +16.6 ps | loop |
+| Reference spur | -51.5 dBc | -46.9 dBc | -71.1 dBc | loop |
 | Supply power at 640 MHz, outputs loaded | 11.2 mW | 9.1 mW | 13.9 mW | loop |
 
 The loop run starts with the reference 0.2 period late and the filter five codes above the
-operating code. It settles in about seven cycles, holds every word inside the vernier, and corrects
-a quarter-spacing step late and one back with the right sign at every corner (code changes of -3
-and +5 at tt, -4 and +4 at ss, -5 and +4 at ff). The held codes settled one to three codes above
-the preset at tt and ss and on it at ff, not five below it as the reference was aimed. A hand run
-of the loop bench at tt showed why: the ring ran about 1 MHz slower once the TDC converted than
-when the run measured it before the reference started, with the well unchanged. The reference spur
-is some 30 dB higher than with the TDC on the divider's half-phases. The likely cause, not yet
-traced, is that the phase samplers now take the ring phases directly and kick them at every
-reference edge. It meets the -35 dBc row with 3.9 dB to spare at ss. At tt and ss the loop holds
-about 20 ps earlier than the divider-edge bench finds the decoded zero, which misses our own 15 ps
-row and is open in `signoff/pending`.
+operating code. In its first cycles the error grows by 12 to 17 ps a cycle, as the aimed
+frequency error makes it, before the first code reaches the ring. The code then settles within a
+step in nine to ten cycles, every held word is valid and inside the vernier, and the loop
+corrects a quarter-spacing step late and one back on the next edge with the right sign at every
+corner (code changes of -5 and +3 at tt, -4 and +4 at ss, -5 and +2 at ff, 0.61 to 1.43 of the
+proportional path's share). The held codes sit within three codes of the operating code (143,
+179 and 129). The held offsets lie 7.6, 6.2 and 2.9 ps from the divider-edge bench's zero on the
+same calibration. The phase samplers are clocked by a pulse of about a nanosecond, so they load
+the ring phases only briefly in each reference cycle, and the reference spur has 11.9 dB to spare
+at ss.
 
 ## Plots
 
 `doc/plots/tuning_tt.png` shows the DCO's frequency over every band at codes 0, 128 and 255 at
-tt (schematic, DCO bench of the CI run of 2026-12-20 09:39, the ring before its start fix and
-the divider's equal phase loads). `doc/plots/lock_tt.png` shows the settling run at tt of the
-first loop: the divider-to-reference error of each cycle and the n-well (schematic, ring and
-divider behavioural, loop bench run alone at tt on commit e5f24d3). Neither has been made again
-for this design. Both are made by
-`doc/plots/make_plots.py` (`make plots`).
+tt, and `doc/plots/lock_tt.png` the transistor loop run at tt: the reference against the divider
+edge at each reference edge, and the n-well (schematic, both from the CI run of commit 555ae8a).
+Both are made by `doc/plots/make_plots.py` (`make plots RUN=...`).

@@ -92,13 +92,14 @@ beyond +1.25 periods, and saturation on the early side.
 
 The runs inside the loop bench, on its calibration and with the IP's 20 fF on `div` and `div4`,
 are on the schematic, from the tree of commit 239fcb6 without its queue ranks (`signoff sim`
-at the three corners, 2026-12-21 23:00):
+at the three corners, 2026-12-21 23:00). The CI runs of commits 239fcb6 and 555ae8a gave the same
+calibrations, words and offsets:
 
 | Corner | D | K | Zero octant | Words (inside, late end, early end) | decode_fails | Offset | CPU of the decks |
 |---|---|---|---|---|---|---|---|
 | tt | 136 | 88 | 3 | 17 (9, 4, 4) | 0 | +17.0 ps | 1012 s |
 | ss | 144 | 72 | 6 | 17 (11, 3, 3) | 0 | +29.3 ps | 907 s |
-| ff | 144 | 128 | 3 | 17 (9, 4, 4) | 0 | +13.7 ps | 1271 s |
+| ff | 144 | 120 | 3 | 17 (9, 4, 4) | 0 | +13.7 ps | 1271 s |
 
 The earlier runs below were on commit 6424788 (the TDC stopped on the divider
 edge), run while other benches shared the machine. The calibration's words ran in one part in

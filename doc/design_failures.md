@@ -539,7 +539,7 @@ the operating code, the tt run of e596ec6 held code 149 against its preset of 14
 operating code of 143, and the ff run held its preset: the ring in the IP ran about 0.5 MHz
 slower once the TDC converted than during the power-up, where the run measures it, so the aimed
 error was almost cancelled. The cause was the sampler clock (TDC section). With the clock a pulse
-the runs held codes 143 to 146 at tt (operating code 143), 180 to 181 at ss (179) and 129 to 130
+the runs held codes 143 to 146 at tt (operating code 143), 180 to 181 at ss (179) and 128 to 130
 at ff (129), and the first cycles drift 12 to 17 ps a cycle as a frozen filter would (loop bench,
 2026-12-21 23:00).
 
