@@ -226,7 +226,7 @@ xmt2 cal1b cal0b sk2 vdd vss tdc_nor2
 xsa rb db kb0 sref sdiv sph ssel vdd vss tdc_sel3
 xta dd kb1 kb2 sdd sk1 sk2 tsel vdd vss tdc_sel3
 
-* Phase sampler clock: a pulse of about a nanosecond from the selected start's rising edge, and
+* Phase sampler clock: a pulse of about 2 ns from the selected start's rising edge, and
 * a copy of its gates on the stop side. A StrongARM loads its input phases more while its clock
 * is high, and a clock that stayed high with the start slowed the ring by about 3 ps a period
 * over the reference's whole high time, 12.5 ns of every 25 (0.5 MHz at tt, and a 40 MHz
@@ -234,7 +234,7 @@ xta dd kb1 kb2 sdd sk1 sk2 tsel vdd vss tdc_sel3
 xsc0 ssel plb sc0 vdd vss tdc_nand2 wn=1.26 wp=1.26  $ its input as the 0.84/1.68 inverter's, and the series nfet as strong
 xsc1 sc0 sck vdd vss tdc_inv wn=3 wp=6  $ four sampler clocks, about 40 fF with wire
 xpl1 ssel pl1 vdd vss tdc_inv  $ minimum input, so the start carries little more than before
-xpl2 pl1 pl2 vdd vss tdc_inv l=1  $ four long-channel stages set the pulse, about a nanosecond at tt
+xpl2 pl1 pl2 vdd vss tdc_inv l=1  $ four long-channel stages set the pulse, 2.06 ns at tt (TDC bench deck, D mode)
 xpl3 pl2 pl3 vdd vss tdc_inv l=1
 xpl4 pl3 pl4 vdd vss tdc_inv l=1
 xpl5 pl4 plb vdd vss tdc_inv l=1

@@ -279,7 +279,7 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
        codes above it, so a frozen filter drifts out of lock. Every held word must be valid and
        inside the vernier. The aim first came out near zero, because the phase samplers' clock,
        high with the reference, slowed the ring once the TDC converted; the sampler clock is now
-       a pulse of about a nanosecond, and the runs hold within three codes of the operating code.
+       a pulse of about 2 ns, and the runs hold within three codes of the operating code.
        The integral was doubled, so the frequency error is taken up before the held cycles.
      - ``loop`` at every corner: rows loop_sign, the project's own loop_held_words and
        loop_held_offset, and the first cycles' drift of 12 to 17 ps a cycle in ``tr_err_*``.

@@ -31,7 +31,7 @@ are made small enough for it to cover each of them.
 | codelock_dac | analog/codelock_dac.spice | res_high_po string from 4.8% to 18% of vdd below vdd, two-level PMOS decoder |
 | codelock_dac_amp | analog/codelock_dac_amp.spice | folded-cascode, Miller-compensated unity-gain buffer driving the n-well, clamp to vdd while disabled and until its own bias is up |
 | codelock_bias | analog/codelock_bias.spice | beta multiplier, 10 µA, `bias_ok` |
-| codelock_tdc | analog/codelock_tdc.spice | 40-stage vernier with StrongARM arbiters, started by the reference and stopped by `div` through a delay D of four stop-chain stages, the late start into the stop latch, calibration selectors as the first gate of each path (D and K modes), eight samplers of the ring phases on a clock pulse of about a nanosecond and two of the divider outputs, `done` |
+| codelock_tdc | analog/codelock_tdc.spice | 40-stage vernier with StrongARM arbiters, started by the reference and stopped by `div` through a delay D of four stop-chain stages, the late start into the stop latch, calibration selectors as the first gate of each path (D and K modes), eight samplers of the ring phases on a clock pulse of about 2 ns and two of the divider outputs, `done` |
 | codelock_div | analog/codelock_div.spice | programmable TSPC divider, output retimed on the half-phase after p0 and a copy on the one after p4, an interpolator on every phase so each carries the same load |
 | codelock_outgate | analog/codelock_outgate.spice | glitch-free output enable, one per output |
 | codelock_phase_buf | analog/codelock_phase_buf.spice | output driver, 100 fF plus four flop clock pins |
@@ -57,7 +57,9 @@ what their simulations cost (`sim_cpu_s`): 25,669 s of CPU in all, of which the 
 now calibrates once a corner and runs the divider-edge bench on that calibration; the TDC decks
 run at trtol 1. The run's tail was the divider-edge decks of ss and ff, which queue niced behind
 the block benches once their corner has calibrated, and the longest bench, loop at ff, took 60.6
-minutes against the 40 that the pulse runs need (pending `bench_time`).
+minutes against the 40 that the pulse runs need (pending `bench_time`). The commits after 555ae8a
+change documents, the plots, the pending list and comments in the TDC netlist, and have not been
+through CI.
 
 A reference cycle of the transistor loop cost 85.7 s of CPU at tt, 69.3 s at ss and 106.8 s at ff
 on average in that run, against 75, 61 and 93 s in the run of e596ec6 and about 107, 94 and 130 s

@@ -91,7 +91,7 @@ conversion per run, tt still gave 3 wrong words (largest error 39.4 ps).
 | 5 | The clear ends before the start, line of four inverters | 0 fails, +38.3 ps (K = 10) | not run | not run | divider-edge bench, 2026-12-21 10:45 |
 | 6 | 6 fF start trim, near run from +100 to -125 ps across the sampler instants either side | 0 fails, +24.6 ps | 0 fails, +28.3 ps | 0 fails, +12.3 ps | CI run of commit 7dccadc, 2026-12-21 11:22 |
 | 7 | Vernier stopped on the divider edge, D, K and the zero octant from sixteen calibration words each, twelve words from 1.15 periods late to 0.96 period early | 0 fails, -0.3 ps | 0 fails, +30.6 ps | 0 fails, +11.7 ps | CI run of commit e596ec6, 2026-12-21 19:06, at tt; the bench alone at ss and ff on the same commit, 2026-12-21 20:31 |
-| 8 | Run inside the loop bench on its calibration, with the IP's 20 fF on `div` and `div4`, five near words 30 ps apart beside the twelve; TDC sampler clock a 1 ns pulse | 0 fails, +17.0 ps | 0 fails, +29.3 ps | 0 fails, +13.7 ps | loop bench at the three corners (`signoff sim`) on the tree of commit 239fcb6 without its queue ranks, 2026-12-21 23:00; the CI runs of 239fcb6 and 555ae8a gave the same figures |
+| 8 | Run inside the loop bench on its calibration, with the IP's 20 fF on `div` and `div4`, five near words 30 ps apart beside the twelve; TDC sampler clock a pulse of about 2 ns | 0 fails, +17.0 ps | 0 fails, +29.3 ps | 0 fails, +13.7 ps | loop bench at the three corners (`signoff sim`) on the tree of commit 239fcb6 without its queue ranks, 2026-12-21 23:00; the CI runs of 239fcb6 and 555ae8a gave the same figures |
 
 With the lock point on the copy edge the crossing no longer moves with K, and the sixth attempt
 meets both rows at every corner. Before it, the same words decoded with other values of K met both rows at every corner (K = 12 at tt and ss,
@@ -125,7 +125,7 @@ the supply-ramp bench).
 |---|---|---|---|---|---|
 | 1 | First runs of the row: TDC of commit a321713, loop and near words each with their own calibration | 21.6 ps (held +2.2, near +23.8) | 25.8 ps (held +4.3, near +30.1) | 1.8 ps (held +10.9, near +9.1) | loop bench at the three corners by hand, 2026-12-21 18:00, and the near words by hand afterwards |
 | 2 | D lengthened for the reach at ff, phase-load bench with the TDC's inputs on the ring phases, near words 30 ps apart on the loop's own calibration | 19.5 ps (held -16.1, near +3.4) | 21.4 ps (held +2.7, near +24.1) | 8.2 ps (held +4.0, near +12.2) | CI run of commit e596ec6, 2026-12-21 19:06 |
-| 3 | Sampler clock a 1 ns pulse, so the ring no longer slows while the reference is high and the run starts with its aimed frequency error; KI doubled (zero near 0.34 MHz); the divider-edge bench inside the loop bench on its calibration, with the IP's 20 fF on `div` | 7.6 ps (held +9.4, bench +17.0) | 6.2 ps (held +23.1, bench +29.3) | 2.9 ps (held +16.6, bench +13.7) | loop bench at the three corners (`signoff sim`) on the tree of commit 239fcb6 without its queue ranks, 2026-12-21 23:00; the CI runs of 239fcb6 and 555ae8a gave the same figures |
+| 3 | Sampler clock a pulse of about 2 ns, so the ring no longer slows while the reference is high and the run starts with its aimed frequency error; KI doubled (zero near 0.34 MHz); the divider-edge bench inside the loop bench on its calibration, with the IP's 20 fF on `div` | 7.6 ps (held +9.4, bench +17.0) | 6.2 ps (held +23.1, bench +29.3) | 2.9 ps (held +16.6, bench +13.7) | loop bench at the three corners (`signoff sim`) on the tree of commit 239fcb6 without its queue ranks, 2026-12-21 23:00; the CI runs of 239fcb6 and 555ae8a gave the same figures |
 
 After attempt 2 a tt run with the TDC's fine bits saved showed the cause. The loop held with fine
 counts of 19 and 20 where D was 17 steps, a decoded error of one to two steps, which the weak

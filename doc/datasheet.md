@@ -60,7 +60,7 @@ corrects a quarter-spacing step late and one back on the next edge with the righ
 corner (code changes of -5 and +3 at tt, -4 and +4 at ss, -5 and +2 at ff, 0.61 to 1.43 of the
 proportional path's share). The held codes sit within three codes of the operating code (143,
 179 and 129). The held offsets lie 7.6, 6.2 and 2.9 ps from the divider-edge bench's zero on the
-same calibration. The phase samplers are clocked by a pulse of about a nanosecond, so they load
+same calibration. The phase samplers are clocked by a pulse of about 2 ns, so they load
 the ring phases only briefly in each reference cycle, and the reference spur has 11.9 dB to spare
 at ss.
 

@@ -362,8 +362,9 @@ once the TDC converted, with a 40 MHz modulation of its phase (loop deck at tt c
 with the TDC's start, stop and fine bits saved, 2026-12-21 22:30). The loop run measures the ring
 before the reference arrives, so its aimed frequency error came out about five codes too small
 and the run started with almost none, and the reference spur of the CI run of e596ec6 rose to
--39 to -43 dBc. The sampler clock is now a pulse of about a nanosecond from the start's rising
-edge, four long-channel inverters long, and the set-reset latch holds the bits after it.
+-39 to -43 dBc. The sampler clock is now a pulse from the start's rising edge, 2.06 ns at tt (a
+TDC bench deck in the D mode), set by four long-channel inverters, and the set-reset latch holds
+the bits after it. With it the spur of the CI run of 555ae8a was -51.5, -46.9 and -71.1 dBc.
 
 ## Decoder and divider-edge bench
 

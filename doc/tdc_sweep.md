@@ -6,7 +6,7 @@ count sits near the middle of the 40-stage chain, and it falls by one for each s
 reference comes later. A reference later than D reads 0, and one more than about 23 steps early
 reads 40. A reference far ahead of `div` still gets a stop, from the start delayed by about
 1.1 ns at tt, so every word comes with `done`. The eight phase samplers are clocked by a pulse
-of about a nanosecond from the selected start's rising edge and matter only for words at either
+of about 2 ns (2.06 ns at tt) from the selected start's rising edge and matter only for words at either
 end. A clock that stayed high with the reference loaded the ring phases for half of every
 reference cycle and slowed the ring by about 0.5 MHz at tt (doc/design_failures.md).
 
@@ -69,10 +69,10 @@ The runs below are on the schematic, 2026-12-21. CPU is the bench's total.
 |---|---|---|---|---|
 | tdcsweep (ci) | tt | `signoff sim`, commit a321713 with the phases held against the reference (coarse bits static) | 89 words, 0 fails, step 17.49 ps, lock code 17.39, reach 304 ps late and 395 ps early, `done` by 5.26 ns, start 107 ps after the clear | about 46 min (27 min on two processes) |
 | tdcsweep (ci) | ss | `signoff sim` on the netlists of commit e596ec6 with the deck's trtol at 1 in place of 0.5, 2026-12-21 22:30 | 81 words, 0 fails, 273 coarse bits checked and 51 excused, step 21.75 ps (21.69 at trtol 0.5 in the CI run of e596ec6), lock code 20.25 (20.23), reach 441 ps late and 430 ps early; one word, at +343 ps, read one count more than at trtol 0.5 | 1213 s wall on four runs |
-| tdcsweep (ci) | ss | `signoff sim` on the tree of commit 239fcb6 (sampler clock a 1 ns pulse, trtol 1), 2026-12-21 23:00 | 81 words, 0 fails, 274 coarse bits checked and 50 excused, step 21.75 ps, lock code 20.25, reach 441 ps late and 430 ps early, `done` by 7.0 ns, start 189 ps after the clear | 1814 s |
+| tdcsweep (ci) | ss | `signoff sim` on the tree of commit 239fcb6 (sampler clock a pulse of about 2 ns, trtol 1), 2026-12-21 23:00 | 81 words, 0 fails, 274 coarse bits checked and 50 excused, step 21.75 ps, lock code 20.25, reach 441 ps late and 430 ps early, `done` by 7.0 ns, start 189 ps after the clear | 1814 s |
 | tdcsweep (ci) | ff | `signoff sim`, commit 5a7b39e | 81 words, 0 fails, 266 coarse bits checked and 58 excused, step 12.80 ps, lock code 17.95, reach 230 ps late and 282 ps early, `done` by 4.05 ns, start 77 ps after the clear | 2306 s |
 | vernier | tt | `signoff sim`, commit a321713 | step 17.33 ps, cover 3.11, 0 fails, codes 7 to 40 | |
-| vernier | tt | `signoff sim` on the tree of commit 239fcb6 (sampler clock a 1 ns pulse, trtol 1), 2026-12-21 22:50 | step 17.33 ps, cover 3.11, 0 fails, codes 7 to 40, `done` by 4.99 ns | 200 s |
+| vernier | tt | `signoff sim` on the tree of commit 239fcb6 (sampler clock a pulse of about 2 ns, trtol 1), 2026-12-21 22:50 | step 17.33 ps, cover 3.11, 0 fails, codes 7 to 40, `done` by 4.99 ns | 200 s |
 | vernier | ff | `signoff sim`, commit 5a7b39e | step 12.50 ps, cover 2.24, 0 fails, codes 10 to 40 | |
 | vernier | ss | `signoff sim`, commit d7bf64a | step 21.21 ps, cover 3.80, 0 fails, codes 6 to 34, `done` by 6.40 ns | |
 | cal | tt | hand run of `benches/tdc.sh cal`, commit a321713 | D 15, K1 10, K2 21 (K 11), div 303 ps after p0, reference within 0.3 ps of div at the pins | |
