@@ -150,12 +150,27 @@ jobs=${DECODE_JOBS:-2}
 mkdir -p "$dir"
 bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 
-# Two decks: one with a run from the lock point to 1.15 periods late and a run to 0.96 period
-# early, and one with the near words 30 ps apart around the zero, which place the lock offset.
+# Word sets
+# A set is one or more decks separated by spaces, a deck is one ngspice run of up to 40 words
+# and holds runs separated by "+", and a run is NAME:WORD,WORD,... with every word an offset in
+# ps from its divider edge, or FROM..TO/STEP for a row of them. The decoder starts afresh with
+# each run, and counts slips from word to word within one.
+# The CI set has two decks. The first covers the window of a single word in two runs from the
+# lock point outwards, one to 1.15 periods late, where the error must saturate, and one to 0.96
+# period early, where the decoder must count the slip. A run begins inside the vernier because a
+# word beyond the window aliases by a period until the words before it show the slip, and a run
+# moves at most 500 ps a word because the decoder counts a coarse jump of half a period as a
+# slip. The runs cross both ends of the vernier (about 300 to 450 ps from the lock point at tt)
+# into the coarse region. The second deck brackets the zero in 30 ps steps, about two vernier
+# steps, because the steps of single words are uneven; it places the lock offset that the loop
+# bench checks its held offset against. A word costs about 60 s of CPU at tt. `make
+# decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps steps
+# on to 1.5 periods either side.
 ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1150,-1500"
 near_set="near:60,30,0,-30,-60"
 decks=${DECODE_DECKS:-$ci_set $near_set}
 
+# words of one run, one offset a line
 words_of() {
   awk -v spec="${1#*:}" 'BEGIN {
     n = split(spec, item, ",")
