@@ -58,8 +58,8 @@ now calibrates once a corner and runs the divider-edge bench on that calibration
 run at trtol 1. The run's tail was the divider-edge decks of ss and ff, which queue niced behind
 the block benches once their corner has calibrated, and the longest bench, loop at ff, took 60.6
 minutes against the 40 that the pulse runs need (pending `bench_time`). The commits after 555ae8a
-change documents, the plots, the pending list and comments in the TDC netlist, and have not been
-through CI.
+change documents, the plots, the pending list and comments in the TDC netlist and in
+`benches/decode.sh`, and have not been through CI.
 
 A reference cycle of the transistor loop cost 85.7 s of CPU at tt, 69.3 s at ss and 106.8 s at ff
 on average in that run, against 75, 61 and 93 s in the run of e596ec6 and about 107, 94 and 130 s
