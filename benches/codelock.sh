@@ -12,10 +12,10 @@ export MEAS=$root/build/bin/meas
 # ngspice slots
 # signoff starts many benches and corners at once. A loop run holds up to 2.4 GB and a TDC deck
 # 1.4 GB, and a CI run with twelve slots took the 24 GB machine into its OOM killer, so runs
-# queue in benches/bin/ngspice. The loop bench heads the longest chain: its calibration decks get
-# six slots at normal priority, the corner with the longest transistor run first, and its
-# transistor runs three more (benches/loop.sh); every other bench, and the loop bench's
-# divider-edge decks, share five slots for every eight cores, niced.
+# queue in benches/bin/ngspice. The loop bench heads the longest chain: its calibration decks and
+# then its divider-edge decks get six slots at normal priority, the corner with the longest
+# transistor run first, and its transistor runs three more (benches/loop.sh); every other bench
+# shares five slots for every eight cores, niced.
 # nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH
 cores=$(nproc --all)
@@ -130,7 +130,9 @@ case $mode in
   # The sweep's two decks are the longest of their pool, so they take its slots first and do
   # not trail the run.
   tdcsweep) CODELOCK_SPICE_RANK=1 single tdcsweep bash benches/tdc.sh ci ;;
-  vernier) single vernier bash benches/tdc.sh vernier ;;
+  # Its seven conversions in four decks: a fault on its row reruns it at every corner once the
+  # other benches have ended, and as one deck that took four minutes of the CI run of 555ae8a.
+  vernier) TDC_JOBS=4 single vernier bash benches/tdc.sh vernier ;;
   ramp) single ramp bash benches/ramp.sh ;;
   bias) single bias bash benches/bias.sh ;;
   div) single div bash benches/div.sh ;;

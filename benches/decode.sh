@@ -53,8 +53,9 @@ calibrate() {
 # fall, nor jump by a spacing beyond the reference's own move between words less than a spacing
 # apart, an end code must read at least the vernier's reach on its side, and beyond one period
 # and an eighth the error must sit at one period with its sign. The sweep must reach both ends of
-# the vernier and saturate once. The lock offset is the zero crossing, from the last word below
-# zero to the first above it, when no two words on the way are a spacing or more apart.
+# the vernier and saturate once. The lock offset is the zero crossing of a line fitted to the
+# words inside the vernier near it, when no two words from the last below zero to the first
+# above it are a spacing or more apart.
 decode() {
   local table=$1 d=$2 k=$3 zero=$4 out=$5
   [ -x "$meas" ] || { echo "decode.sh: $meas is not built" >&2; return 1; }
@@ -91,7 +92,7 @@ decode() {
       else if (count == 40) { early_end++; if (y > -(320 - d)) bound++ }
       else inside++
       if (abs(x) > 9 * t / 8) { beyond++; if (abs(y) != 8 * k || (x > 0) != (y > 0)) unsaturated++ }
-      n++; xs[n] = x; ys[n] = y }
+      n++; xs[n] = x; ys[n] = y; counts[n] = count }
     END {
       uncovered = (late_end == 0) + (early_end == 0) + (beyond == 0) + (inside == 0)
       for (i = 1; i <= n; i++) {
@@ -125,11 +126,30 @@ decode() {
       for (i = 2; i <= m; i++)
         for (j = i; j > 1 && at[j] < at[j - 1]; j--) { x = at[j]; at[j] = at[j - 1]; at[j - 1] = x }
       for (i = 2; i <= m; i++) if (at[i] - at[i - 1] > gap) gap = at[i] - at[i - 1]
+      # That first estimate only places the crossing: a decoded error moves in whole steps, so
+      # which words land on the step that reads zero moved it by 7 to 11 ps between word sets
+      # (tt 17.0 and 9.4 ps, ff 13.7 and 2.9, with the same calibrations). The offset is the
+      # zero of the least-squares line through every word inside the vernier within 80 ps of
+      # it, at least three, one of them at or below zero and one at or above, which moved by 0.3
+      # to 4 ps between the same sets (the words of the CI run of 555ae8a and of the loop bench with
+      # LOOP_TR=0 at tt, ss and ff, 2026-12-22 04:20, decoded again).
       if (gap <= t / 8) {
-        if (zeros) offset = zsum / zeros
-        else offset = xs[below] - ys[below] * (xs[above] - xs[below]) / (ys[above] - ys[below])
-        printf "offset_ps = %.1f\n", offset
-        printf "offset_abs_ps = %.1f\n", abs(offset)
+        if (zeros) first = zsum / zeros
+        else first = xs[below] - ys[below] * (xs[above] - xs[below]) / (ys[above] - ys[below])
+        for (i = 1; i <= n; i++)
+          if (counts[i] > 0 && counts[i] < 40 && abs(xs[i] - first) <= 80) {
+            fn++; fx += xs[i]; fy += ys[i]; fxx += xs[i] ^ 2; fxy += xs[i] * ys[i]
+            if (ys[i] <= 0) fneg++; if (ys[i] >= 0) fpos++
+          }
+        printf "decode_offset_first_ps = %.1f\n", first
+        printf "decode_offset_fit_words = %d\n", fn
+        if (fn >= 3 && fneg && fpos && fn * fxx - fx ^ 2 > 0) {
+          slope = (fn * fxy - fx * fy) / (fn * fxx - fx ^ 2)
+          offset = -(fy - slope * fx) / fn / slope
+          printf "offset_ps = %.1f\n", offset
+          printf "offset_abs_ps = %.1f\n", abs(offset)
+        } else
+          printf "decode.sh: fewer than three words inside the vernier within 80 ps of %.1f ps, or none at or on one side of zero\n", first > "/dev/stderr"
       } else {
         printf "decode_offset_beyond_ps = %.1f\n", abs(xs[below]) < abs(xs[above]) ? xs[below] : xs[above]
         printf "decode.sh: the decoded error crosses zero between %.1f and %.1f ps, which no word in between brackets\n", xs[below], xs[above] > "/dev/stderr"
@@ -155,20 +175,24 @@ bash "$root/benches/kitcells.sh" "$dir/kitcells.spice" clkbuf_4 buf_2
 # and holds runs separated by "+", and a run is NAME:WORD,WORD,... with every word an offset in
 # ps from its divider edge, or FROM..TO/STEP for a row of them. The decoder starts afresh with
 # each run, and counts slips from word to word within one.
-# The CI set has two decks. The first covers the window of a single word in two runs from the
-# lock point outwards, one to 1.15 periods late, where the error must saturate, and one to 0.96
-# period early, where the decoder must count the slip. A run begins inside the vernier because a
-# word beyond the window aliases by a period until the words before it show the slip, and a run
-# moves at most 500 ps a word because the decoder counts a coarse jump of half a period as a
-# slip. The runs cross both ends of the vernier (about 300 to 450 ps from the lock point at tt)
-# into the coarse region. The second deck brackets the zero in 30 ps steps, about two vernier
-# steps, because the steps of single words are uneven; it places the lock offset that the loop
-# bench checks its held offset against. A word costs about 60 s of CPU at tt. `make
-# decode-sweep` runs the dense set, 25 ps steps across the vernier and its ends and 50 ps steps
-# on to 1.5 periods either side.
-ci_set="late:50,150,380,800,1300,1800+early:-50,-150,-380,-800,-1150,-1500"
-near_set="near:60,30,0,-30,-60"
-decks=${DECODE_DECKS:-$ci_set $near_set}
+# The CI set is one deck. It covers the window of a single word in two runs from the lock point
+# outwards, one to 1.15 periods late, where the error must saturate, and one to 0.96 period
+# early, where the decoder must count the slip. A run begins inside the vernier because a word
+# beyond the window aliases by a period until the words before it show the slip, and a run moves
+# at most 500 ps a word because the decoder counts a coarse jump of half a period as a slip. The
+# runs cross both ends of the vernier (about 300 to 450 ps from the lock point at tt) into the
+# coarse region. Their first words, from 60 ps late to 60 ps early in 30 ps steps, about two
+# vernier steps because the steps of single words are uneven, bracket the zero and place the
+# lock offset that the loop bench checks its held offset against. The deck's first word goes
+# out before the deck has found the divider edge and lands where the edge comes at tt (40 to
+# 45 ps early at ff), so the late run leads with a word aimed at 60 ps that only adds a point
+# inside the vernier, and the words aimed near the zero come after it. A word costs 60 to 90 s
+# of CPU; the five words around the zero were a deck of their own until the CI run of 555ae8a,
+# beside twelve from 50 ps outwards. With the zero's words first in the deck, the word aimed at
+# 0 landed at -40 ps at ff (loop bench with LOOP_TR=0 at ff, 2026-12-22 04:25). `make decode-sweep` runs the dense set, 25 ps steps across
+# the vernier and its ends and 50 ps steps on to 1.5 periods either side.
+ci_set="late:60,0,30,60,150,380,800,1300,1800+early:-30,-60,-150,-380,-800,-1150,-1500"
+decks=${DECODE_DECKS:-$ci_set}
 
 # words of one run, one offset a line
 words_of() {

@@ -26,33 +26,23 @@ fail() { echo "loop.sh: $*" >&2; exit 1; }
 # Calibration words beside the ring's phase load and the operating band with its gain, since the
 # TDC's calibration bench needs neither. The divider-edge bench runs on this calibration beside
 # the transistor run further down.
-# ngspice pools (benches/bin/ngspice, set in benches/codelock.sh): the calibration decks have the
-# loop pool, because they head the longest chain of the CI run; the transistor runs of the three
-# corners have a pool of three slots, so none waits behind a deck; the divider-edge decks, off
-# that chain, queue with the block benches, niced as they are.
+# ngspice pools (benches/bin/ngspice, set in benches/codelock.sh): the calibration decks and the
+# divider-edge deck have the loop pool, because they head the longest chain of the CI run or
+# hold the row that the transistor run is checked against; the transistor runs of the three
+# corners have a pool of three slots, so none waits behind a deck. Every other bench queues in
+# the block pool, niced.
 : "${CODELOCK_BLOCKS_SLOTS:?}"
-# The corner whose transistor run is longest takes the loop pool first, so its run starts
-# first: in the CI run of e596ec6 the transistor runs took 2424 s of CPU at ff, 1975 at tt and
-# 1602 at ss.
+# The corner whose transistor run is longest calibrates first, so its run starts first: in the
+# CI run of 555ae8a the transistor runs took 2686 s of CPU at ff, 2203 at tt and 1796 at ss.
+# The calibration decks of every corner come before any divider-edge deck, which runs beside
+# the transistor run anyway.
 case $SIGNOFF_CORNER in
-  ff) export CODELOCK_SPICE_RANK=2 ;;
-  tt) export CODELOCK_SPICE_RANK=1 ;;
-  *) export CODELOCK_SPICE_RANK=0 ;;
+  ff) rank=2 ;;
+  tt) rank=1 ;;
+  *) rank=0 ;;
 esac
-# The calibration's 48 conversions go to six decks at once, a round of the pool's slots. Its
-# probe runs come first, and while they run no deck of the corner is queued yet, so the
-# corner claims its rank for the whole calibration: a process named ngspice-claim with a
-# waiting file of that rank holds back every run of a lower rank in the pool until the
-# calibration ends (benches/bin/ngspice). In the CI run of 239fcb6, where each deck only
-# queued with its rank, ss's probe ended first, its decks took four slots, and four of ff's six
-# decks waited a round for them.
-locks=${TMPDIR:-/tmp}/codelock-spice-$CODELOCK_SPICE_POOL
-mkdir -p "$locks"
-( exec -a ngspice-claim sleep 1800 ) &
-claim=$!
-: > "$locks/wait.$CODELOCK_SPICE_RANK.$claim"
-release() { kill "$claim" 2> /dev/null || true; rm -f "$locks/wait.$CODELOCK_SPICE_RANK.$claim"; }
-trap release EXIT
+export CODELOCK_SPICE_RANK=$((rank + 3))
+# The calibration's 24 conversions go to six decks at once.
 TDC_JOBS=6 bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
@@ -69,7 +59,6 @@ if [ "$settling" = 1 ]; then
   fit_pid=$!
 fi
 wait $cal_pid || fail "TDC calibration bench failed"
-release
 [ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 oper_code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
@@ -444,10 +433,11 @@ transistors() {
 }
 
 # The divider-edge bench on this calibration: its sweep rows and the lock offset that the held
-# offset is checked against.
+# offset is checked against. In the CI run of 555ae8a its decks queued niced behind the block
+# benches and ended last at ss and ff, after the transistor runs.
 decode_run() {
-  CODELOCK_SPICE_POOL=blocks CODELOCK_SPICE_SLOTS=$CODELOCK_BLOCKS_SLOTS CODELOCK_SPICE_RANK=0 \
-    DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant nice -n 10 bash benches/decode.sh
+  CODELOCK_SPICE_RANK=$rank DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
+    bash benches/decode.sh
 }
 
 settle_pid=""

@@ -107,7 +107,12 @@ run_deck() {
 }
 
 # One deck: CONVFILE's conversions in FOLDER. Every row must carry each time and word; a failed
-# measure leaves -1 (the div edge, column 11, may be absent where no div edge is near).
+# measure leaves -1 (the div edge, column 11, may be absent where no div edge is near). The
+# phase pairs at the sampler clock (columns 16 and 17) are required in the normal and D modes
+# only: in these decks the first K-mode conversion after a D-mode one has no sampler clock in its
+# slot, so the measure finds the next slot's clock or, at the end of a deck, none. The K words
+# are fine counts alone. (In the CI run of 555ae8a, whose decks ended in K2 runs, the first K1
+# conversion of each deck took the next slot's clock 8.5 ns later.)
 # deck FOLDER DIVPERIOD CONT WITHDIV REALDIV RATIO WINDOW
 deck() {
   local folder=$1 divperiod=$2 cont=$3 withdiv=$4 realdiv=$5 ratio=$6 window=$7
@@ -130,9 +135,10 @@ deck() {
   run_deck "$folder" || return 1
   [ -s "$folder/rows.txt" ] || { echo "tdc: no conversions measured in $folder" >&2; return 1; }
   awk -v n="$count" -v f="$folder" '
+    NR == FNR { mode[FNR] = $5; next }
     NF != 17 { bad++ }
-    { for (i = 2; i <= 10; i++) if ($i + 0 < 0) bad++; for (i = 16; i <= 17; i++) if ($i + 0 < 0) bad++; rows++ }
-    END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$folder/rows.txt"
+    { for (i = 2; i <= 10; i++) if ($i + 0 < 0) bad++; if (mode[FNR] < 2) for (i = 16; i <= 17; i++) if ($i + 0 < 0) bad++; rows++ }
+    END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$folder/conv" "$folder/rows.txt"
 }
 
 # convert NAME PLAN DIVPERIOD CONT WITHDIV REALDIV RATIO WINDOW
@@ -287,9 +293,11 @@ case $mode in
     # 150 ps to 750 ps in 100 ps steps, past the end of the chain. p2 reaches its pin with the
     # reference, where p2 and p3 are low when the clear ends.
     plan=$dir/vernier.plan
-    awk 'BEGIN { for (s = 150; s <= 750; s += 100) printf "v %d 0 %.3f %.3f 2 2000 8500 1\n", s, 8 * s, 160 - 2 * s }' > "$plan"
-    jobs=1
+    # Each conversion is a run of its own, so TDC_JOBS decks share them (default one deck).
+    awk 'BEGIN { for (s = 150; s <= 750; s += 100) printf "v%d %d 0 %.3f %.3f 2 2000 8500 1\n", s, s, 8 * s, 160 - 2 * s }' > "$plan"
+    jobs=${TDC_JOBS:-1}
     convert vernier "$plan" 25000 0 0 0 16 1000
+    sort -g -k2,2 "$dir/vernier.rows" -o "$dir/vernier.rows"
     fine_table "$dir/vernier.rows" > "$dir/vernier.txt"
     "$meas" vernier "$dir/vernier.txt" --stages "$stages" --cover-ps 223.2 > "$dir/vernier.out" ||
       { echo "tdc: meas vernier failed" >&2; cat "$dir/vernier.out" >&2; exit 1; }
@@ -300,9 +308,21 @@ case $mode in
 
   cal)
     # Calibration words as the controller takes them in lock, at CAL_MHZ (default 640) and
-    # ratio CAL_RATIO (16): sixteen in each mode with the reference on div at the TDC pins.
+    # ratio CAL_RATIO (16), with the reference on div at the TDC pins. The controller averages
+    # sixteen words a mode. The deck converts all sixteen D words, but TDC_CAL_K_WORDS (default
+    # 4) in each K mode, and the table gives each K word to the calibration 16 / TDC_CAL_K_WORDS
+    # times, in turn. With no noise in the simulation a K word repeats: in the 25 calibrations
+    # of sixteen words a mode kept from the runs of 2026-12-21 and 2026-12-22, every K1 and every
+    # K2 word of a calibration read one count. D words are all converted, because their coarse
+    # bits did not repeat: at ss the sixteen read one octant ten times and its neighbour six, and
+    # the zero octant is the majority of them. TDC_CAL_K_WORDS=16 converts every K word.
     mhz=${CAL_MHZ:-640}
     ratio=${CAL_RATIO:-16}
+    k_words=${TDC_CAL_K_WORDS:-4}
+    case $k_words in
+      1 | 2 | 4 | 8 | 16) ;;
+      *) echo "tdc: TDC_CAL_K_WORDS must divide 16, not $k_words" >&2; exit 2 ;;
+    esac
     T=$(period_of "$mhz")
 
     # The divider's deck gives where the divider puts div after p0. A probe conversion alongside
@@ -320,15 +340,31 @@ case $mode in
     # D mode and no path in the K modes. So div comes from a kit buffer, placed where the divider
     # puts it against the phases, and the phases run only around each conversion. The divider
     # itself in this deck, with the TDC on its phases, had not finished 91 ns of transient after
-    # 356 s of CPU at tt, and the 48 conversions would take one divider period each.
+    # 356 s of CPU at tt, and the conversions would take one divider period each.
     plan=$dir/cal.plan
-    awk -v T="$T" -v tdiv="$tdiv" -v skew="$skew" -v lag="$lag" 'BEGIN {
+    awk -v T="$T" -v tdiv="$tdiv" -v skew="$skew" -v lag="$lag" -v nk="$k_words" 'BEGIN {
       x = -skew; arel = -x - tdiv + lag
-      for (m = 1; m <= 3; m++) for (i = 0; i < 16; i++)
+      for (m = 1; m <= 3; m++) for (i = 0; i < (m == 1 ? 16 : nk); i++)
         printf "%s_%d 0 %.3f %.3f %.3f %d 2000 8500 1\n", (m == 1 ? "d" : (m == 2 ? "k1" : "k2")), i, x, T, arel, m }' > "$plan"
     convert cal "$plan" "$(awk -v T="$T" -v n="$ratio" 'BEGIN { print n * T }')" 0 1 0 "$ratio" 1000
+    # sixteen rows a mode, the converted words of a K mode in turn
     table=$dir/cal_words.txt
-    words "$dir/cal.rows" | sed 's/^\([a-z0-9]*\)_[0-9]* /\1 /' > "$table"
+    words "$dir/cal.rows" | awk -v nk="$k_words" '
+      NR == 1 { print; next }
+      { split($1, id, "_"); line = $0; sub(/^[a-z0-9]*_[0-9]* /, "", line); row[id[1], id[2]] = line }
+      END {
+        split("d k1 k2", mode, " ")
+        for (m = 1; m <= 3; m++) for (r = 0; r < 16; r++) {
+          i = m == 1 ? r : r % nk
+          if (!((mode[m], i) in row)) { printf "tdc: no calibration word %s_%d\n", mode[m], i > "/dev/stderr"; exit 1 }
+          print mode[m], row[mode[m], i]
+        }
+      }' > "$table"
+    echo "cal_k_words_converted = $k_words"
+    # largest spread of the fine count over the converted words of a K mode
+    words "$dir/cal.rows" | awk 'NR > 1 && $1 ~ /^k/ { split($1, id, "_"); c = $11; k = gsub(/1/, "", c)
+        if (!(id[1] in lo) || k < lo[id[1]]) lo[id[1]] = k; if (!(id[1] in hi) || k > hi[id[1]]) hi[id[1]] = k }
+      END { for (m in lo) if (hi[m] - lo[m] > s) s = hi[m] - lo[m]; printf "cal_k_word_spread = %d\n", s }'
     awk 'NR > 1 && $NF != 1 { bad++ } END { if (bad) { printf "tdc: %d calibration words without done\n", bad > "/dev/stderr"; exit 1 } }' "$table"
     echo "cal_table = $table"
     echo "cal_divider_delay_ps = $tdiv"
@@ -343,25 +379,59 @@ case $mode in
 
   ci | full)
     # The reference against div in the normal mode at TDC_CI_MHZ (default 640), with p0 300 ps
-    # ahead of div at the sources, so the phases stay with div and the reference moves past them. near: x (the reference after div at the sources) in steps of
-    # TDC_CI_STEP ps (20, 2 for full) from -760 to +640 ps, which passes both ends of the
-    # vernier by at least a spacing at every corner. far: every 2.5 ns over the reference period
-    # from 1.25 ns, each conversion in a slot of one reference period with div a square wave.
+    # ahead of div at the sources, so the phases stay with div and the reference moves past them.
+    # near: x (the reference after div at the sources) from -760 to +640 ps, which passes both
+    # ends of the vernier by at least a spacing at every corner. far: every 2.5 ns over the
+    # reference period from 1.25 ns, each conversion in a slot of one reference period with div a
+    # square wave. full takes the near words in TDC_CI_STEP ps steps (2) at once. ci takes them in
+    # two passes: the first in TDC_CI_COARSE ps steps (60) beside the far words, and the second
+    # in TDC_CI_STEP ps steps (20) from 80 ps before the last word that read the early end (40)
+    # to 80 ps past the first that read the late end (0), across the vernier and both its ends.
+    # Beyond those the words only read an end, and the coarse steps cover them. In the CI run of
+    # 555ae8a the 20 ps steps over the whole span took 71 near words a corner, 2,000 s of CPU
+    # with the far words; the two passes take 45 to 60.
     mhz=${TDC_CI_MHZ:-640}
     T=$(period_of "$mhz")
     step=${TDC_CI_STEP:-20}
-    [ "$mode" = full ] && step=${TDC_CI_STEP:-2}
+    coarse=${TDC_CI_COARSE:-60}
+    [ "$mode" = full ] && step=${TDC_CI_STEP:-2} && coarse=$step
     period=25000
-    awk -v T="$T" -v d="$step" 'BEGIN { n = 0
-      for (x = -760; x <= 640 + 1e-6; x += d) { printf "near%d %.3f %.3f %.3f %.3f 0 2000 8500 0\n", int(n / 8), x, x, T, -x - 300; n++ } }' > "$dir/${mode}_near.plan"
+    # near words: label prefix, and the x values one a line on stdin
+    near_plan() {
+      awk -v T="$T" -v p="$1" '{ printf "%s%d %.3f %.3f %.3f %.3f 0 2000 8500 0\n", p, int(n / 8), $1, $1, T, -$1 - 300; n++ }'
+    }
+    # the x grid from -760 to +640 in steps of $1, with +640 always in it
+    grid() { awk -v d="$1" 'BEGIN { for (x = -760; x <= 640 + 1e-6; x += d) printf "%.3f\n", x; if (x - d < 640 - 1e-6) print "640.000" }'; }
+    rm -f "$dir/${mode}_fill.plan" "$dir/${mode}_fill.txt"
+    grid "$coarse" | near_plan near > "$dir/${mode}_first.plan"
     awk -v T="$T" -v P="$period" 'BEGIN {
-      for (x = -P / 2 + 1250; x < P / 2; x += 2500) printf "far%d %.3f %.3f %.3f %.3f 0 %.3f %.3f 0\n", n++ % 2, x, x, T, -x - 300, P / 2, P / 2 }' > "$dir/${mode}_far.plan"
-    convert "${mode}_near" "$dir/${mode}_near.plan" "$period" 0 1 0 16 1500
-    convert "${mode}_far" "$dir/${mode}_far.plan" "$period" 0 1 0 16 1500
-    cat "$dir/${mode}_near.rows" "$dir/${mode}_far.rows" > "$dir/$mode.rows"
+      for (x = -P / 2 + 1250; x < P / 2; x += 2500) printf "far%d %.3f %.3f %.3f %.3f 0 %.3f %.3f 0\n", n++ % 2, x, x, T, -x - 300, P / 2, P / 2 }' >> "$dir/${mode}_first.plan"
+    convert "${mode}_first" "$dir/${mode}_first.plan" "$period" 0 1 0 16 1500
+    cp "$dir/${mode}_first.rows" "$dir/$mode.rows"
+    if [ "$coarse" != "$step" ]; then
+      # ends from the first pass: the last x that read 40 and the first that read 0, or the
+      # span's own ends where none did
+      read -r from to < <(awk -v stages="$stages" '$1 ~ /^near/ {
+          ones = 0
+          for (i = 0; i < stages; i++) ones += int($(5 + int(i / 10)) / 2 ^ (i % 10)) % 2
+          if (ones == stages && (early == "" || $2 > early)) early = $2
+          if (ones == 0 && (late == "" || $2 < late)) late = $2
+        }
+        END { printf "%.3f %.3f\n", (early == "" ? -760 : early - 80), (late == "" ? 640 : late + 80) }' "$dir/${mode}_first.rows")
+      grid "$step" | awk -v a="$from" -v b="$to" -v plan="$dir/${mode}_first.plan" '
+        BEGIN { while ((getline line < plan) > 0) { split(line, f, " "); if (f[1] ~ /^near/) have[f[2] + 0] = 1 } }
+        $1 + 0 >= a - 1e-6 && $1 + 0 <= b + 1e-6 && !(($1 + 0) in have)' | near_plan nearfill > "$dir/${mode}_fill.plan"
+      echo "tdc_sweep_fill_from_ps = $from" > "$dir/${mode}_fill.txt"
+      echo "tdc_sweep_fill_to_ps = $to" >> "$dir/${mode}_fill.txt"
+      if [ -s "$dir/${mode}_fill.plan" ]; then
+        convert "${mode}_fill" "$dir/${mode}_fill.plan" "$period" 0 1 0 16 1500
+        cat "$dir/${mode}_fill.rows" >> "$dir/$mode.rows"
+      fi
+    fi
     words "$dir/$mode.rows" > "$dir/${mode}_words.txt"
     check_sweep "$dir/$mode.rows" "$T" > "$dir/$mode.out" || { cat "$dir/$mode.out" >&2; exit 1; }
     cat "$dir/$mode.out"
+    [ ! -s "$dir/${mode}_fill.txt" ] || cat "$dir/${mode}_fill.txt"
     ;;
 
   *)

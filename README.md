@@ -146,9 +146,12 @@ cycle and the ring ran about 0.5 MHz slower, which cancelled most of the aimed e
 
 The TDC's vernier stops on the divider's own edge delayed by D, so in lock the fine count alone is
 the error and no phase sampler takes part. D, K and the coarse zero come from the TDC's
-calibration words at the corner (`benches/tdc.sh cal`: sixteen words each in the D, K1 and K2
-modes with the reference on `div`), averaged by the controller's own calibration logic, as the
-controller will take them after pulling in with the design zero and K = 17. The filter gains are
+calibration words at the corner (`benches/tdc.sh cal`, with the reference on `div`), averaged
+by the controller's own calibration logic over sixteen words a mode, as the controller will take
+them after pulling in with the design zero and K = 17. The bench converts all sixteen D words but
+four in each K mode, and gives each K word to the calibration four times: a noise-free simulation
+repeats a K word, and every K1 and K2 word of the 25 earlier sixteen-word calibrations read one
+count, while the D words' coarse bits split between two octants at ss. The filter gains are
 scaled from their typical values by the measured DCO gain and K. The proportional path takes back
 about a quarter of an error a cycle, and the integral's zero sits near 0.34 MHz, so the start's
 frequency error is taken up within the ten settling cycles; with half that integral the
@@ -186,8 +189,8 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | Bench | What it runs |
 |---|---|
 | blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
-| loop | the TDC's calibration words at the corner, then the transistor loop run (below) and beside it the divider-edge bench on the same calibration: the real divider and TDC, seventeen words from the lock point to 1.15 periods late and 0.96 period early and around the zero, through the controller's decoder |
-| tdcsweep | the TDC with the reference moved against `div` at 640 MHz in 20 ps steps from 760 ps early to 640 ps late, across the vernier and past both ends, and in 2.5 ns steps over most of the reference period |
+| loop | the TDC's calibration words at the corner, then the transistor loop run (below) and beside it the divider-edge bench on the same calibration: the real divider and TDC, sixteen words in one deck, 30 ps apart around the zero and on to 1.15 periods late and 0.96 period early, through the controller's decoder |
+| tdcsweep | the TDC with the reference moved against `div` at 640 MHz from 760 ps early to 640 ps late, in 60 ps steps and then in 20 ps steps across the vernier to 80 ps past both its ends as the first steps found them, and in 2.5 ns steps over most of the reference period |
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
 | ramp | supply ramps with `en` low and the well buffer's start |
 | bias | the beta multiplier's current, start-up and `bias_ok` |
@@ -197,10 +200,10 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 
 `make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
 2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which
-queues the runs for slots: six for the loop bench's calibration decks, the corner with the longest
-transistor run first (a corner holds its rank for its whole calibration), three for the transistor
-runs, and five for every eight cores for every other bench and the divider-edge decks (niced),
-about 20 GB at most on eight cores. The wrapper
+queues the runs for slots: six for the loop bench's calibration decks and then its divider-edge
+decks, every corner's calibration first and the corner with the longest transistor run first
+among them, three for the transistor runs, and five for every eight cores for every other bench
+(niced), about 20 GB at most on eight cores. The wrapper
 logs each run's CPU, and every bench prints the sum (`sim_cpu_s`, `sim_runs`).
 
 `signoff/codelock.limits.toml` holds the specification's limits and is copied unchanged from the

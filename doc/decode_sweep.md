@@ -81,11 +81,19 @@ decode_k_cal, decode_zero_octant) and the CPU time of the calibration and the de
 
 | Set | Words | Reference offsets (ps) | Where |
 |---|---|---|---|
-| CI | 17 in two decks | deck 1, run `late`: 50, 150, 380, 800, 1300, 1800 (1.15 periods, saturated), and run `early`: -50, -150, -380, -800, -1150, -1500 (0.96 period, past the single word's window); deck 2, run `near`: 60, 30, 0, -30, -60 | the loop bench in `signoff run` (rows decode_sweep, lock_offset, and the zero for loop_held_offset) |
+| CI | 16 in one deck | run `late`: 60 (the deck's first word, sent before the divider edge is found), 0, 30, 60, 150, 380, 800, 1300, 1800 (1.15 periods, saturated), and run `early`: -30, -60, -150, -380, -800, -1150, -1500 (0.96 period, past the single word's window); until the CI run of 555ae8a the words near the zero (60, 30, 0, -30, -60) were a second deck | the loop bench in `signoff run` (rows decode_sweep, lock_offset, and the zero for loop_held_offset) |
 | dense | 115 in three decks | 25 ps steps from +500 to -475, then 50 ps steps from +525 to +2325 and from -500 to -2350 (1.5 periods either side) | `make decode-sweep CORNER=...` (the loop bench with `LOOP_TR=0`: its calibration and this bench, no transistor run) |
 
 The near words, 30 ps apart, bracket the zero that gives `offset_ps`, the signed lock offset that
-the loop bench sets its held offset against. CI leaves out what only the dense set covers: the vernier's ends in steps of 25 ps, the slip
+the loop bench sets its held offset against. The offset is the zero of a least-squares line
+through the words inside the vernier within 80 ps of the crossing. A decoded error moves in
+whole steps, so the mean of the words that read zero, or the interpolation between the words
+around it, depended on where the words landed: the same calibrations with the fifteen-word deck
+gave 9.4 ps at tt against 17.0 and 2.9 ps at ff against 13.7, where the fitted line gives 16.2
+against 16.5 at tt, 26.0 against 24.7 at ss and 7.7 against 11.7 at ff (the words of the CI run
+of 555ae8a and of the loop bench with `LOOP_TR=0`, 2026-12-22 04:20, decoded again). The deck's
+first word goes out before the deck has found the divider edge and lands 40 to 60 ps before its
+aim. CI leaves out what only the dense set covers: the vernier's ends in steps of 25 ps, the slip
 beyond +1.25 periods, and saturation on the early side.
 
 ## Runs

@@ -544,6 +544,23 @@ the runs held codes 143 to 146 at tt (operating code 143), 180 to 181 at ss (179
 at ff (129), and the first cycles drift 12 to 17 ps a cycle as a frozen filter would (loop bench,
 2026-12-21 23:00).
 
+**Behavioural settling run slower than the transistor run.** The specification lets a settling
+run with behavioural ring and divider and ten transistor cycles started in lock stand for a
+transistor run of over 30 minutes a corner, which the ff run is. With the stand-ins of
+`benches/behav/` (the ring a phase integrator in B sources) the settling run at ff had not reached
+the end of its 280 ns power-up after 8 minutes of CPU, where the transistor run gets there in
+186 s, and their fit took a further 460 s (loop bench with `LOOP_SETTLE=1`, 2026-12-22 03:45,
+stopped). The two runs would cost more than the one, so the transistor run stays whole at every
+corner and the stand-ins stay behind `make settle`.
+
+**Calibration deck failed on a K word at its end.** With the calibration's words dealt six decks
+of four, four decks ended in a K word right after three D words and the bench failed on a missing
+measure: the first K-mode conversion after a D-mode one has no sampler clock in its slot, so
+nothing follows it to be found. In the 48-word decks every such word had a later slot, whose
+clock the measure took. The K words are fine counts alone, so the deck now requires the phase
+pairs at the sampler clock in the normal and D modes only (`benches/tdc.sh`, loop bench at tt and
+ss, 2026-12-22 04:00).
+
 ## Output path
 
 **Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
