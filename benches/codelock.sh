@@ -12,21 +12,16 @@ export MEAS=$root/build/bin/meas
 # ngspice slots
 # signoff starts many benches and corners at once. A loop run holds up to 2.4 GB and a TDC deck
 # 1.4 GB, and a CI run with twelve slots took the 24 GB machine into its OOM killer, so runs
-# queue in benches/bin/ngspice. The loop bench heads the longest chain: its calibration decks and
-# then its divider-edge decks get six slots at normal priority, the corner with the longest
-# transistor run first, and its transistor runs three more (benches/loop.sh); every other bench
-# shares five slots for every eight cores, niced.
+# queue in benches/bin/ngspice: one pool with a slot for each core, in which a waiting run of a
+# higher rank starts first. The loop bench heads the longest chain, and its runs outrank every
+# other bench's (benches/loop.sh); among the others the TDC sweep, whose two passes follow each
+# other, comes first. Until the CI run of 68809ea the loop bench had pools of nine slots and the
+# other benches five, niced: fourteen runs on eight cores cost more CPU a run, and in the tail
+# of that run three cores stood idle while the block benches queued for their five slots.
 # nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH
-cores=$(nproc --all)
-export CODELOCK_BLOCKS_SLOTS=$(( cores > 4 ? cores * 5 / 8 : 2 ))
-case $mode in
-  loop)
-    export CODELOCK_SPICE_POOL=loop CODELOCK_SPICE_SLOTS=6 ;;
-  *)
-    export CODELOCK_SPICE_POOL=blocks CODELOCK_SPICE_SLOTS=$CODELOCK_BLOCKS_SLOTS
-    renice -n 10 $$ > /dev/null ;;
-esac
+export CODELOCK_SPICE_POOL=all CODELOCK_SPICE_SLOTS=$(nproc --all)
+[ "$mode" = loop ] || renice -n 10 $$ > /dev/null
 
 results=$SIGNOFF_DIR/results
 mkdir -p "$results"
@@ -127,12 +122,13 @@ dcostart() {
 case $mode in
   blocks) blocks ;;
   loop) bash benches/loop.sh ;;
-  # The sweep's two decks are the longest of their pool, so they take its slots first and do
-  # not trail the run.
+  # The sweep's two passes follow each other, so its decks take their slots before the other
+  # benches' and do not trail the run.
   tdcsweep) CODELOCK_SPICE_RANK=1 single tdcsweep bash benches/tdc.sh ci ;;
-  # Its seven conversions in four decks: a fault on its row reruns it at every corner once the
-  # other benches have ended, and as one deck that took four minutes of the CI run of 555ae8a.
-  vernier) TDC_JOBS=4 single vernier bash benches/tdc.sh vernier ;;
+  # Its seven conversions in two decks: a fault on its row reruns it at every corner once the
+  # other benches have ended, and as one deck that took four minutes of the CI run of 555ae8a;
+  # in four decks, twelve in all, it took two rounds of the eight slots (CI run of 68809ea).
+  vernier) TDC_JOBS=2 single vernier bash benches/tdc.sh vernier ;;
   ramp) single ramp bash benches/ramp.sh ;;
   bias) single bias bash benches/bias.sh ;;
   div) single div bash benches/div.sh ;;

@@ -26,25 +26,55 @@ fail() { echo "loop.sh: $*" >&2; exit 1; }
 # Calibration words beside the ring's phase load and the operating band with its gain, since the
 # TDC's calibration bench needs neither. The divider-edge bench runs on this calibration beside
 # the transistor run further down.
-# ngspice pools (benches/bin/ngspice, set in benches/codelock.sh): the calibration decks and the
-# divider-edge deck have the loop pool, because they head the longest chain of the CI run or
-# hold the row that the transistor run is checked against; the transistor runs of the three
-# corners have a pool of three slots, so none waits behind a deck. Every other bench queues in
-# the block pool, niced.
-: "${CODELOCK_BLOCKS_SLOTS:?}"
-# The corner whose transistor run is longest calibrates first, so its run starts first: in the
-# CI run of 555ae8a the transistor runs took 2686 s of CPU at ff, 2203 at tt and 1796 at ss.
-# The calibration decks of every corner come before any divider-edge deck, which runs beside
-# the transistor run anyway.
+# ngspice ranks in the pool of benches/codelock.sh (benches/bin/ngspice), highest first, ff above
+# tt above ss within each: the transistor runs at 12 to 14, so none waits long for a slot; the
+# short runs before the calibration decks (phase loads, operating band, the calibration's probe
+# and divider deck) at 9 to 11; the calibration decks at 6 to 8; the divider-edge decks at 3 to
+# 5, off the chain but holding the row that the transistor run is checked against. Every other
+# bench's runs rank 0 or 1. The corner whose transistor run is longest calibrates first, so its
+# run starts first: in the CI run of 555ae8a the transistor runs took 2686 s of CPU at ff, 2203
+# at tt and 1796 at ss.
 case $SIGNOFF_CORNER in
   ff) rank=2 ;;
   tt) rank=1 ;;
   *) rank=0 ;;
 esac
-export CODELOCK_SPICE_RANK=$((rank + 3))
+export CODELOCK_SPICE_RANK=$((rank + 9))
+cal_rank=$((rank + 6))
+# A rank only orders runs that wait at once. In the CI run of 68809ea the tt and ss probes ended
+# first, their decks took the slots, and ff's waited over three minutes for them. So the corner
+# claims its decks' rank from the start: a process named ngspice-claim with a waiting file of
+# that rank holds back every run of a lower rank in the pool (benches/bin/ngspice) until each of
+# the corner's decks holds a slot. The short runs outrank every claim. (In the CI run of 555ae8a
+# a claim held for the whole calibration, and held tt's and ss's probes back while ff's probe
+# ran alone.)
+locks=${TMPDIR:-/tmp}/codelock-spice-$CODELOCK_SPICE_POOL
+mkdir -p "$locks"
+( exec -a ngspice-claim sleep 3600 ) &
+claim=$!
+: > "$locks/wait.$cal_rank.$claim"
+release() { kill "$claim" 2> /dev/null || true; rm -f "$locks/wait.$cal_rank.$claim"; }
+trap release EXIT
 # The calibration's 24 conversions go to six decks at once.
-TDC_JOBS=6 bash benches/tdc.sh cal > "$dir/cal.txt" &
+TDC_JOBS=6 TDC_CAL_RANK=$cal_rank bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
+# The claim ends once the calibration's six decks have started (each deck's run.log is opened
+# as its wrapper starts) and no run of its rank waits but itself, or when the calibration has
+# ended.
+(
+  started() { ls "$SIGNOFF_DIR"/tdc/cal_part[0-5]/run.log 2> /dev/null | wc -l; }
+  while [ "$(started)" -lt 6 ] && kill -0 "$cal_pid" 2> /dev/null; do sleep 2; done
+  sleep 2
+  while kill -0 "$cal_pid" 2> /dev/null; do
+    waiting=0
+    for f in "$locks"/wait.$cal_rank.*; do
+      [ -e "$f" ] && [ "${f##*.}" != "$claim" ] && grep -qa ngspice "/proc/${f##*.}/cmdline" 2> /dev/null && waiting=1
+    done
+    [ $waiting = 0 ] && break
+    sleep 2
+  done
+  release
+) &
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
 PHASE_LOAD_P0_FF=$(value "$dir/phase_load.txt" phase_load_p0_ff)
@@ -59,6 +89,7 @@ if [ "$settling" = 1 ]; then
   fit_pid=$!
 fi
 wait $cal_pid || fail "TDC calibration bench failed"
+release
 [ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 oper_code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
@@ -183,7 +214,7 @@ deck() {
 }
 
 simulate() {
-  ( cd "$dir" && CODELOCK_SPICE_POOL=tr CODELOCK_SPICE_SLOTS=3 ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
+  ( cd "$dir" && CODELOCK_SPICE_RANK=$((rank + 12)) ngspice -b "$1.sp" > "$1.log" 2> "$1.log".err && cat "$1.log".err >> "$1.log" ) || { echo "loop.sh: run $1 failed" >&2; tail -20 "$dir/$1.log" >&2; return 1; }
   ! grep -q "^loop.sp: " "$dir/$1.log" || { grep "^loop.sp: " "$dir/$1.log" >&2; return 1; }
   # The run ends at a breakpoint, so ngspice prints no row count: the data must reach run_end.
   local run_end
@@ -436,7 +467,7 @@ transistors() {
 # offset is checked against. In the CI run of 555ae8a its decks queued niced behind the block
 # benches and ended last at ss and ff, after the transistor runs.
 decode_run() {
-  CODELOCK_SPICE_RANK=$rank DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
+  CODELOCK_SPICE_RANK=$((rank + 3)) DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
     bash benches/decode.sh
 }
 

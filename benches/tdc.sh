@@ -341,6 +341,8 @@ case $mode in
     # puts it against the phases, and the phases run only around each conversion. The divider
     # itself in this deck, with the TDC on its phases, had not finished 91 ns of transient after
     # 356 s of CPU at tt, and the conversions would take one divider period each.
+    # the decks' queue rank, where the caller gives one (benches/bin/ngspice)
+    [ -z "${TDC_CAL_RANK:-}" ] || export CODELOCK_SPICE_RANK=$TDC_CAL_RANK
     plan=$dir/cal.plan
     awk -v T="$T" -v tdiv="$tdiv" -v skew="$skew" -v lag="$lag" -v nk="$k_words" 'BEGIN {
       x = -skew; arel = -x - tdiv + lag

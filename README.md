@@ -200,10 +200,10 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 
 `make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
 2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which
-queues the runs for slots: six for the loop bench's calibration decks and then its divider-edge
-decks, every corner's calibration first and the corner with the longest transistor run first
-among them, three for the transistor runs, and five for every eight cores for every other bench
-(niced), about 20 GB at most on eight cores. The wrapper
+queues the runs for one slot a core, a waiting run of higher rank first: the loop bench's
+transistor runs, then its short runs, its calibration decks (each corner claims its rank until
+its decks hold slots, ff before tt before ss) and its divider-edge decks, then the TDC sweep,
+then every other bench. The wrapper
 logs each run's CPU, and every bench prints the sum (`sim_cpu_s`, `sim_runs`).
 
 `signoff/codelock.limits.toml` holds the specification's limits and is copied unchanged from the
