@@ -59,7 +59,7 @@ stand in ``signoff/pending`` with their reasons.
        from its own edge, as the coarse code shows.
      - The divider-edge bench with the real divider and TDC, each word through the controller's
        own decoder, run in ``loop`` on its calibration: the project's own rows decode_sweep and
-       lock_offset, in CI at every corner with seventeen words, the dense set as ``make
+       lock_offset, in CI at every corner with sixteen words, the dense set as ``make
        decode-sweep``. Decoder sweeps over ±3 periods in ``make test``.
    * - 5
      - K measured from a free-running beat at the start band can read 16% low at ff, which

@@ -46,25 +46,24 @@ built) or an extracted layout. Rows that are not met or not built are pending, w
 `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-555ae8a, started 2026-12-22 01:06 on eight cores, and is written by `doc/results_table.py` from
+7054645, started 2026-12-22 05:49 on eight cores, and is written by `doc/results_table.py` from
 that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
-loop_held_offset and loop_sign included, and every row that fails is a pending row of a part not
-built yet. The whole run took 64 min 42 s, over the 60 minutes it must fit in (pending
-`ci_time`); before this change the run of e596ec6 took 83 min 16 s, and the run of 239fcb6, one
-commit of queue order before 555ae8a with the same circuits, took 61 min 15 s. The benches print
-what their simulations cost (`sim_cpu_s`): 25,669 s of CPU in all, of which the loop bench took
-5,121, 4,242 and 6,383 s at tt, ss and ff and the TDC sweep about 2,000 a corner. The loop bench
-now calibrates once a corner and runs the divider-edge bench on that calibration; the TDC decks
-run at trtol 1. The run's tail was the divider-edge decks of ss and ff, which queue niced behind
-the block benches once their corner has calibrated, and the longest bench, loop at ff, took 60.6
-minutes against the 40 that the pulse runs need (pending `bench_time`). The commits after 555ae8a
-change documents, the plots, the pending list and comments in the TDC netlist and in
-`benches/decode.sh`, and have not been through CI.
+and every row that fails is a pending row of a part not built yet. The whole run took 51 min 8 s
+(64 min 42 s for commit 555ae8a, 65 min 25 s for 68809ea, 83 min 16 s for e596ec6). The benches
+print what their simulations cost (`sim_cpu_s`): 21,974 s of CPU in all, of which the loop bench
+took 4,438, 3,754 and 5,222 s at tt, ss and ff and the TDC sweep about 1,550 a corner, against
+25,669 s in the run of 555ae8a. Since that run the calibration converts sixteen D words and four
+in each K mode, the TDC sweep takes 60 ps steps over its span and 20 ps steps across the vernier
+and its ends, the divider-edge bench is one deck with its zero fitted to the words near it, and
+every bench's ngspice runs share one slot a core by rank, where fourteen runs on eight cores had
+cost more CPU a run. The longest bench, loop at ff, took 49.1 minutes against the 40 that the
+pulse runs need (pending `bench_time`): 5.2 minutes to calibrate and 43.8 for its transistor run.
+The commits after 7054645 change documents, the pending list and the description of the row
+tdc_sweep.
 
-A reference cycle of the transistor loop cost 85.7 s of CPU at tt, 69.3 s at ss and 106.8 s at ff
-on average in that run, against 75, 61 and 93 s in the run of e596ec6 and about 107, 94 and 130 s
-with the phase copies of the run of commit 7dccadc (per-cycle readouts of the loop bench,
-schematic); why a cycle cost more in this run is not traced.
+A reference cycle of the transistor loop cost 85.0 s of CPU at tt, 69.4 s at ss and 102.4 s at ff
+on average in that run (85.7, 69.3 and 106.8 s in the run of 555ae8a, 75, 61 and 93 s in the run
+of e596ec6; per-cycle readouts of the loop bench, schematic).
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
@@ -108,13 +107,13 @@ schematic); why a cycle cost more in this run is not traced.
 | dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
 | decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, divider-edge bench | met |
-| lock_offset | ≤ 40 ps | 17 at tt, 29.3 at ss, 13.7 at ff | schematic | loop, divider-edge bench | met |
+| lock_offset | ≤ 40 ps | 20.3 at tt, 23.3 at ss, 13.8 at ff | schematic | loop, divider-edge bench | met |
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
 | loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_held_offset | ≤ 15 ps | 7.6 at tt, 6.2 at ss, 2.9 at ff | schematic | loop, transistor run and divider-edge bench | met |
+| loop_held_offset | ≤ 15 ps | 10.9 at tt, 0.2 at ss, 2.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
 

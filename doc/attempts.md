@@ -134,3 +134,23 @@ start's frequency error as a static phase error. The decoder's zero was not at f
 run showed the IP's stop about 15 to 20 ps later after `div` than in the bench, 13 ps of which
 came from the 20 fF of wire that the bench lacked. Since attempt 3 the row is met at every corner
 (CI runs of 239fcb6 and 555ae8a) and it has left `signoff/pending`.
+
+## Run time (CI within 60 minutes on eight cores, the longest bench within 40)
+
+The CI limit is met since attempt 5; the bench limit is not, and `bench_time` stays in
+`signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
+sum of every ngspice run's user and system time as the benches print it (`sim_cpu_s`).
+
+| # | Change | CI | Loop bench at ff | CPU | Run |
+|---|---|---|---|---|---|
+| 1 | Loop bench calibrating once a corner, divider-edge bench inside it, TDC decks at trtol 1 | 61 min 15 s | not recorded | 23,852 s | CI run of commit 239fcb6, 2026-12-21 23:57 |
+| 2 | ff calibrates first, holding its rank for its whole calibration | 64 min 42 s | 60.6 minutes (calibration 7.7, transistor run 45.2, then its divider-edge decks, queued niced behind the block benches) | 25,669 s | CI run of commit 555ae8a, 2026-12-22 01:06 |
+| 3 | The specification's two runs at ff: settling run with the behavioural ring and divider of `benches/behav/` | not run | the settling run had not passed its 280 ns power-up after 8 minutes of CPU, where the transistor run takes 186 s; the fit took 460 s more | | loop bench at ff with `LOOP_SETTLE=1`, 2026-12-22 03:45, stopped |
+| 4 | Four K words a mode in the calibration, TDC sweep in two passes, divider-edge bench in one deck in the loop bench's pool, vernier bench in four decks | 65 min 25 s | 59.2 minutes (the tt and ss decks took the slots first, so ff's transistor run started at 8.2 minutes) | 25,252 s | CI run of commit 68809ea, 2026-12-22 04:40, with a check run of the divider-edge bench at ff beside its first 25 minutes |
+| 5 | One ngspice pool of a slot a core by rank in place of three pools (fourteen runs on eight cores cost more CPU a run), each corner claiming its rank until its decks hold slots, vernier bench in two decks | 51 min 8 s | 49.1 minutes (transistor run from 5.2 minutes, 2,627 s of CPU, 102 s a cycle) | 21,974 s | CI run of commit 7054645, 2026-12-22 05:49 |
+
+The loop bench at ff is its calibration and one transistor run of 22.5 reference cycles, ten to
+settle, ten held and the step with its return. A cycle at ff costs about 1,530 time points and
+8,800 Newton iterations, some 12 ms each over the whole IP, against 1,350 points at tt. The two
+runs that the specification allows in its place need a settling run cheaper than the transistor
+run, which the present stand-ins are not.

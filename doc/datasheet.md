@@ -31,8 +31,8 @@ the TDC's calibration words at the corner through the controller's calibration l
 ## Operating figures
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
-yet. Every figure below comes from the CI run on a fresh clone of commit 555ae8a, started
-2026-12-22 01:06, which ran every bench at every corner in 64 min 42 s.
+yet. Every figure below comes from the CI run on a fresh clone of commit 7054645, started
+2026-12-22 05:49, which ran every bench at every corner in 51 min 8 s.
 
 | Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ yet. Every figure below comes from the CI run on a fresh clone of commit 555ae8a
 | Vernier step | 17.3 ps | 21.5 ps | 12.5 ps | blocks, vernier in the K1 mode |
 | Vernier range over the 560 MHz spacing | 3.11 | 3.86 | 2.24 | blocks, vernier |
 | Vernier reach from the lock point, late and early, at 640 MHz | 325 and 372 ps | 441 and 430 ps | 249 and 262 ps | tdcsweep |
-| Reference against the divider edge where the decoded error is zero | +17.0 ps | +29.3 ps | +13.7 ps | loop, divider-edge bench |
+| Reference against the divider edge where the decoded error is zero (line fitted to the words near it) | +20.3 ps | +23.3 ps | +13.8 ps | loop, divider-edge bench |
 | Worst n-well forward bias while the buffer starts | 0.299 V | 0.278 V | 0.325 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
 | Divider count error, transistor run | 0 | 0 | 0 | loop |
@@ -59,7 +59,7 @@ step in nine to ten cycles, every held word is valid and inside the vernier, and
 corrects a quarter-spacing step late and one back on the next edge with the right sign at every
 corner (code changes of -5 and +3 at tt, -4 and +4 at ss, -5 and +2 at ff, 0.61 to 1.43 of the
 proportional path's share). The held codes sit within three codes of the operating code (143,
-179 and 129). The held offsets lie 7.6, 6.2 and 2.9 ps from the divider-edge bench's zero on the
+179 and 129). The held offsets lie 10.9, 0.2 and 2.8 ps from the divider-edge bench's zero on the
 same calibration. The phase samplers are clocked by a pulse of about 2 ns, so they load
 the ring phases only briefly in each reference cycle, and the reference spur has 11.9 dB to spare
 at ss.
@@ -68,5 +68,6 @@ at ss.
 
 `doc/plots/tuning_tt.png` shows the DCO's frequency over every band at codes 0, 128 and 255 at
 tt, and `doc/plots/lock_tt.png` the transistor loop run at tt: the reference against the divider
-edge at each reference edge, and the n-well (schematic, both from the CI run of commit 555ae8a).
+edge at each reference edge, and the n-well (schematic, both from the CI run of commit 555ae8a,
+whose DCO bench and tt transistor run, on the same calibration, gave the figures above).
 Both are made by `doc/plots/make_plots.py` (`make plots RUN=...`).

@@ -424,6 +424,16 @@ crossing search bracketed only between words strictly below and above zero, whic
 apart, over a spacing, so the row got no figure. A word that decodes to zero now marks the
 crossing, with its neighbours as the bracket (divider-edge bench at ss, words decoded again).
 
+**Lock offset moved with where the words landed.** With the five words around the zero moved
+into the deck of the twelve others, the bench's zero moved from +17.0 to +9.4 ps at tt and from
++13.7 to +2.9 ps at ff on the same calibrations: a decoded error moves in whole steps, so the mean
+of the words that read zero, or the interpolation between the words around it, follows where the
+words happen to land, and a deck's first word lands 40 to 60 ps before its aim because it goes
+out before the deck has found the divider edge. The offset is now the zero of a line fitted to
+the words inside the vernier within 80 ps of the crossing, which moved by 0.3 to 4 ps between
+the two word sets, and the deck leads with a word aimed at 60 ps so that the words aimed near the
+zero land there (loop bench with `LOOP_TR=0` at tt, ss and ff, 2026-12-22 04:00 to 04:40).
+
 ## Loop runs
 
 **Operating point of the loop runs.** With the behavioural ring in the deck, ngspice's gmin
