@@ -59,7 +59,8 @@ every bench's ngspice runs share one slot a core by rank, where fourteen runs on
 cost more CPU a run. The longest bench, loop at ff, took 49.1 minutes against the 40 that the
 pulse runs need (pending `bench_time`): 5.2 minutes to calibrate and 43.8 for its transistor run.
 The commits after 7054645 change documents, the pending list and the description of the row
-tdc_sweep.
+tdc_sweep. CI on a fresh clone of commit 8f95492, which carries them, took 46 min 40 s
+(2026-12-22 06:45, SIGNOFF OPEN, the same figures, 19,157 s of CPU, loop at ff 43.8 minutes).
 
 A reference cycle of the transistor loop cost 85.0 s of CPU at tt, 69.4 s at ss and 102.4 s at ff
 on average in that run (85.7, 69.3 and 106.8 s in the run of 555ae8a, 75, 61 and 93 s in the run

@@ -148,6 +148,7 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 3 | The specification's two runs at ff: settling run with the behavioural ring and divider of `benches/behav/` | not run | the settling run had not passed its 280 ns power-up after 8 minutes of CPU, where the transistor run takes 186 s; the fit took 460 s more | | loop bench at ff with `LOOP_SETTLE=1`, 2026-12-22 03:45, stopped |
 | 4 | Four K words a mode in the calibration, TDC sweep in two passes, divider-edge bench in one deck in the loop bench's pool, vernier bench in four decks | 65 min 25 s | 59.2 minutes (the tt and ss decks took the slots first, so ff's transistor run started at 8.2 minutes) | 25,252 s | CI run of commit 68809ea, 2026-12-22 04:40, with a check run of the divider-edge bench at ff beside its first 25 minutes |
 | 5 | One ngspice pool of a slot a core by rank in place of three pools (fourteen runs on eight cores cost more CPU a run), each corner claiming its rank until its decks hold slots, vernier bench in two decks | 51 min 8 s | 49.1 minutes (transistor run from 5.2 minutes, 2,627 s of CPU, 102 s a cycle) | 21,974 s | CI run of commit 7054645, 2026-12-22 05:49 |
+| 6 | The same, documents only | 46 min 40 s | 43.8 minutes | 19,157 s | CI run of commit 8f95492, 2026-12-22 06:45 |
 
 The loop bench at ff is its calibration and one transistor run of 22.5 reference cycles, ten to
 settle, ten held and the step with its return. A cycle at ff costs about 1,530 time points and
