@@ -45,9 +45,9 @@ cal_rank=$((rank + 6))
 # first, their decks took the slots, and ff's waited over three minutes for them. So the corner
 # claims its decks' rank from the start: a process named ngspice-claim with a waiting file of
 # that rank holds back every run of a lower rank in the pool (benches/bin/ngspice) until each of
-# the corner's decks holds a slot. The short runs outrank every claim. (In the CI run of 555ae8a
-# a claim held for the whole calibration, and held tt's and ss's probes back while ff's probe
-# ran alone.)
+# the corner's decks holds a slot. The short runs outrank every claim. (A claim held for the
+# whole calibration stretched the calibration phase of the CI run of 555ae8a, and in loop
+# benches at tt and ff together, 2026-12-22 03:37, it held tt's probe back while ff's ran.)
 locks=${TMPDIR:-/tmp}/codelock-spice-$CODELOCK_SPICE_POOL
 mkdir -p "$locks"
 ( exec -a ngspice-claim sleep 3600 ) &
