@@ -15,8 +15,8 @@ export MEAS=$root/build/bin/meas
 # queue in benches/bin/ngspice: one pool with a slot for each core, in which a waiting run of a
 # higher rank starts first. The loop bench heads the longest chain, and its runs outrank every
 # other bench's (benches/loop.sh); among the others the TDC sweep, whose two passes follow each
-# other, comes first. Until the CI run of 68809ea the loop bench had pools of nine slots and the
-# other benches five, niced: fourteen runs on eight cores cost more CPU a run, and in the tail
+# other, comes first. Until the CI run of 68809ea the loop bench had pools of six and three slots
+# and the other benches one of five, niced: fourteen runs on eight cores cost more CPU a run, and in the tail
 # of that run three cores stood idle while the block benches queued for their five slots.
 # nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
 export PATH=$root/benches/bin:$PATH

@@ -56,14 +56,15 @@ claim=$!
 release() { kill "$claim" 2> /dev/null || true; rm -f "$locks/wait.$cal_rank.$claim"; }
 trap release EXIT
 # The calibration's 24 conversions go to six decks at once.
-TDC_JOBS=6 TDC_CAL_RANK=$cal_rank bash benches/tdc.sh cal > "$dir/cal.txt" &
+cal_decks=6
+TDC_JOBS=$cal_decks TDC_CAL_RANK=$cal_rank bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
-# The claim ends once the calibration's six decks have started (each deck's run.log is opened
+# The claim ends once the calibration's decks have started (each deck's run.log is opened
 # as its wrapper starts) and no run of its rank waits but itself, or when the calibration has
 # ended.
 (
-  started() { ls "$SIGNOFF_DIR"/tdc/cal_part[0-5]/run.log 2> /dev/null | wc -l; }
-  while [ "$(started)" -lt 6 ] && kill -0 "$cal_pid" 2> /dev/null; do sleep 2; done
+  started() { ls "$SIGNOFF_DIR"/tdc/cal_part*/run.log 2> /dev/null | wc -l; }
+  while [ "$(started)" -lt $cal_decks ] && kill -0 "$cal_pid" 2> /dev/null; do sleep 2; done
   sleep 2
   while kill -0 "$cal_pid" 2> /dev/null; do
     waiting=0
