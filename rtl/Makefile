@@ -23,8 +23,11 @@ BAND_STEP   ?= 108
 
 PARAMETERS := PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT KP KI FRAC BAND_STEP
 
-DECODER := codelock_tdc_norm.sv codelock_tdc_cal.sv
-SOURCES := $(DECODER) codelock_loop_filter.sv codelock_cosim.sv
+DECODER    := codelock_tdc_norm.sv codelock_tdc_cal.sv
+CONTROLLER := $(DECODER) codelock_loop_filter.sv codelock_regs.sv codelock_lock_detect.sv \
+              codelock_lor.sv codelock_gain_scale.sv codelock_band_search.sv codelock_seq.sv \
+              codelock_ctrl.sv
+SOURCES    := $(CONTROLLER) codelock_cosim.sv
 TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv)) ../tests/rtl/decode_sweep.sv
 
 cosim_flags = $(foreach p,$(PARAMETERS),-Pcodelock_cosim.$(p)=$($(p)))
@@ -46,14 +49,18 @@ $(UNIT)/decode_table.vvp: ../benches/decode_table.sv $(DECODER)
 	$(IVERILOG) -g2012 -s decode_table -o $@ $^
 
 lint:
-	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(DECODER) codelock_loop_filter.sv \
+	  codelock_cosim.sv
+	$(VERILATOR) --lint-only -Wall --top-module codelock_ctrl $(CONTROLLER)
 
 # The cosim wrapper leaves the calibration unused, so the decoder is also
 # synthesized on its own.
 synth:
 	@mkdir -p $(UNIT)
 	TMPDIR=/tmp $(YOSYS) -q -l $(UNIT)/synth.log \
-	  -p 'read_slang $(SOURCES); synth -top codelock_cosim; check -assert'
+	  -p 'read_slang $(DECODER) codelock_loop_filter.sv codelock_cosim.sv; synth -top codelock_cosim; check -assert'
+	TMPDIR=/tmp $(YOSYS) -q -l $(UNIT)/synth_ctrl.log \
+	  -p 'read_slang $(CONTROLLER); synth -top codelock_ctrl; check -assert'
 	TMPDIR=/tmp $(YOSYS) -q -l $(UNIT)/synth_norm.log \
 	  -p 'read_slang $(DECODER); synth -top codelock_tdc_norm; check -assert'
 

@@ -108,20 +108,59 @@ module codelock_cosim #(
         .cal_valid     (cal_valid)
     );
 
+    // The bench gives KP and KI in 2^-(FRAC+3) code per eighth. The filter takes
+    // the nearest two-term signed-digit value in 2^-16 code per eighth, so a KP
+    // with three set bits (336 is 256 + 64 + 16) moves by a few percent.
+    function automatic logic [11:0] signed_digit(input longint value);
+        longint best_error;
+        longint term;
+        logic [11:0] best;
+
+        best       = '0;
+        best_error = value;
+        for (int a = 0; a < 31; a++)
+            for (int b = 0; b < 31; b++)
+                for (int s = 0; s < 3; s++) begin
+                    term = (longint'(1) << a) + (s == 1 ? (longint'(1) << b) : 0)
+                           - (s == 2 ? (longint'(1) << b) : 0);
+                    if ((term > value ? term - value : value - term) < best_error) begin
+                        best_error = term > value ? term - value : value - term;
+                        best       = {s == 0 ? 2'b00 : s == 1 ? 2'b01 : 2'b11, 5'(b), 5'(a)};
+                    end
+                end
+        return best;
+    endfunction
+
+    localparam logic [11:0] KP_DIGITS = signed_digit(longint'(KP) <<< (13 - FRAC));
+    localparam logic [11:0] KI_DIGITS = signed_digit(longint'(KI) <<< (13 - FRAC));
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic       step_up_refresh;
+    logic       step_down_refresh;
+    logic [7:0] step_measured;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     codelock_loop_filter #(
         .PRESET_BAND (PRESET_BAND),
-        .PRESET_CODE (PRESET_CODE),
-        .KP          (KP),
-        .KI          (KI),
-        .FRAC        (FRAC),
-        .BAND_STEP   (BAND_STEP)
+        .PRESET_CODE (PRESET_CODE)
     ) filter (
-        .clk   (ref_clk),
-        .rst_n (rst_sync_n),
-        .error (error),
-        .valid (valid),
-        .code  (code),
-        .band  (band)
+        .clk               (ref_clk),
+        .rst_n             (rst_sync_n),
+        .error             (error),
+        .valid             (valid),
+        .run               (1'b1),
+        .load              (1'b0),
+        .load_band         (7'd0),
+        .load_code         (8'd0),
+        .kp                (KP_DIGITS),
+        .ki                (KI_DIGITS),
+        .step_up           (8'(BAND_STEP)),
+        .step_down         (8'(BAND_STEP)),
+        .code              (code),
+        .band              (band),
+        .step_up_refresh   (step_up_refresh),
+        .step_down_refresh (step_down_refresh),
+        .step_measured     (step_measured)
     );
 
     // flags of the word that set the code

@@ -1,44 +1,95 @@
 `timescale 1ns / 1ps
 
-// Step response of codelock_loop_filter with KP = 112, KI = 9, FRAC = 6, BAND_STEP = 108
+// Step response, band carry and step refresh of codelock_loop_filter
 module loop_filter_tb;
 
     logic               clk = 1'b0;
-    logic               rst_n = 1'b0;
+    logic               rst_n;
     logic signed [12:0] error = '0;
     logic               valid = 1'b0;
-    logic [7:0]         code;
-    logic [6:0]         band;
-    logic [7:0]         code_low;
-    logic [6:0]         band_low;
-    logic [7:0]         code_high;
-    logic [6:0]         band_high;
+    logic               run = 1'b1;
+    logic               load = 1'b0;
+    logic [6:0]         load_band = '0;
+    logic [7:0]         load_code = '0;
 
-    localparam int KP = 112;
-    localparam int KI = 9;
-    localparam int FRAC = 6;
-    localparam int BAND_STEP = 108;
+    // KP 2^13 + 2^11 = 10240, KI 2^9 + 2^6 = 576
+    localparam logic [11:0] KP_ADD = {2'b01, 5'd11, 5'd13};
+    localparam logic [11:0] KI_ADD = {2'b01, 5'd6, 5'd9};
 
-    codelock_loop_filter #(
-        .PRESET_BAND (64), .PRESET_CODE (128),
-        .KP (KP), .KI (KI), .FRAC (FRAC), .BAND_STEP (BAND_STEP)
-    ) dut (.*);
+    // KP 2^14 - 2^12 = 12288, KI 2^10 - 2^8 = 768
+    localparam logic [11:0] KP_SUB = {2'b11, 5'd12, 5'd14};
+    localparam logic [11:0] KI_SUB = {2'b11, 5'd8, 5'd10};
 
-    // band already at either end, so the integrator must clip instead of carrying
-    codelock_loop_filter #(
-        .PRESET_BAND (0), .PRESET_CODE (200),
-        .KP (KP), .KI (KI), .FRAC (FRAC), .BAND_STEP (BAND_STEP)
-    ) bottom_band (.clk, .rst_n, .error, .valid, .code (code_low), .band (band_low));
+    // s = 10 reads as none: KP 2^13, KI 2^9
+    localparam logic [11:0] KP_ONE = {2'b10, 5'd5, 5'd13};
+    localparam logic [11:0] KI_ONE = {2'b10, 5'd3, 5'd9};
 
-    codelock_loop_filter #(
-        .PRESET_BAND (127), .PRESET_CODE (50),
-        .KP (KP), .KI (KI), .FRAC (FRAC), .BAND_STEP (BAND_STEP)
-    ) top_band (.clk, .rst_n, .error, .valid, .code (code_high), .band (band_high));
+    logic [7:0] code;
+    logic [6:0] band;
+    logic       up_refresh;
+    logic       down_refresh;
+    logic [7:0] measured;
+
+    codelock_loop_filter dut (
+        .clk, .rst_n, .error, .valid, .run, .load, .load_band, .load_code,
+        .kp (KP_ADD), .ki (KI_ADD), .step_up (8'd90), .step_down (8'd70),
+        .code, .band, .step_up_refresh (up_refresh), .step_down_refresh (down_refresh),
+        .step_measured (measured)
+    );
+
+    logic [7:0] code_sub;
+    logic [7:0] code_one;
+    logic [7:0] code_low;
+    logic [6:0] band_low;
+    logic [7:0] code_high;
+    logic [6:0] band_high;
+
+    /* verilator lint_off PINCONNECTEMPTY */
+    codelock_loop_filter subtract (
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .kp (KP_SUB), .ki (KI_SUB), .step_up (8'd90), .step_down (8'd70),
+        .code (code_sub), .band (), .step_up_refresh (), .step_down_refresh (), .step_measured ()
+    );
+
+    codelock_loop_filter single (
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .kp (KP_ONE), .ki (KI_ONE), .step_up (8'd90), .step_down (8'd70),
+        .code (code_one), .band (), .step_up_refresh (), .step_down_refresh (), .step_measured ()
+    );
+
+    // bands at either end, so the integrator must clip instead of carrying
+    codelock_loop_filter #(.PRESET_BAND (0), .PRESET_CODE (250)) bottom_band (
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .kp (KP_ADD), .ki (KI_ADD), .step_up (8'd90), .step_down (8'd70),
+        .code (code_low), .band (band_low), .step_up_refresh (), .step_down_refresh (),
+        .step_measured ()
+    );
+
+    codelock_loop_filter #(.PRESET_BAND (127), .PRESET_CODE (5)) top_band (
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .kp (KP_ADD), .ki (KI_ADD), .step_up (8'd90), .step_down (8'd70),
+        .code (code_high), .band (band_high), .step_up_refresh (), .step_down_refresh (),
+        .step_measured ()
+    );
 
     always #12.5 clk = ~clk;
 
     int passed = 0;
     int failed = 0;
+    int up_count = 0;
+    int down_count = 0;
+    int last_measured = -1;
+
+    always @(posedge clk) begin
+        if (up_refresh) begin
+            up_count++;
+            last_measured = int'(measured);
+        end
+        if (down_refresh) begin
+            down_count++;
+            last_measured = int'(measured);
+        end
+    end
 
     task automatic expect_value(input string name, input int actual, input int expected);
         if (actual == expected) begin
@@ -49,107 +100,113 @@ module loop_filter_tb;
         end
     endtask
 
-    // error in steps, applied in eighths for a number of reference cycles, sampled after
-    // the last edge
+    // error in eighths of a step for a number of reference cycles
     task automatic apply(input int value, input int cycles, input logic word_valid = 1'b1);
         repeat (cycles) begin
             @(negedge clk);
-            error = 13'(8 * value);
+            error = 13'(value);
             valid = word_valid;
             @(posedge clk);
             #1;
         end
     endtask
 
-    task automatic apply_eighths(input int value, input int cycles);
-        repeat (cycles) begin
-            @(negedge clk);
-            error = 13'(value);
-            valid = 1'b1;
-            @(posedge clk);
-            #1;
-        end
-    endtask
-
     initial begin
-        repeat (2) @(posedge clk);
+        rst_n = 1'b0;
         #1;
-        expect_value("preset code", int'(code), 128);
-        expect_value("preset band", int'(band), 64);
+        expect_value("preset code without clock", int'(code), 128);
+        expect_value("preset band without clock", int'(band), 64);
+        repeat (2) @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
 
-        // DCO fast by 12 steps: proportional kick plus one integrator step
-        // integral 8192 - 9*12 = 8084, code (8084 - 112*12 + 32) >> 6 = 105
-        apply(12, 1);
-        expect_value("kick code", int'(code), 105);
-        expect_value("kick band", int'(band), 64);
+        // Six steps late (DCO fast). Integral 128 * 65536 - 576 * 48 = 8360960,
+        // code (8360960 - 10240 * 48 + 32768) >> 16 = 120.
+        apply(48, 1);
+        expect_value("kick, added digits", int'(code), 120);
 
-        // error gone: integral alone, (8084 + 32) >> 6 = 126
+        // (8388608 - 768 * 48 - 12288 * 48 + 32768) >> 16 = 118
+        expect_value("kick, subtracted digits", int'(code_sub), 118);
+
+        // (8388608 - 512 * 48 - 8192 * 48 + 32768) >> 16 = 122
+        expect_value("kick, sign 10 as none", int'(code_one), 122);
+
+        // error gone: (8360960 + 32768) >> 16 = 128, (8351744 + 32768) >> 16 = 127
         apply(0, 1);
-        expect_value("integral after kick", int'(code), 126);
+        expect_value("integral after kick", int'(code), 128);
+        expect_value("integral after kick, subtracted", int'(code_sub), 127);
 
-        // dropped words hold the code
-        apply(100, 3, 1'b0);
-        expect_value("hold on invalid", int'(code), 126);
-
-        // slope: -4 steps for ten cycles adds 360, (8444 + 448 + 32) >> 6 = 139
-        apply(-4, 9);
-        expect_value("slope after 9 cycles", int'(code), 138);
-        apply(-4, 1);
-        expect_value("slope after 10 cycles", int'(code), 139);
+        // dropped words and a stopped filter hold the code
+        apply(800, 3, 1'b0);
+        expect_value("hold on invalid", int'(code), 128);
+        run = 1'b0;
+        apply(800, 3);
+        expect_value("hold while stopped", int'(code), 128);
+        run = 1'b1;
         apply(0, 1);
-        expect_value("slope integral", int'(code), 132);
 
-        // clipping both ways
-        apply(-300, 1);
-        expect_value("clip high", int'(code), 255);
-        apply(300, 1);
-        expect_value("clip low", int'(code), 0);
-
-        // DCO slow: 900 a cycle from 8444 passes 16384 on the ninth cycle,
-        // band steps down and 16544 - 6912 = 9632 remains
-        apply(-100, 8);
+        // DCO slow by 100 steps: 460800 a cycle from 8360960 passes 256 codes on the
+        // 19th cycle (17116160), band down and 17116160 - 70 * 65536 = 12528640 left.
+        apply(-800, 18);
         expect_value("band before carry down", int'(band), 64);
-        apply(-100, 1);
+        apply(-800, 1);
         expect_value("band after carry down", int'(band), 63);
         apply(0, 1);
-        expect_value("code after carry down", int'(code), 151);
+        expect_value("code after carry down", int'(code), 191);
 
-        // DCO fast: 9632 - 9900 < 0 on the eleventh cycle, band back up and
-        // -268 + 6912 = 6644 remains
-        apply(100, 10);
+        // the bottom band clipped at 2^24 - 1 instead
+        expect_value("bottom band held", int'(band_low), 0);
+        expect_value("bottom band code", int'(code_low), 255);
+
+        // Ten quiet words at +4 steps, one at 33 eighths, then 64 more at +4 steps
+        // take the integral to 11145664. The settled step is
+        // (17116160 - 11145664 + 32768) >> 16 = 91 codes, refreshed only after the
+        // 64th word of the second run.
+        apply(32, 10);
+        apply(33, 1);
+        apply(32, 63);
+        expect_value("no refresh before 64 quiet words", down_count, 0);
+        apply(32, 1);
+        @(posedge clk);
+        #1;
+        expect_value("step down refreshed", down_count, 1);
+        expect_value("step down measured", last_measured, 91);
+        expect_value("no step up refresh", up_count, 0);
+
+        // DCO fast: from 11145664 the 25th cycle at -460800 gives -374336, band up
+        // and -374336 + 90 * 65536 = 5523904 left, code (5523904 + 32768) >> 16 = 84.
+        apply(800, 24);
         expect_value("band before carry up", int'(band), 63);
-        apply(100, 1);
+        apply(800, 1);
         expect_value("band after carry up", int'(band), 64);
         apply(0, 1);
-        expect_value("code after carry up", int'(code), 104);
+        expect_value("code after carry up", int'(code), 84);
 
-        // End bands pinned, integrator clipped at the DAC ends. The bottom band
-        // clipped just under 16384 during the carry down, the top band clips at 0 here
-        // (1652 - 1800), and -10 steps then gives (90 + 1120 + 32) >> 6 = 19.
-        apply(100, 2);
-        apply(-10, 1);
-        expect_value("code after both", int'(code), 95);
-        expect_value("bottom band held", int'(band_low), 0);
-        expect_value("bottom band code", int'(code_low), 92);
+        // settled at once: 5523904 + 374336 is exactly 90 codes
+        apply(0, 63);
+        @(posedge clk);
+        #1;
+        expect_value("step up refreshed", up_count, 1);
+        expect_value("step up measured", last_measured, 90);
+
+        // the top band clipped at 0 instead
         expect_value("top band held", int'(band_high), 127);
-        expect_value("top band code", int'(code_high), 19);
+        expect_value("top band code", int'(code_high), 0);
 
-        // eighths of a step, from reset: integral 65536 - 9*3 = 65509 in 2^-9
-        // codes, code (65509 - 112*3 + 256) >> 9 = 127, then (65509 + 256) >> 9 = 128,
-        // and 100 cycles of -5/8 add 4500, (70009 + 560 + 256) >> 9 = 138
+        // load
         @(negedge clk);
-        rst_n = 1'b0;
-        valid = 1'b0;
-        @(negedge clk);
-        rst_n = 1'b1;
-        apply_eighths(3, 1);
-        expect_value("kick of 3/8 step", int'(code), 127);
-        apply_eighths(0, 1);
-        expect_value("integral of 3/8 step", int'(code), 128);
-        apply_eighths(-5, 100);
-        expect_value("slope of -5/8 step", int'(code), 138);
+        load      = 1'b1;
+        load_band = 7'd20;
+        load_code = 8'd100;
+        @(posedge clk);
+        #1;
+        load = 1'b0;
+        expect_value("loaded band", int'(band), 20);
+        expect_value("loaded code", int'(code), 100);
+
+        // (100 * 65536 - 576 * 8 - 10240 * 8 + 32768) >> 16 = 99
+        apply(8, 1);
+        expect_value("one step from the load", int'(code), 99);
 
         $display("TESTS %0d %0d", passed, failed);
         $finish;

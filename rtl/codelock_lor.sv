@@ -1,0 +1,155 @@
+`timescale 1ns / 1ps
+
+// Loss-of-reference detector, clocked by the divider so that it needs no
+// reference edge to act. In tracking every reference edge that follows a word
+// with done toggles a flop, and lor rises after two divider cycles without a
+// toggle. Before tracking the divider can run at any rate, so a set-and-clear
+// flag catches raw reference edges and the time-out is given in divider cycles.
+// lor sets the reference-domain hold asynchronously, and the hold is released
+// after eight good words.
+module codelock_lor (
+    input  logic       ref_clk,
+    input  logic       ref_rst_n,
+    input  logic       div_clk,
+    input  logic       div_rst_n,
+    input  logic       word_done,
+    input  logic       armed,
+    input  logic       tracking,
+    input  logic [3:0] timeout,
+    output logic       lor,
+    output logic       hold,
+    output logic [3:0] div_gray
+);
+
+    // reference side
+    logic toggle;
+    logic flag;
+    logic flag_clear;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            toggle <= 1'b0;
+        else if (word_done)
+            toggle <= !toggle;
+    end
+
+    always_ff @(posedge ref_clk or posedge flag_clear) begin
+        if (flag_clear)
+            flag <= 1'b0;
+        else
+            flag <= 1'b1;
+    end
+
+    // synchronisers
+    // The first stage takes the falling divider edge. In lock the reference and
+    // divider rise together, so the rising edge would sample the toggle as it moves.
+    logic toggle_meta;
+    logic flag_meta;
+
+    always_ff @(negedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            toggle_meta <= 1'b0;
+            flag_meta   <= 1'b0;
+        end else begin
+            toggle_meta <= toggle;
+            flag_meta   <= flag;
+        end
+    end
+
+    logic toggle_sync;
+    logic toggle_last;
+    logic flag_sync;
+    logic armed_meta;
+    logic armed_sync;
+    logic tracking_meta;
+    logic tracking_sync;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            toggle_sync   <= 1'b0;
+            toggle_last   <= 1'b0;
+            flag_sync     <= 1'b0;
+            flag_clear    <= 1'b1;
+            armed_meta    <= 1'b0;
+            armed_sync    <= 1'b0;
+            tracking_meta <= 1'b0;
+            tracking_sync <= 1'b0;
+        end else begin
+            toggle_sync   <= toggle_meta;
+            toggle_last   <= toggle_sync;
+            flag_sync     <= flag_meta;
+            flag_clear    <= flag_sync;
+            armed_meta    <= armed;
+            armed_sync    <= armed_meta;
+            tracking_meta <= tracking;
+            tracking_sync <= tracking_meta;
+        end
+    end
+
+    // divider cycle count for the start check and the band search
+    logic [3:0] div_count;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            div_count <= '0;
+            div_gray  <= '0;
+        end else begin
+            div_count <= div_count + 4'd1;
+            div_gray  <= (div_count + 4'd1) ^ ((div_count + 4'd1) >> 1);
+        end
+    end
+
+    // silence count
+    // The timeout is quasi-static, set by the band search long before it is used.
+    logic       heard;
+    logic [3:0] silent;
+    logic [3:0] silent_next;
+    logic [3:0] limit;
+
+    assign heard       = tracking_sync ? toggle_sync != toggle_last : flag_sync && !flag_clear;
+    assign silent_next = heard ? 4'd0 : silent == 4'd15 ? silent : silent + 4'd1;
+    assign limit       = tracking_sync ? 4'd2 : timeout;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            silent <= '0;
+            lor    <= 1'b0;
+        end else if (!armed_sync) begin
+            silent <= '0;
+            lor    <= 1'b0;
+        end else begin
+            silent <= silent_next;
+            lor    <= silent_next >= limit;
+        end
+    end
+
+    // hold in the reference domain
+    // lor is the only asynchronous control of these flops. Reset clears them on
+    // the reference edges that pass while ref_rst_n is low and gates the output
+    // before that, since a flop may not take both an asynchronous set and reset.
+    logic       hold_flag;
+    logic [2:0] good_words;
+
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge ref_clk or posedge lor) begin
+        if (lor) begin
+            hold_flag  <= 1'b1;
+            good_words <= '0;
+        end else if (!ref_rst_n) begin
+            hold_flag  <= 1'b0;
+            good_words <= '0;
+        end else if (hold_flag) begin
+            if (!word_done)
+                good_words <= '0;
+            else if (good_words == 3'd7)
+                hold_flag <= 1'b0;
+            else
+                good_words <= good_words + 3'd1;
+        end
+    end
+
+    /* verilator lint_on SYNCASYNCNET */
+
+    assign hold = hold_flag && ref_rst_n;
+
+endmodule

@@ -1,0 +1,82 @@
+`timescale 1ns / 1ps
+
+// Gains of codelock_gain_scale from K and the DCO gain, worked by hand
+module gain_scale_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        start = 1'b0;
+    logic [8:0]  k = '0;
+    logic [7:0]  dco_gain = '0;
+    logic        busy;
+    logic        done;
+    logic [11:0] kp;
+    logic [11:0] ki;
+
+    codelock_gain_scale dut (.*);
+
+    always #12.5 clk = ~clk;
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic expect_digits(input string name, input logic [11:0] actual,
+                                 input logic [11:0] expected);
+        if (actual === expected) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: s %b b %0d a %0d, expected s %b b %0d a %0d", name,
+                     actual[11:10], actual[9:5], actual[4:0],
+                     expected[11:10], expected[9:5], expected[4:0]);
+        end
+    endtask
+
+    task automatic scale(input int k_eighths, input int gain);
+        int cycles;
+
+        @(negedge clk);
+        k        = 9'(k_eighths);
+        dco_gain = 8'(gain);
+        start    = 1'b1;
+        @(negedge clk);
+        start  = 1'b0;
+        cycles = 0;
+        while (!done && cycles < 200) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (done && cycles < 100) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL gains for K %0d and G %0d: done after %0d cycles", k_eighths, gain, cycles);
+        end
+    endtask
+
+    initial begin
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        rst_n = 1'b1;
+
+        // 64424509 / (66 * 90) = 10845, nearest 2^13 + 2^11; KI 10845 * 3 / 64 = 508, 2^9 - 2^2
+        scale(90, 66);
+        expect_digits("KP at K 90, G 66", kp, {2'b01, 5'd11, 5'd13});
+        expect_digits("KI at K 90, G 66", ki, {2'b11, 5'd2, 5'd9});
+
+        // design K: 64424509 / 8976 = 7177, nearest 2^13 - 2^10; KI 336, nearest 2^8 + 2^6
+        scale(136, 66);
+        expect_digits("KP at K 136, G 66", kp, {2'b11, 5'd10, 5'd13});
+        expect_digits("KI at K 136, G 66", ki, {2'b01, 5'd6, 5'd8});
+
+        // a fast corner: 64424509 / (112 * 40) = 14380, nearest 2^14 - 2^11 (14336);
+        // KI 674, nearest 2^9 + 2^7 (640)
+        scale(112, 40);
+        expect_digits("KP at K 112, G 40", kp, {2'b11, 5'd11, 5'd14});
+        expect_digits("KI at K 112, G 40", ki, {2'b01, 5'd7, 5'd9});
+
+        $display("TESTS %0d %0d", passed, failed);
+        $finish;
+    end
+
+endmodule
