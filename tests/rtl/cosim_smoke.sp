@@ -3,9 +3,11 @@ Codelock loop logic through d_cosim, fixed TDC word
 * The word reads fourteen fine ones with both divider samples low. Against the
 * default D of 20 steps that is 6 steps late (DCO fast), so the code must fall
 * from the preset 128 at the first update after reset is released. With KP = 336,
-* KI = 17 and FRAC = 8 the integrator loses 102/256 of a code a cycle and the
-* proportional term takes 2016/256, so the code reads 120 after the first update
-* (105 ns), 119 after the next three and 118 from the fifth (205 ns). Every word
+* KI = 17 and FRAC = 8 the filter takes the nearest two-term gains, 10240 and 544
+* in 2^-16 code per eighth (KP 320). The integrator loses 0.398 of a code a cycle
+* and the proportional term takes 7.5 codes, so the code reads 120 after the first
+* two updates (105 and 130 ns), 119 after the next three and 118 from the sixth
+* (230 ns). Every word
 * carries done and sits inside the vernier, so both flags rise with the first
 * update.
 
@@ -70,8 +72,8 @@ echo "band at 250 ns = $&band_at_250n"
 echo "valid at 100 and 110 ns = $&valid_at_100n $&valid_at_110n"
 echo "inside at 100 and 250 ns = $&inside_at_100n $&inside_at_250n"
 let misses = (abs(code_at_30n - 128) gt 0.1) + (abs(code_at_100n - 128) gt 0.1)
-let misses = misses + (abs(code_at_110n - 120) gt 0.1) + (abs(code_at_135n - 119) gt 0.1)
-let misses = misses + (abs(code_at_185n - 119) gt 0.1) + (abs(code_at_210n - 118) gt 0.1)
+let misses = misses + (abs(code_at_110n - 120) gt 0.1) + (abs(code_at_135n - 120) gt 0.1)
+let misses = misses + (abs(code_at_185n - 119) gt 0.1) + (abs(code_at_210n - 119) gt 0.1)
 let misses = misses + (abs(code_at_250n - 118) gt 0.1) + (abs(band_at_250n - 64) gt 0.1)
 let misses = misses + (valid_at_100n gt 0.9) + (valid_at_110n lt 0.9)
 let misses = misses + (inside_at_100n gt 0.9) + (inside_at_250n lt 0.9)

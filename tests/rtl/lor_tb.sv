@@ -1,0 +1,142 @@
+`timescale 1ns / 1ps
+
+// Loss of reference in codelock_lor: the flag's divider edge, the hold without a
+// reference edge, the release after eight good words, and the time-out before tracking
+module lor_tb;
+
+    logic       ref_clk = 1'b0;
+    logic       div_clk = 1'b0;
+    logic       rst_n;
+    logic       word_done = 1'b0;
+    logic       armed = 1'b1;
+    logic       tracking = 1'b1;
+    logic [3:0] timeout = 4'd6;
+    logic       lor;
+    logic       hold;
+    logic [3:0] div_gray;
+
+    codelock_lor dut (
+        .ref_clk, .ref_rst_n (rst_n), .div_clk, .div_rst_n (rst_n), .word_done,
+        .armed, .tracking, .timeout, .lor, .hold, .div_gray
+    );
+
+    // Reference edges at multiples of 25 ns while ref_on, the divider rising
+    // 0.2 ns later with its own period, and done on every word while done_on.
+    logic ref_on = 1'b1;
+    logic done_on = 1'b1;
+    real  div_half = 12.5;
+
+    always begin
+        #12.5;
+        if (ref_on)
+            ref_clk = 1'b1;
+        #12.5;
+        if (ref_clk) begin
+            ref_clk   = 1'b0;
+            word_done = done_on;
+        end
+    end
+
+    initial begin
+        #12.7;
+        forever begin
+            div_clk = 1'b1;
+            #(div_half);
+            div_clk = 1'b0;
+            #(div_half);
+        end
+    end
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic expect_value(input string name, input real actual, input real low, input real high);
+        if (actual >= low && actual <= high) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: %0.2f, expected %0.2f to %0.2f", name, actual, low, high);
+        end
+    endtask
+
+    realtime last_ref;
+    realtime lor_rise;
+    int      edges_after_lor;
+
+    always @(posedge ref_clk) begin
+        last_ref = $realtime;
+        if (!lor)
+            edges_after_lor++;
+    end
+
+    always @(posedge lor)
+        lor_rise = $realtime;
+
+    initial begin
+        rst_n = 1'b0;
+        #40;
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+
+        // tracking, reference present
+        repeat (30) @(posedge ref_clk);
+        expect_value("no lor with the reference present", lor, 0, 0);
+
+        // Stop after an edge. The first missing edge is 25 ns later. Its toggle
+        // would have been seen through the synchroniser on the second divider
+        // edge after it, and lor rises two silent cycles on, 75.2 ns after the
+        // missing edge, with no reference edge.
+        @(posedge ref_clk);
+        #1;
+        ref_on = 1'b0;
+        #200;
+        expect_value("lor after the first missing edge (ns)", lor_rise - (last_ref + 25.0), 75.1, 75.3);
+        expect_value("hold set without a reference edge", hold, 1, 1);
+        expect_value("no reference edge since the stop (ns)", $realtime - last_ref, 200, 202);
+
+        // return: lor clears, the hold waits for eight good words
+        edges_after_lor = 0;
+        ref_on = 1'b1;
+        wait (!lor);
+        edges_after_lor = 0;
+        wait (!hold);
+        expect_value("edges with lor low before the release", edges_after_lor, 8, 8);
+
+        // words without done count as missing edges
+        repeat (10) @(posedge ref_clk);
+        @(negedge ref_clk);
+        done_on = 1'b0;
+        lor_rise = 0;
+        #150;
+        expect_value("lor from words without done", lor, 1, 1);
+        done_on = 1'b1;
+        wait (!hold);
+
+        // Before tracking the flag takes raw edges. A divider at 2.5 and 0.4 times
+        // the reference gives no lor, a stopped reference gives lor within the
+        // time-out of six divider cycles and the flag's latency.
+        tracking = 1'b0;
+        div_half = 5.0;
+        repeat (40) @(posedge ref_clk);
+        expect_value("no lor, divider fast", lor, 0, 0);
+        div_half = 31.25;
+        repeat (40) @(posedge ref_clk);
+        expect_value("no lor, divider slow", lor, 0, 0);
+        div_half = 5.0;
+        repeat (10) @(posedge ref_clk);
+        #1;
+        ref_on = 1'b0;
+        #200;
+        expect_value("lor before tracking, fast divider", lor, 1, 1);
+        expect_value("lor before tracking within 10 divider cycles (ns)", lor_rise - last_ref, 30, 100);
+
+        // disarmed
+        armed = 1'b0;
+        #100;
+        expect_value("lor clears when disarmed", lor, 0, 0);
+
+        $display("TESTS %0d %0d", passed, failed);
+        $finish;
+    end
+
+endmodule
