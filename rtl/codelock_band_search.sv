@@ -3,7 +3,7 @@
 // Binary search for the band whose frequency at mid-code is nearest N times the
 // reference, then the DCO gain and the band steps at the chosen band. Each trial
 // first counts divider edges against reference cycles and decides as soon as the
-// count is two edges off. A count that stays within one edge over 48 cycles is
+// count is an edge off. A count that stays exact over 48 cycles is
 // decided by the drift of the coarse TDC octant, which resolves 1/(8 N W) of the
 // frequency over W cycles. The DCO gain comes from the drift at codes 96 and 160,
 // and the steps from the drift at both neighbours of the chosen band.
@@ -118,17 +118,18 @@ module codelock_band_search (
                     end
                 end
 
-                // Two edges off the cycle count is decided whatever the phase
-                // at either end of the window.
+                // The count over m cycles is within one edge of m times the
+                // frequency ratio whatever the phase at either end, so a count one
+                // edge off m is decided. cycles is m - 1 here.
                 M_COUNT: begin
                     cycles        <= cycles + 7'd1;
                     divider_edges <= divider_edges + 8'(edges);
-                    if (divider_edges + 8'(edges) >= 8'(cycles) + 8'd3) begin
+                    if (divider_edges + 8'(edges) >= 8'(cycles) + 8'd2) begin
                         fast         <= 1'b1;
                         measure      <= M_IDLE;
                         measure_done <= 1'b1;
                         timeout      <= divider_edges > 8'(cycles) <<< 1 ? 4'd12 : 4'd8;
-                    end else if (divider_edges + 8'(edges) + 8'd2 <= 8'(cycles)) begin
+                    end else if (divider_edges + 8'(edges) <= 8'(cycles)) begin
                         fast         <= 1'b0;
                         measure      <= M_IDLE;
                         measure_done <= 1'b1;
@@ -412,6 +413,6 @@ module codelock_band_search (
 
     assign busy           = step != IDLE;
     assign measuring_gain = step == GAIN_LOW || step == GAIN_HIGH || step == STEP_UP ||
-                            step == STEP_DOWN || step == DIVIDE || step == DONE;
+                            step == STEP_DOWN || step == DIVIDE;
 
 endmodule

@@ -99,6 +99,7 @@ module codelock_seq (
     logic [4:0] words;
     logic [1:0] cal_step;
     logic       scaled;
+    logic       rescaling;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -111,6 +112,7 @@ module codelock_seq (
             words          <= '0;
             cal_step       <= '0;
             scaled         <= 1'b0;
+            rescaling      <= 1'b0;
             search_start   <= 1'b0;
             scale_start    <= 1'b0;
             scale_design_k <= 1'b0;
@@ -153,8 +155,7 @@ module codelock_seq (
                     OFF: begin
                         cal_fail <= 2'd0;
                         if (preset) begin
-                            filter_load <= 1'b1;
-                            state       <= DCO_GAIN;
+                            state <= DCO_GAIN;
                         end else begin
                             state <= BIAS;
                         end
@@ -250,7 +251,8 @@ module codelock_seq (
                     // was converted in that mode.
                     CALIBRATE: begin
                         if (cal_step != 2'd0) begin
-                            wait_cycles <= wait_cycles + 4'd1;
+                            if (wait_cycles != 4'd15)
+                                wait_cycles <= wait_cycles + 4'd1;
                             if (wait_cycles == 4'd2)
                                 cal_start <= 1'b1;
                             if (wait_cycles > 4'd3 && word_done)
@@ -271,14 +273,19 @@ module codelock_seq (
                                 cal_fail <= 2'd2;
                                 state    <= FAIL;
                             end else begin
-                                norm_load      <= 1'b1;
-                                scale_start    <= 1'b1;
-                                scale_design_k <= 1'b0;
-                                scaled         <= 1'b1;
+                                norm_load <= 1'b1;
+                                scaled    <= 1'b1;
                             end
-                        end else if (scaled && scale_done) begin
-                            scaled <= 1'b0;
-                            state  <= TRACK;
+
+                        // gains from the measured K, one cycle after it is stored
+                        end else if (scaled && !rescaling) begin
+                            scale_start    <= 1'b1;
+                            scale_design_k <= 1'b0;
+                            rescaling      <= 1'b1;
+                        end else if (rescaling && scale_done) begin
+                            scaled    <= 1'b0;
+                            rescaling <= 1'b0;
+                            state     <= TRACK;
                         end
                     end
 
