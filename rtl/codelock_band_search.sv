@@ -1,12 +1,10 @@
 `timescale 1ns / 1ps
 
-// Binary search for the band whose frequency at mid-code is nearest N times the
-// reference, then the DCO gain and the band steps at the chosen band. Each trial
-// first counts divider edges against reference cycles and decides as soon as the
-// count is an edge off. A count that stays exact over 48 cycles is
-// decided by the drift of the coarse TDC octant, which resolves 1/(8 N W) of the
-// frequency over W cycles. The DCO gain comes from the drift at codes 96 and 160,
-// and the steps from the drift at both neighbours of the chosen band.
+// Binary search on the band for the one whose mid-code frequency is nearest N
+// times the reference, first by counting divider edges and, once a count stays
+// exact over 48 cycles, by the drift of the coarse TDC octant. At the chosen band
+// the drift at codes 96 and 160 gives the DCO gain, and the drift at both
+// neighbours gives the up and down band steps in codes.
 module codelock_band_search (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,10 +24,10 @@ module codelock_band_search (
     output logic [3:0]  timeout
 );
 
-    localparam int SETTLE      = 4;
-    localparam int COUNT_SPAN  = 48;
-    localparam int SIGN_SPAN   = 16;
-    localparam int DRIFT_SPAN  = 32;
+    localparam int SETTLE       = 4;
+    localparam int COUNT_SPAN   = 48;
+    localparam int SIGN_SPAN    = 16;
+    localparam int DRIFT_SPAN   = 32;
     localparam int DEFAULT_STEP = 80;
 
     // divider edges since the last cycle

@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
 // Proportional-integral filter from the TDC error to the DAC code, updated on
-// the rising reference edge for every valid word while run is high. A positive
-// error (DCO fast) lowers the code. Each gain is 2^a + s 2^b in 2^-16 code per
+// the rising reference edge for every valid word while run is high, a positive
+// error (DCO fast) lowering the code. Each gain is 2^a + s 2^b in 2^-16 code per
 // eighth of a step, so a path is two shifts and an add. When the integrator runs
-// off either end of the DAC range the band moves by one and the integrator is
-// re-centred by the measured step for that direction; 64 quiet words later the
-// settled integrator tells the true step, which is handed back for the register.
+// off the DAC range the band moves by one and the integrator is re-centred by the
+// measured step, which 64 quiet words later is refreshed from the settled integrator.
 module codelock_loop_filter #(
     parameter int PRESET_BAND = 64,
     parameter int PRESET_CODE = 128

@@ -238,11 +238,11 @@ module codelock_seq (
                         else if (word_valid)
                             words <= '0;
                         if (words == 5'(SETTLED)) begin
-                            words    <= '0;
-                            cal_step <= 2'd1;
-                            tdc_cal  <= 2'b01;
+                            words       <= '0;
+                            cal_step    <= 2'd1;
+                            tdc_cal     <= 2'b01;
                             wait_cycles <= '0;
-                            state    <= CALIBRATE;
+                            state       <= CALIBRATE;
                         end
                     end
 
