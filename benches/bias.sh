@@ -1,6 +1,10 @@
 #!/bin/bash
 # Bias generator testbench: start-up, output current, off current and bias_ok.
+# usage: benches/bias.sh [ok]
 set -euo pipefail
+
+mode=${1:-all}
+case $mode in all | ok) ;; *) echo "bias: unknown mode $mode" >&2; exit 2 ;; esac
 
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 root=$(pwd)
@@ -10,29 +14,24 @@ cd "$work"
 
 bash "$root/benches/kitcells.sh" kitcells.spice buf_2 inv_1
 
-# Stimulus
-# The supply ramps up in 1 us with en already high (ramp start). Then en is
-# low for 20 us (off current), high for 20 us (start 1, bias_ua, bias_ok_us),
-# low for a short 0.2 us pulse (start 2) and low for 20 us again (start 3).
 half=$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d/2 }')
 
-cat > bias.sp <<EOF
-codelock_bias testbench
+# circuit SUPPLY EN: the bias generator and its loads, with the supply and en_in sources given
+circuit() {
+  cat <<EOF
+codelock_bias testbench ($mode)
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include kitcells.spice
 .option method=trap
 
 * supplies
-Vcell vdd_cell 0 pwl(0 0 1u {vdd})
-Vlogic vdd_logic 0 pwl(0 0 1u {vdd})
+Vcell vdd_cell 0 $1
+Vlogic vdd_logic 0 $1
 Vss vss 0 0
 
 * en through a kit buffer
-Vin en_in 0 pwl(0 0 1u {vdd}
-+ 20u {vdd} 20.0002u 0 40u 0 40.0002u {vdd}
-+ 60u {vdd} 60.0002u 0 60.2u 0 60.2002u {vdd}
-+ 80u {vdd} 80.0002u 0 100u 0 100.0002u {vdd})
+Vin en_in 0 $2
 Xenbuf en_in vss vss vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 Cw_en en vss 4f
 
@@ -46,6 +45,45 @@ Cw_ibias ibias vss 20f
 * bias_ok load: a gate and a short wire
 Xokload bias_ok vss vss vdd_logic vdd_logic ok_load sky130_fd_sc_hd__inv_1
 Cw_ok bias_ok vss 5f
+EOF
+}
+
+# The time to bias_ok alone: the supply up and en low at the operating point, en rising at 1 us.
+if [ $mode = ok ]; then
+  circuit "dc {vdd}" "pwl(0 0 1u 0 1.0002u {vdd})" > bias_ok.sp
+  cat >> bias_ok.sp <<EOF
+.control
+set num_threads=1
+tran 2n 21u 0 20n
+meas tran ok_us trig v(en) val=$half rise=1 targ v(bias_ok) val=$half rise=1
+meas tran ok_end find v(bias_ok) at=21u
+.endc
+.end
+EOF
+  if ! { ngspice -b bias_ok.sp > bias_ok.log 2> bias_ok.log.err && cat bias_ok.log.err >> bias_ok.log; }; then
+    echo "bias: ngspice failed, see $work/bias_ok.log" >&2
+    exit 1
+  fi
+  if grep -qi "failed\|error\|aborted" bias_ok.log; then
+    grep -i "failed\|error\|aborted" bias_ok.log >&2
+    echo "bias: simulation or measure failed, see $work/bias_ok.log" >&2
+    exit 1
+  fi
+  awk -v d="$SIGNOFF_VDD" '$1 == "ok_us" && $2 == "=" { t = $3 } $1 == "ok_end" && $2 == "=" { v = $3 }
+    END { if (t == "" || !(t > 0) || !(v > d / 2)) exit 1; printf "bias_ok_us = %.4f\n", t * 1e6 }' bias_ok.log ||
+    { echo "bias: no time to bias_ok in $work/bias_ok.log" >&2; exit 1; }
+  exit 0
+fi
+
+# The supply ramps up in 1 us with en already high (ramp start). Then en is
+# low for 20 us (off current), high for 20 us (start 1, bias_ua, bias_ok_us),
+# low for a short 0.2 us pulse (start 2) and low for 20 us again (start 3).
+{
+  circuit "pwl(0 0 1u {vdd})" "pwl(0 0 1u {vdd}
++ 20u {vdd} 20.0002u 0 40u 0 40.0002u {vdd}
++ 60u {vdd} 60.0002u 0 60.2u 0 60.2002u {vdd}
++ 80u {vdd} 80.0002u 0 100u 0 100.0002u {vdd})"
+  cat <<EOF
 
 .control
 set num_threads=1
@@ -72,6 +110,7 @@ meas tran ok_start3 find v(bias_ok) at=120u
 .endc
 .end
 EOF
+} > bias.sp
 
 if ! { ngspice -b bias.sp > bias.log 2> bias.log.err && cat bias.log.err >> bias.log; }; then
   echo "bias: ngspice failed, see $work/bias.log" >&2

@@ -18,9 +18,10 @@ export MEAS=$root/build/bin/meas
 # other, comes first. Until the CI run of 68809ea the loop bench had pools of six and three slots
 # and the other benches one of five, niced: fourteen runs on eight cores cost more CPU a run, and in the tail
 # of that run three cores stood idle while the block benches queued for their five slots.
-# nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
+# nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core. A
+# run by hand on a shared machine can give fewer slots in CODELOCK_SPICE_SLOTS.
 export PATH=$root/benches/bin:$PATH
-export CODELOCK_SPICE_POOL=all CODELOCK_SPICE_SLOTS=$(nproc --all)
+export CODELOCK_SPICE_POOL=all CODELOCK_SPICE_SLOTS=${CODELOCK_SPICE_SLOTS:-$(nproc --all)}
 [ "$mode" = loop ] || renice -n 10 $$ > /dev/null
 
 results=$SIGNOFF_DIR/results
@@ -78,14 +79,70 @@ single() {
   pass_through "$name"
 }
 
+# a figure of a sub-bench that must be a number: NAME FIGURE
+number() {
+  local v
+  v=$(value "$1" "$2") || exit 1
+  [[ $v =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] || { echo "codelock.sh: $1 printed $2 = '$v', not a number" >&2; exit 1; }
+  echo "$v"
+}
+
+# The loop model's parameter file, from this run's figures alone. A figure that is missing fails
+# the bench: the model never runs on a default.
+model_params() {
+  local file=$SIGNOFF_DIR/model_params.txt table=$SIGNOFF_DIR/dco/bands.txt
+  local step offset d_code late done_vernier done_word tdc_done div div4 settle tau ok start
+  step=$(number vernier tdc_step_ps)
+  offset=$(number vernier tdc_offset_steps)
+  done_vernier=$(number vernier tdc_done_ns)
+  d_code=$(number dword tdc_d_code)
+  late=$(number dword tdc_late_start_ns)
+  done_word=$(number dword tdc_word_done_ns)
+  div=$(number divdelay div_delay_ps)
+  div4=$(number divdelay div4_delay_ps)
+  settle=$(number dac dac_settle_ns)
+  tau=$(number dac dac_tau_ns)
+  ok=$(number biasok bias_ok_us)
+  start=$(number dco dco_start_ns)
+  tdc_done=$(awk -v a="$done_vernier" -v b="$done_word" 'BEGIN { print (a > b ? a : b) }')
+
+  {
+    echo "# loop model parameters, blocks bench at $SIGNOFF_CORNER (benches/codelock.sh)"
+    echo "corner = $SIGNOFF_CORNER"
+    echo "vdd = $SIGNOFF_VDD"
+    echo "ref_mhz = 40"
+    echo "tdc_stages = 40"
+    echo "tdc_step_ps = $step"
+    echo "tdc_offset_steps = $offset"
+    awk -v d="$d_code" -v s="$step" 'BEGIN { printf "tdc_d_ps = %.2f\n", d * s }'
+    echo "tdc_early_ns = $late"
+    echo "tdc_done_ns = $tdc_done"
+    echo "div_delay_ps = $div"
+    echo "div4_delay_ps = $div4"
+    echo "dac_tau_ns = $tau"
+    echo "dac_settle_ns = $settle"
+    echo "bias_ok_us = $ok"
+    echo "dco_start_ns = $start"
+    # every band at codes 0, 128 and 255
+    awk 'NR == 1 { if ($1 != "band" || $2 != "code" || $4 != "freq_mhz") exit 1; next }
+      !($1 ~ /^[0-9]+$/ && ($2 == 0 || $2 == 128 || $2 == 255) && $4 + 0 > 0) { exit 1 }
+      { print "band", $1, $2, $4; seen[$1 " " $2] = 1; n++ }
+      END { if (n != 384) exit 1; split("0 128 255", code, " ")
+        for (b = 0; b < 128; b++) for (c = 1; c <= 3; c++) if (!((b " " code[c]) in seen)) exit 1 }' "$table"
+  } > "$file" || { echo "codelock.sh: $table is not every band at codes 0, 128 and 255" >&2; exit 1; }
+}
+
 # What the locked block rows and the model need, and no more: a fault on one of these rows
 # reruns the whole bench at every corner.
 blocks() {
   start phase_load bash benches/phase_load.sh
   start dac bash benches/dac.sh
   start vernier bash benches/tdc.sh vernier
+  start dword bash benches/tdc.sh dword
+  start divdelay bash benches/div.sh delay
+  start biasok bash benches/bias.sh ok
   wait
-  collect phase_load dac vernier
+  collect phase_load dac vernier dword divdelay biasok
   [ $failed = 0 ] || exit 1
 
   # the DCO at the IP's phase loads and at the well voltages that this corner's DAC gave
@@ -99,8 +156,23 @@ blocks() {
   collect dco
   [ $failed = 0 ] || exit 1
 
-  pass_through phase_load dac vernier dco
+  pass_through phase_load dac vernier dword divdelay biasok dco
   worst dac_loop_gain_db --min "$(value dac dac_loop_gain_db_code0)" "$(value dac dac_loop_gain_db_code255)"
+
+  model_params
+
+  # CODELOCK_MODEL_ABSENT=1 lets blocks run before the model is built. CI never sets it, so
+  # there a missing model fails the bench.
+  if [ "${CODELOCK_MODEL_ABSENT:-}" = 1 ]; then
+    echo "model_absent = 1"
+    return
+  fi
+  local model=$root/build/bin/codelock_model
+  [ -x "$model" ] || { echo "codelock.sh: $model is not built (make model)" >&2; exit 1; }
+  "$model" figures "$SIGNOFF_DIR/model_params.txt" > "$results/model.txt" 2> "$results/model.err" ||
+    { echo "codelock.sh: the model failed on $SIGNOFF_DIR/model_params.txt:" >&2; cat "$results/model.err" >&2; exit 1; }
+  grep -qE '^[A-Za-z_][A-Za-z0-9_]* = ' "$results/model.txt" || { echo "codelock.sh: the model printed no figures" >&2; exit 1; }
+  pass_through model
 }
 
 # ring start at the IP's phase loads

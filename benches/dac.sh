@@ -228,11 +228,23 @@ period255=$(awk -v s="$period255" 'BEGIN { print s / 4 }')
 settle_up=$(settle "$t_up" "$t_down" "$period255" "$well255")
 settle_down=$(settle "$t_down" "$t_mid" "$period0" "$well0")
 
+# Time constant of each step's tail, from its settling to 8 LSB and to half an LSB: an
+# exponential tail takes tau * ln(16) between the two bands. The slower step gives dac_tau_ns.
+tail_tau() {
+  local wide
+  wide=$("$meas" settle "$work/dac_well.txt" --col well --t0 "$1e-9" --to "$2e-9" --mean "$3" \
+    --tol "$(awk -v h="$half_lsb" 'BEGIN { print 16 * h }')" --final "$4" | awk '$1 == "settle_ns" { print $3 }') ||
+    { echo "dac.sh: settle to 8 LSB failed after ${1} ns" >&2; return 0; }
+  awk -v n="$5" -v w="$wide" 'BEGIN { if (n != "" && w != "" && n > w) printf "%.4f", (n - w) / log(16) }'
+}
+tau_up=$(tail_tau "$t_up" "$t_down" "$period255" "$well255" "$settle_up")
+tau_down=$(tail_tau "$t_down" "$t_mid" "$period0" "$well0" "$settle_down")
+
 # The other figures are still printed when settling fails; the exit status carries the failure.
 
 awk -v r="$rail" -v w0="$well0" -v w1="$well128" -v w2="$well255" -v su="$settle_up" -v sd="$settle_down" \
     -v g0="$gain0" -v g1="$gain255" -v p="$power" -v u0="$unity0" -v u1="$unity255" \
-    -v m0="$margin0" -v m1="$margin255" 'BEGIN {
+    -v m0="$margin0" -v m1="$margin255" -v tu="$tau_up" -v td="$tau_down" 'BEGIN {
   f0 = r - w0; f1 = r - w1; f2 = r - w2
   lo = f0; if (f1 < lo) lo = f1; if (f2 < lo) lo = f2
   hi = f0; if (f1 > hi) hi = f1; if (f2 > hi) hi = f2
@@ -242,6 +254,7 @@ awk -v r="$rail" -v w0="$well0" -v w1="$well128" -v w2="$well255" -v su="$settle
   printf "well_v_code128 = %.5f\n", w1
   printf "well_v_code255 = %.5f\n", w2
   if (su != "" && sd != "") printf "dac_settle_ns = %.3f\n", (su > sd ? su : sd)
+  if (tu != "" && td != "") printf "dac_tau_ns = %.3f\ndac_tau_up_ns = %.3f\ndac_tau_down_ns = %.3f\n", (tu > td ? tu : td), tu, td
   printf "dac_loop_gain_db_code0 = %.2f\n", g0
   printf "dac_loop_gain_db_code255 = %.2f\n", g1
   printf "dac_unity_mhz_code0 = %.2f\n", u0 / 1e6
@@ -251,3 +264,4 @@ awk -v r="$rail" -v w0="$well0" -v w1="$well128" -v w2="$well255" -v su="$settle
   printf "dac_power_mw = %.4f\n", p * 1e3
 }'
 [ -n "$settle_up" ] && [ -n "$settle_down" ] || { echo "dac.sh: no settling figure (up '$settle_up', down '$settle_down')" >&2; exit 1; }
+[ -n "$tau_up" ] && [ -n "$tau_down" ] || { echo "dac.sh: no settling time constant (up '$tau_up', down '$tau_down')" >&2; exit 1; }

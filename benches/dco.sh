@@ -96,10 +96,33 @@ run_bands() {
     echo ".control"
     echo "set num_threads=1"
     echo "option method=trap"
-    echo "save p0 vring#branch"
+    echo "save p0 en vring#branch"
+    local code well
+    # Ring start for the loop model: band 64 at the middle well voltage, p0's rising edges from en
+    # at the DCO's pin. It runs first in its deck, so it starts from the same operating point as
+    # every band row.
+    if [ "$first" = 64 ]; then
+      well=${wells#*128:}
+      well=${well%% *}
+      echo "alter vwell_source dc = $well"
+      echo "let band = 64"
+      set_band_lines
+      echo "rusage time"
+      echo "tran 20e-12 40e-9 0 20e-12"
+      echo "rusage time"
+      echo "let t_en = -1"
+      echo "meas tran t_en when v(en)=$half rise=1"
+      echo "echo START_EN \$&t_en"
+      echo "let k = 1"
+      echo "while k <= 40"
+      echo "  let t_edge = -1"
+      echo "  meas tran t_edge when v(p0)=$half rise=\$&k"
+      echo "  echo START_EDGE \$&k \$&t_edge"
+      echo "  let k = k + 1"
+      echo "end"
+    fi
     echo "let stop_time = 30e-9"
     echo "let max_step = 20e-12"
-    local code well
     for entry in $wells; do
       code=${entry%%:*}
       well=${entry#*:}
@@ -300,6 +323,22 @@ bands)
   power=$(awk '$2 == 64 && $3 == 128 { print $6 }' "$work/rows.txt")
   awk -v p="$power" 'BEGIN { exit !(p > 0) }' || fail "power measure failed"
   echo "dco_power_mw = $power"
+
+  # The first steady cycle begins at the first rising p0 edge from which every period lies
+  # within 1% of the mean of the last three. A start needs ten edges in the 40 ns to count.
+  awk '$1 == "START_EN" { en = $2 } $1 == "START_EDGE" && $3 > 0 { t[++n] = $3 }
+    END {
+      if (!(en > 0) || n < 10) exit 1
+      final = (t[n] - t[n - 3]) / 3
+      first = n - 3
+      for (k = n - 4; k >= 1; k--) {
+        p = t[k + 1] - t[k]
+        if (p > 1.01 * final || p < 0.99 * final) break
+        first = k
+      }
+      if (!(t[first] > en)) exit 1
+      printf "dco_start_ns = %.3f\ndco_start_period_ps = %.2f\n", (t[first] - en) * 1e9, final * 1e12
+    }' "$work/bands_64.log" || fail "no ring start in $work/bands_64.log"
   ;;
 oper)
   if [ -n "${WELL_V5:-}" ]; then

@@ -1,5 +1,6 @@
 #!/bin/bash
 # Divider testbench: division, p4 copy, retiming delays, hold margin, duty and power.
+# usage: benches/div.sh [delay]
 set -euo pipefail
 
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
@@ -36,6 +37,17 @@ result() {
   fi
   echo "$value"
 }
+
+# div after p0 and div4 after p4 at N = 16 and 640 MHz alone, for the loop model
+if [ "${1:-}" = delay ]; then
+  run_case n16_640 16 640 000000010
+  p0=$(result n16_640 tcq_p0)
+  p4=$(result n16_640 tcq_p4)
+  awk -v p0="$p0" -v p4="$p4" 'BEGIN {
+    printf "div_delay_ps = %.1f\ndiv4_delay_ps = %.1f\n", p0 * 1e12, p4 * 1e12 }'
+  exit 0
+fi
+[ -z "${1:-}" ] || { echo "div: unknown mode $1" >&2; exit 2; }
 
 # Start states of n1 to n9 are the illegal states that take longest to clear (16, 23 and 28
 # clocks for N = 14, 16 and 18), so the periods measured after two output periods also check

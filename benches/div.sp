@@ -107,6 +107,7 @@ let lag2 = (g2 - e2) / period
 let lagf = (h1 - f1) / period
 let tcq = (e1 - k1) - period * floor((e1 - k1) / period)
 let tcq_p0 = (e1 - c1) - period * floor((e1 - c1) / period)
+let tcq_p4 = (g1 - c1 - period / 2) - period * floor((g1 - c1 - period / 2) / period)
 let skew = (g1 - e1) - period / 2
 let interp = (k1 - c1) - period * floor((k1 - c1) / period)
 let interp_same = (r1 - c1) - period * floor((r1 - c1) / period)
@@ -121,6 +122,7 @@ echo "result lag2 = $&lag2"
 echo "result lagf = $&lagf"
 echo "result tcq = $&tcq"
 echo "result tcq_p0 = $&tcq_p0"
+echo "result tcq_p4 = $&tcq_p4"
 echo "result skew = $&skew"
 echo "result interp = $&interp"
 echo "result interp_same = $&interp_same"

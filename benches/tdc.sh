@@ -1,11 +1,11 @@
 #!/bin/bash
 # codelock_tdc testbench around benches/tdc.sp
-# usage: benches/tdc.sh vernier | cal | ci | full
+# usage: benches/tdc.sh vernier | dword | cal | ci | full
 # Conversions run in chunks, TDC_JOBS ngspice processes at once (default 2). TDC_SWEEP=full
 # turns ci into the full sweep, for the make target that runs it through the tdcsweep bench.
 set -euo pipefail
 
-mode=${1:?usage: tdc.sh vernier | cal | ci | full}
+mode=${1:?usage: tdc.sh vernier | dword | cal | ci | full}
 [ "$mode" = ci ] && [ "${TDC_SWEEP:-}" = full ] && mode=full
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 root=$PWD
@@ -107,7 +107,8 @@ run_deck() {
 }
 
 # One deck: CONVFILE's conversions in FOLDER. Every row must carry each time and word; a failed
-# measure leaves -1 (the div edge, column 11, may be absent where no div edge is near). The
+# measure leaves -1 (the div edge, column 11, may be absent where no div edge is near, and the
+# late start, column 18, is checked by the modes that use it). The
 # phase pairs at the sampler clock (columns 16 and 17) are required in the normal and D modes
 # only: in these decks the first K-mode conversion after a D-mode one has no sampler clock in its
 # slot, so the measure finds the next slot's clock or, at the end of a deck, none. The K words
@@ -136,7 +137,7 @@ deck() {
   [ -s "$folder/rows.txt" ] || { echo "tdc: no conversions measured in $folder" >&2; return 1; }
   awk -v n="$count" -v f="$folder" '
     NR == FNR { mode[FNR] = $5; next }
-    NF != 17 { bad++ }
+    NF != 18 { bad++ }
     { for (i = 2; i <= 10; i++) if ($i + 0 < 0) bad++; if (mode[FNR] < 2) for (i = 16; i <= 17; i++) if ($i + 0 < 0) bad++; rows++ }
     END { if (bad || rows != n) { printf "tdc: %s: %d failed measures, %d of %d rows\n", f, bad, rows, n > "/dev/stderr"; exit 1 } }' "$folder/conv" "$folder/rows.txt"
 }
@@ -303,7 +304,45 @@ case $mode in
       { echo "tdc: meas vernier failed" >&2; cat "$dir/vernier.out" >&2; exit 1; }
     cat "$dir/vernier.out"
     awk '$11 == 1 && $12 > worst { worst = $12 } END { printf "tdc_done_ns = %.3f\n", worst / 1000 }' "$dir/vernier.rows"
-    awk '$1 == "vernier_step_ps" { print "tdc_step_ps =", $3 } $1 == "vernier_cover" { print "tdc_cover =", $3 }' "$dir/vernier.out"
+    awk '$1 == "vernier_step_ps" { print "tdc_step_ps =", $3 } $1 == "vernier_cover" { print "tdc_cover =", $3 }
+      $1 == "vernier_offset_steps" { print "tdc_offset_steps =", $3 }' "$dir/vernier.out"
+    ;;
+
+  dword)
+    # Two D words and a reference 2.5 ns ahead of div in the normal mode, at 640 MHz with ref
+    # and div on one instant at the sources, so div reaches its pin after ref and the clear has
+    # ended before either path's edge. The D words give D in steps. The early word must read
+    # the early end through the late start, and it gives the latest done.
+    plan=$dir/dword.plan
+    T=$(period_of 640)
+    {
+      echo "d0 0 0 $T -300 1 2000 8500 1"
+      echo "d1 0 0 $T -300 1 2000 8500 1"
+      echo "early -2500 -2500 $T -300 0 2000 8500 1"
+    } > "$plan"
+    jobs=1
+    convert dword "$plan" 25000 0 1 0 16 1000
+    awk -v stages="$stages" '
+      {
+        ones = 0; clean = 1; last = 1
+        for (i = 0; i < stages; i++) {
+          b = int($(5 + int(i / 10)) / 2 ^ (i % 10)) % 2
+          if (b && !last) clean = 0
+          last = b; ones += b
+        }
+        if ($11 != 1 || !clean) { printf "tdc: word %s without done or not a thermometer code\n", $1 > "/dev/stderr"; bad++ }
+        if (!($20 > 0)) { printf "tdc: no late start in word %s\n", $1 > "/dev/stderr"; bad++ }
+        if ($1 ~ /^d/) {
+          if (ones <= 0 || ones >= stages) { printf "tdc: D word %s reads %d, at an end of the vernier\n", $1, ones > "/dev/stderr"; bad++ }
+          d += ones; nd++
+        } else if (ones != stages) { printf "tdc: early word reads %d, not the early end\n", ones > "/dev/stderr"; bad++ }
+        late += $20; n++
+        if ($12 > done) done = $12
+      }
+      END {
+        if (bad || nd != 2 || n != 3) exit 1
+        printf "tdc_d_code = %.3f\ntdc_late_start_ns = %.4f\ntdc_word_done_ns = %.3f\n", d / nd, late / n / 1000, done / 1000
+      }' "$dir/dword.rows" || { echo "tdc: D words failed, rows in $dir/dword.rows" >&2; exit 1; }
     ;;
 
   cal)

@@ -152,7 +152,8 @@ let pw = (v(p0) gt v(p4)) + 2 * (v(p1) gt v(p5)) + 4 * (v(p2) gt v(p6)) + 8 * (v
 
 * Per conversion, at the TDC pins: the rising reference edge, the rising p0 and div edges after
 * tr - window, the end of the clear, the start and stop at their latches, the sampler clock,
-* the phase pairs at the sampler clock less early and plus late, done, and the word.
+* the phase pairs at the sampler clock less early and plus late, done, the word, and the late
+* start at the stop latch after the start at its own.
 let k = first
 while k < first + count
   let tr = -1
@@ -170,6 +171,8 @@ while k < first + count
   meas tran tsp when v(xdut.stop)=$&h rise=1 from=$&tr
   let tck = -1
   meas tran tck when v(xdut.sck)=$&h rise=1 from=$&tfrom
+  let tlt = -1
+  meas tran tlt when v(xdut.late)=$&h rise=1 from=$&tr
   let tdone = -1
   meas tran tdone when v(done)=$&h rise=1 from=$&tr
   let tdone = (tdone - tr) * 1e12
@@ -199,7 +202,11 @@ while k < first + count
   let stc = (tst - tcl) * 1e12
   let spc = (tsp - tcl) * 1e12
   let ckd = (tck - tr) * 1e12
-  echo "$&k $&tr $&wa $&wb $&wc2 $&wd2 $&wc $&wd $&wn $&tdone $&ofs $&dly $&stc $&spc $&ckd $&pa $&pb" >> rows.txt
+  let lst = -1
+  if tlt > 0 & tst > 0
+    let lst = (tlt - tst) * 1e12
+  end
+  echo "$&k $&tr $&wa $&wb $&wc2 $&wd2 $&wc $&wd $&wn $&tdone $&ofs $&dly $&stc $&spc $&ckd $&pa $&pb $&lst" >> rows.txt
   let k = k + 1
 end
 .endc

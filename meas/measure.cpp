@@ -507,8 +507,14 @@ std::vector<FineWord> fine_words(const Table& table, int stages)
     return words;
 }
 
-// Least-squares step of code against delay over the words inside the chain
-double fit_step(const std::vector<double>& delay, const std::vector<FineWord>& words, const std::vector<bool>& use)
+// Least-squares line of code against delay over the words inside the chain: the step (the
+// inverse slope) and the code at zero delay
+struct Line {
+    double step;
+    double offset;
+};
+
+Line fit_line(const std::vector<double>& delay, const std::vector<FineWord>& words, const std::vector<bool>& use)
 {
     long double count = 0, sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
     for (std::size_t r = 0; r < delay.size(); ++r) {
@@ -523,10 +529,15 @@ double fit_step(const std::vector<double>& delay, const std::vector<FineWord>& w
     const long double spread = count * sum_xx - sum_x * sum_x;
     if (count < 2 || !(spread > 0))
         throw Failure("too few conversions inside the chain to fit a step");
-    const double slope = static_cast<double>((count * sum_xy - sum_x * sum_y) / spread);
+    const long double slope = (count * sum_xy - sum_x * sum_y) / spread;
     if (!(slope > 0))
         throw Failure("fine does not rise with the start-to-stop delay");
-    return 1 / slope;
+    return {static_cast<double>(1 / slope), static_cast<double>((sum_y - slope * sum_x) / count)};
+}
+
+double fit_step(const std::vector<double>& delay, const std::vector<FineWord>& words, const std::vector<bool>& use)
+{
+    return fit_line(delay, words, use).step;
 }
 
 }  // namespace
@@ -671,7 +682,8 @@ Figures vernier(const Options& options)
     for (std::size_t r = 0; r < rows; ++r)
         if (done[r] <= 0.5)
             ++missing;
-    const double step = fit_step(delay, words, inside);
+    const Line line = fit_line(delay, words, inside);
+    const double step = line.step;
 
     // every clean word with done, in delay order, must not fall
     std::vector<std::size_t> order;
@@ -693,6 +705,7 @@ Figures vernier(const Options& options)
 
     return {{"vernier_step_ps", step, false},
             {"vernier_cover", stages * step / cover, false},
+            {"vernier_offset_steps", line.offset, false},
             {"vernier_code_min", static_cast<double>(lowest), true},
             {"vernier_code_max", static_cast<double>(highest), true},
             {"vernier_bubbles", static_cast<double>(bubbles), true},

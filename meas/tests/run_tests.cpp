@@ -358,13 +358,15 @@ int code_of(const std::vector<double>& row)
     return code;
 }
 
-// vernier words: start-to-stop delay from -20 to 600 ps against a chain of the given step
-std::vector<std::vector<double>> vernier_rows(double step)
+// vernier words: start-to-stop delay from -20 to 600 ps against a chain of the given step, which
+// reads the delay in steps plus the offset, rounded
+std::vector<std::vector<double>> vernier_rows(double step, double offset = 0)
 {
     std::vector<std::vector<double>> data;
     for (double delay = -20; delay <= 600; delay += 7) {
         std::vector<double> row = {delay};
-        thermometer(row, std::min(stages, std::max(0, static_cast<int>(std::floor(delay / step)))));
+        const int code = static_cast<int>(std::floor(delay / step + offset + 0.5));
+        thermometer(row, std::min(stages, std::max(0, code)));
         row.push_back(1);
         data.push_back(row);
     }
@@ -668,6 +670,11 @@ std::vector<Case> cases()
              return all({near(r, "vernier_step_ps", 12, 0.1), near(r, "vernier_cover", 40 * 12 / 200.0, 0.01),
                          near(r, "vernier_code_min", 0, 0), near(r, "vernier_code_max", 40, 0),
                          near(r, "vernier_fails", 0, 0)});
+         }},
+        {"vernier count at zero delay", [] {
+             const Result early = vernier_run(vernier_rows(12, 3.5)), late = vernier_run(vernier_rows(15, -1.5));
+             return all({near(early, "vernier_offset_steps", 3.5, 0.15), near(early, "vernier_step_ps", 12, 0.1),
+                         near(late, "vernier_offset_steps", -1.5, 0.15), near(late, "vernier_step_ps", 15, 0.15)});
          }},
         {"vernier rows in either order", [] {
              std::vector<std::vector<double>> data = vernier_rows(20);

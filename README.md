@@ -188,7 +188,7 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 
 | Bench | What it runs |
 |---|---|
-| blocks | phase loads, the DAC's well window and settling, the vernier's step and range, the DCO over every band at three codes |
+| blocks | phase loads, the DAC's well window and settling, the vernier's step and range, two D words and an early reference, the divider's delays at N = 16, the time to `bias_ok`, the DCO over every band at three codes and its start, then the loop model on those figures |
 | loop | the TDC's calibration words at the corner, then the transistor loop run (below) and beside it the divider-edge bench on the same calibration: the real divider and TDC, sixteen words in one deck, 30 ps apart around the zero and on to 1.15 periods late and 0.96 period early, through the controller's decoder |
 | tdcsweep | the TDC with the reference moved against `div` at 640 MHz from 760 ps early to 640 ps late, in 60 ps steps and then in 20 ps steps across the vernier to 80 ps past both its ends as the first steps found them, and in 2.5 ns steps over most of the reference period |
 | vernier | the vernier in calibration mode over seven start-to-stop delays |
