@@ -22,6 +22,10 @@ vdd=$SIGNOFF_VDD
 readat=8000
 refhigh=2500
 
+# div's high time at the sources, or half its period where empty. The calibration makes div fall
+# with the reference (below).
+divhigh=""
+
 # Sampler check window: a coarse bit is checked where its phase pair keeps its order from
 # EARLY ps before to LATE ps after the sampler clock crosses half supply at the TDC.
 early=40
@@ -37,17 +41,18 @@ late=80
 # conversion costs the simulator little. The phases have 60 ps edges at the sources.
 # sources CONVFILE DIVPERIOD CONT WITHDIV
 sources() {
-  awk -v divperiod="$2" -v cont="$3" -v withdiv="$4" -v refhigh="$refhigh" '
+  awk -v divperiod="$2" -v cont="$3" -v withdiv="$4" -v refhigh="$refhigh" -v divhigh="$divhigh" '
     function floor(v) { return (v < 0 && int(v) != v) ? int(v) - 1 : int(v) }
     function add(k, t, lv, e) { if (lv == lvl[k]) return
       pts[k] = pts[k] sprintf(" %.3fp %s %.3fp %s", t, lvl[k] ? "{vdd}" : 0, t + e, lv ? "{vdd}" : 0); lvl[k] = lv }
-    # square wave of period P and high time P/2 rising at t0, cut to [s0, s1), on source k
-    function square(k, t0, P, s0, s1,   j, tr) {
-      add(k, s0, (s0 - t0 - P * floor((s0 - t0) / P)) < P / 2, 100)
+    # square wave of period P and high time H (divhigh or P/2) rising at t0, cut to [s0, s1), on source k
+    function square(k, t0, P, s0, s1,   j, tr, H) {
+      H = divhigh == "" ? P / 2 : divhigh
+      add(k, s0, (s0 - t0 - P * floor((s0 - t0) / P)) < H, 100)
       for (j = floor((s0 - t0) / P); t0 + j * P < s1; j++) {
         tr = t0 + j * P
         if (tr > s0 + 100 && tr < s1 - 100) add(k, tr, 1, 100)
-        if (tr + P / 2 > s0 + 100 && tr + P / 2 < s1 - 100) add(k, tr + P / 2, 0, 100)
+        if (tr + H > s0 + 100 && tr + H < s1 - 100) add(k, tr + H, 0, 100)
       }
     }
     { i = n++; r[i] = $1; x[i] = $2; per[i] = $3; a[i] = $4; md[i] = $5; s0[i] = $6; s1[i] = $7; pre[i] = $8 }
@@ -309,21 +314,32 @@ case $mode in
   cal)
     # Calibration words as the controller takes them in lock, at CAL_MHZ (default 640) and
     # ratio CAL_RATIO (16), with the reference on div at the TDC pins. The controller averages
-    # sixteen words a mode. The deck converts all sixteen D words, but TDC_CAL_K_WORDS (default
-    # 4) in each K mode, and the table gives each K word to the calibration 16 / TDC_CAL_K_WORDS
-    # times, in turn. With no noise in the simulation a K word repeats: in the 25 calibrations
-    # of sixteen words a mode kept from the runs of 2026-12-21 and 2026-12-22, every K1 and every
-    # K2 word of a calibration read one count. D words are all converted, because their coarse
-    # bits did not repeat: at ss the sixteen read one octant ten times and its neighbour six, and
-    # the zero octant is the majority of them. TDC_CAL_K_WORDS=16 converts every K word.
+    # sixteen words a mode. The deck converts TDC_CAL_D_WORDS D words (default 16) and
+    # TDC_CAL_K_WORDS (default 4) in each K mode, and the table gives each converted word to the
+    # calibration in turn until its mode has sixteen. With no noise in the simulation a K word
+    # repeats: in the 25 calibrations of sixteen words a mode kept from the runs of 2026-12-21 and
+    # 2026-12-22, every K1 and every K2 word of a calibration read one count. The D words' coarse
+    # bits once split at ss, ten words on one octant and six on its neighbour, one word a deck
+    # apart from the rest. That was the late sampler clock described below, and
+    # cal_d_coarse_bytes counts the coarse bytes the converted D words read.
     mhz=${CAL_MHZ:-640}
     ratio=${CAL_RATIO:-16}
     k_words=${TDC_CAL_K_WORDS:-4}
-    case $k_words in
-      1 | 2 | 4 | 8 | 16) ;;
-      *) echo "tdc: TDC_CAL_K_WORDS must divide 16, not $k_words" >&2; exit 2 ;;
-    esac
+    d_words=${TDC_CAL_D_WORDS:-16}
+    for count in "$k_words" "$d_words"; do
+      case $count in
+        1 | 2 | 4 | 8 | 16) ;;
+        *) echo "tdc: TDC_CAL_K_WORDS and TDC_CAL_D_WORDS must divide 16, not $count" >&2; exit 2 ;;
+      esac
+    done
     T=$(period_of "$mhz")
+
+    # div falls with the reference. Cut to the slots at its own half period it stayed high to the
+    # end of each slot and fell only 2 ns before the next conversion's edge, while the sampler
+    # pulse's line had not recovered at ss. Every D word after a deck's first then got its sampler
+    # clock 363 ps late, when the line came back, and read an octant two spacings on (ss, 560 and
+    # 720 MHz). In the IP div is low for half a reference period before each edge.
+    divhigh=$refhigh
 
     # The divider's deck gives where the divider puts div after p0. A probe conversion alongside
     # gives the sources' delays to the TDC pins, with the reference and div on one instant and
@@ -344,25 +360,33 @@ case $mode in
     # the decks' queue rank, where the caller gives one (benches/bin/ngspice)
     [ -z "${TDC_CAL_RANK:-}" ] || export CODELOCK_SPICE_RANK=$TDC_CAL_RANK
     plan=$dir/cal.plan
-    awk -v T="$T" -v tdiv="$tdiv" -v skew="$skew" -v lag="$lag" -v nk="$k_words" 'BEGIN {
+    # With TDC_CAL_SETTLE=1 every deck begins with a D conversion that is not counted. A deck's
+    # first D word, which follows no conversion, read one count above the rest (ss, 560 MHz).
+    settle=0
+    [ "${TDC_CAL_SETTLE:-0}" = 1 ] && settle=$jobs
+    awk -v T="$T" -v tdiv="$tdiv" -v skew="$skew" -v lag="$lag" -v nk="$k_words" -v nd="$d_words" -v ns="$settle" 'BEGIN {
       x = -skew; arel = -x - tdiv + lag
-      for (m = 1; m <= 3; m++) for (i = 0; i < (m == 1 ? 16 : nk); i++)
+      for (i = 0; i < ns; i++) printf "s_%d 0 %.3f %.3f %.3f 1 2000 8500 1\n", i, x, T, arel
+      for (m = 1; m <= 3; m++) for (i = 0; i < (m == 1 ? nd : nk); i++)
         printf "%s_%d 0 %.3f %.3f %.3f %d 2000 8500 1\n", (m == 1 ? "d" : (m == 2 ? "k1" : "k2")), i, x, T, arel, m }' > "$plan"
     convert cal "$plan" "$(awk -v T="$T" -v n="$ratio" 'BEGIN { print n * T }')" 0 1 0 "$ratio" 1000
     # sixteen rows a mode, the converted words of a K mode in turn
     table=$dir/cal_words.txt
-    words "$dir/cal.rows" | awk -v nk="$k_words" '
+    words "$dir/cal.rows" | awk -v nk="$k_words" -v nd="$d_words" '
       NR == 1 { print; next }
       { split($1, id, "_"); line = $0; sub(/^[a-z0-9]*_[0-9]* /, "", line); row[id[1], id[2]] = line }
       END {
         split("d k1 k2", mode, " ")
         for (m = 1; m <= 3; m++) for (r = 0; r < 16; r++) {
-          i = m == 1 ? r : r % nk
+          i = r % (m == 1 ? nd : nk)
           if (!((mode[m], i) in row)) { printf "tdc: no calibration word %s_%d\n", mode[m], i > "/dev/stderr"; exit 1 }
           print mode[m], row[mode[m], i]
         }
       }' > "$table"
     echo "cal_k_words_converted = $k_words"
+    echo "cal_d_words_converted = $d_words"
+    # different coarse bytes among the converted D words
+    awk '$1 ~ /^d_/ { seen[$9] = 1 } END { printf "cal_d_coarse_bytes = %d\n", length(seen) }' "$dir/cal.rows"
     # largest spread of the fine count over the converted words of a K mode
     words "$dir/cal.rows" | awk 'NR > 1 && $1 ~ /^k/ { split($1, id, "_"); c = $11; k = gsub(/1/, "", c)
         if (!(id[1] in lo) || k < lo[id[1]]) lo[id[1]] = k; if (!(id[1] in hi) || k > hi[id[1]]) hi[id[1]] = k }
@@ -374,6 +398,9 @@ case $mode in
       END { printf "cal_d_code = %.3f\ncal_k1_code = %.3f\ncal_k2_code = %.3f\n", s["d"] / n["d"], s["k1"] / n["k1"], s["k2"] / n["k2"]
             printf "cal_k_codes = %.3f\ncal_ref_offset_ps = %.3f\n", s["k2"] / n["k2"] - s["k1"] / n["k1"], w }' "$table"
     awk '$1 ~ /^d_/ || $1 ~ /^k/ { if (n++ == 0 || $15 < low) low = $15 } END { printf "cal_start_after_clear_ps = %.3f\n", low }' "$dir/cal.rows"
+    # The first stop edge after the reference can be the last phase pulse still in the lines, which
+    # reads negative with a good word: at ss and 720 MHz the K2 stop (p4) rose 791.6 ps before the
+    # clear ended and had fallen by then, and the K2 words read one spacing above the K1 words.
     awk '{ if (n++ == 0 || $16 < low) low = $16 } END { printf "cal_stop_after_clear_ps = %.3f\n", low }' "$dir/cal.rows"
     times > "$dir/cal_times.txt"
     awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cal_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$dir/cal_times.txt"

@@ -149,10 +149,11 @@ the error and no phase sampler takes part. D, K and the coarse zero come from th
 calibration words at the corner (`benches/tdc.sh cal`, with the reference on `div`), averaged
 by the controller's own calibration logic over sixteen words a mode, as the controller will take
 them after pulling in with the design zero and K = 17. The bench converts all sixteen D words but
-four in each K mode, and gives each K word to the calibration four times: a noise-free simulation
-repeats a K word, and every K1 and K2 word of the 25 earlier sixteen-word calibrations read one
-count, while the D words' coarse bits split between two octants at ss. The filter gains are
-scaled from their typical values by the measured DCO gain and K. The proportional path takes back
+four in each K mode, and gives each K word to the calibration four times, because a noise-free
+simulation repeats a K word (every K1 and K2 word of the 25 earlier sixteen-word calibrations read
+one count). The `cal` bench takes the same calibration at both ends of the range, 560 MHz
+(N = 14) and 720 MHz (N = 18), and row cal_ends requires the controller to accept both. The
+filter gains are scaled from their typical values by the measured DCO gain and K. The proportional path takes back
 about a quarter of an error a cycle, and the integral's zero sits near 0.34 MHz, so the start's
 frequency error is taken up within the ten settling cycles; with half that integral the
 proportional path still held the error as a static offset of 15 to 20 ps.
@@ -197,6 +198,7 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | div | the divider at N = 14 to 18 up to 850 MHz, its half-phases against half-way |
 | dcostart | the ring's start from six states at the IP's phase loads |
 | dactaps | the DAC string's taps over every code |
+| cal | the TDC's calibration words at 560 MHz (N = 14) and 720 MHz (N = 18), each table through the controller's own calibration |
 
 `make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
 2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which

@@ -366,6 +366,26 @@ and the run started with almost none, and the reference spur of the CI run of e5
 TDC bench deck in the D mode), set by four long-channel inverters, and the set-reset latch holds
 the bits after it. With it the spur of the CI run of 555ae8a was -51.5, -46.9 and -71.1 dBc.
 
+**Calibration refused at the ends of the range.** At ss the controller's calibration refused the
+word table at 720 MHz (N = 18), as the loop bench found, and at 560 MHz (N = 14) as well. The D
+words read octants 5 and 7 at 720 MHz and 4 and 6 at 560 MHz, and the calibration takes a table
+only if every D word's octant lies beside the majority. The calibration deck cut `div` to each
+conversion's slot, so `div` stayed high to the slot's end and was low for only 1.9 ns before the
+next conversion. In the D mode `div` starts the sampler pulse, whose long-channel line had not
+recovered by then, so every D word after a deck's first got its sampler clock 363 ps late and
+read the octant two spacings on. In the IP `div` is low for half a reference period. The deck now
+lets `div` fall with the reference, 2.5 ns after its edge, and every D word of an end reads one
+coarse byte. The earlier split of the sixteen D words at ss (ten on one octant, six on its
+neighbour) was the same fault, in the first word of each of the six decks. A deck's first D word,
+which follows no conversion, still reads one count above the rest at 560 MHz, so the `cal` bench
+starts each deck with a D conversion that is not counted. The TDC and the divider are unchanged
+(TDC calibration bench at ss, schematic, 2026-12-22).
+
+The stop edge that the bench printed 791.6 ps before the clear's end at 720 MHz is no fault. In
+the K2 mode the first stop edge after the reference is the previous p4 pulse still in the lines,
+and it has fallen at the latch before the clear ends, because the K2 words read 15 against 7 for
+K1, 8 steps of 21.5 ps against a spacing of 174 ps.
+
 ## Decoder and divider-edge bench
 
 **Divider-edge bench too slow.** Every conversion needs sixteen DCO cycles, because the real
