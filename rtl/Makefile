@@ -62,6 +62,10 @@ synth:
 smoke: cosim
 	cd .. && $(NGSPICE) -b tests/rtl/cosim_smoke.sp
 
+# cal_ss_720.txt and cal_octants_apart.txt are word tables written by the TDC calibration
+# bench (benches/tdc.sh cal) at ss, 720 MHz and N = 18, schematic, 2026-12-22: the first after
+# the deck let div fall with the reference, the second before, with the D words' octants two
+# spacings apart.
 # Unit testbenches and the decoder sweep print "TESTS passed failed". Lint,
 # synthesis, each decode_table run and the ngspice smoke deck count as one test
 # each. The smoke deck gets its own copy of the design so that the main cosim
@@ -109,7 +113,10 @@ test: $(UNIT)/decode_table.vvp
 	printf '%s\n' 'd_cal = 164' 'k_cal = 134' 'zero_octant = 1' > $(UNIT)/cal_expected.txt; \
 	label=calibration_table; check sh -c "$$table +cal +table=$(TABLES)/cal_good.txt > $(UNIT)/cal_out.txt && \
 	  grep -E '^(d_cal|k_cal|zero_octant) = ' $(UNIT)/cal_out.txt | diff $(UNIT)/cal_expected.txt -"; \
-	for bad in factor_two swapped short; do \
+	printf '%s\n' 'd_cal = 144' 'k_cal = 64' 'zero_octant = 5' > $(UNIT)/cal_ss_720_expected.txt; \
+	label=calibration_table_ss_720; check sh -c "$$table +cal +table=$(TABLES)/cal_ss_720.txt > $(UNIT)/cal_ss_720_out.txt && \
+	  grep -E '^(d_cal|k_cal|zero_octant) = ' $(UNIT)/cal_ss_720_out.txt | diff $(UNIT)/cal_ss_720_expected.txt -"; \
+	for bad in factor_two swapped short octants_apart; do \
 	  label=calibration_table_$$bad; refuse $$table +cal +table=$(TABLES)/cal_$$bad.txt; \
 	done; \
 	label=calibration_table_missing; refuse $$table +cal +table=$(UNIT)/no_such_table.txt; \
