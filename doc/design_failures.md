@@ -372,19 +372,21 @@ words read octants 5 and 7 at 720 MHz and 4 and 6 at 560 MHz, and the calibratio
 only if every D word's octant lies beside the majority. The calibration deck cut `div` to each
 conversion's slot, so `div` stayed high to the slot's end and was low for only 1.9 ns before the
 next conversion. In the D mode `div` starts the sampler pulse, whose long-channel line had not
-recovered by then, so every D word after a deck's first got its sampler clock 363 ps late and
-read the octant two spacings on. In the IP `div` is low for half a reference period. The deck now
-lets `div` fall with the reference, 2.5 ns after its edge, and every D word of an end reads one
-coarse byte. The earlier split of the sixteen D words at ss (ten on one octant, six on its
-neighbour) was the same fault, in the first word of each of the six decks. A deck's first D word,
-which follows no conversion, still reads one count above the rest at 560 MHz, so the `cal` bench
-starts each deck with a D conversion that is not counted. The TDC and the divider are unchanged
-(TDC calibration bench at ss, schematic, 2026-12-22).
+recovered by then, so every D word after a deck's first got its sampler clock 363 ps late and read
+the octant two spacings on. In the IP `div` is low for half a reference period. The deck now lets
+`div` fall with the reference, 2.5 ns after its edge, and every D word of an end reads one coarse
+byte. The earlier split of the loop bench's sixteen D words at ss (ten on one octant, six on its
+neighbour) fits the same fault, with a good first word in each of its six decks. A deck's first D
+word, which follows no conversion, still reads one count above the rest at 560 MHz, so the `cal`
+bench starts each deck with a D conversion that is not counted. The TDC and the divider are
+unchanged. The controller now takes D = 136, K = 88 and zero octant 4 at 560 MHz and D = 144,
+K = 64 and zero octant 5 at 720 MHz, in eighths of a step (`cal` bench at ss, schematic,
+2026-12-22).
 
-The stop edge that the bench printed 791.6 ps before the clear's end at 720 MHz is no fault. In
-the K2 mode the first stop edge after the reference is the previous p4 pulse still in the lines,
-and it has fallen at the latch before the clear ends, because the K2 words read 15 against 7 for
-K1, 8 steps of 21.5 ps against a spacing of 174 ps.
+The stop edge that the bench printed 791.6 ps before the clear's end at 720 MHz is no fault. In the
+K2 mode the first stop edge after the reference is the previous p4 pulse still in the lines, and it
+has fallen at the latch before the clear ends. The K2 words show it, reading 15 against 7 for K1,
+which is 8 steps of 21.5 ps against a spacing of 174 ps.
 
 ## Decoder and divider-edge bench
 
