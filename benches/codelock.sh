@@ -18,9 +18,10 @@ export MEAS=$root/build/bin/meas
 # other, comes first. Until the CI run of 68809ea the loop bench had pools of six and three slots
 # and the other benches one of five, niced: fourteen runs on eight cores cost more CPU a run, and in the tail
 # of that run three cores stood idle while the block benches queued for their five slots.
-# nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core.
+# nproc answers 1 under signoff, which sets OMP_NUM_THREADS, so the slots count every core. A
+# bench run by hand beside other work can take a pool of its own with fewer slots.
 export PATH=$root/benches/bin:$PATH
-export CODELOCK_SPICE_POOL=all CODELOCK_SPICE_SLOTS=$(nproc --all)
+export CODELOCK_SPICE_POOL=${CODELOCK_SPICE_POOL:-all} CODELOCK_SPICE_SLOTS=${CODELOCK_SPICE_SLOTS:-$(nproc --all)}
 [ "$mode" = loop ] || renice -n 10 $$ > /dev/null
 
 results=$SIGNOFF_DIR/results
