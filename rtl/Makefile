@@ -25,7 +25,9 @@ BAND_STEP_DOWN ?= 108
 PARAMETERS := RATIO PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT DCO_GAIN BAND_STEP_UP BAND_STEP_DOWN
 
 DECODER    := codelock_tdc_norm.sv codelock_tdc_cal.sv
-CONTROLLER := $(filter-out codelock_cosim.sv,$(wildcard codelock_*.sv))
+CONTROLLER := $(DECODER) codelock_loop_filter.sv codelock_regs.sv codelock_lock_detect.sv \
+              codelock_lor.sv codelock_gain_scale.sv codelock_band_search.sv codelock_seq.sv \
+              codelock_ctrl.sv
 SOURCES    := $(CONTROLLER) codelock_cosim.sv
 TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv)) ../tests/rtl/decode_sweep.sv
 
@@ -49,6 +51,7 @@ $(UNIT)/decode_table.vvp: ../benches/decode_table.sv $(DECODER)
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module codelock_ctrl $(CONTROLLER)
 
 # The controller is synthesized without the co-simulation wrapper, and the decoder
 # also on its own.
