@@ -398,9 +398,9 @@ transistors() {
   for edge in $(seq 0 "$last_edge"); do
     t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
     word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
-    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(valid),v(inside)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
+    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(valid),v(inside),v(lor)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
     [ -n "$word" ] && [ -n "$flags" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
-    echo "$edge $word $(( flags >> 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
+    echo "$edge $word $(( (flags >> 2) & 1 )) $(( (flags >> 1) & 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
   done
   awk -v ref_file="$dir/tr_ref_edges.txt" -v div_file="$dir/tr_div_edges.txt" '
     BEGIN {
@@ -436,8 +436,8 @@ transistors() {
 
   # Each step's correction against the proportional path: the code change over the stepped
   # edge against the controller's KP times the change of the error there, both measured from the
-  # edges. KP is in 2^-16 code per eighth of a fine step. The integral adds KI / KP of it, about
-  # 5%.
+  # edges. KP is in 2^-16 code per eighth of a fine step. The integral adds KI / KP of it, 3/64
+  # as the controller scales them.
   local checks
   checks=$(awk -v late=$step_late -v back=$step_back -v kp="$kp" -v k="$k" -v period="$period" '
     { code[$1] = $2; error[$1] = $3 }
@@ -491,6 +491,7 @@ transistors() {
     echo "tr_preset_code = $code"
     echo "tr_kp = $kp"
     echo "tr_ki = $ki"
+    awk '$5 == 1 { n++ } END { printf "tr_lor_edges = %d\n", n }' "$dir/tr_cycles.txt"
     echo "tr_ref_period_ns = $(calc "$ref_period * 1e9")"
     echo "tr_aim_error_ppm = $(calc "$(value "$dir/tr.log" aim_ppm)")"
     echo "tr_aim_drift_ps = $(calc "$(value "$dir/tr.log" aim_drift) * 1e12")"
