@@ -120,8 +120,8 @@ of e596ec6; per-cycle readouts of the loop bench, schematic).
 
 ## How the loop is run
 
-The loop bench runs the whole loop on transistors, with the controller co-simulated in Icarus
-through ngspice's d_cosim. One run a corner starts with the reference 0.2 DCO period late and the
+The loop bench runs the whole loop on transistors, with the whole controller (`codelock_ctrl`)
+co-simulated in Icarus through ngspice's d_cosim. One run a corner starts with the reference 0.2 DCO period late and the
 filter five codes above the operating code, settles for ten reference cycles, holds for ten, and
 then steps the reference a quarter spacing late and on the next edge back. The start error and the
 worst error over the held cycles give the lock rows. Every word of the held cycles must be valid
@@ -151,11 +151,30 @@ by the controller's own calibration logic over sixteen words a mode, as the cont
 them after pulling in with the design zero and K = 17. The bench converts all sixteen D words but
 four in each K mode, and gives each K word to the calibration four times: a noise-free simulation
 repeats a K word, and every K1 and K2 word of the 25 earlier sixteen-word calibrations read one
-count, while the D words' coarse bits split between two octants at ss. The filter gains are
-scaled from their typical values by the measured DCO gain and K. The proportional path takes back
-about a quarter of an error a cycle, and the integral's zero sits near 0.34 MHz, so the start's
-frequency error is taken up within the ten settling cycles; with half that integral the
-proportional path still held the error as a static offset of 15 to 20 ps.
+count, while the D words' coarse bits split between two octants at ss.
+
+The controller starts in tracking through its own register bus. The bus is clocked in the
+reference domain, so the deck sends two bursts of bus-clock pulses, which the co-simulation wrapper
+ORs into the controller's reference input. On the first, before the ring starts, a small bus
+master in the wrapper sets preset and writes NORM (D, K, the zero octant and the operating band's
+DCO gain), BSTEP, BAND and CODE, and the controller scales KP and KI from K and the DCO gain while
+enable is still low. The second burst comes after the pause, just ahead of the reference, and
+carries the enable write. It cannot come earlier, because a tracking controller raises `lor` after
+two divider cycles without a reference word. The wrapper masks `done` until the first reference
+edge, since the TDC holds no word before it. At that edge it prints the GAIN register, the state
+and the number of writes into the run's log, and the bench fails unless all six writes were taken
+and the controller is tracking. The sign check uses the KP read back from GAIN.
+
+The model then replays the run (`codelock_model replay`) from the same preset band and code, D, K,
+zero octant and DCO gain, with the run's measured ring period, reference period, start phase and
+reference shifts. Its parameter file is written by the bench from this run alone: the operating
+band at five codes, the vernier step as the spacing at the calibration frequency over K, D as the
+stop delay with a zero offset (the D word holds both), the DAC's time constant from the buffer's
+unity-gain frequency at the preset code and its settling from a DAC bench run beside the
+calibration, and the divider delay, `bias_ok`, `done` and ring start from the transistor run. The
+late start and the div4 delay are not measured there, so the design's 1.2 ns and the div delay
+stand for them. `model_err_pct` is the RMS difference of the two per-cycle errors over the first
+20 cycles from the start, as a percentage of the start error, and the bench prints both tables.
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
