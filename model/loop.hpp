@@ -13,8 +13,6 @@
 
 namespace codelock {
 
-class Controller;
-
 // register addresses
 enum Register : int {
     reg_ctrl = 0,
@@ -39,9 +37,63 @@ struct Setup {
     // Code on the well before the DAC is enabled (the clamp holds it at the slow end).
     double start_well_code = 0.0;
 
-    // First rising reference edge; the period is the parameter file's.
+    // Count of the divider when the ring starts, which sets the phase of the divider cycle.
+    int divider_start_count = 0;
+
+    // First rising reference edge; the period is the parameter file's unless given.
     double first_reference_ps = 0.0;
+    double reference_period_ps = 0.0;
+
+    // A warm start, as the transistor run has it: the ring runs from time zero at this band and
+    // code with the well settled and bias_ok high, and follows the controller's band and code
+    // once it raises dco_en. The divider is placed so that one of its edges comes align_ps
+    // before the nominal reference edge align_edge.
+    bool warm = false;
+    int warm_ratio = 16;
+    int warm_band = 0;
+    double warm_code = 0;
+    long align_edge = 0;
+    double align_ps = 0;
 };
+
+// The controller's side of the loop. The model uses the Verilated controller; a test can put a
+// logic of its own in its place.
+struct LogicInputs {
+    bool ref_clk = false;
+    bool div_clk = false;
+    bool rst_n = false;
+    bool bus_write = false;
+    unsigned bus_addr = 0;
+    std::uint32_t bus_wdata = 0;
+    bool bias_ok = false;
+    std::uint8_t coarse = 0;
+    std::uint64_t fine = 0;
+    unsigned div_s = 0;
+    bool done = false;
+};
+
+struct LogicOutputs {
+    std::uint32_t bus_rdata = 0;
+    bool bias_en = false;
+    bool dco_en = false;
+    bool out_en = false;
+    unsigned ratio = 0;
+    unsigned band = 0;
+    double code = 0;  // the controller's 8-bit code; a test logic may give fractions
+    unsigned tdc_cal = 0;
+    bool locked = false;
+    bool lor = false;
+    unsigned cal_fail = 0;
+    unsigned state = 0;
+};
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+    virtual void evaluate(double time_ps, const LogicInputs& in, LogicOutputs& out) = 0;
+};
+
+std::unique_ptr<Logic> make_controller();
 
 // Every pin of the controller, with the ring's phases and the divider outputs beside them.
 struct Pins {
@@ -104,6 +156,7 @@ struct Cycle {
 class Loop {
 public:
     Loop(const Params& params, const Setup& setup = {});
+    Loop(const Params& params, const Setup& setup, std::unique_ptr<Logic> logic);
     ~Loop();
     Loop(const Loop&) = delete;
     Loop& operator=(const Loop&) = delete;
@@ -137,6 +190,7 @@ public:
     bool locked() const { return pins().locked; }
     unsigned cal_fail() const { return pins().cal_fail; }
     unsigned state() const { return pins().state; }
+    double exact_code() const;
     double well_code() const;
     double ring_mhz() const;
     bool ring_running() const;
