@@ -4,7 +4,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/codelock*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas rtl test sim settle blocks check signoff crossings plots tdc-sweep decode-sweep clean
+.PHONY: all meas rtl model model-test model-bench model-sim test sim settle blocks check signoff crossings plots tdc-sweep decode-sweep clean
 
 all: meas rtl
 
@@ -14,9 +14,23 @@ meas:
 rtl:
 	$(MAKE) -C rtl cosim BUILD=../$(BUILD)
 
-test: all
+model:
+	$(MAKE) -C model BUILD=../$(BUILD)
+
+test: all model-test
 	$(MAKE) -C meas BUILD=../$(BUILD) test
 	$(MAKE) -C rtl BUILD=../$(BUILD) test
+
+# loop model around the Verilated controller: unit tests, run time of a 40 us lock, and the
+# lock from enable cycle by cycle at the typical corner (hand-made development parameters)
+model-test:
+	$(MAKE) -C model BUILD=../$(BUILD) test
+
+model-bench:
+	$(MAKE) -C model BUILD=../$(BUILD) bench
+
+model-sim:
+	$(MAKE) -C model BUILD=../$(BUILD) sim
 
 # transistor loop at the typical corner
 sim: all

@@ -147,6 +147,7 @@ struct Cycle {
     double ref_ps = 0;
     unsigned code = 0;
     unsigned band = 0;
+    unsigned state = 0;  // after the edge
     double error_ps = 0;
     bool valid = false;
     bool inside = false;

@@ -1,0 +1,58 @@
+# Codelock loop model: the controller Verilated from rtl/ and the event-driven loop around it
+
+BUILD ?= ../build
+CXX ?= g++
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror
+VERILATOR ?= verilator
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+OBJDIR := $(BUILD)/model
+VDIR := $(OBJDIR)/verilated
+BIN := $(BUILD)/bin/codelock_model
+RUNNER := $(OBJDIR)/run_tests
+
+RTL := $(filter-out ../rtl/codelock_cosim.sv,$(wildcard ../rtl/codelock_*.sv))
+VLIB := $(VDIR)/Vcodelock_ctrl__ALL.a $(VDIR)/libverilated.a
+
+LIBRARY := params.cpp reference.cpp ring.cpp loop.cpp controller.cpp figures.cpp
+LIBRARY_OBJECTS := $(LIBRARY:%.cpp=$(OBJDIR)/%.o)
+INCLUDES := -I. -isystem $(VDIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+LDLIBS := -pthread -latomic
+
+.PHONY: all test bench sim clean
+
+all: $(BIN)
+
+# the controller, Verilated and compiled with the same optimisation as the model
+$(VDIR)/Vcodelock_ctrl.mk: $(RTL)
+	@mkdir -p $(VDIR)
+	$(VERILATOR) --cc --top-module codelock_ctrl -Wno-fatal --Mdir $(VDIR) $(RTL)
+
+$(VLIB): $(VDIR)/Vcodelock_ctrl.mk
+	$(MAKE) -C $(VDIR) -f Vcodelock_ctrl.mk OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 CXX=$(CXX) \
+	  Vcodelock_ctrl__ALL.a libverilated.a
+
+$(OBJDIR)/%.o: %.cpp $(wildcard *.hpp) $(VLIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -c -o $@ $<
+
+$(BIN): $(LIBRARY_OBJECTS) $(OBJDIR)/main.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(VLIB) $(LDLIBS)
+
+$(RUNNER): tests/run_tests.cpp $(LIBRARY_OBJECTS) $(wildcard *.hpp)
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -o $@ tests/run_tests.cpp $(LIBRARY_OBJECTS) $(VLIB) $(LDLIBS)
+
+test: $(BIN) $(RUNNER)
+	$(RUNNER) $(abspath $(BIN)) $(abspath ../tests/cases/model) $(abspath $(OBJDIR)/scratch)
+
+# run time of a 40 us lock against simulated time
+bench: $(BIN)
+	$(BIN) bench ../tests/cases/model/params_tt.txt
+
+# the loop locking from enable at the typical corner, code and error per cycle
+sim: $(BIN)
+	$(BIN) lock ../tests/cases/model/params_tt.txt --ratio 16
+
+clean:
+	rm -rf $(OBJDIR) $(BIN)
