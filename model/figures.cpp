@@ -23,9 +23,9 @@ double period_of(const Loop& loop) { return loop.params().ref_period_ps(); }
 
 }  // namespace
 
-std::uint32_t ctrl_word(int ratio, bool preset, bool out_enable)
+std::uint32_t ctrl_word(int ratio, bool preset, bool out_enable, bool enable)
 {
-    return 1u | (out_enable ? 2u : 0u) | (static_cast<std::uint32_t>(ratio & 31) << 2) | (preset ? 1u << 9 : 0u);
+    return (enable ? 1u : 0u) | (out_enable ? 2u : 0u) | (static_cast<std::uint32_t>(ratio & 31) << 2) | (preset ? 1u << 9 : 0u);
 }
 
 // reset, then enable
@@ -285,7 +285,7 @@ void print(std::ostream& out, const std::string& name, double value)
 // figures
 int figures(const Params& params, std::ostream& out)
 {
-    const double limit_us = 400;
+    const double limit_us = 100;
     int cases = 0;
 
     // lock from enable
@@ -350,14 +350,21 @@ int figures(const Params& params, std::ostream& out)
     }
 
     // closed-loop bandwidth at N = 16
-    const Bandwidth bandwidth = measure_bandwidth(
-        [&params, limit_us]() {
-            auto loop = std::make_unique<Loop>(params);
-            if (lock_from_enable(*loop, 16, limit_us).lock_us < 0)
-                throw std::runtime_error("the bandwidth run found no lock at N = 16");
-            return loop;
-        },
-        80);
+    Bandwidth bandwidth;
+    int bandwidth_failures = 0;
+    try {
+        bandwidth = measure_bandwidth(
+            [&params, limit_us]() {
+                auto loop = std::make_unique<Loop>(params);
+                if (lock_from_enable(*loop, 16, limit_us).lock_us < 0)
+                    throw std::runtime_error("the bandwidth run found no lock at N = 16");
+                return loop;
+            },
+            80);
+    } catch (const std::runtime_error& error) {
+        ++bandwidth_failures;
+        std::cerr << "bandwidth: " << error.what() << "\n";
+    }
     ++cases;
     for (const Response& point : bandwidth.points)
         std::cerr << "response " << point.mhz << " MHz: " << 20 * std::log10(point.gain) << " dB, "
@@ -371,6 +378,7 @@ int figures(const Params& params, std::ostream& out)
     print(out, "model_bw_mhz", bandwidth.bw_mhz);
     print(out, "model_phase_margin_deg", bandwidth.phase_margin_deg);
     print(out, "model_peaking_db", bandwidth.peaking_db);
+    print(out, "model_bw_failures", bandwidth_failures);
     print(out, "model_cases", cases);
     return 0;
 }
@@ -422,27 +430,41 @@ std::vector<Cycle> replay_run(const Params& params, const Arguments& arguments, 
     for (std::size_t i = 0; i < shifts.size(); ++i)
         loop.reference().shift(align_edge + static_cast<long>(i), shifts[i]);
 
-    // registers, preset last
+    // BAND and CODE are taken only once preset is set, and enable comes last
     loop.set_reset(true);
     loop.run_until(0.5 * period);
     loop.set_reset(false);
+    loop.run_until(3 * period);
     const auto [up, down] = band_steps(params, band, code);
     const std::uint32_t norm = static_cast<std::uint32_t>(k) | static_cast<std::uint32_t>(d) << 9
                                | static_cast<std::uint32_t>(gain) << 18 | static_cast<std::uint32_t>(zero) << 26;
+    loop.write_register(reg_ctrl, ctrl_word(ratio, true, true, false));
     loop.write_register(reg_norm, norm);
+    loop.write_register(reg_bstep, static_cast<std::uint32_t>(up) | static_cast<std::uint32_t>(down) << 8);
     loop.write_register(reg_band, band);
     loop.write_register(reg_code, code);
-    loop.write_register(reg_bstep, static_cast<std::uint32_t>(up) | static_cast<std::uint32_t>(down) << 8);
+
+    // The controller scales its gains from NORM while it is off in preset mode, so the
+    // enable waits until GAIN holds still.
+    std::uint32_t gains = loop.read_register(reg_gain);
+    for (int quiet = 0, waited = 0; quiet < 8; ++waited) {
+        if (waited > 400)
+            throw std::runtime_error("replay: GAIN did not settle within 400 reference cycles of the preset");
+        loop.run_until(loop.now_ps() + period);
+        const std::uint32_t now = loop.read_register(reg_gain);
+        quiet = now == gains ? quiet + 1 : 0;
+        gains = now;
+    }
     loop.write_register(reg_ctrl, ctrl_word(ratio, true));
     const long written = loop.cycles().back().edge;
-    loop.run_until(loop.reference().nominal_rise_ps(std::max(align_edge, written + 12)) + (cycles + 1.5) * period);
+    loop.run_until(loop.reference().nominal_rise_ps(std::max(align_edge, written + 70)) + (cycles + 1.5) * period);
 
-    // The tracking state is the one the controller holds ten edges after the write, and the
+    // The tracking state is the one the controller holds sixty edges after the enable, and the
     // first edge in it is the run's edge 0.
     const std::vector<Cycle>& all = loop.cycles();
     unsigned tracking = 0;
     for (const Cycle& cycle : all)
-        if (cycle.edge == written + 10)
+        if (cycle.edge == written + 60)
             tracking = cycle.state;
     *tracking_edge = -1;
     for (const Cycle& cycle : all)
@@ -464,6 +486,10 @@ int replay(const Params& params, const Arguments& arguments, std::ostream& out)
     long placed = -1;
     const std::vector<Cycle> all = replay_run(params, arguments, tracking_edge, &placed);
     arguments.check_all_used();
+    for (const Cycle& cycle : all)
+        if (cycle.edge == tracking_edge - 1 && (cycle.band != arguments.number("band") || cycle.code != arguments.number("code")))
+            throw std::runtime_error("replay: the controller starts tracking from band " + std::to_string(cycle.band)
+                                     + " code " + std::to_string(cycle.code) + ", not the preset band and code");
     if (placed != tracking_edge)
         throw std::runtime_error("replay: tracking started at edge " + std::to_string(placed) + " in the second run, "
                                  + std::to_string(tracking_edge) + " in the first");

@@ -9,8 +9,8 @@
 
 namespace codelock {
 
-// CTRL with enable, the ratio and the given mode bits
-std::uint32_t ctrl_word(int ratio, bool preset = false, bool out_enable = true);
+// CTRL with the ratio and the given mode bits
+std::uint32_t ctrl_word(int ratio, bool preset = false, bool out_enable = true, bool enable = true);
 
 // Lock from enable: the time from the enabling write to `locked`, or a negative number.
 struct LockRun {

@@ -166,6 +166,57 @@ loop bench prints the CPU of every reference cycle (`tr_cycle_cpu_worst_s`, `tr_
 The settling run of the first loop, with behavioural ring and divider fitted at the corner
 (`benches/behav/`), stays as `make settle CORNER=...` beside the transistor run for comparison.
 
+## Loop model
+
+`model/` is an event-driven loop simulator in C++17 around the controller, which is Verilated
+from `rtl/` at build time. It holds no figure of its own: every block figure comes from the
+parameter file that the `blocks` bench writes at the corner, and the model refuses a file with a
+missing or garbled line, naming the file and line.
+
+The events are the reference edges, the crossings of the eight ring phases, the divider edges,
+the TDC's `done`, and the bias and ring start-up. Between events the ring's phase is the integral
+of its frequency, taken in closed form. Within a band the frequency is a quadratic in the well
+code through three neighbouring table points, and the well follows each DAC code step as
+c(t) = c + (c0 - c) exp(-t / dac_tau), so the integral of a + b c(t) + q c(t)^2 has three exact
+terms and a crossing is found by Newton's method on it. A band change takes effect at once. The
+divider counts p0 crossings to N and gives `div` div_delay after the p0 crossing that ends the
+count, and `div4` div4_delay after the p4 crossing that follows.
+
+The TDC converts on every rising reference edge. The count is the vernier bench's fit,
+delay / step + offset, rounded and bounded by the ends of the chain, so the stop path's own delay
+behind `div` is tdc_d_ps less the offset in picoseconds, and a word with the reference on the
+divider edge reads tdc_d_ps / step. A start or stop that is already high when the clear ends (at
+the reference edge) sets its latch at once, which is how the transistor TDC reads a late
+reference as the late end and takes wrong calibration words out of lock. The late start sets the
+stop latch tdc_early_ns after the start, and `done` comes tdc_done_ns after the reference in lock,
+later by as much as the stop is late. The samplers take the phases and both divider outputs at
+the start. In the calibration modes the start is `div` (D) or p2, and the stop is `div` + D, p3
+(K1) or p4 (K2).
+
+| Command | What it gives |
+|---|---|
+| `codelock_model figures PARAMS` | lock from enable over N = 14 to 18, the ring 1.5% fast and slow and the divider at eight phases of its cycle when the ring starts (80 runs); the reference stopped at eight points of the divider cycle, stuck high, stuck low and cut to 0.5 ns runts (11 runs, lor at the pin, code moves until the reference returns 16 cycles later); the closed-loop response at N = 16 to 80 ps of phase modulation from 0.2 to 14 MHz, with the -3 dB point, the margin from H / (1 - H) and the peaking |
+| `codelock_model replay PARAMS ...` | a transistor run's start in preset mode, in the run's own table format (`edge code err_ps valid inside`) |
+| `codelock_model lock PARAMS --ratio N` | one lock from enable, cycle by cycle |
+| `codelock_model bench PARAMS` | CPU time of a 40 us lock against the simulated time |
+
+In replay the ring runs warm from time zero at the preset band and code, scaled to the measured
+ring period, and the divider is placed so that its edge comes the start's picoseconds before the
+first reference edge that the tracking controller converts. The registers are written in preset
+mode before enable, and the replay stops with an error if tracking begins from any other band or
+code than the preset.
+
+The unit tests (`make model-test`) have known answers: the divider's edges at a flat 640 MHz
+counted exactly and spaced exactly 16 periods, the phase integral across a code step against a
+fine sum, TDC words three steps either side of the lock point and at both ends, the K words of a
+spacing and two, a loss flagged by a two-edge detector 1.2 cycles after the first missing edge,
+and a linear PI loop whose -3 dB point must lie within 5% of its closed form
+
+H(z) = L / (1 + L), L = (g / f0) z^-1 (kp + ki / (1 - z^-1)) (T - tau (1 - a)(1 - z^-1) / (1 - a z^-1)) / (z - 1), a = exp(-T / tau).
+
+The development parameter files in tests/cases/model/ are hand-made from the README's figures
+of the CI run of 7054645 (schematic) by their generator, not from a `blocks` run.
+
 ## Building and checking
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with
@@ -175,7 +226,11 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the measurement tool and the controller, runs their unit tests |
+| `make test` | builds the measurement tool, the controller and the loop model, runs their unit tests |
+| `make model` | the loop model, build/bin/codelock_model |
+| `make model-test` | the model's unit tests |
+| `make model-bench` | the run time of a 40 us lock as a ratio to simulated time |
+| `make model-sim` | the loop locking from enable through the model at tt, code and error per cycle |
 | `make blocks` | the `blocks` bench at the typical corner (`signoff sim`) |
 | `make sim` | the loop bench at the typical corner, printing its figures |
 | `make settle CORNER=ss` | the loop bench with the behavioural settling run beside it |
