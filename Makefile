@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all meas rtl model model-test model-bench model-sim test sim settle blocks check signoff crossings plots tdc-sweep decode-sweep clean
 
-all: meas rtl
+all: meas rtl model
 
 meas:
 	$(MAKE) -C meas BUILD=../$(BUILD)
