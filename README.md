@@ -120,8 +120,8 @@ of e596ec6; per-cycle readouts of the loop bench, schematic).
 
 ## How the loop is run
 
-The loop bench runs the whole loop on transistors, with the controller co-simulated in Icarus
-through ngspice's d_cosim. One run a corner starts with the reference 0.2 DCO period late and the
+The loop bench runs the whole loop on transistors, with the whole controller (`codelock_ctrl`)
+co-simulated in Icarus through ngspice's d_cosim. One run a corner starts with the reference 0.2 DCO period late and the
 filter five codes above the operating code, settles for ten reference cycles, holds for ten, and
 then steps the reference a quarter spacing late and on the next edge back. The start error and the
 worst error over the held cycles give the lock rows. Every word of the held cycles must be valid
@@ -152,11 +152,30 @@ them after pulling in with the design zero and K = 17. The bench converts all si
 four in each K mode, and gives each K word to the calibration four times, because a noise-free
 simulation repeats a K word (every K1 and K2 word of the 25 earlier sixteen-word calibrations read
 one count). The `cal` bench takes the same calibration at both ends of the range, 560 MHz
-(N = 14) and 720 MHz (N = 18), and row cal_ends requires the controller to accept both. The
-filter gains are scaled from their typical values by the measured DCO gain and K. The proportional path takes back
-about a quarter of an error a cycle, and the integral's zero sits near 0.34 MHz, so the start's
-frequency error is taken up within the ten settling cycles; with half that integral the
-proportional path still held the error as a static offset of 15 to 20 ps.
+(N = 14) and 720 MHz (N = 18), and row cal_ends requires the controller to accept both.
+
+The controller starts in tracking through its own register bus. The bus is clocked in the
+reference domain, so the deck sends two bursts of bus-clock pulses, which the co-simulation wrapper
+ORs into the controller's reference input. On the first, before the ring starts, a small bus
+master in the wrapper sets preset and writes NORM (D, K, the zero octant and the operating band's
+DCO gain), BSTEP, BAND and CODE, and the controller scales KP and KI from K and the DCO gain while
+enable is still low. The second burst comes after the pause, just ahead of the reference, and
+carries the enable write. It cannot come earlier, because a tracking controller raises `lor` after
+two divider cycles without a reference word. The wrapper masks `done` until the first reference
+edge, since the TDC holds no word before it. At that edge it prints the GAIN register, the state
+and the number of writes into the run's log, and the bench fails unless all six writes were taken
+and the controller is tracking. The sign check uses the KP read back from GAIN.
+
+The model then replays the run (`codelock_model replay`) from the same preset band and code, D, K,
+zero octant and DCO gain, with the run's measured ring period, reference period, start phase and
+reference shifts. Its parameter file is written by the bench from this run alone: the operating
+band at five codes, the vernier step as the spacing at the calibration frequency over K, D as the
+stop delay with a zero offset (the D word holds both), the DAC's time constant from the buffer's
+unity-gain frequency at the preset code and its settling from a DAC bench run beside the
+calibration, and the divider delay, `bias_ok`, `done` and ring start from the transistor run. The
+late start and the div4 delay are not measured there, so the design's 1.2 ns and the div delay
+stand for them. `model_err_pct` is the RMS difference of the two per-cycle errors over the first
+20 cycles from the start, as a percentage of the start error, and the bench prints both tables.
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
@@ -167,6 +186,57 @@ loop bench prints the CPU of every reference cycle (`tr_cycle_cpu_worst_s`, `tr_
 The settling run of the first loop, with behavioural ring and divider fitted at the corner
 (`benches/behav/`), stays as `make settle CORNER=...` beside the transistor run for comparison.
 
+## Loop model
+
+`model/` is an event-driven loop simulator in C++17 around the controller, which is Verilated
+from `rtl/` at build time. It holds no figure of its own: every block figure comes from the
+parameter file that the `blocks` bench writes at the corner, and the model refuses a file with a
+missing or garbled line, naming the file and line.
+
+The events are the reference edges, the crossings of the eight ring phases, the divider edges,
+the TDC's `done`, and the bias and ring start-up. Between events the ring's phase is the integral
+of its frequency, taken in closed form. Within a band the frequency is a quadratic in the well
+code through three neighbouring table points, and the well follows each DAC code step as
+c(t) = c + (c0 - c) exp(-t / dac_tau), so the integral of a + b c(t) + q c(t)^2 has three exact
+terms and a crossing is found by Newton's method on it. A band change takes effect at once. The
+divider counts p0 crossings to N and gives `div` div_delay after the p0 crossing that ends the
+count, and `div4` div4_delay after the p4 crossing that follows.
+
+The TDC converts on every rising reference edge. The count is the vernier bench's fit,
+delay / step + offset, rounded and bounded by the ends of the chain, so the stop path's own delay
+behind `div` is tdc_d_ps less the offset in picoseconds, and a word with the reference on the
+divider edge reads tdc_d_ps / step. A start or stop that is already high when the clear ends (at
+the reference edge) sets its latch at once, which is how the transistor TDC reads a late
+reference as the late end and takes wrong calibration words out of lock. The late start sets the
+stop latch tdc_early_ns after the start, and `done` comes tdc_done_ns after the reference in lock,
+later by as much as the stop is late. The samplers take the phases and both divider outputs at
+the start. In the calibration modes the start is `div` (D) or p2, and the stop is `div` + D, p3
+(K1) or p4 (K2).
+
+| Command | What it gives |
+|---|---|
+| `codelock_model figures PARAMS` | lock from enable over N = 14 to 18, the ring 1.5% fast and slow and the divider at eight phases of its cycle when the ring starts (80 runs); the reference stopped at eight points of the divider cycle, stuck high, stuck low and cut to 0.5 ns runts (11 runs, lor at the pin, code moves until the reference returns 16 cycles later); the closed-loop response at N = 16 to 80 ps of phase modulation from 0.2 to 14 MHz, with the -3 dB point, the margin from H / (1 - H) and the peaking |
+| `codelock_model replay PARAMS ...` | a transistor run's start in preset mode, in the run's own table format (`edge code err_ps valid inside`) |
+| `codelock_model lock PARAMS --ratio N` | one lock from enable, cycle by cycle |
+| `codelock_model bench PARAMS` | CPU time of a 40 us lock against the simulated time |
+
+In replay the ring runs warm from time zero at the preset band and code, scaled to the measured
+ring period, and the divider is placed so that its edge comes the start's picoseconds before the
+first reference edge that the tracking controller converts. The registers are written in preset
+mode before enable, and the replay stops with an error if tracking begins from any other band or
+code than the preset.
+
+The unit tests (`make model-test`) have known answers: the divider's edges at a flat 640 MHz
+counted exactly and spaced exactly 16 periods, the phase integral across a code step against a
+fine sum, TDC words three steps either side of the lock point and at both ends, the K words of a
+spacing and two, a loss flagged by a two-edge detector 1.2 cycles after the first missing edge,
+and a linear PI loop whose -3 dB point must lie within 5% of its closed form
+
+H(z) = L / (1 + L), L = (g / f0) z^-1 (kp + ki / (1 - z^-1)) (T - tau (1 - a)(1 - z^-1) / (1 - a z^-1)) / (z - 1), a = exp(-T / tau).
+
+The development parameter files in tests/cases/model/ are hand-made from the README's figures
+of the CI run of 7054645 (schematic) by their generator, not from a `blocks` run.
+
 ## Building and checking
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with
@@ -176,7 +246,11 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the measurement tool and the controller, runs their unit tests |
+| `make test` | builds the measurement tool, the controller and the loop model, runs their unit tests |
+| `make model` | the loop model, build/bin/codelock_model |
+| `make model-test` | the model's unit tests |
+| `make model-bench` | the run time of a 40 us lock as a ratio to simulated time |
+| `make model-sim` | the loop locking from enable through the model at tt, code and error per cycle |
 | `make blocks` | the `blocks` bench at the typical corner (`signoff sim`) |
 | `make sim` | the loop bench at the typical corner, printing its figures |
 | `make settle CORNER=ss` | the loop bench with the behavioural settling run beside it |
