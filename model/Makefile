@@ -16,7 +16,9 @@ VLIB := $(VDIR)/Vcodelock_ctrl__ALL.a $(VDIR)/libverilated.a
 
 LIBRARY := params.cpp reference.cpp ring.cpp loop.cpp controller.cpp figures.cpp
 LIBRARY_OBJECTS := $(LIBRARY:%.cpp=$(OBJDIR)/%.o)
-INCLUDES := -I. -isystem $(VDIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+SYSTEM_INCLUDES := -isystem $(VDIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+INCLUDES := -I. $(SYSTEM_INCLUDES)
+PLANTED := $(wildcard ../tests/cases/model/*.patch)
 LDLIBS := -pthread -latomic
 
 .PHONY: all test bench sim clean
@@ -43,8 +45,20 @@ $(BIN): $(LIBRARY_OBJECTS) $(OBJDIR)/main.o
 $(RUNNER): tests/run_tests.cpp $(LIBRARY_OBJECTS) $(wildcard *.hpp)
 	$(CXX) $(CXXFLAGS) $(INCLUDES) -o $@ tests/run_tests.cpp $(LIBRARY_OBJECTS) $(VLIB) $(LDLIBS)
 
+# Each planted bug is applied to a copy of the sources, and the tests built from that copy
+# must fail.
 test: $(BIN) $(RUNNER)
 	$(RUNNER) $(abspath $(BIN)) $(abspath ../tests/cases/model) $(abspath $(OBJDIR)/scratch)
+	@for bug in $(PLANTED); do \
+	  name=$$(basename $$bug .patch); copy=$(OBJDIR)/planted/$$name; \
+	  rm -rf $$copy && mkdir -p $$copy/tests && cp *.cpp *.hpp $$copy/ && cp tests/run_tests.cpp $$copy/tests/ && \
+	  patch -s -d $$copy -p1 < $$bug || exit 1; \
+	  $(CXX) $(CXXFLAGS) -I$$copy $(SYSTEM_INCLUDES) -o $$copy/run_tests $$copy/tests/run_tests.cpp \
+	    $(addprefix $$copy/,$(LIBRARY)) $(VLIB) $(LDLIBS) || exit 1; \
+	  if $$copy/run_tests $(abspath $(BIN)) $(abspath ../tests/cases/model) $$copy/scratch > $$copy/log 2>&1; then \
+	    echo "planted $$name: not caught"; exit 1; \
+	  else echo "planted $$name: caught ($$(grep -c '^FAIL' $$copy/log) tests failed)"; fi; \
+	done
 
 # run time of a 40 us lock against simulated time
 bench: $(BIN)

@@ -340,8 +340,9 @@ int figures(const Params& params, std::ostream& out)
         std::cerr << "loss " << loss.name << ": lor after " << run.lor_cycles << " cycles, " << run.code_moves
                   << " code moves, " << (run.relocked ? "locked again" : "not locked again") << " "
                   << run.note << "\n";
-        if (run.lor_cycles < 0) {
+        if (lock.lock_us < 0) {
             ++loss_failures;
+        } else if (run.lor_cycles < 0) {
             worst_flag = std::max(worst_flag, lost_cycles);
         } else {
             worst_flag = std::max(worst_flag, run.lor_cycles);
@@ -370,16 +371,24 @@ int figures(const Params& params, std::ostream& out)
         std::cerr << "response " << point.mhz << " MHz: " << 20 * std::log10(point.gain) << " dB, "
                   << point.phase_deg << " deg\n";
 
+    // A loss or bandwidth case that could not run gives no figure, and the run fails.
     print(out, "model_lock_us", worst_lock);
     print(out, "model_lock_failures", lock_failures);
-    print(out, "model_lor_cycles", worst_flag);
-    print(out, "model_lor_failures", loss_failures);
-    print(out, "model_lor_code_moves", static_cast<double>(worst_moves));
-    print(out, "model_bw_mhz", bandwidth.bw_mhz);
-    print(out, "model_phase_margin_deg", bandwidth.phase_margin_deg);
-    print(out, "model_peaking_db", bandwidth.peaking_db);
-    print(out, "model_bw_failures", bandwidth_failures);
+    if (loss_failures == 0) {
+        print(out, "model_lor_cycles", worst_flag);
+        print(out, "model_lor_code_moves", static_cast<double>(worst_moves));
+    }
+    if (bandwidth_failures == 0) {
+        print(out, "model_bw_mhz", bandwidth.bw_mhz);
+        print(out, "model_phase_margin_deg", bandwidth.phase_margin_deg);
+        print(out, "model_peaking_db", bandwidth.peaking_db);
+    }
     print(out, "model_cases", cases);
+    if (loss_failures > 0 || bandwidth_failures > 0) {
+        std::cerr << "codelock_model: " << loss_failures << " loss cases and " << bandwidth_failures
+                  << " bandwidth runs gave no figure\n";
+        return 1;
+    }
     return 0;
 }
 
