@@ -18,6 +18,12 @@ test: all
 	$(MAKE) -C meas BUILD=../$(BUILD) test
 	$(MAKE) -C rtl BUILD=../$(BUILD) test
 
+# the logic bench's case runner, linked with the loop model
+.PHONY: logic
+logic:
+	$(MAKE) -C model BUILD=../$(BUILD)
+	$(MAKE) -C tests/logic BUILD=../../$(BUILD)
+
 # transistor loop at the typical corner
 sim: all
 	signoff sim signoff/codelock.toml loop --corner tt

@@ -1,0 +1,943 @@
+// Logic bench: the controller's loops closed around the loop model
+#include "loop.hpp"
+#include "params.hpp"
+#include "reference.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdarg>
+#include <cstdint>
+#include <cstdio>
+#include <cstring>
+#include <exception>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <optional>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace codelock;
+
+namespace {
+
+constexpr double ps_per_us = 1e6;
+constexpr double lock_limit_us = 40;
+constexpr double lor_limit_cycles = 4;
+
+// register fields
+struct Control {
+    bool enable = false;
+    bool out_enable = false;
+    unsigned ratio = 16;
+    bool manual = false;
+    bool hold = false;
+    bool preset = false;
+};
+
+std::uint32_t control_word(const Control& control)
+{
+    return std::uint32_t(control.enable) | std::uint32_t(control.out_enable) << 1
+           | (control.ratio & 31u) << 2 | std::uint32_t(control.manual) << 7
+           | std::uint32_t(control.hold) << 8 | std::uint32_t(control.preset) << 9;
+}
+
+struct Status {
+    bool locked;
+    bool lor;
+    unsigned cal_fail;
+    unsigned state;
+};
+
+Status status_fields(std::uint32_t word)
+{
+    return {bool(word & 1), bool(word >> 1 & 1), unsigned(word >> 2 & 3), unsigned(word >> 4 & 15)};
+}
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* pattern, ...)
+{
+    char text[512];
+    va_list args;
+    va_start(args, pattern);
+    std::vsnprintf(text, sizeof text, pattern, args);
+    va_end(args);
+    return text;
+}
+
+// Pin activity between two points of a run.
+struct Watch {
+    Pins last{};
+    bool started = false;
+    int locked_rises = 0;
+    int locked_falls = 0;
+    int lor_rises = 0;
+    int lor_falls = 0;
+    int dco_starts = 0;
+    int band_changes = 0;
+    int code_changes = 0;
+    int locked_with_lor = 0;
+    double first_locked_ps = -1;
+    double first_lor_ps = -1;
+    double last_lor_fall_ps = -1;
+    double last_locked_fall_ps = -1;
+
+    void see(const Loop& loop)
+    {
+        const Pins& pins = loop.pins();
+        if (pins.locked && pins.lor)
+            ++locked_with_lor;
+        if (!started) {
+            last = pins;
+            started = true;
+            return;
+        }
+        const double now = loop.now_ps();
+        if (pins.locked && !last.locked) {
+            ++locked_rises;
+            if (first_locked_ps < 0)
+                first_locked_ps = now;
+        }
+        if (!pins.locked && last.locked) {
+            ++locked_falls;
+            last_locked_fall_ps = now;
+        }
+        if (pins.lor && !last.lor) {
+            ++lor_rises;
+            if (first_lor_ps < 0)
+                first_lor_ps = now;
+        }
+        if (!pins.lor && last.lor) {
+            ++lor_falls;
+            last_lor_fall_ps = now;
+        }
+        if (pins.dco_en && !last.dco_en)
+            ++dco_starts;
+        if (pins.band != last.band)
+            ++band_changes;
+        if (pins.code != last.code)
+            ++code_changes;
+        last = pins;
+    }
+};
+
+// Runs to an absolute time, watching every event.
+void run_watched(Loop& loop, Watch& watch, double until_ps)
+{
+    watch.see(loop);
+    loop.run_until([&](const Loop& l) { watch.see(l); return false; }, until_ps);
+}
+
+// Runs until the condition holds or the time is reached; true if it held.
+bool run_watched_until(Loop& loop, Watch& watch, double until_ps,
+                       const std::function<bool(const Loop&)>& condition)
+{
+    watch.see(loop);
+    if (condition(loop))
+        return true;
+    return loop.run_until([&](const Loop& l) { watch.see(l); return condition(l); }, until_ps);
+}
+
+double ring_error_pct(const Loop& loop, unsigned ratio)
+{
+    const double target = ratio * loop.params().ref_mhz;
+    return 100 * (loop.ring_mhz() - target) / target;
+}
+
+// Grid index of the first rising reference edge after a time.
+long next_edge(Loop& loop, double after_ps)
+{
+    Reference& reference = loop.reference();
+    return long(std::floor((after_ps - reference.first_rise_ps()) / reference.period_ps())) + 1;
+}
+
+double last_div_edge(const Loop& loop)
+{
+    const auto& edges = loop.div_edges_ps();
+    return edges.empty() ? -1 : edges.back();
+}
+
+// What a corner's calibrated lock at N = 16 leaves in the registers.
+struct Operating {
+    bool tried = false;
+    bool valid = false;
+    unsigned band = 0;
+    unsigned code = 0;
+    std::uint32_t gain = 0;
+    std::uint32_t norm = 0;
+    std::uint32_t bstep = 0;
+};
+
+struct Corner {
+    std::string name;
+    Params params;
+    Operating operating;
+};
+
+struct Outcome {
+    bool pass;
+    std::string detail;
+};
+
+Outcome pass(const std::string& detail) { return {true, detail}; }
+Outcome fail(const std::string& detail) { return {false, detail}; }
+
+void release_reset(Loop& loop)
+{
+    loop.run_until(loop.now_ps() + 100e3);
+    loop.set_reset(false);
+    loop.run_until(loop.now_ps() + 100e3);
+}
+
+// Reset, then enable with the full start-up sequence.
+std::unique_ptr<Loop> enabled_loop(const Corner& corner, unsigned ratio, const Setup& setup = {})
+{
+    auto loop = std::make_unique<Loop>(corner.params, setup);
+    release_reset(*loop);
+    loop->write_register(reg_ctrl, control_word({.enable = true, .out_enable = true, .ratio = ratio}));
+    return loop;
+}
+
+Outcome lock_from_enable(Corner& corner, unsigned ratio);
+
+const Operating& operating_point(Corner& corner)
+{
+    if (!corner.operating.tried)
+        lock_from_enable(corner, 16);
+    if (!corner.operating.valid)
+        throw std::runtime_error("no operating point, lock_n16_" + corner.name + " did not pass");
+    return corner.operating;
+}
+
+// Reset, then straight into tracking from the operating point, the code moved by an offset.
+std::unique_ptr<Loop> preset_loop(Corner& corner, unsigned ratio, int code_offset = 0,
+                                  const Setup& setup = {})
+{
+    const Operating& operating = operating_point(corner);
+    auto loop = std::make_unique<Loop>(corner.params, setup);
+    release_reset(*loop);
+
+    Control control{.ratio = ratio, .preset = true};
+    loop->write_register(reg_ctrl, control_word(control));
+    loop->write_register(reg_band, operating.band);
+    loop->write_register(reg_code, unsigned(std::clamp(int(operating.code) + code_offset, 0, 255)));
+    loop->write_register(reg_norm, operating.norm);
+    loop->write_register(reg_bstep, operating.bstep);
+
+    control.enable = true;
+    control.out_enable = true;
+    loop->write_register(reg_ctrl, control_word(control));
+    return loop;
+}
+
+// Runs until `locked`, then on for a hold time; the outcome names both.
+Outcome lock_and_hold(Loop& loop, double start_ps, double hold_us, double limit_us = lock_limit_us)
+{
+    Watch watch;
+    const bool locked = run_watched_until(loop, watch, start_ps + limit_us * ps_per_us,
+                                          [](const Loop& l) { return l.locked(); });
+    if (!locked)
+        return fail(format("no lock within %.0f us (state %u, cal_fail %u, band %u, code %u, ring %.2f MHz)",
+                           limit_us, loop.state(), loop.cal_fail(), loop.band(), loop.code(),
+                           loop.ring_mhz()));
+    const double lock_us = (loop.now_ps() - start_ps) / ps_per_us;
+
+    Watch held;
+    run_watched(loop, held, loop.now_ps() + hold_us * ps_per_us);
+    if (held.locked_falls > 0)
+        return fail(format("locked at %.2f us, dropped %d times in the next %.0f us", lock_us,
+                           held.locked_falls, hold_us));
+    if (loop.cal_fail() != 0)
+        return fail(format("locked at %.2f us with cal_fail %u", lock_us, loop.cal_fail()));
+    return pass(format("locked at %.2f us, held %.0f us", lock_us, hold_us));
+}
+
+// Mean code over the last cycles, rounded.
+unsigned settled_code(const Loop& loop, std::size_t count)
+{
+    const auto& cycles = loop.cycles();
+    if (cycles.empty())
+        return loop.code();
+    const std::size_t first = cycles.size() > count ? cycles.size() - count : 0;
+    double sum = 0;
+    for (std::size_t i = first; i < cycles.size(); ++i)
+        sum += cycles[i].code;
+    return unsigned(std::lround(sum / double(cycles.size() - first)));
+}
+
+// Cases
+
+Outcome lock_from_enable(Corner& corner, unsigned ratio)
+{
+    if (ratio == 16)
+        corner.operating.tried = true;
+    auto loop = enabled_loop(corner, ratio);
+    const double start = loop->now_ps();
+    Outcome outcome = lock_and_hold(*loop, start, 10);
+    if (!outcome.pass)
+        return outcome;
+
+    const double error = ring_error_pct(*loop, ratio);
+    if (std::abs(error) > 0.05)
+        return fail(outcome.detail + format(", ring %.3f%% off N times the reference", error));
+    if (loop->pins().ratio != ratio)
+        return fail(outcome.detail + format(", ratio pin %u", loop->pins().ratio));
+
+    if (ratio == 16) {
+        Operating& operating = corner.operating;
+        operating.band = loop->band();
+        operating.code = settled_code(*loop, 64);
+        operating.gain = loop->read_register(reg_gain);
+        operating.norm = loop->read_register(reg_norm);
+        operating.bstep = loop->read_register(reg_bstep);
+        operating.valid = true;
+        outcome.detail += format(", band %u code %u, NORM 0x%08x BSTEP 0x%04x GAIN 0x%06x", operating.band,
+                                 operating.code, operating.norm, operating.bstep, operating.gain);
+    }
+    return outcome;
+}
+
+// The tracking loop started with the ring off its table by a factor.
+Outcome pull_in(Corner& corner, double scale)
+{
+    Setup setup;
+    setup.frequency_scale = scale;
+    auto loop = preset_loop(corner, 16, 0, setup);
+    return lock_and_hold(*loop, loop->now_ps(), 10);
+}
+
+// Tracking starts with the reference at a fraction of its period after the first divider edge.
+Outcome phase_at_enable(Corner& corner, int eighth)
+{
+    auto loop = preset_loop(corner, 16);
+    const double start = loop->now_ps();
+    if (!loop->run_to(Edge::div_rise, start + 1 * ps_per_us))
+        return fail("no divider edge within 1 us of enable");
+
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    const long edge = next_edge(*loop, loop->now_ps());
+    const double wanted = last_div_edge(*loop) + period + eighth * period / 8;
+    const double shift = std::fmod(wanted - reference.nominal_rise_ps(edge) + 4 * period, period);
+    reference.step(edge, shift);
+    return lock_and_hold(*loop, start, 10);
+}
+
+// Filter twelve codes below its operating code, reference 0.2 of a ring period late.
+Outcome frequency_against_phase(Corner& corner)
+{
+    auto loop = preset_loop(corner, 16, -12);
+    const double start = loop->now_ps();
+    const double late = 0.2 * 1e6 / (16 * corner.params.ref_mhz);
+    loop->reference().step(next_edge(*loop, start), late);
+    return lock_and_hold(*loop, start, 20);
+}
+
+// The reference's frequency ramped until the integrator carries into the next band, then held.
+Outcome band_carry(Corner& corner, int direction)
+{
+    auto loop = preset_loop(corner, 16);
+    Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
+    if (!locked.pass)
+        return fail("before the carry: " + locked.detail);
+
+    // Band up is a slower ring, so the reference slows down for it.
+    const unsigned first_band = loop->band();
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    const double rate = 0.015 / 1600;
+    Watch watch;
+    long edge = next_edge(*loop, loop->now_ps()) + 1;
+    double shift = 0;
+    int cycles = 0;
+    double carried_ps = -1;
+    const double limit = loop->now_ps() + 120 * ps_per_us;
+    while (loop->now_ps() < limit) {
+        if (carried_ps < 0)
+            shift = direction * rate * ++cycles * period;
+        reference.step(edge++, shift);
+        const double next = reference.nominal_rise_ps(edge - 1);
+        run_watched(*loop, watch, next);
+        if (carried_ps < 0 && loop->band() != first_band)
+            carried_ps = loop->now_ps();
+        if (carried_ps >= 0 && loop->now_ps() > carried_ps + 10 * ps_per_us)
+            break;
+    }
+
+    const int expected = int(first_band) + direction;
+    if (carried_ps < 0)
+        return fail(format("no carry from band %u within 120 us, code %u", first_band, loop->code()));
+    std::string detail = format("band %u to %d after %d cycles of ramp", first_band, int(loop->band()), cycles);
+    if (int(loop->band()) != expected || watch.band_changes != 1)
+        return fail(detail + format(", %d band changes, expected one to %d", watch.band_changes, expected));
+    if (watch.locked_falls > 0)
+        return fail(detail + format(", locked dropped %d times", watch.locked_falls));
+    if (!loop->locked())
+        return fail(detail + ", not locked at the end");
+    return pass(detail + ", locked held");
+}
+
+// Closed-loop -3 dB bandwidth from a phase-modulated reference.
+struct Fit {
+    double magnitude;
+    double phase;
+};
+
+Fit fit_sine(const std::vector<double>& times, const std::vector<double>& values, double mhz)
+{
+    // values = c0 + c1 t + a sin + b cos, least squares by the normal equations
+    const double omega = 2 * M_PI * mhz * 1e-6;
+    double matrix[4][5] = {};
+    const double t0 = times.front();
+    for (std::size_t i = 0; i < times.size(); ++i) {
+        const double t = times[i] - t0;
+        const double basis[4] = {1, t * 1e-6, std::sin(omega * times[i]), std::cos(omega * times[i])};
+        for (int r = 0; r < 4; ++r) {
+            for (int c = 0; c < 4; ++c)
+                matrix[r][c] += basis[r] * basis[c];
+            matrix[r][4] += basis[r] * values[i];
+        }
+    }
+    for (int p = 0; p < 4; ++p) {
+        int best = p;
+        for (int r = p + 1; r < 4; ++r)
+            if (std::abs(matrix[r][p]) > std::abs(matrix[best][p]))
+                best = r;
+        std::swap(matrix[p], matrix[best]);
+        for (int r = 0; r < 4; ++r) {
+            if (r == p)
+                continue;
+            const double factor = matrix[r][p] / matrix[p][p];
+            for (int c = p; c < 5; ++c)
+                matrix[r][c] -= factor * matrix[p][c];
+        }
+    }
+    const double a = matrix[2][4] / matrix[2][2];
+    const double b = matrix[3][4] / matrix[3][3];
+    return {std::hypot(a, b), std::atan2(b, a)};
+}
+
+Outcome bandwidth(Corner& corner)
+{
+    auto loop = preset_loop(corner, 16);
+    Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
+    if (!locked.pass)
+        return fail("before the modulation: " + locked.detail);
+
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    const double amplitude = 100;
+    const std::vector<double> frequencies = {1.0, 1.6, 2.0, 2.4, 2.8, 3.2, 3.6, 4.4, 6.0};
+    std::vector<double> gains;
+    std::string table;
+    for (double mhz : frequencies) {
+        reference.modulate(amplitude, mhz);
+        const double settle_end = loop->now_ps() + 2 * ps_per_us;
+        loop->run_until(settle_end);
+        const double window = std::ceil(4.0 * mhz) / mhz * ps_per_us;
+        const std::size_t first_div = loop->div_edges_ps().size();
+        loop->run_until(settle_end + window);
+
+        // both edge sets against the nominal grid
+        std::vector<double> ref_times, ref_offsets, div_times, div_offsets;
+        for (long edge = next_edge(*loop, settle_end); reference.nominal_rise_ps(edge) < settle_end + window;
+             ++edge) {
+            const double nominal = reference.nominal_rise_ps(edge);
+            const auto transition = reference.next_transition(nominal - period / 2);
+            ref_times.push_back(nominal);
+            ref_offsets.push_back(transition.time_ps - nominal);
+        }
+        const auto& div_edges = loop->div_edges_ps();
+        for (std::size_t i = first_div; i < div_edges.size(); ++i) {
+            const double t = div_edges[i];
+            const double nominal = reference.nominal_rise_ps(next_edge(*loop, t - period / 2));
+            div_times.push_back(nominal);
+            div_offsets.push_back(t - nominal);
+        }
+        if (ref_times.size() < 16 || div_times.size() < 16)
+            return fail(format("too few edges at %.1f MHz", mhz));
+        const Fit in = fit_sine(ref_times, ref_offsets, mhz);
+        const Fit out = fit_sine(div_times, div_offsets, mhz);
+        if (in.magnitude < 0.5 * amplitude)
+            return fail(format("reference modulation reads %.1f ps against %.0f", in.magnitude, amplitude));
+        gains.push_back(out.magnitude / in.magnitude);
+        table += format(" %.1f:%.2f", mhz, gains.back());
+    }
+    reference.modulate(0, 1);
+
+    // last fall through -3 dB, interpolated in dB over log frequency
+    const double half = 1 / std::sqrt(2.0);
+    double found = -1;
+    for (std::size_t i = gains.size() - 1; i > 0; --i) {
+        if (gains[i - 1] >= half && gains[i] < half) {
+            const double x0 = std::log(frequencies[i - 1]), x1 = std::log(frequencies[i]);
+            const double y0 = 20 * std::log10(gains[i - 1]), y1 = 20 * std::log10(gains[i]);
+            found = std::exp(x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0));
+            break;
+        }
+    }
+    if (found < 0)
+        return fail("no -3 dB crossing between 1 and 6 MHz, |H|" + table);
+    const std::string detail = format("bandwidth %.2f MHz, |H|", found) + table;
+    if (found < 2.4 || found > 3.6)
+        return fail(detail + ", outside 2.4 to 3.6 MHz");
+    return pass(detail);
+}
+
+// Calibration that cannot succeed: cal_fail must read the cause and `locked` never rise.
+Outcome calibration_fails(const Params& params, const Setup& setup, unsigned expected, double limit_us,
+                          int expected_starts = 0)
+{
+    Corner corner{"tt", params, {}};
+    auto loop = enabled_loop(corner, 16, setup);
+    Watch watch;
+    run_watched_until(*loop, watch, loop->now_ps() + limit_us * ps_per_us,
+                      [](const Loop& l) { return l.cal_fail() != 0; });
+    const unsigned seen = loop->cal_fail();
+    run_watched(*loop, watch, loop->now_ps() + 5 * ps_per_us);
+
+    std::string detail = format("cal_fail %u (expected %u), state %u, %d ring starts", seen, expected,
+                                loop->state(), watch.dco_starts);
+    if (seen != expected || loop->cal_fail() != expected)
+        return fail(detail);
+    if (watch.locked_rises > 0)
+        return fail(detail + ", but locked rose");
+    if (expected_starts > 0 && watch.dco_starts != expected_starts)
+        return fail(detail + format(", expected %d", expected_starts));
+    return pass(detail);
+}
+
+// Reference loss while tracking, and its return.
+enum class Loss { stuck_low, stuck_high, runts };
+
+Outcome reference_loss(Corner& corner, Loss kind, int eighth)
+{
+    auto loop = preset_loop(corner, 16);
+    Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
+    if (!locked.pass)
+        return fail("before the loss: " + locked.detail);
+
+    // stop point in the divider cycle
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    if (!loop->run_to(Edge::div_rise, loop->now_ps() + period * 2))
+        return fail("no divider edge in lock");
+    double stop = loop->now_ps() + eighth * period / 8 + 1;
+    if (kind != Loss::stuck_low) {
+        // just after a rising edge, so no extra edge is made
+        const long edge = next_edge(*loop, loop->now_ps());
+        stop = reference.nominal_rise_ps(edge) + 2000;
+    }
+    const long first_missing = next_edge(*loop, stop);
+    const double missing_ps = reference.nominal_rise_ps(first_missing);
+    if (kind == Loss::runts)
+        reference.runts(stop, 500);
+    else
+        reference.stop(stop, kind == Loss::stuck_high ? Level::high : Level::low);
+
+    const double back = missing_ps + 20 * period - period / 4;
+    reference.resume(back);
+
+    Watch watch;
+    run_watched(*loop, watch, missing_ps);
+    const unsigned code_at_loss = loop->code();
+    const unsigned band_at_loss = loop->band();
+    run_watched(*loop, watch, back);
+    std::string detail;
+    if (watch.first_lor_ps < 0)
+        return fail("lor never rose during 20 missing cycles");
+    const double cycles = (watch.first_lor_ps - missing_ps) / period;
+    detail = format("lor %.2f cycles after the first missing edge", cycles);
+    if (cycles > lor_limit_cycles)
+        return fail(detail + format(", over %.0f", lor_limit_cycles));
+    if (loop->code() != code_at_loss || loop->band() != band_at_loss)
+        return fail(detail + format(", code %u to %u, band %u to %u during the loss", code_at_loss, loop->code(),
+                                    band_at_loss, loop->band()));
+    if (watch.locked_with_lor > 0)
+        return fail(detail + ", locked high with lor");
+
+    // return
+    Watch after;
+    const bool cleared = run_watched_until(*loop, after, back + 2 * ps_per_us,
+                                           [](const Loop& l) { return !l.lor(); });
+    if (!cleared)
+        return fail(detail + ", lor still set 2 us after the return");
+    detail += format(", cleared %.1f cycles after the return", (loop->now_ps() - back) / period);
+    Outcome relock = lock_and_hold(*loop, back, 5);
+    if (!relock.pass)
+        return fail(detail + ", after the return: " + relock.detail);
+    if (after.locked_with_lor > 0)
+        return fail(detail + ", locked high with lor after the return");
+    return pass(detail + ", " + relock.detail + " after the return");
+}
+
+// Runs from enable into the band search.
+bool into_band_search(Loop& loop, Watch& watch, double limit_ps)
+{
+    return run_watched_until(loop, watch, limit_ps, [&](const Loop& l) {
+        return l.pins().dco_en && watch.band_changes >= 2 && l.pins().tdc_cal == 0;
+    });
+}
+
+Outcome loss_in_band_search(Corner& corner)
+{
+    auto loop = enabled_loop(corner, 16);
+    const double start = loop->now_ps();
+    Watch watch;
+    if (!into_band_search(*loop, watch, start + 20 * ps_per_us))
+        return fail("no band search seen within 20 us of enable");
+
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    const double stop = loop->now_ps() + period / 3;
+    const long first_missing = next_edge(*loop, stop);
+    const double missing_ps = reference.nominal_rise_ps(first_missing);
+    const double back = missing_ps + 20 * period - period / 4;
+    reference.stop(stop, Level::low);
+    reference.resume(back);
+
+    Watch loss;
+    run_watched(*loop, loss, missing_ps);
+    const unsigned band_at_loss = loop->band();
+    run_watched(*loop, loss, back);
+    if (loss.first_lor_ps < 0)
+        return fail(format("lor never rose during 20 missing cycles, band %u", loop->band()));
+    const double cycles = (loss.first_lor_ps - missing_ps) / period;
+    std::string detail = format("lor %.2f cycles after the first missing edge", cycles);
+    if (cycles > lor_limit_cycles + 1)
+        return fail(detail + format(", over %.0f", lor_limit_cycles + 1));
+    if (loop->band() != band_at_loss)
+        return fail(detail + format(", band %u to %u during the loss", band_at_loss, loop->band()));
+
+    Outcome relock = lock_and_hold(*loop, back, 5);
+    if (!relock.pass)
+        return fail(detail + ", after the return: " + relock.detail);
+    return pass(detail + ", " + relock.detail + " after the return");
+}
+
+Outcome enable_toggled(Corner& corner)
+{
+    auto loop = enabled_loop(corner, 16);
+    Watch watch;
+    if (!into_band_search(*loop, watch, loop->now_ps() + 20 * ps_per_us))
+        return fail("no band search seen within 20 us of enable");
+
+    loop->write_register(reg_ctrl, control_word({.enable = false, .ratio = 16}));
+    loop->run_until(loop->now_ps() + 1 * ps_per_us);
+    const Pins& pins = loop->pins();
+    if (pins.dco_en || pins.out_en || pins.locked || pins.cal_fail != 0)
+        return fail(format("1 us after enable fell: dco_en %d out_en %d locked %d cal_fail %u", pins.dco_en,
+                           pins.out_en, pins.locked, pins.cal_fail));
+
+    loop->write_register(reg_ctrl, control_word({.enable = true, .out_enable = true, .ratio = 16}));
+    Outcome relock = lock_and_hold(*loop, loop->now_ps(), 5);
+    if (!relock.pass)
+        return fail("after enable rose again: " + relock.detail);
+    const double error = ring_error_pct(*loop, 16);
+    if (std::abs(error) > 0.05)
+        return fail(relock.detail + format(", ring %.3f%% off", error));
+    return pass("ring off while disabled, " + relock.detail + " after enable rose again");
+}
+
+Outcome ratio_changed(Corner& corner)
+{
+    auto loop = enabled_loop(corner, 16);
+    Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
+    if (!locked.pass)
+        return fail("at N 16: " + locked.detail);
+
+    loop->write_register(reg_ctrl, control_word({.enable = true, .out_enable = true, .ratio = 18}));
+    const double change = loop->now_ps();
+    Watch watch;
+    run_watched_until(*loop, watch, change + lock_limit_us * ps_per_us,
+                      [&](const Loop& l) { return watch.locked_falls > 0 || !l.locked(); });
+    Outcome relock = lock_and_hold(*loop, change, 10);
+    if (!relock.pass)
+        return fail("at N 18: " + relock.detail);
+    if (loop->pins().ratio != 18)
+        return fail(relock.detail + format(", ratio pin %u", loop->pins().ratio));
+    const double error = ring_error_pct(*loop, 18);
+    if (std::abs(error) > 0.05)
+        return fail(relock.detail + format(", ring %.3f%% off 720 MHz", error));
+    return pass(format("N 16 to 18: %s, ring %.2f MHz", relock.detail.c_str(), loop->ring_mhz()));
+}
+
+Outcome registers(Corner& corner)
+{
+    Loop loop(corner.params);
+    release_reset(loop);
+    std::vector<std::string> faults;
+    auto expect = [&](const char* what, std::uint32_t read, std::uint32_t want) {
+        if (read != want)
+            faults.push_back(format("%s read 0x%08x, expected 0x%08x", what, read, want));
+    };
+
+    const Status idle = status_fields(loop.read_register(reg_status));
+    if (idle.locked || idle.lor || idle.cal_fail != 0)
+        faults.push_back(format("STATUS after reset: locked %d lor %d cal_fail %u", idle.locked, idle.lor,
+                                idle.cal_fail));
+
+    // control, with the loop left disabled
+    const std::uint32_t control = control_word({.out_enable = true, .ratio = 14, .manual = true, .hold = true});
+    loop.write_register(reg_ctrl, control);
+    expect("CTRL", loop.read_register(reg_ctrl) & 0x3ff, control);
+    if (loop.pins().ratio != 14)
+        faults.push_back(format("ratio pin %u after CTRL ratio 14", loop.pins().ratio));
+
+    // every writable field, twice with complementary patterns
+    struct Field {
+        const char* name;
+        int address;
+        std::uint32_t mask;
+    };
+    const Field fields[] = {
+        {"GAIN", reg_gain, 0x00ffffff}, {"BAND", reg_band, 0x7f},      {"CODE", reg_code, 0xff},
+        {"NORM", reg_norm, 0x1fffffff}, {"BSTEP", reg_bstep, 0xffff},
+    };
+    for (std::uint32_t pattern : {0xa5a5a5a5u, 0x5a5a5a5au}) {
+        for (const Field& field : fields) {
+            loop.write_register(field.address, pattern);
+            expect(field.name, loop.read_register(field.address) & field.mask, pattern & field.mask);
+        }
+    }
+
+    // status is read only
+    const std::uint32_t status = loop.read_register(reg_status);
+    loop.write_register(reg_status, 0xffffffff);
+    expect("STATUS after a write", loop.read_register(reg_status), status);
+
+    // band and code only in manual or preset mode
+    loop.write_register(reg_band, 0x21);
+    loop.write_register(reg_code, 0x42);
+    loop.write_register(reg_ctrl, control_word({.ratio = 14, .hold = true}));
+    loop.write_register(reg_band, 0x13);
+    loop.write_register(reg_code, 0x99);
+    expect("BAND written outside manual mode", loop.read_register(reg_band) & 0x7f, 0x21);
+    expect("CODE written outside manual mode", loop.read_register(reg_code) & 0xff, 0x42);
+
+    if (!faults.empty()) {
+        std::string detail = faults.front();
+        for (std::size_t i = 1; i < faults.size(); ++i)
+            detail += "; " + faults[i];
+        return fail(detail);
+    }
+    return pass("every field read back, STATUS read only, BAND and CODE held outside manual mode");
+}
+
+// The preset's gains against the calibration's, from the same NORM.
+Outcome preset_gains(Corner& corner)
+{
+    auto loop = preset_loop(corner, 16);
+    loop->run_until(loop->now_ps() + 1 * ps_per_us);
+    const std::uint32_t gain = loop->read_register(reg_gain) & 0x00ffffff;
+    const std::uint32_t want = corner.operating.gain & 0x00ffffff;
+    if (gain != want)
+        return fail(format("GAIN 0x%06x after preset, 0x%06x after calibration", gain, want));
+    return pass(format("GAIN 0x%06x from both", gain));
+}
+
+// `lor` and `locked` must follow a loss with no reference edge at all.
+Outcome pins_without_reference(Corner& corner)
+{
+    auto loop = preset_loop(corner, 16);
+    Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
+    if (!locked.pass)
+        return fail("before the loss: " + locked.detail);
+
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    const double stop = loop->now_ps() + period / 2;
+    const double missing_ps = reference.nominal_rise_ps(next_edge(*loop, stop));
+    reference.stop(stop, Level::low);
+
+    Watch watch;
+    run_watched(*loop, watch, missing_ps + 10 * period);
+    const Pins first = loop->pins();
+    run_watched(*loop, watch, missing_ps + 10 * period + 10 * ps_per_us);
+    const Pins later = loop->pins();
+    std::string detail = format("after 10 cycles lor %d locked %d, after 10 us more lor %d locked %d", first.lor,
+                                first.locked, later.lor, later.locked);
+    if (!first.lor || first.locked || !later.lor || later.locked || watch.lor_falls > 0 || watch.locked_rises > 0)
+        return fail(detail);
+    return pass(detail);
+}
+
+// Known misses, one `case reason` a line
+
+std::map<std::string, std::string> read_misses(const std::string& path, const std::set<std::string>& names)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open the list of known misses");
+    std::map<std::string, std::string> misses;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        const auto hash = line.find('#');
+        std::istringstream words(line.substr(0, hash));
+        std::string name, reason, word;
+        if (!(words >> name))
+            continue;
+        while (words >> word)
+            reason += (reason.empty() ? "" : " ") + word;
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        if (!names.count(name))
+            throw std::runtime_error(where + "no case named " + name);
+        if (reason.empty())
+            throw std::runtime_error(where + name + " is listed without a reason");
+        misses[name] = reason;
+    }
+    return misses;
+}
+
+struct Case {
+    std::string name;
+    std::function<Outcome()> run;
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string params_dir, misses_path, only;
+    bool list = false;
+    for (int i = 1; i < argc; ++i) {
+        const std::string arg = argv[i];
+        if (arg == "--params" && i + 1 < argc)
+            params_dir = argv[++i];
+        else if (arg == "--misses" && i + 1 < argc)
+            misses_path = argv[++i];
+        else if (arg == "--only" && i + 1 < argc)
+            only = argv[++i];
+        else if (arg == "--list")
+            list = true;
+        else {
+            std::fprintf(stderr, "usage: %s --params DIR --misses FILE [--only NAME] [--list]\n", argv[0]);
+            return 2;
+        }
+    }
+    if (params_dir.empty() || misses_path.empty()) {
+        std::fprintf(stderr, "%s: --params and --misses are required\n", argv[0]);
+        return 2;
+    }
+
+    // corners
+    std::vector<Corner> corners;
+    try {
+        for (const char* name : {"tt", "ss", "ff"}) {
+            Corner corner{name, read_params(params_dir + "/params_" + name + ".txt"), {}};
+            if (corner.params.corner != name)
+                throw ParamError(params_dir + "/params_" + name + ".txt: corner is '" + corner.params.corner + "'");
+            corners.push_back(std::move(corner));
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "%s\n", error.what());
+        return 2;
+    }
+    Corner& tt = corners[0];
+
+    // case list; the N = 16 locks come first, because later cases start from their operating point
+    std::vector<Case> cases;
+    for (Corner& corner : corners)
+        for (unsigned ratio : {16u, 14u, 18u})
+            cases.push_back({format("lock_n%u_%s", ratio, corner.name.c_str()),
+                             [&corner, ratio] { return lock_from_enable(corner, ratio); }});
+    for (Corner& corner : corners) {
+        cases.push_back({"pull_in_fast_" + corner.name, [&corner] { return pull_in(corner, 1.015); }});
+        cases.push_back({"pull_in_slow_" + corner.name, [&corner] { return pull_in(corner, 0.985); }});
+    }
+    for (int eighth = 0; eighth < 8; ++eighth)
+        cases.push_back({format("phase_%d_eighths_tt", eighth), [&tt, eighth] { return phase_at_enable(tt, eighth); }});
+    for (Corner& corner : corners)
+        cases.push_back({"frequency_against_phase_" + corner.name,
+                         [&corner] { return frequency_against_phase(corner); }});
+    for (Corner& corner : corners) {
+        cases.push_back({"band_carry_up_" + corner.name, [&corner] { return band_carry(corner, +1); }});
+        cases.push_back({"band_carry_down_" + corner.name, [&corner] { return band_carry(corner, -1); }});
+    }
+    for (Corner& corner : corners)
+        cases.push_back({"bandwidth_" + corner.name, [&corner] { return bandwidth(corner); }});
+
+    cases.push_back({"cal_fail_no_band", [&tt] {
+                         Setup setup;
+                         setup.frequency_scale = 0.5;
+                         return calibration_fails(tt.params, setup, 1, 100);
+                     }});
+    cases.push_back({"cal_fail_k_range", [&tt] {
+                         // a vernier step of 60 ps puts K near 3.3 steps, below 4
+                         Params params = tt.params;
+                         params.tdc_step_ps = 60;
+                         params.tdc_d_ps = 20 * 60;
+                         return calibration_fails(params, {}, 2, 100);
+                     }});
+    cases.push_back({"cal_fail_ring_dead", [&tt] {
+                         Setup setup;
+                         setup.ring_starts = false;
+                         return calibration_fails(tt.params, setup, 3, 20, 4);
+                     }});
+
+    for (int eighth = 0; eighth < 8; ++eighth)
+        cases.push_back({format("lost_low_%d_eighths_tt", eighth),
+                         [&tt, eighth] { return reference_loss(tt, Loss::stuck_low, eighth); }});
+    cases.push_back({"lost_high_tt", [&tt] { return reference_loss(tt, Loss::stuck_high, 0); }});
+    cases.push_back({"lost_runts_tt", [&tt] { return reference_loss(tt, Loss::runts, 0); }});
+    cases.push_back({"lost_in_band_search_tt", [&tt] { return loss_in_band_search(tt); }});
+    cases.push_back({"pins_without_reference_tt", [&tt] { return pins_without_reference(tt); }});
+    cases.push_back({"enable_toggled_in_search_tt", [&tt] { return enable_toggled(tt); }});
+    cases.push_back({"ratio_changed_in_lock_tt", [&tt] { return ratio_changed(tt); }});
+    cases.push_back({"registers", [&tt] { return registers(tt); }});
+    cases.push_back({"preset_gains_tt", [&tt] { return preset_gains(tt); }});
+
+    std::set<std::string> names;
+    for (const Case& c : cases)
+        names.insert(c.name);
+    if (list) {
+        for (const Case& c : cases)
+            std::printf("%s\n", c.name.c_str());
+        return 0;
+    }
+    std::map<std::string, std::string> misses;
+    try {
+        misses = read_misses(misses_path, names);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "%s\n", error.what());
+        return 2;
+    }
+
+    // run
+    int run = 0, failed = 0, unlisted = 0;
+    for (const Case& c : cases) {
+        if (!only.empty() && c.name != only)
+            continue;
+        Outcome outcome{false, ""};
+        try {
+            outcome = c.run();
+        } catch (const std::exception& error) {
+            outcome = fail(std::string("stopped: ") + error.what());
+        }
+        ++run;
+        const auto listed = misses.find(c.name);
+        const char* verdict = outcome.pass ? "pass" : listed != misses.end() ? "miss" : "FAIL";
+        if (!outcome.pass) {
+            ++failed;
+            if (listed == misses.end())
+                ++unlisted;
+        }
+        std::printf("%-30s %-4s %s\n", c.name.c_str(), verdict, outcome.detail.c_str());
+        if (!outcome.pass && listed != misses.end())
+            std::printf("%-30s      listed: %s\n", "", listed->second.c_str());
+        if (outcome.pass && listed != misses.end())
+            std::printf("%-30s      listed as a miss but passed; take it off the list\n", "");
+        std::fflush(stdout);
+    }
+
+    std::printf("cases = %d\n", run);
+    std::printf("failures = %d\n", failed);
+    std::printf("unlisted_failures = %d\n", unlisted);
+    return 0;
+}
