@@ -310,21 +310,13 @@ Outcome pull_in(Corner& corner, double scale)
     return lock_and_hold(*loop, loop->now_ps(), 10);
 }
 
-// Tracking starts with the reference at a fraction of its period after the first divider edge.
+// Lock from enable with the divider started at an eighth of its cycle.
 Outcome phase_at_enable(Corner& corner, int eighth)
 {
-    auto loop = preset_loop(corner, 16);
-    const double start = loop->now_ps();
-    if (!loop->run_to(Edge::div_rise, start + 1 * ps_per_us))
-        return fail("no divider edge within 1 us of enable");
-
-    Reference& reference = loop->reference();
-    const double period = reference.period_ps();
-    const long edge = next_edge(*loop, loop->now_ps());
-    const double wanted = last_div_edge(*loop) + period + eighth * period / 8;
-    const double shift = std::fmod(wanted - reference.nominal_rise_ps(edge) + 4 * period, period);
-    reference.step(edge, shift);
-    return lock_and_hold(*loop, start, 10);
+    Setup setup;
+    setup.divider_start_count = eighth * 2;
+    auto loop = enabled_loop(corner, 16, setup);
+    return lock_and_hold(*loop, loop->now_ps(), 10);
 }
 
 // Filter twelve codes below its operating code, reference 0.2 of a ring period late.
@@ -337,41 +329,87 @@ Outcome frequency_against_phase(Corner& corner)
     return lock_and_hold(*loop, start, 20);
 }
 
-// The reference's frequency ramped until the integrator carries into the next band, then held.
+// Ring frequency from the parameter table, quadratic through a band's points.
+double table_mhz(const Params& params, unsigned band, double code)
+{
+    const auto& points = params.bands.at(int(band));
+    if (points.size() < 3)
+        return points[0].mhz + (code - points[0].code) * (points[1].mhz - points[0].mhz) /
+                                   (points[1].code - points[0].code);
+    std::size_t first = 0;
+    while (first + 3 < points.size() && code > points[first + 1].code)
+        ++first;
+    double mhz = 0;
+    for (std::size_t i = first; i < first + 3; ++i) {
+        double term = points[i].mhz;
+        for (std::size_t j = first; j < first + 3; ++j)
+            if (j != i)
+                term *= (code - points[j].code) / (points[i].code - points[j].code);
+        mhz += term;
+    }
+    return mhz;
+}
+
+// Next rising reference edge after now, with its grid index.
+double next_rise(Loop& loop, long& edge)
+{
+    double t = loop.now_ps();
+    for (int guard = 0; guard < 8; ++guard) {
+        const auto transition = loop.reference().next_transition(t);
+        if (transition.level == Level::high && transition.edge >= 0) {
+            edge = transition.edge;
+            return transition.time_ps;
+        }
+        t = transition.time_ps;
+    }
+    throw std::runtime_error("no rising reference edge ahead");
+}
+
+// The ring is scaled so that the operating band locks five codes from one end, and the
+// reference then runs 25 codes' worth faster or slower until the integrator carries into
+// the next band. We keep the reference's phase within a period of its grid, because the
+// model's reference finds its edges near their grid points, so the frequency step ends
+// 40 cycles after the carry.
 Outcome band_carry(Corner& corner, int direction)
 {
-    auto loop = preset_loop(corner, 16);
+    const Operating& operating = operating_point(corner);
+    const Params& params = corner.params;
+    const unsigned band = operating.band;
+    const double lock_code = direction > 0 ? 5 : 250;
+    const double target_mhz = 16 * params.ref_mhz;
+    const double slope = (table_mhz(params, band, 255) - table_mhz(params, band, 0)) / 255;
+
+    Setup setup;
+    setup.frequency_scale = target_mhz / table_mhz(params, band, lock_code);
+    Corner scaled = corner;
+    scaled.operating.code = unsigned(lock_code);
+    auto loop = preset_loop(scaled, 16, 0, setup);
     Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
     if (!locked.pass)
         return fail("before the carry: " + locked.detail);
 
     // Band up is a slower ring, so the reference slows down for it.
-    const unsigned first_band = loop->band();
     Reference& reference = loop->reference();
-    const double period = reference.period_ps();
-    const double rate = 0.015 / 1600;
+    const double shift = direction * 25 * slope / target_mhz * reference.period_ps();
     Watch watch;
-    long edge = next_edge(*loop, loop->now_ps()) + 1;
-    double shift = 0;
     int cycles = 0;
-    double carried_ps = -1;
-    const double limit = loop->now_ps() + 120 * ps_per_us;
-    while (loop->now_ps() < limit) {
-        if (carried_ps < 0)
-            shift = direction * rate * ++cycles * period;
-        reference.step(edge++, shift);
-        const double next = reference.nominal_rise_ps(edge - 1);
-        run_watched(*loop, watch, next);
-        if (carried_ps < 0 && loop->band() != first_band)
-            carried_ps = loop->now_ps();
-        if (carried_ps >= 0 && loop->now_ps() > carried_ps + 10 * ps_per_us)
-            break;
+    int after_carry = -1;
+    while (after_carry < 40 && cycles < 300) {
+        long edge = 0;
+        const double rise = next_rise(*loop, edge);
+        reference.step(edge + 1, shift);
+        ++cycles;
+        run_watched(*loop, watch, rise + 1);
+        if (after_carry >= 0 || loop->band() != band)
+            ++after_carry;
     }
+    run_watched(*loop, watch, loop->now_ps() + 5 * ps_per_us);
 
-    const int expected = int(first_band) + direction;
-    if (carried_ps < 0)
-        return fail(format("no carry from band %u within 120 us, code %u", first_band, loop->code()));
-    std::string detail = format("band %u to %d after %d cycles of ramp", first_band, int(loop->band()), cycles);
+    const int expected = int(band) + direction;
+    if (after_carry < 0)
+        return fail(format("no carry from band %u in %d cycles, code %u", band, cycles, loop->code()));
+    std::string detail = format("band %u to %u after %d cycles %s, steps 0x%04x", band, loop->band(),
+                                cycles - after_carry, direction > 0 ? "slower" : "faster", operating.bstep);
     if (int(loop->band()) != expected || watch.band_changes != 1)
         return fail(detail + format(", %d band changes, expected one to %d", watch.band_changes, expected));
     if (watch.locked_falls > 0)
@@ -485,6 +523,60 @@ Outcome bandwidth(Corner& corner)
     const std::string detail = format("bandwidth %.2f MHz, |H|", found) + table;
     if (found < 2.4 || found > 3.6)
         return fail(detail + ", outside 2.4 to 3.6 MHz");
+    return pass(detail);
+}
+
+// Lock needs 64 consecutive words inside +-4 steps. One edge in 32 moved by 8.5 steps must keep
+// `locked` low, and it must rise once the edges are left alone.
+Outcome lock_needs_consecutive_words(Corner& corner)
+{
+    auto loop = preset_loop(corner, 16);
+    const double start = loop->now_ps();
+    Reference& reference = loop->reference();
+    const double period = reference.period_ps();
+    const double moved = 8.5 * corner.params.tdc_step_ps;
+    const long first = next_edge(*loop, loop->now_ps()) + 1;
+    const int count = 25;
+    for (int i = 0; i < count; ++i)
+        reference.shift(first + 32 * i, moved);
+
+    Watch watch;
+    const double last_moved = reference.nominal_rise_ps(first + 32 * (count - 1));
+    run_watched(*loop, watch, last_moved + period / 2);
+    const std::string detail = format("%d edges moved %.0f ps, one in 32", count, moved);
+    if (watch.locked_rises > 0 || loop->locked())
+        return fail(detail + format(", locked rose %.2f us after enable", (watch.first_locked_ps - start) / ps_per_us));
+    Outcome after = lock_and_hold(*loop, loop->now_ps(), 2, 10);
+    if (!after.pass)
+        return fail(detail + ", then " + after.detail);
+    return pass(detail + " kept locked low, then " + after.detail);
+}
+
+// Unlock needs four words outside +-16 steps: three edges moved by 30 steps keep `locked`, four drop it.
+Outcome unlock_needs_four_words(Corner& corner)
+{
+    auto loop = preset_loop(corner, 16);
+    Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
+    if (!locked.pass)
+        return fail("before the moves: " + locked.detail);
+
+    Reference& reference = loop->reference();
+    const double moved = 30 * corner.params.tdc_step_ps;
+    std::string detail;
+    for (int run : {3, 4}) {
+        const long first = next_edge(*loop, loop->now_ps()) + 1;
+        for (int i = 0; i < run; ++i)
+            reference.shift(first + i, moved);
+        Watch watch;
+        run_watched(*loop, watch, reference.nominal_rise_ps(first + run + 4));
+        detail += format("%s%d edges moved %.0f ps: %s", detail.empty() ? "" : ", ", run, moved,
+                         watch.locked_falls > 0 ? "dropped" : "held");
+        if ((run == 3) != (watch.locked_falls == 0))
+            return fail(detail);
+        Outcome again = lock_and_hold(*loop, loop->now_ps(), 1, 10);
+        if (!again.pass)
+            return fail(detail + ", then " + again.detail);
+    }
     return pass(detail);
 }
 
@@ -890,6 +982,8 @@ int main(int argc, char** argv)
     cases.push_back({"pins_without_reference_tt", [&tt] { return pins_without_reference(tt); }});
     cases.push_back({"enable_toggled_in_search_tt", [&tt] { return enable_toggled(tt); }});
     cases.push_back({"ratio_changed_in_lock_tt", [&tt] { return ratio_changed(tt); }});
+    cases.push_back({"lock_needs_64_words_tt", [&tt] { return lock_needs_consecutive_words(tt); }});
+    cases.push_back({"unlock_needs_4_words_tt", [&tt] { return unlock_needs_four_words(tt); }});
     cases.push_back({"registers", [&tt] { return registers(tt); }});
     cases.push_back({"preset_gains_tt", [&tt] { return preset_gains(tt); }});
 
