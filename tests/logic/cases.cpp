@@ -29,6 +29,9 @@ constexpr double ps_per_us = 1e6;
 constexpr double lock_limit_us = 40;
 constexpr double lor_limit_cycles = 4;
 
+// sequencer states as STATUS reads them
+constexpr unsigned state_search = 3;
+
 // register fields
 struct Control {
     bool enable = false;
@@ -671,7 +674,7 @@ Outcome reference_loss(Corner& corner, Loss kind, int eighth)
 bool into_band_search(Loop& loop, Watch& watch, double limit_ps)
 {
     return run_watched_until(loop, watch, limit_ps, [&](const Loop& l) {
-        return l.pins().dco_en && watch.band_changes >= 2 && l.pins().tdc_cal == 0;
+        return l.state() == state_search && watch.band_changes >= 2;
     });
 }
 
@@ -970,7 +973,7 @@ int main(int argc, char** argv)
     cases.push_back({"cal_fail_ring_dead", [&tt] {
                          Setup setup;
                          setup.ring_starts = false;
-                         return calibration_fails(tt.params, setup, 3, 20, 4);
+                         return calibration_fails(tt.params, setup, 3, 20, 3);
                      }});
 
     for (int eighth = 0; eighth < 8; ++eighth)
