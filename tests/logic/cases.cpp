@@ -31,6 +31,7 @@ constexpr double lor_limit_cycles = 4;
 
 // sequencer states as STATUS reads them
 constexpr unsigned state_search = 3;
+constexpr unsigned state_manual = 10;
 
 // register fields
 struct Control {
@@ -156,12 +157,6 @@ long next_edge(Loop& loop, double after_ps)
 {
     Reference& reference = loop.reference();
     return long(std::floor((after_ps - reference.first_rise_ps()) / reference.period_ps())) + 1;
-}
-
-double last_div_edge(const Loop& loop)
-{
-    const auto& edges = loop.div_edges_ps();
-    return edges.empty() ? -1 : edges.back();
 }
 
 // What a corner's calibrated lock at N = 16 leaves in the registers.
@@ -766,6 +761,8 @@ Outcome registers(Corner& corner)
     Loop loop(corner.params);
     release_reset(loop);
     std::vector<std::string> faults;
+    // BAND and CODE read the pins, which follow a write one reference cycle later.
+    auto settle = [&] { loop.run_until(loop.now_ps() + 2 * loop.reference().period_ps()); };
     auto expect = [&](const char* what, std::uint32_t read, std::uint32_t want) {
         if (read != want)
             faults.push_back(format("%s read 0x%08x, expected 0x%08x", what, read, want));
@@ -793,9 +790,11 @@ Outcome registers(Corner& corner)
         {"GAIN", reg_gain, 0x00ffffff}, {"BAND", reg_band, 0x7f},      {"CODE", reg_code, 0xff},
         {"NORM", reg_norm, 0x1fffffff}, {"BSTEP", reg_bstep, 0xffff},
     };
+    loop.write_register(reg_ctrl, control_word({.ratio = 14, .hold = true, .preset = true}));
     for (std::uint32_t pattern : {0xa5a5a5a5u, 0x5a5a5a5au}) {
         for (const Field& field : fields) {
             loop.write_register(field.address, pattern);
+            settle();
             expect(field.name, loop.read_register(field.address) & field.mask, pattern & field.mask);
         }
     }
@@ -805,14 +804,29 @@ Outcome registers(Corner& corner)
     loop.write_register(reg_status, 0xffffffff);
     expect("STATUS after a write", loop.read_register(reg_status), status);
 
-    // band and code only in manual or preset mode
+    // Band and code are taken only in manual or preset mode. While disabled, the pins show them in
+    // preset mode alone.
+    loop.write_register(reg_ctrl, control_word({.ratio = 14, .hold = true, .preset = true}));
     loop.write_register(reg_band, 0x21);
     loop.write_register(reg_code, 0x42);
     loop.write_register(reg_ctrl, control_word({.ratio = 14, .hold = true}));
     loop.write_register(reg_band, 0x13);
     loop.write_register(reg_code, 0x99);
-    expect("BAND written outside manual mode", loop.read_register(reg_band) & 0x7f, 0x21);
-    expect("CODE written outside manual mode", loop.read_register(reg_code) & 0xff, 0x42);
+    loop.write_register(reg_ctrl, control_word({.ratio = 14, .hold = true, .preset = true}));
+    settle();
+    expect("BAND written outside manual and preset mode", loop.read_register(reg_band) & 0x7f, 0x21);
+    expect("CODE written outside manual and preset mode", loop.read_register(reg_code) & 0xff, 0x42);
+
+    // manual mode drives the pins once the ring runs
+    loop.write_register(reg_ctrl, control_word({.enable = true, .ratio = 16, .manual = true}));
+    if (!loop.run_until([](const Loop& l) { return l.state() == state_manual; }, loop.now_ps() + 5 * ps_per_us))
+        faults.push_back(format("no manual state within 5 us of enable, state %u", loop.state()));
+    loop.write_register(reg_band, 0x2b);
+    loop.write_register(reg_code, 0x6c);
+    loop.run_until(loop.now_ps() + 100e3);
+    expect("band pin in manual mode", loop.band(), 0x2b);
+    expect("code pin in manual mode", loop.code(), 0x6c);
+    expect("BAND in manual mode", loop.read_register(reg_band) & 0x7f, 0x2b);
 
     if (!faults.empty()) {
         std::string detail = faults.front();
@@ -820,7 +834,7 @@ Outcome registers(Corner& corner)
             detail += "; " + faults[i];
         return fail(detail);
     }
-    return pass("every field read back, STATUS read only, BAND and CODE held outside manual mode");
+    return pass("every field read back, STATUS read only, BAND and CODE taken in manual and preset mode alone");
 }
 
 // The preset's gains against the calibration's, from the same NORM.
