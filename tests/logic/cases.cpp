@@ -650,8 +650,11 @@ Outcome reference_loss(Corner& corner, Loss kind, int eighth)
     if (watch.locked_with_lor > 0)
         return fail(detail + ", locked high with lor");
 
-    // return
+    // return, with the code held over the first eight good edges
     Watch after;
+    run_watched(*loop, after, back + 7.5 * period);
+    if (loop->code() != code_at_loss || loop->band() != band_at_loss)
+        return fail(detail + format(", code %u to %u within eight edges of the return", code_at_loss, loop->code()));
     const bool cleared = run_watched_until(*loop, after, back + 2 * ps_per_us,
                                            [](const Loop& l) { return !l.lor(); });
     if (!cleared)
