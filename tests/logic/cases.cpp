@@ -159,6 +159,21 @@ long next_edge(Loop& loop, double after_ps)
     return long(std::floor((after_ps - reference.first_rise_ps()) / reference.period_ps())) + 1;
 }
 
+// First rising reference edge after a time, with its grid index.
+double rise_after(const Reference& reference, double after_ps, long& edge)
+{
+    double t = after_ps;
+    for (int guard = 0; guard < 8; ++guard) {
+        const auto transition = reference.next_transition(t);
+        if (transition.level == Level::high && transition.edge >= 0) {
+            edge = transition.edge;
+            return transition.time_ps;
+        }
+        t = transition.time_ps;
+    }
+    throw std::runtime_error("no rising reference edge ahead");
+}
+
 // What a corner's calibrated lock at N = 16 leaves in the registers.
 struct Operating {
     bool tried = false;
@@ -225,6 +240,19 @@ std::unique_ptr<Loop> preset_loop(Corner& corner, unsigned ratio, int code_offse
     loop->write_register(reg_code, unsigned(std::clamp(int(operating.code) + code_offset, 0, 255)));
     loop->write_register(reg_norm, operating.norm);
     loop->write_register(reg_bstep, operating.bstep);
+
+    // The controller scales its gains from NORM while it is off in preset mode, so the enable
+    // waits until GAIN holds still for eight cycles.
+    const double period = loop->reference().period_ps();
+    std::uint32_t gain = loop->read_register(reg_gain);
+    for (int quiet = 0, waited = 0; quiet < 8; ++waited) {
+        if (waited > 400)
+            throw std::runtime_error("GAIN still moving 400 cycles after the preset");
+        loop->run_until(loop->now_ps() + period);
+        const std::uint32_t now = loop->read_register(reg_gain);
+        quiet = now == gain ? quiet + 1 : 0;
+        gain = now;
+    }
 
     control.enable = true;
     control.out_enable = true;
@@ -348,66 +376,72 @@ double table_mhz(const Params& params, unsigned band, double code)
     return mhz;
 }
 
-// Next rising reference edge after now, with its grid index.
-double next_rise(Loop& loop, long& edge)
-{
-    double t = loop.now_ps();
-    for (int guard = 0; guard < 8; ++guard) {
-        const auto transition = loop.reference().next_transition(t);
-        if (transition.level == Level::high && transition.edge >= 0) {
-            edge = transition.edge;
-            return transition.time_ps;
-        }
-        t = transition.time_ps;
-    }
-    throw std::runtime_error("no rising reference edge ahead");
-}
 
-// The ring is scaled so that the operating band locks five codes from one end, and the
-// reference then runs 25 codes' worth faster or slower until the integrator carries into
-// the next band. We keep the reference's phase within a period of its grid, because the
-// model's reference finds its edges near their grid points, so the frequency step ends
-// 40 cycles after the carry.
+// The ring is scaled so that the operating band locks a few codes from one end, and starts warm
+// with its divider on the reference. The reference's frequency is then ramped past that end, held
+// for 40 cycles after the carry and ramped back. We keep the reference within a period of its grid,
+// because the model's reference finds its edges near their grid points, so the ramp is 0.3% at most
+// and the margin to the end is 40% of it.
 Outcome band_carry(Corner& corner, int direction)
 {
     const Operating& operating = operating_point(corner);
     const Params& params = corner.params;
     const unsigned band = operating.band;
-    const double lock_code = direction > 0 ? 5 : 250;
     const double target_mhz = 16 * params.ref_mhz;
     const double slope = (table_mhz(params, band, 255) - table_mhz(params, band, 0)) / 255;
+    const double codes = std::min(25.0, 0.003 * target_mhz / slope);
+    const unsigned lock_code = unsigned(std::lround(direction > 0 ? 0.4 * codes : 255 - 0.4 * codes));
 
     Setup setup;
     setup.frequency_scale = target_mhz / table_mhz(params, band, lock_code);
+    setup.warm = true;
+    setup.warm_ratio = 16;
+    setup.warm_band = int(band);
+    setup.warm_code = lock_code;
+    setup.align_edge = 4;
     Corner scaled = corner;
-    scaled.operating.code = unsigned(lock_code);
+    scaled.operating.code = lock_code;
     auto loop = preset_loop(scaled, 16, 0, setup);
     Outcome locked = lock_and_hold(*loop, loop->now_ps(), 2);
     if (!locked.pass)
         return fail("before the carry: " + locked.detail);
+    if (loop->band() != band)
+        return fail(format("carried to band %u before the ramp, code %u", loop->band(), lock_code));
 
     // Band up is a slower ring, so the reference slows down for it.
     Reference& reference = loop->reference();
-    const double shift = direction * 25 * slope / target_mhz * reference.period_ps();
+    const double full = direction * codes * slope / target_mhz * reference.period_ps();
+    const int ramp = 150;
     Watch watch;
-    int cycles = 0;
-    int after_carry = -1;
-    while (after_carry < 40 && cycles < 300) {
+    int cycle = 0;
+    int carried = -1;
+    int down_from = -1;
+    double shift = 0;
+    while (down_from < 0 || cycle < down_from + ramp) {
+        if (carried < 0 && loop->band() != band)
+            carried = cycle;
+        if (down_from < 0 && (cycle >= ramp + 200 || (carried >= 0 && cycle >= std::max(carried, ramp) + 40)))
+            down_from = cycle;
+        if (down_from >= 0)
+            shift = full * (1 - double(cycle - down_from) / ramp);
+        else
+            shift = full * std::min(1.0, double(cycle) / ramp);
+
         long edge = 0;
-        const double rise = next_rise(*loop, edge);
+        const double rise = rise_after(reference, loop->now_ps(), edge);
         reference.step(edge + 1, shift);
-        ++cycles;
         run_watched(*loop, watch, rise + 1);
-        if (after_carry >= 0 || loop->band() != band)
-            ++after_carry;
+        ++cycle;
     }
     run_watched(*loop, watch, loop->now_ps() + 5 * ps_per_us);
 
     const int expected = int(band) + direction;
-    if (after_carry < 0)
-        return fail(format("no carry from band %u in %d cycles, code %u", band, cycles, loop->code()));
-    std::string detail = format("band %u to %u after %d cycles %s, steps 0x%04x", band, loop->band(),
-                                cycles - after_carry, direction > 0 ? "slower" : "faster", operating.bstep);
+    if (carried < 0)
+        return fail(format("no carry from band %u at code %u over a ramp of %.0f codes, code %u", band, lock_code,
+                           codes, loop->code()));
+    std::string detail = format("band %u to %u at cycle %d of a %.0f-code ramp %s from code %u, steps 0x%04x", band,
+                                loop->band(), carried, codes, direction > 0 ? "slower" : "faster", lock_code,
+                                operating.bstep);
     if (int(loop->band()) != expected || watch.band_changes != 1)
         return fail(detail + format(", %d band changes, expected one to %d", watch.band_changes, expected));
     if (watch.locked_falls > 0)
@@ -483,9 +517,10 @@ Outcome bandwidth(Corner& corner)
         for (long edge = next_edge(*loop, settle_end); reference.nominal_rise_ps(edge) < settle_end + window;
              ++edge) {
             const double nominal = reference.nominal_rise_ps(edge);
-            const auto transition = reference.next_transition(nominal - period / 2);
+            long found = 0;
+            const double rise = rise_after(reference, nominal - period / 2, found);
             ref_times.push_back(nominal);
-            ref_offsets.push_back(transition.time_ps - nominal);
+            ref_offsets.push_back(rise - nominal);
         }
         const auto& div_edges = loop->div_edges_ps();
         for (std::size_t i = first_div; i < div_edges.size(); ++i) {
@@ -550,7 +585,8 @@ Outcome lock_needs_consecutive_words(Corner& corner)
     return pass(detail + " kept locked low, then " + after.detail);
 }
 
-// Unlock needs four words outside +-16 steps: three edges moved by 30 steps keep `locked`, four drop it.
+// Unlock needs four words outside +-16 steps. Edges moved by 25 steps with alternating sign, so
+// the loop's own answer stays small, must keep `locked` through three and drop it after four.
 Outcome unlock_needs_four_words(Corner& corner)
 {
     auto loop = preset_loop(corner, 16);
@@ -559,12 +595,12 @@ Outcome unlock_needs_four_words(Corner& corner)
         return fail("before the moves: " + locked.detail);
 
     Reference& reference = loop->reference();
-    const double moved = 30 * corner.params.tdc_step_ps;
+    const double moved = 25 * corner.params.tdc_step_ps;
     std::string detail;
     for (int run : {3, 4}) {
         const long first = next_edge(*loop, loop->now_ps()) + 1;
         for (int i = 0; i < run; ++i)
-            reference.shift(first + i, moved);
+            reference.shift(first + i, i % 2 ? -moved : moved);
         Watch watch;
         run_watched(*loop, watch, reference.nominal_rise_ps(first + run + 4));
         detail += format("%s%d edges moved %.0f ps: %s", detail.empty() ? "" : ", ", run, moved,
@@ -629,7 +665,8 @@ Outcome reference_loss(Corner& corner, Loss kind, int eighth)
     else
         reference.stop(stop, kind == Loss::stuck_high ? Level::high : Level::low);
 
-    const double back = missing_ps + 20 * period - period / 4;
+    // A clock stuck low comes back on its own grid, the others a quarter period early.
+    const double back = missing_ps + 20 * period - (kind == Loss::stuck_low ? 0 : period / 4);
     reference.resume(back);
 
     Watch watch;
@@ -659,7 +696,8 @@ Outcome reference_loss(Corner& corner, Loss kind, int eighth)
                                            [](const Loop& l) { return !l.lor(); });
     if (!cleared)
         return fail(detail + ", lor still set 2 us after the return");
-    detail += format(", cleared %.1f cycles after the return", (loop->now_ps() - back) / period);
+    const double cleared_ps = after.last_lor_fall_ps >= 0 ? after.last_lor_fall_ps : loop->now_ps();
+    detail += format(", cleared %.1f cycles after the return", (cleared_ps - back) / period);
     Outcome relock = lock_and_hold(*loop, back, 5);
     if (!relock.pass)
         return fail(detail + ", after the return: " + relock.detail);
