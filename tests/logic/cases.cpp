@@ -501,7 +501,7 @@ Outcome bandwidth(Corner& corner)
     Reference& reference = loop->reference();
     const double period = reference.period_ps();
     const double amplitude = 100;
-    const std::vector<double> frequencies = {1.0, 1.6, 2.0, 2.4, 2.8, 3.2, 3.6, 4.4, 6.0};
+    const std::vector<double> frequencies = {0.5, 1.0, 1.6, 2.0, 2.4, 2.8, 3.2, 3.6, 4.4, 6.0};
     std::vector<double> gains;
     std::string table;
     for (double mhz : frequencies) {
@@ -552,7 +552,7 @@ Outcome bandwidth(Corner& corner)
         }
     }
     if (found < 0)
-        return fail("no -3 dB crossing between 1 and 6 MHz, |H|" + table);
+        return fail("no fall through -3 dB between 0.5 and 6 MHz, |H|" + table);
     const std::string detail = format("bandwidth %.2f MHz, |H|", found) + table;
     if (found < 2.4 || found > 3.6)
         return fail(detail + ", outside 2.4 to 3.6 MHz");
