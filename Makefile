@@ -32,6 +32,11 @@ model-bench:
 model-sim:
 	$(MAKE) -C model BUILD=../$(BUILD) sim
 
+# the logic bench's case runner, linked with the loop model
+.PHONY: logic
+logic: model
+	$(MAKE) -C tests/logic BUILD=../../$(BUILD)
+
 # transistor loop at the typical corner
 sim: all
 	signoff sim signoff/codelock.toml loop --corner tt
