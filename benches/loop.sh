@@ -69,7 +69,7 @@ release() { kill "$claim" 2> /dev/null || true; rm -f "$locks/wait.$cal_rank.$cl
 trap release EXIT
 # The calibration's 24 conversions go to six decks at once.
 cal_decks=6
-TDC_JOBS=$cal_decks TDC_CAL_RANK=$cal_rank bash benches/tdc.sh cal > "$dir/cal.txt" &
+TDC_JOBS=$cal_decks TDC_CAL_RANK=$cal_rank TDC_CAL_SETTLE=1 bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 # The claim ends once the calibration's decks have started (each deck's run.log is opened
 # as its wrapper starts) and no run of its rank waits but itself, or when the calibration has
