@@ -376,6 +376,32 @@ void command_tests()
     const std::string message = read("err");
     check("command: garbled parameter file fails with its line",
           status != 0 && message.find("garbled.txt:16") != std::string::npos, message);
+    // a replay places its first tracked edge the start's picoseconds after a divider edge
+    const int replayed = run("replay " + case_dir + "/params_tt.txt --ratio 16 --band 38 --code 140 --ref-period-ns 25 "
+                             "--start-ps 312 --shifts-ps '0 0 0 0 0' --cycles 5 --k 90 --d 162 --zero-octant 0 "
+                             "--dco-gain 45 --ring-period-ps 1560");
+    std::istringstream table(read("out"));
+    long edge = -1, rows = 0;
+    double error_ps = 0;
+    unsigned code = 0, valid = 0, inside = 0;
+    std::string line;
+    while (std::getline(table, line)) {
+        std::istringstream fields(line);
+        long e;
+        unsigned c, v, i;
+        double err;
+        if (fields >> e >> c >> err >> v >> i && rows++ == 0) {
+            edge = e;
+            code = c;
+            error_ps = err;
+            valid = v;
+            inside = i;
+        }
+    }
+    check("command: replay starts 312 ps late at edge 0 with five rows",
+          replayed == 0 && rows == 5 && edge == 0 && std::abs(error_ps - 312) < 1e-3 && valid == 1 && inside == 1,
+          read("err") + " rows " + text(rows) + " first " + text(edge) + " " + text(error_ps));
+    check("command: replay's first word moves the code down for a late reference", code < 140, text(code));
     check("command: unknown command fails", run("sideways " + case_dir + "/params_tt.txt") != 0);
     check("command: bad replay argument fails",
           run("replay " + case_dir + "/params_tt.txt --ratio sixteen") != 0);
