@@ -523,6 +523,7 @@ int lock_run(const Params& params, const Arguments& arguments, std::ostream& out
     const int ratio = whole(arguments.number("ratio"), "--ratio", 14, 18);
     Setup setup;
     setup.frequency_scale = arguments.number("scale", 1.0);
+    setup.divider_start_count = whole(arguments.number("divider-start", 0), "--divider-start", 0, ratio - 1);
     const double limit_us = arguments.number("limit-us", 100);
     arguments.check_all_used();
     Loop loop(params, setup);
@@ -562,7 +563,7 @@ const char* usage =
     "  codelock_model figures PARAMS\n"
     "  codelock_model replay PARAMS --ratio N --band B --code C --ref-period-ns T --start-ps P\n"
     "      --shifts-ps \"s0 s1 ...\" --cycles M --k K --d D --zero-octant Z --dco-gain G --ring-period-ps R\n"
-    "  codelock_model lock PARAMS --ratio N [--scale S] [--limit-us U]\n"
+    "  codelock_model lock PARAMS --ratio N [--scale S] [--divider-start C] [--limit-us U]\n"
     "  codelock_model bench PARAMS\n";
 
 }  // namespace

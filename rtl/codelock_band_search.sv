@@ -2,8 +2,9 @@
 
 // Binary search on the band for the one whose mid-code frequency is nearest N
 // times the reference, first by counting divider edges and, once a count stays
-// exact over 48 cycles, by the drift of the coarse TDC octant. At the chosen band
-// the drift at codes 96 and 160 gives the DCO gain, and the drift at both
+// exact over 48 cycles, by the drift of the coarse TDC octant. The nearer of the
+// last pair is taken if its fine range covers the target, judged from the drift
+// at codes 96 and 160, which also gives the DCO gain. The drift at both
 // neighbours gives the up and down band steps in codes.
 module codelock_band_search (
     input  logic        clk,
@@ -67,6 +68,8 @@ module codelock_band_search (
     measure_t            measure;
     logic                measure_start;
     logic                measure_drift_only;
+    logic                measure_both;
+    logic                decided;
     logic [6:0]          span;
     logic [6:0]          cycles;
     logic [7:0]          divider_edges;
@@ -75,7 +78,6 @@ module codelock_band_search (
     logic                have_octant;
     logic                measure_done;
     logic                fast;
-    logic                near;
     logic [6:0]          drift_span;
     logic signed [2:0]   octant_step;
 
@@ -91,7 +93,7 @@ module codelock_band_search (
             have_octant   <= 1'b0;
             measure_done  <= 1'b0;
             fast          <= 1'b0;
-            near          <= 1'b0;
+            decided       <= 1'b0;
             timeout       <= 4'd15;
         end else begin
             measure_done <= 1'b0;
@@ -99,7 +101,7 @@ module codelock_band_search (
                 M_IDLE: if (measure_start) begin
                     measure <= M_SETTLE;
                     cycles  <= '0;
-                    near    <= 1'b0;
+                    decided <= 1'b0;
                 end
 
                 M_SETTLE: begin
@@ -124,16 +126,19 @@ module codelock_band_search (
                     divider_edges <= divider_edges + 8'(edges);
                     if (divider_edges + 8'(edges) >= 8'(cycles) + 8'd2) begin
                         fast         <= 1'b1;
-                        measure      <= M_IDLE;
-                        measure_done <= 1'b1;
+                        decided      <= 1'b1;
+                        measure      <= measure_both ? M_DRIFT : M_IDLE;
+                        measure_done <= !measure_both;
+                        cycles       <= '0;
                         timeout      <= divider_edges > 8'(cycles) <<< 1 ? 4'd12 : 4'd8;
                     end else if (divider_edges + 8'(edges) <= 8'(cycles)) begin
                         fast         <= 1'b0;
-                        measure      <= M_IDLE;
-                        measure_done <= 1'b1;
+                        decided      <= 1'b1;
+                        measure      <= measure_both ? M_DRIFT : M_IDLE;
+                        measure_done <= !measure_both;
+                        cycles       <= '0;
                         timeout      <= 4'd6;
                     end else if (cycles == 7'(COUNT_SPAN - 1)) begin
-                        near    <= 1'b1;
                         cycles  <= '0;
                         measure <= M_DRIFT;
                         timeout <= 4'd6;
@@ -149,7 +154,8 @@ module codelock_band_search (
                     end
                     cycles <= cycles + 7'd1;
                     if (cycles == drift_span - 7'd1) begin
-                        fast         <= drift > 0;
+                        if (!decided)
+                            fast <= drift > 0;
                         measure      <= M_IDLE;
                         measure_done <= 1'b1;
                     end
@@ -168,7 +174,11 @@ module codelock_band_search (
     step_t              step;
     logic [6:0]         result;
     logic [2:0]         bit_index;
-    logic               any_near;
+    logic               edge_band;
+    logic               seen_fast;
+    logic               end_band;
+    logic signed [11:0] slope_drift;
+    logic               covered;
     logic signed [10:0] drift_lower;
     logic signed [10:0] drift_chosen;
     logic signed [10:0] drift_gain_low;
@@ -184,6 +194,11 @@ module codelock_band_search (
     function automatic logic [10:0] magnitude(input logic signed [10:0] value);
         return value < 0 ? 11'(-value) : 11'(value);
     endfunction
+
+    assign end_band    = (fast && band == 7'd127) || (!fast && !seen_fast);
+    assign slope_drift = 12'(drift) - 12'(drift_gain_low);
+    assign covered     = slope_drift > 0 &&
+                         20'(magnitude(drift_chosen)) * 20'd64 <= 20'(slope_drift) * 20'd127;
 
     // steps in codes: 64 (drift across the band step) / (drift across 64 codes)
     logic        dividing;
@@ -220,9 +235,11 @@ module codelock_band_search (
             bit_index          <= '0;
             band               <= 7'd64;
             code               <= 8'd128;
-            any_near           <= 1'b0;
+            edge_band          <= 1'b0;
+            seen_fast          <= 1'b0;
             measure_start      <= 1'b0;
             measure_drift_only <= 1'b0;
+            measure_both       <= 1'b0;
             drift_lower        <= '0;
             drift_chosen       <= '0;
             drift_gain_low     <= '0;
@@ -252,7 +269,9 @@ module codelock_band_search (
                     bit_index          <= 3'd6;
                     band               <= 7'd64;
                     code               <= 8'd128;
-                    any_near           <= 1'b0;
+                    edge_band          <= 1'b0;
+                    seen_fast          <= 1'b0;
+                    measure_both       <= 1'b0;
                     no_band            <= 1'b0;
                     have_up            <= 1'b0;
                     have_down          <= 1'b0;
@@ -263,12 +282,14 @@ module codelock_band_search (
 
                 // a band still fast keeps its bit, since a higher band is slower
                 TRIAL: if (measure_done) begin
-                    any_near <= any_near || near;
+                    seen_fast <= seen_fast || fast;
                     if (fast)
                         result <= band;
                     if (bit_index == 3'd0) begin
                         band               <= fast ? band : result;
-                        measure_drift_only <= 1'b1;
+                        edge_band          <= end_band;
+                        measure_drift_only <= !end_band;
+                        measure_both       <= end_band;
                         measure_start      <= 1'b1;
                         step               <= LOWER;
                     end else begin
@@ -278,8 +299,13 @@ module codelock_band_search (
                     end
                 end
 
+                // An end band (band 127 read fast, or band 0, which no trial read) is
+                // also counted, because a drift from a ring more than 1 / (2 N) off
+                // aliases. A drift against the count's sign refuses it.
                 LOWER: if (measure_done) begin
-                    if (!(any_near || near)) begin
+                    measure_drift_only <= 1'b1;
+                    measure_both       <= 1'b0;
+                    if (edge_band && decided && fast != (drift > 0)) begin
                         no_band <= 1'b1;
                         band    <= 7'd64;
                         step    <= DONE;
@@ -325,10 +351,16 @@ module codelock_band_search (
                     step           <= GAIN_HIGH;
                 end
 
+                // The nearest band must reach the target within 127 codes of
+                // mid-scale, on the slope between codes 96 and 160.
                 GAIN_HIGH: if (measure_done) begin
                     drift_gain_high <= drift;
                     code            <= 8'd128;
-                    if (!have_up && band != 7'd127) begin
+                    if (!covered) begin
+                        no_band <= 1'b1;
+                        band    <= 7'd64;
+                        step    <= DONE;
+                    end else if (!have_up && band != 7'd127) begin
                         band          <= band + 7'd1;
                         measure_start <= 1'b1;
                         step          <= STEP_UP;

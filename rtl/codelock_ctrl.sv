@@ -174,7 +174,9 @@ module codelock_ctrl (
     logic               cal_start;
     logic signed [12:0] error;
     logic               valid;
+    /* verilator lint_off UNUSEDSIGNAL */
     logic               in_vernier;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic               cal_done;
     logic               cal_valid;
 
@@ -285,8 +287,10 @@ module codelock_ctrl (
     );
 
     // sequencer
-    logic seq_load;
-    logic filter_run;
+    logic       seq_load;
+    logic       filter_run;
+    logic       filter_settle;
+    logic [7:0] settled_code;
 
     codelock_seq seq (
         .clk             (ref_clk),
@@ -300,7 +304,8 @@ module codelock_ctrl (
         .div_count       (div_count),
         .word_done       (word_done),
         .word_valid      (valid),
-        .in_vernier      (in_vernier),
+        .word_error      (error),
+        .settled_code    (settled_code),
         .search_start    (search_start),
         .search_gain     (search_gain),
         .search_finished (search_finished),
@@ -322,6 +327,7 @@ module codelock_ctrl (
         .dco_en          (dco_en),
         .filter_load     (seq_load),
         .filter_run      (filter_run),
+        .filter_settle   (filter_settle),
         .searching       (searching),
         .tracking        (tracking),
         .armed           (armed),
@@ -365,6 +371,7 @@ module codelock_ctrl (
         .valid             (valid),
         .run               (filter_run && !lor_hold),
         .load              (filter_load),
+        .settle            (filter_settle),
         .load_band         (load_band),
         .load_code         (load_code),
         .kp                (kp),
@@ -372,6 +379,7 @@ module codelock_ctrl (
         .step_up           (step_up),
         .step_down         (step_down),
         .code              (filter_code),
+        .settled_code      (settled_code),
         .band              (filter_band),
         .step_up_refresh   (refresh_up),
         .step_down_refresh (refresh_down),

@@ -16,6 +16,7 @@ module codelock_loop_filter #(
     input  logic               valid,
     input  logic               run,
     input  logic               load,
+    input  logic               settle,
     input  logic [6:0]         load_band,
     input  logic [7:0]         load_code,
     input  logic [11:0]        kp,
@@ -23,6 +24,7 @@ module codelock_loop_filter #(
     input  logic [7:0]         step_up,
     input  logic [7:0]         step_down,
     output logic [7:0]         code,
+    output logic [7:0]         settled_code,
     output logic [6:0]         band,
     output logic               step_up_refresh,
     output logic               step_down_refresh,
@@ -101,6 +103,12 @@ module codelock_loop_filter #(
     assign code_next = rounded < 0   ? 8'd0 :
                        rounded > 255 ? 8'd255 : rounded[7:0];
 
+    // integrator alone, for a hold without the proportional kick
+    logic signed [WIDTH-1:0] settled_total;
+
+    assign settled_total = (integral + HALF) >>> FRAC;
+    assign settled_code  = settled_total > 255 ? 8'd255 : settled_total[7:0];
+
     logic update;
 
     assign update = valid && run;
@@ -118,6 +126,8 @@ module codelock_loop_filter #(
             integral <= integral_next;
             band     <= band_next;
             code     <= code_next;
+        end else if (settle) begin
+            code <= settled_code;
         end
     end
 

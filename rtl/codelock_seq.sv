@@ -2,7 +2,8 @@
 
 // Start-up sequencer. It starts the bias and the ring, restarts a ring that
 // gives no divider edge, runs the band search and the gain scaling, pulls in
-// with the design zero and K, takes the D and K words with the filter held,
+// with the design zero and K until the phase and the integrator have settled,
+// takes the D and K words with the code held at the integrator's value,
 // rescales the gains from the measured K and hands over to tracking. In preset
 // mode it goes straight to tracking from the registers.
 module codelock_seq (
@@ -18,7 +19,8 @@ module codelock_seq (
     input  logic [3:0] div_count,
     input  logic       word_done,
     input  logic       word_valid,
-    input  logic       in_vernier,
+    input  logic signed [12:0] word_error,
+    input  logic [7:0] settled_code,
 
     // band search
     output logic       search_start,
@@ -48,6 +50,7 @@ module codelock_seq (
     output logic       dco_en,
     output logic       filter_load,
     output logic       filter_run,
+    output logic       filter_settle,
     output logic       searching,
     output logic       tracking,
     output logic       armed,
@@ -71,7 +74,13 @@ module codelock_seq (
     // itself, two for the divider-domain reset release on the first start and
     // two for the count's synchroniser.
     localparam int START_WAIT = 8;
-    localparam int SETTLED    = 16;
+
+    // Pull-in has settled once 32 words in a row sit within 3 steps and the
+    // integrator has moved at most one code over them. A run of small errors
+    // alone is not enough, because a loop still slewing crosses the lock point
+    // with a frequency error that the held code would keep.
+    localparam int                SETTLED_WORDS = 32;
+    localparam logic signed [12:0] SETTLED_ERROR = 13'sd24;
 
     logic bias_meta;
     logic bias_sync;
@@ -96,7 +105,14 @@ module codelock_seq (
     logic [1:0] attempts;
     logic       parked;
     logic [3:0] start_count;
-    logic [4:0] words;
+    logic [5:0] words;
+    logic [7:0] anchor_code;
+    logic       word_small;
+    logic       code_steady;
+
+    assign word_small  = word_error >= -SETTLED_ERROR && word_error <= SETTLED_ERROR;
+    assign code_steady = 9'(settled_code) <= 9'(anchor_code) + 9'd1 &&
+                         9'(anchor_code) <= 9'(settled_code) + 9'd1;
     logic [1:0] cal_step;
     logic       scaled;
     logic       rescaling;
@@ -110,6 +126,7 @@ module codelock_seq (
             parked         <= 1'b0;
             start_count    <= '0;
             words          <= '0;
+            anchor_code    <= '0;
             cal_step       <= '0;
             scaled         <= 1'b0;
             rescaling      <= 1'b0;
@@ -231,18 +248,23 @@ module codelock_seq (
                         end
                     end
 
-                    // pull in until sixteen words in a row sit inside the vernier
+                    // pull in until the phase and the integrator settle
                     PULL_IN: begin
-                        if (word_valid && in_vernier)
-                            words <= words + 5'd1;
-                        else if (word_valid)
+                        if (word_valid && word_small) begin
+                            words <= words + 6'd1;
+                            if (words == '0)
+                                anchor_code <= settled_code;
+                        end else if (word_valid) begin
                             words <= '0;
-                        if (words == 5'(SETTLED)) begin
-                            words       <= '0;
-                            cal_step    <= 2'd1;
-                            tdc_cal     <= 2'b01;
-                            wait_cycles <= '0;
-                            state       <= CALIBRATE;
+                        end
+                        if (words == 6'(SETTLED_WORDS)) begin
+                            words <= '0;
+                            if (code_steady) begin
+                                cal_step    <= 2'd1;
+                                tdc_cal     <= 2'b01;
+                                wait_cycles <= '0;
+                                state       <= CALIBRATE;
+                            end
                         end
                     end
 
@@ -250,14 +272,16 @@ module codelock_seq (
                     // cycles ahead of the run's start so that every word of the run
                     // was converted in that mode.
                     CALIBRATE: begin
+                        if (cal_step == 2'd0 && wait_cycles != 4'd15)
+                            wait_cycles <= wait_cycles + 4'd1;
                         if (cal_step != 2'd0) begin
                             if (wait_cycles != 4'd15)
                                 wait_cycles <= wait_cycles + 4'd1;
                             if (wait_cycles == 4'd2)
                                 cal_start <= 1'b1;
                             if (wait_cycles > 4'd3 && word_done)
-                                words <= words + 5'd1;
-                            if (words == 5'd17) begin
+                                words <= words + 6'd1;
+                            if (words == 6'd17) begin
                                 words       <= '0;
                                 wait_cycles <= '0;
                                 if (cal_step == 2'd3) begin
@@ -301,13 +325,21 @@ module codelock_seq (
         end
     end
 
+    // The loop runs again with the design zero while the gains are rescaled.
+    // The mode is back to normal two cycles before, so no word it takes was
+    // converted in a calibration mode.
+    logic relocking;
+
+    assign relocking = state == CALIBRATE && cal_step == 2'd0 && wait_cycles >= 4'd2;
+
     // outputs by state
-    assign bias_en     = state != OFF;
-    assign dco_en      = state != OFF && state != BIAS && !(state == START && parked);
-    assign filter_run  = state == PULL_IN || (state == TRACK && !hold_request && !lor_hold);
-    assign searching   = state == SEARCH || (state == DCO_GAIN && !preset);
-    assign tracking    = state == TRACK || state == HOLD;
-    assign armed       = dco_en && state != FAIL;
-    assign design_norm = state == PULL_IN || state == CALIBRATE || searching;
+    assign bias_en       = state != OFF;
+    assign dco_en        = state != OFF && state != BIAS && !(state == START && parked);
+    assign filter_run    = state == PULL_IN || relocking || (state == TRACK && !hold_request && !lor_hold);
+    assign filter_settle = state == CALIBRATE && !relocking;
+    assign searching     = state == SEARCH || (state == DCO_GAIN && !preset);
+    assign tracking      = state == TRACK || state == HOLD;
+    assign armed         = dco_en && state != FAIL;
+    assign design_norm   = state == PULL_IN || state == CALIBRATE || searching;
 
 endmodule

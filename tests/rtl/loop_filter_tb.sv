@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Step response, band carry and step refresh of codelock_loop_filter
+// Step response, band carry, step refresh and settled hold of codelock_loop_filter
 module loop_filter_tb;
 
     logic               clk = 1'b0;
@@ -9,6 +9,7 @@ module loop_filter_tb;
     logic               valid = 1'b0;
     logic               run = 1'b1;
     logic               load = 1'b0;
+    logic               settle = 1'b0;
     logic [6:0]         load_band = '0;
     logic [7:0]         load_code = '0;
 
@@ -29,11 +30,12 @@ module loop_filter_tb;
     logic       up_refresh;
     logic       down_refresh;
     logic [7:0] measured;
+    logic [7:0] settled;
 
     codelock_loop_filter dut (
-        .clk, .rst_n, .error, .valid, .run, .load, .load_band, .load_code,
+        .clk, .rst_n, .error, .valid, .run, .load, .settle, .load_band, .load_code,
         .kp (KP_ADD), .ki (KI_ADD), .step_up (8'd90), .step_down (8'd70),
-        .code, .band, .step_up_refresh (up_refresh), .step_down_refresh (down_refresh),
+        .code, .settled_code (settled), .band, .step_up_refresh (up_refresh), .step_down_refresh (down_refresh),
         .step_measured (measured)
     );
 
@@ -46,29 +48,29 @@ module loop_filter_tb;
 
     /* verilator lint_off PINCONNECTEMPTY */
     codelock_loop_filter subtract (
-        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .settle (1'b0), .load_band, .load_code,
         .kp (KP_SUB), .ki (KI_SUB), .step_up (8'd90), .step_down (8'd70),
-        .code (code_sub), .band (), .step_up_refresh (), .step_down_refresh (), .step_measured ()
+        .code (code_sub), .settled_code (), .band (), .step_up_refresh (), .step_down_refresh (), .step_measured ()
     );
 
     codelock_loop_filter single (
-        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .settle (1'b0), .load_band, .load_code,
         .kp (KP_ONE), .ki (KI_ONE), .step_up (8'd90), .step_down (8'd70),
-        .code (code_one), .band (), .step_up_refresh (), .step_down_refresh (), .step_measured ()
+        .code (code_one), .settled_code (), .band (), .step_up_refresh (), .step_down_refresh (), .step_measured ()
     );
 
     // bands at either end, so the integrator must clip instead of carrying
     codelock_loop_filter #(.PRESET_BAND (0), .PRESET_CODE (250)) bottom_band (
-        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .settle (1'b0), .load_band, .load_code,
         .kp (KP_ADD), .ki (KI_ADD), .step_up (8'd90), .step_down (8'd70),
-        .code (code_low), .band (band_low), .step_up_refresh (), .step_down_refresh (),
+        .code (code_low), .settled_code (), .band (band_low), .step_up_refresh (), .step_down_refresh (),
         .step_measured ()
     );
 
     codelock_loop_filter #(.PRESET_BAND (127), .PRESET_CODE (5)) top_band (
-        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .load_band, .load_code,
+        .clk, .rst_n, .error, .valid, .run, .load (1'b0), .settle (1'b0), .load_band, .load_code,
         .kp (KP_ADD), .ki (KI_ADD), .step_up (8'd90), .step_down (8'd70),
-        .code (code_high), .band (band_high), .step_up_refresh (), .step_down_refresh (),
+        .code (code_high), .settled_code (), .band (band_high), .step_up_refresh (), .step_down_refresh (),
         .step_measured ()
     );
 
@@ -207,6 +209,21 @@ module loop_filter_tb;
         // (100 * 65536 - 576 * 8 - 10240 * 8 + 32768) >> 16 = 99
         apply(8, 1);
         expect_value("one step from the load", int'(code), 99);
+
+        // Integral 6549392 + 576 * 40 = 6572432, code with the kick
+        // (6572432 + 10240 * 40 + 32768) >> 16 = 107, integrator alone 100.
+        apply(-40, 1);
+        expect_value("kick before the hold", int'(code), 107);
+        expect_value("integrator code", int'(settled), 100);
+
+        // a settled hold drops the kick and ignores the words
+        run    = 1'b0;
+        settle = 1'b1;
+        apply(400, 3);
+        expect_value("settled hold", int'(code), 100);
+        expect_value("integrator held", int'(settled), 100);
+        settle = 1'b0;
+        run    = 1'b1;
 
         $display("TESTS %0d %0d", passed, failed);
         $finish;
