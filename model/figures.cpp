@@ -539,6 +539,17 @@ int lock_run(const Params& params, const Arguments& arguments, std::ostream& out
     out.unsetf(std::ios::fixed);
     print(out, "model_lock_us", run.lock_us);
     print(out, "cal_fail", run.cal_fail);
+
+    // calibration results as the registers hold them
+    const std::uint32_t norm = loop.read_register(reg_norm);
+    const std::uint32_t gain = loop.read_register(reg_gain);
+    const std::uint32_t steps = loop.read_register(reg_bstep);
+    print(out, "k_cal", norm & 511);
+    print(out, "d_cal", (norm >> 9) & 511);
+    print(out, "dco_gain", (norm >> 18) & 255);
+    print(out, "gain_word", gain);
+    print(out, "step_up", steps & 255);
+    print(out, "step_down", (steps >> 8) & 255);
     return run.lock_us < 0 ? 1 : 0;
 }
 

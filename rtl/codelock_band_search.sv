@@ -68,7 +68,6 @@ module codelock_band_search (
     measure_t            measure;
     logic                measure_start;
     logic                measure_drift_only;
-    logic                measure_both;
     logic                decided;
     logic [6:0]          span;
     logic [6:0]          cycles;
@@ -109,8 +108,12 @@ module codelock_band_search (
                     divider_edges <= '0;
                     drift         <= '0;
                     have_octant   <= 1'b0;
+                    // A drift-only measurement takes its first octant here, so
+                    // that its span holds as many octant steps as cycles.
                     if (cycles == 7'(SETTLE - 1)) begin
-                        cycles  <= '0;
+                        cycles      <= '0;
+                        last_octant <= octant;
+                        have_octant <= measure_drift_only && word_done;
                         if (measure_drift_only)
                             measure <= M_DRIFT;
                         else
@@ -127,15 +130,15 @@ module codelock_band_search (
                     if (divider_edges + 8'(edges) >= 8'(cycles) + 8'd2) begin
                         fast         <= 1'b1;
                         decided      <= 1'b1;
-                        measure      <= measure_both ? M_DRIFT : M_IDLE;
-                        measure_done <= !measure_both;
+                        measure      <= M_IDLE;
+                        measure_done <= 1'b1;
                         cycles       <= '0;
                         timeout      <= divider_edges > 8'(cycles) <<< 1 ? 4'd12 : 4'd8;
                     end else if (divider_edges + 8'(edges) <= 8'(cycles)) begin
                         fast         <= 1'b0;
                         decided      <= 1'b1;
-                        measure      <= measure_both ? M_DRIFT : M_IDLE;
-                        measure_done <= !measure_both;
+                        measure      <= M_IDLE;
+                        measure_done <= 1'b1;
                         cycles       <= '0;
                         timeout      <= 4'd6;
                     end else if (cycles == 7'(COUNT_SPAN - 1)) begin
@@ -154,8 +157,7 @@ module codelock_band_search (
                     end
                     cycles <= cycles + 7'd1;
                     if (cycles == drift_span - 7'd1) begin
-                        if (!decided)
-                            fast <= drift > 0;
+                        fast <= drift > 0;
                         measure      <= M_IDLE;
                         measure_done <= 1'b1;
                     end
@@ -239,7 +241,6 @@ module codelock_band_search (
             seen_fast          <= 1'b0;
             measure_start      <= 1'b0;
             measure_drift_only <= 1'b0;
-            measure_both       <= 1'b0;
             drift_lower        <= '0;
             drift_chosen       <= '0;
             drift_gain_low     <= '0;
@@ -271,7 +272,6 @@ module codelock_band_search (
                     code               <= 8'd128;
                     edge_band          <= 1'b0;
                     seen_fast          <= 1'b0;
-                    measure_both       <= 1'b0;
                     no_band            <= 1'b0;
                     have_up            <= 1'b0;
                     have_down          <= 1'b0;
@@ -289,7 +289,6 @@ module codelock_band_search (
                         band               <= fast ? band : result;
                         edge_band          <= end_band;
                         measure_drift_only <= !end_band;
-                        measure_both       <= end_band;
                         measure_start      <= 1'b1;
                         step               <= LOWER;
                     end else begin
@@ -299,13 +298,15 @@ module codelock_band_search (
                     end
                 end
 
-                // An end band (band 127 read fast, or band 0, which no trial read) is
-                // also counted, because a drift from a ring more than 1 / (2 N) off
-                // aliases. A drift against the count's sign refuses it.
+                // An end band (band 127 read fast, or band 0, which no trial read)
+                // is counted first and refused if the count decides, because the
+                // drift of a ring more than 3 / (8 N) off aliases and only a
+                // neighbour read the other way bounds it. The end bands lie outside
+                // the operating range, so we accept the rare refusal of one that
+                // is in fact near.
                 LOWER: if (measure_done) begin
                     measure_drift_only <= 1'b1;
-                    measure_both       <= 1'b0;
-                    if (edge_band && decided && fast != (drift > 0)) begin
+                    if (edge_band && decided) begin
                         no_band <= 1'b1;
                         band    <= 7'd64;
                         step    <= DONE;

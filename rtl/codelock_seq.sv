@@ -82,6 +82,10 @@ module codelock_seq (
     localparam int                SETTLED_WORDS = 32;
     localparam logic signed [12:0] SETTLED_ERROR = 13'sd24;
 
+    // A loop that never settles (a vernier step far from the design K) goes on
+    // to calibration after 512 cycles, so the calibration can refuse it.
+    localparam int PULL_IN_LIMIT = 512;
+
     logic bias_meta;
     logic bias_sync;
 
@@ -106,6 +110,7 @@ module codelock_seq (
     logic       parked;
     logic [3:0] start_count;
     logic [5:0] words;
+    logic [8:0] pull_in_cycles;
     logic [7:0] anchor_code;
     logic       word_small;
     logic       code_steady;
@@ -127,6 +132,7 @@ module codelock_seq (
             start_count    <= '0;
             words          <= '0;
             anchor_code    <= '0;
+            pull_in_cycles <= '0;
             cal_step       <= '0;
             scaled         <= 1'b0;
             rescaling      <= 1'b0;
@@ -242,14 +248,16 @@ module codelock_seq (
                                 scale_design_k <= 1'b1;
                             end
                         end else if (scale_done) begin
-                            filter_load <= 1'b1;
-                            words       <= '0;
-                            state       <= PULL_IN;
+                            filter_load    <= 1'b1;
+                            words          <= '0;
+                            pull_in_cycles <= '0;
+                            state          <= PULL_IN;
                         end
                     end
 
                     // pull in until the phase and the integrator settle
                     PULL_IN: begin
+                        pull_in_cycles <= pull_in_cycles + 9'd1;
                         if (word_valid && word_small) begin
                             words <= words + 6'd1;
                             if (words == '0)
@@ -257,9 +265,9 @@ module codelock_seq (
                         end else if (word_valid) begin
                             words <= '0;
                         end
-                        if (words == 6'(SETTLED_WORDS)) begin
+                        if (words == 6'(SETTLED_WORDS) || pull_in_cycles == 9'(PULL_IN_LIMIT - 1)) begin
                             words <= '0;
-                            if (code_steady) begin
+                            if (code_steady || pull_in_cycles == 9'(PULL_IN_LIMIT - 1)) begin
                                 cal_step    <= 2'd1;
                                 tdc_cal     <= 2'b01;
                                 wait_cycles <= '0;

@@ -1,0 +1,109 @@
+`timescale 1ns / 1ps
+
+// Band choice of codelock_band_search against a ring stand-in: between two bands
+// that both cover the target the nearer is taken from every start phase, and a
+// target past the ring's range gives no band
+module band_search_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       start = 1'b0;
+    logic [3:0] div_count = '0;
+    logic       word_done = 1'b0;
+    logic [7:0] word_coarse = 8'b1110_0001;
+    logic [6:0] band;
+    logic [7:0] code;
+    logic       finished;
+    logic       no_band;
+    logic [7:0] dco_gain;
+
+    /* verilator lint_off PINCONNECTEMPTY */
+    codelock_band_search dut (
+        .clk, .rst_n, .start, .div_count, .word_done, .word_coarse, .band, .code,
+        .busy (), .measuring_gain (), .finished, .no_band, .dco_gain, .step_up (),
+        .step_down (), .timeout ()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    always #12.5 clk = ~clk;
+
+    // Ring stand-in: 604.2 MHz at band 42 mid-code, 1.03% slower a band, 0.02%
+    // a code, so each band covers 2.56% either side of mid-code.
+    real ratio  = 15.0;
+    real target = 600.0;
+    real phase  = 0.0;
+
+    function automatic real ring_mhz(input int b, input int c);
+        return 604.2 * ((598.0 / 604.2) ** (b - 42)) * (1.0 + 0.0002 * (c - 128));
+    endfunction
+
+    // phase in DCO cycles, advanced once a reference cycle
+    always @(posedge clk) begin
+        int octant;
+
+        phase     = phase + ring_mhz(band, code) / (target / ratio);
+        div_count <= 4'(int'($floor(phase / ratio)));
+        octant    = int'($floor(8.0 * (phase - $floor(phase))));
+        word_coarse <= 8'((16'b1110_0001_1110_0001 << octant) >> 8);
+        word_done   <= 1'b1;
+    end
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic expect_value(input string name, input int actual, input int expected);
+        if (actual == expected) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
+        end
+    endtask
+
+    task automatic search(output int chosen, output int refused);
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        while (!finished)
+            @(posedge clk);
+        #1;
+        chosen  = band;
+        refused = no_band;
+    endtask
+
+    int chosen;
+    int refused;
+
+    initial begin
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        // 600 MHz at N = 15: band 42 is 0.7% fast and band 43 0.33% slow
+        for (int i = 0; i < 8; i++) begin
+            phase = i / 8.0 * ratio + 0.3;
+            search(chosen, refused);
+            expect_value($sformatf("band found, start phase %0d/8", i), refused, 0);
+            expect_value($sformatf("nearer band, start phase %0d/8", i), chosen, 43);
+        end
+
+        // DCO gain: 0.02% a code is 0.0002 * 8 * 15 octants a cycle, 32 cycles, 64 codes, doubled
+        expect_value("DCO gain", (int'(dco_gain) + 1) / 4, (int'(0.0002 * 8 * 15 * 32 * 64 * 2) + 1) / 4);
+
+        // 10% above band 0 at its top code
+        target = ring_mhz(0, 255) * 1.1;
+        search(chosen, refused);
+        expect_value("no band above the range", refused, 1);
+
+        // 10% below band 127 at its bottom code
+        target = ring_mhz(127, 0) * 0.9;
+        search(chosen, refused);
+        expect_value("no band below the range", refused, 1);
+
+        $display("TESTS %0d %0d", passed, failed);
+        $finish;
+    end
+
+endmodule

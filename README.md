@@ -217,7 +217,7 @@ the start. In the calibration modes the start is `div` (D) or p2, and the stop i
 |---|---|
 | `codelock_model figures PARAMS` | lock from enable over N = 14 to 18, the ring 1.5% fast and slow and the divider at eight phases of its cycle when the ring starts (80 runs); the reference stopped at eight points of the divider cycle, stuck high, stuck low and cut to 0.5 ns runts (11 runs, lor at the pin, code moves until the reference returns 16 cycles later); the closed-loop response at N = 16 to 80 ps of phase modulation from 0.2 to 14 MHz, with the -3 dB point, the margin from H / (1 - H) and the peaking |
 | `codelock_model replay PARAMS ...` | a transistor run's start in preset mode, in the run's own table format (`edge code err_ps valid inside`) |
-| `codelock_model lock PARAMS --ratio N` | one lock from enable, cycle by cycle |
+| `codelock_model lock PARAMS --ratio N [--scale S] [--divider-start C]` | one lock from enable, cycle by cycle, with the ring scaled by S and the divider count C when the ring starts |
 | `codelock_model bench PARAMS` | CPU time of a 40 us lock against the simulated time |
 
 In replay the ring runs warm from time zero at the preset band and code, scaled to the measured
