@@ -1040,8 +1040,10 @@ int main(int argc, char** argv)
     cases.push_back({"pins_without_reference_tt", [&tt] { return pins_without_reference(tt); }});
     cases.push_back({"enable_toggled_in_search_tt", [&tt] { return enable_toggled(tt); }});
     cases.push_back({"ratio_changed_in_lock_tt", [&tt] { return ratio_changed(tt); }});
-    cases.push_back({"lock_needs_64_words_tt", [&tt] { return lock_needs_consecutive_words(tt); }});
-    cases.push_back({"unlock_needs_4_words_tt", [&tt] { return unlock_needs_four_words(tt); }});
+    for (Corner& corner : corners) {
+        cases.push_back({"lock_needs_64_words_" + corner.name, [&corner] { return lock_needs_consecutive_words(corner); }});
+        cases.push_back({"unlock_needs_4_words_" + corner.name, [&corner] { return unlock_needs_four_words(corner); }});
+    }
     cases.push_back({"registers", [&tt] { return registers(tt); }});
     cases.push_back({"preset_gains_tt", [&tt] { return preset_gains(tt); }});
 
