@@ -1031,11 +1031,13 @@ int main(int argc, char** argv)
                          return calibration_fails(tt.params, setup, 3, 20, 3);
                      }});
 
-    for (int eighth = 0; eighth < 8; ++eighth)
-        cases.push_back({format("lost_low_%d_eighths_tt", eighth),
-                         [&tt, eighth] { return reference_loss(tt, Loss::stuck_low, eighth); }});
-    cases.push_back({"lost_high_tt", [&tt] { return reference_loss(tt, Loss::stuck_high, 0); }});
-    cases.push_back({"lost_runts_tt", [&tt] { return reference_loss(tt, Loss::runts, 0); }});
+    for (Corner* corner : {&corners[0], &corners[2]}) {
+        for (int eighth = 0; eighth < 8; ++eighth)
+            cases.push_back({format("lost_low_%d_eighths_%s", eighth, corner->name.c_str()),
+                             [corner, eighth] { return reference_loss(*corner, Loss::stuck_low, eighth); }});
+        cases.push_back({"lost_high_" + corner->name, [corner] { return reference_loss(*corner, Loss::stuck_high, 0); }});
+        cases.push_back({"lost_runts_" + corner->name, [corner] { return reference_loss(*corner, Loss::runts, 0); }});
+    }
     cases.push_back({"lost_in_band_search_tt", [&tt] { return loss_in_band_search(tt); }});
     cases.push_back({"pins_without_reference_tt", [&tt] { return pins_without_reference(tt); }});
     cases.push_back({"enable_toggled_in_search_tt", [&tt] { return enable_toggled(tt); }});
