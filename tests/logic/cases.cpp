@@ -1031,17 +1031,21 @@ int main(int argc, char** argv)
                          return calibration_fails(tt.params, setup, 3, 20, 3);
                      }});
 
-    for (int eighth = 0; eighth < 8; ++eighth)
-        cases.push_back({format("lost_low_%d_eighths_tt", eighth),
-                         [&tt, eighth] { return reference_loss(tt, Loss::stuck_low, eighth); }});
-    cases.push_back({"lost_high_tt", [&tt] { return reference_loss(tt, Loss::stuck_high, 0); }});
-    cases.push_back({"lost_runts_tt", [&tt] { return reference_loss(tt, Loss::runts, 0); }});
+    for (Corner* corner : {&corners[0], &corners[2]}) {
+        for (int eighth = 0; eighth < 8; ++eighth)
+            cases.push_back({format("lost_low_%d_eighths_%s", eighth, corner->name.c_str()),
+                             [corner, eighth] { return reference_loss(*corner, Loss::stuck_low, eighth); }});
+        cases.push_back({"lost_high_" + corner->name, [corner] { return reference_loss(*corner, Loss::stuck_high, 0); }});
+        cases.push_back({"lost_runts_" + corner->name, [corner] { return reference_loss(*corner, Loss::runts, 0); }});
+    }
     cases.push_back({"lost_in_band_search_tt", [&tt] { return loss_in_band_search(tt); }});
     cases.push_back({"pins_without_reference_tt", [&tt] { return pins_without_reference(tt); }});
     cases.push_back({"enable_toggled_in_search_tt", [&tt] { return enable_toggled(tt); }});
     cases.push_back({"ratio_changed_in_lock_tt", [&tt] { return ratio_changed(tt); }});
-    cases.push_back({"lock_needs_64_words_tt", [&tt] { return lock_needs_consecutive_words(tt); }});
-    cases.push_back({"unlock_needs_4_words_tt", [&tt] { return unlock_needs_four_words(tt); }});
+    for (Corner& corner : corners) {
+        cases.push_back({"lock_needs_64_words_" + corner.name, [&corner] { return lock_needs_consecutive_words(corner); }});
+        cases.push_back({"unlock_needs_4_words_" + corner.name, [&corner] { return unlock_needs_four_words(corner); }});
+    }
     cases.push_back({"registers", [&tt] { return registers(tt); }});
     cases.push_back({"preset_gains_tt", [&tt] { return preset_gains(tt); }});
 
