@@ -23,18 +23,6 @@ value() {
 
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 
-# KP and KI from a GAIN word: each 2^a + s 2^b, s from 00 none, 01 add, 11 subtract (10 none)
-gains() {
-  awk -v word="$1" 'function term(a, b, s) { return 2 ^ a + (s == 1 ? 2 ^ b : (s == 3 ? -2 ^ b : 0)) }
-    BEGIN {
-      if (word !~ /^[0-9]+$/) exit 1
-      w = word + 0
-      kp = term(w % 32, int(w / 32) % 32, int(w / 1024) % 4)
-      ki = term(int(w / 4096) % 32, int(w / 131072) % 32, int(w / 4194304) % 4)
-      printf "%d %d\n", kp, ki
-    }'
-}
-
 # Calibration words beside the ring's phase load and the operating band with its gain, since the
 # TDC's calibration bench needs neither. The divider-edge bench runs on this calibration beside
 # the transistor run further down.
@@ -378,7 +366,7 @@ transistors() {
   state=$(value "$dir/tr.log" cosim_state) || return 1
   [ "$writes" = 6 ] || { echo "loop.sh: the controller took $writes of the 6 register writes before the reference" >&2; return 1; }
   [ "$state" = "$track_state" ] || { echo "loop.sh: the controller is in state $state at the first reference edge, not tracking ($track_state)" >&2; return 1; }
-  read -r kp ki < <(gains "$gain_word")
+  read -r kp ki < <(awk -v word="$gain_word" -f benches/gain_word.awk)
   [ "$kp" -gt 0 ] && [ "$ki" -gt 0 ] || { echo "loop.sh: GAIN $gain_word gives KP $kp and KI $ki" >&2; return 1; }
 
   local t_ref t_end bits ref_period last_edge
@@ -610,26 +598,8 @@ model_compare() {
 
   # the two tables side by side, and the RMS difference over the first 20 cycles against the
   # start error
-  awk -v rows="$rows" -v table="$dir/tr_model_table.txt" '
-    BEGIN { print "edge tr_code tr_err_ps model_code model_err_ps" > table }
-    NR == FNR {
-      if (NF != 5 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { bad++; next }
-      code[$1] = $2; error[$1] = $3; n++; next
-    }
-    {
-      if (!($1 in error)) { missing++; next }
-      printf "model_code_%d = %d\nmodel_err_%d_ps = %.1f\n", $1, code[$1], $1, error[$1]
-      printf "%d %d %.1f %d %.1f\n", $1, $2, $3, code[$1], error[$1] > table
-      if ($1 < 20) { sum += (error[$1] - $3) ^ 2; m++ }
-      if ($1 == 0) start = $3 < 0 ? -$3 : $3
-    }
-    END {
-      if (bad || n != rows || missing || m != 20 || !(start > 0)) {
-        printf "loop.sh: the model table has %d rows of %d, garbled lines %d, missing edges %d\n", n, rows, bad, missing > "/dev/stderr"
-        exit 1
-      }
-      printf "model_start_err_ps = %.1f\nmodel_err_pct = %.2f\n", start, 100 * sqrt(sum / m) / start
-    }' "$dir/model_errors.txt" "$dir/tr_errors.txt" > "$dir/model_figures.txt"
+  awk -v rows="$rows" -v table="$dir/tr_model_table.txt" -f benches/model_agree.awk \
+    "$dir/model_errors.txt" "$dir/tr_errors.txt" > "$dir/model_figures.txt"
 }
 
 settle_pid=""

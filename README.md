@@ -245,7 +245,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the measurement tool, the controller and the loop model, runs their unit tests |
+| `make test` | builds the measurement tool, the controller and the loop model, runs their unit tests and the loop bench's own (GAIN decode, model comparison) |
 | `make model` | the loop model, build/bin/codelock_model |
 | `make model-test` | the model's unit tests |
 | `make model-bench` | the run time of a 40 us lock as a ratio to simulated time |
