@@ -143,13 +143,15 @@ module codelock_cosim #(
     logic [2:0]  write_addr [WRITES];
     logic [31:0] write_data [WRITES];
 
-    // BAND and CODE take a write only once preset is set, so CTRL goes first.
-    assign write_addr[0] = CTRL;
-    assign write_data[0] = CTRL_PRESET;
-    assign write_addr[1] = NORM;
-    assign write_data[1] = {3'd0, 3'(ZERO_OCTANT), 8'(DCO_GAIN), 9'(D_CAL), 9'(K_CAL)};
-    assign write_addr[2] = BSTEP;
-    assign write_data[2] = {16'd0, 8'(BAND_STEP_DOWN), 8'(BAND_STEP_UP)};
+    // NORM goes first, so the gains that the controller scales once preset is
+    // set come from the calibration's K and DCO gain. BAND and CODE take a
+    // write only once preset is set.
+    assign write_addr[0] = NORM;
+    assign write_data[0] = {3'd0, 3'(ZERO_OCTANT), 8'(DCO_GAIN), 9'(D_CAL), 9'(K_CAL)};
+    assign write_addr[1] = BSTEP;
+    assign write_data[1] = {16'd0, 8'(BAND_STEP_DOWN), 8'(BAND_STEP_UP)};
+    assign write_addr[2] = CTRL;
+    assign write_data[2] = CTRL_PRESET;
     assign write_addr[3] = BAND;
     assign write_data[3] = 32'(PRESET_BAND);
     assign write_addr[4] = CODE;

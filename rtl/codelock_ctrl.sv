@@ -390,10 +390,11 @@ module codelock_ctrl (
     assign code = searching ? search_code : filter_code;
 
     // lock
+    // A loss of reference clears the count, so lock is declared afresh after the return.
     codelock_lock_detect lock_detect (
         .clk    (ref_clk),
         .rst_n  (ref_rst_n),
-        .run    (state == TRACK || state == HOLD),
+        .run    ((state == TRACK || state == HOLD) && !lor_hold),
         .error  (error),
         .valid  (valid && !lor_hold),
         .locked (locked_word)

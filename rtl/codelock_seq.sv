@@ -104,6 +104,7 @@ module codelock_seq (
     logic [8:0] scaled_k;
     logic [7:0] scaled_gain;
     logic       preset_scaling;
+    logic       gains_current;
 
     logic [3:0] wait_cycles;
     logic [1:0] attempts;
@@ -114,6 +115,9 @@ module codelock_seq (
     logic [7:0] anchor_code;
     logic       word_small;
     logic       code_steady;
+
+    // A NORM write during a scaling leaves that scaling's gains stale for one edge after it ends.
+    assign gains_current = gains_ready && scaled_k == k_cal && scaled_gain == dco_gain;
 
     assign word_small  = word_error >= -SETTLED_ERROR && word_error <= SETTLED_ERROR;
     assign code_steady = 9'(settled_code) <= 9'(anchor_code) + 9'd1 &&
@@ -230,7 +234,7 @@ module codelock_seq (
                     // In preset mode this state only waits for the gains.
                     DCO_GAIN: begin
                         if (preset) begin
-                            if (gains_ready)
+                            if (gains_current)
                                 state <= TRACK;
                             else if (!scale_busy && !scale_start && !preset_scaling) begin
                                 scale_start    <= 1'b1;

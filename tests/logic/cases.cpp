@@ -31,6 +31,7 @@ constexpr double lor_limit_cycles = 4;
 
 // sequencer states as STATUS reads them
 constexpr unsigned state_search = 3;
+constexpr unsigned state_track = 7;
 constexpr unsigned state_manual = 10;
 
 // register fields
@@ -234,12 +235,13 @@ std::unique_ptr<Loop> preset_loop(Corner& corner, unsigned ratio, int code_offse
     auto loop = std::make_unique<Loop>(corner.params, setup);
     release_reset(*loop);
 
+    // NORM first, so the gains scaled once preset is set come from it
     Control control{.ratio = ratio, .preset = true};
+    loop->write_register(reg_norm, operating.norm);
+    loop->write_register(reg_bstep, operating.bstep);
     loop->write_register(reg_ctrl, control_word(control));
     loop->write_register(reg_band, operating.band);
     loop->write_register(reg_code, unsigned(std::clamp(int(operating.code) + code_offset, 0, 255)));
-    loop->write_register(reg_norm, operating.norm);
-    loop->write_register(reg_bstep, operating.bstep);
 
     // The controller scales its gains from NORM while it is off in preset mode, so the enable
     // waits until GAIN holds still for eight cycles.
@@ -881,12 +883,28 @@ Outcome registers(Corner& corner)
 // The preset's gains against the calibration's, from the same NORM.
 Outcome preset_gains(Corner& corner)
 {
-    auto loop = preset_loop(corner, 16);
-    loop->run_until(loop->now_ps() + 1 * ps_per_us);
-    const std::uint32_t gain = loop->read_register(reg_gain) & 0x00ffffff;
+    // NORM written after preset, and enable at once: tracking must wait for gains from this NORM
+    const Operating& operating = operating_point(corner);
+    Loop loop(corner.params);
+    release_reset(loop);
+    Control control{.ratio = 16, .preset = true};
+    loop.write_register(reg_ctrl, control_word(control));
+    loop.write_register(reg_band, operating.band);
+    loop.write_register(reg_code, operating.code);
+    loop.write_register(reg_norm, operating.norm);
+    loop.write_register(reg_bstep, operating.bstep);
+    control.enable = true;
+    loop.write_register(reg_ctrl, control_word(control));
+
+    const double limit = loop.now_ps() + 10 * ps_per_us;
+    while (loop.state() != state_track && loop.now_ps() < limit)
+        loop.run_until(loop.now_ps() + loop.reference().period_ps());
+    const std::uint32_t gain = loop.read_register(reg_gain) & 0x00ffffff;
     const std::uint32_t want = corner.operating.gain & 0x00ffffff;
+    if (loop.state() != state_track)
+        return fail(format("not tracking 10 us after enable (state %u)", loop.state()));
     if (gain != want)
-        return fail(format("GAIN 0x%06x after preset, 0x%06x after calibration", gain, want));
+        return fail(format("GAIN 0x%06x when tracking began, 0x%06x after calibration", gain, want));
     return pass(format("GAIN 0x%06x from both", gain));
 }
 
