@@ -439,7 +439,8 @@ std::vector<Cycle> replay_run(const Params& params, const Arguments& arguments, 
     for (std::size_t i = 0; i < shifts.size(); ++i)
         loop.reference().shift(align_edge + static_cast<long>(i), shifts[i]);
 
-    // BAND and CODE are taken only once preset is set, and enable comes last
+    // NORM first, so the gains scaled once preset is set come from it. BAND and CODE are taken
+    // only once preset is set, and enable comes last.
     loop.set_reset(true);
     loop.run_until(0.5 * period);
     loop.set_reset(false);
@@ -447,9 +448,9 @@ std::vector<Cycle> replay_run(const Params& params, const Arguments& arguments, 
     const auto [up, down] = band_steps(params, band, code);
     const std::uint32_t norm = static_cast<std::uint32_t>(k) | static_cast<std::uint32_t>(d) << 9
                                | static_cast<std::uint32_t>(gain) << 18 | static_cast<std::uint32_t>(zero) << 26;
-    loop.write_register(reg_ctrl, ctrl_word(ratio, true, true, false));
     loop.write_register(reg_norm, norm);
     loop.write_register(reg_bstep, static_cast<std::uint32_t>(up) | static_cast<std::uint32_t>(down) << 8);
+    loop.write_register(reg_ctrl, ctrl_word(ratio, true, true, false));
     loop.write_register(reg_band, band);
     loop.write_register(reg_code, code);
 
@@ -461,7 +462,7 @@ std::vector<Cycle> replay_run(const Params& params, const Arguments& arguments, 
             throw std::runtime_error("replay: GAIN did not settle within 400 reference cycles of the preset");
         loop.run_until(loop.now_ps() + period);
         const std::uint32_t now = loop.read_register(reg_gain);
-        quiet = now == gains ? quiet + 1 : 0;
+        quiet = now == gains && now != 0 ? quiet + 1 : 0;
         gains = now;
     }
     loop.write_register(reg_ctrl, ctrl_word(ratio, true));

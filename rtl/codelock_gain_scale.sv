@@ -8,12 +8,14 @@
 // code and one period 8 K eighths, the proportional loop gain per reference
 // cycle is
 //     L = KP G 8K 2^-31 = KP G K 2^-28,
-// and we aim at L = 0.24, a crossover near 0.24 fref / 2 pi = 1.5 MHz, so
-//     KP = 0.24 2^28 / (G K) = 64424509 / (G K).
+// and we aim at L = 0.22, a crossover near 0.22 fref / 2 pi = 1.4 MHz, so
+//     KP = 0.22 2^28 / (G K) = 59055800 / (G K).
 // The integral zero sits at KI / KP of fref in radians, and KI = 3 KP / 64
 // puts it at L / 5, below a quarter of the crossover even after both roundings
-// (each within 9%). With 1.6 cycles of loop delay that leaves about 57 degrees
-// of margin and a closed-loop bandwidth near 3 MHz.
+// (each within 9%). With 1.6 cycles of loop delay the model gives 56 to 58
+// degrees of margin and 3.0 to 3.1 MHz of closed-loop bandwidth at every
+// corner's parameters. An aim of 0.24 gave 3.40 to 3.60 MHz, against the 3 MHz
+// that it was meant for.
 module codelock_gain_scale (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,7 +28,7 @@ module codelock_gain_scale (
     output logic [11:0] ki
 );
 
-    localparam logic [25:0] NUMERATOR = 26'd64424509;
+    localparam logic [25:0] NUMERATOR = 26'd59055800;
 
     typedef enum logic [2:0] {IDLE, DIVIDE, ROUND_KP, ROUND_KI, FINISH} phase_t;
 

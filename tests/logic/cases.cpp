@@ -252,7 +252,7 @@ std::unique_ptr<Loop> preset_loop(Corner& corner, unsigned ratio, int code_offse
             throw std::runtime_error("GAIN still moving 400 cycles after the preset");
         loop->run_until(loop->now_ps() + period);
         const std::uint32_t now = loop->read_register(reg_gain);
-        quiet = now == gain ? quiet + 1 : 0;
+        quiet = now == gain && now != 0 ? quiet + 1 : 0;
         gain = now;
     }
 

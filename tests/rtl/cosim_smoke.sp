@@ -5,9 +5,9 @@ Codelock controller through d_cosim, preset writes and a fixed TDC word
 * on the second burst, which ends 2 ns before the first reference edge at 130 ns. The word
 * reads fourteen fine ones with both divider samples low, 6 steps late against the default D of
 * 20 steps (DCO fast), 48 eighths. At the default K and DCO gain the controller's KP is
-* 7168 (2^13 - 2^10) and KI 320 in 2^-16 code per eighth, so the code falls from the preset 128
+* 6144 (2^12 + 2^11) and KI 320 in 2^-16 code per eighth, so the code falls from the preset 128
 * to 123 at the first update (155 ns) and then about a quarter code a cycle, to 121 by 375 ns.
-* A KP off by a factor of two would give 118 or 125 at the first update. Every word carries done and sits inside the vernier, so both flags rise
+* A KP off by a factor of two would give 119 or 126 at the first update. Every word carries done and sits inside the vernier, so both flags rise
 * with the first update. The log must show six writes and the state TRACK (7) at the first
 * reference edge.
 
@@ -69,7 +69,7 @@ echo "band at 375 ns = $&band_at_375n"
 echo "valid at 154 and 160 ns = $&valid_at_154n $&valid_at_160n"
 echo "inside at 154 and 375 ns = $&inside_at_154n $&inside_at_375n"
 let misses = (abs(code_at_129n - 128) gt 0.1) + (abs(code_at_154n - 128) gt 0.1)
-let misses = misses + (abs(code_at_160n - 123) gt 0.1) + (abs(code_at_185n - 122) gt 0.1)
+let misses = misses + (abs(code_at_160n - 123) gt 0.1) + (abs(code_at_185n - 123) gt 0.1)
 let misses = misses + (abs(code_at_375n - 121) gt 0.1) + (abs(band_at_375n - 64) gt 0.1)
 let misses = misses + (valid_at_154n gt 0.9) + (valid_at_160n lt 0.9)
 let misses = misses + (inside_at_154n gt 0.9) + (inside_at_375n lt 0.9) + (lor_max gt 0.9)

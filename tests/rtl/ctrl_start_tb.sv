@@ -171,10 +171,10 @@ module ctrl_start_tb;
         expect_range("band step up", value[7:0], 85, 95);
         expect_range("band step down", value[15:8], 85, 95);
 
-        // 64424509 / (G K) near 9400 gives 2^13 + 2^10; KI near 440 gives 2^9 - 2^6
+        // 59055800 / (G K) near 8490 (G 79) gives 2^13 + 2^8; KI near 398 gives 2^8 + 2^7
         read(3'd1, value);
-        expect_range("KP digits", value[11:0], {2'b01, 5'd10, 5'd13}, {2'b01, 5'd10, 5'd13});
-        expect_range("KI digits", value[23:12], {2'b11, 5'd6, 5'd9}, {2'b11, 5'd6, 5'd9});
+        expect_range("KP digits", value[11:0], {2'b01, 5'd8, 5'd13}, {2'b01, 5'd8, 5'd13});
+        expect_range("KI digits", value[23:12], {2'b01, 5'd7, 5'd8}, {2'b01, 5'd7, 5'd8});
 
         // 1.5% either way lands one band over
         start(0.015, 60);
@@ -220,8 +220,7 @@ module ctrl_start_tb;
         expect_range("K out of range: code at mid-scale", code, 128, 128);
 
         // Preset start from band 40 and code 128, with K 88 and G 76 written while
-        // disabled. Tracking follows enable within a few cycles and the gains
-        // match the calibration's.
+        // disabled. Tracking follows enable within a few cycles.
         offset  = 0.0;
         rst_n   = 1'b0;
         #30;
@@ -240,8 +239,9 @@ module ctrl_start_tb;
         expect_range("preset: tracking", state, 7, 7);
         expect_range("preset: ring on", dco_en, 1, 1);
         read(3'd1, value);
-        expect_range("preset: KP digits", value[11:0], {2'b01, 5'd10, 5'd13}, {2'b01, 5'd10, 5'd13});
-        expect_range("preset: KI digits", value[23:12], {2'b11, 5'd6, 5'd9}, {2'b11, 5'd6, 5'd9});
+        // 59055800 / (76 * 88) = 8830 gives 2^13 + 2^9; KI 413 gives 2^8 + 2^7
+        expect_range("preset: KP digits", value[11:0], {2'b01, 5'd9, 5'd13}, {2'b01, 5'd9, 5'd13});
+        expect_range("preset: KI digits", value[23:12], {2'b01, 5'd7, 5'd8}, {2'b01, 5'd7, 5'd8});
         while (!locked && $realtime - enabled_at < 10000.0)
             @(posedge ref_clk);
         expect_range("preset: locked", locked, 1, 1);

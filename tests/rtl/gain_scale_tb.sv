@@ -59,20 +59,20 @@ module gain_scale_tb;
         repeat (2) @(posedge clk);
         rst_n = 1'b1;
 
-        // 64424509 / (66 * 90) = 10845, nearest 2^13 + 2^11; KI 10845 * 3 / 64 = 508, 2^9 - 2^2
+        // 59055800 / (66 * 90) = 9942, nearest 2^13 + 2^11; KI 9942 * 3 / 64 = 466, 2^9 - 2^5
         scale(90, 66);
         expect_digits("KP at K 90, G 66", kp, {2'b01, 5'd11, 5'd13});
-        expect_digits("KI at K 90, G 66", ki, {2'b11, 5'd2, 5'd9});
+        expect_digits("KI at K 90, G 66", ki, {2'b11, 5'd5, 5'd9});
 
-        // design K: 64424509 / 8976 = 7177, nearest 2^13 - 2^10; KI 336, nearest 2^8 + 2^6
+        // design K: 59055800 / 8976 = 6579, nearest 2^12 + 2^11; KI 308, nearest 2^8 + 2^6
         scale(136, 66);
-        expect_digits("KP at K 136, G 66", kp, {2'b11, 5'd10, 5'd13});
+        expect_digits("KP at K 136, G 66", kp, {2'b01, 5'd11, 5'd12});
         expect_digits("KI at K 136, G 66", ki, {2'b01, 5'd6, 5'd8});
 
-        // a fast corner: 64424509 / (112 * 40) = 14380, nearest 2^14 - 2^11 (14336);
-        // KI 674, nearest 2^9 + 2^7 (640)
+        // a fast corner: 59055800 / (112 * 40) = 13182, nearest 2^13 + 2^12 (12288);
+        // KI 617, nearest 2^9 + 2^7 (640)
         scale(112, 40);
-        expect_digits("KP at K 112, G 40", kp, {2'b11, 5'd11, 5'd14});
+        expect_digits("KP at K 112, G 40", kp, {2'b01, 5'd12, 5'd13});
         expect_digits("KI at K 112, G 40", ki, {2'b01, 5'd7, 5'd9});
 
         $display("TESTS %0d %0d", passed, failed);
