@@ -76,9 +76,6 @@ cal_pid=$!
   done
   release
 ) &
-# The DAC bench gives the model its settling.
-bash benches/dac.sh > "$dir/dac.txt" 2> "$dir/dac.err" &
-dac_pid=$!
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
 PHASE_LOAD_P0_FF=$(value "$dir/phase_load.txt" phase_load_p0_ff)
@@ -94,7 +91,6 @@ if [ "$settling" = 1 ]; then
 fi
 wait $cal_pid || fail "TDC calibration bench failed"
 release
-wait $dac_pid || { tail -20 "$dir/dac.err" >&2; fail "DAC bench failed"; }
 [ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 oper_code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
@@ -116,9 +112,6 @@ echo "loop_k_cal = $k_cal"
 echo "loop_zero_octant = $zero_octant"
 k=$(calc "$k_cal / 8")
 
-# the sequencer's TRACK state, which the controller must be in at the first reference edge
-track_state=7
-
 # The filter starts five codes above the operating code, the DCO fast, the same sense as the
 # start's phase error, and the reference is aimed at the operating code. A filter that did not
 # act would then drift away from lock, where with no frequency error it would hold the start.
@@ -127,21 +120,26 @@ code=$((oper_code + code_offset))
 offset_mhz=$(calc "$code_offset * $gain")
 [ "$code" -le 255 ] || fail "operating code $oper_code leaves no room for the preset $code_offset codes above it"
 
-# The controller scales its own gains from K and the DCO gain, which NORM takes as the phase
-# drift of one code over a 40 MHz reference cycle in 2^-15 of a DCO period.
-dco_gain=$(printf '%.0f' "$(calc "$gain * 1e6 * 25e-9 * 32768")")
-[ "$dco_gain" -ge 1 ] && [ "$dco_gain" -le 255 ] || fail "DCO gain $gain MHz a code is $dco_gain in NORM units, outside 1 to 255"
-echo "loop_dco_gain = $dco_gain"
-
-# No carry is expected in this run, so the band steps are the controller's earlier fixed value.
-band_step=108
-make -s -C rtl cosim BUILD="$dir/build" RATIO="$ratio" PRESET_BAND="$band" PRESET_CODE="$code" \
-  D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant" DCO_GAIN="$dco_gain" \
-  BAND_STEP_UP="$band_step" BAND_STEP_DOWN="$band_step" >&2
+# Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
+# measured gain and K, as the calibration will do once it is built. The proportional path
+# takes back about a quarter of an error each cycle. The code reaches the ring's frequency about
+# a cycle and a half after the conversion, and KI = 34 overshot a 0.2 period start by 120%
+# (settling run at tt). With KI = 9 (zero near 0.17 MHz) the integral had moved little more
+# than a code by the held cycles, so the proportional path held the start's frequency error as
+# a static phase error of 15 to 20 ps (CI run of e596ec6). KI = 18 puts the zero near 0.34 MHz,
+# about a fifth of the 1.8 MHz or so that a quarter of the error a cycle gives, and the held
+# offsets then came within 3 to 8 ps of the divider-edge bench's zero at tt, ss and ff (loop
+# bench at the three corners, 2026-12-21 23:00, schematic).
+kp=$(printf '%.0f' "$(calc "336 * 0.08 / $gain * 12 / $k")")
+ki=$(printf '%.0f' "$(calc "18 * 0.08 / $gain * 12 / $k")")
+frac=8
+echo "loop_kp = $kp"
+echo "loop_ki = $ki"
+make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" \
+  D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant" KP="$kp" KI="$ki" FRAC="$frac" >&2
 cosim=$dir/build/cosim/codelock_cosim.vvp
 [ -r "$cosim" ] || fail "no $cosim"
-for setting in RATIO="$ratio" PRESET_BAND="$band" PRESET_CODE="$code" D_CAL="$d_cal" K_CAL="$k_cal" \
-    ZERO_OCTANT="$zero_octant" DCO_GAIN="$dco_gain"; do
+for setting in PRESET_CODE="$code" D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant"; do
   tr ' ' '\n' < "$dir/build/cosim/codelock_cosim.params" | grep -qx "$setting" \
     || fail "the controller was not built with $setting"
 done
@@ -179,31 +177,14 @@ bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.
 # Reference edges, a list in reference periods (u) with each edge shifted by the given
 # picoseconds. The control block sets the delay and the period (refdelay, refperiod) once it has
 # found the divider edge. Each edge takes 0.012 of a period, 300 ps at 40 MHz.
-# The controller's bus is clocked in the reference domain, so the deck gives it bus-clock pulses
-# (busclk) of its own. The first burst, before the ring starts, takes the controller out of reset
-# with the preset writes and lets it scale its gains, about 80 edges. The second, after the pause
-# and bus_gap ns ahead of the reference source, carries the enable write and the step to
-# tracking, and 0.6 ns apart its pulses fit between the divider edge and the reference at N = 14.
-early_pulses=112
-late_pulses=10
-bus_spacing=0.6
-bus_gap=2
-bus_span=$(calc "($late_pulses * $bus_spacing + $bus_gap) * 1e-9")
 # REFERENCE_FILE SHIFT_PS...
 reference() {
   local file=$1
   shift
-  awk -v vdd="$vdd" -v shifts="$*" -v early=$early_pulses -v pulses=$late_pulses -v spacing=$bus_spacing -v gap=$bus_gap 'BEGIN {
+  awk -v vdd="$vdd" -v shifts="$*" 'BEGIN {
     n = split(shifts, shift, " ")
     print "Vrefdelay refdelay 0 1"
     print "Vrefperiod refperiod 0 25n"
-    printf "Vbusearly busearly 0 PULSE(0 %s 12n 50p 50p 0.95n 2n %d)\n", vdd, early
-    printf "Bbus busclk 0 V = v(busearly) + %s * pwl((time - v(refdelay)) * 1e9, -1e12, 0", vdd
-    for (k = pulses; k >= 1; k--) {
-      start = -gap - k * spacing
-      printf ",\n+ %.3f, 0, %.3f, 1, %.3f, 1, %.3f, 0", start, start + 0.05, start + spacing / 2, start + spacing / 2 + 0.05
-    }
-    printf ")\n"
     printf "Bref refsrc 0 V = %s * pwl((time - v(refdelay)) / v(refperiod), -1, 0", vdd
     for (k = 1; k <= n; k++) {
       start = (k - 1) + shift[k] * 1e-12 / 25e-9
@@ -229,7 +210,7 @@ deck() {
       -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TSTOP@|$tstop|" -e "s|@WARM@|$warm|g" \
       -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" -e "s|@OFFSET_MHZ@|$offset_mhz|g" \
       -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
-      -e "s|@XTRTOL@|$xtrtol|" -e "s|@TMAX@|$tmax|" -e "s|@BUS_SPAN@|$bus_span|" \
+      -e "s|@XTRTOL@|$xtrtol|" -e "s|@TMAX@|$tmax|" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|g" benches/loop.sp > "$dir/$1.sp"
 }
 
@@ -344,7 +325,6 @@ transistors() {
   shifts=$(for n in $(seq 0 $((step_back + 3))); do
     if [ "$n" -ge $step_late ] && [ "$n" -lt $step_back ]; then echo "$quarter"; else echo 0; fi
   done)
-  echo $shifts > "$dir/tr_shifts.txt"
   reference "$dir/ref_tr.inc" $shifts
   deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" $start_periods $cycles
   TIMEFORMAT='%R %U %S'
@@ -357,17 +337,6 @@ transistors() {
     /^Transient timepoints/ { points = $NF }
     /^Transient iterations =/ { if (label != "") print label, cpu, points, $NF; label = "" }' \
     "$dir/tr.log" > "$dir/tr_profile.txt"
-
-  # The wrapper prints, at the first reference edge, the GAIN register that the controller
-  # computed in preset mode, its state and the register writes it took.
-  local gain_word writes state kp ki
-  gain_word=$(value "$dir/tr.log" cosim_gain) || return 1
-  writes=$(value "$dir/tr.log" cosim_writes) || return 1
-  state=$(value "$dir/tr.log" cosim_state) || return 1
-  [ "$writes" = 6 ] || { echo "loop.sh: the controller took $writes of the 6 register writes before the reference" >&2; return 1; }
-  [ "$state" = "$track_state" ] || { echo "loop.sh: the controller is in state $state at the first reference edge, not tracking ($track_state)" >&2; return 1; }
-  read -r kp ki < <(awk -v word="$gain_word" -f benches/gain_word.awk)
-  [ "$kp" -gt 0 ] && [ "$ki" -gt 0 ] || { echo "loop.sh: GAIN $gain_word gives KP $kp and KI $ki" >&2; return 1; }
 
   local t_ref t_end bits ref_period last_edge
   t_ref=$(value "$dir/tr.log" ref_first)
@@ -386,9 +355,9 @@ transistors() {
   for edge in $(seq 0 "$last_edge"); do
     t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
     word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
-    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(valid),v(inside),v(lor)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
+    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(valid),v(inside)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
     [ -n "$word" ] && [ -n "$flags" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
-    echo "$edge $word $(( (flags >> 2) & 1 )) $(( (flags >> 1) & 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
+    echo "$edge $word $(( flags >> 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
   done
   awk -v ref_file="$dir/tr_ref_edges.txt" -v div_file="$dir/tr_div_edges.txt" '
     BEGIN {
@@ -423,11 +392,10 @@ transistors() {
   fi
 
   # Each step's correction against the proportional path: the code change over the stepped
-  # edge against the controller's KP times the change of the error there, both measured from the
-  # edges. KP is in 2^-16 code per eighth of a fine step. The integral adds KI / KP of it, 3/64
-  # as the controller scales them.
+  # edge against KP times the change of the error there, both measured from the edges. The
+  # integral adds KI / KP of it, about 3%.
   local checks
-  checks=$(awk -v late=$step_late -v back=$step_back -v kp="$kp" -v k="$k" -v period="$period" '
+  checks=$(awk -v late=$step_late -v back=$step_back -v kp="$kp" -v frac="$frac" -v k="$k" -v period="$period" '
     { code[$1] = $2; error[$1] = $3 }
     END {
       step_ps = period * 1e12 / (8 * k)
@@ -437,7 +405,7 @@ transistors() {
       for (s = 1; s <= 2; s++) {
         n = at[s]
         change = error[n] - error[n - 1]
-        want = -kp * 8 * change / step_ps / 2 ^ 16
+        want = -kp * change / step_ps / 2 ^ frac
         got = code[n] - code[n - 1]
         ratio = want != 0 ? got / want : 0
         printf "tr_%s_error_change_ps = %.1f\n", side[s], change
@@ -477,9 +445,6 @@ transistors() {
     awk '{ printf "tr_wall_s = %.1f\ntr_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/tr_time.txt"
     echo "tr_oper_code = $oper_code"
     echo "tr_preset_code = $code"
-    echo "tr_kp = $kp"
-    echo "tr_ki = $ki"
-    awk '$5 == 1 { n++ } END { printf "tr_lor_edges = %d\n", n }' "$dir/tr_cycles.txt"
     echo "tr_ref_period_ns = $(calc "$ref_period * 1e9")"
     echo "tr_aim_error_ppm = $(calc "$(value "$dir/tr.log" aim_ppm)")"
     echo "tr_aim_drift_ps = $(calc "$(value "$dir/tr.log" aim_drift) * 1e12")"
@@ -505,101 +470,6 @@ transistors() {
 decode_run() {
   CODELOCK_SPICE_RANK=$((rank + 3)) DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
     bash benches/decode.sh
-}
-
-# The model replays the transistor run from the same preset band, code, D, K, zero octant and
-# DCO gain, on a parameter file written from this run's own measurements, and its per-cycle error
-# is compared with the transistor run's over the first 20 cycles from the start.
-model_compare() {
-  local model=$root/build/bin/codelock_model params=$dir/model_params.txt
-  [ -x "$model" ] || { echo "loop.sh: no model at $model (make model)" >&2; return 1; }
-
-  local ring_period ref_period t_ref step_ps unity tau done_ns start_ns
-  ring_period=$(value "$dir/tr.log" ring_period) || return 1
-  ref_period=$(value "$dir/tr.log" ref_period) || return 1
-  t_ref=$(value "$dir/tr.log" ref_first) || return 1
-  step_ps=$(calc "1e6 / (${CAL_MHZ:-640} * $k_cal)")
-
-  # The loop's code steps are a few LSB, so the well follows the buffer's small-signal response:
-  # its time constant comes from the unity-gain frequency at the preset code, not from the
-  # full-scale settling, which includes slewing.
-  local unity_low unity_high dac_settle div_delay bias_ok_time
-  unity_low=$(value "$dir/dac.txt" dac_unity_mhz_code0) || return 1
-  unity_high=$(value "$dir/dac.txt" dac_unity_mhz_code255) || return 1
-  dac_settle=$(value "$dir/dac.txt" dac_settle_ns) || return 1
-  div_delay=$(value "$dir/tr.log" div_delay) || return 1
-  bias_ok_time=$(value "$dir/tr.log" bias_ok_time) || return 1
-  unity=$(calc "$unity_low + ($unity_high - $unity_low) * $code / 255")
-  tau=$(calc "1e3 / (2 * 3.14159265 * $unity)")
-
-  # done after each reference edge at the TDC's pins, the latest of the run
-  "$MEAS" edges "$dir/tr.txt" --col 'v(done)' --level "$half" --from "$t_ref" | awk '{ print $3 }' > "$dir/tr_done_edges.txt"
-  done_ns=$(awk -v ref_file="$dir/tr_ref_edges.txt" '
-    BEGIN { while ((getline t < ref_file) > 0) ref[n++] = t }
-    { done[m++] = $1 }
-    END {
-      for (k = 0; k < n; k++) {
-        for (j = 0; j < m && done[j] <= ref[k]; j++) ;
-        if (j < m && (k + 1 == n || done[j] < ref[k + 1])) { d = done[j] - ref[k]; if (d > worst) worst = d; found++ }
-      }
-      if (found < n - 1) exit 1
-      printf "%.3f", worst * 1e9
-    }' "$dir/tr_done_edges.txt") || { echo "loop.sh: reference edges without done in the transistor run" >&2; return 1; }
-
-  # ring start: the first rising p0 edge after en from which every period of the first 40 ns
-  # lies within 1% of the mean of the last three
-  start_ns=$("$MEAS" edges "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --from "$tdco" --to "$(calc "$tdco + 40e-9")" |
-    awk -v en="$tdco" '{ t[++n] = $3 }
-      END {
-        if (n < 10) exit 1
-        final = (t[n] - t[n - 3]) / 3
-        first = n - 3
-        for (k = n - 4; k >= 1; k--) {
-          p = t[k + 1] - t[k]
-          if (p > 1.01 * final || p < 0.99 * final) break
-          first = k
-        }
-        printf "%.3f", (t[first] - en) * 1e9
-      }') || { echo "loop.sh: no steady ring start in the transistor run" >&2; return 1; }
-
-  {
-    echo "# Loop bench at $SIGNOFF_CORNER, from this run: the operating band at five codes (DCO bench),"
-    echo "# D, K and the zero octant from the calibration words, the DAC bench, and the transistor run's"
-    echo "# divider delay, bias_ok, done and ring start. The D word holds the stop path's delay and the"
-    echo "# vernier's offset together, so D carries both and the offset is zero. The late start and the"
-    echo "# div4 delay are not measured here: the design's 1.2 ns and the div delay stand for them."
-    echo "corner = $SIGNOFF_CORNER"
-    echo "vdd = $vdd"
-    echo "ref_mhz = 40"
-    echo "tdc_stages = 40"
-    echo "tdc_step_ps = $(calc "$step_ps")"
-    echo "tdc_offset_steps = 0"
-    echo "tdc_d_ps = $(calc "$d_cal / 8 * $step_ps")"
-    echo "tdc_early_ns = 1.2"
-    echo "tdc_done_ns = $done_ns"
-    echo "div_delay_ps = $(calc "$div_delay * 1e12")"
-    echo "div4_delay_ps = $(calc "$div_delay * 1e12")"
-    echo "dac_tau_ns = $tau"
-    echo "dac_settle_ns = $dac_settle"
-    echo "bias_ok_us = $(calc "($bias_ok_time - 3.15e-9) * 1e6")"
-    echo "dco_start_ns = $start_ns"
-    awk '$1 == "CODE" { printf "band %d %d %.4f\n", $2, $3, $5 }' "$SIGNOFF_DIR/dco/oper_codes.txt"
-  } > "$params"
-  [ "$(grep -c '^band ' "$params")" = 5 ] || { echo "loop.sh: $params has no five band lines" >&2; return 1; }
-
-  local rows
-  rows=$(wc -l < "$dir/tr_errors.txt")
-  "$model" replay "$params" --ratio "$ratio" --band "$band" --code "$code" \
-    --ref-period-ns "$(calc "$ref_period * 1e9")" --start-ps "$(calc "$start_periods * $ring_period * 1e12")" \
-    --shifts-ps "$(cat "$dir/tr_shifts.txt")" --cycles "$rows" --k "$k_cal" --d "$d_cal" \
-    --zero-octant "$zero_octant" --dco-gain "$dco_gain" --ring-period-ps "$(calc "$ring_period * 1e12")" \
-    > "$dir/model_errors.txt" 2> "$dir/model.err" \
-    || { echo "loop.sh: model replay failed" >&2; cat "$dir/model.err" >&2; return 1; }
-
-  # the two tables side by side, and the RMS difference over the first 20 cycles against the
-  # start error
-  awk -v rows="$rows" -v table="$dir/tr_model_table.txt" -f benches/model_agree.awk \
-    "$dir/model_errors.txt" "$dir/tr_errors.txt" > "$dir/model_figures.txt"
 }
 
 settle_pid=""
@@ -639,9 +509,6 @@ echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" 
 # The held offset against the divider-edge bench's; without a lock offset from the bench (its
 # zero not bracketed by words) the row gets no figure, and fails.
 if [ $lock_form = 1 ]; then
-  model_compare || fail "model comparison failed"
-  cat "$dir/model_figures.txt"
-  cat "$dir/tr_model_table.txt" >&2
   if lock_offset=$(value "$dir/decode.txt" offset_ps 2> /dev/null); then
     echo "tr_held_offset_diff_ps = $(awk -v a="$(value "$dir/tr_figures.txt" tr_held_offset_ps)" -v b="$lock_offset" 'BEGIN { d = a - b; printf "%.1f", d < 0 ? -d : d }')"
   else

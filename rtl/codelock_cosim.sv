@@ -1,242 +1,180 @@
 `timescale 1ns / 1ps
 
-// The whole controller as ngspice's d_cosim sees it in the transistor loop run.
-// A small bus master sets preset, writes NORM, BSTEP and the preset band and
-// code, and then sets enable, so the controller goes straight to tracking and scales its
-// own gains. The Icarus shim (ivlng) maps the first node of a d_cosim list to the
-// MSB of the first port and keeps each port in one 32-bit word, so the inputs
-// come in three ports, in the order of the concatenations below.
+// Loop logic as ngspice's d_cosim sees it. The Icarus shim (ivlng) maps the
+// first node of the d_cosim list to the MSB of the first Verilog port, so the
+// SPICE node lists run in the order of the concatenations below. The inputs are
+// split in three ports because the shim keeps each port in one 32-bit word and
+// scrambles wider ones.
 module codelock_cosim #(
-    parameter int RATIO          = 16,
-    parameter int PRESET_BAND    = 64,
-    parameter int PRESET_CODE    = 128,
-    parameter int D_CAL          = 160,
-    parameter int K_CAL          = 136,
-    parameter int ZERO_OCTANT    = 0,
-    parameter int DCO_GAIN       = 66,
-    parameter int BAND_STEP_UP   = 108,
-    parameter int BAND_STEP_DOWN = 108
+    parameter int PRESET_BAND = 64,
+    parameter int PRESET_CODE = 128,
+    parameter int D_CAL       = 160,
+    parameter int K_CAL       = 136,
+    parameter int ZERO_OCTANT = 0,
+    parameter int KP          = 336,
+    parameter int KI          = 17,
+    parameter int FRAC        = 8,
+    parameter int BAND_STEP   = 108
 ) (
-    input  logic [15:0] tdc_in,
+    input  logic [12:0] tdc_in,
     input  logic [19:0] fine_high,
     input  logic [19:0] fine_low,
-    output logic [18:0] dac_out
+    output logic [16:0] dac_out
 );
 
-    logic        reference;
-    logic        bus_clock;
+    logic        ref_clk;
     logic        rst_n;
-    logic        div_clk;
-    logic        bias_ok;
     logic        done;
     logic [1:0]  div_s;
     logic [7:0]  coarse;
     logic [39:0] fine;
+    logic [7:0]  code;
+    logic [6:0]  band;
+    logic        code_valid;
+    logic        code_in_vernier;
 
-    assign {reference, bus_clock, rst_n, div_clk, bias_ok, done, div_s, coarse} = tdc_in;
+    assign {ref_clk, rst_n, done, div_s, coarse} = tdc_in;
     assign fine = {fine_high, fine_low};
+    assign dac_out = {code_in_vernier, code_valid, band, code};
 
-    // The registers are written on bus-clock pulses that the deck sends just
-    // before the reference starts, because the bus is clocked by the reference
-    // domain. The pulses end before the first reference edge, so the OR never
-    // merges two edges.
-    logic ref_clk;
+    // reset release on the rising reference edge
+    logic rst_meta;
+    logic rst_sync_n;
 
-    assign ref_clk = reference | bus_clock;
-
-    // The TDC converts only on reference edges, so its outputs hold no word
-    // before the first one. done is masked until then, so that no bus-clock
-    // pulse hands the controller a power-up word.
-    logic reference_seen;
-    logic word_done;
-
-    always_ff @(posedge reference or negedge rst_n) begin
-        if (!rst_n)
-            reference_seen <= 1'b0;
-        else
-            reference_seen <= 1'b1;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_meta   <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            rst_meta   <= 1'b1;
+            rst_sync_n <= rst_meta;
+        end
     end
 
-    assign word_done = done && reference_seen;
+    // TDC word on the falling edge
+    logic        word_done;
+    logic [1:0]  word_div_s;
+    logic [7:0]  word_coarse;
+    logic [39:0] word_fine;
 
-    // controller
-    logic        bus_write;
-    logic [2:0]  bus_addr;
-    logic [31:0] bus_wdata;
-    logic [31:0] bus_rdata;
-    logic [6:0]  band;
-    logic [7:0]  code;
-    logic        locked;
-    logic        lor;
-    logic [3:0]  state;
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            word_done   <= 1'b0;
+            word_div_s  <= 2'b00;
+            word_coarse <= 8'd0;
+            word_fine   <= 40'd0;
+        end else begin
+            word_done   <= done;
+            word_div_s  <= div_s;
+            word_coarse <= coarse;
+            word_fine   <= fine;
+        end
+    end
+
+    // decode and filter in the low half cycle
+    // The calibration outputs are left unused here, since the bench takes D, K and
+    // the zero octant from its own calibration run.
+    logic signed [12:0] error;
+    logic               valid;
+    logic               in_vernier;
 
     /* verilator lint_off UNUSEDSIGNAL */
-    logic        bias_en;
-    logic        dco_en;
-    logic        out_en;
-    logic [4:0]  ratio;
-    logic [1:0]  tdc_cal;
-    logic [1:0]  cal_fail;
+    logic [8:0]         measured_d;
+    logic [8:0]         measured_k;
+    logic [2:0]         measured_zero;
+    logic               cal_done;
+    logic               cal_valid;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    codelock_ctrl ctrl (
-        .ref_clk   (ref_clk),
-        .div_clk   (div_clk),
-        .rst_n     (rst_n),
-        .bus_write (bus_write),
-        .bus_addr  (bus_addr),
-        .bus_wdata (bus_wdata),
-        .bus_rdata (bus_rdata),
-        .bias_ok   (bias_ok),
-        .bias_en   (bias_en),
-        .dco_en    (dco_en),
-        .out_en    (out_en),
-        .ratio     (ratio),
-        .band      (band),
-        .code      (code),
-        .tdc_cal   (tdc_cal),
-        .coarse    (coarse),
-        .fine      (fine),
-        .div_s     (div_s),
-        .done      (word_done),
-        .locked    (locked),
-        .lor       (lor),
-        .cal_fail  (cal_fail),
-        .state     (state)
+    codelock_tdc_norm norm (
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .coarse        (word_coarse),
+        .fine          (word_fine),
+        .div_s         (word_div_s),
+        .done          (word_done),
+        .d_cal         (9'(D_CAL)),
+        .k_cal         (9'(K_CAL)),
+        .zero_octant   (3'(ZERO_OCTANT)),
+        .cal_mode      (2'b00),
+        .cal_start     (1'b0),
+        .error         (error),
+        .valid         (valid),
+        .in_vernier    (in_vernier),
+        .measured_d    (measured_d),
+        .measured_k    (measured_k),
+        .measured_zero (measured_zero),
+        .cal_done      (cal_done),
+        .cal_valid     (cal_valid)
     );
 
-    // bus master reset, and the divider seen running
-    logic [1:0] master_sync;
-    logic       divider_running;
-    logic [1:0] running_sync;
+    // The bench gives KP and KI in 2^-(FRAC+3) code per eighth. The filter takes
+    // the nearest two-term signed-digit value in 2^-16 code per eighth, so a KP
+    // with three set bits (336 is 256 + 64 + 16) moves by a few percent.
+    function automatic logic [11:0] signed_digit(input longint value);
+        longint best_error;
+        longint term;
+        logic [11:0] best;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            master_sync  <= 2'b00;
-            running_sync <= 2'b00;
-        end else begin
-            master_sync  <= {master_sync[0], 1'b1};
-            running_sync <= {running_sync[0], divider_running};
-        end
-    end
+        best       = '0;
+        best_error = value;
+        for (int a = 0; a < 31; a++)
+            for (int b = 0; b < 31; b++)
+                for (int s = 0; s < 3; s++) begin
+                    term = (longint'(1) << a) + (s == 1 ? (longint'(1) << b) : 0)
+                           - (s == 2 ? (longint'(1) << b) : 0);
+                    if ((term > value ? term - value : value - term) < best_error) begin
+                        best_error = term > value ? term - value : value - term;
+                        best       = {s == 0 ? 2'b00 : s == 1 ? 2'b01 : 2'b11, 5'(b), 5'(a)};
+                    end
+                end
+        return best;
+    endfunction
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n)
-            divider_running <= 1'b0;
-        else
-            divider_running <= 1'b1;
-    end
+    localparam logic [11:0] KP_DIGITS = signed_digit(longint'(KP) <<< (13 - FRAC));
+    localparam logic [11:0] KI_DIGITS = signed_digit(longint'(KI) <<< (13 - FRAC));
 
-    // preset writes
-    localparam logic [2:0] CTRL  = 3'd0;
-    localparam logic [2:0] GAIN  = 3'd1;
-    localparam logic [2:0] BAND  = 3'd2;
-    localparam logic [2:0] CODE  = 3'd3;
-    localparam logic [2:0] NORM  = 3'd5;
-    localparam logic [2:0] BSTEP = 3'd6;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic       step_up_refresh;
+    logic       step_down_refresh;
+    logic [7:0] step_measured;
+    logic [7:0] settled_code;
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    localparam logic [31:0] CTRL_PRESET = {22'd0, 1'b1, 1'b0, 1'b0, 5'(RATIO), 1'b1, 1'b0};
-    localparam logic [31:0] CTRL_ENABLE = CTRL_PRESET | 32'd1;
+    codelock_loop_filter #(
+        .PRESET_BAND (PRESET_BAND),
+        .PRESET_CODE (PRESET_CODE)
+    ) filter (
+        .clk               (ref_clk),
+        .rst_n             (rst_sync_n),
+        .error             (error),
+        .valid             (valid),
+        .run               (1'b1),
+        .load              (1'b0),
+        .settle            (1'b0),
+        .load_band         (7'd0),
+        .load_code         (8'd0),
+        .kp                (KP_DIGITS),
+        .ki                (KI_DIGITS),
+        .step_up           (8'(BAND_STEP)),
+        .step_down         (8'(BAND_STEP)),
+        .code              (code),
+        .settled_code      (settled_code),
+        .band              (band),
+        .step_up_refresh   (step_up_refresh),
+        .step_down_refresh (step_down_refresh),
+        .step_measured     (step_measured)
+    );
 
-    localparam int WRITES = 6;
-
-    logic [2:0]  write_addr [WRITES];
-    logic [31:0] write_data [WRITES];
-
-    // NORM goes first, so the gains that the controller scales once preset is
-    // set come from the calibration's K and DCO gain. BAND and CODE take a
-    // write only once preset is set.
-    assign write_addr[0] = NORM;
-    assign write_data[0] = {3'd0, 3'(ZERO_OCTANT), 8'(DCO_GAIN), 9'(D_CAL), 9'(K_CAL)};
-    assign write_addr[1] = BSTEP;
-    assign write_data[1] = {16'd0, 8'(BAND_STEP_DOWN), 8'(BAND_STEP_UP)};
-    assign write_addr[2] = CTRL;
-    assign write_data[2] = CTRL_PRESET;
-    assign write_addr[3] = BAND;
-    assign write_data[3] = 32'(PRESET_BAND);
-    assign write_addr[4] = CODE;
-    assign write_data[4] = 32'(PRESET_CODE);
-    assign write_addr[5] = CTRL;
-    assign write_data[5] = CTRL_ENABLE;
-
-    // Two idle edges let the controller's own reset synchronisers release
-    // before the first write. The controller scales its gains while preset is
-    // set and enable is low, over the rest of the first burst. enable waits for
-    // the divider, so it is written on the second burst, just ahead of the
-    // reference: once tracking, the controller raises lor after two divider
-    // cycles without a reference word.
-    logic [3:0] step;
-    logic [3:0] writes;
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            step      <= '0;
-            writes    <= '0;
-            bus_write <= 1'b0;
-            bus_addr  <= GAIN;
-            bus_wdata <= '0;
-        end else if (master_sync[1]) begin
-            if (bus_write)
-                writes <= writes + 4'd1;
-            if (step >= 4'd2 && step < 4'(WRITES + 2) && (step < 4'(WRITES + 1) || running_sync[1])) begin
-                bus_write <= 1'b1;
-                bus_addr  <= write_addr[3'(step - 4'd2)];
-                bus_wdata <= write_data[3'(step - 4'd2)];
-                step      <= step + 4'd1;
-            end else begin
-                bus_write <= 1'b0;
-                bus_addr  <= GAIN;
-                bus_wdata <= '0;
-                if (step < 4'd2)
-                    step <= step + 4'd1;
-            end
-        end
-    end
-
-    // Reported once, at the first reference edge, for the bench to read from
-    // the ngspice log: the gains the controller computed and its state. The
-    // leading newline keeps the first line clear of ngspice's progress output.
-    always @(posedge reference) begin
-        if (!reference_seen) begin
-            $display("\ncosim_gain = %0d", bus_rdata);
-            $display("cosim_state = %0d", state);
-            $display("cosim_writes = %0d", writes);
-        end
-    end
-
-    // flags of the word that set the code, as the decoder takes them
-    logic       word_valid;
-    logic       word_inside;
-    logic       code_valid;
-    logic       code_in_vernier;
-    logic [5:0] count;
-
-    always_comb begin
-        count = 6'd0;
-        for (int i = 0; i < 40; i++)
-            count = count + 6'(fine[i]);
-    end
-
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            word_valid  <= 1'b0;
-            word_inside <= 1'b0;
-        end else begin
-            word_valid  <= word_done;
-            word_inside <= count != 6'd0 && count != 6'd40;
-        end
-    end
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // flags of the word that set the code
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             code_valid      <= 1'b0;
             code_in_vernier <= 1'b0;
         end else begin
-            code_valid      <= word_valid;
-            code_in_vernier <= word_valid && word_inside;
+            code_valid      <= valid;
+            code_in_vernier <= valid && in_vernier;
         end
     end
-
-    assign dac_out = {lor, locked, code_in_vernier, code_valid, band, code};
 
 endmodule
