@@ -67,17 +67,19 @@ stand in ``signoff/pending`` with their reasons.
      - serious
      - Measure K after the band search in the TDC's calibration mode (start on p[k], stop on
        p[k+1]).
-     - TDC calibration mode is built and run by ``loop`` to preset K. The model row bandwidth
-       and the logic bench case with K out of range wait for the model and the sequencer
-       (pending).
+     - The sequencer measures D and K in the TDC's calibration mode at the chosen band, in lock
+       with the filter held, and scales the gains from them. ``blocks`` runs the model at every
+       corner (row bandwidth), and the logic bench's case cal_fail_k_range gives ``cal_fail`` 2.
    * - 6
      - Loss of reference is flagged 4.3 cycles late, the freeze needs the lost clock, a returning
        reference loads a stale word and runts hide the loss.
      - serious
      - First synchroniser stage on the falling divider edge, flag after two silent cycles, hold
        set asynchronously, a ``done`` bit on every TDC word, realignment on return.
-     - The TDC's ``done`` and the decoder's dropping of words without it are built and unit
-       tested. The detector, model rows lor_flag and lor_hold and the pulse run are pending.
+     - ``blocks`` runs the model with the reference stopped at eight points of the divider cycle,
+       stuck high, stuck low and cut to runts (rows lor_flag and lor_hold), and the logic bench
+       loses and returns the reference while tracking. lor_hold, the divider's realignment on
+       return and the pulse run through a loss are pending.
    * - 7
      - Each output-gate flop takes the previous one's output one spacing later, less than its
        clock-to-output delay, so stages slip a cycle and pulses are cut.
@@ -106,13 +108,17 @@ stand in ``signoff/pending`` with their reasons.
        period at the slow Liberty corner.
      - serious
      - Fold 1/K and the DCO gain into stored gains at calibration, one multiply per path.
-     - Flow run, rows setup_slow and setup_fast (pending until the controller is complete).
+     - The stored gains are two-term values, two shifts and an add a path with no multiplier,
+       and one build serves every corner. The flow run (rows setup_slow and setup_fast) is
+       pending.
    * - 11
      - The loop delay is 1.5 to 1.65 cycles rather than 1.25, which costs 7 to 9° of margin and
        peaks 2.2 dB with the zero at a third of the crossover.
      - minor
      - Model the 1.6-cycle delay, zero at or below a quarter of the crossover.
-     - The model (pending).
+     - The model holds the loop's delays (the word on the falling edge, the code on the next
+       rising edge, the DAC's settling) and prints the margin and peaking beside the bandwidth at
+       every corner in ``blocks``.
    * - R1
      - A band step across the binary carry (64 to 63) with the top bit's line 150 ps early
        briefly drops a node from about 370 fF to 200 fF, so a 694 ps pulse ends near 570 ps.
@@ -142,13 +148,16 @@ stand in ``signoff/pending`` with their reasons.
      - serious
      - ``lor`` and ``locked`` as pins that need no reference clock, ``locked`` forced low while
        ``lor`` is set, the model row measured at the pin.
-     - Pending with the lock and loss-of-reference detectors.
+     - The logic bench's case pins_without_reference_tt stops the reference and reads both pins
+       with no reference edge; the model measures lor_flag at the pin.
    * - R5
      - A reference lost during the band search or calibration is never flagged, because the
        detector is armed only in tracking and hold.
      - serious
      - Arm the detector from DCO start with a band-dependent time-out until tracking.
-     - Pending with the sequencer and the detector.
+     - The logic bench's case lost_in_band_search_tt. It flags 6.3 reference cycles after the
+       first missing edge, beyond the four that the plan allows, and stays a listed miss
+       (pending).
 
 Review of the first loop
 ------------------------
@@ -268,8 +277,9 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
        vernier's reach on that side, and the coarse error can only add to it. Only a word
        without ``done`` is dropped.
      - ``loop`` at every corner (row loop_sign, met before and never pending since), the decoder
-       sweep in ``make test`` across both ends. The model and logic-bench case started 1.5% fast
-       waits for the controller and the model (pending).
+       sweep in ``make test`` across both ends, the model's lock from a ring 1.5% fast and slow
+       (row lock_time) and the logic bench's cases pull_in_fast and pull_in_slow at every
+       corner.
    * - L8
      - The loop run aimed the reference at N ring periods measured at the preset code, so it
        started with no frequency error, and a filter that had stopped still met lock_tt,
@@ -346,7 +356,8 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
      - The start, delayed by about 1.1 ns, is OR-ed into the stop latch, so such a word reads as
        the early end with ``done``.
      - ``tdcsweep``, whose far set moves the reference from -11.25 to +11.25 ns in 2.5 ns steps
-       (row tdc_sweep). Lock from any phase in the model is pending with the model.
+       (row tdc_sweep). The model locks from eight phases of the divider cycle (row lock_time),
+       and so do the logic bench's cases phase_0_eighths_tt to phase_7_eighths_tt.
    * - D2
      - Calibration words taken out of lock read wrong: with div on both paths the clear and div
        overlap and the D word reads 0.
@@ -375,3 +386,75 @@ The same review read the corner crossings: the well buffer forward-biased the we
 while it started at ss devices, -40 °C and 1.71 V. The folding sources now carry 1.2 to 1.45 times
 the tail current at every corner, and the crossing gives 0.315 V (supply-ramp bench, recorded with
 the other crossings in ``doc/crossings.md``).
+
+Review of the acting loop
+-------------------------
+
+The loop stopped on the divider edge was reviewed on a fresh-clone CI run by reading its
+per-cycle errors and codes, on two loop runs beyond CI, and by a reading of the landed design
+against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - At N = 18 and 720 MHz at ss the calibration's D words read octants 5 and 7 and the
+       controller refused the table.
+     - serious
+     - The calibration deck ended each ``div`` pulse at the end of its slot, so the samplers'
+       clock pulse had not recovered before the next D word. ``div`` now falls with the
+       reference, as in the chip.
+     - ``cal`` at 560 and 720 MHz at every corner (the project's own row cal_ends), and two word
+       tables from ss at 720 MHz in ``make test``.
+   * - A2
+     - The lock rows hold only for the start that the bench chose. Twelve codes below with the
+       reference late, the loop overshot and held 90 ps off at ff.
+     - moderate
+     - The model replays any transistor start, and the logic bench starts from a frequency error
+       against the phase error.
+     - ``codelock_model replay``, the logic bench's cases frequency_against_phase at every
+       corner, and row lock_time.
+   * - A3
+     - The filter gains lived in the bench, so the transistor loop, the model and the bandwidth
+       row could judge different loops.
+     - moderate
+     - The controller scales its gains from its own calibration. In preset mode it scales them
+       from the written NORM.
+     - The model and the logic bench run the controller's own gains (row bandwidth). The
+       transistor run with the whole controller is pending, because at ss it held 50 ps from the
+       lock point.
+   * - A4
+     - A band carry re-centred by a fixed 108 codes against measured steps of 42 to 124, so
+       ``locked`` dropped at every carry at tt and ff.
+     - serious
+     - Up and down band steps as registers, measured at both neighbours of the chosen band and
+       refreshed by the settled integrator after each carry.
+     - The logic bench's cases band_carry_up and band_carry_down at every corner hold
+       ``locked``. The pulse run across a carry is pending.
+   * - A5
+     - The drawn ring will not reach 720 MHz at ss once its MIM bottom plates and wiring count.
+     - serious at the layout
+     - Bottom plates in the schematic, and band 0 at the top code at least 945 MHz at ss.
+     - Pending. Ring devices four times wider reached 956.7 MHz but put 2.66 pF on the n-well,
+       where the DAC buffer no longer settles.
+   * - A6
+     - The quarter-spacing step is 2.2 counts at ss, so the model comparison over it is
+       dominated by quantisation.
+     - serious
+     - Compare over the first 20 cycles from the run's own start, the model started from the
+       same preset, D, K and ring period.
+     - ``codelock_model replay`` (6.8% at tt, 16.7% at ss in runs with the whole controller).
+       Row model_agree is pending with A3.
+   * - A7
+     - One build had the same KP and KI at every corner, 4.6 MHz of bandwidth at ff, and a
+       run-time multiply does not fit the half cycle.
+     - serious
+     - KP and KI as two-term values in GAIN, set by the calibration.
+     - ``blocks`` at every corner (row bandwidth), the logic bench's cases bandwidth_tt, _ss and
+       _ff. Row setup_slow is pending with the flow.

@@ -137,8 +137,8 @@ came from the 20 fF of wire that the bench lacked. Since attempt 3 the row is me
 
 ## Run time (CI within 60 minutes on eight cores, the longest bench within 40)
 
-The CI limit is met since attempt 5; the bench limit is not, and `bench_time` stays in
-`signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
+The CI limit was met by attempts 5 to 7 and is missed again by attempt 8 (`ci_time`); the bench
+limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
 sum of every ngspice run's user and system time as the benches print it (`sim_cpu_s`).
 
 | # | Change | CI | Loop bench at ff | CPU | Run |
@@ -149,9 +149,51 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 4 | Four K words a mode in the calibration, TDC sweep in two passes, divider-edge bench in one deck in the loop bench's pool, vernier bench in four decks | 65 min 25 s | 59.2 minutes (the tt and ss decks took the slots first, so ff's transistor run started at 8.2 minutes) | 25,252 s | CI run of commit 68809ea, 2026-12-22 04:40, with a check run of the divider-edge bench at ff beside its first 25 minutes |
 | 5 | One ngspice pool of a slot a core by rank in place of three pools (fourteen runs on eight cores cost more CPU a run), each corner claiming its rank until its decks hold slots, vernier bench in two decks | 51 min 8 s | 49.1 minutes (transistor run from 5.2 minutes, 2,627 s of CPU, 102 s a cycle) | 21,974 s | CI run of commit 7054645, 2026-12-22 05:49 |
 | 6 | The same, documents only | 46 min 40 s | 43.8 minutes | 19,157 s | CI run of commit 8f95492, 2026-12-22 06:45 |
+| 7 | The claim's watcher counts the calibration decks from one variable | 39 min 7 s | not read | not read | CI run of commit 4493af3, as the review of the acting loop gives it |
+| 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 57 minutes, not finished when read | over 49 minutes, its transistor run not ended when read | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:15 |
 
 The loop bench at ff is its calibration and one transistor run of 22.5 reference cycles, ten to
 settle, ten held and the step with its return. A cycle at ff costs about 1,530 time points and
 8,800 Newton iterations, some 12 ms each over the whole IP, against 1,350 points at tt. The two
 runs that the specification allows in its place need a settling run cheaper than the transistor
 run, which the present stand-ins are not.
+
+## bandwidth (2.4 to 3.6 MHz, closed-loop -3 dB at N = 16, model)
+
+The controller scales KP = L 2^28 / (dco_gain K) and KI = 3 KP / 64 from its own calibration and
+rounds each to a two-term value. Each attempt is the model's `figures` on the parameter files of
+tests/cases/logic/ (blocks bench at every corner, schematic), 2026-12-22.
+
+| # | Aim L | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | 0.24 | 3.55 MHz, 53° | 3.40 MHz, 56° | 3.60 MHz, 54° (over 3.6) |
+| 2 | 0.20 | 2.69 MHz, 59° | 2.67 MHz, 56° | 2.49 MHz, 56° |
+| 3 | 0.22 | 3.06 MHz, 58° | 2.99 MHz, 56° | 3.07 MHz, 56° |
+
+The third attempt meets the row at every corner with at most 1.6 dB of peaking.
+
+## lor_hold (no code change from the first missing reference edge to the end of the loss, model)
+
+| # | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | Controller with its loss-of-reference detector in the divider domain, hold set by `lor` | 0 | 1, in the case of 0.5 ns runts | 0 | model `figures` on the committed parameter files, 2026-12-22 |
+
+In the runt case the first runt's rising edge loads the code that the last good word set, and
+the model counts that load as a change after the first missing edge. The same case flags `lor` 4.0 cycles after the first runt, against 3.0 for a
+stopped reference, and row lor_flag is met by less than a thousandth of a cycle.
+
+## Transistor loop with the whole controller (acting-loop review A3)
+
+| # | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | `codelock_ctrl` co-simulated and started in tracking through its register bus in preset mode (bus-clock bursts from the deck ORed into its reference), its gains scaled from the calibration's K and the operating band's DCO gain | every row met: lock 37.1 ps, held offset 13.1 ps from the lock point, sign 1, model replay within 6.8% | lock 82.9 ps, held offset 50.3 ps from the lock point (row 15), model replay within 16.7% | stopped at cycle 16 for the CI run | loop benches with the controller of c94da9c, 2026-12-22 20:43 to 22:14, schematic |
+
+The power-up of that run took 430 to 490 s of CPU against about 190 s before, because of the
+first burst's 224 bus-clock edges.
+
+## Ring headroom for the drawn DCO (band 0 at the top code at ss at least 945 MHz)
+
+| # | Change | Band 0 at ss | Band 127 at ff | Other | Run |
+|---|---|---|---|---|---|
+| 1 | MIM bottom plates (0.2 fF per µm² of unit) and 20 fF of bank straps in the schematic, ring devices at four times their width, 2.1 µm MIM units | 956.7 MHz | 550.1 MHz | 2.66 pF on the n-well against 0.70, DAC buffer not settled 60 ns after a full-scale step at ss and tt; ring 18.2 mW at tt | DCO and DAC benches run directly, 2026-12-22, schematic; not landed |
+

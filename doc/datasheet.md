@@ -6,10 +6,13 @@ eighth of a period. The ring is tuned by seven bits of switched MIM capacitance 
 forward bias of its own n-well, which a resistor-string DAC and a buffer hold between 0 and 0.35 V
 below the PMOS sources.
 
-This edition of the datasheet covers the closed loop with the TDC stopped on the divider's own
-edge. The sequencer, band search, lock and loss-of-reference detection and the registers are not
-built yet, so the loop starts from preset band and code, with D, K and the coarse zero taken from
-the TDC's calibration words at the corner through the controller's calibration logic.
+The controller (`codelock_ctrl`) starts the loop from enable: it waits for the bias, starts the
+ring (and restarts a ring that gives no divider edge), searches the band, measures the DCO gain
+and the band steps, pulls in, calibrates the TDC and scales its own filter gains, then tracks.
+Its loss-of-reference detector runs on the divider output and freezes the code without a
+reference edge. The transistor loop run co-simulates the controller's decoder and filter with
+gains scaled by the bench; the start-up, calibration, loss of reference and bandwidth come from
+the loop model around the Verilated controller.
 
 ## Pins of the analog top level (codelock_analog)
 
@@ -27,6 +30,90 @@ the TDC's calibration words at the corner through the controller's calibration l
 | clk[7:0] | out | the eight phases, 100 fF and four flop clock pins each |
 | coarse[7:0], fine[39:0], div_s[1:0], done | out | TDC word, valid 8 ns after the rising ref edge at ss while done is high, held until the next rising ref edge |
 | bias_ok | out | bias current above half its nominal value |
+
+## Controller pins (codelock_ctrl)
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref_clk | in | reference; the TDC word is registered on its falling edge and the code loads on the rising edge |
+| div_clk | in | divider output `div`, clocks the loss-of-reference detector only |
+| rst_n | in | asserted asynchronously, released synchronously in each domain |
+| bus_write, bus_addr[2:0], bus_wdata[31:0], bus_rdata[31:0] | in, out | register bus on the rising reference edge, read combinationally |
+| bias_ok | in | from the bias block |
+| bias_en, dco_en, out_en | out | bias and DAC buffer on, ring on, output enable to the output gates |
+| ratio[4:0], band[6:0], code[7:0] | out | N, ring band, n-well DAC code |
+| tdc_cal[1:0] | out | TDC mode on cal1, cal0 |
+| coarse[7:0], fine[39:0], div_s[1:0], done | in | TDC word |
+| locked, lor | out | pins that need no reference clock; `locked` is low while `lor` is set |
+| cal_fail[1:0], state[3:0] | out | also in STATUS |
+
+## Registers
+
+| Addr | Name | Fields |
+|---|---|---|
+| 0 | CTRL | [0] enable, [1] out_enable, [6:2] ratio (reset 16), [7] manual, [8] hold, [9] preset |
+| 1 | GAIN | [4:0] kp_a, [9:5] kp_b, [11:10] kp_s, [16:12] ki_a, [21:17] ki_b, [23:22] ki_s |
+| 2 | BAND | [6:0] band, written in manual or preset mode, reads the band in use (reset 64) |
+| 3 | CODE | [7:0] code, likewise (reset 128) |
+| 4 | STATUS | [0] locked, [1] lor, [3:2] cal_fail, [7:4] state, read only |
+| 5 | NORM | [8:0] K and [17:9] D in eighths of a fine step, [25:18] dco_gain, [28:26] zero octant |
+| 6 | BSTEP | [7:0] band step up, [15:8] band step down, in codes (reset 80 each) |
+
+A gain is 2^a + s 2^b in 2^-16 code for each eighth of a fine step of error, with kp_s or ki_s 00
+for 2^a alone, 01 to add and 11 to subtract. dco_gain is the DCO's phase drift in a reference
+cycle for one code, in 2^-15 of a DCO period (about 80 at tt). The calibration writes GAIN, NORM
+and BSTEP. Software writes to them are taken only while hold is set or enable is low. With
+preset set when enable rises, the controller skips the start-up and calibration and tracks from
+BAND, CODE, NORM and BSTEP as written, after scaling its gains from NORM. NORM must therefore be
+written before preset is set (or while enable is low), and tracking begins once the gains come
+from the NORM that is held.
+
+The gains aim at a proportional loop gain of 0.22 a reference cycle, KP = 0.22 2^28 / (dco_gain K),
+with KI = 3 KP / 64, each rounded to the nearest two-term value. A cycle of the filter is two
+shifts and an add a path, with no multiplier.
+
+## Sequencer
+
+| State | Code | What happens |
+|---|---|---|
+| off | 0 | enable low |
+| bias | 1 | waits for `bias_ok` |
+| start | 2 | ring on; with no divider edge in 8 reference cycles the ring is parked for a cycle and started again, and after three starts `cal_fail` = 3 |
+| band search | 3 | binary search on the band, by divider counts and then by the drift of the coarse TDC code |
+| DCO gain | 4 | DCO gain over a full span of codes, the band steps at both neighbours, gain scaling; a preset start waits here for its gains |
+| pull-in | 5 | loop with the design zero (20 steps) and K = 17, until 32 words in a row lie within 3 steps with the integrator steady (at most 512 cycles) |
+| calibrate | 6 | code held at the integrator's value, sixteen D words and sixteen of each K word, then the gains are scaled again from the measured K |
+| track | 7 | PI loop; a carry off either end of the code moves the band and re-centres by the measured step, which the settled integrator refreshes |
+| hold | 8 | CTRL hold or loss of reference: filter and code frozen |
+| fail | 9 | code parked at 128; `cal_fail` 1 no band in range, 2 K out of 4 to 40 steps or a calibration refused, 3 ring did not start |
+| manual | 10 | BAND and CODE follow the registers |
+
+`locked` rises after 64 words in a row within 4 steps and falls after 4 words beyond 16 steps.
+A loss of reference clears the count, so lock is declared afresh after the reference returns.
+The loss-of-reference detector toggles a flop on every reference edge that carries a word with
+`done`, synchronises it into the divider domain on the falling divider edge, and raises `lor`
+after two divider cycles without a toggle. Before tracking, a set-and-clear flag with a time-out
+of 6, 8 or 12 divider cycles takes its place. `lor` sets the hold asynchronously, and the hold is
+released after eight good reference edges.
+
+## Loop figures from the model
+
+The model runs the Verilated controller against the blocks' figures at each corner, from the
+parameter files that the `blocks` bench wrote at commit da09c37 (tests/cases/logic/, schematic),
+with the controller at its gain aim of 0.22 (`codelock_model figures`, 2026-12-22 21:55).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock from enable, worst of N = 14 to 18, ring 1.5% fast and slow, eight divider phases | 22.5 us | 21.5 us | 24.2 us |
+| Reference cycles from the first missing edge to `lor` at the pin, worst of eleven losses | 3.9994 | 3.9993 | 3.9996 |
+| Code changes from the first missing edge to the end of the loss | 0 | 1 (runts) | 0 |
+| Closed-loop -3 dB bandwidth at N = 16 | 3.06 MHz | 2.99 MHz | 3.07 MHz |
+| Phase margin and peaking | 58°, 1.4 dB | 56°, 1.6 dB | 56°, 1.5 dB |
+
+The worst loss to flag is the reference cut to 0.5 ns runts: the first runt still carries the
+last good word's toggle, so `lor` comes a cycle later than for a stopped reference (3.0 cycles).
+Lock takes about 8 us in the band search, 5 us for the DCO gain and band steps, 3 us to pull in,
+3 us to calibrate and 2 us to declare lock, against a budget of 12 us for the start.
 
 ## Operating figures
 

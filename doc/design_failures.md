@@ -51,6 +51,17 @@ kit library has no ps2nw card, so the configuration includes the kit's card thro
 subcircuit wrapper, with the junction multipliers held at 1 (the kit's corner files move them
 from 0.85 to 1.12).
 
+**No headroom for the drawn ring (not mended).** The schematic leaves out the MIM units' met3
+bottom plates and the top-plate wiring over the banks. An off unit sees its bottom plate in
+series, and with 0.2 fF a unit and 20 fF of straps the node at band 0 went from 106 to 149 fF at
+ss, so band 0 at the top code fell from 866 to 666 MHz, where a drawn ring at 0.8 of the
+schematic needs 945 MHz to cover 720 MHz with 5% to spare. Every ring device at four times its
+width, with a 2.1 µm MIM unit to keep band 127 below 560 MHz at ff, gave 956.7 MHz on band 0 at
+ss and 550.1 MHz on band 127 at ff. But the wider PMOS put 2.66 pF on the n-well against 0.70 pF,
+and the DAC buffer rang on it and had not settled 60 ns after a full-scale step at ss and tt
+(DCO and DAC benches run directly, schematic, 2026-12-22). The ring is left as it was until the
+buffer is compensated for that well.
+
 ## Bias
 
 **Temperature-cancelling resistor ran away.** A resistor across the NMOS gate node, meant to
@@ -592,6 +603,49 @@ nothing follows it to be found. In the 48-word decks every such word had a later
 clock the measure took. The K words are fine counts alone, so the deck now requires the phase
 pairs at the sampler clock in the normal and D modes only (`benches/tdc.sh`, loop bench at tt and
 ss, 2026-12-22 04:00).
+
+**Whole controller in the loop held off the lock point at ss.** With `codelock_ctrl`
+co-simulated and started in tracking through its register bus, the tt run met every row (lock
+37.1 ps, held offset 13.1 ps from the divider-edge bench's 20.3 ps). At ss the error fell from 337
+to 83 ps in ten cycles and then held 66 to 77 ps with the code steady at 176 to 178, 50.3 ps from
+the bench's 23.3 ps, as if the decoded zero sat about two steps late. The model's replay of the
+same start settled to within 20 ps. The cause is not found. The loop bench runs the filter with
+the bench's gains until it is (loop benches with the controller of c94da9c, 2026-12-22 21:00 to
+22:10, schematic).
+
+## Controller
+
+**Calibration taken while the loop still slewed.** The sequencer left pull-in after sixteen words
+inside the vernier, while the loop was still taking up its frequency error. With the filter held
+the reference then drifted about 12 ps a cycle (from +220 to -560 ps over the 66 calibration
+words at N = 16, tt, model), so the words were taken out of lock and the calibration refused 52
+of the model's 80 starts. Pull-in now ends only after 32 words in a row within 3 steps with the
+integrator's code steady, and the calibration holds the integrator's code without the
+proportional kick. The hold then drifts about 1.8 ps a cycle.
+
+**Band search refused a band that covered the target.** A band counted as near only if its
+mid-code divider count came out exact over 48 cycles, about 0.14%, so at N = 15 with the ring
+1.5% slow the search ended in `cal_fail` 1 between two bands that both covered 600 MHz (model,
+tt). The nearer band of the last pair is now taken when its fine range covers the target, on the
+slope measured between codes 96 and 160. The DCO gain's drift was also taken over 31 octant
+steps in 32 cycles and read about 3% low.
+
+**Preset gains from the old NORM.** In preset mode the controller scaled its gains as soon as
+preset was set, and a NORM written after that only cleared the ready flag one edge after the
+scaling ended. An enable in that edge started tracking with gains from the reset K and DCO gain
+(the logic bench's case preset_gains_tt read GAIN 0x4c8d4d against 0xcc954d). Tracking now waits
+until the gains come from the NORM that is held.
+
+**Lock declared at once after a loss.** The lock detector kept its count through a loss of
+reference, so `locked` rose again with the fall of `lor` although the returned reference was a
+quarter period off, and dropped once as the loop pulled in (logic bench, stuck high and runts, tt
+and ff). The hold now clears the count.
+
+**Bandwidth above 3.6 MHz at ff.** The gain scaling aimed at a proportional loop gain of 0.24 a
+cycle for a 3 MHz loop, but the model gave 3.55, 3.40 and 3.60 MHz at tt, ss and ff. An aim of 0.2
+gave 2.69, 2.67 and 2.49 MHz, and 0.22 gives 3.06, 2.99 and 3.07 MHz with 56 to 58 degrees of
+margin (model on the committed parameter files of every corner, schematic). The two-term
+rounding of KP and KI moves each corner by up to 9%.
 
 ## Output path
 
