@@ -137,8 +137,8 @@ came from the 20 fF of wire that the bench lacked. Since attempt 3 the row is me
 
 ## Run time (CI within 60 minutes on eight cores, the longest bench within 40)
 
-The CI limit was met by attempts 5 to 7 and is missed again by attempt 8 (`ci_time`); the bench
-limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
+The CI limit was met by attempts 5 to 7 and is missed again by attempt 8, which must be mended
+before the next landing; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
 sum of every ngspice run's user and system time as the benches print it (`sim_cpu_s`).
 
 | # | Change | CI | Loop bench at ff | CPU | Run |
