@@ -65,7 +65,8 @@ tdc_sweep. The controller with its sequencer, band search, lock and loss-of-refe
 and registers, the loop model, the logic bench and the `cal` bench landed after these runs, so
 the table still shows their rows as not built; their figures are in the datasheet with the runs
 that made them. A CI run on a fresh clone of commit ccd47ef, which carries them, had not finished
-after 57 minutes (started 2026-12-22 22:14), against 39 min 7 s for commit 4493af3. CI on a fresh clone of commit 8f95492, which carries them, took 46 min 40 s
+after 68 minutes (started 2026-12-22 22:14), against 39 min 7 s for commit 4493af3, so the
+CI time limit is missed again (doc/attempts.md, run time). CI on a fresh clone of commit 8f95492, which carries them, took 46 min 40 s
 (2026-12-22 06:45, SIGNOFF OPEN, the same figures, 19,157 s of CPU, loop at ff 43.8 minutes).
 
 A reference cycle of the transistor loop cost 85.0 s of CPU at tt, 69.4 s at ss and 102.4 s at ff
