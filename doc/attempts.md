@@ -150,7 +150,7 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 5 | One ngspice pool of a slot a core by rank in place of three pools (fourteen runs on eight cores cost more CPU a run), each corner claiming its rank until its decks hold slots, vernier bench in two decks | 51 min 8 s | 49.1 minutes (transistor run from 5.2 minutes, 2,627 s of CPU, 102 s a cycle) | 21,974 s | CI run of commit 7054645, 2026-12-22 05:49 |
 | 6 | The same, documents only | 46 min 40 s | 43.8 minutes | 19,157 s | CI run of commit 8f95492, 2026-12-22 06:45 |
 | 7 | The claim's watcher counts the calibration decks from one variable | 39 min 7 s | not read | not read | CI run of commit 4493af3, as the review of the acting loop gives it |
-| 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 68 minutes, not finished when read | its transistor run not ended after 57 minutes (the same deck as in attempt 6, where the whole bench took 43.8) | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:22 |
+| 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 68 minutes, not finished when read | its transistor run not ended after 57 minutes (the deck of attempt 6 but for the co-simulated filter; there the whole bench took 43.8) | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:22 |
 
 The loop bench at ff is its calibration and one transistor run of 22.5 reference cycles, ten to
 settle, ten held and the step with its return. A cycle at ff costs about 1,530 time points and
