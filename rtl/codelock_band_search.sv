@@ -47,14 +47,23 @@ module codelock_band_search (
     // octant of the word, nearest clean sampler pattern
     logic [2:0] octant;
 
+    // Bits set, counted one by one: Icarus's $countones reads uninitialised
+    // memory when it is called from procedural code.
+    function automatic logic [3:0] ones(input logic [7:0] value);
+        logic [3:0] total = '0;
+        for (int i = 0; i < 8; i++)
+            total = total + 4'(value[i]);
+        return total;
+    endfunction
+
     always_comb begin
         logic [3:0] nearest;
         logic [3:0] distance;
 
         octant  = 3'd0;
-        nearest = 4'($countones(word_coarse ^ 8'b1110_0001));
+        nearest = ones(word_coarse ^ 8'b1110_0001);
         for (int j = 1; j < 8; j++) begin
-            distance = 4'($countones(word_coarse ^ 8'((16'b1110_0001_1110_0001 << j) >> 8)));
+            distance = ones(word_coarse ^ 8'((16'b1110_0001_1110_0001 << j) >> 8));
             if (distance < nearest) begin
                 octant  = 3'(j);
                 nearest = distance;

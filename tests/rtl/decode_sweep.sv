@@ -62,6 +62,15 @@ module decode_sweep;
         return ones < 0 ? 0 : ones > 40 ? 40 : int'(ones);
     endfunction
 
+    // Fine bits set, counted one by one: Icarus's $countones reads uninitialised
+    // memory when it is called from procedural code.
+    function automatic int fine_ones(input logic [39:0] word);
+        int total = 0;
+        for (int i = 0; i < 40; i++)
+            total += int'(word[i]);
+        return total;
+    endfunction
+
     // reference edge at t in normal mode
     // A reference more than half a divider cycle late is early for the next edge.
     task automatic convert(input real t);
@@ -194,7 +203,7 @@ module decode_sweep;
             real miss;
             int  ones;
             convert(t);
-            ones = $countones(fine);
+            ones = fine_ones(fine);
             words++;
             truth = 8 * t / step;
             truth = truth > top ? top : truth < -top ? -top : truth;

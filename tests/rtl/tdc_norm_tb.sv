@@ -68,6 +68,15 @@ module tdc_norm_tb;
         end
     endtask
 
+    // Fine bits set, counted one by one: Icarus's $countones reads uninitialised
+    // memory when it is called from procedural code.
+    function automatic int fine_ones(input logic [39:0] word);
+        int total = 0;
+        for (int i = 0; i < 40; i++)
+            total += int'(word[i]);
+        return total;
+    endfunction
+
     task automatic expect_word(input string name, input int expected_error, input logic expected_valid,
                                input logic expected_inside);
         if (valid === expected_valid && in_vernier === expected_inside &&
@@ -76,7 +85,7 @@ module tdc_norm_tb;
         end else begin
             failed++;
             $display("FAIL %s: coarse %b, %0d fine ones, div_s %b, done %b -> error %0d valid %b inside %b, expected %0d, %b and %b",
-                     name, coarse, $countones(fine), div_s, done, error, valid, in_vernier,
+                     name, coarse, fine_ones(fine), div_s, done, error, valid, in_vernier,
                      expected_error, expected_valid, expected_inside);
         end
     endtask

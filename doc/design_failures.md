@@ -647,6 +647,18 @@ gave 2.69, 2.67 and 2.49 MHz, and 0.22 gives 3.06, 2.99 and 3.07 MHz with 56 to 
 margin (model on the committed parameter files of every corner, schematic). The two-term
 rounding of KP and KI moves each corner by up to 9%.
 
+**Band search from one start phase found no band in Icarus.** The band search's unit test
+passed here and failed on another host (no band for 600 MHz from start phase 0 of 8), and it
+failed in 8 of 40 runs of one compiled test here. Run under valgrind, Icarus's `$countones`
+read uninitialised memory when called from procedural code, so the band search's octant, and
+with it each drift, changed from run to run (drift at the lower band 3 octants in failing runs
+against 27). This is the cause of the decoder's misread octant above, which the continuous
+assigns had only moved out of procedural code. Both modules and the decoder's two testbenches
+now count the bits with a loop of their own, valgrind reports no error, the search finds band 43
+in 120 start phases from 0.3 to 0.3155 cycles, and the test passes in 30 runs out of 30
+(`make test`, band search test). Verilator, which builds the model and the logic bench, was not
+affected.
+
 ## Output path
 
 **Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
