@@ -67,13 +67,25 @@ decode-sweep: all
 
 # Sixteen bench runs at once, so a short bench does not wait behind the loop runs for one of
 # signoff's job places; the ngspice slots of benches/codelock.sh bound the memory.
-signoff: all
-	@for config in $(CONFIGS); do \
+run_signoff = for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j 16 $$config || exit 1; \
 	done
 
-check: test signoff
+signoff: all
+	@$(run_signoff)
+
+# The unit tests run beside the sign-off, whose benches start at once, and their log is printed
+# when they end. Both are built first, the logic bench's case runner too, so that neither
+# rebuilds what the other runs.
+check: all logic
+	@rm -f $(BUILD)/test.rc
+	@{ $(MAKE) --no-print-directory test > $(BUILD)/test.log 2>&1; echo $$? > $(BUILD)/test.rc; \
+	   echo "== make test"; cat $(BUILD)/test.log; } & \
+	 ( $(run_signoff) ); signed=$$?; wait; \
+	 tested=$$(cat $(BUILD)/test.rc 2> /dev/null || echo none); \
+	 [ "$$tested" = 0 ] || echo "make test failed (exit $$tested), its log is above"; \
+	 [ "$$tested" = 0 ] && [ $$signed = 0 ]
 
 # each block's short bench at the corner crossings, one run at a time
 crossings: all

@@ -161,12 +161,6 @@ blocks() {
 
   model_params
 
-  # CODELOCK_MODEL_ABSENT=1 lets blocks run before the model is built. CI never sets it, so
-  # there a missing model fails the bench.
-  if [ "${CODELOCK_MODEL_ABSENT:-}" = 1 ]; then
-    echo "model_absent = 1"
-    return
-  fi
   local model=$root/build/bin/codelock_model
   [ -x "$model" ] || { echo "codelock.sh: $model is not built (make model)" >&2; exit 1; }
   "$model" figures "$SIGNOFF_DIR/model_params.txt" > "$results/model.txt" 2> "$results/model.err" ||
@@ -238,11 +232,11 @@ case $mode in
   div) single div bash benches/div.sh ;;
   dcostart) dcostart ;;
   dactaps) single dactaps bash benches/dac_taps.sh ;;
-  # Its decks take rank 0 with every other bench, below all of the loop bench's runs, two at a
-  # time. Each deck begins with an uncounted D conversion, then four D words and one word a K
-  # mode are repeated to sixteen, because in a sixteen-word calibration at ss every D word after
-  # a deck's first read one coarse byte and one count, and every K word one count.
-  cal) CODELOCK_SPICE_RANK=0 TDC_JOBS=2 TDC_CAL_SETTLE=1 \
+  # Its decks take rank 0 with every other bench, below all of the loop bench's runs, one deck
+  # at each end. The deck begins with an uncounted D conversion, then four D words and one word
+  # a K mode are repeated to sixteen, because in a sixteen-word calibration at ss every D word
+  # after a deck's first read one coarse byte and one count, and every K word one count.
+  cal) CODELOCK_SPICE_RANK=0 TDC_JOBS=1 TDC_CAL_SETTLE=1 \
     TDC_CAL_D_WORDS=${TDC_CAL_D_WORDS:-4} TDC_CAL_K_WORDS=${TDC_CAL_K_WORDS:-1} calibrations ;;
   *) echo "codelock.sh: unknown bench $mode" >&2; exit 2 ;;
 esac

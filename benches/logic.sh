@@ -51,6 +51,9 @@ cat "$out/cases.txt"
 [ $status -eq 0 ] || { cat "$out/cases.err" >&2; die "the case runner exited with $status"; }
 cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$out/cases.txt")
 unlisted=$(sed -n 's/^unlisted_failures = \([0-9][0-9]*\)$/\1/p' "$out/cases.txt")
-[ -n "$cases" ] && [ -n "$unlisted" ] || die "the case runner printed no totals"
+listed_passes=$(sed -n 's/^listed_passes = \([0-9][0-9]*\)$/\1/p' "$out/cases.txt")
+[ -n "$cases" ] && [ -n "$unlisted" ] && [ -n "$listed_passes" ] || die "the case runner printed no totals"
+# A listed miss that passes leaves the list stale, and its pending row with it.
+[ "$listed_passes" = 0 ] || die "$listed_passes cases listed in $misses passed; take them off the list"
 
 echo "reset_unknowns = $reset_unknowns"

@@ -55,9 +55,14 @@ claim=$!
 : > "$locks/wait.$cal_rank.$claim"
 release() { kill "$claim" 2> /dev/null || true; rm -f "$locks/wait.$cal_rank.$claim"; }
 trap release EXIT
-# The calibration's 24 conversions go to six decks at once.
-cal_decks=6
-TDC_JOBS=$cal_decks TDC_CAL_RANK=$cal_rank TDC_CAL_SETTLE=1 bash benches/tdc.sh cal > "$dir/cal.txt" &
+# Four D words and one word a K mode, repeated to sixteen, in three decks that each open with an
+# uncounted D conversion. With no noise in the simulation the words repeat: in the CI run of
+# ccd47ef every one of the sixteen D words, four K1 and four K2 words of each corner's
+# calibration read the same word, so the 21 more conversions there cost about 1,000 s of CPU a
+# corner and changed no table.
+cal_decks=3
+TDC_JOBS=$cal_decks TDC_CAL_RANK=$cal_rank TDC_CAL_SETTLE=1 TDC_CAL_D_WORDS=4 TDC_CAL_K_WORDS=1 \
+  bash benches/tdc.sh cal > "$dir/cal.txt" &
 cal_pid=$!
 # The claim ends once the calibration's decks have started (each deck's run.log is opened
 # as its wrapper starts) and no run of its rank waits but itself, or when the calibration has

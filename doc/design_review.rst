@@ -301,9 +301,9 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
        the reference on div as in lock. With the stop on the divider edge K only scales the gain.
      - ``tdc.sh cal`` feeds ``loop`` and its divider-edge bench at every corner through the controller's own
        calibration (rows lock_offset and the project's own loop_held_offset); the calibration's
-       unit tests in ``make test``. The bench converts sixteen D words and four in each K mode, each
-       K word given to the calibration four times, because every K word of the 25 earlier
-       sixteen-word calibrations read one count.
+       unit tests in ``make test``. The bench converts four D words and one word in each K mode,
+       each given to the calibration in turn until its mode has sixteen, because every D and K
+       word of each corner's sixteen-word calibration in the CI run of ccd47ef read alike.
    * - L10
      - Band 0 reaches 922.6 MHz at ss on the schematic, while off MIM bottom plates and node
        wiring would put the drawn ring's top code near 740 to 830 MHz.

@@ -1084,7 +1084,7 @@ int main(int argc, char** argv)
     }
 
     // run
-    int run = 0, failed = 0, unlisted = 0;
+    int run = 0, failed = 0, unlisted = 0, listed_passes = 0;
     for (const Case& c : cases) {
         if (!only.empty() && c.name != only)
             continue;
@@ -1105,13 +1105,16 @@ int main(int argc, char** argv)
         std::printf("%-30s %-4s %s\n", c.name.c_str(), verdict, outcome.detail.c_str());
         if (!outcome.pass && listed != misses.end())
             std::printf("%-30s      listed: %s\n", "", listed->second.c_str());
-        if (outcome.pass && listed != misses.end())
+        if (outcome.pass && listed != misses.end()) {
+            ++listed_passes;
             std::printf("%-30s      listed as a miss but passed; take it off the list\n", "");
+        }
         std::fflush(stdout);
     }
 
     std::printf("cases = %d\n", run);
     std::printf("failures = %d\n", failed);
     std::printf("unlisted_failures = %d\n", unlisted);
+    std::printf("listed_passes = %d\n", listed_passes);
     return 0;
 }

@@ -155,11 +155,14 @@ The TDC's vernier stops on the divider's own edge delayed by D, so in lock the f
 the error and no phase sampler takes part. D, K and the coarse zero come from the TDC's
 calibration words at the corner (`benches/tdc.sh cal`, with the reference on `div`), averaged
 by the controller's own calibration logic over sixteen words a mode, as the controller takes
-them after pulling in with the design zero and K = 17. The bench converts all sixteen D words but
-four in each K mode, and gives each K word to the calibration four times, because a noise-free
-simulation repeats a K word (every K1 and K2 word of the 25 earlier sixteen-word calibrations read
-one count). Each of the calibration's six decks opens with a D conversion that is not counted,
-because a deck's first D word, which follows no conversion, read one count above the rest. The
+them after pulling in with the design zero and K = 17. The bench converts four D words and one
+word in each K mode, and gives each word to the calibration in turn until its mode has sixteen,
+because a noise-free simulation repeats a word: in the CI run of ccd47ef all sixteen D words and
+all four words of each K mode read the same word at every corner, and the shorter calibration
+gives the same D, K and zero octant there (136, 88 and 3 at tt, 144, 72 and 5 at ss, 144, 120
+and 3 at ff, calibration decks run alone on that run's corner files, 2026-12-23). Each of the
+calibration's three decks opens with a D conversion that is not counted, because a deck's first
+D word, which follows no conversion, once read one count above the rest. The
 filter gains are scaled by the bench from their typical values by the measured DCO gain and K and
 rounded to the filter's two-term values. The proportional path takes back about a quarter of an
 error a cycle, and the integral's zero sits near 0.34 MHz. The `cal` bench takes the same

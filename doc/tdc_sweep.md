@@ -50,7 +50,11 @@ split ten to six between two octants at ss, so the D words, whose majority sets 
 are all converted. The loop bench's calibrations at tt, ss and ff with four K words gave the
 same D, K and zero octant as the CI run of 555ae8a (136, 88, 3; 144, 72, 6; 144, 120, 3; loop
 bench with `LOOP_TR=0`, 2026-12-22 04:00 to 04:20) for about 1,000 s of CPU a corner against
-1,600. `div` comes from a
+1,600. The loop bench now converts four D words and one word a K mode in three decks, each
+deck opening with an uncounted D conversion: in the CI run of ccd47ef every D word and every
+word of each K mode read alike at every corner, and the shorter calibration gave the same D, K
+and zero octant (136, 88, 3; 144, 72, 5; 144, 120, 3; calibration decks alone on that run's
+corner files, 2026-12-23). `div` comes from a
 kit buffer placed where the divider puts it after p0, which the divider bench's deck measures in
 the same run (303 ps at tt). The divider itself in the TDC deck was too slow for this: it had not
 finished 91 ns of transient after 356 s of CPU at tt. The D and K words do not depend on the
