@@ -24,7 +24,16 @@ LOOP_RUN = {
     "decode_fails": "loop, divider-edge bench",
     "offset_abs_ps": "loop, divider-edge bench",
 }
-NOT_BUILT = ("jitter", "spacing", "pulse", "logic", "flow")
+NOT_BUILT = ("jitter", "spacing", "pulse", "flow")
+
+# figures that are not a netlist's: the loop model, run by the blocks bench on that bench's
+# schematic figures, and the logic bench's cases around the model with their own parameter files
+def figure_source(bench, figure, netlists):
+    if bench == "blocks" and figure.startswith("model_"):
+        return "model, on the blocks bench's schematic figures"
+    if bench == "logic":
+        return "model and Icarus, committed parameter files"
+    return netlists
 
 
 def limit_text(spec):
@@ -73,7 +82,7 @@ def table(out, root):
         bench, figure = spec["figure"].split(".", 1)
         rows = values.get(name, [])
         shown = ", ".join(f"{float(r['value']):.4g} at {r['where']}" for r in rows) or "none"
-        source = ", ".join(sorted({r["netlist"] for r in rows})) or "not built"
+        source = figure_source(bench, figure, ", ".join(sorted({r["netlist"] for r in rows})) or "not built")
         if not rows:
             # a row that missed a corner's figure has none in values.csv, so the corners that
             # printed one are read from their command logs
@@ -82,7 +91,7 @@ def table(out, root):
                 missing = [c for c in ("tt", "ss", "ff") if c not in dict(printed)]
                 shown = ", ".join(f"{value:.4g} at {corner}" for corner, value in printed)
                 shown += "".join(f", none at {corner}" for corner in missing)
-                source = "schematic"
+                source = figure_source(bench, figure, "schematic")
         run = LOOP_RUN.get(figure, bench)
         if bench in NOT_BUILT and not rows:
             run = f"{bench} (not built)"

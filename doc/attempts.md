@@ -152,6 +152,18 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 7 | The claim's watcher counts the calibration decks from one variable | 39 min 7 s | not read | not read | CI run of commit 4493af3, as the review of the acting loop gives it |
 | 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 68 minutes, not finished when read | its transistor run not ended after 57 minutes (the deck of attempt 6 but for the co-simulated filter; there the whole bench took 43.8) | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:22 |
 
+In the run of ccd47ef the transistor run at ff took 306 s of CPU to place its reference, then 318,
+173, 178 and 169 s for its first four cycles, each of about 1,530 time points and 8,700 Newton
+iterations. The same deck alone on the machine took 298 s and then 240 and 100 s (its deck from
+that run, cut to four cycles, 2026-12-22 23:42), so the cycles cost 1.7 times as much CPU with
+every slot busy. A second CI landing was refused after 162 s, before any bench, by the band
+search's unit test, which Icarus's `$countones` made fail on one host and pass on another (see
+the design failure notes, Controller). Attempt 9 takes CPU back out without changing a word that
+a row reads: the loop's calibration converts four D words and one word a K mode in three decks
+in place of 24 in six, because every word of each mode read alike in the run of ccd47ef and the
+shorter calibration gives the same D, K and zero octant at every corner; the calibration bench
+takes one deck at each end in place of two; and the unit tests run beside the sign-off.
+
 The loop bench at ff is its calibration and one transistor run of 22.5 reference cycles, ten to
 settle, ten held and the step with its return. A cycle at ff costs about 1,530 time points and
 8,800 Newton iterations, some 12 ms each over the whole IP, against 1,350 points at tt. The two
