@@ -199,9 +199,41 @@ stopped reference, and row lor_flag is met by less than a thousandth of a cycle.
 | # | Change | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | 1 | `codelock_ctrl` co-simulated and started in tracking through its register bus in preset mode (bus-clock bursts from the deck ORed into its reference), its gains scaled from the calibration's K and the operating band's DCO gain | every row met: lock 37.1 ps, held offset 13.1 ps from the lock point, sign 1, model replay within 6.8% | lock 82.9 ps, held offset 50.3 ps from the lock point (row 15), model replay within 16.7% | stopped at cycle 16 for the CI run | loop benches with the controller of c94da9c, 2026-12-22 20:43 to 22:14, schematic |
+| 2 | The same run behind `LOOP_CTRL=1` on the controller of 02a5cf8 (bit counts without `$countones`, gains aimed at 0.22 a cycle), NORM and BSTEP written ahead of preset | not run | lock 90.9 ps (start 336.7 ps), held offset 73.2 ps, 49.9 ps from the lock point (row 15), every held word valid and inside, sign 1 (code changes -2 and +3), model replay within 16.05%, spur -47.1 dBc, 9.11 mW | not run | loop bench at ss with `LOOP_CTRL=1` on commit 9208f86 (a bench branch on 02a5cf8, not landed), 2026-12-23 00:24 to 01:22, 2774 s of CPU for the transistor run, schematic |
 
-The power-up of that run took 430 to 490 s of CPU against about 190 s before, because of the
-first burst's 224 bus-clock edges.
+The power-up of the first run took 430 to 490 s of CPU against about 190 s before, because of the
+first burst's 224 bus-clock edges. The second took 334 s.
+
+In the second run the controller took six writes and was tracking at the first reference edge,
+holding exactly what the bench wrote (D 144, K 72, zero octant 5, DCO gain 89, band steps 108,
+band 16, code 184) and the gains it scaled, KP 9216 and KI 448 in 2^-16 code per eighth. The
+decoder and the registers are not at fault. The first word, 112 eighths late, set code 167, the
+known answer of the testbench that feeds the whole controller and the filter wrapper the same
+words at these settings and finds every code equal. A fit of the filter to the run's 22 codes and
+errors puts the decoded zero at 24 to 35 ps, within a step (21.7 ps) of the divider-edge bench's
+23.3 ps.
+
+The offset is the integral's tail. Over the held cycles the error still falls, from 90.9 to
+66.2 ps, with the code at 176 to 178. The drift of each cycle against its code gives 5.1 ps a
+cycle per code and no drift at code 177.1, while the bench aims the reference at 179, five codes
+under the preset of 184, from the ring period that it measures in the pause (1579.05 ps at code
+184). The ring is still speeding up there: 1579.4 ps at 255 to 270 ns, 1579.0 ps at 290 to
+320 ns and 1578.8 ps between the sampler pulses of the first reference cycle. So the run starts
+about 6.9 codes fast instead of 5, and the integral, whose zero sits at a fifth of the crossover
+(KP over KI about 21 cycles), has not moved that far by the held cycles. The model shows the same
+sensitivity. Replayed on this run's parameter file with the ring at 1579.05 ps at the preset, its
+mean error over edges 10 to 19 is 6.9 ps; with the ring at 1578.8 and 1578.56 ps (no drift at
+codes 177.9 and 177.1) it is 28.4 and 39.1 ps. The bench's own gains at ss, with which CI meets
+the row, are stronger (KP 10240 and KI 576). No run on this tree tried them or a later measure of
+the ring.
+
+A copy of the run's deck with no reference and the code held at 184 shows the ring settling with
+the well steady at 1.4645 V: 1579.5 ps at 255 to 275 ns, 1578.9 ps at 295 to 315 ns, and
+1578.20 ps from 515 ns on, 0.85 ps (0.054%) faster than the pause's measure. At the run's own
+0.33 ps a code that puts no drift at code 177.4, as the run found (ss, the loop deck cut to 600 ns
+by hand, 2026-12-23 01:32, 1577 s of CPU, schematic). Measuring the ring from about 500 ns after
+its start would give the run the five-code error it means to have; that costs about 230 ns more of
+ring before the reference and is not tried yet.
 
 ## Ring headroom for the drawn DCO (band 0 at the top code at ss at least 945 MHz)
 

@@ -613,6 +613,20 @@ same start settled to within 20 ps. The cause is not found. The loop bench runs 
 the bench's gains until it is (loop benches with the controller of c94da9c, 2026-12-22 21:00 to
 22:10, schematic).
 
+**That ss run held in the integral's tail, not off the zero.** Rerun on the controller of
+02a5cf8, the loop held 49.9 ps from the bench's zero again. The decoded zero and the registers were
+right: the controller held the NORM, BSTEP, band and code it was written, a testbench gives the
+whole controller and the filter wrapper the same codes for the same words, and a fit of the filter
+to the run's codes puts the decoded zero at 24 to 35 ps. The error was still falling through the
+held cycles. The ring needs code 177.1 where the aim puts 179, because the run measures the ring
+period in the pause while the ring is still speeding up after its start (1579.4 ps just after
+it, 1579.0 ps at the measure, 1578.8 ps a reference cycle later, all at code 184). The run then
+starts about 6.9 codes fast, not 5, and the controller's integral (KI = 3 KP / 64) has not taken
+that up by the tenth cycle. The model replay shows the same tail once its ring is given that
+error. Held at code 184 with no reference, the ring settles at 1578.20 ps from about 520 ns,
+0.85 ps faster than the measure. Not mended (loop bench at ss with `LOOP_CTRL=1`, 2026-12-23
+00:24, and the same deck cut to 600 ns without reference, 01:32, schematic).
+
 ## Controller
 
 **Calibration taken while the loop still slewed.** The sequencer left pull-in after sixteen words
