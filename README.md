@@ -42,36 +42,26 @@ are made small enough for it to cover each of them.
 
 ## Results
 
-Every row of the specification and every row of our own. All figures come from schematic netlists
-with junction areas and estimated wire loads (nothing is drawn yet), none from the model (not
-built) or an extracted layout. Rows that are not met or not built are pending, with the reason from
-`signoff/pending`.
+Every row of the specification and every row of our own. Block, loop and divider-edge figures
+come from schematic netlists with junction areas and estimated wire loads (nothing is drawn yet),
+the loop-behaviour rows from the loop model on the blocks bench's figures of the same corner, and
+none from an extracted layout. Rows that are not met or not built are pending, with the reason
+from `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-7054645, started 2026-12-22 05:49 on eight cores, and is written by `doc/results_table.py` from
-that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
-and every row that fails is a pending row of a part not built yet. The whole run took 51 min 8 s
-(64 min 42 s for commit 555ae8a, 65 min 25 s for 68809ea, 83 min 16 s for e596ec6). The benches
-print what their simulations cost (`sim_cpu_s`): 21,974 s of CPU in all, of which the loop bench
-took 4,438, 3,754 and 5,222 s at tt, ss and ff and the TDC sweep about 1,550 a corner, against
-25,669 s in the run of 555ae8a. Since that run the calibration converts sixteen D words and four
-in each K mode, the TDC sweep takes 60 ps steps over its span and 20 ps steps across the vernier
-and its ends, the divider-edge bench is one deck with its zero fitted to the words near it, and
-every bench's ngspice runs share one slot a core by rank, where fourteen runs on eight cores had
-cost more CPU a run. The longest bench, loop at ff, took 49.1 minutes against the 40 that the
-pulse runs need (pending `bench_time`): 5.2 minutes to calibrate and 43.8 for its transistor run.
-The commits after 7054645 change documents, the pending list and the description of the row
-tdc_sweep. The controller with its sequencer, band search, lock and loss-of-reference detection
-and registers, the loop model, the logic bench and the `cal` bench landed after these runs, so
-the table still shows their rows as not built; their figures are in the datasheet with the runs
-that made them. A CI run on a fresh clone of commit ccd47ef, which carries them, had not finished
-after 68 minutes (started 2026-12-22 22:14), against 39 min 7 s for commit 4493af3, so the
-CI time limit is missed again (doc/attempts.md, run time). CI on a fresh clone of commit 8f95492, which carries them, took 46 min 40 s
-(2026-12-22 06:45, SIGNOFF OPEN, the same figures, 19,157 s of CPU, loop at ff 43.8 minutes).
-
-A reference cycle of the transistor loop cost 85.0 s of CPU at tt, 69.4 s at ss and 102.4 s at ff
-on average in that run (85.7, 69.3 and 106.8 s in the run of 555ae8a, 75, 61 and 93 s in the run
-of e596ec6; per-cycle readouts of the loop bench, schematic).
+a786a1e, started 2026-12-23 01:23 on eight cores, and is written by `doc/results_table.py` from
+that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff
+except lor_hold at ss, every failing row is pending, and both faults are caught. It took
+109 min 17 s, over the 60 minutes that CI must keep to. The benches' simulations cost 41,388 s
+of CPU (`sim_cpu_s`): the loop bench 18,748, the TDC sweep 8,938, blocks 4,406, the calibration
+bench 3,903 and the rest 3,393. The TDC sweep's decks have not changed since the run of 7054645,
+where they cost about 1,550 s a corner against 2,979 here, and a reference cycle of the
+transistor loop cost 127.9 s of CPU at tt, 104.2 s at ss and 167.5 s at ff on average, against
+85.0, 69.4 and 102.4 s there; the ff deck alone on the machine took 100 s a cycle (2026-12-22
+23:42). So every run cost about 1.5 to 1.9 times its CPU of that run with all eight slots busy,
+and the CI time is missed (doc/attempts.md, run time). Earlier CI runs: 51 min 8 s for 7054645
+(21,974 s of CPU), 46 min 40 s for 8f95492 and 39 min 7 s for 4493af3, the last as the review of
+the acting loop gives it.
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
@@ -84,24 +74,24 @@ of e596ec6; per-cycle readouts of the loop bench, schematic).
 | dac_settle | ≤ 25 ns | 19.98 at tt, 21.55 at ss, 19.15 at ff | schematic | blocks | met |
 | tdc_step | ≤ 30 ps | 17.33 at tt, 21.54 at ss, 12.5 at ff | schematic | blocks | met |
 | tdc_cover | ≥ 1 | 3.105 at tt, 3.86 at ss, 2.24 at ff | schematic | blocks | met |
-| lock_time | ≤ 40 us | none | not built | blocks | pending: model: the event-driven loop model around the controller is not built yet, so lock from enable has no figure |
-| lor_flag | ≤ 4 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
-| lor_hold | ≤ 0 | none | not built | blocks | pending: model: the loss-of-reference detector and the model are not built yet |
-| bandwidth | ≥ 2.4 and ≤ 3.6 MHz | none | not built | blocks | pending: model: the loop model is not built yet; the closed-loop bandwidth has no figure |
+| lock_time | ≤ 40 us | 22.45 at tt, 21.5 at ss, 24.18 at ff | model, on the blocks bench's schematic figures | blocks | met |
+| lor_flag | ≤ 4 | 3.999 at tt, 3.999 at ss, 4 at ff | model, on the blocks bench's schematic figures | blocks | met |
+| lor_hold | ≤ 0 | 0 at tt, 1 at ss, 0 at ff | model, on the blocks bench's schematic figures | blocks | pending: model: one code change at ss in the case of the reference cut to 0.5 ns runts (none at tt and ff, none in the stopped and stuck cases): the first runt's rising edge loads the code that the last good word set, which the model counts as a change after the first missing edge; the model gives 0 moves in the other ten loss cases at every corner (blocks parameter files of the CI run, schematic) |
+| bandwidth | ≥ 2.4 and ≤ 3.6 MHz | 3.062 at tt, 2.992 at ss, 3.07 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | lock_start | ≥ 150 ps | 335.1 at tt, 343.7 at ss, 320.7 at ff | schematic | loop, whole form | met |
-| lock_tt | ≤ 100 ps | 15.45 at tt | schematic | loop, whole form | met |
-| lock_all | ≤ 100 ps | 15.45 at tt, 25.31 at ss, 22.18 at ff | schematic | loop, whole form | met |
-| model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop model is not built yet, so there is no step response to compare with the transistors |
+| lock_tt | ≤ 100 ps | 17.08 at tt | schematic | loop, whole form | met |
+| lock_all | ≤ 100 ps | 17.08 at tt, 25.06 at ss, 31.08 at ff | schematic | loop, whole form | met |
+| model_agree | ≤ 20 % | none | not built | loop | pending: model: the model replays a transistor run's start (codelock_model replay) and came within 6.8% at tt and 16.7% at ss over the first 20 cycles, but in loop runs with the whole controller co-simulated, which CI does not run yet (see review_A3); the loop bench in CI runs the filter with the bench's gains, so it has no comparison |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
-| ref_spur | ≤ -35 dBc | -51.52 at tt, -46.9 at ss, -71.12 at ff | schematic | loop, transistor run | met |
-| power | ≤ 40 mW | 11.2 at tt | schematic | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -52.45 at tt, -46.82 at ss, -63.43 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 11.19 at tt | schematic | loop, transistor run | met |
 | spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
 | jitter_stretch | ≤ 14 ps | none | not built | jitter (not built) | stretch, not run |
-| logic_cases | ≥ 10 | none | not built | logic (not built) | pending: the self-checking logic bench around the model is not built yet (sequencer, band search, calibration, lock and loss-of-reference detection, registers come first) |
-| logic_bench | ≤ 0 | none | not built | logic (not built) | pending: the logic bench is not built yet |
-| logic_reset | ≤ 0 | none | not built | logic (not built) | pending: the reset test of the whole controller in the logic bench is not built yet; the decoder's and the filter's own reset tests run in make test |
+| logic_cases | ≥ 10 | 70 at tt | model and Icarus, committed parameter files | logic | met |
+| logic_bench | ≤ 0 | 0 at tt | model and Icarus, committed parameter files | logic | met |
+| logic_reset | ≤ 0 | 0 at tt | model and Icarus, committed parameter files | logic | met |
 | flow_violations | ≤ 0 | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | setup_slow | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | hold_slow | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
@@ -116,12 +106,13 @@ of e596ec6; per-cycle readouts of the loop bench, schematic).
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
 | decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, divider-edge bench | met |
 | lock_offset | ≤ 40 ps | 20.3 at tt, 23.3 at ss, 13.8 at ff | schematic | loop, divider-edge bench | met |
+| cal_ends | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | cal | met |
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
 | loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_held_offset | ≤ 15 ps | 10.9 at tt, 0.2 at ss, 2.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
+| loop_held_offset | ≤ 15 ps | 7.9 at tt, 10.5 at ss, 5.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 <!-- end of results table -->
 
@@ -171,9 +162,12 @@ requires the controller to accept both.
 
 The whole controller (`codelock_ctrl`) has also been run in this loop, started in tracking through
 its own register bus in preset mode, so that it scales its gains itself. At tt every row was met
-and the model's replay of the run came within 6.8%, but at ss the loop held 50 ps from the
-divider-edge bench's lock point with its code steady, as if its decoded zero sat two steps late.
-Until that is understood the loop bench runs the filter with the bench's gains, and the
+and the model's replay of the run came within 6.8%, but at ss the loop held about 50 ps from the
+divider-edge bench's lock point in two runs. The second showed the decoder and registers right
+and the error still falling through the held cycles: the bench measures the ring period while
+the ring is still speeding up after its start, so the run begins about 6.9 codes fast where it
+aims at 5, and the controller's weaker integral has not taken that up by the tenth cycle. Until
+the bench measures the ring later, the loop bench runs the filter with the bench's gains, and the
 comparison with the model waits for it (`review_A3` and `model_agree` in `signoff/pending`, the
 runs in `doc/attempts.md`).
 

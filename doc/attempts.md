@@ -137,8 +137,7 @@ came from the 20 fF of wire that the bench lacked. Since attempt 3 the row is me
 
 ## Run time (CI within 60 minutes on eight cores, the longest bench within 40)
 
-The CI limit was met by attempts 5 to 7 and is missed again by attempt 8, which must be mended
-before the next landing; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
+The CI limit was met by attempts 5 to 7 and is missed again by attempts 8 and 9; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
 sum of every ngspice run's user and system time as the benches print it (`sim_cpu_s`).
 
 | # | Change | CI | Loop bench at ff | CPU | Run |
@@ -151,6 +150,7 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 6 | The same, documents only | 46 min 40 s | 43.8 minutes | 19,157 s | CI run of commit 8f95492, 2026-12-22 06:45 |
 | 7 | The claim's watcher counts the calibration decks from one variable | 39 min 7 s | not read | not read | CI run of commit 4493af3, as the review of the acting loop gives it |
 | 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 68 minutes, not finished when read | its transistor run not ended after 57 minutes (the deck of attempt 6 but for the co-simulated filter; there the whole bench took 43.8) | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:22 |
+| 9 | The loop's calibration in three decks of four D words and one word a K mode, the calibration bench in one deck at each end, the unit tests beside the sign-off | 109 min 17 s, SIGNOFF OPEN, every built row met but the pending lor_hold at ss, both faults caught | its transistor run started 9.7 minutes in and ended 84.5 minutes in, 167.5 s of CPU a cycle | 41,388 s: loop 18,748, TDC sweep 8,938, blocks 4,406, calibration bench 3,903, the rest 3,393 | CI run of commit a786a1e, 2026-12-23 01:23, nothing else running on the machine |
 
 In the run of ccd47ef the transistor run at ff took 306 s of CPU to place its reference, then 318,
 173, 178 and 169 s for its first four cycles, each of about 1,530 time points and 8,700 Newton
@@ -163,6 +163,18 @@ a row reads: the loop's calibration converts four D words and one word a K mode 
 in place of 24 in six, because every word of each mode read alike in the run of ccd47ef and the
 shorter calibration gives the same D, K and zero octant at every corner; the calibration bench
 takes one deck at each end in place of two; and the unit tests run beside the sign-off.
+
+Attempt 9 still ran more than twice as long as attempt 5. Every run in it cost 1.5 to 1.9 times its CPU of attempt 5 with all eight
+slots busy: the TDC sweep, whose decks have not changed since, took 2,979 s a corner against
+about 1,550, and the transistor cycles 127.9, 104.2 and 167.5 s at tt, ss and ff against 85.0,
+69.4 and 102.4. Alone on the machine the ff deck took 100 s a cycle, as it did in attempt 5 with
+every slot busy, so on this machine the slots now slow one another where they did not then. At
+the CPU of attempt 5 the runs of attempt 9 would sum to about 22,000 to 28,000 s. The next attempts: start
+the transistor run beside the calibration, with D, K, the zero octant and the gains loaded at
+the first reference edge, which takes about eight minutes off the chain at ff; fewer slots while
+the transistor runs last, if that makes their cycles cheaper more than it slows the rest; and the
+TDC sweep's CI form kept to where its faults have been found, with the whole span in
+`make tdc-sweep`.
 
 The loop bench at ff is its calibration and one transistor run of 22.5 reference cycles, ten to
 settle, ten held and the step with its return. A cycle at ff costs about 1,530 time points and
