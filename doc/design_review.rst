@@ -303,7 +303,8 @@ adopted, so C1 to C4, which concern the phase copies, are answered by removing t
        calibration (rows lock_offset and the project's own loop_held_offset); the calibration's
        unit tests in ``make test``. The bench converts four D words and one word in each K mode,
        each given to the calibration in turn until its mode has sixteen, because every D and K
-       word of each corner's sixteen-word calibration in the CI run of ccd47ef read alike.
+       word of each corner's sixteen-word calibration in the CI run of ccd47ef read alike; the
+       shorter calibration gave the same D, K and zero octant in the CI run of a786a1e.
    * - L10
      - Band 0 reaches 922.6 MHz at ss on the schematic, while off MIM bottom plates and node
        wiring would put the drawn ring's top code near 740 to 830 MHz.
