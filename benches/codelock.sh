@@ -185,10 +185,10 @@ dcostart() {
   pass_through phase_load dcostart
 }
 
-# Calibration at both ends of the range, each end in a folder of its own, one after the other.
-# A word table goes through the controller's own calibration (benches/decode_table.sv +cal), as
-# the loop bench takes it. A table that the calibration refuses or cannot read counts in
-# cal_rejected; a simulation that fails fails the bench.
+# Calibration at both ends of the range, each end in a folder of its own, both at once. A word
+# table goes through the controller's own calibration (benches/decode_table.sv +cal), as the loop
+# bench takes it. A table that the calibration refuses or cannot read counts in cal_rejected; a
+# simulation that fails fails the bench.
 calibrations() {
   local end mhz ratio folder rejected=0
   make -s -C rtl decode-table BUILD="$SIGNOFF_DIR/build" >&2 || exit 1
@@ -198,11 +198,13 @@ calibrations() {
     folder=$SIGNOFF_DIR/cal_$mhz
     mkdir -p "$folder"
     SIGNOFF_DIR=$folder CAL_MHZ=$mhz CAL_RATIO=$ratio start "cal_$mhz" bash benches/tdc.sh cal
-    wait
-    collect "cal_$mhz"
-    [ $failed = 0 ] || exit 1
-    pass_through "cal_$mhz" | sed "s/^cal_/cal_${mhz}_/"
+  done
+  wait
+  collect cal_560 cal_720
+  [ $failed = 0 ] || exit 1
 
+  for mhz in 560 720; do
+    pass_through "cal_$mhz" | sed "s/^cal_/cal_${mhz}_/"
     if vvp -n "$SIGNOFF_DIR/build/rtl/decode_table.vvp" +cal +table="$(value "cal_$mhz" cal_table)" \
         > "$results/decode_$mhz.txt" 2>&1 && grep -q '^k_cal = ' "$results/decode_$mhz.txt"; then
       awk -v mhz="$mhz" '$2 == "=" && $1 ~ /^(d_cal|k_cal|zero_octant)$/ { printf "cal_%s_%s = %s\n", mhz, $1, $3 }' \
@@ -232,11 +234,11 @@ case $mode in
   div) single div bash benches/div.sh ;;
   dcostart) dcostart ;;
   dactaps) single dactaps bash benches/dac_taps.sh ;;
-  # Its decks take rank 0 with every other bench, below all of the loop bench's runs, one deck
-  # at each end. The deck begins with an uncounted D conversion, then four D words and one word
+  # Its decks take rank 1 with the TDC sweep, below all of the loop bench's runs, one deck at
+  # each end. The deck begins with an uncounted D conversion, then four D words and one word
   # a K mode are repeated to sixteen, because in a sixteen-word calibration at ss every D word
   # after a deck's first read one coarse byte and one count, and every K word one count.
-  cal) CODELOCK_SPICE_RANK=0 TDC_JOBS=1 TDC_CAL_SETTLE=1 \
+  cal) CODELOCK_SPICE_RANK=1 TDC_JOBS=1 TDC_CAL_SETTLE=1 \
     TDC_CAL_D_WORDS=${TDC_CAL_D_WORDS:-4} TDC_CAL_K_WORDS=${TDC_CAL_K_WORDS:-1} calibrations ;;
   *) echo "codelock.sh: unknown bench $mode" >&2; exit 2 ;;
 esac
