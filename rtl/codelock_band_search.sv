@@ -5,11 +5,14 @@
 // exact over 48 cycles, by the drift of the coarse TDC octant. The nearer of the
 // last pair is taken if its fine range covers the target, judged from the drift
 // at codes 96 and 160, which also gives the DCO gain. The drift at both
-// neighbours gives the up and down band steps in codes.
+// neighbours gives the up and down band steps in codes. A start restarts the
+// search from any step, and clear holds it idle at band 64 while the
+// sequencer is off.
 module codelock_band_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        clear,
     input  logic [3:0]  div_count,
     input  logic        word_done,
     input  logic [7:0]  word_coarse,
@@ -103,6 +106,16 @@ module codelock_band_search (
             fast          <= 1'b0;
             decided       <= 1'b0;
             timeout       <= 4'd15;
+        end else if (clear) begin
+            measure      <= M_IDLE;
+            cycles       <= '0;
+            measure_done <= 1'b0;
+            decided      <= 1'b0;
+            timeout      <= 4'd15;
+        end else if (start) begin
+            measure      <= M_IDLE;
+            cycles       <= '0;
+            measure_done <= 1'b0;
         end else begin
             measure_done <= 1'b0;
             case (measure)
@@ -270,24 +283,34 @@ module codelock_band_search (
             remainder          <= '0;
             quotient           <= '0;
             divide_bit         <= '0;
+        end else if (clear) begin
+            step          <= IDLE;
+            band          <= 7'd64;
+            code          <= 8'd128;
+            measure_start <= 1'b0;
+            finished      <= 1'b0;
+            no_band       <= 1'b0;
+            dividing      <= 1'b0;
+        end else if (start) begin
+            result             <= '0;
+            bit_index          <= 3'd6;
+            band               <= 7'd64;
+            code               <= 8'd128;
+            edge_band          <= 1'b0;
+            seen_fast          <= 1'b0;
+            finished           <= 1'b0;
+            no_band            <= 1'b0;
+            have_up            <= 1'b0;
+            have_down          <= 1'b0;
+            dividing           <= 1'b0;
+            measure_start      <= 1'b1;
+            measure_drift_only <= 1'b0;
+            step               <= TRIAL;
         end else begin
             measure_start <= 1'b0;
             finished      <= 1'b0;
             case (step)
-                IDLE: if (start) begin
-                    result             <= '0;
-                    bit_index          <= 3'd6;
-                    band               <= 7'd64;
-                    code               <= 8'd128;
-                    edge_band          <= 1'b0;
-                    seen_fast          <= 1'b0;
-                    no_band            <= 1'b0;
-                    have_up            <= 1'b0;
-                    have_down          <= 1'b0;
-                    measure_start      <= 1'b1;
-                    measure_drift_only <= 1'b0;
-                    step               <= TRIAL;
-                end
+                IDLE: ;
 
                 // a band still fast keeps its bit, since a higher band is slower
                 TRIAL: if (measure_done) begin

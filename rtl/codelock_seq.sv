@@ -5,12 +5,14 @@
 // with the design zero and K until the phase and the integrator have settled,
 // takes the D and K words with the code held at the integrator's value,
 // rescales the gains from the measured K and hands over to tracking. In preset
-// mode it goes straight to tracking from the registers.
+// mode it goes straight to tracking from the registers. A new ratio while the
+// loop runs starts the band search again, since the band belongs to one N.
 module codelock_seq (
     input  logic       clk,
     input  logic       rst_n,
 
     input  logic       enable,
+    input  logic [4:0] ratio,
     input  logic       manual,
     input  logic       preset,
     input  logic       hold_request,
@@ -126,6 +128,18 @@ module codelock_seq (
     logic       scaled;
     logic       rescaling;
 
+    // ratio of the band in use
+    logic [4:0] search_ratio;
+    logic       preset_start;
+    logic       new_ratio;
+
+    // A ratio written in hold waits for the release, because a search needs
+    // the loop running.
+    assign new_ratio = ratio != search_ratio &&
+                       (state == SEARCH || (state == DCO_GAIN && !preset_start) ||
+                        state == PULL_IN || state == CALIBRATE ||
+                        (state == TRACK && !hold_request && !lor_hold));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= OFF;
@@ -140,6 +154,8 @@ module codelock_seq (
             cal_step       <= '0;
             scaled         <= 1'b0;
             rescaling      <= 1'b0;
+            search_ratio   <= 5'd16;
+            preset_start   <= 1'b0;
             search_start   <= 1'b0;
             scale_start    <= 1'b0;
             scale_design_k <= 1'b0;
@@ -165,10 +181,15 @@ module codelock_seq (
                 preset_scaling <= 1'b0;
             end
 
+            // The calibration's flags are cleared too, or a run stopped while the
+            // gains were rescaled would wait for a scaling that never comes.
             if (!enable) begin
-                state    <= OFF;
-                tdc_cal  <= 2'b00;
-                cal_fail <= 2'd0;
+                state     <= OFF;
+                tdc_cal   <= 2'b00;
+                cal_fail  <= 2'd0;
+                cal_step  <= 2'd0;
+                scaled    <= 1'b0;
+                rescaling <= 1'b0;
                 // keep the preset gains current while the controller is off
                 if (preset && !scale_busy && !scale_start && !gains_ready) begin
                     scale_start    <= 1'b1;
@@ -177,10 +198,21 @@ module codelock_seq (
                     scaled_gain    <= dco_gain;
                     preset_scaling <= 1'b1;
                 end
+            end else if (new_ratio) begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+                search_ratio <= ratio;
+                preset_start <= 1'b0;
+                tdc_cal      <= 2'b00;
+                cal_step     <= 2'd0;
+                scaled       <= 1'b0;
+                rescaling    <= 1'b0;
             end else begin
                 case (state)
                     OFF: begin
-                        cal_fail <= 2'd0;
+                        cal_fail     <= 2'd0;
+                        search_ratio <= ratio;
+                        preset_start <= preset;
                         if (preset) begin
                             state <= DCO_GAIN;
                         end else begin
@@ -209,6 +241,7 @@ module codelock_seq (
                                 state       <= MANUAL;
                             end else begin
                                 search_start <= 1'b1;
+                                search_ratio <= ratio;
                                 state        <= SEARCH;
                             end
                         end else if (wait_cycles == 4'(START_WAIT - 1)) begin
@@ -231,9 +264,9 @@ module codelock_seq (
                         end
                     end
 
-                    // In preset mode this state only waits for the gains.
+                    // After a preset start this state only waits for the gains.
                     DCO_GAIN: begin
-                        if (preset) begin
+                        if (preset_start) begin
                             if (gains_current)
                                 state <= TRACK;
                             else if (!scale_busy && !scale_start && !preset_scaling) begin
@@ -349,7 +382,7 @@ module codelock_seq (
     assign dco_en        = state != OFF && state != BIAS && !(state == START && parked);
     assign filter_run    = state == PULL_IN || relocking || (state == TRACK && !hold_request && !lor_hold);
     assign filter_settle = state == CALIBRATE && !relocking;
-    assign searching     = state == SEARCH || (state == DCO_GAIN && !preset);
+    assign searching     = state == SEARCH || (state == DCO_GAIN && !preset_start);
     assign tracking      = state == TRACK || state == HOLD;
     assign armed         = dco_en && state != FAIL;
     assign design_norm   = state == PULL_IN || state == CALIBRATE || searching;

@@ -2,7 +2,8 @@
 
 // codelock_ctrl from enable to lock against a behavioural ring, divider and TDC:
 // starts at three frequency errors, a band carry under a frequency ramp, no band
-// in range, K out of range, a preset start and a loss of reference
+// in range, K out of range, a preset start, a loss of reference, enable dropped
+// in the band search and a new N in lock
 module ctrl_start_tb;
 
     logic        ref_clk = 1'b0;
@@ -56,6 +57,8 @@ module ctrl_start_tb;
 
     always begin
         #(dt);
+        if (ratio >= 5'd14 && ratio <= 5'd18)
+            n = int'(ratio);
         if (dco_en)
             freq = f_centre * (1.0 + band_step * (40 - int'(band)))
                    * (1.0 + per_code * (int'(code) - 128)) * (1.0 + offset);
@@ -262,6 +265,52 @@ module ctrl_start_tb;
         repeat (20) @(posedge ref_clk);
         expect_range("lor cleared on return", lor, 0, 0);
         expect_range("tracking again", state, 7, 7);
+
+        // Enable dropped 40 cycles into the band search. The search must start
+        // afresh, so the ring locks at band 40 as from reset.
+        offset  = 0.0;
+        bias_ok = 1'b0;
+        rst_n   = 1'b0;
+        #30;
+        rst_n = 1'b1;
+        repeat (3) @(posedge ref_clk);
+        write(3'd0, 32'h0000_0041);
+        #1200;
+        bias_ok = 1'b1;
+        wait (state == 4'd3);
+        repeat (40) @(posedge ref_clk);
+        write(3'd0, 32'h0000_0040);
+        repeat (40) @(posedge ref_clk);
+        #1;
+        expect_range("disabled in search: state", state, 0, 0);
+        expect_range("disabled in search: ring off", dco_en, 0, 0);
+        expect_range("disabled in search: band", band, 64, 64);
+        expect_range("disabled in search: code", code, 128, 128);
+        write(3'd0, 32'h0000_0041);
+        enabled_at = $realtime;
+        while (!locked && state != 4'd9 && $realtime - enabled_at < 60000.0)
+            @(posedge ref_clk);
+        expect_range("enabled again: locked", locked, 1, 1);
+        expect_range("enabled again: cal_fail", cal_fail, 0, 0);
+        expect_range("enabled again: band", band, 40, 40);
+        $display("lock after enable rose again: %0.2f us", ($realtime - enabled_at) / 1000.0);
+
+        // N from 16 to 18 in lock. 720 MHz lies 0.31% above band 31 at mid-code
+        // and 0.89% below band 30, so a new search takes band 31.
+        write(3'd0, 32'h0000_0049);
+        enabled_at = $realtime;
+        repeat (4) @(posedge ref_clk);
+        #1;
+        expect_range("new N: band search", state, 3, 3);
+        expect_range("new N: unlocked", locked, 0, 0);
+        while (!locked && state != 4'd9 && $realtime - enabled_at < 60000.0)
+            @(posedge ref_clk);
+        repeat (64) @(posedge ref_clk);
+        #1;
+        expect_range("new N: locked", locked, 1, 1);
+        expect_range("new N: band", band, 31, 31);
+        expect_range("new N: ring (MHz)", freq * 1000.0, 719.6, 720.4);
+        $display("lock after N changed to 18: %0.2f us", ($realtime - enabled_at) / 1000.0);
 
         $display("TESTS %0d %0d", passed, failed);
         $finish;

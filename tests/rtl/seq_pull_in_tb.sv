@@ -22,9 +22,10 @@ module seq_pull_in_tb;
 
     /* verilator lint_off PINCONNECTEMPTY */
     codelock_seq dut (
-        .clk, .rst_n, .enable, .manual (1'b0), .preset (1'b0), .hold_request (1'b0),
-        .lor_hold (1'b0), .bias_ok, .div_count, .word_done (word_valid), .word_valid,
-        .word_error, .settled_code, .search_start (), .search_gain, .search_finished,
+        .clk, .rst_n, .enable, .ratio (5'd16), .manual (1'b0), .preset (1'b0),
+        .hold_request (1'b0), .lor_hold (1'b0), .bias_ok, .div_count,
+        .word_done (word_valid), .word_valid, .word_error, .settled_code,
+        .search_start (), .search_gain, .search_finished,
         .search_no_band (1'b0), .scale_start (), .scale_design_k (), .scale_busy (1'b0),
         .scale_done, .k_cal (9'd136), .dco_gain (8'd66), .tdc_cal, .cal_start (),
         .cal_done (1'b0), .cal_valid (1'b0), .measured_k (9'd136), .norm_load (),

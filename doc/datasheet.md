@@ -88,6 +88,14 @@ shifts and an add a path, with no multiplier.
 | fail | 9 | code parked at 128; `cal_fail` 1 no band in range, 2 K out of 4 to 40 steps or a calibration refused, 3 ring did not start |
 | manual | 10 | BAND and CODE follow the registers |
 
+Enable low returns the sequencer to off from any state. The ring and bias stop, the band search
+is held idle at band 64 and the calibration's progress is cleared, so the next enable starts the
+whole sequence afresh. A band suits one N, so a new ratio written during the band search, pull-in,
+calibration or tracking starts a new band search and calibration. `out_en` stays low until the
+loop tracks again and `locked` until lock is declared at the new N. A ratio written in hold waits
+for the release. In fail and manual a new ratio goes to the divider and nothing else changes, and
+a failed start is retried by dropping enable and raising it again.
+
 `locked` rises after 64 words in a row within 4 steps and falls after 4 words beyond 16 steps.
 A loss of reference clears the count, so lock is declared afresh after the reference returns.
 The loss-of-reference detector toggles a flop on every reference edge that carries a word with

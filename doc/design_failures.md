@@ -673,6 +673,29 @@ in 120 start phases from 0.3 to 0.3155 cycles, and the test passes in 30 runs ou
 (`make test`, band search test). Verilator, which builds the model and the logic bench, was not
 affected.
 
+**Band search carried on after enable fell.** The band search had no way to stop. With enable
+low the sequencer went to off and stopped the ring, but the search went on measuring a ring that
+gave no edges. When enable rose again, the sequencer's start reached the search while it was
+still busy and was dropped, so the sequencer took the old search's result. The logic bench's case
+enable_toggled_in_search_tt ended in `cal_fail` 1 at band 64 (model, tt parameter file, commit
+6a94550). The same case in the start-to-lock testbench, run in Icarus on that controller, took
+band 32 and then failed with `cal_fail` 2. The search is now held idle at band 64 while the
+sequencer is off, and a start restarts it from any step. The sequencer also kept its calibration
+flags through enable low, so a start that was stopped while the gains were rescaled would wait in
+calibration for a scaling that had already ended (state 6 in the sequencer's restart testbench
+without the change). The flags are now cleared with the state. The logic bench's case now locks
+21.52 us after enable rises again (model, tt parameter file, 2026-12-23).
+
+**A new N kept the old band.** The sequencer never looked at the ratio, so after N went from 16
+to 18 in lock it stayed in tracking, and 40 us later the code stood at 65 at band 40 with the
+ring at 633.5 MHz against 720 (logic bench case ratio_changed_in_lock_tt, model, tt, commit
+6a94550). We now keep the ratio that the band search ran at and start a new search whenever
+CTRL's ratio differs from it during the search, pull-in, calibration or tracking. In hold the
+search waits for the release, because a search needs a running loop and a reference. After a
+preset start a new ratio also runs the whole search and calibration, since BAND and CODE were
+written for the old N. The case now locks 19.12 us after the change with the ring at 720.05 MHz
+(model, tt parameter file, 2026-12-23).
+
 ## Output path
 
 **Output stage a quarter of its width.** The phase buffer's output devices carried `mult=4`,
