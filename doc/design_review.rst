@@ -78,8 +78,8 @@ stand in ``signoff/pending`` with their reasons.
        set asynchronously, a ``done`` bit on every TDC word, realignment on return.
      - ``blocks`` runs the model with the reference stopped at eight points of the divider cycle,
        stuck high, stuck low and cut to runts (rows lor_flag and lor_hold), and the logic bench
-       loses and returns the reference while tracking. lor_hold, the divider's realignment on
-       return and the pulse run through a loss are pending.
+       loses and returns the reference while tracking. The divider's realignment on return and
+       the pulse run through a loss are pending.
    * - 7
      - Each output-gate flop takes the previous one's output one spacing later, less than its
        clock-to-output delay, so stages slip a cycle and pulses are cut.

@@ -85,7 +85,13 @@ LossRun lose_reference(Loop& loop, Loss kind, double point, double lost_cycles)
     }
 
     // flag at the pin, code held until the reference returns
+    // A runt still rises on time, and that edge loads the code the last good word set, exactly as
+    // a clock stuck high does on its last edge. So we count moves only after that load, while the
+    // flag is still timed from the runt.
+    run.first_missing_ps = first_missing;
     loop.run_until(first_missing - 1);
+    if (reference.next_transition(loop.now_ps()).time_ps <= first_missing + 1)
+        loop.run_to(Edge::ref_rise, first_missing + 1);
     const std::size_t moves = loop.code_moves();
     const double returned = first_missing + lost_cycles * period + 0.37 * period;
     reference.resume(returned);

@@ -21,9 +21,10 @@ struct LockRun {
 LockRun lock_from_enable(Loop& loop, int ratio, double limit_us);
 
 // A reference loss at a time: cycles from the first missing edge to lor at the pin, and the code
-// changes from that edge to the reference's return.
+// changes after that edge until the reference's return.
 enum class Loss { stopped, stuck_high, stuck_low, runts };
 struct LossRun {
+    double first_missing_ps = 0;
     double lor_cycles = -1;
     std::size_t code_moves = 0;
     bool relocked = false;

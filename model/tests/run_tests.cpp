@@ -6,6 +6,7 @@
 
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdlib>
@@ -120,12 +121,15 @@ struct TestLogic : Logic {
     bool detector = false;
     int silent_div_edges = 0;
     bool ref_seen = false;
+    bool counter = false;
+    bool counts_runts = false;
+    std::vector<double> code_times;
 
     bool last_ref = false, last_div = false, word_done = false;
     unsigned word_count = 0;
     std::vector<unsigned> counts;
 
-    void evaluate(double, const LogicInputs& in, LogicOutputs& out) override
+    void evaluate(double time_ps, const LogicInputs& in, LogicOutputs& out) override
     {
         const bool ref_rise = in.ref_clk && !last_ref, ref_fall = !in.ref_clk && last_ref;
         const bool div_rise = in.div_clk && !last_div;
@@ -143,6 +147,12 @@ struct TestLogic : Logic {
             const double error_ps = (zero_count - word_count) * step_ps;
             integral += ki * error_ps;
             held.code = centre - (kp * error_ps + integral);
+        }
+
+        // one code up for every word taken
+        if (ref_rise && counter && (word_done || counts_runts)) {
+            held.code += 1;
+            code_times.push_back(time_ps);
         }
 
         // two divider edges without a reference edge
@@ -348,6 +358,29 @@ void loss_tests()
     check("loss: flagged at the second silent divider edge", std::abs(run.lor_cycles - 1.2) < 1e-6,
           text(run.lor_cycles) + " cycles");
     check("loss: no code move while lost", run.code_moves == 0);
+
+    // runts, each rising on time with a word that is never done
+    const auto runt_loss = [&](bool counts_runts, std::vector<double>& code_times) {
+        auto counting = holding_logic(16, 100);
+        counting->counter = true;
+        counting->counts_runts = counts_runts;
+        TestLogic& seen = *counting;
+        Loop runts(params, setup, std::move(counting));
+        runts.run_until(40 * 25e3 + 1000);
+        const LossRun lost = lose_reference(runts, Loss::runts, 0, 6);
+        code_times = seen.code_times;
+        return lost;
+    };
+    std::vector<double> times;
+    LossRun lost = runt_loss(false, times);
+    const bool loaded = std::any_of(times.begin(), times.end(),
+                                    [&](double t) { return std::abs(t - lost.first_missing_ps) < 1e-3; });
+    check("loss: the first runt loads the last good word's code", loaded, text(lost.first_missing_ps) + " ps");
+    check("loss: that load is not counted as a move", lost.code_moves == 0, text(lost.code_moves) + " moves");
+    lost = runt_loss(true, times);
+    // the six runts after the first and the returning edge each load the word of the runt before
+    check("loss: a logic taking runt words moves seven times", lost.code_moves == 7,
+          text(lost.code_moves) + " moves");
 }
 
 // the command line

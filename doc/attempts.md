@@ -201,10 +201,17 @@ The third attempt meets the row at every corner with at most 1.6 dB of peaking.
 | # | Change | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | 1 | Controller with its loss-of-reference detector in the divider domain, hold set by `lor` | 0 | 1, in the case of 0.5 ns runts | 0 | model `figures` on the committed parameter files, 2026-12-22 |
+| 2 | The model counts moves after the load on the first missing edge itself, which comes from the last good word; `lor` is still timed from that edge | 0 | 0 | 0 | model `figures` on the committed parameter files, 2026-12-23 05:30 |
 
 In the runt case the first runt's rising edge loads the code that the last good word set, and
-the model counts that load as a change after the first missing edge. The same case flags `lor` 4.0 cycles after the first runt, against 3.0 for a
+the model counted that load as a change after the first missing edge. The same case flags `lor` 4.0 cycles after the first runt, against 3.0 for a
 stopped reference, and row lor_flag is met by less than a thousandth of a cycle.
+
+The second attempt meets the row at every corner. The controller was not changed for it. A clock
+stuck high makes the same load on its last rising edge, which the model already left out of the
+count, and the model's cycle table gives every load to the word before it. Each of the eleven
+losses gives 0 moves at every corner, and `lor` follows 3.9994, 3.9993 and 3.9996 cycles after the
+first missing edge at tt, ss and ff, as before.
 
 ## Transistor loop with the whole controller (acting-loop review A3)
 

@@ -108,18 +108,19 @@ released after eight good reference edges.
 
 The model runs the Verilated controller against the blocks' figures at each corner, from the
 parameter files that the `blocks` bench wrote at commit da09c37 (tests/cases/logic/, schematic),
-with the controller at its gain aim of 0.22 (`codelock_model figures`, 2026-12-22 21:55).
+with the controller at its gain aim of 0.22 (`codelock_model figures`, 2026-12-23 05:30).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lock from enable, worst of N = 14 to 18, ring 1.5% fast and slow, eight divider phases | 22.5 us | 21.5 us | 24.2 us |
 | Reference cycles from the first missing edge to `lor` at the pin, worst of eleven losses | 3.9994 | 3.9993 | 3.9996 |
-| Code changes from the first missing edge to the end of the loss | 0 | 1 (runts) | 0 |
+| Code changes after the first missing edge to the end of the loss | 0 | 0 | 0 |
 | Closed-loop -3 dB bandwidth at N = 16 | 3.06 MHz | 2.99 MHz | 3.07 MHz |
 | Phase margin and peaking | 58°, 1.4 dB | 56°, 1.6 dB | 56°, 1.5 dB |
 
-The worst loss to flag is the reference cut to 0.5 ns runts: the first runt still carries the
+The worst loss to flag is the reference cut to 0.5 ns runts. The first runt still carries the
 last good word's toggle, so `lor` comes a cycle later than for a stopped reference (3.0 cycles).
+It also loads the code that word set, which is not counted as a change.
 Lock takes about 8 us in the band search, 5 us for the DCO gain and band steps, 3 us to pull in,
 3 us to calibrate and 2 us to declare lock, against a budget of 12 us for the start.
 

@@ -655,6 +655,16 @@ reference, so `locked` rose again with the fall of `lor` although the returned r
 quarter period off, and dropped once as the loop pulled in (logic bench, stuck high and runts, tt
 and ff). The hold now clears the count.
 
+**Last good word counted as a code move.** With the reference cut to 0.5 ns runts the model gave
+one code change during the loss at ss and none at tt and ff (row lor_hold). The runt's word is
+dropped for its missing `done`, but the runt still rises on time, and like any rising edge after
+a good word it loads the code that word set. At tt and ff that word left the code where it was.
+A clock stuck high makes the same load on its last edge, and there the model began its count
+one edge later. The model now counts moves only after the load on the first missing edge, and
+still times `lor` from that edge. Every loss gives 0 moves at every corner, and a test logic that
+takes runt words moves seven times over six runts and the return (model `figures` on the
+committed parameter files, schematic, 2026-12-23 05:30).
+
 **Bandwidth above 3.6 MHz at ff.** The gain scaling aimed at a proportional loop gain of 0.24 a
 cycle for a 3 MHz loop, but the model gave 3.55, 3.40 and 3.60 MHz at tt, ss and ff. An aim of 0.2
 gave 2.69, 2.67 and 2.49 MHz, and 0.22 gives 3.06, 2.99 and 3.07 MHz with 56 to 58 degrees of
