@@ -155,9 +155,9 @@ stand in ``signoff/pending`` with their reasons.
        detector is armed only in tracking and hold.
      - serious
      - Arm the detector from DCO start with a band-dependent time-out until tracking.
-     - The logic bench's case lost_in_band_search_tt. It flags 6.3 reference cycles after the
-       first missing edge, beyond the four that the plan allows, and stays a listed miss
-       (pending).
+     - The logic bench's cases lost_in_band_search_tt, _ss and _ff flag 3.01, 2.91 and 3.02
+       reference cycles after the first missing edge. Where the search has the divider under
+       0.9 of the reference the flag can take more than four cycles.
 
 Review of the first loop
 ------------------------

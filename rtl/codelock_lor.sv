@@ -3,10 +3,11 @@
 // Loss-of-reference detector, clocked by the divider so that it needs no
 // reference edge to act. In tracking every reference edge that follows a word
 // with done toggles a flop, and lor rises after two divider cycles without a
-// toggle. Before tracking the divider can run at any rate, so a set-and-clear
-// flag catches raw reference edges and the time-out is given in divider cycles.
-// lor sets the reference-domain hold asynchronously, and the hold is released
-// after eight good words.
+// toggle. Before tracking the divider can run at any rate, so a Gray count of
+// raw reference edges takes the toggle's place, and we allow a third silent
+// cycle where the divider may run over twice the reference. lor sets the
+// reference-domain hold asynchronously, and the hold is released after eight
+// good words.
 module codelock_lor (
     input  logic       ref_clk,
     input  logic       ref_rst_n,
@@ -22,9 +23,9 @@ module codelock_lor (
 );
 
     // reference side
-    logic toggle;
-    logic flag;
-    logic flag_clear;
+    logic       toggle;
+    logic [2:0] edge_count;
+    logic [2:0] edge_gray;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
@@ -33,43 +34,49 @@ module codelock_lor (
             toggle <= !toggle;
     end
 
-    always_ff @(posedge ref_clk or posedge flag_clear) begin
-        if (flag_clear)
-            flag <= 1'b0;
-        else
-            flag <= 1'b1;
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            edge_count <= '0;
+            edge_gray  <= '0;
+        end else begin
+            edge_count <= edge_count + 3'd1;
+            edge_gray  <= (edge_count + 3'd1) ^ ((edge_count + 3'd1) >> 1);
+        end
     end
 
     // synchronisers
     // The first stage takes the falling divider edge. In lock the reference and
     // divider rise together, so the rising edge would sample the toggle as it moves.
-    logic toggle_meta;
-    logic flag_meta;
+    // Only one bit of the count moves on an edge, so the divider side reads either
+    // value of an edge in flight and sees a change for up to seven edges a cycle.
+    logic       toggle_meta;
+    logic [2:0] gray_meta;
 
     always_ff @(negedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             toggle_meta <= 1'b0;
-            flag_meta   <= 1'b0;
+            gray_meta   <= '0;
         end else begin
             toggle_meta <= toggle;
-            flag_meta   <= flag;
+            gray_meta   <= edge_gray;
         end
     end
 
-    logic toggle_sync;
-    logic toggle_last;
-    logic flag_sync;
-    logic armed_meta;
-    logic armed_sync;
-    logic tracking_meta;
-    logic tracking_sync;
+    logic       toggle_sync;
+    logic       toggle_last;
+    logic [2:0] gray_sync;
+    logic [2:0] gray_last;
+    logic       armed_meta;
+    logic       armed_sync;
+    logic       tracking_meta;
+    logic       tracking_sync;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             toggle_sync   <= 1'b0;
             toggle_last   <= 1'b0;
-            flag_sync     <= 1'b0;
-            flag_clear    <= 1'b1;
+            gray_sync     <= '0;
+            gray_last     <= '0;
             armed_meta    <= 1'b0;
             armed_sync    <= 1'b0;
             tracking_meta <= 1'b0;
@@ -77,8 +84,8 @@ module codelock_lor (
         end else begin
             toggle_sync   <= toggle_meta;
             toggle_last   <= toggle_sync;
-            flag_sync     <= flag_meta;
-            flag_clear    <= flag_sync;
+            gray_sync     <= gray_meta;
+            gray_last     <= gray_sync;
             armed_meta    <= armed;
             armed_sync    <= armed_meta;
             tracking_meta <= tracking;
@@ -101,14 +108,20 @@ module codelock_lor (
 
     // silence count
     // The timeout is quasi-static, set by the band search long before it is used.
+    // We only take from it whether the divider may run over twice the reference
+    // (12 after a count, 15 before the first), where two silent cycles can pass
+    // between reference edges. Below that there is one at most. A count that finds
+    // the divider slow moves the search to a band at most 1.44 times faster (the
+    // bands of the blocks bench at ss, da09c37, schematic), so the divider stays
+    // under twice the reference.
     logic       heard;
     logic [3:0] silent;
     logic [3:0] silent_next;
     logic [3:0] limit;
 
-    assign heard       = tracking_sync ? toggle_sync != toggle_last : flag_sync && !flag_clear;
+    assign heard       = tracking_sync ? toggle_sync != toggle_last : gray_sync != gray_last;
     assign silent_next = heard ? 4'd0 : silent == 4'd15 ? silent : silent + 4'd1;
-    assign limit       = tracking_sync ? 4'd2 : timeout;
+    assign limit       = tracking_sync ? 4'd2 : timeout > 4'd8 ? 4'd3 : 4'd2;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin

@@ -279,6 +279,9 @@ Outcome lock_and_hold(Loop& loop, double start_ps, double hold_us, double limit_
     if (held.locked_falls > 0)
         return fail(format("locked at %.2f us, dropped %d times in the next %.0f us", lock_us,
                            held.locked_falls, hold_us));
+    if (watch.lor_rises + held.lor_rises > 0)
+        return fail(format("locked at %.2f us, lor rose %d times with the reference running", lock_us,
+                           watch.lor_rises + held.lor_rises));
     if (loop.cal_fail() != 0)
         return fail(format("locked at %.2f us with cal_fail %u", lock_us, loop.cal_fail()));
     return pass(format("locked at %.2f us, held %.0f us", lock_us, hold_us));
@@ -1056,7 +1059,8 @@ int main(int argc, char** argv)
         cases.push_back({"lost_high_" + corner->name, [corner] { return reference_loss(*corner, Loss::stuck_high, 0); }});
         cases.push_back({"lost_runts_" + corner->name, [corner] { return reference_loss(*corner, Loss::runts, 0); }});
     }
-    cases.push_back({"lost_in_band_search_tt", [&tt] { return loss_in_band_search(tt); }});
+    for (Corner& corner : corners)
+        cases.push_back({"lost_in_band_search_" + corner.name, [&corner] { return loss_in_band_search(corner); }});
     cases.push_back({"pins_without_reference_tt", [&tt] { return pins_without_reference(tt); }});
     cases.push_back({"enable_toggled_in_search_tt", [&tt] { return enable_toggled(tt); }});
     cases.push_back({"ratio_changed_in_lock_tt", [&tt] { return ratio_changed(tt); }});

@@ -50,6 +50,13 @@ module lor_tb;
     int passed = 0;
     int failed = 0;
 
+    // lor after the last edge: the falling divider edge that takes the count,
+    // half a divider cycle to the second stage, then one rising edge more than
+    // the limit. That is 52.4 ns at 10 ns with a limit of three and 109.9 ns at
+    // 27 ns with two, with this bench's phases.
+    localparam real FAST_LOR = 52.4;
+    localparam real SLOW_LOR = 109.9;
+
     task automatic expect_value(input string name, input real actual, input real low, input real high);
         if (actual >= low && actual <= high) begin
             passed++;
@@ -69,8 +76,12 @@ module lor_tb;
             edges_after_lor++;
     end
 
-    always @(posedge lor)
+    int      lor_rises;
+
+    always @(posedge lor) begin
         lor_rise = $realtime;
+        lor_rises++;
+    end
 
     initial begin
         rst_n = 1'b0;
@@ -79,8 +90,9 @@ module lor_tb;
         rst_n = 1'b1;
 
         // tracking, reference present
+        lor_rises = 0;
         repeat (30) @(posedge ref_clk);
-        expect_value("no lor with the reference present", lor, 0, 0);
+        expect_value("no lor with the reference present", lor_rises, 0, 0);
 
         // Stop after an edge. The first missing edge is 25 ns later. Its toggle
         // would have been seen through the synchroniser on the second divider
@@ -112,23 +124,53 @@ module lor_tb;
         done_on = 1'b1;
         wait (!hold);
 
-        // Before tracking the flag takes raw edges. A divider at 2.5 and 0.4 times
-        // the reference gives no lor, a stopped reference gives lor within the
-        // time-out of six divider cycles and the flag's latency.
+        // Before tracking a Gray count takes raw edges. Two silent divider cycles
+        // flag a loss where the band search has the divider under twice the
+        // reference, three where it may run faster.
         tracking = 1'b0;
+        timeout  = 4'd12;
         div_half = 5.0;
+        repeat (4) @(posedge ref_clk);
+        lor_rises = 0;
         repeat (40) @(posedge ref_clk);
-        expect_value("no lor, divider fast", lor, 0, 0);
+        expect_value("no lor, divider at 2.5 times", lor_rises, 0, 0);
+        timeout  = 4'd8;
+        div_half = 6.6;
+        repeat (4) @(posedge ref_clk);
+        lor_rises = 0;
+        repeat (40) @(posedge ref_clk);
+        expect_value("no lor, divider at 1.9 times", lor_rises, 0, 0);
+        timeout  = 4'd6;
         div_half = 31.25;
+        repeat (4) @(posedge ref_clk);
+        lor_rises = 0;
         repeat (40) @(posedge ref_clk);
-        expect_value("no lor, divider slow", lor, 0, 0);
+        expect_value("no lor, divider at 0.4 times", lor_rises, 0, 0);
+        div_half = 80.0;
+        repeat (4) @(posedge ref_clk);
+        lor_rises = 0;
+        repeat (40) @(posedge ref_clk);
+        expect_value("no lor, six or seven edges a divider cycle", lor_rises, 0, 0);
+
+        timeout  = 4'd12;
         div_half = 5.0;
         repeat (10) @(posedge ref_clk);
         #1;
         ref_on = 1'b0;
         #200;
-        expect_value("lor before tracking, fast divider", lor, 1, 1);
-        expect_value("lor before tracking within 10 divider cycles (ns)", lor_rise - last_ref, 30, 100);
+        expect_value("lor before tracking, divider at 2.5 times", lor, 1, 1);
+        expect_value("lor after the last edge, 2.5 times (ns)", lor_rise - last_ref, FAST_LOR - 0.1, FAST_LOR + 0.1);
+        ref_on = 1'b1;
+        wait (!lor);
+
+        timeout  = 4'd6;
+        div_half = 13.5;
+        repeat (10) @(posedge ref_clk);
+        #1;
+        ref_on = 1'b0;
+        #200;
+        expect_value("lor before tracking, divider at 0.93 times", lor, 1, 1);
+        expect_value("lor after the last edge, 0.93 times (ns)", lor_rise - last_ref, SLOW_LOR - 0.1, SLOW_LOR + 0.1);
 
         // disarmed
         armed = 1'b0;

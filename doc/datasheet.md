@@ -100,9 +100,10 @@ a failed start is retried by dropping enable and raising it again.
 A loss of reference clears the count, so lock is declared afresh after the reference returns.
 The loss-of-reference detector toggles a flop on every reference edge that carries a word with
 `done`, synchronises it into the divider domain on the falling divider edge, and raises `lor`
-after two divider cycles without a toggle. Before tracking, a set-and-clear flag with a time-out
-of 6, 8 or 12 divider cycles takes its place. `lor` sets the hold asynchronously, and the hold is
-released after eight good reference edges.
+after two divider cycles without a toggle. Before tracking, a 3-bit Gray count of every reference
+edge takes its place, through the same synchronisers, and `lor` rises after two silent divider
+cycles, or three while the band search may have the divider over twice the reference. `lor` sets
+the hold asynchronously, and the hold is released after eight good reference edges.
 
 ## Loop figures from the model
 

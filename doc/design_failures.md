@@ -665,6 +665,21 @@ still times `lor` from that edge. Every loss gives 0 moves at every corner, and 
 takes runt words moves seven times over six runts and the return (model `figures` on the
 committed parameter files, schematic, 2026-12-23 05:30).
 
+**Loss in the band search flagged late.** The logic bench's case lost_in_band_search_tt raised
+`lor` 6.3 reference cycles after the first missing edge, against four. Before tracking the
+detector caught reference edges with a set-and-clear flag whose clear came back through both
+synchronisers, so even with the reference running it heard an edge only once in about four
+divider cycles, and the band search's time-out of 6, 8 or 12 divider cycles had to cover that.
+That time-out also comes from the last count, which may have been made on a faster band than the
+one in use (8 at band 48, where the divider ran at 0.92 of the reference). A 3-bit Gray count of
+reference edges now crosses on the toggle's synchronisers, so every divider cycle with an edge is
+heard. We flag after two silent divider cycles, or three where the band search has found the
+divider over twice the reference or has not counted yet. The case now flags after 3.01 cycles,
+and new cases at ss and ff after 2.91 and 3.02 (logic bench on the committed parameter files,
+schematic, 2026-12-23 05:50). The flag comes at most 4.5 divider cycles after the last edge, so
+it stays within four reference cycles only where the divider runs at 0.9 of the reference or
+faster. A detector on the divider cannot do better in the search's slow bands.
+
 **Bandwidth above 3.6 MHz at ff.** The gain scaling aimed at a proportional loop gain of 0.24 a
 cycle for a 3 MHz loop, but the model gave 3.55, 3.40 and 3.60 MHz at tt, ss and ff. An aim of 0.2
 gave 2.69, 2.67 and 2.49 MHz, and 0.22 gives 3.06, 2.99 and 3.07 MHz with 56 to 58 degrees of
