@@ -182,6 +182,28 @@ settle, ten held and the step with its return. A cycle at ff costs about 1,530 t
 runs that the specification allows in its place need a settling run cheaper than the transistor
 run, which the present stand-ins are not.
 
+The file times of attempt 9 show where its wall time went. signoff started sixteen bench corners
+at once, in the order in which the rows first name each bench, and the next as one ended. The
+supply-ramp, DCO-start and DAC-tap benches cost 2,000 s of CPU between them, but their runs
+queued at rank 0 behind the loop bench's, so their nine corners held their places for 46 to 73
+minutes. The TDC sweep at ss and ff began at 47 and 50 minutes, the calibration bench at 59 to
+64, and the calibration bench at ff, whose two ends ran one after the other, ended the run at
+102.6 minutes, 19 minutes after the last transistor run. The simulations kept the eight slots
+84% busy. The chain of the loop bench at ff was not the longest, so starting its transistor run
+beside the calibration would not have shortened the run.
+
+Three measurements on the divider-edge deck of that run at ss, cut to three words, with
+three or four other runs on the machine (2026-12-23 05:50 to 06:06): the kit's models and the
+subcircuit and parameter expansion cost 48 s of CPU before the analysis starts, the device
+evaluation takes 72% of the analysis (202 of 280 s, 4.85 Newton iterations an accepted time
+point, 10% of the points rejected), and bypass saves about a quarter of the analysis (365 s without
+it). A looser abstol (1e-10) and vntol (1e-5) left the iterations within 3% and the words alike,
+so it was not taken. A run's CPU is set by its device count and its time points, and the 41,388 s
+of attempt 9 are over the 28,800 that eight cores give in an hour at any order.
+
+Attempt 10 names the TDC sweep and calibration benches first, so they start with the loop bench,
+gives the calibration bench the TDC sweep's rank and converts its two ends at once.
+
 ## bandwidth (2.4 to 3.6 MHz, closed-loop -3 dB at N = 16, model)
 
 The controller scales KP = L 2^28 / (dco_gain K) and KI = 3 KP / 64 from its own calibration and
