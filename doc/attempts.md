@@ -198,8 +198,16 @@ subcircuit and parameter expansion cost 48 s of CPU before the analysis starts, 
 evaluation takes 72% of the analysis (202 of 280 s, 4.85 Newton iterations an accepted time
 point, 10% of the points rejected), and bypass saves about a quarter of the analysis (365 s without
 it). A looser abstol (1e-10) and vntol (1e-5) left the iterations within 3% and the words alike,
-so it was not taken. A run's CPU is set by its device count and its time points, and the 41,388 s
-of attempt 9 are over the 28,800 that eight cores give in an hour at any order.
+so it was not taken. The setup is the kit's: each FET is a subcircuit whose model bins take
+expressions of the instance's width, so every transistor gets its own copy of every bin. The TDC
+alone takes 72 s of CPU and 1.29 GB before its analysis starts, the DAC 12 s and 0.53 GB, and the
+whole IP 274 s and 2.68 GB, and the time grows faster than the device count (a vernier stage
+instanced 20, 40 and 80 times took 5, 18 and 64 s). ngspice's HSPICE mode alone cuts the TDC to
+57 s, and with the model check left out as well the IP to 105 s (decks of one block and the
+transistor run's deck of attempt 9 cut to its setup, 2026-12-23 06:20 to 06:35). So a transistor run's CPU at its
+`warm` stop includes about 270 s of setup, and a deck with the TDC costs over a minute before its
+first time point. A run's CPU is set by its device count and its time points, and the 41,388 s of
+attempt 9 are over the 28,800 that eight cores give in an hour at any order.
 
 Attempt 10 names the TDC sweep and calibration benches first, so they start with the loop bench,
 gives the calibration bench the TDC sweep's rank and converts its two ends at once.
