@@ -15,8 +15,9 @@ meas=${MEAS:-$root/build/bin/meas}
 decoder() {
   local out=$1
   mkdir -p "$out"
-  iverilog -g2012 -o "$out/decode_table.vvp" -s decode_table \
-    "$root/benches/decode_table.sv" "$root/rtl/codelock_tdc_norm.sv" "$root/rtl/codelock_tdc_cal.sv" ||
+  iverilog -g2012 -I "$root/tests/rtl" -o "$out/decode_table.vvp" -s decode_table \
+    "$root/benches/decode_table.sv" "$root/rtl/codelock_pkg.sv" "$root/rtl/codelock_tdc_norm.sv" \
+    "$root/rtl/codelock_tdc_cal.sv" ||
     { echo "decode.sh: decoder build failed" >&2; return 1; }
 }
 

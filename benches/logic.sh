@@ -21,8 +21,8 @@ if ! make --no-print-directory logic > "$out/build.log" 2>&1; then
 fi
 
 # reset test
-rtl=$(ls rtl/codelock_*.sv | grep -v codelock_cosim.sv)
-iverilog -g2012 -s ctrl_reset_tb -o "$out/ctrl_reset_tb.vvp" tests/logic/ctrl_reset_tb.sv $rtl \
+rtl="rtl/codelock_pkg.sv $(ls rtl/codelock_*.sv | grep -v -e codelock_cosim.sv -e codelock_pkg.sv)"
+iverilog -g2012 -I tests/rtl -s ctrl_reset_tb -o "$out/ctrl_reset_tb.vvp" tests/logic/ctrl_reset_tb.sv $rtl \
     > "$out/reset.log" 2>&1 || die "the reset test does not compile, see $out/reset.log"
 vvp -n "$out/ctrl_reset_tb.vvp" >> "$out/reset.log" 2>&1 || die "the reset test stopped, see $out/reset.log"
 reset_unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$out/reset.log")

@@ -11,7 +11,9 @@ VDIR := $(OBJDIR)/verilated
 BIN := $(BUILD)/bin/codelock_model
 RUNNER := $(OBJDIR)/run_tests
 
-RTL := $(filter-out ../rtl/codelock_cosim.sv,$(wildcard ../rtl/codelock_*.sv))
+# The package goes first, because Verilator wants it declared before its imports.
+RTL := ../rtl/codelock_pkg.sv \
+       $(filter-out ../rtl/codelock_cosim.sv ../rtl/codelock_pkg.sv,$(wildcard ../rtl/codelock_*.sv))
 VLIB := $(VDIR)/Vcodelock_ctrl__ALL.a $(VDIR)/libverilated.a
 
 LIBRARY := params.cpp reference.cpp ring.cpp loop.cpp controller.cpp figures.cpp

@@ -23,12 +23,13 @@ BAND_STEP   ?= 108
 
 PARAMETERS := PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT KP KI FRAC BAND_STEP
 
-DECODER    := codelock_tdc_norm.sv codelock_tdc_cal.sv
+DECODER    := codelock_pkg.sv codelock_tdc_norm.sv codelock_tdc_cal.sv
 CONTROLLER := $(DECODER) codelock_loop_filter.sv codelock_regs.sv codelock_lock_detect.sv \
-              codelock_lor.sv codelock_gain_scale.sv codelock_band_search.sv codelock_seq.sv \
-              codelock_ctrl.sv
+              codelock_gray_count.sv codelock_lor.sv codelock_gain_scale.sv codelock_band_search.sv \
+              codelock_seq.sv codelock_ctrl.sv
 SOURCES    := $(CONTROLLER) codelock_cosim.sv
 TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv)) ../tests/rtl/decode_sweep.sv
+HARNESS := $(wildcard ../tests/rtl/*.svh)
 
 cosim_flags = $(foreach p,$(PARAMETERS),-Pcodelock_cosim.$(p)=$($(p)))
 
@@ -44,9 +45,9 @@ cosim: FORCE
 
 decode-table: $(UNIT)/decode_table.vvp
 
-$(UNIT)/decode_table.vvp: ../benches/decode_table.sv $(DECODER)
+$(UNIT)/decode_table.vvp: ../benches/decode_table.sv $(DECODER) $(HARNESS)
 	@mkdir -p $(UNIT)
-	$(IVERILOG) -g2012 -s decode_table -o $@ $^
+	$(IVERILOG) -g2012 -I../tests/rtl -s decode_table -o $@ $(filter %.sv,$^)
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(DECODER) codelock_loop_filter.sv \
@@ -84,7 +85,7 @@ test: $(UNIT)/decode_table.vvp
 	@passed=0; failed=0; \
 	for bench in $(TESTS); do \
 	  name=$$(basename $$bench .sv); \
-	  if $(IVERILOG) -g2012 -s $$name -o $(UNIT)/$$name.vvp $$bench $(SOURCES) \
+	  if $(IVERILOG) -g2012 -I../tests/rtl -s $$name -o $(UNIT)/$$name.vvp $$bench $(SOURCES) \
 	       > $(UNIT)/$$name.log 2>&1 && \
 	     $(VVP) -n $(UNIT)/$$name.vvp >> $(UNIT)/$$name.log 2>&1; then :; fi; \
 	  grep '^FAIL' $(UNIT)/$$name.log; \

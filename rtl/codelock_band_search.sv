@@ -50,14 +50,7 @@ module codelock_band_search (
     // octant of the word, nearest clean sampler pattern
     logic [2:0] octant;
 
-    // Bits set, counted one by one: Icarus's $countones reads uninitialised
-    // memory when it is called from procedural code.
-    function automatic logic [3:0] ones(input logic [7:0] value);
-        logic [3:0] total = '0;
-        for (int i = 0; i < 8; i++)
-            total = total + 4'(value[i]);
-        return total;
-    endfunction
+    import codelock_pkg::ones;
 
     always_comb begin
         logic [3:0] nearest;

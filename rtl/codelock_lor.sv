@@ -24,7 +24,6 @@ module codelock_lor (
 
     // reference side
     logic       toggle;
-    logic [2:0] edge_count;
     logic [2:0] edge_gray;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -34,15 +33,9 @@ module codelock_lor (
             toggle <= !toggle;
     end
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            edge_count <= '0;
-            edge_gray  <= '0;
-        end else begin
-            edge_count <= edge_count + 3'd1;
-            edge_gray  <= (edge_count + 3'd1) ^ ((edge_count + 3'd1) >> 1);
-        end
-    end
+    codelock_gray_count #(.WIDTH (3)) edge_counter (
+        .clk (ref_clk), .rst_n (ref_rst_n), .gray (edge_gray)
+    );
 
     // synchronisers
     // The first stage takes the falling divider edge. In lock the reference and
@@ -94,17 +87,9 @@ module codelock_lor (
     end
 
     // divider cycle count for the start check and the band search
-    logic [3:0] div_count;
-
-    always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n) begin
-            div_count <= '0;
-            div_gray  <= '0;
-        end else begin
-            div_count <= div_count + 4'd1;
-            div_gray  <= (div_count + 4'd1) ^ ((div_count + 4'd1) >> 1);
-        end
-    end
+    codelock_gray_count #(.WIDTH (4)) cycle_counter (
+        .clk (div_clk), .rst_n (div_rst_n), .gray (div_gray)
+    );
 
     // silence count
     // The timeout is quasi-static, set by the band search long before it is used.

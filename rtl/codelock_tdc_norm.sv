@@ -59,14 +59,7 @@ module codelock_tdc_norm #(
     logic [2:0] octant;
     logic [3:0] nearest;
 
-    // Bits set, counted one by one: Icarus's $countones reads uninitialised
-    // memory when it is called from procedural code.
-    function automatic logic [3:0] ones(input logic [7:0] value);
-        logic [3:0] total = '0;
-        for (int i = 0; i < 8; i++)
-            total = total + 4'(value[i]);
-        return total;
-    endfunction
+    import codelock_pkg::ones;
 
     for (genvar j = 0; j < 8; j++) begin : clean_words
         localparam logic [15:0] CLEAN = {8'b1110_0001, 8'b1110_0001} << j;
