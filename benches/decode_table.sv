@@ -9,27 +9,7 @@
 // results are printed as "d_cal = N", "k_cal = N" and "zero_octant = N".
 module decode_table;
 
-    logic               clk = 1'b1;
-    logic               rst_n = 1'b1;
-    logic [7:0]         coarse = '0;
-    logic [39:0]        fine = '0;
-    logic [1:0]         div_s = '0;
-    logic               done = 1'b0;
-    logic [8:0]         d_cal;
-    logic [8:0]         k_cal;
-    logic [2:0]         zero_octant;
-    logic [1:0]         cal_mode = 2'b00;
-    logic               cal_start = 1'b0;
-    logic signed [12:0] error;
-    logic               valid;
-    logic               in_vernier;
-    logic [8:0]         measured_d;
-    logic [8:0]         measured_k;
-    logic [2:0]         measured_zero;
-    logic               cal_done;
-    logic               cal_valid;
-
-    codelock_tdc_norm norm (.*);
+    `include "tdc_norm_harness.svh"
 
     localparam string HEADER = "run offset_ps c0 c1 c2 c3 c4 c5 c6 c7 fine div_s0 div_s1 done";
 
@@ -148,20 +128,6 @@ module decode_table;
         #1;
     endtask
 
-    task automatic take_row();
-        clk = 1'b0;
-        #1;
-        clk = 1'b1;
-        #1;
-    endtask
-
-    task automatic reset_decoder();
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
-    endtask
-
     // normal mode
     task automatic decode(input string table_path);
         string out_path;
@@ -191,7 +157,7 @@ module decode_table;
             eighths = valid ? int'(error) : 0;
             $fdisplay(out_file, "%s %g %.3f %0d %0d %0d", runs[row], offsets[row], eighths / 8.0,
                       valid, eighths, valid && in_vernier);
-            take_row();
+            take_word();
         end
 
         $fclose(out_file);
@@ -200,8 +166,6 @@ module decode_table;
     endtask
 
     // calibration mode
-    // Each run is started one cycle ahead of its first word, as the sequencer does
-    // after switching the TDC's mode.
     task automatic calibrate(input string table_path);
         string names[3] = '{"d", "k1", "k2"};
         int    rows_of[3] = '{0, 0, 0};
@@ -228,24 +192,18 @@ module decode_table;
 
         reset_decoder();
         foreach (names[m]) begin
-            cal_mode  = 2'(m + 1);
-            cal_start = 1'b1;
-            done      = 1'b0;
-            #1;
-            take_row();
-            cal_start = 1'b0;
+            done = 1'b0;
+            start_run(2'(m + 1));
             foreach (runs[row])
                 if (runs[row] == names[m]) begin
                     if (!done_rows[row])
                         $fatal(1, "%s: run %s has a word without done", table_path, names[m]);
                     apply_row(row);
-                    take_row();
+                    take_word();
                 end
         end
-        cal_mode = 2'b00;
-        done     = 1'b0;
-        #1;
-        take_row();
+        end_run();
+        take_word();
 
         if (!cal_done)
             $fatal(1, "calibration did not finish");

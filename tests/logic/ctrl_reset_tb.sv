@@ -15,20 +15,8 @@ module ctrl_reset_tb;
     logic [1:0]  div_s = 'x;
     logic        done = 1'bx;
 
-    logic [31:0] bus_rdata;
-    logic        bias_en;
-    logic        dco_en;
-    logic        out_en;
-    logic [4:0]  ratio;
-    logic [6:0]  band;
-    logic [7:0]  code;
-    logic [1:0]  tdc_cal;
-    logic        locked;
-    logic        lor;
-    logic [1:0]  cal_fail;
-    logic [3:0]  state;
-
-    codelock_ctrl dut (.*);
+    `include "ctrl_outputs.svh"
+    `include "bus.svh"
 
     int unknowns = 0;
     int checks = 0;
@@ -99,15 +87,6 @@ module ctrl_reset_tb;
         done      = 1'b0;
     endtask
 
-    task automatic write_register(input int address, input logic [31:0] data);
-        @(negedge ref_clk);
-        bus_write = 1'b1;
-        bus_addr  = 3'(address);
-        bus_wdata = data;
-        @(negedge ref_clk);
-        bus_write = 1'b0;
-    endtask
-
     int seed = 11;
 
     initial begin
@@ -132,7 +111,7 @@ module ctrl_reset_tb;
         check("23 cycles after release");
 
         // enabled, with the TDC and bias inputs moving at random
-        write_register(0, 32'h43);
+        write(3'd0, 32'h43);
         bias_ok = 1'b1;
         repeat (200) begin
             @(negedge ref_clk);

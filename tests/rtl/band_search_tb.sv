@@ -58,23 +58,17 @@ module band_search_tb;
         if (finished)
             finishes++;
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
 
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
-    endtask
-
-    task automatic search(output int chosen, output int refused);
+    task automatic pulse_start();
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
+    endtask
+
+    task automatic search(output int chosen, output int refused);
+        pulse_start();
         while (!finished)
             @(posedge clk);
         #1;
@@ -115,10 +109,7 @@ module band_search_tb;
         // Restart 100 cycles into a search for 600 MHz, aimed 0.24% above band 30
         // at mid-code (band 29 is 1.04% above), with a single result.
         target = 600.0;
-        @(negedge clk);
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
+        pulse_start();
         repeat (100) @(posedge clk);
         finishes = 0;
         target   = ring_mhz(30, 140);
@@ -129,10 +120,7 @@ module band_search_tb;
 
         // Clear 100 cycles into a search, with the ring stopped while it is held.
         target = 600.0;
-        @(negedge clk);
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
+        pulse_start();
         repeat (100) @(posedge clk);
         @(negedge clk);
         ring_on  = 1'b0;
@@ -150,7 +138,7 @@ module band_search_tb;
         expect_value("after a clear: band found", refused, 0);
         expect_value("after a clear: band", chosen, 43);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -12,25 +12,13 @@ module ctrl_start_tb;
     logic        bus_write = 1'b0;
     logic [2:0]  bus_addr = '0;
     logic [31:0] bus_wdata = '0;
-    logic [31:0] bus_rdata;
     logic        bias_ok = 1'b0;
-    logic        bias_en;
-    logic        dco_en;
-    logic        out_en;
-    logic [4:0]  ratio;
-    logic [6:0]  band;
-    logic [7:0]  code;
-    logic [1:0]  tdc_cal;
     logic [7:0]  coarse = '0;
     logic [39:0] fine = '0;
     logic [1:0]  div_s = '0;
     logic        done = 1'b0;
-    logic        locked;
-    logic        lor;
-    logic [1:0]  cal_fail;
-    logic [3:0]  state;
 
-    codelock_ctrl dut (.*);
+    `include "ctrl_outputs.svh"
 
     // Ring: 640 MHz at band 40 and code 128, 1.35% a band, 0.015% a code, so the
     // DCO gain is 16 x 0.00015 x 2^15 = 78.6 and a band step 90 codes.
@@ -104,32 +92,8 @@ module ctrl_start_tb;
         done = freq > 0;
     end
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic expect_range(input string name, input real actual, input real low, input real high);
-        if (actual >= low && actual <= high) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0.2f, expected %0.2f to %0.2f", name, actual, low, high);
-        end
-    endtask
-
-    task automatic write(input logic [2:0] address, input logic [31:0] data);
-        @(negedge ref_clk);
-        bus_write = 1'b1;
-        bus_addr  = address;
-        bus_wdata = data;
-        @(negedge ref_clk);
-        bus_write = 1'b0;
-    endtask
-
-    task automatic read(input logic [2:0] address, output logic [31:0] data);
-        bus_addr = address;
-        #1;
-        data = bus_rdata;
-    endtask
+    `include "checks.svh"
+    `include "bus.svh"
 
     int lock_losses = 0;
 
@@ -141,9 +105,8 @@ module ctrl_start_tb;
     realtime locked_at;
     logic [31:0] value;
 
-    // enable from reset and wait for lock or failure
-    task automatic start(input real frequency_error, input int limit_us);
-        offset  = frequency_error;
+    // enable from reset, with bias_ok 1.2 us later
+    task automatic enable_from_reset();
         bias_ok = 1'b0;
         rst_n   = 1'b0;
         #30;
@@ -153,6 +116,12 @@ module ctrl_start_tb;
         enabled_at = $realtime;
         #1200;
         bias_ok = 1'b1;
+    endtask
+
+    // enable from reset and wait for lock or failure
+    task automatic start(input real frequency_error, input int limit_us);
+        offset = frequency_error;
+        enable_from_reset();
         while (!locked && state != 4'd9 && $realtime - enabled_at < limit_us * 1000.0)
             @(posedge ref_clk);
         locked_at = $realtime;
@@ -268,15 +237,8 @@ module ctrl_start_tb;
 
         // Enable dropped 40 cycles into the band search. The search must start
         // afresh, so the ring locks at band 40 as from reset.
-        offset  = 0.0;
-        bias_ok = 1'b0;
-        rst_n   = 1'b0;
-        #30;
-        rst_n = 1'b1;
-        repeat (3) @(posedge ref_clk);
-        write(3'd0, 32'h0000_0041);
-        #1200;
-        bias_ok = 1'b1;
+        offset = 0.0;
+        enable_from_reset();
         wait (state == 4'd3);
         repeat (40) @(posedge ref_clk);
         write(3'd0, 32'h0000_0040);
@@ -312,7 +274,7 @@ module ctrl_start_tb;
         expect_range("new N: ring (MHz)", freq * 1000.0, 719.6, 720.4);
         $display("lock after N changed to 18: %0.2f us", ($realtime - enabled_at) / 1000.0);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

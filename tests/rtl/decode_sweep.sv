@@ -4,30 +4,8 @@
 // (+trace prints every word further than K + 2 steps from the true error)
 module decode_sweep;
 
-    logic               clk = 1'b1;
-    logic               rst_n = 1'b1;
-    logic [7:0]         coarse = '0;
-    logic [39:0]        fine = '0;
-    logic [1:0]         div_s = '0;
-    logic               done = 1'b0;
-    logic [8:0]         d_cal;
-    logic [8:0]         k_cal;
-    logic [2:0]         zero_octant;
-    logic [1:0]         cal_mode = 2'b00;
-    logic               cal_start = 1'b0;
-    logic signed [12:0] error;
-    logic               valid;
-    logic               in_vernier;
-    logic [8:0]         measured_d;
-    logic [8:0]         measured_k;
-    logic [2:0]         measured_zero;
-    logic               cal_done;
-    logic               cal_valid;
-
-    codelock_tdc_norm norm (.*);
-
-    int passed = 0;
-    int failed = 0;
+    `include "tdc_norm_harness.svh"
+    `include "checks.svh"
 
     // TDC model
     // Times are in picoseconds from the divider edge, which is the lock point.
@@ -62,15 +40,6 @@ module decode_sweep;
         return ones < 0 ? 0 : ones > 40 ? 40 : int'(ones);
     endfunction
 
-    // Fine bits set, counted one by one: Icarus's $countones reads uninitialised
-    // memory when it is called from procedural code.
-    function automatic int fine_ones(input logic [39:0] word);
-        int total = 0;
-        for (int i = 0; i < 40; i++)
-            total += int'(word[i]);
-        return total;
-    endfunction
-
     // reference edge at t in normal mode
     // A reference more than half a divider cycle late is early for the next edge.
     task automatic convert(input real t);
@@ -84,25 +53,14 @@ module decode_sweep;
         #1;
     endtask
 
-    task automatic take_word();
-        clk = 1'b0;
-        #1;
-        clk = 1'b1;
-        #1;
-    endtask
-
     // calibration
     // The sixteen words of each run carry an offset spread over one step, as
     // jitter spreads them, so the means keep their fractions.
     task automatic calibrate();
         real dither;
         for (int mode = 1; mode <= 3; mode++) begin
-            cal_mode  = 2'(mode);
-            cal_start = 1'b1;
-            done      = 1'b0;
-            #1;
-            take_word();
-            cal_start = 1'b0;
+            done = 1'b0;
+            start_run(2'(mode));
             for (int i = 0; i < 16; i++) begin
                 dither = (i + 0.5) / 16 - 0.5;
                 coarse = ring_at(2 * period / 8 - lag + sampler);
@@ -119,9 +77,7 @@ module decode_sweep;
                 take_word();
             end
         end
-        cal_mode = 2'b00;
-        done     = 1'b0;
-        #1;
+        end_run();
         take_word();
         d_cal       = measured_d;
         k_cal       = measured_k;
@@ -139,10 +95,7 @@ module decode_sweep;
         sampler     = sampler_spacings * period / 8;
         div_sampler = div_sampler_spacings * period / 8;
         skew        = -1.5;
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
+        reset_decoder();
         calibrate();
     endtask
 
@@ -152,12 +105,7 @@ module decode_sweep;
     endfunction
 
     task automatic check(input string name, input int misses, input string detail);
-        if (misses == 0) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d misses, %s", name, misses, detail);
-        end
+        tally(misses == 0, $sformatf("%s: %0d misses, %s", name, misses, detail));
     endtask
 
     // the calibration against the model
@@ -253,18 +201,12 @@ module decode_sweep;
 
         check_calibration();
 
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
+        reset_decoder();
         leg("lock to +3 periods", 0, span, slow);
         leg("+3 to -3 periods", span, -span, slow);
         leg("-3 periods to lock", -span, 0, slow);
 
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
+        reset_decoder();
         leg("fast lock to -3 periods", 0, -span, fast);
         leg("fast -3 to +3 periods", -span, span, fast);
         leg("fast +3 periods to lock", span, 0, fast);
@@ -289,7 +231,7 @@ module decode_sweep;
         setup(16, 13, 21.5, 0.95, 0.6, 0.0);
         sweeps();
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

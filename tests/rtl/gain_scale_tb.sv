@@ -17,19 +17,13 @@ module gain_scale_tb;
 
     always #12.5 clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
 
     task automatic expect_digits(input string name, input logic [11:0] actual,
                                  input logic [11:0] expected);
-        if (actual === expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: s %b b %0d a %0d, expected s %b b %0d a %0d", name,
-                     actual[11:10], actual[9:5], actual[4:0],
-                     expected[11:10], expected[9:5], expected[4:0]);
-        end
+        tally(actual === expected, $sformatf("%s: s %b b %0d a %0d, expected s %b b %0d a %0d", name,
+                                             actual[11:10], actual[9:5], actual[4:0],
+                                             expected[11:10], expected[9:5], expected[4:0]));
     endtask
 
     task automatic scale(input int k_eighths, input int gain);
@@ -46,12 +40,8 @@ module gain_scale_tb;
             @(negedge clk);
             cycles++;
         end
-        if (done && cycles < 100) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL gains for K %0d and G %0d: done after %0d cycles", k_eighths, gain, cycles);
-        end
+        tally(done && cycles < 100,
+              $sformatf("gains for K %0d and G %0d: done after %0d cycles", k_eighths, gain, cycles));
     endtask
 
     initial begin
@@ -75,7 +65,7 @@ module gain_scale_tb;
         expect_digits("KP at K 112, G 40", kp, {2'b01, 5'd12, 5'd13});
         expect_digits("KI at K 112, G 40", ki, {2'b01, 5'd7, 5'd9});
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

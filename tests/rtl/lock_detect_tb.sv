@@ -14,28 +14,13 @@ module lock_detect_tb;
 
     always #12.5 clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
 
     task automatic expect_lock(input string name, input logic expected);
-        if (locked === expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: locked %b, expected %b", name, locked, expected);
-        end
+        tally(locked === expected, $sformatf("%s: locked %b, expected %b", name, locked, expected));
     endtask
 
-    // words in eighths of a step
-    task automatic words(input int value, input int count, input logic word_valid = 1'b1);
-        repeat (count) begin
-            @(negedge clk);
-            error = 13'(value);
-            valid = word_valid;
-            @(posedge clk);
-            #1;
-        end
-    endtask
+    `include "words.svh"
 
     initial begin
         rst_n = 1'b0;
@@ -80,7 +65,7 @@ module lock_detect_tb;
         words(-129, 1);
         expect_lock("fourth word outside", 1'b0);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -76,8 +76,8 @@ module loop_filter_tb;
 
     always #12.5 clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
+
     int up_count = 0;
     int down_count = 0;
     int last_measured = -1;
@@ -93,25 +93,7 @@ module loop_filter_tb;
         end
     end
 
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
-    endtask
-
-    // error in eighths of a step for a number of reference cycles
-    task automatic apply(input int value, input int cycles, input logic word_valid = 1'b1);
-        repeat (cycles) begin
-            @(negedge clk);
-            error = 13'(value);
-            valid = word_valid;
-            @(posedge clk);
-            #1;
-        end
-    endtask
+    `include "words.svh"
 
     initial begin
         rst_n = 1'b0;
@@ -124,7 +106,7 @@ module loop_filter_tb;
 
         // Six steps late (DCO fast). Integral 128 * 65536 - 576 * 48 = 8360960,
         // code (8360960 - 10240 * 48 + 32768) >> 16 = 120.
-        apply(48, 1);
+        words(48, 1);
         expect_value("kick, added digits", int'(code), 120);
 
         // (8388608 - 768 * 48 - 12288 * 48 + 32768) >> 16 = 118
@@ -134,26 +116,26 @@ module loop_filter_tb;
         expect_value("kick, sign 10 as none", int'(code_one), 122);
 
         // error gone: (8360960 + 32768) >> 16 = 128, (8351744 + 32768) >> 16 = 127
-        apply(0, 1);
+        words(0, 1);
         expect_value("integral after kick", int'(code), 128);
         expect_value("integral after kick, subtracted", int'(code_sub), 127);
 
         // dropped words and a stopped filter hold the code
-        apply(800, 3, 1'b0);
+        words(800, 3, 1'b0);
         expect_value("hold on invalid", int'(code), 128);
         run = 1'b0;
-        apply(800, 3);
+        words(800, 3);
         expect_value("hold while stopped", int'(code), 128);
         run = 1'b1;
-        apply(0, 1);
+        words(0, 1);
 
         // DCO slow by 100 steps: 460800 a cycle from 8360960 passes 256 codes on the
         // 19th cycle (17116160), band down and 17116160 - 70 * 65536 = 12528640 left.
-        apply(-800, 18);
+        words(-800, 18);
         expect_value("band before carry down", int'(band), 64);
-        apply(-800, 1);
+        words(-800, 1);
         expect_value("band after carry down", int'(band), 63);
-        apply(0, 1);
+        words(0, 1);
         expect_value("code after carry down", int'(code), 191);
 
         // the bottom band clipped at 2^24 - 1 instead
@@ -164,11 +146,11 @@ module loop_filter_tb;
         // take the integral to 11145664. The settled step is
         // (17116160 - 11145664 + 32768) >> 16 = 91 codes, refreshed only after the
         // 64th word of the second run.
-        apply(32, 10);
-        apply(33, 1);
-        apply(32, 63);
+        words(32, 10);
+        words(33, 1);
+        words(32, 63);
         expect_value("no refresh before 64 quiet words", down_count, 0);
-        apply(32, 1);
+        words(32, 1);
         @(posedge clk);
         #1;
         expect_value("step down refreshed", down_count, 1);
@@ -177,15 +159,15 @@ module loop_filter_tb;
 
         // DCO fast: from 11145664 the 25th cycle at -460800 gives -374336, band up
         // and -374336 + 90 * 65536 = 5523904 left, code (5523904 + 32768) >> 16 = 84.
-        apply(800, 24);
+        words(800, 24);
         expect_value("band before carry up", int'(band), 63);
-        apply(800, 1);
+        words(800, 1);
         expect_value("band after carry up", int'(band), 64);
-        apply(0, 1);
+        words(0, 1);
         expect_value("code after carry up", int'(code), 84);
 
         // settled at once: 5523904 + 374336 is exactly 90 codes
-        apply(0, 63);
+        words(0, 63);
         @(posedge clk);
         #1;
         expect_value("step up refreshed", up_count, 1);
@@ -207,25 +189,25 @@ module loop_filter_tb;
         expect_value("loaded code", int'(code), 100);
 
         // (100 * 65536 - 576 * 8 - 10240 * 8 + 32768) >> 16 = 99
-        apply(8, 1);
+        words(8, 1);
         expect_value("one step from the load", int'(code), 99);
 
         // Integral 6549392 + 576 * 40 = 6572432, code with the kick
         // (6572432 + 10240 * 40 + 32768) >> 16 = 107, integrator alone 100.
-        apply(-40, 1);
+        words(-40, 1);
         expect_value("kick before the hold", int'(code), 107);
         expect_value("integrator code", int'(settled), 100);
 
         // a settled hold drops the kick and ignores the words
         run    = 1'b0;
         settle = 1'b1;
-        apply(400, 3);
+        words(400, 3);
         expect_value("settled hold", int'(code), 100);
         expect_value("integrator held", int'(settled), 100);
         settle = 1'b0;
         run    = 1'b1;
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

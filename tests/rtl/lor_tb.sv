@@ -47,8 +47,7 @@ module lor_tb;
         end
     end
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
 
     // lor after the last edge: the falling divider edge that takes the count,
     // half a divider cycle to the second stage, then one rising edge more than
@@ -56,15 +55,6 @@ module lor_tb;
     // 27 ns with two, with this bench's phases.
     localparam real FAST_LOR = 52.4;
     localparam real SLOW_LOR = 109.9;
-
-    task automatic expect_value(input string name, input real actual, input real low, input real high);
-        if (actual >= low && actual <= high) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0.2f, expected %0.2f to %0.2f", name, actual, low, high);
-        end
-    endtask
 
     realtime last_ref;
     realtime lor_rise;
@@ -92,7 +82,7 @@ module lor_tb;
         // tracking, reference present
         lor_rises = 0;
         repeat (30) @(posedge ref_clk);
-        expect_value("no lor with the reference present", lor_rises, 0, 0);
+        expect_range("no lor with the reference present", lor_rises, 0, 0);
 
         // Stop after an edge. The first missing edge is 25 ns later. Its toggle
         // would have been seen through the synchroniser on the second divider
@@ -102,9 +92,9 @@ module lor_tb;
         #1;
         ref_on = 1'b0;
         #200;
-        expect_value("lor after the first missing edge (ns)", lor_rise - (last_ref + 25.0), 75.1, 75.3);
-        expect_value("hold set without a reference edge", hold, 1, 1);
-        expect_value("no reference edge since the stop (ns)", $realtime - last_ref, 200, 202);
+        expect_range("lor after the first missing edge (ns)", lor_rise - (last_ref + 25.0), 75.1, 75.3);
+        expect_range("hold set without a reference edge", hold, 1, 1);
+        expect_range("no reference edge since the stop (ns)", $realtime - last_ref, 200, 202);
 
         // return: lor clears, the hold waits for eight good words
         edges_after_lor = 0;
@@ -112,7 +102,7 @@ module lor_tb;
         wait (!lor);
         edges_after_lor = 0;
         wait (!hold);
-        expect_value("edges with lor low before the release", edges_after_lor, 8, 8);
+        expect_range("edges with lor low before the release", edges_after_lor, 8, 8);
 
         // words without done count as missing edges
         repeat (10) @(posedge ref_clk);
@@ -120,7 +110,7 @@ module lor_tb;
         done_on = 1'b0;
         lor_rise = 0;
         #150;
-        expect_value("lor from words without done", lor, 1, 1);
+        expect_range("lor from words without done", lor, 1, 1);
         done_on = 1'b1;
         wait (!hold);
 
@@ -133,24 +123,24 @@ module lor_tb;
         repeat (4) @(posedge ref_clk);
         lor_rises = 0;
         repeat (40) @(posedge ref_clk);
-        expect_value("no lor, divider at 2.5 times", lor_rises, 0, 0);
+        expect_range("no lor, divider at 2.5 times", lor_rises, 0, 0);
         timeout  = 4'd8;
         div_half = 6.6;
         repeat (4) @(posedge ref_clk);
         lor_rises = 0;
         repeat (40) @(posedge ref_clk);
-        expect_value("no lor, divider at 1.9 times", lor_rises, 0, 0);
+        expect_range("no lor, divider at 1.9 times", lor_rises, 0, 0);
         timeout  = 4'd6;
         div_half = 31.25;
         repeat (4) @(posedge ref_clk);
         lor_rises = 0;
         repeat (40) @(posedge ref_clk);
-        expect_value("no lor, divider at 0.4 times", lor_rises, 0, 0);
+        expect_range("no lor, divider at 0.4 times", lor_rises, 0, 0);
         div_half = 80.0;
         repeat (4) @(posedge ref_clk);
         lor_rises = 0;
         repeat (40) @(posedge ref_clk);
-        expect_value("no lor, six or seven edges a divider cycle", lor_rises, 0, 0);
+        expect_range("no lor, six or seven edges a divider cycle", lor_rises, 0, 0);
 
         timeout  = 4'd12;
         div_half = 5.0;
@@ -158,8 +148,8 @@ module lor_tb;
         #1;
         ref_on = 1'b0;
         #200;
-        expect_value("lor before tracking, divider at 2.5 times", lor, 1, 1);
-        expect_value("lor after the last edge, 2.5 times (ns)", lor_rise - last_ref, FAST_LOR - 0.1, FAST_LOR + 0.1);
+        expect_range("lor before tracking, divider at 2.5 times", lor, 1, 1);
+        expect_range("lor after the last edge, 2.5 times (ns)", lor_rise - last_ref, FAST_LOR - 0.1, FAST_LOR + 0.1);
         ref_on = 1'b1;
         wait (!lor);
 
@@ -169,15 +159,15 @@ module lor_tb;
         #1;
         ref_on = 1'b0;
         #200;
-        expect_value("lor before tracking, divider at 0.93 times", lor, 1, 1);
-        expect_value("lor after the last edge, 0.93 times (ns)", lor_rise - last_ref, SLOW_LOR - 0.1, SLOW_LOR + 0.1);
+        expect_range("lor before tracking, divider at 0.93 times", lor, 1, 1);
+        expect_range("lor after the last edge, 0.93 times (ns)", lor_rise - last_ref, SLOW_LOR - 0.1, SLOW_LOR + 0.1);
 
         // disarmed
         armed = 1'b0;
         #100;
-        expect_value("lor clears when disarmed", lor, 0, 0);
+        expect_range("lor clears when disarmed", lor, 0, 0);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

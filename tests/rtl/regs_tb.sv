@@ -4,7 +4,7 @@
 // writes that are refused
 module regs_tb;
 
-    logic        clk = 1'b0;
+    logic        ref_clk = 1'b0;
     logic        rst_n;
     logic        bus_write = 1'b0;
     logic [2:0]  bus_addr = '0;
@@ -47,40 +47,17 @@ module regs_tb;
     logic [1:0]  cal_fail = 2'd2;
     logic [3:0]  state = 4'd7;
 
-    codelock_regs dut (.*);
+    codelock_regs dut (.clk (ref_clk), .*);
 
-    always #12.5 clk = ~clk;
+    always #12.5 ref_clk = ~ref_clk;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic write(input logic [2:0] address, input logic [31:0] data);
-        @(negedge clk);
-        bus_write = 1'b1;
-        bus_addr  = address;
-        bus_wdata = data;
-        @(negedge clk);
-        bus_write = 1'b0;
-    endtask
+    `include "checks.svh"
+    `include "bus.svh"
 
     task automatic expect_read(input string name, input logic [2:0] address, input logic [31:0] expected);
         bus_addr = address;
         #1;
-        if (bus_rdata === expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: read %h, expected %h", name, bus_rdata, expected);
-        end
-    endtask
-
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
+        tally(bus_rdata === expected, $sformatf("%s: read %h, expected %h", name, bus_rdata, expected));
     endtask
 
     initial begin
@@ -144,7 +121,7 @@ module regs_tb;
         expect_value("code kept", int'(code_set), 66);
 
         // calibration loads
-        @(negedge clk);
+        @(negedge ref_clk);
         gain_load      = 1'b1;
         kp_load        = 12'h123;
         ki_load        = 12'h456;
@@ -156,7 +133,7 @@ module regs_tb;
         dco_gain_value = 8'd60;
         step_up_load   = 1'b1;
         step_up_value  = 8'd77;
-        @(negedge clk);
+        @(negedge ref_clk);
         {gain_load, norm_load, dco_gain_load, step_up_load} = '0;
         expect_read("GAIN loaded", 3'd1, 32'h0045_6123);
         expect_read("NORM loaded", 3'd5, {3'd0, 3'd2, 8'd60, 9'd170, 9'd88});
@@ -165,7 +142,7 @@ module regs_tb;
         // unused address
         expect_read("address 7", 3'd7, 32'h0);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

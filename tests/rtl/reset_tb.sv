@@ -21,28 +21,19 @@ module reset_tb;
         .dac_out (dac_out)
     );
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
+
     int held;
 
     task automatic expect_known(input string name);
-        if (!$isunknown(dac_out)) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: output %b at %0t", name, dac_out, $time);
-        end
+        tally(!$isunknown(dac_out), $sformatf("%s: output %b at %0t", name, dac_out, $time));
     endtask
 
-    task automatic expect_value(input string name, input int band, input int code,
-                                input logic [1:0] flags = 2'b00);
-        if (dac_out === {flags, 7'(band), 8'(code)}) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: inside %b valid %b band %0d code %0d, expected %b, %0d and %0d",
-                     name, dac_out[16], dac_out[15], dac_out[14:8], dac_out[7:0], flags, band, code);
-        end
+    task automatic expect_output(input string name, input int band, input int code,
+                                 input logic [1:0] flags = 2'b00);
+        tally(dac_out === {flags, 7'(band), 8'(code)},
+              $sformatf("%s: inside %b valid %b band %0d code %0d, expected %b, %0d and %0d",
+                        name, dac_out[16], dac_out[15], dac_out[14:8], dac_out[7:0], flags, band, code));
     endtask
 
     always #12.5 ref_clk = ~ref_clk;
@@ -52,11 +43,11 @@ module reset_tb;
         rst_n = 1'b0;
         #1;
         expect_known("reset without clock");
-        expect_value("preset without clock", 37, 128);
+        expect_output("preset without clock", 37, 128);
 
         repeat (3) @(posedge ref_clk);
         #1;
-        expect_value("preset under unknown inputs", 37, 128);
+        expect_output("preset under unknown inputs", 37, 128);
 
         // fourteen fine ones against a D of 20 steps: +6 steps
         @(negedge ref_clk);
@@ -73,11 +64,11 @@ module reset_tb;
             #1;
             expect_known($sformatf("known in cycle %0d", cycle));
             if (cycle == 1)
-                expect_value("preset before the first word", 37, 128);
+                expect_output("preset before the first word", 37, 128);
             if (cycle == 2)
-                expect_value("first update", 37, 117, 2'b11);
+                expect_output("first update", 37, 117, 2'b11);
             if (cycle == 3)
-                expect_value("second update", 37, 116, 2'b11);
+                expect_output("second update", 37, 116, 2'b11);
         end
 
         // a word without done holds the code and clears both flags
@@ -89,7 +80,7 @@ module reset_tb;
         held = int'(dac_out[7:0]);
         @(posedge ref_clk);
         #1;
-        expect_value("word without done", 37, held, 2'b00);
+        expect_output("word without done", 37, held, 2'b00);
         @(negedge ref_clk);
         #2;
         done = 1'b1;
@@ -97,20 +88,16 @@ module reset_tb;
         @(posedge ref_clk);
         @(posedge ref_clk);
         #1;
-        if (dac_out[16:15] === 2'b01) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL end word: flags %b, expected valid outside the vernier", dac_out[16:15]);
-        end
+        tally(dac_out[16:15] === 2'b01,
+              $sformatf("end word: flags %b, expected valid outside the vernier", dac_out[16:15]));
 
         // reasserted mid-cycle, away from any edge
         #5;
         rst_n = 1'b0;
         #1;
-        expect_value("asynchronous reassertion", 37, 128);
+        expect_output("asynchronous reassertion", 37, 128);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -39,17 +39,7 @@ module seq_pull_in_tb;
 
     always #12.5 clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
-    endtask
+    `include "checks.svh"
 
     // one word a cycle, with the integrator's code stepping by drift every eight words
     task automatic words(input int error, input int count, input int drift = 0);
@@ -125,7 +115,7 @@ module seq_pull_in_tb;
         expect_value("filter stopped", int'(filter_run), 0);
         expect_value("code held at the integrator", int'(filter_settle), 1);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -83,17 +83,7 @@ module seq_restart_tb;
         end
     end
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
-    endtask
+    `include "checks.svh"
 
     // waits up to a number of cycles for a state
     task automatic reach(input logic [3:0] wanted, input int limit);
@@ -105,8 +95,8 @@ module seq_restart_tb;
     // A restart that never comes would leave a wait below hanging.
     initial begin
         #50000;
-        $display("FAIL stopped after 50 us");
-        $display("TESTS %0d %0d", passed, failed + 1);
+        tally(1'b0, "stopped after 50 us");
+        report();
         $finish;
     end
 
@@ -180,7 +170,7 @@ module seq_restart_tb;
         expect_value("enabled again: tracks", int'(state), int'(TRACK));
         expect_value("enabled again: one more search", searches, searches_before + 1);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -11,25 +11,13 @@ module seq_tb;
     logic        bus_write = 1'b0;
     logic [2:0]  bus_addr = '0;
     logic [31:0] bus_wdata = '0;
-    logic [31:0] bus_rdata;
     logic        bias_ok = 1'b0;
-    logic        bias_en;
-    logic        dco_en;
-    logic        out_en;
-    logic [4:0]  ratio;
-    logic [6:0]  band;
-    logic [7:0]  code;
-    logic [1:0]  tdc_cal;
     logic [7:0]  coarse = 8'b1110_0001;
     logic [39:0] fine = 40'h0_000f_ffff;
     logic [1:0]  div_s = 2'b00;
     logic        done = 1'b1;
-    logic        locked;
-    logic        lor;
-    logic [1:0]  cal_fail;
-    logic [3:0]  state;
 
-    codelock_ctrl dut (.*);
+    `include "ctrl_outputs.svh"
 
     always #12.5 ref_clk = ~ref_clk;
 
@@ -46,26 +34,8 @@ module seq_tb;
             div_clk = ~div_clk;
     end
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
-    endtask
-
-    task automatic write(input logic [2:0] address, input logic [31:0] data);
-        @(negedge ref_clk);
-        bus_write = 1'b1;
-        bus_addr  = address;
-        bus_wdata = data;
-        @(negedge ref_clk);
-        bus_write = 1'b0;
-    endtask
+    `include "checks.svh"
+    `include "bus.svh"
 
     // length of every low stretch of dco_en after the first start, in reference cycles
     int parks = 0;
@@ -137,7 +107,7 @@ module seq_tb;
         expect_value("one park before the start", parks, 1);
         expect_value("no cal_fail", int'(cal_fail), 0);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -3,70 +3,22 @@
 // Calibration runs through codelock_tdc_norm with known words
 module tdc_cal_tb;
 
-    logic               clk = 1'b1;
-    logic               rst_n = 1'b1;
-    logic [7:0]         coarse = '0;
-    logic [39:0]        fine = '0;
-    logic [1:0]         div_s = '0;
-    logic               done = 1'b0;
-    logic [8:0]         d_cal = 9'd160;
-    logic [8:0]         k_cal = 9'd136;
-    logic [2:0]         zero_octant = 3'd0;
-    logic [1:0]         cal_mode = 2'b00;
-    logic               cal_start = 1'b0;
-    logic signed [12:0] error;
-    logic               valid;
-    logic               in_vernier;
-    logic [8:0]         measured_d;
-    logic [8:0]         measured_k;
-    logic [2:0]         measured_zero;
-    logic               cal_done;
-    logic               cal_valid;
-
-    codelock_tdc_norm dut (.*);
+    `include "tdc_norm_harness.svh"
+    `include "checks.svh"
 
     localparam logic [1:0] D  = 2'b01;
     localparam logic [1:0] K1 = 2'b10;
     localparam logic [1:0] K2 = 2'b11;
 
-    int passed = 0;
-    int failed = 0;
-
-    function automatic logic [7:0] ring(input int octant);
-        logic [7:0] word = '0;
-        for (int i = 0; i < 4; i++)
-            word[(octant - i + 8) % 8] = 1'b1;
-        return word;
-    endfunction
-
-    task automatic fresh();
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
-    endtask
-
-    task automatic take_word();
-        clk = 1'b0;
-        #1;
-        clk = 1'b1;
-        #1;
-    endtask
-
-    // A run is started one word ahead, which it does not take. Its words read
-    // `ones` fine ones, the first `extra` of them one more, and the samplers read
-    // `octant`, the first `others` of them `other`.
+    // A run's words read `ones` fine ones, the first `extra` of them one more, and
+    // the samplers read `octant`, the first `others` of them `other`.
     task automatic run(input logic [1:0] mode, input int ones, input int extra, input int octant,
                        input int other = 0, input int others = 0, input int words = 16,
                        input int without_done = 0);
-        cal_mode  = mode;
-        cal_start = 1'b1;
-        coarse    = ring(3);
-        fine      = '1;
-        done      = 1'b1;
-        #1;
-        take_word();
-        cal_start = 1'b0;
+        coarse = ring(3);
+        fine   = '1;
+        done   = 1'b1;
+        start_run(mode);
         for (int i = 0; i < without_done + words; i++) begin
             int n = i - without_done;
             coarse = ring(n >= 0 && n < others ? other : octant);
@@ -75,9 +27,7 @@ module tdc_cal_tb;
             #1;
             take_word();
         end
-        cal_mode = 2'b00;
-        done     = 1'b0;
-        #1;
+        end_run();
     endtask
 
     // one more cycle for the results to land
@@ -88,20 +38,16 @@ module tdc_cal_tb;
 
     task automatic expect_result(input string name, input logic expected_done, input logic expected_valid,
                                  input int expected_d, input int expected_k, input int expected_zero);
-        if (cal_done === expected_done && cal_valid === expected_valid && int'(measured_d) == expected_d &&
-            int'(measured_k) == expected_k && int'(measured_zero) == expected_zero) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: done %b valid %b D %0d K %0d zero %0d, expected %b %b %0d %0d %0d", name,
-                     cal_done, cal_valid, measured_d, measured_k, measured_zero, expected_done,
-                     expected_valid, expected_d, expected_k, expected_zero);
-        end
+        tally(cal_done === expected_done && cal_valid === expected_valid && int'(measured_d) == expected_d &&
+              int'(measured_k) == expected_k && int'(measured_zero) == expected_zero,
+              $sformatf("%s: done %b valid %b D %0d K %0d zero %0d, expected %b %b %0d %0d %0d", name,
+                        cal_done, cal_valid, measured_d, measured_k, measured_zero, expected_done,
+                        expected_valid, expected_d, expected_k, expected_zero));
     endtask
 
     initial begin
         // design defaults until a calibration lands
-        fresh();
+        reset_decoder();
         expect_result("defaults after reset", 1'b0, 1'b0, 160, 136, 0);
 
         // D 20.5 steps at octant 1, K1 10 and K2 21 (K 11, route offset -1)
@@ -117,7 +63,7 @@ module tdc_cal_tb;
         expect_result("known words", 1'b1, 1'b1, 164, 88, 1);
 
         // means with fractions, rounded half up
-        fresh();
+        reset_decoder();
         run(K2, 21, 12, 3);
         run(D, 20, 1, 6);
         run(K1, 10, 8, 3);
@@ -125,7 +71,7 @@ module tdc_cal_tb;
         expect_result("fractions, any order", 1'b1, 1'b1, 161, 90, 6);
 
         // the zero octant by majority over two neighbours, across the wrap
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 0, 7, 6);
         run(K1, 10, 0, 3);
         run(K2, 21, 0, 3);
@@ -133,7 +79,7 @@ module tdc_cal_tb;
         expect_result("zero octant across the wrap", 1'b1, 1'b1, 160, 88, 0);
 
         // K2 over four spacings instead of two: a factor of two in K
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1);
         run(K1, 9, 0, 3);
         run(K2, 33, 0, 3);
@@ -141,7 +87,7 @@ module tdc_cal_tb;
         expect_result("K2 word over four spacings", 1'b1, 1'b0, 160, 136, 0);
 
         // K1 and K2 swapped, K negative
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1);
         run(K1, 21, 0, 3);
         run(K2, 10, 0, 3);
@@ -149,7 +95,7 @@ module tdc_cal_tb;
         expect_result("K1 and K2 swapped", 1'b1, 1'b0, 160, 136, 0);
 
         // K below 4 steps, with a plausible offset
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1);
         run(K1, 3, 0, 3);
         run(K2, 6, 0, 3);
@@ -157,13 +103,13 @@ module tdc_cal_tb;
         expect_result("K of 3 steps", 1'b1, 1'b0, 160, 136, 0);
 
         // D words at the late end of the vernier, K2 words at the early end
-        fresh();
+        reset_decoder();
         run(D, 0, 8, 1);
         run(K1, 10, 0, 3);
         run(K2, 21, 0, 3);
         settle();
         expect_result("D word at the late end", 1'b1, 1'b0, 160, 136, 0);
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1);
         run(K1, 20, 0, 3);
         run(K2, 40, 0, 3);
@@ -171,7 +117,7 @@ module tdc_cal_tb;
         expect_result("K2 word at the early end", 1'b1, 1'b0, 160, 136, 0);
 
         // D words that disagree on the octant by more than one
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1, 4, 4);
         run(K1, 10, 0, 3);
         run(K2, 21, 0, 3);
@@ -179,7 +125,7 @@ module tdc_cal_tb;
         expect_result("D octants apart", 1'b1, 1'b0, 160, 136, 0);
 
         // a run with fifteen words: never finishes
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1);
         run(K1, 10, 0, 3, 0, 0, 15);
         run(K2, 21, 0, 3);
@@ -187,7 +133,7 @@ module tdc_cal_tb;
         expect_result("fifteen K1 words", 1'b0, 1'b0, 160, 136, 0);
 
         // words without done are skipped, not counted
-        fresh();
+        reset_decoder();
         run(D, 20, 0, 1, 0, 0, 16, 3);
         run(K1, 10, 0, 3);
         run(K2, 21, 0, 3);
@@ -199,13 +145,8 @@ module tdc_cal_tb;
         run(K2, 33, 0, 3);
         settle();
         expect_result("failed recalibration keeps the values", 1'b1, 1'b0, 160, 88, 1);
-        cal_mode  = K1;
-        cal_start = 1'b1;
-        #1;
-        take_word();
-        cal_start = 1'b0;
-        cal_mode  = 2'b00;
-        #1;
+        start_run(K1);
+        end_run();
         expect_result("new run clears the flags", 1'b0, 1'b0, 160, 88, 1);
         run(K1, 10, 0, 3);
         run(K2, 22, 0, 3);
@@ -213,19 +154,11 @@ module tdc_cal_tb;
         expect_result("recalibrated K", 1'b1, 1'b1, 160, 96, 1);
 
         // a start in normal mode starts nothing
-        fresh();
-        cal_start = 1'b1;
-        #1;
-        take_word();
-        cal_start = 1'b0;
-        if (dut.cal.collecting === 1'b0) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL start in normal mode began a run");
-        end
+        reset_decoder();
+        start_run(2'b00);
+        tally(norm.cal.collecting === 1'b0, "start in normal mode began a run");
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 

@@ -3,52 +3,8 @@
 // Known words through codelock_tdc_norm
 module tdc_norm_tb;
 
-    logic               clk = 1'b1;
-    logic               rst_n = 1'b1;
-    logic [7:0]         coarse = '0;
-    logic [39:0]        fine = '0;
-    logic [1:0]         div_s = '0;
-    logic               done = 1'b0;
-    logic [8:0]         d_cal = 9'd160;
-    logic [8:0]         k_cal = 9'd136;
-    logic [2:0]         zero_octant = 3'd0;
-    logic [1:0]         cal_mode = 2'b00;
-    logic               cal_start = 1'b0;
-    logic signed [12:0] error;
-    logic               valid;
-    logic               in_vernier;
-    logic [8:0]         measured_d;
-    logic [8:0]         measured_k;
-    logic [2:0]         measured_zero;
-    logic               cal_done;
-    logic               cal_valid;
-
-    codelock_tdc_norm dut (.*);
-
-    int passed = 0;
-    int failed = 0;
-
-    // the samplers' word when p[octant] rose last
-    function automatic logic [7:0] ring(input int octant);
-        logic [7:0] word = '0;
-        for (int i = 0; i < 4; i++)
-            word[(octant - i + 8) % 8] = 1'b1;
-        return word;
-    endfunction
-
-    task automatic fresh();
-        rst_n = 1'b0;
-        #1;
-        rst_n = 1'b1;
-        #1;
-    endtask
-
-    task automatic take_word();
-        clk = 1'b0;
-        #1;
-        clk = 1'b1;
-        #1;
-    endtask
+    `include "tdc_norm_harness.svh"
+    `include "checks.svh"
 
     task automatic apply(input int octant, input int ones, input logic [1:0] div_value,
                          input logic word_done = 1'b1);
@@ -59,41 +15,19 @@ module tdc_norm_tb;
         #1;
     endtask
 
-    task automatic expect_value(input string name, input int actual, input int expected);
-        if (actual == expected) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
-        end
-    endtask
-
-    // Fine bits set, counted one by one: Icarus's $countones reads uninitialised
-    // memory when it is called from procedural code.
-    function automatic int fine_ones(input logic [39:0] word);
-        int total = 0;
-        for (int i = 0; i < 40; i++)
-            total += int'(word[i]);
-        return total;
-    endfunction
-
     task automatic expect_word(input string name, input int expected_error, input logic expected_valid,
                                input logic expected_inside);
-        if (valid === expected_valid && in_vernier === expected_inside &&
-            (!expected_valid || int'(error) == expected_error)) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: coarse %b, %0d fine ones, div_s %b, done %b -> error %0d valid %b inside %b, expected %0d, %b and %b",
-                     name, coarse, fine_ones(fine), div_s, done, error, valid, in_vernier,
-                     expected_error, expected_valid, expected_inside);
-        end
+        tally(valid === expected_valid && in_vernier === expected_inside &&
+              (!expected_valid || int'(error) == expected_error),
+              $sformatf("%s: coarse %b, %0d fine ones, div_s %b, done %b -> error %0d valid %b inside %b, expected %0d, %b and %b",
+                        name, coarse, fine_ones(fine), div_s, done, error, valid, in_vernier,
+                        expected_error, expected_valid, expected_inside));
     endtask
 
     // one word from reset
     task automatic first_word(input string name, input int octant, input int ones,
                               input logic [1:0] div_value, input int expected);
-        fresh();
+        reset_decoder();
         apply(octant, ones, div_value);
         expect_word(name, expected, 1'b1, ones != 0 && ones != 40);
     endtask
@@ -148,7 +82,7 @@ module tdc_norm_tb;
         first_word("K of 12.5 steps, late four spacings", 4, 0, 2'b01, 400);
         first_word("K of 12.5 steps, saturated", 1, 0, 2'b10, 800);
         k_cal = 9'd136;
-        fresh();
+        reset_decoder();
         coarse = 8'b0000_1011;
         fine   = '0;
         div_s  = 2'b01;
@@ -160,7 +94,7 @@ module tdc_norm_tb;
         expect_word("fine bubble counts its ones", 64, 1'b1, 1'b1);
 
         // words without done, and words in a calibration mode
-        fresh();
+        reset_decoder();
         apply(0, 20, 2'b00, 1'b0);
         expect_word("no done", 0, 1'b0, 1'b1);
         apply(0, 0, 2'b00, 1'b0);
@@ -171,12 +105,12 @@ module tdc_norm_tb;
         cal_mode = 2'b00;
 
         // late out to beyond a period and back, one spacing a word
-        fresh();
+        reset_decoder();
         step("lock", 0, 20, 2'b00, 0);
         step("late 1", 1, 0, 2'b00, 160);
         step("late 2", 2, 0, 2'b01, 272);
         step("late 3", 3, 0, 2'b01, 408);
-        expect_value("an end word tracks its coarse error", int'(dut.last_track), 408);
+        expect_value("an end word tracks its coarse error", int'(norm.last_track), 408);
         step("late 4", 4, 0, 2'b11, 544);
         step("late 5", 5, 0, 2'b11, 680);
         step("late 6", 6, 0, 2'b11, 816);
@@ -184,22 +118,22 @@ module tdc_norm_tb;
         step("late 8", 0, 0, 2'b11, 1088);
         step("late 9", 1, 0, 2'b11, 1088);
         step("late 10, window wraps", 2, 0, 2'b11, 1088);
-        expect_value("one slip late", int'(dut.periods), 1);
+        expect_value("one slip late", int'(norm.periods), 1);
         for (int s = 11; s <= 50; s++)
             step($sformatf("late %0d", s), s % 8, 0, 2'b11, 1088);
-        expect_value("six slips late", int'(dut.periods), 6);
+        expect_value("six slips late", int'(norm.periods), 6);
         for (int s = 49; s >= 2; s--)
             step($sformatf("back to %0d", s), s % 8, 0, 2'b11, s >= 8 ? 1088 : s * 136);
-        expect_value("slips unwound", int'(dut.periods), 0);
+        expect_value("slips unwound", int'(norm.periods), 0);
         step("back inside", 0, 18, 2'b01, 16);
 
         // the count saturates at seven periods
         for (int s = 3; s <= 80; s++)
             step($sformatf("far late %0d", s), s % 8, 0, 2'b11, s >= 8 ? 1088 : s * 136);
-        expect_value("slips saturate", int'(dut.periods), 7);
+        expect_value("slips saturate", int'(norm.periods), 7);
 
         // early out to beyond a period
-        fresh();
+        reset_decoder();
         step("lock", 0, 20, 2'b00, 0);
         step("early 1", 7, 40, 2'b00, -160);
         step("early 2", 6, 40, 2'b00, -272);
@@ -208,39 +142,39 @@ module tdc_norm_tb;
         step("early 5", 3, 40, 2'b00, -680);
         step("early 6", 2, 40, 2'b00, -816);
         step("early 7, window wraps", 1, 40, 2'b00, -952);
-        expect_value("one slip early", int'(dut.periods), -1);
+        expect_value("one slip early", int'(norm.periods), -1);
         step("early 8", 0, 40, 2'b00, -1088);
         for (int e = 9; e <= 15; e++)
             step($sformatf("early %0d", e), (8 - e % 8) % 8, 40, 2'b00, -1088);
-        expect_value("two slips early", int'(dut.periods), -2);
+        expect_value("two slips early", int'(norm.periods), -2);
 
         // a late end contradicts an early count: the count clears, the error is late
         step("late end after early slips", 3, 0, 2'b01, 408);
-        expect_value("count cleared by the end's sign", int'(dut.periods), 0);
+        expect_value("count cleared by the end's sign", int'(norm.periods), 0);
 
         // a slip count survives a word without done and clears on a word inside
-        fresh();
+        reset_decoder();
         step("lock", 0, 20, 2'b00, 0);
         for (int s = 1; s <= 10; s++)
             step($sformatf("out %0d", s), s % 8, 0, s < 2 ? 2'b00 : 2'b11, s < 2 ? 160 : s >= 8 ? 1088 : s * 136);
         apply(3, 0, 2'b11, 1'b0);
         expect_word("dropped beyond a period", 0, 1'b0, 1'b0);
         take_word();
-        expect_value("count kept over the dropped word", int'(dut.periods), 1);
+        expect_value("count kept over the dropped word", int'(norm.periods), 1);
         step("still beyond a period", 3, 0, 2'b11, 1088);
         step("early end with a late count", 6, 40, 2'b00, -272);
-        expect_value("count cleared by the early end", int'(dut.periods), 0);
+        expect_value("count cleared by the early end", int'(norm.periods), 0);
         step("late again", 2, 0, 2'b01, 272);
         step("and again", 3, 0, 2'b01, 408);
         step("inside", 0, 30, 2'b00, -80);
-        expect_value("count cleared inside", int'(dut.periods), 0);
+        expect_value("count cleared inside", int'(norm.periods), 0);
 
         // reset clears the state
         step("late", 4, 0, 2'b01, 544);
-        fresh();
-        expect_value("reset clears tracking", int'(dut.tracking), 0);
+        reset_decoder();
+        expect_value("reset clears tracking", int'(norm.tracking), 0);
 
-        $display("TESTS %0d %0d", passed, failed);
+        report();
         $finish;
     end
 
