@@ -25,8 +25,8 @@ PARAMETERS := PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT KP KI FRAC BAND_ST
 
 DECODER    := codelock_pkg.sv codelock_tdc_norm.sv codelock_tdc_cal.sv
 CONTROLLER := $(DECODER) codelock_loop_filter.sv codelock_regs.sv codelock_lock_detect.sv \
-              codelock_gray_count.sv codelock_lor.sv codelock_gain_scale.sv codelock_band_search.sv \
-              codelock_seq.sv codelock_ctrl.sv
+              codelock_sync.sv codelock_gray_count.sv codelock_lor.sv codelock_gain_scale.sv \
+              codelock_band_search.sv codelock_seq.sv codelock_ctrl.sv
 SOURCES    := $(CONTROLLER) codelock_cosim.sv
 TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv)) ../tests/rtl/decode_sweep.sv
 HARNESS := $(wildcard ../tests/rtl/*.svh)

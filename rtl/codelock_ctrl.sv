@@ -42,30 +42,11 @@ module codelock_ctrl (
     localparam logic [3:0] MANUAL = 4'd10;
 
     // reset release in each domain
-    logic ref_meta;
     logic ref_rst_n;
-    logic div_meta;
     logic div_rst_n;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            ref_meta  <= 1'b0;
-            ref_rst_n <= 1'b0;
-        end else begin
-            ref_meta  <= 1'b1;
-            ref_rst_n <= ref_meta;
-        end
-    end
-
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            div_meta  <= 1'b0;
-            div_rst_n <= 1'b0;
-        end else begin
-            div_meta  <= 1'b1;
-            div_rst_n <= div_meta;
-        end
-    end
+    codelock_sync ref_release (.clk (ref_clk), .rst_n, .d (1'b1), .q (ref_rst_n));
+    codelock_sync div_release (.clk (div_clk), .rst_n, .d (1'b1), .q (div_rst_n));
 
     // TDC word on the falling edge
     logic        word_done;
@@ -224,19 +205,12 @@ module codelock_ctrl (
     );
 
     // divider count into the reference domain
-    logic [3:0] gray_meta;
     logic [3:0] gray_sync;
     logic [3:0] div_count;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
-        end else begin
-            gray_meta <= div_gray;
-            gray_sync <= gray_meta;
-        end
-    end
+    codelock_sync #(.WIDTH (4)) gray_crossing (
+        .clk (ref_clk), .rst_n (ref_rst_n), .d (div_gray), .q (gray_sync)
+    );
 
     assign div_count = {gray_sync[3], ^gray_sync[3:2], ^gray_sync[3:1], ^gray_sync};
 

@@ -59,32 +59,26 @@ module codelock_lor (
     logic       toggle_last;
     logic [2:0] gray_sync;
     logic [2:0] gray_last;
-    logic       armed_meta;
-    logic       armed_sync;
-    logic       tracking_meta;
-    logic       tracking_sync;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            toggle_sync   <= 1'b0;
-            toggle_last   <= 1'b0;
-            gray_sync     <= '0;
-            gray_last     <= '0;
-            armed_meta    <= 1'b0;
-            armed_sync    <= 1'b0;
-            tracking_meta <= 1'b0;
-            tracking_sync <= 1'b0;
+            toggle_sync <= 1'b0;
+            toggle_last <= 1'b0;
+            gray_sync   <= '0;
+            gray_last   <= '0;
         end else begin
-            toggle_sync   <= toggle_meta;
-            toggle_last   <= toggle_sync;
-            gray_sync     <= gray_meta;
-            gray_last     <= gray_sync;
-            armed_meta    <= armed;
-            armed_sync    <= armed_meta;
-            tracking_meta <= tracking;
-            tracking_sync <= tracking_meta;
+            toggle_sync <= toggle_meta;
+            toggle_last <= toggle_sync;
+            gray_sync   <= gray_meta;
+            gray_last   <= gray_sync;
         end
     end
+
+    logic armed_sync;
+    logic tracking_sync;
+
+    codelock_sync armed_crossing (.clk (div_clk), .rst_n (div_rst_n), .d (armed), .q (armed_sync));
+    codelock_sync tracking_crossing (.clk (div_clk), .rst_n (div_rst_n), .d (tracking), .q (tracking_sync));
 
     // divider cycle count for the start check and the band search
     codelock_gray_count #(.WIDTH (4)) cycle_counter (
