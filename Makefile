@@ -20,6 +20,7 @@ model:
 test: all model-test
 	$(MAKE) -C meas BUILD=../$(BUILD) test
 	$(MAKE) -C rtl BUILD=../$(BUILD) test
+	bash tests/loop/run_tests.sh
 
 # loop model around the Verilated controller: unit tests, run time of a 40 us lock, and the
 # lock from enable cycle by cycle at the typical corner (hand-made development parameters)

@@ -1,5 +1,10 @@
 #!/bin/bash
 # Loop bench at the corner: the whole loop on transistors, with the controller co-simulated
+#
+# By default the co-simulation holds the decoder and the loop filter with gains that this script
+# scales. LOOP_CTRL=1 co-simulates the whole controller (codelock_ctrl) in their place: it starts
+# in tracking through its own register bus in preset mode, scales its own gains from NORM, and the
+# loop model replays the run for the comparison over its first 20 cycles.
 set -euo pipefail
 
 root=$PWD
@@ -7,6 +12,7 @@ dir=$SIGNOFF_DIR/loop
 mkdir -p "$dir"
 vdd=$SIGNOFF_VDD
 ratio=${LOOP_RATIO:-16}
+whole=${LOOP_CTRL:-0}
 ref_period=25e-9
 # The supplies rise at 0.5 ns and en at 3 ns. The ring starts at tdco, as the sequencer starts it
 # after bias_ok, once the well buffer has settled; every run checks that it has. The reference
@@ -81,6 +87,12 @@ cal_pid=$!
   done
   release
 ) &
+# The DAC bench gives the model its settling.
+dac_pid=""
+if [ "$whole" = 1 ]; then
+  bash benches/dac.sh > "$dir/dac.txt" 2> "$dir/dac.err" &
+  dac_pid=$!
+fi
 bash benches/phase_load.sh > "$dir/phase_load.txt"
 PHASE_LOAD_FF=$(value "$dir/phase_load.txt" phase_load_ff)
 PHASE_LOAD_P0_FF=$(value "$dir/phase_load.txt" phase_load_p0_ff)
@@ -96,6 +108,7 @@ if [ "$settling" = 1 ]; then
 fi
 wait $cal_pid || fail "TDC calibration bench failed"
 release
+[ -z "$dac_pid" ] || wait $dac_pid || { tail -20 "$dir/dac.err" >&2; fail "DAC bench failed"; }
 [ -z "$fit_pid" ] || wait $fit_pid || { tail -20 "$dir/fit.err" >&2; fail "stand-in fit failed"; }
 band=$(value "$dir/oper.txt" oper_band)
 oper_code=$(printf '%.0f' "$(value "$dir/oper.txt" oper_code)")
@@ -125,6 +138,23 @@ code=$((oper_code + code_offset))
 offset_mhz=$(calc "$code_offset * $gain")
 [ "$code" -le 255 ] || fail "operating code $oper_code leaves no room for the preset $code_offset codes above it"
 
+if [ "$whole" = 1 ]; then
+  # The controller scales its own gains from K and the DCO gain, which NORM takes as the phase
+  # drift of one code over a 40 MHz reference cycle in 2^-15 of a DCO period.
+  dco_gain=$(printf '%.0f' "$(calc "$gain * 1e6 * 25e-9 * 32768")")
+  [ "$dco_gain" -ge 1 ] && [ "$dco_gain" -le 255 ] || fail "DCO gain $gain MHz a code is $dco_gain in NORM units, outside 1 to 255"
+  echo "loop_dco_gain = $dco_gain"
+
+  # No carry is expected in this run, so both band steps are the filter wrapper's fixed value.
+  band_step=108
+  make -s -C rtl cosim-ctrl BUILD="$dir/build" RATIO="$ratio" PRESET_BAND="$band" PRESET_CODE="$code" \
+    D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant" DCO_GAIN="$dco_gain" \
+    BAND_STEP_UP="$band_step" BAND_STEP_DOWN="$band_step" >&2
+  cosim_name=codelock_cosim_ctrl
+  settings="RATIO=$ratio PRESET_BAND=$band PRESET_CODE=$code D_CAL=$d_cal K_CAL=$k_cal ZERO_OCTANT=$zero_octant DCO_GAIN=$dco_gain"
+  # the sequencer's TRACK state, which the controller must be in at the first reference edge
+  track_state=7
+else
 # Filter gains are scaled from their typical-corner values (0.08 MHz a code, K = 12) by the
 # measured gain and K, as the calibration will do once it is built. The proportional path
 # takes back about a quarter of an error each cycle. The code reaches the ring's frequency about
@@ -142,10 +172,13 @@ echo "loop_kp = $kp"
 echo "loop_ki = $ki"
 make -s -C rtl cosim BUILD="$dir/build" PRESET_BAND="$band" PRESET_CODE="$code" \
   D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant" KP="$kp" KI="$ki" FRAC="$frac" >&2
-cosim=$dir/build/cosim/codelock_cosim.vvp
+cosim_name=codelock_cosim
+settings="PRESET_CODE=$code D_CAL=$d_cal K_CAL=$k_cal ZERO_OCTANT=$zero_octant"
+fi
+cosim=$dir/build/cosim/$cosim_name.vvp
 [ -r "$cosim" ] || fail "no $cosim"
-for setting in PRESET_CODE="$code" D_CAL="$d_cal" K_CAL="$k_cal" ZERO_OCTANT="$zero_octant"; do
-  tr ' ' '\n' < "$dir/build/cosim/codelock_cosim.params" | grep -qx "$setting" \
+for setting in $settings; do
+  tr ' ' '\n' < "$dir/build/cosim/$cosim_name.params" | grep -qx "$setting" \
     || fail "the controller was not built with $setting"
 done
 
@@ -177,19 +210,49 @@ done > "$dir/output_loads.inc"
 echo "$ip_ports" | tr ' ' '\n' | grep -E '^(coarse[0-9]+|fine[0-9]+|div_s[01]|done)$' |
   awk '{ printf "C%s %s 0 3f\n", $1, $1 }' > "$dir/tdc_loads.inc"
 # ngspice lower-cases the path it hands to the co-simulator, so the path is relative to the run folder
-bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.inc"
+if [ "$whole" = 1 ]; then
+  bash benches/cosim_lines.sh build/cosim/codelock_cosim_ctrl.vvp "$vdd" ctrl > "$dir/cosim.inc"
+else
+  bash benches/cosim_lines.sh build/cosim/codelock_cosim.vvp "$vdd" > "$dir/cosim.inc"
+fi
 
 # Reference edges, a list in reference periods (u) with each edge shifted by the given
 # picoseconds. The control block sets the delay and the period (refdelay, refperiod) once it has
 # found the divider edge. Each edge takes 0.012 of a period, 300 ps at 40 MHz.
+# The whole controller's bus is clocked in the reference domain, so the deck gives it bus-clock
+# pulses (busclk) of its own. The first burst, before the ring starts, takes the controller out
+# of reset with the preset writes and lets it scale its gains, about 80 edges. The second, after
+# the pause and bus_gap ns ahead of the reference source, carries the enable write and the step
+# to tracking, and 0.6 ns apart its pulses fit between the divider edge and the reference at
+# N = 14.
+early_pulses=112
+late_pulses=10
+bus_spacing=0.6
+bus_gap=2
+bus_span=0
+ctrl_vectors=""
+if [ "$whole" = 1 ]; then
+  bus_span=$(calc "($late_pulses * $bus_spacing + $bus_gap) * 1e-9")
+  ctrl_vectors=" v(lor) v(locked)"
+fi
 # REFERENCE_FILE SHIFT_PS...
 reference() {
   local file=$1
   shift
-  awk -v vdd="$vdd" -v shifts="$*" 'BEGIN {
+  awk -v vdd="$vdd" -v shifts="$*" -v whole="$whole" -v early=$early_pulses -v pulses=$late_pulses \
+      -v spacing=$bus_spacing -v gap=$bus_gap 'BEGIN {
     n = split(shifts, shift, " ")
     print "Vrefdelay refdelay 0 1"
     print "Vrefperiod refperiod 0 25n"
+    if (whole == 1) {
+      printf "Vbusearly busearly 0 PULSE(0 %s 12n 50p 50p 0.95n 2n %d)\n", vdd, early
+      printf "Bbus busclk 0 V = v(busearly) + %s * pwl((time - v(refdelay)) * 1e9, -1e12, 0", vdd
+      for (k = pulses; k >= 1; k--) {
+        start = -gap - k * spacing
+        printf ",\n+ %.3f, 0, %.3f, 1, %.3f, 1, %.3f, 0", start, start + 0.05, start + spacing / 2, start + spacing / 2 + 0.05
+      }
+      printf ")\n"
+    }
     printf "Bref refsrc 0 V = %s * pwl((time - v(refdelay)) / v(refperiod), -1, 0", vdd
     for (k = 1; k <= n; k++) {
       start = (k - 1) + shift[k] * 1e-12 / 25e-9
@@ -215,7 +278,8 @@ deck() {
       -e "s|@VDD@|$vdd|g" -e "s|@HALF@|$half|g" -e "s|@TSTOP@|$tstop|" -e "s|@WARM@|$warm|g" \
       -e "s|@START_PERIODS@|$4|g" -e "s|@REF_CYCLES@|$5|" -e "s|@OFFSET_MHZ@|$offset_mhz|g" \
       -e "s|@TDCO@|$tdco|g" -e "s|@TDCO_END@|$(calc "$tdco + 0.3e-9")|" -e "s|@TDCO_EARLY@|$(calc "$tdco - 60e-9")|" -e "s|@TDCO_MID@|$(calc "$tdco - 30e-9")|" \
-      -e "s|@XTRTOL@|$xtrtol|" -e "s|@TMAX@|$tmax|" \
+      -e "s|@XTRTOL@|$xtrtol|" -e "s|@TMAX@|$tmax|" -e "s|@BUS_SPAN@|$bus_span|" \
+      -e "s|@CTRL_VECTORS@|$ctrl_vectors|g" \
       -e "s|@NAME@|$1|g" -e "s|@RATIO@|$ratio|g" benches/loop.sp > "$dir/$1.sp"
 }
 
@@ -330,6 +394,7 @@ transistors() {
   shifts=$(for n in $(seq 0 $((step_back + 3))); do
     if [ "$n" -ge $step_late ] && [ "$n" -lt $step_back ]; then echo "$quarter"; else echo 0; fi
   done)
+  echo $shifts > "$dir/tr_shifts.txt"
   reference "$dir/ref_tr.inc" $shifts
   deck tr "$root/analog/codelock_analog.spice" "$dir/ref_tr.inc" $start_periods $cycles
   TIMEFORMAT='%R %U %S'
@@ -343,6 +408,24 @@ transistors() {
     /^Transient iterations =/ { if (label != "") print label, cpu, points, $NF; label = "" }' \
     "$dir/tr.log" > "$dir/tr_profile.txt"
 
+  # The whole controller prints, at the first reference edge, the GAIN register that it computed
+  # in preset mode, the settings it holds, its state and the register writes it took.
+  if [ "$whole" = 1 ]; then
+    local gain_word writes state name want
+    gain_word=$(value "$dir/tr.log" cosim_gain) || return 1
+    writes=$(value "$dir/tr.log" cosim_writes) || return 1
+    state=$(value "$dir/tr.log" cosim_state) || return 1
+    [ "$writes" = 6 ] || { echo "loop.sh: the controller took $writes of the 6 register writes before the reference" >&2; return 1; }
+    [ "$state" = "$track_state" ] || { echo "loop.sh: the controller is in state $state at the first reference edge, not tracking ($track_state)" >&2; return 1; }
+    for name in d_cal:$d_cal k_cal:$k_cal zero_octant:$zero_octant dco_gain:$dco_gain step_up:$band_step \
+        step_down:$band_step band:$band code:$code; do
+      want=$(value "$dir/tr.log" "cosim_${name%%:*}") || return 1
+      [ "$want" = "${name#*:}" ] || { echo "loop.sh: the controller holds ${name%%:*} $want, not ${name#*:}" >&2; return 1; }
+    done
+    read -r kp ki < <(awk -v word="$gain_word" -f benches/gain_word.awk)
+    [ "$kp" -gt 0 ] && [ "$ki" -gt 0 ] || { echo "loop.sh: GAIN $gain_word gives KP $kp and KI $ki" >&2; return 1; }
+  fi
+
   local t_ref t_end bits ref_period last_edge
   t_ref=$(value "$dir/tr.log" ref_first)
   ref_period=$(value "$dir/tr.log" ref_period)
@@ -355,14 +438,21 @@ transistors() {
   "$MEAS" edges "$dir/tr.txt" --col 'v(ref)' --level "$half" --from "$(calc "$t_ref - 1e-9")" | awk '{ print $3 }' > "$dir/tr_ref_edges.txt"
   "$MEAS" edges "$dir/tr.txt" --col 'v(xip.div)' --level "$half" --from "$(calc "$t_ref - 12e-9")" | awk '{ print $3 }' > "$dir/tr_div_edges.txt"
   [ "$(wc -l < "$dir/tr_ref_edges.txt")" -gt "$last_edge" ] || { echo "loop.sh: fewer than $((last_edge + 1)) reference edges in the transistor run" >&2; return 1; }
+  # The whole controller's lor pin goes in a fifth column.
+  local flag_bits='v(valid),v(inside)'
+  [ "$whole" = 0 ] || flag_bits='v(valid),v(inside),v(lor)'
   : > "$dir/tr_cycles.txt"
   local edge t_code word flags
   for edge in $(seq 0 "$last_edge"); do
     t_code=$(calc "$t_ref + ($edge + 1) * $ref_period + 5e-9")
     word=$("$MEAS" word "$dir/tr.txt" --bits "$bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
-    flags=$("$MEAS" word "$dir/tr.txt" --bits 'v(valid),v(inside)' --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
+    flags=$("$MEAS" word "$dir/tr.txt" --bits "$flag_bits" --level "$half" --at "$t_code" | awk '$1 == "word" { print $3 }')
     [ -n "$word" ] && [ -n "$flags" ] || { echo "loop.sh: no code after reference edge $edge" >&2; return 1; }
-    echo "$edge $word $(( flags >> 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
+    if [ "$whole" = 1 ]; then
+      echo "$edge $word $(( (flags >> 2) & 1 )) $(( (flags >> 1) & 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
+    else
+      echo "$edge $word $(( flags >> 1 )) $(( flags & 1 ))" >> "$dir/tr_cycles.txt"
+    fi
   done
   awk -v ref_file="$dir/tr_ref_edges.txt" -v div_file="$dir/tr_div_edges.txt" '
     BEGIN {
@@ -398,7 +488,9 @@ transistors() {
 
   # Each step's correction against the proportional path: the code change over the stepped
   # edge against KP times the change of the error there, both measured from the edges. The
-  # integral adds KI / KP of it, about 3%.
+  # integral adds KI / KP of it, about 3% with the bench's gains and 3/64 as the controller
+  # scales them. The controller's KP is in 2^-16 code per eighth, 2^-13 per step.
+  [ "$whole" = 0 ] || frac=13
   local checks
   checks=$(awk -v late=$step_late -v back=$step_back -v kp="$kp" -v frac="$frac" -v k="$k" -v period="$period" '
     { code[$1] = $2; error[$1] = $3 }
@@ -450,6 +542,11 @@ transistors() {
     awk '{ printf "tr_wall_s = %.1f\ntr_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/tr_time.txt"
     echo "tr_oper_code = $oper_code"
     echo "tr_preset_code = $code"
+    if [ "$whole" = 1 ]; then
+      echo "tr_kp = $kp"
+      echo "tr_ki = $ki"
+      awk '$5 == 1 { n++ } END { printf "tr_lor_edges = %d\n", n }' "$dir/tr_cycles.txt"
+    fi
     echo "tr_ref_period_ns = $(calc "$ref_period * 1e9")"
     echo "tr_aim_error_ppm = $(calc "$(value "$dir/tr.log" aim_ppm)")"
     echo "tr_aim_drift_ps = $(calc "$(value "$dir/tr.log" aim_drift) * 1e12")"
@@ -475,6 +572,101 @@ transistors() {
 decode_run() {
   CODELOCK_SPICE_RANK=$((rank + 3)) DECODE_D_CAL=$d_cal DECODE_K_CAL=$k_cal DECODE_ZERO_OCTANT=$zero_octant \
     bash benches/decode.sh
+}
+
+# The model replays the transistor run from the same preset band, code, D, K, zero octant and
+# DCO gain, on a parameter file written from this run's own measurements, and its per-cycle error
+# is compared with the transistor run's over the first 20 cycles from the start.
+model_compare() {
+  local model=$root/build/bin/codelock_model params=$dir/model_params.txt
+  [ -x "$model" ] || { echo "loop.sh: no model at $model (make model)" >&2; return 1; }
+
+  local ring_period ref_period t_ref step_ps unity tau done_ns start_ns
+  ring_period=$(value "$dir/tr.log" ring_period) || return 1
+  ref_period=$(value "$dir/tr.log" ref_period) || return 1
+  t_ref=$(value "$dir/tr.log" ref_first) || return 1
+  step_ps=$(calc "1e6 / (${CAL_MHZ:-640} * $k_cal)")
+
+  # The loop's code steps are a few LSB, so the well follows the buffer's small-signal response:
+  # its time constant comes from the unity-gain frequency at the preset code, not from the
+  # full-scale settling, which includes slewing.
+  local unity_low unity_high dac_settle div_delay bias_ok_time
+  unity_low=$(value "$dir/dac.txt" dac_unity_mhz_code0) || return 1
+  unity_high=$(value "$dir/dac.txt" dac_unity_mhz_code255) || return 1
+  dac_settle=$(value "$dir/dac.txt" dac_settle_ns) || return 1
+  div_delay=$(value "$dir/tr.log" div_delay) || return 1
+  bias_ok_time=$(value "$dir/tr.log" bias_ok_time) || return 1
+  unity=$(calc "$unity_low + ($unity_high - $unity_low) * $code / 255")
+  tau=$(calc "1e3 / (2 * 3.14159265 * $unity)")
+
+  # done after each reference edge at the TDC's pins, the latest of the run
+  "$MEAS" edges "$dir/tr.txt" --col 'v(done)' --level "$half" --from "$t_ref" | awk '{ print $3 }' > "$dir/tr_done_edges.txt"
+  done_ns=$(awk -v ref_file="$dir/tr_ref_edges.txt" '
+    BEGIN { while ((getline t < ref_file) > 0) ref[n++] = t }
+    { done[m++] = $1 }
+    END {
+      for (k = 0; k < n; k++) {
+        for (j = 0; j < m && done[j] <= ref[k]; j++) ;
+        if (j < m && (k + 1 == n || done[j] < ref[k + 1])) { d = done[j] - ref[k]; if (d > worst) worst = d; found++ }
+      }
+      if (found < n - 1) exit 1
+      printf "%.3f", worst * 1e9
+    }' "$dir/tr_done_edges.txt") || { echo "loop.sh: reference edges without done in the transistor run" >&2; return 1; }
+
+  # ring start: the first rising p0 edge after en from which every period of the first 40 ns
+  # lies within 1% of the mean of the last three
+  start_ns=$("$MEAS" edges "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --from "$tdco" --to "$(calc "$tdco + 40e-9")" |
+    awk -v en="$tdco" '{ t[++n] = $3 }
+      END {
+        if (n < 10) exit 1
+        final = (t[n] - t[n - 3]) / 3
+        first = n - 3
+        for (k = n - 4; k >= 1; k--) {
+          p = t[k + 1] - t[k]
+          if (p > 1.01 * final || p < 0.99 * final) break
+          first = k
+        }
+        printf "%.3f", (t[first] - en) * 1e9
+      }') || { echo "loop.sh: no steady ring start in the transistor run" >&2; return 1; }
+
+  {
+    echo "# Loop bench at $SIGNOFF_CORNER, from this run: the operating band at five codes (DCO bench),"
+    echo "# D, K and the zero octant from the calibration words, the DAC bench, and the transistor run's"
+    echo "# divider delay, bias_ok, done and ring start. The D word holds the stop path's delay and the"
+    echo "# vernier's offset together, so D carries both and the offset is zero. The late start and the"
+    echo "# div4 delay are not measured here: the design's 1.2 ns and the div delay stand for them."
+    echo "corner = $SIGNOFF_CORNER"
+    echo "vdd = $vdd"
+    echo "ref_mhz = 40"
+    echo "tdc_stages = 40"
+    echo "tdc_step_ps = $(calc "$step_ps")"
+    echo "tdc_offset_steps = 0"
+    echo "tdc_d_ps = $(calc "$d_cal / 8 * $step_ps")"
+    echo "tdc_early_ns = 1.2"
+    echo "tdc_done_ns = $done_ns"
+    echo "div_delay_ps = $(calc "$div_delay * 1e12")"
+    echo "div4_delay_ps = $(calc "$div_delay * 1e12")"
+    echo "dac_tau_ns = $tau"
+    echo "dac_settle_ns = $dac_settle"
+    echo "bias_ok_us = $(calc "($bias_ok_time - 3.15e-9) * 1e6")"
+    echo "dco_start_ns = $start_ns"
+    awk '$1 == "CODE" { printf "band %d %d %.4f\n", $2, $3, $5 }' "$SIGNOFF_DIR/dco/oper_codes.txt"
+  } > "$params"
+  [ "$(grep -c '^band ' "$params")" = 5 ] || { echo "loop.sh: $params has no five band lines" >&2; return 1; }
+
+  local rows
+  rows=$(wc -l < "$dir/tr_errors.txt")
+  "$model" replay "$params" --ratio "$ratio" --band "$band" --code "$code" \
+    --ref-period-ns "$(calc "$ref_period * 1e9")" --start-ps "$(calc "$start_periods * $ring_period * 1e12")" \
+    --shifts-ps "$(cat "$dir/tr_shifts.txt")" --cycles "$rows" --k "$k_cal" --d "$d_cal" \
+    --zero-octant "$zero_octant" --dco-gain "$dco_gain" --ring-period-ps "$(calc "$ring_period * 1e12")" \
+    > "$dir/model_errors.txt" 2> "$dir/model.err" \
+    || { echo "loop.sh: model replay failed" >&2; cat "$dir/model.err" >&2; return 1; }
+
+  # the two tables side by side, and the RMS difference over the first 20 cycles against the
+  # start error
+  awk -v rows="$rows" -v table="$dir/tr_model_table.txt" -f benches/model_agree.awk \
+    "$dir/model_errors.txt" "$dir/tr_errors.txt" > "$dir/model_figures.txt"
 }
 
 settle_pid=""
@@ -514,6 +706,11 @@ echo "tr_count_error = $(awk -v a="$(value "$dir/tr_figures.txt" tr_count_min)" 
 # The held offset against the divider-edge bench's; without a lock offset from the bench (its
 # zero not bracketed by words) the row gets no figure, and fails.
 if [ $lock_form = 1 ]; then
+  if [ "$whole" = 1 ]; then
+    model_compare || fail "model comparison failed"
+    cat "$dir/model_figures.txt"
+    cat "$dir/tr_model_table.txt" >&2
+  fi
   if lock_offset=$(value "$dir/decode.txt" offset_ps 2> /dev/null); then
     echo "tr_held_offset_diff_ps = $(awk -v a="$(value "$dir/tr_figures.txt" tr_held_offset_ps)" -v b="$lock_offset" 'BEGIN { d = a - b; printf "%.1f", d < 0 ? -d : d }')"
   else

@@ -13,7 +13,10 @@ Vss vss 0 0
 
 * reference: 40 MHz, 300 ps edges, through a kit clock buffer
 * The edges are listed in reference periods and the source waits until the control block
-* sets its delay and period against the first divider edge of the run.
+* sets its delay and period against the first divider edge of the run. With the whole controller
+* (LOOP_CTRL=1) the same include holds the bus-clock pulses (busclk) for its register writes: a
+* burst before the ring starts, and the enable just ahead of the reference, because a tracking
+* controller raises lor after two divider cycles without a reference word.
 .include @REFERENCE@
 Xrefbuf refsrc vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
@@ -61,7 +64,7 @@ set xtrtol=@XTRTOL@
 * The run pauses at the first rising divider edge after the ring has run a while: first
 * with the divider low after @WARM@ s, then at its rise. Deleting the breakpoints leaves the
 * saved vectors, which are fixed when the analysis starts.
-save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)
+save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
 stop when time > @WARM@ when v(xip.div) < @HALF@
 tran 2p @TSTOP@ 0 @TMAX@
 echo profile warm
@@ -114,6 +117,14 @@ echo ref_period = $&ref_period
 echo aim_ppm = $&aim_ppm
 echo aim_drift = $&aim_drift
 let ref_source = ref_first - ref_buffer_delay - 0.006 * ref_period
+let bus_span = @BUS_SPAN@
+if bus_span gt 0
+  let bus_first = ref_source - bus_span
+  if bus_first lt div_first + 1n
+    echo loop.sp: the bus-clock pulses would start before the divider edge, shorten them
+    quit
+  end
+end
 alter @vrefdelay[dc] = $&ref_source
 alter @vrefperiod[dc] = $&ref_period
 let run_end = ref_first + @REF_CYCLES@ * ref_period
@@ -138,7 +149,7 @@ resume
 echo profile end
 rusage time tranpoints traniter
 
-wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)
+wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
 rusage all
 .endc
 .end

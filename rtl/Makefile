@@ -23,17 +23,27 @@ BAND_STEP   ?= 108
 
 PARAMETERS := PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT KP KI FRAC BAND_STEP
 
+# the whole controller's d_cosim build adds these preset registers, DCO_GAIN in NORM units
+RATIO          ?= 16
+DCO_GAIN       ?= 66
+BAND_STEP_UP   ?= 108
+BAND_STEP_DOWN ?= 108
+
+CTRL_PARAMETERS := RATIO PRESET_BAND PRESET_CODE D_CAL K_CAL ZERO_OCTANT DCO_GAIN BAND_STEP_UP \
+                   BAND_STEP_DOWN
+
 DECODER    := codelock_pkg.sv codelock_tdc_norm.sv codelock_tdc_cal.sv
 CONTROLLER := $(DECODER) codelock_loop_filter.sv codelock_regs.sv codelock_lock_detect.sv \
               codelock_sync.sv codelock_gray_count.sv codelock_lor.sv codelock_gain_scale.sv \
               codelock_band_search.sv codelock_seq.sv codelock_ctrl.sv
-SOURCES    := $(CONTROLLER) codelock_cosim.sv
+SOURCES    := $(CONTROLLER) codelock_cosim.sv codelock_cosim_ctrl.sv
 TESTS   := $(sort $(wildcard ../tests/rtl/*_tb.sv)) ../tests/rtl/decode_sweep.sv
 HARNESS := $(wildcard ../tests/rtl/*.svh)
 
 cosim_flags = $(foreach p,$(PARAMETERS),-Pcodelock_cosim.$(p)=$($(p)))
+ctrl_flags  = $(foreach p,$(CTRL_PARAMETERS),-Pcodelock_cosim_ctrl.$(p)=$($(p)))
 
-.PHONY: all test lint synth cosim smoke decode-table clean FORCE
+.PHONY: all test lint synth cosim cosim-ctrl smoke decode-table clean FORCE
 
 all: cosim test
 
@@ -42,6 +52,13 @@ cosim: FORCE
 	@mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -s codelock_cosim $(cosim_flags) -o $(COSIM)/codelock_cosim.vvp $(SOURCES)
 	@echo "$(foreach p,$(PARAMETERS),$(p)=$($(p)))" > $(COSIM)/codelock_cosim.params
+
+# the whole controller, for the loop bench's LOOP_CTRL=1 run
+cosim-ctrl: FORCE
+	@mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -s codelock_cosim_ctrl $(ctrl_flags) -o $(COSIM)/codelock_cosim_ctrl.vvp \
+	  $(CONTROLLER) codelock_cosim_ctrl.sv
+	@echo "$(foreach p,$(CTRL_PARAMETERS),$(p)=$($(p)))" > $(COSIM)/codelock_cosim_ctrl.params
 
 decode-table: $(UNIT)/decode_table.vvp
 
@@ -53,6 +70,7 @@ lint:
 	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim $(DECODER) codelock_loop_filter.sv \
 	  codelock_cosim.sv
 	$(VERILATOR) --lint-only -Wall --top-module codelock_ctrl $(CONTROLLER)
+	$(VERILATOR) --lint-only -Wall --top-module codelock_cosim_ctrl $(CONTROLLER) codelock_cosim_ctrl.sv
 
 # The cosim wrapper leaves the calibration unused, so the decoder is also
 # synthesized on its own.
@@ -131,6 +149,10 @@ test: $(UNIT)/decode_table.vvp
 	label=calibration_table_garbled; refuse $$table +cal +table=$(UNIT)/table_garbled.txt; \
 	label=cosim_smoke; check sh -c '$(IVERILOG) -g2012 -s codelock_cosim -o $(UNIT)/smoke/build/cosim/codelock_cosim.vvp \
 	  $(SOURCES) && cd $(UNIT)/smoke && $(NGSPICE) -b $(CURDIR)/../tests/rtl/cosim_smoke.sp'; \
+	label=cosim_ctrl_smoke; check sh -c '$(IVERILOG) -g2012 -s codelock_cosim_ctrl \
+	  -o $(UNIT)/smoke/build/cosim/codelock_cosim_ctrl.vvp $(SOURCES) && cd $(UNIT)/smoke && \
+	  $(NGSPICE) -b $(CURDIR)/../tests/rtl/cosim_ctrl_smoke.sp > ctrl_smoke.log; status=$$?; cat ctrl_smoke.log; \
+	  [ $$status = 0 ] && grep -q "^cosim_writes = 6$$" ctrl_smoke.log && grep -q "^cosim_state = 7$$" ctrl_smoke.log'; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
