@@ -7,7 +7,7 @@ Codelock whole controller through d_cosim, preset writes and a fixed TDC word
 * 20 steps (DCO fast), 48 eighths. At the default K and DCO gain the controller's KP is
 * 6144 (2^12 + 2^11) and KI 320 in 2^-16 code per eighth, so the code falls from the preset 128
 * to 123 at the first update (155 ns) and then about a quarter code a cycle, to 121 by 375 ns.
-* A KP off by a factor of two would give 119 or 125 at the first update. Every word carries
+* A KP off by a factor of two would give 119 or 126 at the first update. Every word carries
 * done and sits inside the vernier, so both flags rise with the first update. The log must show
 * six writes and the state TRACK (7) at the first reference edge.
 
