@@ -409,7 +409,8 @@ transistors() {
     "$dir/tr.log" > "$dir/tr_profile.txt"
 
   # The whole controller prints, at the first reference edge, the GAIN register that it computed
-  # in preset mode, the settings it holds, its state and the register writes it took.
+  # in preset mode, the settings it holds, its state, the register writes it took and whether its
+  # own band and code reach the DCO.
   if [ "$whole" = 1 ]; then
     local gain_word writes state name want
     gain_word=$(value "$dir/tr.log" cosim_gain) || return 1
@@ -422,6 +423,8 @@ transistors() {
       want=$(value "$dir/tr.log" "cosim_${name%%:*}") || return 1
       [ "$want" = "${name#*:}" ] || { echo "loop.sh: the controller holds ${name%%:*} $want, not ${name#*:}" >&2; return 1; }
     done
+    [ "$(value "$dir/tr.log" cosim_holding)" = 1 ] \
+      || { echo "loop.sh: the DCO still took the wrapper's preset band and code at the first reference edge" >&2; return 1; }
     read -r kp ki < <(awk -v word="$gain_word" -f benches/gain_word.awk)
     [ "$kp" -gt 0 ] && [ "$ki" -gt 0 ] || { echo "loop.sh: GAIN $gain_word gives KP $kp and KI $ki" >&2; return 1; }
   fi

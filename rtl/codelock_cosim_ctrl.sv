@@ -192,6 +192,26 @@ module codelock_cosim_ctrl #(
         end
     end
 
+    // The DCO takes the preset band and code from power-up, as in the filter
+    // wrapper's run, and the controller's own once it holds them after its writes.
+    // The controller comes out of reset at band 64, and a band bit that is on
+    // through the supply ramp and off later leaves its capacitors' switch nodes at
+    // 0 V. At ss the ring then ran 4 ps slower and sped up by 1.1 ps over the
+    // 300 ns after its start, so the run began about 7 codes fast instead of 5.
+    logic       holding;
+    logic [6:0] dco_band;
+    logic [7:0] dco_code;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            holding <= 1'b0;
+        else if (writes >= 4'd5 && band == 7'(PRESET_BAND) && code == 8'(PRESET_CODE))
+            holding <= 1'b1;
+    end
+
+    assign dco_band = holding ? band : 7'(PRESET_BAND);
+    assign dco_code = holding ? code : 8'(PRESET_CODE);
+
     // Reported once, at the first reference edge, for the bench to read from
     // the ngspice log: the gains the controller computed, the settings it holds
     // and its state. The leading newline keeps the first line clear of ngspice's
@@ -209,6 +229,7 @@ module codelock_cosim_ctrl #(
             $display("cosim_code = %0d", code);
             $display("cosim_state = %0d", state);
             $display("cosim_writes = %0d", writes);
+            $display("cosim_holding = %0d", holding);
         end
     end
 
@@ -245,6 +266,6 @@ module codelock_cosim_ctrl #(
         end
     end
 
-    assign dac_out = {lor, locked, code_in_vernier, code_valid, band, code};
+    assign dac_out = {lor, locked, code_in_vernier, code_valid, dco_band, dco_code};
 
 endmodule
