@@ -97,6 +97,19 @@ module cosim_paths_tb;
         end
     end
 
+    // The DCO sees the preset band and code from power-up, while the controller
+    // itself still sits at its reset band and code.
+    initial begin
+        #0.5;
+        check("band in reset", ctrl_out[14:8], BAND);
+        check("code in reset", ctrl_out[7:0], CODE);
+        check("controller band in reset", whole.band, 64);
+        check("controller code in reset", whole.code, 128);
+        #4;
+        check("band before the writes", ctrl_out[14:8], BAND);
+        check("code before the writes", ctrl_out[7:0], CODE);
+    end
+
     // Fine counts as the whole-controller loop run at ss read them (its errors in
     // ps through a zero at 27 ps and 21.7 ps a step, loop bench of 2026-12-22 on
     // the controller of c94da9c, schematic), then ends at several octants.
@@ -133,6 +146,7 @@ module cosim_paths_tb;
         check("gain word", whole.bus_rdata, longint'({8'd0, 12'(9 | 6 << 5 | 3 << 10), 12'(13 | 10 << 5 | 1 << 10)}));
         check("state", whole.state, 7);
         check("writes", whole.writes, 6);
+        check("controller's own band and code at the DCO", whole.holding, 1);
 
         // Each word is registered on the falling edge and sets the code on the
         // next rising edge, so the codes are compared just after it.
