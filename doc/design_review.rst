@@ -427,9 +427,10 @@ against the plan.
      - moderate
      - The controller scales its gains from its own calibration. In preset mode it scales them
        from the written NORM.
-     - The model and the logic bench run the controller's own gains (row bandwidth). The
-       transistor run with the whole controller is pending, because at ss it held 50 ps from the
-       lock point.
+     - The model and the logic bench run the controller's own gains (row bandwidth). The loop
+       bench with ``LOOP_CTRL=1`` runs the whole controller on transistors and met every loop row
+       at tt and ss (loop bench on bcc9f72, 2026-12-23, schematic). It is pending until ff has run
+       in that form and CI takes it.
    * - A4
      - A band carry re-centred by a fixed 108 codes against measured steps of 42 to 124, so
        ``locked`` dropped at every carry at tt and ff.
@@ -450,8 +451,9 @@ against the plan.
      - serious
      - Compare over the first 20 cycles from the run's own start, the model started from the
        same preset, D, K and ring period.
-     - ``codelock_model replay`` (6.8% at tt, 16.7% at ss in runs with the whole controller).
-       Row model_agree is pending with A3.
+     - ``codelock_model replay`` in the loop bench with the whole controller: 6.31% at tt and
+       4.63% at ss (loop bench on bcc9f72, 2026-12-23, schematic). Row model_agree is pending
+       with A3.
    * - A7
      - One build had the same KP and KI at every corner, 4.6 MHz of bandwidth at ff, and a
        run-time multiply does not fit the half cycle.

@@ -160,16 +160,15 @@ error a cycle, and the integral's zero sits near 0.34 MHz. The `cal` bench takes
 calibration at both ends of the range, 560 MHz (N = 14) and 720 MHz (N = 18), and row cal_ends
 requires the controller to accept both.
 
-The whole controller (`codelock_ctrl`) has also been run in this loop, started in tracking through
-its own register bus in preset mode, so that it scales its gains itself. At tt every row was met
-and the model's replay of the run came within 6.8%, but at ss the loop held about 50 ps from the
-divider-edge bench's lock point in two runs. The second showed the decoder and registers right
-and the error still falling through the held cycles: the bench measures the ring period while
-the ring is still speeding up after its start, so the run begins about 6.9 codes fast where it
-aims at 5, and the controller's weaker integral has not taken that up by the tenth cycle. Until
-the bench measures the ring later, the loop bench runs the filter with the bench's gains, and the
-comparison with the model waits for it (`review_A3` and `model_agree` in `signoff/pending`, the
-runs in `doc/attempts.md`).
+The whole controller (`codelock_ctrl`) has also been run in this loop (`LOOP_CTRL=1`), started
+in tracking through its own register bus in preset mode, so that it scales its gains itself and
+the model replays the run. On 2026-12-23 it met every loop row at ss (lock 37.9 ps, held offset
+1.4 ps from the divider-edge bench's lock point, model within 4.63%) and at tt (39.7 ps, 9.9 ps,
+6.31%), schematic, loop bench on bcc9f72. Earlier runs at ss had held about 50 ps off, because
+the DCO saw the controller's reset band and code through the power-up instead of the preset, and
+the ring then settled away from the period that the run measured at its start. ff has not run in
+that form yet, so CI still runs the filter with the bench's gains (`review_A3` and `model_agree`
+in `signoff/pending`, the runs in `doc/attempts.md`).
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and
