@@ -194,10 +194,10 @@ module codelock_cosim_ctrl #(
 
     // The DCO takes the preset band and code from power-up, as in the filter
     // wrapper's run, and the controller's own once it holds them after its writes.
-    // The controller comes out of reset at band 64, and a band bit that is on
-    // through the supply ramp and off later leaves its capacitors' switch nodes at
-    // 0 V. At ss the ring then ran 4 ps slower and sped up by 1.1 ps over the
-    // 300 ns after its start, so the run began about 7 codes fast instead of 5.
+    // The controller leaves reset at band 64 and code 128. With that band through
+    // the supply ramp the ring at ss ran 3 to 4 ps slower at the preset, sped up by
+    // 1.1 ps over the 300 ns after its start with the same well voltage, and the
+    // run began about 7 codes fast instead of 5.
     logic       holding;
     logic [6:0] dco_band;
     logic [7:0] dco_code;

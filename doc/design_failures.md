@@ -62,6 +62,15 @@ and the DAC buffer rang on it and had not settled 60 ns after a full-scale step 
 (DCO and DAC benches run directly, schematic, 2026-12-22). The ring is left as it was until the
 buffer is compensated for that well.
 
+**Ring period depends on the band held through power-up (not mended).** At ss with code 184 on band
+16, a ring whose band lines read band 64 through the supply ramp and the first 30 ns ran 3 to 4 ps
+(about 0.2%) slower than one on band 16 from the start, and sped up by 1.1 ps over the 300 ns after
+its start, with the well the same to 0.1 mV (loop decks without reference, 2026-12-23, schematic).
+Nothing else differed, so the nodes between the capacitors and the switches of the bank that band
+64 switches in and band 16 leaves out probably keep the charge of the earlier band. A band change
+on the chip, in the band search or at a carry, may then leave a drift of a few codes for the loop
+to take up. It has not been measured with the ring running through the change.
+
 ## Bias
 
 **Temperature-cancelling resistor ran away.** A resistor across the NMOS gate node, meant to
@@ -626,6 +635,19 @@ that up by the tenth cycle. The model replay shows the same tail once its ring i
 error. Held at code 184 with no reference, the ring settles at 1578.20 ps from about 520 ns,
 0.85 ps faster than the measure. Not mended (loop bench at ss with `LOOP_CTRL=1`, 2026-12-23
 00:24, and the same deck cut to 600 ns without reference, 01:32, schematic).
+
+**Whole-controller run started from another power-up.** The cause of that tail was the band
+that the DCO saw before the preset writes. The controller leaves reset at band 64 and code 128,
+and the deck passed them to the DCO through the supply ramp until the writes about 30 ns later,
+where the filter wrapper holds the preset band 16 and code 184 from reset. With band 64 first the
+ring at code 184 ran at 1579.3 ps after its start and sped up to 1578.2 ps by 520 ns. With band 16
+throughout it ran at 1575.3 ps and stayed within 0.13 ps of it, so the filter wrapper's run was
+aimed as meant. The filter was not at fault: both forms use the same filter, and in the model
+replay even the bench's stronger gains left 32 ps from the settled ring. The whole-controller
+wrapper now gives the DCO the preset band and code until the controller holds them (decks without
+reference at ss, 2026-12-23 01:32 and 05:27, schematic). The ss run with it met every row and held
+1.4 ps from the lock point (loop bench at ss with `LOOP_CTRL=1` on commit bcc9f72, 2026-12-23
+06:02, schematic).
 
 ## Controller
 
