@@ -249,6 +249,7 @@ first missing edge at tt, ss and ff, as before.
 |---|---|---|---|---|---|
 | 1 | `codelock_ctrl` co-simulated and started in tracking through its register bus in preset mode (bus-clock bursts from the deck ORed into its reference), its gains scaled from the calibration's K and the operating band's DCO gain | every row met: lock 37.1 ps, held offset 13.1 ps from the lock point, sign 1, model replay within 6.8% | lock 82.9 ps, held offset 50.3 ps from the lock point (row 15), model replay within 16.7% | stopped at cycle 16 for the CI run | loop benches with the controller of c94da9c, 2026-12-22 20:43 to 22:14, schematic |
 | 2 | The same run behind `LOOP_CTRL=1` on the controller of 02a5cf8 (bit counts without `$countones`, gains aimed at 0.22 a cycle), NORM and BSTEP written ahead of preset | not run | lock 90.9 ps (start 336.7 ps), held offset 73.2 ps, 49.9 ps from the lock point (row 15), every held word valid and inside, sign 1 (code changes -2 and +3), model replay within 16.05%, spur -47.1 dBc, 9.11 mW | not run | loop bench at ss with `LOOP_CTRL=1` on commit 9208f86 (a bench branch on 02a5cf8, not landed), 2026-12-23 00:24 to 01:22, 2774 s of CPU for the transistor run, schematic |
+| 3 | The whole-controller wrapper gives the DCO the preset band and code from power-up until the controller holds them | every row met: lock 39.7 ps (start 321.6 ps), held offset 30.2 ps, 9.9 ps from the lock point of 20.3 ps, every held word valid and inside, sign 1 (code changes +3 and -3 against +2.89 and -2.68 from KP), model replay within 6.31%, spur -52.1 dBc, 11.17 mW | every row met: lock 37.9 ps (start 330.7 ps), held offset 24.7 ps, 1.4 ps from the lock point of 23.3 ps, every held word valid and inside, sign 1 (code changes +4 and -3 against +2.57 and -2.43 from KP), model replay within 4.63%, spur -47.7 dBc, 9.13 mW | not run | loop benches with `LOOP_CTRL=1` on commit bcc9f72, ss 2026-12-23 06:02 to 07:04 (3306 s of CPU for the transistor run), tt 06:02 to 07:16 (4022 s), schematic |
 
 The power-up of the first run took 430 to 490 s of CPU against about 190 s before, because of the
 first burst's 224 bus-clock edges. The second took 334 s.
@@ -283,6 +284,43 @@ the well steady at 1.4645 V: 1579.5 ps at 255 to 275 ns, 1578.9 ps at 295 to 315
 by hand, 2026-12-23 01:32, 1577 s of CPU, schematic). Measuring the ring from about 500 ns after
 its start would give the run the five-code error it means to have; that costs about 230 ns more of
 ring before the reference and is not tried yet.
+
+The filter arithmetic is the same in both forms. Both wrappers instantiate the same loop filter,
+whose integrator keeps 16 fraction bits and whose code is rounded at half a code, so a small error
+is never truncated away: an error of one count (eight eighths) moves the integrator 0.055 code a
+cycle at the controller's KI of 448 and 0.070 code at the bench's 576. The gains differ, and the
+model replay of the 02a5cf8 run shows what that costs. The mean error over edges 10 to 19, on
+that run's parameter file, with GAIN overwritten before the enable in a copy of the model:
+
+| Ring period at code 184 | KP 9216, KI 448 (controller) | KP 10240, KI 576 (bench at ss) | KP 9216, KI 576 |
+|---|---|---|---|
+| 1579.05 ps, the pause's measure | 6.9 ps | 2.6 ps | -5.7 ps |
+| 1578.56 ps | 39.1 ps | 21.4 ps | 15.8 ps |
+| 1578.20 ps, settled | 53.1 ps | 32.3 ps | 31.5 ps |
+
+The bench's gains take the tail up faster, mostly through KI, but from a ring settled at
+1578.20 ps they still leave 32 ps, where the CI run of a786a1e held 10.5 ps from the lock point.
+So the CI run's ring cannot have started that far from its measure. A copy of the 600 ns deck
+without reference, with the filter wrapper in place of the whole controller, confirms it: the
+ring runs at 1575.3 ps from 270 ns on and moves by less than 0.13 ps up to 590 ns (ss,
+2026-12-23 05:27, 1502 s of CPU, schematic). The whole-controller deck gave 1579.3 ps just after
+the start and 1578.2 ps at 520 ns, with the well at 1.4645 V in both. The two differ only in the
+band and code that the DCO sees through the power-up. The filter wrapper holds the preset band 16
+and code 184 from reset, while the whole controller leaves reset at band 64 and code 128 and
+takes the preset from its own writes about 30 ns later. The whole-controller wrapper now gives
+the DCO the preset band and code until the controller holds them, well before the ring starts,
+and the bench fails a run in which the controller's own outputs do not reach the DCO by the first
+reference edge.
+
+With that start the third run measured the ring at 1575.19 ps in the pause, as the filter wrapper's
+deck runs it, and met every row at ss with the controller's own gains. The error fell from 330.7 ps
+to 37.9 ps by the tenth cycle and stayed between 15.2 and 37.9 ps over the held cycles, with the
+code at 180 to 182, a mean 1.4 ps from the divider-edge bench's zero. The model replay came within
+4.63% over the first 20 cycles, against 16.05% in the second run, because the ring no longer drifts
+away from the period that the replay is given. The transistor run took 3306 s of CPU against
+2774 s, with every core of the machine busy. The tt run with the same setting also met every row,
+holding 9.9 ps from its lock point with the code at 143 and 144 (operating code 142.9), where the
+first run held 13.1 ps. The controller scaled KP 8256 and KI 384 there.
 
 ## Ring headroom for the drawn DCO (band 0 at the top code at ss at least 945 MHz)
 
