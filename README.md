@@ -49,17 +49,15 @@ none from an extracted layout. Rows that are not met or not built are pending, w
 from `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-a786a1e, started 2026-12-23 01:23 on eight cores, and is written by `doc/results_table.py` from
-that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff
-except lor_hold at ss, every failing row is pending, and both faults are caught. It took
-109 min 17 s, over the 60 minutes that CI must keep to. The benches' simulations cost 41,388 s
-of CPU (`sim_cpu_s`): the loop bench 18,748, the TDC sweep 8,938, blocks 4,406, the calibration
-bench 3,903 and the rest 3,393. The TDC sweep's decks have not changed since the run of 7054645,
-where they cost about 1,550 s a corner against 2,979 here, and a reference cycle of the
-transistor loop cost 127.9 s of CPU at tt, 104.2 s at ss and 167.5 s at ff on average, against
-85.0, 69.4 and 102.4 s there; the ff deck alone on the machine took 100 s a cycle (2026-12-22
-23:42). So every run cost about 1.5 to 1.9 times its CPU of that run with all eight slots busy,
-and the CI time is missed (doc/attempts.md, run time). Earlier CI runs: 51 min 8 s for 7054645
+9f67fca, started 2026-12-23 07:20 on eight cores, and is written by `doc/results_table.py` from
+that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
+every failing row is pending, and both faults are caught. It took 108 min 1 s, over the 60
+minutes that CI must keep to. The benches' simulations cost 45,447 s of CPU (`sim_cpu_s`): the
+loop bench 21,905, the TDC sweep 9,295, blocks 4,504, the calibration bench 4,375 and the rest
+5,368, and a reference cycle of the transistor loop cost 161.0 s at tt, 138.9 s at ss and
+198.3 s at ff on average. The earlier run of a786a1e took 109 min 17 s and 41,388 s. Eight
+cores give 28,800 s of CPU in an hour, so no order of the benches brings this tree under the
+limit on this machine (doc/attempts.md, run time). Earlier CI runs: 51 min 8 s for 7054645
 (21,974 s of CPU), 46 min 40 s for 8f95492 and 39 min 7 s for 4493af3, the last as the review of
 the acting loop gives it.
 
@@ -76,12 +74,12 @@ the acting loop gives it.
 | tdc_cover | ≥ 1 | 3.105 at tt, 3.86 at ss, 2.24 at ff | schematic | blocks | met |
 | lock_time | ≤ 40 us | 22.45 at tt, 21.5 at ss, 24.18 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | lor_flag | ≤ 4 | 3.999 at tt, 3.999 at ss, 4 at ff | model, on the blocks bench's schematic figures | blocks | met |
-| lor_hold | ≤ 0 | 0 at tt, 1 at ss, 0 at ff | model, on the blocks bench's schematic figures | blocks | pending: model: one code change at ss in the case of the reference cut to 0.5 ns runts (none at tt and ff, none in the stopped and stuck cases): the first runt's rising edge loads the code that the last good word set, which the model counts as a change after the first missing edge; the model gives 0 moves in the other ten loss cases at every corner (blocks parameter files of the CI run, schematic) |
+| lor_hold | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | bandwidth | ≥ 2.4 and ≤ 3.6 MHz | 3.062 at tt, 2.992 at ss, 3.07 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | lock_start | ≥ 150 ps | 335.1 at tt, 343.7 at ss, 320.7 at ff | schematic | loop, whole form | met |
 | lock_tt | ≤ 100 ps | 17.08 at tt | schematic | loop, whole form | met |
 | lock_all | ≤ 100 ps | 17.08 at tt, 25.06 at ss, 31.08 at ff | schematic | loop, whole form | met |
-| model_agree | ≤ 20 % | none | not built | loop | pending: model: the model replays a transistor run's start (codelock_model replay) and came within 6.8% at tt and 16.7% at ss over the first 20 cycles, but in loop runs with the whole controller co-simulated, which CI does not run yet (see review_A3); the loop bench in CI runs the filter with the bench's gains, so it has no comparison |
+| model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop bench with the whole controller (LOOP_CTRL=1) replays its transistor run in the model and came within 4.63% at ss and 6.31% at tt over the first 20 cycles (loop bench at each corner on bcc9f72, 2026-12-23 06:01 to 07:15, schematic); ff has not run in that form, so CI still runs the filter with the bench's gains, which the model does not replay |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
 | ref_spur | ≤ -35 dBc | -52.45 at tt, -46.82 at ss, -63.43 at ff | schematic | loop, transistor run | met |
 | power | ≤ 40 mW | 11.19 at tt | schematic | loop, transistor run | met |
@@ -89,7 +87,7 @@ the acting loop gives it.
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
 | jitter_stretch | ≤ 14 ps | none | not built | jitter (not built) | stretch, not run |
-| logic_cases | ≥ 10 | 70 at tt | model and Icarus, committed parameter files | logic | met |
+| logic_cases | ≥ 10 | 72 at tt | model and Icarus, committed parameter files | logic | met |
 | logic_bench | ≤ 0 | 0 at tt | model and Icarus, committed parameter files | logic | met |
 | logic_reset | ≤ 0 | 0 at tt | model and Icarus, committed parameter files | logic | met |
 | flow_violations | ≤ 0 | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
@@ -98,22 +96,22 @@ the acting loop gives it.
 | setup_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | hold_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | dac_gain | ≥ 40 dB | 49.14 at tt, 46.97 at ss, 51.91 at ff | schematic | blocks | met |
-| ramp_well | ≤ 0.35 V | 0.0016 at tt, 0.00136 at ss, 0.00235 at ff | schematic | ramp | met |
-| well_start | ≤ 0.35 V | 0.2992 at tt, 0.2782 at ss, 0.3248 at ff | schematic | ramp | met |
-| dco_start | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dcostart | met |
 | dco_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | blocks | met |
-| dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
+| cal_ends | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | cal | met |
 | decode_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, divider-edge bench | met |
 | lock_offset | ≤ 40 ps | 20.3 at tt, 23.3 at ss, 13.8 at ff | schematic | loop, divider-edge bench | met |
-| cal_ends | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | cal | met |
-| bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
-| div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
 | loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_held_offset | ≤ 15 ps | 7.9 at tt, 10.5 at ss, 5.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
+| div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
+| dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
+| dco_start | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dcostart | met |
+| ramp_well | ≤ 0.35 V | 0.0016 at tt, 0.00136 at ss, 0.00235 at ff | schematic | ramp | met |
+| well_start | ≤ 0.35 V | 0.2992 at tt, 0.2782 at ss, 0.3248 at ff | schematic | ramp | met |
+| bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 <!-- end of results table -->
 
 ## How the loop is run
@@ -266,7 +264,7 @@ The benches of `signoff/codelock.toml` are one script, `benches/codelock.sh`, wi
 | dcostart | the ring's start from six states at the IP's phase loads |
 | dactaps | the DAC string's taps over every code |
 | cal | the TDC's calibration words at 560 MHz (N = 14) and 720 MHz (N = 18), each table through the controller's own calibration |
-| logic | once, with no corner: 70 self-checking cases that close the controller's loops around the model on the parameter files of every corner in tests/cases/logic/, and the controller's reset test in Icarus; a case that fails for a known cause is listed with its reason in tests/logic/known_misses.txt |
+| logic | once, with no corner: 72 self-checking cases that close the controller's loops around the model on the parameter files of every corner in tests/cases/logic/, and the controller's reset test in Icarus; a case that fails for a known cause is listed with its reason in tests/logic/known_misses.txt |
 
 `make signoff` starts sixteen bench runs at once (`signoff run -j 16`). A loop run holds up to
 2.4 GB and a TDC deck 1.4 GB, so the benches call ngspice through `benches/bin/ngspice`, which

@@ -137,7 +137,7 @@ came from the 20 fF of wire that the bench lacked. Since attempt 3 the row is me
 
 ## Run time (CI within 60 minutes on eight cores, the longest bench within 40)
 
-The CI limit was met by attempts 5 to 7 and is missed again by attempts 8 and 9; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
+The CI limit was met by attempts 5 to 7 and is missed again by attempts 8 to 10; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
 sum of every ngspice run's user and system time as the benches print it (`sim_cpu_s`).
 
 | # | Change | CI | Loop bench at ff | CPU | Run |
@@ -151,6 +151,7 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 7 | The claim's watcher counts the calibration decks from one variable | 39 min 7 s | not read | not read | CI run of commit 4493af3, as the review of the acting loop gives it |
 | 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 68 minutes, not finished when read | its transistor run not ended after 57 minutes (the deck of attempt 6 but for the co-simulated filter; there the whole bench took 43.8) | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:22 |
 | 9 | The loop's calibration in three decks of four D words and one word a K mode, the calibration bench in one deck at each end, the unit tests beside the sign-off | 109 min 17 s, SIGNOFF OPEN, every built row met but the pending lor_hold at ss, both faults caught | its transistor run started 9.7 minutes in and ended 84.5 minutes in, 167.5 s of CPU a cycle | 41,388 s: loop 18,748, TDC sweep 8,938, blocks 4,406, calibration bench 3,903, the rest 3,393 | CI run of commit a786a1e, 2026-12-23 01:23, nothing else running on the machine |
+| 10 | The TDC sweep and calibration benches named first, the calibration bench's two ends at once at the TDC sweep's rank; the sequencer, loss-detector and model repairs, and the whole-controller wrapper as a bench option | 108 min 1 s, SIGNOFF OPEN, every built row met, both faults caught | its transistor run started 9 minutes in and ended 93 minutes in, 198.3 s of CPU a cycle | 45,447 s: loop 21,905, TDC sweep 9,295, blocks 4,504, calibration bench 4,375, the rest 5,368 | CI run of commit 9f67fca, 2026-12-23 07:20, nothing else running on the machine |
 
 In the run of ccd47ef the transistor run at ff took 306 s of CPU to place its reference, then 318,
 173, 178 and 169 s for its first four cycles, each of about 1,530 time points and 8,700 Newton
@@ -209,8 +210,17 @@ transistor run's deck of attempt 9 cut to its setup, 2026-12-23 06:20 to 06:35).
 first time point. A run's CPU is set by its device count and its time points, and the 41,388 s of
 attempt 9 are over the 28,800 that eight cores give in an hour at any order.
 
-Attempt 10 names the TDC sweep and calibration benches first, so they start with the loop bench,
-gives the calibration bench the TDC sweep's rank and converts its two ends at once.
+Attempt 10 named the TDC sweep and calibration benches first, so they started with the loop
+bench, gave the calibration bench the TDC sweep's rank and converted its two ends at once. The
+run took as long as attempt 9: the three transistor runs held three of the eight slots from about
+9 minutes to 76, 72 and 93 minutes, the divider-edge decks three more for about the first 50,
+the block benches at rank 0 ran in the last half hour,
+and every run cost more CPU than in attempt 9 (a transistor cycle 161.0, 138.9 and 198.3 s at tt,
+ss and ff). The run is bound by its CPU, not by its order, and its CPU is now 1.6 times what
+eight cores give in an hour. What is left is to take CPU out of the benches: the specification's
+two runs in place of the 22.5-cycle transistor run where a corner takes over 30 minutes, with a
+settling run cheaper than the transistor run, fewer decks that carry the TDC (over a minute of
+setup each), or the TDC sweep's CI form kept to the words where its faults were found.
 
 ## bandwidth (2.4 to 3.6 MHz, closed-loop -3 dB at N = 16, model)
 
