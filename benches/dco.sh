@@ -324,21 +324,12 @@ bands)
   awk -v p="$power" 'BEGIN { exit !(p > 0) }' || fail "power measure failed"
   echo "dco_power_mw = $power"
 
-  # The first steady cycle begins at the first rising p0 edge from which every period lies
-  # within 1% of the mean of the last three. A start needs ten edges in the 40 ns to count.
-  awk '$1 == "START_EN" { en = $2 } $1 == "START_EDGE" && $3 > 0 { t[++n] = $3 }
-    END {
-      if (!(en > 0) || n < 10) exit 1
-      final = (t[n] - t[n - 3]) / 3
-      first = n - 3
-      for (k = n - 4; k >= 1; k--) {
-        p = t[k + 1] - t[k]
-        if (p > 1.01 * final || p < 0.99 * final) break
-        first = k
-      }
-      if (!(t[first] > en)) exit 1
-      printf "dco_start_ns = %.3f\ndco_start_period_ps = %.2f\n", (t[first] - en) * 1e9, final * 1e12
-    }' "$work/bands_64.log" || fail "no ring start in $work/bands_64.log"
+  # ring start in the 40 ns after en
+  en=$(awk '$1 == "START_EN" { en = $2 } END { print en }' "$work/bands_64.log")
+  read -r start period < <(awk '$1 == "START_EDGE" && $3 > 0 { print $3 }' "$work/bands_64.log" |
+    awk -v en="$en" -f benches/ring_start.awk) || fail "no ring start in $work/bands_64.log"
+  echo "dco_start_ns = $start"
+  echo "dco_start_period_ps = $period"
   ;;
 oper)
   if [ -n "${WELL_V5:-}" ]; then

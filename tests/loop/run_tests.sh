@@ -1,5 +1,5 @@
 #!/bin/bash
-# Known answers and bad inputs for the loop bench's GAIN decode and model comparison
+# Known answers and bad inputs for the loop bench's GAIN decode, model comparison and ring start
 set -u
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
@@ -59,6 +59,18 @@ refuse agree_short agree "$work/short.txt"
 refuse agree_garbled agree "$work/garbled.txt"
 refuse agree_gap agree "$work/gap.txt"
 refuse agree_missing agree "$work/no_such_table.txt"
+
+# Ring start: en at 1 ns, three slow periods of 1.3 ns, then 1.5 ns, so the start is the edge at
+# 6.5 ns. Nine edges are too few, a start before en does not count, and a garbled time fails.
+start() { awk -v en="$1" -f benches/ring_start.awk "$2"; }
+awk 'BEGIN { for (i = 0; i < 16; i++) printf "%.4e\n", (i < 3 ? 2.6 + 1.3 * i : 6.5 + 1.5 * (i - 3)) * 1e-9 }' > "$work/edges.txt"
+head -n 9 "$work/edges.txt" > "$work/few.txt"
+sed '4s/.*/6.5n/' "$work/edges.txt" > "$work/badtime.txt"
+check start_known "5.500 1500.00" "$(start 1e-9 "$work/edges.txt")"
+refuse start_few start 1e-9 "$work/few.txt"
+refuse start_before_en start 7e-9 "$work/edges.txt"
+refuse start_no_en start "" "$work/edges.txt"
+refuse start_garbled start 1e-9 "$work/badtime.txt"
 
 echo "loop bench tests: $passed passed, $failed failed"
 [ $failed = 0 ]
