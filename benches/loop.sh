@@ -598,6 +598,14 @@ model_compare() {
   unity_high=$(value "$dir/dac.txt" dac_unity_mhz_code255) || return 1
   dac_settle=$(value "$dir/dac.txt" dac_settle_ns) || return 1
   div_delay=$(value "$dir/tr.log" div_delay) || return 1
+  # div4 after the p4 edge that launches it, at the run's first divider edge, as the divider
+  # bench measures it
+  local div_first div4_first div4_delay
+  div_first=$(value "$dir/tr.log" div_first) || return 1
+  div4_first=$("$MEAS" edges "$dir/tr.txt" --col 'v(xip.div4)' --level "$half" --from "$div_first" | awk 'NR == 1 { print $3 }')
+  div4_delay=$("$MEAS" edges "$dir/tr.txt" --col 'v(xip.p4)' --level "$half" --from "$(calc "$div_first - 2e-9")" --to "$div4_first" |
+    awk -v t="$div4_first" '{ last = $3 } END { if (last == "") exit 1; printf "%.4e", t - last }') \
+    || { echo "loop.sh: no p4 edge before div4's first rise in the transistor run" >&2; return 1; }
   bias_ok_time=$(value "$dir/tr.log" bias_ok_time) || return 1
   unity=$(calc "$unity_low + ($unity_high - $unity_low) * $code / 255")
   tau=$(calc "1e3 / (2 * 3.14159265 * $unity)")
@@ -616,28 +624,19 @@ model_compare() {
       printf "%.3f", worst * 1e9
     }' "$dir/tr_done_edges.txt") || { echo "loop.sh: reference edges without done in the transistor run" >&2; return 1; }
 
-  # ring start: the first rising p0 edge after en from which every period of the first 40 ns
-  # lies within 1% of the mean of the last three
+  # ring start in the 40 ns after en
   start_ns=$("$MEAS" edges "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --from "$tdco" --to "$(calc "$tdco + 40e-9")" |
-    awk -v en="$tdco" '{ t[++n] = $3 }
-      END {
-        if (n < 10) exit 1
-        final = (t[n] - t[n - 3]) / 3
-        first = n - 3
-        for (k = n - 4; k >= 1; k--) {
-          p = t[k + 1] - t[k]
-          if (p > 1.01 * final || p < 0.99 * final) break
-          first = k
-        }
-        printf "%.3f", (t[first] - en) * 1e9
-      }') || { echo "loop.sh: no steady ring start in the transistor run" >&2; return 1; }
+    awk '{ print $3 }' | awk -v en="$tdco" -f benches/ring_start.awk | awk '{ print $1 }') &&
+    [ -n "$start_ns" ] || { echo "loop.sh: no steady ring start in the transistor run" >&2; return 1; }
 
   {
     echo "# Loop bench at $SIGNOFF_CORNER, from this run: the operating band at five codes (DCO bench),"
     echo "# D, K and the zero octant from the calibration words, the DAC bench, and the transistor run's"
     echo "# divider delay, bias_ok, done and ring start. The D word holds the stop path's delay and the"
-    echo "# vernier's offset together, so D carries both and the offset is zero. The late start and the"
-    echo "# div4 delay are not measured here: the design's 1.2 ns and the div delay stand for them."
+    echo "# vernier's offset together, so D carries both and the offset is zero. The late start, which"
+    echo "# stops a word whose reference comes far ahead of div, is not measured here: the design's"
+    echo "# 1.2 ns stands for it, and the bench replays the run again with 0.6 and 2.4 ns and fails"
+    echo "# where the table moves."
     echo "corner = $SIGNOFF_CORNER"
     echo "vdd = $vdd"
     echo "ref_mhz = 40"
@@ -648,7 +647,7 @@ model_compare() {
     echo "tdc_early_ns = 1.2"
     echo "tdc_done_ns = $done_ns"
     echo "div_delay_ps = $(calc "$div_delay * 1e12")"
-    echo "div4_delay_ps = $(calc "$div_delay * 1e12")"
+    echo "div4_delay_ps = $(calc "$div4_delay * 1e12")"
     echo "dac_tau_ns = $tau"
     echo "dac_settle_ns = $dac_settle"
     echo "bias_ok_us = $(calc "($bias_ok_time - 3.15e-9) * 1e6")"
@@ -657,14 +656,24 @@ model_compare() {
   } > "$params"
   [ "$(grep -c '^band ' "$params")" = 5 ] || { echo "loop.sh: $params has no five band lines" >&2; return 1; }
 
-  local rows
+  local rows early
   rows=$(wc -l < "$dir/tr_errors.txt")
-  "$model" replay "$params" --ratio "$ratio" --band "$band" --code "$code" \
-    --ref-period-ns "$(calc "$ref_period * 1e9")" --start-ps "$(calc "$start_periods * $ring_period * 1e12")" \
-    --shifts-ps "$(cat "$dir/tr_shifts.txt")" --cycles "$rows" --k "$k_cal" --d "$d_cal" \
-    --zero-octant "$zero_octant" --dco-gain "$dco_gain" --ring-period-ps "$(calc "$ring_period * 1e12")" \
-    > "$dir/model_errors.txt" 2> "$dir/model.err" \
-    || { echo "loop.sh: model replay failed" >&2; cat "$dir/model.err" >&2; return 1; }
+  # replay PARAMS OUT: the run's start through the model
+  replay() {
+    "$model" replay "$1" --ratio "$ratio" --band "$band" --code "$code" \
+      --ref-period-ns "$(calc "$ref_period * 1e9")" --start-ps "$(calc "$start_periods * $ring_period * 1e12")" \
+      --shifts-ps "$(cat "$dir/tr_shifts.txt")" --cycles "$rows" --k "$k_cal" --d "$d_cal" \
+      --zero-octant "$zero_octant" --dco-gain "$dco_gain" --ring-period-ps "$(calc "$ring_period * 1e12")" \
+      > "$2" 2> "$dir/model.err" \
+      || { echo "loop.sh: model replay failed" >&2; cat "$dir/model.err" >&2; return 1; }
+  }
+  replay "$params" "$dir/model_errors.txt" || return 1
+  for early in 0.6 2.4; do
+    sed "s/^tdc_early_ns = .*/tdc_early_ns = $early/" "$params" > "$dir/model_params_early$early.txt"
+    replay "$dir/model_params_early$early.txt" "$dir/model_errors_early$early.txt" || return 1
+    cmp -s "$dir/model_errors.txt" "$dir/model_errors_early$early.txt" ||
+      { echo "loop.sh: the replay moves with the unmeasured late start ($early ns against 1.2)" >&2; return 1; }
+  done
 
   # the two tables side by side, and the RMS difference over the first 20 cycles against the
   # start error

@@ -64,7 +64,7 @@ set xtrtol=@XTRTOL@
 * The run pauses at the first rising divider edge after the ring has run a while: first
 * with the divider low after @WARM@ s, then at its rise. Deleting the breakpoints leaves the
 * saved vectors, which are fixed when the analysis starts.
-save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
+save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(xip.p4) v(xip.div4) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
 stop when time > @WARM@ when v(xip.div) < @HALF@
 tran 2p @TSTOP@ 0 @TMAX@
 echo profile warm
@@ -149,7 +149,7 @@ resume
 echo profile end
 rusage time tranpoints traniter
 
-wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
+wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(xip.p4) v(xip.div4) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
 rusage all
 .endc
 .end
