@@ -1,10 +1,10 @@
 #!/bin/bash
 # Loop bench at the corner: the whole loop on transistors, with the controller co-simulated
 #
-# By default the co-simulation holds the decoder and the loop filter with gains that this script
-# scales. LOOP_CTRL=1 co-simulates the whole controller (codelock_ctrl) in their place: it starts
-# in tracking through its own register bus in preset mode, scales its own gains from NORM, and the
-# loop model replays the run for the comparison over its first 20 cycles.
+# The co-simulation holds the whole controller (codelock_ctrl). It starts in tracking through its
+# own register bus in preset mode and scales its own gains from NORM, and the loop model replays
+# the run for the comparison over its first 20 cycles. LOOP_CTRL=0 co-simulates only the decoder
+# and the loop filter, with gains that this script scales.
 set -euo pipefail
 
 root=$PWD
@@ -12,7 +12,7 @@ dir=$SIGNOFF_DIR/loop
 mkdir -p "$dir"
 vdd=$SIGNOFF_VDD
 ratio=${LOOP_RATIO:-16}
-whole=${LOOP_CTRL:-0}
+whole=${LOOP_CTRL:-1}
 ref_period=25e-9
 # The supplies rise at 0.5 ns and en at 3 ns. The ring starts at tdco, as the sequencer starts it
 # after bias_ok, once the well buffer has settled; every run checks that it has. The reference

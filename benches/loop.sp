@@ -14,7 +14,7 @@ Vss vss 0 0
 * reference: 40 MHz, 300 ps edges, through a kit clock buffer
 * The edges are listed in reference periods and the source waits until the control block
 * sets its delay and period against the first divider edge of the run. With the whole controller
-* (LOOP_CTRL=1) the same include holds the bus-clock pulses (busclk) for its register writes: a
+* the same include holds the bus-clock pulses (busclk) for its register writes: a
 * burst before the ring starts, and the enable just ahead of the reference, because a tracking
 * controller raises lor after two divider cycles without a reference word.
 .include @REFERENCE@

@@ -428,9 +428,9 @@ against the plan.
      - The controller scales its gains from its own calibration. In preset mode it scales them
        from the written NORM.
      - The model and the logic bench run the controller's own gains (row bandwidth). The loop
-       bench with ``LOOP_CTRL=1`` runs the whole controller on transistors and met every loop row
-       at tt and ss (loop bench on bcc9f72, 2026-12-23, schematic). It is pending until ff has run
-       in that form and CI takes it.
+       bench runs the whole controller on transistors, and the model replays that run (row
+       model_agree). Before CI took it, it met every loop row at tt, ss and ff (loop bench,
+       2026-12-23, schematic).
    * - A4
      - A band carry re-centred by a fixed 108 codes against measured steps of 42 to 124, so
        ``locked`` dropped at every carry at tt and ff.

@@ -158,15 +158,16 @@ error a cycle, and the integral's zero sits near 0.34 MHz. The `cal` bench takes
 calibration at both ends of the range, 560 MHz (N = 14) and 720 MHz (N = 18), and row cal_ends
 requires the controller to accept both.
 
-The whole controller (`codelock_ctrl`) has also been run in this loop (`LOOP_CTRL=1`), started
-in tracking through its own register bus in preset mode, so that it scales its gains itself and
-the model replays the run. On 2026-12-23 it met every loop row at ss (lock 37.9 ps, held offset
-1.4 ps from the divider-edge bench's lock point, model within 4.63%) and at tt (39.7 ps, 9.9 ps,
-6.31%), schematic, loop bench on bcc9f72. Earlier runs at ss had held about 50 ps off, because
-the DCO saw the controller's reset band and code through the power-up instead of the preset, and
-the ring then settled away from the period that the run measured at its start. ff has not run in
-that form yet, so CI still runs the filter with the bench's gains (`review_A3` and `model_agree`
-in `signoff/pending`, the runs in `doc/attempts.md`).
+The loop bench co-simulates the whole controller (`codelock_ctrl`). It starts in tracking
+through its own register bus in preset mode, so it scales its gains itself, and the model
+replays the run on a parameter file written from the same run. Before CI took this form it met
+every loop row at ss (lock 37.9 ps, held offset 1.4 ps from the divider-edge bench's lock point,
+model within 4.63%) and tt (39.7 ps, 9.9 ps, 6.31%) on bcc9f72, and at ff (41.8 ps, 11.8 ps,
+5.40%) on d9d9ea2, schematic. Earlier runs at ss had held about 50 ps off,
+because the DCO saw the controller's reset band and code through the power-up instead of the
+preset, and the ring then settled away from the period that the run measured at its start
+(`doc/attempts.md`). `LOOP_CTRL=0` runs only the decoder and the loop filter, with gains that the
+bench scales.
 
 XSPICE lowers ngspice's truncation-error tolerance (trtol) from 7 to 1 in any deck with an A
 device, which more than doubled the ring's time points. The deck sets it back with `xtrtol` and

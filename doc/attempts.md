@@ -260,6 +260,7 @@ first missing edge at tt, ss and ff, as before.
 | 1 | `codelock_ctrl` co-simulated and started in tracking through its register bus in preset mode (bus-clock bursts from the deck ORed into its reference), its gains scaled from the calibration's K and the operating band's DCO gain | every row met: lock 37.1 ps, held offset 13.1 ps from the lock point, sign 1, model replay within 6.8% | lock 82.9 ps, held offset 50.3 ps from the lock point (row 15), model replay within 16.7% | stopped at cycle 16 for the CI run | loop benches with the controller of c94da9c, 2026-12-22 20:43 to 22:14, schematic |
 | 2 | The same run behind `LOOP_CTRL=1` on the controller of 02a5cf8 (bit counts without `$countones`, gains aimed at 0.22 a cycle), NORM and BSTEP written ahead of preset | not run | lock 90.9 ps (start 336.7 ps), held offset 73.2 ps, 49.9 ps from the lock point (row 15), every held word valid and inside, sign 1 (code changes -2 and +3), model replay within 16.05%, spur -47.1 dBc, 9.11 mW | not run | loop bench at ss with `LOOP_CTRL=1` on commit 9208f86 (a bench branch on 02a5cf8, not landed), 2026-12-23 00:24 to 01:22, 2774 s of CPU for the transistor run, schematic |
 | 3 | The whole-controller wrapper gives the DCO the preset band and code from power-up until the controller holds them | every row met: lock 39.7 ps (start 321.6 ps), held offset 30.2 ps, 9.9 ps from the lock point of 20.3 ps, every held word valid and inside, sign 1 (code changes +3 and -3 against +2.89 and -2.68 from KP), model replay within 6.31%, spur -52.1 dBc, 11.17 mW | every row met: lock 37.9 ps (start 330.7 ps), held offset 24.7 ps, 1.4 ps from the lock point of 23.3 ps, every held word valid and inside, sign 1 (code changes +4 and -3 against +2.57 and -2.43 from KP), model replay within 4.63%, spur -47.7 dBc, 9.13 mW | not run | loop benches with `LOOP_CTRL=1` on commit bcc9f72, ss 2026-12-23 06:02 to 07:04 (3306 s of CPU for the transistor run), tt 06:02 to 07:16 (4022 s), schematic |
+| 4 | The same at ff, with div4's delay measured in the run for the replay (183.5 ps against a div delay of 209.8) and the replay repeated with the late start at 0.6 and 2.4 ns, which left its table unchanged | as in 3 | as in 3 | every row met: lock 41.8 ps (start 319.1 ps), held offset 25.6 ps, 11.8 ps from the lock point of 13.8 ps, every held word valid and inside, sign 1 (code changes -3 and +3 against -3.08 and +3.25 from KP), model replay within 5.40%, spur -65.5 dBc, 13.92 mW | loop bench at ff with `LOOP_CTRL=1` on the tree of d9d9ea2, 2026-12-23 13:16 to 14:15 (3180 s of CPU for the transistor run, 120 s a cycle), schematic |
 
 The power-up of the first run took 430 to 490 s of CPU against about 190 s before, because of the
 first burst's 224 bus-clock edges. The second took 334 s.
