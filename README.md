@@ -152,9 +152,8 @@ gives the same D, K and zero octant there (136, 88 and 3 at tt, 144, 72 and 5 at
 and 3 at ff, calibration decks run alone on that run's corner files, 2026-12-23). Each of the
 calibration's three decks opens with a D conversion that is not counted, because a deck's first
 D word, which follows no conversion, once read one count above the rest. The
-filter gains are scaled by the bench from their typical values by the measured DCO gain and K and
-rounded to the filter's two-term values. The proportional path takes back about a quarter of an
-error a cycle, and the integral's zero sits near 0.34 MHz. The `cal` bench takes the same
+controller scales the filter gains from K and the DCO gain in its NORM register and rounds each
+to a two-term value, KP = L 2^28 / (dco_gain K) and KI = 3 KP / 64. The `cal` bench takes the same
 calibration at both ends of the range, 560 MHz (N = 14) and 720 MHz (N = 18), and row cal_ends
 requires the controller to accept both.
 
