@@ -49,17 +49,18 @@ none from an extracted layout. Rows that are not met or not built are pending, w
 from `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-9f67fca, started 2026-12-23 07:20 on eight cores, and is written by `doc/results_table.py` from
+5783089, started 2026-12-23 14:55 on eight cores, and is written by `doc/results_table.py` from
 that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
-every failing row is pending, and both faults are caught. It took 108 min 1 s, over the 60
-minutes that CI must keep to. The benches' simulations cost 45,447 s of CPU (`sim_cpu_s`): the
-loop bench 21,905, the TDC sweep 9,295, blocks 4,504, the calibration bench 4,375 and the rest
-5,368, and a reference cycle of the transistor loop cost 161.0 s at tt, 138.9 s at ss and
-198.3 s at ff on average. The earlier run of a786a1e took 109 min 17 s and 41,388 s. Eight
-cores give 28,800 s of CPU in an hour, so no order of the benches brings this tree under the
-limit on this machine (doc/attempts.md, run time). Earlier CI runs: 51 min 8 s for 7054645
-(21,974 s of CPU), 46 min 40 s for 8f95492 and 39 min 7 s for 4493af3, the last as the review of
-the acting loop gives it.
+every failing row is pending, and the three faults are caught. It took 79 min 22 s, over the 60
+minutes that CI must keep to. The benches' simulations cost 30,844 s of CPU (`sim_cpu_s`): the
+loop bench 15,144, the TDC sweep 6,570, blocks 3,089, the calibration bench 2,596 and the rest
+3,445, and a reference cycle of the transistor loop cost 105.7 s at tt, 83.8 s at ss and 133.4 s
+at ff on average. In the run of 9f67fca (108 min 1 s, 45,447 s in all) the TDC sweep's decks,
+the same but for huge pages, cost 9,295 s, 1.4 times as much, so a run's CPU on this machine
+also depends on what else its host carries. The tree is over the limit in both (doc/attempts.md,
+run time). Earlier CI runs: 51 min 8 s for
+7054645 (21,974 s of CPU), 46 min 40 s for 8f95492 and 39 min 7 s for 4493af3, the last as the
+review of the acting loop gives it.
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
@@ -76,13 +77,13 @@ the acting loop gives it.
 | lor_flag | ≤ 4 | 3.999 at tt, 3.999 at ss, 4 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | lor_hold | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | bandwidth | ≥ 2.4 and ≤ 3.6 MHz | 3.062 at tt, 2.992 at ss, 3.07 at ff | model, on the blocks bench's schematic figures | blocks | met |
-| lock_start | ≥ 150 ps | 335.1 at tt, 343.7 at ss, 320.7 at ff | schematic | loop, whole form | met |
-| lock_tt | ≤ 100 ps | 17.08 at tt | schematic | loop, whole form | met |
-| lock_all | ≤ 100 ps | 17.08 at tt, 25.06 at ss, 31.08 at ff | schematic | loop, whole form | met |
-| model_agree | ≤ 20 % | none | not built | loop | pending: model: the loop bench with the whole controller (LOOP_CTRL=1) replays its transistor run in the model and came within 4.63% at ss and 6.31% at tt over the first 20 cycles (loop bench at each corner on bcc9f72, 2026-12-23 06:01 to 07:15, schematic); ff has not run in that form, so CI still runs the filter with the bench's gains, which the model does not replay |
+| lock_start | ≥ 150 ps | 321.6 at tt, 330.7 at ss, 319.1 at ff | schematic | loop, whole form | met |
+| lock_tt | ≤ 100 ps | 39.68 at tt | schematic | loop, whole form | met |
+| lock_all | ≤ 100 ps | 39.68 at tt, 37.86 at ss, 41.83 at ff | schematic | loop, whole form | met |
+| model_agree | ≤ 20 % | 6.31 at tt, 4.63 at ss, 5.4 at ff | schematic | loop | met |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
-| ref_spur | ≤ -35 dBc | -52.45 at tt, -46.82 at ss, -63.43 at ff | schematic | loop, transistor run | met |
-| power | ≤ 40 mW | 11.19 at tt | schematic | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -52.15 at tt, -47.68 at ss, -65.52 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 11.17 at tt | schematic | loop, transistor run | met |
 | spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
@@ -104,7 +105,7 @@ the acting loop gives it.
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
 | loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_held_offset | ≤ 15 ps | 7.9 at tt, 10.5 at ss, 5.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
+| loop_held_offset | ≤ 15 ps | 9.9 at tt, 1.4 at ss, 11.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 | dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |

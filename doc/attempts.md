@@ -137,7 +137,7 @@ came from the 20 fF of wire that the bench lacked. Since attempt 3 the row is me
 
 ## Run time (CI within 60 minutes on eight cores, the longest bench within 40)
 
-The CI limit was met by attempts 5 to 7 and is missed again by attempts 8 to 10; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
+The CI limit was met by attempts 5 to 7 and is missed again by attempts 8 to 11; the bench limit is not met, and `bench_time` stays in `signoff/pending`. Wall times are of `bash .ci/run` on a fresh clone with an empty HOME; CPU is the
 sum of every ngspice run's user and system time as the benches print it (`sim_cpu_s`).
 
 | # | Change | CI | Loop bench at ff | CPU | Run |
@@ -152,6 +152,7 @@ sum of every ngspice run's user and system time as the benches print it (`sim_cp
 | 8 | Calibration bench at 560 and 720 MHz, blocks with its model parameters and the model's 92 cases, logic bench, the loop's calibration decks each opened by an uncounted D word | over 68 minutes, not finished when read | its transistor run not ended after 57 minutes (the deck of attempt 6 but for the co-simulated filter; there the whole bench took 43.8) | not read | CI run of commit ccd47ef, 2026-12-22 22:14, read at 23:22 |
 | 9 | The loop's calibration in three decks of four D words and one word a K mode, the calibration bench in one deck at each end, the unit tests beside the sign-off | 109 min 17 s, SIGNOFF OPEN, every built row met but the pending lor_hold at ss, both faults caught | its transistor run started 9.7 minutes in and ended 84.5 minutes in, 167.5 s of CPU a cycle | 41,388 s: loop 18,748, TDC sweep 8,938, blocks 4,406, calibration bench 3,903, the rest 3,393 | CI run of commit a786a1e, 2026-12-23 01:23, nothing else running on the machine |
 | 10 | The TDC sweep and calibration benches named first, the calibration bench's two ends at once at the TDC sweep's rank; the sequencer, loss-detector and model repairs, and the whole-controller wrapper as a bench option | 108 min 1 s, SIGNOFF OPEN, every built row met, both faults caught | its transistor run started 9 minutes in and ended 93 minutes in, 198.3 s of CPU a cycle | 45,447 s: loop 21,905, TDC sweep 9,295, blocks 4,504, calibration bench 4,375, the rest 5,368 | CI run of commit 9f67fca, 2026-12-23 07:20, nothing else running on the machine |
+| 11 | ngspice's malloc on transparent huge pages; the loop bench with the whole controller; the circuit fault on the model's lock_time row, which reruns blocks at every corner | 79 min 22 s, SIGNOFF OPEN, every built row met, all three faults caught (616 s) | 63 minutes (its transistor run from 5 to 63 minutes, 133.4 s of CPU a cycle) | 30,844 s: loop 15,144, TDC sweep 6,570, blocks 3,089, calibration bench 2,596, the rest 3,445 | CI run of commit 5783089, 2026-12-23 14:55, nothing else running on the machine |
 
 In the run of ccd47ef the transistor run at ff took 306 s of CPU to place its reference, then 318,
 173, 178 and 169 s for its first four cycles, each of about 1,530 time points and 8,700 Newton
@@ -221,6 +222,23 @@ eight cores give in an hour. What is left is to take CPU out of the benches: the
 two runs in place of the 22.5-cycle transistor run where a corner takes over 30 minutes, with a
 settling run cheaper than the transistor run, fewer decks that carry the TDC (over a minute of
 setup each), or the TDC sweep's CI form kept to the words where its faults were found.
+
+Attempt 11 changed no deck but the loop bench's, yet every bench cost less CPU than in attempt
+10: the TDC sweep 6,570 s against 9,295, the calibration bench 2,596 against 4,375, and a
+transistor cycle 105.7, 83.8 and 133.4 s at tt, ss and ff against 161.0, 138.9 and 198.3. Huge
+pages account for part of it. A divider-edge deck of two words at tt took 149 s of CPU with them
+against 182 s alone, and 184 against 195 with eight copies at once, with the same words; the
+transistor loop's power-up at tt took 146 s against 169 with one other run beside it
+(2026-12-23 12:50 to 13:10). Eight copies of that deck cost only 7% more CPU each than one alone,
+and twelve on the eight cores 14% more, so the slots do not slow one another as much as attempts
+9 and 10 suggested. The rest of the difference is the machine's host, which the runs cannot
+see: the transistor loop's power-up at tt took 317 s in this run against 146 s on the quiet
+machine two hours before. Even at this run's rates the CPU is above what eight cores give in an
+hour, and the loop bench at ff, 63 minutes, is over the limit alone. The transistor run is 22.5
+cycles. The specification's two runs would shorten that chain but not the CPU, because the
+settling run keeps the TDC, which is most of the devices, on transistors. What is left is to
+take words out of the TDC benches (the divider-edge deck's 16 words of a whole reference period
+each, the TDC sweep's 67 words) or decks that carry the TDC.
 
 ## bandwidth (2.4 to 3.6 MHz, closed-loop -3 dB at N = 16, model)
 
