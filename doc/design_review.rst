@@ -429,8 +429,8 @@ against the plan.
        from the written NORM.
      - The model and the logic bench run the controller's own gains (row bandwidth). The loop
        bench runs the whole controller on transistors, and the model replays that run (row
-       model_agree). Before CI took it, it met every loop row at tt, ss and ff (loop bench,
-       2026-12-23, schematic).
+       model_agree). It met every loop row at tt, ss and ff in the CI run of 5783089
+       (schematic), model within 6.31, 4.63 and 5.40%.
    * - A4
      - A band carry re-centred by a fixed 108 codes against measured steps of 42 to 124, so
        ``locked`` dropped at every carry at tt and ff.
