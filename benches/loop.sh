@@ -29,6 +29,10 @@ value() {
 
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 
+# The controller's div_clk and the TDC's loads are wired to the top level by port name.
+ip_ports=$(awk -v need="fine0 div" -f benches/ip_ports.awk analog/codelock_analog.spice) \
+  || fail "analog/codelock_analog.spice has no codelock_analog with ports fine0 and div"
+
 # Calibration words beside the ring's phase load and the operating band with its gain, since the
 # TDC's calibration bench needs neither. The divider-edge bench runs on this calibration beside
 # the transistor run further down.
@@ -187,16 +191,6 @@ half=$(calc "$vdd / 2")
 period=$(calc "1 / ($f0 * 1e6)")
 
 # IP instance, from the top level's own port list
-ports_of() {
-  awk '
-    /^\.subckt codelock_analog[ \t]/ { on = 1; $1 = ""; $2 = ""; line = $0; next }
-    on && /^\+/ { sub(/^\+/, ""); line = line " " $0; next }
-    on { exit }
-    END { print line }' "$1"
-}
-ip_ports=$(ports_of analog/codelock_analog.spice)
-[ -n "$ip_ports" ] || fail "no .subckt codelock_analog in analog/codelock_analog.spice"
-echo "$ip_ports" | tr ' ' '\n' | grep -qx fine0 || fail "the top level has no fine0 port"
 echo "xip $ip_ports codelock_analog" | fold -s -w 96 | sed '2,$s/^/+ /' > "$dir/ip.inc"
 
 # deck sections that repeat over bits

@@ -1,5 +1,6 @@
 #!/bin/bash
-# Known answers and bad inputs for the loop bench's GAIN decode, model comparison and ring start
+# Known answers and bad inputs for the loop bench's GAIN decode, model comparison, ring start
+# and top-level ports
 set -u
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
@@ -71,6 +72,19 @@ refuse start_few start 1e-9 "$work/few.txt"
 refuse start_before_en start 7e-9 "$work/edges.txt"
 refuse start_no_en start "" "$work/edges.txt"
 refuse start_garbled start 1e-9 "$work/badtime.txt"
+
+# Top-level ports: continuation lines with and without a space after the plus, a subcircuit
+# that follows, a missing port and a missing subcircuit. The top level itself must carry div for
+# the controller's div_clk.
+ports() { awk -v need="$1" -f benches/ip_ports.awk "$2"; }
+printf '.subckt codelock_analog vdd vss\n+ fine0 div\n+div4 done\n.subckt other x\n+ y\n' > "$work/top.spice"
+sed 's/ div$//' "$work/top.spice" > "$work/no_div.spice"
+sed 's/codelock_analog/codelock_top/' "$work/top.spice" > "$work/no_top.spice"
+check ports_known "vdd vss fine0 div div4 done" "$(ports "fine0 div" "$work/top.spice")"
+refuse ports_no_div ports "fine0 div" "$work/no_div.spice"
+refuse ports_no_subckt ports fine0 "$work/no_top.spice"
+refuse ports_missing_file ports fine0 "$work/no_such_top.spice"
+check ports_top_level_div 0 "$(ports "fine0 div" analog/codelock_analog.spice > /dev/null 2>&1; echo $?)"
 
 echo "loop bench tests: $passed passed, $failed failed"
 [ $failed = 0 ]
