@@ -11,7 +11,7 @@
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
-+ div_s0 div_s1 done bias_ok
++ div_s0 div_s1 done bias_ok div
 
 * bias and n-well DAC
 xbias vdd vss en ibias bias_ok codelock_bias
@@ -22,7 +22,8 @@ xamp vdd vss en ibias bias_ok vtap vwell codelock_dac_amp
 xdco vdd vss vwell dco_en band0 band1 band2 band3 band4 band5 band6
 + p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
 
-* TDC and divider; the divider's half-phase outputs go nowhere outside it
+* TDC and divider; div also leaves as the controller's div_clk, div4 and the half-phase
+* outputs stay inside
 xtdc vdd vss ref cal0 cal1 p0 p1 p2 p3 p4 p5 p6 p7 div div4
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9

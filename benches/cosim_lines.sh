@@ -25,9 +25,9 @@ Arst [rst_src] [drst] to_digital
 Aref [ref busclk] [dref dbus] to_digital
 Adone [done div_s1 div_s0 bias_ok] [ddone ddivs1 ddivs0 dbias] to_digital
 
-* the divider output at its pin inside the IP, with the controller's pin and wire
-Adiv [xip.div] [ddiv] to_digital
-Cdiv xip.div 0 3f
+* div_clk from the IP's div port, with the controller's pin and wire
+Adiv [div] [ddiv] to_digital
+Cdiv div 0 3f
 DECK
   inputs="dref dbus drst ddiv dbias ddone ddivs1 ddivs0"
   pins="dlor dlocked"

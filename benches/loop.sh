@@ -348,7 +348,7 @@ settle() {
   {
     power_up settle settle_
     awk '{ printf "settle_wall_s = %.1f\nsettle_cpu_s = %.1f\n", $1, $2 + $3 }' "$dir/settle_time.txt"
-    "$MEAS" phase "$dir/settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 | sed "s/^/settle_/"
+    "$MEAS" phase "$dir/settle.txt" --ref 'v(ref)' --div 'v(div)' --level "$half" --last 10 | sed "s/^/settle_/"
   } > "$dir/settle_figures.txt"
 }
 
@@ -433,7 +433,7 @@ transistors() {
   # which the filter loads on the next rising reference edge
   last_edge=$(awk -v c=$cycles 'BEGIN { print int(c - 0.5) - 1 }')
   "$MEAS" edges "$dir/tr.txt" --col 'v(ref)' --level "$half" --from "$(calc "$t_ref - 1e-9")" | awk '{ print $3 }' > "$dir/tr_ref_edges.txt"
-  "$MEAS" edges "$dir/tr.txt" --col 'v(xip.div)' --level "$half" --from "$(calc "$t_ref - 12e-9")" | awk '{ print $3 }' > "$dir/tr_div_edges.txt"
+  "$MEAS" edges "$dir/tr.txt" --col 'v(div)' --level "$half" --from "$(calc "$t_ref - 12e-9")" | awk '{ print $3 }' > "$dir/tr_div_edges.txt"
   [ "$(wc -l < "$dir/tr_ref_edges.txt")" -gt "$last_edge" ] || { echo "loop.sh: fewer than $((last_edge + 1)) reference edges in the transistor run" >&2; return 1; }
   # The whole controller's lor pin goes in a fifth column.
   local flag_bits='v(valid),v(inside)'
@@ -466,7 +466,7 @@ transistors() {
   # last ten of them.
   awk -v end="$(calc "$t_ref + ($step_late - 0.5) * $ref_period")" 'NR == 1 || $1 < end' "$dir/tr.txt" > "$dir/tr_settle.txt"
   if [ $lock_form = 1 ]; then
-    "$MEAS" phase "$dir/tr_settle.txt" --ref 'v(ref)' --div 'v(xip.div)' --level "$half" --last 10 > "$dir/tr_lock.txt"
+    "$MEAS" phase "$dir/tr_settle.txt" --ref 'v(ref)' --div 'v(div)' --level "$half" --last 10 > "$dir/tr_lock.txt"
     [ "$(value "$dir/tr_lock.txt" ref_edges)" = "$step_late" ] \
       || { echo "loop.sh: the lock figures take $(value "$dir/tr_lock.txt" ref_edges) reference edges, not $step_late" >&2; return 1; }
 
@@ -557,7 +557,7 @@ transistors() {
     echo "$checks"
     echo "tr_settled_first_cycle = $window_first"
     echo "tr_settled_cycles = $window_cycles"
-    "$MEAS" count "$dir/tr.txt" --clock 'v(xip.p0)' --gate 'v(xip.div)' --level "$half" --from "$t_ref" --to "$t_end" | sed 's/^/tr_/'
+    "$MEAS" count "$dir/tr.txt" --clock 'v(xip.p0)' --gate 'v(div)' --level "$half" --from "$t_ref" --to "$t_end" | sed 's/^/tr_/'
     "$MEAS" spur "$dir/tr.txt" --col 'v(xip.p0)' --level "$half" --fm 40e6 --from "$from" --to "$to"
     "$MEAS" power "$dir/tr.txt" --v 'v(vdd)' --i 'i(vip)' --from "$from" --to "$to"
   } > "$dir/tr_figures.txt"

@@ -64,13 +64,13 @@ set xtrtol=@XTRTOL@
 * The run pauses at the first rising divider edge after the ring has run a while: first
 * with the divider low after @WARM@ s, then at its rise. Deleting the breakpoints leaves the
 * saved vectors, which are fixed when the analysis starts.
-save v(ref) v(xip.div) v(bias_ok) v(xip.p0) v(xip.p4) v(xip.div4) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
-stop when time > @WARM@ when v(xip.div) < @HALF@
+save v(ref) v(div) v(bias_ok) v(xip.p0) v(xip.p4) v(xip.div4) v(vdd) i(vip) v(xip.vwell) v(refcopy) v(refcopy_out) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
+stop when time > @WARM@ when v(div) < @HALF@
 tran 2p @TSTOP@ 0 @TMAX@
 echo profile warm
 rusage time tranpoints traniter
 delete all
-stop when v(xip.div) > @HALF@
+stop when v(div) > @HALF@
 resume
 
 * power-up, from the run so far
@@ -90,7 +90,7 @@ if well_moved ge 1e-3
 end
 
 * first divider edge, the p0 edge that launched it and the ring period before it
-meas tran div_first when v(xip.div)=@HALF@ rise=1 td=@WARM@
+meas tran div_first when v(div)=@HALF@ rise=1 td=@WARM@
 meas tran p0_launch when v(xip.p0)=@HALF@ rise=last
 let ring_from = div_first - 18n
 meas tran ring_a when v(xip.p0)=@HALF@ rise=1 td=$&ring_from
@@ -149,7 +149,7 @@ resume
 echo profile end
 rusage time tranpoints traniter
 
-wrdata @NAME@.txt v(ref) v(xip.div) v(xip.p0) v(xip.p4) v(xip.div4) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
+wrdata @NAME@.txt v(ref) v(div) v(xip.p0) v(xip.p4) v(xip.div4) v(vdd) i(vip) v(xip.vwell) v(done) v(code_src7) v(code_src6) v(code_src5) v(code_src4) v(code_src3) v(code_src2) v(code_src1) v(code_src0) v(inside) v(valid)@CTRL_VECTORS@
 rusage all
 .endc
 .end

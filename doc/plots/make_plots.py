@@ -60,7 +60,7 @@ def lock(run_file, title, out):
         return found
 
     ref = edges("v(ref)")
-    div = edges("v(xip.div)")
+    div = edges("v(div)")
     if not ref or not div:
         sys.exit(f"make_plots: no reference or divider edges in {run_file}")
     errors = []
@@ -92,7 +92,7 @@ def lock(run_file, title, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bands", required=True)
-    parser.add_argument("--lock", required=True, help="a loop run's table: time, v(ref), v(xip.div), v(xip.vwell)")
+    parser.add_argument("--lock", required=True, help="a loop run's table: time, v(ref), v(div), v(xip.vwell)")
     parser.add_argument("--lock-title", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()

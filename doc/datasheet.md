@@ -30,6 +30,7 @@ the loop model around the Verilated controller.
 | clk[7:0] | out | the eight phases, 100 fF and four flop clock pins each |
 | coarse[7:0], fine[39:0], div_s[1:0], done | out | TDC word, valid 8 ns after the rising ref edge at ss while done is high, held until the next rising ref edge |
 | bias_ok | out | bias current above half its nominal value |
+| div | out | divider output, to the controller's `div_clk` |
 
 ## Controller pins (codelock_ctrl)
 
