@@ -230,6 +230,8 @@ case $mode in
   # in four decks, twelve in all, it took two rounds of the eight slots (CI run of 68809ea).
   vernier) TDC_JOBS=2 single vernier bash benches/tdc.sh vernier ;;
   ramp) single ramp bash benches/ramp.sh ;;
+  wellstep) single wellstep bash benches/wellstep.sh ;;
+  dac) single dac bash benches/dac.sh ;;
   bias) single bias bash benches/bias.sh ;;
   div) single div bash benches/div.sh ;;
   dcostart) dcostart ;;

@@ -81,15 +81,16 @@ EOF
 }
 
 # Start-up with the supply already up: en rises at t_en with the DAC at
-# code 128, and the well must come down to its tap without diving below it.
+# code 128 or 255, and the well must come down to its tap without diving below it.
 # Settling runs from en to the last time the well leaves a 3 mV band around
 # the tap, and the well must be inside that band at the end.
 t_en=300
 t_start_end=700
 write_start_deck() {
-  local deck=$work/start.sp
+  local name=$1 code=$2
+  local deck=$work/$name.sp
   cat > "$deck" <<EOF
-* codelock_dac_amp start-up from en, code 128 ($SIGNOFF_CORNER)
+* codelock_dac_amp start-up from en, code $code ($SIGNOFF_CORNER)
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $work/kit.spice
@@ -101,7 +102,7 @@ ven en_in 0 pwl(0 0 ${t_en}n 0 ${t_en}.1n $vdd)
 xen_buf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xen_dco_buf 0 0 0 vdd vdd en_dco sky130_fd_sc_hd__buf_2
 EOF
-  well_circuit 128 >> "$deck"
+  well_circuit "$code" >> "$deck"
   cat >> "$deck" <<EOF
 
 .control
@@ -127,16 +128,17 @@ EOF
 # The slow ramp has nothing faster than the ramp itself, so it takes 20 ns steps.
 write_deck ramp_1us 1 1n
 write_deck ramp_100us 100 20n
-write_start_deck
+write_start_deck start 128
+write_start_deck start_top 255
 
 run() {
   ngspice -b "$work/$1.sp" > "$work/$1.log" 2> "$work/$1.log".err && cat "$work/$1.log".err >> "$work/$1.log"
 }
 # RAMP_JOBS bounds the decks that run at once on a shared machine
-jobs=${RAMP_JOBS:-3}
+jobs=${RAMP_JOBS:-4}
 pids=()
 failed=0
-for name in ramp_1us ramp_100us start; do
+for name in ramp_1us ramp_100us start start_top; do
   if [ ${#pids[@]} -ge "$jobs" ]; then
     wait "${pids[0]}" || failed=1
     pids=("${pids[@]:1}")
@@ -167,10 +169,14 @@ start_fwd=$(value worst "$work/start.log")
 start_last=$(value last "$work/start.log")
 start_final=$(value final "$work/start.log")
 awk -v e="$start_final" 'BEGIN { exit !(e < 0.003) }' || { echo "ramp.sh: well still off its tap at the end of $work/start.sp" >&2; exit 1; }
+top_fwd=$(value worst "$work/start_top.log")
+top_final=$(value final "$work/start_top.log")
+awk -v e="$top_final" 'BEGIN { exit !(e < 0.003) }' || { echo "ramp.sh: well still off its tap at the end of $work/start_top.sp" >&2; exit 1; }
 
-awk -v a="$fast" -v b="$slow" -v c="$draw_fast" -v d="$draw_slow" -v f="$start_fwd" -v t="$start_last" -v t0="$t_en" 'BEGIN {
+awk -v a="$fast" -v b="$slow" -v c="$draw_fast" -v d="$draw_slow" -v f="$start_fwd" -v t="$start_last" -v t0="$t_en" -v g="$top_fwd" 'BEGIN {
   printf "ramp_well_fwd_max_v = %.5f\n", (a > b ? a : b)
   printf "ramp_amp_ua = %.5f\n", (c > d ? c : d) * 1e6
   printf "well_start_fwd_v = %.5f\n", f
   printf "well_start_settle_ns = %.3f\n", t * 1e9 - t0
+  printf "well_start_top_fwd_v = %.5f\n", g
 }'

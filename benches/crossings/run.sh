@@ -6,14 +6,15 @@ set -uo pipefail
 
 config=benches/crossings/crossings.toml
 out=${OUT:-build/crossings}
-benches=${BENCHES:-bias dactaps ramp dcostart vernier div}
-crossings=${CROSSINGS:-ss_cold ff_hot ff_rc_high ss_rc_low}
+benches=${BENCHES:-bias dactaps ramp dac wellstep dcostart vernier div}
+crossings=${CROSSINGS:-ss_cold ff_hot ff_hot_high ff_rc_high ss_rc_low}
 mkdir -p "$out"
 
 block_of() {
   case $1 in
     bias) echo "codelock_bias" ;;
     dactaps) echo "codelock_dac" ;;
+    dac|wellstep) echo "codelock_dac_amp" ;;
     ramp) echo "codelock_dac_amp" ;;
     dcostart) echo "codelock_dco" ;;
     vernier) echo "codelock_tdc" ;;
