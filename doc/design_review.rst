@@ -461,3 +461,22 @@ against the plan.
      - KP and KI as two-term values in GAIN, set by the calibration.
      - ``blocks`` at every corner (row bandwidth), the logic bench's cases bandwidth_tt, _ss and
        _ff. Row setup_slow is pending with the flow.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A controller wired to codelock_analog by its pin tables had nothing for ``div_clk``, so it
+       stopped in fail with ``cal_fail`` = 3.
+     - serious
+     - ``div`` is an output port.
+     - The loop bench wires ``div_clk`` to that port and stops if it is missing.

@@ -476,6 +476,16 @@ the words inside the vernier within 80 ps of the crossing, which moved by 0.3 to
 the two word sets, and the deck leads with a word aimed at 60 ps so that the words aimed near the
 zero land there (loop bench with `LOOP_TR=0` at tt, ss and ff, 2026-12-22 04:00 to 04:40).
 
+## Top level
+
+**No divider output at the top level.** `div` went only to the TDC inside codelock_analog, so a
+controller wired to the top level by the pin tables had nothing to connect to `div_clk`. With that
+pin idle the sequencer sees no divider edge in its start state, restarts the ring twice more and
+stops in fail with `cal_fail` = 3, as the sequencer test of a ring without divider edges shows
+(seq_tb). The loop bench had not caught it because its co-simulation read `div_clk` from the node
+inside the instance. `div` is now an output port of codelock_analog, and the loop bench wires
+`div_clk` to that port and stops when the top level has none (loop bench tests).
+
 ## Loop runs
 
 **Operating point of the loop runs.** With the behavioural ring in the deck, ngspice's gmin
