@@ -45,8 +45,8 @@ Xpna vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=
 Xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
 Xnca vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1        $ weak diode, keeps the mirror drains out of triode
 Xncb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xpbo nbo vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1           $ one unit, 10 uA for the pull-down's own diode
-Xnbo nbo nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ unit diode, the same as Xnb
+Xpbo nbo vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1           $ two units, 20 uA, so Xno is at full current before the well has fallen far at start-up
+Xnbo nbo nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ two unit diodes, a tenth of Xno
 
 * input pair, vin on the output side
 Xm1 fa vout tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=60 ad=8.7 as=11.6 pd=1.74 ps=22.3 nf=1      $ 60 um2 for 1.0 mV sigma; body effect lifts Vth to 0.6 V, so drains near vdd-0.2 stay saturated
@@ -64,11 +64,14 @@ Xn5 ma c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.
 Xn6 mb c vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6 nf=1
 
 * output stage and compensation
-Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 ad=3.6 as=5.4 pd=0.73 ps=13.6 nf=1   $ narrow enough that d stays inside the cascode's range at ff, 85 C, and still 100 uA at 80 mV Vds at the top code
-* Xno has its own diode rather than ibias: its 0.35 pF gate would slow ibias, and through
+Xpo vout d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 ad=11.6 as=17.3 pd=2.34 ps=43.5 nf=1      $ L=0.5 for output resistance at code 255, wide enough for 200 uA with d inside the cascode's range at ff, 85 C
+* Xno has its own diode rather than ibias: its 0.7 pF gate would slow ibias, and through
 * nbo it only starts to pull once vbp is up and the clamp has let go.
-Xno vout nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 ad=2.9 as=5.8 pd=0.58 ps=21.2 nf=1           $ 100 uA, pulls the well down at 50 V/us
-Xcc vout mb sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                  $ about 1 pF into the cascode source, no feedforward zero
+* Xno sinks twice the tail, so a falling well is held to the tail current into Cc and Xpo
+* keeps conducting. A pull-down below that cuts Xpo off on a step up in code, and the well
+* overshoots its tap while d comes back from vdd.
+Xno vout nbo vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 ad=5.8 as=11.6 pd=1.16 ps=42.4 nf=1          $ 200 uA
+Xcc vout mb sky130_fd_pr__cap_mim_m3_1 W=36 L=36                                                  $ about 2.5 pF, 70 degrees of margin at code 0 at ff and ff, 85 C
 
 * shutdown and well clamp
 * While the clamp holds the well at vdd, Cc would leave mb near vdd, and Xn4 could not pull

@@ -2,13 +2,14 @@
 
 The sign-off corners pair slow devices with a low supply and heat, and fast devices with a high
 supply and cold. A block can also fail where process, supply and temperature pull the other way,
-or where the resistors and capacitors sit at the opposite end from the transistors. We check four
+or where the resistors and capacitors sit at the opposite end from the transistors. We check five
 such crossings once, outside CI, each with the shortest bench that exercises the block:
 
 | Crossing | Devices | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
 | ss_cold | ss | typical | 1.71 V | -40 °C |
 | ff_hot | ff | typical | 1.71 V | 85 °C |
+| ff_hot_high | ff | typical | 1.89 V | 85 °C |
 | ff_rc_high | ff | high | 1.8 V | 27 °C |
 | ss_rc_low | ss | low | 1.8 V | 27 °C |
 
@@ -127,3 +128,31 @@ settling time of 19.2 ns against 14.7 ns (run run dac_base_ff, commit 4e8dad4,
 while the supply ramps, and without it the supply-ramp figure at ss_cold rose from 0.342 V to 0.349 V. That
 figure is read where vdd passes 0.5 V, before the clamp conducts. The clamp is now 60 µm wide,
 with its gate hold capacitor raised to 0.3 pF to keep the same ratio, which brings it to 0.335 V.
+
+## The well buffer on code steps
+
+The code-step bench (`benches/wellstep.sp`) and the DAC bench joined the crossings when the well
+was found to overshoot past 0.35 V after a step up in code (see the DAC buffer in
+`doc/design_failures.md`). Both run with `make crossings`, the code-step bench also at the
+sign-off corners in CI. Before the change, with the buffer of commit 703e4c2, the DAC bench gave
+a settling time of 25.19 ns at ff_hot, a miss, and 24.51 ns at ff_hot_high (runs dac_ff_hot0
+and dac_ff_hot_high0, 2026-12-24 07:24 UTC), and the code-step bench 0.461 V at ff.
+
+The buffer after the change (pull-down of twice the tail, Cc of about 2.5 pF), schematic, each
+run with `signoff sim` on 2026-12-24 between 08:07 and 08:21 UTC, from the run folders named
+`*_f1`. The peak is the worst forward bias at any time point after a step into code 255, and the
+start is the worst while the buffer starts at code 255.
+
+| Corner or crossing | Step peak | Start at 255 | Start at 128, settling | Settling | Loop gain, code 0 and 255 | Phase margin, code 0 and 255 |
+|---|---|---|---|---|---|---|
+| tt | 0.326 V | 0.329 V | 0.234 V, 128 ns | 19.5 ns | 51.4 and 75.7 dB | 74.3° and 86.5° |
+| ss | 0.310 V | 0.313 V | 0.217 V, 162 ns | 23.3 ns | 48.9 and 73.5 dB | 76.6° and 88.9° |
+| ff | 0.345 V | 0.347 V | 0.262 V, 99 ns | 14.5 ns | 54.7 and 77.9 dB | 71.5° and 83.4° |
+| ss_cold | 0.314 V | 0.326 V | 0.256 V, 144 ns | 19.5 ns | 57.3 and 84.1 dB | 77.0° and 88.0° |
+| ff_hot | 0.308 V | 0.311 V | 0.198 V, 129 ns | 20.3 ns | 44.1 and 61.5 dB | 72.9° and 84.8° |
+| ff_hot_high | 0.340 V | 0.343 V | 0.218 V, 116 ns | 19.2 ns | 45.6 and 62.5 dB | 73.1° and 85.0° |
+
+The well's levels at every code are unchanged to 0.1 mV, and the supply-ramp figure at ss_cold is
+0.330 V. At ff the step peak is the top code's level (0.339 V) plus the ring's ripple of about
+2 mV and 4 mV of overshoot, most of it the tap kicked by the input pair's gate charge. The
+crossings ff_rc_high and ss_rc_low were not run with the new buffer.

@@ -222,6 +222,34 @@ forward-biased the well by 0.349 V. The old 80 µm device had leaked enough to p
 before the clamp conducts. A 60 µm clamp with a 0.3 pF gate hold capacitor gives 0.335 V
 (supply-ramp bench, run ramp_K_ss_cold).
 
+**Overshoot past 0.35 V on a step up in code and at start.** When the code rose, the well had to
+fall by up to 0.25 V. The tail current into about 1 pF of Cc slewed d faster than the 100 uA
+pull-down could take the well down, so d ran to 0.17 V below vdd, Xpo cut off, and the well
+slewed on the pull-down alone while d came back. The well overshot by 40 to 48% of the step, and
+the top code sits only 11 to 42 mV inside the limit, so it reached 0.425 V at tt and 0.461 V at
+ff from code 0, and 0.381 V at ff from code 128 (code-step bench). A start at code 255 reached
+0.464 V at ff (supply-ramp bench, start_top deck). The loop also had only 38 to 47° of phase
+margin at ff and rang near 200 MHz when fast and hot, where a full-scale step settled in 25.2 ns
+at 1.71 V (DAC bench, crossing ff_hot). The pull-down now sinks 200 uA, twice the tail, and Cc is
+about 2.5 pF, so d stays near its working level through the slew and Xpo keeps conducting. Xpo
+is 80 um at L = 0.5 to carry the doubled current with d inside the cascode's range, and the
+pull-down's diode has two units so it is at full current before the clamp lets go. The phase
+margin is 71 to 89° at both end codes at every corner and crossing run. The worst forward bias
+is 0.345 V after a step at ff and 0.347 V at a start at ff, and the settling is 14.5 to 23.3 ns
+(runs in `doc/crossings.md`).
+
+The attempts that fell short, each on the DAC, code-step or supply-ramp bench at ff:
+- A larger Cc alone (1.25 and 1.5 pF) still let Xpo cut off, with peaks of 0.430 and 0.410 V.
+- A regular-Vt output device gave no more phase margin, and a 50 um lvt device with a smaller
+  Cc let d leave the cascode's range at ff, 85 °C, with 35 dB of loop gain.
+- Halving the tail or a 70 uA pull-down cost loop gain below 42 dB when fast and hot.
+- The doubled pull-down on a one-unit diode still missed the start at 0.381 V, because its
+  gate came up too slowly.
+- A pull-down boosted from d through a capacitor took the step peak at ff to 0.376 V but left
+  a tail that missed the settling at tt, and did not help the start.
+- Moving code 255 from 18 to 16.7% of vdd took about 30 mV off each peak with the old buffer,
+  which was not enough, and cost a tenth of the fine span over the band step.
+
 ## TDC
 
 **Delays printed to six digits.** ngspice printed the conversion times with six significant
