@@ -49,41 +49,40 @@ none from an extracted layout. Rows that are not met or not built are pending, w
 from `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-5783089, started 2026-12-23 14:55 on eight cores, and is written by `doc/results_table.py` from
+a25f07e, started 2026-12-24 09:08 on eight cores, and is written by `doc/results_table.py` from
 that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
-every failing row is pending, and the three faults are caught. It took 79 min 22 s, over the 60
-minutes that CI must keep to. The benches' simulations cost 30,844 s of CPU (`sim_cpu_s`): the
-loop bench 15,144, the TDC sweep 6,570, blocks 3,089, the calibration bench 2,596 and the rest
-3,445, and a reference cycle of the transistor loop cost 105.7 s at tt, 83.8 s at ss and 133.4 s
-at ff on average. In the run of 9f67fca (108 min 1 s, 45,447 s in all) the TDC sweep's decks,
-the same but for huge pages, cost 9,295 s, 1.4 times as much, so a run's CPU on this machine
-also depends on what else its host carries. The tree is over the limit in both (doc/attempts.md,
-run time). Earlier CI runs: 51 min 8 s for
-7054645 (21,974 s of CPU), 46 min 40 s for 8f95492 and 39 min 7 s for 4493af3, the last as the
-review of the acting loop gives it.
+every failing row is pending, and the three faults are caught. It took 37 min 34 s, and the loop
+bench at ff, the longest bench, 30 minutes. The benches' simulations cost 14,016 s of CPU
+(`sim_cpu_s`): the loop bench 6,902, the TDC sweep 2,750, blocks 1,303, the calibration bench
+1,082 and the rest 1,979, and a reference cycle of the transistor loop cost 49.5 s at tt, 39.7 s
+at ss and 61.1 s at ff on average. The run of 5783089, a day earlier on the same benches but for
+the well buffer and the code-step bench, took 79 min 22 s and 30,844 s of CPU, with 105.7 s a
+cycle at tt, and that of 9f67fca 108 min 1 s. A run's time on this machine therefore depends
+mostly on what else its host carries, and one run within the 60 minutes does not close the run
+time (doc/attempts.md, run time).
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
 | range_low | ≤ 560 MHz | 324.9 at tt, 211.6 at ss, 502.7 at ff | schematic | blocks | met |
 | range_high | ≥ 720 MHz | 1093 at tt, 862.2 at ss, 1403 at ff | schematic | blocks | met |
-| band_overlap | ≥ 1 | 2.272 at tt, 2.028 at ss, 3.98 at ff | schematic | blocks | met |
+| band_overlap | ≥ 1 | 2.272 at tt, 2.029 at ss, 3.982 at ff | schematic | blocks | met |
 | well_max | ≤ 0.35 V | 0.3236 at tt, 0.3084 at ss, 0.3389 at ff | schematic | blocks | met |
-| well_min | ≥ 0 V | 0.08587 at tt, 0.08167 at ss, 0.0901 at ff | schematic | blocks | met |
-| dac_settle | ≤ 25 ns | 19.98 at tt, 21.55 at ss, 19.15 at ff | schematic | blocks | met |
+| well_min | ≥ 0 V | 0.08587 at tt, 0.08166 at ss, 0.0901 at ff | schematic | blocks | met |
+| dac_settle | ≤ 25 ns | 19.5 at tt, 23.33 at ss, 14.51 at ff | schematic | blocks | met |
 | tdc_step | ≤ 30 ps | 17.33 at tt, 21.54 at ss, 12.5 at ff | schematic | blocks | met |
 | tdc_cover | ≥ 1 | 3.105 at tt, 3.86 at ss, 2.24 at ff | schematic | blocks | met |
-| lock_time | ≤ 40 us | 22.45 at tt, 21.5 at ss, 24.18 at ff | model, on the blocks bench's schematic figures | blocks | met |
+| lock_time | ≤ 40 us | 22.48 at tt, 21.2 at ss, 24.18 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | lor_flag | ≤ 4 | 3.999 at tt, 3.999 at ss, 4 at ff | model, on the blocks bench's schematic figures | blocks | met |
 | lor_hold | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | model, on the blocks bench's schematic figures | blocks | met |
-| bandwidth | ≥ 2.4 and ≤ 3.6 MHz | 3.062 at tt, 2.992 at ss, 3.07 at ff | model, on the blocks bench's schematic figures | blocks | met |
-| lock_start | ≥ 150 ps | 321.6 at tt, 330.7 at ss, 319.1 at ff | schematic | loop, whole form | met |
-| lock_tt | ≤ 100 ps | 39.68 at tt | schematic | loop, whole form | met |
-| lock_all | ≤ 100 ps | 39.68 at tt, 37.86 at ss, 41.83 at ff | schematic | loop, whole form | met |
-| model_agree | ≤ 20 % | 6.31 at tt, 4.63 at ss, 5.4 at ff | schematic | loop | met |
+| bandwidth | ≥ 2.4 and ≤ 3.6 MHz | 2.917 at tt, 2.968 at ss, 3.044 at ff | model, on the blocks bench's schematic figures | blocks | met |
+| lock_start | ≥ 150 ps | 323.7 at tt, 333.7 at ss, 321.5 at ff | schematic | loop, whole form | met |
+| lock_tt | ≤ 100 ps | 30.86 at tt | schematic | loop, whole form | met |
+| lock_all | ≤ 100 ps | 30.86 at tt, 40.41 at ss, 43.75 at ff | schematic | loop, whole form | met |
+| model_agree | ≤ 20 % | 5.63 at tt, 5.7 at ss, 5.09 at ff | schematic | loop | met |
 | min_pulse | ≥ 625 ps | none | not built | pulse (not built) | pending: the pulse runs (band step, output enable, reference loss, started in lock) are not built yet |
-| ref_spur | ≤ -35 dBc | -52.15 at tt, -47.68 at ss, -65.52 at ff | schematic | loop, transistor run | met |
-| power | ≤ 40 mW | 11.17 at tt | schematic | loop, transistor run | met |
+| ref_spur | ≤ -35 dBc | -51.59 at tt, -46.56 at ss, -61.32 at ff | schematic | loop, transistor run | met |
+| power | ≤ 40 mW | 11.35 at tt | schematic | loop, transistor run | met |
 | spacing | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench (DCO, every phase load and the output path, thirty mismatch samples) is not built yet |
 | spacing_corners | ≤ 12 ps | none | not built | spacing (not built) | pending: the spacing bench is not built yet |
 | jitter | ≤ 20 ps | none | not built | jitter (not built) | pending: the jitter estimate (impulse sensitivity, device noise, TDC and DAC quantisation through the loop) is not built yet |
@@ -96,7 +95,7 @@ review of the acting loop gives it.
 | hold_slow | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | setup_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
 | hold_fast | ≥ 0 ns | none | not built | flow (not built) | pending: the OpenROAD flow of the controller is not built yet |
-| dac_gain | ≥ 40 dB | 49.14 at tt, 46.97 at ss, 51.91 at ff | schematic | blocks | met |
+| dac_gain | ≥ 40 dB | 51.37 at tt, 48.92 at ss, 54.71 at ff | schematic | blocks | met |
 | dco_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | blocks | met |
 | tdc_sweep | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | tdcsweep | met |
 | cal_ends | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | cal | met |
@@ -105,13 +104,15 @@ review of the acting loop gives it.
 | loop_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
 | loop_sign | ≥ 1 | 1 at tt, 1 at ss, 1 at ff | schematic | loop, transistor run | met |
 | loop_held_words | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | loop, transistor run | met |
-| loop_held_offset | ≤ 15 ps | 9.9 at tt, 1.4 at ss, 11.8 at ff | schematic | loop, transistor run and divider-edge bench | met |
+| loop_held_offset | ≤ 15 ps | 4.8 at tt, 2.6 at ss, 13.5 at ff | schematic | loop, transistor run and divider-edge bench | met |
 | div_count | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | div | met |
 | vernier_order | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | vernier | met |
 | dac_monotonic | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dactaps | met |
 | dco_start | ≤ 0 | 0 at tt, 0 at ss, 0 at ff | schematic | dcostart | met |
-| ramp_well | ≤ 0.35 V | 0.0016 at tt, 0.00136 at ss, 0.00235 at ff | schematic | ramp | met |
-| well_start | ≤ 0.35 V | 0.2992 at tt, 0.2782 at ss, 0.3248 at ff | schematic | ramp | met |
+| ramp_well | ≤ 0.35 V | 0.0017 at tt, 0.00172 at ss, 0.00241 at ff | schematic | ramp | met |
+| well_start | ≤ 0.35 V | 0.2336 at tt, 0.2172 at ss, 0.2618 at ff | schematic | ramp | met |
+| well_start_top | ≤ 0.35 V | 0.3295 at tt, 0.3127 at ss, 0.3466 at ff | schematic | ramp | met |
+| well_step | ≤ 0.35 V | 0.3264 at tt, 0.3099 at ss, 0.3454 at ff | schematic | wellstep | met |
 | bias_current | ≥ 7 and ≤ 13 uA | 10.07 at tt, 8.552 at ss, 12.09 at ff | schematic | bias | met |
 <!-- end of results table -->
 

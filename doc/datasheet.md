@@ -130,19 +130,23 @@ Lock takes about 8 us in the band search, 5 us for the DCO gain and band steps, 
 
 Schematic figures with junction areas and estimated wire loads. Nothing is drawn or extracted
 yet. Every figure below comes from the CI run on a fresh clone of commit 7054645, started
-2026-12-22 05:49, which ran every bench at every corner in 51 min 8 s.
+2026-12-22 05:49, which ran every bench at every corner in 51 min 8 s, except the n-well rows
+marked (*), which come from the CI run of commit a25f07e, started 2026-12-24 09:08, after the
+well buffer's pull-down and Miller capacitor changed.
 
 | Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 85 °C) | ff (1.89 V, -40 °C) | Bench |
 |---|---|---|---|---|
 | DCO range over every band and code | 325 to 1093 MHz | 212 to 862 MHz | 503 to 1403 MHz | blocks, DCO loaded as in the IP |
 | Fine span over the band step, least in 560 to 720 MHz | 2.27 | 2.03 | 3.98 | blocks |
-| n-well forward bias, code 0 to 255 | 0.086 to 0.324 V | 0.082 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
-| DAC and buffer settling, full-scale step | 20.0 ns | 21.5 ns | 19.1 ns | blocks, DAC |
+| n-well forward bias, code 0 to 255 (*) | 0.086 to 0.324 V | 0.082 to 0.308 V | 0.090 to 0.339 V | blocks, DAC |
+| Worst n-well forward bias after a step up to code 255 (*) | 0.326 V | 0.310 V | 0.345 V | wellstep |
+| DAC and buffer settling, full-scale step (*) | 19.5 ns | 23.3 ns | 14.5 ns | blocks, DAC |
 | Vernier step | 17.3 ps | 21.5 ps | 12.5 ps | blocks, vernier in the K1 mode |
 | Vernier range over the 560 MHz spacing | 3.11 | 3.86 | 2.24 | blocks, vernier |
 | Vernier reach from the lock point, late and early, at 640 MHz | 325 and 372 ps | 441 and 430 ps | 249 and 262 ps | tdcsweep |
 | Reference against the divider edge where the decoded error is zero (line fitted to the words near it) | +20.3 ps | +23.3 ps | +13.8 ps | loop, divider-edge bench |
-| Worst n-well forward bias while the buffer starts | 0.299 V | 0.278 V | 0.325 V | ramp |
+| Worst n-well forward bias while the buffer starts at code 128 (*) | 0.234 V | 0.217 V | 0.262 V | ramp |
+| Worst n-well forward bias while the buffer starts at code 255 (*) | 0.330 V | 0.313 V | 0.347 V | ramp |
 | Failed ring starts of six | 0 | 0 | 0 | dcostart |
 | Divider count error, transistor run | 0 | 0 | 0 | loop |
 | Start error, then worst error over ten held cycles | 335 ps, then 15.4 ps | 344 ps, then 25.3 ps | 321 ps, then 22.2 ps | loop |
