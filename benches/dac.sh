@@ -185,15 +185,8 @@ EOF
 log=$work/dac.log
 ngspice -b "$deck" > "$log" 2> "$log".err && cat "$log".err >> "$log" || { echo "dac.sh: ngspice failed, see $log" >&2; exit 1; }
 
-# A result must be a number and not the preset -1 that a failed measure leaves.
 value() {
-  local name=$1 v
-  v=$(awk -v n="$name" '$1 == "result" && $2 == n { print $3 }' "$log" | tail -1)
-  if ! awk -v x="$v" 'BEGIN { exit !(x ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && x + 0 != -1) }'; then
-    echo "dac.sh: no valid $name in $log" >&2
-    exit 1
-  fi
-  echo "$v"
+  awk -v name="$1" -f "$here/result_value.awk" "$log" || { echo "dac.sh: no valid $1 in $log" >&2; exit 1; }
 }
 well0=$(value well_v_code0)
 well255=$(value well_v_code255)

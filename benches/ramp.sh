@@ -151,15 +151,8 @@ for pid in "${pids[@]}"; do
 done
 [ $failed = 0 ] || { echo "ramp.sh: ngspice failed, see the logs in $work" >&2; exit 1; }
 
-# A result must be a number and not the preset -1 that a failed measure leaves.
 value() {
-  local name=$1 log=$2 v
-  v=$(awk -v n="$name" '$1 == "result" && $2 == n { print $3 }' "$log" | tail -1)
-  if ! awk -v x="$v" 'BEGIN { exit !(x ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && x + 0 != -1) }'; then
-    echo "ramp.sh: no valid $name in $log" >&2
-    exit 1
-  fi
-  echo "$v"
+  awk -v name="$1" -f "$here/result_value.awk" "$2" || { echo "ramp.sh: no valid $1 in $2" >&2; exit 1; }
 }
 fast=$(value worst "$work/ramp_1us.log")
 slow=$(value worst "$work/ramp_100us.log")

@@ -18,13 +18,8 @@ log=$work/wellstep.log
 ngspice -b "$work/wellstep.sp" > "$log" 2> "$log".err && cat "$log".err >> "$log" ||
   { echo "wellstep.sh: ngspice failed, see $log" >&2; exit 1; }
 
-# A result must be a number and not the preset -1 that a failed measure leaves.
 value() {
-  local v
-  v=$(awk -v n="$1" '$1 == "result" && $2 == n { print $3 }' "$log" | tail -1)
-  awk -v x="$v" 'BEGIN { exit !(x ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ && x + 0 != -1) }' ||
-    { echo "wellstep.sh: no valid $1 in $log" >&2; exit 1; }
-  echo "$v"
+  awk -v name="$1" -f "$here/result_value.awk" "$log" || { echo "wellstep.sh: no valid $1 in $log" >&2; exit 1; }
 }
 peak0=$(value peak_code0)
 peak128=$(value peak_code128)
@@ -34,11 +29,18 @@ level128=$(value level_code128)
 level255=$(value level_code255)
 period=$(value ring_period)
 
-# The steps must start from settled, distinct levels with the ring running, or the peaks mean
-# nothing.
+# The steps must start from settled, distinct levels with the ring running, and every step into
+# code 255 must reach that code's level, or the peaks mean nothing. A run cut short can leave a
+# peak of 0 over a window that it never reached, so the data must reach the end of the schedule.
 awk -v a="$level0" -v b="$level128" -v c="$level255" -v p="$period" 'BEGIN {
   exit !(a > 0.05 && b > a + 0.05 && c > b + 0.05 && p > 0 && p < 40e-9) }' ||
   { echo "wellstep.sh: levels $level0, $level128, $level255 V or ring period $period s out of place" >&2; exit 1; }
+for peak in "$peak0" "$peak128" "$peak192"; do
+  awk -v x="$peak" -v top="$level255" 'BEGIN { exit !(x > top - 0.005) }' ||
+    { echo "wellstep.sh: a step peak of $peak V lies below the code-255 level of $level255 V" >&2; exit 1; }
+done
+tail -n 1 "$work/forward.txt" | awk '{ exit !($1 >= 269e-9) }' ||
+  { echo "wellstep.sh: $work/forward.txt ends before 270 ns" >&2; exit 1; }
 
 awk -v a="$peak0" -v b="$peak128" -v c="$peak192" -v l0="$level0" -v l1="$level128" -v l2="$level255" -v p="$period" 'BEGIN {
   worst = a; if (b > worst) worst = b; if (c > worst) worst = c

@@ -9,7 +9,6 @@
 .param t1=30n t2=70n t3=110n t4=150n t5=190n t6=230n edge=60p
 
 vsupply vdd 0 {vdd}
-vsense_amp vdd vdd_amp 0
 
 * bias and buffer on from the start, so the run opens at the code-0 operating point; the ring
 * starts at 1 ns on band 37
@@ -41,9 +40,9 @@ xcode1 bit0_n 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
 xcode0 bit0_n 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * bias, DAC, buffer and ring as in codelock_analog
-xbias vdd_amp 0 en ibias bias_ok codelock_bias
+xbias vdd 0 en ibias bias_ok codelock_bias
 xdac vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 vtap codelock_dac
-xamp vdd_amp 0 en ibias bias_ok vtap vwell codelock_dac_amp
+xamp vdd 0 en ibias bias_ok vtap vwell codelock_dac_amp
 xdco vdd 0 vwell en_dco band0 band1 band2 band3 band4 band5 band6 p0 p1 p2 p3 p4 p5 p6 p7 codelock_dco
 ctap vtap 0 4f
 cwell vwell 0 20f

@@ -481,7 +481,7 @@ Later findings
      - ``div`` is an output port.
      - The loop bench wires ``div_clk`` to that port and stops if it is missing.
    * - T2
-     - A code step into code 255, or a start there, overshot the well past 0.35 V (0.461 V at ff).
+     - A step into code 255, or a start there, overshot the well past 0.35 V (0.461 V at ff).
      - serious
      - Pull-down at twice the tail, larger Cc.
-     - Rows well_step (code-step bench) and well_start_top (supply-ramp bench).
+     - Rows well_step and well_start_top, met in the CI run of a25f07e.

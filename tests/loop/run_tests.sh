@@ -1,6 +1,6 @@
 #!/bin/bash
 # Known answers and bad inputs for the loop bench's GAIN decode, model comparison, ring start
-# and top-level ports
+# and top-level ports, and for the block benches' result reader
 set -u
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
@@ -85,6 +85,17 @@ refuse ports_no_div ports "fine0 div" "$work/no_div.spice"
 refuse ports_no_subckt ports fine0 "$work/no_top.spice"
 refuse ports_missing_file ports fine0 "$work/no_such_top.spice"
 check ports_top_level_div 0 "$(ports "fine0 div" analog/codelock_analog.spice > /dev/null 2>&1; echo $?)"
+
+# Result reader: the last of two lines, a zero, the -1 of a failed measure, a garbled value, a
+# missing name and a missing log
+result() { awk -v name="$1" -f benches/result_value.awk "$2"; }
+printf 'result peak 0.31\nnoise\nresult peak 3.5e-1\nresult zero 0\nresult failed -1\nresult bad 0.3V\n' > "$work/run.log"
+check result_last 3.5e-1 "$(result peak "$work/run.log")"
+check result_zero 0 "$(result zero "$work/run.log")"
+refuse result_failed_measure result failed "$work/run.log"
+refuse result_garbled result bad "$work/run.log"
+refuse result_missing_name result period "$work/run.log"
+refuse result_missing_log result peak "$work/no_such.log"
 
 echo "loop bench tests: $passed passed, $failed failed"
 [ $failed = 0 ]

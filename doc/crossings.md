@@ -139,8 +139,9 @@ a settling time of 25.19 ns at ff_hot, a miss, and 24.51 ns at ff_hot_high (runs
 and dac_ff_hot_high0, 2026-12-24 07:24 UTC), and the code-step bench 0.461 V at ff.
 
 The buffer after the change (pull-down of twice the tail, Cc of about 2.5 pF), schematic, each
-run with `signoff sim` on 2026-12-24 between 08:07 and 08:21 UTC, from the run folders named
-`*_f1`. The peak is the worst forward bias at any time point after a step into code 255, and the
+run with `signoff sim` on 2026-12-24, the sign-off corners and the first three crossings between
+08:07 and 08:21 UTC from the run folders named `*_f1`, and ff_rc_high and ss_rc_low at 10:09 UTC
+on commit b1e0837. The peak is the worst forward bias at any time point after a step into code 255, and the
 start is the worst while the buffer starts at code 255.
 
 | Corner or crossing | Step peak | Start at 255 | Start at 128, settling | Settling | Loop gain, code 0 and 255 | Phase margin, code 0 and 255 |
@@ -151,8 +152,10 @@ start is the worst while the buffer starts at code 255.
 | ss_cold | 0.314 V | 0.326 V | 0.256 V, 144 ns | 19.5 ns | 57.3 and 84.1 dB | 77.0° and 88.0° |
 | ff_hot | 0.308 V | 0.311 V | 0.198 V, 129 ns | 20.3 ns | 44.1 and 61.5 dB | 72.9° and 84.8° |
 | ff_hot_high | 0.340 V | 0.343 V | 0.218 V, 116 ns | 19.2 ns | 45.6 and 62.5 dB | 73.1° and 85.0° |
+| ff_rc_high | 0.324 V | 0.326 V | 0.207 V, 128 ns | 21.0 ns | 49.9 and 72.4 dB | 77.1° and 88.2° |
+| ss_rc_low | 0.331 V | 0.345 V | 0.271 V, 133 ns | 16.9 ns | 52.0 and 78.5 dB | 70.8° and 84.2° |
 
 The well's levels at every code are unchanged to 0.1 mV, and the supply-ramp figure at ss_cold is
-0.330 V. At ff the step peak is the top code's level (0.339 V) plus the ring's ripple of about
-2 mV and 4 mV of overshoot, most of it the tap kicked by the input pair's gate charge. The
-crossings ff_rc_high and ss_rc_low were not run with the new buffer.
+0.330 V (0.015 V at ss_rc_low). At ff the step peak is the top code's level (0.339 V) plus the
+ring's ripple of about 2 mV and 4 mV of overshoot, most of it the tap kicked by the input pair's
+gate charge.

@@ -227,14 +227,15 @@ fall by up to 0.25 V. The tail current into about 1 pF of Cc slewed d faster tha
 pull-down could take the well down, so d ran to 0.17 V below vdd, Xpo cut off, and the well
 slewed on the pull-down alone while d came back. The well overshot by 40 to 48% of the step, and
 the top code sits only 11 to 42 mV inside the limit, so it reached 0.425 V at tt and 0.461 V at
-ff from code 0, and 0.381 V at ff from code 128 (code-step bench). A start at code 255 reached
-0.464 V at ff (supply-ramp bench, start_top deck). The loop also had only 38 to 47° of phase
+ff from code 0, and 0.381 V at ff from code 128 (code-step bench on commit 703e4c2,
+2026-12-24, schematic). A start at code 255 reached 0.464 V at ff (supply-ramp bench, start_top
+deck, same run). The loop also had only 38 to 47° of phase
 margin at ff and rang near 200 MHz when fast and hot, where a full-scale step settled in 25.2 ns
 at 1.71 V (DAC bench, crossing ff_hot). The pull-down now sinks 200 uA, twice the tail, and Cc is
 about 2.5 pF, so d stays near its working level through the slew and Xpo keeps conducting. Xpo
 is 80 um at L = 0.5 to carry the doubled current with d inside the cascode's range, and the
 pull-down's diode has two units so it is at full current before the clamp lets go. The phase
-margin is 71 to 89° at both end codes at every corner and crossing run. The worst forward bias
+margin is 71 to 89° (70.8° at ss_rc_low, code 0) at both end codes at every corner and crossing run. The worst forward bias
 is 0.345 V after a step at ff and 0.347 V at a start at ff, and the settling is 14.5 to 23.3 ns
 (runs in `doc/crossings.md`).
 
