@@ -49,17 +49,18 @@ none from an extracted layout. Rows that are not met or not built are pending, w
 from `signoff/pending`.
 
 The table comes from the CI run (`bash .ci/run` with an empty HOME) on a fresh clone of commit
-a25f07e, started 2026-12-24 09:08 on eight cores, and is written by `doc/results_table.py` from
+5b34105, started 2026-12-24 10:41 on eight cores, and is written by `doc/results_table.py` from
 that run's report. The run ended SIGNOFF OPEN: every row that is built is met at tt, ss and ff,
-every failing row is pending, and the three faults are caught. It took 37 min 34 s, and the loop
-bench at ff, the longest bench, 30 minutes. The benches' simulations cost 14,016 s of CPU
-(`sim_cpu_s`): the loop bench 6,902, the TDC sweep 2,750, blocks 1,303, the calibration bench
-1,082 and the rest 1,979, and a reference cycle of the transistor loop cost 49.5 s at tt, 39.7 s
-at ss and 61.1 s at ff on average. The run of 5783089, a day earlier on the same benches but for
-the well buffer and the code-step bench, took 79 min 22 s and 30,844 s of CPU, with 105.7 s a
-cycle at tt, and that of 9f67fca 108 min 1 s. A run's time on this machine therefore depends
-mostly on what else its host carries, and one run within the 60 minutes does not close the run
-time (doc/attempts.md, run time).
+every failing row is pending, and the three faults are caught. It took 44 min 46 s of wall time,
+within the 60 minutes that CI must keep to, and the loop bench at ff, the longest bench, 36
+minutes. The benches' simulations cost 17,282 s of CPU (`sim_cpu_s`): the loop bench 8,633, the
+TDC sweep 3,512, blocks 1,461, the calibration bench 1,414 and the rest 2,262, and a reference
+cycle of the transistor loop cost 58.5 s at tt, 48.9 s at ss and 71.7 s at ff on average. The run
+of a25f07e, two hours earlier on the same circuits, took 37 min 34 s, and that of 5783089, a day
+earlier without the well buffer's change and the code-step bench, 79 min 22 s with 105.7 s a
+cycle at tt. A run's time on this machine therefore depends mostly on what else its host
+carries, and one run within the 60 minutes does not close the run time (doc/attempts.md, run
+time).
 
 <!-- results table -->
 | Row | Limit | Figure | From | Run | Status |
